@@ -1,0 +1,48 @@
+Design review cases held against the plan
+=========================================
+
+Cases from the second review of the plan (found by reading the plan and the specification), each
+entered here because it held for the plan as written, in the project's words, with what was done.
+The status of each is in the review table (Review table and cost) and, where a part is owed, in the
+pending list.
+
+1. VREF still settling during trim
+----------------------------------
+The plan filters VREF below 100 kHz (a time constant of about 1.6 µs) but gives the bias 0.2 µs of
+the lock budget, and trim starts about 0.7 µs after reset. Counts taken while VREF is still rising
+read the frequency high, so the successive approximation keeps too large a code, and once VREF has
+settled VCTRL's ±4.8 % cannot cover the error. Waiting for VREF instead costs about 8 µs of the 12 µs
+lock budget.
+
+Done: the bias leaf has a FAST input that bypasses the filter's resistance while it is high; the
+logic is to open it before trim. The bias block deck shows VREF's settling with and without the
+bypass. Owed: the lock-time model takes VREF's settling from a transistor bench of the bias (bench
+model, not built yet).
+
+2. A ring stopped at the reset level of VTUNE is never started
+--------------------------------------------------------------
+Reset selects band 0 and pulls VTUNE to the slow end. If the current-starved ring does not oscillate
+there, no converter packet is clocked, the collection capacitors never reach SUM, VTUNE stays put,
+and the dead-divider watchdog re-applies the same reset state forever.
+
+Done: the ring carries an always-on starving device, so it oscillates at VTUNE = 0 in band 0; the
+ring's block deck measures the frequency there at every corner. Owed: a start-up from FRST without
+initial conditions on the transistor oscillator block at every corner (bench osc).
+
+3. A new N without re-trim can push VCTRL out of its window
+-----------------------------------------------------------
+Trim at N = 20 absorbs the mean offset of the ten offset units that are on; at N = 30 five more
+units that trim never saw add about 0.7 to 1.4 % sigma of frequency error, against the 0.65 % of the
+±4.8 % VCTRL window that the residual, count and drift leave. Only the pump bench draws mismatch.
+
+Owed with the sequencer: after every change of N the pump turns off, VCTRL is preset, and band
+tracking and trim are repeated before relock; a mismatch bench of the transconductor's units.
+
+4. FLL bandwidth and overshoot are not held where VTUNE sits after temperature drift
+------------------------------------------------------------------------------------
+The plan bounds the FLL bandwidth at the inner window, yet the band is frozen while locked, so a
+part locked at −40 °C near a window edge and heated to 125 °C runs with VTUNE out in the drift
+region, where the ring's fine gain, and so the FLL bandwidth, is not bounded.
+
+Owed with bench osc: the fine-gain, FLL-bandwidth and overshoot limits held over VLL..VHH, and an
+FLL step with the band chosen at one temperature extreme and kept at the other.
