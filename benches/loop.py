@@ -1,25 +1,26 @@
 #!/usr/bin/env python3
-"""Bench `loop`: the PLL closed, at one corner (architecture, Sign-off and benches).
+"""Bench `loop`: the PLL's loop at one corner (architecture, Sign-off and benches), first cut.
 
 A command bench of signoff: it writes plain ngspice decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 into $SIGNOFF_DIR, runs them one after another on one thread, and prints its figures as
 `name = number`. It shares no result with any other bench: every block figure it needs it measures
 here, at this corner.
 
-  1. ring table: the transistor ring's frequency per band over VTUNE (the ring's own block deck);
-  2. dividers: the delays of D2, D4, D8 and the counter from a short transistor deck;
-  3. FLL: the oscillator block closed with the behavioural ring, released from reset at M = 12 and
-     mid trim: where VTUNE settles (inside VL..VH), f(VMID), and the step of f for +10 mV of VCTRL
-     (design review R6); from f(VMID) the trim code for N*fref, and the bands for 6.0 and 7.5 GHz;
-  4. settle_n24: pll_core with the ring and dividers behavioural, N = 24, preset codes, REF leading
-     FB by 100 ps, 500 reference cycles: the largest phase error over the last 20;
-  5. the all-transistor deck, N = 24, started in lock: 6 cycles, then REF steps 20 ps earlier, then
-     40 cycles: err_ratio_40, count_errors, det_jitter_pp_ps;
-  6. at the typical corner only (the row power is held there): all transistors locked at N = 30,
-     the supply power.
+  1. ring table: the transistor ring, loaded as in the oscillator block, at every band's window
+     centre, then over VTUNE in the band for N = 24; its fine gain there;
+  2. dividers: the delays of D2, D4, D8 and the counter on a 6 GHz clock, transistors;
+  3. FLL: the oscillator block (transistor bias, transconductor, converter, integrator, window
+     comparator; the ring and dividers behavioural on the table of step 1) started from zero with
+     FRST held, released at the trim code that 1/(R*C) predicts: where VTUNE settles (inside
+     VL..VH), f(VMID) and its trim error, and the step of f for +10 mV of VCTRL (design review R6).
+
+Not run yet (their rows stand in signoff/pending, with the reason): the settling deck with the
+ring and dividers behavioural (500 reference cycles), the 40-cycle all-transistor deck and the
+power deck. At the 2 ps steps that the kit's models need they cost far more than a bench's
+30 minutes with the first-cut leaves (doc/review.md, Cost of the benches).
 
 Every deck's log is read for ngspice's errors; a failed simulation or measure exits non-zero.
-Loops are bounded by counts (cycles, codes, bands), never by seconds.
+Loops are bounded by counts (bands, points), never by seconds.
 """
 import math
 import os
@@ -34,8 +35,6 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import pllmeas  # noqa: E402
 import ringfit  # noqa: E402
 
-FREF = 250e6
-TREF = 1.0 / FREF
 VL, VH = 0.30 / 0.70, 0.50 / 0.70       # inner window as fractions of VDD (architecture, wcomp)
 TRIM_STEP = 1.047                       # geometric Cf step (architecture, f2v)
 TRIM_MID = 8
@@ -85,22 +84,6 @@ def run_deck(name, text):
     return log
 
 
-def figures_of(log, names):
-    """The `name = number` lines a deck echoed; every name asked for must be there."""
-    got = pllmeas.parse_figures(log)
-    missing = [n for n in names if n not in got]
-    if missing:
-        raise BenchError(f"figures missing from a deck: {missing}")
-    return got
-
-
-def block_deck_body(leaf):
-    """A leaf's own block deck (benches/LEAF.sp) less its title line, to run after our includes."""
-    with open(os.path.join(ROOT, "benches", f"{leaf}.sp")) as f:
-        lines = f.read().splitlines()
-    return "\n".join(lines[1:]) + "\n"
-
-
 def codes(prefix, value, bits):
     """Static code sources: PREFIXk tied to vdd or 0, MSB first."""
     out = []
@@ -111,32 +94,58 @@ def codes(prefix, value, bits):
 
 
 SUPPLY = "Vdd vdd 0 {vdd}\n"
+SUPPLY_RAMP = "Vdd vdd 0 pwl(0 0 0.5n {vdd})\n"
+# Decks with the transistor dividers: chained TSPC stages have no unique operating point with their
+# clock held (see doc/failures.md); a 1 GOhm shunt on every node lets the operating point converge
+# and leaks at most 0.7 nA from any node.
+SHUNT = ".option rshunt=1e9\n"
 
 
 def wr(path):
     return pllmeas.read_wrdata(os.path.join(RUN, path))
 
 
-def ref_pwl(t_first, n_cycles, step_at=None, step_ps=0.0, edge=10e-12):
-    """REF at 250 MHz as a PWL: rising edges at t_first + k*TREF, from cycle step_at on earlier by
-    step_ps (REF leading more, so the loop must answer with UP)."""
-    pts = ["0 0"]
-    for k in range(n_cycles):
-        t = t_first + k * TREF - (step_ps * 1e-12 if step_at is not None and k >= step_at else 0.0)
-        pts += [f"{t:.6e} 0", f"{t + edge:.6e} {{vdd}}", f"{t + TREF / 2:.6e} {{vdd}}",
-                f"{t + TREF / 2 + edge:.6e} 0"]
-    return "Vref ref 0 pwl(" + " ".join(pts) + ")\n"
+RING_MV = (0, 200, 300, 350, 400, 450, 500, 600)   # VTUNE points, mV at 0.70 V
+
+
+def ring_deck(title, bands, points_mv):
+    """The transistor ring loaded as in the oscillator block (D2's clock and the buffer with its
+    20 fF), one short transient a point from a kicked start; prints f_bB_vMMM = GHz (ringfit's form).
+    VTUNE is ratiometric to VDD, as the window is."""
+    loops = " ".join(str(b) for b in bands)
+    pts = " ".join(f"{p:03d}" for p in points_mv)
+    return deck_head(title) + SUPPLY + SHUNT + (
+        "Vtune vtune 0 0.35\nVb2 b2 0 0\nVb1 b1 0 0\nVb0 b0 0 0\n"
+        "X1 vtune b2 b1 b0 osc vdd 0 ring\nXd2 osc q2 q2b vdd 0 div2\nXb osc out vdd 0 buf\nCo out 0 20f\n"
+        ".ic v(x1.r1)=0 v(x1.r2)={vdd} v(x1.r3)=0\n.control\nlet vd = @vdd[dc]\nlet vr = vd/0.7\n"
+        f"foreach nb {loops}\n"
+        "  let b2v = vd*floor($nb/4)\n  let b1v = vd*(floor($nb/2) - 2*floor($nb/4))\n"
+        "  let b0v = vd*($nb - 2*floor($nb/2))\n"
+        "  alter vb2 dc = $&b2v\n  alter vb1 dc = $&b1v\n  alter vb0 dc = $&b0v\n"
+        f"  foreach mv {pts}\n"
+        "    let vt = vr*$mv/1000\n    alter vtune dc = $&vt\n"
+        "    tran 1p 2n 0 1p uic\n    let vh = vd/2\n"
+        "    meas tran ta when v(osc)=$&vh rise=3\n    meas tran tb when v(osc)=$&vh rise=6\n"
+        "    let fg = 3/(tb-ta)/1e9\n    echo \"f_b{$nb}_v$mv = $&fg\"\n    destroy all\n  end\nend\n"
+        ".endc\n.end\n")
 
 
 def ring_table():
-    """Step 1: the transistor ring's frequency per band over VTUNE, from its own block deck."""
-    log = run_deck("ring_table", deck_head("ring table at the corner") + block_deck_body("ring"))
+    """Step 1: the transistor ring at this corner: every band at the window centre, then the
+    bands that serve N = 24 (6.0 GHz) and N = 30 (7.5 GHz) over VTUNE."""
+    log = run_deck("ring_bands", ring_deck("ring: every band at the window centre", range(8), (400,)))
+    centre = pllmeas.parse_figures(log)
+    fc = {b: centre[f"f_b{b}_v400"] for b in range(8)}
+    for b, f in fc.items():
+        print(f"ring_f_b{b}_centre_ghz = {f:.4f}")
+    near = sorted({min(fc, key=lambda b: abs(fc[b] - 6.0)), min(fc, key=lambda b: abs(fc[b] - 7.5))})
+    log = run_deck("ring_table", ring_deck("ring: tuning of the bands used", near, RING_MV))
     return ringfit.parse_ring_figures(log, VDD)
 
 
 def divider_delays():
     """Step 2: delays of D2, D4, D8 and the counter (M = 12) on a 6 GHz clock, transistors."""
-    body = SUPPLY + codes("m", 12, 4) + (
+    body = SUPPLY + SHUNT + codes("m", 12, 4) + (
         "Vck osc 0 pulse(0 {vdd} 100p 8p 8p 75.33p 166.67p)\n"
         "Xd2 osc q2 q2b vdd 0 div2\nXd4 q2 ck4 ck4b vdd 0 div2\nXd8 ck4 ck8 ck8b vdd 0 div2\n"
         "Xcnt q2 m3 m2 m1 m0 fb vdd 0 cnt\n"
@@ -156,64 +165,115 @@ def behavioural_table(table, band):
                         source=f"the ring's block deck at {CORNER}")
 
 
-FLL_T1, FLL_T2 = 80e-9, 140e-9     # FLL run: VCTRL = VMID until T1, then VMID + 10 mV until T2
+FLL_REL = 5e-9                      # FLL run: FRST released here
+FLL_T1, FLL_T2 = 30e-9, 45e-9       # VCTRL = VMID until T1, then VMID + 10 mV until T2
+TMAX = 2e-12                        # ASAP7's BSIM-CMG needs steps of 2 ps or less (known traps)
+
+
+def start_ics(prefix):
+    """Initial conditions of the slow nodes for a start from zero (uic): the bias's filtered VREF
+    and VMID and its filter node, at VDD/2. The pump has no DC solution and chained TSPC stages
+    none with their clock held, so every transistor deck starts from zero, as the chip does."""
+    half = f"{VDD / 2:.4f}"
+    return (f".ic v({prefix}vref)={half} v(vmid)={half} v({prefix}xbias.vf)={half}\n")
 
 
 def fll_run(name, trim, delays):
-    """Step 3: the oscillator block (behavioural ring) released from reset at M = 12; VCTRL = VMID,
-    +10 mV at FLL_T1. Returns f before and after the step (GHz) and VTUNE settled before it."""
-    body = SUPPLY + codes("m", 12, 4) + codes("trim", trim, 4) + (
-        "Ven en 0 {vdd}\nVfast fast 0 0\nVfrst frst 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)\n"
+    """Step 3: the oscillator block (transistor bias, transconductor, converter, integrator and
+    window comparator; behavioural ring and dividers) from zero with FRST held, released at
+    FLL_REL at M = 12; VCTRL = VMID, +10 mV at FLL_T1. Returns f before and after the step (GHz)
+    and VTUNE settled before it (V)."""
+    body = SUPPLY_RAMP + codes("m", 12, 4) + codes("trim", trim, 4) + (
+        "Ven en 0 {vdd}\nVfast fast 0 0\n"
+        f"Vfrst frst 0 pwl(0 {{vdd}} {FLL_REL:.4e} {{vdd}} {FLL_REL + 20e-12:.4e} 0)\n"
         f"Vstep vctrl vmid pwl(0 0 {FLL_T1:.4e} 0 {FLL_T1 + 20e-12:.4e} 0.01)\n"
         "Vib ibias 0 0.3\n"
         "Xosc vctrl m3 m2 m1 m0 trim3 trim2 trim1 trim0 frst en fast osc fb ck8 whi wlo wout ibias"
-        f" vmid vtune vdd 0 osc_block_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e}\n"
-        f".tran 2p {FLL_T2:.4e}\n.control\nset numdgt=15\nset wr_singlescale\nrun\n"
+        f" vmid vtune vdd 0 osc_block_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e}"
+        " phi0=-6.5\n" + start_ics("xosc.") +
+        f".tran 1p {FLL_T2:.4e} 0 {TMAX:.1e} uic\n.control\nset numdgt=15\nset wr_singlescale\nrun\n"
+        "rusage totcputime\n"
         f"wrdata {name}.txt v(osc) v(vtune)\n.endc\n.end\n")
-    run_deck(name, deck_head("FLL released from reset, behavioural ring",
-                                  os.path.join(RUN, "ring_table.spice")) + body)
+    log = run_deck(name, deck_head("FLL released from reset, behavioural ring",
+                                   os.path.join(RUN, "ring_table.spice")) + body)
     t, (osc, vtune) = wr(f"{name}.txt")
     edges = pllmeas.rising_edges(t, osc, VDD / 2)
-    f1 = pllmeas.frequency(edges[(edges > FLL_T1 - 20e-9) & (edges < FLL_T1)]) / 1e9
-    f2 = pllmeas.frequency(edges[(edges > FLL_T2 - 20e-9)]) / 1e9
-    vt = float(np.mean(vtune[(t > FLL_T1 - 10e-9) & (t < FLL_T1)]))
-    return f1, f2, vt
+    f1 = pllmeas.frequency(edges[(edges > FLL_T1 - 10e-9) & (edges < FLL_T1)]) / 1e9
+    f2 = pllmeas.frequency(edges[(edges > FLL_T2 - 10e-9)]) / 1e9
+    vt = float(np.mean(vtune[(t > FLL_T1 - 5e-9) & (t < FLL_T1)]))
+    return f1, f2, vt, cost_of(log, t)
 
 
-def probe_first_fb(name, deck):
-    """Run a deck with REF held low for a few reference periods; first FB rising edge after 0.5 ns."""
-    run_deck(name, deck)
-    t, (fb,) = wr(f"{name}.txt")
-    e = pllmeas.rising_edges(t, fb, VDD / 2)
-    e = e[e > 0.5e-9]
-    if len(e) == 0:
-        raise BenchError(f"{name}: no FB edge in the probe run")
-    return float(e[0])
+def cost_of(log, t):
+    """CPU seconds and time points of a deck, from its log and its record."""
+    m = re.search(r"Total CPU time.*?=\s*([0-9.]+)", log) or re.search(r"totcputime\s*=\s*([0-9.]+)", log)
+    return (float(m.group(1)) if m else float("nan")), len(t)
 
 
-def beh_loop_deck(title, trim, delays, vt0, ref_src, t_stop, tmax, wrname, signals):
-    return deck_head(title, os.path.join(RUN, "ring_table.spice")) + SUPPLY + codes("m", 12, 4) + codes("trim", trim, 4) + (
-        "Ven en 0 {vdd}\nVfast fast 0 0\nVfrst frst 0 0\nVpre preset 0 0\n" + ref_src +
-        "Xpll ref m3 m2 m1 m0 trim3 trim2 trim1 trim0 frst en fast preset fb vctrl vtune whi wlo"
-        f" wout vdd 0 pll_core_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e} phi0=-6\n"
-        f".ic v(vctrl)={VDD / 2:.4f} v(vtune)={vt0:.4f}\n"
-        f".tran {tmax:.3e} {t_stop:.4e} 0 {tmax:.3e}\n.control\nset numdgt=15\nset wr_singlescale\nrun\n"
-        f"wrdata {wrname}.txt {signals}\n.endc\n.end\n")
+K_STEP, N_AFTER = 6, 40            # 40-cycle deck: REF steps 20 ps earlier at cycle 6
+T_ALIGN = 25e-9                     # 40-cycle deck: start-up before REF is aligned to FB
 
 
-def tr_loop_deck(title, m, trim, band, vctrl0, vt0, ref_src, t_stop, tmax, wrname, signals):
-    return deck_head(title) + SUPPLY + codes("m", m, 4) + codes("trim", trim, 4) + codes("b", band, 3) + (
-        "Ven en 0 {vdd}\nVfast fast 0 0\nVfrst frst 0 0\nVpre preset 0 0\n" + ref_src +
+def tr_lock_deck(trim, band, vlock):
+    """Step 5: all transistors, N = 24, started in lock. From zero, with FRST released at FLL_REL
+    and VCTRL held at its lock value by a bench switch, the run stops at T_ALIGN, aligns REF's first
+    rising edge to FB's next one (ngspice alter, then resume) and releases VCTRL there; REF is the
+    earlier of two 250 MHz sources from cycle K_STEP on, 20 ps ahead (REF leading: the loop must
+    answer with UP)."""
+    half = VDD / 2
+    t_stop = T_ALIGN + (K_STEP + N_AFTER + 2.5) / 250e6
+    return deck_head("all transistors, N = 24, started in lock, 20 ps step") + SUPPLY_RAMP + SHUNT + (
+        codes("m", 12, 4) + codes("trim", trim, 4) + codes("b", band, 3) +
+        "Ven en 0 {vdd}\nVfast fast 0 0\nVpre preset 0 0\n"
+        f"Vfrst frst 0 pwl(0 {{vdd}} {FLL_REL:.4e} {{vdd}} {FLL_REL + 20e-12:.4e} 0)\n"
+        "Vrefa refa 0 pulse(0 {vdd} 1 10p 10p 1.99n 4n)\nVrefb refb 0 pulse(0 {vdd} 1 10p 10p 1.99n 4n)\n"
+        "Vsel sel 0 pwl(0 0 1 0)\nBref ref 0 V = v(sel) > 0.5 ? v(refb) : v(refa)\n"
+        f"Vhold vhold 0 {vlock:.5f}\nShold vctrl vhold hctl 0 swhold\nVhctl hctl 0 pwl(0 1 1 1)\n"
+        ".model swhold sw vt=0.5 vh=0.01 ron=10 roff=1e13\n"
         "Xpll ref m3 m2 m1 m0 trim3 trim2 trim1 trim0 b2 b1 b0 frst en fast preset out fb vctrl vtune"
         " whi wlo wout vdd 0 pll_core\nCout out 0 20f\n"
-        f".ic v(vctrl)={vctrl0:.4f} v(vtune)={vt0:.4f} v(xpll.xosc.xring.r1)=0"
-        " v(xpll.xosc.xring.r2)={vdd} v(xpll.xosc.xring.r3)=0\n"
-        f".tran {tmax:.3e} {t_stop:.4e} 0 {tmax:.3e}\n.control\nset numdgt=15\nset wr_singlescale\nrun\n"
-        f"wrdata {wrname}.txt {signals}\n.endc\n.end\n")
+        f".ic v(xpll.xosc.vref)={half:.4f} v(xpll.vmid)={half:.4f} v(xpll.xosc.xbias.vf)={half:.4f}"
+        f" v(vctrl)={vlock:.5f} v(xpll.xlf.vz)={vlock:.5f}\n"
+        ".ic v(xpll.xosc.xring.r1)=0 v(xpll.xosc.xring.r2)={vdd} v(xpll.xosc.xring.r3)=0\n"
+        f".tran 1p {t_stop:.4e} 0 {TMAX:.1e} uic\n"
+        ".control\nset numdgt=15\nset wr_singlescale\n"
+        f"stop when time = {T_ALIGN:.4e}\nrun\n"
+        f"meas tran tfb when v(fb)={half:.4f} rise=last\n"
+        "let tnext = tfb + 4n\nlet tda = tnext - 5p\nlet tdb = tda - 20p\n"
+        f"let tsw = tnext + {K_STEP - 1}*4n + 3n\nlet tsw2 = tsw + 10p\nlet toff = tnext - 30p\nlet ton = tnext - 20p\n"
+        f"alter @vrefa[pulse] = [ 0 {VDD} $&tda 10p 10p 1.99n 4n ]\n"
+        f"alter @vrefb[pulse] = [ 0 {VDD} $&tdb 10p 10p 1.99n 4n ]\n"
+        "alter @vsel[pwl] = [ 0 0 $&tsw 0 $&tsw2 1 ]\n"
+        "alter @vhctl[pwl] = [ 0 1 $&toff 1 $&ton 0 ]\n"
+        "echo \"tr_align_ns = $&tnext\"\nresume\nrusage totcputime\n"
+        "wrdata tr_n24.txt v(ref) v(fb) v(out) v(vctrl) v(vtune)\n.endc\n.end\n")
 
 
-N_SETTLE = 500
-K_STEP, N_AFTER = 6, 40
+def tr_lock(trim, band, vlock):
+    """Run step 5 and print its figures: err_ratio_40, count_errors, det_jitter_pp_ps."""
+    log = run_deck("tr_n24", tr_lock_deck(trim, band, vlock))
+    t, (vref_, vfb, vout, vctrl, vtune) = wr("tr_n24.txt")
+    ref_e = pllmeas.rising_edges(t, vref_, VDD / 2)
+    fb_e = pllmeas.rising_edges(t, vfb, VDD / 2)
+    out_e = pllmeas.rising_edges(t, vout, VDD / 2)
+    fb_e = fb_e[fb_e > ref_e[0] - 2e-9]
+    err = pllmeas.phase_errors(ref_e, fb_e)
+    for k, e in enumerate(err):
+        print(f"tr_err_c{k:02d}_ps = {e * 1e12:.3f}")
+    print(f"err_ratio_40 = {pllmeas.err_ratio(err, K_STEP, N_AFTER, pre=K_STEP - 1):.4f}")
+    print(f"count_errors = {pllmeas.count_errors(fb_e[:len(err)], out_e, 24)}")
+    last = out_e[out_e > fb_e[len(err) - 1] - 20 / 250e6]
+    print(f"det_jitter_pp_ps = {pllmeas.det_jitter_pp_ps(last):.3f}")
+    cpu, points = cost_of(log, t)
+    print(f"tr_deck_cpu_s = {cpu:.1f}")
+    print(f"tr_deck_points = {points}")
+
+
+def predicted_trim():
+    """The trim code the logic's search would start near: the untrimmed f(VMID) goes as 1/(R*C)
+    (architecture, The oscillator block), 16 geometric codes of 4.7 %, mid code 8 at R*C nominal."""
+    rc = float(env("SIGNOFF_RSCALE")) * float(env("SIGNOFF_CSCALE"))
+    return int(min(15, max(0, TRIM_MID + round(math.log(1 / rc) / math.log(TRIM_STEP)))))
 
 
 def main():
@@ -225,74 +285,36 @@ def main():
     for k, v in delays.items():
         print(f"div_delay_{k}_ps = {v * 1e12:.2f}")
     band24 = ringfit.choose_band(table, 6.0, VDD)
-    band30 = ringfit.choose_band(table, 7.5, VDD)
     print(f"band_n24 = {band24}")
-    print(f"band_n30 = {band30}")
+    v24, f24 = table[band24]
+    print(f"ring_kring_n24_ghz_per_v = {ringfit.kring(v24, f24, (vl + vh) / 2):.4f}")
     behavioural_table(table, band24)
-    # 3. FLL from reset at mid trim, then at the trim code for N*fref (design review R6)
-    f_mid, _, _ = fll_run("fll_mid", TRIM_MID, delays)
-    trim = int(min(15, max(0, TRIM_MID + round(math.log(f_mid / 6.0) / math.log(TRIM_STEP)))))
-    f1, f2, vt = fll_run("fll_trim", trim, delays)
-    kosc = (f2 - f1) / 0.01
-    print(f"fll_f_vmid_mid_trim_ghz = {f_mid:.4f}")
+    # 3. FLL released from reset at the predicted trim code; +10 mV of VCTRL (design review R6)
+    trim = predicted_trim()
+    f1, f2, vt, (cpu, points) = fll_run("fll", trim, delays)
     print(f"trim_code = {trim}")
     print(f"fll_f_vmid_ghz = {f1:.4f}")
     print(f"fll_trim_err_pct = {(f1 / 6.0 - 1) * 100:.3f}")
+    best = int(min(15, max(0, trim + round(math.log(f1 / 6.0) / math.log(TRIM_STEP)))))
+    print(f"trim_code_best = {best}")
     print(f"fll_vtune_settled_v = {vt:.4f}")
     print(f"fll_vtune_margin_mv = {min(vt - vl, vh - vt) * 1e3:.2f}")
-    print(f"fll_kosc_ghz_per_v = {kosc:.4f}")
-    # 4. settling from preset codes with a 100 ps phase error, ring and dividers behavioural
-    vt24 = vt
-    sig = "v(fb)"
-    t_fb = probe_first_fb("settle_probe", beh_loop_deck(
-        "settle probe", trim, delays, vt24, "Vref ref 0 0\n", 3e-9, 5e-12, "settle_probe", sig))
-    ref = ref_pwl(t_fb - 100e-12, N_SETTLE + 1)
-    run_deck("settle_n24", beh_loop_deck(
-        "settling from preset codes, N = 24, behavioural ring and dividers", trim, delays, vt24, ref,
-        t_fb + N_SETTLE * TREF, 5e-12, "settle_n24", "v(ref) v(fb) v(vctrl) v(vtune)"))
-    t, (vref_, vfb, vctrl, vtune) = wr("settle_n24.txt")
-    err = pllmeas.phase_errors(pllmeas.rising_edges(t, vref_, VDD / 2), pllmeas.rising_edges(t, vfb, VDD / 2))
-    print(f"settle_first_err_ps = {err[0] * 1e12:.2f}")
-    print(f"settle_err_ps = {pllmeas.settle_err_ps(err, 20):.3f}")
-    tail = t > t[-1] - 20 * TREF
-    vctrl_lock, vtune_lock = float(np.mean(vctrl[tail])), float(np.mean(vtune[tail]))
-    print(f"settle_vctrl_v = {vctrl_lock:.4f}")
-    print(f"settle_vtune_v = {vtune_lock:.4f}")
-    # 5. all transistors, N = 24, started in lock; REF 20 ps earlier from cycle K_STEP on
-    sig = "v(fb)"
-    n_cyc = K_STEP + N_AFTER + 1
-    t_fb = probe_first_fb("tr_probe", tr_loop_deck(
-        "all-transistor probe", 12, trim, band24, vctrl_lock, vtune_lock, "Vref ref 0 0\n", 6e-9, 2e-12,
-        "tr_probe", sig))
-    ref = ref_pwl(t_fb, n_cyc, step_at=K_STEP, step_ps=20.0)
-    run_deck("tr_n24", tr_loop_deck(
-        "all transistors, N = 24, started in lock, 20 ps step", 12, trim, band24, vctrl_lock, vtune_lock,
-        ref, t_fb + (n_cyc - 0.5) * TREF, 2e-12, "tr_n24", "v(ref) v(fb) v(out) v(vctrl) v(vtune)"))
-    t, (vref_, vfb, vout, vctrl, vtune) = wr("tr_n24.txt")
-    ref_e = pllmeas.rising_edges(t, vref_, VDD / 2)
-    fb_e = pllmeas.rising_edges(t, vfb, VDD / 2)
-    out_e = pllmeas.rising_edges(t, vout, VDD / 2)
-    err = pllmeas.phase_errors(ref_e, fb_e)
-    for k, e in enumerate(err):
-        print(f"tr_err_c{k:02d}_ps = {e * 1e12:.3f}")
-    print(f"err_ratio_40 = {pllmeas.err_ratio(err, K_STEP, N_AFTER, pre=K_STEP - 2):.4f}")
-    print(f"count_errors = {pllmeas.count_errors(fb_e, out_e, 24)}")
-    last = out_e[out_e > fb_e[-1] - 20 * TREF]
-    print(f"det_jitter_pp_ps = {pllmeas.det_jitter_pp_ps(last):.3f}")
-    # 6. power, all transistors locked at N = 30, at the typical corner only (row power)
-    if CORNER == "tt":
-        vt30 = ringfit.vtune_at(*table[band30], 7.5)
-        t_fb = probe_first_fb("pw_probe", tr_loop_deck(
-            "all-transistor probe, N = 30", 15, trim, band30, vctrl_lock, vt30, "Vref ref 0 0\n", 6e-9,
-            2e-12, "pw_probe", "v(fb)"))
-        n_pw = 8
-        run_deck("pw_n30", tr_loop_deck(
-            "all transistors locked at N = 30: supply power", 15, trim, band30, vctrl_lock, vt30,
-            ref_pwl(t_fb, n_pw + 1), t_fb + n_pw * TREF, 2e-12, "pw_n30", "v(ref) v(fb) i(vdd)"))
-        t, (vref_, vfb, ivdd) = wr("pw_n30.txt")
-        err = pllmeas.phase_errors(pllmeas.rising_edges(t, vref_, VDD / 2), pllmeas.rising_edges(t, vfb, VDD / 2))
-        print(f"power_lock_err_ps = {abs(err[-1]) * 1e12:.3f}")
-        print(f"power_mw = {pllmeas.power_mw(t, ivdd, VDD, t0=t_fb + 4 * TREF):.4f}")
+    print(f"fll_kosc_ghz_per_v = {(f2 - f1) / 0.01:.4f}")
+    print(f"fll_deck_cpu_s = {cpu:.1f}")
+    print(f"fll_deck_points = {points}")
+    # 4.-6. The settling deck, the 40-cycle all-transistor deck and the power deck are not run:
+    # at the 2 ps steps that the kit's models need, they cost more than the bench's 30 minutes
+    # (doc/review.md, Cost of the benches); their rows stand in signoff/pending.
+    # 4.-6. The settling deck, the 40-cycle all-transistor deck and the power deck cost more than
+    # the bench's 30 minutes at the 2 ps steps that the kit's models need (doc/review.md, Cost of
+    # the benches); their rows stand in signoff/pending. LOOP_DECKS=all runs the 40-cycle deck too.
+    if os.environ.get("LOOP_DECKS") == "all":
+        kosc = (f2 - f1) / 0.01
+        vlock = VDD / 2 + (6.0 - f1) / kosc
+        print(f"tr_vctrl_lock_v = {vlock:.5f}")
+        tr_lock(trim, band24, vlock)
+    else:
+        print("loop: settling, 40-cycle and power decks not run (cost over the bench budget)")
 
 
 if __name__ == "__main__":
