@@ -25,6 +25,7 @@ Loops are bounded by counts (bands, points), never by seconds.
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -68,11 +69,14 @@ def deck_head(title, behavioural_table=None):
 
 
 def run_deck(name, text):
-    """Write and run one deck; return its log. Any ngspice error fails the bench."""
+    """Write and run one deck; return its log. Any ngspice error fails the bench. Prints the deck's
+    cost: ngspice's CPU seconds and the time points it kept (the counted steps of R8)."""
     path = os.path.join(RUN, f"{name}.sp")
     with open(path, "w") as f:
         f.write(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     proc = subprocess.run(["ngspice", "-b", path], cwd=RUN, capture_output=True, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log = proc.stdout + proc.stderr
     with open(os.path.join(RUN, f"{name}.log"), "w") as f:
         f.write(log)
@@ -81,6 +85,9 @@ def run_deck(name, text):
            and "Warning" not in l]
     if proc.returncode != 0 or bad:
         raise BenchError(f"deck {name} failed (exit {proc.returncode}): {bad[:3]}")
+    points = sum(int(m) for m in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log))
+    print(f"cost_{name}_cpu_s = {cpu:.1f}")
+    print(f"cost_{name}_points = {points}")
     return log
 
 
@@ -94,7 +101,6 @@ def codes(prefix, value, bits):
 
 
 SUPPLY = "Vdd vdd 0 {vdd}\n"
-SUPPLY_RAMP = "Vdd vdd 0 pwl(0 0 0.5n {vdd})\n"
 # Decks with the transistor dividers: chained TSPC stages have no unique operating point with their
 # clock held (see doc/failures.md); a 1 GOhm shunt on every node lets the operating point converge
 # and leaks at most 0.7 nA from any node.
@@ -165,108 +171,69 @@ def behavioural_table(table, band):
                         source=f"the ring's block deck at {CORNER}")
 
 
-FLL_REL = 5e-9                      # FLL run: FRST released here
-FLL_T1, FLL_T2 = 30e-9, 45e-9       # VCTRL = VMID until T1, then VMID + 10 mV until T2
+FLL_REL = 20e-9                     # FLL run: FRST released here (the converter runs from the start)
+FLL_T1, FLL_T2 = 40e-9, 55e-9       # VCTRL = VMID until T1, then VMID + 10 mV until T2
 TMAX = 2e-12                        # ASAP7's BSIM-CMG needs steps of 2 ps or less (known traps)
 
 
-def start_ics(prefix):
-    """Initial conditions of the slow nodes for a start from zero (uic): the bias's filtered VREF
-    and VMID and its filter node, at VDD/2. The pump has no DC solution and chained TSPC stages
-    none with their clock held, so every transistor deck starts from zero, as the chip does."""
-    half = f"{VDD / 2:.4f}"
-    return (f".ic v({prefix}vref)={half} v(vmid)={half} v({prefix}xbias.vf)={half}\n")
+def bias_state():
+    """Step 2b: the operating point of the bias with the transconductor as its IBGM load (M = 12,
+    VCTRL = VMID, output held at VMID), the pump's input diode on IBIAS and the converter's mean
+    current on VREF: guesses for the oscillator block's operating point."""
+    body = SUPPLY + codes("m", 12, 4) + (
+        "Ven en 0 {vdd}\nVfast fast 0 0\nXbias en fast ibias ibgm vref vmid vh vl vhh vll vdd 0 bias\n"
+        "Xgm vmid vmid m3 m2 m1 m0 ibgm gmo vdd 0 gm\nVgmo gmo 0 {vdd/2}\n"
+        "Nd1 ibias ibias 0 0 nmos_rvt nfin=4\nIref vref 0 0.9m\n"
+        ".control\nop\nprint all\n.endc\n.end\n")
+    log = run_deck("bias_op", deck_head("bias and transconductor operating point") + body)
+    state = {n: v for n, v in pllmeas.parse_figures(log).items()
+             if n.startswith(("xbias.", "xgm.")) or n in ("vref", "vmid", "ibgm")}
+    if not {"vref", "vmid", "ibgm"} <= set(state) or not any(n.startswith("xbias.") for n in state):
+        raise BenchError("bias operating point: node voltages missing from the log")
+    return state
 
 
-def fll_run(name, trim, delays):
-    """Step 3: the oscillator block (transistor bias, transconductor, converter, integrator and
-    window comparator; behavioural ring and dividers) from zero with FRST held, released at
-    FLL_REL at M = 12; VCTRL = VMID, +10 mV at FLL_T1. Returns f before and after the step (GHz)
-    and VTUNE settled before it (V)."""
-    body = SUPPLY_RAMP + codes("m", 12, 4) + codes("trim", trim, 4) + (
-        "Ven en 0 {vdd}\nVfast fast 0 0\n"
-        f"Vfrst frst 0 pwl(0 {{vdd}} {FLL_REL:.4e} {{vdd}} {FLL_REL + 20e-12:.4e} 0)\n"
-        f"Vstep vctrl vmid pwl(0 0 {FLL_T1:.4e} 0 {FLL_T1 + 20e-12:.4e} 0.01)\n"
-        "Vib ibias 0 0.3\n"
+def fll_body(trim, delays, sources, tail):
+    return SUPPLY + SHUNT + codes("m", 12, 4) + codes("trim", trim, 4) + (
+        "Ven en 0 {vdd}\nVfast fast 0 0\nVib ibias 0 0.3\n" + sources +
         "Xosc vctrl m3 m2 m1 m0 trim3 trim2 trim1 trim0 frst en fast osc fb ck8 whi wlo wout ibias"
         f" vmid vtune vdd 0 osc_block_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e}"
-        " phi0=-6.5\n" + start_ics("xosc.") +
-        f".tran 1p {FLL_T2:.4e} 0 {TMAX:.1e} uic\n.control\nset numdgt=15\nset wr_singlescale\nrun\n"
-        "rusage totcputime\n"
-        f"wrdata {name}.txt v(osc) v(vtune)\n.endc\n.end\n")
-    log = run_deck(name, deck_head("FLL released from reset, behavioural ring",
-                                   os.path.join(RUN, "ring_table.spice")) + body)
-    t, (osc, vtune) = wr(f"{name}.txt")
+        " phi0=-6.5\n" + tail)
+
+
+def fll_run(name, trim, delays, bias):
+    """Step 3: the oscillator block (transistor bias, transconductor, converter, integrator and
+    window comparator; behavioural ring and dividers) at M = 12 with VCTRL = VMID. Its operating
+    point with FRST held converges only from the bias's own as guesses (`.nodeset`), and only in an
+    `op` analysis, so the transient starts (uic) from that operating point written out node by node.
+    FRST is released at FLL_REL; +10 mV of VCTRL at FLL_T1. Returns f before and after the step
+    (GHz) and VTUNE settled before it (V)."""
+    head = deck_head("FLL released from reset, behavioural ring", os.path.join(RUN, "ring_table.spice"))
+    guess = "".join(f".nodeset v({'vmid' if n == 'vmid' else 'xosc.' + n})={v:.6g}\n"
+                    for n, v in sorted(bias.items()))
+    log = run_deck(f"{name}_op", head + fll_body(
+        trim, delays, "Vfrst frst 0 {vdd}\nVstep vctrl vmid 0\n",
+        guess + ".control\nop\nprint all\n.endc\n.end\n"))
+    op = pllmeas.parse_figures(log)
+    if "vtune" not in op or "xosc.vref" not in op:
+        raise BenchError("oscillator block operating point: node voltages missing from the log")
+    ics = "".join(f".ic v({n})={v:.6g}\n" for n, v in sorted(op.items()))
+    run_deck(name, head + fll_body(
+        trim, delays,
+        f"Vfrst frst 0 pwl(0 {{vdd}} {FLL_REL:.4e} {{vdd}} {FLL_REL + 20e-12:.4e} 0)\n"
+        f"Vstep vctrl vmid pwl(0 0 {FLL_T1:.4e} 0 {FLL_T1 + 20e-12:.4e} 0.01)\n",
+        ics + f".tran 1p {FLL_T2:.4e} 0 {TMAX:.1e} uic\n.control\nset numdgt=15\nset wr_singlescale\n"
+        f"run\nwrdata {name}.txt v(osc) v(vtune) v(xosc.vref) v(vmid)\n.endc\n.end\n"))
+    t, (osc, vtune, vref, vmid) = wr(f"{name}.txt")
     edges = pllmeas.rising_edges(t, osc, VDD / 2)
     f1 = pllmeas.frequency(edges[(edges > FLL_T1 - 10e-9) & (edges < FLL_T1)]) / 1e9
     f2 = pllmeas.frequency(edges[(edges > FLL_T2 - 10e-9)]) / 1e9
-    vt = float(np.mean(vtune[(t > FLL_T1 - 5e-9) & (t < FLL_T1)]))
-    return f1, f2, vt, cost_of(log, t)
-
-
-def cost_of(log, t):
-    """CPU seconds and time points of a deck, from its log and its record."""
-    m = re.search(r"Total CPU time.*?=\s*([0-9.]+)", log) or re.search(r"totcputime\s*=\s*([0-9.]+)", log)
-    return (float(m.group(1)) if m else float("nan")), len(t)
-
-
-K_STEP, N_AFTER = 6, 40            # 40-cycle deck: REF steps 20 ps earlier at cycle 6
-T_ALIGN = 25e-9                     # 40-cycle deck: start-up before REF is aligned to FB
-
-
-def tr_lock_deck(trim, band, vlock):
-    """Step 5: all transistors, N = 24, started in lock. From zero, with FRST released at FLL_REL
-    and VCTRL held at its lock value by a bench switch, the run stops at T_ALIGN, aligns REF's first
-    rising edge to FB's next one (ngspice alter, then resume) and releases VCTRL there; REF is the
-    earlier of two 250 MHz sources from cycle K_STEP on, 20 ps ahead (REF leading: the loop must
-    answer with UP)."""
-    half = VDD / 2
-    t_stop = T_ALIGN + (K_STEP + N_AFTER + 2.5) / 250e6
-    return deck_head("all transistors, N = 24, started in lock, 20 ps step") + SUPPLY_RAMP + SHUNT + (
-        codes("m", 12, 4) + codes("trim", trim, 4) + codes("b", band, 3) +
-        "Ven en 0 {vdd}\nVfast fast 0 0\nVpre preset 0 0\n"
-        f"Vfrst frst 0 pwl(0 {{vdd}} {FLL_REL:.4e} {{vdd}} {FLL_REL + 20e-12:.4e} 0)\n"
-        "Vrefa refa 0 pulse(0 {vdd} 1 10p 10p 1.99n 4n)\nVrefb refb 0 pulse(0 {vdd} 1 10p 10p 1.99n 4n)\n"
-        "Vsel sel 0 pwl(0 0 1 0)\nBref ref 0 V = v(sel) > 0.5 ? v(refb) : v(refa)\n"
-        f"Vhold vhold 0 {vlock:.5f}\nShold vctrl vhold hctl 0 swhold\nVhctl hctl 0 pwl(0 1 1 1)\n"
-        ".model swhold sw vt=0.5 vh=0.01 ron=10 roff=1e13\n"
-        "Xpll ref m3 m2 m1 m0 trim3 trim2 trim1 trim0 b2 b1 b0 frst en fast preset out fb vctrl vtune"
-        " whi wlo wout vdd 0 pll_core\nCout out 0 20f\n"
-        f".ic v(xpll.xosc.vref)={half:.4f} v(xpll.vmid)={half:.4f} v(xpll.xosc.xbias.vf)={half:.4f}"
-        f" v(vctrl)={vlock:.5f} v(xpll.xlf.vz)={vlock:.5f}\n"
-        ".ic v(xpll.xosc.xring.r1)=0 v(xpll.xosc.xring.r2)={vdd} v(xpll.xosc.xring.r3)=0\n"
-        f".tran 1p {t_stop:.4e} 0 {TMAX:.1e} uic\n"
-        ".control\nset numdgt=15\nset wr_singlescale\n"
-        f"stop when time = {T_ALIGN:.4e}\nrun\n"
-        f"meas tran tfb when v(fb)={half:.4f} rise=last\n"
-        "let tnext = tfb + 4n\nlet tda = tnext - 5p\nlet tdb = tda - 20p\n"
-        f"let tsw = tnext + {K_STEP - 1}*4n + 3n\nlet tsw2 = tsw + 10p\nlet toff = tnext - 30p\nlet ton = tnext - 20p\n"
-        f"alter @vrefa[pulse] = [ 0 {VDD} $&tda 10p 10p 1.99n 4n ]\n"
-        f"alter @vrefb[pulse] = [ 0 {VDD} $&tdb 10p 10p 1.99n 4n ]\n"
-        "alter @vsel[pwl] = [ 0 0 $&tsw 0 $&tsw2 1 ]\n"
-        "alter @vhctl[pwl] = [ 0 1 $&toff 1 $&ton 0 ]\n"
-        "echo \"tr_align_ns = $&tnext\"\nresume\nrusage totcputime\n"
-        "wrdata tr_n24.txt v(ref) v(fb) v(out) v(vctrl) v(vtune)\n.endc\n.end\n")
-
-
-def tr_lock(trim, band, vlock):
-    """Run step 5 and print its figures: err_ratio_40, count_errors, det_jitter_pp_ps."""
-    log = run_deck("tr_n24", tr_lock_deck(trim, band, vlock))
-    t, (vref_, vfb, vout, vctrl, vtune) = wr("tr_n24.txt")
-    ref_e = pllmeas.rising_edges(t, vref_, VDD / 2)
-    fb_e = pllmeas.rising_edges(t, vfb, VDD / 2)
-    out_e = pllmeas.rising_edges(t, vout, VDD / 2)
-    fb_e = fb_e[fb_e > ref_e[0] - 2e-9]
-    err = pllmeas.phase_errors(ref_e, fb_e)
-    for k, e in enumerate(err):
-        print(f"tr_err_c{k:02d}_ps = {e * 1e12:.3f}")
-    print(f"err_ratio_40 = {pllmeas.err_ratio(err, K_STEP, N_AFTER, pre=K_STEP - 1):.4f}")
-    print(f"count_errors = {pllmeas.count_errors(fb_e[:len(err)], out_e, 24)}")
-    last = out_e[out_e > fb_e[len(err) - 1] - 20 / 250e6]
-    print(f"det_jitter_pp_ps = {pllmeas.det_jitter_pp_ps(last):.3f}")
-    cpu, points = cost_of(log, t)
-    print(f"tr_deck_cpu_s = {cpu:.1f}")
-    print(f"tr_deck_points = {points}")
+    before = (t > FLL_T1 - 5e-9) & (t < FLL_T1)
+    vt = float(np.mean(vtune[before]))
+    print(f"fll_vref_mv = {np.mean(vref[before]) * 1e3:.2f}")
+    print(f"fll_vmid_mv = {np.mean(vmid[before]) * 1e3:.2f}")
+    print(f"fll_vtune_ripple_mv = {(np.max(vtune[before]) - np.min(vtune[before])) * 1e3:.2f}")
+    return f1, f2, vt
 
 
 def predicted_trim():
@@ -291,7 +258,8 @@ def main():
     behavioural_table(table, band24)
     # 3. FLL released from reset at the predicted trim code; +10 mV of VCTRL (design review R6)
     trim = predicted_trim()
-    f1, f2, vt, (cpu, points) = fll_run("fll", trim, delays)
+    bias = bias_state()
+    f1, f2, vt = fll_run("fll", trim, delays, bias)
     print(f"trim_code = {trim}")
     print(f"fll_f_vmid_ghz = {f1:.4f}")
     print(f"fll_trim_err_pct = {(f1 / 6.0 - 1) * 100:.3f}")
@@ -300,21 +268,9 @@ def main():
     print(f"fll_vtune_settled_v = {vt:.4f}")
     print(f"fll_vtune_margin_mv = {min(vt - vl, vh - vt) * 1e3:.2f}")
     print(f"fll_kosc_ghz_per_v = {(f2 - f1) / 0.01:.4f}")
-    print(f"fll_deck_cpu_s = {cpu:.1f}")
-    print(f"fll_deck_points = {points}")
-    # 4.-6. The settling deck, the 40-cycle all-transistor deck and the power deck are not run:
-    # at the 2 ps steps that the kit's models need, they cost more than the bench's 30 minutes
-    # (doc/review.md, Cost of the benches); their rows stand in signoff/pending.
-    # 4.-6. The settling deck, the 40-cycle all-transistor deck and the power deck cost more than
-    # the bench's 30 minutes at the 2 ps steps that the kit's models need (doc/review.md, Cost of
-    # the benches); their rows stand in signoff/pending. LOOP_DECKS=all runs the 40-cycle deck too.
-    if os.environ.get("LOOP_DECKS") == "all":
-        kosc = (f2 - f1) / 0.01
-        vlock = VDD / 2 + (6.0 - f1) / kosc
-        print(f"tr_vctrl_lock_v = {vlock:.5f}")
-        tr_lock(trim, band24, vlock)
-    else:
-        print("loop: settling, 40-cycle and power decks not run (cost over the bench budget)")
+    # 4.-6. Not run yet: the settling deck, the 40-cycle all-transistor deck and the power deck
+    # (their rows stand in signoff/pending, with the reason).
+    print("loop: settling, 40-cycle and power decks not built yet")
 
 
 if __name__ == "__main__":

@@ -16,12 +16,19 @@ oscillator block whose gain is set by a switched-capacitor converter, not by the
 
 ## Results
 
-The table of the last sign-off run is below (generated: copied from that run's `spec/table.md`).
+RESULTS_RUN
 
 RESULTS_TABLE
 
 Only `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has everything it did not meet
 listed in `signoff/pending`, which CI prints.
+
+This is a first cut. Every leaf is at transistor level with its block deck; the loop bench measures
+the ring, the dividers and the oscillator block's FLL released from reset (ring behavioural) at
+every corner. The loop's long decks (settling, the 40 cycles on transistors, power) are not built:
+on the first-cut leaves they cost hours a corner (review table, Cost of the benches), so their rows,
+`lock_typical` among them, stand in `signoff/pending`. So do the oscillator, pump and model benches,
+the logic and its flow.
 
 ## Commands
 

@@ -77,10 +77,32 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   where the architecture has four rotating ones.
 
 ## dividers and counter
-DIV_NOTES
+- **No operating point for the TSPC divider** at ff_hot and ss_cold: the bistable stage defeated
+  gmin and source stepping. Fix in the block decks: the supplies ramp from zero in 20 ps and the
+  input starts at 30 ps.
+- **Timestep too small at the clock node** with a maximum step of 2.2 to 3.3 ps. Fix: 1 ps.
+- **A floating node while the clock is held high:** at ff_hot and 0.1 GHz, node Y of the TSPC
+  stage leaks down to 0.39 V within about 1 ns; it still toggles, but its third stage draws crowbar
+  current meanwhile (open; it matters only while the ring starts slowly).
 
-## benches
+## loop bench
 - **The ring table took 14 minutes** (97 transients) when the loop bench ran the ring's own block
-  deck. Fix: the loop bench measures every band at the window centre, then only the bands it uses.
+  deck. Fix: the loop bench measures every band at the window centre, then only the band it uses.
 - **Chained TSPC stages have no operating point** with their clock held (a single stage converges).
   Fix in the loop bench's decks: a 1 GΩ shunt on every node (`rshunt`), leaking at most 0.7 nA.
+- **The oscillator block has no operating point** in a transient's start, and starting it from zero
+  (`uic`) left the bias and the transconductor's input node unbiased for over 12 ns (the FLL ran
+  VTUNE to the rail; a supply ramp kicked the bias's compensation capacitors the same way). Fix: the
+  bias and transconductor's operating point alone, as `.nodeset` guesses, lets an `op` analysis of
+  the whole block converge; the transient starts (`uic`) from that operating point, node by node.
+- **Steps over 2 ps abort** ("timestep too small") on the first-cut blocks at the kit's models, so
+  every transistor deck is bound to 2 ps steps, which sets the cost of the loop's decks (review
+  table, Cost of the benches).
+- **Open: the all-transistor loop costs about 30 s of CPU a nanosecond** at tt (5 ns of `pll_core`
+  from zero in 152 s, 2 ps steps, one thread), so the 40-cycle deck (about 200 ns) would take about
+  100 minutes against a bench's 30. Cause: the first-cut leaves hold 1327 transistors (converter
+  296 with its trim decoder and switches, pump 278 in four-high unit stacks, counter 198 in static
+  flip-flops, integrator 161, ring 115) where the plan's cost (design review R8) counted about 300.
+  The pump also has no DC solution and its replica loop settles over about 1 µs from zero. Fix
+  owed: fewer, larger devices where the leaves' static logic and stacks allow, and a start of the
+  all-transistor decks from the operating point of each block.
