@@ -150,12 +150,14 @@ def ring_table():
 
 
 def divider_delays():
-    """Step 2: delays of D2, D4, D8 and the counter (M = 12) on a 6 GHz clock, transistors."""
-    body = SUPPLY + SHUNT + codes("m", 12, 4) + (
+    """Step 2: delays of D2, D4, D8 and the counter (M = 12) on a 6 GHz clock, transistors. The
+    chained TSPC stages have no operating point at the hot corners, so the deck starts from zero
+    with the supply ramped over 20 ps, as the divider's block deck does."""
+    body = "Vdd vdd 0 pwl(0 0 20p {vdd})\n" + SHUNT + codes("m", 12, 4) + (
         "Vck osc 0 pulse(0 {vdd} 100p 8p 8p 75.33p 166.67p)\n"
         "Xd2 osc q2 q2b vdd 0 div2\nXd4 q2 ck4 ck4b vdd 0 div2\nXd8 ck4 ck8 ck8b vdd 0 div2\n"
         "Xcnt q2 m3 m2 m1 m0 fb vdd 0 cnt\n"
-        ".tran 0.5p 14n\n.control\nset numdgt=15\nset wr_singlescale\nrun\n"
+        ".tran 0.5p 14n 0 1p uic\n.control\nset numdgt=15\nset wr_singlescale\nrun\n"
         "wrdata div_delays.txt v(osc) v(q2) v(ck4) v(ck8) v(fb)\n.endc\n.end\n")
     run_deck("div_delays", deck_head("divider delays") + body)
     t, (osc, q2, ck4, ck8, fb) = wr("div_delays.txt")
