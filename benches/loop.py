@@ -10,9 +10,10 @@ here, at this corner.
      centre, then over VTUNE in the band for N = 24; its fine gain there;
   2. dividers: the delays of D2, D4, D8 and the counter on a 6 GHz clock, transistors;
   3. FLL: the oscillator block (transistor bias, transconductor, converter, integrator, window
-     comparator; the ring and dividers behavioural on the table of step 1) started from zero with
-     FRST held, released at the trim code that 1/(R*C) predicts: where VTUNE settles (inside
-     VL..VH), f(VMID) and its trim error, and the step of f for +10 mV of VCTRL (design review R6).
+     comparator; the ring and dividers behavioural on the table of step 1) started from its
+     operating point with FRST held (guessed from the bias's own), released at the trim code that
+     1/(R*C) predicts: where VTUNE settles (inside VL..VH), f(VMID) and its trim error, and the
+     step of f for +10 mV of VCTRL (design review R6).
 
 Not run yet (their rows stand in signoff/pending, with the reason): the settling deck with the
 ring and dividers behavioural (500 reference cycles), the 40-cycle all-transistor deck and the
