@@ -20,8 +20,8 @@ covers it here, or "owed" with its row in `signoff/pending`.
 
 ## Cost of the benches (R8)
 
-Counted time points and ngspice CPU seconds of each deck of bench `loop`, one thread, from the CI run of commit 47aed30 on a clean clone (`bash .ci/run`, 2026-12-20, 18:38 to 18:55, 17 minutes on 8 cores, SIGNOFF OPEN; table copied from that run's `spec/table.md`)
-(`cost_DECK_points` and `cost_DECK_cpu_s` in the bench's log at each corner). The bench took about
+Counted time points and ngspice CPU seconds of each deck of bench `loop`, one thread, from the CI run of commit 47aed30 on a clean clone (`bash .ci/run`, 2026-12-20, 18:38 to 18:55,
+SIGNOFF OPEN), as `cost_DECK_points` and `cost_DECK_cpu_s` in the bench's log at each corner. The bench took about
 18 minutes a corner; the whole `signoff run`, the five corners side by side, 17 minutes of wall time
 on 8 cores (R8).
 
