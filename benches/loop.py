@@ -37,7 +37,6 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import pllmeas  # noqa: E402
 import ringfit  # noqa: E402
 
-VL, VH = 0.30 / 0.70, 0.50 / 0.70       # inner window as fractions of VDD (architecture, wcomp)
 TRIM_STEP = 1.047                       # geometric Cf step (architecture, f2v)
 TRIM_MID = 8
 LEAVES_TOP = ["osc_block.spice", "pll_core.spice", "ring_beh.spice"]
@@ -139,14 +138,14 @@ def ring_deck(title, bands, points_mv):
 
 def ring_table():
     """Step 1: the transistor ring at this corner: every band at the window centre, then the
-    bands that serve N = 24 (6.0 GHz) and N = 30 (7.5 GHz) over VTUNE."""
+    band that serves N = 24 (6.0 GHz) over VTUNE."""
     log = run_deck("ring_bands", ring_deck("ring: every band at the window centre", range(8), (400,)))
     centre = pllmeas.parse_figures(log)
     fc = {b: centre[f"f_b{b}_v400"] for b in range(8)}
     for b, f in fc.items():
         print(f"ring_f_b{b}_centre_ghz = {f:.4f}")
-    near = sorted({min(fc, key=lambda b: abs(fc[b] - 6.0)), min(fc, key=lambda b: abs(fc[b] - 7.5))})
-    log = run_deck("ring_table", ring_deck("ring: tuning of the bands used", near, RING_MV))
+    near = min(fc, key=lambda b: abs(fc[b] - 6.0))
+    log = run_deck("ring_table", ring_deck("ring: tuning of the band used", (near,), RING_MV))
     return ringfit.parse_ring_figures(log, VDD)
 
 
@@ -248,7 +247,7 @@ def predicted_trim():
 
 def main():
     print(f"loop bench at {CORNER}, vdd = {VDD}")
-    vl, vh = VL * VDD, VH * VDD
+    vl, vmid, vh = ringfit.window(VDD)
     # 1. ring table, 2. divider delays
     table = ring_table()
     delays = divider_delays()
@@ -257,7 +256,7 @@ def main():
     band24 = ringfit.choose_band(table, 6.0, VDD)
     print(f"band_n24 = {band24}")
     v24, f24 = table[band24]
-    print(f"ring_kring_n24_ghz_per_v = {ringfit.kring(v24, f24, (vl + vh) / 2):.4f}")
+    print(f"ring_kring_n24_ghz_per_v = {ringfit.kring(v24, f24, vmid):.4f}")
     behavioural_table(table, band24)
     # 3. FLL released from reset at the predicted trim code; +10 mV of VCTRL (design review R6)
     trim = predicted_trim()
