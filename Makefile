@@ -13,11 +13,6 @@ build/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/devices/*.sym)
 	$(XSCHEM) -o build -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 
-# The leaf schematics and symbols are generated: xschem/gen/LEAF.py writes xschem/LEAF.sch and xschem/LEAF.sym.
-.PHONY: schematics
-schematics:
-	@set -e; for leaf in $(LEAVES); do echo "python3 xschem/gen/$$leaf.py"; python3 xschem/gen/$$leaf.py; done
-
 signoff: netlists
 	signoff run signoff/pll.toml
 
