@@ -1,97 +1,156 @@
-gm bench: transconductor output current into an ideal source at VMID, VCTRL 0.25..0.45 V, M = 10, 12, 15
-* Three copies of the cell, one for each offset code; each output is held at VMID by its own source.
-* The current drawn out of the output is -i(Vs..). Io per unit from M = 15 minus M = 10; gm at VMID from +-10 mV.
+gm bench: the transconductor's output current, its gain, linearity, compliance and noise
+* The leaf gm draws I(GMO) = M*Io + Iq + gm*(VCTRL - VMID) out of GMO (architecture, Blocks and ports: gm).
+* IBGM is an ideal source of 22.5 uA*(VDD/0.7)/rscale (the bias's contract value, Vpk/(2*Rio)); each copy's output
+* GMO is held by its own source. Copies: M = 10 (1010), 12 (1100), 15 (1111) and 0 (the transconductor alone).
+* Figures (contract levels are ratiometric to VDD; "0.33..0.56 V" are their values at 0.70 V):
+*   gm_io_ua           Io from the increment (I15 - I10)/5 at VCTRL = VMID, against 45 uA*(VDD/0.7)/rscale (gm_io_err_pct)
+*   gm_iq_ua           the transconductor's quiescent current (M = 0, VCTRL = VMID); gm_iq_over_io = Iq/Io
+*   gm_ms              gm at VMID (+-10 mV, M = 12); gm_over_io_per_v = gm/Io; gm_kosc_unit_ghz_per_v = 2*fref*gm/Io
+*   gm_kosc_m10/12/15  2*fref*gm*M/I(GMO)(VMID): the block gain after trim at that M, Iq included
+*   gm_lin_*           secant gm over VCTRL 0.25..0.35 and 0.35..0.45 V (scaled) against gm at VMID, in %
+*   gm_compl_pct       change of I(GMO) at M = 12, VCTRL = VMID, GMO from 0.33 to 0.56 V (scaled), in % of I(VMID)
+*   gm_offset_gm_over_id  gm/Id of the offset units (M = 15, the gate line moved +-5 mV by a source, less Iq)
+*   gm_in_noise_1mhz_nv   input-referred noise at 1 MHz, transconductor alone (M = 0); budget 8 nV/rtHz
+*   gm_in_noise_m12_1mhz_nv  the same with the 12 offset units on (their noise referred through gm); the IBGM
+*                      source is noiseless here (the bias's own noise is the bias bench's)
 Vdd vdd 0 {vdd}
-Vmid vmid 0 {vdd/2}
-Vctrl vctrl 0 dc {vdd/2} ac 1
+Vmid vmid 0 {0.35/0.7*vdd}
+Vctrl vctrl 0 dc {0.35/0.7*vdd} ac 1
 Vone one 0 {vdd}
-Ib10 0 ib10 {20u*vdd/0.7/rscale}
-Ib12 0 ib12 {20u*vdd/0.7/rscale}
-Ib15 0 ib15 {20u*vdd/0.7/rscale}
-Vs10 s10 0 {vdd/2}
-Vs12 s12 0 {vdd/2}
-Vs15 s15 0 {vdd/2}
-Vs0 s0 0 {vdd/2}
-Ib0 0 ib0 {20u*vdd/0.7/rscale}
-* M = 10 (1010), 12 (1100), 15 (1111)
+Ib10 0 ib10 {22.5u*vdd/0.7/rscale}
+Ib12 0 ib12 {22.5u*vdd/0.7/rscale}
+Ib15 0 ib15 {22.5u*vdd/0.7/rscale}
+Ib0 0 ib0 {22.5u*vdd/0.7/rscale}
+Vs10 s10 0 {0.35/0.7*vdd}
+Vs12 s12 0 {0.35/0.7*vdd}
+Vs15 s15 0 {0.35/0.7*vdd}
+Vs0 s0 0 {0.35/0.7*vdd}
 X10 vctrl vmid one 0 one 0 ib10 s10 vdd 0 gm
 X12 vctrl vmid one one 0 0 ib12 s12 vdd 0 gm
 X15 vctrl vmid one one one one ib15 s15 vdd 0 gm
-H12 nout 0 Vs12 1
-* M = 0 (not a code in use): the pair alone, for its noise
 X0 vctrl vmid 0 0 0 0 ib0 s0 vdd 0 gm
+* gate line of a fifth copy driven by a source (set from the M = 15 operating point), VCTRL at 0: the units alone
+Vgl gl 0 0.45
+Vsg sg 0 {0.35/0.7*vdd}
+Vz z 0 0
+Xg z vmid one one one one gl sg vdd 0 gm
+* output currents as voltages for .noise
+H12 nout 0 Vs12 1
 H0 nout0 0 Vs0 1
 .control
 op
+let vdd = v(vdd)
 let vm = v(vmid)
+let vgl0 = v(ib15)
+let glo = vgl0 - 0.005
+let ghi = vgl0 + 0.005
 let vlo = vm - 0.01
 let vhi = vm + 0.01
-let vm10 = vm - 0.1
-let vp10 = vm + 0.1
+let v25 = 0.25/0.7*vdd
+let v45 = 0.45/0.7*vdd
+let c33 = 0.33/0.7*vdd
+let c56 = 0.56/0.7*vdd
+let iq = -i(Vs0)
+let a10 = -i(Vs10)
+let a12 = -i(Vs12)
+let a15 = -i(Vs15)
+let io = (a15 - a10)/5
+let ionom = 45e-6*vdd/0.7/v(prs)
+let io_ua = io*1e6
+let io_err = 100*(io/ionom - 1)
+let iq_ua = iq*1e6
+let iqio = iq/io
+let i10u = a10*1e6
+let i12u = a12*1e6
+let i15u = a15*1e6
+echo "gm_io_ua = $&io_ua"
+echo "gm_io_err_pct = $&io_err"
+echo "gm_iq_ua = $&iq_ua"
+echo "gm_iq_over_io = $&iqio"
+echo "gm_i_m10_ua = $&i10u"
+echo "gm_i_m12_ua = $&i12u"
+echo "gm_i_m15_ua = $&i15u"
 set vm = "$&vm"
 set vlo = "$&vlo"
 set vhi = "$&vhi"
-set vm10 = "$&vm10"
-set vp10 = "$&vp10"
-* input-referred noise at 1 MHz and 100 MHz: M = 12 (offset units and pair), then the pair alone (M = 0)
-noise v(nout) Vctrl dec 10 1e5 1e9
+set v25 = "$&v25"
+set v45 = "$&v45"
+set c33 = "$&c33"
+set c56 = "$&c56"
+set vgl0 = "$&vgl0"
+set glo = "$&glo"
+set ghi = "$&ghi"
+set io = "$&io"
+set a10 = "$&a10"
+set a12 = "$&a12"
+set a15 = "$&a15"
+alter Vgl dc = $vgl0
+* input-referred noise at 1 MHz: the transconductor alone (M = 0), then M = 12
+noise v(nout0) Vctrl dec 10 1e5 1e8
 setplot noise1
-let n1m = inoise_spectrum[10]*1e9
-let n100m = inoise_spectrum[30]*1e9
+* point 10 of dec 10 from 100 kHz is 1 MHz (printed as gm_noise_freq_hz)
 let fchk = frequency[10]
-echo "gm_noise_check_freq_hz = $&fchk"
-echo "gm_in_noise_1mhz_nv = $&n1m"
-echo "gm_in_noise_100mhz_nv = $&n100m"
-noise v(nout0) Vctrl dec 10 1e5 1e9
+echo "gm_noise_freq_hz = $&fchk"
+let n0nv = inoise_spectrum[10]*1e9
+echo "gm_in_noise_1mhz_nv = $&n0nv"
+noise v(nout) Vctrl dec 10 1e5 1e8
 setplot noise3
-let p1m = inoise_spectrum[10]*1e9
-let p100m = inoise_spectrum[30]*1e9
-echo "gm_pair_in_noise_1mhz_nv = $&p1m"
-echo "gm_pair_in_noise_100mhz_nv = $&p100m"
-dc Vctrl 0.2 0.5 0.005
+let n12nv = inoise_spectrum[10]*1e9
+let on12pa = onoise_spectrum[10]*1e12
+echo "gm_in_noise_m12_1mhz_nv = $&n12nv"
+echo "gm_out_noise_m12_1mhz_pa = $&on12pa"
+* transfer: VCTRL swept, all copies
+dc Vctrl 0.15 0.55 0.0025
 let i10 = -i(Vs10)
 let i12 = -i(Vs12)
 let i15 = -i(Vs15)
-meas dc a10 find i10 at=$vm
-meas dc a12 find i12 at=$vm
-meas dc a15 find i15 at=$vm
+meas dc l10 find i10 at=$vlo
+meas dc h10 find i10 at=$vhi
 meas dc l12 find i12 at=$vlo
 meas dc h12 find i12 at=$vhi
-meas dc e1 find i12 at=$vm10
-meas dc e2 find i12 at=$vp10
-meas dc c25 find i12 at=0.25
-meas dc c45 find i12 at=0.45
-let io = (a15 - a10)/5
+meas dc l15 find i15 at=$vlo
+meas dc h15 find i15 at=$vhi
+meas dc b25 find i12 at=$v25
+meas dc b45 find i12 at=$v45
+meas dc bm find i12 at=$vm
 let gm = (h12 - l12)/0.02
-let gmlo = (a12 - e1)/0.1
-let gmhi = (e2 - a12)/0.1
-let io_ua = io*1e6
+let gm10 = (h10 - l10)/0.02
+let gm15 = (h15 - l15)/0.02
+let glo_s = (bm - b25)/($vm - $v25)
+let ghi_s = (b45 - bm)/($v45 - $vm)
+let lin_lo = 100*(glo_s/gm - 1)
+let lin_hi = 100*(ghi_s/gm - 1)
 let gm_ms = gm*1e3
-let kosc = 2*0.25*gm/io
-let lin = 100*(gmhi/gmlo - 1)
-let off12 = 100*(a12/(12*io) - 1)
-let i25 = c25*1e6
-let i45 = c45*1e6
-let gmid = io/(0.15)
-echo "gm_io_ua = $&io_ua"
+let gmio = gm/$io
+let kunit = 2*0.25*gm/$io
+let k10 = 2*0.25*gm10*10/$a10
+let k12 = 2*0.25*gm*12/$a12
+let k15 = 2*0.25*gm15*15/$a15
 echo "gm_ms = $&gm_ms"
-echo "gm_kosc_ghz_per_v = $&kosc"
-echo "gm_i12_vctrl025_ua = $&i25"
-echo "gm_i12_vctrl045_ua = $&i45"
-echo "gm_lin_hi_over_lo_pct = $&lin"
-echo "gm_m12_over_12io_pct = $&off12"
-* output-voltage sensitivity: M = 12, VCTRL = VMID, output VMID -0.1..+0.1 V (sweep 0.2..0.5 V)
-dc Vs12 0.2 0.5 0.005
-let j12 = -i(Vs12)
-meas dc o1 find j12 at=$vm10
-meas dc o2 find j12 at=$vp10
-meas dc o0 find j12 at=$vm
-let gout = (o2 - o1)/0.2
-let gout_us = gout*1e6
-let gout_pct = 100*(o2 - o1)/o0
-let olow = 100*(o1/o0 - 1)
-echo "gm_gout_us = $&gout_us"
-echo "gm_out_change_pct_over_0v2 = $&gout_pct"
-echo "gm_out_low_edge_pct = $&olow"
+echo "gm_over_io_per_v = $&gmio"
+echo "gm_kosc_unit_ghz_per_v = $&kunit"
+echo "gm_kosc_m10_ghz_per_v = $&k10"
+echo "gm_kosc_m12_ghz_per_v = $&k12"
+echo "gm_kosc_m15_ghz_per_v = $&k15"
+echo "gm_lin_lo_pct = $&lin_lo"
+echo "gm_lin_hi_pct = $&lin_hi"
+* gain of the offset units: their gate line moved by +-5 mV (VCTRL at 0, so the transconductor is off)
+dc Vgl $glo $ghi 0.0025
+let ig = -i(Vsg)
+meas dc g1 find ig at=$glo
+meas dc g2 find ig at=$ghi
+meas dc g0 find ig at=$vgl0
+let ounits = (g2 - g1)/0.01/g0
+echo "gm_offset_gm_over_id = $&ounits"
+* compliance: M = 12, VCTRL = VMID, GMO swept
+dc Vs12 0.15 0.65 0.0025
+let k12 = -i(Vs12)
+meas dc k33 find k12 at=$c33
+meas dc k56 find k12 at=$c56
+meas dc km find k12 at=$vm
+let compl = 100*(k56 - k33)/km
+echo "gm_compl_pct = $&compl"
+rusage time
 .endc
+Vprs prs 0 {rscale}
 .end
