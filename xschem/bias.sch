@@ -9,8 +9,8 @@ Ports: EN FAST IBIAS IBGM VREF VMID VH VL VHH VLL VDD VSS.
 Polarity (architecture, Polarity): none of its own; IBIAS and IBGM are sourced (flow out of the pins into the receivers' diodes).
 Ladder: 14 units of 2k*rscale from VDD to a foot switch on EN: VHH 11/14, VH 10/14, mid 7/14, VL 6/14, VLL 5/14 of VDD
   (0.55, 0.50, 0.35, 0.30, 0.25 V at 0.70 V); VH VL VHH VLL go to comparator gates only.
-Filter: the mid tap through 80k*rscale into 20p*cscale (100 kHz) gives VMF, the one reference of both followers;
-  FAST high shorts the 80k (an NMOS at 0.35 V, fully on) for start-up.
+Filter: the mid tap through 320k*rscale into 5p*cscale (100 kHz) gives VMF, the one reference of both followers;
+  FAST high shorts the 320k (an NMOS at 0.35 V, fully on) for start-up.
 VMID: OTA follower of VMF (10 uA), 10p*cscale decoupling; carries only the preset and leakage.
 VREF: a flipped-voltage follower: common-gate PMOS N19 (120 uA) senses VREF and drives the gate Y of the pass device
   N22 (rvt, 600 fins) through a node of low resistance, so the loop is one fast stage against 200p*cscale of
@@ -20,9 +20,9 @@ IBGM and IBIAS: an OTA holds node Q at VMID under Rio = 17.78k*rscale hung from 
   Vpk/Rio = 11.25 uA*(VDD/0.7)/rscale (Vpk = VREF - VMID); N32 copies it into a stacked PMOS diode whose copies source
   IBGM = 2*Vpk/Rio = 22.5 uA (the transconductor's Io = 2*IBGM, so Vpk cancels in f(VMID)) and
   IBIAS = 11/12*Vpk/Rio = 10.31 uA*(VDD/0.7)/rscale, a current VDD/Rb with Rb = 67.9k*rscale (Icp*R free of the R spread).
-EN low: ENB high pulls NB (every NMOS tail, the FVF's sink and preload) and GQ to VSS, opens the master resistor and
-  the ladder; PMOS on EN pull Y and PD to VDD. Every current is off.
-Budget: about 50 transistors; quiescent about 0.3 mA (VREF's preload and sink are most of it).} 0 -800 0 0 0.3 0.3 {}
+EN low: no inverter; NB's resistor hangs from EN, so every NMOS tail, the FVF's sink and preload stop; the ladder's foot opens,
+  its taps float to VDD, and VLL at VDD turns N33 on (GQ to VSS); PMOS on EN pull Y and PD to VDD. Every current is off.
+Budget: about 50 transistors (36 here); quiescent about 0.4 mA (VREF's preload and sink are most of it).} 0 -800 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=EN}
 C {ipin.sym} 0 30 0 0 {name=p2 lab=FAST}
 C {opin.sym} 0 60 0 0 {name=p3 lab=IBIAS}
@@ -35,27 +35,10 @@ C {opin.sym} 0 240 0 0 {name=p9 lab=VHH}
 C {opin.sym} 0 270 0 0 {name=p10 lab=VLL}
 C {iopin.sym} 0 300 0 0 {name=p11 lab=VDD}
 C {iopin.sym} 0 330 0 0 {name=p12 lab=VSS}
-C {pfet.sym} 300 0 0 0 {name=N1 model=pmos_rvt nfin=2}
-C {lab_pin.sym} 320 30 0 0 {name=l1 lab=ENB}
-C {lab_pin.sym} 280 0 0 0 {name=l2 lab=EN}
-C {lab_pin.sym} 320 -30 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} 320 0 0 0 {name=l4 lab=VDD}
-T {ENB = not EN: the enable's own inverter, drives three switch gates} 350 -25 0 0 0.15 0.15 {}
-C {nfet.sym} 300 140 0 0 {name=N2 model=nmos_rvt nfin=2}
-C {lab_pin.sym} 320 110 0 0 {name=l5 lab=ENB}
-C {lab_pin.sym} 280 140 0 0 {name=l6 lab=EN}
-C {lab_pin.sym} 320 170 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 320 140 0 0 {name=l8 lab=VSS}
-C {pfet.sym} 300 280 0 0 {name=N3 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 320 310 0 0 {name=l9 lab=NR}
-C {lab_pin.sym} 280 280 0 0 {name=l10 lab=ENB}
-C {lab_pin.sym} 320 250 0 0 {name=l11 lab=VDD}
-C {lab_pin.sym} 320 280 0 0 {name=l12 lab=VDD}
-T {head switch of the master resistor: a few mV at 10 uA} 350 255 0 0 0.15 0.15 {}
 C {res.sym} 300 420 0 0 {name=R1 value=\{37k*rscale\}}
-C {lab_pin.sym} 300 390 0 0 {name=l13 lab=NR}
+C {lab_pin.sym} 300 390 0 0 {name=l13 lab=EN}
 C {lab_pin.sym} 300 450 0 0 {name=l14 lab=NB}
-T {master: (0.7 - 0.33 V)/37k = 10 uA into the NB diode} 350 395 0 0 0.15 0.15 {}
+T {master: hung from EN itself (a logic level at VDD): (0.7 - 0.33 V)/37k = 10 uA into the NB diode; EN low takes NB to VSS} 350 395 0 0 0.15 0.15 {}
 C {nfet.sym} 300 560 0 0 {name=N4 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 320 530 0 0 {name=l15 lab=NB}
 C {lab_pin.sym} 280 560 0 0 {name=l16 lab=NB}
@@ -67,12 +50,6 @@ C {lab_pin.sym} 320 670 0 0 {name=l19 lab=NBM}
 C {lab_pin.sym} 280 700 0 0 {name=l20 lab=NB}
 C {lab_pin.sym} 320 730 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 320 700 0 0 {name=l22 lab=VSS}
-C {nfet.sym} 300 840 0 0 {name=N6 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 320 810 0 0 {name=l23 lab=NB}
-C {lab_pin.sym} 280 840 0 0 {name=l24 lab=ENB}
-C {lab_pin.sym} 320 870 0 0 {name=l25 lab=VSS}
-C {lab_pin.sym} 320 840 0 0 {name=l26 lab=VSS}
-T {EN low: NB to VSS, every NMOS tail off} 350 815 0 0 0.15 0.15 {}
 C {res.sym} 300 980 0 0 {name=R2 value=\{6k*rscale\}}
 C {lab_pin.sym} 300 950 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 300 1010 0 0 {name=l28 lab=VHH}
@@ -103,11 +80,11 @@ C {lab_pin.sym} 280 1820 0 0 {name=l40 lab=EN}
 C {lab_pin.sym} 320 1850 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 320 1820 0 0 {name=l42 lab=VSS}
 T {ladder foot on EN, 32 fins: about 50 ohm, 0.2 % of the ladder} 350 1795 0 0 0.15 0.15 {}
-C {res.sym} 800 0 0 0 {name=R8 value=\{80k*rscale\}}
+C {res.sym} 800 0 0 0 {name=R8 value=\{320k*rscale\}}
 C {lab_pin.sym} 800 -30 0 0 {name=l43 lab=VM}
 C {lab_pin.sym} 800 30 0 0 {name=l44 lab=VMF}
-T {reference filter: 80k x 20p = 1.6 us, 100 kHz; 80k against the 7k ladder keeps the OTAs' gate leakage (tens of nA) to a few mV} 850 -25 0 0 0.15 0.15 {}
-C {capa.sym} 800 140 0 0 {name=C1 value=\{20p*cscale\}}
+T {reference filter: 320k x 5p = 1.6 us, 100 kHz; 5p against the ladder's 7k settles in about 0.2 us with FAST} 850 -25 0 0 0.15 0.15 {}
+C {capa.sym} 800 140 0 0 {name=C1 value=\{5p*cscale\}}
 C {lab_pin.sym} 800 110 0 0 {name=l45 lab=VMF}
 C {lab_pin.sym} 800 170 0 0 {name=l46 lab=VSS}
 C {nfet.sym} 800 280 0 0 {name=N8 model=nmos_slvt nfin=32}
@@ -115,7 +92,7 @@ C {lab_pin.sym} 820 250 0 0 {name=l47 lab=VM}
 C {lab_pin.sym} 780 280 0 0 {name=l48 lab=FAST}
 C {lab_pin.sym} 820 310 0 0 {name=l49 lab=VMF}
 C {lab_pin.sym} 820 280 0 0 {name=l50 lab=VSS}
-T {FAST bypass, slvt 32 fins: discharges the 20p from VDD in about 0.1 us at start-up} 850 255 0 0 0.15 0.15 {}
+T {FAST bypass, slvt 32 fins: a few kohm against 320k} 850 255 0 0 0.15 0.15 {}
 C {nfet.sym} 800 420 0 0 {name=N9 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 820 390 0 0 {name=l51 lab=TM}
 C {lab_pin.sym} 780 420 0 0 {name=l52 lab=NB}
@@ -134,12 +111,12 @@ C {lab_pin.sym} 780 700 0 0 {name=l60 lab=VMID}
 C {lab_pin.sym} 820 730 0 0 {name=l61 lab=TM}
 C {lab_pin.sym} 820 700 0 0 {name=l62 lab=VSS}
 C {pfet.sym} 800 840 0 0 {name=N12 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 820 870 0 0 {name=l63 lab=AM}
+C {lab_pin.sym} 820 870 0 0 {name=l63 lab=AMA}
 C {lab_pin.sym} 780 840 0 0 {name=l64 lab=AM}
 C {lab_pin.sym} 820 810 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 820 840 0 0 {name=l66 lab=VDD}
 C {pfet.sym} 800 980 0 0 {name=N13 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 820 1010 0 0 {name=l67 lab=VMID}
+C {lab_pin.sym} 820 1010 0 0 {name=l67 lab=VMA}
 C {lab_pin.sym} 780 980 0 0 {name=l68 lab=AM}
 C {lab_pin.sym} 820 950 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 820 980 0 0 {name=l70 lab=VDD}
@@ -166,12 +143,12 @@ C {lab_pin.sym} 820 1570 0 0 {name=l83 lab=TR}
 C {lab_pin.sym} 820 1540 0 0 {name=l84 lab=VSS}
 T {divided VREF on the output side: VREF up, G1 down} 850 1515 0 0 0.15 0.15 {}
 C {pfet.sym} 800 1680 0 0 {name=N17 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 820 1710 0 0 {name=l85 lab=AR}
+C {lab_pin.sym} 820 1710 0 0 {name=l85 lab=ARA}
 C {lab_pin.sym} 780 1680 0 0 {name=l86 lab=AR}
 C {lab_pin.sym} 820 1650 0 0 {name=l87 lab=VDD}
 C {lab_pin.sym} 820 1680 0 0 {name=l88 lab=VDD}
 C {pfet.sym} 800 1820 0 0 {name=N18 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 820 1850 0 0 {name=l89 lab=G1}
+C {lab_pin.sym} 820 1850 0 0 {name=l89 lab=G1A}
 C {lab_pin.sym} 780 1820 0 0 {name=l90 lab=AR}
 C {lab_pin.sym} 820 1790 0 0 {name=l91 lab=VDD}
 C {lab_pin.sym} 820 1820 0 0 {name=l92 lab=VDD}
@@ -186,7 +163,7 @@ T {divider 40k/70k: DV = 7/11 VREF, compared at the mid level (an NMOS pair has 
 C {res.sym} 1300 280 0 0 {name=R10 value=\{70k*rscale\}}
 C {lab_pin.sym} 1300 250 0 0 {name=l97 lab=DV}
 C {lab_pin.sym} 1300 310 0 0 {name=l98 lab=VSS}
-C {pfet.sym} 1300 420 0 0 {name=N19 model=pmos_lvt nfin=128}
+C {pfet.sym} 1300 420 0 0 {name=N19 model=pmos_slvt nfin=128}
 C {lab_pin.sym} 1320 450 0 0 {name=l99 lab=Y}
 C {lab_pin.sym} 1280 420 0 0 {name=l100 lab=G1}
 C {lab_pin.sym} 1320 390 0 0 {name=l101 lab=VREF}
@@ -252,12 +229,12 @@ C {lab_pin.sym} 1780 0 0 0 {name=l140 lab=VMID}
 C {lab_pin.sym} 1820 30 0 0 {name=l141 lab=TI}
 C {lab_pin.sym} 1820 0 0 0 {name=l142 lab=VSS}
 C {pfet.sym} 1800 140 0 0 {name=N29 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 1820 170 0 0 {name=l143 lab=AI}
+C {lab_pin.sym} 1820 170 0 0 {name=l143 lab=AIA}
 C {lab_pin.sym} 1780 140 0 0 {name=l144 lab=AI}
 C {lab_pin.sym} 1820 110 0 0 {name=l145 lab=VDD}
 C {lab_pin.sym} 1820 140 0 0 {name=l146 lab=VDD}
 C {pfet.sym} 1800 280 0 0 {name=N30 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 1820 310 0 0 {name=l147 lab=GQ}
+C {lab_pin.sym} 1820 310 0 0 {name=l147 lab=GQA}
 C {lab_pin.sym} 1780 280 0 0 {name=l148 lab=AI}
 C {lab_pin.sym} 1820 250 0 0 {name=l149 lab=VDD}
 C {lab_pin.sym} 1820 280 0 0 {name=l150 lab=VDD}
@@ -268,30 +245,30 @@ T {current loop's dominant pole; also filters VREF's packet ripple out of the re
 C {nfet.sym} 1800 560 0 0 {name=N31 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1820 530 0 0 {name=l153 lab=Q}
 C {lab_pin.sym} 1780 560 0 0 {name=l154 lab=GQ}
-C {lab_pin.sym} 1820 590 0 0 {name=l155 lab=VSS}
+C {lab_pin.sym} 1820 590 0 0 {name=l155 lab=SQ}
 C {lab_pin.sym} 1820 560 0 0 {name=l156 lab=VSS}
-T {sinks Vpk/Rio at Q = VMID} 1850 535 0 0 0.15 0.15 {}
+T {sinks Vpk/Rio at Q = VMID; R12 below it (0.1 V) makes the copy N32 deaf to its own Vds and lifts GQ near the OTA's diode level} 1850 535 0 0 0.15 0.15 {}
 C {nfet.sym} 1800 700 0 0 {name=N32 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1820 670 0 0 {name=l157 lab=PD}
 C {lab_pin.sym} 1780 700 0 0 {name=l158 lab=GQ}
-C {lab_pin.sym} 1820 730 0 0 {name=l159 lab=VSS}
+C {lab_pin.sym} 1820 730 0 0 {name=l159 lab=SP}
 C {lab_pin.sym} 1820 700 0 0 {name=l160 lab=VSS}
-T {1:1 copy; PD sits near 0.3 V, close to Q's 0.35 V} 1850 675 0 0 0.15 0.15 {}
+T {1:1 copy, degenerated by R13 like N31} 1850 675 0 0 0.15 0.15 {}
 C {nfet.sym} 1800 840 0 0 {name=N33 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 1820 810 0 0 {name=l161 lab=GQ}
-C {lab_pin.sym} 1780 840 0 0 {name=l162 lab=ENB}
+C {lab_pin.sym} 1780 840 0 0 {name=l162 lab=VLL}
 C {lab_pin.sym} 1820 870 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 1820 840 0 0 {name=l164 lab=VSS}
-T {EN low: GQ to VSS} 1850 815 0 0 0.15 0.15 {}
+T {EN low: the ladder floats to VDD, so VLL turns this on and pulls GQ to VSS; EN high, VLL = 0.25 V leaves it off (under 0.1 uA)} 1850 815 0 0 0.15 0.15 {}
 C {pfet.sym} 1800 980 0 0 {name=N34 model=pmos_lvt nfin=12}
 C {lab_pin.sym} 1820 1010 0 0 {name=l165 lab=PDM}
 C {lab_pin.sym} 1780 980 0 0 {name=l166 lab=PD}
 C {lab_pin.sym} 1820 950 0 0 {name=l167 lab=VDD}
 C {lab_pin.sym} 1820 980 0 0 {name=l168 lab=VDD}
-T {PMOS diode, two stacked 12-fin lvt: 11.25 uA} 1850 955 0 0 0.15 0.15 {}
+T {PMOS mirror input N34 (12 fins lvt, 11.25 uA) under the cascode N35 (gate at VLL), diode taken at PD: a low-voltage cascode mirror} 1850 955 0 0 0.15 0.15 {}
 C {pfet.sym} 1800 1120 0 0 {name=N35 model=pmos_lvt nfin=12}
 C {lab_pin.sym} 1820 1150 0 0 {name=l169 lab=PD}
-C {lab_pin.sym} 1780 1120 0 0 {name=l170 lab=PD}
+C {lab_pin.sym} 1780 1120 0 0 {name=l170 lab=VLL}
 C {lab_pin.sym} 1820 1090 0 0 {name=l171 lab=PDM}
 C {lab_pin.sym} 1820 1120 0 0 {name=l172 lab=VDD}
 C {pfet.sym} 1800 1260 0 0 {name=N36 model=pmos_lvt nfin=11}
@@ -299,10 +276,10 @@ C {lab_pin.sym} 1820 1290 0 0 {name=l173 lab=IBM}
 C {lab_pin.sym} 1780 1260 0 0 {name=l174 lab=PD}
 C {lab_pin.sym} 1820 1230 0 0 {name=l175 lab=VDD}
 C {lab_pin.sym} 1820 1260 0 0 {name=l176 lab=VDD}
-T {IBIAS: 11/12 of the diode, stacked like it} 1850 1235 0 0 0.15 0.15 {}
+T {IBIAS: 11/12 of the input, with its cascode N37 at VLL: flat over a 0.2..0.45 V pin} 1850 1235 0 0 0.15 0.15 {}
 C {pfet.sym} 1800 1400 0 0 {name=N37 model=pmos_lvt nfin=11}
 C {lab_pin.sym} 1820 1430 0 0 {name=l177 lab=IBIAS}
-C {lab_pin.sym} 1780 1400 0 0 {name=l178 lab=PD}
+C {lab_pin.sym} 1780 1400 0 0 {name=l178 lab=VLL}
 C {lab_pin.sym} 1820 1370 0 0 {name=l179 lab=IBM}
 C {lab_pin.sym} 1820 1400 0 0 {name=l180 lab=VDD}
 C {pfet.sym} 1800 1540 0 0 {name=N38 model=pmos_lvt nfin=24}
@@ -310,10 +287,10 @@ C {lab_pin.sym} 1820 1570 0 0 {name=l181 lab=IGM}
 C {lab_pin.sym} 1780 1540 0 0 {name=l182 lab=PD}
 C {lab_pin.sym} 1820 1510 0 0 {name=l183 lab=VDD}
 C {lab_pin.sym} 1820 1540 0 0 {name=l184 lab=VDD}
-T {IBGM: twice the diode, stacked like it} 1850 1515 0 0 0.15 0.15 {}
+T {IBGM: twice the input, with its cascode N39 at VLL} 1850 1515 0 0 0.15 0.15 {}
 C {pfet.sym} 1800 1680 0 0 {name=N39 model=pmos_lvt nfin=24}
 C {lab_pin.sym} 1820 1710 0 0 {name=l185 lab=IBGM}
-C {lab_pin.sym} 1780 1680 0 0 {name=l186 lab=PD}
+C {lab_pin.sym} 1780 1680 0 0 {name=l186 lab=VLL}
 C {lab_pin.sym} 1820 1650 0 0 {name=l187 lab=IGM}
 C {lab_pin.sym} 1820 1680 0 0 {name=l188 lab=VDD}
 C {pfet.sym} 1800 1820 0 0 {name=N40 model=pmos_rvt nfin=1}
@@ -323,12 +300,6 @@ C {lab_pin.sym} 1820 1790 0 0 {name=l191 lab=VDD}
 C {lab_pin.sym} 1820 1820 0 0 {name=l192 lab=VDD}
 T {EN low: the PMOS mirror's gate to VDD} 1850 1795 0 0 0.15 0.15 {}
 T {wire load (cwire) on every driven local net} 2300 -60 0 0 0.15 0.15 {}
-C {capa.sym} 2300 0 0 0 {name=CW1 value=\{cwire\}}
-C {lab_pin.sym} 2300 -30 0 0 {name=l193 lab=ENB}
-C {lab_pin.sym} 2300 30 0 0 {name=l194 lab=VSS}
-C {capa.sym} 2300 140 0 0 {name=CW2 value=\{cwire\}}
-C {lab_pin.sym} 2300 110 0 0 {name=l195 lab=NR}
-C {lab_pin.sym} 2300 170 0 0 {name=l196 lab=VSS}
 C {capa.sym} 2300 280 0 0 {name=CW3 value=\{cwire\}}
 C {lab_pin.sym} 2300 250 0 0 {name=l197 lab=NB}
 C {lab_pin.sym} 2300 310 0 0 {name=l198 lab=VSS}
@@ -404,3 +375,66 @@ C {lab_pin.sym} 2600 1570 0 0 {name=l244 lab=VSS}
 C {capa.sym} 2600 1680 0 0 {name=CW27 value=\{cwire\}}
 C {lab_pin.sym} 2600 1650 0 0 {name=l245 lab=IBGM}
 C {lab_pin.sym} 2600 1710 0 0 {name=l246 lab=VSS}
+T {upper halves of the OTA loads: each load is two stacked 4-fin lvt (a long device) for about twice the gain, so the
+systematic offsets (output level against the diode level over the gain) fall to about 1 mV} 2900 -100 0 0 0.15 0.15 {}
+C {pfet.sym} 2900 0 0 0 {name=N41 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 2920 -30 0 0 {name=l247 lab=AMA}
+C {lab_pin.sym} 2880 0 0 0 {name=l248 lab=AM}
+C {lab_pin.sym} 2920 30 0 0 {name=l249 lab=AM}
+C {lab_pin.sym} 2920 0 0 0 {name=l250 lab=VDD}
+C {pfet.sym} 2900 140 0 0 {name=N42 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 2920 110 0 0 {name=l251 lab=VMA}
+C {lab_pin.sym} 2880 140 0 0 {name=l252 lab=AM}
+C {lab_pin.sym} 2920 170 0 0 {name=l253 lab=VMID}
+C {lab_pin.sym} 2920 140 0 0 {name=l254 lab=VDD}
+C {pfet.sym} 2900 280 0 0 {name=N43 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 2920 250 0 0 {name=l255 lab=ARA}
+C {lab_pin.sym} 2880 280 0 0 {name=l256 lab=AR}
+C {lab_pin.sym} 2920 310 0 0 {name=l257 lab=AR}
+C {lab_pin.sym} 2920 280 0 0 {name=l258 lab=VDD}
+C {pfet.sym} 2900 420 0 0 {name=N44 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 2920 390 0 0 {name=l259 lab=G1A}
+C {lab_pin.sym} 2880 420 0 0 {name=l260 lab=AR}
+C {lab_pin.sym} 2920 450 0 0 {name=l261 lab=G1}
+C {lab_pin.sym} 2920 420 0 0 {name=l262 lab=VDD}
+C {pfet.sym} 2900 560 0 0 {name=N45 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 2920 530 0 0 {name=l263 lab=AIA}
+C {lab_pin.sym} 2880 560 0 0 {name=l264 lab=AI}
+C {lab_pin.sym} 2920 590 0 0 {name=l265 lab=AI}
+C {lab_pin.sym} 2920 560 0 0 {name=l266 lab=VDD}
+C {pfet.sym} 2900 700 0 0 {name=N46 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 2920 670 0 0 {name=l267 lab=GQA}
+C {lab_pin.sym} 2880 700 0 0 {name=l268 lab=AI}
+C {lab_pin.sym} 2920 730 0 0 {name=l269 lab=GQ}
+C {lab_pin.sym} 2920 700 0 0 {name=l270 lab=VDD}
+C {res.sym} 2900 840 0 0 {name=R12 value=\{8.9k*rscale\}}
+C {lab_pin.sym} 2900 810 0 0 {name=l271 lab=SQ}
+C {lab_pin.sym} 2900 870 0 0 {name=l272 lab=VSS}
+T {0.1 V at Vpk/Rio (both scale with VDD/R)} 2950 815 0 0 0.15 0.15 {}
+C {res.sym} 2900 980 0 0 {name=R13 value=\{8.9k*rscale\}}
+C {lab_pin.sym} 2900 950 0 0 {name=l273 lab=SP}
+C {lab_pin.sym} 2900 1010 0 0 {name=l274 lab=VSS}
+C {capa.sym} 3200 0 0 0 {name=CW28 value=\{cwire\}}
+C {lab_pin.sym} 3200 -30 0 0 {name=l275 lab=AMA}
+C {lab_pin.sym} 3200 30 0 0 {name=l276 lab=VSS}
+C {capa.sym} 3200 140 0 0 {name=CW29 value=\{cwire\}}
+C {lab_pin.sym} 3200 110 0 0 {name=l277 lab=VMA}
+C {lab_pin.sym} 3200 170 0 0 {name=l278 lab=VSS}
+C {capa.sym} 3200 280 0 0 {name=CW30 value=\{cwire\}}
+C {lab_pin.sym} 3200 250 0 0 {name=l279 lab=ARA}
+C {lab_pin.sym} 3200 310 0 0 {name=l280 lab=VSS}
+C {capa.sym} 3200 420 0 0 {name=CW31 value=\{cwire\}}
+C {lab_pin.sym} 3200 390 0 0 {name=l281 lab=G1A}
+C {lab_pin.sym} 3200 450 0 0 {name=l282 lab=VSS}
+C {capa.sym} 3200 560 0 0 {name=CW32 value=\{cwire\}}
+C {lab_pin.sym} 3200 530 0 0 {name=l283 lab=AIA}
+C {lab_pin.sym} 3200 590 0 0 {name=l284 lab=VSS}
+C {capa.sym} 3200 700 0 0 {name=CW33 value=\{cwire\}}
+C {lab_pin.sym} 3200 670 0 0 {name=l285 lab=GQA}
+C {lab_pin.sym} 3200 730 0 0 {name=l286 lab=VSS}
+C {capa.sym} 3200 840 0 0 {name=CW34 value=\{cwire\}}
+C {lab_pin.sym} 3200 810 0 0 {name=l287 lab=SQ}
+C {lab_pin.sym} 3200 870 0 0 {name=l288 lab=VSS}
+C {capa.sym} 3200 980 0 0 {name=CW35 value=\{cwire\}}
+C {lab_pin.sym} 3200 950 0 0 {name=l289 lab=SP}
+C {lab_pin.sym} 3200 1010 0 0 {name=l290 lab=VSS}
