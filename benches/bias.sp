@@ -1,11 +1,13 @@
 bias bench: levels, reference currents, VREF under a load step and under packets, start-up, power
 * The leaf bias (architecture, Blocks and ports: bias; design review L2).
-* X1: EN ramps from 10 to 60 ns (from the operating point with EN low, every current off; a 1 ns edge stops
+* One copy, X1: EN ramps from 10 to 60 ns (from the operating point with EN low, every current off; a 1 ns edge stops
 *     the run with "timestep too small" at node ENB, cause not found), FAST high until 400 ns;
-*     IBIAS into a diode NMOS (the pump's receiver), IBGM into the transconductor's degenerated diode (8 fins lvt,
-*     7.333k*rscale); ammeters in series. VREF: no load until 1.0 us, then a 0 -> 1 mA step (50 ps edge);
-*     from 1.5 us 1 mA DC is replaced by packets of the same mean at 3 GHz (trapezoids 20/80/20 ps, 333 fC each).
-* X2: EN high from the start; IBIAS and IBGM into sources swept 0.2..0.45 V after the transient (compliance).
+*     IBIAS and IBGM into sources at their receivers' levels (0.37 and 0.47 V, scaled with VDD) until 1.6 us, then both
+*     at 0.2 V (1.62..1.70 us) and at 0.45 V (1.72..1.80 us) for the compliance. VREF: no load until 1.0 us, then a
+*     0 -> 1 mA step (50 ps edge); from 1.5 us the 1 mA DC is replaced by packets of the same mean at 3 GHz
+*     (trapezoids 20/80/20 ps, 333 fC each) until 1.6 us, then 1 mA DC again.
+* (A second copy held on from the start, for the compliance by .dc, made the operating point fail at ss_cold:
+*  each copy alone converges, the two together did not; the compliance is taken in the transient instead.)
 * Figures (targets scale with the corner): IBIAS against 10.31 uA*(VDD/0.7)/rscale, IBGM against 22.5 uA*(VDD/0.7)/rscale,
 * levels against their ratio of VDD, printed in mV and as the same level at 0.70 V (x 0.7/VDD).
 *   bias_vref_step_err5_pct   (VREF(t_step + 5 ns) - final)/final, final = mean over 1.40..1.50 us: budget |.| <= 0.5 %
@@ -14,34 +16,25 @@ bias bench: levels, reference currents, VREF under a load step and under packets
 *   bias_vref_pkt_ripple_mv   peak to peak under the packets, 1.57..1.60 us; bias_vref_pkt_shift_mv their mean less the 1 mA DC value
 *   bias_startup_vref_ns      from EN to VREF's last exit from 0.5 % of its no-load value (FAST high until 400 ns);
 *   bias_startup_ibgm_ns      the same for IBGM (0.5 %)
-*   bias_power_uw             X1's supply at no load (0.90..0.99 us); bias_off_nw with EN low
+*   bias_power_uw             the supply at no load (0.90..0.99 us), IBIAS and IBGM included (delivered into
+*                             sources held by the bench); bias_off_nw with EN low
+*   bias_ibias_compl_pct, bias_ibgm_compl_pct  change of the current from a 0.2 V to a 0.45 V pin, in % of its value
 Vdd1 vdd1 0 {vdd}
-Vdd2 vdd2 0 {vdd}
 Ven en 0 pwl(0 0 10n 0 60n {vdd})
 Vfast fast 0 pwl(0 {vdd} 400n {vdd} 400.05n 0)
-Von on 0 {vdd}
-Voff off 0 0
 Vprs prs 0 {rscale}
 X1 en fast ib1 ig1 vref1 vmid1 vh1 vl1 vhh1 vll1 vdd1 0 bias
-X2 on off ib2 ig2 vref2 vmid2 vh2 vl2 vhh2 vll2 vdd2 0 bias
-* receivers of X1
-Vmb1 ib1 ib1d 0
-Nd1 ib1d ib1d 0 0 nmos_rvt nfin=4
-Vmg1 ig1 ig1d 0
-Nd2 ig1d ig1d ig1s 0 nmos_lvt nfin=8
-Rd2 ig1s 0 {7.333k*rscale}
-* X2 into sources, and its VREF at the 1 mA mean load
-Vb2 ib2 0 {0.3/0.7*vdd}
-Vg2 ig2 0 {0.45/0.7*vdd}
-Il2 vref2 0 1m
-* VREF loads of X1: the step (until 1.5 us), then the packets
-Il1 vref1 0 pwl(0 0 1u 0 1.00005u 1m 1.5u 1m 1.50005u 0)
+* receivers: sources at the receivers' levels, then the compliance ends
+Vmb1 ib1 0 pwl(0 {0.37/0.7*vdd} 1.6u {0.37/0.7*vdd} 1.62u 0.2 1.7u 0.2 1.72u 0.45)
+Vmg1 ig1 0 pwl(0 {0.47/0.7*vdd} 1.6u {0.47/0.7*vdd} 1.62u 0.2 1.7u 0.2 1.72u 0.45)
+* VREF loads: the step (until 1.5 us), the packets (1.5..1.6 us), then 1 mA DC
+Il1 vref1 0 pwl(0 0 1u 0 1.00005u 1m 1.5u 1m 1.50005u 0 1.6u 0 1.60005u 1m)
 Ipk vref1 0 pulse(0 3.333m 1.5u 20p 20p 80p 333.333p 300)
 .option method=trap
-.tran 0.1n 1.6u
+.tran 0.1n 1.8u
 .control
 set num_threads=1
-tran 0.1n 1.6u 0 0.1n
+tran 0.1n 1.8u 0 0.1n
 let vdd = mean(v(vdd1))
 let rsc = mean(v(prs))
 * operating levels at no load, 0.90..0.99 us
@@ -123,20 +116,14 @@ echo "bias_startup_vref_ns = $&ts_vref"
 echo "bias_startup_ibgm_ns = $&ts_ig"
 echo "bias_power_uw = $&pw"
 echo "bias_off_nw = $&poff"
-rusage time
-* compliance of the reference currents (X2, EN high), 0.2..0.45 V at the pin
-op
-let b0 = -i(Vb2)
-let g0 = -i(Vg2)
-set b0 = "$&b0"
-set g0 = "$&g0"
-dc Vb2 0.2 0.45 0.25
-let ibx = -i(Vb2)
-let ib_compl = 100*(ibx[1] - ibx[0])/$b0
+* compliance of the reference currents: pins at 0.2 V and at 0.45 V, against the value at the receiver's level
+meas tran m_ib20 avg i(vmb1) from=1.68u to=1.7u
+meas tran m_ib45 avg i(vmb1) from=1.78u to=1.8u
+meas tran m_ig20 avg i(vmg1) from=1.68u to=1.7u
+meas tran m_ig45 avg i(vmg1) from=1.78u to=1.8u
+let ib_compl = 100*(m_ib45 - m_ib20)/m_ib
+let ig_compl = 100*(m_ig45 - m_ig20)/m_ig
 echo "bias_ibias_compl_pct = $&ib_compl"
-dc Vg2 0.2 0.45 0.25
-let igx = -i(Vg2)
-let ig_compl = 100*(igx[1] - igx[0])/$g0
 echo "bias_ibgm_compl_pct = $&ig_compl"
 rusage time
 .endc

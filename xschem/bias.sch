@@ -87,12 +87,12 @@ T {reference filter: 320k x 5p = 1.6 us, 100 kHz; 5p against the ladder's 7k set
 C {capa.sym} 800 140 0 0 {name=C1 value=\{5p*cscale\}}
 C {lab_pin.sym} 800 110 0 0 {name=l45 lab=VMF}
 C {lab_pin.sym} 800 170 0 0 {name=l46 lab=VSS}
-C {nfet.sym} 800 280 0 0 {name=N8 model=nmos_slvt nfin=32}
+C {nfet.sym} 800 280 0 0 {name=N8 model=nmos_slvt nfin=8}
 C {lab_pin.sym} 820 250 0 0 {name=l47 lab=VM}
 C {lab_pin.sym} 780 280 0 0 {name=l48 lab=FAST}
 C {lab_pin.sym} 820 310 0 0 {name=l49 lab=VMF}
 C {lab_pin.sym} 820 280 0 0 {name=l50 lab=VSS}
-T {FAST bypass, slvt 32 fins: a few kohm against 320k} 850 255 0 0 0.15 0.15 {}
+T {FAST bypass, slvt 8 fins: a few kohm against 320k, small enough that its release barely kicks VMF} 850 255 0 0 0.15 0.15 {}
 C {nfet.sym} 800 420 0 0 {name=N9 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 820 390 0 0 {name=l51 lab=TM}
 C {lab_pin.sym} 780 420 0 0 {name=l52 lab=NB}
