@@ -11,10 +11,10 @@ Ladder: 14 units of 2k*rscale from VDD to a foot switch on EN: VHH 11/14, VH 10/
   (0.55, 0.50, 0.35, 0.30, 0.25 V at 0.70 V); VH VL VHH VLL go to comparator gates only.
 Filter: the mid tap through 320k*rscale into 5p*cscale (100 kHz) gives VMF, the one reference of both followers;
   FAST high shorts the 320k (an NMOS at 0.35 V, fully on) for start-up.
-VMID: OTA follower of VMF (10 uA), 10p*cscale decoupling; carries only the preset and leakage.
+VMID: OTA follower of VMF (about 16 uA), 2p*cscale decoupling; it sources or sinks at most its tail current; carries only the preset and leakage.
 VREF: a flipped-voltage follower: common-gate PMOS N19 (120 uA) senses VREF and drives the gate Y of the pass device
   N22 (rvt, 600 fins) through a node of low resistance, so the loop is one fast stage against 200p*cscale of
-  decoupling; a 150 uA preload keeps N22 near its load. A slow OTA (10 uA, 100f) sets N19's gate so that
+  decoupling; a 110 uA preload keeps N22 near its load. A slow OTA (10 uA, 100f) sets N19's gate so that
   VREF*(70k/110k) = VMF, i.e. VREF = 0.55/0.7*VDD. Budget: within 0.5 % of its final value 5 ns after a 0 -> 1 mA step.
 IBGM and IBIAS: an OTA holds node Q at VMID under Rio = 17.78k*rscale hung from VREF, so N31 sinks
   Vpk/Rio = 11.25 uA*(VDD/0.7)/rscale (Vpk = VREF - VMID); N32 copies it into a stacked PMOS diode whose copies source
@@ -120,10 +120,10 @@ C {lab_pin.sym} 820 1010 0 0 {name=l67 lab=VMA}
 C {lab_pin.sym} 780 980 0 0 {name=l68 lab=AM}
 C {lab_pin.sym} 820 950 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 820 980 0 0 {name=l70 lab=VDD}
-C {capa.sym} 800 1120 0 0 {name=C2 value=\{10p*cscale\}}
+C {capa.sym} 800 1120 0 0 {name=C2 value=\{2p*cscale\}}
 C {lab_pin.sym} 800 1090 0 0 {name=l71 lab=VMID}
 C {lab_pin.sym} 800 1150 0 0 {name=l72 lab=VSS}
-T {VMID decoupling, the follower's dominant pole} 850 1095 0 0 0.15 0.15 {}
+T {VMID decoupling, 2p: the follower's dominant pole, about 20 ns with the OTA's 0.1 mS} 850 1095 0 0 0.15 0.15 {}
 C {nfet.sym} 800 1260 0 0 {name=N14 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 820 1230 0 0 {name=l73 lab=TR}
 C {lab_pin.sym} 780 1260 0 0 {name=l74 lab=NB}
@@ -186,13 +186,13 @@ C {lab_pin.sym} 1280 840 0 0 {name=l112 lab=Y}
 C {lab_pin.sym} 1320 810 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 1320 840 0 0 {name=l114 lab=VDD}
 T {pass device: 1 mA at 0.15 V of Vsd; rvt keeps Y low enough at light load for N19 to stay saturated} 1350 815 0 0 0.15 0.15 {}
-C {nfet.sym} 1300 980 0 0 {name=N23 model=nmos_lvt nfin=64}
+C {nfet.sym} 1300 980 0 0 {name=N23 model=nmos_lvt nfin=48}
 C {lab_pin.sym} 1320 950 0 0 {name=l115 lab=VREF}
 C {lab_pin.sym} 1280 980 0 0 {name=l116 lab=NB}
 C {lab_pin.sym} 1320 1010 0 0 {name=l117 lab=PL}
 C {lab_pin.sym} 1320 980 0 0 {name=l118 lab=VSS}
-T {preload, two stacked 64-fin lvt, about 150 uA: keeps the pass device near its load (fast at the hot corners)} 1350 955 0 0 0.15 0.15 {}
-C {nfet.sym} 1300 1120 0 0 {name=N24 model=nmos_lvt nfin=64}
+T {preload, two stacked 48-fin lvt, about 110 uA: keeps the pass device near its load (fast at the hot corners)} 1350 955 0 0 0.15 0.15 {}
+C {nfet.sym} 1300 1120 0 0 {name=N24 model=nmos_lvt nfin=48}
 C {lab_pin.sym} 1320 1090 0 0 {name=l119 lab=PL}
 C {lab_pin.sym} 1280 1120 0 0 {name=l120 lab=NB}
 C {lab_pin.sym} 1320 1150 0 0 {name=l121 lab=VSS}
