@@ -14,8 +14,10 @@ bias bench: levels, reference currents, VREF under a load step and under packets
 *   bias_vref_step_min_pct    deepest droop after the step, against the final value
 *   bias_vref_load_mv         final value at 1 mA less the value at no load (load regulation)
 *   bias_vref_pkt_ripple_mv   peak to peak under the packets, 1.57..1.60 us; bias_vref_pkt_shift_mv their mean less the 1 mA DC value
-*   bias_startup_vref_ns      from EN to VREF's last exit from 0.5 % of its no-load value (FAST high until 400 ns);
-*   bias_startup_ibgm_ns      the same for IBGM (0.5 %)
+*   bias_startup_vref_ns      from EN (10 ns) to VREF's last exit, before 395 ns, from 0.5 % of its no-load value
+*                             (FAST is high until 400 ns; its release kicks the pins' currents for a few ps, which a
+*                             search to 0.99 us would report); bias_vref_err_at_395ns_pct shows that it is inside then
+*   bias_startup_ibgm_ns      the same for IBGM (0.5 %), with bias_ibgm_err_at_395ns_pct
 *   bias_power_uw             the supply at no load (0.90..0.99 us), IBIAS and IBGM included (delivered into
 *                             sources held by the bench); bias_off_nw with EN low
 *   bias_ibias_compl_pct, bias_ibgm_compl_pct  change of the current from a 0.2 V to a 0.45 V pin, in % of its value
@@ -62,8 +64,10 @@ meas tran m_rav2 avg v(vref1) from=1.57u to=1.6u
 * start-up from EN (10 ns)
 let e_vref = abs(v(vref1) - m_vref)/m_vref
 let e_ig = abs(i(vmg1) - m_ig)/m_ig
-meas tran m_tsr when e_vref=0.005 to=0.99u cross=last
-meas tran m_tsg when e_ig=0.005 to=0.99u cross=last
+meas tran m_tsr when e_vref=0.005 to=0.395u cross=last
+meas tran m_tsg when e_ig=0.005 to=0.395u cross=last
+meas tran m_er395 find e_vref at=0.395u
+meas tran m_eg395 find e_ig at=0.395u
 let ibnom = 10.3125e-6*vdd/0.7/rsc
 let ignom = 22.5e-6*vdd/0.7/rsc
 let ibias_ua = m_ib*1e6
@@ -89,6 +93,8 @@ let rpp = m_rpp*1000
 let rshift = (m_rav2 - m_vf)*1000
 let ts_vref = (m_tsr - 10e-9)*1e9
 let ts_ig = (m_tsg - 10e-9)*1e9
+let er395 = 100*m_er395
+let eg395 = 100*m_eg395
 let pw = -m_idd*vdd*1e6
 let poff = -m_idd0*vdd*1e9
 echo "bias_vref_mv = $&vref_mv"
@@ -114,6 +120,8 @@ echo "bias_vref_pkt_ripple_mv = $&rpp"
 echo "bias_vref_pkt_shift_mv = $&rshift"
 echo "bias_startup_vref_ns = $&ts_vref"
 echo "bias_startup_ibgm_ns = $&ts_ig"
+echo "bias_vref_err_at_395ns_pct = $&er395"
+echo "bias_ibgm_err_at_395ns_pct = $&eg395"
 echo "bias_power_uw = $&pw"
 echo "bias_off_nw = $&poff"
 * compliance of the reference currents: pins at 0.2 V and at 0.45 V, against the value at the receiver's level
