@@ -15,7 +15,7 @@ bias bench: levels, reference currents, VREF under a load step and under packets
 *   bias_vref_load_mv         final value at 1 mA less the value at no load (load regulation)
 *   bias_vref_pkt_ripple_mv   peak to peak under the packets, 1.57..1.60 us; bias_vref_pkt_shift_mv their mean less the 1 mA DC value
 *   bias_startup_vref_ns      from EN (10 ns) to VREF's last exit, before 395 ns, from 0.5 % of its no-load value
-*                             (FAST is high until 400 ns; its release kicks the pins' currents for a few ps, which a
+*                             (FAST is high until 400 ns; its release kicks IBGM by 0.9 % for about 13 ps at tt, which a
 *                             search to 0.99 us would report); bias_vref_err_at_395ns_pct shows that it is inside then
 *   bias_startup_ibgm_ns      the same for IBGM (0.5 %), with bias_ibgm_err_at_395ns_pct
 *   bias_power_uw             the supply at no load (0.90..0.99 us), IBIAS and IBGM included (delivered into
