@@ -9,7 +9,7 @@ gm bench: the transconductor's output current, its gain, linearity, compliance a
 *   gm_kosc_m10/12/15  2*fref*gm*M/I(GMO)(VMID): the block gain after trim at that M, Iq included
 *   gm_lin_*           secant gm over VCTRL 0.25..0.35 and 0.35..0.45 V (scaled) against gm at VMID, in %
 *   gm_compl_pct       change of I(GMO) at M = 12, VCTRL = VMID, GMO from 0.33 to 0.56 V (scaled), in % of I(VMID)
-*   gm_offset_gm_over_id  gm/Id of the offset units (M = 15, the gate line moved +-5 mV by a source, less Iq)
+*   gm_offset_gm_over_id  gm/Id of the offset units (M = 15, its gate line moved +-5 mV by a source; VCTRL at 0 holds the transconductor off)
 *   gm_in_noise_1mhz_nv   input-referred noise at 1 MHz, transconductor alone (M = 0); budget 8 nV/rtHz
 *   gm_in_noise_m12_1mhz_nv  the same with the 12 offset units on (their noise referred through gm); the IBGM
 *                      source is noiseless here (the bias's own noise is the bias bench's)

@@ -16,10 +16,10 @@ VREF: a flipped-voltage follower: common-gate PMOS N19 (120 uA) senses VREF and 
   N22 (rvt, 600 fins) through a node of low resistance, so the loop is one fast stage against 200p*cscale of
   decoupling; a 110 uA preload keeps N22 near its load. A slow OTA (10 uA, 100f) sets N19's gate so that
   VREF*(70k/110k) = VMF, i.e. VREF = 0.55/0.7*VDD. Budget: within 0.5 % of its final value 5 ns after a 0 -> 1 mA step.
-IBGM and IBIAS: an OTA holds node Q at VMID under Rio = 17.78k*rscale hung from VREF, so N31 sinks
-  Vpk/Rio = 11.25 uA*(VDD/0.7)/rscale (Vpk = VREF - VMID); N32 copies it into a stacked PMOS diode whose copies source
-  IBGM = 2*Vpk/Rio = 22.5 uA (the transconductor's Io = 2*IBGM, so Vpk cancels in f(VMID)) and
-  IBIAS = 11/12*Vpk/Rio = 10.31 uA*(VDD/0.7)/rscale, a current VDD/Rb with Rb = 67.9k*rscale (Icp*R free of the R spread).
+IBGM and IBIAS: an OTA holds node Q at VMID under R11 = 17.78k*rscale (4*Rio, with the contract's Rio = Vpk/Io = 4.44k) hung from VREF, so N31 sinks
+  Vpk/R11 = 11.25 uA*(VDD/0.7)/rscale (Vpk = VREF - VMID); N32 copies it into a stacked PMOS diode whose copies source
+  IBGM = 2*Vpk/R11 = 22.5 uA (the transconductor's Io = 2*IBGM = Vpk/Rio, so Vpk cancels in f(VMID)) and
+  IBIAS = 11/12*Vpk/R11 = 10.31 uA*(VDD/0.7)/rscale, a current VDD/Rb with Rb = 67.9k*rscale (Icp*R free of the R spread).
 EN low: no inverter; NB's resistor hangs from EN, so every NMOS tail, the FVF's sink and preload stop; the ladder's foot opens,
   its taps float to VDD, and VLL at VDD turns N33 on (GQ to VSS); PMOS on EN pull Y and PD to VDD. Every current is off.
 Budget: about 50 transistors (36 here); quiescent about 0.4 mA (VREF's preload and sink are most of it).} 0 -800 0 0 0.3 0.3 {}
@@ -210,7 +210,7 @@ T {VREF decoupling: the fast loop's dominant pole; 1 mA droops it 5 mV/ns while 
 C {res.sym} 1300 1540 0 0 {name=R11 value=\{17.78k*rscale\}}
 C {lab_pin.sym} 1300 1510 0 0 {name=l129 lab=VREF}
 C {lab_pin.sym} 1300 1570 0 0 {name=l130 lab=Q}
-T {Rio: Vpk/Rio = 11.25 uA at tt, of the filter's kind} 1350 1515 0 0 0.15 0.15 {}
+T {R11 = 4*Rio: Vpk/R11 = 11.25 uA at tt; ideal x rscale, of the filter's kind} 1350 1515 0 0 0.15 0.15 {}
 C {nfet.sym} 1300 1680 0 0 {name=N26 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 1320 1650 0 0 {name=l131 lab=TI}
 C {lab_pin.sym} 1280 1680 0 0 {name=l132 lab=NB}
@@ -247,7 +247,7 @@ C {lab_pin.sym} 1820 530 0 0 {name=l153 lab=Q}
 C {lab_pin.sym} 1780 560 0 0 {name=l154 lab=GQ}
 C {lab_pin.sym} 1820 590 0 0 {name=l155 lab=SQ}
 C {lab_pin.sym} 1820 560 0 0 {name=l156 lab=VSS}
-T {sinks Vpk/Rio at Q = VMID; R12 below it (0.1 V) makes the copy N32 deaf to its own Vds and lifts GQ near the OTA's diode level} 1850 535 0 0 0.15 0.15 {}
+T {sinks Vpk/R11 at Q = VMID; R12 below it (0.1 V) makes the copy N32 deaf to its own Vds and lifts GQ near the OTA's diode level} 1850 535 0 0 0.15 0.15 {}
 C {nfet.sym} 1800 700 0 0 {name=N32 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1820 670 0 0 {name=l157 lab=PD}
 C {lab_pin.sym} 1780 700 0 0 {name=l158 lab=GQ}
@@ -410,7 +410,7 @@ C {lab_pin.sym} 2920 700 0 0 {name=l270 lab=VDD}
 C {res.sym} 2900 840 0 0 {name=R12 value=\{8.9k*rscale\}}
 C {lab_pin.sym} 2900 810 0 0 {name=l271 lab=SQ}
 C {lab_pin.sym} 2900 870 0 0 {name=l272 lab=VSS}
-T {0.1 V at Vpk/Rio (both scale with VDD/R)} 2950 815 0 0 0.15 0.15 {}
+T {0.1 V at Vpk/R11 (both scale with VDD/R)} 2950 815 0 0 0.15 0.15 {}
 C {res.sym} 2900 980 0 0 {name=R13 value=\{8.9k*rscale\}}
 C {lab_pin.sym} 2900 950 0 0 {name=l273 lab=SP}
 C {lab_pin.sym} 2900 1010 0 0 {name=l274 lab=VSS}
