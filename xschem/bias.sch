@@ -10,19 +10,19 @@ Polarity (architecture, Polarity): none of its own; IBIAS and IBGM are sourced (
 Ladder: 14 units of 2k*rscale from VDD to a foot switch on EN: VHH 11/14, VH 10/14, mid 7/14, VL 6/14, VLL 5/14 of VDD
   (0.55, 0.50, 0.35, 0.30, 0.25 V at 0.70 V); VH VL VHH VLL go to comparator gates only.
 Filter: the mid tap through 320k*rscale into 5p*cscale (100 kHz) gives VMF, the one reference of both followers;
-  FAST high shorts the 320k (an NMOS at 0.35 V, fully on) for start-up.
+  FAST high shorts the 320k (an 8-fin slvt NMOS at 0.35 V, fully on) for start-up.
 VMID: OTA follower of VMF (about 16 uA), 2p*cscale decoupling; it sources or sinks at most its tail current; carries only the preset and leakage.
 VREF: a flipped-voltage follower: common-gate PMOS N19 (120 uA) senses VREF and drives the gate Y of the pass device
   N22 (rvt, 600 fins) through a node of low resistance, so the loop is one fast stage against 200p*cscale of
-  decoupling; a 110 uA preload keeps N22 near its load. A slow OTA (10 uA, 100f) sets N19's gate so that
+  decoupling; a 110 uA preload keeps N22 near its load. A slower OTA (about 16 uA, 100f on its output) sets N19's gate so that
   VREF*(70k/110k) = VMF, i.e. VREF = 0.55/0.7*VDD. Budget: within 0.5 % of its final value 5 ns after a 0 -> 1 mA step.
 IBGM and IBIAS: an OTA holds node Q at VMID under R11 = 17.78k*rscale (4*Rio, with the contract's Rio = Vpk/Io = 4.44k) hung from VREF, so N31 sinks
-  Vpk/R11 = 11.25 uA*(VDD/0.7)/rscale (Vpk = VREF - VMID); N32 copies it into a stacked PMOS diode whose copies source
+  Vpk/R11 = 11.25 uA*(VDD/0.7)/rscale (Vpk = VREF - VMID); N32 (degenerated like N31 by 0.1 V) copies it into a low-voltage cascode PMOS mirror (cascodes at VLL) whose outputs source
   IBGM = 2*Vpk/R11 = 22.5 uA (the transconductor's Io = 2*IBGM = Vpk/Rio, so Vpk cancels in f(VMID)) and
   IBIAS = 11/12*Vpk/R11 = 10.31 uA*(VDD/0.7)/rscale, a current VDD/Rb with Rb = 67.9k*rscale (Icp*R free of the R spread).
 EN low: no inverter; NB's resistor hangs from EN, so every NMOS tail, the FVF's sink and preload stop; the ladder's foot opens,
   its taps float to VDD, and VLL at VDD turns N33 on (GQ to VSS); PMOS on EN pull Y and PD to VDD. Every current is off.
-Budget: about 50 transistors (36 here); quiescent about 0.4 mA (VREF's preload and sink are most of it).} 0 -800 0 0 0.3 0.3 {}
+Budget: about 50 transistors (42 here; the OTA loads are two stacked devices each); quiescent about 0.38 mA at tt (VREF's preload and sink are 0.22 mA of it). (bias bench, tt).} 0 -800 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=EN}
 C {ipin.sym} 0 30 0 0 {name=p2 lab=FAST}
 C {opin.sym} 0 60 0 0 {name=p3 lab=IBIAS}
