@@ -11,9 +11,14 @@ cp: static UP and DN currents against VCTRL at M = 10, 12, 15; dummy distance; t
 * M. Figures: the largest |I/(M.Iu) - 1| over the window for UP and DN, the largest UP/DN mismatch
 * |Iup - Idn|/mean, the largest |DUM - VCTRL| of the three pumps (all in the window).
 * Transient at M = 12, VCTRL 0.35 V, from the operating point: ten reference cycles (4 ns) with UP and
-* DN both high for tpw = 30 ps (the PFD's reset pulse at tt) at each; net charge into VCTRL over
-* cycle 9, VCTRL ripple (max - min) over cycles 9 and 10, DUM's largest distance from VCTRL.
-* Step: trap, at most tmax (20 ps, 200 a cycle); breakpoints at the pulse edges.
+* DN both high for tpw = 30 ps (about the PFD's reset pulse at tt) at each: the net charge into VCTRL
+* over cycle 9 (32.5..36.5 ns), the VCTRL ripple (max - min) and drift over cycles 8 and 9 (28.5..36.5 ns),
+* DUM's largest distance from VCTRL (8..36.5 ns). Cycle 10 (37 ns) has UP alone for 130 ps: the pump's
+* turn-on (UP at half supply to 90 % of Icp = 12.Iu), turn-off (UP falling to 10 %) and that cycle's
+* charge over Icp (an UP width in ps; the drive is 140 ps between half-supply crossings).
+* Step: trap, at most tmax = 10 ps (400 a cycle); breakpoints at the pulse edges. Half-step check at tt:
+* 5 ps gave turn-on 5.20 against 5.25 ps, ripple 4.9 against 4.6 uV, the same dummy excursion (0.085 mV)
+* and a net charge of -0.69 against -0.87 % of one pulse's charge (0.06 ps of static phase error).
 .param ib={10.25u*(vdd/0.7)/rscale}
 .param tpw=30p tr=10p per=4n
 Vdd vdd 0 {vdd}
@@ -33,10 +38,14 @@ Vmd vcd vc 0
 Xd 0 hi hi 0 m3 m2 m1 m0 ibd vcd vdd 0 cp
 * Xt: pulses into the filter
 It vdd ibt {ib}
-Vup up 0 pulse(0 {vdd} 1n {tr} {tr} {tpw} {per})
-Vupb upb 0 pulse({vdd} 0 1n {tr} {tr} {tpw} {per})
-Vdn dn 0 pulse(0 {vdd} 1n {tr} {tr} {tpw} {per})
-Vdnb dnb 0 pulse({vdd} 0 1n {tr} {tr} {tpw} {per})
+Vupa upa 0 pulse(0 {vdd} 1n {tr} {tr} {tpw} {per})
+Vupx upx 0 pulse(0 {vdd} 37n {tr} {tr} 130p 1)
+Vdna dna 0 pulse(0 {vdd} 1n {tr} {tr} {tpw} {per})
+Vdsup dsup 0 pulse(0 1 36.8n 1p 1p 400p 1)
+Bup up 0 v = max(v(upa), v(upx))
+Bupb upb 0 v = {vdd} - v(up)
+Bdn dn 0 v = v(dna)*(1 - v(dsup))
+Bdnb dnb 0 v = {vdd} - v(dn)
 Vmt vtp vt 0
 Xt up upb dn dnb m3 m2 m1 m0 ibt vtp vdd 0 cp
 Rhold vt vc 1meg
@@ -45,8 +54,8 @@ C1f vz 0 {103p*cscale}
 C2f vt 0 {2.2p*cscale}
 .option method=trap
 .control
-* largest transient step (20 ps, 200 a reference cycle; the half-step check runs 10 ps)
-set tmax = 20p
+* largest transient step (10 ps, 400 a reference cycle; the half-step check ran 5 ps)
+set tmax = 10p
 * supply and unit current of this corner, kept as variables across the sweeps
 op
 let vv = v(vdd)
@@ -103,20 +112,32 @@ alter vm2 dc = $vdv
 alter vm1 dc = 0
 alter vm0 dc = 0
 tran 1p 40n 0 $tmax
+let h = $vdv/2
+let icp = 12*$iu
+let i90 = 0.9*icp
+let i10 = 0.1*icp
+meas tran ton trig v(up) val=$&h td=36.5n rise=1 targ i(vmt) val=$&i90 td=36.5n rise=1
+meas tran toff trig v(up) val=$&h td=36.5n fall=1 targ i(vmt) val=$&i10 td=37n fall=1
+meas tran q2 integ i(vmt) from=36.5n to=40n
 meas tran q8 integ i(vmt) from=32.5n to=36.5n
-meas tran q9 integ i(vmt) from=36.5n to=40n
-meas tran vtmax max v(vt) from=32.5n to=40n
-meas tran vtmin min v(vt) from=32.5n to=40n
-meas tran vt8 find v(vt) at=32.5n
-meas tran vt10 find v(vt) at=40n
+meas tran vtmax max v(vt) from=28.5n to=36.5n
+meas tran vtmin min v(vt) from=28.5n to=36.5n
+meas tran vt8 find v(vt) at=28.5n
+meas tran vt10 find v(vt) at=36.5n
 let ddum = abs(v(xt.dum) - v(vt))
-meas tran dmax max ddum from=8n to=40n
+meas tran dmax max ddum from=8n to=36.5n
 let qfc = q8*1e15
 let qrel = q8/(12*$iu*30e-12)*100
 let rip = (vtmax - vtmin)*1e6
 let drift = (vt10 - vt8)*1e6
 let dmv = dmax*1000
 let np = length(time)
+let tonp = ton*1e12
+let toffp = toff*1e12
+let q2ps = q2/icp*1e12
+echo "cp_tran_turn_on_ps = $&tonp"
+echo "cp_tran_turn_off_ps = $&toffp"
+echo "cp_tran_up_only_width_ps = $&q2ps"
 echo "cp_tran_net_charge_fc = $&qfc"
 echo "cp_tran_net_charge_pct_of_pulse = $&qrel"
 echo "cp_tran_vctrl_ripple_uv = $&rip"

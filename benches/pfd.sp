@@ -5,7 +5,8 @@ pfd: reset pulse, dead zone and polarity over a train of phase offsets; compleme
 * gates and their wire. The run starts from the operating point with REF and FB low.
 * Figures: the reset pulse (UP and DN both high) and the complements' skew in cycle 2; for each offset
 * the widths of UP and DN and their difference over the offset (1 where there is no dead zone; the sign
-* gives the polarity). Step: trap, at most tmax (1 ps; the half-step check runs 0.5 ps).
+* gives the polarity). Step: trap, at most tmax = 1 ps. Half-step check at tt: 0.5 ps gave the reset pulse
+* 32.71 against 32.75 ps and every gain within 0.001; 2 ps moved the reset 0.16 ps and a gain 0.7 %.
 .param tr=15p
 Vdd vdd 0 {vdd}
 Vref ref 0 pulse(0 {vdd} 1n {tr} {tr} {2n-tr} 4n)
@@ -21,6 +22,13 @@ Vfb fb 0 pwl(0 0
 + 33.05n 0 {33.05n+tr} {vdd} 35.05n {vdd} {35.05n+tr} 0
 + 36.95n 0 {36.95n+tr} {vdd} 38.95n {vdd} {38.95n+tr} 0)
 X1 ref fb up upb dn dnb vdd 0 pfd
+* Operating point: the detector is bistable with REF and FB low, and at -40 C gmin stepping drives the
+* model to NaN (ss_cold, ff_cold); Newton from the idle state (UP and DN low, latches cleared) with
+* more iterations converges at every corner. Neither line changes the circuit.
+.nodeset v(x1.u_in)={vdd} v(x1.u_a)=0 v(x1.u_l1)={vdd} v(x1.u_l2)=0 v(x1.u_n)={vdd} v(up)=0 v(upb)={vdd}
+.nodeset v(x1.d_in)={vdd} v(x1.d_a)=0 v(x1.d_l1)={vdd} v(x1.d_l2)=0 v(x1.d_n)={vdd} v(dn)=0 v(dnb)={vdd}
+.nodeset v(x1.rst)={vdd} v(x1.rd1)=0 v(x1.rstd)={vdd}
+.option itl1=1000
 Cu up 0 0.5f
 Cub upb 0 0.5f
 Cd dn 0 0.5f

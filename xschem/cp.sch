@@ -461,6 +461,10 @@ C {capa.sym} 1800 1600 0 0 {name=CC2 value=\{100f*cscale\}}
 C {lab_pin.sym} 1800 1570 0 0 {name=lCC2p lab=Y}
 C {lab_pin.sym} 1800 1630 0 0 {name=lCC2m lab=DUM}
 T {Miller compensation} 1830 1640 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1800 0 0 {name=CDUM value=\{200f*cscale\}}
+C {lab_pin.sym} 1800 1770 0 0 {name=lCDUMp lab=DUM}
+C {lab_pin.sym} 1800 1830 0 0 {name=lCDUMm lab=VSS}
+T {200 fF holds DUM through the steering edges (0.1 mV against 7 mV without it at ss_hot); A2 restores the mean} 1830 1840 0 0 0.2 0.2 {}
 C {capa.sym} 2000 1600 0 0 {name=C28 value=\{cwire\}}
 C {lab_pin.sym} 2000 1570 0 0 {name=lC28p lab=T2}
 C {lab_pin.sym} 2000 1630 0 0 {name=lC28m lab=VSS}
