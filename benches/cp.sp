@@ -17,8 +17,8 @@ cp: static UP and DN currents against VCTRL at M = 10, 12, 15; dummy distance; t
 * turn-on (UP at half supply to 90 % of Icp = 12.Iu), turn-off (UP falling to 10 %) and that cycle's
 * charge over Icp (an UP width in ps; the drive is 140 ps between half-supply crossings).
 * Step: trap, at most tmax = 10 ps (400 a cycle); breakpoints at the pulse edges. Half-step check at tt:
-* 5 ps gave turn-on 5.20 against 5.25 ps, ripple 4.9 against 4.6 uV, the same dummy excursion (0.085 mV)
-* and a net charge of -0.69 against -0.87 % of one pulse's charge (0.06 ps of static phase error).
+* 5 ps gave turn-on 5.19 against 5.24 ps, turn-off 5.39 against 5.62 ps, ripple 4.7 against 4.4 uV, dummy
+* excursion 0.229 against 0.231 mV, net charge -1.13 against -1.34 % of one pulse's charge (0.07 ps of phase).
 .param ib={10.25u*(vdd/0.7)/rscale}
 .param tpw=30p tr=10p per=4n
 Vdd vdd 0 {vdd}

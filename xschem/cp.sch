@@ -11,11 +11,13 @@ UPB and DNB are the complements from the PFD: steered off, each current goes to 
 Sinks: four binary groups sized by nfin (8:4:2:1 units of 2 fins), each an rvt source under a self-biased slvt cascode
 on IBIAS (the cascode holds the source's drain near 0.13 V at every corner, so the sink is flat from 0.25 V up).
 A group is disabled by pulling its source's gate to VSS (static); its cascode stays on, so no node floats.
+Every matched source (reference, groups, replica groups, the PMOS pair) sits on a resistor of the filter's kind
+(33 mV N, 39 mV P at M = 12): a 15 mV threshold offset then moves its current about a third as much as in bare weak inversion.
 Only the steering switches (NSW1, NSW2, NPSW1, NPSW2) switch. The replica groups share the group gates GN3..GN0:
 with switches held on and A1 forcing REP to VCTRL, the single PMOS source carries the replica sink's M.Iu at the
 drain voltage of VCTRL, and its copy NPA/NPC gives the same UP current: UP and DN match over the window.
 Budget (at every corner): Icp within 1 % of M.Iu, UP and DN within 1 % over VCTRL 0.25..0.45 V, DUM within 5 mV of
-VCTRL, operating point without rshunt at M = 10, 12, 15; at most about 60 transistors (here 56).} -300 -560 0 0 0.3 0.3 {}
+VCTRL, operating point without rshunt at M = 10, 12, 15; at most about 60 transistors (here 56, with 11 resistors).} -300 -560 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=UP}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=UPB}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=DN}
@@ -32,7 +34,7 @@ T {Reference: IBIAS = 10 Iu into 10 units} 0 -80 0 0 0.25 0.25 {}
 C {nfet.sym} 0 0 0 0 {name=NR1 model=nmos_rvt nfin=20}
 C {lab_pin.sym} 20 -30 0 0 {name=lNR1d lab=XR}
 C {lab_pin.sym} -20 0 0 0 {name=lNR1g lab=IBIAS}
-C {lab_pin.sym} 20 30 0 0 {name=lNR1s lab=VSS}
+C {lab_pin.sym} 20 30 0 0 {name=lNR1s lab=SR}
 C {lab_pin.sym} 20 0 0 0 {name=lNR1b lab=VSS}
 T {10 units of 2 fins: 0.5 uA a fin, weak inversion} 30 40 0 0 0.2 0.2 {}
 C {nfet.sym} 300 0 0 0 {name=NR2 model=nmos_slvt nfin=20}
@@ -48,7 +50,7 @@ T {Output sinks: group i has 2^i units; source gate GNi switched, cascode always
 C {nfet.sym} 0 200 0 0 {name=NA3 model=nmos_rvt nfin=16}
 C {lab_pin.sym} 20 170 0 0 {name=lNA3d lab=XA3}
 C {lab_pin.sym} -20 200 0 0 {name=lNA3g lab=GN3}
-C {lab_pin.sym} 20 230 0 0 {name=lNA3s lab=VSS}
+C {lab_pin.sym} 20 230 0 0 {name=lNA3s lab=SA3}
 C {lab_pin.sym} 20 200 0 0 {name=lNA3b lab=VSS}
 T {8 units (M3)} 30 240 0 0 0.2 0.2 {}
 C {nfet.sym} 250 200 0 0 {name=NC3 model=nmos_slvt nfin=16}
@@ -60,7 +62,7 @@ T {cascode, same density as NR2} 280 240 0 0 0.2 0.2 {}
 C {nfet.sym} 500 200 0 0 {name=NA2 model=nmos_rvt nfin=8}
 C {lab_pin.sym} 520 170 0 0 {name=lNA2d lab=XA2}
 C {lab_pin.sym} 480 200 0 0 {name=lNA2g lab=GN2}
-C {lab_pin.sym} 520 230 0 0 {name=lNA2s lab=VSS}
+C {lab_pin.sym} 520 230 0 0 {name=lNA2s lab=SA2}
 C {lab_pin.sym} 520 200 0 0 {name=lNA2b lab=VSS}
 T {4 units (M2)} 530 240 0 0 0.2 0.2 {}
 C {nfet.sym} 750 200 0 0 {name=NC2 model=nmos_slvt nfin=8}
@@ -72,7 +74,7 @@ T {cascode} 780 240 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 200 0 0 {name=NA1 model=nmos_rvt nfin=4}
 C {lab_pin.sym} 1020 170 0 0 {name=lNA1d lab=XA1}
 C {lab_pin.sym} 980 200 0 0 {name=lNA1g lab=GN1}
-C {lab_pin.sym} 1020 230 0 0 {name=lNA1s lab=VSS}
+C {lab_pin.sym} 1020 230 0 0 {name=lNA1s lab=SA1}
 C {lab_pin.sym} 1020 200 0 0 {name=lNA1b lab=VSS}
 T {2 units (M1)} 1030 240 0 0 0.2 0.2 {}
 C {nfet.sym} 1250 200 0 0 {name=NC1 model=nmos_slvt nfin=4}
@@ -84,7 +86,7 @@ T {cascode} 1280 240 0 0 0.2 0.2 {}
 C {nfet.sym} 1500 200 0 0 {name=NA0 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 1520 170 0 0 {name=lNA0d lab=XA0}
 C {lab_pin.sym} 1480 200 0 0 {name=lNA0g lab=GN0}
-C {lab_pin.sym} 1520 230 0 0 {name=lNA0s lab=VSS}
+C {lab_pin.sym} 1520 230 0 0 {name=lNA0s lab=SA0}
 C {lab_pin.sym} 1520 200 0 0 {name=lNA0b lab=VSS}
 T {1 unit (M0)} 1530 240 0 0 0.2 0.2 {}
 C {nfet.sym} 1750 200 0 0 {name=NC0 model=nmos_slvt nfin=2}
@@ -109,7 +111,7 @@ T {Replica sinks: a copy of the output groups on the same gates, drain at REP} 0
 C {nfet.sym} 0 400 0 0 {name=NB3 model=nmos_rvt nfin=16}
 C {lab_pin.sym} 20 370 0 0 {name=lNB3d lab=XB3}
 C {lab_pin.sym} -20 400 0 0 {name=lNB3g lab=GN3}
-C {lab_pin.sym} 20 430 0 0 {name=lNB3s lab=VSS}
+C {lab_pin.sym} 20 430 0 0 {name=lNB3s lab=SB3}
 C {lab_pin.sym} 20 400 0 0 {name=lNB3b lab=VSS}
 T {copy of NA3} 30 440 0 0 0.2 0.2 {}
 C {nfet.sym} 250 400 0 0 {name=ND3 model=nmos_slvt nfin=16}
@@ -121,7 +123,7 @@ T {copy of NC3} 280 440 0 0 0.2 0.2 {}
 C {nfet.sym} 500 400 0 0 {name=NB2 model=nmos_rvt nfin=8}
 C {lab_pin.sym} 520 370 0 0 {name=lNB2d lab=XB2}
 C {lab_pin.sym} 480 400 0 0 {name=lNB2g lab=GN2}
-C {lab_pin.sym} 520 430 0 0 {name=lNB2s lab=VSS}
+C {lab_pin.sym} 520 430 0 0 {name=lNB2s lab=SB2}
 C {lab_pin.sym} 520 400 0 0 {name=lNB2b lab=VSS}
 T {copy of NA2} 530 440 0 0 0.2 0.2 {}
 C {nfet.sym} 750 400 0 0 {name=ND2 model=nmos_slvt nfin=8}
@@ -133,7 +135,7 @@ T {copy of NC2} 780 440 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 400 0 0 {name=NB1 model=nmos_rvt nfin=4}
 C {lab_pin.sym} 1020 370 0 0 {name=lNB1d lab=XB1}
 C {lab_pin.sym} 980 400 0 0 {name=lNB1g lab=GN1}
-C {lab_pin.sym} 1020 430 0 0 {name=lNB1s lab=VSS}
+C {lab_pin.sym} 1020 430 0 0 {name=lNB1s lab=SB1}
 C {lab_pin.sym} 1020 400 0 0 {name=lNB1b lab=VSS}
 T {copy of NA1} 1030 440 0 0 0.2 0.2 {}
 C {nfet.sym} 1250 400 0 0 {name=ND1 model=nmos_slvt nfin=4}
@@ -145,7 +147,7 @@ T {copy of NC1} 1280 440 0 0 0.2 0.2 {}
 C {nfet.sym} 1500 400 0 0 {name=NB0 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 1520 370 0 0 {name=lNB0d lab=XB0}
 C {lab_pin.sym} 1480 400 0 0 {name=lNB0g lab=GN0}
-C {lab_pin.sym} 1520 430 0 0 {name=lNB0s lab=VSS}
+C {lab_pin.sym} 1520 430 0 0 {name=lNB0s lab=SB0}
 C {lab_pin.sym} 1520 400 0 0 {name=lNB0b lab=VSS}
 T {copy of NA0} 1530 440 0 0 0.2 0.2 {}
 C {nfet.sym} 1750 400 0 0 {name=ND0 model=nmos_slvt nfin=2}
@@ -193,7 +195,7 @@ C {lab_pin.sym} 1000 570 0 0 {name=lC11p lab=NRS}
 C {lab_pin.sym} 1000 630 0 0 {name=lC11m lab=VSS}
 T {PMOS sources on VBP (replica-set) and their steering switches (UPB to VCTRL, UP to DUM)} 0 720 0 0 0.25 0.25 {}
 C {pfet.sym} 0 800 0 0 {name=NPA model=pmos_rvt nfin=30}
-C {lab_pin.sym} 20 770 0 0 {name=lNPAs lab=VDD}
+C {lab_pin.sym} 20 770 0 0 {name=lNPAs lab=SPA}
 C {lab_pin.sym} -20 800 0 0 {name=lNPAg lab=VBP}
 C {lab_pin.sym} 20 830 0 0 {name=lNPAd lab=XP}
 C {lab_pin.sym} 20 800 0 0 {name=lNPAb lab=VDD}
@@ -205,7 +207,7 @@ C {lab_pin.sym} 320 830 0 0 {name=lNPCd lab=PS}
 C {lab_pin.sym} 320 800 0 0 {name=lNPCb lab=VDD}
 T {self-biased slvt cascode on VBP} 330 840 0 0 0.2 0.2 {}
 C {pfet.sym} 600 800 0 0 {name=NPB model=pmos_rvt nfin=30}
-C {lab_pin.sym} 620 770 0 0 {name=lNPBs lab=VDD}
+C {lab_pin.sym} 620 770 0 0 {name=lNPBs lab=SPB}
 C {lab_pin.sym} 580 800 0 0 {name=lNPBg lab=VBP}
 C {lab_pin.sym} 620 830 0 0 {name=lNPBd lab=XPR}
 C {lab_pin.sym} 620 800 0 0 {name=lNPBb lab=VDD}
@@ -477,3 +479,82 @@ C {lab_pin.sym} 2200 1630 0 0 {name=lC30m lab=VSS}
 C {capa.sym} 2300 1600 0 0 {name=C31 value=\{cwire\}}
 C {lab_pin.sym} 2300 1570 0 0 {name=lC31p lab=DUM}
 C {lab_pin.sym} 2300 1630 0 0 {name=lC31m lab=VSS}
+T {Source degeneration: each matched source carries about 33 mV (N) and 39 mV (P, M = 12) on a resistor of the filter's kind,
+so that a 15 mV threshold offset moves its current by about a third of what it would undegenerated (weak inversion)} 0 1920 0 0 0.25 0.25 {}
+C {res.sym} 0 2100 0 0 {name=RR value=\{3.2k*rscale\}}
+C {lab_pin.sym} 0 2070 0 0 {name=lRRp lab=SR}
+C {lab_pin.sym} 0 2130 0 0 {name=lRRm lab=VSS}
+T {reference: 10 Iu x 3.2k = 33 mV} 30 2140 0 0 0.2 0.2 {}
+C {res.sym} 250 2100 0 0 {name=RA3 value=\{4k*rscale\}}
+C {lab_pin.sym} 250 2070 0 0 {name=lRA3p lab=SA3}
+C {lab_pin.sym} 250 2130 0 0 {name=lRA3m lab=VSS}
+T {8 Iu x 4k: same drop as RR} 280 2140 0 0 0.2 0.2 {}
+C {res.sym} 500 2100 0 0 {name=RA2 value=\{8k*rscale\}}
+C {lab_pin.sym} 500 2070 0 0 {name=lRA2p lab=SA2}
+C {lab_pin.sym} 500 2130 0 0 {name=lRA2m lab=VSS}
+T {4 Iu x 8k} 530 2140 0 0 0.2 0.2 {}
+C {res.sym} 750 2100 0 0 {name=RA1 value=\{16k*rscale\}}
+C {lab_pin.sym} 750 2070 0 0 {name=lRA1p lab=SA1}
+C {lab_pin.sym} 750 2130 0 0 {name=lRA1m lab=VSS}
+T {2 Iu x 16k} 780 2140 0 0 0.2 0.2 {}
+C {res.sym} 1000 2100 0 0 {name=RA0 value=\{32k*rscale\}}
+C {lab_pin.sym} 1000 2070 0 0 {name=lRA0p lab=SA0}
+C {lab_pin.sym} 1000 2130 0 0 {name=lRA0m lab=VSS}
+T {1 Iu x 32k} 1030 2140 0 0 0.2 0.2 {}
+C {res.sym} 250 2300 0 0 {name=RB3 value=\{4k*rscale\}}
+C {lab_pin.sym} 250 2270 0 0 {name=lRB3p lab=SB3}
+C {lab_pin.sym} 250 2330 0 0 {name=lRB3m lab=VSS}
+T {replica of RA3} 280 2340 0 0 0.2 0.2 {}
+C {res.sym} 500 2300 0 0 {name=RB2 value=\{8k*rscale\}}
+C {lab_pin.sym} 500 2270 0 0 {name=lRB2p lab=SB2}
+C {lab_pin.sym} 500 2330 0 0 {name=lRB2m lab=VSS}
+T {replica of RA2} 530 2340 0 0 0.2 0.2 {}
+C {res.sym} 750 2300 0 0 {name=RB1 value=\{16k*rscale\}}
+C {lab_pin.sym} 750 2270 0 0 {name=lRB1p lab=SB1}
+C {lab_pin.sym} 750 2330 0 0 {name=lRB1m lab=VSS}
+T {replica of RA1} 780 2340 0 0 0.2 0.2 {}
+C {res.sym} 1000 2300 0 0 {name=RB0 value=\{32k*rscale\}}
+C {lab_pin.sym} 1000 2270 0 0 {name=lRB0p lab=SB0}
+C {lab_pin.sym} 1000 2330 0 0 {name=lRB0m lab=VSS}
+T {replica of RA0} 1030 2340 0 0 0.2 0.2 {}
+C {res.sym} 1250 2100 0 0 {name=RPA value=\{3.2k*rscale\}}
+C {lab_pin.sym} 1250 2070 0 0 {name=lRPAp lab=VDD}
+C {lab_pin.sym} 1250 2130 0 0 {name=lRPAm lab=SPA}
+T {UP source: 12 Iu x 3.2k = 39 mV; more costs UP headroom at VCTRL 0.45 V, M = 15, ss_hot} 1280 2140 0 0 0.2 0.2 {}
+C {res.sym} 1250 2300 0 0 {name=RPB value=\{3.2k*rscale\}}
+C {lab_pin.sym} 1250 2270 0 0 {name=lRPBp lab=VDD}
+C {lab_pin.sym} 1250 2330 0 0 {name=lRPBm lab=SPB}
+T {replica of RPA} 1280 2340 0 0 0.2 0.2 {}
+C {capa.sym} 1600 2100 0 0 {name=C32 value=\{cwire\}}
+C {lab_pin.sym} 1600 2070 0 0 {name=lC32p lab=SR}
+C {lab_pin.sym} 1600 2130 0 0 {name=lC32m lab=VSS}
+C {capa.sym} 1700 2100 0 0 {name=C33 value=\{cwire\}}
+C {lab_pin.sym} 1700 2070 0 0 {name=lC33p lab=SA3}
+C {lab_pin.sym} 1700 2130 0 0 {name=lC33m lab=VSS}
+C {capa.sym} 1800 2100 0 0 {name=C34 value=\{cwire\}}
+C {lab_pin.sym} 1800 2070 0 0 {name=lC34p lab=SA2}
+C {lab_pin.sym} 1800 2130 0 0 {name=lC34m lab=VSS}
+C {capa.sym} 1900 2100 0 0 {name=C35 value=\{cwire\}}
+C {lab_pin.sym} 1900 2070 0 0 {name=lC35p lab=SA1}
+C {lab_pin.sym} 1900 2130 0 0 {name=lC35m lab=VSS}
+C {capa.sym} 2000 2100 0 0 {name=C36 value=\{cwire\}}
+C {lab_pin.sym} 2000 2070 0 0 {name=lC36p lab=SA0}
+C {lab_pin.sym} 2000 2130 0 0 {name=lC36m lab=VSS}
+C {capa.sym} 1700 2300 0 0 {name=C37 value=\{cwire\}}
+C {lab_pin.sym} 1700 2270 0 0 {name=lC37p lab=SB3}
+C {lab_pin.sym} 1700 2330 0 0 {name=lC37m lab=VSS}
+C {capa.sym} 1800 2300 0 0 {name=C38 value=\{cwire\}}
+C {lab_pin.sym} 1800 2270 0 0 {name=lC38p lab=SB2}
+C {lab_pin.sym} 1800 2330 0 0 {name=lC38m lab=VSS}
+C {capa.sym} 1900 2300 0 0 {name=C39 value=\{cwire\}}
+C {lab_pin.sym} 1900 2270 0 0 {name=lC39p lab=SB1}
+C {lab_pin.sym} 1900 2330 0 0 {name=lC39m lab=VSS}
+C {capa.sym} 2000 2300 0 0 {name=C40 value=\{cwire\}}
+C {lab_pin.sym} 2000 2270 0 0 {name=lC40p lab=SB0}
+C {lab_pin.sym} 2000 2330 0 0 {name=lC40m lab=VSS}
+C {capa.sym} 2100 2300 0 0 {name=C41 value=\{cwire\}}
+C {lab_pin.sym} 2100 2270 0 0 {name=lC41p lab=SPA}
+C {lab_pin.sym} 2100 2330 0 0 {name=lC41m lab=VSS}
+C {capa.sym} 2200 2300 0 0 {name=C42 value=\{cwire\}}
+C {lab_pin.sym} 2200 2270 0 0 {name=lC42p lab=SPB}
+C {lab_pin.sym} 2200 2330 0 0 {name=lC42m lab=VSS}
