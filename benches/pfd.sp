@@ -6,7 +6,8 @@ pfd: reset pulse, dead zone and polarity over a train of phase offsets; compleme
 * Figures: the reset pulse (UP and DN both high) and the complements' skew in cycle 2; for each offset
 * the widths of UP and DN and their difference over the offset (1 where there is no dead zone; the sign
 * gives the polarity). Step: trap, at most tmax = 1 ps. Half-step check at tt: 0.5 ps gave the reset pulse
-* 32.71 against 32.75 ps and every gain within 0.001; 2 ps moved the reset 0.16 ps and a gain 0.7 %.
+* 31.64 against 31.69 ps, the skews within 0.01 ps and every gain within 0.001 (CPU 55 against 23 s); an
+* earlier cut of the cell at 2 ps moved the reset 0.16 ps and a gain 0.7 %, so 1 ps stays.
 .param tr=15p
 Vdd vdd 0 {vdd}
 Vref ref 0 pulse(0 {vdd} 1n {tr} {tr} {2n-tr} 4n)

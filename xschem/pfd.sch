@@ -7,14 +7,14 @@ E {}
 T {pfd: NAND tri-state phase-frequency detector (nine-NAND form), rising edges, with a delay in its reset.
 Ports: REF FB UP UPB DN DNB VDD VSS (architecture, Blocks and ports).
 Polarity: REF leading FB gives UP (UP raises VCTRL); FB leading REF gives DN. UPB and DNB are the complements
-of UP and DN for the pump's steering switches, timed to them by a pass gate that matches the output inverter.
+of UP and DN for the pump's steering switches, timed to them by an rvt pass gate that matches the output inverter.
 How it works: each side is the nine-NAND cell (input gate A, latch L1/L2, output gate N) behind an input
 inverter, so a rising edge of REF (FB) pulls U_N (D_N) low and raises UP (DN). When UP and DN are both high,
 RST = NAND(UP, DN) falls and, through two inverters (the delay in the reset), RSTD clears both sides:
 both outputs stay high together for the reset pulse, so no phase offset falls into a dead zone.
 Budget: reset pulse (UP and DN both high) 25..40 ps at tt and longer than the pump's turn-on; UPB and DNB
 within a few ps of UP and DN; at most about 50 transistors (here 56: 24 a side, 8 in the reset).
-All gates lvt, single fin except the output gates (2-fin pull-down and reset pull-up), the UP and DN drivers (3 fins) and the reset path (2 fins).} -300 -560 0 0 0.3 0.3 {}
+All gates lvt (the two pass gates rvt), single fin except the output gates (2-fin pull-down and reset pull-up), the UP and DN drivers (3 fins) and the reset path (2 fins).} -300 -560 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=REF}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=FB}
 C {opin.sym} -300 -240 0 0 {name=p3 lab=UP}
@@ -149,20 +149,20 @@ C {lab_pin.sym} 1520 370 0 0 {name=lNU21s lab=VDD}
 C {lab_pin.sym} 1480 400 0 0 {name=lNU21g lab=U_N}
 C {lab_pin.sym} 1520 430 0 0 {name=lNU21d lab=UP}
 C {lab_pin.sym} 1520 400 0 0 {name=lNU21b lab=VDD}
-T {UP driver, 3 fins: the pump dummy-side PMOS switch and the reset NAND; sized so that UPB (pass gate) keeps within 4 ps} 1530 440 0 0 0.2 0.2 {}
+T {UP driver, 3 fins: the pump dummy-side PMOS switch and the reset NAND; with the rvt pass gate UPB keeps within 2 ps at tt} 1530 440 0 0 0.2 0.2 {}
 C {nfet.sym} 1750 400 0 0 {name=NU22 model=nmos_lvt nfin=3}
 C {lab_pin.sym} 1770 370 0 0 {name=lNU22d lab=UP}
 C {lab_pin.sym} 1730 400 0 0 {name=lNU22g lab=U_N}
 C {lab_pin.sym} 1770 430 0 0 {name=lNU22s lab=VSS}
 C {lab_pin.sym} 1770 400 0 0 {name=lNU22b lab=VSS}
 T {3 fins} 1780 440 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 400 0 0 {name=NU23 model=nmos_lvt nfin=1}
+C {nfet.sym} 2000 400 0 0 {name=NU23 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 2020 370 0 0 {name=lNU23d lab=UPB}
 C {lab_pin.sym} 1980 400 0 0 {name=lNU23g lab=VDD}
 C {lab_pin.sym} 2020 430 0 0 {name=lNU23s lab=U_N}
 C {lab_pin.sym} 2020 400 0 0 {name=lNU23b lab=VSS}
-T {UPB = U_N through a pass gate held on: its delay matches UP's inverter} 2030 440 0 0 0.2 0.2 {}
-C {pfet.sym} 2250 400 0 0 {name=NU24 model=pmos_lvt nfin=1}
+T {UPB = U_N through an rvt pass gate held on: slow enough to keep UPB near UP (with lvt the pump, driven by this PFD, took 6 ps of net DN charge a cycle at tt; with rvt 4 ps)} 2030 440 0 0 0.2 0.2 {}
+C {pfet.sym} 2250 400 0 0 {name=NU24 model=pmos_rvt nfin=1}
 C {lab_pin.sym} 2270 370 0 0 {name=lNU24s lab=U_N}
 C {lab_pin.sym} 2230 400 0 0 {name=lNU24g lab=VSS}
 C {lab_pin.sym} 2270 430 0 0 {name=lNU24d lab=UPB}
@@ -301,13 +301,13 @@ C {lab_pin.sym} 1730 1000 0 0 {name=lND22g lab=D_N}
 C {lab_pin.sym} 1770 1030 0 0 {name=lND22s lab=VSS}
 C {lab_pin.sym} 1770 1000 0 0 {name=lND22b lab=VSS}
 T {3 fins} 1780 1040 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 1000 0 0 {name=ND23 model=nmos_lvt nfin=1}
+C {nfet.sym} 2000 1000 0 0 {name=ND23 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 2020 970 0 0 {name=lND23d lab=DNB}
 C {lab_pin.sym} 1980 1000 0 0 {name=lND23g lab=VDD}
 C {lab_pin.sym} 2020 1030 0 0 {name=lND23s lab=D_N}
 C {lab_pin.sym} 2020 1000 0 0 {name=lND23b lab=VSS}
-T {DNB = D_N through a pass gate held on, timed to DN} 2030 1040 0 0 0.2 0.2 {}
-C {pfet.sym} 2250 1000 0 0 {name=ND24 model=pmos_lvt nfin=1}
+T {DNB = D_N through an rvt pass gate held on, as NU23} 2030 1040 0 0 0.2 0.2 {}
+C {pfet.sym} 2250 1000 0 0 {name=ND24 model=pmos_rvt nfin=1}
 C {lab_pin.sym} 2270 970 0 0 {name=lND24s lab=D_N}
 C {lab_pin.sym} 2230 1000 0 0 {name=lND24g lab=VSS}
 C {lab_pin.sym} 2270 1030 0 0 {name=lND24d lab=DNB}
