@@ -47,22 +47,16 @@ foreach nb 0 1 2 3 4 5 6 7
     end
     meas tran ta when v(osc)=$&vh2 rise=2
     meas tran tb when v(osc)=$&vh2 rise=5
-    let ok = 0
     if (ta > 0) & (tb > ta)
       meas tran iav avg i(vdd) from=$&ta to=$&tb
-      let ok = 1
-      let fgx = 3/(tb-ta)/1e9
-      let pwx = -iav*vd*1e3
+      let const.fa[const.k] = 3/(tb-ta)/1e9
+      let const.pa[const.k] = -iav*const.vd*1e3
+    else
+      let const.fa[const.k] = 0
+      let const.pa[const.k] = 0
+      let const.nfail = const.nfail + 1
     end
     setplot const
-    if ok > 0
-      let fa[k] = fgx
-      let pa[k] = pwx
-    else
-      let fa[k] = 0
-      let pa[k] = 0
-      let nfail = nfail + 1
-    end
     let fg = fa[k]
     echo "f_b{$nb}_v$mv = $&fg"
     let k = k + 1
