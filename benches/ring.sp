@@ -43,7 +43,11 @@ foreach nb 0 1 2 3 4 5 6 7
     if $mv < 250
       tran 1p 4n 0 1p
     else
-      tran 1p 1.6n 0 1p
+      if $mv < 350
+        tran 1p 3n 0 1p
+      else
+        tran 1p 1.6n 0 1p
+      end
     end
     meas tran ta when v(osc)=$&vh2 rise=2
     meas tran tb when v(osc)=$&vh2 rise=5

@@ -7,16 +7,16 @@ E {}
 T {ring: three-stage single-ended current-starved ring oscillator with 3-bit parallel-PMOS bands (architecture, Blocks and ports: ring).
 Ports: VTUNE B2 B1 B0 OSC VDD VSS. VTUNE is the fine input; B2..B0 are the band bits, static levels from the logic, active high.
 Polarity (architecture, Polarity): higher VTUNE is a faster ring; BAND 0 (B2..B0 = 000) is the slowest, BAND 7 the fastest.
-How it works: every stage is a 16-fin slvt inverter starved by a 32-fin lvt PMOS header (gate VP) and a 32-fin lvt NMOS footer (gate VN).
+How it works: every stage is a 32-fin slvt inverter starved by a 32-fin lvt PMOS header (gate VP) and a 32-fin lvt NMOS footer (gate VN).
 VN is a diode that sums two currents, mirrored 32:6 into the stages: the band current from the band mirror, and the fine current of a degenerated pair.
 Fine: NI1/NI2 compare VTUNE with VRI = 4/7 VDD (the centre of VLL..VHH, from the ratiometric divider RDA/RDB); RD (25k) sets the gain,
 so the fine current rises as (VTUNE - VRI)/RD over the outer window and saturates towards 0 and VDD (this bounds the top frequency).
 Band: the master of the band mirror is a 3-fin PMOS diode plus PMOS segments of 1, 2 and 4 fins; each segment is in series with a PMOS switch
 whose gate is its band bit directly: a bit high switches its segment out of the master, so the same master current gives more output current.
-So the band devices need no inverted bit and the leaf holds no gate. Band current = Iref * 7/(3 + segments left in): BAND 0 keeps a current of
-Iref*7/10, the keep-alive that runs the ring at VTUNE = 0 (the FLL's reset state). Iref is RREF into a 1-fin lvt diode near its
+So the band devices need no inverted bit and the leaf holds no gate. Band current = Iref * 6/(3 + segments left in): BAND 0 keeps a current of
+Iref*6/10, the keep-alive that runs the ring at VTUNE = 0 (the FLL's reset state). Iref is RREF into a 1-fin lvt diode near its
 zero-temperature-coefficient point, which holds the band currents flat over temperature (the drift room of the outer window).
-Loads: each stage node carries a 44-fin lvt dummy inverter (gate capacitance that does not spread with cscale); OSC is a 4-fin rvt inverter on R3
+Loads: each stage node carries a 24-fin lvt dummy inverter (gate capacitance that does not spread with cscale); OSC is a 4-fin rvt inverter on R3
 (drives D2's clock and the buffer). Starving devices are single (a stacked pair left too little headroom at 0.665 V: the frequency flattened).
 Budget (architecture, Loop budgets): 2.0 mW at 7.5 GHz, tt; fine gain spread at most 4:1; 40 transistors (design review L3: 45 at most).} -200 -1000 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -270 0 0 {name=p1 lab=VTUNE}
@@ -73,18 +73,18 @@ C {lab_pin.sym} 980 -40 0 0 {name=l28 lab=VRI}
 C {lab_pin.sym} 1020 -10 0 0 {name=l29 lab=SB}
 C {lab_pin.sym} 1020 -40 0 0 {name=l30 lab=VSS}
 T {input pair, slvt 2 fins: low VGS so the tails keep headroom at VLL} 1040 -210 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 160 0 0 {name=NPF model=pmos_lvt nfin=2}
+C {pfet.sym} 1000 160 0 0 {name=NPF model=pmos_lvt nfin=8}
 C {lab_pin.sym} 1020 130 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 980 160 0 0 {name=l32 lab=VPF}
 C {lab_pin.sym} 1020 190 0 0 {name=l33 lab=VPF}
 C {lab_pin.sym} 1020 160 0 0 {name=l34 lab=VDD}
-C {pfet.sym} 1000 320 0 0 {name=NPG model=pmos_lvt nfin=2}
+C {pfet.sym} 1000 320 0 0 {name=NPG model=pmos_lvt nfin=8}
 C {lab_pin.sym} 1020 290 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 980 320 0 0 {name=l36 lab=VPG}
 C {lab_pin.sym} 1020 350 0 0 {name=l37 lab=VPG}
 C {lab_pin.sym} 1020 320 0 0 {name=l38 lab=VDD}
-T {pair loads, 2-fin diodes: equal drain voltages on both sides (no DIBL offset)} 1040 150 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 480 0 0 {name=NPFO model=pmos_lvt nfin=2}
+T {pair loads, 8-fin diodes: low VSG keeps NI1 saturated up to VHH; equal drains on both sides (no DIBL offset)} 1040 150 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 480 0 0 {name=NPFO model=pmos_lvt nfin=8}
 C {lab_pin.sym} 1020 450 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 980 480 0 0 {name=l40 lab=VPF}
 C {lab_pin.sym} 1020 510 0 0 {name=l41 lab=VN}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 1420 -70 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 1380 -40 0 0 {name=l48 lab=VPB}
 C {lab_pin.sym} 1420 -10 0 0 {name=l49 lab=VPB}
 C {lab_pin.sym} 1420 -40 0 0 {name=l50 lab=VDD}
-T {band master base, 3 fins: BAND 7 (all segments out) gives 7/3 Iref} 1440 -50 0 0 0.2 0.2 {}
+T {band master base, 3 fins: BAND 7 (all segments out) gives 2 Iref, BAND 0 0.6 Iref} 1440 -50 0 0 0.2 0.2 {}
 C {pfet.sym} 1400 120 0 0 {name=NPS0 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 1420 90 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 1380 120 0 0 {name=l52 lab=VPB}
@@ -138,12 +138,12 @@ T {bit 2: segment 4 fins, switch 4 fins} 2240 110 0 0 0.2 0.2 {}
 C {capa.sym} 1800 -200 0 0 {name=CPB value=\{50f*cscale\}}
 C {lab_pin.sym} 1800 -230 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 1800 -170 0 0 {name=l76 lab=VPB}
-C {pfet.sym} 1800 -40 0 0 {name=NPBO model=pmos_lvt nfin=7}
+C {pfet.sym} 1800 -40 0 0 {name=NPBO model=pmos_lvt nfin=6}
 C {lab_pin.sym} 1820 -70 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 1780 -40 0 0 {name=l78 lab=VPB}
 C {lab_pin.sym} 1820 -10 0 0 {name=l79 lab=VN}
 C {lab_pin.sym} 1820 -40 0 0 {name=l80 lab=VDD}
-T {band output, 7 fins: Iref*7/(3..10 fins of master) into VN} 1840 -50 0 0 0.2 0.2 {}
+T {band output, 6 fins: Iref*6/(3..10 fins of master) into VN} 1840 -50 0 0 0.2 0.2 {}
 C {nfet.sym} 2600 -200 0 0 {name=NVN model=nmos_lvt nfin=6}
 C {lab_pin.sym} 2620 -230 0 0 {name=l81 lab=VN}
 C {lab_pin.sym} 2580 -200 0 0 {name=l82 lab=VN}
@@ -173,12 +173,12 @@ C {lab_pin.sym} 3020 -230 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 2980 -200 0 0 {name=l98 lab=VP}
 C {lab_pin.sym} 3020 -170 0 0 {name=l99 lab=SP1}
 C {lab_pin.sym} 3020 -200 0 0 {name=l100 lab=VDD}
-C {pfet.sym} 3000 -40 0 0 {name=NPI1 model=pmos_slvt nfin=16}
+C {pfet.sym} 3000 -40 0 0 {name=NPI1 model=pmos_slvt nfin=32}
 C {lab_pin.sym} 3020 -70 0 0 {name=l101 lab=SP1}
 C {lab_pin.sym} 2980 -40 0 0 {name=l102 lab=R3}
 C {lab_pin.sym} 3020 -10 0 0 {name=l103 lab=R1}
 C {lab_pin.sym} 3020 -40 0 0 {name=l104 lab=VDD}
-C {nfet.sym} 3000 120 0 0 {name=NNI1 model=nmos_slvt nfin=16}
+C {nfet.sym} 3000 120 0 0 {name=NNI1 model=nmos_slvt nfin=32}
 C {lab_pin.sym} 3020 90 0 0 {name=l105 lab=R1}
 C {lab_pin.sym} 2980 120 0 0 {name=l106 lab=R3}
 C {lab_pin.sym} 3020 150 0 0 {name=l107 lab=SN1}
@@ -188,29 +188,29 @@ C {lab_pin.sym} 3020 250 0 0 {name=l109 lab=SN1}
 C {lab_pin.sym} 2980 280 0 0 {name=l110 lab=VN}
 C {lab_pin.sym} 3020 310 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 3020 280 0 0 {name=l112 lab=VSS}
-T {stage 1: header and footer lvt 32 fins (starving, set the current); inverter slvt 16 fins (switches early at 0.665 V, so f follows the current)} 3040 -210 0 0 0.2 0.2 {}
-C {pfet.sym} 3000 440 0 0 {name=NLP1 model=pmos_lvt nfin=44}
+T {stage 1: header and footer lvt 32 fins (starving, set the current); inverter slvt 32 fins: strong against the starving devices, so f follows the current (16 fins compressed Kring 1.4:1 from band 0 to 7)} 3040 -210 0 0 0.2 0.2 {}
+C {pfet.sym} 3000 440 0 0 {name=NLP1 model=pmos_lvt nfin=24}
 C {lab_pin.sym} 3020 410 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 2980 440 0 0 {name=l114 lab=R1}
 C {lab_pin.sym} 3020 470 0 0 {name=l115 lab=L1}
 C {lab_pin.sym} 3020 440 0 0 {name=l116 lab=VDD}
-C {nfet.sym} 3000 600 0 0 {name=NLN1 model=nmos_lvt nfin=44}
+C {nfet.sym} 3000 600 0 0 {name=NLN1 model=nmos_lvt nfin=24}
 C {lab_pin.sym} 3020 570 0 0 {name=l117 lab=L1}
 C {lab_pin.sym} 2980 600 0 0 {name=l118 lab=R1}
 C {lab_pin.sym} 3020 630 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 3020 600 0 0 {name=l120 lab=VSS}
-T {load of R1: dummy lvt inverter, 44 fins, its gate capacitance sets f (a MOS capacitor with all terminals on VSS has no operating point at ff_cold)} 3040 430 0 0 0.2 0.2 {}
+T {load of R1: dummy lvt inverter, 24 fins, its gate capacitance sets f with the inverters' (a MOS capacitor with all terminals on VSS has no operating point at ff_cold)} 3040 430 0 0 0.2 0.2 {}
 C {pfet.sym} 3400 -200 0 0 {name=NPH2 model=pmos_lvt nfin=32}
 C {lab_pin.sym} 3420 -230 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 3380 -200 0 0 {name=l122 lab=VP}
 C {lab_pin.sym} 3420 -170 0 0 {name=l123 lab=SP2}
 C {lab_pin.sym} 3420 -200 0 0 {name=l124 lab=VDD}
-C {pfet.sym} 3400 -40 0 0 {name=NPI2 model=pmos_slvt nfin=16}
+C {pfet.sym} 3400 -40 0 0 {name=NPI2 model=pmos_slvt nfin=32}
 C {lab_pin.sym} 3420 -70 0 0 {name=l125 lab=SP2}
 C {lab_pin.sym} 3380 -40 0 0 {name=l126 lab=R1}
 C {lab_pin.sym} 3420 -10 0 0 {name=l127 lab=R2}
 C {lab_pin.sym} 3420 -40 0 0 {name=l128 lab=VDD}
-C {nfet.sym} 3400 120 0 0 {name=NNI2 model=nmos_slvt nfin=16}
+C {nfet.sym} 3400 120 0 0 {name=NNI2 model=nmos_slvt nfin=32}
 C {lab_pin.sym} 3420 90 0 0 {name=l129 lab=R2}
 C {lab_pin.sym} 3380 120 0 0 {name=l130 lab=R1}
 C {lab_pin.sym} 3420 150 0 0 {name=l131 lab=SN2}
@@ -221,12 +221,12 @@ C {lab_pin.sym} 3380 280 0 0 {name=l134 lab=VN}
 C {lab_pin.sym} 3420 310 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 3420 280 0 0 {name=l136 lab=VSS}
 T {stage 2: as stage 1} 3440 -210 0 0 0.2 0.2 {}
-C {pfet.sym} 3400 440 0 0 {name=NLP2 model=pmos_lvt nfin=44}
+C {pfet.sym} 3400 440 0 0 {name=NLP2 model=pmos_lvt nfin=24}
 C {lab_pin.sym} 3420 410 0 0 {name=l137 lab=VDD}
 C {lab_pin.sym} 3380 440 0 0 {name=l138 lab=R2}
 C {lab_pin.sym} 3420 470 0 0 {name=l139 lab=L2}
 C {lab_pin.sym} 3420 440 0 0 {name=l140 lab=VDD}
-C {nfet.sym} 3400 600 0 0 {name=NLN2 model=nmos_lvt nfin=44}
+C {nfet.sym} 3400 600 0 0 {name=NLN2 model=nmos_lvt nfin=24}
 C {lab_pin.sym} 3420 570 0 0 {name=l141 lab=L2}
 C {lab_pin.sym} 3380 600 0 0 {name=l142 lab=R2}
 C {lab_pin.sym} 3420 630 0 0 {name=l143 lab=VSS}
@@ -237,12 +237,12 @@ C {lab_pin.sym} 3820 -230 0 0 {name=l145 lab=VDD}
 C {lab_pin.sym} 3780 -200 0 0 {name=l146 lab=VP}
 C {lab_pin.sym} 3820 -170 0 0 {name=l147 lab=SP3}
 C {lab_pin.sym} 3820 -200 0 0 {name=l148 lab=VDD}
-C {pfet.sym} 3800 -40 0 0 {name=NPI3 model=pmos_slvt nfin=16}
+C {pfet.sym} 3800 -40 0 0 {name=NPI3 model=pmos_slvt nfin=32}
 C {lab_pin.sym} 3820 -70 0 0 {name=l149 lab=SP3}
 C {lab_pin.sym} 3780 -40 0 0 {name=l150 lab=R2}
 C {lab_pin.sym} 3820 -10 0 0 {name=l151 lab=R3}
 C {lab_pin.sym} 3820 -40 0 0 {name=l152 lab=VDD}
-C {nfet.sym} 3800 120 0 0 {name=NNI3 model=nmos_slvt nfin=16}
+C {nfet.sym} 3800 120 0 0 {name=NNI3 model=nmos_slvt nfin=32}
 C {lab_pin.sym} 3820 90 0 0 {name=l153 lab=R3}
 C {lab_pin.sym} 3780 120 0 0 {name=l154 lab=R2}
 C {lab_pin.sym} 3820 150 0 0 {name=l155 lab=SN3}
@@ -253,12 +253,12 @@ C {lab_pin.sym} 3780 280 0 0 {name=l158 lab=VN}
 C {lab_pin.sym} 3820 310 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 3820 280 0 0 {name=l160 lab=VSS}
 T {stage 3: as stage 1} 3840 -210 0 0 0.2 0.2 {}
-C {pfet.sym} 3800 440 0 0 {name=NLP3 model=pmos_lvt nfin=44}
+C {pfet.sym} 3800 440 0 0 {name=NLP3 model=pmos_lvt nfin=24}
 C {lab_pin.sym} 3820 410 0 0 {name=l161 lab=VDD}
 C {lab_pin.sym} 3780 440 0 0 {name=l162 lab=R3}
 C {lab_pin.sym} 3820 470 0 0 {name=l163 lab=L3}
 C {lab_pin.sym} 3820 440 0 0 {name=l164 lab=VDD}
-C {nfet.sym} 3800 600 0 0 {name=NLN3 model=nmos_lvt nfin=44}
+C {nfet.sym} 3800 600 0 0 {name=NLN3 model=nmos_lvt nfin=24}
 C {lab_pin.sym} 3820 570 0 0 {name=l165 lab=L3}
 C {lab_pin.sym} 3780 600 0 0 {name=l166 lab=R3}
 C {lab_pin.sym} 3820 630 0 0 {name=l167 lab=VSS}
