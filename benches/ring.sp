@@ -8,7 +8,8 @@ ring bench: f of every band over VTUNE, Kring, coverage of 5.0-7.5 GHz, inner-wi
 * Printed: f_bB_vMMM (GHz), Kring at VMID from VL and 0.40 V (GHz/V), the inner windows' cover of
 * 5.0-7.5 GHz, the least overlap of adjacent inner windows (% of the narrower), the fine gain's spread over
 * bands and the outer window, and the ring's power at 7.5 GHz (interpolated in the lowest band whose inner
-* window holds 7.5 GHz). The deck exits with an error if any measure fails.
+* window holds 7.5 GHz). The deck exits with an error if any measure fails. Cost: each point's
+* transient time points (rusage tranpoints) and the CPU time (rusage time) go to the log.
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 Vtune vtune 0 dc 0.35
@@ -49,6 +50,7 @@ foreach nb 0 1 2 3 4 5 6 7
         tran 1p 1.6n 0 1p
       end
     end
+    rusage tranpoints
     meas tran ta when v(osc)=$&vh2 rise=2
     meas tran tb when v(osc)=$&vh2 rise=5
     if (ta > 0) & (tb > ta)
@@ -138,6 +140,7 @@ echo "ring_kring_max_ghz_per_v = $&kmax"
 echo "ring_kring_spread = $&ksp"
 echo "ring_p_7g5_mw = $&pw75"
 echo "ring_measure_failures = $&nfail"
+rusage time
 if (nfail > 0) | (pw75 < 0) | (kmin <= 0)
   echo "ERROR: a measure failed"
   quit 1

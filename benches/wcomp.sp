@@ -98,5 +98,6 @@ echo "wcomp_wlo_ramp_lag_ns = $&lgl"
 echo "wcomp_wout_hh_ramp_lag_ns = $&lghh"
 echo "wcomp_wout_ll_ramp_lag_ns = $&lgll"
 echo "wcomp_current_ua = $&iua"
+rusage time tranpoints
 .endc
 .end
