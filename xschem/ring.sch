@@ -17,7 +17,7 @@ So the band devices need no inverted bit and the leaf holds no gate. Band curren
 Iref*6/10, the keep-alive that runs the ring at VTUNE = 0 (the FLL's reset state). Iref is RREF into a 1-fin lvt diode near its
 zero-temperature-coefficient point, which holds the band currents flat over temperature (the drift room of the outer window).
 Loads: each stage node carries a 24-fin lvt dummy inverter (gate capacitance that does not spread with cscale); OSC is a 4-fin rvt inverter on R3
-(drives D2's clock and the buffer). Starving devices are single (a stacked pair left too little headroom at 0.665 V: the frequency flattened).
+(drives D2's clock and the buffer). Starving devices are single: a stacked pair (tried at tt on an ideal bias current) compressed f at high current.
 Budget (architecture, Loop budgets): 2.0 mW at 7.5 GHz, tt; fine gain spread at most 4:1; 40 transistors (design review L3: 45 at most).} -200 -1000 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -270 0 0 {name=p1 lab=VTUNE}
 C {ipin.sym} -200 -240 0 0 {name=p2 lab=B2}
@@ -39,7 +39,7 @@ T {reference diode, 1 fin: about 12 uA a fin, near the lvt zero-TC point} 240 -1
 C {capa.sym} 200 160 0 0 {name=CNB value=\{50f*cscale\}}
 C {lab_pin.sym} 200 130 0 0 {name=l7 lab=VNB}
 C {lab_pin.sym} 200 190 0 0 {name=l8 lab=VSS}
-T {decouples VNB: without it the trap steps stall on this node at ff_cold} 240 150 0 0 0.2 0.2 {}
+T {filters VNB, the gate of the tails and of the band master sink} 240 150 0 0 0.2 0.2 {}
 C {res.sym} 600 -200 0 0 {name=RDA value=\{150k*rscale\}}
 C {lab_pin.sym} 600 -230 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 600 -170 0 0 {name=l10 lab=VRI}
@@ -153,7 +153,7 @@ T {sum diode, 6 fins: footers mirror it 32:6} 2640 -210 0 0 0.2 0.2 {}
 C {capa.sym} 2600 -40 0 0 {name=CVN value=\{50f*cscale\}}
 C {lab_pin.sym} 2600 -70 0 0 {name=l85 lab=VN}
 C {lab_pin.sym} 2600 -10 0 0 {name=l86 lab=VSS}
-T {holds VN against the footers' gate kick; pole above 2 GHz} 2640 -50 0 0 0.2 0.2 {}
+T {holds VN against the footers' gate kick} 2640 -50 0 0 0.2 0.2 {}
 C {nfet.sym} 2600 120 0 0 {name=NVP model=nmos_lvt nfin=6}
 C {lab_pin.sym} 2620 90 0 0 {name=l87 lab=VP}
 C {lab_pin.sym} 2580 120 0 0 {name=l88 lab=VN}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 3020 570 0 0 {name=l117 lab=L1}
 C {lab_pin.sym} 2980 600 0 0 {name=l118 lab=R1}
 C {lab_pin.sym} 3020 630 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 3020 600 0 0 {name=l120 lab=VSS}
-T {load of R1: dummy lvt inverter, 24 fins, its gate capacitance sets f with the inverters' (a MOS capacitor with all terminals on VSS has no operating point at ff_cold)} 3040 430 0 0 0.2 0.2 {}
+T {load of R1: dummy lvt inverter, 24 fins, its gate capacitance sets f with the inverters' (a MOS capacitor with all terminals on VSS stopped the operating point at ff_cold: singular matrix)} 3040 430 0 0 0.2 0.2 {}
 C {pfet.sym} 3400 -200 0 0 {name=NPH2 model=pmos_lvt nfin=32}
 C {lab_pin.sym} 3420 -230 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 3380 -200 0 0 {name=l122 lab=VP}
