@@ -57,7 +57,7 @@ C {lab_pin.sym} 620 290 0 0 {name=l17 lab=SB}
 C {lab_pin.sym} 580 320 0 0 {name=l18 lab=VNB}
 C {lab_pin.sym} 620 350 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 620 320 0 0 {name=l20 lab=VSS}
-T {pair tails, 1 fin each: Iref each, so the pair stays linear over +-0.2 V} 640 150 0 0 0.2 0.2 {}
+T {pair tails, 1 fin each: about Iref each (9 uA at tt, less Vds than the diode)} 640 150 0 0 0.2 0.2 {}
 C {res.sym} 600 480 0 0 {name=RD value=\{25k*rscale\}}
 C {lab_pin.sym} 600 450 0 0 {name=l21 lab=SA}
 C {lab_pin.sym} 600 510 0 0 {name=l22 lab=SB}

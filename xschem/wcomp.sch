@@ -187,7 +187,7 @@ C {lab_pin.sym} 2220 810 0 0 {name=l117 lab=YW1}
 C {lab_pin.sym} 2180 840 0 0 {name=l118 lab=XLL}
 C {lab_pin.sym} 2220 870 0 0 {name=l119 lab=YW}
 C {lab_pin.sym} 2220 840 0 0 {name=l120 lab=VDD}
-T {two slvt 2-fin PMOS in series: with the other one fully on, each balances the sink as the single 2-fin stage does (3 fins: 9 mV offset at ff_hot)} 2240 830 0 0 0.2 0.2 {}
+T {two slvt 2-fin PMOS in series: with the other one fully on, each balances the sink as the single 2-fin stage does (at ff_hot 4 fins gave 9.4 mV of offset and 3 fins 6.3 mV)} 2240 830 0 0 0.2 0.2 {}
 C {nfet.sym} 2200 1000 0 0 {name=NSW model=nmos_lvt nfin=1}
 C {lab_pin.sym} 2220 970 0 0 {name=l121 lab=YW}
 C {lab_pin.sym} 2180 1000 0 0 {name=l122 lab=VL}
