@@ -1,89 +1,162 @@
-cnt bench: divide ratio for M = 10..15, FB's delay from CK, and the highest clock frequency for M = 15
-* CK: an ideal pulse of 15 ps edges through one inverter of 3 fins, the drive of D2's Q.
-* FB drives 2 fins of PFD gate. M3..M0 are DC levels from the parameter m. The supplies ramp from 0 in
-* 20 ps, so the counter starts from its own power-up state; CK starts at 30 ps.
-.param fghz=4.5 tr=15p m=15
-.param fck={fghz*1e9}
-Vdd vdd 0 PWL(0 0 20p {vdd})
-Vdut vdut 0 PWL(0 0 20p {vdd})
-Vin cki 0 PULSE(0 {vdd} 30p {tr} {tr} {0.5/fck-tr} {1/fck})
-Ninp ck cki vdd vdd pmos_rvt nfin=3
-Ninn ck cki 0 0 nmos_rvt nfin=3
+cnt bench: counts at M = 10, 12, 15 with two changes of M mid-count, at 2.5, 3.75 and 4.5 GHz; clock-to-FB delay; power; highest clock
+* Devices: the counter (80 transistors) on its own supply Vdut; its clock through an inverter of 4/3 fins
+* (the drive of div2's Q) from an ideal pulse of 15 ps edges; FB into 2 fins of PFD gate and a wire.
+* Start: the counter has no DC solution with its clock held (its TSPC nodes float), so each run starts
+* (uic) from a stated power-up state off the count cycle: every flip-flop output high (A0 A1 A2 FB MO1
+* MO2 = 1, their inverters consistent), the clock low, supplies and M at their levels (the high nodes start at 0.7 V
+* at every corner: ngspice's .ic takes no expression). The cell
+* equations give, from that state and M = 10, FB on CK edges 2, 8, 18, 28, 38 (edge 0 at td): the count
+* cycle from edge 8 on. M goes 10 -> 12 between edges 33 and 34 (six edges after FB's edge 28, mid-count)
+* and 12 -> 15 between edges 67 and 68 (six after FB's edge 62); the counts then end on edges 38 (10,
+* the old M), 50, 62, 74 (12; 74 is the count in which M changed), 89, 104 (15).
+* Figures (in CK periods, measured between FB's rising edges at VDD/2):
+*   cnt_fF_m10a, _m10b: two whole counts at M = 10; cnt_fF_chg1: the count in which M went 10 -> 12
+*   (must read 10); cnt_fF_m12a, _m12b: 12; cnt_fF_chg2: the count in which M went 12 -> 15 (must read 12);
+*   cnt_fF_m15a, _m15b: 15.  cnt_fF_tfb_ps: CK rising to FB rising, both at VDD/2, on the 5th FB edge.
+*   cnt_fF_p_uw: the counter's supply power over the two counts at M = 12.
+* Edges are counted from 1.5 CK periods after td (FB starts high and falls first). Steps: trap, at
+* most 1 ps (222 a period at 4.5 GHz, more than the 50 a frequency needs): at 2 ps a run at 2.5 GHz
+* stops on "timestep too small" (at 3 ps at 4.5 GHz too); the half-step run (0.5 ps) is recorded in the
+* report of this deck.
+.param fghz=4.5 tr=15p td=50p
+.param fck={fghz*1e9} tp={1/(fghz*1e9)}
+.param tc1={td+33.5/(fghz*1e9)} tc2={td+67.5/(fghz*1e9)} tm=50p
+.param mfix=0
+Vdd vdd 0 {vdd}
+Vdut vdut 0 {vdd}
+Vin cki 0 PULSE({vdd} 0 {td-tr/2} {tr} {tr} {0.5/fck-tr} {1/fck})
+Ninp ck cki vdd vdd pmos_lvt nfin=4
+Ninn ck cki 0 0 nmos_lvt nfin=3
 Cck ck 0 {cwire}
-Vm3 m3 0 {vdd*floor(m/8)}
-Vm2 m2 0 {vdd*(floor(m/4)-2*floor(m/8))}
-Vm1 m1 0 {vdd*(floor(m/2)-2*floor(m/4))}
-Vm0 m0 0 {vdd*(m-2*floor(m/2))}
+* M: 10 (1010) until tc1, 12 (1100) until tc2, then 15 (1111); mfix = 1 holds M at 15 throughout
+Vm3 m3 0 {vdd}
+Vm2 m2 0 PWL(0 {vdd*mfix} {tc1} {vdd*mfix} {tc1+tm} {vdd})
+Vm1 m1 0 PWL(0 {vdd} {tc1} {vdd} {tc1+tm} {vdd*mfix} {tc2} {vdd*mfix} {tc2+tm} {vdd})
+Vm0 m0 0 PWL(0 {vdd*mfix} {tc2} {vdd*mfix} {tc2+tm} {vdd})
 X1 ck m3 m2 m1 m0 fb vdut 0 cnt
-Nl1 lfb fb vdd vdd pmos_rvt nfin=2
-Nl2 lfb fb 0 0 nmos_rvt nfin=2
+Nl1 lfb fb vdd vdd pmos_lvt nfin=1
+Nl2 lfb fb 0 0 nmos_lvt nfin=1
 Clfb lfb 0 {cwire}
+.ic v(cki)=0.7 v(ck)=0 v(x1.a0)=0.7 v(fb)=0.7 v(x1.a1)=0.7 v(x1.mo1)=0.7 v(x1.a2)=0.7 v(x1.mo2)=0.7
++ v(x1.ab0)=0 v(x1.ab1)=0 v(x1.mob1)=0 v(x1.ab2)=0 v(x1.mob2)=0 v(lfb)=0
 .option method=trap
-.tran 1p 1n
+.tran 5p 24n
 .control
-* Ratios at 4.5 GHz (the top of the range), 1 ps steps at most: after 18 CK cycles (the power-up
-* state reaches the count cycle within 17), two FB periods are measured in CK periods.
-* cnt_ratio_mM is their mean; cnt_spread_mM is the longer less the shorter, in CK periods.
-foreach mv 10 11 12 13 14 15
-  alterparam m = $mv
-  alterparam fghz = 4.5
+set num_threads=1
+let ncnt = 0
+let nsrch = 0
+foreach fv 2.5 3.75 4.5
+  alterparam fghz = $fv
+  alterparam mfix = 0
   reset
-  let tstop = (19 + 3*$mv)/4.5e9
-  tran 1p $&tstop 0 1p
-  let tp = 1/4.5e9
+  let tp = 1e-9/$fv
+  let tstop = 50e-12 + 106*tp
+  let tmax = 1e-12
+  tran $&tmax $&tstop 0 $&tmax uic
+  let ncnt = ncnt + length(time)
   let vh = vecmax(v(vdd))/2
-  let t0 = 18*tp
-  let ta = -1
-  let tb = -1
-  meas tran ta trig v(fb) val=$&vh td=$&t0 rise=1 targ v(fb) val=$&vh td=$&t0 rise=2
-  meas tran tb trig v(fb) val=$&vh td=$&t0 rise=2 targ v(fb) val=$&vh td=$&t0 rise=3
-  let r = (ta + tb)/(2*tp)
-  let sp = abs(ta - tb)/tp
-  echo "cnt_ratio_m$mv = $&r"
-  echo "cnt_spread_m$mv = $&sp"
-  if $mv = 15
-* FB's rising edge after CK's rising edge (both at VDD/2), the feedback timing edge's delay
-    let tfbr = -1
-    meas tran tfbr when v(fb)=$&vh td=$&t0 rise=1
-    let tl = tfbr - tp
-    let tckr = -1
-    meas tran tckr when v(ck)=$&vh td=$&tl rise=1
-    let tfbps = (tfbr - tckr)*1e12
-    echo "cnt_tfb_ps = $&tfbps"
+  let tskip = 50e-12 + 1.5*tp
+  let tf2 = -1
+  let tf3 = -1
+  let tf4 = -1
+  let tf5 = -1
+  let tf6 = -1
+  let tf7 = -1
+  let tf8 = -1
+  let tf9 = -1
+  let tf10 = -1
+  meas tran tf2 when v(fb)=$&vh rise=2 td=$&tskip
+  meas tran tf3 when v(fb)=$&vh rise=3 td=$&tskip
+  meas tran tf4 when v(fb)=$&vh rise=4 td=$&tskip
+  meas tran tf5 when v(fb)=$&vh rise=5 td=$&tskip
+  meas tran tf6 when v(fb)=$&vh rise=6 td=$&tskip
+  meas tran tf7 when v(fb)=$&vh rise=7 td=$&tskip
+  meas tran tf8 when v(fb)=$&vh rise=8 td=$&tskip
+  meas tran tf9 when v(fb)=$&vh rise=9 td=$&tskip
+  meas tran tf10 when v(fb)=$&vh rise=10 td=$&tskip
+  if tf10 < 0
+    echo "cnt: an FB edge is missing at $fv GHz"
+    quit 1
   end
+  let ma = (tf3 - tf2)/tp
+  let mb = (tf4 - tf3)/tp
+  let c1 = (tf5 - tf4)/tp
+  let na = (tf6 - tf5)/tp
+  let nb = (tf7 - tf6)/tp
+  let c2 = (tf8 - tf7)/tp
+  let ka = (tf9 - tf8)/tp
+  let kb = (tf10 - tf9)/tp
+* CK's rising edge before FB's 5th rising edge
+  let tcl = tf5 - 0.9*tp
+  let tckr = -1
+  meas tran tckr when v(ck)=$&vh rise=1 td=$&tcl
+  if tckr < 0
+    quit 1
+  end
+  let tfb = (tf5 - tckr)*1e12
+* power over the two counts at M = 12 (FB's 5th to 7th edge)
+  let iav = 0
+  meas tran iav avg i(vdut) from=$&tf5 to=$&tf7
+  let puw = -iav*vecmax(v(vdd))*1e6
+  set tag = "{$fv}"
+  if $fv = 2.5
+    set tag = "f2g5"
+  end
+  if $fv = 3.75
+    set tag = "f3g75"
+  end
+  if $fv = 4.5
+    set tag = "f4g5"
+  end
+  echo "cnt_{$tag}_m10a = $&ma"
+  echo "cnt_{$tag}_m10b = $&mb"
+  echo "cnt_{$tag}_chg1 = $&c1"
+  echo "cnt_{$tag}_m12a = $&na"
+  echo "cnt_{$tag}_m12b = $&nb"
+  echo "cnt_{$tag}_chg2 = $&c2"
+  echo "cnt_{$tag}_m15a = $&ka"
+  echo "cnt_{$tag}_m15b = $&kb"
+  echo "cnt_{$tag}_tfb_ps = $&tfb"
+  echo "cnt_{$tag}_p_uw = $&puw"
 end
-* fmax: 7 frequencies, 4.5 to 7.5 GHz in 0.5 GHz steps, M = 15; a frequency passes when, after 18
-* CK cycles (of 64), two FB periods each span 15 CK periods within 1 %. cnt_fmax_ghz is the top of
-* the unbroken run of passes from 4.5 GHz (0 if 4.5 GHz fails).
-alterparam m = 15
-set fmaxs = 0
-set broken = 0
-foreach fv 4.5 5.0 5.5 6.0 6.5 7.0 7.5
+echo "cnt_count_points = $&ncnt"
+* Highest clock: M = 15 held, from the same start (FB on edges 3, 10, 25, 40); a frequency passes when
+* the counts from FB's 2nd to 3rd and 3rd to 4th edges are each 15 CK periods within 0.1. The list goes
+* up from 5 GHz and stops at the first failure; cnt_fmax_ghz is the last pass (4.5 if 5 GHz fails,
+* since the counts above passed at 4.5 GHz).
+alterparam mfix = 1
+set fmaxs = 4.5
+foreach fv 5 5.5 6 6.5 7 7.5 8 9 10 11 12 13 14 15 16
   alterparam fghz = $fv
   reset
-  let tstop = 64e-9/$fv
-  tran 1p $&tstop 0 1p
   let tp = 1e-9/$fv
+  let tstop = 50e-12 + 43*tp
+  let tmax = 1e-12
+  tran $&tmax $&tstop 0 $&tmax uic
+  let nsrch = nsrch + length(time)
   let vh = vecmax(v(vdd))/2
-  let t0 = 18*tp
-  let ta = -1
-  let tb = -1
-  meas tran ta trig v(fb) val=$&vh td=$&t0 rise=1 targ v(fb) val=$&vh td=$&t0 rise=2
-  meas tran tb trig v(fb) val=$&vh td=$&t0 rise=2 targ v(fb) val=$&vh td=$&t0 rise=3
+  let tskip = 50e-12 + 1.5*tp
+  let sf2 = -1
+  let sf3 = -1
+  let sf4 = -1
+  meas tran sf2 when v(fb)=$&vh rise=2 td=$&tskip
+  meas tran sf3 when v(fb)=$&vh rise=3 td=$&tskip
+  meas tran sf4 when v(fb)=$&vh rise=4 td=$&tskip
   let ok = 0
-  if abs(ta/tp - 15) < 0.15
-    if abs(tb/tp - 15) < 0.15
-      let ok = 1
+  if sf4 > 0
+    if abs((sf3 - sf2)/tp - 15) < 0.1
+      if abs((sf4 - sf3)/tp - 15) < 0.1
+        let ok = 1
+      end
     end
   end
   echo "cnt_at_ghz $fv ok $&ok"
   if ok < 1
-    set broken = 1
+    break
   end
-  if $broken = 0
-    set fmaxs = $fv
-  end
+  set fmaxs = $fv
 end
 echo "cnt_fmax_ghz = $fmaxs"
+echo "cnt_search_points = $&nsrch"
+rusage
 .endc
-.end

@@ -1,130 +1,211 @@
-div2 bench: highest toggle frequency (counted list 6..30 GHz), lowest (2..0.25 GHz), current at 7.5 GHz
-* Input: an ideal pulse of 15 ps rise and fall through one inverter of 4 fins, the edge a ring stage
-* gives. The divider under test (X1, its own supply Vdut) drives a second div2 on Q (the next stage of
-* the chain) and 2 fins of phase-logic gate on Q and on QB.
-* The supplies ramp from 0 in 20 ps (the operating point of the bistable nodes is then trivial), and
-* the input starts at 30 ps.
-.param fghz=7.5 tr=15p
+div2 bench: the chain D2 -> D4 -> D8 loaded as in the oscillator block: delays, edge rates and power at 7.5 GHz, the highest toggle frequency, a slow start
+* Devices: three div2 (13 transistors each) on their own supplies Vd2, Vd4, Vd8. Input: an ideal pulse
+* of 15 ps edges through an inverter of 4 fins (a ring stage's drive) onto D2's CK. Loads as in the
+* oscillator block (architecture, The oscillator block): D2's Q (Q2) drives D4's CK and the counter's
+* clock (18 fins of gate, modelled as an inverter of 9 + 9 fins); Q2B is unloaded; D4's Q (CK4) drives
+* D8's CK and 40 fins of converter switch gate, D4's QB (CK4B) 40 fins; D8's Q and QB (CK8, CK8B) 40
+* fins each (each 40-fin load an inverter of 20 + 20 fins, whose output carries a wire).
+* Start: a TSPC divider has no DC solution with its clock held (its dynamic nodes float), so each run
+* starts (uic) from a stated state: every Q low, every QB high, the clock low (high nodes at 0.7 V at every
+* corner: ngspice's .ic takes no expression), supplies at their levels.
+* Figures: div2_d2_tck_ps, div2_d4_tck_ps, div2_d8_tck_ps: each stage's input rising to its Q rising
+* (VDD/2); div2_d8_skew_ps: CK8B falling less CK8 rising; div2_ck8_tr_ps, _tf_ps, div2_ck8b_tr_ps, _tf_ps:
+* 20-80 % rise and fall of CK8 and CK8B (40 fins each); div2_p_d2_uw, _d4_uw, _d8_uw: each stage's
+* supply power at 7.5 GHz in, over 16 input periods; div2_fmax_ghz: the highest input of the list at
+* which D2, D4 and D8 all divide right (the list goes up from 10 GHz and stops at the first failure);
+* div2_slow_ok: 1 if the chain divides right with 1 GHz in (D8's clock at 0.25 GHz, the ring's slow
+* start), else 0.
+* Steps: trap, at most 1 ps and at most 1/50 of the input period.
+.param fghz=7.5 tr=15p td=50p
 .param fin={fghz*1e9}
-Vdd vdd 0 PWL(0 0 20p {vdd})
-Vdut vdut 0 PWL(0 0 20p {vdd})
-Vin cki 0 PULSE(0 {vdd} 30p {tr} {tr} {0.5/fin-tr} {1/fin})
-Ninp ck cki vdd vdd pmos_rvt nfin=4
-Ninn ck cki 0 0 nmos_rvt nfin=4
+Vdd vdd 0 {vdd}
+Vd2 vd2 0 {vdd}
+Vd4 vd4 0 {vdd}
+Vd8 vd8 0 {vdd}
+Vin cki 0 PULSE({vdd} 0 {td-tr/2} {tr} {tr} {0.5/fin-tr} {1/fin})
+Ninp ck cki vdd vdd pmos_lvt nfin=4
+Ninn ck cki 0 0 nmos_lvt nfin=4
 Cck ck 0 {cwire}
-X1 ck q qb vdut 0 div2
-X2 q q2 q2b vdd 0 div2
-Nlq1 lq q vdd vdd pmos_rvt nfin=2
-Nlq2 lq q 0 0 nmos_rvt nfin=2
-Nlb1 lb qb vdd vdd pmos_rvt nfin=2
-Nlb2 lb qb 0 0 nmos_rvt nfin=2
-Clq lq 0 {cwire}
+Xd2 ck q2 q2b vd2 0 div2
+Xd4 q2 ck4 ck4b vd4 0 div2
+Xd8 ck4 ck8 ck8b vd8 0 div2
+* the counter's clock load on Q2, and 40 fins of switch gate on each of CK4, CK4B, CK8, CK8B
+Nlc1 lc q2 vdd vdd pmos_lvt nfin=9
+Nlc2 lc q2 0 0 nmos_lvt nfin=9
+Nla1 la ck4 vdd vdd pmos_lvt nfin=20
+Nla2 la ck4 0 0 nmos_lvt nfin=20
+Nlb1 lb ck4b vdd vdd pmos_lvt nfin=20
+Nlb2 lb ck4b 0 0 nmos_lvt nfin=20
+Nlc3 lcc ck8 vdd vdd pmos_lvt nfin=20
+Nlc4 lcc ck8 0 0 nmos_lvt nfin=20
+Nld1 ld ck8b vdd vdd pmos_lvt nfin=20
+Nld2 ld ck8b 0 0 nmos_lvt nfin=20
+Clc lc 0 {cwire}
+Cla la 0 {cwire}
 Clb lb 0 {cwire}
+Clcc lcc 0 {cwire}
+Cld ld 0 {cwire}
+.ic v(cki)=0.7 v(ck)=0 v(q2)=0 v(q2b)=0.7 v(ck4)=0 v(ck4b)=0.7 v(ck8)=0 v(ck8b)=0.7
++ v(lc)=0.7 v(la)=0.7 v(lb)=0 v(lcc)=0.7 v(ld)=0
++ v(xd2.d)=0.7 v(xd2.x)=0 v(xd2.y)=0.7 v(xd4.d)=0.7 v(xd4.x)=0 v(xd4.y)=0.7 v(xd8.d)=0.7 v(xd8.x)=0 v(xd8.y)=0.7
 .option method=trap
-.tran 0.5p 4n
+.tran 1p 4n
 .control
-* supply current of the divider under test at 7.5 GHz, average over 16 input cycles after 2 ns
+set num_threads=1
+let nsrch = 0
+* 7.5 GHz in: 36 input periods; figures from period 12 on
 alterparam fghz = 7.5
 reset
-tran 0.5p 4.2n 0 1p
-let iavg = 1
-let t1 = 2e-9 + 16/7.5e9
-meas tran iavg avg i(vdut) from=2e-9 to=$&t1
-let i75 = -iavg*1e6
-echo "div2_i_7g5_ua = $&i75"
-* at 7.5 GHz: CK rising to Q rising (the edge the next stage and the converter see), and QB's skew
-* (QB falling less Q rising; QB is one inverter after Q), both at VDD/2
+let tp = 1/7.5e9
+let tstop = 50e-12 + 36*tp
+tran 1e-12 $&tstop 0 1e-12 uic
+let npts = length(time)
 let vh = vecmax(v(vdd))/2
-let tqr = -1
-let tckr = -1
-let tqbf = -1
-meas tran tqr when v(q)=$&vh td=2e-9 rise=1
-let tl = tqr - 1/7.5e9
-meas tran tckr when v(ck)=$&vh td=$&tl rise=1
-meas tran tqbf when v(qb)=$&vh td=$&tqr fall=1
-let tckq = (tqr - tckr)*1e12
-let skew = (tqbf - tqr)*1e12
-echo "div2_tckq_ps = $&tckq"
-echo "div2_skew_ps = $&skew"
-* fmax: 49 frequencies, 6.0 to 30.0 GHz in 0.5 GHz steps, 1 ps steps at most (ASAP7 needs them). A
-* frequency passes when, after 12 input cycles (of 32), Q's 8 periods span 16 input periods within 2 %
-* and Q swings within 10 % of both rails.
-* div2_fmax_ghz is the top of the unbroken run of passes from 6 GHz (0 if 6 GHz fails).
+let t0 = 50e-12 + 12*tp
+* D8's Q rising after t0, then the chain's edges before it
+let t8 = -1
+meas tran t8 when v(ck8)=$&vh rise=1 td=$&t0
+let ta = t8 - 0.95*tp*2
+let t4 = -1
+meas tran t4 when v(ck4)=$&vh rise=1 td=$&ta
+let tb = t4 - 0.95*tp
+let t2 = -1
+meas tran t2 when v(q2)=$&vh rise=1 td=$&tb
+let tc = t2 - 0.95*tp
+let t1 = -1
+meas tran t1 when v(ck)=$&vh rise=1 td=$&tc
+let t8b = -1
+meas tran t8b when v(ck8b)=$&vh fall=1 td=$&t8
+if t1 < 0
+  echo "div2: an edge of the chain is missing at 7.5 GHz"
+  quit 1
+end
+let d2 = (t2 - t1)*1e12
+let d4 = (t4 - t2)*1e12
+let d8 = (t8 - t4)*1e12
+let sk = (t8b - t8)*1e12
+echo "div2_d2_tck_ps = $&d2"
+echo "div2_d4_tck_ps = $&d4"
+echo "div2_d8_tck_ps = $&d8"
+echo "div2_d8_skew_ps = $&sk"
+* 20-80 % edges of CK8 and CK8B after t0
+let v2 = 0.4*vh
+let v8 = 1.6*vh
+let r1 = -1
+let r2 = -1
+let f1 = -1
+let f2 = -1
+let b1 = -1
+let b2 = -1
+let g1 = -1
+let g2 = -1
+meas tran r1 when v(ck8)=$&v2 rise=1 td=$&t0
+meas tran r2 when v(ck8)=$&v8 rise=1 td=$&t0
+meas tran f1 when v(ck8)=$&v8 fall=1 td=$&t0
+meas tran f2 when v(ck8)=$&v2 fall=1 td=$&t0
+meas tran b1 when v(ck8b)=$&v2 rise=1 td=$&t0
+meas tran b2 when v(ck8b)=$&v8 rise=1 td=$&t0
+meas tran g1 when v(ck8b)=$&v8 fall=1 td=$&t0
+meas tran g2 when v(ck8b)=$&v2 fall=1 td=$&t0
+let tr8 = (r2 - r1)*1e12
+let tf8 = (f2 - f1)*1e12
+let tr8b = (b2 - b1)*1e12
+let tf8b = (g2 - g1)*1e12
+echo "div2_ck8_tr_ps = $&tr8"
+echo "div2_ck8_tf_ps = $&tf8"
+echo "div2_ck8b_tr_ps = $&tr8b"
+echo "div2_ck8b_tf_ps = $&tf8b"
+* power over 16 input periods from t0
+let t16 = t0 + 16*tp
+let i2 = 0
+let i4 = 0
+let i8 = 0
+meas tran i2 avg i(vd2) from=$&t0 to=$&t16
+meas tran i4 avg i(vd4) from=$&t0 to=$&t16
+meas tran i8 avg i(vd8) from=$&t0 to=$&t16
+let vv = vecmax(v(vdd))
+let p2 = -i2*vv*1e6
+let p4 = -i4*vv*1e6
+let p8 = -i8*vv*1e6
+echo "div2_p_d2_uw = $&p2"
+echo "div2_p_d4_uw = $&p4"
+echo "div2_p_d8_uw = $&p8"
+echo "div2_points_7g5 = $&npts"
+* highest toggle frequency: 32 input periods; a frequency passes when, from period 12 on, Q2's 8 periods
+* span 16 input periods, CK8's first whole period spans 8, both within 2 %, and Q2 swings within 10 % of both rails
 set fmaxs = 0
-set broken = 0
-foreach fv 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 10.5 11.0 11.5 12.0 12.5 13.0 13.5 14.0 14.5 15.0 15.5 16.0 16.5 17.0 17.5 18.0 18.5 19.0 19.5 20.0 20.5 21.0 21.5 22.0 22.5 23.0 23.5 24.0 24.5 25.0 25.5 26.0 26.5 27.0 27.5 28.0 28.5 29.0 29.5 30.0
+foreach fv 10 12 14 16 17 18 20 22 24 26 28 30
   alterparam fghz = $fv
   reset
-  let tstop = 32e-9/$fv
-  let tstep = 0.02e-9/$fv
-  tran $&tstep $&tstop 0 1p
   let tp = 1e-9/$fv
+  let tstop = 50e-12 + 32*tp
+  let tmax = tp/50
+  if tmax > 1e-12
+    let tmax = 1e-12
+  end
+  tran $&tmax $&tstop 0 $&tmax uic
+  let nsrch = nsrch + length(time)
   let vh = vecmax(v(vdd))/2
-  let t0 = 12*tp
-  let tend = 32*tp
+  let t0 = 50e-12 + 12*tp
+  let tend = 50e-12 + 32*tp
   let tq = -1
-  meas tran tq trig v(q) val=$&vh td=$&t0 rise=1 targ v(q) val=$&vh td=$&t0 rise=9
+  let tq8 = -1
   let qmax = -1
   let qmin = 1
-  meas tran qmax max v(q) from=$&t0 to=$&tend
-  meas tran qmin min v(q) from=$&t0 to=$&tend
+  meas tran tq trig v(q2) val=$&vh td=$&t0 rise=1 targ v(q2) val=$&vh td=$&t0 rise=9
+  meas tran tq8 trig v(ck8) val=$&vh td=$&t0 rise=1 targ v(ck8) val=$&vh td=$&t0 rise=2
+  meas tran qmax max v(q2) from=$&t0 to=$&tend
+  meas tran qmin min v(q2) from=$&t0 to=$&tend
   let ok = 0
   if tq > 0
-    if abs(tq/(16*tp) - 1) < 0.02
-      if qmax > 1.8*vh
-        if qmin < 0.2*vh
-          let ok = 1
+    if tq8 > 0
+      if abs(tq/(16*tp) - 1) < 0.02
+        if abs(tq8/(8*tp) - 1) < 0.02
+          if qmax > 1.8*vh
+            if qmin < 0.2*vh
+              let ok = 1
+            end
+          end
         end
       end
     end
   end
   echo "div2_at_ghz $fv ok $&ok"
   if ok < 1
-    set broken = 1
+    break
   end
-  if $broken = 0
-    set fmaxs = $fv
-  end
+  set fmaxs = $fv
 end
 echo "div2_fmax_ghz = $fmaxs"
-* fmin: 5 frequencies going down, 2.0 to 0.25 GHz, with the same test after 4 input cycles (of 22);
-* div2_fmin_ghz is the bottom of the unbroken run of passes from 2 GHz (TSPC's dynamic nodes leak at
-* 125 C; the ring starts near 1 GHz, so D8 sees 0.25 GHz). 99 if 2 GHz fails.
-set fmins = 99
-set broken = 0
-foreach fv 2.0 1.0 0.5 0.35 0.25
-  alterparam fghz = $fv
-  reset
-  let tstop = 22e-9/$fv
-  tran 1p $&tstop 0 1p
-  let tp = 1e-9/$fv
-  let vh = vecmax(v(vdd))/2
-  let t0 = 4*tp
-  let tend = 22*tp
-  let tq = -1
-  meas tran tq trig v(q) val=$&vh td=$&t0 rise=1 targ v(q) val=$&vh td=$&t0 rise=9
-  let qmax = -1
-  let qmin = 1
-  meas tran qmax max v(q) from=$&t0 to=$&tend
-  meas tran qmin min v(q) from=$&t0 to=$&tend
-  let ok = 0
-  if tq > 0
-    if abs(tq/(16*tp) - 1) < 0.02
-      if qmax > 1.8*vh
-        if qmin < 0.2*vh
-          let ok = 1
-        end
+echo "div2_search_points = $&nsrch"
+* slow start: 1 GHz in, 26 input periods; passes when CK8's first whole period after input period 8 is 8
+* input periods within 2 % and CK8 swings within 10 % of both rails
+alterparam fghz = 1
+reset
+let tp = 1e-9
+let tstop = 50e-12 + 26*tp
+tran 1e-12 $&tstop 0 1e-12 uic
+let nslow = length(time)
+let vh = vecmax(v(vdd))/2
+let t0 = 50e-12 + 8*tp
+let tend = 50e-12 + 26*tp
+let ts8 = -1
+let smax = -1
+let smin = 1
+meas tran ts8 trig v(ck8) val=$&vh td=$&t0 rise=1 targ v(ck8) val=$&vh td=$&t0 rise=2
+meas tran smax max v(ck8) from=$&t0 to=$&tend
+meas tran smin min v(ck8) from=$&t0 to=$&tend
+let okslow = 0
+if ts8 > 0
+  if abs(ts8/(8*tp) - 1) < 0.02
+    if smax > 1.8*vh
+      if smin < 0.2*vh
+        let okslow = 1
       end
     end
   end
-  echo "div2_at_ghz $fv ok $&ok"
-  if ok < 1
-    set broken = 1
-  end
-  if $broken = 0
-    set fmins = $fv
-  end
 end
-echo "div2_fmin_ghz = $fmins"
+echo "div2_slow_ok = $&okslow"
+echo "div2_slow_points = $&nslow"
+rusage
 .endc
-.end
