@@ -6,7 +6,8 @@ S {}
 E {}
 T {cnt: divide-by-M counter, M = 8 + 4 M2 + 2 M1 + M0 (10..15 with M3 = 1; M3 is not read), clocked by D2's Q.
 Ports: CK M3 M2 M1 M0 FB VDD VSS.
-How it works: a chain of three divide-by-2/3 cells (the modular chain of the references), each of two
+How it works: a chain of three divide-by-2/3 cells (the modular chain of Vaucher et al., "A family of
+low-power truly modular programmable dividers in standard 0.35-um CMOS technology", 2000), each of two
 true single-phase clock (TSPC) flip-flops whose first stage is the cell's gate. Cell i (clock C0 = CK,
 C1 = A0, C2 = A1) holds A_i (its output, the next cell's clock) and MO_i (its modulus output):
   A_i' = NOR(A_i, MO_i AND M_i)      (divides C_i by 2; by 3 once a count when MO_i and M_i are high)
@@ -18,12 +19,13 @@ feedback timing edge). A TSPC flip-flop's output is the first-stage gate's outpu
 clock (three stages: gate, precharged evaluate, output); every flip-flop here either toggles (A_i) or
 is high for one clock only (MO_i), so no output is held high across a clock edge, where a TSPC third
 stage would glitch. AB_i = NOT A_i and MOB_i = NOT MO_i are static inverters.
-M is read once a count: M_0 at the first CK edge after FB rises, M_1 and M_2 within the next three, so
-the count that starts at FB runs on the M read there; a change of M at any other time takes effect at
-the next terminal count (FB). M must be steady over the first four CK periods after FB rises; the logic
-changes M on the reference clock's falling edge, half a reference period from FB in lock.
+M is read once a count: M_0 on the first CK edge after FB rises, M_1 on the first or second, M_2 by
+the fourth, so the count that starts at FB runs on the M read there; a change of M at any other time
+takes effect at the next terminal count (FB). M must be steady from FB's rising edge to the fourth CK
+edge after it; the logic changes M on the reference clock's falling edge, half a reference period from
+FB in lock.
 From any power-up state the chain reaches its count cycle within 15 CK edges (all 64 states of the six
-flip-flops enumerated on the cell equations); no state locks up.
+flip-flops enumerated on the cell equations above, not on transistors); no state locks up.
 Polarity (architecture, Polarity): FB's rising edge is the edge the PFD compares with REF's.
 Budget (architecture, Blocks and ports: cnt; Risks): counts right at 1.2 x 3.75 GHz = 4.5 GHz on CK at
 every corner; does not stall at 2.5 GHz at ff_hot; at most about 80 transistors: 80 here.
