@@ -121,12 +121,12 @@ foreach fv 2.5 3.75 4.5
 end
 echo "cnt_count_points = $&ncnt"
 * Highest clock: M = 15 held, from the same start (FB on edges 3, 10, 25, 40); a frequency passes when
-* the counts from FB's 2nd to 3rd and 3rd to 4th edges are each 15 CK periods within 0.1. The list goes
-* up from 5 GHz and stops at the first failure; cnt_fmax_ghz is the last pass (4.5 if 5 GHz fails,
-* since the counts above passed at 4.5 GHz).
+* the counts from FB's 2nd to 3rd and 3rd to 4th edges are each 15 CK periods within 0.1. The list
+* (6, 8, 10, 12, 14, 16, 18, 20, 24, 28 GHz) goes up and stops at the first failure; cnt_fmax_ghz is
+* the last pass (4.5 if 6 GHz fails, since the counts above passed at 4.5 GHz).
 alterparam mfix = 1
 set fmaxs = 4.5
-foreach fv 5 5.5 6 6.5 7 7.5 8 9 10 11 12 13 14 15 16
+foreach fv 6 8 10 12 14 16 18 20 24 28
   alterparam fghz = $fv
   reset
   let tp = 1e-9/$fv
