@@ -16,8 +16,10 @@ cnt bench: counts at M = 10, 12, 15 with two changes of M mid-count, at 2.5, 3.7
 *   cnt_fF_p_uw: the counter's supply power over the two counts at M = 12.
 * Edges are counted from 1.5 CK periods after td (FB starts high and falls first). Steps: trap, at
 * most 1 ps (222 a period at 4.5 GHz, more than the 50 a frequency needs): at 2 ps a run at 2.5 GHz
-* stops on "timestep too small" (at 3 ps at 4.5 GHz too); the half-step run (0.5 ps) is recorded in the
-* report of this deck.
+* stops on "timestep too small" (at 3 ps at 4.5 GHz too). Half-step check at tt (the 4.5 GHz count run
+* and the search at 20, 24, 28 GHz, by hand on signoff's tt deck): 1 ps against 0.5 ps gave the same
+* counts, tfb 10.638 against 10.628 ps, power 5.6005 against 5.6072 uW, fmax 24 against 24 GHz, in
+* 32134 against 61380 points and 48 against 96 s of CPU.
 .param fghz=4.5 tr=15p td=50p
 .param fck={fghz*1e9} tp={1/(fghz*1e9)}
 .param tc1={td+33.5/(fghz*1e9)} tc2={td+67.5/(fghz*1e9)} tm=50p

@@ -15,7 +15,10 @@ div2 bench: the chain D2 -> D4 -> D8 loaded as in the oscillator block: delays, 
 * which D2, D4 and D8 all divide right (the list goes up from 10 GHz and stops at the first failure);
 * div2_slow_ok: 1 if the chain divides right with 1 GHz in (D8's clock at 0.25 GHz, the ring's slow
 * start), else 0.
-* Steps: trap, at most 1 ps and at most 1/50 of the input period.
+* Steps: trap, at most 1 ps and at most 1/50 of the input period. Half-step check at tt (the whole deck by
+* hand on signoff's tt deck at 0.5 ps and 1/100): delays 13.646/19.399/20.087 against 13.659/19.428/
+* 20.094 ps, CK8 edges within 0.05 ps, power within 0.1 %, fmax 30 and slow start passing in both, in
+* 115458 against 60370 points and 104 against 52 s of CPU.
 .param fghz=7.5 tr=15p td=50p
 .param fin={fghz*1e9}
 Vdd vdd 0 {vdd}
