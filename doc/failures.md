@@ -3,7 +3,87 @@
 A short note for each failure met while designing, with its cause and its fix ("open" where the
 fix is still owed; such items also stand in `signoff/pending` where they bear on a row).
 
-## ring
+## Lean leaves (second round: leaves redrawn by hand, design review L1–L6)
+
+### bias
+- **Run stopped at EN's edge** ("timestep too small" at the enable inverter's node). The cause was
+  not found; the run completed with an ideal inverter. Fix: no inverter; the master resistor hangs
+  from EN itself (EN must be a full-VDD logic level), and the deck ramps EN over 50 ns.
+- **VREF and VMID 10–14 % high:** the filtered mid tap had not settled (800k/2p behind a 280k
+  ladder, weak bypass). Fix: 28k ladder, 320k/5p filter, 8-fin slvt FAST bypass.
+- **VREF step error −2.2 % at ss_hot** with the follower's pass device idling in weak inversion.
+  Fix: 110 µA preload, larger sense device and sink; the set-point amplifier compares a divided
+  VREF (an NMOS pair has no room at 0.55 V).
+- **Amplifier offsets of 2–7 mV (IBIAS +6 to +19 %).** Fix: stacked loads and degenerated
+  current-loop devices.
+- **PMOS mirror compliance −7 %.** Fix: cascodes at VLL (−0.9 to −4.2 %).
+- **NaN operating point at ss_cold** with an rvt PMOS mirror, and with two bias copies in one deck.
+  Fix: lvt mirror kept; one copy, compliance taken in the transient.
+- **Open:** IBIAS +7.3 % at ff_hot and −4.2 % over its pin's 0.2–0.45 V at ss_hot; power 0.19–0.37
+  mW against 0.2 mW for pump and bias; start-up 192–330 ns against the 0.2 µs bias share.
+
+### gm
+- **Reference noise:** the 22.5 µA reference diode, mirrored ×24 into the offset units, gave
+  73 nV/√Hz input-referred at M = 12. A 20 pF gate-line capacitor brought it to 51 nV/√Hz (open).
+- **gm/Io tracking ±4.2 %** against ±1.7 % (design review R7): one degenerated device reaches gm·R
+  of only 0.6–0.75 in the headroom at 0.665 V; a scan of sizes and thresholds gives ±5–8 %, and a
+  servo with replicas at the window ends (not kept) left ±6 %. Open; Kosc also moves 4 % from M = 10
+  to 15, since the pair's quiescent current does not scale with M.
+
+### cp
+- **Off-group leakage:** with the cascode gate switched, off slvt cascodes leaked about 17 nA a fin
+  at ff_hot (Icp +1.7 % at M = 10). Fix: switch the rvt source's gate, keep the cascode on.
+- **Dummy offset up to 76 mV** (ff_hot, VCTRL 0.45 V) with the dummy buffer driving an NMOS. Fix:
+  a 48-fin PMOS output against an NMOS sink on IBIAS.
+- **DUM moved 7 mV on the steering edges** at ss_hot. Fix: 200 fF on DUM (0.2 mV).
+- **Threshold mismatch:** in a check at tt (15 mV σ on every transistor, M = 12, 32 seeds) the
+  sources in weak inversion gave 53 % rms UP/DN mismatch; source degeneration (33 mV N, 39 mV P)
+  brought it to 31 % rms, 74 % worst. More P degeneration broke the UP budget at ss_hot. Open
+  against the static phase error row (bench pump, not built).
+
+### pfd
+- **No operating point at −40 °C** (NaN during gmin stepping). Fix in the deck only: `.nodeset` to
+  the idle state and `.option itl1=1000`.
+- **Complements led by 3.7 ps** with lvt pass gates. Fix: rvt pass gates.
+- **Open:** 56 transistors against the ~50 budget; at zero phase offset the PFD and pump deliver
+  net DN charge worth about −4 ps at tt and −11.5 ps at ss_hot (steering-switch timing; for bench
+  pump).
+
+### ring
+- **MOS load capacitors (all terminals on VSS) failed the operating point at ff_cold.** Fix: dummy
+  lvt inverters as the load.
+- **Trap steps stall at 2 ps at ff_cold** at a bias node. Fix: 1 ps steps and 50 fF on the bias
+  nodes.
+- **Kring fell 1.4:1 from band 0 to band 7** with 16-fin inverters. Fix: 32-fin slvt inverters and
+  smaller dummy loads.
+- **Kring fell toward VHH (13 → 5 GHz/V)**: the fine pair's input device lost headroom under 2-fin
+  loads. Fix: 8-fin loads (spread 1.93 at tt).
+- **First deck printed zeros:** measures kept in the transient's plot are lost after each point.
+  Fix: a constant plot.
+- **Open, thin:** drift room at ss 49.4 of 50 mV (the fine pair's tails lose headroom at VL when
+  cold).
+
+### wcomp
+- **Systematic offset up to 16 mV at ff_hot** (1-fin second stage against a 1-fin sink). Fix:
+  2-fin second stage and series 2-fin PMOS for WOUT.
+- **Open: delay not measured.** Steps past a threshold stop the transient ("timestep too small" at
+  a mirror node, trap and gear); the deck prints the lag behind a 0.2 mV/ns ramp instead.
+
+### cnt and div2
+- **No DC solution for TSPC with the clock held** (dynamic nodes float). Fix in the decks: each
+  run starts (`uic`) from a stated logic state with `.ic`.
+- **`.ic` takes no `{vdd}` expression.** Fix: high nodes start at 0.7 V at every corner.
+- **Timestep too small at 2 and 3 ps** at the clock node. Fix: 1 ps.
+- **A first FB "edge" at the start** (FB starts high). Fix: count edges from 1.5 CK periods on.
+- **ngspice accumulators lost after `reset`.** Fix: define them before the first analysis.
+- **Design choice:** FB is taken from a normally-low flip-flop, since a TSPC output held high
+  glitches at each clock edge.
+- **Open (for the logic):** M is read on CK edges 1 to 4 after FB rises; the logic must hold M
+  steady from FB's rise through the 4th CK edge (e.g. change M on REF's falling edge).
+
+## First cut (superseded by the leaves above; kept for its causes)
+
+### ring
 - **Fine gain moved with the band.** With VTUNE only on the NMOS footers, the fine span grew with
   the band or saturated against the header, and Kring spread far beyond 4:1. Fix: VTUNE's current
   is mirrored into a PMOS header on each stage, the band bits sit on both header and footer, and the
@@ -16,15 +96,15 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
 - **Open: ff_hot low end.** Band 0 at VL gives 5.20 GHz against the 4.75 GHz the range needs at
   ff_hot; the band-0 base is to be weakened and the five corners recentred.
 
-## wcomp
+### wcomp
 - **Timestep too small and no operating point at ss_cold.** Stacked mirror diodes near zero current
   and lvt tails biased at VL gave sub-µA currents. Fix: single slvt mirror devices and slvt tails.
 - **Current too high at ff_hot (54 µA).** Fix: one-fin tails and a four-high sink (29 µA).
 
-## buf
+### buf
 - **Rise too slow at ss_hot (25 ps).** Fix: last stage from 24 to 32 fins (19.6 ps).
 
-## pfd
+### pfd
 - **Internal nets joined the outputs.** Internal names built from "D"+"N" and "U"+"P" became DN and
   UP. Fix: internal names carry a `U_`/`D_` prefix.
 - **Reset pulse width.** Four lvt delay inverters gave 24.5 ps and six rvt 39.5 ps. Fix: six lvt
@@ -32,7 +112,7 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
 - **No operating point at ss_cold.** With both inputs low the latches are metastable. Fix in the
   bench: the supply ramps over 0.3 ns from zero (`uic`).
 
-## cp
+### cp
 - **No DC solution.** gmin and source stepping and the transient operating point all fail, even
   without the amplifiers. Fix in the benches: the pump starts from zero with `uic`; its sweep is a
   slow transient.
@@ -42,11 +122,11 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
 - **Open: Icp 3.7 % low at tt** (11.85 against 12.3 µA): drain-voltage difference between the
   IBIAS diode and the sinks.
 
-## lf
+### lf
 - The preset switch is an NMOS only (96 slvt fins): the filter's ports carry no VDD for the
   complement of a transmission gate.
 
-## bias
+### bias
 - **VREF 3.4 % low.** A single-stage amplifier driving the VREF follower had a gain of about 20.
   Fix: a two-stage amplifier, stage 2 at the load's current density.
 - **A boosted tail while FAST is high** gave a 6 mV offset and a 60 mV jump when FAST fell. Fix: no
@@ -61,7 +141,7 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   about 210 µW); **VREF settles in 224 ns at ss_hot** against 0.2 µs; **VREF rings** when the
   converter is idle.
 
-## gm, f2v, integ (the FLL)
+### gm, f2v, integ (the FLL)
 - **f2v delivered 84 % of the packet and a code ratio of 1.50.** Switches and drivers were too weak
   for 1.3 pF in 333 ps. Fix: top switch, bottom drivers and trim switches about 8 times wider
   (ratio 1.993).
@@ -76,7 +156,7 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   slices' delayed phases brought it from 150 to 76 mV. Two alternating collection capacitors stand
   where the architecture has four rotating ones.
 
-## dividers and counter
+### dividers and counter
 - **No operating point for the TSPC divider** at ff_hot and ss_cold: the bistable stage defeated
   gmin and source stepping. Fix in the block decks: the supplies ramp from zero in 20 ps and the
   input starts at 30 ps.
@@ -85,7 +165,7 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   stage leaks down to 0.39 V within about 1 ns; it still toggles, but its third stage draws crowbar
   current meanwhile (open; it matters only while the ring starts slowly).
 
-## loop bench
+### loop bench
 - **The ring table took 14 minutes** (97 transients) when the loop bench ran the ring's own block
   deck. Fix: the loop bench measures every band at the window centre, then only the band it uses.
 - **Chained TSPC stages have no operating point** with their clock held (a single stage converges).
