@@ -1,63 +1,125 @@
-f2v bench: charge per packet into an ideal virtual ground at VMID, TRIM 0, 7, 8, 15; collection check at code 8
-* Clocks: ideal sources at 6 GHz/8 (CK8 750 MHz, CK4 1.5 GHz, 20 ps edges), one packet every 333 ps.
-* SUM and GMO of each copy are held at VMID by sources; charge into SUM is the integral of i(Vs..).
-* The copy X8i draws 0.9 mA out of GMO (as the transconductor does): its packet should carry Cf*VREF - 0.9 mA*333 ps.
-.param tp=0.16667n
+f2v bench: the converter alone, ideal clocks at 6 GHz/8, an ideal virtual ground on SUM, a DC current out of GMO
+* Windows (architecture, The oscillator block): the four states of (CK8, CK4), tw = 2/6 GHz = 333.3 ps each, in the
+* divider's order A = 00, B = 11, C = 10, D = 01 (CK8 toggles at CK4's rising edge). Ideal 20 ps edges, complements
+* switching at the same instant. Slice 1 delivers in B, 2 in C, 3 in D, 4 in A.
+* VREF = 0.55/0.7*VDD, VMID = 0.35/0.7*VDD (contract levels); the packet reference Vpk = VREF - VMID.
+* Copies (each with its own VREF and SUM sources, so that their currents are measured apart):
+*   X0, X8, X15: codes 0, 8, 15, nothing drawn from GMO (1 Gohm to VMID defines it at DC): charge per packet = Cf*Vpk.
+*   X8m: code 8, GMO loaded by the current that matches the nominal packet, Cf(8)*Vpk/tw (the locked state):
+*        the net charge into SUM a packet (ideally zero) and its spread between the four slices.
+*   X8s: as X8m, with CK8 and CK8B 15 ps late on CK4 (the D8 stage's clock-to-output delay; the review of the first
+*        landing saw 15 ps): the (CK8, CK4) states change two bits at once at CK4's rising edge, so a late CK8 shows
+*        the state before for 15 ps; this copy measures what that costs.
+* The GMO loads are a current that holds its value down to about 0.15 V (a transistor source's compliance): I*(1-exp(-v/30 mV)).
+* Start: op (the clocks in state A), then the transient; 1 ns of settling, then 3 CK8 periods (12 packets) measured.
+.param tw = 333.333p
+.param cmin = {0.9p/sqrt(2)}
+.param vpk = {0.2/0.7*vdd}
+.param imatch = {cmin*pow(2, 8/15)*cscale*vpk/tw}
 Vdd vdd 0 {vdd}
-Vmid vmid 0 {vdd/2}
-Vref vref 0 {vdd/2}
+Vmid vmid 0 {0.35/0.7*vdd}
 Vone one 0 {vdd}
-Vck8 ck8 0 pulse(0 {vdd} {tp} 20p 20p {4*tp-20p} {8*tp})
-Vck8b ck8b 0 pulse({vdd} 0 {tp} 20p 20p {4*tp-20p} {8*tp})
-Vck4 ck4 0 pulse(0 {vdd} {tp} 20p 20p {2*tp-20p} {4*tp})
-Vck4b ck4b 0 pulse({vdd} 0 {tp} 20p 20p {2*tp-20p} {4*tp})
-Vs0 s0 0 {vdd/2}
-Vs7 s7 0 {vdd/2}
-Vs8 s8 0 {vdd/2}
-Vs15 s15 0 {vdd/2}
-Vs8i s8i 0 {vdd/2}
-X0 ck8 ck8b ck4 ck4b 0 0 0 0 vref vmid vmid s0 vdd 0 f2v
-X7 ck8 ck8b ck4 ck4b 0 one one one vref vmid vmid s7 vdd 0 f2v
-X8 ck8 ck8b ck4 ck4b one 0 0 0 vref vmid vmid s8 vdd 0 f2v
-X15 ck8 ck8b ck4 ck4b one one one one vref vmid vmid s15 vdd 0 f2v
-X8i ck8 ck8b ck4 ck4b one 0 0 0 vref vmid gmo s8i vdd 0 f2v
-Igm gmo 0 pwl(0 0 20p 0.9m)
-Rgmo gmo vmid 1meg
+Vck4 ck4 0 pulse(0 {vdd} {tw} 20p 20p {tw-20p} {2*tw})
+Vck4b ck4b 0 pulse({vdd} 0 {tw} 20p 20p {tw-20p} {2*tw})
+Vck8 ck8 0 pulse(0 {vdd} {tw} 20p 20p {2*tw-20p} {4*tw})
+Vck8b ck8b 0 pulse({vdd} 0 {tw} 20p 20p {2*tw-20p} {4*tw})
+Vck8s ck8s 0 pulse(0 {vdd} {tw+15p} 20p 20p {2*tw-20p} {4*tw})
+Vck8bs ck8bs 0 pulse({vdd} 0 {tw+15p} 20p 20p {2*tw-20p} {4*tw})
+* thermometer codes: T15 .. T1
+Vr0 vr0 0 {0.55/0.7*vdd}
+Vs0 s0 0 {0.35/0.7*vdd}
+R0 g0 vmid 1g
+X0 ck8 ck8b ck4 ck4b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vr0 vmid g0 s0 vdd 0 f2v
+Vr8 vr8 0 {0.55/0.7*vdd}
+Vs8 s8 0 {0.35/0.7*vdd}
+R8 g8 vmid 1g
+X8 ck8 ck8b ck4 ck4b 0 0 0 0 0 0 0 one one one one one one one one vr8 vmid g8 s8 vdd 0 f2v
+Vr15 vr15 0 {0.55/0.7*vdd}
+Vs15 s15 0 {0.35/0.7*vdd}
+R15 g15 vmid 1g
+X15 ck8 ck8b ck4 ck4b one one one one one one one one one one one one one one one vr15 vmid g15 s15 vdd 0 f2v
+Vr8m vr8m 0 {0.55/0.7*vdd}
+Vs8m s8m 0 {0.35/0.7*vdd}
+R8m g8m vmid 1g
+B8m g8m 0 i = {imatch}*(1 - exp(-max(v(g8m),0)/0.03))
+X8m ck8 ck8b ck4 ck4b 0 0 0 0 0 0 0 one one one one one one one one vr8m vmid g8m s8m vdd 0 f2v
+Vr8s vr8s 0 {0.55/0.7*vdd}
+Vs8s s8s 0 {0.35/0.7*vdd}
+R8s g8s vmid 1g
+B8s g8s 0 i = {imatch}*(1 - exp(-max(v(g8s),0)/0.03))
+X8s ck8s ck8bs ck4 ck4b 0 0 0 0 0 0 0 one one one one one one one one vr8s vmid g8s s8s vdd 0 f2v
 .option method=trap
-.tran 1p 5.4n
+.tran 1p 5.3333n 0 1p
 .control
+op
+let pl = v(x8.p1)
+echo "f2v_op_plate1_code8_v = $&pl"
 run
-* 12 packets: three CK8 periods from 1.333 ns
-meas tran q0 integ i(Vs0) from=1.3333n to=5.3333n
-meas tran q7 integ i(Vs7) from=1.3333n to=5.3333n
-meas tran q8 integ i(Vs8) from=1.3333n to=5.3333n
-meas tran q15 integ i(Vs15) from=1.3333n to=5.3333n
-meas tran q8i integ i(Vs8i) from=1.3333n to=5.3333n
-meas tran vref0 avg v(vref) from=0 to=1n
-meas tran gmin find v(x8i.ca) at=5.3n
-meas tran gmax max v(x8i.ca) from=1.3333n to=5.3333n
-meas tran gmlo min v(x8i.ca) from=1.3333n to=5.3333n
+rusage time
+let nerr = 0
+* 12 packets from 1.3333 ns (start of state A) to 5.3333 ns
+meas tran q0 integ i(Vs0) from=1.33333n to=5.33333n
+meas tran q8 integ i(Vs8) from=1.33333n to=5.33333n
+meas tran q15 integ i(Vs15) from=1.33333n to=5.33333n
+meas tran q8m integ i(Vs8m) from=1.33333n to=5.33333n
+meas tran q8s integ i(Vs8s) from=1.33333n to=5.33333n
+meas tran ir8 avg i(Vr8) from=1.33333n to=5.33333n
+meas tran ir8m avg i(Vr8m) from=1.33333n to=5.33333n
+* one packet a slice in the last CK8 period (4 ns + A, B, C, D): slice 4 in A, 1 in B, 2 in C, 3 in D
+meas tran m4 integ i(Vs8m) from=4.0n to=4.33333n
+meas tran m1 integ i(Vs8m) from=4.33333n to=4.66667n
+meas tran m2 integ i(Vs8m) from=4.66667n to=5.0n
+meas tran m3 integ i(Vs8m) from=5.0n to=5.33333n
+meas tran s4 integ i(Vs8s) from=4.0n to=4.33333n
+meas tran s1 integ i(Vs8s) from=4.33333n to=4.66667n
+meas tran s2 integ i(Vs8s) from=4.66667n to=5.0n
+meas tran s3 integ i(Vs8s) from=5.0n to=5.33333n
+meas tran gmax max v(g8m) from=1.33333n to=5.33333n
+meas tran gmin min v(g8m) from=1.33333n to=5.33333n
+meas tran pmax max v(x8m.p1) from=1.33333n to=5.33333n
+meas tran pmin min v(x8m.p1) from=4.0n to=4.66667n
+let vpkv = 0.2/0.7*v(vdd)[0]
 let c0 = q0/12*1e15
-let c7 = q7/12*1e15
 let c8 = q8/12*1e15
 let c15 = q15/12*1e15
-let ci = q8i/12*1e15
-let cexp = c8 - 0.9e-3*0.33333e-9*1e15
-let r87 = 100*(c8/c7 - 1)
+let cf0 = c0/vpkv
+let cf8 = c8/vpkv
+let cf15 = c15/vpkv
 let r150 = c15/c0
-let cf8 = c8/vref0/1000
-let colerr = 100*(ci - cexp)/c8
-let gsw = (gmax - gmlo)*1000
-echo "f2v_q_fc_c0 = $&c0"
-echo "f2v_q_fc_c7 = $&c7"
-echo "f2v_q_fc_c8 = $&c8"
-echo "f2v_q_fc_c15 = $&c15"
-echo "f2v_step_c7_c8_pct = $&r87"
-echo "f2v_ratio_c15_c0 = $&r150"
-echo "f2v_cf_eff_pf_c8 = $&cf8"
-echo "f2v_q_net_fc_c8_gm900u = $&ci"
-echo "f2v_q_net_expected_fc = $&cexp"
-echo "f2v_collection_err_pct_of_packet = $&colerr"
-echo "f2v_gmo_swing_mv = $&gsw"
+let net = q8m/12*1e15
+let netpct = 100*net/c8
+let nets = q8s/12*1e15
+let netspct = 100*nets/c8
+let mx = max(max(m1, m2), max(m3, m4))
+let mn = min(min(m1, m2), min(m3, m4))
+let spread = (mx - mn)*1e15
+let spreadpct = 100*spread/c8
+let sx = max(max(s1, s2), max(s3, s4))
+let sn = min(min(s1, s2), min(s3, s4))
+let sspread = (sx - sn)*1e15
+let irm = -ir8*1e6
+let irmm = -ir8m*1e6
+let gmo_hi = gmax*1000
+let gmo_lo = gmin*1000
+let p1lo = pmin*1000
+echo "f2v_q_code0_fc = $&c0"
+echo "f2v_q_code8_fc = $&c8"
+echo "f2v_q_code15_fc = $&c15"
+echo "f2v_cf_code0_pf_eff = $&cf0"
+echo "f2v_cf_code8_pf_eff = $&cf8"
+echo "f2v_cf_code15_pf_eff = $&cf15"
+echo "f2v_range_15_over_0 = $&r150"
+echo "f2v_net_matched_fc = $&net"
+echo "f2v_net_matched_pct = $&netpct"
+echo "f2v_slice_spread_fc = $&spread"
+echo "f2v_slice_spread_pct = $&spreadpct"
+echo "f2v_net_skew15_fc = $&nets"
+echo "f2v_net_skew15_pct = $&netspct"
+echo "f2v_slice_spread_skew15_fc = $&sspread"
+echo "f2v_vref_mean_ua_code8 = $&irm"
+echo "f2v_vref_mean_ua_code8_matched = $&irmm"
+echo "f2v_gmo_max_mv = $&gmo_hi"
+echo "f2v_gmo_min_mv = $&gmo_lo"
+echo "f2v_plate_end_of_collect_mv = $&p1lo"
 .endc
 .end

@@ -1,55 +1,90 @@
-integ bench: OTA-C integrator, TRIM = 8 (Cint 0.513 pF), SUM loaded by 4.9 pF (collection capacitor and a slice)
-* X1, AC: 100 Mohm from VTUNE to SUM closes the loop at DC only (its pole with Cint is 3 kHz; A is read directly);
-*   A(f) = VTUNE/SUM with a current into SUM.
-*   Loop gain with the SUM load: A*beta, beta = Cint/(Cint + Csum); its unity-gain frequency and phase margin.
-* X2, transient: FRST high to 2 ns (reset level), then 25 uA out of SUM (VTUNE ramps up to its top),
-*   then 25 uA into SUM (down to its bottom): swing and the ramp rate (effective Cint).
+integ bench: the OTA-C integrator at trim code 8, SUM loaded by the delivering slice's Cf
+* Loads (architecture, The oscillator block): on SUM the converter's delivering slice, Cf(8) = 0.92 pF x cscale
+* (through its 150 ohm switch pair, about 140 ps: here an ideal capacitor, the harder case for the loop); on VTUNE
+* 20 fF (the ring's and the window comparator's inputs). Cint(8) = 0.736 pF x cscale (inside the leaf).
+* X1, operating point and AC: 100 Mohm from VTUNE to SUM closes the loop at DC only (with Cint its pole is 2 kHz);
+*   a current into SUM gives the closed loop H = VTUNE/I; against the ideal H0 = -1/(j w Cint + 1/100 Mohm) the loop
+*   gain is T = H/(H0 - H) (beta included, SUM loaded by Cf): its crossover is beta*GBW, and its phase margin.
+* X2, transient: charge steps into SUM in 20 ps: a small one at 1 ns (5 % of Cf*Vpk, about 9 fC: the order of the
+*   packets at lock) and a whole packet Cf*Vpk (184 fC, acquisition) at 3 ns; VTUNE's error 333 ps later (the
+*   packet period at 6 GHz) in % of its step.
+* X3: FRST high: VTUNE's reset level and SUM's distance from VMID.
+* Power: the OTA's supply current at the operating point (X1, its own supply), times VDD.
+.param cf8 = {0.9p/sqrt(2)*pow(2, 8/15)*cscale}
+.param ci8 = {0.8*cf8}
+.param qpk = {cf8*0.2/0.7*vdd}
+Vdd1 vdd1 0 {vdd}
 Vdd vdd 0 {vdd}
-Vmid vmid 0 {vdd/2}
+Vmid vmid 0 {0.35/0.7*vdd}
 Vone one 0 {vdd}
-X1 sum1 vt1 0 one 0 0 0 vmid vdd 0 integ
+* Cint(8) in pF as a level, to be read in the control section
+Vci ci 0 {ci8*1e12}
+X1 sum1 vt1 0 0 0 0 0 0 0 0 one one one one one one one one vmid vdd1 0 integ
 R1 vt1 sum1 100meg
-Cs1 sum1 0 {4.9p*cscale}
+Cs1 sum1 0 {cf8}
 Cl1 vt1 0 20f
 Ii1 0 sum1 dc 0 ac 1
-X2 sum2 vt2 rst one 0 0 0 vmid vdd 0 integ
-Cs2 sum2 0 {4.9p*cscale}
+X2 sum2 vt2 0 0 0 0 0 0 0 0 one one one one one one one one vmid vdd 0 integ
+R2 vt2 sum2 100meg
+Cs2 sum2 0 {cf8}
 Cl2 vt2 0 20f
-Vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)
-Ii2 sum2 0 pwl(0 0 2.5n 0 2.52n 25u 42.5n 25u 42.52n -25u 90n -25u)
+Ii2 0 sum2 pwl(0 0 1n 0 1.001n {0.05*qpk/20p} 1.02n {0.05*qpk/20p} 1.021n 0 3n 0 3.001n {qpk/20p} 3.02n {qpk/20p} 3.021n 0)
+X3 sum3 vt3 one 0 0 0 0 0 0 0 one one one one one one one one vmid vdd 0 integ
+Cs3 sum3 0 {cf8}
+Cl3 vt3 0 20f
 .option method=trap
 .control
 op
+let pw = -i(vdd1)*v(vdd)*1e3
+let vos = (v(sum1) - v(vmid))*1e3
 let vtop = v(vt1)
-let vsop = v(sum1) - v(vmid)
-let vsmv = vsop*1000
+let vrst = v(vt3)*1e3
+let srst = (v(sum3) - v(vmid))*1e3
+let civ = v(ci)*1e-12
+set civs = "$&civ"
+echo "integ_power_mw = $&pw"
+echo "integ_offset_mv = $&vos"
 echo "integ_op_vtune_v = $&vtop"
-echo "integ_offset_mv = $&vsmv"
-ac dec 20 1e3 1e11
-let a = v(vt1)/v(sum1)
-let adb = db(a)
-let ph = cph(a)*180/pi
-let beta = 0.5127/(0.5127 + 4.9*1)
-let lg = adb + db(beta)
-meas ac a0 find adb at=1e3
-meas ac ph0 find ph at=1e3
-meas ac fu when lg=0
-meas ac phu find ph when lg=0
-let pm = 180 - (ph0 - phu)
-let fug = fu/1e9
-echo "integ_dc_gain_db = $&a0"
-echo "integ_loop_ugf_ghz = $&fug"
-echo "integ_loop_pm_deg = $&pm"
-tran 5p 90n 0 20p
-meas tran vrst find v(vt2) at=1.9n
-meas tran vmax max v(vt2) from=2.5n to=42.5n
-meas tran vmin min v(vt2) from=42.5n to=90n
-meas tran t1 when v(vt2)=0.3 rise=1
-meas tran t2 when v(vt2)=0.5 rise=1
-let cint = 25e-6*(t2 - t1)/0.2*1e12
-echo "integ_reset_vtune_v = $&vrst"
-echo "integ_vtune_max_v = $&vmax"
-echo "integ_vtune_min_v = $&vmin"
-echo "integ_cint_eff_pf = $&cint"
+echo "integ_reset_vtune_mv = $&vrst"
+echo "integ_reset_sum_mv = $&srst"
+if pw < 0.01
+  echo "ERROR: no supply current"
+  quit 1
+end
+ac dec 40 1e3 1e11
+let h = v(vt1)
+let h0 = -1/(j(2*pi*frequency*$civs) + 1/100e6)
+let lg = h/(h0 - h)
+let lgdb = db(lg)
+let lgph = 180/pi*cph(lg)
+meas ac t0 find lgdb at=1e4
+meas ac ugf when lgdb=0
+meas ac phu find lgph at=ugf
+let pm = 180 + phu
+let ugfg = ugf/1e9
+echo "integ_loop_gain_10khz_db = $&t0"
+echo "integ_beta_gbw_ghz = $&ugfg"
+echo "integ_phase_margin_deg = $&pm"
+tran 0.5p 6n 0 0.5p
+rusage time
+meas tran v1a find v(vt2) at=0.99n
+meas tran v1b find v(vt2) at=1.353n
+meas tran v1c find v(vt2) at=2.9n
+meas tran v2b find v(vt2) at=3.353n
+meas tran v2c find v(vt2) at=5.9n
+let st1 = v1c - v1a
+let st2 = v2c - v1c
+let e1 = 100*(v1b - v1c)/st1
+let e2 = 100*(v2b - v2c)/st2
+let st1m = st1*1e3
+let st2m = st2*1e3
+echo "integ_small_step_mv = $&st1m"
+echo "integ_small_step_err_333ps_pct = $&e1"
+echo "integ_packet_step_mv = $&st2m"
+echo "integ_packet_step_err_333ps_pct = $&e2"
+if abs(st1m) < 1
+  echo "ERROR: no VTUNE step"
+  quit 1
+end
 .endc
 .end
