@@ -1,97 +1,231 @@
-fll bench: the FLL closed with the transistor gm, f2v and integ, ideal VCO and dividers, M = 12, TRIM = 8 at tt
-* VCO: f = 6 GHz + 3 GHz/V*(VTUNE - 0.4 V) (behavioural); its phase in cycles is the voltage on 1 nF charged by
-* a current equal to f in GHz. CK4, CK8 and their complements are smooth squares of that phase (half a cycle
-* ahead, so that no clock sits at mid-rail at the operating point).
-* Start: uic (all nodes at 0 V; the operating point of the floating collection input does not converge);
-* FRST high to 2 ns (VTUNE at the slow end, SUM at VMID), then the FLL acquires; VCTRL steps +10 mV at 10 ns
-* (gain: mean frequency 15..18 ns against 7..10 ns), then to +100 mV at 18 ns (step response: 10-90 % rise and
-* overshoot of the packet-averaged frequency; the larger step keeps the residual ripple small against it).
-* Locked frequency expected: 8*12*Io/(4*Cf*VREF), Cf(code 8) = 0.923 pF.
-* TRIM: the code the trim would pick for the corner's R*C (f(VMID) goes as 1/(R*C); 15 codes an octave):
-* 8 at tt (R*C = 1), 2 at ss_hot, 15 at ff_cold, 8 at ss_cold and ff_hot.
-.param tc = {max(0, min(15, floor(8.5 - 15*ln(rscale*cscale)/ln(2))))}
-.param tb3 = {floor(tc/8)} tb2 = {floor(tc/4) - 2*floor(tc/8)} tb1 = {floor(tc/2) - 2*floor(tc/4)} tb0 = {tc - 2*floor(tc/2)}
-Vt3 t3 0 {vdd*tb3}
-Vt2 t2 0 {vdd*tb2}
-Vt1 t1 0 {vdd*tb1}
-Vt0 t0 0 {vdd*tb0}
+fll bench: the FLL closed on transistors (gm, f2v, integ, ring, three TSPC div2), M = 12, band 2, ideal VREF and VMID
+* What it is (architecture, The oscillator block; design review L1): the transconductor (first cut) draws
+* M*Io + gm*(VCTRL - VMID) out of GMO; the converter's four slices precharge to VREF, collect on GMO and deliver
+* the net charge to SUM in one event; the integrator's VTUNE tunes the transistor ring, whose divided clocks
+* (D2, D4 = CK4, D8 = CK8) clock the converter. Nothing is behavioural but VREF, VMID, IBGM and VCTRL.
+* Levels (contract): VREF = 0.55/0.7*VDD, VMID = 0.35/0.7*VDD, both ideal sources here (the bias is redrawn
+* elsewhere); IBGM = 11.25 uA*(VDD/0.7)/rscale, the bias's Vpk/R current, sized so that the first-cut
+* transconductor's unit (4 x its diode) is Io = 45 uA at tt.
+* Clock drivers: the converter's switch gates are 1680 fins (about 115 fF) a clock line, more than a div2 output
+* drives, so each of CK8, CK8B, CK4, CK4B passes two inverters here (8/10 then 64/80 fins, lvt). CK4 and CK4B pass
+* two more small ones (4/5 fins) first, standing for D8's clock-to-output delay: the windows are the states of
+* (CK8, CK4), which change both bits at CK4's rising edge, and a CK8 that lags CK4 there shows the state before
+* for the lag (with plain drivers on every line, 20 ps here: the delivery switch of the slice just precharged
+* closes for it and SUM jumps 0.19 V, VTUNE 252 mV pp). 24 transistors in all. The oscillator block has no such
+* drivers or delay match yet (reported).
+* Ring load on OSC: D2's clock and the output buffer with 20 fF, as in the ring bench.
+* Trim: the code is an input, trim_code_input = 5 at tt, moved by 15 codes an octave of the corner's R*C
+* (f(VMID) goes as 1/(R*C)); the thermometer T1..Tc is high. Band 2 (B1 high) holds 6 GHz near VTUNE = 0.31 V at tt.
+* Sequence: FRST high to 1 ns (VTUNE at the slow end, SUM at VMID); VCTRL = VMID - 25 mV to 18 ns, then a step to
+* VMID + 25 mV (the FLL's step response, on the packet-averaged frequency 2/T(Q2), Q2 = D2's output, one edge a
+* packet), then VMID from 30 ns. Windows: f at VMID - 25 mV over 14..18 ns, at VMID + 25 mV over 26..30 ns
+* (Kosc from the two), at VMID over 36..40 ns (locked f, VTUNE ripple); period spread over the last 16 ring periods
+* (37.33..40 ns, two CK8 cycles), where a breakpoint source forces 0.83 ps steps (200 a cycle); elsewhere 2 ps
+* (83 a cycle at 6 GHz: at 3.33 ps, 50 a cycle, ngspice stopped with "timestep too small" at the transconductor's
+* IBGM node, at 5.8 ns and again at 11.3 ns with 50 fF on it; at 2 ps it runs through).
+* Start: uic, from .ic levels, not from an operating point: the ring has no DC point but its metastable one,
+* which ngspice does not find (op fails at the ring's nodes), and a TSPC stage with its clock held leaves its
+* output node floating (known traps). The transconductor, converter and integrator alone do have an operating
+* point (it converges with the clocks held), but ngspice cannot carry it into a uic run; so the ring's three nodes
+* are set as a kicked start (R1, R3 low, R2 high), SUM and the plates to their reset levels (VMID, VREF), GMO to VREF,
+* and every other node starts at 0 V with the supplies at their values; FRST holds the loop reset for the first
+* nanosecond while the parts settle. Nothing is read before 14 ns.
+.param tc0 = 5
+.param tc = {max(0, min(15, floor(tc0 + 0.5 - 15*ln(rscale*cscale)/ln(2))))}
+.param tmax = 2p
 Vdd vdd 0 {vdd}
-Vmid vmid 0 {vdd/2}
-Vref vref 0 {vdd/2}
+Vddc vddc 0 {vdd}
+Vmid vmid 0 {0.35/0.7*vdd}
+Vref vref 0 {0.55/0.7*vdd}
 Vone one 0 {vdd}
-* offset code M = 12 enabled at 0.2 ns, inside the reset, as the logic does after the bias settles
-Vm one_m 0 pwl(0 0 0.2n 0 0.22n {vdd})
-* defines GMO (the collection input) at the operating point: 80 nA at most, 0.01 % of the gm current
-Rgmo gmo vmid 1meg
-Ibgm 0 ibgm {20u*vdd/0.7/rscale}
-Vctrl vctrl 0 pwl(0 {vdd/2} 10n {vdd/2} 10.01n {vdd/2+0.01} 18n {vdd/2+0.01} 18.01n {vdd/2+0.1})
-Vrst frst 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)
-Xgm vctrl vmid one_m one_m 0 0 ibgm gmo vdd 0 gm
-Xf2v ck8 ck8b ck4 ck4b t3 t2 t1 t0 vref vmid gmo sum vdd 0 f2v
-Xint sum vtune frst t3 t2 t1 t0 vmid vdd 0 integ
-Cring vtune 0 20f
-Bf fg 0 v = 6 + 3*(v(vtune) - 0.4)
-Bph 0 ph i = v(fg)*u(time)
-Cph ph 0 1n
-Rph ph 0 1e12
-* frequency averaged over one packet period (1/3 ns = 2/6 GHz): (phase now - phase 1/3 ns ago)*3, in GHz;
-* an ideal delay line (matched at both ends) gives the delayed phase. Removes most of the packet-rate ripple.
-Bpd pd2 0 v = 2*v(ph)
-Rpd1 pd2 pd3 50
-Tpd pd3 0 phd 0 z0=50 td=0.33333n
-Rpd2 phd 0 50
-Bfa fa 0 v = (v(ph) - v(phd))*3*u(time - 0.34n)
-Bck4 ck4 0 v = {vdd}/2*(1 + tanh(20*sin(2*pi*(v(ph) + 0.5)/4)))
-Bck4b ck4b 0 v = {vdd}/2*(1 - tanh(20*sin(2*pi*(v(ph) + 0.5)/4)))
-Bck8 ck8 0 v = {vdd}/2*(1 + tanh(20*sin(2*pi*(v(ph) + 0.5)/8)))
-Bck8b ck8b 0 v = {vdd}/2*(1 - tanh(20*sin(2*pi*(v(ph) + 0.5)/8)))
+Vtc tcv 0 {tc}
+Ibgm 0 ibgm {11.25u*vdd/0.7/rscale}
+Vctrl vctrl 0 pwl(0 {0.35/0.7*vdd - 0.025} 18n {0.35/0.7*vdd - 0.025} 18.02n {0.35/0.7*vdd + 0.025} 30n {0.35/0.7*vdd + 0.025} 30.02n {0.35/0.7*vdd})
+Vrst frst 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
+* breakpoints every 0.833 ps from 37.33 ns (200 steps a ring cycle for the period spread)
+Vbp bp 0 pulse(0 1 37.333n 0.8333p 0.8333p 0 1.6667p)
+Rbp bp 0 1k
+* thermometer code: Ti high for i <= tc
+Vt1 t1 0 {tc >= 1 ? vdd : 0}
+Vt2 t2 0 {tc >= 2 ? vdd : 0}
+Vt3 t3 0 {tc >= 3 ? vdd : 0}
+Vt4 t4 0 {tc >= 4 ? vdd : 0}
+Vt5 t5 0 {tc >= 5 ? vdd : 0}
+Vt6 t6 0 {tc >= 6 ? vdd : 0}
+Vt7 t7 0 {tc >= 7 ? vdd : 0}
+Vt8 t8 0 {tc >= 8 ? vdd : 0}
+Vt9 t9 0 {tc >= 9 ? vdd : 0}
+Vt10 t10 0 {tc >= 10 ? vdd : 0}
+Vt11 t11 0 {tc >= 11 ? vdd : 0}
+Vt12 t12 0 {tc >= 12 ? vdd : 0}
+Vt13 t13 0 {tc >= 13 ? vdd : 0}
+Vt14 t14 0 {tc >= 14 ? vdd : 0}
+Vt15 t15 0 {tc >= 15 ? vdd : 0}
+* M = 12: M3 M2 M1 M0 = 1 1 0 0
+Xgm vctrl vmid one one 0 0 ibgm gmo vdd 0 gm
+Xf2v ck8 ck8b ck4 ck4b t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vref vmid gmo sum vdd 0 f2v
+Xint sum vtune frst t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vmid vdd 0 integ
+* band 2: B2 B1 B0 = 0 1 0
+Xring vtune 0 one 0 osc vdd 0 ring
+Xbuf osc out vdd 0 buf
+Cout out 0 20f
+Xd2 osc q2 q2b vdd 0 div2
+Xd4 q2 c4 c4b vdd 0 div2
+Xd8 c4 c8 c8b vdd 0 div2
+* clock drivers (see above), on their own supply vddc
+N1 c8i c8 vddc vddc pmos_lvt nfin=10
+N2 c8i c8 0 0 nmos_lvt nfin=8
+N3 ck8 c8i vddc vddc pmos_lvt nfin=80
+N4 ck8 c8i 0 0 nmos_lvt nfin=64
+N5 c8bi c8b vddc vddc pmos_lvt nfin=10
+N6 c8bi c8b 0 0 nmos_lvt nfin=8
+N7 ck8b c8bi vddc vddc pmos_lvt nfin=80
+N8 ck8b c8bi 0 0 nmos_lvt nfin=64
+N9 c4i c4d vddc vddc pmos_lvt nfin=10
+N10 c4i c4d 0 0 nmos_lvt nfin=8
+N11 ck4 c4i vddc vddc pmos_lvt nfin=80
+N12 ck4 c4i 0 0 nmos_lvt nfin=64
+N13 c4bi c4bd vddc vddc pmos_lvt nfin=10
+N14 c4bi c4bd 0 0 nmos_lvt nfin=8
+N15 ck4b c4bi vddc vddc pmos_lvt nfin=80
+N16 ck4b c4bi 0 0 nmos_lvt nfin=64
+* CK4's delay match: two more inverters on CK4 and CK4B stand for D8's clock-to-output delay, so that CK4's
+* rising edge reaches the converter with CK8's (see the header)
+N17 c4x c4 vddc vddc pmos_lvt nfin=5
+N18 c4x c4 0 0 nmos_lvt nfin=4
+N19 c4d c4x vddc vddc pmos_lvt nfin=5
+N20 c4d c4x 0 0 nmos_lvt nfin=4
+N21 c4bx c4b vddc vddc pmos_lvt nfin=5
+N22 c4bx c4b 0 0 nmos_lvt nfin=4
+N23 c4bd c4bx vddc vddc pmos_lvt nfin=5
+N24 c4bd c4bx 0 0 nmos_lvt nfin=4
+Cw9 c4x 0 {cwire}
+Cw10 c4d 0 {cwire}
+Cw11 c4bx 0 {cwire}
+Cw12 c4bd 0 {cwire}
+Cw1 c8i 0 {cwire}
+Cw2 c8bi 0 {cwire}
+Cw3 c4i 0 {cwire}
+Cw4 c4bi 0 {cwire}
+Cw5 ck8 0 {cwire}
+Cw6 ck8b 0 {cwire}
+Cw7 ck4 0 {cwire}
+Cw8 ck4b 0 {cwire}
+.ic v(xring.r1)=0 v(xring.r2)={vdd} v(xring.r3)=0
+.ic v(sum)={0.35/0.7*vdd} v(gmo)={0.55/0.7*vdd} v(vtune)=0
+.ic v(xf2v.p1)={0.55/0.7*vdd} v(xf2v.p2)={0.55/0.7*vdd} v(xf2v.p3)={0.55/0.7*vdd} v(xf2v.p4)={0.55/0.7*vdd}
 .option method=trap
-.tran 1p 27n 0 2p uic
+.tran {tmax} 40.6n 0 {tmax} uic
 .control
 run
 rusage time
-meas tran f0 avg v(fa) from=7n to=10n
-meas tran f1 avg v(fa) from=15n to=18n
-meas tran f2 avg v(fa) from=24n to=27n
-meas tran vtl avg v(vtune) from=7n to=10n
-meas tran vtmax max v(vtune) from=7n to=10n
-meas tran vtmin min v(vtune) from=7n to=10n
-meas tran famax max v(fa) from=7n to=10n
-meas tran famin min v(fa) from=7n to=10n
-meas tran fmax max v(fa) from=18n to=27n
-let df = f1 - f0
-let kosc = df/0.01
-let ds = f2 - f1
-let f10 = f1 + 0.1*ds
-let f90 = f1 + 0.9*ds
-set f10 = "$&f10"
-set f90 = "$&f90"
-let flk = f0 - 0.01
-set flk = "$&flk"
-meas tran t10 when v(fa)=$f10 rise=1 from=18n
-meas tran t90 when v(fa)=$f90 rise=1 from=18n
-meas tran tlk when v(fa)=$flk rise=1 from=2n
+let nerr = 0
+let vh = v(vdd)[0]/2
+let tcode = v(tcv)[0]
+echo "trim_code_input = $&tcode"
+* mean frequency in a window: 20 ring periods from the first rising edge after its start
+meas tran fa1 when v(osc)=$&vh rise=1 from=14n
+meas tran fa2 when v(osc)=$&vh rise=21 from=14n
+meas tran fb1 when v(osc)=$&vh rise=1 from=26n
+meas tran fb2 when v(osc)=$&vh rise=21 from=26n
+meas tran fc1 when v(osc)=$&vh rise=1 from=36n
+meas tran fc2 when v(osc)=$&vh rise=21 from=36n
+meas tran vtl avg v(vtune) from=36n to=40n
+meas tran vtmax max v(vtune) from=36n to=40n
+meas tran vtmin min v(vtune) from=36n to=40n
+meas tran vtmax2 max v(vtune) from=37.333n to=40n
+meas tran vtmin2 min v(vtune) from=37.333n to=40n
+meas tran gmomin min v(gmo) from=36n to=40n
+meas tran gmomax max v(gmo) from=36n to=40n
+meas tran ivref avg i(vref) from=36n to=40n
+meas tran idd avg i(vdd) from=36n to=40n
+let flo = 20/(fa2 - fa1)/1e9
+let fhi = 20/(fb2 - fb1)/1e9
+let fmid = 20/(fc2 - fc1)/1e9
+let kosc = (fhi - flo)/0.05
 let rip = (vtmax - vtmin)*1000
-let fripm = (famax - famin)*1000
-let tr = t90 - t10
-let bw = 0.35/tr/1e6
-let ovs = 100*(fmax - f2)/ds
-let dsm = ds*1000
-let k2 = ds/0.09
-let trps = tr*1e12
-let tlkns = (tlk - 2e-9)*1e9
-let tcode = v(t3)[0]*8/v(vdd)[0] + v(t2)[0]*4/v(vdd)[0] + v(t1)[0]*2/v(vdd)[0] + v(t0)[0]/v(vdd)[0]
-echo "fll_trim_code = $&tcode"
-echo "fll_f_ghz = $&f0"
+let rip2 = (vtmax2 - vtmin2)*1000
+let gmolo = gmomin*1000
+let gmohi = gmomax*1000
+let ivr = -ivref*1e6
+let pwr = -idd*v(vdd)[0]*1e3
+echo "fll_f_vmid_ghz = $&fmid"
+echo "fll_f_minus25mv_ghz = $&flo"
+echo "fll_f_plus25mv_ghz = $&fhi"
+echo "fll_kosc_ghz_per_v = $&kosc"
 echo "fll_vtune_lock_v = $&vtl"
 echo "fll_vtune_ripple_mvpp = $&rip"
-echo "fll_favg_ripple_mhz_pp = $&fripm"
-echo "fll_kosc_ghz_per_v = $&kosc"
-echo "fll_rise_10_90_ps = $&trps"
-echo "fll_bw_mhz = $&bw"
-echo "fll_overshoot_pct = $&ovs"
-echo "fll_step_mhz = $&dsm"
-echo "fll_kosc_large_ghz_per_v = $&k2"
-echo "fll_within_10mhz_from_reset_ns = $&tlkns"
+echo "fll_vtune_ripple_short_mvpp = $&rip2"
+echo "fll_gmo_min_mv = $&gmolo"
+echo "fll_gmo_max_mv = $&gmohi"
+echo "fll_vref_mean_ua = $&ivr"
+echo "fll_power_mw_no_clock_drivers = $&pwr"
+* period spread: 16 consecutive ring periods in the fine window
+let te = vector(17)
+let k = 0
+while k < 17
+  let kk = k + 1
+  meas tran tx when v(osc)=$&vh rise=$&kk from=37.333n
+  let te[k] = tx
+  let k = k + 1
+end
+let per = te[1,16] - te[0,15]
+let pmax = vecmax(per)*1e12
+let pmin = vecmin(per)*1e12
+let pspread = pmax - pmin
+let pmean = mean(per)*1e12
+echo "fll_period_mean_ps = $&pmean"
+echo "fll_period_spread_pspp = $&pspread"
+* step response: packet-averaged frequency 2/T(Q2) from 16 ns, 60 packets
+let nq = 60
+let tq = vector(61)
+let k = 0
+while k < 61
+  let kk = k + 1
+  meas tran tx when v(q2)=$&vh rise=$&kk from=16n
+  let tq[k] = tx
+  let k = k + 1
+end
+let fpk = 2/(tq[1,60] - tq[0,59])/1e9
+let tpk = (tq[1,60] + tq[0,59])/2
+let df = fhi - flo
+let f10 = flo + 0.1*df
+let f90 = flo + 0.9*df
+let t10 = 0
+let t90 = 0
+let fpkmax = 0
+let k = 0
+while k < 60
+  if tpk[k] > 18e-9
+    if t10 = 0
+      if fpk[k] > f10
+        let t10 = tpk[k]
+      end
+    end
+    if t90 = 0
+      if fpk[k] > f90
+        let t90 = tpk[k]
+      end
+    end
+    if fpk[k] > fpkmax
+      let fpkmax = fpk[k]
+    end
+  end
+  let k = k + 1
+end
+let trise = (t90 - t10)*1e12
+let ovs = 100*(fpkmax - fhi)/df
+let fstep = df*1000
+echo "fll_step_mhz = $&fstep"
+echo "fll_step_rise_10_90_ps = $&trise"
+echo "fll_step_overshoot_pct = $&ovs"
+if t90 = 0
+  echo "ERROR: the step response never reached 90 %"
+  quit 1
+end
+if fmid < 1
+  echo "ERROR: no ring frequency"
+  quit 1
+end
 .endc
 .end
