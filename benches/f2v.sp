@@ -7,11 +7,13 @@ f2v bench: the converter alone, ideal clocks at 6 GHz/8, an ideal virtual ground
 *   X0, X8, X15: codes 0, 8, 15, nothing drawn from GMO (1 Gohm to VMID defines it at DC): charge per packet = Cf*Vpk.
 *   X8m: code 8, GMO loaded by the current that matches the nominal packet, Cf(8)*Vpk/tw (the locked state):
 *        the net charge into SUM a packet (ideally zero) and its spread between the four slices.
+*   X8h: as X8m with 10 % less current: the extra net charge over 10 % of the collected charge is the share of an
+*        imbalance that one delivery moves (the FLL's gain factor; the rest is lost at the next precharge).
 *   X8s: as X8m, with CK8 and CK8B 15 ps late on CK4 (the D8 stage's clock-to-output delay; the review of the first
 *        landing saw 15 ps): the (CK8, CK4) states change two bits at once at CK4's rising edge, so a late CK8 shows
 *        the state before for 15 ps; this copy measures what that costs.
 * The GMO loads are a current that holds its value down to about 0.15 V (a transistor source's compliance): I*(1-exp(-v/30 mV)).
-* Start: op (the clocks in state A), then the transient; 1 ns of settling, then 3 CK8 periods (12 packets) measured.
+* Start: op (the clocks in state A), then the transient; 1.33 ns of settling, then 3 CK8 periods (12 packets) measured.
 .param tw = 333.333p
 .param cmin = {0.9p/sqrt(2)}
 .param vpk = {0.2/0.7*vdd}
@@ -43,6 +45,12 @@ Vs8m s8m 0 {0.35/0.7*vdd}
 R8m g8m vmid 1g
 B8m g8m 0 i = {imatch}*(1 - exp(-max(v(g8m),0)/0.03))
 X8m ck8 ck8b ck4 ck4b 0 0 0 0 0 0 0 one one one one one one one one vr8m vmid g8m s8m vdd 0 f2v
+Vr8h vr8h 0 {0.55/0.7*vdd}
+Vs8h s8h 0 {0.35/0.7*vdd}
+R8h g8h vmid 1g
+B8h g8h 0 i = {0.9*imatch}*(1 - exp(-max(v(g8h),0)/0.03))
+X8h ck8 ck8b ck4 ck4b 0 0 0 0 0 0 0 one one one one one one one one vr8h vmid g8h s8h vdd 0 f2v
+Vim im 0 {imatch*1e3}
 Vr8s vr8s 0 {0.55/0.7*vdd}
 Vs8s s8s 0 {0.35/0.7*vdd}
 R8s g8s vmid 1g
@@ -63,6 +71,7 @@ meas tran q8 integ i(Vs8) from=1.33333n to=5.33333n
 meas tran q15 integ i(Vs15) from=1.33333n to=5.33333n
 meas tran q8m integ i(Vs8m) from=1.33333n to=5.33333n
 meas tran q8s integ i(Vs8s) from=1.33333n to=5.33333n
+meas tran q8h integ i(Vs8h) from=1.33333n to=5.33333n
 meas tran ir8 avg i(Vr8) from=1.33333n to=5.33333n
 meas tran ir8m avg i(Vr8m) from=1.33333n to=5.33333n
 * one packet a slice in the last CK8 period (4 ns + A, B, C, D): slice 4 in A, 1 in B, 2 in C, 3 in D
@@ -88,6 +97,8 @@ let cf15 = c15/vpkv
 let r150 = c15/c0
 let net = q8m/12*1e15
 let netpct = 100*net/c8
+let qcol = v(im)[0]*1e-3*333.333e-12*1e15
+let eff = 100*(q8h/12*1e15 - net)/(0.1*qcol)
 let nets = q8s/12*1e15
 let netspct = 100*nets/c8
 let mx = max(max(m1, m2), max(m3, m4))
@@ -113,6 +124,7 @@ echo "f2v_net_matched_fc = $&net"
 echo "f2v_net_matched_pct = $&netpct"
 echo "f2v_slice_spread_fc = $&spread"
 echo "f2v_slice_spread_pct = $&spreadpct"
+echo "f2v_delivery_share_pct = $&eff"
 echo "f2v_net_skew15_fc = $&nets"
 echo "f2v_net_skew15_pct = $&netspct"
 echo "f2v_slice_spread_skew15_fc = $&sspread"

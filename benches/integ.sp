@@ -2,9 +2,11 @@ integ bench: the OTA-C integrator at trim code 8, SUM loaded by the delivering s
 * Loads (architecture, The oscillator block): on SUM the converter's delivering slice, Cf(8) = 0.92 pF x cscale
 * (through its 150 ohm switch pair, about 140 ps: here an ideal capacitor, the harder case for the loop); on VTUNE
 * 20 fF (the ring's and the window comparator's inputs). Cint(8) = 0.736 pF x cscale (inside the leaf).
-* X1, operating point and AC: 100 Mohm from VTUNE to SUM closes the loop at DC only (with Cint its pole is 2 kHz);
-*   a current into SUM gives the closed loop H = VTUNE/I; against the ideal H0 = -1/(j w Cint + 1/100 Mohm) the loop
-*   gain is T = H/(H0 - H) (beta included, SUM loaded by Cf): its crossover is beta*GBW, and its phase margin.
+* X1, operating point and AC: 1 Mohm from VTUNE to SUM closes the loop at DC (with Cint its pole is 0.2 MHz; 100 Mohm
+*   let the input's gate leakage set VTUNE up to 0.6 V at the cold corners);
+*   a current into SUM gives the closed loop H = VTUNE/I; against the ideal H0 = -1/(j w Cint + G) the loop
+*   gain is T = H/(H0 - H) (beta included, SUM loaded by Cf): its crossover is beta*GBW, and its phase margin;
+*   G = 1/1 Mohm + 8/10 Mohm (the leaf's bleeds across the eight switched-on increments).
 * X2, transient: charge steps into SUM in 20 ps: a small one at 1 ns (5 % of Cf*Vpk, about 9 fC: the order of the
 *   packets at lock) and a whole packet Cf*Vpk (184 fC, acquisition) at 3 ns; VTUNE's error 333 ps later (the
 *   packet period at 6 GHz) in % of its step.
@@ -19,13 +21,15 @@ Vmid vmid 0 {0.35/0.7*vdd}
 Vone one 0 {vdd}
 * Cint(8) in pF as a level, to be read in the control section
 Vci ci 0 {ci8*1e12}
+* the DC conductance across Cint in uS: 1 Mohm plus the leaf's eight 10 Mohm bleeds across the switched-on increments
+Vgf gf 0 {1 + 8/(10*rscale)}
 X1 sum1 vt1 0 0 0 0 0 0 0 0 one one one one one one one one vmid vdd1 0 integ
-R1 vt1 sum1 100meg
+R1 vt1 sum1 1meg
 Cs1 sum1 0 {cf8}
 Cl1 vt1 0 20f
 Ii1 0 sum1 dc 0 ac 1
 X2 sum2 vt2 0 0 0 0 0 0 0 0 one one one one one one one one vmid vdd 0 integ
-R2 vt2 sum2 100meg
+R2 vt2 sum2 1meg
 Cs2 sum2 0 {cf8}
 Cl2 vt2 0 20f
 Ii2 0 sum2 pwl(0 0 1n 0 1.001n {0.05*qpk/20p} 1.02n {0.05*qpk/20p} 1.021n 0 3n 0 3.001n {qpk/20p} 3.02n {qpk/20p} 3.021n 0)
@@ -42,6 +46,8 @@ let vrst = v(vt3)*1e3
 let srst = (v(sum3) - v(vmid))*1e3
 let civ = v(ci)*1e-12
 set civs = "$&civ"
+let gfv = v(gf)*1e-6
+set gfs = "$&gfv"
 echo "integ_power_mw = $&pw"
 echo "integ_offset_mv = $&vos"
 echo "integ_op_vtune_v = $&vtop"
@@ -53,7 +59,7 @@ if pw < 0.01
 end
 ac dec 40 1e3 1e11
 let h = v(vt1)
-let h0 = -1/(j(2*pi*frequency*$civs) + 1/100e6)
+let h0 = -1/(j(2*pi*frequency*$civs) + $gfs)
 let lg = h/(h0 - h)
 let lgdb = db(lg)
 let lgph = 180/pi*cph(lg)

@@ -14,7 +14,8 @@ SUM (the transconductor's, collected on the slice) raises it. FRST high pulls VT
 at VMID, so on release VTUNE starts at the slow end and Cint is charged to VMID.
 Cint: a 0.8 copy of the converter's Cf array on the same thermometer code: 509.1 fF base plus 15 increments,
 Cint(c) = 509.1 fF * 2^(c/15) (0.736 pF at code 8), each increment switched to SUM by an NMOS on Ti; switched off, its
-SUM-side plate is held at DC by that NMOS's off-state leakage (no bleed, no rshunt). With Cint = 0.8 Cf the FLL's
+SUM-side plate is held at DC by a 10 Mohm bleed to VTUNE (across the increment: no DC path into SUM; with leakage alone
+the operating point failed at ss_cold). With Cint = 0.8 Cf the FLL's
 bandwidth Kring*Cf*Vpk/(2*Cint) = Kring*0.125 V/(2 pi): 80 to 318 MHz for Kring 4 to 16 GHz/V at 0.7 V, whatever the code.
 Bias: 21 kohm x rscale from VDD into a 2-fin diode (about 18 uA); no bias port on this leaf.
 Budget (architecture, Blocks and ports and Loop budgets): OTA 0.4 mW; beta*GBW towards the packet rate f/2 with SUM
@@ -341,3 +342,50 @@ C {lab_pin.sym} 2400 450 0 0 {name=l204 lab=VSS}
 C {capa.sym} 2400 600 0 0 {name=C43 value=\{cwire\}}
 C {lab_pin.sym} 2400 570 0 0 {name=l205 lab=CI15}
 C {lab_pin.sym} 2400 630 0 0 {name=l206 lab=VSS}
+T {Bleeds 10 Mohm x rscale, one across each increment (CIi to VTUNE): a switched-off increment's SUM-side plate has a DC level;
+10 Mohm x 46 fF = 0.5 us, so an off increment stays out of Cint at the loop's frequencies.} 250 680 0 0 0 0.15 0.15 {}
+C {res.sym} 360 450 0 0 {name=R3 value=\{10meg*rscale\}}
+C {lab_pin.sym} 360 420 0 0 {name=l207 lab=VTUNE}
+C {lab_pin.sym} 360 480 0 0 {name=l208 lab=CI1}
+C {res.sym} 510 450 0 0 {name=R4 value=\{10meg*rscale\}}
+C {lab_pin.sym} 510 420 0 0 {name=l209 lab=VTUNE}
+C {lab_pin.sym} 510 480 0 0 {name=l210 lab=CI2}
+C {res.sym} 660 450 0 0 {name=R5 value=\{10meg*rscale\}}
+C {lab_pin.sym} 660 420 0 0 {name=l211 lab=VTUNE}
+C {lab_pin.sym} 660 480 0 0 {name=l212 lab=CI3}
+C {res.sym} 810 450 0 0 {name=R6 value=\{10meg*rscale\}}
+C {lab_pin.sym} 810 420 0 0 {name=l213 lab=VTUNE}
+C {lab_pin.sym} 810 480 0 0 {name=l214 lab=CI4}
+C {res.sym} 960 450 0 0 {name=R7 value=\{10meg*rscale\}}
+C {lab_pin.sym} 960 420 0 0 {name=l215 lab=VTUNE}
+C {lab_pin.sym} 960 480 0 0 {name=l216 lab=CI5}
+C {res.sym} 1110 450 0 0 {name=R8 value=\{10meg*rscale\}}
+C {lab_pin.sym} 1110 420 0 0 {name=l217 lab=VTUNE}
+C {lab_pin.sym} 1110 480 0 0 {name=l218 lab=CI6}
+C {res.sym} 1260 450 0 0 {name=R9 value=\{10meg*rscale\}}
+C {lab_pin.sym} 1260 420 0 0 {name=l219 lab=VTUNE}
+C {lab_pin.sym} 1260 480 0 0 {name=l220 lab=CI7}
+C {res.sym} 1410 450 0 0 {name=R10 value=\{10meg*rscale\}}
+C {lab_pin.sym} 1410 420 0 0 {name=l221 lab=VTUNE}
+C {lab_pin.sym} 1410 480 0 0 {name=l222 lab=CI8}
+C {res.sym} 1560 450 0 0 {name=R11 value=\{10meg*rscale\}}
+C {lab_pin.sym} 1560 420 0 0 {name=l223 lab=VTUNE}
+C {lab_pin.sym} 1560 480 0 0 {name=l224 lab=CI9}
+C {res.sym} 1710 450 0 0 {name=R12 value=\{10meg*rscale\}}
+C {lab_pin.sym} 1710 420 0 0 {name=l225 lab=VTUNE}
+C {lab_pin.sym} 1710 480 0 0 {name=l226 lab=CI10}
+C {res.sym} 1860 450 0 0 {name=R13 value=\{10meg*rscale\}}
+C {lab_pin.sym} 1860 420 0 0 {name=l227 lab=VTUNE}
+C {lab_pin.sym} 1860 480 0 0 {name=l228 lab=CI11}
+C {res.sym} 2010 450 0 0 {name=R14 value=\{10meg*rscale\}}
+C {lab_pin.sym} 2010 420 0 0 {name=l229 lab=VTUNE}
+C {lab_pin.sym} 2010 480 0 0 {name=l230 lab=CI12}
+C {res.sym} 2160 450 0 0 {name=R15 value=\{10meg*rscale\}}
+C {lab_pin.sym} 2160 420 0 0 {name=l231 lab=VTUNE}
+C {lab_pin.sym} 2160 480 0 0 {name=l232 lab=CI13}
+C {res.sym} 2310 450 0 0 {name=R16 value=\{10meg*rscale\}}
+C {lab_pin.sym} 2310 420 0 0 {name=l233 lab=VTUNE}
+C {lab_pin.sym} 2310 480 0 0 {name=l234 lab=CI14}
+C {res.sym} 2460 450 0 0 {name=R17 value=\{10meg*rscale\}}
+C {lab_pin.sym} 2460 420 0 0 {name=l235 lab=VTUNE}
+C {lab_pin.sym} 2460 480 0 0 {name=l236 lab=CI15}
