@@ -14,7 +14,7 @@ fll bench: the FLL closed on transistors (gm, f2v, integ, ring, three TSPC div2)
 * closes for it and SUM jumps 0.19 V, VTUNE 252 mV pp). 24 transistors in all. The oscillator block has no such
 * drivers or delay match yet (reported).
 * Ring load on OSC: D2's clock and the output buffer with 20 fF, as in the ring bench.
-* Trim: the code is an input, trim_code_input = 5 at tt, moved by 15 codes an octave of the corner's R*C
+* Trim: the code is an input, trim_code_input = 7 at tt, moved by 15 codes an octave of the corner's R*C
 * (f(VMID) goes as 1/(R*C)); the thermometer T1..Tc is high. Band 2 (B1 high) holds 6 GHz near VTUNE = 0.31 V at tt.
 * Sequence: FRST high to 1 ns (VTUNE at the slow end, SUM at VMID); VCTRL = VMID - 25 mV to 18 ns, then a step to
 * VMID + 25 mV (the FLL's step response, on the packet-averaged frequency 2/T(Q2), Q2 = D2's output, one edge a
@@ -30,7 +30,7 @@ fll bench: the FLL closed on transistors (gm, f2v, integ, ring, three TSPC div2)
 * are set as a kicked start (R1, R3 low, R2 high), SUM and the plates to their reset levels (VMID, VREF), GMO to VREF,
 * and every other node starts at 0 V with the supplies at their values; FRST holds the loop reset for the first
 * nanosecond while the parts settle. Nothing is read before 14 ns.
-.param tc0 = 5
+.param tc0 = 7
 .param tc = {max(0, min(15, floor(tc0 + 0.5 - 15*ln(rscale*cscale)/ln(2))))}
 .param tmax = 2p
 Vdd vdd 0 {vdd}
