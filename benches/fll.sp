@@ -1,4 +1,4 @@
-fll bench: the FLL closed on transistors (gm, f2v, integ, ring, three TSPC div2), M = 12, band 2, ideal VREF and VMID
+fll bench: the FLL closed on transistors (gm, f2v, integ, ring, three TSPC div2), M = 12, ideal VREF and VMID
 * What it is (architecture, The oscillator block; design review L1): the transconductor (first cut) draws
 * M*Io + gm*(VCTRL - VMID) out of GMO; the converter's four slices precharge to VREF, collect on GMO and deliver
 * the net charge to SUM in one event; the integrator's VTUNE tunes the transistor ring, whose divided clocks
@@ -15,14 +15,15 @@ fll bench: the FLL closed on transistors (gm, f2v, integ, ring, three TSPC div2)
 * drivers or delay match yet (reported).
 * Ring load on OSC: D2's clock and the output buffer with 20 fF, as in the ring bench.
 * Trim: the code is an input, trim_code_input = 7 at tt, moved by 15 codes an octave of the corner's R*C
-* (f(VMID) goes as 1/(R*C)); the thermometer T1..Tc is high. Band 2 (B1 high) holds 6 GHz near VTUNE = 0.31 V at tt.
+* (f(VMID) goes as 1/(R*C)); the thermometer T1..Tc is high. Band 2 (B1 high) holds 6 GHz near VTUNE = 0.33 V at tt.
 * Sequence: FRST high to 1 ns (VTUNE at the slow end, SUM at VMID); VCTRL = VMID - 25 mV to 18 ns, then a step to
 * VMID + 25 mV (the FLL's step response, on the packet-averaged frequency 2/T(Q2), Q2 = D2's output, one edge a
 * packet), then VMID from 30 ns. Windows: f at VMID - 25 mV over 14..18 ns, at VMID + 25 mV over 26..30 ns
 * (Kosc from the two), at VMID over 36..40 ns (locked f, VTUNE ripple); period spread over the last 16 ring periods
 * (37.33..40 ns, two CK8 cycles), where a breakpoint source forces 0.83 ps steps (200 a cycle); elsewhere 2 ps
 * (83 a cycle at 6 GHz: at 3.33 ps, 50 a cycle, ngspice stopped with "timestep too small" at the transconductor's
-* IBGM node, at 5.8 ns and again at 11.3 ns with 50 fF on it; at 2 ps it runs through).
+* IBGM node, at 5.8 ns and again at 11.3 ns with 50 fF on it; at 2 ps it runs through at tt and ss; at ff_cold it
+* stopped at 0.6 ns, so the ff corners take 1 ps).
 * Start: uic, from .ic levels, not from an operating point: the ring has no DC point but its metastable one,
 * which ngspice does not find (op fails at the ring's nodes), and a TSPC stage with its clock held leaves its
 * output node floating (known traps). The transconductor, converter and integrator alone do have an operating
@@ -32,7 +33,8 @@ fll bench: the FLL closed on transistors (gm, f2v, integ, ring, three TSPC div2)
 * nanosecond while the parts settle. Nothing is read before 14 ns.
 .param tc0 = 7
 .param tc = {max(0, min(15, floor(tc0 + 0.5 - 15*ln(rscale*cscale)/ln(2))))}
-.param tmax = 2p
+* time step: 2 ps; 1 ps at the ff corners (VDD 0.735 V), where 2 ps stopped at 0.6 ns with "timestep too small" at IBGM
+.param tmax = {vdd > 0.72 ? 1p : 2p}
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Vmid vmid 0 {0.35/0.7*vdd}
@@ -65,8 +67,13 @@ Vt15 t15 0 {tc >= 15 ? vdd : 0}
 Xgm vctrl vmid one one 0 0 ibgm gmo vdd 0 gm
 Xf2v ck8 ck8b ck4 ck4b t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vref vmid gmo sum vdd 0 f2v
 Xint sum vtune frst t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vmid vdd 0 integ
-* band 2: B2 B1 B0 = 0 1 0
-Xring vtune 0 one 0 osc vdd 0 ring
+* band (an input, printed as band_input): 2 at tt; 3 at the ss corners (0.665 V), where band 2 reaches 6 GHz only at
+* the top of VTUNE (0.56 V at ss_hot); 0 at the ff corners (0.735 V), where band 2 runs at 7.0 GHz with VTUNE at 0
+.param bnd = {vdd < 0.69 ? 3 : (vdd > 0.72 ? 0 : 2)}
+Vbd bd 0 {bnd}
+Vb0 b0 0 {bnd == 3 ? vdd : 0}
+Vb1 b1 0 {bnd >= 2 ? vdd : 0}
+Xring vtune 0 b1 b0 osc vdd 0 ring
 Xbuf osc out vdd 0 buf
 Cout out 0 20f
 Xd2 osc q2 q2b vdd 0 div2
@@ -119,10 +126,18 @@ Cw8 ck4b 0 {cwire}
 .control
 run
 rusage time
+let npts = length(time)
+echo "fll_points = $&npts"
+if time[npts - 1] < 40.5e-9
+  echo "ERROR: the transient stopped before its end"
+  quit 1
+end
 let nerr = 0
 let vh = v(vdd)[0]/2
 let tcode = v(tcv)[0]
 echo "trim_code_input = $&tcode"
+let bdv = v(bd)[0]
+echo "band_input = $&bdv"
 * mean frequency in a window: 20 ring periods from the first rising edge after its start
 meas tran fa1 when v(osc)=$&vh rise=1 from=14n
 meas tran fa2 when v(osc)=$&vh rise=21 from=14n
@@ -221,6 +236,10 @@ echo "fll_step_rise_10_90_ps = $&trise"
 echo "fll_step_overshoot_pct = $&ovs"
 if t90 = 0
   echo "ERROR: the step response never reached 90 %"
+  quit 1
+end
+if abs(df) < 0.01
+  echo "ERROR: f does not follow VCTRL (VTUNE at a rail?)"
   quit 1
 end
 if fmid < 1
