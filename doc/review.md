@@ -14,35 +14,68 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | R5 | band steps and overlapping inner windows | bench osc (window overlap, drift room); cocotb band toggle | owed: `pll:spec:band_overlap`, `fault_band_toggle` |
 | R6 | sign across SUM | bench loop: FLL released from reset settles inside VL..VH; +10 mV of VCTRL raises f by Kosc·10 mV (project rows `fll_kosc`, `fll_reset_window`); pytest rejects a swapped sign | measured at every corner in the loop bench (run of record below): VTUNE settles inside VL..VH at four corners and 4.3 mV above VH at ss_hot; the +10 mV step reads −35.5 to +0.4 GHz/V because VREF, sagging 24 to 61 mV under the converter, still recovers in the window: `pll:spec:fll_kosc`, `pll:spec:fll_reset_window` |
 | R7 | gain ratio at the supply limits | goal `osc_gain_ratio` | owed: `pll:goals:osc_gain_ratio` |
-| R8 | CI time | counted steps and CPU time below | bench loop is within 30 minutes a corner with its three first decks; the settling, 40-cycle and power decks are not (below): `pll:spec:settle_n24`, `pll:spec:lock_typical` |
-| P1 | converter sawtooth on VTUNE | bench loop row `deterministic_jitter` | owed: `pll:spec:deterministic_jitter`; the fll block deck shows 76 mV pp of VTUNE ripple at tt and the loop bench 88 mV pp (first cut, two collection capacitors) |
-| P2 | divider slower than the ring: latch-up | div2 block deck against the ring's highest frequency; cocotb watchdog; run started above D2's limit | div2 block deck: toggles at 30 GHz and above at every corner (the top of its list), against 14.2 GHz, the ring's highest (ring block deck, ff_cold); cocotb and the run above D2's limit owed: `fault_watchdog`, `fault_ring_above_d2` |
+| R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | see Cost of the benches: the 40-cycle deck runs at tt in about 20 minutes of CPU, the settling deck exceeds its share (`cost_budget` in the pending list) |
+| P1 | converter sawtooth on VTUNE | bench loop row `deterministic_jitter` | measured on transistors (L1 below); open: `pll:spec:deterministic_jitter` |
+| P2 | divider slower than the ring: latch-up | div2 block deck against the ring's highest frequency; cocotb watchdog; run started above D2's limit | lean leaves: div2 block deck toggles at 28 GHz (ss_hot) to 30 GHz and above (the top of its list) at every corner, against 12.55 GHz, the lean ring's highest (ring block deck, ff_hot, band 7 at VTUNE = VDD); cocotb and the run above D2's limit owed: `fault_watchdog`, `fault_ring_above_d2` |
 
-## Cost of the benches (R8)
+## Review of the first landing: what covers each row
 
-Counted time points and ngspice CPU seconds of each deck of bench `loop`, one thread, from the CI run of commit 47aed30 on a clean clone (`bash .ci/run`, 2026-12-20, 18:38 to 18:55,
-SIGNOFF OPEN), as `cost_DECK_points` and `cost_DECK_cpu_s` in the bench's log at each corner. The bench took about
-18 minutes a corner; the whole `signoff run`, the five corners side by side, 17 minutes of wall time
-on 8 cores (R8).
+Each row of the review of the first landing (L1–L6, design review), with the test or run that
+covers it. Block-deck figures are from `signoff sim signoff/pll.toml DECK --corner X` runs of the
+lean leaves in this round, at the corners named; bench figures are from the CI run named in the
+README's results.
 
-| deck | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| ring_bands | 16088 pts, 76 s | 16088 pts, 74 s | 16088 pts, 76 s | 16088 pts, 82 s | 16088 pts, 78 s |
-| ring_table | 32176 pts, 141 s | 32176 pts, 139 s | 32176 pts, 144 s | 32176 pts, 141 s | 32176 pts, 143 s |
-| div_delays | 14961 pts, 96 s | 14961 pts, 111 s | 14961 pts, 104 s | 14961 pts, 97 s | 14961 pts, 101 s |
-| bias_op | 1 pts, 0 s | 1 pts, 0 s | 1 pts, 1 s | 1 pts, 0 s | 1 pts, 0 s |
-| fll_op | 1 pts, 36 s | 1 pts, 28 s | 1 pts, 32 s | 1 pts, 44 s | 1 pts, 24 s |
-| fll | 27529 pts, 629 s | 27528 pts, 634 s | 27528 pts, 630 s | 27711 pts, 638 s | 27548 pts, 624 s |
+| # | case | covered by | status |
+|---|---|---|---|
+| L1 | converter transfer: packet and gm charge reached SUM by different paths | converter in top-plate form: the gm charge is collected on the slice's own Cf and one switch per slice delivers the net charge to SUM; `fll` deck on the transistor ring and dividers; bench loop row `deterministic_jitter` | open: the four windows are the states of (CK8, CK4), and both bits change at CK4's rising edge with CK8 a D8 delay later, so for 10–20 ps the previous-but-one window shows and a precharged slice's delivery switch closes (design failures, f2v). `fll` deck: 1.82 ps pp of period spread at tt, 1.90 at ss_hot, 2.21 at ff_cold against the 1.5 ps budget; bench loop: 3.54 ps pp at tt against the 3 ps row. Owed: window clocks in Gray order (a two-flop Johnson counter on D2), `pll:spec:deterministic_jitter` |
+| L2 | VREF slewed under the converter's load | bias redrawn: VREF a flipped-voltage follower with 200 pF, Io taken from Vpk = VREF − VMID; `bias` deck 0 → 1 mA step | met at every corner: error 5 ns after the step −0.009 % (tt), −0.29 % (ss_hot), +0.006 % (ss_cold), −0.001 % (ff_cold), +0.12 % (ff_hot) against 0.5 % |
+| L3 | cost: 1327 transistors | lean leaves, device counts below; steps by half-step comparisons; decks from operating points | pll_core holds 510 transistors (below); rates and the whole run's wall time in Cost of the benches |
+| L4 | pump: no operating point, dummy 30–40 mV off, Icp 3.6 % low | cp redrawn: binary sink groups by nfin under cascodes, only the steering switch next to the output switched, a replica-set source, a two-stage dummy buffer; `cp` deck | met at every corner: operating point without rshunt at M = 10, 12, 15; Icp within 0.32 % (tt) to 0.95 % (ff_hot) of M·Iu over VCTRL 0.25–0.45 V; UP/DN within 0.08 % (tt) to 0.70 % (ss_hot); dummy within 2.14 mV |
+| L5 | the loop bench's Kosc read VREF's drift | bench loop: Kosc from two FLL runs that differ only in VCTRL (±25 mV), read after VREF settled, with the converter's mean current on VREF at the operating point; codes the bench chose printed as `*_input` | measured; see the results table (`fll_kosc`, `fll_reset_window`) and `pll:spec:fll_kosc` |
+| L6 | schematic writers | the writers and the `schematics` target are retired; every leaf's `.sch` is its source, edited directly | done |
 
-Decks not built, from measured rates at tt with 2 ps steps (the largest the kit's models take on
-these blocks without "timestep too small"):
+## Devices in pll_core (L3)
 
-| deck | circuit | measured rate | length | estimate |
+Transistor instances in each leaf's netlist (`build/LEAF.spice`), lean leaves against the first cut:
+
+| leaf | lean | first cut |
+|---|---|---|
+| pfd | 56 | 76 |
+| cp | 56 | 278 |
+| lf | 1 | 1 |
+| bias | 42 | 64 |
+| gm | 10 | 31 |
+| f2v | 84 | 296 |
+| integ | 29 | 161 |
+| ring | 40 | 115 |
+| wcomp | 33 | 60 |
+| div2 (×3) | 39 | 39 |
+| cnt | 80 | 198 |
+| buf (output) | 8 | 8 |
+| buf (×4, the converter's clock drivers) | 32 | — |
+| **pll_core** | **510** | 1327 |
+
+The converter's four clock lines each carry about 1680 fins of switch gate (about 115 fF), which a
+div2 output cannot swing at 1.5 GHz; osc_block drives each through a `buf` leaf. The architecture's
+block list names no clock driver: an interim, in the pending list as `clock_drivers`.
+
+## Cost of the block decks
+
+Lean leaves, one thread, from the block-deck runs of this round (`signoff sim`, CPU seconds as
+ngspice's `rusage` or the run's user time):
+
+| deck | devices | points | CPU s: tt / ss_hot / ss_cold / ff_cold / ff_hot | half-step comparison at tt |
 |---|---|---|---|---|
-| settling, N = 24 | oscillator block, transistor converter, behavioural ring | about 11 s a ns (the FLL deck) | 2 µs | about 6 hours |
-| 40 cycles after a step | pll_core, 1327 transistors | 152 s for 5 ns from zero | about 200 ns | about 100 minutes |
-| power, N = 30 | pll_core | as above | about 40 ns | about 20 minutes |
+| bias | 42 | 23,668 (0.1 ns max) | 13–16 / 11 / 14 / 14 / 13 | 0.05 ns: 40,963 points, 26 s; step error −0.00914 against −0.00903 %, droop −0.586 against −0.586 %, ripple 1.111 against 1.111 mV |
+| gm | 50 (five copies) | DC and noise only | 0.5–1.1 a corner | none (no transient) |
+| cp | 224 (four pumps) | 4,157 (10 ps max) | 10.8 / 10.4 / 13.5 / 9.6 / 8.4 | 5 ps: 8,154 points, 14.9 s; turn-on 5.19 against 5.24 ps, ripple 4.7 against 4.4 µV, net charge −1.13 against −1.34 % of a pulse |
+| pfd | 56 | 40,224 (1 ps max) | 23.5 / 21.8 / 20.0 / 20.9 / 23.9 | 0.5 ps: 80,223 points, 55 s; reset 31.64 against 31.69 ps |
+| ring | 50 | 144,512 (1 ps max, 64 transients) | 134 / 168 / 142 / 150 / 178 | 0.5 ps: 289k points, 259 s; all figures within 0.1 % |
+| wcomp | 33 | 21,018 | 9.3 / 7.7 / 8.2 / 7.9 / 7.0 | none recorded (DC ramps) |
+| cnt | 84 | 98,163 + 35–40k (search), 1 ps max | 169 / 178 / 146 / 178 / 215 | 0.5 ps: 61,380 points, 96 s against 32,134, 48 s; same counts, tfb 10.628 against 10.638 ps |
+| div2 | 51 | 5,319 + 28,676 + 26,375 | 52 / 39 / 39 / 46 / 42 | 0.5 ps: 115,458 points, 104 s; delays within 0.03 ps |
+| f2v | 420 (five copies) | 5,475 (1 ps max) | 37–74 a corner | 0.5 ps: 10,818 points, 61 s; packet 151.23 against 151.26 fC |
+| integ | 87 | 12,032 (0.5 ps max) | 11–20 a corner | 0.25 ps: 24,032 points, 30 s; identical figures |
+| fll | 330 | 20,343 (2 ps, 0.83 ps in the spread window) | 152 (tt), 161 (ss_hot), 335 (ff_cold, 1 ps) | 1 ps / 0.42 ps: 40,643 points, 236 s; f 6.1603 against 6.1605 GHz, Kosc 6.563 against 6.562 GHz/V, spread 1.80 against 1.82 ps |
 
-The block decks, run while designing at tt with `signoff sim` (user time of signoff sim): ring
-838 s, wcomp 29 s, buf 4 s, pfd 48 s, cp 104 s, lf 2 s, bias 234 s, gm 2 s, integ 42 s, f2v 364 s,
-fll 196 s, div2 285 s, cnt 993 s.
+<!-- BENCH COST -->
