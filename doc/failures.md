@@ -49,6 +49,28 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   net DN charge worth about −4 ps at tt and −11.5 ps at ss_hot (steering-switch timing; for bench
   pump).
 
+### f2v and integ
+- **Window glitch (open).** The four windows are the states of (CK8, CK4) in binary order; two of
+  the four window changes switch both bits at CK4's rising edge, and CK8 follows a D8 delay later,
+  so for 10–20 ps the window before the last shows and the delivery switch of a slice just
+  precharged closes. No assignment of the slices' roles to the windows avoids it. With plain drivers
+  SUM jumped 0.19 V and VTUNE rippled 252 mV pp at tt. Partial fix: NMOS delivery switches (on late,
+  off early, source at VMID) and CK4 delayed to meet CK8 in the `fll` deck: 151 mV pp of spikes and
+  1.82 ps pp of period spread (budget 1.5). Fix owed: window clocks in Gray order.
+- **Off trim increments held only by leakage:** the operating point failed at ss_cold in both
+  leaves. Fix: 10 MΩ bleeds on every node no switch holds in some window.
+- **Trim range:** about 100 fF of plate parasitics moved the tt code to 5 and ran out of codes at
+  ss_hot (code 0 at 5.69 GHz). Fix: base capacitor cut to 536 fF, so the effective Cf is
+  636 fF·2^(c/15) (tt code 7, ss_hot code 1).
+- **Timestep too small** at the first-cut transconductor's IBGM node at 3.3 ps (tt) and 2 ps
+  (ff_cold). Fix: 2 ps steps, 1 ps at the ff corners.
+- **Band pinned VTUNE** at 0.56 V (ss_hot) and 0 V (ff_cold) with one band for all corners. Fix:
+  the band is a corner input of the `fll` deck.
+- **integ deck:** 100 MΩ of DC feedback let gate leakage set VTUNE near 0.6 V when cold. Fix: 1 MΩ.
+- **Open:** FLL overshoot 14.1 % at ff_cold (OTA phase margin 36°, high Kring); 5.8 ns rise at
+  ss_hot (delivery share 69 %); OTA 0.47 mW at ff_hot against 0.4 mW; β·GBW below the packet rate
+  at every corner but ff_cold (a full packet is slew-limited, about 0.8 ns).
+
 ### ring
 - **MOS load capacitors (all terminals on VSS) failed the operating point at ff_cold.** Fix: dummy
   lvt inverters as the load.
