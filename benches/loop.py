@@ -1,27 +1,38 @@
 #!/usr/bin/env python3
-"""Bench `loop`: the PLL's loop at one corner (architecture, Sign-off and benches), first cut.
+"""Benches `loop` and `settle`: the PLL's loop at one corner (architecture, Sign-off and benches).
 
-A command bench of signoff: it writes plain ngspice decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST
-into $SIGNOFF_DIR, runs them one after another on one thread, and prints its figures as
-`name = number`. It shares no result with any other bench: every block figure it needs it measures
-here, at this corner.
+One script, two command benches of signoff (`python3 benches/loop.py loop` and `... settle`). It
+writes plain ngspice decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST into $SIGNOFF_DIR, runs them one
+after another on one thread, and prints its figures as `name = number`. It shares no result with
+any other bench or run: every block figure it needs it measures here, at this corner.
 
-  1. ring table: the transistor ring, loaded as in the oscillator block, at every band's window
-     centre, then over VTUNE in the band for N = 24; its fine gain there;
-  2. dividers: the delays of D2, D4, D8 and the counter on a 6 GHz clock, transistors;
-  3. FLL: the oscillator block (transistor bias, transconductor, converter, integrator, window
-     comparator; the ring and dividers behavioural on the table of step 1) started from its
-     operating point with FRST held (guessed from the bias's own), released at the trim code that
-     1/(R*C) predicts: where VTUNE settles (inside VL..VH), f(VMID) and its trim error, and the
-     step of f for +10 mV of VCTRL (design review R6).
+Both benches first measure and fit the blocks that the behavioural ring stands for, and search the
+preset codes by simulation:
+  1. ring: the transistor ring, loaded as in the oscillator block (D2's clock, the buffer and its
+     20 fF), at the window centre in every band, then over VTUNE in the band nearest 6 GHz;
+  2. dividers: the delays of D2, D4, D8 and the counter (M = 12) on a 6 GHz clock, transistors;
+  3. trim search: the oscillator block (transistor bias, transconductor, converter, integrator,
+     window comparator; ring and dividers behavioural on the table of step 1) at M = 12 and
+     VCTRL = VMID, released from reset, with the trim code stepped over five codes in one
+     transient; the code whose simulated f(VMID) lies nearest 6 GHz is kept, and the band is
+     stepped (and the search run again) while VTUNE settles outside VL..VH there.
+Bench `loop` then runs
+  4. the FLL released from reset at that code with VCTRL = VMID - 25 mV and + 25 mV (two runs
+     that differ only in VCTRL), read after VREF has settled: Kosc and where VTUNE settles;
+  5. pll_core on transistors at N = 24, started in lock (the parts' operating point with VCTRL,
+     VTUNE and SUM held at the settled FLL state and the ring kicked), REF aligned to FB by a
+     short pre-run of the same deck, 20 ps phase step, 40 reference cycles after it: count,
+     correction ratio and the output period's spread (200 steps a cycle over one reference cycle);
+  6. at tt, the power deck: pll_core on transistors at N = 30 (7.5 GHz).
+Bench `settle` then runs
+  4. N = 24 from the preset codes (trim, band, VCTRL preset to VMID) with a 100 ps phase error,
+     250 reference cycles, ring and dividers behavioural, the rest on transistors.
 
-Not run yet (their rows stand in signoff/pending, with the reason): the settling deck with the
-ring and dividers behavioural (500 reference cycles), the 40-cycle all-transistor deck and the
-power deck. At the 2 ps steps that the kit's models need they cost far more than a bench's
-30 minutes with the first-cut leaves (doc/review.md, Cost of the benches).
-
-Every deck's log is read for ngspice's errors; a failed simulation or measure exits non-zero.
-Loops are bounded by counts (bands, points), never by seconds.
+Values the bench chooses (a trim or band code, a VCTRL or VTUNE start, the reference period of the
+40-cycle deck) are inputs and print under names ending `_input`. Every deck prints its cost:
+`devices_DECK` (transistor instances), `cost_DECK_points` and `cost_DECK_cpu_s`. Every deck's log is
+read for ngspice's errors; a failed simulation or measurement exits non-zero. Loops are bounded by
+counts (bands, codes, points), never by seconds.
 """
 import math
 import os
@@ -37,9 +48,25 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import pllmeas  # noqa: E402
 import ringfit  # noqa: E402
 
-TRIM_STEP = 1.047                       # geometric Cf step (architecture, f2v)
-TRIM_MID = 8
-LEAVES_TOP = ["osc_block.spice", "pll_core.spice", "ring_beh.spice"]
+LEVELS = ["osc_block.spice", "pll_core.spice", "ring_beh.spice"]
+FREF = 250e6
+TREF = 1 / FREF
+F24 = 6.0            # GHz, N = 24
+F30 = 7.5            # GHz, N = 30
+TRIM_STEP_OCT = 15   # 16 geometric codes over 2.0:1: 15 steps an octave (architecture, f2v)
+TRIM_MID = 8         # the code that the untrimmed R*C = 1 needs (input of the search only)
+
+# Time steps (trap). The ring table: 50 steps a cycle at 8 GHz. The FLL decks: the behavioural
+# ring's phase is integrated exactly, the converter's clocks (CK4, CK8, 25 ps edges) set the step.
+# pll_core: 50 steps of the 6 GHz cycle (phase and count), 200 over one reference cycle (period
+# spread) forced by a PWL source's breakpoints. The half-step comparison is recorded in the review.
+TMAX_RING = 2.5e-12
+TMAX_DIV = 2.5e-12
+TMAX_FLL = 5e-12
+TMAX_CORE = 3.3e-12
+TFINE_CORE = 0.83e-12
+TMAX_SETTLE = 5e-12
+STEP_SCALE = float(os.environ.get("LOOP_STEP_SCALE", "1"))   # 0.5 for the half-step comparison
 
 
 class BenchError(RuntimeError):
@@ -58,226 +85,569 @@ NETLIST = env("SIGNOFF_NETLIST")
 RUN = env("SIGNOFF_DIR")
 CORNER = env("SIGNOFF_CORNER")
 VDD = float(env("SIGNOFF_VDD"))
+RSCALE = float(env("SIGNOFF_RSCALE"))
+CSCALE = float(env("SIGNOFF_CSCALE"))
+S = VDD / 0.7                    # ladder levels are ratiometric to VDD
+VMID = 0.35 * S                  # VCTRL's and SUM's reference (contract)
+VREF_NOM = 0.55 * S
+VL, VWC, VH = ringfit.window(VDD)
 
 
-def deck_head(title, behavioural_table=None):
+def fig(name, value, fmt=".6g"):
+    print(f"{name} = {value:{fmt}}", flush=True)
+
+
+# --------------------------------------------------------------------------------------------
+# decks
+
+
+def library_texts():
+    texts = [open(NETLIST).read()]
+    texts += [open(os.path.join(ROOT, "spice", f)).read() for f in LEVELS]
+    return texts
+
+
+def deck_head(title, table=None):
     lines = [f"* {title}", f".include {HEADER}", f".include {NETLIST}"]
-    lines += [f".include {os.path.join(ROOT, 'spice', f)}" for f in LEAVES_TOP]
-    if behavioural_table:
-        lines.append(f".include {behavioural_table}")
+    lines += [f".include {os.path.join(ROOT, 'spice', f)}" for f in LEVELS]
+    if table:
+        lines.append(f".include {table}")
+    lines.append(".option method=trap")
     return "\n".join(lines) + "\n"
+
+
+_BAD = re.compile(r"\berror\b|aborted|timestep too small|singular matrix|no convergence|"
+                  r"iteration limit|gmin stepping failed|source stepping failed", re.I)
 
 
 def run_deck(name, text):
     """Write and run one deck; return its log. Any ngspice error fails the bench. Prints the deck's
-    cost: ngspice's CPU seconds and the time points it kept (the counted steps of R8)."""
+    transistor count, ngspice's CPU seconds and the time points it kept."""
     path = os.path.join(RUN, f"{name}.sp")
     with open(path, "w") as f:
         f.write(text)
+    try:
+        devices = pllmeas.count_devices(text, library_texts())
+    except ValueError as exc:
+        raise BenchError(f"deck {name}: {exc}") from None
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     proc = subprocess.run(["ngspice", "-b", path], cwd=RUN, capture_output=True, text=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log = proc.stdout + proc.stderr
     with open(os.path.join(RUN, f"{name}.log"), "w") as f:
         f.write(log)
-    bad = [l for l in log.splitlines()
-           if re.search(r"\berror\b|aborted|Timestep too small|singular matrix", l, re.I)
-           and "Warning" not in l]
+    bad = [l for l in log.splitlines() if _BAD.search(l) and "warning" not in l.lower()]
     if proc.returncode != 0 or bad:
         raise BenchError(f"deck {name} failed (exit {proc.returncode}): {bad[:3]}")
     points = sum(int(m) for m in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log))
+    print(f"devices_{name} = {devices}")
     print(f"cost_{name}_cpu_s = {cpu:.1f}")
-    print(f"cost_{name}_points = {points}")
+    print(f"cost_{name}_points = {points}", flush=True)
     return log
 
 
-def codes(prefix, value, bits):
-    """Static code sources: PREFIXk tied to vdd or 0, MSB first."""
+def wr(name):
+    try:
+        return pllmeas.read_wrdata_named(os.path.join(RUN, name))
+    except (OSError, ValueError) as exc:
+        raise BenchError(f"{name}: {exc}") from None
+
+
+def trim_pins(code):
+    """The thermometer trim: code c = 0..15 sets T1..Tc high, the rest low (contract). Returns
+    {k: 0 or 1} for T15..T1; the one place where a code becomes pin levels."""
+    if not 0 <= code <= 15:
+        raise BenchError(f"trim code {code} outside 0..15")
+    return {k: int(k <= code) for k in range(15, 0, -1)}
+
+
+TPINS = " ".join(f"t{k}" for k in range(15, 0, -1))
+
+
+def trim_sources(schedule):
+    """Sources for T15..T1: schedule = [(t_start, code), ...], the first at t = 0; each change
+    takes 20 ps."""
     out = []
-    for k in reversed(range(bits)):
-        level = "{vdd}" if (value >> k) & 1 else "0"
-        out.append(f"V{prefix}{k} {prefix}{k} 0 {level}")
+    for k in range(15, 0, -1):
+        pts = []
+        for i, (ts, code) in enumerate(schedule):
+            lvl = "{vdd}" if trim_pins(code)[k] else "0"
+            if i:
+                pts.append(f"{ts:.4e} {prev}")
+                pts.append(f"{ts + 20e-12:.4e} {lvl}")
+            else:
+                pts.append(f"0 {lvl}")
+            prev = lvl
+        out.append(f"Vt{k} t{k} 0 pwl({' '.join(pts)})" if len(schedule) > 1
+                   else f"Vt{k} t{k} 0 {pts[0].split()[1]}")
     return "\n".join(out) + "\n"
 
 
+def m_sources(m):
+    """Static M3..M0 levels (M binary, MSB first)."""
+    return "".join(f"Vm{k} m{k} 0 {'{vdd}' if (m >> k) & 1 else '0'}\n" for k in (3, 2, 1, 0))
+
+
+def band_sources(band):
+    return "".join(f"Vb{k} b{k} 0 {'{vdd}' if (band >> k) & 1 else '0'}\n" for k in (2, 1, 0))
+
+
 SUPPLY = "Vdd vdd 0 {vdd}\n"
-# Decks with the transistor dividers: chained TSPC stages have no unique operating point with their
-# clock held (see doc/failures.md); a 1 GOhm shunt on every node lets the operating point converge
-# and leaks at most 0.7 nA from any node.
-SHUNT = ".option rshunt=1e9\n"
 
 
-def wr(path):
-    return pllmeas.read_wrdata(os.path.join(RUN, path))
+# --------------------------------------------------------------------------------------------
+# 1. ring, 2. dividers
 
 
 RING_MV = (0, 200, 300, 350, 400, 450, 500, 600)   # VTUNE points, mV at 0.70 V
 
 
-def ring_deck(title, bands, points_mv):
+def ring_deck(title, bands, points_mv, tstop):
     """The transistor ring loaded as in the oscillator block (D2's clock and the buffer with its
-    20 fF), one short transient a point from a kicked start; prints f_bB_vMMM = GHz (ringfit's form).
-    VTUNE is ratiometric to VDD, as the window is."""
+    20 fF), one short transient a point, started from the operating point with OSC held low (the
+    kick); prints f_bB_vMMM = GHz (ringfit's form). VTUNE is ratiometric to VDD."""
     loops = " ".join(str(b) for b in bands)
     pts = " ".join(f"{p:03d}" for p in points_mv)
-    return deck_head(title) + SUPPLY + SHUNT + (
+    return deck_head(title) + SUPPLY + (
         "Vtune vtune 0 0.35\nVb2 b2 0 0\nVb1 b1 0 0\nVb0 b0 0 0\n"
-        "X1 vtune b2 b1 b0 osc vdd 0 ring\nXd2 osc q2 q2b vdd 0 div2\nXb osc out vdd 0 buf\nCo out 0 20f\n"
-        ".ic v(x1.r1)=0 v(x1.r2)={vdd} v(x1.r3)=0\n.control\nlet vd = @vdd[dc]\nlet vr = vd/0.7\n"
+        "X1 vtune b2 b1 b0 osc vdd 0 ring\nXd2 osc q2 q2b vdd 0 div2\nXb osc out vdd 0 buf\n"
+        "Co out 0 20f\n* the kick: 0.3 mA out of OSC for 15 ps from the operating point (the ring's metastable one)\n"
+        "Ikick osc 0 pulse(0 0.3m 0 5p 5p 10p 1)\n.control\nlet vd = @vdd[dc]\nlet vr = vd/0.7\n"
         f"foreach nb {loops}\n"
         "  let b2v = vd*floor($nb/4)\n  let b1v = vd*(floor($nb/2) - 2*floor($nb/4))\n"
         "  let b0v = vd*($nb - 2*floor($nb/2))\n"
         "  alter vb2 dc = $&b2v\n  alter vb1 dc = $&b1v\n  alter vb0 dc = $&b0v\n"
         f"  foreach mv {pts}\n"
         "    let vt = vr*$mv/1000\n    alter vtune dc = $&vt\n"
-        "    tran 1p 2n 0 1p uic\n    let vh = vd/2\n"
+        f"    tran {TMAX_RING * STEP_SCALE:.3e} {tstop:.3e} 0 {TMAX_RING * STEP_SCALE:.3e}\n"
+        "    let vh = vd/2\n"
         "    meas tran ta when v(osc)=$&vh rise=3\n    meas tran tb when v(osc)=$&vh rise=6\n"
         "    let fg = 3/(tb-ta)/1e9\n    echo \"f_b{$nb}_v$mv = $&fg\"\n    destroy all\n  end\nend\n"
         ".endc\n.end\n")
 
 
-def ring_table():
-    """Step 1: the transistor ring at this corner: every band at the window centre, then the
-    band that serves N = 24 (6.0 GHz) over VTUNE."""
-    log = run_deck("ring_bands", ring_deck("ring: every band at the window centre", range(8), (400,)))
-    centre = pllmeas.parse_figures(log)
-    fc = {b: centre[f"f_b{b}_v400"] for b in range(8)}
-    for b, f in fc.items():
-        print(f"ring_f_b{b}_centre_ghz = {f:.4f}")
-    near = min(fc, key=lambda b: abs(fc[b] - 6.0))
-    log = run_deck("ring_table", ring_deck("ring: tuning of the band used", (near,), RING_MV))
-    return ringfit.parse_ring_figures(log, VDD)
+def ring_measure():
+    """Every band at the window centre, then the band nearest 6 GHz over VTUNE. Returns
+    ({band: f at the centre, GHz}, {band: (v, f)} for the bands tabled)."""
+    log = run_deck("ring_bands", ring_deck("ring: every band at the window centre", range(8), (400,), 2.0e-9))
+    figs = pllmeas.parse_figures(log)
+    centre = {}
+    for b in range(8):
+        if f"f_b{b}_v400" not in figs:
+            raise BenchError(f"ring_bands: band {b} gave no frequency")
+        centre[b] = figs[f"f_b{b}_v400"]
+        fig(f"ring_f_b{b}_centre_ghz", centre[b], ".5f")
+    return centre
+
+
+def ring_table(band):
+    log = run_deck(f"ring_table_b{band}",
+                   ring_deck(f"ring: band {band} over VTUNE", (band,), RING_MV, 3.0e-9))
+    try:
+        table = ringfit.parse_ring_figures(log, VDD)
+    except ValueError as exc:
+        raise BenchError(f"ring table of band {band}: {exc}") from None
+    if band not in table:
+        raise BenchError(f"ring table of band {band}: no figures")
+    v, f = table[band]
+    try:
+        k = ringfit.kring(v, f, VWC)
+    except ValueError as exc:
+        raise BenchError(f"ring table of band {band}: {exc}") from None
+    fig(f"ring_kring_b{band}_ghz_per_v", k, ".4f")
+    return v, f
 
 
 def divider_delays():
-    """Step 2: delays of D2, D4, D8 and the counter (M = 12) on a 6 GHz clock, transistors. The
-    chained TSPC stages have no operating point at the hot corners, so the deck starts from zero
-    with the supply ramped over 20 ps, as the divider's block deck does."""
-    body = "Vdd vdd 0 pwl(0 0 20p {vdd})\n" + SHUNT + codes("m", 12, 4) + (
-        "Vck osc 0 pulse(0 {vdd} 100p 8p 8p 75.33p 166.67p)\n"
+    """Delays of D2, D4, D8 and the counter (M = 12) on a 6 GHz clock, transistors, from their
+    operating point with the clock held low."""
+    body = SUPPLY + m_sources(12) + (
+        "Vck osc 0 pulse(0 {vdd} 50p 8p 8p 75.33p 166.67p)\n"
         "Xd2 osc q2 q2b vdd 0 div2\nXd4 q2 ck4 ck4b vdd 0 div2\nXd8 ck4 ck8 ck8b vdd 0 div2\n"
         "Xcnt q2 m3 m2 m1 m0 fb vdd 0 cnt\n"
-        ".tran 0.5p 14n 0 1p uic\n.control\nset numdgt=15\nset wr_singlescale\nrun\n"
+        f".tran {TMAX_DIV * STEP_SCALE:.3e} 10n 0 {TMAX_DIV * STEP_SCALE:.3e}\n"
+        ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
         "wrdata div_delays.txt v(osc) v(q2) v(ck4) v(ck8) v(fb)\n.endc\n.end\n")
     run_deck("div_delays", deck_head("divider delays") + body)
-    t, (osc, q2, ck4, ck8, fb) = wr("div_delays.txt")
-    e = {n: pllmeas.rising_edges(t, v, VDD / 2) for n, v in
-         (("osc", osc), ("q2", q2), ("ck4", ck4), ("ck8", ck8), ("fb", fb))}
-    return {"d2": pllmeas.edge_delay(e["osc"], e["q2"]), "d4": pllmeas.edge_delay(e["q2"], e["ck4"]),
-            "d8": pllmeas.edge_delay(e["ck4"], e["ck8"]), "cnt": pllmeas.edge_delay(e["q2"], e["fb"])}
+    t, s = wr("div_delays.txt")
+    try:
+        e = {n: pllmeas.rising_edges(t, s[f"v({n})"], VDD / 2) for n in ("osc", "q2", "ck4", "ck8", "fb")}
+        d = {"d2": pllmeas.edge_delay(e["osc"], e["q2"]), "d4": pllmeas.edge_delay(e["q2"], e["ck4"]),
+             "d8": pllmeas.edge_delay(e["ck4"], e["ck8"]), "cnt": pllmeas.edge_delay(e["q2"], e["fb"])}
+    except ValueError as exc:
+        raise BenchError(f"divider delays: {exc}") from None
+    for k, v in d.items():
+        fig(f"div_delay_{k}_ps", v * 1e12, ".2f")
+    return d
 
 
-def behavioural_table(table, band):
-    v, f = table[band]
-    ringfit.write_table(v, f, band, os.path.join(RUN, "ring_table.spice"),
-                        source=f"the ring's block deck at {CORNER}")
+def write_ring_table(v, f, band):
+    path = os.path.join(RUN, f"ring_table_b{band}.spice")
+    ringfit.write_table(v, f, band, path, source=f"the ring's deck in this bench at {CORNER}")
+    return path
 
 
-FLL_REL = 20e-9                     # FLL run: FRST released here (the converter runs from the start)
-FLL_T1, FLL_T2 = 40e-9, 55e-9       # VCTRL = VMID until T1, then VMID + 10 mV until T2
-TMAX = 2e-12                        # ASAP7's BSIM-CMG needs steps of 2 ps or less (known traps)
+# --------------------------------------------------------------------------------------------
+# 3. the oscillator block with the behavioural ring: trim search and FLL runs
 
 
-def bias_state():
-    """Step 2b: the operating point of the bias with the transconductor as its IBGM load (M = 12,
-    VCTRL = VMID, output held at VMID), the pump's input diode on IBIAS and the converter's mean
-    current on VREF: guesses for the oscillator block's operating point."""
-    body = SUPPLY + codes("m", 12, 4) + (
-        "Ven en 0 {vdd}\nVfast fast 0 0\nXbias en fast ibias ibgm vref vmid vh vl vhh vll vdd 0 bias\n"
-        "Xgm vmid vmid m3 m2 m1 m0 ibgm gmo vdd 0 gm\nVgmo gmo 0 {vdd/2}\n"
-        "Nd1 ibias ibias 0 0 nmos_rvt nfin=4\nIref vref 0 0.9m\n"
-        ".control\nop\nprint all\n.endc\n.end\n")
-    log = run_deck("bias_op", deck_head("bias and transconductor operating point") + body)
-    state = {n: v for n, v in pllmeas.parse_figures(log).items()
-             if n.startswith(("xbias.", "xgm.")) or n in ("vref", "vmid", "ibgm")}
-    if not {"vref", "vmid", "ibgm"} <= set(state) or not any(n.startswith("xbias.") for n in state):
-        raise BenchError("bias operating point: node voltages missing from the log")
-    return state
+def cf_estimate(code):
+    """Cf at a code, for the converter's mean current on VREF at the operating point only
+    (contract: Cf(c) = Cmin*2^(c/15), about 0.9 pF at mid code)."""
+    return 0.9e-12 * CSCALE * 2 ** ((code - 7.5) / 15)
 
 
-def fll_body(trim, delays, sources, tail):
-    return SUPPLY + SHUNT + codes("m", 12, 4) + codes("trim", trim, 4) + (
-        "Ven en 0 {vdd}\nVfast fast 0 0\nVib ibias 0 0.3\n" + sources +
-        "Xosc vctrl m3 m2 m1 m0 trim3 trim2 trim1 trim0 frst en fast osc fb ck8 whi wlo wout ibias"
-        f" vmid vtune vdd 0 osc_block_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e}"
-        " phi0=-6.5\n" + tail)
+OP_SHUNT = ("* operating-point deck only: a 1 GOhm shunt on every node (at most 0.7 nA) lets the TSPC\n"
+            "* dividers' floating nodes (clock held) converge; the transient that starts from this\n"
+            "* operating point has no shunt\n.option rshunt=1e9\n")
 
 
-def fll_run(name, trim, delays, bias):
-    """Step 3: the oscillator block (transistor bias, transconductor, converter, integrator and
-    window comparator; behavioural ring and dividers) at M = 12 with VCTRL = VMID. Its operating
-    point with FRST held converges only from the bias's own as guesses (`.nodeset`), and only in an
-    `op` analysis, so the transient starts (uic) from that operating point written out node by node.
-    FRST is released at FLL_REL; +10 mV of VCTRL at FLL_T1. Returns f before and after the step
-    (GHz) and VTUNE settled before it (V)."""
-    head = deck_head("FLL released from reset, behavioural ring", os.path.join(RUN, "ring_table.spice"))
-    guess = "".join(f".nodeset v({'vmid' if n == 'vmid' else 'xosc.' + n})={v:.6g}\n"
-                    for n, v in sorted(bias.items()))
-    log = run_deck(f"{name}_op", head + fll_body(
-        trim, delays, "Vfrst frst 0 {vdd}\nVstep vctrl vmid 0\n",
-        guess + ".control\nop\nprint all\n.endc\n.end\n"))
-    op = pllmeas.parse_figures(log)
-    if "vtune" not in op or "xosc.vref" not in op:
-        raise BenchError("oscillator block operating point: node voltages missing from the log")
-    ics = "".join(f".ic v({n})={v:.6g}\n" for n, v in sorted(op.items()))
-    run_deck(name, head + fll_body(
-        trim, delays,
-        f"Vfrst frst 0 pwl(0 {{vdd}} {FLL_REL:.4e} {{vdd}} {FLL_REL + 20e-12:.4e} 0)\n"
-        f"Vstep vctrl vmid pwl(0 0 {FLL_T1:.4e} 0 {FLL_T1 + 20e-12:.4e} 0.01)\n",
-        ics + f".tran 1p {FLL_T2:.4e} 0 {TMAX:.1e} uic\n.control\nset numdgt=15\nset wr_singlescale\n"
-        f"run\nwrdata {name}.txt v(osc) v(vtune) v(xosc.vref) v(vmid)\n.endc\n.end\n"))
-    t, (osc, vtune, vref, vmid) = wr(f"{name}.txt")
-    edges = pllmeas.rising_edges(t, osc, VDD / 2)
-    f1 = pllmeas.frequency(edges[(edges > FLL_T1 - 10e-9) & (edges < FLL_T1)]) / 1e9
-    f2 = pllmeas.frequency(edges[(edges > FLL_T2 - 10e-9)]) / 1e9
-    before = (t > FLL_T1 - 5e-9) & (t < FLL_T1)
-    vt = float(np.mean(vtune[before]))
-    print(f"fll_vref_mv = {np.mean(vref[before]) * 1e3:.2f}")
-    print(f"fll_vmid_mv = {np.mean(vmid[before]) * 1e3:.2f}")
-    print(f"fll_vtune_ripple_mv = {(np.max(vtune[before]) - np.min(vtune[before])) * 1e3:.2f}")
-    return f1, f2, vt
+def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tmax, save):
+    """Run `circuit` from its operating point: deck NAME_op finds the operating point of the
+    circuit with `op_only` (held nodes, resets), deck NAME starts the transient from it node by
+    node (`.ic`, uic) with `tran_only` in their place and `overrides` ({node: V}, the ring's kick)
+    over it. Returns the saved vectors."""
+    log = run_deck(f"{name}_op", head + circuit + op_only + OP_SHUNT +
+                   ".control\nset numdgt=12\nop\nprint all\n.endc\n.end\n")
+    nodes = {n: v for n, v in pllmeas.parse_figures(log).items() if not n.endswith("#branch")}
+    if len(nodes) < 10 or "vdd" not in nodes:
+        raise BenchError(f"{name}_op: node voltages missing from the log")
+    nodes.update(overrides)
+    ics = "".join(f".ic v({n})={v:.9g}\n" for n, v in sorted(nodes.items()))
+    run_deck(name, head + circuit + tran_only + ics +
+             f".tran {tmax:.3e} {t_stop:.6e} 0 {tmax:.3e} uic\n"
+             ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
+             f"wrdata {name}.txt {' '.join(save)}\n.endc\n.end\n")
+    return wr(f"{name}.txt")
 
 
-def predicted_trim():
-    """The trim code the logic's search would start near: the untrimmed f(VMID) goes as 1/(R*C)
-    (architecture, The oscillator block), 16 geometric codes of 4.7 %, mid code 8 at R*C nominal."""
-    rc = float(env("SIGNOFF_RSCALE")) * float(env("SIGNOFF_CSCALE"))
-    return int(min(15, max(0, TRIM_MID + round(math.log(1 / rc) / math.log(TRIM_STEP)))))
+def fll_deck(name, table, schedule, dv, t_rel, t_stop, delays, save):
+    """The oscillator block with the behavioural ring at M = 12, VCTRL = VMID + dv, the trim code
+    following `schedule`, started from its operating point with FRST held (VTUNE at the slow end,
+    SUM at VMID) and the converter's mean current at lock on VREF, released at t_rel."""
+    i_op = 4 * cf_estimate(schedule[-1][1]) * 0.2 * S * F24 * 1e9 / 8
+    circuit = SUPPLY + m_sources(12) + trim_sources(schedule) + (
+        "Ven en 0 {vdd}\nVfast fast 0 0\nVib ibias 0 {0.3*vdd/0.7}\n"
+        f"Vfrst frst 0 pwl(0 {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 20e-12:.4e} 0)\n"
+        f"Vdv vctrl vmid {dv:.5f}\n"
+        f"* the converter's mean current at lock, on VREF at the operating point, handed over to the\n"
+        f"* converter as the FLL is released\n"
+        f"Iop vref 0 pwl(0 {i_op:.4e} {t_rel:.4e} {i_op:.4e} {t_rel + 2e-9:.4e} 0)\n"
+        f"Xosc vctrl m3 m2 m1 m0 {TPINS} frst en fast osc fb ck8 whi wlo wout ibias vref vmid"
+        f" vtune vdd 0 osc_block_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e}"
+        " phi0=-17\n")
+    head = deck_head(f"oscillator block, behavioural ring: {name}", table)
+    return start_from_op(name, head, circuit, "", "", {}, t_stop, TMAX_FLL * STEP_SCALE, save)
+
+
+FLL_SAVE = ["v(xosc.xbeh.phi)", "v(vtune)", "v(vref)", "v(vmid)", "v(whi)", "v(wlo)"]
+SEARCH_FIRST, SEARCH_NEXT, SEARCH_READ = 20e-9, 12e-9, 5e-9
+T_REL = 1e-9
+
+
+def search_run(name, table, codes, delays):
+    """Codes stepped in one transient, the first from reset: {code: (f Hz, VTUNE, WHI, WLO)} read
+    over the last SEARCH_READ of each window."""
+    ends, schedule, t = [], [], 0.0
+    for i, c in enumerate(codes):
+        schedule.append((t, c))
+        t = (T_REL + SEARCH_FIRST) if i == 0 else t + SEARCH_NEXT
+        ends.append(t)
+    time, s = fll_deck(name, table, schedule, 0.0, T_REL, ends[-1], delays, FLL_SAVE)
+    out = {}
+    for c, te in zip(codes, ends):
+        try:
+            f = pllmeas.phase_frequency(time, s["v(xosc.xbeh.phi)"], te - SEARCH_READ, te) * 1e9
+            vt, _ = pllmeas.window_mean_drift(time, s["v(vtune)"], te - SEARCH_READ, te)
+        except ValueError as exc:
+            raise BenchError(f"{name}, code {c}: {exc}") from None
+        whi = float(np.interp(te, time, s["v(whi)"])) > VDD / 2
+        wlo = float(np.interp(te, time, s["v(wlo)"])) > VDD / 2
+        out[c] = (f, vt, whi, wlo)
+        fig(f"search_{name}_f_c{c}_ghz", f / 1e9, ".5f")
+        fig(f"search_{name}_vtune_c{c}_v", vt, ".4f")
+    return out
+
+
+def trim_and_band(centre, delays):
+    """The preset codes, searched by simulation: the band nearest 6 GHz at the window centre (ring
+    deck), its table; the trim code nearest 6 GHz at VCTRL = VMID among five codes stepped in one
+    FLL transient (a second transient if the nearest is at an end); the band stepped while VTUNE
+    settles outside VL..VH there (WHI or WLO of the window comparator), at most twice. Returns
+    (band, (v, f), table path, trim code, {code: (f, vtune, whi, wlo)})."""
+    rc = RSCALE * CSCALE
+    start = int(min(13, max(2, TRIM_MID - round(TRIM_STEP_OCT * math.log2(rc)))))
+    fig("trim_code_start_input", start, "d")
+    band = min(centre, key=lambda b: abs(centre[b] - F24))
+    tried = set()
+    for attempt in range(3):
+        tried.add(band)
+        v, f = ring_table(band)
+        table = write_ring_table(v, f, band)
+        res = search_run(f"search_b{band}", table, [start - 2, start - 1, start, start + 1, start + 2], delays)
+        try:
+            code = pllmeas.nearest_code({c: r[0] for c, r in res.items()}, F24 * 1e9)
+            if code in (start - 2, start + 2) and 0 < code < 15:
+                lo, hi = max(0, code - 2), min(15, code + 2)
+                more = search_run(f"search2_b{band}", table, list(range(lo, hi + 1)), delays)
+                res.update(more)
+                code = pllmeas.nearest_code({c: r[0] for c, r in more.items()}, F24 * 1e9)
+        except ValueError as exc:
+            raise BenchError(f"trim search: {exc}") from None
+        f_c, vt_c, whi, wlo = res[code]
+        if not (whi or wlo):
+            return band, (v, f), table, code, res
+        nxt = band + 1 if whi else band - 1
+        if not 0 <= nxt <= 7 or nxt in tried:
+            break
+        band = nxt
+    raise BenchError(f"band search: VTUNE settles at {vt_c:.4f} V (WHI {whi}, WLO {wlo}) in band {band} "
+                     f"at trim code {code}, and no untried band remains")
+
+
+# --------------------------------------------------------------------------------------------
+# bench loop
+
+
+FLL_T_STOP, FLL_READ = 30e-9, 10e-9
+DV_KOSC = 0.025
+
+
+def kosc_runs(table, code, delays):
+    """Two FLL runs released from reset that differ only in VCTRL (VMID -+ 25 mV), read over the
+    last 10 ns (VREF settled: its drift over the window printed)."""
+    out = {}
+    for tag, dv in (("lo", -DV_KOSC), ("hi", DV_KOSC)):
+        time, s = fll_deck(f"fll_{tag}", table, [(0, code)], dv, T_REL, FLL_T_STOP, delays, FLL_SAVE)
+        t0, t1 = FLL_T_STOP - FLL_READ, FLL_T_STOP
+        try:
+            f = pllmeas.phase_frequency(time, s["v(xosc.xbeh.phi)"], t0, t1)
+            vt, vt_drift = pllmeas.window_mean_drift(time, s["v(vtune)"], t0, t1)
+            vref, vref_drift = pllmeas.window_mean_drift(time, s["v(vref)"], t0, t1)
+            vmid, _ = pllmeas.window_mean_drift(time, s["v(vmid)"], t0, t1)
+        except ValueError as exc:
+            raise BenchError(f"fll_{tag}: {exc}") from None
+        sel = (time >= t0) & (time <= t1)
+        ripple = float(np.max(s["v(vtune)"][sel]) - np.min(s["v(vtune)"][sel]))
+        fig(f"fll_{tag}_f_ghz", f / 1e9, ".5f")
+        fig(f"fll_{tag}_vtune_v", vt, ".4f")
+        fig(f"fll_{tag}_vtune_drift_mv", vt_drift * 1e3, ".3f")
+        fig(f"fll_{tag}_vtune_ripple_mv", ripple * 1e3, ".2f")
+        fig(f"fll_{tag}_vref_mv", vref * 1e3, ".2f")
+        fig(f"fll_{tag}_vref_drift_mv", vref_drift * 1e3, ".3f")
+        fig(f"fll_{tag}_vmid_mv", vmid * 1e3, ".2f")
+        out[tag] = (f, vt, vmid)
+    return out
+
+
+def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, extra=""):
+    """pll_core on transistors at M, started from its operating point with VCTRL, VTUNE and SUM
+    held (the settled FLL state), OSC held low (the ring's kick) and the converter's mean current
+    on VREF; `ref` is the REF source's text. `fine`: (t0, t1) over which a PWL source's
+    breakpoints force steps of TFINE_CORE (the period spread)."""
+    f_ghz = 2 * m * FREF / 1e9
+    i_op = 4 * cf_estimate(code) * 0.2 * S * f_ghz * 1e9 / 8
+    body = SUPPLY + m_sources(m) + trim_sources([(0, code)]) + band_sources(band) + (
+        "Ven en 0 {vdd}\nVfast fast 0 0\nVfrst frst 0 0\nVpre preset 0 0\n" + ref +
+        f"Iop vref 0 pwl(0 {i_op:.4e} 1n 0)\n"
+        f"Xcore ref m3 m2 m1 m0 {TPINS} b2 b1 b0 frst en fast preset out osc fb vctrl vtune whi wlo"
+        " wout vref vdd 0 pll_core\nCo out 0 20f\n"
+        f".ic v(vctrl)={vctrl:.6f} v(vtune)={vtune:.6f} v(xcore.xosc.sum)={VMID:.6f} v(osc)=0\n" + extra)
+    if fine:
+        t0, t1 = fine
+        n = int(round((t1 - t0) / (TFINE_CORE * STEP_SCALE)))
+        pts = " ".join(f"{t0 + k * (t1 - t0) / n:.6e} 0" for k in range(n + 1))
+        body += f"* breakpoints every {TFINE_CORE * STEP_SCALE * 1e12:.3f} ps over the period-spread window\n"
+        body += f"Vfine fine 0 pwl(0 0 {pts})\nRfine fine 0 1meg\n"
+    body += (f".tran {TMAX_CORE * STEP_SCALE:.3e} {t_stop:.4e} 0 {TMAX_CORE * STEP_SCALE:.3e}\n"
+             ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
+             f"wrdata {name}.txt {' '.join(save)}\n.endc\n.end\n")
+    run_deck(name, deck_head(f"pll_core on transistors: {name}") + body)
+    return wr(f"{name}.txt")
+
+
+PRE_FB = 3           # FB edges of the pre-run before REF takes over
+K_STEP = 3           # REF edges before the 20 ps step
+N_AFTER = 40
+STEP = 20e-12
+
+
+def loop_decks(code, band, vctrl, vtune):
+    """Pre-run (REF a copy of FB: the phase detector sees no error) and the 40-cycle run."""
+    save = ["v(ref)", "v(fb)", "v(osc)", "v(vctrl)", "v(vtune)"]
+    pre_stop = (PRE_FB + 0.6) * TREF
+    t, s = core_deck("core_pre", 12, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", pre_stop, save)
+    fb_rise = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
+    fb_fall = pllmeas.rising_edges(t, -s["v(fb)"], -VDD / 2)
+    if len(fb_rise) < PRE_FB:
+        raise BenchError(f"core_pre: {len(fb_rise)} FB edges in {pre_stop * 1e9:.1f} ns, {PRE_FB} needed")
+    t_last = fb_rise[PRE_FB - 1]
+    period = fb_rise[PRE_FB - 1] - fb_rise[PRE_FB - 2]
+    fall = fb_fall[fb_fall > t_last]
+    if len(fall) == 0:
+        raise BenchError("core_pre: FB does not fall after its last edge")
+    t_sw = max(fall[0], t_last + 1e-9) + 0.1e-9
+    if t_sw > t_last + period - 0.5e-9:
+        raise BenchError("core_pre: no instant where FB and the reference clock are both low")
+    fig("ref_period_input_ps", period * 1e12, ".4f")
+    fig("ref_offset_ppm_input", (TREF / period - 1) * 1e6, ".2f")
+    n_ref = K_STEP + N_AFTER + 1
+    edges = pllmeas.ref_edges(t_last + period, period, n_ref, K_STEP, STEP)
+    pwl = ["0 0"]
+    for e in edges:
+        pwl += [f"{e - 5e-12:.6e} 0", f"{e + 5e-12:.6e} {{vdd}}", f"{e + 1e-9:.6e} {{vdd}}",
+                f"{e + 1.01e-9:.6e} 0"]
+    ref = (f"Vrclk rclk 0 pwl({' '.join(pwl)})\n"
+           f"* REF: a copy of FB until {t_sw * 1e9:.4f} ns (both low there), then the reference clock,\n"
+           f"* its first {K_STEP} edges on FB's period, the rest {STEP * 1e12:.0f} ps later (the phase step)\n"
+           f"Bref ref 0 V = time < {t_sw:.6e} ? v(fb) : v(rclk)\n")
+    fine = (edges[K_STEP - 1] - 0.2e-9, edges[K_STEP - 1] - 0.2e-9 + period)
+    t_stop = edges[-1] + 0.5e-9
+    t, s = core_deck("core_40", 12, code, band, vctrl, vtune, ref, t_stop, save, fine=fine)
+    try:
+        ref_e = pllmeas.rising_edges(t, s["v(ref)"], VDD / 2)
+        ref_e = ref_e[ref_e > t_sw]
+        fb_e = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
+        osc_e = pllmeas.rising_edges(t, s["v(osc)"], VDD / 2)
+        if len(ref_e) != n_ref:
+            raise ValueError(f"{len(ref_e)} REF edges after the switch, {n_ref} placed")
+        err = pllmeas.phase_errors(ref_e, fb_e)
+        if len(err) < n_ref:
+            raise ValueError(f"{len(err)} phase errors, {n_ref} needed")
+        ratio = pllmeas.err_ratio(err, K_STEP, n=N_AFTER, pre=K_STEP)
+        j0 = int(np.argmin(np.abs(fb_e - ref_e[K_STEP])))
+        count = pllmeas.count_errors(fb_e[j0:j0 + N_AFTER + 1], osc_e, 24)
+        win = osc_e[(osc_e >= fine[0]) & (osc_e <= fine[1])]
+        jit = pllmeas.det_jitter_pp_ps(win)
+        f_osc = pllmeas.frequency(win)
+    except ValueError as exc:
+        raise BenchError(f"core_40: {exc}") from None
+    for k, e in enumerate(err):
+        print(f"loop_err_{k:02d}_ps = {e * 1e12:.3f}")
+    fig("loop_err_at_step_ps", (err[K_STEP] - np.mean(err[:K_STEP])) * 1e12, ".3f")
+    fig("loop_err_after_40_ps", (err[K_STEP + N_AFTER] - np.mean(err[:K_STEP])) * 1e12, ".3f")
+    fig("err_ratio_40", ratio, ".4f")
+    fig("count_errors", count, "d")
+    fig("det_jitter_pp_ps", jit, ".3f")
+    fig("det_jitter_periods", len(win) - 1, "d")
+    fig("loop_f_osc_ghz", f_osc / 1e9, ".5f")
+    sel = t > edges[0]
+    fig("loop_vctrl_span_mv", (np.max(s["v(vctrl)"][sel]) - np.min(s["v(vctrl)"][sel])) * 1e3, ".3f")
+
+
+def power_deck(code, centre, vctrl, vtune, band):
+    """pll_core on transistors at N = 30, REF a copy of FB (the phase detector in lock), power over
+    the last three reference cycles of six."""
+    t_stop = 6 * TREF
+    t, s = core_deck("core_power", 15, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", t_stop,
+                     ["v(osc)", "i(vdd)"])
+    try:
+        p = pllmeas.power_mw(t, s["i(vdd)"], VDD, FREF, t0=3 * TREF)
+        osc = pllmeas.rising_edges(t, s["v(osc)"], VDD / 2)
+        f = pllmeas.frequency(osc[osc > 3 * TREF])
+    except ValueError as exc:
+        raise BenchError(f"core_power: {exc}") from None
+    fig("power_mw", p, ".4f")
+    fig("power_f_osc_ghz", f / 1e9, ".4f")
+
+
+def bench_loop():
+    centre = ring_measure()
+    delays = divider_delays()
+    band, (v, f), table, code, res = trim_and_band(centre, delays)
+    fig("band_n24_input", band, "d")
+    fig("trim_code_input", code, "d")
+    fig("fll_trim_err_pct", (res[code][0] / (F24 * 1e9) - 1) * 100, ".3f")
+    k = kosc_runs(table, code, delays)
+    (f_lo, vt_lo, vm_lo), (f_hi, vt_hi, vm_hi) = k["lo"], k["hi"]
+    fig("fll_kosc_ghz_per_v", (f_hi - f_lo) / 1e9 / (2 * DV_KOSC), ".4f")
+    fig("fll_vtune_margin_mv", min(min(x - VL, VH - x) for x in (vt_lo, vt_hi)) * 1e3, ".2f")
+    try:
+        vc, w = pllmeas.lock_point(vm_lo - DV_KOSC, f_lo, vm_hi + DV_KOSC, f_hi, F24 * 1e9)
+    except ValueError as exc:
+        raise BenchError(f"lock point: {exc}") from None
+    vt = vt_lo + w * (vt_hi - vt_lo)
+    fig("vctrl_start_input_v", vc, ".5f")
+    fig("vtune_start_input_v", vt, ".5f")
+    loop_decks(code, band, vc, vt)
+    if CORNER == "tt":
+        b30 = min(centre, key=lambda b: abs(centre[b] - F30))
+        f_mid = (f_lo + f_hi) / 2 * 15 / 12
+        kosc = (f_hi - f_lo) / (2 * DV_KOSC)
+        vc30 = (vm_lo + vm_hi) / 2 + (F30 * 1e9 - f_mid) / kosc
+        fig("band_n30_input", b30, "d")
+        fig("vctrl_n30_input_v", vc30, ".5f")
+        fig("vtune_n30_input_v", VWC, ".5f")
+        power_deck(code, centre, vc30, VWC, b30)
+
+
+# --------------------------------------------------------------------------------------------
+# bench settle
+
+
+SETTLE_CYCLES = 250
+SETTLE_ERR0 = 100e-12
+
+
+def bench_settle():
+    centre = ring_measure()
+    delays = divider_delays()
+    band, (v, f), table, code, res = trim_and_band(centre, delays)
+    fig("band_n24_input", band, "d")
+    fig("trim_code_input", code, "d")
+    f_c, vt_c, _, _ = res[code]
+    fig("fll_trim_err_pct", (f_c / (F24 * 1e9) - 1) * 100, ".3f")
+    fig("vtune_start_input_v", vt_c, ".5f")
+    # The behavioural counter's first rising FB edge: its phase (OSC cycles, delayed by the
+    # dividers) starts at -17 and reaches 0 at 17/f; REF's first edge 100 ps after it.
+    fg = f_c / 1e9
+    phi0 = -17 + (delays["d2"] + delays["cnt"]) * f_c
+    t_fb1 = 17 / f_c
+    t_ref1 = t_fb1 + SETTLE_ERR0
+    t_stop = t_ref1 + (SETTLE_CYCLES - 1) * TREF + 1e-9
+    body = SUPPLY + m_sources(12) + trim_sources([(0, code)]) + (
+        "Ven en 0 {vdd}\nVfast fast 0 0\nVfrst frst 0 0\n"
+        "* VCTRL preset to VMID at the operating point, released at 0.1 ns\n"
+        "Vpre preset 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)\n"
+        f"Vref ref 0 pulse(0 {{vdd}} {t_ref1 - 10e-12:.6e} 20p 20p 1.98n {TREF:.6e})\n"
+        f"Iop vref 0 pwl(0 {4 * cf_estimate(code) * 0.2 * S * f_c / 8:.4e} 1n 0)\n"
+        f"Xcore ref m3 m2 m1 m0 {TPINS} frst en fast preset osc fb vctrl vtune whi wlo wout vref vdd 0"
+        f" pll_core_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e} phi0={phi0:.6f}\n"
+        f".ic v(vtune)={vt_c:.6f} v(xcore.xosc.sum)={VMID:.6f}\n"
+        f".tran {TMAX_SETTLE * STEP_SCALE:.3e} {t_stop:.6e} 0 {TMAX_SETTLE * STEP_SCALE:.3e}\n"
+        ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
+        "wrdata settle.txt v(ref) v(fb) v(vctrl) v(vtune)\n.endc\n.end\n")
+    run_deck("settle", deck_head("settling from preset codes, behavioural ring", table) + body)
+    t, s = wr("settle.txt")
+    try:
+        ref_e = pllmeas.rising_edges(t, s["v(ref)"], VDD / 2)
+        fb_e = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
+        if len(ref_e) != SETTLE_CYCLES:
+            raise ValueError(f"{len(ref_e)} REF edges, {SETTLE_CYCLES} placed")
+        err = pllmeas.phase_errors(ref_e, fb_e)
+        if len(err) != SETTLE_CYCLES:
+            raise ValueError(f"{len(err)} phase errors, {SETTLE_CYCLES} needed")
+        e_last = pllmeas.settle_err_ps(err, last=20)
+    except ValueError as exc:
+        raise BenchError(f"settle: {exc}") from None
+    fig("settle_err_first_ps", err[0] * 1e12, ".3f")
+    fig("settle_err_peak_ps", np.max(np.abs(err)) * 1e12, ".3f")
+    for k in range(0, SETTLE_CYCLES, 10):
+        print(f"settle_err_{k:03d}_ps = {err[k] * 1e12:.3f}")
+    fig("settle_err_ps", e_last, ".3f")
+    fig("settle_vctrl_end_v", float(s["v(vctrl)"][-1]), ".5f")
 
 
 def main():
-    print(f"loop bench at {CORNER}, vdd = {VDD}")
-    vl, vmid, vh = ringfit.window(VDD)
-    # 1. ring table, 2. divider delays
-    table = ring_table()
-    delays = divider_delays()
-    for k, v in delays.items():
-        print(f"div_delay_{k}_ps = {v * 1e12:.2f}")
-    band24 = ringfit.choose_band(table, 6.0, VDD)
-    print(f"band_n24 = {band24}")
-    v24, f24 = table[band24]
-    print(f"ring_kring_n24_ghz_per_v = {ringfit.kring(v24, f24, vmid):.4f}")
-    behavioural_table(table, band24)
-    # 3. FLL released from reset at the predicted trim code; +10 mV of VCTRL (design review R6)
-    trim = predicted_trim()
-    bias = bias_state()
-    f1, f2, vt = fll_run("fll", trim, delays, bias)
-    print(f"trim_code = {trim}")
-    print(f"fll_f_vmid_ghz = {f1:.4f}")
-    print(f"fll_trim_err_pct = {(f1 / 6.0 - 1) * 100:.3f}")
-    best = int(min(15, max(0, trim + round(math.log(f1 / 6.0) / math.log(TRIM_STEP)))))
-    print(f"trim_code_best = {best}")
-    print(f"fll_vtune_settled_v = {vt:.4f}")
-    print(f"fll_vtune_margin_mv = {min(vt - vl, vh - vt) * 1e3:.2f}")
-    print(f"fll_kosc_ghz_per_v = {(f2 - f1) / 0.01:.4f}")
-    # 4.-6. Not run yet: the settling deck, the 40-cycle all-transistor deck and the power deck
-    # (their rows stand in signoff/pending, with the reason).
-    print("loop: settling, 40-cycle and power decks not built yet")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "settle"):
+        raise BenchError("usage: loop.py loop|settle")
+    print(f"{sys.argv[1]} bench at {CORNER}, vdd = {VDD}")
+    bench_loop() if sys.argv[1] == "loop" else bench_settle()
 
 
 if __name__ == "__main__":
     try:
         main()
     except BenchError as exc:
-        print(f"loop bench failed: {exc}", file=sys.stderr)
+        print(f"{' '.join(sys.argv[1:])} bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -322,3 +322,167 @@ def power_mw(t, i_vdd, vdd, fref=250e6, t0=None):
         raise ValueError(f"supply delivers {p * 1e3:.4g} mW: i(vdd) must be negative while "
                          "delivering (sign swapped or wrong source?)")
     return p * 1e3
+
+
+# --------------------------------------------------------------------------------------------
+# oscillator block: frequency from a phase record, the trim search, the lock point
+
+
+def phase_frequency(t, phi, t0, t1):
+    """Mean frequency (Hz) over [t0, t1] from a phase record ``phi`` in cycles (the behavioural
+    ring's integrated phase): (phi(t1) - phi(t0)) / (t1 - t0), phi linear between samples.
+
+    A phase that does not advance over the window (a frequency <= 0: a swapped sign or a stalled
+    record) or a window outside the record raises.
+    """
+    t = np.asarray(t, dtype=float)
+    phi = np.asarray(phi, dtype=float)
+    if t.shape != phi.shape or t.ndim != 1 or len(t) < 2:
+        raise ValueError("t and phi must be 1-D arrays of one length, two points or more")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time not increasing")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError(f"window {t0:.4g}..{t1:.4g} s outside the record {t[0]:.4g}..{t[-1]:.4g} s")
+    p0, p1 = np.interp([t0, t1], t, phi)
+    f = (p1 - p0) / (t1 - t0)
+    if not f > 0:
+        raise ValueError(f"phase does not advance over the window ({f:.4g} Hz)")
+    return float(f)
+
+
+def window_mean_drift(t, v, t0, t1):
+    """Mean of v over [t0, t1] and its drift: mean of the second half minus mean of the first
+    (a quantity that has settled drifts by less than its ripple averages to)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError("window outside the record")
+    tm = (t0 + t1) / 2
+    a = _integral(t, v, t0, tm) / (tm - t0)
+    b = _integral(t, v, tm, t1) / (t1 - tm)
+    return (a + b) / 2, b - a
+
+
+def nearest_code(freqs, target):
+    """The trim code whose measured frequency lies nearest ``target`` (``freqs``: {code: Hz}).
+
+    Checks the trim's sign on the way: a higher code is a larger Cf and a lower frequency, so the
+    frequencies must fall strictly as the code rises; otherwise (a swapped sign, a code that did
+    not take, a repeated figure) it raises. Ties go to the lower code.
+    """
+    if not freqs:
+        raise ValueError("no code measured")
+    codes = sorted(freqs)
+    f = np.array([freqs[c] for c in codes], dtype=float)
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise ValueError("a measured frequency is not a positive number")
+    if np.any(np.diff(f) >= 0):
+        raise ValueError("frequency does not fall as the trim code rises (swapped sign?)")
+    return codes[int(np.argmin(np.abs(f - target)))]
+
+
+def lock_point(x_lo, f_lo, x_hi, f_hi, f_target):
+    """Where a quantity x (VCTRL) gives f_target, linear between two runs (x_lo, f_lo) and
+    (x_hi, f_hi); returns (x, w), w the weight of the high run (x = x_lo + w*(x_hi - x_lo)), for
+    interpolating other figures of the same two runs. A gain of the wrong sign raises."""
+    if not x_hi > x_lo:
+        raise ValueError("x_hi must exceed x_lo")
+    if not f_hi > f_lo:
+        raise ValueError(f"frequency does not rise with x ({f_lo:.6g} -> {f_hi:.6g}): swapped sign?")
+    w = (f_target - f_lo) / (f_hi - f_lo)
+    return x_lo + w * (x_hi - x_lo), w
+
+
+def ref_edges(t_first, period, n, k_step=None, step=0.0):
+    """Reference edges: ``n`` edges from ``t_first`` every ``period``; edges from index ``k_step``
+    on are moved by ``step`` (a phase step of the reference; positive delays REF)."""
+    if not period > 0 or n < 1:
+        raise ValueError("period must be positive and n at least 1")
+    e = t_first + period * np.arange(n)
+    if k_step is not None:
+        if not 0 < k_step < n:
+            raise ValueError("k_step must lie inside the edge list")
+        e[k_step:] += step
+    return e
+
+
+# --------------------------------------------------------------------------------------------
+# cost: transistors in a deck
+
+
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+_ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+
+
+def _logical_lines(text):
+    """SPICE lines with '+' continuations joined; comments and blank lines left out."""
+    out = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not out:
+                raise ValueError("continuation line with nothing to continue")
+            out[-1] += " " + s[1:]
+        else:
+            out.append(s)
+    return out
+
+
+def _instance_cell(line):
+    """The subcircuit an X line instantiates: its last token that is not name=value."""
+    toks = [tk for tk in line.split() if "=" not in tk]
+    if len(toks) < 2:
+        raise ValueError(f"instance without a cell: {line[:60]!r}")
+    return toks[-1].lower()
+
+
+def count_devices(deck, libraries):
+    """Transistor instances (M or N lines: MOSFETs and the kit's OSDI devices) in the circuit of
+    ``deck``, counting each subcircuit instance through the definitions in ``deck`` and the texts
+    of ``libraries``. An instance of an undefined cell, or a subcircuit that instantiates itself,
+    raises."""
+    cells = {}
+    top = []
+    for text in [deck] + list(libraries):
+        cur = None
+        for s in _logical_lines(text):
+            m = _SUBCKT.match(s)
+            if m:
+                if cur is not None:
+                    raise ValueError(f".subckt {m.group(1)} inside .subckt {cur}")
+                cur = m.group(1).lower()
+                cells[cur] = []
+                continue
+            if _ENDS.match(s):
+                if cur is None:
+                    raise ValueError(".ends without .subckt")
+                cur = None
+                continue
+            if text is deck and cur is None:
+                top.append(s)
+            elif cur is not None:
+                cells[cur].append(s)
+        if cur is not None:
+            raise ValueError(f".subckt {cur} has no .ends")
+    memo = {}
+
+    def count(lines, path):
+        n = 0
+        for s in lines:
+            c = s[0].lower()
+            if c in "mn":
+                n += 1
+            elif c == "x":
+                cell = _instance_cell(s)
+                if cell not in cells:
+                    raise ValueError(f"instance of undefined cell {cell!r}: {s[:60]!r}")
+                if cell in path:
+                    raise ValueError(f"cell {cell!r} instantiates itself")
+                if cell not in memo:
+                    memo[cell] = count(cells[cell], path | {cell})
+                n += memo[cell]
+        return n
+
+    return count(top, frozenset())

@@ -20,7 +20,9 @@
 * (with uic, the capacitor's ic does).
 * Outputs: vdd/2*(1 + tanh(a*sin(2*pi*phase/n))), n = 1, 2, 4, 8, 2*nhalf. Each rises where its
 * phase is a multiple of n, as a ripple chain of rising-edge dividers does. a = n*ka/f makes the
-* 10-90 % edge tedge at any frequency (tanh crosses 10..90 % over +-1.0986 of its argument).
+* 10-90 % edge tedge at any frequency (tanh crosses 10..90 % over +-1.0986 of its argument). The
+* frequency in a's denominator is held at 0.1 GHz or more, so that the operating point's first
+* Newton iterations (fq still at 0 V) give no division by zero.
 * Delays: each divide-by-2 stage adds tdiv2 and the counter adds tcnt after Q2; a delay td is a
 * phase shift of f*td cycles (exact while f holds over td).
 * Supply: the outputs are ideal sources from VSS; nothing is drawn from VDD (not for power runs).
@@ -48,11 +50,11 @@ Bp4  p4  0 V = v(phi) - {2*tdiv2*1e9}*v(fq)
 Bp8  p8  0 V = v(phi) - {3*tdiv2*1e9}*v(fq)
 Bpfb pfb 0 V = v(phi) - {(tdiv2+tcnt)*1e9}*v(fq)
 * squares: a = n*ka/f, ka = 2*1.0986/(2*pi*tedge) with f in GHz
-Bosc OSC  VSS V = v(hv)*(1 + tanh({1*2.1972/(2*pi*tedge*1e9)}/v(fq)*sin(2*pi*v(phi))))
-Bq2  Q2   VSS V = v(hv)*(1 + tanh({2*2.1972/(2*pi*tedge*1e9)}/v(fq)*sin(pi*v(p2))))
-Bc4  CK4  VSS V = v(hv)*(1 + tanh({4*2.1972/(2*pi*tedge*1e9)}/v(fq)*sin(pi/2*v(p4))))
-Bc4b CK4B VSS V = v(hv)*(1 - tanh({4*2.1972/(2*pi*tedge*1e9)}/v(fq)*sin(pi/2*v(p4))))
-Bc8  CK8  VSS V = v(hv)*(1 + tanh({8*2.1972/(2*pi*tedge*1e9)}/v(fq)*sin(pi/4*v(p8))))
-Bc8b CK8B VSS V = v(hv)*(1 - tanh({8*2.1972/(2*pi*tedge*1e9)}/v(fq)*sin(pi/4*v(p8))))
-Bfb  FB   VSS V = v(hv)*(1 + tanh({2*nhalf*2.1972/(2*pi*tedge*1e9)}/v(fq)*sin(pi/{nhalf}*v(pfb))))
+Bosc OSC  VSS V = v(hv)*(1 + tanh({1*2.1972/(2*pi*tedge*1e9)}/max(v(fq),0.1)*sin(2*pi*v(phi))))
+Bq2  Q2   VSS V = v(hv)*(1 + tanh({2*2.1972/(2*pi*tedge*1e9)}/max(v(fq),0.1)*sin(pi*v(p2))))
+Bc4  CK4  VSS V = v(hv)*(1 + tanh({4*2.1972/(2*pi*tedge*1e9)}/max(v(fq),0.1)*sin(pi/2*v(p4))))
+Bc4b CK4B VSS V = v(hv)*(1 - tanh({4*2.1972/(2*pi*tedge*1e9)}/max(v(fq),0.1)*sin(pi/2*v(p4))))
+Bc8  CK8  VSS V = v(hv)*(1 + tanh({8*2.1972/(2*pi*tedge*1e9)}/max(v(fq),0.1)*sin(pi/4*v(p8))))
+Bc8b CK8B VSS V = v(hv)*(1 - tanh({8*2.1972/(2*pi*tedge*1e9)}/max(v(fq),0.1)*sin(pi/4*v(p8))))
+Bfb  FB   VSS V = v(hv)*(1 + tanh({2*nhalf*2.1972/(2*pi*tedge*1e9)}/max(v(fq),0.1)*sin(pi/{nhalf}*v(pfb))))
 .ends ring_beh
