@@ -261,15 +261,12 @@ def ring_table(band):
 def divider_delays():
     """Delays of D2, D4, D8 and the counter (M = 12) on a 6 GHz clock, transistors, from their
     operating point with the clock held low."""
-    body = SUPPLY + m_sources(12) + (
+    circuit = SUPPLY + m_sources(12) + (
         "Vck osc 0 pulse(0 {vdd} 50p 8p 8p 75.33p 166.67p)\n"
         "Xd2 osc q2 q2b vdd 0 div2\nXd4 q2 ck4 ck4b vdd 0 div2\nXd8 ck4 ck8 ck8b vdd 0 div2\n"
-        "Xcnt q2 m3 m2 m1 m0 fb vdd 0 cnt\n"
-        f".tran {TMAX_DIV * STEP_SCALE:.3e} 10n 0 {TMAX_DIV * STEP_SCALE:.3e}\n"
-        ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
-        "wrdata div_delays.txt v(osc) v(q2) v(ck4) v(ck8) v(fb)\n.endc\n.end\n")
-    run_deck("div_delays", deck_head("divider delays") + body)
-    t, s = wr("div_delays.txt")
+        "Xcnt q2 m3 m2 m1 m0 fb vdd 0 cnt\n")
+    t, s = start_from_op("div_delays", deck_head("divider delays"), circuit, "", "", {}, 10e-9,
+                         TMAX_DIV * STEP_SCALE, ["v(osc)", "v(q2)", "v(ck4)", "v(ck8)", "v(fb)"])
     try:
         e = {n: pllmeas.rising_edges(t, s[f"v({n})"], VDD / 2) for n in ("osc", "q2", "ck4", "ck8", "fb")}
         d = {"d2": pllmeas.edge_delay(e["osc"], e["q2"]), "d4": pllmeas.edge_delay(e["q2"], e["ck4"]),

@@ -233,3 +233,118 @@ def test_power_mw_whole_cycles_and_sign():
         pm.power_mw(t, -i, 0.7)
     with pytest.raises(ValueError):
         pm.power_mw(t[:100], i[:100], 0.7)
+
+
+# ---- oscillator block: phase record, window drift, trim search, lock point ------------------
+
+def test_phase_frequency_known_answer():
+    t = np.linspace(0, 20e-9, 4001)
+    phi = -17 + 6e9 * t + 0.02 * np.sin(2 * np.pi * 3e9 * t)   # packet-rate ripple on the phase
+    f = pm.phase_frequency(t, phi, 10e-9, 20e-9)
+    assert f == pytest.approx(6e9, rel=1e-5)
+    # a window of whole ripple periods gives the mean exactly
+    assert pm.phase_frequency(t, phi, 10e-9, 10e-9 + 30 / 3e9) == pytest.approx(6e9, rel=1e-9)
+
+
+def test_phase_frequency_rejects_swapped_sign_and_garbled():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError, match="does not advance"):
+        pm.phase_frequency(t, -6e9 * t, 2e-9, 8e-9)          # phase running backwards
+    with pytest.raises(ValueError, match="outside"):
+        pm.phase_frequency(t, 6e9 * t, 2e-9, 12e-9)          # window past the record
+    with pytest.raises(ValueError, match="time not increasing"):
+        pm.phase_frequency(t[::-1], 6e9 * t, 2e-9, 8e-9)
+    with pytest.raises(ValueError):
+        pm.phase_frequency(t, 6e9 * t[:-1], 2e-9, 8e-9)      # lengths differ
+
+
+def test_window_mean_drift():
+    t = np.linspace(0, 10e-9, 10001)
+    v = 0.56 + 1e6 * t                    # 1 mV/ns ramp
+    mean, drift = pm.window_mean_drift(t, v, 2e-9, 6e-9)
+    assert mean == pytest.approx(0.56 + 4e-3, abs=1e-9)
+    assert drift == pytest.approx(2e-3, abs=1e-9)    # half-window means 2 ns apart
+    flat = 0.4 + 0.01 * np.sin(2 * np.pi * 3e9 * t)
+    mean, drift = pm.window_mean_drift(t, flat, 0, 8e-9)   # whole ripple periods in each half
+    assert mean == pytest.approx(0.4, abs=1e-6) and abs(drift) < 1e-6
+    with pytest.raises(ValueError):
+        pm.window_mean_drift(t, v, 5e-9, 11e-9)
+
+
+def test_nearest_code_known_and_sign():
+    f = {c: 6.2e9 * 2 ** (-(c - 6) / 15) for c in range(4, 9)}   # geometric, falling with the code
+    assert pm.nearest_code(f, 6.0e9) == 7          # 6.2*2^(-1/15) = 5.917 is nearer than 6.2
+    assert pm.nearest_code(f, 6.2e9) == 6
+    assert pm.nearest_code(f, 1e9) == 8             # off the end: the nearest end
+    with pytest.raises(ValueError, match="swapped sign"):
+        pm.nearest_code({c: 1 / v for c, v in f.items()}, 6e9)   # rising with the code
+    with pytest.raises(ValueError, match="swapped sign"):
+        pm.nearest_code({4: 6e9, 5: 6e9}, 6e9)                   # a code that did not take
+    with pytest.raises(ValueError):
+        pm.nearest_code({4: 6e9, 5: float("nan")}, 6e9)
+    with pytest.raises(ValueError):
+        pm.nearest_code({}, 6e9)
+
+
+def test_lock_point_known_and_sign():
+    # 3.75 GHz/V about 5.95 GHz at 0.35 V: 6 GHz at 0.35 + 0.05/3.75
+    x, w = pm.lock_point(0.325, 5.95e9 - 93.75e6, 0.375, 5.95e9 + 93.75e6, 6.0e9)
+    assert x == pytest.approx(0.35 + 0.05 / 3.75, abs=1e-12)
+    assert w == pytest.approx(0.5 + 0.05e9 / 187.5e6, abs=1e-12)
+    with pytest.raises(ValueError, match="swapped sign"):
+        pm.lock_point(0.325, 6.1e9, 0.375, 5.9e9, 6e9)
+    with pytest.raises(ValueError):
+        pm.lock_point(0.375, 5.9e9, 0.325, 6.1e9, 6e9)
+
+
+def test_ref_edges():
+    e = pm.ref_edges(10e-9, 4e-9, 6, k_step=3, step=20e-12)
+    assert np.allclose(e / PS, (10e-9 + 4e-9 * np.arange(6) + np.r_[0, 0, 0, 1, 1, 1] * 20e-12) / PS,
+                       rtol=0, atol=1e-9)
+    with pytest.raises(ValueError):
+        pm.ref_edges(0, -4e-9, 5)
+    with pytest.raises(ValueError):
+        pm.ref_edges(0, 4e-9, 5, k_step=5)
+
+
+def test_err_ratio_on_ref_edges_with_swapped_correction():
+    # FB follows a stepped REF with a first-order correction (tau 12 cycles); swapped, it runs away
+    ref = pm.ref_edges(1e-9, TREF, 50, k_step=3, step=20e-12)
+    j = np.arange(50)
+    lag = np.where(j >= 3, 20e-12 * (1 - np.exp(-(j - 3) / 12)), 0)
+    good = pm.phase_errors(ref, ref - 20e-12 * (j >= 3) + lag)
+    assert pm.err_ratio(good, 3, n=40, pre=3) == pytest.approx(math.exp(-40 / 12), rel=1e-6)
+    bad = pm.phase_errors(ref, ref - 20e-12 * (j >= 3) - 20e-12 * (np.exp((j - 3) / 40) - 1) * (j >= 3))
+    assert pm.err_ratio(bad, 3, n=40, pre=3) > 0.9
+
+
+# ---- cost: device count ----------------------------------------------------------------------
+
+LIB = """* two cells
+.subckt inv A Y VDD VSS
+N1 Y A VSS VSS nmos_rvt nfin=2
+N2 Y A VDD VDD pmos_rvt nfin=2
+C1 Y VSS {cwire}
+.ends inv
+.subckt buf2 A Y VDD VSS
+X1 A M VDD VSS inv
+X2 M Y VDD VSS
++ inv
+.ends buf2
+"""
+
+
+def test_count_devices_known():
+    deck = "* deck\nVdd vdd 0 0.7\nX1 a b vdd 0 buf2\nXr a c vdd 0 inv\nM9 c a 0 0 nmos_rvt nfin=1\n.ic v(a)=0\n"
+    assert pm.count_devices(deck, [LIB]) == 4 + 2 + 1
+    # parameters after the cell name do not hide it
+    assert pm.count_devices("* d\nX1 a b vdd 0 buf2 m=1 nhalf=12\n", [LIB]) == 4
+
+
+def test_count_devices_rejects_garbled():
+    with pytest.raises(ValueError, match="undefined cell"):
+        pm.count_devices("* d\nX1 a b vdd 0 nosuch\n", [LIB])
+    with pytest.raises(ValueError, match="no .ends"):
+        pm.count_devices("* d\nX1 a b vdd 0 inv\n", [LIB.replace(".ends buf2\n", "")])
+    with pytest.raises(ValueError, match="itself"):
+        pm.count_devices("* d\nX1 a b vdd 0 loopy\n", [".subckt loopy A B\nX1 A B loopy\n.ends\n"])
