@@ -305,12 +305,17 @@ def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tm
     node (`.ic`, uic) with `tran_only` in their place and `overrides` ({node: V}, the ring's kick)
     over it. Returns the saved vectors."""
     log = run_deck(f"{name}_op", head + circuit + op_only + OP_SHUNT +
-                   ".control\nset numdgt=12\nop\nprint all\n.endc\n.end\n")
+                   ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
     nodes = {n: v for n, v in pllmeas.parse_figures(log).items() if not n.endswith("#branch")}
     if len(nodes) < 10 or "vdd" not in nodes:
         raise BenchError(f"{name}_op: node voltages missing from the log")
+    # nodes that a voltage source of the transient's circuit sets are left to the source
+    for line in (circuit + tran_only).splitlines():
+        tok = line.split()
+        if len(tok) >= 3 and tok[0][0] in "vV":
+            nodes.pop(tok[1].lower(), None)
     nodes.update(overrides)
-    ics = "".join(f".ic v({n})={v:.9g}\n" for n, v in sorted(nodes.items()))
+    ics = "".join(f".ic v({n})={v:.12g}\n" for n, v in sorted(nodes.items()))
     run_deck(name, head + circuit + tran_only + ics +
              f".tran {tmax:.3e} {t_stop:.6e} 0 {tmax:.3e} uic\n"
              ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
@@ -437,30 +442,29 @@ def kosc_runs(table, code, delays):
     return out
 
 
-def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, extra=""):
-    """pll_core on transistors at M, started from its operating point with VCTRL, VTUNE and SUM
-    held (the settled FLL state), OSC held low (the ring's kick) and the converter's mean current
-    on VREF; `ref` is the REF source's text. `fine`: (t0, t1) over which a PWL source's
-    breakpoints force steps of TFINE_CORE (the period spread)."""
-    f_ghz = 2 * m * FREF / 1e9
-    i_op = 4 * cf_estimate(code) * 0.2 * S * f_ghz * 1e9 / 8
-    body = SUPPLY + m_sources(m) + trim_sources([(0, code)]) + band_sources(band) + (
-        "Ven en 0 {vdd}\nVfast fast 0 0\nVfrst frst 0 0\nVpre preset 0 0\n" + ref +
-        f"Iop vref 0 pwl(0 {i_op:.4e} 1n 0)\n"
+def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None):
+    """pll_core on transistors at M, started from its operating point with VCTRL and VTUNE held at
+    the settled FLL state (FRST held there, so SUM sits at VMID), REF, FB and OSC held low (OSC
+    held is the ring's kick), then released; `ref` is the REF source's text. The operating point
+    carries no converter current on VREF: with it, it does not converge (the pre-run lets VREF
+    settle under the converter before REF takes over). `fine`: (t0, t1) over which a PWL source's breakpoints force
+    steps of TFINE_CORE (the period spread)."""
+    circuit = SUPPLY + m_sources(m) + trim_sources([(0, code)]) + band_sources(band) + (
+        "Ven en 0 {vdd}\nVfast fast 0 0\nVpre preset 0 0\n"
         f"Xcore ref m3 m2 m1 m0 {TPINS} b2 b1 b0 frst en fast preset out osc fb vctrl vtune whi wlo"
-        " wout vref vdd 0 pll_core\nCo out 0 20f\n"
-        f".ic v(vctrl)={vctrl:.6f} v(vtune)={vtune:.6f} v(xcore.xosc.sum)={VMID:.6f} v(osc)=0\n" + extra)
+        " wout vref vdd 0 pll_core\nCo out 0 20f\n")
+    op_only = (f"Vfrst frst 0 {{vdd}}\nVhold_vctrl vctrl 0 {vctrl:.6f}\n"
+               f"Vhold_vtune vtune 0 {vtune:.6f}\nVhold_ref ref 0 0\nVhold_fb fb 0 0\n"
+               "Vhold_osc osc 0 0\n")
+    tran_only = "Vfrst frst 0 0\n" + ref
     if fine:
         t0, t1 = fine
         n = int(round((t1 - t0) / (TFINE_CORE * STEP_SCALE)))
         pts = " ".join(f"{t0 + k * (t1 - t0) / n:.6e} 0" for k in range(n + 1))
-        body += f"* breakpoints every {TFINE_CORE * STEP_SCALE * 1e12:.3f} ps over the period-spread window\n"
-        body += f"Vfine fine 0 pwl(0 0 {pts})\nRfine fine 0 1meg\n"
-    body += (f".tran {TMAX_CORE * STEP_SCALE:.3e} {t_stop:.4e} 0 {TMAX_CORE * STEP_SCALE:.3e}\n"
-             ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
-             f"wrdata {name}.txt {' '.join(save)}\n.endc\n.end\n")
-    run_deck(name, deck_head(f"pll_core on transistors: {name}") + body)
-    return wr(f"{name}.txt")
+        tran_only += (f"* breakpoints every {TFINE_CORE * STEP_SCALE * 1e12:.3f} ps over the period-spread window\n"
+                      f"Vfine fine 0 pwl(0 0 {pts})\nRfine fine 0 1meg\n")
+    return start_from_op(name, deck_head(f"pll_core on transistors: {name}"), circuit, op_only,
+                         tran_only, {}, t_stop, TMAX_CORE * STEP_SCALE, save)
 
 
 PRE_FB = 3           # FB edges of the pre-run before REF takes over
@@ -602,20 +606,19 @@ def bench_settle():
     t_fb1 = 17 / f_c
     t_ref1 = t_fb1 + SETTLE_ERR0
     t_stop = t_ref1 + (SETTLE_CYCLES - 1) * TREF + 1e-9
-    body = SUPPLY + m_sources(12) + trim_sources([(0, code)]) + (
-        "Ven en 0 {vdd}\nVfast fast 0 0\nVfrst frst 0 0\n"
-        "* VCTRL preset to VMID at the operating point, released at 0.1 ns\n"
-        "Vpre preset 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)\n"
+    circuit = SUPPLY + m_sources(12) + trim_sources([(0, code)]) + (
+        "Ven en 0 {vdd}\nVfast fast 0 0\n"
         f"Vref ref 0 pulse(0 {{vdd}} {t_ref1 - 10e-12:.6e} 20p 20p 1.98n {TREF:.6e})\n"
         f"Iop vref 0 pwl(0 {4 * cf_estimate(code) * 0.2 * S * f_c / 8:.4e} 1n 0)\n"
         f"Xcore ref m3 m2 m1 m0 {TPINS} frst en fast preset osc fb vctrl vtune whi wlo wout vref vdd 0"
-        f" pll_core_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e} phi0={phi0:.6f}\n"
-        f".ic v(vtune)={vt_c:.6f} v(xcore.xosc.sum)={VMID:.6f}\n"
-        f".tran {TMAX_SETTLE * STEP_SCALE:.3e} {t_stop:.6e} 0 {TMAX_SETTLE * STEP_SCALE:.3e}\n"
-        ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
-        "wrdata settle.txt v(ref) v(fb) v(vctrl) v(vtune)\n.endc\n.end\n")
-    run_deck("settle", deck_head("settling from preset codes, behavioural ring", table) + body)
-    t, s = wr("settle.txt")
+        f" pll_core_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e} phi0={phi0:.6f}\n")
+    # operating point: VCTRL preset to VMID, VTUNE held at the search's settled value, FRST held
+    # (SUM at VMID); the transient releases the preset at 0.1 ns
+    op_only = f"Vfrst frst 0 {{vdd}}\nVpre preset 0 {{vdd}}\nVhold_vtune vtune 0 {vt_c:.6f}\n"
+    tran_only = "Vfrst frst 0 0\nVpre preset 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)\n"
+    t, s = start_from_op("settle", deck_head("settling from preset codes, behavioural ring", table),
+                         circuit, op_only, tran_only, {}, t_stop, TMAX_SETTLE * STEP_SCALE,
+                         ["v(ref)", "v(fb)", "v(vctrl)", "v(vtune)"])
     try:
         ref_e = pllmeas.rising_edges(t, s["v(ref)"], VDD / 2)
         fb_e = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
