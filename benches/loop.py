@@ -19,10 +19,14 @@ preset codes by simulation:
 Bench `loop` then runs
   4. the FLL released from reset at that code with VCTRL = VMID - 25 mV and + 25 mV (two runs
      that differ only in VCTRL), read after VREF has settled: Kosc and where VTUNE settles;
-  5. pll_core on transistors at N = 24, started in lock (the parts' operating point with VCTRL,
-     VTUNE and SUM held at the settled FLL state and the ring kicked), REF aligned to FB by a
-     short pre-run of the same deck, 20 ps phase step, 40 reference cycles after it: count,
-     correction ratio and the output period's spread (200 steps a cycle over one reference cycle);
+  5. pll_core on transistors at N = 24, started in lock: the parts' operating point with VCTRL and
+     VTUNE held at the FLL runs' lock point, REF, FB and OSC held low (OSC held is the ring's kick);
+     a pre-run with REF a copy of FB (no phase error) gives FB's settled period and edges; where
+     that period is off 4 ns (the FLL runs clock the converter from behavioural dividers) the trim
+     code and VCTRL are moved once and a second pre-run checks it; the 40-cycle run repeats the
+     pre-run, REF takes over on FB's edges at FB's period (an input, printed), steps 20 ps after
+     three edges and runs 40 reference cycles after the step: count, correction ratio and the
+     output period's spread (200 steps a cycle over one reference cycle);
   6. at tt, the power deck: pll_core on transistors at N = 30 (7.5 GHz).
 Bench `settle` then runs
   4. N = 24 from the preset codes (trim, band, VCTRL preset to VMID) with a 100 ps phase error,
@@ -56,16 +60,17 @@ F30 = 7.5            # GHz, N = 30
 TRIM_STEP_OCT = 15   # 16 geometric codes over 2.0:1: 15 steps an octave (architecture, f2v)
 TRIM_MID = 8         # the code that the untrimmed R*C = 1 needs (input of the search only)
 
-# Time steps (trap). The ring table: 50 steps a cycle at 8 GHz. The FLL decks: the behavioural
-# ring's phase is integrated exactly, the converter's clocks (CK4, CK8, 25 ps edges) set the step.
-# pll_core: 50 steps of the 6 GHz cycle (phase and count), 200 over one reference cycle (period
-# spread) forced by a PWL source's breakpoints. The half-step comparison is recorded in the review.
+# Time steps (trap). The ring table: 50 steps a cycle at 8 GHz. The transistor decks with the
+# converter (FLL, pll_core, settling): 2 ps, 83 steps of the 6 GHz cycle; at 3.3 ps and 5 ps these
+# leaves end in "Timestep too small" (pll_core at 0.97 ns, the FLL deck at 1.5 to 5 ns, tt), so no
+# larger step serves. The behavioural ring's phase is integrated exactly. The period spread: 200
+# steps a cycle over one reference cycle, forced by a PWL source's breakpoints.
 TMAX_RING = 2.5e-12
 TMAX_DIV = 2.5e-12
-TMAX_FLL = 5e-12
-TMAX_CORE = 3.3e-12
+TMAX_FLL = 2e-12
+TMAX_CORE = 2e-12
 TFINE_CORE = 0.83e-12
-TMAX_SETTLE = 5e-12
+TMAX_SETTLE = 2e-12
 STEP_SCALE = float(os.environ.get("LOOP_STEP_SCALE", "1"))   # 0.5 for the half-step comparison
 
 
@@ -359,7 +364,7 @@ def search_run(name, table, codes, delays):
     out = {}
     for c, te in zip(codes, ends):
         try:
-            f = pllmeas.phase_frequency(time, s["v(xosc.xbeh.phi)"], te - SEARCH_READ, te) * 1e9
+            f = pllmeas.phase_frequency(time, s["v(xosc.xbeh.phi)"], te - SEARCH_READ, te)
             vt, _ = pllmeas.window_mean_drift(time, s["v(vtune)"], te - SEARCH_READ, te)
         except ValueError as exc:
             raise BenchError(f"{name}, code {c}: {exc}") from None
@@ -389,11 +394,13 @@ def trim_and_band(centre, delays):
         res = search_run(f"search_b{band}", table, [start - 2, start - 1, start, start + 1, start + 2], delays)
         try:
             code = pllmeas.nearest_code({c: r[0] for c, r in res.items()}, F24 * 1e9)
-            if code in (start - 2, start + 2) and 0 < code < 15:
-                lo, hi = max(0, code - 2), min(15, code + 2)
-                more = search_run(f"search2_b{band}", table, list(range(lo, hi + 1)), delays)
-                res.update(more)
-                code = pllmeas.nearest_code({c: r[0] for c, r in more.items()}, F24 * 1e9)
+            ends = (min(res), max(res))
+            if code in ends and 0 < code < 15:
+                # the nearest is at an end: four more codes beyond it, in a second transient
+                more = (list(range(code - 1, max(-1, code - 5), -1)) if code == ends[0]
+                        else list(range(code + 1, min(16, code + 5))))
+                res.update(search_run(f"search2_b{band}", table, more, delays))
+                code = pllmeas.nearest_code({c: r[0] for c, r in res.items()}, F24 * 1e9)
         except ValueError as exc:
             raise BenchError(f"trim search: {exc}") from None
         f_c, vt_c, whi, wlo = res[code]
@@ -467,31 +474,78 @@ def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None):
                          tran_only, {}, t_stop, TMAX_CORE * STEP_SCALE, save)
 
 
-PRE_FB = 3           # FB edges of the pre-run before REF takes over
 K_STEP = 3           # REF edges before the 20 ps step
 N_AFTER = 40
 STEP = 20e-12
 
 
-def loop_decks(code, band, vctrl, vtune):
-    """Pre-run (REF a copy of FB: the phase detector sees no error) and the 40-cycle run."""
-    save = ["v(ref)", "v(fb)", "v(osc)", "v(vctrl)", "v(vtune)"]
-    pre_stop = (PRE_FB + 0.6) * TREF
-    t, s = core_deck("core_pre", 12, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", pre_stop, save)
-    fb_rise = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
-    fb_fall = pllmeas.rising_edges(t, -s["v(fb)"], -VDD / 2)
-    if len(fb_rise) < PRE_FB:
-        raise BenchError(f"core_pre: {len(fb_rise)} FB edges in {pre_stop * 1e9:.1f} ns, {PRE_FB} needed")
-    t_last = fb_rise[PRE_FB - 1]
-    period = fb_rise[PRE_FB - 1] - fb_rise[PRE_FB - 2]
-    fall = fb_fall[fb_fall > t_last]
-    if len(fall) == 0:
-        raise BenchError("core_pre: FB does not fall after its last edge")
-    t_sw = max(fall[0], t_last + 1e-9) + 0.1e-9
-    if t_sw > t_last + period - 0.5e-9:
-        raise BenchError("core_pre: no instant where FB and the reference clock are both low")
+PRE_STOP = 21e-9     # pre-run: the ring starts and the FLL settles (about 10 ns), then FB's period is read
+PRE_SETTLED = 3e-3   # FB's last two periods in the pre-run agree within this share
+PRE_RETUNE = 2e-3    # FB's period further than this from 4 ns: VCTRL is corrected once through Kosc
+
+
+def pre_run(name, code, band, vctrl, vtune):
+    """pll_core with REF a copy of FB (the phase detector sees no error, the pump only its reset
+    pulses): FB's last rising edge, its period (checked settled) and the instant at which REF may
+    take over (FB and the reference clock both low)."""
+    t, s = core_deck(name, 12, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", PRE_STOP,
+                     ["v(fb)", "v(osc)", "v(vtune)"])
+    try:
+        rise = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
+        fall = pllmeas.rising_edges(t, -s["v(fb)"], -VDD / 2)
+        rise = rise[rise < PRE_STOP - 0.6e-9]
+        if len(rise) < 3:
+            raise ValueError(f"{len(rise)} FB edges before {(PRE_STOP - 0.6e-9) * 1e9:.1f} ns, 3 needed")
+        p1, p2 = np.diff(rise[-3:])
+        if abs(p2 - p1) > PRE_SETTLED * p2:
+            raise ValueError(f"FB's period not settled: {p1 * 1e12:.1f} then {p2 * 1e12:.1f} ps")
+        t_last = rise[-1]
+        fall = fall[fall > t_last]
+        if len(fall) == 0:
+            raise ValueError("FB does not fall after its last edge")
+        t_sw = max(fall[0], t_last + 1e-9) + 0.1e-9
+        if t_sw > t_last + p2 - 0.5e-9:
+            raise ValueError("no instant where FB and the reference clock are both low")
+    except ValueError as exc:
+        raise BenchError(f"{name}: {exc}") from None
+    vt = float(np.mean(s["v(vtune)"][t > t_last - p2]))
+    fig(f"{name}_fb_period_ps", p2 * 1e12, ".3f")
+    fig(f"{name}_vtune_v", vt, ".4f")
+    return t_last, p2, t_sw, vt
+
+
+def loop_decks(code, band, vctrl, vtune, kosc):
+    """Pre-run (REF a copy of FB) at the searched code and the FLL runs' lock VCTRL. The FLL runs
+    clock the converter from the behavioural dividers; on transistors f(VCTRL) differs, so if FB's
+    period is off 4 ns, the trim code is moved to the nearest (15 codes an octave) and VCTRL by the
+    rest through Kosc, as the logic's trim on the transistor loop would, and a second pre-run
+    checks it. Then the 40-cycle run: REF takes over on FB's edges at FB's period and steps 20 ps
+    after K_STEP edges."""
+    vt_start = vtune
+    t_last, period, t_sw, vt = pre_run("core_pre", code, band, vctrl, vt_start)
+    f1, v1, c1 = 24 / period, vctrl, code
+    if abs(period / TREF - 1) > PRE_RETUNE:
+        code = int(min(15, max(0, c1 + round(TRIM_STEP_OCT * math.log2(f1 / (F24 * 1e9))))))
+        f1c = f1 * 2 ** (-(code - c1) / TRIM_STEP_OCT)      # f1 moved to the new code
+        vctrl = min(0.5 * S, max(0.2 * S, v1 + (F24 * 1e9 - f1c) / kosc))
+        vt_start = vt
+        t_last, period, t_sw, vt = pre_run("core_pre2", code, band, vctrl, vt_start)
+        f2 = 24 / period
+        if abs(period / TREF - 1) > PRE_RETUNE:
+            # once more, through the gain that the two pre-runs show on transistors
+            kt = (f2 - f1c) / (vctrl - v1) if abs(vctrl - v1) > 1e-3 else kosc
+            fig("kosc_core_ghz_per_v", kt / 1e9, ".4f")
+            if not kt > 0:
+                raise BenchError(f"pll_core: f falls with VCTRL between the pre-runs ({kt / 1e9:.3f} GHz/V)")
+            vctrl = min(0.5 * S, max(0.2 * S, vctrl + (F24 * 1e9 - f2) / kt))
+            vt_start = vt
+            t_last, period, t_sw, vt = pre_run("core_pre3", code, band, vctrl, vt_start)
+    fig("trim_code_core_input", code, "d")
+    fig("vctrl_start_input_v", vctrl, ".5f")
+    fig("vtune_core_start_input_v", vt_start, ".5f")
     fig("ref_period_input_ps", period * 1e12, ".4f")
     fig("ref_offset_ppm_input", (TREF / period - 1) * 1e6, ".2f")
+    save = ["v(ref)", "v(fb)", "v(osc)", "v(vctrl)", "v(vtune)"]
     n_ref = K_STEP + N_AFTER + 1
     edges = pllmeas.ref_edges(t_last + period, period, n_ref, K_STEP, STEP)
     pwl = ["0 0"]
@@ -504,7 +558,7 @@ def loop_decks(code, band, vctrl, vtune):
            f"Bref ref 0 V = time < {t_sw:.6e} ? v(fb) : v(rclk)\n")
     fine = (edges[K_STEP - 1] - 0.2e-9, edges[K_STEP - 1] - 0.2e-9 + period)
     t_stop = edges[-1] + 0.5e-9
-    t, s = core_deck("core_40", 12, code, band, vctrl, vtune, ref, t_stop, save, fine=fine)
+    t, s = core_deck("core_40", 12, code, band, vctrl, vt_start, ref, t_stop, save, fine=fine)
     try:
         ref_e = pllmeas.rising_edges(t, s["v(ref)"], VDD / 2)
         ref_e = ref_e[ref_e > t_sw]
@@ -523,8 +577,8 @@ def loop_decks(code, band, vctrl, vtune):
         f_osc = pllmeas.frequency(win)
     except ValueError as exc:
         raise BenchError(f"core_40: {exc}") from None
-    for k, e in enumerate(err):
-        print(f"loop_err_{k:02d}_ps = {e * 1e12:.3f}")
+    for k in range(0, len(err), 4):
+        print(f"loop_err_{k:02d}_ps = {err[k] * 1e12:.3f}")
     fig("loop_err_at_step_ps", (err[K_STEP] - np.mean(err[:K_STEP])) * 1e12, ".3f")
     fig("loop_err_after_40_ps", (err[K_STEP + N_AFTER] - np.mean(err[:K_STEP])) * 1e12, ".3f")
     fig("err_ratio_40", ratio, ".4f")
@@ -534,6 +588,7 @@ def loop_decks(code, band, vctrl, vtune):
     fig("loop_f_osc_ghz", f_osc / 1e9, ".5f")
     sel = t > edges[0]
     fig("loop_vctrl_span_mv", (np.max(s["v(vctrl)"][sel]) - np.min(s["v(vctrl)"][sel])) * 1e3, ".3f")
+    return code, vctrl, 24 / period
 
 
 def power_deck(code, centre, vctrl, vtune, band):
@@ -568,18 +623,19 @@ def bench_loop():
     except ValueError as exc:
         raise BenchError(f"lock point: {exc}") from None
     vt = vt_lo + w * (vt_hi - vt_lo)
-    fig("vctrl_start_input_v", vc, ".5f")
+    fig("vctrl_lock_fll_v", vc, ".5f")
     fig("vtune_start_input_v", vt, ".5f")
-    loop_decks(code, band, vc, vt)
+    kosc = (f_hi - f_lo) / (2 * DV_KOSC)
+    code_core, vc_core, f_core = loop_decks(code, band, vc, vt, kosc)
     if CORNER == "tt":
+        # N = 30: M = 15 scales the offset current by 15/12 at the same Cf, so the 40-cycle deck's
+        # trim code serves; VCTRL from its start, by Kosc for the rest
         b30 = min(centre, key=lambda b: abs(centre[b] - F30))
-        f_mid = (f_lo + f_hi) / 2 * 15 / 12
-        kosc = (f_hi - f_lo) / (2 * DV_KOSC)
-        vc30 = (vm_lo + vm_hi) / 2 + (F30 * 1e9 - f_mid) / kosc
+        vc30 = min(0.5 * S, max(0.2 * S, vc_core + (F30 * 1e9 - f_core * 15 / 12) / kosc))
         fig("band_n30_input", b30, "d")
         fig("vctrl_n30_input_v", vc30, ".5f")
         fig("vtune_n30_input_v", VWC, ".5f")
-        power_deck(code, centre, vc30, VWC, b30)
+        power_deck(code_core, centre, vc30, VWC, b30)
 
 
 # --------------------------------------------------------------------------------------------
