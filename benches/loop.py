@@ -67,10 +67,10 @@ TRIM_MID = 8         # the code that the untrimmed R*C = 1 needs (input of the s
 # steps a cycle over one reference cycle, forced by a PWL source's breakpoints.
 TMAX_RING = 2.5e-12
 TMAX_DIV = 2.5e-12
-TMAX_FLL = 2e-12
+TMAX_FLL = 4e-12
 TMAX_CORE = 2e-12
 TFINE_CORE = 0.83e-12
-TMAX_SETTLE = 2e-12
+TMAX_SETTLE = 2.5e-12
 STEP_SCALE = float(os.environ.get("LOOP_STEP_SCALE", "1"))   # 0.5 for the half-step comparison
 
 
@@ -665,11 +665,11 @@ def bench_settle():
     circuit = SUPPLY + m_sources(12) + trim_sources([(0, code)]) + (
         "Ven en 0 {vdd}\nVfast fast 0 0\n"
         f"Vref ref 0 pulse(0 {{vdd}} {t_ref1 - 10e-12:.6e} 20p 20p 1.98n {TREF:.6e})\n"
-        f"Iop vref 0 pwl(0 {4 * cf_estimate(code) * 0.2 * S * f_c / 8:.4e} 1n 0)\n"
         f"Xcore ref m3 m2 m1 m0 {TPINS} frst en fast preset osc fb vctrl vtune whi wlo wout vref vdd 0"
         f" pll_core_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e} phi0={phi0:.6f}\n")
     # operating point: VCTRL preset to VMID, VTUNE held at the search's settled value, FRST held
-    # (SUM at VMID); the transient releases the preset at 0.1 ns
+    # (SUM at VMID); the transient releases the preset at 0.1 ns. No converter current on VREF at
+    # the operating point: with it the operating point does not converge (as in pll_core).
     op_only = f"Vfrst frst 0 {{vdd}}\nVpre preset 0 {{vdd}}\nVhold_vtune vtune 0 {vt_c:.6f}\n"
     tran_only = "Vfrst frst 0 0\nVpre preset 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)\n"
     t, s = start_from_op("settle", deck_head("settling from preset codes, behavioural ring", table),
