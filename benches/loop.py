@@ -58,7 +58,7 @@ TREF = 1 / FREF
 F24 = 6.0            # GHz, N = 24
 F30 = 7.5            # GHz, N = 30
 TRIM_STEP_OCT = 15   # 16 geometric codes over 2.0:1: 15 steps an octave (architecture, f2v)
-TRIM_MID = 8         # the code that the untrimmed R*C = 1 needs (input of the search only)
+TRIM_MID = 6         # the search's first guess at R*C = 1 (an input: tt gave code 6, 5.92 GHz)
 
 # Time steps (trap). The ring table: 50 steps a cycle at 8 GHz. The transistor decks with the
 # converter (FLL, pll_core, settling): 2 ps, 83 steps of the 6 GHz cycle; at 3.3 ps and 5 ps these
@@ -394,11 +394,14 @@ def trim_and_band(centre, delays):
         res = search_run(f"search_b{band}", table, [start - 2, start - 1, start, start + 1, start + 2], delays)
         try:
             code = pllmeas.nearest_code({c: r[0] for c, r in res.items()}, F24 * 1e9)
-            ends = (min(res), max(res))
-            if code in ends and 0 < code < 15:
-                # the nearest is at an end: four more codes beyond it, in a second transient
-                more = (list(range(code - 1, max(-1, code - 5), -1)) if code == ends[0]
-                        else list(range(code + 1, min(16, code + 5))))
+            lo, hi = min(res), max(res)
+            more = []
+            if res[lo][0] < F24 * 1e9 and lo > 0:        # even the lowest code is too slow
+                more = list(range(lo - 1, max(-1, lo - 5), -1))
+            elif res[hi][0] > F24 * 1e9 and hi < 15:     # even the highest code is too fast
+                more = list(range(hi + 1, min(16, hi + 5)))
+            if more:
+                # four more codes beyond the end, in a second transient
                 res.update(search_run(f"search2_b{band}", table, more, delays))
                 code = pllmeas.nearest_code({c: r[0] for c, r in res.items()}, F24 * 1e9)
         except ValueError as exc:
