@@ -214,6 +214,9 @@ def ring_deck(title, bands, points_mv, tstop):
     loops = " ".join(str(b) for b in bands)
     pts = " ".join(f"{p:03d}" for p in points_mv)
     return deck_head(title) + SUPPLY + (
+        "* a 1 GOhm shunt on every node (at most 0.7 nA against the ring's tens of uA): without it the\n"
+        "* operating point of some bands does not converge (ff_cold, the ring's bias node)\n"
+        ".option rshunt=1e9\n"
         "Vtune vtune 0 0.35\nVb2 b2 0 0\nVb1 b1 0 0\nVb0 b0 0 0\n"
         "X1 vtune b2 b1 b0 osc vdd 0 ring\nXd2 osc q2 q2b vdd 0 div2\nXb osc out vdd 0 buf\n"
         "Co out 0 20f\n* the kick: 0.3 mA out of OSC for 15 ps from the operating point (the ring's metastable one)\n"
@@ -482,15 +485,30 @@ N_AFTER = 40
 STEP = 20e-12
 
 
-PRE_STOP = 21e-9     # pre-run: the ring starts and the FLL settles (about 10 ns), then FB's period is read
+PRE_STOPS = (21e-9, 29e-9, 37e-9)   # pre-run lengths tried in turn until FB's period has settled
 PRE_SETTLED = 3e-3   # FB's last two periods in the pre-run agree within this share
 PRE_RETUNE = 2e-3    # FB's period further than this from 4 ns: VCTRL is corrected once through Kosc
 
 
-def pre_run(name, code, band, vctrl, vtune):
+def pre_run(name, code, band, vctrl, vtune, stops):
     """pll_core with REF a copy of FB (the phase detector sees no error, the pump only its reset
     pulses): FB's last rising edge, its period (checked settled) and the instant at which REF may
-    take over (FB and the reference clock both low)."""
+    take over (FB and the reference clock both low). The ring's start and the FLL's settling from
+    the operating point take 10 to 15 ns; a longer run of `stops` follows while FB's last two
+    periods still differ. Returns (t_last, period, t_sw, vtune settled, the stops left)."""
+    for i, stop in enumerate(stops):
+        try:
+            return _pre_run(name if i == 0 else f"{name}_{i + 1}", code, band, vctrl, vtune, stop) + (stops[i:],)
+        except _Unsettled as exc:
+            last = exc
+    raise BenchError(f"{name}: {last}")
+
+
+class _Unsettled(Exception):
+    pass
+
+
+def _pre_run(name, code, band, vctrl, vtune, PRE_STOP):
     t, s = core_deck(name, 12, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", PRE_STOP,
                      ["v(fb)", "v(osc)", "v(vtune)"])
     try:
@@ -501,7 +519,8 @@ def pre_run(name, code, band, vctrl, vtune):
             raise ValueError(f"{len(rise)} FB edges before {(PRE_STOP - 0.6e-9) * 1e9:.1f} ns, 3 needed")
         p1, p2 = np.diff(rise[-3:])
         if abs(p2 - p1) > PRE_SETTLED * p2:
-            raise ValueError(f"FB's period not settled: {p1 * 1e12:.1f} then {p2 * 1e12:.1f} ps")
+            raise _Unsettled(f"FB's period not settled in {PRE_STOP * 1e9:.0f} ns: {p1 * 1e12:.1f} "
+                             f"then {p2 * 1e12:.1f} ps")
         t_last = rise[-1]
         fall = fall[fall > t_last]
         if len(fall) == 0:
@@ -525,14 +544,14 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     checks it. Then the 40-cycle run: REF takes over on FB's edges at FB's period and steps 20 ps
     after K_STEP edges."""
     vt_start = vtune
-    t_last, period, t_sw, vt = pre_run("core_pre", code, band, vctrl, vt_start)
+    t_last, period, t_sw, vt, stops = pre_run("core_pre", code, band, vctrl, vt_start, PRE_STOPS)
     f1, v1, c1 = 24 / period, vctrl, code
     if abs(period / TREF - 1) > PRE_RETUNE:
         code = int(min(15, max(0, c1 + round(TRIM_STEP_OCT * math.log2(f1 / (F24 * 1e9))))))
         f1c = f1 * 2 ** (-(code - c1) / TRIM_STEP_OCT)      # f1 moved to the new code
         vctrl = min(0.5 * S, max(0.2 * S, v1 + (F24 * 1e9 - f1c) / kosc))
         vt_start = vt
-        t_last, period, t_sw, vt = pre_run("core_pre2", code, band, vctrl, vt_start)
+        t_last, period, t_sw, vt, stops = pre_run("core_pre2", code, band, vctrl, vt_start, stops)
         f2 = 24 / period
         if abs(period / TREF - 1) > PRE_RETUNE:
             # once more, through the gain that the two pre-runs show on transistors
@@ -542,7 +561,7 @@ def loop_decks(code, band, vctrl, vtune, kosc):
                 raise BenchError(f"pll_core: f falls with VCTRL between the pre-runs ({kt / 1e9:.3f} GHz/V)")
             vctrl = min(0.5 * S, max(0.2 * S, vctrl + (F24 * 1e9 - f2) / kt))
             vt_start = vt
-            t_last, period, t_sw, vt = pre_run("core_pre3", code, band, vctrl, vt_start)
+            t_last, period, t_sw, vt, stops = pre_run("core_pre3", code, band, vctrl, vt_start, stops)
     fig("trim_code_core_input", code, "d")
     fig("vctrl_start_input_v", vctrl, ".5f")
     fig("vtune_core_start_input_v", vt_start, ".5f")
