@@ -60,14 +60,16 @@ F30 = 7.5            # GHz, N = 30
 TRIM_STEP_OCT = 15   # 16 geometric codes over 2.0:1: 15 steps an octave (architecture, f2v)
 TRIM_MID = 6         # the search's first guess at R*C = 1 (an input: tt gave code 6, 5.92 GHz)
 
-# Time steps (trap). The ring table: 50 steps a cycle at 8 GHz. The transistor decks with the
-# converter (FLL, pll_core, settling): 2 ps, 83 steps of the 6 GHz cycle; at 3.3 ps and 5 ps these
-# leaves end in "Timestep too small" (pll_core at 0.97 ns, the FLL deck at 1.5 to 5 ns, tt), so no
-# larger step serves. The behavioural ring's phase is integrated exactly. The period spread: 200
-# steps a cycle over one reference cycle, forced by a PWL source's breakpoints.
-TMAX_RING = 2.5e-12
+# Time steps (trap). The ring table: 1.5 ps (50 steps a cycle at 13 GHz, the fastest band at
+# ff_cold; 2.5 ps ended in "Timestep too small" there). The transistor decks with the converter
+# (FLL, pll_core, settling): 2 to 2.5 ps, 67 to 83 steps of the 6 GHz cycle; at 3.3 to 5 ps these
+# leaves end in "Timestep too small" (pll_core at 0.97 ns at tt, the FLL deck at 1.3 ns at ss_hot,
+# the settling deck at 2.4 ns at tt), so no larger step serves. The behavioural ring's phase is
+# integrated exactly. The period spread: 200 steps a cycle over one reference cycle, forced by a
+# PWL source's breakpoints.
+TMAX_RING = 1.5e-12
 TMAX_DIV = 2.5e-12
-TMAX_FLL = 4e-12
+TMAX_FLL = 2e-12
 TMAX_CORE = 2e-12
 TFINE_CORE = 0.83e-12
 TMAX_SETTLE = 2.5e-12
@@ -455,6 +457,29 @@ def kosc_runs(table, code, delays):
     return out
 
 
+_PFD_OP = {}
+
+
+def pfd_nodesets(prefix):
+    """.nodeset lines for the PFD inside a larger deck, from the PFD's own operating point with REF
+    and FB low (its latches have two states; alone it converges, inside pll_core it may not)."""
+    if not _PFD_OP:
+        log = run_deck("pfd_op", deck_head("PFD operating point, REF and FB low") + SUPPLY +
+                       "Vref ref 0 0\nVfb fb 0 0\nX1 ref fb up upb dn dnb vdd 0 pfd\n" + OP_SHUNT +
+                       ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
+        figs = pllmeas.parse_figures(log)
+        _PFD_OP.update({n[3:]: v for n, v in figs.items() if n.startswith("x1.")})
+        for n in ("up", "upb", "dn", "dnb"):
+            if n not in figs:
+                raise BenchError(f"pfd_op: v({n}) missing from the log")
+            _PFD_OP["/" + n] = figs[n]
+    lines = []
+    for n, v in sorted(_PFD_OP.items()):
+        node = f"{prefix}{n[1:]}" if n.startswith("/") else f"{prefix}xpfd.{n}"
+        lines.append(f".nodeset v({node})={v:.6g}")
+    return "\n".join(lines) + "\n"
+
+
 def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None):
     """pll_core on transistors at M, started from its operating point with VCTRL and VTUNE held at
     the settled FLL state (FRST held there, so SUM sits at VMID), REF, FB and OSC held low (OSC
@@ -468,7 +493,7 @@ def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None):
         " wout vref vdd 0 pll_core\nCo out 0 20f\n")
     op_only = (f"Vfrst frst 0 {{vdd}}\nVhold_vctrl vctrl 0 {vctrl:.6f}\n"
                f"Vhold_vtune vtune 0 {vtune:.6f}\nVhold_ref ref 0 0\nVhold_fb fb 0 0\n"
-               "Vhold_osc osc 0 0\n")
+               "Vhold_osc osc 0 0\n" + pfd_nodesets("xcore."))
     tran_only = "Vfrst frst 0 0\n" + ref
     if fine:
         t0, t1 = fine
@@ -570,14 +595,19 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     save = ["v(ref)", "v(fb)", "v(osc)", "v(vctrl)", "v(vtune)"]
     n_ref = K_STEP + N_AFTER + 1
     edges = pllmeas.ref_edges(t_last + period, period, n_ref, K_STEP, STEP)
-    pwl = ["0 0"]
-    for e in edges:
-        pwl += [f"{e - 5e-12:.6e} 0", f"{e + 5e-12:.6e} {{vdd}}", f"{e + 1e-9:.6e} {{vdd}}",
-                f"{e + 1.01e-9:.6e} 0"]
-    ref = (f"Vrclk rclk 0 pwl({' '.join(pwl)})\n"
-           f"* REF: a copy of FB until {t_sw * 1e9:.4f} ns (both low there), then the reference clock,\n"
-           f"* its first {K_STEP} edges on FB's period, the rest {STEP * 1e12:.0f} ps later (the phase step)\n"
-           f"Bref ref 0 V = time < {t_sw:.6e} ? v(fb) : v(rclk)\n")
+    # REF: a smooth square in time, no breakpoints (a PWL reference ended in "Timestep too small" at
+    # its falling edge, tt): rising where sin() of its phase does, 20 ps edges, moved by STEP over
+    # 50 ps in the low half-period before edge K_STEP; it takes over from the copy of FB at t_sw,
+    # half a period before its first edge, where both are low.
+    t_sw = max(t_sw, t_last + period / 2 + 0.2e-9)
+    a = 2.1972 / (2 * math.pi * 20e-12 / period)
+    t_mv = edges[0] + (K_STEP - 0.25) * period
+    ref = (f"* REF: a copy of FB until {t_sw * 1e9:.4f} ns, then the reference clock: first edge at\n"
+           f"* {edges[0] * 1e9:.4f} ns, period {period * 1e12:.4f} ps (FB's in the pre-run), {STEP * 1e12:.0f} ps later"
+           f" from edge {K_STEP} on\n"
+           f"Brclk rclk 0 V = {{vdd}}/2*(1 + tanh({a:.4f}*sin(2*pi*(time - {edges[0]:.6e} - {STEP:.3e}*0.5*"
+           f"(1 + tanh((time - {t_mv:.6e})/50e-12)))/{period:.6e})))\n"
+           f"Bref ref 0 V = v(fb) + (v(rclk) - v(fb))*0.5*(1 + tanh((time - {t_sw:.6e})/5e-12))\n")
     fine = (edges[K_STEP - 1] - 0.2e-9, edges[K_STEP - 1] - 0.2e-9 + period)
     t_stop = edges[-1] + 0.5e-9
     t, s = core_deck("core_40", 12, code, band, vctrl, vt_start, ref, t_stop, save, fine=fine)
