@@ -209,6 +209,28 @@ SUPPLY = "Vdd vdd 0 {vdd}\n"
 RING_MV = (0, 200, 300, 350, 400, 450, 500, 600)   # VTUNE points, mV at 0.70 V
 
 
+def mid_nodesets(cell, prefix):
+    """.nodeset of every inner node of `cell` (from the netlist) at VDD/2: a neutral first guess
+    for its operating point (without it, the ring's fails at some bands at ff_cold, a NaN at its
+    reference node)."""
+    text = open(NETLIST).read()
+    m = re.search(rf"^\.subckt {cell} (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise BenchError(f"cell {cell} not in the netlist")
+    ports = set(m.group(1).upper().split()) | {"VDD", "VSS", "0"}
+    nodes = set()
+    for line in m.group(2).splitlines():
+        t = line.split()
+        if not t or t[0][0] in "*.+":
+            continue
+        if t[0][0] in "NnMm":
+            nodes.update(t[1:5])
+        elif t[0][0] in "RrCc":
+            nodes.update(t[1:3])
+    return "".join(f".nodeset v({prefix}{n.lower()})={{vdd/2}}\n"
+                   for n in sorted(nodes) if n.upper() not in ports)
+
+
 def ring_deck(title, bands, points_mv, tstop):
     """The transistor ring loaded as in the oscillator block (D2's clock and the buffer with its
     20 fF), one short transient a point, started from the operating point with OSC held low (the
@@ -221,7 +243,8 @@ def ring_deck(title, bands, points_mv, tstop):
         ".option rshunt=1e9\n"
         "Vtune vtune 0 0.35\nVb2 b2 0 0\nVb1 b1 0 0\nVb0 b0 0 0\n"
         "X1 vtune b2 b1 b0 osc vdd 0 ring\nXd2 osc q2 q2b vdd 0 div2\nXb osc out vdd 0 buf\n"
-        "Co out 0 20f\n* the kick: 0.3 mA out of OSC for 15 ps from the operating point (the ring's metastable one)\n"
+        "Co out 0 20f\n" + mid_nodesets("ring", "x1.") +
+        "* the kick: 0.3 mA out of OSC for 15 ps from the operating point (the ring's metastable one)\n"
         "Ikick osc 0 pulse(0 0.3m 0 5p 5p 10p 1)\n.control\nlet vd = @vdd[dc]\nlet vr = vd/0.7\n"
         f"foreach nb {loops}\n"
         "  let b2v = vd*floor($nb/4)\n  let b1v = vd*(floor($nb/2) - 2*floor($nb/4))\n"
@@ -236,17 +259,20 @@ def ring_deck(title, bands, points_mv, tstop):
         ".endc\n.end\n")
 
 
-def ring_measure():
-    """Every band at the window centre, then the band nearest 6 GHz over VTUNE. Returns
-    ({band: f at the centre, GHz}, {band: (v, f)} for the bands tabled)."""
-    log = run_deck("ring_bands", ring_deck("ring: every band at the window centre", range(8), (400,), 2.0e-9))
-    figs = pllmeas.parse_figures(log)
+def ring_measure(top=F24):
+    """Bands at the window centre, one deck each from band 0 up, until one runs 5 % above `top`
+    (GHz) or band 7 is done: {band: f at the centre, GHz}. Bands far above the targets are left out
+    (at ff_cold the operating point of band 7 does not converge: a NaN at the ring's reference)."""
     centre = {}
     for b in range(8):
+        log = run_deck(f"ring_b{b}", ring_deck(f"ring: band {b} at the window centre", (b,), (400,), 2.0e-9))
+        figs = pllmeas.parse_figures(log)
         if f"f_b{b}_v400" not in figs:
-            raise BenchError(f"ring_bands: band {b} gave no frequency")
+            raise BenchError(f"ring_b{b}: no frequency")
         centre[b] = figs[f"f_b{b}_v400"]
         fig(f"ring_f_b{b}_centre_ghz", centre[b], ".5f")
+        if centre[b] > 1.05 * top:
+            break
     return centre
 
 
@@ -660,7 +686,7 @@ def power_deck(code, centre, vctrl, vtune, band):
 
 
 def bench_loop():
-    centre = ring_measure()
+    centre = ring_measure(F30 if CORNER == "tt" else F24)
     delays = divider_delays()
     band, (v, f), table, code, res = trim_and_band(centre, delays)
     fig("band_n24_input", band, "d")
