@@ -352,10 +352,20 @@ def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tm
             nodes.pop(tok[1].lower(), None)
     nodes.update(overrides)
     ics = "".join(f".ic v({n})={v:.12g}\n" for n, v in sorted(nodes.items()))
-    run_deck(name, head + circuit + tran_only + ics +
-             f".tran {tmax:.3e} {t_stop:.6e} 0 {tmax:.3e} uic\n"
-             ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
-             f"wrdata {name}.txt {' '.join(save)}\n.endc\n.end\n")
+    # a transient that ends in "Timestep too small" is run again once at half the step (printed)
+    for attempt in range(2):
+        try:
+            run_deck(name, head + circuit + tran_only + ics +
+                     f".tran {tmax:.3e} {t_stop:.6e} 0 {tmax:.3e} uic\n"
+                     ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
+                     f"wrdata {name}.txt {' '.join(save)}\n.endc\n.end\n")
+            break
+        except BenchError as exc:
+            if attempt or "timestep too small" not in str(exc).lower():
+                raise
+            print(f"# {name}: {exc}; run again at half the step")
+            tmax /= 2
+            fig(f"retry_{name}_tmax_ps", tmax * 1e12, ".3f")
     return wr(f"{name}.txt")
 
 
@@ -746,9 +756,12 @@ def bench_settle():
         f"Xcore ref m3 m2 m1 m0 {TPINS} frst en fast preset osc fb vctrl vtune whi wlo wout vref vdd 0"
         f" pll_core_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e} phi0={phi0:.6f}\n")
     # operating point: VCTRL preset to VMID, VTUNE held at the search's settled value, FRST held
-    # (SUM at VMID); the transient releases the preset at 0.1 ns. No converter current on VREF at
-    # the operating point: with it the operating point does not converge (as in pll_core).
-    op_only = f"Vfrst frst 0 {{vdd}}\nVpre preset 0 {{vdd}}\nVhold_vtune vtune 0 {vt_c:.6f}\n"
+    # (SUM at VMID), the PFD seeded with UP and DN low (from its own operating point: a PFD left
+    # with UP high there pushes the pump's current through the preset switch into VMID, 65 mV at
+    # tt); the transient releases the preset at 0.1 ns. No converter current on VREF at the
+    # operating point: with it the operating point does not converge (as in pll_core).
+    op_only = (f"Vfrst frst 0 {{vdd}}\nVpre preset 0 {{vdd}}\nVhold_vtune vtune 0 {vt_c:.6f}\n"
+               + pfd_nodesets("xcore."))
     tran_only = "Vfrst frst 0 0\nVpre preset 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)\n"
     t, s = start_from_op("settle", deck_head("settling from preset codes, behavioural ring", table),
                          circuit, op_only, tran_only, {}, t_stop, TMAX_SETTLE * STEP_SCALE,
