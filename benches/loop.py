@@ -231,7 +231,7 @@ def mid_nodesets(cell, prefix):
                    for n in sorted(nodes) if n.upper() not in ports)
 
 
-def ring_deck(title, bands, points_mv, tstop):
+def ring_deck(title, bands, points_mv, tstop, seeded=False):
     """The transistor ring loaded as in the oscillator block (D2's clock and the buffer with its
     20 fF), one short transient a point, started from the operating point with OSC held low (the
     kick); prints f_bB_vMMM = GHz (ringfit's form). VTUNE is ratiometric to VDD."""
@@ -243,7 +243,7 @@ def ring_deck(title, bands, points_mv, tstop):
         ".option rshunt=1e9\n"
         "Vtune vtune 0 0.35\nVb2 b2 0 0\nVb1 b1 0 0\nVb0 b0 0 0\n"
         "X1 vtune b2 b1 b0 osc vdd 0 ring\nXd2 osc q2 q2b vdd 0 div2\nXb osc out vdd 0 buf\n"
-        "Co out 0 20f\n" + mid_nodesets("ring", "x1.") +
+        "Co out 0 20f\n" + (mid_nodesets("ring", "x1.") if seeded else "") +
         "* the kick: 0.3 mA out of OSC for 15 ps from the operating point (the ring's metastable one)\n"
         "Ikick osc 0 pulse(0 0.3m 0 5p 5p 10p 1)\n.control\nlet vd = @vdd[dc]\nlet vr = vd/0.7\n"
         f"foreach nb {loops}\n"
@@ -265,7 +265,13 @@ def ring_measure(top=F24):
     (at ff_cold the operating point of band 7 does not converge: a NaN at the ring's reference)."""
     centre = {}
     for b in range(8):
-        log = run_deck(f"ring_b{b}", ring_deck(f"ring: band {b} at the window centre", (b,), (400,), 2.0e-9))
+        try:
+            log = run_deck(f"ring_b{b}", ring_deck(f"ring: band {b} at the window centre", (b,), (400,), 2.0e-9))
+        except BenchError as exc:
+            # the ring's operating point fails at some bands and corners: once more, seeded
+            print(f"# ring_b{b}: {exc}; run again with the inner nodes seeded at VDD/2")
+            log = run_deck(f"ring_b{b}_seeded", ring_deck(f"ring: band {b} at the window centre, seeded",
+                                                          (b,), (400,), 2.0e-9, seeded=True))
         figs = pllmeas.parse_figures(log)
         if f"f_b{b}_v400" not in figs:
             raise BenchError(f"ring_b{b}: no frequency")
@@ -277,8 +283,13 @@ def ring_measure(top=F24):
 
 
 def ring_table(band):
-    log = run_deck(f"ring_table_b{band}",
-                   ring_deck(f"ring: band {band} over VTUNE", (band,), RING_MV, 3.0e-9))
+    try:
+        log = run_deck(f"ring_table_b{band}",
+                       ring_deck(f"ring: band {band} over VTUNE", (band,), RING_MV, 3.0e-9))
+    except BenchError as exc:
+        print(f"# ring_table_b{band}: {exc}; run again with the inner nodes seeded at VDD/2")
+        log = run_deck(f"ring_table_b{band}_seeded",
+                       ring_deck(f"ring: band {band} over VTUNE, seeded", (band,), RING_MV, 3.0e-9, seeded=True))
     try:
         table = ringfit.parse_ring_figures(log, VDD)
     except ValueError as exc:
@@ -498,10 +509,11 @@ _PFD_OP = {}
 
 def pfd_nodesets(prefix):
     """.nodeset lines for the PFD inside a larger deck, from the PFD's own operating point with REF
-    and FB low (its latches have two states; alone it converges, inside pll_core it may not)."""
+    and FB high, where its reset leaves UP and DN low (with REF low its operating point fails at
+    ss_cold and ff_cold; inside pll_core, unseeded, it fails at ss_cold)."""
     if not _PFD_OP:
-        log = run_deck("pfd_op", deck_head("PFD operating point, REF and FB low") + SUPPLY +
-                       "Vref ref 0 0\nVfb fb 0 0\nX1 ref fb up upb dn dnb vdd 0 pfd\n" + OP_SHUNT +
+        log = run_deck("pfd_op", deck_head("PFD operating point, REF and FB high") + SUPPLY +
+                       "Vref ref 0 {vdd}\nVfb fb 0 {vdd}\nX1 ref fb up upb dn dnb vdd 0 pfd\n" + OP_SHUNT +
                        ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
         figs = pllmeas.parse_figures(log)
         _PFD_OP.update({n[3:]: v for n, v in figs.items() if n.startswith("x1.")})
