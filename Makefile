@@ -13,8 +13,10 @@ build/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/devices/*.sym)
 	$(XSCHEM) -o build -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 
+# Ten bench runs (loop and settle at five corners), one ngspice thread each: -j 10 starts them all
+# at once on the eight cores, so the two longest do not wait for a second round.
 signoff: netlists
-	signoff run signoff/pll.toml
+	signoff run signoff/pll.toml -j 10
 
 test: netlists
 	python3 -m pytest -q tests

@@ -26,8 +26,12 @@ Bench `loop` then runs
      code and VCTRL are moved once and a second pre-run checks it; the 40-cycle run repeats the
      pre-run, REF takes over on FB's edges at FB's period (an input, printed), steps 20 ps after
      three edges and runs 40 reference cycles after the step: count, correction ratio and the
-     output period's spread (200 steps a cycle over one reference cycle);
-  6. at tt, the power deck: pll_core on transistors at N = 30 (7.5 GHz).
+     output period's spread (200 steps a cycle over one reference cycle); a twin run without the
+     step gives the free run's drift (the start is near lock, not in it), and the correction ratio
+     is taken from the difference of the two runs' phase errors (the uncorrected ratio is printed
+     too, as err_ratio_40_uncorrected);
+  6. at tt, the power deck: pll_core on transistors at N = 30 (band and VCTRL inputs; the
+     frequency it reaches is printed as power_f_osc_ghz).
 Bench `settle` then runs
   4. N = 24 from the preset codes (trim, band, VCTRL preset to VMID) with a 100 ps phase error,
      250 reference cycles, ring and dividers behavioural, the rest on transistors.
@@ -615,7 +619,8 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     period is off 4 ns, the trim code is moved to the nearest (15 codes an octave) and VCTRL by the
     rest through Kosc, as the logic's trim on the transistor loop would, and a second pre-run
     checks it. Then the 40-cycle run: REF takes over on FB's edges at FB's period and steps 20 ps
-    after K_STEP edges."""
+    after K_STEP edges; its twin without the step gives the free run's drift, which the step's
+    response leaves out (err_ratio_40 from the difference of the two runs' phase errors)."""
     vt_start = vtune
     t_last, period, t_sw, vt, stops = pre_run("core_pre", code, band, vctrl, vt_start, PRE_STOPS)
     f1, v1, c1 = 24 / period, vctrl, code
@@ -640,25 +645,69 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     fig("vtune_core_start_input_v", vt_start, ".5f")
     fig("ref_period_input_ps", period * 1e12, ".4f")
     fig("ref_offset_ppm_input", (TREF / period - 1) * 1e6, ".2f")
-    save = ["v(ref)", "v(fb)", "v(osc)", "v(vctrl)", "v(vtune)"]
     n_ref = K_STEP + N_AFTER + 1
+    t_sw = max(t_sw, t_last + period / 2 + 0.2e-9)
     edges = pllmeas.ref_edges(t_last + period, period, n_ref, K_STEP, STEP)
+    fine = (edges[K_STEP - 1] - 0.2e-9, edges[K_STEP - 1] - 0.2e-9 + period)
+    # The start is close to lock but not in it: the pre-run's FB period and VTUNE leave a residual
+    # frequency error and a slow FLL drift, which move the phase by tens of ps over 40 cycles with
+    # no step at all. So the same deck runs twice, with the 20 ps step and without it (identical up
+    # to the step); the step's response is the difference of the two runs' phase errors, and the
+    # free run's own error is printed beside it.
+    t, s, err, ref_e, fb_e, osc_e = core_40_run("core_40", code, band, vctrl, vt_start, t_last,
+                                                 period, t_sw, STEP, fine)
+    _, _, err_free, _, _, _ = core_40_run("core_40_free", code, band, vctrl, vt_start, t_last,
+                                          period, t_sw, 0.0, None)
+    try:
+        n = min(len(err), len(err_free))
+        diff = err[:n] - err_free[:n]
+        ratio = pllmeas.err_ratio(diff, K_STEP, n=N_AFTER, pre=K_STEP)
+        raw = pllmeas.err_ratio(err, K_STEP, n=N_AFTER, pre=K_STEP)
+        j0 = int(np.argmin(np.abs(fb_e - ref_e[K_STEP])))
+        count = pllmeas.count_errors(fb_e[j0:j0 + N_AFTER + 1], osc_e, 24)
+        win = osc_e[(osc_e >= fine[0]) & (osc_e <= fine[1])]
+        jit = pllmeas.det_jitter_pp_ps(win)
+        f_osc = pllmeas.frequency(win)
+    except ValueError as exc:
+        raise BenchError(f"core_40: {exc}") from None
+    for k in range(0, n, 4):
+        print(f"loop_err_{k:02d}_ps = {err[k] * 1e12:.3f}")
+        print(f"loop_err_free_{k:02d}_ps = {err_free[k] * 1e12:.3f}")
+    fig("loop_err_at_step_ps", diff[K_STEP] * 1e12, ".3f")
+    fig("loop_err_after_40_ps", diff[K_STEP + N_AFTER] * 1e12, ".3f")
+    fig("loop_free_drift_40_ps", (err_free[K_STEP + N_AFTER] - err_free[K_STEP]) * 1e12, ".3f")
+    fig("err_ratio_40_uncorrected", raw, ".4f")
+    fig("err_ratio_40", ratio, ".4f")
+    fig("count_errors", count, "d")
+    fig("det_jitter_pp_ps", jit, ".3f")
+    fig("det_jitter_periods", len(win) - 1, "d")
+    fig("loop_f_osc_ghz", f_osc / 1e9, ".5f")
+    sel = t > edges[0]
+    fig("loop_vctrl_span_mv", (np.max(s["v(vctrl)"][sel]) - np.min(s["v(vctrl)"][sel])) * 1e3, ".3f")
+    return code, vctrl, 24 / period
+
+
+def core_40_run(name, code, band, vctrl, vt_start, t_last, period, t_sw, step, fine):
+    """One 40-cycle run of pll_core: REF a copy of FB until t_sw, then the reference clock at FB's
+    pre-run period, moved by `step` from edge K_STEP on. Returns the waveforms, the phase errors
+    and the REF, FB and OSC edges."""
+    n_ref = K_STEP + N_AFTER + 1
+    edges = pllmeas.ref_edges(t_last + period, period, n_ref, K_STEP, step)
     # REF: a smooth square in time, no breakpoints (a PWL reference ended in "Timestep too small" at
-    # its falling edge, tt): rising where sin() of its phase does, 20 ps edges, moved by STEP over
+    # its falling edge, tt): rising where sin() of its phase does, 20 ps edges, moved by `step` over
     # 50 ps in the low half-period before edge K_STEP; it takes over from the copy of FB at t_sw,
     # half a period before its first edge, where both are low.
-    t_sw = max(t_sw, t_last + period / 2 + 0.2e-9)
     a = 2.1972 / (2 * math.pi * 20e-12 / period)
     t_mv = edges[0] + (K_STEP - 0.25) * period
     ref = (f"* REF: a copy of FB until {t_sw * 1e9:.4f} ns, then the reference clock: first edge at\n"
-           f"* {edges[0] * 1e9:.4f} ns, period {period * 1e12:.4f} ps (FB's in the pre-run), {STEP * 1e12:.0f} ps later"
+           f"* {edges[0] * 1e9:.4f} ns, period {period * 1e12:.4f} ps (FB's in the pre-run), {step * 1e12:.0f} ps later"
            f" from edge {K_STEP} on\n"
-           f"Brclk rclk 0 V = {{vdd}}/2*(1 + tanh({a:.4f}*sin(2*pi*(time - {edges[0]:.6e} - {STEP:.3e}*0.5*"
+           f"Brclk rclk 0 V = {{vdd}}/2*(1 + tanh({a:.4f}*sin(2*pi*(time - {edges[0]:.6e} - {step:.3e}*0.5*"
            f"(1 + tanh((time - {t_mv:.6e})/50e-12)))/{period:.6e})))\n"
            f"Bref ref 0 V = v(fb) + (v(rclk) - v(fb))*0.5*(1 + tanh((time - {t_sw:.6e})/5e-12))\n")
-    fine = (edges[K_STEP - 1] - 0.2e-9, edges[K_STEP - 1] - 0.2e-9 + period)
     t_stop = edges[-1] + 0.5e-9
-    t, s = core_deck("core_40", 12, code, band, vctrl, vt_start, ref, t_stop, save, fine=fine)
+    save = ["v(ref)", "v(fb)", "v(osc)", "v(vctrl)", "v(vtune)"]
+    t, s = core_deck(name, 12, code, band, vctrl, vt_start, ref, t_stop, save, fine=fine)
     try:
         ref_e = pllmeas.rising_edges(t, s["v(ref)"], VDD / 2)
         ref_e = ref_e[ref_e > t_sw]
@@ -669,26 +718,9 @@ def loop_decks(code, band, vctrl, vtune, kosc):
         err = pllmeas.phase_errors(ref_e, fb_e)
         if len(err) < n_ref:
             raise ValueError(f"{len(err)} phase errors, {n_ref} needed")
-        ratio = pllmeas.err_ratio(err, K_STEP, n=N_AFTER, pre=K_STEP)
-        j0 = int(np.argmin(np.abs(fb_e - ref_e[K_STEP])))
-        count = pllmeas.count_errors(fb_e[j0:j0 + N_AFTER + 1], osc_e, 24)
-        win = osc_e[(osc_e >= fine[0]) & (osc_e <= fine[1])]
-        jit = pllmeas.det_jitter_pp_ps(win)
-        f_osc = pllmeas.frequency(win)
     except ValueError as exc:
-        raise BenchError(f"core_40: {exc}") from None
-    for k in range(0, len(err), 4):
-        print(f"loop_err_{k:02d}_ps = {err[k] * 1e12:.3f}")
-    fig("loop_err_at_step_ps", (err[K_STEP] - np.mean(err[:K_STEP])) * 1e12, ".3f")
-    fig("loop_err_after_40_ps", (err[K_STEP + N_AFTER] - np.mean(err[:K_STEP])) * 1e12, ".3f")
-    fig("err_ratio_40", ratio, ".4f")
-    fig("count_errors", count, "d")
-    fig("det_jitter_pp_ps", jit, ".3f")
-    fig("det_jitter_periods", len(win) - 1, "d")
-    fig("loop_f_osc_ghz", f_osc / 1e9, ".5f")
-    sel = t > edges[0]
-    fig("loop_vctrl_span_mv", (np.max(s["v(vctrl)"][sel]) - np.min(s["v(vctrl)"][sel])) * 1e3, ".3f")
-    return code, vctrl, 24 / period
+        raise BenchError(f"{name}: {exc}") from None
+    return t, s, err, ref_e, fb_e, osc_e
 
 
 def power_deck(code, centre, vctrl, vtune, band):
