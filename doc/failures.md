@@ -103,6 +103,35 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
 - **Open (for the logic):** M is read on CK edges 1 to 4 after FB rises; the logic must hold M
   steady from FB's rise through the 4th CK edge (e.g. change M on REF's falling edge).
 
+### loop and settle benches, osc_block
+- **The converter's clock lines were not driven:** each of CK4, CK4B, CK8, CK8B carries about
+  1680 fins of switch gate (about 115 fF), which a div2 output cannot swing at 1.5 GHz; the FLL in
+  pll_core ran VTUNE to VSS and the ring to 3 GHz. Fix (interim): osc_block drives each line
+  through a `buf` leaf; the architecture's block list names no clock driver (pending).
+- **The 40-cycle deck's start is near lock, not in it:** three pre-runs bring FB's period to
+  within about 0.2 % of REF's, but the FLL still drifts (about 600 ppm over 160 ns), so with no step
+  at all the phase moved −30 ps in 40 cycles and err_ratio_40 read 1.136 at tt. Fix: a twin run
+  without the step; the ratio is taken from the difference of the two runs' phase errors (0.085 at
+  tt in a run by hand before the change).
+- **Runaway at ss_hot and ff_hot:** trim code 0 was still 1.9 % off at ss_hot (trim range too short
+  on the converter before its base capacitor was cut), and the phase ran +1382 and +678 ps in
+  40 cycles; FB then no longer pairs with REF and the bench stops (open).
+- **Operating points:** the PFD's fails with REF low at ss_cold and ff_cold (seeded from a REF-high
+  run); the ring's fails in some bands (band 7 at ff_cold, band 1 at tt when seeded): a failed ring
+  deck runs again with its inner nodes seeded at VDD/2; the TSPC dividers have none without a
+  shunt, so the `op` decks alone carry 1 GΩ, stated in the deck; with the converter's mean current
+  on VREF the operating point of pll_core and of the settling deck does not converge, so it is put
+  there only in the FLL runs.
+- **A PWL reference ended in "Timestep too small"** at its falling edge. Fix: a smooth B-source
+  clock with no breakpoints.
+- **The FLL with behavioural dividers runs 2.9 % away from the transistor loop** at one code. Fix:
+  the pre-runs re-trim on transistors.
+- **Settling from a wrong preset:** at the operating point the PFD sat with UP high and the preset
+  switch carried it into VMID (+65 mV at tt). Fix: the PFD's operating point with UP and DN low
+  seeds the deck's.
+- **Open:** settling deck 186 ps at ff_hot against 20 (trim residual and FLL drift); 2.5 ps steps
+  (4 ps ends in "Timestep too small" at the PFD).
+
 ## First cut (superseded by the leaves above; kept for its causes)
 
 ### ring
