@@ -17,7 +17,10 @@ lock budget.
 Done: the bias leaf has a FAST input that bypasses the filter's resistance while it is high; the
 logic is to open it before trim. The bias block deck shows VREF's settling within 0.5 % with the
 bypass held for the first 0.2 µs and without it: 130 ns against 8.6 µs at tt, 95 to 224 ns over
-the corners (224 ns at ss_hot, over the 0.2 µs of the budget: open).
+the corners (224 ns at ss_hot, over the 0.2 µs of the budget: open); that was the first cut. The
+lean bias keeps the bypass (an 8-fin NMOS across its 320k/5p filter); its block deck gives VREF's
+start-up from EN with FAST held in 192 (ff_cold) to 330 ns (ss_hot), 263 ns at tt: still over the
+0.2 µs (pending, budget_bias).
 Owed: the lock-time model takes VREF's settling from a transistor bench of the bias (bench
 model, not built yet).
 
@@ -28,8 +31,9 @@ there, no converter packet is clocked, the collection capacitors never reach SUM
 and the dead-divider watchdog re-applies the same reset state forever.
 
 Done: the ring carries an always-on starving device, so it oscillates at VTUNE = 0 in band 0; the
-ring's block deck measures the frequency there at every corner (2.3 to 4.5 GHz in band 0 at
-VTUNE = 0), and the divide-by-2's block deck toggles down to 0.25 GHz at ff_hot. The loop bench
+ring's block deck measures the frequency there at every corner (first cut: 2.3 to 4.5 GHz in
+band 0 at VTUNE = 0; the lean ring, whose band-0 current is its keep-alive: 1.89 to 2.53 GHz),
+and the divide-by-2's block deck toggles down to 0.25 GHz at ff_hot. The loop bench
 releases the oscillator block from FRST at every corner (with the ring behavioural).
 Owed: a start-up from FRST without
 initial conditions on the transistor oscillator block at every corner (bench osc).
