@@ -210,7 +210,11 @@ SUPPLY = "Vdd vdd 0 {vdd}\n"
 # 1. ring, 2. dividers
 
 
-RING_MV = (0, 200, 300, 350, 400, 450, 500, 600)   # VTUNE points, mV at 0.70 V
+# VTUNE points, mV at 0.70 V. The table starts at 200 mV, below VLL (250 mV): under it the lean
+# ring's curve is not monotonic (band 3 at tt: 4.12 GHz at 0 V, 3.32 GHz at 200 mV, as the fine
+# pair turns off), so the behavioural ring holds its 200 mV frequency down to VTUNE = 0 (the FLL's
+# reset start only passes through there).
+RING_MV = (200, 300, 350, 400, 450, 500, 600)
 
 
 def mid_nodesets(cell, prefix):
