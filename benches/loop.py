@@ -408,7 +408,9 @@ def fll_deck(name, table, schedule, dv, t_rel, t_stop, delays, save):
 
 
 FLL_SAVE = ["v(xosc.xbeh.phi)", "v(vtune)", "v(vref)", "v(vmid)", "v(whi)", "v(wlo)"]
-SEARCH_FIRST, SEARCH_NEXT, SEARCH_READ = 20e-9, 12e-9, 5e-9
+# The first window holds the FLL's start from reset: at 20 ns it read 5 % low at tt (the first two
+# codes of a run read alike, so the search saw f rise with the code); 40 ns.
+SEARCH_FIRST, SEARCH_NEXT, SEARCH_READ = 40e-9, 12e-9, 5e-9
 T_REL = 1e-9
 
 
