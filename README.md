@@ -53,19 +53,31 @@ From the CI run of commit 47aed30 on a clean clone (`bash .ci/run`, 2026-12-20, 
 | Project row (design review R6): FLL closed from reset, +10 mV of VCTRL raises f by Kosc times 10 mV; budget 3.75 GHz/V (a swapped sign reads negative) | at least 3, at most 4.5 | -35.515 | GHz/V | tt | -35.515 | 0.4365 | missed on the schematic |
 | Project row (design review R6): released from reset, VTUNE settles inside VL..VH; distance to the nearer edge | at least 0 | -4.29 | mV | ss_hot | -4.29 | 95.81 | missed on the schematic |
 
+In that run, at tt: the 40-cycle deck on transistors gave err_ratio_40 = 0.124 from the difference
+of the stepped run and its twin without the step (the twin drifted 73 ps over the 40 cycles; the
+stepped run alone reads 1.495), no count errors, and 2.706 ps pp of period spread; the power deck
+gave 1.682 mW, but at 7.11 GHz, not 7.5 (its band and VCTRL are inputs, and the loop is not closed
+there): the row reads met on a figure taken below the specification's frequency (pending row
+`power_at_7g5`).
+
 Only `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has everything it did not meet
 listed in `signoff/pending`, which CI prints.
 
-This is a first cut. Every leaf is at transistor level with its block deck; the loop bench measures
-the ring, the dividers and the oscillator block's FLL released from reset (ring behavioural) at
-every corner. The loop's long decks (settling, the 40 cycles on transistors, power) are not built:
-on the first-cut leaves they cost hours a corner (review table, Cost of the benches), so their rows,
-`lock_typical` among them, stand in `signoff/pending`. So do the oscillator, pump and model benches,
-the logic and its flow.
+This round redrew every leaf lean and by hand (510 transistors in pll_core, against 1327 in the
+first cut; the review table counts them leaf by leaf), put the converter in top-plate form so that
+each packet delivers its net charge to SUM in one event (design review L1), took Io from the packet
+reference behind a fast VREF follower (L2), and mended the pump's operating point and matching (L4).
+Bench `loop` measures Kosc from two FLL runs that differ only in VCTRL, then runs pll_core on
+transistors for 40 reference cycles from near lock with a 20 ps phase step (and its twin without the
+step, whose drift the correction ratio leaves out), and at tt the power deck. Bench `settle` runs the
+same script's search of the preset codes and settles N = 24 over 250 reference cycles with the ring
+and dividers behavioural. What is not met stands in `signoff/pending`, with its figure and reason;
+the oscillator, pump and model benches, the logic and its flow are not built yet.
 
 ## Commands
 
-- `make`: netlists every xschem leaf into `build/` and runs the sign-off, `signoff run signoff/pll.toml`.
+- `make`: netlists every xschem leaf into `build/` and runs the sign-off, `signoff run signoff/pll.toml -j 10`
+  (the ten bench runs, loop and settle at five corners, start at once on the eight cores).
 - `make test`: the Python measurement library's tests.
 
 The project needs these tools on the machine: **signoff** (the sign-off: its last line is the
@@ -79,7 +91,7 @@ packages and runs both commands.
 |---|---|
 | `xschem/` | one leaf a schematic with its symbol; `xschem/devices/` the project's ASAP7 device symbols |
 | `spice/` | SPICE above the leaves: `osc_block`, `pll_core`, and the behavioural ring and dividers |
-| `benches/` | one plain ngspice deck a leaf, and the command bench `loop` |
+| `benches/` | one plain ngspice deck a leaf, the `fll` deck, and `loop.py`, the command script of benches `loop` and `settle` |
 | `scripts/` | the measurement library and the ring-table fit |
 | `signoff/` | the sign-off configuration, the copy of the locked table, the pending list |
 | `doc/` | review table and cost, design failures, design-review cases |

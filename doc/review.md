@@ -14,7 +14,7 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | R5 | band steps and overlapping inner windows | bench osc (window overlap, drift room); cocotb band toggle | owed: `pll:spec:band_overlap`, `fault_band_toggle` |
 | R6 | sign across SUM | bench loop: FLL released from reset settles inside VL..VH; +10 mV of VCTRL raises f by Kosc·10 mV (project rows `fll_kosc`, `fll_reset_window`); pytest rejects a swapped sign | measured at every corner in the loop bench (run of record below): VTUNE settles inside VL..VH at four corners and 4.3 mV above VH at ss_hot; the +10 mV step reads −35.5 to +0.4 GHz/V because VREF, sagging 24 to 61 mV under the converter, still recovers in the window: `pll:spec:fll_kosc`, `pll:spec:fll_reset_window` |
 | R7 | gain ratio at the supply limits | goal `osc_gain_ratio` | owed: `pll:goals:osc_gain_ratio` |
-| R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | see Cost of the benches: the 40-cycle deck runs at tt in about 20 minutes of CPU, the settling deck exceeds its share (`cost_budget` in the pending list) |
+| R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | over budget: see Cost of the benches (`cost_budget` in the pending list) |
 | P1 | converter sawtooth on VTUNE | bench loop row `deterministic_jitter` | measured on transistors (L1 below); open: `pll:spec:deterministic_jitter` |
 | P2 | divider slower than the ring: latch-up | div2 block deck against the ring's highest frequency; cocotb watchdog; run started above D2's limit | lean leaves: div2 block deck toggles at 28 GHz (ss_hot) to 30 GHz and above (the top of its list) at every corner, against 12.55 GHz, the lean ring's highest (ring block deck, ff_hot, band 7 at VTUNE = VDD); cocotb and the run above D2's limit owed: `fault_watchdog`, `fault_ring_above_d2` |
 
@@ -27,11 +27,11 @@ README's results.
 
 | # | case | covered by | status |
 |---|---|---|---|
-| L1 | converter transfer: packet and gm charge reached SUM by different paths | converter in top-plate form: the gm charge is collected on the slice's own Cf and one switch per slice delivers the net charge to SUM; `fll` deck on the transistor ring and dividers; bench loop row `deterministic_jitter` | open: the four windows are the states of (CK8, CK4), and both bits change at CK4's rising edge with CK8 a D8 delay later, so for 10–20 ps the previous-but-one window shows and a precharged slice's delivery switch closes (design failures, f2v). `fll` deck: 1.82 ps pp of period spread at tt, 1.90 at ss_hot, 2.21 at ff_cold against the 1.5 ps budget; bench loop: 3.54 ps pp at tt against the 3 ps row. Owed: window clocks in Gray order (a two-flop Johnson counter on D2), `pll:spec:deterministic_jitter` |
+| L1 | converter transfer: packet and gm charge reached SUM by different paths | converter in top-plate form: the gm charge is collected on the slice's own Cf and one switch per slice delivers the net charge to SUM; `fll` deck on the transistor ring and dividers; bench loop row `deterministic_jitter` | open: the four windows are the states of (CK8, CK4), and both bits change at CK4's rising edge with CK8 a D8 delay later, so for 10–20 ps the previous-but-one window shows and a precharged slice's delivery switch closes (design failures, f2v). `fll` deck: 1.82 ps pp of period spread at tt, 1.90 at ss_hot, 2.21 at ff_cold against the 1.5 ps budget; bench loop (CI run of this issue): 2.706 ps pp at tt, 2.976 at ss_hot, 2.635 at ss_cold against the 3 ps row, not measured at ff_hot and ff_cold. Owed: window clocks in Gray order (a two-flop Johnson counter on D2), `pll:spec:deterministic_jitter` |
 | L2 | VREF slewed under the converter's load | bias redrawn: VREF a flipped-voltage follower with 200 pF, Io taken from Vpk = VREF − VMID; `bias` deck 0 → 1 mA step | met at every corner: error 5 ns after the step −0.009 % (tt), −0.29 % (ss_hot), +0.006 % (ss_cold), −0.001 % (ff_cold), +0.12 % (ff_hot) against 0.5 % |
 | L3 | cost: 1327 transistors | lean leaves, device counts below; steps by half-step comparisons; decks from operating points | pll_core holds 510 transistors (below); rates and the whole run's wall time in Cost of the benches |
 | L4 | pump: no operating point, dummy 30–40 mV off, Icp 3.6 % low | cp redrawn: binary sink groups by nfin under cascodes, only the steering switch next to the output switched, a replica-set source, a two-stage dummy buffer; `cp` deck | met at every corner: operating point without rshunt at M = 10, 12, 15; Icp within 0.32 % (tt) to 0.95 % (ff_hot) of M·Iu over VCTRL 0.25–0.45 V; UP/DN within 0.08 % (tt) to 0.70 % (ss_hot); dummy within 2.14 mV |
-| L5 | the loop bench's Kosc read VREF's drift | bench loop: Kosc from two FLL runs that differ only in VCTRL (±25 mV), read after VREF settled, with the converter's mean current on VREF at the operating point; codes the bench chose printed as `*_input` | measured; see the results table (`fll_kosc`, `fll_reset_window`) and `pll:spec:fll_kosc` |
+| L5 | the loop bench's Kosc read VREF's drift | bench loop: Kosc from two FLL runs that differ only in VCTRL (±25 mV), read after VREF settled, with the converter's mean current on VREF at the operating point; codes the bench chose printed as `*_input` | measured (CI run of this issue): Kosc 2.92 GHz/V at tt, 2.65 at ss_hot, 3.07 at ss_cold, 2.63 at ff_hot against 3.0–4.5 (`pll:spec:fll_kosc`); VTUNE inside VL..VH by 25 to 87 mV where the FLL runs completed |
 | L6 | schematic writers | the writers and the `schematics` target are retired; every leaf's `.sch` is its source, edited directly | done |
 
 ## Devices in pll_core (L3)
@@ -78,4 +78,86 @@ ngspice's `rusage` or the run's user time):
 | integ | 87 | 12,032 (0.5 ps max) | 11–20 a corner | 0.25 ps: 24,032 points, 30 s; identical figures |
 | fll | 330 | 20,343 (2 ps, 0.83 ps in the spread window) | 152 (tt), 161 (ss_hot), 335 (ff_cold, 1 ps) | 1 ps / 0.42 ps: 40,643 points, 236 s; f 6.1603 against 6.1605 GHz, Kosc 6.563 against 6.562 GHz/V, spread 1.80 against 1.82 ps |
 
-<!-- BENCH COST -->
+## Cost of the benches (R8, L3)
+
+Counted devices, time points and ngspice CPU seconds of every deck of benches `loop` and `settle`,
+one thread a run, from the CI run of this issue on a clean clone (`bash .ci/run` of commit 12a37db,
+2026-12-20 23:30 to 2026-12-21 01:0x, see the README's results), as `devices_DECK`,
+`cost_DECK_points` and `cost_DECK_cpu_s` in each bench's log. The ten runs (two benches, five
+corners) went side by side (`signoff run -j 10`) on the eight cores, so each run's CPU seconds are
+its own, its wall time about a quarter longer. Decks that start from an operating point have an
+`_op` deck of one point (not listed). "—": the deck did not run at that corner (the bench took
+another band, or stopped earlier). Decks ending `_2` or `_seeded` are retries.
+
+Bench loop:
+
+| deck | devices | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| ring_b0 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 1 s |
+| ring_b1 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s |
+| ring_b2 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s |
+| ring_b3 | 63 | 1,351 pts, 3 s | 1,351 pts, 1 s | — | 1,351 pts, 2 s | — |
+| ring_b4 | 63 | 1,351 pts, 3 s | 1,351 pts, 2 s | 1,351 pts, 2 s | — | — |
+| ring_b5 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | — | — |
+| ring_b6 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 3 s | — | — |
+| ring_b7 | 63 | 1,351 pts, 2 s | — | — | — | — |
+| div_delays | 119 | 4,691 pts, 9 s | 4,691 pts, 10 s | 4,691 pts, 9 s | 8,654 pts, 15 s | 4,691 pts, 10 s |
+| ring_table_b3 | 63 | 14,126 pts, 21 s | — | — | — | — |
+| search_b3 | 198 | 44,549 pts, 138 s | — | — | — | — |
+| search2_b3 | 198 | 38,543 pts, 125 s | — | — | — | — |
+| fll_lo | 198 | 15,025 pts, 55 s | 15,027 pts, 43 s | 15,025 pts, 43 s | 15,026 pts, 42 s | 15,026 pts, 56 s |
+| fll_hi | 198 | 15,025 pts, 52 s | 15,027 pts, 54 s | 15,025 pts, 53 s | 15,026 pts, 51 s | 15,026 pts, 56 s |
+| core_pre | 510 | 10,515 pts, 120 s | 10,514 pts, 116 s | 10,514 pts, 124 s | 21,015 pts, 211 s | 10,516 pts, 114 s |
+| core_pre2 | 510 | 10,515 pts, 158 s | 10,514 pts, 107 s | 10,514 pts, 116 s | 21,015 pts, 284 s | 14,515 pts, 188 s |
+| core_pre3 | 510 | 10,515 pts, 155 s | 14,514 pts, 182 s | 10,514 pts, 146 s | — | — |
+| core_40 | 510 | 117,594 pts, 1527 s | 127,267 pts, 1555 s | 121,659 pts, 1601 s | 213,184 pts, 2553 s | 121,250 pts, 1576 s |
+| core_40_free | 510 | 98,189 pts, 1301 s | — | 102,289 pts, 1406 s | — | — |
+| core_power | 510 | 12,015 pts, 196 s | — | — | — | — |
+| ring_table_b5 | 63 | — | 14,126 pts, 19 s | 14,126 pts, 22 s | — | — |
+| search_b5 | 198 | — | 44,551 pts, 141 s | 44,549 pts, 139 s | — | — |
+| core_pre2_2 | 510 | — | 14,514 pts, 214 s | — | — | — |
+| core_pre3_2 | 510 | — | 18,514 pts, 265 s | 14,514 pts, 205 s | — | — |
+| ring_b3_seeded | 63 | — | — | 1,351 pts, 2 s | — | — |
+| ring_table_b2 | 63 | — | — | — | 14,126 pts, 18 s | — |
+| search_b2 | 198 | — | — | — | 44,550 pts, 143 s | — |
+| ring_table_b1 | 63 | — | — | — | — | 14,126 pts, 18 s |
+| search_b1 | 198 | — | — | — | — | 44,550 pts, 146 s |
+| search2_b1 | 198 | — | — | — | — | 38,544 pts, 122 s |
+| core_pre_2 | 510 | — | — | — | — | 14,516 pts, 222 s |
+
+
+Bench settle:
+
+| deck | devices | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| ring_b0 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 1 s |
+| ring_b1 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s |
+| ring_b2 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s |
+| ring_b3 | 63 | 1,351 pts, 2 s | 1,351 pts, 1 s | — | 1,351 pts, 2 s | — |
+| ring_b4 | 63 | 1,351 pts, 2 s | 1,351 pts, 1 s | 1,351 pts, 2 s | — | — |
+| ring_b5 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | — | — |
+| div_delays | 119 | 4,691 pts, 9 s | 4,691 pts, 10 s | 4,691 pts, 10 s | 8,654 pts, 16 s | 4,691 pts, 10 s |
+| ring_table_b3 | 63 | 14,126 pts, 19 s | — | — | — | — |
+| search_b3 | 198 | 44,549 pts, 144 s | — | — | — | — |
+| search2_b3 | 198 | 38,543 pts, 128 s | — | — | — | — |
+| ring_b6 | 63 | — | 1,351 pts, 2 s | 1,351 pts, 2 s | — | — |
+| ring_table_b5 | 63 | — | 14,126 pts, 18 s | 14,126 pts, 18 s | — | — |
+| search_b5 | 198 | — | 44,551 pts, 146 s | 44,549 pts, 148 s | — | — |
+| settle | 311 | — | 402,992 pts, 2697 s | 402,969 pts, 2714 s | — | 402,967 pts, 2748 s |
+| ring_b3_seeded | 63 | — | — | 1,351 pts, 2 s | — | — |
+| ring_table_b2 | 63 | — | — | — | 14,126 pts, 22 s | — |
+| search_b2 | 198 | — | — | — | 44,550 pts, 138 s | — |
+| ring_table_b1 | 63 | — | — | — | — | 14,126 pts, 17 s |
+| search_b1 | 198 | — | — | — | — | 44,550 pts, 141 s |
+| search2_b1 | 198 | — | — | — | — | 38,544 pts, 125 s |
+
+
+pll_core on transistors (510 transistors) runs at about 6 s of CPU a ns at 2 ps steps at tt (the
+40-cycle deck: 117,690 points, 1,195 s for about 180 ns in a bench run of this issue before the
+last leaf changes), within the 10 s budget. 3.3 and 5 ps steps end in "Timestep too small" on these
+leaves; the pre-run at 2 ps against 1 ps gave FB periods of 3886.64 and 3886.07 ps (10,515 against
+21,015 points); the FLL runs at 4 ps against 2 ps gave f within 0.04 % and Kosc 2.9987 against
+3.0026 GHz/V; the ring deck at 2.5 against 1.25 ps, frequencies within 0.09 %. No half-step run of
+the settling deck was made (pending `cost_budget`).
+
+WHOLE_RUN_WALL
