@@ -82,7 +82,7 @@ ngspice's `rusage` or the run's user time):
 
 Counted devices, time points and ngspice CPU seconds of every deck of benches `loop` and `settle`,
 one thread a run, from the CI run of this issue on a clean clone (`bash .ci/run` of commit 12a37db,
-2026-12-20 23:30 to 2026-12-21 01:0x, see the README's results), as `devices_DECK`,
+2026-12-20 23:29 to 2026-12-21 01:04, see the README's results), as `devices_DECK`,
 `cost_DECK_points` and `cost_DECK_cpu_s` in each bench's log. The ten runs (two benches, five
 corners) went side by side (`signoff run -j 10`) on the eight cores, so each run's CPU seconds are
 its own, its wall time about a quarter longer. Decks that start from an operating point have an
@@ -111,7 +111,7 @@ Bench loop:
 | core_pre2 | 510 | 10,515 pts, 158 s | 10,514 pts, 107 s | 10,514 pts, 116 s | 21,015 pts, 284 s | 14,515 pts, 188 s |
 | core_pre3 | 510 | 10,515 pts, 155 s | 14,514 pts, 182 s | 10,514 pts, 146 s | — | — |
 | core_40 | 510 | 117,594 pts, 1527 s | 127,267 pts, 1555 s | 121,659 pts, 1601 s | 213,184 pts, 2553 s | 121,250 pts, 1576 s |
-| core_40_free | 510 | 98,189 pts, 1301 s | — | 102,289 pts, 1406 s | — | — |
+| core_40_free | 510 | 98,189 pts, 1301 s | 107,344 pts, 1394 s | 102,289 pts, 1406 s | — | — |
 | core_power | 510 | 12,015 pts, 196 s | — | — | — | — |
 | ring_table_b5 | 63 | — | 14,126 pts, 19 s | 14,126 pts, 22 s | — | — |
 | search_b5 | 198 | — | 44,551 pts, 141 s | 44,549 pts, 139 s | — | — |
@@ -124,7 +124,6 @@ Bench loop:
 | search_b1 | 198 | — | — | — | — | 44,550 pts, 146 s |
 | search2_b1 | 198 | — | — | — | — | 38,544 pts, 122 s |
 | core_pre_2 | 510 | — | — | — | — | 14,516 pts, 222 s |
-
 
 Bench settle:
 
@@ -151,7 +150,6 @@ Bench settle:
 | search_b1 | 198 | — | — | — | — | 44,550 pts, 141 s |
 | search2_b1 | 198 | — | — | — | — | 38,544 pts, 125 s |
 
-
 pll_core on transistors (510 transistors) runs at about 6 s of CPU a ns at 2 ps steps at tt (the
 40-cycle deck: 117,690 points, 1,195 s for about 180 ns in a bench run of this issue before the
 last leaf changes), within the 10 s budget. 3.3 and 5 ps steps end in "Timestep too small" on these
@@ -160,4 +158,8 @@ leaves; the pre-run at 2 ps against 1 ps gave FB periods of 3886.64 and 3886.07 
 3.0026 GHz/V; the ring deck at 2.5 against 1.25 ps, frequencies within 0.09 %. No half-step run of
 the settling deck was made (pending `cost_budget`).
 
-WHOLE_RUN_WALL
+Whole `signoff run` (R8): 95 minutes of wall time on 8 cores (the spec check, 5700 s), against the
+60-minute budget: the ten runs went side by side, and the two at ff_cold reached their 95-minute
+limit (its transistor decks needed 1 ps and 1.25 ps steps there, the 40-cycle twin and the settling
+deck); the other eight ended by about 00:50. The whole CI run took 95 minutes (`.ci/run`, 23:29 to
+01:04). Pending: `cost_budget`.
