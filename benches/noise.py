@@ -394,8 +394,11 @@ def ring_stage_noise(lp, ctx, s):
     stage at its trip point), then .noise of that current, per device."""
     circ = ring_circuit(lp, ctx, ["1"])
     log = lp.run_deck("ring_vm", lp.deck_head("ring: the stage's switching point") + circ + (
+        "* a 1 GOhm shunt on every node, in this sweep only (the loop bench's ring deck has it too):\n"
+        "* without it the sweep stopped at 0.32 V at ss_hot (the ring's reference node VNB)\n"
+        ".option rshunt=1e9\n"
         "Vh x1.r1 0 0.35\n.control\nset numdgt=15\n"
-        f"dc vh {0.15 * s:.4f} {0.6 * s:.4f} 0.0005\n"
+        f"dc vh {0.25 * s:.4f} {0.45 * s:.4f} 0.0005\n"
         "set wr_singlescale\nset wr_vecnames\nwrdata ring_vm.txt i(vh)\n.endc\n.end\n"))
     try:
         v, i = pllmeas.read_wrdata_named(os.path.join(lp.RUN, "ring_vm.txt"))
@@ -447,7 +450,7 @@ def ring_isf(lp, ctx, s):
         "Is1 osc1 0 pulse(0 0.3m 0 5p 5p 10p 1)\n"
         f"* {N_KICKS} kicks of {KICK_Q * 1e15:.2f} fC into R1, {KICK_W * 1e12:.0f} ps triangles\n"
         f"Ik 0 x1.r1 pwl({' '.join(pts)})\n"
-        f".tran {TMAX_ISF:.3e} {t_stop:.6e} 0 {TMAX_ISF:.3e}\n"
+        f".tran {TMAX_ISF * lp.STEP_SCALE:.3e} {t_stop:.6e} 0 {TMAX_ISF * lp.STEP_SCALE:.3e}\n"
         ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
         "wrdata ring_isf.txt v(osc1) v(x1.r1)\n.endc\n.end\n")
     lp.run_deck("ring_isf", text)
@@ -481,7 +484,7 @@ def kick_shifts(edges, kicks, period_guess=None):
     least squares over every window of edges between kicks: t = c_w + T*j + a*(j mod 2), one
     offset c_w a window, one period T and one alternation a for all (D2 loads OSC unlike on
     alternate cycles: the periods alternate about 198.6 and 201.2 ps at tt). Edges are numbered
-    by rounding on the period from the first. A kick's shift is the offset after it less the one
+    by their place in the list (every rising edge of the run). A kick's shift is the offset after it less the one
     before it. Returns (shifts, period, rms residual of the fit)."""
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or len(edges) < 10 or np.any(np.diff(edges) <= 0):
@@ -495,7 +498,7 @@ def kick_shifts(edges, kicks, period_guess=None):
     rows, ys = [], []
     for w, wv in enumerate(wins):
         for te in wv:
-            j = round((te - edges[0]) / p0)
+            j = int(np.searchsorted(edges, te))             # every rising edge is in the list
             r = np.zeros(2 + len(wins))
             r[0], r[1], r[2 + w] = j, j % 2, 1.0
             rows.append(r)
