@@ -24,6 +24,33 @@ The decks (each prints devices_, cost_..._points and cost_..._cpu_s through lp.r
   ring_noise  .noise of the held stage's current at the switching point, per device;
   ring_isf    two copies of the loaded ring in one transient, one of them kicked 25 times.
 Conversions are plain functions below, each with pytest cases (tests/test_noise.py).
+
+What is assumed (each said again where it is used):
+- f = 8*I/(k*Cf*Vpk) with I the transconductor's whole current (offset M*Io and the input
+  branch): a relative noise of I passes to f as it is, a relative noise of Vpk with the opposite
+  sign. The block deck's output is delta_I/I - delta_Vpk/Vpk of one linear circuit, so the part
+  of VREF's noise that Io (= Vpk/Rio) carries cancels as far as the circuit makes it cancel (the
+  IBGM mirror's pole and the input branch's standing current, which does not scale with Vpk,
+  limit it); nothing is assumed to cancel by hand. VREF's noise reaches the packets below fs/2
+  (200 pF on VREF), so it is not folded.
+- Groups of the block deck: "gm" the input branch (gm N10, R6); "offset" the offset branches
+  and IBGM's diode (gm N1..N9, R1..R5) and the bias's Io path (IO_PATH); "vref" the rest of the
+  bias (ladder, VMID and VREF followers, start-up).
+- The OTA: the noise that one slice's plate carries at the end of delivery (the integrator
+  closed on Cint at the code, the delivery pair's Ron*Cf as a noiseless resistor), relative to
+  Vpk; the part above fs/2 = f/4 folds flat into 0..fs/2 (grid to 100 GHz).
+- kT/C: two samplings a packet (precharge, delivery), 4*n*kT*f/(Cf*Vpk^2), white.
+- Sources inside the FLL pass to f as 1/(1 + (fm/fFLL)^2); the ring's own noise as
+  (fm/fFLL)^2/(1 + (fm/fFLL)^2) (first order, fFLL = ctx fll_bw_hz).
+- The pump: its output current noise with UP and DN both on, times the on-time share of a
+  reference cycle (ctx t_reset_s if given, else the 32 ps reset pulse, over 4 ns); off, it adds
+  nothing. R: 4kT*R with the lf's 6 kOhm times rscale, at the corner's temperature.
+- The ring: one stage's current noise at its switching point (all its devices on: an upper
+  bound of the cyclostationary noise), its white part (the 1 GHz value) through Gamma_rms, the
+  rest (flicker) through Gamma_dc, the shared bias's part coherent over the three stages;
+  Gamma/qmax is measured directly (phase shift over kick charge), qmax = C_node*VDD only names
+  Gamma_rms. The ISF transient's 1.5 ps step gave Gamma_rms 1.135 against 1.154 at 0.75 ps
+  (ring_pn_dbc_1e6 -73.25 against -73.20; 16642 points, 23 s against 33043, 33 s, tt).
 """
 import math
 import os
@@ -232,9 +259,9 @@ def parse_noise_raw(text):
     return {n: arr[:, k + 1] for k, n in enumerate(names)}
 
 
-def device_psd(vectors, prefixes):
+def device_psd(vectors, devices):
     """Sum of the squared per-device output noise densities (ngspice's onoise_<device>, V/rtHz)
-    of the devices whose names start with one of `prefixes` (instance path, lower case)."""
+    of the named devices (instance paths as ngspice names them, lower case: n.xgm.n10)."""
     tot = None
     used = []
     for name, v in vectors.items():
@@ -243,11 +270,11 @@ def device_psd(vectors, prefixes):
         dev = name[len("onoise_"):]
         if "_" in dev.split(".")[-1]:        # a device's parts (_id, _1overf, ...): the total is there
             continue
-        if any(dev.startswith(p) for p in prefixes):
+        if dev in devices:
             tot = v ** 2 if tot is None else tot + v ** 2
             used.append(dev)
     if tot is None:
-        raise NoiseError(f"no device noise under {prefixes}")
+        raise NoiseError(f"no device noise of {devices}")
     return tot, used
 
 
@@ -415,7 +442,10 @@ def ring_stage_noise(lp, ctx, s):
     lp.fig("ring_switching_point_v", vm, ".5f")
     text = lp.deck_head("noise: one ring stage's current at its switching point") + (
         "* .noise: the default (sparse) solver; KLU breaks .noise (known traps)\n.options sparse\n"
-        + circ + f"Vh x1.r1 0 dc {vm:.7f} ac 1\nHn nn 0 Vh 1\n"
+        + circ + "* a 1 GOhm shunt on every node (its noise, 4 fA/rtHz, is a millionth of the stage's in\n"
+        "* power): without it the operating point failed at ss_cold (the ring's reference node VNB)\n"
+        ".option rshunt=1e9\n"
+        f"Vh x1.r1 0 dc {vm:.7f} ac 1\nHn nn 0 Vh 1\n"
         "* the stage's input (R3) held too: the other two stages' noise, amplified, stays out\n"
         f"Vh3 x1.r3 0 dc {vm:.7f}\n"
         ".control\n" + NOISE_CTRL + "op\nlet ih_op = i(vh)\nprint ih_op\n"
@@ -565,10 +595,15 @@ def measure(lp, ctx):
         raise lp.BenchError("noise_blk: the transconductor's current missing from the log")
     lp.fig("noise_blk_i_gm_ua", -figs["igmo"] * 1e6, ".3f")
     lp.fig("noise_blk_i_packets_ua", i0 * 1e6, ".3f")
-    s_gm, _ = device_psd(vec, ("n.xgm.n10", "r.xgm.r6"))
-    s_off, _ = device_psd(vec, tuple(f"n.xgm.n{k}" for k in range(1, 10)) +
+    s_gm, used = device_psd(vec, ("n.xgm.n10", "r.xgm.r6"))
+    if len(used) != 2:
+        raise lp.BenchError(f"noise_blk: the input branch's devices {used}, two expected")
+    s_off, used = device_psd(vec, tuple(f"n.xgm.n{k}" for k in range(1, 10)) +
                           tuple(f"r.xgm.r{k}" for k in range(1, 6)) +
                           tuple(f"{d[0]}.xbias.{d}" for d in IO_PATH))
+    if len(used) < 20:
+        raise lp.BenchError(f"noise_blk: {len(used)} devices of the offset group found")
+    lp.fig("noise_blk_offset_devices", len(used), "d")
     s_all = vec["onoise_spectrum"] ** 2
     s_vref = np.maximum(s_all - s_gm - s_off, 0.0)
     # onoise/inoise is the gain from VCTRL to delta_f/f: Kosc/f at the lock
@@ -616,6 +651,8 @@ def measure(lp, ctx):
     # --- ring: stage noise at the switching point and the ISF
     vec_r = ring_stage_noise(lp, ctx, s)
     s_stage, used = device_psd(vec_r, tuple(f"n.x1.{d}" for d in ("nph1", "npi1", "nni1", "nf1")))
+    if len(used) != 4:
+        raise lp.BenchError(f"ring_noise: the stage's devices {used}, four expected")
     s_ring_all = vec_r["onoise_spectrum"] ** 2
     s_common = np.maximum(s_ring_all - s_stage, 0.0)
     s_white = float(s_stage[-1])

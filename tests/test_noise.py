@@ -298,10 +298,10 @@ Values:
 def test_raw_known_answer_and_device_sum():
     v = nz.parse_noise_raw(RAW)
     assert list(v["frequency"]) == [1e4, 1e5]
-    tot, used = nz.device_psd(v, ("n.x1", "r.x1"))
+    tot, used = nz.device_psd(v, ("n.x1.n1", "r.x1.r1"))
     assert np.allclose(tot, v["onoise_spectrum"] ** 2)
     assert sorted(used) == ["n.x1.n1", "r.x1.r1"]
-    only_r, _ = nz.device_psd(v, ("r.x1",))
+    only_r, _ = nz.device_psd(v, ("r.x1.r1",))
     assert only_r[0] == pytest.approx(16e-18)
 
 
@@ -313,4 +313,4 @@ def test_raw_rejects_garbled():
     with pytest.raises(nz.NoiseError):
         nz.parse_noise_raw(RAW.split("Values:")[0])
     with pytest.raises(nz.NoiseError):
-        nz.device_psd(nz.parse_noise_raw(RAW), ("n.x9",))
+        nz.device_psd(nz.parse_noise_raw(RAW), ("n.x1.n10",))
