@@ -188,18 +188,22 @@ def pn_dbc(f_hz, s_f):
     return 10 * np.log10(s_f / np.asarray(f_hz) ** 2 / 2)
 
 
-def jitter_alone_ps(f_hz, s_f, f_osc, f_pll=2.5e6, f_lo=1e4, f_hi=125e6):
+def jitter_alone_ps(f_hz, s_f, f_osc, f_pll=2.5e6, f_lo=1e4, f_hi=125e6, order=1):
     """Rough check: the rms jitter one oscillator source gives alone, S_phi = S_f/fm^2 under a
-    first-order PLL high-pass at f_pll, integrated from f_lo to f_hi: sigma_t = sigma_phi/(2*pi*f)."""
+    PLL high-pass at f_pll, fm^(2n)/(fm^(2n) + f_pll^(2n)) of order n = 1 (the task's rough check)
+    or 2 (a type-II loop's slope), integrated from f_lo to f_hi: sigma_t = sigma_phi/(2*pi*f)."""
     f_hz = np.asarray(f_hz, dtype=float)
     s_f = _nonneg_psd("jitter_alone_ps", s_f)
     _positive("jitter_alone_ps", f_osc, f_pll)
     if f_hz.shape != s_f.shape or np.any(np.diff(f_hz) <= 0):
         raise NoiseError("jitter_alone_ps: frequencies must rise and match the PSD")
+    if order not in (1, 2):
+        raise NoiseError("jitter_alone_ps: order 1 or 2")
     sel = (f_hz >= f_lo) & (f_hz <= f_hi)
     if np.count_nonzero(sel) < 2:
         raise NoiseError("jitter_alone_ps: fewer than two points in the band")
-    s_phi = s_f[sel] / (f_hz[sel] ** 2 + f_pll ** 2)
+    fm = f_hz[sel]
+    s_phi = s_f[sel] * fm ** (2 * order - 2) / (fm ** (2 * order) + f_pll ** (2 * order))
     return math.sqrt(np.trapezoid(s_phi, f_hz[sel])) / (2 * math.pi * f_osc) * 1e12
 
 
@@ -677,13 +681,16 @@ def measure(lp, ctx):
     lp.fig("ring_pn_dbc_1e6", float(pn_dbc(f, sf_ring_free)[k1m]), ".2f")
     osc["ring"] = sf_ring_free * fll_highpass(f, fll)
 
-    # --- rough check: each source's jitter alone
+    # --- rough check: each source's jitter alone, under a first-order high-pass at 2.5 MHz (and,
+    # beside it, a second-order one: a type-II loop suppresses in-band noise so)
     for k, v in osc.items():
         lp.fig(f"noise_jitter_alone_{k}_ps", jitter_alone_ps(f, v, fo), ".4f")
+        lp.fig(f"noise_jitter_alone2_{k}_ps", jitter_alone_ps(f, v, fo, order=2), ".4f")
     n_div = fo / FREF
     s_phi_pump = pump_i * (2 * math.pi * n_div / icp) ** 2
     lp.fig("noise_jitter_alone_pump_ps", jitter_inband_ps(f, s_phi_pump, fo), ".4f")
     lp.fig("noise_jitter_alone_r_ps", jitter_alone_ps(f, r_v * ctx["kosc_hz_per_v"] ** 2, fo), ".4f")
+    lp.fig("noise_jitter_alone2_r_ps", jitter_alone_ps(f, r_v * ctx["kosc_hz_per_v"] ** 2, fo, order=2), ".4f")
     return {"f_hz": f, "osc": osc, "pump_i": pump_i, "r_v": r_v}
 
 

@@ -314,3 +314,14 @@ def test_raw_rejects_garbled():
         nz.parse_noise_raw(RAW.split("Values:")[0])
     with pytest.raises(nz.NoiseError):
         nz.device_psd(nz.parse_noise_raw(RAW), ("n.x1.n10",))
+
+
+def test_jitter_alone_second_order_known_answer():
+    # white S_f, high-pass fm^4/(fm^4 + fp^4): sigma^2 = S * pi/(2*sqrt(2)*fp)
+    f = np.logspace(0, 12, 24001)
+    s = np.full_like(f, 1e4)
+    got = nz.jitter_alone_ps(f, s, 5e9, f_pll=2.5e6, f_lo=1.0, f_hi=1e12, order=2)
+    want = math.sqrt(1e4 * math.pi / (2 * math.sqrt(2) * 2.5e6)) / (2 * math.pi * 5e9) * 1e12
+    assert got == pytest.approx(want, rel=1e-3)
+    with pytest.raises(nz.NoiseError):
+        nz.jitter_alone_ps(f, s, 5e9, order=3)
