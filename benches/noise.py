@@ -573,6 +573,15 @@ def node_cap(t, v, kicks, period, q, width):
 
 
 def measure(lp, ctx):
+    """The noise decks at the run's corner (module docstring): returns f_hz, osc, pump_i, r_v.
+    A measurement that fails raises lp.BenchError."""
+    try:
+        return _measure(lp, ctx)
+    except ValueError as exc:          # NoiseError and pllmeas's errors
+        raise lp.BenchError(f"noise: {exc}") from None
+
+
+def _measure(lp, ctx):
     need = ("code", "band", "m", "vctrl_v", "vtune_v", "f_osc_hz", "kosc_hz_per_v", "kring_hz_per_v",
             "fll_bw_hz", "cf_f", "vpk_v", "io_a")
     miss = [k for k in need if k not in ctx]

@@ -325,3 +325,17 @@ def test_jitter_alone_second_order_known_answer():
     assert got == pytest.approx(want, rel=1e-3)
     with pytest.raises(nz.NoiseError):
         nz.jitter_alone_ps(f, s, 5e9, order=3)
+
+
+def test_measure_refuses_a_ctx_with_a_swapped_sign():
+    class FakeLp:
+        class BenchError(RuntimeError):
+            pass
+    ctx = {"code": 9, "band": 0, "m": 10, "vctrl_v": 0.35, "vtune_v": 0.4, "f_osc_hz": 5e9,
+           "kosc_hz_per_v": -3e9, "kring_hz_per_v": 1.2e10, "fll_bw_hz": 2e8, "cf_f": 1e-12,
+           "vpk_v": 0.2, "io_a": 1.1e-5}
+    with pytest.raises(FakeLp.BenchError):
+        nz.measure(FakeLp, ctx)
+    del ctx["cf_f"]
+    with pytest.raises(FakeLp.BenchError):
+        nz.measure(FakeLp, ctx)
