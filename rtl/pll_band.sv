@@ -5,12 +5,15 @@
 // band b+1), the band reverses direction at most once per target: a second reversal is refused and
 // the band kept (VTUNE then sits between the inner and the outer window, still inside the FLL's
 // range). A new target (a new trim code, a restart) clears that memory. Frozen when not tracking.
+// The register block's band override loads the band, so tracking resumes from it when released.
 module pll_band (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       track,      // tracking allowed (the sequencer: not while locked)
   input  logic       clear,      // band 0, memory cleared (reset, watchdog)
   input  logic       newtarget,  // the FLL's target moved: clear the reversal memory
+  input  logic       load,       // band override on: the band follows load_band
+  input  logic [2:0] load_band,
   input  logic       whi,        // synchronised
   input  logic       wlo,        // synchronised
   output logic [2:0] band,
@@ -41,8 +44,8 @@ module pll_band (
       step     <= 1'b0;
     end else begin
       step <= 1'b0;
-      if (clear) begin
-        band     <= '0;
+      if (clear || load) begin
+        band     <= load ? load_band : 3'd0;
         hold     <= '0;
         moved    <= 1'b0;
         reversed <= 1'b0;

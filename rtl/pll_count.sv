@@ -9,6 +9,7 @@
 //
 // Watchdog (design review P2): when the synchronised Gray code has not moved for a whole window
 // (128 reference cycles), CK8 is dead (the ring above D2's limit stops the dividers); `dead` pulses.
+// `stalled` says that no edge has come for 8 cycles, so band tracking can hold meanwhile.
 module pll_count #(
   parameter int W      = 12,   // 2^12 edges a window: CK8 up to 8 GHz over 512 ns, far past any ring
   parameter int SETTLE = 16,   // reference cycles of settling before a count
@@ -25,7 +26,8 @@ module pll_count #(
   output logic         busy,
   output logic         done,      // pulse: count is valid
   output logic [W-1:0] count,
-  output logic         dead       // pulse: no CK8 edge over a whole window
+  output logic         dead,      // pulse: no CK8 edge over a whole window
+  output logic         stalled    // no CK8 edge for 8 reference cycles or more (dead so far)
 );
   // ---- CK8 domain: binary counter and its Gray copy
   logic         ck8_rst_n;
@@ -84,6 +86,11 @@ module pll_count #(
       end
     end
   end
+
+  // CK8 at its slowest (band 0, VTUNE at VSS, about 2 GHz / 8) moves the code every reference
+  // cycle; 8 cycles without a move already mean a stopped divider, so band tracking holds
+  // (stepping towards a faster band would only push the ring further past D2's limit)
+  assign stalled = (idle >= 8'd8);
 
   // ---- windows: settle, then count
   typedef enum logic [1:0] {C_IDLE, C_SETTLE, C_COUNT} cstate_t;

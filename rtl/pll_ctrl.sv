@@ -88,25 +88,23 @@ module pll_ctrl (
     .target(target), .irq(irq));
 
   // ---- counter and watchdog
-  logic cnt_start, cnt_settle, cnt_stop, cnt_busy, cnt_done, cnt_dead, wd_en;
+  logic cnt_start, cnt_settle, cnt_stop, cnt_busy, cnt_done, cnt_dead, cnt_stalled, wd_en;
   pll_count u_cnt (
     .clk(clk_ref), .rst_n(rst_s), .rst_n_a(rst_n), .ck8(ck8),
     .start(cnt_start), .settle(cnt_settle), .stop(cnt_stop), .wd_en(wd_en),
-    .busy(cnt_busy), .done(cnt_done), .count(count), .dead(cnt_dead));
+    .busy(cnt_busy), .done(cnt_done), .count(count), .dead(cnt_dead),
+    .stalled(cnt_stalled));
 
   // ---- band tracking
   logic [2:0] band_trk;
   logic band_track, band_clear, band_newtarget, band_step, band_quiet_trk, band_quiet;
   pll_band u_band (
-    .clk(clk_ref), .rst_n(rst_s), .track(band_track && !band_ovr_en), .clear(band_clear),
-    .newtarget(band_newtarget), .whi(whi_s), .wlo(wlo_s),
+    .clk(clk_ref), .rst_n(rst_s), .track(band_track && !cnt_stalled), .clear(band_clear),
+    .newtarget(band_newtarget), .load(band_ovr_en), .load_band(band_ovr), .whi(whi_s), .wlo(wlo_s),
     .band(band_trk), .step(band_step), .quiet(band_quiet_trk));
   assign band_quiet = band_quiet_trk || band_ovr_en;
 
-  always_ff @(posedge clk_ref or negedge rst_s) begin
-    if (!rst_s) band <= '0;
-    else        band <= band_ovr_en ? band_ovr : band_trk;
-  end
+  assign band = band_trk;   // a register of pll_band; the override loads it
 
   // ---- trim
   logic trim_begin, trim_cancel, trim_meas, trim_busy, trim_finished, trim_moved;
