@@ -1,7 +1,7 @@
 // pll_lockdet: lock and loss of lock (architecture, Sequence). The pump is on; counts run back to
 // back over 128 reference cycles. Lock: two successive counts each within +-1 of 32*M (so they
 // agree with each other and with N*fref), and UP and DN, sampled half a reference cycle after REF's
-// rise (on REF's falling edge, then synchronised), low at every sample of the second count. UP or
+// rise (on REF's falling edge, then synchronised), low at every sample of both counts. UP or
 // DN high there means a phase error past half a reference period. Loss of lock, once locked: a
 // count off by more than 1, or UP or DN sampled high.
 module pll_lockdet (

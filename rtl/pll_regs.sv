@@ -6,7 +6,9 @@
 //                    flag set, N unchanged. M = N/2 is the logic's own decoder.
 //   0x08 VREFCYC rw  [9:0] reference cycles of FAST (50 = 0.2 us, the bias's settling budget)
 //   0x0C OVR     rw  [0] band override on, [6:4] band; [8] trim override on, [15:12] trim code;
-//                    [16] pump-code override on, [23:20] pump code M (10..15, else refused as N is)
+//                    [16] pump-code override on, [23:20] pump code M (10..15, else refused as N is);
+//                    M is one bus to the pump, the offset source and the counter, so the override
+//                    moves the counter's modulus too, applied as a new N is (pll_seq)
 //   0x10 STATUS  r   [3:0] state, [4] lock, [5] loss of lock (sticky), [6] drift (sticky),
 //                    [7] refused write (sticky), [8] watchdog restart (sticky), [9] WOUT now,
 //                    [14:12] band, [19:16] trim code, [23:20] M applied
