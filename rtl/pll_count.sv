@@ -24,8 +24,9 @@ module pll_count #(
   input  logic         stop,     // stop a count in progress, no result
   input  logic         wd_en,     // watchdog armed
   output logic         busy,
-  output logic         done,      // pulse: count is valid
-  output logic [W-1:0] count,
+  output logic         done,      // the window's last cycle: count is valid now
+  output logic [W-1:0] count,     // valid with done
+  output logic [W-1:0] last,      // the last count, held (status)
   output logic         dead,      // pulse: no CK8 edge over a whole window
   output logic         stalled    // no CK8 edge for 8 reference cycles or more (dead so far)
 );
@@ -100,15 +101,19 @@ module pll_count #(
 
   assign busy = (cst != C_IDLE);
 
+  // the count is taken in the window's last cycle, so a trim step or a lock check acts on the
+  // same edge that closes the window
+  assign done  = (cst == C_COUNT) && (timer == 8'(WIN - 1));
+  assign count = bin_now - snap;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cst   <= C_IDLE;
       timer <= '0;
       snap  <= '0;
-      count <= '0;
-      done  <= 1'b0;
+      last  <= '0;
     end else begin
-      done <= 1'b0;
+      if (done) last <= count;
       if (start) begin
         timer <= '0;
         snap  <= bin_now;
@@ -127,13 +132,8 @@ module pll_count #(
             end
           end
           C_COUNT: begin
-            if (timer == 8'(WIN - 1)) begin
-              count <= bin_now - snap;
-              done  <= 1'b1;
-              cst   <= C_IDLE;
-            end else begin
-              timer <= timer + 1'b1;
-            end
+            if (done) cst <= C_IDLE;
+            else      timer <= timer + 1'b1;
           end
           default: ;
         endcase

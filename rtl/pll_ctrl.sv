@@ -68,7 +68,7 @@ module pll_ctrl (
   logic [3:0]  trim_ovr, m_ovr;
   logic [3:0]  state;
   logic        lol_set, drift_set, wdog_set;
-  logic [11:0] count, target;
+  logic [11:0] count, last_count, target;
   logic [3:0]  m_cur, m_want, code;
 
   assign m_want = m_ovr_en ? m_ovr : n_div[4:1];   // M = N/2 (N even)
@@ -84,7 +84,7 @@ module pll_ctrl (
     .trim_ovr_en(trim_ovr_en), .trim_ovr(trim_ovr),
     .m_ovr_en(m_ovr_en), .m_ovr(m_ovr),
     .state(state), .lock(lock), .lol_set(lol_set), .drift_set(drift_set), .wdog_set(wdog_set),
-    .wout_now(wout_s), .band(band), .trim(code), .m_applied(m), .last_count(count),
+    .wout_now(wout_s), .band(band), .trim(code), .m_applied(m), .last_count(last_count),
     .target(target), .irq(irq));
 
   // ---- counter and watchdog
@@ -92,7 +92,7 @@ module pll_ctrl (
   pll_count u_cnt (
     .clk(clk_ref), .rst_n(rst_s), .rst_n_a(rst_n), .ck8(ck8),
     .start(cnt_start), .settle(cnt_settle), .stop(cnt_stop), .wd_en(wd_en),
-    .busy(cnt_busy), .done(cnt_done), .count(count), .dead(cnt_dead),
+    .busy(cnt_busy), .done(cnt_done), .count(count), .last(last_count), .dead(cnt_dead),
     .stalled(cnt_stalled));
 
   // ---- band tracking
@@ -140,7 +140,7 @@ module pll_ctrl (
     .band_track(band_track), .band_clear(band_clear), .band_newtarget(band_newtarget),
     .trim_busy(trim_busy), .trim_meas(trim_meas), .trim_finished(trim_finished),
     .trim_begin(trim_begin), .trim_cancel(trim_cancel),
-    .cnt_busy(cnt_busy), .cnt_dead(cnt_dead), .cnt_start(cnt_start), .cnt_settle(cnt_settle),
+    .cnt_busy(cnt_busy), .cnt_done(cnt_done), .cnt_dead(cnt_dead), .cnt_start(cnt_start), .cnt_settle(cnt_settle),
     .cnt_stop(cnt_stop), .wd_en(wd_en),
     .ld_lock(ld_lock), .ld_lost(ld_lost), .ld_enable(ld_enable), .ld_restart(ld_restart),
     .en(en), .fast(fast), .frst(frst), .preset(preset), .m_cur(m_cur), .lock(lock),

@@ -50,6 +50,7 @@ module pll_seq (
   output logic       trim_cancel,
   // counter
   input  logic       cnt_busy,
+  input  logic       cnt_done,
   input  logic       cnt_dead,
   output logic       cnt_start,
   output logic       cnt_settle,
@@ -98,7 +99,7 @@ module pll_seq (
   // counts: trim counts settle first; lock counts run back to back; a band step restarts either
   assign cnt_settle = (st == S_TRIM);
   assign cnt_start  = ((st == S_TRIM) && (trim_meas || (band_step && trim_busy))) ||
-                      (((st == S_ACQ) || (st == S_LOCK)) && (!cnt_busy || band_step));
+                      (((st == S_ACQ) || (st == S_LOCK)) && (!cnt_busy || cnt_done || band_step));
   assign cnt_stop   = !((st == S_TRIM) || (st == S_ACQ) || (st == S_LOCK));
   assign wd_en      = running;
 
