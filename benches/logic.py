@@ -4,8 +4,9 @@ for the analog at one reference cycle a step, with fixed seeds (architecture, Si
 issue 7, parts 2 and 5).
 
   python3 benches/logic.py                 the cocotb cases (benches/logic_tb/test_pll_ctrl.py);
-                                           prints `logic_test_NAME = 1|0` (1 passed) for each case,
-                                           `tests_run = T`, `failures = K` and the cost
+                                           prints `logic_test_NAME = 0|1` for each case (0 passed,
+                                           1 failed, so they add up to `failures = K`),
+                                           `tests_run = T` and the cost
   python3 benches/logic.py lock PARAMS.json [--trace FILE]
                                            the lock time from reset for N = 20, 22, ..., 30
                                            (benches/logic_tb/lock_run.py), for bench model: prints
@@ -83,7 +84,7 @@ def run_cocotb(r, bdir, module, env, name):
     cases = {}
     for tc in ET.parse(xml).getroot().iter("testcase"):
         bad = tc.find("failure") is not None or tc.find("error") is not None
-        cases[tc.get("name")] = 0 if bad else 1
+        cases[tc.get("name")] = 1 if bad else 0          # 1: the case failed
     return cases
 
 
@@ -111,7 +112,7 @@ def bench_tests():
     for name in CASES:
         print(f"logic_test_{name} = {cases[name]}")
     print(f"tests_run = {len(CASES)}")
-    print(f"failures = {sum(1 for c in CASES if not cases[c])}")
+    print(f"failures = {sum(cases[c] for c in CASES)}")
     print(f"cost_logic_cpu_s = {cpu_s():.1f}")
 
 
@@ -133,7 +134,7 @@ def bench_lock(params_path, trace):
     if trace:
         env["LOGIC_TRACE"] = os.path.abspath(trace)
     cases = run_cocotb(r, bdir, "lock_run", env, "lock")
-    if cases.get("lock_time") != 1 or not os.path.exists(result):
+    if cases.get("lock_time") != 0 or not os.path.exists(result):
         fail(f"the lock runner failed; see {bdir}/lock.log")
     with open(result) as fh:
         out = json.load(fh)

@@ -67,7 +67,7 @@ def check_params(p):
     bands = p["bands"]
     if not isinstance(bands, list) or len(bands) != 8:
         raise ValueError("PARAMS bands must list 8 bands (3 band bits)")
-    last = 0.0
+    centres = []
     for b, d in enumerate(bands):
         try:
             lo, hi = float(d["f_vl_hz"]), float(d["f_vh_hz"])
@@ -76,9 +76,10 @@ def check_params(p):
         if not (lo > 0 and hi > lo):
             raise ValueError(f"PARAMS band {b}: f_vh_hz must exceed f_vl_hz > 0 "
                              "(higher VTUNE is a faster ring)")
-        if lo <= last:
-            raise ValueError(f"PARAMS band {b} is not faster than band {b - 1} (band 0 slowest)")
-        last = lo
+        centres.append(lo + hi)
+    if centres[-1] <= centres[0]:
+        # neighbours may cross in a measured table; the list as a whole must run slow to fast
+        raise ValueError("PARAMS bands run fast to slow (band 0 slowest)")
     if not (0 < p["vll_v"] < p["vl_v"] < p["vmid_v"] < p["vh_v"] < p["vhh_v"] < p["vdd_v"]):
         raise ValueError("PARAMS thresholds must run 0 < VLL < VL < VMID < VH < VHH < VDD")
     if p["pfd_delay_s"] >= 0.5 / p["fref_hz"]:

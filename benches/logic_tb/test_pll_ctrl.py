@@ -240,7 +240,7 @@ async def n_change_locked(dut):
     async def watch_m():
         while True:
             await dut.m.value_change
-            edges.append((h.ref_phase_ps(), h.last["state"], h.last["preset"]))
+            edges.append((h.ref_phase_ps(), h.last["state"], h.an.theta, h.an.f))
     cocotb.start_soon(watch_m())
     bad = []
     for n in (30, 20):
@@ -263,6 +263,12 @@ async def n_change_locked(dut):
             bad.append((n, order, ic, ip, h.last["code"], want))
     off = [e for e in edges if e[0] != h.tref_ps // 2]
     assert not off, f"M changed off REF's falling edge: {off}"
+    # while locked, M moves (half a reference period after REF's rise) after FB's rise (theta after
+    # REF's) and the counter's 4 clock edges (CK = f/2: 8/f), and before FB's next rise
+    half = 0.5 / TYPICAL["fref_hz"]
+    late = [e for e in edges if e[1] == S["LOCK"] and not (-half < e[2] and e[2] + 8 / e[3] < half)]
+    locked = [e for e in edges if e[1] == S["LOCK"]]
+    assert len(locked) == 2 and not late, f"M moved inside the counter's reads: {late or edges}"
     assert not bad, f"new N not handled: {bad}"
 
 
