@@ -59,9 +59,7 @@ module pll_ctrl (
 
   // ---- registers
   logic        fll_en, pll_en, relock_en, restart;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [4:0]  n_div;          // bit 0 is 0: the register refuses an odd N
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic [3:0]  n_half;
   logic [9:0]  vref_cycles;
   logic        band_ovr_en, trim_ovr_en, m_ovr_en;
   logic [2:0]  band_ovr;
@@ -71,7 +69,7 @@ module pll_ctrl (
   logic [11:0] count, last_count, target;
   logic [3:0]  m_cur, m_want, code;
 
-  assign m_want = m_ovr_en ? m_ovr : n_div[4:1];   // M = N/2 (N even)
+  assign m_want = m_ovr_en ? m_ovr : n_half;        // M = N/2, or the pump-code override
   assign target = {3'd0, m_cur, 5'd0};              // 32*M edges of CK8 over 128 reference cycles
 
   pll_regs u_regs (
@@ -79,7 +77,7 @@ module pll_ctrl (
     .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
     .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .fll_en(fll_en), .pll_en(pll_en), .relock_en(relock_en), .restart(restart),
-    .n_div(n_div), .vref_cycles(vref_cycles),
+    .n_half(n_half), .vref_cycles(vref_cycles),
     .band_ovr_en(band_ovr_en), .band_ovr(band_ovr),
     .trim_ovr_en(trim_ovr_en), .trim_ovr(trim_ovr),
     .m_ovr_en(m_ovr_en), .m_ovr(m_ovr),

@@ -3,7 +3,8 @@
 //   0x00 CTRL    rw  [0] fll_en (1), [1] pll_en (1), [2] relock_en (0: drift only flags);
 //                    [3] restart, write 1 (reads 0): the sequence starts again from reset
 //   0x04 NDIV    rw  [4:0] N (24). An odd N or one outside 20..30 is refused: PSLVERR, the error
-//                    flag set, N unchanged. M = N/2 is the logic's own decoder.
+//                    flag set, N unchanged. N is even, so the register keeps M = N/2 (the logic's
+//                    own decoder of N) and reads back 2*M.
 //   0x08 VREFCYC rw  [9:0] reference cycles of FAST (50 = 0.2 us, the bias's settling budget)
 //   0x0C OVR     rw  [0] band override on, [6:4] band; [8] trim override on, [15:12] trim code;
 //                    [16] pump-code override on, [23:20] pump code M (10..15, else refused as N is);
@@ -31,7 +32,7 @@ module pll_regs (
   output logic        pll_en,
   output logic        relock_en,
   output logic        restart,
-  output logic [4:0]  n_div,
+  output logic [3:0]  n_half,      // M = N/2
   output logic [9:0]  vref_cycles,
   output logic        band_ovr_en,
   output logic [2:0]  band_ovr,
@@ -82,7 +83,7 @@ module pll_regs (
       pll_en      <= 1'b1;
       relock_en   <= 1'b0;
       restart     <= 1'b0;
-      n_div       <= 5'd24;
+      n_half      <= 4'd12;
       vref_cycles <= 10'd50;
       band_ovr_en <= 1'b0;
       band_ovr    <= '0;
@@ -116,7 +117,7 @@ module pll_regs (
             relock_en <= pwdata[2];
             restart   <= pwdata[3];
           end
-          A_NDIV: n_div       <= n_new;
+          A_NDIV: n_half      <= n_new[4:1];
           A_VREF: vref_cycles <= pwdata[9:0];
           A_OVR: begin
             band_ovr_en <= pwdata[0];
@@ -136,7 +137,7 @@ module pll_regs (
     prdata = '0;
     case (paddr)
       A_CTRL: prdata = {28'd0, 1'b0, relock_en, pll_en, fll_en};
-      A_NDIV: prdata = {27'd0, n_div};
+      A_NDIV: prdata = {27'd0, n_half, 1'b0};
       A_VREF: prdata = {22'd0, vref_cycles};
       A_OVR:  prdata = {8'd0, m_ovr, 3'd0, m_ovr_en, trim_ovr, 3'd0, trim_ovr_en,
                         1'b0, band_ovr, 3'd0, band_ovr_en};
