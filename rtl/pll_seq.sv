@@ -149,7 +149,7 @@ module pll_seq (
           end
           S_BIAS: begin
             if (m_diff && preset) m_cur <= m_want;
-            if (timer >= vref_cycles) begin
+            if (timer + 10'd1 >= vref_cycles) begin   // FAST for vref_cycles cycles
               st <= S_BAND;
             end else begin
               timer <= timer + 1'b1;

@@ -62,7 +62,7 @@ async def reset_sequence(dut):
     order = states_in_order(log)
     assert order == [S["RESET"], S["BIAS"], S["BAND"], S["TRIM"], S["ACQ"], S["LOCK"]], f"states {order}"
     fast = [r["cycle"] for r in log if r["fast"]]
-    assert abs(len(fast) - (VREF_CYCLES + 1)) <= 1, f"FAST held {len(fast)} cycles"
+    assert len(fast) == VREF_CYCLES, f"FAST held {len(fast)} cycles"
     frst_end = next(r["cycle"] for r in log if r["en"] and not r["frst"])
     assert 0 < frst_end - fast[-1] <= 2, "FRST not released with FAST"
     pre = [r for r in log if r["en"] and r["preset"]]
