@@ -6,7 +6,9 @@ issue 7, parts 2 and 5).
   python3 benches/logic.py                 the cocotb cases (benches/logic_tb/test_pll_ctrl.py);
                                            prints `logic_test_NAME = 0|1` for each case (0 passed,
                                            1 failed, so they add up to `failures = K`),
-                                           `tests_run = T` and the cost
+                                           `tests_run = T`, the cost, and the count of
+                                           `verilator --lint-only -Wall` warnings on rtl/*.sv
+                                           (logic_lint_warnings, printed only)
   python3 benches/logic.py lock PARAMS.json [--trace FILE]
                                            the lock time from reset for N = 20, 22, ..., 30
                                            (benches/logic_tb/lock_run.py), for bench model: prints
@@ -23,7 +25,9 @@ import argparse
 import glob
 import json
 import os
+import re
 import resource
+import subprocess
 import sys
 import xml.etree.ElementTree as ET
 
@@ -96,6 +100,20 @@ def log_signoff_inputs():
           "by the logic bench (no analog in the RTL)")
 
 
+def lint():
+    """verilator --lint-only -Wall on rtl/*.sv: the count of its warnings and errors (printed only)."""
+    rtl = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+    try:
+        r = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "pll_ctrl", *rtl],
+                           capture_output=True, text=True, cwd=ROOT)
+    except OSError as e:
+        fail(f"verilator not found ({e})")
+    found = re.findall(r"^%(Warning|Error)", r.stdout + r.stderr, re.M)
+    if r.returncode != 0 and not found:
+        fail(f"verilator lint failed: {r.stderr.strip()[:300]}")
+    return len(found)
+
+
 CASES = ("reset_sequence", "registers_refused_n", "trim_nearest_sweep", "band_search_every_start",
          "band_toggle_r5", "watchdog_dead_ck8", "n_change_locked", "sticky_loss_of_lock",
          "drift_flag")
@@ -103,6 +121,7 @@ CASES = ("reset_sequence", "registers_refused_n", "trim_nearest_sweep", "band_se
 
 def bench_tests():
     log_signoff_inputs()
+    print(f"logic_lint_warnings = {lint()}")
     bdir = work_dir()
     r = runner_for(bdir)
     cases = run_cocotb(r, bdir, "test_pll_ctrl", {}, "tests")
