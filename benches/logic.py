@@ -108,7 +108,7 @@ def lint():
                            capture_output=True, text=True, cwd=ROOT)
     except OSError as e:
         fail(f"verilator not found ({e})")
-    found = re.findall(r"^%(Warning|Error)", r.stdout + r.stderr, re.M)
+    found = re.findall(r"^%(Warning|Error)(?!: Exiting due to)", r.stdout + r.stderr, re.M)
     if r.returncode != 0 and not found:
         fail(f"verilator lint failed: {r.stderr.strip()[:300]}")
     return len(found)
