@@ -115,8 +115,8 @@ def lint():
 
 
 CASES = ("reset_sequence", "registers_refused_n", "trim_nearest_sweep", "band_search_every_start",
-         "band_toggle_r5", "watchdog_dead_ck8", "n_change_locked", "sticky_loss_of_lock",
-         "drift_flag")
+         "band_toggle_r5", "watchdog_dead_ck8", "n_change_locked", "n_change_before_lock",
+         "sticky_loss_of_lock", "drift_flag")
 
 
 def bench_tests():

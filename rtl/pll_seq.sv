@@ -18,7 +18,9 @@
 // counter reads M on its clock's edges 1 to 4 after FB rises (at most 1.6 ns at 2.5 GHz), and
 // applies it at its terminal count. The M pins are driven from a flip-flop on REF's falling edge
 // (pll_ctrl), so they change 2 ns after a REF rise. The sequencer moves M only (a) while locked,
-// when FB rises within a small phase error of REF, so the change lands between the counter's reads;
+// when FB rises within the static phase error of REF (row: 20 ps at most), so the change lands
+// between the counter's reads (it would take FB 0.4 ns late to reach them at 2.5 GHz; the lock
+// detector itself only holds FB within half a period, by UP and DN low half a cycle after REF);
 // or (b) while PRESET has been on for at least a cycle (the pump is off and FB goes nowhere; a
 // counter that read a changing M would count one period of 8..15 and load the new M at its next
 // terminal count). While locked the new M is applied first and PRESET follows a cycle later.
@@ -181,9 +183,14 @@ module pll_seq (
             end
           end
           S_ACQ: begin
-            if (!pll_en)     st <= S_HOLD;
-            else if (m_diff) st <= S_NEWN;    // PRESET first, M in NEWN
-            else if (ld_lock) st <= S_LOCK;
+            if (!pll_en) begin
+              st <= S_HOLD;
+            end else if (m_diff) begin
+              st    <= S_NEWN;                // PRESET first, M in NEWN
+              timer <= '0;
+            end else if (ld_lock) begin
+              st <= S_LOCK;
+            end
             drift_cnt <= '0;
           end
           S_LOCK: begin
@@ -193,7 +200,7 @@ module pll_seq (
             end else if (!pll_en) begin
               st <= S_HOLD;
             end else if (m_diff) begin
-              m_cur   <= m_want;             // FB rose near REF's rise: M lands between reads
+              m_cur   <= m_want;             // FB rose near REF's rise: M lands between reads (above)
               m_moved <= 1'b1;
             end else if (ld_lost) begin
               st      <= S_ACQ;

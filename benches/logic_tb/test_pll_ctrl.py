@@ -273,6 +273,40 @@ async def n_change_locked(dut):
 
 
 @cocotb.test()
+async def n_change_before_lock(dut):
+    """A new N written during trim and during acquisition: M moves only while PRESET has been on
+    for a cycle, the search starts again at the new M, and the loop locks at the new N."""
+    h = Harness(dut, TYPICAL, seed=20)
+    await h.start()
+    edges = []
+
+    async def watch_m():
+        while True:
+            await dut.m.value_change
+            if int(dut.rst_n.value):          # not the reset's own return of M to 12
+                edges.append((h.ref_phase_ps(), h.log[-1]["preset"], h.log[-2]["preset"],
+                              h.last["state"]))
+    cocotb.start_soon(watch_m())
+    bad = []
+    for n, when in ((28, "TRIM"), (22, "ACQ")):
+        await h.reset()
+        assert await h.wait_for(lambda r: r["state"] == S[when], 3000) is not None
+        start = len(h.log)
+        assert await h.write(A_NDIV, n) == 0
+        k = await h.wait_for(lambda r: r["lock"] == 1, 6000)
+        order = states_in_order(h.log[start:])
+        want = nearest_code(TYPICAL, n // 2)
+        dut._log.info("N %d written in %s: states %s, code %d (nearest %d), lock %s", n, when, order,
+                      h.last["code"], want, k)
+        if k is None or h.last["m"] != n // 2 or h.last["code"] != want or S["BAND"] not in order \
+                or S["TRIM"] not in order[order.index(S["BAND"]):]:
+            bad.append((n, when, order, h.last["m"], h.last["code"], k))
+    unsafe = [e for e in edges if e[0] != h.tref_ps // 2 or not (e[1] and e[2])]
+    assert len(edges) == 2 and not unsafe, f"M moved without PRESET on for a cycle: {unsafe or edges}"
+    assert not bad, f"new N before lock not handled: {bad}"
+
+
+@cocotb.test()
 async def sticky_loss_of_lock(dut):
     """A phase hit past half a reference period drops lock; the loss-of-lock flag stays set after
     relock until written with 1."""
