@@ -46,7 +46,9 @@ KEYS = ("fref_hz", "vdd_v", "vmid_v", "vref_settle_s", "kosc_hz_per_v", "fll_bw_
 
 VREF_FILTER_HZ = 100e3     # architecture, Blocks and ports (bias): VREF filtered below 100 kHz
 SETTLED = 0.005            # "settled": within 0.5 % (bias budget)
-SUBSTEPS = 8               # substeps of a reference cycle for the filter and the FLL's lag
+# substeps of a reference cycle for the filter and the FLL's lag: at 16 and 32 the typical
+# PARAMS gave the same lock times; at 8, one 128-cycle window more at N = 28
+SUBSTEPS = 16
 
 
 def check_params(p):
