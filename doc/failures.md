@@ -132,6 +132,44 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
 - **Open:** settling deck 186 ps at ff_hot against 20 (trim residual and FLL drift); 2.5 ps steps
   (4 ps ends in "Timestep too small" at the PFD).
 
+## Third round: control logic, benches osc, pump and model
+
+### control logic (rtl/) and bench logic
+- **Band climbed while CK8 was dead:** in the watchdog case lock was lost, the sequencer went back to
+  acquisition and band tracking stepped to band 7 on WHI before the watchdog fired, which worsens
+  design review P2. Fix: band tracking holds after 8 reference cycles with no CK8 edge.
+- **Stale timer after a new N in acquisition:** going from acquisition to the new-N state kept an old
+  timer, so that state could end before applying M. Fix: the timer restarts on that transition.
+- **Trim took 3.54 us:** a registered count-done handshake made each count a cycle longer (886
+  cycles). Fix: the count is taken on the window's closing edge: 880 cycles (3.52 us, against the
+  3.5 us budget; open by 0.02 us, a band-step restart inside the trim costs 8 cycles).
+- **Lint warning on N's unused bit 0:** fix: the register holds M = N/2 and reads back 2·M.
+- **Bench: the CK8 stand-in never restarted:** it waited on an event of an input written from
+  Python, which Verilator never raised. Fix: it polls every 1 ns.
+- **Bench: the stand-in missed the divider stopping:** it checked D2's limit only at the end of each
+  reference cycle, after the FLL had pulled VTUNE back. Fix: it checks at every sub-step.
+
+### noise decks of bench model
+- **Kicked and unkicked ring copies in one deck:** the operating point failed at tt (the ring's bias
+  node). Fix: the phase shift of each kick is read from the edges' trend of one copy.
+- **Impulse-sensitivity transient at 4 ps steps:** "Timestep too small" at 0.6 ns at tt. Fix: 1.5 ps
+  (0.75 ps gave Gamma_rms 1.154 against 1.135 and the same phase noise within 0.05 dB).
+- **OSC periods alternate (198.6 / 201.2 ps at tt):** D2 loads OSC differently on alternate cycles; a
+  fit with one period left 609 fs of residual. Fix: the fit carries an alternation term (14 fs).
+- **Stage noise with one stage held:** the two other stages amplified their noise into it
+  (7.7 nA/rtHz). Fix: a second stage held too (9.7 pA/rtHz).
+- **Ring operating points at ss_hot, ss_cold and ff_cold** (its bias node): fix: a 1 GOhm shunt,
+  stated in the two decks; its noise is about a millionth of a stage's.
+- **The OTA's noise grid ended at 1 GHz, below f/4,** so no folding was counted. Fix: the grid runs
+  to 100 GHz; the delivery switches are a resistor (136 uV rms on a slice's plate, 245 with a bare Cf).
+- **Device groups matched by prefix** (the transconductor's n1 took n10 too). Fix: exact names.
+- **A 1 fC kick** (20 % of the node's charge swing) shifted the phase by 0.37 rad, out of the linear
+  range. Fix: 0.1 fC.
+- **Open: VREF's and the offset source's noise** are far over their budgets (architecture, Loop
+  budgets): the VREF follower's own noise is flat to about 100 MHz, unfiltered after the follower
+  (its divider resistors are 63 % of it at 10 MHz); Io's reference of 11 uA through 17.8 kOhm sets a
+  thermal floor of about 8.6e-8 /rtHz, with the bias mirror's flicker on top. Row `jitter` stays open.
+
 ## First cut (superseded by the leaves above; kept for its causes)
 
 ### ring
