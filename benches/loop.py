@@ -676,6 +676,9 @@ def loop_decks(code, band, vctrl, vtune, kosc):
         f_osc = pllmeas.frequency(win)
     except ValueError as exc:
         raise BenchError(f"core_40: {exc}") from None
+    if _CMP:   # model against transistors, row model_phase_step (benches/blocks.py)
+        import blocks
+        blocks.phase_step_compare(sys.modules[__name__], _CMP, diff, K_STEP, _CMP["kosc"], _CMP["fll_bw"])
     for k in range(0, n, 4):
         print(f"loop_err_{k:02d}_ps = {err[k] * 1e12:.3f}")
         print(f"loop_err_free_{k:02d}_ps = {err_free[k] * 1e12:.3f}")
@@ -745,6 +748,9 @@ def power_deck(code, centre, vctrl, vtune, band):
     fig("power_f_osc_ghz", f / 1e9, ".4f")
 
 
+_CMP = {}   # block figures for the model's comparison rows (bench loop only)
+
+
 def bench_loop():
     centre = ring_measure(F30 if CORNER == "tt" else F24)
     delays = divider_delays()
@@ -764,6 +770,11 @@ def bench_loop():
     fig("vctrl_lock_fll_v", vc, ".5f")
     fig("vtune_start_input_v", vt, ".5f")
     kosc = (f_hi - f_lo) / (2 * DV_KOSC)
+    # model against transistors (rows model_fll_step, model_phase_step): the block figures the
+    # model needs, measured here, and the FLL's step run (benches/blocks.py)
+    import blocks
+    _CMP.update(blocks.loop_blocks(sys.modules[__name__]), kosc=kosc)
+    _, _CMP["fll_bw"] = blocks.fll_step_compare(sys.modules[__name__], table, code, delays, v, f, kosc)
     code_core, vc_core, f_core = loop_decks(code, band, vc, vt, kosc)
     if CORNER == "tt":
         # N = 30: M = 15 scales the offset current by 15/12 at the same Cf, so the 40-cycle deck's
@@ -836,9 +847,13 @@ def bench_settle():
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "settle"):
-        raise BenchError("usage: loop.py loop|settle")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "settle", "model"):
+        raise BenchError("usage: loop.py loop|settle|model")
     print(f"{sys.argv[1]} bench at {CORNER}, vdd = {VDD}")
+    if sys.argv[1] == "model":
+        import blocks     # bench model: block decks and the sampled model (benches/blocks.py)
+        blocks.bench_model(sys.modules[__name__])
+        return
     bench_loop() if sys.argv[1] == "loop" else bench_settle()
 
 
