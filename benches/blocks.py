@@ -12,7 +12,7 @@ them as figures. Nothing is shared with another bench or run.
   pfd_delay      pfd, REF and FB together for two cycles: REF to UP (the pump's charge starts then)
                  and the reset pulse (UP and DN both high)
   vctrl_ripple   bias, pfd, cp (M = 12) and lf with REF = FB (the loop in lock): VCTRL's component
-                 at fref over the last four of eight cycles, its linear drift removed
+                 at fref over the last four of six cycles, its linear drift removed
   vref_settle    bias from EN with FAST held, as the logic runs it: VREF within 0.5 % of its final
   fll_step       the oscillator block (behavioural ring on the corner's table, the rest transistors)
                  released from reset, VCTRL stepped from VMID - 25 mV to VMID + 25 mV once settled:
@@ -69,8 +69,9 @@ def icp_per_m(lp):
     deck = lp.deck_head("pump current per M: cp fed by the bias, VCTRL at VMID") + lp.SUPPLY + (
         "Ven en 0 {vdd}\nVfast fast 0 {vdd}\n" + _bias_line(lp) +
         "Vup up 0 {vdd}\nVupb upb 0 0\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n" + lp.m_sources(12) +
-        "* I(Vmeas) > 0: current out of the pump into VCTRL (UP)\n"
-        "Vmeas vctrl vmid 0\nXcp up upb dn dnb m3 m2 m1 m0 ibias vctrl vdd 0 cp\n"
+        "* VCTRL held at VMID's level by a source (the bias's VMID follower does not carry a pump's\n"
+        "* current: it moved 50-300 mV); I(Vmeas) > 0: current out of the pump into VCTRL (UP)\n"
+        "Vmeas vctrl 0 {0.35/0.7*vdd}\nXcp up upb dn dnb m3 m2 m1 m0 ibias vctrl vdd 0 cp\n"
         ".control\nset numdgt=12\nlet vd = @vdd[dc]\nset vdv = \"$&vd\"\n")
     for m in M_LIST:
         for k in (3, 2, 1, 0):
@@ -175,13 +176,13 @@ def pfd_delay(lp):
 # VCTRL's ripple in lock
 
 
-RIPPLE_CYCLES = 8
+RIPPLE_CYCLES = 6
 RIPPLE_TMAX = 1e-12      # the pump's pulses last 30 ps: 1 ps, as the pfd deck
 
 
 def vctrl_ripple(lp, m=12):
     """VCTRL's ripple (V) at fref with REF = FB (lock): bias, PFD, pump at M and filter on
-    transistors from their operating point (VCTRL held at VMID there), eight reference cycles;
+    transistors from their operating point (VCTRL held at VMID there), six reference cycles;
     the amplitude of VCTRL's fref component over the last four, its straight-line drift (the
     UP/DN mismatch's net charge) removed. Returns (amplitude, peak to peak)."""
     tref = 1 / FREF
