@@ -16,7 +16,7 @@ them as figures. Nothing is shared with another bench or run.
   vref_settle    bias from EN with FAST held, as the logic runs it: VREF within 0.5 % of its final
   fll_step       the oscillator block (behavioural ring on the corner's table, the rest transistors)
                  released from reset, VCTRL stepped from VMID - 25 mV to VMID + 25 mV once settled:
-                 the frequency's step response (packet-averaged) and its 10-90 % bandwidth
+                 the frequency's step response (over CK8's period) and its 10-90 % bandwidth
   band_edges     the ring (as loaded in the block) at VL and VH in every band: the lock run's bands
   cf_cint        Cf and Cint of one slice at a trim code, from the netlists of f2v and integ (their
                  ratio does not move with cscale)
@@ -40,8 +40,7 @@ import pllmodel as pm  # noqa: E402
 FREF = 250e6
 M_LIST = (10, 12, 15)
 DV_STEP = 0.025          # the FLL step: VCTRL from VMID - 25 mV to VMID + 25 mV (as loop's Kosc pair)
-T_STEP_AT = 22e-9        # the step, after the release from reset at 1 ns (loop's Kosc runs read 20-30 ns)
-T_STEP_STOP = 32e-9
+T_STEP_AT = 22e-9        # the step, 21 ns after the release from reset (loop's Kosc runs read 20-30 ns)
 
 
 def _figs(lp, log, names, deck):
@@ -291,15 +290,23 @@ def cf_cint(lp, code):
 
 def fll_step_run(lp, table, code, delays, name="blk_fll_step"):
     """The oscillator block with the behavioural ring at M = 12 released from reset at VCTRL =
-    VMID - 25 mV, stepped to VMID + 25 mV at T_STEP_AT (20 ps edge). Returns (t, f_avg, record):
-    the ring's frequency averaged over one packet (2/f) on a 25 ps grid from 4 ns before the step,
-    and the VTUNE, VREF and VMID means before the step."""
+    VMID - 25 mV, stepped to VMID + 25 mV at T_STEP_AT (20 ps edge), to loop's FLL_T_STOP. Its twin
+    without the step is loop's Kosc run `fll_lo` (the same deck up to the step: same code, start,
+    converter load, table and time step), which must have run: the step's response is the
+    difference of the two runs' frequencies, each averaged over one packet (2/f) on a 25 ps grid
+    from 4 ns before the step. (Both runs still drift after the release from reset: VMID drops about
+    45 mV as the converter starts and recovers over tens of ns, moving f by about 40 MHz/ns at the
+    step, as much as the step's own rise.) Returns (t, response Hz, record of the levels before
+    the step: VTUNE, VREF, VMID, f, packet period)."""
+    if abs(DV_STEP - lp.DV_KOSC) > 1e-12:
+        raise lp.BenchError("the FLL step must start where loop's Kosc run fll_lo runs")
+    t_stop = lp.FLL_T_STOP
     i_op = 4 * lp.cf_estimate(code) * 0.2 * lp.S * lp.F24 * 1e9 / 8
     t_rel = lp.T_REL
     circuit = lp.SUPPLY + lp.m_sources(12) + lp.trim_sources([(0, code)]) + (
         "Ven en 0 {vdd}\nVfast fast 0 0\nVib ibias 0 {0.3*vdd/0.7}\n"
         f"Vfrst frst 0 pwl(0 {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 20e-12:.4e} 0)\n"
-        f"Vdv vctrl vmid pwl(0 {-DV_STEP:.4f} {T_STEP_AT:.4e} {-DV_STEP:.4f} {T_STEP_AT + 20e-12:.4e} {DV_STEP:.4f})\n"
+        f"Vdv vctrl vmid pwl(0 {-DV_STEP:.5f} {T_STEP_AT:.4e} {-DV_STEP:.5f} {T_STEP_AT + 20e-12:.4e} {DV_STEP:.5f})\n"
         "* the converter's mean current at lock, on VREF at the operating point, handed over to the\n"
         "* converter as the FLL is released (as loop's FLL runs)\n"
         f"Iop vref 0 pwl(0 {i_op:.4e} {t_rel:.4e} {i_op:.4e} {t_rel + 2e-9:.4e} 0)\n"
@@ -307,19 +314,30 @@ def fll_step_run(lp, table, code, delays, name="blk_fll_step"):
         f" vtune vdd 0 osc_block_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e}"
         " phi0=-17\n")
     head = lp.deck_head(f"oscillator block, behavioural ring: FLL step of VCTRL ({name})", table)
-    t, s = lp.start_from_op(name, head, circuit, "", "", {}, T_STEP_STOP, lp.TMAX_FLL * lp.STEP_SCALE,
+    t, s = lp.start_from_op(name, head, circuit, "", "", {}, t_stop, lp.TMAX_FLL * lp.STEP_SCALE,
                             ["v(xosc.xbeh.phi)", "v(vtune)", "v(vref)", "v(vmid)"])
-    phi = s["v(xosc.xbeh.phi)"]
+    tw, sw = lp.wr("fll_lo.txt")
+    phi, phw = s["v(xosc.xbeh.phi)"], sw["v(xosc.xbeh.phi)"]
     pre = (t > T_STEP_AT - 4e-9) & (t < T_STEP_AT)
-    if pre.sum() < 100:
-        raise lp.BenchError(f"{name}: too few points before the step")
+    if pre.sum() < 100 or tw[-1] < t_stop * (1 - 1e-6):
+        raise lp.BenchError(f"{name}: too few points before the step, or the twin fll_lo ends early")
     f_pre = float((np.interp(T_STEP_AT, t, phi) - np.interp(T_STEP_AT - 4e-9, t, phi)) / 4e-9)
     tp = 2 / f_pre                                # one packet
-    grid = np.arange(T_STEP_AT - 4e-9, T_STEP_STOP - tp / 2, 25e-12)
-    f_avg = (np.interp(grid + tp / 2, t, phi) - np.interp(grid - tp / 2, t, phi)) / tp
+    # the frequency is read over one rotation of the four slices (8/f, one CK8 period): the slices'
+    # packets differ (VTUNE ripples about 58 mV pp at tt with CK8's period), so a one-packet mean
+    # still swings about +-20 MHz
+    w = 4 * tp
+    grid = np.arange(T_STEP_AT - 4e-9, t_stop - w / 2, 25e-12)
+
+    def favg(tt, ph):
+        return (np.interp(grid + w / 2, tt, ph) - np.interp(grid - w / 2, tt, ph)) / w
+
+    resp = favg(t, phi) - favg(tw, phw)
+    twin_pre = float(np.max(np.abs(resp[grid < T_STEP_AT - w / 2])))
+    lp.fig(f"{name}_twin_diff_before_mhz", twin_pre / 1e6, ".4f")
     rec = {"vtune": float(np.mean(s["v(vtune)"][pre])), "vref": float(np.mean(s["v(vref)"][pre])),
-           "vmid": float(np.mean(s["v(vmid)"][pre])), "f_pre": f_pre, "tp": tp}
-    return grid, f_avg, rec
+           "vmid": float(np.mean(s["v(vmid)"][pre])), "f_pre": f_pre, "tp": tp, "w": w}
+    return grid, resp, rec
 
 
 def fll_step_measure(lp, table, code, delays):
@@ -331,7 +349,7 @@ def fll_step_measure(lp, table, code, delays):
     except ValueError as exc:
         raise lp.BenchError(f"blk_fll_step: {exc}") from None
     lp.fig("fll_step_f_before_ghz", rec["f_pre"] / 1e9, ".5f")
-    lp.fig("fll_step_f_after_ghz", float(np.mean(f[t > T_STEP_STOP - 3e-9])) / 1e9, ".5f")
+    lp.fig("fll_step_size_mhz", float(np.mean(f[t > t[-1] - 2e-9])) / 1e6, ".4f")
     lp.fig("fll_step_bw_mhz", bw / 1e6, ".4g")
     lp.fig("fll_step_overshoot_pct", ov, ".3f")
     return bw, ov, rec
@@ -342,7 +360,7 @@ def fll_step_compare(lp, table, code, delays, v, f, kosc):
     block figures (Kring at the settled VTUNE from the ring table, Cf and Cint from the netlist at
     this code, Vpk = VREF - VMID as settled before the step, the step's size Kosc * 50 mV from the
     Kosc pair, which are other runs) against this FLL run's response; the largest difference over
-    10 ns from the step, as a share of the measured step, both averaged over one packet."""
+    8 ns from the step, as a share of the measured step, both averaged over one CK8 period (8/f)."""
     t, fm, rec = fll_step_run(lp, table, code, delays, name="cmp_fll_step")
     try:
         kring = lp.ringfit.kring(v, f, rec["vtune"]) * 1e9
@@ -352,12 +370,12 @@ def fll_step_compare(lp, table, code, delays, v, f, kosc):
     vpk = rec["vref"] - rec["vmid"]
     df = kosc * 2 * DV_STEP
     try:
-        fine = np.arange(t[0], t[-1] + rec["tp"], 2e-12)
-        model = pm.fll_step(fine, T_STEP_AT, rec["f_pre"], df, kring, cf, ci, vpk)
-        model = np.interp(t, fine, pm.moving_mean(fine, model, rec["tp"]))
+        fine = np.arange(t[0] - rec["w"], t[-1] + rec["w"], 2e-12)
+        model = pm.fll_step(fine, T_STEP_AT, rec["f_pre"], df, kring, cf, ci, vpk) - rec["f_pre"]
+        model = np.interp(t, fine, pm.moving_mean(fine, model, rec["w"]))
     except ValueError as exc:
         raise lp.BenchError(f"cmp_fll_step model: {exc}") from None
-    step_meas = float(np.mean(fm[t > T_STEP_STOP - 3e-9])) - rec["f_pre"]
+    step_meas = float(np.mean(fm[t > t[-1] - 2e-9]))
     sel = t >= T_STEP_AT
     err = float(np.max(np.abs(model[sel] - fm[sel])) / abs(step_meas) * 100)
     lp.fig("cmp_fll_kring_ghz_per_v", kring / 1e9, ".4f")
@@ -369,8 +387,8 @@ def fll_step_compare(lp, table, code, delays, v, f, kosc):
     lp.fig("cmp_fll_step_meas_mhz", step_meas / 1e6, ".4g")
     for k in range(0, int(sel.sum()), 40):
         i = np.nonzero(sel)[0][k]
-        print(f"cmp_fll_{k // 40:02d}ns_meas_mhz = {(fm[i] - rec['f_pre']) / 1e6:.3f}")
-        print(f"cmp_fll_{k // 40:02d}ns_model_mhz = {(model[i] - rec['f_pre']) / 1e6:.3f}")
+        print(f"cmp_fll_{k // 40:02d}ns_meas_mhz = {fm[i] / 1e6:.3f}")
+        print(f"cmp_fll_{k // 40:02d}ns_model_mhz = {model[i] / 1e6:.3f}")
     lp.fig("fll_step_err_pct", err, ".3f")
     return err, pm.fll_bw_hz(kring, cf, ci, vpk)
 
@@ -486,13 +504,25 @@ def _noise(lp, loop, ctx):
     except ImportError as exc:
         raise lp.BenchError(f"benches/noise.py not importable ({exc}): jitter not measured") from None
     res = noise.measure(lp, ctx)
-    f = np.asarray(res["f_hz"], dtype=float)
-    sel = f <= FREF / 2 * (1 + 1e-9)
-    f = f[sel]
-    osc = {k: np.asarray(v, dtype=float)[sel] for k, v in res["osc"].items()}
     try:
-        sphi = pm.output_phase_noise(loop, f, osc, np.asarray(res["pump_i"], float)[sel],
-                                     np.asarray(res["r_v"], float)[sel])
+        f_in = np.asarray(res["f_hz"], dtype=float)
+        if f_in.ndim != 1 or f_in[0] > 1e4 * (1 + 1e-9) or f_in[-1] < FREF / 2:
+            raise ValueError("noise.measure's grid does not cover 10 kHz..fref/2")
+        # the model's grid, 10 kHz..fref/2, the PSDs interpolated log-log onto it
+        f = np.logspace(4, math.log10(FREF / 2), 400)
+
+        def onto(name, x):
+            x = np.asarray(x, dtype=float)
+            if x.shape != f_in.shape or not np.all(np.isfinite(x)) or np.any(x < 0):
+                raise ValueError(f"noise.measure: {name} is not a non-negative array on its grid")
+            return np.exp(np.interp(np.log(f), np.log(f_in), np.log(np.maximum(x, 1e-300))))
+
+        osc = {k: onto(k, v) for k, v in res["osc"].items()}
+        pump_i, r_v = onto("pump_i", res["pump_i"]), onto("r_v", res["r_v"])
+    except (KeyError, TypeError, ValueError) as exc:
+        raise lp.BenchError(f"jitter: {exc}") from None
+    try:
+        sphi = pm.output_phase_noise(loop, f, osc, pump_i, r_v)
         shares = {k: pm.jitter_rms_s(f, v, ctx["f_osc_hz"]) for k, v in sphi.items()}
     except ValueError as exc:
         raise lp.BenchError(f"jitter: {exc}") from None

@@ -178,20 +178,22 @@ def fll_bw_hz(kring, cf, cint, vpk):
     return _pos("kring", kring) * _pos("cf", cf) * _pos("vpk", vpk) / (2 * _pos("cint", cint)) / TWO_PI
 
 
-def fll_step(t, t_step, f0, df, kring, cf, cint, vpk):
+def fll_step(t, t_step, f0, df, kring, cf, cint, vpk, delay_packets=0):
     """The FLL's frequency after a step of the transconductor's current at t_step that moves the
     settled frequency from f0 to f0 + df (Hz), packet by packet (one packet every Tp = 2/f):
-        f[n+1] = f[n] + Kring (I Tp[n] - Cf Vpk) / Cint,  I = (f0 + df) Cf Vpk / 2 after the step.
-    The first packet after the step carries the gm charge collected since the previous packet,
-    so it sees the new current over the part of Tp after t_step. Returns f at the times t (the
-    value of the packet interval holding t)."""
+        f[n+1] = f[n] + Kring (I Tp[n - d] - Cf Vpk) / Cint,  I = (f0 + df) Cf Vpk / 2 after the step,
+    where the gm charge collected over packet interval n - d is delivered d intervals later
+    (d = delay_packets, from the converter's window sequence). The interval holding t_step carries
+    the new current over its part after t_step. Returns f at the times t (the value of the packet
+    interval holding t)."""
     t = _array("t", t)
     kring, cf, cint, vpk = (_pos(n, x) for n, x in
                             (("kring", kring), ("cf", cf), ("cint", cint), ("vpk", vpk)))
     f0 = _pos("f0", f0)
     df = float(df)
-    if not math.isfinite(df):
-        raise ValueError("df: not finite")
+    d = int(delay_packets)
+    if not math.isfinite(df) or d < 0:
+        raise ValueError("df not finite or delay_packets below 0")
     i_new = (f0 + df) * cf * vpk / 2
     i_old = f0 * cf * vpk / 2
     a = 1 - kring * cf * vpk / (cint * f0)
@@ -200,14 +202,15 @@ def fll_step(t, t_step, f0, df, kring, cf, cint, vpk):
     # packet instants: the last packet at or before t_step, then every Tp of the running frequency
     tp = 2 / f0
     edges, freqs = [t_step - (t_step % tp) if t_step > 0 else t_step], [f0]
+    charges = [cf * vpk] * d            # charge collected in the d intervals before: at balance
     f = f0
     t_end = float(t[-1])
     while edges[-1] < t_end:
         tp = 2 / f
         t0, t1 = edges[-1], edges[-1] + tp
         # the gm charge over this packet interval: old current before t_step, new after
-        q = i_old * max(0.0, min(t1, t_step) - t0) + i_new * max(0.0, t1 - max(t0, t_step))
-        f = f + kring * (q - cf * vpk) / cint
+        charges.append(i_old * max(0.0, min(t1, t_step) - t0) + i_new * max(0.0, t1 - max(t0, t_step)))
+        f = f + kring * (charges.pop(0) - cf * vpk) / cint
         edges.append(t1)
         freqs.append(f)
     edges = np.asarray(edges)
