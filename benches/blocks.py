@@ -145,6 +145,9 @@ def filter_fit(lp):
 # the phase detector
 
 
+PFD_TMAX = 1e-12        # the pfd block deck's step (its half-step check: 0.5 ps moved the reset 0.05 ps)
+
+
 def pfd_delay(lp):
     """REF edge to UP (s) with REF and FB rising together (the pump's charge starts then) and the
     reset pulse (s), second of two cycles; 1 ps steps (the pfd block deck's, half-step checked
@@ -153,7 +156,7 @@ def pfd_delay(lp):
         "Vref ref 0 pulse(0 {vdd} 1n 15p 15p 1.985n 4n)\n"
         "Xpfd ref ref up upb dn dnb vdd 0 pfd\nCu up 0 0.5f\nCub upb 0 0.5f\nCd dn 0 0.5f\nCdb dnb 0 0.5f\n"
         + lp.pfd_nodesets("") + ".option itl1=1000\n"
-        ".control\nop\ntran 1p 9n 0 1p\nlet h = @vdd[dc]/2\n"
+        f".control\nop\ntran {PFD_TMAX * lp.STEP_SCALE:.3e} 9n 0 {PFD_TMAX * lp.STEP_SCALE:.3e}\nlet h = @vdd[dc]/2\n"
         "meas tran tdup trig v(ref) val=$&h td=4.5n rise=1 targ v(up) val=$&h td=4.5n rise=1\n"
         "meas tran tddn trig v(ref) val=$&h td=4.5n rise=1 targ v(dn) val=$&h td=4.5n rise=1\n"
         "let both = (v(up) + v(dn) - abs(v(up) - v(dn)))/2\n"
@@ -223,6 +226,7 @@ def vctrl_ripple(lp, m=12):
 
 VREF_STOP = 600e-9
 VREF_EN_AT = 10e-9
+VREF_TMAX = 0.2e-9      # 3000 points over 600 ns; the settling takes about 250 ns
 
 
 def vref_settle(lp):
@@ -233,7 +237,7 @@ def vref_settle(lp):
     deck = lp.deck_head("VREF's settling from EN, FAST held") + lp.SUPPLY + (
         f"Ven en 0 pwl(0 0 {VREF_EN_AT:.3e} 0 {VREF_EN_AT + 50e-9:.3e} {{vdd}})\nVfast fast 0 {{vdd}}\n"
         + _bias_line(lp) + "Vib ibias 0 {0.37/0.7*vdd}\n"
-        f".control\nset numdgt=12\ntran 0.2n {VREF_STOP:.3e} 0 0.2n\n"
+        f".control\nset numdgt=12\ntran {VREF_TMAX * lp.STEP_SCALE:.3e} {VREF_STOP:.3e} 0 {VREF_TMAX * lp.STEP_SCALE:.3e}\n"
         f"meas tran vfin avg v(vref) from={VREF_STOP - 50e-9:.3e} to={VREF_STOP:.3e}\n"
         "let e = abs(v(vref) - vfin)/vfin\n"
         f"meas tran ts when e=0.005 to={VREF_STOP - 50e-9:.3e} cross=last\n"
@@ -571,11 +575,14 @@ def bench_model(lp):
     lp.fig("ref_spur_dbc", pm.ref_spur_dbc(kosc, vr), ".3f")
 
     # lock from reset, the logic's sequence against the stand-in analog on these figures
-    f_c = res[code][0]
+    # f(VMID) at the searched code: the mean of the Kosc pair (read 20-30 ns after the release;
+    # the search's 12 ns windows read it before the FLL and VMID have settled), moved to code 0
+    f_vmid = 0.5 * (f_lo + f_hi)
+    lp.fig("f_vmid_code_input_ghz", f_vmid / 1e9, ".5f")
     vl, vwc, vh = lp.VL, lp.VWC, lp.VH
     params = {"fref_hz": FREF, "vdd_v": lp.VDD, "vmid_v": lp.VMID, "vref_settle_s": ts_vref,
               "kosc_hz_per_v": kosc, "fll_bw_hz": fll_bw,
-              "f_vmid_code0_m12_hz": f_c * 2 ** (code / lp.TRIM_STEP_OCT),
+              "f_vmid_code0_m12_hz": f_vmid * 2 ** (code / lp.TRIM_STEP_OCT),
               "trim_octave_codes": lp.TRIM_STEP_OCT, "bands": bands, "vl_v": vl, "vh_v": vh,
               "vll_v": 0.25 * lp.S, "vhh_v": 0.55 * lp.S, "icp_per_m_a": icp_m, "r_ohm": r,
               "c1_f": c1, "c2_f": c2, "pfd_delay_s": tpd}
