@@ -153,7 +153,9 @@ def pfd_delay(lp):
     reset pulse (s), second of two cycles; 1 ps steps (the pfd block deck's, half-step checked
     there). Loads 0.5 fF an output (the pfd deck's)."""
     deck = lp.deck_head("PFD: REF to UP and the reset pulse, REF = FB") + lp.SUPPLY + (
-        "Vref ref 0 pulse(0 {vdd} 1n 15p 15p 1.985n 4n)\n"
+        "* REF (= FB) high at the operating point, where the detector's state is the one that\n"
+        "* pfd_nodesets gives (with REF low its operating point fails at ss_cold); rising at 2.5 and 6.5 ns\n"
+        "Vref ref 0 pulse({vdd} 0 0.5n 15p 15p 1.985n 4n)\n"
         "Xpfd ref ref up upb dn dnb vdd 0 pfd\nCu up 0 0.5f\nCub upb 0 0.5f\nCd dn 0 0.5f\nCdb dnb 0 0.5f\n"
         + lp.pfd_nodesets("") + ".option itl1=1000\n"
         f".control\nop\ntran {PFD_TMAX * lp.STEP_SCALE:.3e} 9n 0 {PFD_TMAX * lp.STEP_SCALE:.3e}\nlet h = @vdd[dc]/2\n"
@@ -191,7 +193,8 @@ def vctrl_ripple(lp, m=12):
     t_stop = RIPPLE_CYCLES * tref
     circuit = lp.SUPPLY + lp.m_sources(m) + (
         "Ven en 0 {vdd}\nVfast fast 0 0\nVpre preset 0 0\n" + _bias_line(lp) +
-        f"Vref ref 0 pulse(0 {{vdd}} 1n 15p 15p {tref / 2 - 15e-12:.4e} {tref:.4e})\n"
+        "* REF (= FB) high at the operating point (the detector's state of pfd_nodesets)\n"
+        f"Vref ref 0 pulse({{vdd}} 0 0.5n 15p 15p {tref / 2 - 15e-12:.4e} {tref:.4e})\n"
         "Xpfd ref ref up upb dn dnb vdd 0 pfd\n"
         "Xcp up upb dn dnb m3 m2 m1 m0 ibias vctrl vdd 0 cp\nXlf vctrl vmid preset 0 lf\n")
     op_only = "Vhold vctrl 0 {0.35/0.7*vdd}\n" + lp.pfd_nodesets("")
