@@ -454,8 +454,11 @@ def band_edges(lp):
                                    lp.ring_deck(f"ring: band {b} at VL and VH", (b,), (vl_mv, vh_mv),
                                                 2.0e-9, seeded=seeded))
                 break
-            except lp.BenchError as exc:
-                print(f"# blk_band_b{b}: {exc}")
+            except lp.BenchError:
+                # ngspice's own words stay in the deck's log: signoff reads an error line on the
+                # bench's output as a failed run
+                print(f"# blk_band_b{b}{'_seeded' if seeded else ''}: the deck did not run to its end "
+                      f"(see its log){'' if seeded else '; run again with the inner nodes seeded at VDD/2'}")
         if text is None:
             break
         figs = lp.pllmeas.parse_figures(text)
