@@ -1,0 +1,615 @@
+#!/usr/bin/env python3
+"""Bench `osc`: the oscillator block on transistors, its FLL closed, at one corner (architecture,
+The oscillator block; Sign-off and benches; design review R2, R4, R5, R6, R7, P2; second review
+cases 2 and 4).
+
+A command bench of signoff (`python3 benches/osc.py`). It writes plain ngspice decks from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST into $SIGNOFF_DIR (the deck writers and runners of bench loop,
+imported), runs them one after another on one thread and prints its figures as `name = number`.
+Every figure is simulated in this run at this corner; the codes, bands and start values the bench
+chooses print under names ending `_input`. Every deck prints devices_DECK, cost_DECK_points and
+cost_DECK_cpu_s, and the bench its total as cost_osc_cpu_s. Loops are bounded by counts.
+
+The block is spice/osc_block.spice on transistors: bias, transconductor, converter, integrator,
+window comparator, ring, the three TSPC dividers and the converter's clock buffers; OSC carries the
+output buffer and its 20 fF as in pll_core; IBIAS drives a source at the pump's level; VCTRL is set
+against the block's own VMID. Steps: trap, 2 ps (about 83 a cycle at 6 GHz; 3.3 ps ended in
+"Timestep too small" on these leaves); a transient that still ends so is run once at half the step
+(printed as retry_DECK_tmax_ps).
+
+Steps of the bench
+  1. Ring curves (the ring alone in its block load: D2's clock, the buffer and 20 fF; 63 devices):
+     every band at VTUNE = VLL, VL, window centre, VH, VHH (0.25, 0.30, 0.40, 0.50, 0.55 V at
+     0.70 V, ratiometric), printed as osc_curve_bB_VVV_ghz (VVV in mV at 0.70 V). From them:
+     overlap_min_pct, the least overlap of adjacent bands' whole spans f(VLL)..f(VHH) as a share of
+     the narrower span (row band_overlap); osc_inner_overlap_min_pct, the same over the inner
+     windows f(VL)..f(VH) (design review R5, >= 10 %). Then the ring at the corner's process and
+     supply at the other temperature extreme (-40 C at a hot corner, 125 C at a cold one, both at
+     tt) at VLL and VHH: osc_drift_room_min_pct, least over bands of the room between the inner
+     window's frequencies here and what the band reaches inside VLL..VHH there (oscmeas
+     drift_room_pct; R5, >= 0).
+  2. Band for N = 20, 24, 30 by the logic's rule (step from band 0 while WHI or WLO would be set:
+     the target above f(VH) or below f(VL)), on the ring curves; printed band_nNN_input, and
+     checked on transistors: each block run reads WHI and WLO at VCTRL = VMID, and a run where
+     either is set is run once more in the band the rule then takes.
+  3. Trim search on transistors: N = 24, VCTRL = VMID, three codes stepped in one transient from
+     the operating point (the first held 7 ns, the next 6 ns each, f read over the last 3 ns of
+     each); the converter's law (15 codes an octave) predicts the nearest code from them, and if
+     it lies outside the three a second transient measures it and its neighbours. The code kept
+     is the measured one nearest 6 GHz: trim_code_input. The same code serves N = 20 and 30
+     (ideally the trim is the same code at every N; the residual there shows the offset units'
+     mismatch).
+  4. One transient a N from the operating point at that code: VCTRL = VMID (7 ns; at N = 24 the
+     search's reading at the code serves), VMID - 0.1 V (6 ns; 7 at N = 24, the first segment),
+     VMID + 0.1 V (8 ns), f read over
+     the last 3 ns of each. From them, at N = 20, 24, 30: Kosc = the frequency step over 0.2 V
+     (gain_max_ghz_per_v, gain_min_ghz_per_v over the three N: rows osc_gain_max, osc_gain_min,
+     goal osc_gain_ratio); the trim residual |f(VMID) - N*fref| (R4, <= 2.35 %); the VCTRL that
+     gives N*fref (linear through the three points) and its distance to the window's edge (R4,
+     >= 0); the step response of the packet-averaged frequency (D2's edges, four packets a
+     window) to the 0.2 V step: the 10-90 % rise and the first-order bandwidth 0.35/rise
+     (fll_bw_mhz, least over N) and the overshoot past the settled value in % of the step
+     (fll_overshoot_pct, largest over N). N = 24 runs first: a gain that is not positive there
+     (a swapped sign, design review R6) is printed as the gain figures and the bench stops (exit
+     0), naming the figures it did not measure.
+     f_low_ghz is f at N = 20 with VCTRL at VMID - 0.1 V, f_high_ghz at N = 30 with VMID + 0.1 V:
+     the lowest and highest frequencies the block reaches inside VCTRL's window at the ends of the
+     range, in the bands the rule chose, with VTUNE there printed (osc_f_low_vtune_v,
+     osc_f_high_vtune_v) and its distance to VL..VH (osc_f_low_vtune_margin_mv, ...). The PLL
+     needs f_low <= 5.0 GHz at N = 20 and f_high >= 7.5 GHz at N = 30 inside VCTRL's window.
+  5. Case 4: the band chosen at this corner's temperature kept at the other extreme: the N whose
+     VTUNE lands nearest VLL or VHH there (from the ring's points at that temperature), run at
+     that temperature (.temp) with the band and code of this one, VCTRL VMID - 0.1 then + 0.1 V:
+     osc_case4_fll_bw_mhz (>= 50), osc_case4_overshoot_pct (<= 10), VTUNE at both ends printed.
+  6. Case 2 and P2, one transient with no operating point: every node of the loop (transconductor,
+     converter, integrator, ring, dividers, clock buffers, window comparator) at 0 V, the bias at
+     its own operating point (.ic from a deck of the bias alone: the sequence holds FRST until
+     VREF has settled, and the bias's start from EN takes 192 to 330 ns, its own deck's figure,
+     beyond this bench's budget), supplies on, EN high, FRST high to 2 ns, N = 24 at the band and
+     code above: osc_case2_vtune_margin_mv, VTUNE's distance inside VL..VH over [T2 - 5, T2 - 1] ns,
+     least of its samples (>= 0), with its drift there, and osc_case2_f_err_abs_pct, |f| there
+     against f(VMID) at the same code from the operating-point start (settled: <= 1 %).
+     Then band 7 and VTUNE pulled to VDD for 3 ns (a switch, stimulus only), released: CK8's
+     edges over the next 4 ns are counted (osc_p2_ck8_edges_stalled; 0 means the ring ran above
+     D2's limit and the loop latched); the bench then acts as the logic's watchdog would: band 0,
+     FRST high for 1 ns, release, 12 ns: osc_p2_recovered = 1 when CK8 toggles again and the
+     frequency over the last 4 ns holds within 1 % of that over the 4 ns before, with the settled
+     frequency, VTUNE and WHI printed (WHI high hands over to the logic's band tracking).
+"""
+import math
+import os
+import re
+import resource
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import loop as lp  # noqa: E402
+import oscmeas as om  # noqa: E402
+import pllmeas  # noqa: E402
+
+BenchError = lp.BenchError
+fig = lp.fig
+S, VDD, VMID = lp.S, lp.VDD, lp.VMID
+FREF = 250e6
+NS = (24, 20, 30)                 # N = 24 first: its gain is checked before the rest runs
+DV = 0.1                          # VCTRL's window: VMID +- 0.1 V (architecture, The oscillator block)
+VLL, VL, VWC, VH, VHH = (x * S for x in (0.25, 0.30, 0.40, 0.50, 0.55))
+RING_MV = (250, 300, 400, 500, 550)
+EDGE_MV = (250, 550)
+TMAX = 2e-12 * lp.STEP_SCALE
+READ = 3e-9
+TRIM_AT_RC1 = 10                  # the search's first code at R*C = 1 (an input: loop's search ended 1-4 above its own start of 6)
+RESIDUAL_MAX_PCT = 2.35
+
+
+def corner_temp():
+    temps = re.findall(r"^\s*\.temp\s+(\S+)", open(lp.HEADER).read(), re.M | re.I)
+    if not temps:
+        raise BenchError("no .temp in the corner's header")
+    return float(temps[-1])
+
+
+# --------------------------------------------------------------------------------------------
+# 1. ring curves
+
+
+def ring_points(name, points, temp=None):
+    """{band: (v V, f GHz)} over `points` (mV at 0.70 V), all bands in one deck (each band in a
+    deck of its own if that fails), optionally at another temperature."""
+    def deck(bands, seeded):
+        title = f"ring in its block load, bands {bands[0]}..{bands[-1]}" + (f", at {temp:g} C" if temp is not None else "")
+        text = lp.ring_deck(title, bands, points, 2.5e-9, seeded=seeded)
+        if temp is not None:
+            text = text.replace(f".include {lp.HEADER}\n", f".include {lp.HEADER}\n.temp {temp:g}\n", 1)
+        return text
+
+    try:
+        logs = [lp.run_deck(name, deck(tuple(range(8)), True))]
+    except BenchError as exc:
+        print(f"# {name}: {exc}; each band in a deck of its own")
+        logs = []
+        for b in range(8):
+            try:
+                logs.append(lp.run_deck(f"{name}_b{b}", deck((b,), False)))
+            except BenchError:
+                logs.append(lp.run_deck(f"{name}_b{b}_seeded", deck((b,), True)))
+    figs = {}
+    for log in logs:
+        figs.update(pllmeas.parse_figures(log))
+    out = {}
+    for b in range(8):
+        try:
+            f = np.array([figs[f"f_b{b}_v{mv}"] for mv in points])
+        except KeyError as exc:
+            raise BenchError(f"{name}: no figure {exc}") from None
+        if not np.all(np.isfinite(f)) or np.any(f <= 0):
+            raise BenchError(f"{name}: band {b} has a frequency that is not a number")
+        out[b] = (np.array(points) / 1000 * S, f)
+    return out
+
+
+def ring_figures(here, others):
+    for b, (v, f) in here.items():
+        for mv, fg in zip(RING_MV, f):
+            fig(f"osc_curve_b{b}_{mv:03d}_ghz", fg, ".4f")
+    whole, inner = [], []
+    for b in range(7):
+        (_, fa), (_, fb) = here[b], here[b + 1]
+        whole.append(om.interval_overlap_pct((fa[0], fa[4]), (fb[0], fb[4])))
+        inner.append(om.interval_overlap_pct((fa[1], fa[3]), (fb[1], fb[3])))
+        fig(f"osc_overlap_b{b}_b{b + 1}_pct", whole[-1], ".2f")
+        fig(f"osc_inner_overlap_b{b}_b{b + 1}_pct", inner[-1], ".2f")
+    fig("overlap_min_pct", min(whole), ".2f")
+    fig("osc_inner_overlap_min_pct", min(inner), ".2f")
+    rooms = []
+    for temp, curves in others.items():
+        for b in range(8):
+            f = here[b][1]
+            g = curves[b][1]
+            for mv, gg in zip(EDGE_MV, g):
+                fig(f"osc_curve_t{temp:+.0f}_b{b}_{mv:03d}_ghz".replace("+", "p").replace("-", "m"), gg, ".4f")
+            r = om.drift_room_pct((f[1], f[3]), (g[0], g[1]))
+            rooms.append(r)
+            fig(f"osc_drift_room_t{temp:+.0f}_b{b}_pct".replace("+", "p").replace("-", "m"), r, ".2f")
+    fig("osc_drift_room_min_pct", min(rooms), ".2f")
+    fig("ring_f_min_vl_ghz", here[0][1][1], ".4f")
+    fig("ring_f_max_vh_ghz", here[7][1][3], ".4f")
+
+
+# --------------------------------------------------------------------------------------------
+# the oscillator block on transistors
+
+
+def block_circuit(m, code, band, vctrl_pwl, f_guess, extra=""):
+    """The block at M with the trim code and band given (band: an int, or PWL texts for B2..B0),
+    VCTRL = VMID + vctrl_pwl (a source's value text), EN on, FAST off, IBIAS into a source at the
+    pump's level, OSC loaded as in pll_core. The converter's mean current at f_guess sits on VREF
+    at the operating point and is handed over to the converter in 2 ns (as bench loop's FLL deck)."""
+    i_op = 4 * lp.cf_estimate(code) * 0.2 * S * f_guess / 8
+    bands = lp.band_sources(band) if isinstance(band, int) else band
+    return (lp.SUPPLY + lp.m_sources(m) + lp.trim_sources([(0, code)]) + bands +
+            "Ven en 0 {vdd}\nVib ibias 0 {0.3*vdd/0.7}\n"
+            f"Vdv vctrl vmid {vctrl_pwl}\n"
+            f"Iop vref 0 pwl(0 {i_op:.4e} 0.1n {i_op:.4e} 2.1n 0)\n"
+            f"Xosc vctrl m3 m2 m1 m0 {lp.TPINS} b2 b1 b0 frst en fast osc q2 ck8 whi wlo wout ibias vref"
+            " vmid vtune vdd 0 osc_block\nXbo osc out vdd 0 buf\nCo out 0 20f\n" + extra)
+
+
+# The ring's start: at the operating point R1 is held low and R2 high (the ring then has a DC point;
+# without a hold its operating point fails at VCTRL), so at release R1 is out of step and the ring
+# runs from its first stage delay on.
+RING_HOLD = "Vhold_r1 xosc.xring.r1 0 0\nVhold_r2 xosc.xring.r2 0 {vdd}\n"
+
+SAVE = ["v(osc)", "v(q2)", "v(ck8)", "v(vtune)", "v(whi)", "v(wlo)", "v(vref)"]
+
+
+def start_from_op(name, head, circuit, op_only, tran_only, t_stop, save):
+    """Bench loop's start from the operating point (op, then .ic node by node, uic), with one
+    change: nodes that a source of `circuit` sets (VDD, the codes, VCTRL) keep their .ic at the
+    operating point's value. Under uic a node without .ic starts its capacitors from 0 V: with VDD
+    left out, the ring's bias node VP (a capacitor to VDD) started at 1.05 V and the ring 1.7 ns
+    late (tt). Nodes of the holds and sources that differ between op and transient (`op_only`,
+    `tran_only`) are left to their sources. A transient that ends in "Timestep too small" is run
+    once more at half the step (printed)."""
+    log = lp.run_deck(f"{name}_op", head + circuit + op_only + lp.OP_SHUNT +
+                      ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
+    nodes = {n: v for n, v in pllmeas.parse_figures(log).items() if not n.endswith("#branch")}
+    if len(nodes) < 10 or "vdd" not in nodes:
+        raise BenchError(f"{name}_op: node voltages missing from the log")
+    for line in tran_only.splitlines():
+        tok = line.split()
+        if len(tok) >= 3 and tok[0][0] in "vV":
+            nodes.pop(tok[1].lower(), None)
+    ics = "".join(f".ic v({n})={v:.12g}\n" for n, v in sorted(nodes.items()))
+    tmax = TMAX
+    for attempt in range(2):
+        try:
+            lp.run_deck(name, head + circuit + tran_only + ics +
+                        f".tran {tmax:.3e} {t_stop:.6e} 0 {tmax:.3e} uic\n"
+                        ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
+                        f"wrdata {name}.txt {' '.join(save)}\n.endc\n.end\n")
+            break
+        except BenchError as exc:
+            if attempt or "timestep too small" not in str(exc).lower():
+                raise
+            print(f"# {name}: {exc}; run again at half the step")
+            tmax /= 2
+            fig(f"retry_{name}_tmax_ps", tmax * 1e12, ".3f")
+    return lp.wr(f"{name}.txt")
+
+
+def block_run(name, m, code, band, segs, vtune0, f_guess, temp=None):
+    """The block from its operating point (VTUNE held at vtune0, FRST high, OSC held low: the
+    ring's kick), released at 0; VCTRL = VMID + dv over segments segs = [(dv, duration), ...]
+    (20 ps between). Returns (t, signals, segment ends)."""
+    pts, t, ends = [], 0.0, []
+    for i, (dv, dur) in enumerate(segs):
+        pts.append(f"{t + (20e-12 if i else 0):.5e} {dv:.4f}")
+        t += dur
+        ends.append(t)
+        pts.append(f"{t:.5e} {dv:.4f}")
+    circuit = block_circuit(m, code, band, f"pwl({' '.join(pts)})", f_guess)
+    head = lp.deck_head(f"oscillator block on transistors: {name}")
+    if temp is not None:
+        head = head.replace(f".include {lp.HEADER}\n", f".include {lp.HEADER}\n.temp {temp:g}\n", 1)
+    op_only = f"Vfrst frst 0 {{vdd}}\nVfast fast 0 0\nVhold_vtune vtune 0 {vtune0:.5f}\n" + RING_HOLD
+    tran_only = "Vfrst frst 0 0\nVfast fast 0 0\n"
+    t, s = start_from_op(name, head, circuit, op_only, tran_only, ends[-1], SAVE)
+    return t, s, ends
+
+
+def edges(t, s, node):
+    return pllmeas.rising_edges(t, s[f"v({node})"], VDD / 2)
+
+
+def read_window(name, t, s, t1, osc_e=None):
+    """f (Hz), VTUNE (V), WHI, WLO over [t1 - READ, t1]."""
+    if osc_e is None:
+        osc_e = edges(t, s, "osc")
+    t1 = min(t1, float(t[-1]))
+    try:
+        f = om.window_frequency(osc_e, t1 - READ, t1)
+        vt, _ = pllmeas.window_mean_drift(t, s["v(vtune)"], t1 - READ, t1)
+    except ValueError as exc:
+        raise BenchError(f"{name}: {exc}") from None
+    whi = float(np.interp(t1, t, s["v(whi)"])) > VDD / 2
+    wlo = float(np.interp(t1, t, s["v(wlo)"])) > VDD / 2
+    return f, vt, whi, wlo
+
+
+def step_figures(name, t, s, t_step, t_end, f_before, f_after, expect_sign=1):
+    q2 = edges(t, s, "q2")
+    try:
+        tp, fp = om.packet_frequency(q2[(q2 > t_step - 2e-9) & (q2 <= t_end)])
+        return om.step_response(tp, fp, t_step, f_before, f_after, expect_sign)
+    except ValueError as exc:
+        raise BenchError(f"{name}: {exc}") from None
+
+
+# --------------------------------------------------------------------------------------------
+# 3. trim search
+
+
+def search(name, band, codes, vtune0, first=7e-9, nxt=6e-9):
+    """Codes stepped in one transient at N = 24, VCTRL = VMID: {code: (f, vtune, whi, wlo)}."""
+    sched, t, ends = [], 0.0, []
+    for i, c in enumerate(codes):
+        sched.append((t, c))
+        t += first if i == 0 else nxt
+        ends.append(t)
+    circuit = block_circuit(12, codes[0], band, "0", 24 * FREF).replace(
+        lp.trim_sources([(0, codes[0])]), lp.trim_sources(sched))
+    head = lp.deck_head(f"oscillator block on transistors: trim search {name}")
+    op_only = f"Vfrst frst 0 {{vdd}}\nVfast fast 0 0\nVhold_vtune vtune 0 {vtune0:.5f}\n" + RING_HOLD
+    tt, s = start_from_op(name, head, circuit, op_only, "Vfrst frst 0 0\nVfast fast 0 0\n", ends[-1], SAVE)
+    osc_e = edges(tt, s, "osc")
+    out = {}
+    for c, te in zip(codes, ends):
+        out[c] = read_window(f"{name} code {c}", tt, s, te, osc_e)
+        fig(f"search_{name}_f_c{c}_ghz", out[c][0] / 1e9, ".5f")
+        fig(f"search_{name}_vtune_c{c}_v", out[c][1], ".4f")
+    return out
+
+
+def trim(band, vtune0):
+    rc = lp.RSCALE * lp.CSCALE
+    c0 = int(min(14, max(1, TRIM_AT_RC1 - round(15 * math.log2(rc)))))
+    fig("trim_code_start_input", c0, "d")
+    res = search("search1", band, [c0 - 1, c0, c0 + 1], vtune0)
+    target = 24 * FREF
+    try:
+        pred = om.predicted_code({c: r[0] for c, r in res.items()}, target)
+    except ValueError as exc:
+        raise BenchError(f"trim search: {exc}") from None
+    more = [c for c in (pred - 1, pred, pred + 1) if 0 <= c <= 15 and c not in res]
+    if pred not in res and more:
+        res.update(search("search2", band, more, res[c0][1]))
+    code = om.nearest_code({c: r[0] for c, r in res.items()}, target)
+    fig("trim_code_predicted", pred, "d")
+    fig("trim_code_input", code, "d")
+    return code, res[code]
+
+
+# --------------------------------------------------------------------------------------------
+# 4. gain, residual, VCTRL margin and step response at N
+
+
+def n_run(n, code, band, curves, at_vmid=None, temp=None, tag=None):
+    """One transient at N: returns a dict of the figures' raw values."""
+    tag = tag or f"n{n}"
+    target = n * FREF
+    segs = ([] if at_vmid else [(0.0, 7e-9)]) + [(-DV, 6e-9 if not at_vmid else 7e-9), (DV, 8e-9)]
+    v, f = curves[band]
+    f0 = target * (1 - 0.05 if at_vmid else 1)
+    vt0 = om.vtune_for(v, f, f0 / 1e9)
+    fig(f"osc_{tag}_vtune_start_input_v", vt0, ".4f")
+    t, s, ends = block_run(f"osc_{tag}", n // 2, code, band, segs, vt0, target, temp)
+    osc_e = edges(t, s, "osc")
+    reads = [read_window(f"osc_{tag}", t, s, te, osc_e) for te in ends]
+    if at_vmid:
+        mid, lo, hi = at_vmid, reads[0], reads[1]
+    else:
+        mid, lo, hi = reads
+    out = {"mid": mid, "lo": lo, "hi": hi, "target": target}
+    for key, r in (("vmid", mid), ("lo", lo), ("hi", hi)):
+        fig(f"osc_{tag}_f_{key}_ghz", r[0] / 1e9, ".5f")
+        fig(f"osc_{tag}_vtune_{key}_v", r[1], ".4f")
+        fig(f"osc_{tag}_whi_{key}", int(r[2]), "d")
+        fig(f"osc_{tag}_wlo_{key}", int(r[3]), "d")
+    k = om.kosc(VMID - DV, lo[0], VMID + DV, hi[0])
+    out["kosc"] = k
+    fig(f"osc_{tag}_kosc_ghz_per_v", k / 1e9, ".4f")
+    if k > 0:
+        rise, bw, ovs = step_figures(f"osc_{tag}", t, s, ends[-2], ends[-1], lo[0], hi[0])
+        out.update(rise=rise, bw=bw, ovs=ovs)
+        fig(f"osc_{tag}_step_rise_10_90_ns", rise * 1e9, ".3f")
+        fig(f"osc_{tag}_fll_bw_mhz", bw / 1e6, ".2f")
+        fig(f"osc_{tag}_fll_overshoot_pct", ovs, ".2f")
+    return out
+
+
+def redo_band(n, band, r, curves):
+    """The logic's rule on the transistor run's WHI/WLO at VMID: the band to run again in, or None."""
+    _, _, whi, wlo = r["mid"]
+    if whi and band < 7:
+        return band + 1
+    if wlo and band > 0:
+        return band - 1
+    return None
+
+
+# --------------------------------------------------------------------------------------------
+# 6. case 2 (start from FRST, no initial conditions) and P2 (ring above D2's limit)
+
+
+T2 = 16e-9           # case 2's window
+P2_FORCE = 3e-9
+P2_STALL = 4e-9
+P2_SETTLE = 12e-9
+BIAS_PORTS = {"en": "en", "fast": "fast", "ibias": "ibias", "ibgm": "xosc.ibgm", "vref": "vref",
+              "vmid": "vmid", "vh": "xosc.vh", "vl": "xosc.vl", "vhh": "xosc.vhh", "vll": "xosc.vll"}
+
+
+def bias_ics():
+    """.ic lines that put the block's bias at its own operating point (EN high, FAST low, IBIAS
+    and IBGM into sources at their receivers' levels, no load on VREF): the sequence holds FRST
+    until VREF has settled (architecture, Sequence), and the bias's own start from EN, 192 to
+    330 ns, is the bias deck's figure, beyond this bench's budget on the transistor block."""
+    log = lp.run_deck("bias_op", lp.deck_head("bias at its operating point, for case 2's start") + lp.SUPPLY +
+                      "Ven en 0 {vdd}\nVfast fast 0 0\nVib ibias 0 {0.3*vdd/0.7}\nVig ibgm 0 {0.47*vdd/0.7}\n"
+                      "X1 en fast ibias ibgm vref vmid vh vl vhh vll vdd 0 bias\n" + lp.OP_SHUNT +
+                      ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
+    figs = pllmeas.parse_figures(log)
+    lines = []
+    for n, v in sorted(figs.items()):
+        if n.endswith("#branch"):
+            continue
+        if n.startswith("x1."):
+            lines.append(f".ic v(xosc.xbias.{n[3:]})={v:.12g}")
+        elif n in BIAS_PORTS and n not in ("en", "fast", "ibias"):
+            lines.append(f".ic v({BIAS_PORTS[n]})={v:.12g}")
+    if len(lines) < 10 or not any("v(vref)" in l for l in lines):
+        raise BenchError("bias_op: node voltages missing from the log")
+    return "\n".join(lines) + "\n"
+
+
+def case2_p2(code, band, f_trim):
+    t_rel = 2e-9
+    tf0, tf1 = T2, T2 + P2_FORCE
+    ts1 = tf1 + 1e-9 + P2_STALL                  # watchdog acts here
+    tr = ts1 + 1e-9                              # FRST released
+    t_end = tr + P2_SETTLE
+
+    def bpwl(k, b_first):
+        lvl0 = "{vdd}" if (b_first >> k) & 1 else "0"
+        lvl7 = "{vdd}"
+        return (f"Vb{k} b{k} 0 pwl(0 {lvl0} {tf0:.4e} {lvl0} {tf0 + 20e-12:.4e} {lvl7} "
+                f"{ts1:.4e} {lvl7} {ts1 + 20e-12:.4e} 0)\n")
+    bands = "".join(bpwl(k, band) for k in (2, 1, 0))
+    extra = (f"Vfrst frst 0 pwl(0 {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 20e-12:.4e} 0 {ts1:.4e} 0 "
+             f"{ts1 + 20e-12:.4e} {{vdd}} {tr:.4e} {{vdd}} {tr + 20e-12:.4e} 0)\n"
+             "Vfast fast 0 0\n"
+             "* stimulus only: a switch pulls VTUNE to VDD while P2's start is forced\n"
+             f"Vfc fctl 0 pwl(0 0 {tf0:.4e} 0 {tf0 + 20e-12:.4e} 1 {tf1:.4e} 1 {tf1 + 20e-12:.4e} 0)\n"
+             "Sforce vtune vdd fctl 0 swforce\n.model swforce sw vt=0.5 vh=0 ron=50 roff=1e12\n")
+    circuit = block_circuit(12, code, bands, "0", 24 * FREF, extra)
+    circuit = re.sub(r"^Iop .*\n", "", circuit, flags=re.M)
+    text = (lp.deck_head("oscillator block on transistors: case 2 (start from FRST, no initial "
+                         "conditions but the bias's) and P2 (a start with the ring above D2's limit)") + circuit +
+            "* the bias at its operating point; every other node of the block starts at 0 V\n" + bias_ics() +
+            f".tran {TMAX:.3e} {t_end:.6e} 0 {TMAX:.3e} uic\n"
+            ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
+            f"wrdata osc_case2_p2.txt {' '.join(SAVE)}\n.endc\n.end\n")
+    lp.run_deck("osc_case2_p2", text)
+    t, s = lp.wr("osc_case2_p2.txt")
+    osc_e, ck8 = edges(t, s, "osc"), edges(t, s, "ck8")
+    f2, vt2, _, _ = read_window("case 2", t, s, T2 - 1e-9)
+    try:
+        _, vdrift = pllmeas.window_mean_drift(t, s["v(vtune)"], T2 - 5e-9, T2 - 1e-9)
+    except ValueError as exc:
+        raise BenchError(f"case 2: {exc}") from None
+    sel = (t > T2 - 5e-9) & (t < T2 - 1e-9)
+    vmin, vmax = float(np.min(s["v(vtune)"][sel])), float(np.max(s["v(vtune)"][sel]))
+    fig("osc_case2_f_ghz", f2 / 1e9, ".5f")
+    fig("osc_case2_vtune_v", vt2, ".4f")
+    fig("osc_case2_vtune_drift_mv", vdrift * 1e3, ".3f")
+    fig("osc_case2_vtune_margin_mv", min(vmin - VL, VH - vmax) * 1e3, ".2f")
+    # settled: f against the same block's f(VMID) at this code from the operating-point start
+    fig("osc_case2_f_err_abs_pct", abs(f2 / f_trim - 1) * 100, ".3f")
+    # P2
+    try:
+        f_forced = om.window_frequency(osc_e, tf0 + 1e-9, tf1, min_cycles=4)
+    except ValueError:
+        f_forced = float("nan")
+    fig("osc_p2_f_forced_ghz", f_forced / 1e9, ".4f")
+    n_stall = int(np.sum((ck8 > tf1 + 1e-9) & (ck8 <= ts1)))
+    fig("osc_p2_ck8_edges_stalled", n_stall, "d")
+    fig("osc_p2_vtune_stalled_v", float(np.interp(ts1, t, s["v(vtune)"])), ".4f")
+    n_after = int(np.sum(ck8 > t_end - 8e-9))
+    fig("osc_p2_ck8_edges_last_8ns", n_after, "d")
+    try:
+        fa = om.window_frequency(osc_e, t_end - 8e-9, t_end - 4e-9)
+        fb = om.window_frequency(osc_e, t_end - 4e-9, t_end)
+        ok = n_after >= 4 and abs(fb / fa - 1) <= 0.01
+    except ValueError:
+        fa = fb = float("nan")
+        ok = False
+    fig("osc_p2_f_settled_ghz", fb / 1e9, ".4f")
+    fig("osc_p2_f_settled_before_ghz", fa / 1e9, ".4f")
+    fig("osc_p2_vtune_settled_v", float(np.mean(s["v(vtune)"][t > t_end - 4e-9])), ".4f")
+    fig("osc_p2_whi_settled", int(float(s["v(whi)"][-1]) > VDD / 2), "d")
+    fig("osc_p2_recovered", int(ok), "d")
+
+
+# --------------------------------------------------------------------------------------------
+
+
+def main():
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    temp = corner_temp()
+    print(f"osc bench at {lp.CORNER}, vdd = {VDD}, temp = {temp:g}")
+    others = [-40.0, 125.0] if -40 < temp < 125 else ([-40.0] if temp >= 125 else [125.0])
+    here = ring_points("ring_curves", RING_MV)
+    other = {T: ring_points(f"ring_t{'m' if T < 0 else 'p'}{abs(T):.0f}", EDGE_MV, T) for T in others}
+    try:
+        ring_figures(here, other)
+    except ValueError as exc:
+        raise BenchError(f"ring curves: {exc}") from None
+
+    bands = {}
+    for n in NS:
+        try:
+            bands[n], steps = om.band_by_rule(here, n * FREF / 1e9, VL, VH)
+        except ValueError as exc:
+            raise BenchError(f"band rule at N = {n}: {exc}") from None
+        fig(f"band_n{n}_ring_rule_steps", steps, "d")
+
+    v24, f24 = here[bands[24]]
+    code, mid24 = trim(bands[24], om.vtune_for(v24, f24, 6.0))
+    f_trim24 = mid24[0]
+    # WHI or WLO set at VMID at the kept code (the transistor block, not the ring's curves): the
+    # logic steps the band; f(VMID) is the converter's and holds, so N = 24 then runs at VMID too
+    nb = bands[24] + 1 if mid24[2] and bands[24] < 7 else (bands[24] - 1 if mid24[3] and bands[24] > 0 else None)
+    if nb is not None:
+        print(f"# N = 24: WHI/WLO set at VMID in band {bands[24]} at the kept code; band {nb}")
+        fig("band_n24_search_input", bands[24], "d")
+        bands[24] = nb
+        mid24 = None
+
+    res = {}
+    for n in NS:
+        fig(f"band_n{n}_input", bands[n], "d")
+        r = n_run(n, code, bands[n], here, at_vmid=mid24 if n == 24 else None)
+        nb = redo_band(n, bands[n], r, here) if not (n == 24 and mid24) else None
+        if nb is not None:
+            print(f"# N = {n}: WHI/WLO set at VMID in band {bands[n]}; run again in band {nb}")
+            bands[n] = nb
+            fig(f"band_n{n}_input_second", nb, "d")
+            r = n_run(n, code, nb, here, tag=f"n{n}_b{nb}")
+        res[n] = r
+        if n == 24 and not r["kosc"] > 0:
+            k = r["kosc"] / 1e9
+            fig("gain_max_ghz_per_v", k, ".4f")
+            fig("gain_min_ghz_per_v", k, ".4f")
+            print("# the block's gain at N = 24 is not positive (f falls as VCTRL rises: design review R6):"
+                  " the bench stops here; not measured: N = 20 and 30, f_low_ghz, f_high_ghz, fll_bw_mhz,"
+                  " fll_overshoot_pct, the trim residual and VCTRL margin rows, case 4, case 2 and P2")
+            fig("cost_osc_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0, ".1f")
+            return
+
+    gains = [res[n]["kosc"] / 1e9 for n in NS]
+    fig("gain_max_ghz_per_v", max(gains), ".4f")
+    fig("gain_min_ghz_per_v", min(gains), ".4f")
+    fig("fll_bw_mhz", min(res[n].get("bw", 0.0) for n in NS) / 1e6, ".2f")
+    fig("fll_overshoot_pct", max(res[n].get("ovs", float("inf")) for n in NS), ".2f")
+    resid, margin = [], []
+    for n in NS:
+        r = res[n]
+        rp = om.residual_pct(r["mid"][0], r["target"])
+        try:
+            vc = om.lock_vctrl([VMID - DV, VMID, VMID + DV], [r["lo"][0], r["mid"][0], r["hi"][0]], r["target"])
+        except ValueError as exc:
+            raise BenchError(f"N = {n}: {exc}") from None
+        mg = om.window_margin(vc, VMID - DV, VMID + DV)
+        resid.append(rp)
+        margin.append(mg)
+        fig(f"osc_n{n}_trim_residual_pct", rp, ".3f")
+        fig(f"osc_n{n}_vctrl_lock_v", vc, ".5f")
+        fig(f"osc_n{n}_vctrl_margin_mv", mg * 1e3, ".2f")
+    fig("osc_trim_residual_max_pct", max(resid), ".3f")
+    fig("osc_vctrl_margin_min_mv", min(margin) * 1e3, ".2f")
+    lo, hi = res[20]["lo"], res[30]["hi"]
+    fig("f_low_ghz", lo[0] / 1e9, ".4f")
+    fig("f_high_ghz", hi[0] / 1e9, ".4f")
+    fig("osc_f_low_vtune_v", lo[1], ".4f")
+    fig("osc_f_high_vtune_v", hi[1], ".4f")
+    fig("osc_f_low_vtune_margin_mv", om.window_margin(lo[1], VL, VH) * 1e3, ".2f")
+    fig("osc_f_high_vtune_margin_mv", om.window_margin(hi[1], VL, VH) * 1e3, ".2f")
+
+    # 5. case 4: band kept across temperature; the N whose VTUNE lands nearest VLL or VHH there
+    best = None
+    for T, curves in other.items():
+        for n in NS:
+            v, g = curves[bands[n]]
+            if not g[1] > g[0]:
+                raise BenchError(f"ring at {T:g} C, band {bands[n]}: f(VHH) not above f(VLL)")
+            vt = VLL + (n * FREF / 1e9 - g[0]) * (VHH - VLL) / (g[1] - g[0])   # linear between the two points
+            d = min(vt - VLL, VHH - vt)
+            if best is None or d < best[0]:
+                best = (d, T, n, vt)
+    _, T4, n4, vt4 = best
+    fig("osc_case4_temp_input_c", T4, ".0f")
+    fig("osc_case4_n_input", n4, "d")
+    fig("osc_case4_band_input", bands[n4], "d")
+    # the start: VTUNE where the ring's two points at that temperature put N*fref, held inside VLL..VHH
+    v4s = min(VHH, max(VLL, vt4))
+    fig("osc_case4_vtune_start_input_v", v4s, ".4f")
+    t, s, ends = block_run("osc_case4", n4 // 2, code, bands[n4], [(-DV, 7e-9), (DV, 8e-9)], v4s,
+                           n4 * FREF, T4)
+    osc_e = edges(t, s, "osc")
+    lo4 = read_window("case 4", t, s, ends[0], osc_e)
+    hi4 = read_window("case 4", t, s, ends[1], osc_e)
+    for key, r in (("lo", lo4), ("hi", hi4)):
+        fig(f"osc_case4_f_{key}_ghz", r[0] / 1e9, ".5f")
+        fig(f"osc_case4_vtune_{key}_v", r[1], ".4f")
+    fig("osc_case4_kosc_ghz_per_v", om.kosc(VMID - DV, lo4[0], VMID + DV, hi4[0]) / 1e9, ".4f")
+    rise, bw, ovs = step_figures("case 4", t, s, ends[0], ends[1], lo4[0], hi4[0])
+    fig("osc_case4_step_rise_10_90_ns", rise * 1e9, ".3f")
+    fig("osc_case4_fll_bw_mhz", bw / 1e6, ".2f")
+    fig("osc_case4_overshoot_pct", ovs, ".2f")
+
+    # 6. case 2 and P2
+    case2_p2(code, bands[24], f_trim24)
+    fig("cost_osc_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0, ".1f")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as exc:
+        print(f"osc bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
