@@ -19,8 +19,8 @@ against the block's own VMID. Steps: trap, 2 ps (about 83 a cycle at 6 GHz; 3.3 
 
 Steps of the bench
   1. Ring curves (the ring alone in its block load: D2's clock, the buffer and 20 fF; 63 devices):
-     every band at VTUNE = VLL, VL, window centre, VH, VHH (0.25, 0.30, 0.40, 0.50, 0.55 V at
-     0.70 V, ratiometric), printed as osc_curve_bB_VVV_ghz (VVV in mV at 0.70 V). From them:
+     every band at VTUNE = VLL, VL, VH, VHH (0.25, 0.30, 0.50, 0.55 V at 0.70 V, ratiometric;
+     3.5 ns a point at 1.5 ps, six periods read after the kick), printed as osc_curve_bB_VVV_ghz (VVV in mV at 0.70 V). From them:
      overlap_min_pct, the least overlap of adjacent bands' whole spans f(VLL)..f(VHH) as a share of
      the narrower span (row band_overlap); osc_inner_overlap_min_pct, the same over the inner
      windows f(VL)..f(VH) (design review R5, >= 10 %). Then the ring at the corner's process and
@@ -99,7 +99,8 @@ FREF = 250e6
 NS = (24, 20, 30)                 # N = 24 first: its gain is checked before the rest runs
 DV = 0.1                          # VCTRL's window: VMID +- 0.1 V (architecture, The oscillator block)
 VLL, VL, VWC, VH, VHH = (x * S for x in (0.25, 0.30, 0.40, 0.50, 0.55))
-RING_MV = (250, 300, 400, 500, 550)
+RING_MV = (250, 300, 500, 550)        # VLL, VL, VH, VHH at 0.70 V
+RING_TSTOP = 3.5e-9                   # six periods after the kick down to 2 GHz (band 0 at VLL, ss, -40 C: 2.22 GHz)
 EDGE_MV = (250, 550)
 TMAX = 2e-12 * lp.STEP_SCALE
 READ = 3e-9
@@ -124,7 +125,7 @@ def ring_points(name, points, temp=None):
     a deck of its own; optionally at another temperature."""
     def deck(bands, seeded):
         title = f"ring in its block load, bands {bands[0]}..{bands[-1]}" + (f", at {temp:g} C" if temp is not None else "")
-        text = lp.ring_deck(title, bands, points, 2.5e-9, seeded=seeded)
+        text = lp.ring_deck(title, bands, points, RING_TSTOP, seeded=seeded)
         if temp is not None:
             text = text.replace(f".include {lp.HEADER}\n", f".include {lp.HEADER}\n.temp {temp:g}\n", 1)
         return text
@@ -168,8 +169,8 @@ def ring_figures(here, others):
     whole, inner = [], []
     for b in range(7):
         (_, fa), (_, fb) = here[b], here[b + 1]
-        whole.append(om.interval_overlap_pct((fa[0], fa[4]), (fb[0], fb[4])))
-        inner.append(om.interval_overlap_pct((fa[1], fa[3]), (fb[1], fb[3])))
+        whole.append(om.interval_overlap_pct((fa[0], fa[3]), (fb[0], fb[3])))
+        inner.append(om.interval_overlap_pct((fa[1], fa[2]), (fb[1], fb[2])))
         fig(f"osc_overlap_b{b}_b{b + 1}_pct", whole[-1], ".2f")
         fig(f"osc_inner_overlap_b{b}_b{b + 1}_pct", inner[-1], ".2f")
     fig("overlap_min_pct", min(whole), ".2f")
@@ -181,12 +182,12 @@ def ring_figures(here, others):
             g = curves[b][1]
             for mv, gg in zip(EDGE_MV, g):
                 fig(f"osc_curve_t{temp:+.0f}_b{b}_{mv:03d}_ghz".replace("+", "p").replace("-", "m"), gg, ".4f")
-            r = om.drift_room_pct((f[1], f[3]), (g[0], g[1]))
+            r = om.drift_room_pct((f[1], f[2]), (g[0], g[1]))
             rooms.append(r)
             fig(f"osc_drift_room_t{temp:+.0f}_b{b}_pct".replace("+", "p").replace("-", "m"), r, ".2f")
     fig("osc_drift_room_min_pct", min(rooms), ".2f")
     fig("ring_f_min_vl_ghz", here[0][1][1], ".4f")
-    fig("ring_f_max_vh_ghz", here[7][1][3], ".4f")
+    fig("ring_f_max_vh_ghz", here[7][1][2], ".4f")
 
 
 # --------------------------------------------------------------------------------------------
