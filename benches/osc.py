@@ -225,8 +225,19 @@ def start_from_op(name, head, circuit, op_only, tran_only, t_stop, save):
     late (tt). Nodes of the holds and sources that differ between op and transient (`op_only`,
     `tran_only`) are left to their sources. A transient that ends in "Timestep too small" is run
     once more at half the step (printed)."""
-    log = lp.run_deck(f"{name}_op", head + circuit + op_only + lp.OP_SHUNT +
-                      ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
+    try:
+        log = lp.run_deck(f"{name}_op", head + circuit + op_only + lp.OP_SHUNT +
+                          ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
+    except BenchError:
+        if not re.search(r"(?m)^Iop ", circuit):
+            raise
+        # at ss_hot and ff_cold (125 C) the operating point fails with the converter's mean current
+        # held on VREF (as pll_core's in bench loop); without it the converter loads VREF at release
+        print(f"# {name}_op: no operating point with the converter's current on VREF; once more without it")
+        circuit = re.sub(r"(?m)^Iop .*\n", "", circuit)
+        log = lp.run_deck(f"{name}_op2", head + circuit + op_only + lp.OP_SHUNT +
+                          ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
+        fig(f"{name}_op_without_vref_load", 1, "d")
     nodes = {n: v for n, v in pllmeas.parse_figures(log).items() if not n.endswith("#branch")}
     if len(nodes) < 10 or "vdd" not in nodes:
         raise BenchError(f"{name}_op: node voltages missing from the log")
