@@ -33,15 +33,15 @@ Steps of the bench
      checked on transistors: each block run reads WHI and WLO at VCTRL = VMID, and a run where
      either is set is run once more in the band the rule then takes.
   3. Trim search on transistors: N = 24, VCTRL = VMID, three codes stepped in one transient from
-     the operating point (the first held 7 ns, the next 6 ns each, f read over the last 3 ns of
+     the operating point (the first held 11 ns, the next 6 ns each, f read over the last 3 ns of
      each); the converter's law (15 codes an octave) predicts the nearest code from them, and if
      it lies outside the three a second transient measures it and its neighbours. The code kept
      is the measured one nearest 6 GHz: trim_code_input. The same code serves N = 20 and 30
      (ideally the trim is the same code at every N) unless f(VMID) there lies more than half a
      step from N*fref: the logic trims again after a change of N (second review case 3), so the
      code the converter's law predicts is run too and the nearer kept (trim_code_nNN_input).
-  4. One transient a N from the operating point at that code: VCTRL = VMID (7 ns; at N = 24 the
-     search's reading at the code serves), VMID - 0.1 V (6 ns; 7 at N = 24, the first segment),
+  4. One transient a N from the operating point at that code: VCTRL = VMID (11 ns; at N = 24 the
+     search's reading at the code serves), VMID - 0.1 V (6 ns; 11 at N = 24, the first segment),
      VMID + 0.1 V (8 ns), f read over
      the last 3 ns of each. From them, at N = 20, 24, 30: Kosc = the frequency step over 0.2 V
      (gain_max_ghz_per_v, gain_min_ghz_per_v over the three N: rows osc_gain_max, osc_gain_min,
@@ -104,6 +104,9 @@ RING_TSTOP = 3.5e-9                   # six periods after the kick down to 2 GHz
 EDGE_MV = (250, 550)
 TMAX = 2e-12 * lp.STEP_SCALE
 READ = 3e-9
+# the first segment after release: VTUNE runs about 0.13 V past its start in the first nanosecond and
+# settles with the loop (at ss_hot f read 7 ns after release was still 3 % high); 11 ns
+FIRST = 11e-9
 TRIM_AT_RC1 = 10                  # the search's first code at R*C = 1 (an input: loop's search ended 1-4 above its own start of 6)
 RESIDUAL_MAX_PCT = 2.35
 
@@ -317,7 +320,7 @@ def step_figures(name, t, s, t_step, t_end, f_before, f_after, expect_sign=1):
 # 3. trim search
 
 
-def search(name, band, codes, vtune0, first=7e-9, nxt=6e-9):
+def search(name, band, codes, vtune0, first=FIRST, nxt=6e-9):
     """Codes stepped in one transient at N = 24, VCTRL = VMID: {code: (f, vtune, whi, wlo)}."""
     sched, t, ends = [], 0.0, []
     for i, c in enumerate(codes):
@@ -365,7 +368,7 @@ def n_run(n, code, band, curves, at_vmid=None, temp=None, tag=None):
     """One transient at N: returns a dict of the figures' raw values."""
     tag = tag or f"n{n}"
     target = n * FREF
-    segs = ([] if at_vmid else [(0.0, 7e-9)]) + [(-DV, 6e-9 if not at_vmid else 7e-9), (DV, 8e-9)]
+    segs = ([] if at_vmid else [(0.0, FIRST)]) + [(-DV, 6e-9 if not at_vmid else FIRST), (DV, 8e-9)]
     v, f = curves[band]
     f0 = target * (1 - 0.05 if at_vmid else 1)
     vt0 = om.vtune_for(v, f, f0 / 1e9)
@@ -467,7 +470,14 @@ def case2_p2(code, band, f_trim):
             f".tran {TMAX:.3e} {t_end:.6e} 0 {TMAX:.3e} uic\n"
             ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
             f"wrdata osc_case2_p2.txt {' '.join(SAVE)}\n.endc\n.end\n")
-    lp.run_deck("osc_case2_p2", text)
+    try:
+        lp.run_deck("osc_case2_p2", text)
+    except BenchError as exc:
+        if "timestep too small" not in str(exc).lower():
+            raise
+        print("# osc_case2_p2: the transient stopped on its time step (its log says where); run again at half the step")
+        fig("retry_osc_case2_p2_tmax_ps", TMAX / 2 * 1e12, ".3f")
+        lp.run_deck("osc_case2_p2", text.replace(f"{TMAX:.3e}", f"{TMAX / 2:.3e}"))
     t, s = lp.wr("osc_case2_p2.txt")
     osc_e, ck8 = edges(t, s, "osc"), edges(t, s, "ck8")
     f2, vt2, _, _ = read_window("case 2", t, s, T2 - 1e-9)
@@ -592,8 +602,13 @@ def main():
         rp = om.residual_pct(r["mid"][0], r["target"])
         try:
             vc = om.lock_vctrl([VMID - DV, VMID, VMID + DV], [r["lo"][0], r["mid"][0], r["hi"][0]], r["target"])
-        except ValueError as exc:
-            raise BenchError(f"N = {n}: {exc}") from None
+        except ValueError:
+            # f(VMID) outside f(VMID - 0.1)..f(VMID + 0.1): the ends' line alone (printed)
+            try:
+                vc = om.lock_vctrl([VMID - DV, VMID + DV], [r["lo"][0], r["hi"][0]], r["target"])
+            except ValueError as exc:
+                raise BenchError(f"N = {n}: {exc}") from None
+            fig(f"osc_n{n}_vctrl_lock_from_ends", 1, "d")
         mg = om.window_margin(vc, VMID - DV, VMID + DV)
         resid.append(rp)
         margin.append(mg)
@@ -628,7 +643,7 @@ def main():
     # the start: VTUNE where the ring's two points at that temperature put N*fref, held inside VLL..VHH
     v4s = min(VHH, max(VLL, vt4))
     fig("osc_case4_vtune_start_input_v", v4s, ".4f")
-    t, s, ends = block_run("osc_case4", n4 // 2, code, bands[n4], [(-DV, 7e-9), (DV, 8e-9)], v4s,
+    t, s, ends = block_run("osc_case4", n4 // 2, code, bands[n4], [(-DV, FIRST), (DV, 8e-9)], v4s,
                            n4 * FREF, T4)
     osc_e = edges(t, s, "osc")
     lo4 = read_window("case 4", t, s, ends[0], osc_e)
