@@ -1,0 +1,436 @@
+#!/usr/bin/env python3
+"""Bench `pump`: the PFD, the pump and the filter's preset switch on transistors over 32 named
+mismatch seeds, at one corner (architecture, Loop budgets and Sign-off and benches; design review R4).
+
+A command bench of signoff (`python3 benches/pump.py`). It writes plain ngspice decks from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST into $SIGNOFF_DIR, runs them one after another on one thread and
+prints its figures as `name = number`. Every figure is simulated in this run.
+
+Mismatch: 32 named seeds pump_s00 .. pump_s31; seed k draws, with numpy's default_rng(k), one
+threshold offset N(0, 15 mV) for every transistor instance of pfd, cp and lf, in netlist order, and
+the deck carries a copy of each leaf per seed with `delvtrand=` set on each instance line (the
+BSIM-CMG instance parameter; deck `pump_dvt` checks that it moves the threshold by what it says). A
+copy without offsets is the nominal. IBIAS is an ideal source, 10.25 uA x (vdd/0.7)/rscale per pump,
+as the bias makes it: the bias's reference feeds UP and DN alike, so its own error scales Icp and
+moves no balance; an ideal source keeps the deck to the devices that set the balance.
+
+Decks:
+  1. pump_dvt: one nmos_lvt and one pmos_lvt with and without delvtrand = 15 mV; the gate voltage
+     at 100 nA a fin (50 mV drain) moves by the threshold offset.
+  2. pump_dc: each seed's pump twice, UP held on and DN held on, M = 12, VCTRL swept over its
+     window VMID - 0.1 .. VMID + 0.1 V in 10 mV steps: the static UP and DN currents.
+  3. pump_tran: each seed's PFD, pump and preset switch (PRESET low) at M = 12, with VCTRL held by a
+     source at VMID - 0.1, VMID and VMID + 0.1 V (99 parallel copies: the nominal and 32 seeds, three
+     points each), REF and FB shared: three reference cycles at phase offsets t_FB - t_REF = 0,
+     +20 and -20 ps, from the operating point (REF and FB low, the PFD idle). The charge through each
+     holding source over each whole 4 ns cycle is the net charge the PFD and pump deliver (the
+     leakage of the off switches included); the charge is linear in the offset on each side of zero,
+     so the zero crossing (the static phase offset where the loop settles) follows from the three.
+
+Figures: spe_max_ps (worst |offset| over seeds and window; row static_phase_error), spe_nominal_ps
+(no mismatch, each VCTRL point), spe_rms_ps (over seeds, each point and all), the worst seed and
+point; pump_updn_mismatch_pct (static, worst over seeds and window; project row) and the same from the
+transient's charge slopes; the nominal reset pulse; every deck's devices, points and CPU seconds.
+
+Steps: trap; PWL breakpoints every 1 ps from 40 ps before each REF edge to 160 ps after it (the
+edges, the reset pulse and the switches' transients), at most 50 ps elsewhere.
+PUMP_STEP_SCALE=0.5 halves both (the half-step comparison).
+"""
+import os
+import resource
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import loop as lp  # noqa: E402
+import pumpmeas as pm  # noqa: E402
+
+fig = lp.fig
+BenchError = lp.BenchError
+
+CELLS = ("pfd", "cp", "lf")
+GROUP = 3                      # seeds (the nominal counted) a set of decks
+SEEDS = 32
+SIGMA = 0.015                  # V, delvtrand on every transistor instance (known traps, signoff)
+M = 12                         # N = 24
+VMID = lp.VMID
+WINDOW = 0.1                   # VCTRL's window, VMID +- 0.1 V (design review R4)
+DOFF = 20e-12                  # the offset step of the charge-versus-offset line
+T0 = 2.2e-9                    # first REF rising edge (REF and FB fall 2 ns before it)
+TREF = lp.TREF
+TEDGE = 16e-12                 # REF and FB edges (the pfd deck's 15 ps, on the breakpoint grid)
+STEP_SCALE = float(os.environ.get("PUMP_STEP_SCALE", "1"))
+TFINE = 2e-12 * STEP_SCALE     # breakpoint spacing in the edge windows (steps of 0.2 to 1.6 ps)
+TMAX = 50e-12 * STEP_SCALE
+FINE = (-30e-12, 80e-12)       # fine-step window about each rising edge of REF and FB
+FINE_FALL = (-5e-12, 40e-12)   # and about each falling edge
+WIN_LEAD = 0.1e-9              # a cycle's charge window starts this long before its falling edge
+
+HEAD_OPTS = ".option method=trap\n"
+
+
+def head(title):
+    return f"* {title}\n.include {lp.HEADER}\n.include {lp.NETLIST}\n" + HEAD_OPTS
+
+
+def mismatch_cells():
+    """Per-seed copies of pfd, cp and lf with delvtrand on every transistor instance. Returns
+    ({tag: text}, {cell: instance count}); copies are named CELL_sNN (tag sNN), the nominal
+    copies CELL_nom (tag nom)."""
+    net = open(lp.NETLIST).read()
+    bodies = {c: pm.subckt_body(net, c) for c in CELLS}
+    counts = {c: len(pm.transistor_lines(b)) for c, b in bodies.items()}
+    total = sum(counts.values())
+    out = {"nom": "* nominal: no offsets\n" + "".join(
+        pm.with_delvtrand(bodies[c], f"{c}_nom", np.zeros(counts[c])) for c in CELLS)}
+    for k in range(SEEDS):
+        dv = pm.draw_delvt(k, total, SIGMA)
+        j = 0
+        parts = [f"* seed {pm.seed_name(k)}: default_rng({k}), N(0, {SIGMA * 1e3:g} mV), {total} instances\n"]
+        for c in CELLS:
+            parts.append(pm.with_delvtrand(bodies[c], f"{c}_s{k:02d}", dv[j:j + counts[c]]))
+            j += counts[c]
+        out[f"s{k:02d}"] = "".join(parts)
+    return out, counts
+
+
+def tags():
+    return ["nom"] + [f"s{k:02d}" for k in range(SEEDS)]
+
+
+def groups():
+    """The tags in groups of GROUP, one set of decks a group: ngspice's time a device and step
+    grows with the deck's size (33 pumps in one DC deck took 64 times the CPU of 3)."""
+    t = tags()
+    return [t[k:k + GROUP] for k in range(0, len(t), GROUP)]
+
+
+def m_levels():
+    return lp.m_sources(M)
+
+
+IB = "{10.25u*(vdd/0.7)/rscale}"
+
+
+# --------------------------------------------------------------------------------------------
+# 1. delvtrand check
+
+
+def dvt_check():
+    text = head("pump_dvt: delvtrand moves the threshold (BSIM-CMG instance parameter)") + """\
+Vg g 0 0
+Vgp gp 0 0
+V0 d0 0 0.05
+V1 d1 0 0.05
+V2 d2 0 -0.05
+V3 d3 0 -0.05
+N0 d0 g 0 0 nmos_lvt nfin=1
+N1 d1 g 0 0 nmos_lvt nfin=1 delvtrand=0.015
+N2 d2 gp 0 0 pmos_lvt nfin=1
+N3 d3 gp 0 0 pmos_lvt nfin=1 delvtrand=0.015
+.control
+dc vg 0 0.7 0.0005
+let a = -i(v0)
+let b = -i(v1)
+meas dc g0 when a=1e-7
+meas dc g1 when b=1e-7
+let sn = (g0 - g1)*1000
+echo "dvt_n_mv = $&sn"
+dc vgp 0 -0.7 -0.0005
+let a = i(v2)
+let b = i(v3)
+meas dc g2 when a=1e-7
+meas dc g3 when b=1e-7
+let sp = (g3 - g2)*1000
+echo "dvt_p_mv = $&sp"
+.endc
+.end
+"""
+    figs = lp.pllmeas.parse_figures(lp.run_deck("pump_dvt", text))
+    for n in ("dvt_n_mv", "dvt_p_mv"):
+        if n not in figs:
+            raise BenchError(f"pump_dvt: {n} missing (a failed measure)")
+        # +15 mV of delvtrand lowers |Vth| by 15 mV: the gate needs 15 mV less at a fixed current
+        if abs(figs[n] - 15.0) > 0.5:
+            raise BenchError(f"pump_dvt: delvtrand = 15 mV moved the gate voltage by {figs[n]:.3f} mV")
+        fig(f"pump_{n}", figs[n], ".4f")
+
+
+# --------------------------------------------------------------------------------------------
+# 2. static UP and DN currents
+
+
+def dc_deck(name, cells, tags_):
+    lines = [head(f"{name}: static UP and DN currents of the pumps of {', '.join(tags_)} over VCTRL's window"),
+             cells,
+             "Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\nVc vc 0 " + f"{VMID:.6g}\n", m_levels()]
+    for t in tags_:
+        lines.append(f"Ibu_{t} vdd ibu_{t} {IB}\nVmu_{t} vcu_{t} vc 0\n"
+                     f"Xu_{t} hi 0 0 hi m3 m2 m1 m0 ibu_{t} vcu_{t} vdd 0 cp_{t}\n"
+                     f"Ibd_{t} vdd ibd_{t} {IB}\nVmd_{t} vcd_{t} vc 0\n"
+                     f"Xd_{t} 0 hi hi 0 m3 m2 m1 m0 ibd_{t} vcd_{t} vdd 0 cp_{t}\n")
+    save = " ".join(f"i(vmu_{t}) i(vmd_{t})" for t in tags_)
+    lines.append(".option klu\n.control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\n"
+                 f"dc vc {VMID - WINDOW:.6g} {VMID + WINDOW + 1e-6:.6g} 0.01\n"
+                 f"wrdata {name}.txt {save}\n.endc\n.end\n")
+    lp.run_deck(name, "".join(lines))
+    v, cols = lp.wr(f"{name}.txt")
+    if v.size != 21 or abs(v[0] - (VMID - WINDOW)) > 1e-6 or abs(v[-1] - (VMID + WINDOW)) > 1e-6:
+        raise BenchError(f"{name}: the sweep has {v.size} points from {v[0]:.4g} to {v[-1]:.4g} V")
+    out = {}
+    for t in tags_:
+        # the meter sits between the pump's VCTRL pin and the source: UP's current flows out of the
+        # pump into the pin, i.e. into the meter's + terminal
+        up = cols[f"i(vmu_{t})"]
+        dn = -cols[f"i(vmd_{t})"]
+        try:
+            out[t] = (up, dn, pm.updn_mismatch_pct(up, dn))
+        except ValueError as exc:
+            raise BenchError(f"{name} {t}: {exc}") from None
+    return v, out
+
+
+# --------------------------------------------------------------------------------------------
+# 3. net charge a cycle
+
+
+def clock_pwl(edges):
+    """REF or FB: high from the operating point (the PFD's reset then holds UP and DN low, a unique
+    state; from REF and FB low a seed's detector can start with UP latched), falling half a cycle
+    before each rising edge in `edges`, rising there; 15 ps edges."""
+    pts = ["0 {vdd}"]
+    for t in edges:
+        pts += [f"{t - TREF / 2:.6e} {{vdd}}", f"{t - TREF / 2 + TEDGE:.6e} 0",
+                f"{t:.6e} 0", f"{t + TEDGE:.6e} {{vdd}}"]
+    return " ".join(pts)
+
+
+def fine_pwl(edges, d_lo, d_hi):
+    """Breakpoints every TFINE over the windows about each falling and rising edge of REF and FB
+    (FB's offsets within d_lo..d_hi): ngspice lands on each and restarts its step below it, which
+    forces fine steps there alone. The windows start and end on the grid of TFINE."""
+    pts = ["0 0"]
+    for t in edges:
+        for t0, w in ((t - TREF / 2, FINE_FALL), (t, FINE)):
+            a = min(0.0, d_lo) + w[0]
+            b = max(0.0, d_hi) + w[1]
+            n = int(round((b - a) / TFINE))
+            pts += [f"{t0 + a + j * TFINE:.6e} {(j % 2) * 1e-3:g}" for j in range(n + 1)]
+    return " ".join(pts)
+
+
+def on_grid(d):
+    """An offset rounded to the breakpoint grid (so FB's edges add no breakpoints of their own)."""
+    return round(d / TFINE) * TFINE
+
+
+def points():
+    return [("lo", VMID - WINDOW), ("mid", VMID), ("hi", VMID + WINDOW)]
+
+
+def copies(tags_, own_fb=False):
+    """PFD, pump and preset switch of each tag (seed) at each VCTRL point, VCTRL held by Vh_C; FB
+    shared, or each copy's own fb_C."""
+    out = []
+    for t in tags_:
+        for p, vc in points():
+            c = f"{t}_{p}"
+            fb = f"fb_{c}" if own_fb else "fb"
+            out.append(f"Ib_{c} vdd ib_{c} {IB}\n"
+                       f"Xp_{c} ref {fb} up_{c} upb_{c} dn_{c} dnb_{c} vdd 0 pfd_{t}\n"
+                       f"Xc_{c} up_{c} upb_{c} dn_{c} dnb_{c} m3 m2 m1 m0 ib_{c} vc_{c} vdd 0 cp_{t}\n"
+                       f"Xl_{c} vc_{c} vmid pre 0 lf_{t}\n"
+                       f"Vh_{c} vc_{c} 0 {vc:.6g}\n")
+    return "".join(out)
+
+
+FIXED = "Vdd vdd 0 {vdd}\nVmid vmid 0 " + f"{VMID:.6g}\nVpre pre 0 0\n"
+
+
+def nominal_op(cells):
+    """Operating point of the nominal copies with REF and FB high: its node voltages seed every
+    seed's copies (.nodeset), so that the large deck's operating point needs few iterations."""
+    log = lp.run_deck("pump_op", head("pump_op: operating point of the nominal PFD and pump, REF and FB high") +
+                      cells + FIXED + m_levels() + "Vref ref 0 {vdd}\nVfb fb 0 {vdd}\n" + copies(["nom"]) +
+                      ".option klu\n.control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
+    nodes = {n: v for n, v in lp.pllmeas.parse_figures(log).items() if "_nom_" in n and "#" not in n
+             and not n.startswith("vc_")}
+    for p, _ in points():
+        for n in (f"up_nom_{p}", f"dn_nom_{p}"):
+            if n not in nodes:
+                raise BenchError(f"pump_op: v({n}) missing from the log")
+            if nodes[n] > 0.1 * lp.VDD:
+                raise BenchError(f"pump_op: {n} = {nodes[n]:.4g} V with REF and FB high (the reset must hold it low)")
+    if len(nodes) < 30:
+        raise BenchError(f"pump_op: {len(nodes)} node voltages in the log")
+    return nodes
+
+
+def tran_deck(name, cells, tags_, offsets, op_nodes):
+    """One reference cycle a offset, every copy of `tags_` at the three VCTRL points. `offsets`:
+    one list of FB offsets (t_FB - t_REF, one a cycle) shared by all copies through one FB, or
+    {copy: [offsets]} with an FB source a copy. Returns ({copy: [charge of each cycle]}, t, cols)."""
+    shared = not isinstance(offsets, dict)
+    per = {f"{t}_{p}": list(offsets) for t in tags_ for p, _ in points()} if shared else offsets
+    ncyc = {len(v) for v in per.values()}
+    if len(ncyc) != 1:
+        raise BenchError(f"{name}: copies with different numbers of cycles")
+    ncyc = ncyc.pop()
+    ref_t = [T0 + k * TREF for k in range(ncyc)]
+    t_stop = ref_t[-1] + TREF / 2 - WIN_LEAD   # the last cycle's window ends here
+    all_d = [d for v in per.values() for d in v]
+    if shared:
+        fb_src = f"Vfb fb 0 pwl({clock_pwl([t + d for t, d in zip(ref_t, offsets)])})\n"
+        what = f"offsets {', '.join(f'{d * 1e12:+g}' for d in offsets)} ps"
+    else:
+        fb_src = "".join(f"Vfb_{c} fb_{c} 0 pwl({clock_pwl([t + d for t, d in zip(ref_t, v)])})\n"
+                         for c, v in per.items())
+        what = "each copy's own FB offset"
+    lines = [head(f"{name}: net charge a reference cycle at {what}; copies {', '.join(tags_)}; "
+                  "VCTRL at VMID - 0.1, VMID, VMID + 0.1 V"), cells, FIXED, m_levels(),
+             f"Vref ref 0 pwl({clock_pwl(ref_t)})\n", fb_src,
+             f"* breakpoints every {TFINE * 1e12:.3f} ps about each edge of REF and FB\n",
+             f"Vfine fine 0 pwl({fine_pwl(ref_t, min(all_d), max(all_d))})\nRfine fine 0 1meg\n",
+             copies(tags_, own_fb=not shared)]
+    save = ["v(ref)"] + (["v(fb)"] if shared else [])
+    for t in tags_:
+        for p, _ in points():
+            save += [f"i(vh_{t}_{p})", f"v(up_{t}_{p})", f"v(dn_{t}_{p})"]
+    ns = []
+    for t in tags_:
+        for n, v in op_nodes.items():
+            ns.append(f".nodeset v({n.replace('_nom_', f'_{t}_')})={v:.9g}")
+    lines.append("* the nominal copies' operating point (deck pump_op) as the start of every copy's\n"
+                 + "\n".join(ns) + "\n.option klu\n")
+    lines.append(f".tran {TFINE:.3e} {t_stop:.6e} 0 {TMAX:.3e}\n"
+                 ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\nrusage all\n"
+                 f"wrdata {name}.txt {' '.join(save)}\n.endc\n.end\n")
+    lp.run_deck(name, "".join(lines))
+    t, cols = lp.wr(f"{name}.txt")
+    if t[-1] < t_stop * (1 - 1e-9):
+        raise BenchError(f"{name}: the run ended at {t[-1]:.4g} s, before {t_stop:.4g} s")
+    res = {}
+    h = lp.VDD / 2
+    wins = [(te - TREF / 2 - WIN_LEAD, te + TREF / 2 - WIN_LEAD) for te in ref_t]
+    for tg in tags_:
+        for p, _ in points():
+            c = f"{tg}_{p}"
+            # a source's current flows into its + terminal: the pump's charge into VCTRL
+            i = cols[f"i(vh_{c})"]
+            res[c] = [pm.charge(t, i, *w) for w in wins]
+            for w in wins:
+                try:
+                    pm.overlap_width(t, cols[f"v(up_{c})"], cols[f"v(dn_{c})"], h, *w)
+                except ValueError as exc:
+                    raise BenchError(f"{name} {c}: UP and DN not one reset pulse a cycle: {exc}") from None
+    return res, t, cols
+
+
+# --------------------------------------------------------------------------------------------
+
+
+def main():
+    print(f"pump bench at {lp.CORNER}, vdd = {lp.VDD}, M = {M}, {SEEDS} seeds, sigma {SIGMA * 1e3:g} mV")
+    fig("pump_step_scale_input", STEP_SCALE, ".3g")
+    dvt_check()
+    cells, counts = mismatch_cells()
+    for c in CELLS:
+        fig(f"pump_instances_{c}", counts[c], "d")
+    seeds = tags()[1:]
+    op = nominal_op(cells["nom"])
+    iu = 10.25e-6 * (lp.VDD / 0.7) / lp.RSCALE / 10
+
+    dc, res0, res1, d1 = {}, {}, {}, {}
+    for g, tg in enumerate(groups()):
+        text = "".join(cells[t] for t in tg)
+        # static currents over the window
+        v, out = dc_deck(f"pump_dc_g{g:02d}", text, tg)
+        dc.update(out)
+        at = {p: int(np.argmin(np.abs(v - vc))) for p, vc in points()}
+        # two runs: the charge at zero offset, then at an offset near where it cancels (the charge
+        # over the static current, on the breakpoint grid); the zero by the secant of the two
+        r0, t, cols = tran_deck(f"pump_tran0_g{g:02d}", text, tg, (0.0,), op)
+        res0.update(r0)
+        if g == 0:
+            try:
+                reset = pm.overlap_width(t, cols["v(up_nom_mid)"], cols["v(dn_nom_mid)"], lp.VDD / 2,
+                                         T0 - 0.2e-9, T0 + 1e-9)
+            except ValueError as exc:
+                raise BenchError(f"pump_tran0 reset pulse: {exc}") from None
+        dg = {}
+        for c, q in r0.items():
+            tt, p = c.rsplit("_", 1)
+            try:
+                est = pm.offset_from_currents(q[0], dc[tt][0][at[p]], dc[tt][1][at[p]])
+            except ValueError as exc:
+                raise BenchError(f"pump_tran0 {c}: {exc}") from None
+            d = on_grid(est)
+            if d == 0:
+                d = TFINE if q[0] <= 0 else -TFINE
+            dg[c] = [d]
+        d1.update(dg)
+        r1, _, _ = tran_deck(f"pump_tran1_g{g:02d}", text, tg, dg, op)
+        res1.update(r1)
+
+    mis = np.array([dc[s][2] for s in seeds])           # seeds x sweep points
+    fig("pump_updn_mismatch_pct", float(mis.max()), ".4g")
+    fig("pump_updn_mismatch_rms_pct", pm.rms(mis), ".4g")
+    fig("pump_updn_mismatch_nominal_pct", float(dc["nom"][2].max()), ".4g")
+    for p, _ in points():
+        fig(f"pump_icp_up_err_nominal_{p}_pct", (dc["nom"][0][at[p]] / (M * iu) - 1) * 100, ".4g")
+        fig(f"pump_icp_dn_err_nominal_{p}_pct", (dc["nom"][1][at[p]] / (M * iu) - 1) * 100, ".4g")
+
+    spe = {}
+    for tg in tags():
+        for p, _ in points():
+            c = f"{tg}_{p}"
+            q0, q1 = res0[c][0], res1[c][0]
+            try:
+                spe[(tg, p)] = pm.secant_zero(q0, d1[c][0], q1) * 1e12
+            except ValueError as exc:
+                raise BenchError(f"pump_tran1 {c}: {exc}") from None
+            if tg == "nom":
+                fig(f"pump_q0_nominal_{p}_fc", q0 * 1e15, ".4g")
+                fig(f"spe_nominal_{p}_ps", spe[(tg, p)], ".4g")
+    fig("pump_offset_step_max_ps_input", max(abs(v[0]) for v in d1.values()) * 1e12, ".4g")
+    fig("pump_reset_pulse_nominal_ps", reset * 1e12, ".4g")
+    fig("spe_nominal_ps", max((spe[("nom", p)] for p, _ in points()), key=abs), ".4g")
+    arr = np.array([[spe[(s, p)] for p, _ in points()] for s in seeds])
+    k, j = np.unravel_index(int(np.argmax(np.abs(arr))), arr.shape)
+    fig("spe_max_ps", float(np.abs(arr).max()), ".4g")
+    fig("spe_worst_signed_ps", float(arr[k, j]), ".4g")
+    fig("spe_worst_seed_input", int(k), "d")
+    fig("spe_worst_vctrl_v_input", points()[j][1], ".4g")
+    fig("spe_rms_ps", pm.rms(arr), ".4g")
+    fig("spe_mean_ps", float(arr.mean()), ".4g")
+    for jj, (p, _) in enumerate(points()):
+        fig(f"spe_rms_{p}_ps", pm.rms(arr[:, jj]), ".4g")
+        fig(f"spe_max_{p}_ps", float(np.abs(arr[:, jj]).max()), ".4g")
+    for kk in range(len(seeds)):
+        fig(f"spe_{pm.seed_name(kk)}_max_ps", float(np.abs(arr[kk]).max()), ".4g")
+
+    # the method's check on the nominal: three offsets 0, +20, -20 ps, the zero of the line on the
+    # side the charge points to (a wider step than the secant's)
+    res3, _, _ = tran_deck("pump_slope", cells["nom"], ["nom"], (0.0, DOFF, -DOFF), op)
+    for p, _ in points():
+        q0, qp, qm = res3[f"nom_{p}"]
+        try:
+            d3, s_up, s_dn = pm.zero_offset(q0, qp, qm, DOFF)
+        except ValueError as exc:
+            raise BenchError(f"pump_slope nom_{p}: {exc}") from None
+        fig(f"spe_nominal_3offsets_{p}_ps", d3 * 1e12, ".4g")
+        fig(f"pump_slope_up_over_static_{p}", s_up / dc["nom"][0][at[p]], ".4g")
+        fig(f"pump_slope_dn_over_static_{p}", s_dn / dc["nom"][1][at[p]], ".4g")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    fig("cost_pump_total_cpu_s", cpu, ".1f")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as exc:
+        print(f"pump bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
