@@ -14,26 +14,38 @@ copy without offsets is the nominal. IBIAS is an ideal source, 10.25 uA x (vdd/0
 as the bias makes it: the bias's reference feeds UP and DN alike, so its own error scales Icp and
 moves no balance; an ideal source keeps the deck to the devices that set the balance.
 
-Decks:
+Decks (the seeds in groups of three, the nominal counted, one set of decks a group: ngspice's time a
+device and a step grows with the deck's size, and 33 pumps in one DC deck took 64 times the CPU of 3):
   1. pump_dvt: one nmos_lvt and one pmos_lvt with and without delvtrand = 15 mV; the gate voltage
-     at 100 nA a fin (50 mV drain) moves by the threshold offset.
-  2. pump_dc: each seed's pump twice, UP held on and DN held on, M = 12, VCTRL swept over its
-     window VMID - 0.1 .. VMID + 0.1 V in 10 mV steps: the static UP and DN currents.
-  3. pump_tran: each seed's PFD, pump and preset switch (PRESET low) at M = 12, with VCTRL held by a
-     source at VMID - 0.1, VMID and VMID + 0.1 V (99 parallel copies: the nominal and 32 seeds, three
-     points each), REF and FB shared: three reference cycles at phase offsets t_FB - t_REF = 0,
-     +20 and -20 ps, from the operating point (REF and FB low, the PFD idle). The charge through each
-     holding source over each whole 4 ns cycle is the net charge the PFD and pump deliver (the
-     leakage of the off switches included); the charge is linear in the offset on each side of zero,
-     so the zero crossing (the static phase offset where the loop settles) follows from the three.
+     at 100 nA a fin (50 mV drain) must move by 15 mV.
+  2. pump_op: the nominal copies' operating point with REF and FB high (the PFD's reset holds UP and
+     DN low, a unique state); its node voltages seed every copy's operating point (.nodeset).
+  3. pump_dc_gNN: each pump of the group twice, UP held on and DN held on, M = 12, VCTRL swept over
+     its window VMID - 0.1 .. VMID + 0.1 V in 10 mV steps: the static UP and DN currents.
+  4. pump_tran0_gNN: each PFD, pump and preset switch (PRESET low) of the group at M = 12, VCTRL held
+     by a source at VMID - 0.1, VMID and VMID + 0.1 V, REF and FB high at the operating point,
+     falling 2 ns before their rising edges, which coincide: the charge through each holding source
+     over one whole 4 ns cycle (both edges, the leakage of the off switches included) is the net
+     charge q0 the PFD and pump deliver at zero offset.
+  5. pump_tran1_gNN: the same with each copy's own FB, offset by d1 = -q0 over the static current of
+     the side that q0 calls for (on the 2 ps grid, at least one step): charge q1. The charge is
+     linear in the offset on each side of zero, so the zero (the offset where the loop settles)
+     is the secant's through (0, q0) and (d1, q1), an interpolation close to it.
+  6. pump_slope: the nominal copies over three cycles at offsets 0, +20 and -20 ps: the zero from
+     the line on the side q0 points to, and the charge slopes against the static currents (a check
+     of the method; the pulse current runs 5 to 12 % above the static one at tt, so q0 over the
+     static current alone would overstate the offset by as much).
 
 Figures: spe_max_ps (worst |offset| over seeds and window; row static_phase_error), spe_nominal_ps
-(no mismatch, each VCTRL point), spe_rms_ps (over seeds, each point and all), the worst seed and
-point; pump_updn_mismatch_pct (static, worst over seeds and window; project row) and the same from the
-transient's charge slopes; the nominal reset pulse; every deck's devices, points and CPU seconds.
+(no mismatch; the largest of the three points, each also printed), spe_rms_ps and spe_mean_ps over
+seeds and points, each point's rms and worst, each seed's worst; pump_updn_mismatch_pct (static, worst
+over seeds and the 21 points of the window; project row pump_updn_mismatch) with its rms; the nominal
+reset pulse, Icp errors and q0; every deck's devices, points and CPU seconds, and the bench's total.
 
-Steps: trap; PWL breakpoints every 1 ps from 40 ps before each REF edge to 160 ps after it (the
-edges, the reset pulse and the switches' transients), at most 50 ps elsewhere.
+Steps: trap; PWL breakpoints every 2 ps from 30 ps before each rising edge of REF and FB to 80 ps
+after the later of them, and from 5 ps before each falling edge to 40 ps after, at most 50 ps
+elsewhere (a 3-copy check at tt: 2 ps gave the nominal charges within 0.01 ps of Icp of 1 ps and of
+0.25 ps steps everywhere; 4 ps moved them 0.11 ps; without breakpoints the edges were stepped over).
 PUMP_STEP_SCALE=0.5 halves both (the half-step comparison).
 """
 import os
@@ -210,15 +222,22 @@ def clock_pwl(edges):
 
 def fine_pwl(edges, d_lo, d_hi):
     """Breakpoints every TFINE over the windows about each falling and rising edge of REF and FB
-    (FB's offsets within d_lo..d_hi): ngspice lands on each and restarts its step below it, which
-    forces fine steps there alone. The windows start and end on the grid of TFINE."""
+    (FB's offsets within d_lo..d_hi), then at spacings doubling from TFINE up to TMAX: ngspice lands
+    on each and restarts its step below the next spacing, which forces fine steps in the windows
+    alone and lets the step grow gently after them (a step that grew freely after the window ended
+    in "Timestep too small" at ss_hot). The windows start and end on the grid of TFINE."""
     pts = ["0 0"]
     for t in edges:
         for t0, w in ((t - TREF / 2, FINE_FALL), (t, FINE)):
             a = min(0.0, d_lo) + w[0]
             b = max(0.0, d_hi) + w[1]
             n = int(round((b - a) / TFINE))
-            pts += [f"{t0 + a + j * TFINE:.6e} {(j % 2) * 1e-3:g}" for j in range(n + 1)]
+            tk = [t0 + a + j * TFINE for j in range(n + 1)]
+            step = 2 * TFINE
+            while step <= TMAX:
+                tk.append(tk[-1] + step)
+                step *= 2
+            pts += [f"{x:.6e} {(j % 2) * 1e-3:g}" for j, x in enumerate(tk)]
     return " ".join(pts)
 
 
