@@ -71,14 +71,16 @@ M = 12                         # N = 24
 VMID = lp.VMID
 WINDOW = 0.1                   # VCTRL's window, VMID +- 0.1 V (design review R4)
 DOFF = 20e-12                  # the offset step of the charge-versus-offset line
-T0 = 2.2e-9                    # first REF rising edge (REF and FB fall 2 ns before it)
+T0 = 3.2e-9                    # first REF rising edge (REF and FB fall 2 ns before it; 1.1 ns of settling first)
 TREF = lp.TREF
 TEDGE = 16e-12                 # REF and FB edges (the pfd deck's 15 ps, on the breakpoint grid)
 STEP_SCALE = float(os.environ.get("PUMP_STEP_SCALE", "1"))
 TFINE = 2e-12 * STEP_SCALE     # breakpoint spacing in the edge windows (steps of 0.2 to 1.6 ps)
 TMAX = 50e-12 * STEP_SCALE
-FINE = (-30e-12, 80e-12)       # fine-step window about each rising edge of REF and FB
-FINE_FALL = (-5e-12, 40e-12)   # and about each falling edge
+FINE = (-6e-12, 140e-12)       # fine-step window about the rising edges of REF and FB (the reset
+                               # and the switches' turn-off end within it at ss; 80 ps ended too soon)
+FINE_FALL = (-4e-12, 40e-12)   # and about each falling edge
+START = 40e-12                 # and from the start from the operating point (uic)
 WIN_LEAD = 0.1e-9              # a cycle's charge window starts this long before its falling edge
 
 HEAD_OPTS = ".option method=trap\n"
@@ -220,24 +222,25 @@ def clock_pwl(edges):
     return " ".join(pts)
 
 
-def fine_pwl(edges, d_lo, d_hi):
+def fine_pwl(edges, d_lo, d_hi, tfine, tmax):
     """Breakpoints every TFINE over the windows about each falling and rising edge of REF and FB
     (FB's offsets within d_lo..d_hi), then at spacings doubling from TFINE up to TMAX: ngspice lands
     on each and restarts its step below the next spacing, which forces fine steps in the windows
     alone and lets the step grow gently after them (a step that grew freely after the window ended
     in "Timestep too small" at ss_hot). The windows start and end on the grid of TFINE."""
-    pts = ["0 0"]
+    pts = []
+    wins = [(0.0, 0.0, START)]                      # the start from the operating point
     for t in edges:
-        for t0, w in ((t - TREF / 2, FINE_FALL), (t, FINE)):
-            a = min(0.0, d_lo) + w[0]
-            b = max(0.0, d_hi) + w[1]
-            n = int(round((b - a) / TFINE))
-            tk = [t0 + a + j * TFINE for j in range(n + 1)]
-            step = 2 * TFINE
-            while step <= TMAX:
-                tk.append(tk[-1] + step)
-                step *= 2
-            pts += [f"{x:.6e} {(j % 2) * 1e-3:g}" for j, x in enumerate(tk)]
+        wins.append((t - TREF / 2, min(0.0, d_lo) + FINE_FALL[0], max(0.0, d_hi) + FINE_FALL[1]))
+        wins.append((t, min(0.0, d_lo) + FINE[0], max(0.0, d_hi) + FINE[1]))
+    for t0, a, b in wins:
+        n = int(round((b - a) / tfine))
+        tk = [t0 + a + j * tfine for j in range(n + 1)]
+        step = 2 * tfine
+        while step <= tmax:
+            tk.append(tk[-1] + step)
+            step *= 2
+        pts += [f"{x:.6e} {(j % 2) * 1e-3:g}" for j, x in enumerate(tk)]
     return " ".join(pts)
 
 
@@ -269,26 +272,31 @@ def copies(tags_, own_fb=False):
 FIXED = "Vdd vdd 0 {vdd}\nVmid vmid 0 " + f"{VMID:.6g}\nVpre pre 0 0\n"
 
 
-def nominal_op(cells):
-    """Operating point of the nominal copies with REF and FB high: its node voltages seed every
-    seed's copies (.nodeset), so that the large deck's operating point needs few iterations."""
-    log = lp.run_deck("pump_op", head("pump_op: operating point of the nominal PFD and pump, REF and FB high") +
-                      cells + FIXED + m_levels() + "Vref ref 0 {vdd}\nVfb fb 0 {vdd}\n" + copies(["nom"]) +
+def group_op(name, cells, tags_):
+    """Operating point of a group's copies with REF and FB high (the PFD's reset holds UP and DN
+    low, a unique state), with a 1 GOhm shunt on every node in this deck only: at -40 C the
+    operating point of a group without it failed (singular matrix at the pump's off switches,
+    gmin stepping failing). Returns {node: V} of the nodes that no source sets, for `.ic`."""
+    circuit = cells + FIXED + m_levels() + "Vref ref 0 {vdd}\nVfb fb 0 {vdd}\n" + copies(tags_)
+    log = lp.run_deck(name, head(f"{name}: operating point of the PFD and pump of {', '.join(tags_)}, "
+                                 "REF and FB high") + circuit + lp.OP_SHUNT +
                       ".option klu\n.control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
-    nodes = {n: v for n, v in lp.pllmeas.parse_figures(log).items() if "_nom_" in n and "#" not in n
-             and not n.startswith("vc_")}
-    for p, _ in points():
-        for n in (f"up_nom_{p}", f"dn_nom_{p}"):
-            if n not in nodes:
-                raise BenchError(f"pump_op: v({n}) missing from the log")
-            if nodes[n] > 0.1 * lp.VDD:
-                raise BenchError(f"pump_op: {n} = {nodes[n]:.4g} V with REF and FB high (the reset must hold it low)")
-    if len(nodes) < 30:
-        raise BenchError(f"pump_op: {len(nodes)} node voltages in the log")
+    nodes = {n: v for n, v in lp.pllmeas.parse_figures(log).items() if not n.endswith("#branch")}
+    for line in circuit.splitlines():
+        tok = line.split()
+        if len(tok) >= 3 and tok[0][0] in "vV":
+            nodes.pop(tok[1].lower(), None)
+    for t in tags_:
+        for p, _ in points():
+            for n in (f"up_{t}_{p}", f"dn_{t}_{p}"):
+                if n not in nodes:
+                    raise BenchError(f"{name}: v({n}) missing from the log")
+                if nodes[n] > 0.1 * lp.VDD:
+                    raise BenchError(f"{name}: {n} = {nodes[n]:.4g} V with REF and FB high (the reset must hold it low)")
     return nodes
 
 
-def tran_deck(name, cells, tags_, offsets, op_nodes):
+def tran_deck(name, cells, tags_, offsets, op_nodes, scale=1.0):
     """One reference cycle a offset, every copy of `tags_` at the three VCTRL points. `offsets`:
     one list of FB offsets (t_FB - t_REF, one a cycle) shared by all copies through one FB, or
     {copy: [offsets]} with an FB source a copy. Returns ({copy: [charge of each cycle]}, t, cols)."""
@@ -301,6 +309,9 @@ def tran_deck(name, cells, tags_, offsets, op_nodes):
     ref_t = [T0 + k * TREF for k in range(ncyc)]
     t_stop = ref_t[-1] + TREF / 2 - WIN_LEAD   # the last cycle's window ends here
     all_d = [d for v in per.values() for d in v]
+    if max(abs(d) for d in all_d) > WIN_LEAD / 2:
+        raise BenchError(f"{name}: an FB offset beyond {WIN_LEAD / 2 * 1e12:g} ps (the charge windows assume less)")
+    tfine, tmax = TFINE * scale, TMAX * scale
     if shared:
         fb_src = f"Vfb fb 0 pwl({clock_pwl([t + d for t, d in zip(ref_t, offsets)])})\n"
         what = f"offsets {', '.join(f'{d * 1e12:+g}' for d in offsets)} ps"
@@ -311,23 +322,29 @@ def tran_deck(name, cells, tags_, offsets, op_nodes):
     lines = [head(f"{name}: net charge a reference cycle at {what}; copies {', '.join(tags_)}; "
                   "VCTRL at VMID - 0.1, VMID, VMID + 0.1 V"), cells, FIXED, m_levels(),
              f"Vref ref 0 pwl({clock_pwl(ref_t)})\n", fb_src,
-             f"* breakpoints every {TFINE * 1e12:.3f} ps about each edge of REF and FB\n",
-             f"Vfine fine 0 pwl({fine_pwl(ref_t, min(all_d), max(all_d))})\nRfine fine 0 1meg\n",
+             f"* breakpoints every {tfine * 1e12:.3f} ps about each edge of REF and FB\n",
+             f"Vfine fine 0 pwl({fine_pwl(ref_t, min(all_d), max(all_d), tfine, tmax)})\nRfine fine 0 1meg\n",
              copies(tags_, own_fb=not shared)]
     save = ["v(ref)"] + (["v(fb)"] if shared else [])
     for t in tags_:
         for p, _ in points():
             save += [f"i(vh_{t}_{p})", f"v(up_{t}_{p})", f"v(dn_{t}_{p})"]
-    ns = []
-    for t in tags_:
-        for n, v in op_nodes.items():
-            ns.append(f".nodeset v({n.replace('_nom_', f'_{t}_')})={v:.9g}")
-    lines.append("* the nominal copies' operating point (deck pump_op) as the start of every copy's\n"
-                 + "\n".join(ns) + "\n.option klu\n")
-    lines.append(f".tran {TFINE:.3e} {t_stop:.6e} 0 {TMAX:.3e}\n"
+    lines.append("* the start: the group's operating point (its own deck, REF and FB high, with the shunt),\n"
+                 "* node by node (uic; no shunt here); the devices' inner nodes settle in the 0.6 ns before\n"
+                 "* the first charge window (at -40 C the operating point without the shunt is singular)\n"
+                 + "".join(f".ic v({n})={v:.12g}\n" for n, v in sorted(op_nodes.items())) + ".option klu\n")
+    lines.append(f".tran {tfine:.3e} {t_stop:.6e} 0 {tmax:.3e} uic\n"
                  ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\nrusage all\n"
                  f"wrdata {name}.txt {' '.join(save)}\n.endc\n.end\n")
-    lp.run_deck(name, "".join(lines))
+    try:
+        lp.run_deck(name, "".join(lines))
+    except BenchError as exc:
+        # a transient that ends in "Timestep too small" is run again once at half the steps (printed)
+        if scale < 1 or "timestep too small" not in str(exc).lower():
+            raise
+        print(f"# {name}: {exc}; run again at half the steps")
+        fig(f"retry_{name}_step_scale", scale / 2, ".3g")
+        return tran_deck(name + "_half", cells, tags_, offsets, op_nodes, scale / 2)
     t, cols = lp.wr(f"{name}.txt")
     if t[-1] < t_stop * (1 - 1e-9):
         raise BenchError(f"{name}: the run ended at {t[-1]:.4g} s, before {t_stop:.4g} s")
@@ -359,12 +376,14 @@ def main():
     for c in CELLS:
         fig(f"pump_instances_{c}", counts[c], "d")
     seeds = tags()[1:]
-    op = nominal_op(cells["nom"])
     iu = 10.25e-6 * (lp.VDD / 0.7) / lp.RSCALE / 10
 
     dc, res0, res1, d1 = {}, {}, {}, {}
     for g, tg in enumerate(groups()):
         text = "".join(cells[t] for t in tg)
+        op = group_op(f"pump_op_g{g:02d}", text, tg)
+        if g == 0:
+            op_nom = {n: v for n, v in op.items() if "_nom_" in n}
         # static currents over the window
         v, out = dc_deck(f"pump_dc_g{g:02d}", text, tg)
         dc.update(out)
@@ -433,7 +452,7 @@ def main():
 
     # the method's check on the nominal: three offsets 0, +20, -20 ps, the zero of the line on the
     # side the charge points to (a wider step than the secant's)
-    res3, _, _ = tran_deck("pump_slope", cells["nom"], ["nom"], (0.0, DOFF, -DOFF), op)
+    res3, _, _ = tran_deck("pump_slope", cells["nom"], ["nom"], (0.0, DOFF, -DOFF), op_nom)
     for p, _ in points():
         q0, qp, qm = res3[f"nom_{p}"]
         try:
