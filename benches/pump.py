@@ -18,13 +18,16 @@ Decks (the seeds in groups of three, the nominal counted, one set of decks a gro
 device and a step grows with the deck's size, and 33 pumps in one DC deck took 64 times the CPU of 3):
   1. pump_dvt: one nmos_lvt and one pmos_lvt with and without delvtrand = 15 mV; the gate voltage
      at 100 nA a fin (50 mV drain) must move by 15 mV.
-  2. pump_op: the nominal copies' operating point with REF and FB high (the PFD's reset holds UP and
-     DN low, a unique state); its node voltages seed every copy's operating point (.nodeset).
+  2. pump_op_gNN: the group's operating point with REF and FB high (the PFD's reset holds UP and DN
+     low, a unique state; from REF and FB low a seed's detector started with UP latched), with a
+     1 GOhm shunt on every node in this deck only (at -40 C the operating point without it is
+     singular: the pump's off switches leave nodes with no conductance); the transients start from
+     it node by node (.ic, uic, no shunt) and settle 1.1 ns before their first charge window.
   3. pump_dc_gNN: each pump of the group twice, UP held on and DN held on, M = 12, VCTRL swept over
      its window VMID - 0.1 .. VMID + 0.1 V in 10 mV steps: the static UP and DN currents.
   4. pump_tran0_gNN: each PFD, pump and preset switch (PRESET low) of the group at M = 12, VCTRL held
-     by a source at VMID - 0.1, VMID and VMID + 0.1 V, REF and FB high at the operating point,
-     falling 2 ns before their rising edges, which coincide: the charge through each holding source
+     by a source at VMID - 0.1, VMID and VMID + 0.1 V, REF and FB high from the start, falling 2 ns
+     before their rising edges, which coincide: the charge through each holding source
      over one whole 4 ns cycle (both edges, the leakage of the off switches included) is the net
      charge q0 the PFD and pump deliver at zero offset.
   5. pump_tran1_gNN: the same with each copy's own FB, offset by d1 = -q0 over the static current of
@@ -42,11 +45,14 @@ seeds and points, each point's rms and worst, each seed's worst; pump_updn_misma
 over seeds and the 21 points of the window; project row pump_updn_mismatch) with its rms; the nominal
 reset pulse, Icp errors and q0; every deck's devices, points and CPU seconds, and the bench's total.
 
-Steps: trap; PWL breakpoints every 2 ps from 30 ps before each rising edge of REF and FB to 80 ps
-after the later of them, and from 5 ps before each falling edge to 40 ps after, at most 50 ps
-elsewhere (a 3-copy check at tt: 2 ps gave the nominal charges within 0.01 ps of Icp of 1 ps and of
-0.25 ps steps everywhere; 4 ps moved them 0.11 ps; without breakpoints the edges were stepped over).
-PUMP_STEP_SCALE=0.5 halves both (the half-step comparison).
+Steps: trap; PWL breakpoints every 2 ps over the first 40 ps (the start from the operating point),
+from 6 ps before the earlier rising edge of REF and FB to 140 ps after the later one, and from 4 ps
+before each falling edge to 40 ps after, each window followed by spacings doubling up to 50 ps, the
+largest step elsewhere (a 3-copy check at tt: 2 ps gave the nominal charges within 0.01 ps of Icp
+of 1 ps and of 0.25 ps steps everywhere; 4 ps moved them 0.11 ps; with no breakpoints the edges were
+stepped over; a window ending 80 ps after the edge ended in "Timestep too small" at ss_hot). A
+transient that ends in "Timestep too small" runs again once at half the steps (printed as
+retry_DECK_step_scale). PUMP_STEP_SCALE=0.5 halves all steps (the half-step comparison).
 """
 import os
 import resource
@@ -350,7 +356,8 @@ def tran_deck(name, cells, tags_, offsets, op_nodes, scale=1.0):
         raise BenchError(f"{name}: the run ended at {t[-1]:.4g} s, before {t_stop:.4g} s")
     res = {}
     h = lp.VDD / 2
-    wins = [(te - TREF / 2 - WIN_LEAD, te + TREF / 2 - WIN_LEAD) for te in ref_t]
+    # the last window ends at t_stop, which ngspice's last point meets within rounding
+    wins = [(te - TREF / 2 - WIN_LEAD, min(te + TREF / 2 - WIN_LEAD, t[-1])) for te in ref_t]
     for tg in tags_:
         for p, _ in points():
             c = f"{tg}_{p}"
