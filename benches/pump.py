@@ -24,7 +24,8 @@ device and a step grows with the deck's size, and 33 pumps in one DC deck took 6
      singular: the pump's off switches leave nodes with no conductance); the transients start from
      it node by node (.ic, uic, no shunt) and settle 1.1 ns before their first charge window.
   3. pump_dc_gNN: each pump of the group twice, UP held on and DN held on, M = 12, VCTRL swept over
-     its window VMID - 0.1 .. VMID + 0.1 V in 10 mV steps: the static UP and DN currents.
+     its window VMID - 0.1 .. VMID + 0.1 V in 10 mV steps: the static UP and DN currents (with the
+     1 GOhm shunt, singular at -40 C without it; under 0.004 % of Icp through a meter).
   4. pump_tran0_gNN: each PFD, pump and preset switch (PRESET low) of the group at M = 12, VCTRL held
      by a source at VMID - 0.1, VMID and VMID + 0.1 V, REF and FB high from the start, falling 2 ns
      before their rising edges, which coincide: the charge through each holding source
@@ -193,7 +194,9 @@ def dc_deck(name, cells, tags_):
                      f"Ibd_{t} vdd ibd_{t} {IB}\nVmd_{t} vcd_{t} vc 0\n"
                      f"Xd_{t} 0 hi hi 0 m3 m2 m1 m0 ibd_{t} vcd_{t} vdd 0 cp_{t}\n")
     save = " ".join(f"i(vmu_{t}) i(vmd_{t})" for t in tags_)
-    lines.append(".option klu\n.control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\n"
+    # at -40 C the operating point of the held pumps is singular without it (ss_cold): the shunt's
+    # current through a meter is at most VCTRL/1 GOhm = 0.45 nA, under 0.004 % of Icp
+    lines.append(lp.OP_SHUNT + ".option klu\n.control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\n"
                  f"dc vc {VMID - WINDOW:.6g} {VMID + WINDOW + 1e-6:.6g} 0.01\n"
                  f"wrdata {name}.txt {save}\n.endc\n.end\n")
     lp.run_deck(name, "".join(lines))
