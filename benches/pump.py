@@ -91,6 +91,9 @@ START = 40e-12                 # and from the start from the operating point (ui
 WIN_LEAD = 0.1e-9              # a cycle's charge window starts this long before its falling edge
 
 HEAD_OPTS = ".option method=trap\n"
+SHUNT = ("* operating-point and DC decks only: a 1 GOhm shunt on every node (at most 0.7 nA); at -40 C\n"
+         "* the pump's off switches leave nodes with no conductance and the operating point is singular\n"
+         ".option rshunt=1e9\n")
 
 
 def head(title):
@@ -196,7 +199,7 @@ def dc_deck(name, cells, tags_):
     save = " ".join(f"i(vmu_{t}) i(vmd_{t})" for t in tags_)
     # at -40 C the operating point of the held pumps is singular without it (ss_cold): the shunt's
     # current through a meter is at most VCTRL/1 GOhm = 0.45 nA, under 0.004 % of Icp
-    lines.append(lp.OP_SHUNT + ".option klu\n.control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\n"
+    lines.append(SHUNT + ".option klu\n.control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\n"
                  f"dc vc {VMID - WINDOW:.6g} {VMID + WINDOW + 1e-6:.6g} 0.01\n"
                  f"wrdata {name}.txt {save}\n.endc\n.end\n")
     lp.run_deck(name, "".join(lines))
@@ -288,7 +291,7 @@ def group_op(name, cells, tags_):
     gmin stepping failing). Returns {node: V} of the nodes that no source sets, for `.ic`."""
     circuit = cells + FIXED + m_levels() + "Vref ref 0 {vdd}\nVfb fb 0 {vdd}\n" + copies(tags_)
     log = lp.run_deck(name, head(f"{name}: operating point of the PFD and pump of {', '.join(tags_)}, "
-                                 "REF and FB high") + circuit + lp.OP_SHUNT +
+                                 "REF and FB high") + circuit + SHUNT +
                       ".option klu\n.control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
     nodes = {n: v for n, v in lp.pllmeas.parse_figures(log).items() if not n.endswith("#branch")}
     for line in circuit.splitlines():
