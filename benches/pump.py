@@ -190,7 +190,8 @@ echo "dvt_p_mv = $&sp"
 def dc_deck(name, cells, tags_):
     lines = [head(f"{name}: static UP and DN currents of the pumps of {', '.join(tags_)} over VCTRL's window"),
              cells,
-             "Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\nVc vc 0 " + f"{VMID:.6g}\n", m_levels()]
+             "Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\nVtop vtop 0 " + f"{VMID + WINDOW:.6g}\nVs vtop vc 0\n",
+             m_levels()]
     for t in tags_:
         lines.append(f"Ibu_{t} vdd ibu_{t} {IB}\nVmu_{t} vcu_{t} vc 0\n"
                      f"Xu_{t} hi 0 0 hi m3 m2 m1 m0 ibu_{t} vcu_{t} vdd 0 cp_{t}\n"
@@ -198,14 +199,17 @@ def dc_deck(name, cells, tags_):
                      f"Xd_{t} 0 hi hi 0 m3 m2 m1 m0 ibd_{t} vcd_{t} vdd 0 cp_{t}\n")
     save = " ".join(f"i(vmu_{t}) i(vmd_{t})" for t in tags_)
     # at -40 C the operating point of the held pumps is singular without it (ss_cold): the shunt's
-    # current through a meter is at most VCTRL/1 GOhm = 0.45 nA, under 0.004 % of Icp
+    # current through a meter is at most VCTRL/1 GOhm = 0.45 nA, under 0.004 % of Icp. The sweep runs
+    # from the window's top down (VCTRL = VMID + 0.1 - vs): at ss_cold a seed's first operating
+    # point at the bottom failed, and from the top each point starts from its neighbour
     lines.append(SHUNT + ".option klu\n.control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\n"
-                 f"dc vc {VMID - WINDOW:.6g} {VMID + WINDOW + 1e-6:.6g} 0.01\n"
+                 f"dc vs 0 {2 * WINDOW + 1e-6:.6g} 0.01\n"
                  f"wrdata {name}.txt {save}\n.endc\n.end\n")
     lp.run_deck(name, "".join(lines))
-    v, cols = lp.wr(f"{name}.txt")
-    if v.size != 21 or abs(v[0] - (VMID - WINDOW)) > 1e-6 or abs(v[-1] - (VMID + WINDOW)) > 1e-6:
-        raise BenchError(f"{name}: the sweep has {v.size} points from {v[0]:.4g} to {v[-1]:.4g} V")
+    x, cols = lp.wr(f"{name}.txt")
+    if x.size != 21 or abs(x[0]) > 1e-9 or abs(x[-1] - 2 * WINDOW) > 1e-6:
+        raise BenchError(f"{name}: the sweep has {x.size} points from {x[0]:.4g} to {x[-1]:.4g} V")
+    v = VMID + WINDOW - x
     out = {}
     for t in tags_:
         # the meter sits between the pump's VCTRL pin and the source: UP's current flows out of the
