@@ -78,7 +78,7 @@ M = 12                         # N = 24
 VMID = lp.VMID
 WINDOW = 0.1                   # VCTRL's window, VMID +- 0.1 V (design review R4)
 DOFF = 20e-12                  # the offset step of the charge-versus-offset line
-T0 = 3.2e-9                    # first REF rising edge (REF and FB fall 2 ns before it; 1.1 ns of settling first)
+T0 = 3.4e-9                    # first REF rising edge (REF and FB fall 2 ns before it; 1.1 ns of settling first)
 TREF = lp.TREF
 TEDGE = 16e-12                 # REF and FB edges (the pfd deck's 15 ps, on the breakpoint grid)
 STEP_SCALE = float(os.environ.get("PUMP_STEP_SCALE", "1"))
@@ -88,7 +88,7 @@ FINE = (-6e-12, 140e-12)       # fine-step window about the rising edges of REF 
                                # and the switches' turn-off end within it at ss; 80 ps ended too soon)
 FINE_FALL = (-4e-12, 40e-12)   # and about each falling edge
 START = 40e-12                 # and from the start from the operating point (uic)
-WIN_LEAD = 0.1e-9              # a cycle's charge window starts this long before its falling edge
+WIN_LEAD = 0.3e-9              # a cycle's charge window starts this long before REF's falling edge
 
 HEAD_OPTS = ".option method=trap\n"
 SHUNT = ("* operating-point and DC decks only: a 1 GOhm shunt on every node (at most 0.7 nA); at -40 C\n"
@@ -325,8 +325,9 @@ def tran_deck(name, cells, tags_, offsets, op_nodes, scale=1.0):
     ref_t = [T0 + k * TREF for k in range(ncyc)]
     t_stop = ref_t[-1] + TREF / 2 - WIN_LEAD   # the last cycle's window ends here
     all_d = [d for v in per.values() for d in v]
-    if max(abs(d) for d in all_d) > WIN_LEAD / 2:
-        raise BenchError(f"{name}: an FB offset beyond {WIN_LEAD / 2 * 1e12:g} ps (the charge windows assume less)")
+    if max(abs(d) for d in all_d) > WIN_LEAD - 20e-12:
+        raise BenchError(f"{name}: an FB offset beyond {(WIN_LEAD - 20e-12) * 1e12:g} ps (FB's falling edge would "
+                         "leave its cycle's charge window)")
     tfine, tmax = TFINE * scale, TMAX * scale
     if shared:
         fb_src = f"Vfb fb 0 pwl({clock_pwl([t + d for t, d in zip(ref_t, offsets)])})\n"
