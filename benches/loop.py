@@ -22,14 +22,15 @@ Bench `loop` then runs
   5. pll_core on transistors at N = 24, started in lock: the parts' operating point with VCTRL and
      VTUNE held at the FLL runs' lock point, REF, FB and OSC held low (OSC held is the ring's kick);
      a pre-run with REF a copy of FB (no phase error) gives FB's settled period and edges; where
-     that period is off 4 ns (the FLL runs clock the converter from behavioural dividers) the trim
-     code and VCTRL are moved once and a second pre-run checks it; the 40-cycle run repeats the
-     pre-run, REF takes over on FB's edges at FB's period (an input, printed), steps 20 ps after
-     three edges and runs 40 reference cycles after the step: count, correction ratio and the
-     output period's spread (200 steps a cycle over one reference cycle); a twin run without the
-     step gives the free run's drift (the start is near lock, not in it), and the correction ratio
-     is taken from the difference of the two runs' phase errors (the uncorrected ratio is printed
-     too, as err_ratio_40_uncorrected);
+     that period is more than 5 % off 4 ns (the FLL runs clock the converter from behavioural
+     dividers) the trim code and VCTRL are moved once and a second pre-run checks it; the 40-cycle
+     run goes on from the pre-run's end (its node voltages), REF takes over on FB's edges at FB's
+     period (an input, printed), steps 20 ps after three edges and runs 40 reference cycles after
+     the step: count, correction ratio and the output period's spread (200 steps a cycle over one
+     reference cycle); a twin without the step, going on from the 40-cycle run's node voltages
+     0.3 ns before the step, gives the free run's drift (the start is near lock, not in it), and
+     the correction ratio is taken from the difference of the two runs' phase errors (the
+     uncorrected ratio is printed too, as err_ratio_40_uncorrected);
   6. at tt, the power deck: pll_core on transistors at N = 30 (band and VCTRL inputs; the
      frequency it reaches is printed as power_f_osc_ghz).
 Bench `settle` then runs
@@ -65,15 +66,21 @@ TRIM_STEP_OCT = 15   # 16 geometric codes over 2.0:1: 15 steps an octave (archit
 TRIM_MID = 6         # the search's first guess at R*C = 1 (an input: tt gave code 6, 5.92 GHz)
 
 # Time steps (trap). The ring table: 1.5 ps (50 steps a cycle at 13 GHz, the fastest band at
-# ff_cold; 2.5 ps ended in "Timestep too small" there). The transistor decks with the converter
-# (FLL, pll_core, settling): 2 to 2.5 ps, 67 to 83 steps of the 6 GHz cycle; at 3.3 to 5 ps these
-# leaves end in "Timestep too small" (pll_core at 0.97 ns at tt, the FLL deck at 1.3 ns at ss_hot,
-# the settling deck at 2.4 ns at tt), so no larger step serves. The behavioural ring's phase is
+# ff_cold; 2.5 ps ended in "Timestep too small" there). pll_core on transistors: 2 ps, 83 steps of
+# the 6 GHz cycle (4 ps ended in "Timestep too small" at 69 ps, in D2, tt). The decks with the
+# behavioural ring (FLL runs, settling) have no 6 GHz waveform, so only the converter's 1.5 GHz
+# clock edges (25 ps) and the PFD set their step; but the PFD's latches end such a run in
+# "Timestep too small" at larger steps (settling deck from a consistent start, ss_hot and tt: at
+# 8 and 10 ps at the first reset, 3.02 to 3.05 ns; at 4 ps at REF's first fall, 0.33 ns; at 8 ps
+# with 2 ps breakpoints over +-60 ps or +-150 ps of REF's edges, at the reset or at FB's fall;
+# trtol = 1 or itl4 = 100 did not help), so the settling deck keeps 2.5 ps. The FLL decks: 4 ps
+# (one of two search decks ended at 1.15 ns at tt and ran again at 2 ps, start_from_op's retry).
+# The behavioural ring's phase is
 # integrated exactly. The period spread: 200 steps a cycle over one reference cycle, forced by a
 # PWL source's breakpoints.
 TMAX_RING = 1.5e-12
 TMAX_DIV = 2.5e-12
-TMAX_FLL = 2e-12
+TMAX_FLL = 4e-12
 TMAX_CORE = 2e-12
 TFINE_CORE = 0.83e-12
 TMAX_SETTLE = 2.5e-12
@@ -354,30 +361,49 @@ OP_SHUNT = ("* operating-point deck only: a 1 GOhm shunt on every node (at most 
             "* operating point has no shunt\n.option rshunt=1e9\n")
 
 
-def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tmax, save):
+def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tmax, save,
+                  state=None, state_at=None):
     """Run `circuit` from its operating point: deck NAME_op finds the operating point of the
     circuit with `op_only` (held nodes, resets), deck NAME starts the transient from it node by
-    node (`.ic`, uic) with `tran_only` in their place and `overrides` ({node: V}, the ring's kick)
-    over it. Returns the saved vectors."""
-    log = run_deck(f"{name}_op", head + circuit + op_only + OP_SHUNT +
-                   ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
-    nodes = {n: v for n, v in pllmeas.parse_figures(log).items() if not n.endswith("#branch")}
-    if len(nodes) < 10 or "vdd" not in nodes:
-        raise BenchError(f"{name}_op: node voltages missing from the log")
-    # nodes that a voltage source of the transient's circuit sets are left to the source
+    node (`.ic`) with `tran_only` in their place and `overrides` ({node: V}, the ring's kick)
+    over it. Returns the saved vectors.
+
+    `state` ({node: V}, from an earlier run's `state_at`) replaces the operating point: the
+    transient starts from those node voltages (a circuit's state is its node voltages), and no
+    NAME_op deck runs. `state_at` (s): every node's voltage at that instant of this run is read
+    (a `meas` a node) and returned as a third item, the state from which a later deck goes on.
+
+    No `uic`: with it, ngspice took the node voltages but not the transistors' charges, so the
+    first time point jumped away from them (the settling deck at ss_hot: VTUNE 0.356 V at the
+    operating point, 0.181 V at 0.02 ps; the PFD's nodes past VDD) and the first steps of a deck
+    fought that jump. Without it the transient's initial point is solved with every node held at
+    its `.ic` value, so the charges match the operating point and the run starts there."""
+    if state is None:
+        log = run_deck(f"{name}_op", head + circuit + op_only + OP_SHUNT +
+                       ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
+        nodes = {n: v for n, v in pllmeas.parse_figures(log).items() if not n.endswith("#branch")}
+        if len(nodes) < 10 or "vdd" not in nodes:
+            raise BenchError(f"{name}_op: node voltages missing from the log")
+    else:
+        nodes = dict(state)
+    # nodes that a voltage source of the transient's circuit sets (V, or B with V =) are left to
+    # the source
     for line in (circuit + tran_only).splitlines():
         tok = line.split()
-        if len(tok) >= 3 and tok[0][0] in "vV":
+        if len(tok) >= 3 and (tok[0][0] in "vV" or re.match(r"(?i)b\S*\s+\S+\s+\S+\s+v\s*=", line)):
             nodes.pop(tok[1].lower(), None)
     nodes.update(overrides)
     ics = "".join(f".ic v({n})={v:.12g}\n" for n, v in sorted(nodes.items()))
+    names = sorted(nodes)
+    probe = ("".join(f"meas tran st{i} find v({n}) at={state_at:.9e}\n" for i, n in enumerate(names))
+             if state_at is not None else "")
     # a transient that ends in "Timestep too small" is run again once at half the step (printed)
     for attempt in range(2):
         try:
-            run_deck(name, head + circuit + tran_only + ics +
-                     f".tran {tmax:.3e} {t_stop:.6e} 0 {tmax:.3e} uic\n"
-                     ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
-                     f"wrdata {name}.txt {' '.join(save)}\n.endc\n.end\n")
+            log = run_deck(name, head + circuit + tran_only + ics +
+                           f".tran {tmax:.3e} {t_stop:.6e} 0 {tmax:.3e}\n"
+                           ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
+                           f"wrdata {name}.txt {' '.join(save)}\n" + probe + ".endc\n.end\n")
             break
         except BenchError as exc:
             if attempt or "timestep too small" not in str(exc).lower():
@@ -385,7 +411,15 @@ def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tm
             print(f"# {name}: {exc}; run again at half the step")
             tmax /= 2
             fig(f"retry_{name}_tmax_ps", tmax * 1e12, ".3f")
-    return wr(f"{name}.txt")
+    if state_at is None:
+        return wr(f"{name}.txt")
+    got = {int(m.group(1)): float(m.group(2))
+           for m in re.finditer(r"^st(\d+)\s*=\s*(\S+)\s*$", log, re.M)}
+    if sorted(got) != list(range(len(names))) or not all(math.isfinite(v) for v in got.values()):
+        raise BenchError(f"{name}: {len(got)} of {len(names)} node voltages read at "
+                         f"{state_at * 1e9:.4f} ns")
+    t, sv = wr(f"{name}.txt")
+    return t, sv, {n: got[i] for i, n in enumerate(names)}
 
 
 def fll_deck(name, table, schedule, dv, t_rel, t_stop, delays, save):
@@ -402,7 +436,7 @@ def fll_deck(name, table, schedule, dv, t_rel, t_stop, delays, save):
         f"Iop vref 0 pwl(0 {i_op:.4e} {t_rel:.4e} {i_op:.4e} {t_rel + 2e-9:.4e} 0)\n"
         f"Xosc vctrl m3 m2 m1 m0 {TPINS} frst en fast osc fb ck8 whi wlo wout ibias vref vmid"
         f" vtune vdd 0 osc_block_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e}"
-        " phi0=-17\n")
+        " phi0=-17 osc=0\n")
     head = deck_head(f"oscillator block, behavioural ring: {name}", table)
     return start_from_op(name, head, circuit, "", "", {}, t_stop, TMAX_FLL * STEP_SCALE, save)
 
@@ -538,13 +572,14 @@ def pfd_nodesets(prefix):
     return "\n".join(lines) + "\n"
 
 
-def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None):
+def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, state=None, state_at=None):
     """pll_core on transistors at M, started from its operating point with VCTRL and VTUNE held at
     the settled FLL state (FRST held there, so SUM sits at VMID), REF, FB and OSC held low (OSC
     held is the ring's kick), then released; `ref` is the REF source's text. The operating point
     carries no converter current on VREF: with it, it does not converge (the pre-run lets VREF
     settle under the converter before REF takes over). `fine`: (t0, t1) over which a PWL source's breakpoints force
-    steps of TFINE_CORE (the period spread)."""
+    steps of TFINE_CORE (the period spread). `state`, `state_at`: as start_from_op's (a run that goes
+    on from an earlier run's node voltages, and the node voltages at an instant of this one)."""
     circuit = SUPPLY + m_sources(m) + trim_sources([(0, code)]) + band_sources(band) + (
         "Ven en 0 {vdd}\nVfast fast 0 0\nVpre preset 0 0\n"
         f"Xcore ref m3 m2 m1 m0 {TPINS} b2 b1 b0 frst en fast preset out osc fb vctrl vtune whi wlo"
@@ -560,7 +595,7 @@ def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None):
         tran_only += (f"* breakpoints every {TFINE_CORE * STEP_SCALE * 1e12:.3f} ps over the period-spread window\n"
                       f"Vfine fine 0 pwl(0 0 {pts})\nRfine fine 0 1meg\n")
     return start_from_op(name, deck_head(f"pll_core on transistors: {name}"), circuit, op_only,
-                         tran_only, {}, t_stop, TMAX_CORE * STEP_SCALE, save)
+                         tran_only, {}, t_stop, TMAX_CORE * STEP_SCALE, save, state, state_at)
 
 
 K_STEP = 3           # REF edges before the 20 ps step
@@ -570,7 +605,11 @@ STEP = 20e-12
 
 PRE_STOPS = (21e-9, 29e-9, 37e-9)   # pre-run lengths tried in turn until FB's period has settled
 PRE_SETTLED = 3e-3   # FB's last two periods in the pre-run agree within this share
-PRE_RETUNE = 2e-3    # FB's period further than this from 4 ns: VCTRL is corrected once through Kosc
+# FB's period further than this from 4 ns: the trim code and VCTRL are corrected and a second
+# pre-run checks it. At 5 %, one pre-run serves where the FLL runs' lock point gives FB within 5 %
+# of 4 ns (tt: 3865 ps, 3.4 % short, CI run of commit 12a37db); the 40-cycle deck's reference is
+# then FB's period (printed as ref_period_input_ps). At 0.2 % it took two or three pre-runs.
+PRE_RETUNE = 0.05
 
 
 def pre_run(name, code, band, vctrl, vtune, stops):
@@ -578,7 +617,8 @@ def pre_run(name, code, band, vctrl, vtune, stops):
     pulses): FB's last rising edge, its period (checked settled) and the instant at which REF may
     take over (FB and the reference clock both low). The ring's start and the FLL's settling from
     the operating point take 10 to 15 ns; a longer run of `stops` follows while FB's last two
-    periods still differ. Returns (t_last, period, t_sw, vtune settled, the stops left)."""
+    periods still differ. Returns (t_last, period, t_sw, vtune settled, the run's end state, the
+    end's time, the stops left); t_last and t_sw moved on to after the end (_pre_run)."""
     for i, stop in enumerate(stops):
         try:
             return _pre_run(name if i == 0 else f"{name}_{i + 1}", code, band, vctrl, vtune, stop) + (stops[i:],)
@@ -592,8 +632,12 @@ class _Unsettled(Exception):
 
 
 def _pre_run(name, code, band, vctrl, vtune, PRE_STOP):
-    t, s = core_deck(name, 12, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", PRE_STOP,
-                     ["v(fb)", "v(osc)", "v(vtune)"])
+    """One pre-run; FB's last edge t_last, its period, the switch-over instant t_sw (all moved on
+    by whole FB periods to after the run's end, where the 40-cycle deck goes on from its node
+    voltages), the settled VTUNE and the run's end state (node voltages 2 ps before PRE_STOP)."""
+    t_state = PRE_STOP - 2e-12        # a time point of the run (ngspice's meas refuses its end)
+    t, s, state = core_deck(name, 12, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", PRE_STOP,
+                            ["v(fb)", "v(osc)", "v(vtune)"], state_at=t_state)
     try:
         rise = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
         fall = pllmeas.rising_edges(t, -s["v(fb)"], -VDD / 2)
@@ -616,7 +660,11 @@ def _pre_run(name, code, band, vctrl, vtune, PRE_STOP):
     vt = float(np.mean(s["v(vtune)"][t > t_last - p2]))
     fig(f"{name}_fb_period_ps", p2 * 1e12, ".3f")
     fig(f"{name}_vtune_v", vt, ".4f")
-    return t_last, p2, t_sw, vt
+    # the 40-cycle deck goes on from this run's end (PRE_STOP): FB's edges and the switch-over move
+    # on by whole settled periods (FB's last two within PRE_SETTLED) until the switch-over lies
+    # after the end
+    k = max(0, math.ceil((PRE_STOP + 0.05e-9 - t_sw) / p2))
+    return t_last + k * p2, p2, t_sw + k * p2, vt, state, t_state
 
 
 def loop_decks(code, band, vctrl, vtune, kosc):
@@ -628,14 +676,14 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     after K_STEP edges; its twin without the step gives the free run's drift, which the step's
     response leaves out (err_ratio_40 from the difference of the two runs' phase errors)."""
     vt_start = vtune
-    t_last, period, t_sw, vt, stops = pre_run("core_pre", code, band, vctrl, vt_start, PRE_STOPS)
+    t_last, period, t_sw, vt, state, t0, stops = pre_run("core_pre", code, band, vctrl, vt_start, PRE_STOPS)
     f1, v1, c1 = 24 / period, vctrl, code
     if abs(period / TREF - 1) > PRE_RETUNE:
         code = int(min(15, max(0, c1 + round(TRIM_STEP_OCT * math.log2(f1 / (F24 * 1e9))))))
         f1c = f1 * 2 ** (-(code - c1) / TRIM_STEP_OCT)      # f1 moved to the new code
         vctrl = min(0.5 * S, max(0.2 * S, v1 + (F24 * 1e9 - f1c) / kosc))
         vt_start = vt
-        t_last, period, t_sw, vt, stops = pre_run("core_pre2", code, band, vctrl, vt_start, stops)
+        t_last, period, t_sw, vt, state, t0, stops = pre_run("core_pre2", code, band, vctrl, vt_start, stops)
         f2 = 24 / period
         if abs(period / TREF - 1) > PRE_RETUNE:
             # once more, through the gain that the two pre-runs show on transistors
@@ -645,7 +693,7 @@ def loop_decks(code, band, vctrl, vtune, kosc):
                 raise BenchError(f"pll_core: f falls with VCTRL between the pre-runs ({kt / 1e9:.3f} GHz/V)")
             vctrl = min(0.5 * S, max(0.2 * S, vctrl + (F24 * 1e9 - f2) / kt))
             vt_start = vt
-            t_last, period, t_sw, vt, stops = pre_run("core_pre3", code, band, vctrl, vt_start, stops)
+            t_last, period, t_sw, vt, state, t0, stops = pre_run("core_pre3", code, band, vctrl, vt_start, stops)
     fig("trim_code_core_input", code, "d")
     fig("vctrl_start_input_v", vctrl, ".5f")
     fig("vtune_core_start_input_v", vt_start, ".5f")
@@ -660,10 +708,18 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     # no step at all. So the same deck runs twice, with the 20 ps step and without it (identical up
     # to the step); the step's response is the difference of the two runs' phase errors, and the
     # free run's own error is printed beside it.
-    t, s, err, ref_e, fb_e, osc_e = core_40_run("core_40", code, band, vctrl, vt_start, t_last,
-                                                 period, t_sw, STEP, fine)
-    _, _, err_free, _, _, _ = core_40_run("core_40_free", code, band, vctrl, vt_start, t_last,
-                                          period, t_sw, 0.0, None)
+    # The 40-cycle run goes on from the pre-run's end (its node voltages at t0); the twin goes on
+    # from the 40-cycle run's node voltages at t_pre, 0.3 ns before REF's step begins to move it
+    # (the move's tanh is then 1e-4 of the way: under 1 fs), so the two runs are the same circuit
+    # in the same state up to the step, and the twin's first K_STEP phase errors are the run's.
+    t_pre = edges[0] + (K_STEP - 0.25) * period - 0.3e-9
+    t, s, err, ref_e, fb_e, osc_e, state_pre = core_40_run(
+        "core_40", code, band, vctrl, vt_start, t_last, period, t_sw, STEP, fine,
+        state=state, t0=t0, state_at=t_pre)
+    _, _, err_twin, _, _, _ = core_40_run("core_40_free", code, band, vctrl, vt_start, t_last,
+                                          period, t_sw, 0.0, None, state=state_pre, t0=t_pre, k0=K_STEP)
+    err_free = np.concatenate([err[:K_STEP], err_twin])
+    fig("loop_free_start_ns", t_pre * 1e9, ".4f")
     try:
         n = min(len(err), len(err_free))
         diff = err[:n] - err_free[:n]
@@ -693,10 +749,13 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     return code, vctrl, 24 / period
 
 
-def core_40_run(name, code, band, vctrl, vt_start, t_last, period, t_sw, step, fine):
+def core_40_run(name, code, band, vctrl, vt_start, t_last, period, t_sw, step, fine,
+                state=None, t0=0.0, state_at=None, k0=0):
     """One 40-cycle run of pll_core: REF a copy of FB until t_sw, then the reference clock at FB's
     pre-run period, moved by `step` from edge K_STEP on. Returns the waveforms, the phase errors
-    and the REF, FB and OSC edges."""
+    and the REF, FB and OSC edges (and, with `state_at`, the node voltages then).
+    Times are the pre-run's; with `state` (node voltages at t0) the deck starts there, its own
+    time 0 being t0, and holds REF's edges from k0 on."""
     n_ref = K_STEP + N_AFTER + 1
     edges = pllmeas.ref_edges(t_last + period, period, n_ref, K_STEP, step)
     # REF: a smooth square in time, no breakpoints (a PWL reference ended in "Timestep too small" at
@@ -705,28 +764,37 @@ def core_40_run(name, code, band, vctrl, vt_start, t_last, period, t_sw, step, f
     # half a period before its first edge, where both are low.
     a = 2.1972 / (2 * math.pi * 20e-12 / period)
     t_mv = edges[0] + (K_STEP - 0.25) * period
+    tm = f"(time + {t0:.9e})" if t0 else "time"     # the pre-run's time
     ref = (f"* REF: a copy of FB until {t_sw * 1e9:.4f} ns, then the reference clock: first edge at\n"
            f"* {edges[0] * 1e9:.4f} ns, period {period * 1e12:.4f} ps (FB's in the pre-run), {step * 1e12:.0f} ps later"
-           f" from edge {K_STEP} on\n"
-           f"Brclk rclk 0 V = {{vdd}}/2*(1 + tanh({a:.4f}*sin(2*pi*(time - {edges[0]:.6e} - {step:.3e}*0.5*"
-           f"(1 + tanh((time - {t_mv:.6e})/50e-12)))/{period:.6e})))\n"
-           f"Bref ref 0 V = v(fb) + (v(rclk) - v(fb))*0.5*(1 + tanh((time - {t_sw:.6e})/5e-12))\n")
-    t_stop = edges[-1] + 0.5e-9
+           f" from edge {K_STEP} on (times of the pre-run; this deck's time 0 is its {t0 * 1e9:.4f} ns)\n"
+           f"Brclk rclk 0 V = {{vdd}}/2*(1 + tanh({a:.4f}*sin(2*pi*({tm} - {edges[0]:.6e} - {step:.3e}*0.5*"
+           f"(1 + tanh(({tm} - {t_mv:.6e})/50e-12)))/{period:.6e})))\n"
+           f"Bref ref 0 V = v(fb) + (v(rclk) - v(fb))*0.5*(1 + tanh(({tm} - {t_sw:.6e})/5e-12))\n")
+    # half a period past REF's last edge: at ff_hot (CI run of commit 12a37db) FB lagged REF by
+    # 0.67 ns at the end (the free run's drift), and a stop 0.5 ns past REF's last edge left out
+    # FB's last edge ("43 phase errors, 44 needed")
+    t_stop = edges[-1] + 0.5 * period
     save = ["v(ref)", "v(fb)", "v(osc)", "v(vctrl)", "v(vtune)"]
-    t, s = core_deck(name, 12, code, band, vctrl, vt_start, ref, t_stop, save, fine=fine)
+    at = None if state_at is None else state_at - t0
+    out = core_deck(name, 12, code, band, vctrl, vt_start, ref, t_stop - t0, save,
+                    fine=None if fine is None else (fine[0] - t0, fine[1] - t0), state=state, state_at=at)
+    t, s = out[0] + t0, out[1]
     try:
         ref_e = pllmeas.rising_edges(t, s["v(ref)"], VDD / 2)
         ref_e = ref_e[ref_e > t_sw]
         fb_e = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
         osc_e = pllmeas.rising_edges(t, s["v(osc)"], VDD / 2)
-        if len(ref_e) != n_ref:
-            raise ValueError(f"{len(ref_e)} REF edges after the switch, {n_ref} placed")
+        if len(ref_e) != n_ref - k0:
+            raise ValueError(f"{len(ref_e)} REF edges after the switch, {n_ref - k0} placed")
         err = pllmeas.phase_errors(ref_e, fb_e)
-        if len(err) < n_ref:
-            raise ValueError(f"{len(err)} phase errors, {n_ref} needed")
+        if len(err) < n_ref - k0:
+            raise ValueError(f"{len(err)} phase errors, {n_ref - k0} needed")
     except ValueError as exc:
         raise BenchError(f"{name}: {exc}") from None
-    return t, s, err, ref_e, fb_e, osc_e
+    if state_at is None:
+        return t, s, err, ref_e, fb_e, osc_e
+    return t, s, err, ref_e, fb_e, osc_e, out[2]
 
 
 def power_deck(code, centre, vctrl, vtune, band):
@@ -800,16 +868,30 @@ def bench_settle():
     t_fb1 = 17 / f_c
     t_ref1 = t_fb1 + SETTLE_ERR0
     t_stop = t_ref1 + (SETTLE_CYCLES - 1) * TREF + 1e-9
+    # REF: high at the operating point, as FB is there (the behavioural counter's phase -17 of 24),
+    # so the PFD sits in its reset state with UP and DN low, as in its own operating point that
+    # seeds it. With REF low and FB high the PFD's operating point failed at tt ("trouble with node
+    # xpfd.u_in") and at ss_hot held DN high and UP half way, pulling VCTRL and VMID to 0.11 V
+    # through the preset switch, after which FB slipped cycles. REF falls at 0.3 ns, after the
+    # preset's release, and then rises at t_ref1 and every reference period: a PWL whose corners
+    # are breakpoints, so the steps are fine at REF's edges.
+    pts = ["0 {vdd}", "0.3n {vdd}", "0.32n 0"]
+    for k in range(SETTLE_CYCLES + 1):
+        tk = t_ref1 + k * TREF
+        pts += [f"{tk - 10e-12:.6e} 0", f"{tk + 10e-12:.6e} {{vdd}}", f"{tk + TREF / 2 - 10e-12:.6e} {{vdd}}",
+                f"{tk + TREF / 2 + 10e-12:.6e} 0"]
     circuit = SUPPLY + m_sources(12) + trim_sources([(0, code)]) + (
         "Ven en 0 {vdd}\nVfast fast 0 0\n"
-        f"Vref ref 0 pulse(0 {{vdd}} {t_ref1 - 10e-12:.6e} 20p 20p 1.98n {TREF:.6e})\n"
+        f"Vref ref 0 pwl({' '.join(pts)})\n"
         f"Xcore ref m3 m2 m1 m0 {TPINS} frst en fast preset osc fb vctrl vtune whi wlo wout vref vdd 0"
-        f" pll_core_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e} phi0={phi0:.6f}\n")
+        f" pll_core_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e} phi0={phi0:.6f} osc=0\n")
     # operating point: VCTRL preset to VMID, VTUNE held at the search's settled value, FRST held
-    # (SUM at VMID), the PFD seeded with UP and DN low (from its own operating point: a PFD left
-    # with UP high there pushes the pump's current through the preset switch into VMID, 65 mV at
-    # tt); the transient releases the preset at 0.1 ns. No converter current on VREF at the
-    # operating point: with it the operating point does not converge (as in pll_core).
+    # (SUM at VMID), REF and FB high, the PFD seeded with UP and DN low (from its own operating
+    # point with REF and FB high: a PFD left with UP high there pushes the pump's current through
+    # the preset switch into VMID, 65 mV at tt); the transient releases the preset at 0.1 ns. No
+    # converter current on VREF at the operating point: with it the operating point does not
+    # converge (as in pll_core). The ring and dividers are behavioural with OSC held at VSS (osc=0):
+    # no 6 GHz square to evaluate; CK4, CK4B, CK8, CK8B and FB come from the integrated phase.
     op_only = (f"Vfrst frst 0 {{vdd}}\nVpre preset 0 {{vdd}}\nVhold_vtune vtune 0 {vt_c:.6f}\n"
                + pfd_nodesets("xcore."))
     tran_only = "Vfrst frst 0 0\nVpre preset 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)\n"

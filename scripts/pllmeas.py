@@ -412,6 +412,8 @@ def ref_edges(t_first, period, n, k_step=None, step=0.0):
 
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 _ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+_CONTROL = re.compile(r"^\s*\.control\b", re.IGNORECASE)
+_ENDC = re.compile(r"^\s*\.endc\b", re.IGNORECASE)
 
 
 def _logical_lines(text):
@@ -442,12 +444,20 @@ def count_devices(deck, libraries):
     """Transistor instances (M or N lines: MOSFETs and the kit's OSDI devices) in the circuit of
     ``deck``, counting each subcircuit instance through the definitions in ``deck`` and the texts
     of ``libraries``. An instance of an undefined cell, or a subcircuit that instantiates itself,
-    raises."""
+    raises. Lines of a ``.control`` block are commands, not devices (a ``meas`` line starts with
+    an m); a ``.control`` without ``.endc`` raises."""
     cells = {}
     top = []
     for text in [deck] + list(libraries):
         cur = None
+        control = False
         for s in _logical_lines(text):
+            if control:
+                control = not _ENDC.match(s)
+                continue
+            if _CONTROL.match(s):
+                control = True
+                continue
             m = _SUBCKT.match(s)
             if m:
                 if cur is not None:
@@ -466,6 +476,8 @@ def count_devices(deck, libraries):
                 cells[cur].append(s)
         if cur is not None:
             raise ValueError(f".subckt {cur} has no .ends")
+        if control:
+            raise ValueError(".control has no .endc")
     memo = {}
 
     def count(lines, path):

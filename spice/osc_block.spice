@@ -37,15 +37,15 @@ Xb8b  C8B CK8B VDD VSS buf
 * osc_block_beh: the same block with the ring and the dividers behavioural (ring_beh: a phase integrator
 * on the ring's table fitted at the corner, for one band), for the FLL runs and the long settling run.
 * It also holds the behavioural counter, so it gives FB (a rising edge every 2*nhalf ring periods) in
-* place of Q2. The band is the table's, so B2..B0 are not ports.
+* place of Q2. The band is the table's, so B2..B0 are not ports. osc = 0 holds OSC at VSS (ring_beh).
 .subckt osc_block_beh VCTRL M3 M2 M1 M0 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1
 + FRST EN FAST OSC FB CK8 WHI WLO WOUT IBIAS VREF VMID VTUNE VDD VSS
-+ nhalf=12 tdiv2=0 tcnt=0 phi0=0
++ nhalf=12 tdiv2=0 tcnt=0 phi0=0 osc=1
 Xbias EN FAST IBIAS IBGM VREF VMID VH VL VHH VLL VDD VSS bias
 Xgm   VCTRL VMID M3 M2 M1 M0 IBGM GMO VDD VSS gm
 Xf2v  CK8 CK8B CK4 CK4B T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 VREF VMID GMO SUM VDD VSS f2v
 Xint  SUM VTUNE FRST T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 VMID VDD VSS integ
 Xwc   VTUNE VH VL VHH VLL WHI WLO WOUT VDD VSS wcomp
 Xbeh  VTUNE OSC Q2 CK4 CK4B CK8 CK8B FB VDD VSS ring_beh nhalf={nhalf} tdiv2={tdiv2} tcnt={tcnt}
-+     phi0={phi0} tedge=25p
++     phi0={phi0} tedge=25p osc={osc}
 .ends osc_block_beh

@@ -341,6 +341,16 @@ def test_count_devices_known():
     assert pm.count_devices("* d\nX1 a b vdd 0 buf2 m=1 nhalf=12\n", [LIB]) == 4
 
 
+def test_count_devices_skips_control_block():
+    # a meas line starts with an m but is a command: 4 transistors of buf2 and one M line
+    deck = ("* d\nX1 a b vdd 0 buf2\nM9 c a 0 0 nmos_rvt nfin=1\n.control\nrun\n"
+            "meas tran st0 find v(a) at=1e-9\nmeas tran st1 find v(b) at=1e-9\n.endc\n.end\n")
+    assert pm.count_devices(deck, [LIB]) == 5
+    # the same deck with the block's end missing is garbled
+    with pytest.raises(ValueError, match="endc"):
+        pm.count_devices(deck.replace(".endc\n", ""), [LIB])
+
+
 def test_count_devices_rejects_garbled():
     with pytest.raises(ValueError, match="undefined cell"):
         pm.count_devices("* d\nX1 a b vdd 0 nosuch\n", [LIB])
