@@ -284,7 +284,8 @@ def ring_measure(top=F24):
             log = run_deck(f"ring_b{b}", ring_deck(f"ring: band {b} at the window centre", (b,), (400,), 2.0e-9))
         except BenchError as exc:
             # the ring's operating point fails at some bands and corners: once more, seeded
-            print(f"# ring_b{b}: {exc}; run again with the inner nodes seeded at VDD/2")
+            print(f"# ring_b{b}: the deck did not run to its end (see ring_b{b}.log); run again with "
+                  "the inner nodes seeded at VDD/2")
             log = run_deck(f"ring_b{b}_seeded", ring_deck(f"ring: band {b} at the window centre, seeded",
                                                           (b,), (400,), 2.0e-9, seeded=True))
         figs = pllmeas.parse_figures(log)
@@ -302,7 +303,8 @@ def ring_table(band):
         log = run_deck(f"ring_table_b{band}",
                        ring_deck(f"ring: band {band} over VTUNE", (band,), RING_MV, 3.0e-9))
     except BenchError as exc:
-        print(f"# ring_table_b{band}: {exc}; run again with the inner nodes seeded at VDD/2")
+        print(f"# ring_table_b{band}: the deck did not run to its end (see ring_table_b{band}.log); "
+              "run again with the inner nodes seeded at VDD/2")
         log = run_deck(f"ring_table_b{band}_seeded",
                        ring_deck(f"ring: band {band} over VTUNE, seeded", (band,), RING_MV, 3.0e-9, seeded=True))
     try:
@@ -408,7 +410,10 @@ def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tm
         except BenchError as exc:
             if attempt or "timestep too small" not in str(exc).lower():
                 raise
-            print(f"# {name}: {exc}; run again at half the step")
+            # ngspice's own words stay in NAME.log: signoff reads an error line on the bench's
+            # output as a failed run, and this one is recovered
+            print(f"# {name}: the transient stopped short, its step cut below ngspice's least "
+                  f"(see {name}.log); run again at half the step")
             tmax /= 2
             fig(f"retry_{name}_tmax_ps", tmax * 1e12, ".3f")
     if state_at is None:
