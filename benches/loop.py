@@ -683,14 +683,21 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     vt_start = vtune
     t_last, period, t_sw, vt, state, t0, stops = pre_run("core_pre", code, band, vctrl, vt_start, PRE_STOPS)
     f1, v1, c1 = 24 / period, vctrl, code
-    if abs(period / TREF - 1) > PRE_RETUNE:
-        code = int(min(15, max(0, c1 + round(TRIM_STEP_OCT * math.log2(f1 / (F24 * 1e9))))))
+    # also where the FLL runs' lock point leaves VCTRL outside its window, VMID +-0.1 V
+    # (architecture, R4): at ff_hot it was 0.506 V, 139 mV above VMID, with FB 3.6 % fast
+    if abs(period / TREF - 1) > PRE_RETUNE or abs(vctrl - VMID) > 0.1 * S:
+        # the code whose f(VMID) lies nearest 6 GHz (f at VMID through Kosc), as the logic's trim
+        # would choose it; then VCTRL for the rest
+        f_vmid = f1 + (VMID - v1) * kosc
+        if not f_vmid > 0:
+            raise BenchError(f"pll_core: f at VMID through Kosc is {f_vmid / 1e9:.3f} GHz")
+        code = int(min(15, max(0, c1 + round(TRIM_STEP_OCT * math.log2(f_vmid / (F24 * 1e9))))))
         f1c = f1 * 2 ** (-(code - c1) / TRIM_STEP_OCT)      # f1 moved to the new code
         vctrl = min(0.5 * S, max(0.2 * S, v1 + (F24 * 1e9 - f1c) / kosc))
         vt_start = vt
         t_last, period, t_sw, vt, state, t0, stops = pre_run("core_pre2", code, band, vctrl, vt_start, stops)
         f2 = 24 / period
-        if abs(period / TREF - 1) > PRE_RETUNE:
+        if abs(period / TREF - 1) > PRE_RETUNE or abs(vctrl - VMID) > 0.1 * S:
             # once more, through the gain that the two pre-runs show on transistors
             kt = (f2 - f1c) / (vctrl - v1) if abs(vctrl - v1) > 1e-3 else kosc
             fig("kosc_core_ghz_per_v", kt / 1e9, ".4f")
