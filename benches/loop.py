@@ -363,6 +363,9 @@ OP_SHUNT = ("* operating-point deck only: a 1 GOhm shunt on every node (at most 
             "* operating point has no shunt\n.option rshunt=1e9\n")
 
 
+RETRY_POINTS = 60000   # a deck run again at half its step: at most this many points (see below)
+
+
 def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tmax, save,
                   state=None, state_at=None):
     """Run `circuit` from its operating point: deck NAME_op finds the operating point of the
@@ -399,7 +402,10 @@ def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tm
     names = sorted(nodes)
     probe = ("".join(f"meas tran st{i} find v({n}) at={state_at:.9e}\n" for i, n in enumerate(names))
              if state_at is not None else "")
-    # a transient that ends in "Timestep too small" is run again once at half the step (printed)
+    # a transient that ends in "Timestep too small" is run again once at half the step (printed),
+    # where the half step keeps the deck within RETRY_POINTS time points (a limit by count: the
+    # 40-cycle decks and the settling deck at half their step would take 180k to 800k points, hours
+    # of CPU at ff_cold, beyond the bench's share of the whole run)
     for attempt in range(2):
         try:
             log = run_deck(name, head + circuit + tran_only + ics +
@@ -410,6 +416,10 @@ def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tm
         except BenchError as exc:
             if attempt or "timestep too small" not in str(exc).lower():
                 raise
+            if t_stop / (tmax / 2) > RETRY_POINTS:
+                raise BenchError(f"{name}: the transient stopped short at the {tmax * 1e12:.3f} ps step, "
+                                 f"and at half of it the deck would take {t_stop / (tmax / 2):.0f} "
+                                 f"points, over the retry's limit of {RETRY_POINTS}") from None
             # ngspice's own words stay in NAME.log: signoff reads an error line on the bench's
             # output as a failed run, and this one is recovered
             print(f"# {name}: the transient stopped short, its step cut below ngspice's least "
@@ -611,10 +621,11 @@ STEP = 20e-12
 PRE_STOPS = (21e-9, 29e-9, 37e-9)   # pre-run lengths tried in turn until FB's period has settled
 PRE_SETTLED = 3e-3   # FB's last two periods in the pre-run agree within this share
 # FB's period further than this from 4 ns: the trim code and VCTRL are corrected and a second
-# pre-run checks it. At 5 %, one pre-run serves where the FLL runs' lock point gives FB within 5 %
-# of 4 ns (tt: 3865 ps, 3.4 % short, CI run of commit 12a37db); the 40-cycle deck's reference is
-# then FB's period (printed as ref_period_input_ps). At 0.2 % it took two or three pre-runs.
-PRE_RETUNE = 0.05
+# (and third) pre-run checks it. The 40-cycle deck's reference is FB's settled period (printed as
+# ref_period_input_ps), so this bounds how far the run's reference lies from 250 MHz: at 5 % one
+# pre-run served, but the reference was then 3884.6 ps at tt (+3 %, 257 MHz), not the row's; at
+# 0.2 % it takes two or three pre-runs (about 300 s of CPU more at tt).
+PRE_RETUNE = 2e-3
 
 
 def pre_run(name, code, band, vctrl, vtune, stops):
