@@ -170,6 +170,89 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   (its divider resistors are 63 % of it at 10 MHz); Io's reference of 11 uA through 17.8 kOhm sets a
   thermal floor of about 8.6e-8 /rtHz, with the bias mirror's flicker on top. Row `jitter` stays open.
 
+### bench osc
+- **Late ring start:** under `uic`, source-driven nodes left without `.ic` started their capacitors
+  from 0 V; the ring's bias node (a capacitor to VDD) started at 1.05 V and the ring began 1.7 ns
+  late. Fix: those nodes keep their `.ic`, and the ring's bias resistors are held at the operating point.
+- **Unsettled first reading:** at release VTUNE runs about 0.13 V past its start; 7 ns after release
+  f was still 3 % high at ss_hot, which read a false Kosc of 1.33 GHz/V. Fix: an 11 ns first segment.
+- **No operating point with the converter's load on VREF** (ss_hot, ss_cold, ff_hot, case 4 at
+  125 C). Fix: once more without it, printed as `*_op_without_vref_load`.
+- **Slow ring not measured:** band 0 at VLL runs at 2.22 GHz at ss, -40 C, too slow for a 2.5 ns
+  window. Fix: 3.5 ns a ring point.
+- **Trim at N = 30:** on N = 24's code f was 4.87 % low at tt (the offset current is not exactly
+  proportional to M). Fix: the neighbouring code is run where the residual exceeds 2.35 %, as the
+  logic re-trims after a new N.
+- **Overshoot hidden by averaging:** a four-packet mean cut the N = 20 overshoot at tt from 19 % to
+  13.6 %. Fix: one packet a point.
+- **Open: FLL overshoot at N = 20 in band 0** (17 % at tt, 21 % at ff_hot against 10): the packet
+  period is longest at 5 GHz and the lowest band that reaches the target has the highest Kring.
+- **Open: start from FRST with every node at 0 V** (second review case 2): SUM creeps from about 0.2
+  to 0.34 V with about 12 ns, so at the 16 ns read f is still 23 % low at tt (a slow node of integ).
+- **Open: a ring above D2's limit cannot be provoked:** D2 follows the ring at band 7 with VTUNE at
+  VDD (11.2 to 12.3 GHz), so CK8 never stops; the watchdog's action (band 0, FRST, release) is run
+  anyway, and at ff_hot f still moved 1.4 % within the 12 ns read after it.
+
+### bench pump
+- **The static UP/DN mismatch sets the offset:** each current-setting device is one instance drawing
+  one 15 mV offset whatever its fins, and the degeneration drops are only 33 to 39 mV, so about 1 %
+  of current per mV (regression over the 32 seeds at tt: the pump's PMOS pair +1.25 and -1.01 %/mV,
+  the sink group -0.98 %/mV). Open: split those devices into unit instances (sigma/sqrt(k)), more
+  degeneration where headroom allows, or a trim; each costs instances against the 600 budget.
+- **Nominal offset +3.7 to +5.8 ps at tt, growing with VCTRL:** a net DN charge at zero offset; UP
+  rises about 0.7 ps after DN and is 0.7 ps shorter, and the steering switches' injection adds the
+  rest. Open: equal UPB and DN paths, complementary dummy switches, or a few ps in DN's driver.
+- **A seed's PFD started with UP latched** with REF and FB low at the operating point. Fix: start with
+  both high (the reset state); ff_cold still latched one seed (open: start from the idle state and
+  run one reset cycle first).
+- **Edges stepped over** without breakpoints (charge read about 0). Fix: a 2 ps breakpoint grid.
+- **Cost grows faster than the deck:** 33 pumps in one DC deck took 70.6 s against 1.1 s for 3; the
+  99-copy transient did not finish in 10 minutes. Fix: groups of three seeds.
+- **"Timestep too small" at ss_hot** where the fine window ended 80 ps after the edge. Fix: a window
+  to 140 ps and spacings doubling after it.
+- **Singular operating point at -40 C:** fix: a shunted operating-point deck, the transient from it.
+- **Open: operating points of one seed at ss_cold** (its bias node, even with the shunt) and of one
+  at ff_cold (UP latched): the bench stops at those corners.
+
+### bench model and the model
+- **Pump current read on the bias's VMID:** VMID moved 50 to 300 mV under a pump's current, so Icp/M
+  read 8 to 16 uA. Fix: VCTRL held by a source at VMID's level.
+- **FLL step read against its own pre-step level:** 348 MHz for 50 mV (6.95 GHz/V), since VMID drops
+  from 347 to 302 mV when the converter starts and recovers over tens of ns. Fix: the step is read
+  against its twin without the step (loop's Kosc run, the same deck up to the step).
+- **One-packet frequency mean swings +-20 MHz** with CK8's period (the window glitch): the model and
+  the measurement are both read over one CK8 period (a reading method, chosen after seeing the data,
+  not a fit; delivery delays of one and two packets fitted worse, 28 and 66 %).
+- **PFD deck's operating point at ss_cold with REF low:** fix: REF starts high (the state the PFD's
+  node guesses come from).
+- **Open: loop bandwidth 1.68 to 1.92 MHz** against 2 to 3: Kosc is 2.63 to 3.19 GHz/V against the
+  3.75 budget, so fc falls short of 1.8 MHz (same cause as `fll_kosc`).
+
+### benches loop and settle (cost round)
+- **`uic` start:** ngspice took the node voltages but not the transistors' charges, so the first
+  point jumped (VTUNE 0.356 to 0.181 V at ss_hot; PFD nodes past VDD). Fix: no `uic`; the first point
+  is solved with every node held at its `.ic`.
+- **Settling deck's operating point with REF low and FB high:** the PFD held DN high and pulled VMID
+  to 0.109 V through the preset switch (ss_hot; the cycle slips), and the tt operating point failed.
+  Fix: REF high at the operating point (the PFD in its reset state).
+- **Behavioural ring read its own edge's effect within one time point** (edges on `fq`, which a CK
+  edge moves through VTUNE): "Timestep too small" at the first CK4 edge. Fix: a 20 ps lagged frequency.
+- **The 40-cycle deck stopped 0.5 ns after REF's last edge,** losing FB's last edge at ff_hot (the
+  "runaway"): FB lagged 0.67 ns there, the FLL drifting faster than the loop at 1.8 MHz corrects.
+  Fix: half a period later; ff_hot now completes.
+- **The device count took `meas` lines for transistors.** Fix: `.control` blocks skipped.
+- **One pre-run moved the reference:** with the retune threshold at 5 %, REF took FB's period,
+  3884.6 ps at tt (+3 %). Fix: back to 0.2 % (two or three pre-runs).
+- **A retry's text on the bench's output:** signoff reads an ngspice error line as a failed run, even
+  one the bench recovered. Fix: the notes name the log instead of quoting it.
+- **Open: the PFD needs steps of 2.5 ps or less** (1 ps at ff_cold) at its events; 4 to 10 ps, also
+  with 2 ps breakpoints around REF's edges, ended in "Timestep too small" in the PFD: the cost floor
+  of both benches. At ff_cold the 40-cycle decks and the settling deck would need half steps beyond
+  the retry's point limit, so those benches stop there.
+- **Open: settling from preset codes:** 872 ps at tt: releasing FRST and the VTUNE hold together
+  swings VTUNE 0.41 -> 0.24 -> 0.66 V within 1 ns (FB's first edge 633 ps early), and the trim
+  residual (-1.7 %) needs VCTRL to move 57 mV, which decays with about 0.7 us (1/(2 pi fz)).
+
 ## First cut (superseded by the leaves above; kept for its causes)
 
 ### ring
