@@ -13,8 +13,10 @@ build/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/devices/*.sym)
 	$(XSCHEM) -o build -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 
-# Ten bench runs (loop and settle at five corners), one ngspice thread each: -j 10 starts them all
-# at once on the eight cores, so the two longest do not wait for a second round.
+# 26 bench runs (osc, pump, model, loop, settle at five corners; logic once), one ngspice thread
+# each. signoff starts them in the order of the locked table's rows (osc, pump, model, then loop and
+# settle, the longest); -j 10 keeps ten going on the eight cores, so the long ones do not queue
+# behind a full round of short ones.
 signoff: netlists
 	signoff run signoff/pll.toml -j 10
 

@@ -69,14 +69,21 @@ the oscillator, pump and model benches, the logic and its flow are not built yet
 
 ## Commands
 
-- `make`: netlists every xschem leaf into `build/` and runs the sign-off, `signoff run signoff/pll.toml -j 10`
-  (the ten bench runs, loop and settle at five corners, start at once on the eight cores).
-- `make test`: the Python measurement library's tests.
+- `make`: netlists every xschem leaf into `build/` and runs the sign-off, `signoff run signoff/pll.toml -j 10`:
+  benches `osc`, `pump`, `model`, `loop` and `settle` at five corners and `logic` once, one ngspice
+  thread a run (signoff starts them in the order of the locked table's rows).
+- `make test`: pytest of the measurement library, the model, the noise conversions, the pump's
+  measurements, the logic's analog stand-in and its lock runner.
+- `python3 benches/logic.py`: bench `logic` by hand (cocotb on Verilator, ten cases);
+  `python3 benches/logic.py lock PARAMS.json --trace FILE`: the logic's lock sequence against the
+  model's analog for N = 20..30 (bench `model` runs it with the corner's measured figures).
+- `python3 scripts/plots.py build/signoff/pll/spec "RUN"`: the datasheet's plots (tuning curves, lock
+  transient, phase noise by source) into `doc/plots/`, drawn from one sign-off run's bench logs.
 
 The project needs these tools on the machine: **signoff** (the sign-off: its last line is the
-verdict, and only `SIGNOFF PASS` is signed off), ngspice 45 with OSDI, xschem, Python 3 with the
-packages of `requirements.txt`, and the ASAP7 kit under `$PDK_ROOT`. `.ci/run` installs the Python
-packages and runs both commands.
+verdict, and only `SIGNOFF PASS` is signed off), ngspice 45 with OSDI, xschem, Verilator (with
+cocotb from `requirements.txt`), Python 3 with the packages of `requirements.txt`, and the ASAP7 kit
+under `$PDK_ROOT`. `.ci/run` installs the Python packages and runs both commands.
 
 ## Layout of the project
 
@@ -84,8 +91,9 @@ packages and runs both commands.
 |---|---|
 | `xschem/` | one leaf a schematic with its symbol; `xschem/devices/` the project's ASAP7 device symbols |
 | `spice/` | SPICE above the leaves: `osc_block`, `pll_core`, and the behavioural ring and dividers |
-| `benches/` | one plain ngspice deck a leaf, the `fll` deck, and `loop.py`, the command script of benches `loop` and `settle` |
-| `scripts/` | the measurement library and the ring-table fit |
+| `rtl/` | the control logic in SystemVerilog, one module a file (top `pll_ctrl`) |
+| `benches/` | one plain ngspice deck a leaf, the `fll` deck; command scripts: `loop.py` (benches `loop`, `settle`, `model`), `blocks.py` and `noise.py` (the model's block and noise decks), `pllmodel.py` (the sampled model), `osc.py`, `pump.py`, `logic.py` with `logic_tb/` (cocotb) |
+| `scripts/` | the measurement libraries (`pllmeas`, `oscmeas`, `pumpmeas`), the ring-table fit, the plots' generator |
 | `signoff/` | the sign-off configuration, the copy of the locked table, the pending list |
 | `doc/` | review table and cost, design failures, design-review cases |
 | `tests/` | pytest of the measurement library, and the planted faults |
