@@ -56,16 +56,19 @@ From the CI run of commit 12a37db on a clean clone (`bash .ci/run`, 2026-12-20 2
 Only `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has everything it did not meet
 listed in `signoff/pending`, which CI prints.
 
-This round redrew every leaf lean and by hand (510 transistors in pll_core, against 1327 in the
-first cut; the review table counts them leaf by leaf), put the converter in top-plate form so that
-each packet delivers its net charge to SUM in one event (design review L1), took Io from the packet
-reference behind a fast VREF follower (L2), and mended the pump's operating point and matching (L4).
-Bench `loop` measures Kosc from two FLL runs that differ only in VCTRL, then runs pll_core on
-transistors for 40 reference cycles from near lock with a 20 ps phase step (and its twin without the
-step, whose drift the correction ratio leaves out), and at tt the power deck. Bench `settle` runs the
-same script's search of the preset codes and settles N = 24 over 250 reference cycles with the ring
-and dividers behavioural. What is not met stands in `signoff/pending`, with its figure and reason;
-the oscillator, pump and model benches, the logic and its flow are not built yet.
+The leaves are drawn lean and by hand (510 transistors in pll_core; the review table counts them leaf
+by leaf), the converter delivers each packet's net charge to SUM in one event, and Io is taken from
+the packet reference behind a fast VREF follower. This round added the control logic (`rtl/`,
+SystemVerilog: sequencer, band tracking, trim by successive approximation and the two neighbours,
+lock detect, the dead-divider watchdog, a Gray-coded CK8 count into the reference domain, APB
+registers) with its cocotb bench `logic`, and the benches `osc` (the oscillator block on
+transistors with its FLL closed: range, bands, gain, FLL steps, trim residual, window overlap,
+drift room, the start from FRST, the ring above D2's limit), `pump` (PFD, pump and filter over 32
+named mismatch seeds) and `model` (short transistor decks at the corner, `.noise` and the ring's
+impulse sensitivity, then the sampled model: bandwidth, peaking, spur, jitter by source, and lock
+time from the logic's own sequence in Verilator); bench `loop` compares the model with the
+transistors. What is not met stands in `signoff/pending`, with its figure and reason; the logic's
+OpenROAD flow, the wire-load report and the datasheet are not built yet.
 
 ## Commands
 
