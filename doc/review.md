@@ -89,86 +89,101 @@ ngspice's `rusage` or the run's user time):
 
 ## Cost of the benches (R8, L3)
 
-Counted devices, time points and ngspice CPU seconds of every deck of benches `loop` and `settle`,
-one thread a run, from the CI run of this issue on a clean clone (`bash .ci/run` of commit 12a37db,
-2026-12-20 23:29 to 2026-12-21 01:04, see the README's results), as `devices_DECK`,
-`cost_DECK_points` and `cost_DECK_cpu_s` in each bench's log. The ten runs (two benches, five
-corners) went side by side (`signoff run -j 10`) on the eight cores, so each run's CPU seconds are
-its own, its wall time about a quarter longer. Decks that start from an operating point have an
-`_op` deck of one point (not listed). "—": the deck did not run at that corner (the bench took
-another band, or stopped earlier). Decks ending `_2` or `_seeded` are retries.
+Counted devices, time points and ngspice CPU seconds of every deck, one thread a run, from the CI
+run of commit 5b00706 on a clean clone (`bash .ci/run`, 2026-12-21 05:11 to 06:42, see the README's
+results), summed from the `cost_DECK_cpu_s` and `cost_DECK_points` lines of each bench's log
+(`build/signoff/pll/spec/BENCH/CORNER/command.log`; decks that failed print no cost line, so the
+failed settling deck at ff_cold, about 40 minutes of wall time there, is not in its sum). The 26
+runs went ten at a time (`signoff run -j 10`) on the eight cores; signoff starts them in the order
+of the locked table's rows (osc, pump, model, settle, loop, logic).
 
-Bench loop:
+CPU a corner, by bench (shares of the 60-minute whole run: loop 30, settle 15, osc 12, model 10,
+pump 6):
 
+| bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| osc | 14.1 min, 18 decks, 237k pts | 14.5 min, 24 decks, 200k pts | 17.0 min, 28 decks, 221k pts | 15.4 min, 22 decks, 218k pts | 17.0 min, 19 decks, 222k pts |
+| pump | 5.4 min, 38 decks, 17k pts | 6.6 min, 47 decks, 22k pts | 3.3 min, 21 decks, 11k pts | 1.7 min, 14 decks, 7k pts | 6.6 min, 47 decks, 22k pts |
+| model | 8.9 min, 40 decks, 195k pts | 5.6 min, 39 decks, 147k pts | 5.7 min, 39 decks, 146k pts | 6.9 min, 36 decks, 168k pts | 6.7 min, 37 decks, 161k pts |
+| loop | 58.0 min, 35 decks, 367k pts | 53.7 min, 32 decks, 327k pts | 50.1 min, 30 decks, 304k pts | 14.2 min, 23 decks, 147k pts | 56.2 min, 30 decks, 341k pts |
+| settle | 49.8 min, 16 decks, 495k pts | 47.7 min, 15 decks, 454k pts | 46.1 min, 15 decks, 454k pts | 2.1 min, 11 decks, 50k pts | 47.4 min, 13 decks, 467k pts |
+
+Bench logic (no corners): 29.4 s of CPU with its Verilator build (ten cocotb cases, 10 run, 0 failed; 132 us of
+simulated time); the planted fault band_wrong_way reran it in 26 s. Bench pump failed at tt (the DC
+deck of seed group 9), ss_cold and ff_cold (operating points of one seed), bench settle at ss_hot and
+ff_hot (249 of 250 phase errors paired) and ff_cold (the PFD at 2.5 ps, its half step over the retry's point limit),
+bench loop at ff_cold (the 40-cycle deck at 2 ps, its half step 178,674 points against the limit of
+60,000): their sums stop there.
+
+Whole `signoff run` (R8): 90 minutes of wall time on 8 cores (the spec check, 5387 s), against the
+60-minute budget (`cost_budget` in the pending list); CI as a whole 90 min 43 s (616 minutes of
+user CPU). Half-step comparisons of this round: the pump's nominal charges at 2 ps against 1 and
+0.25 ps within 0.01 ps (4 ps moved them 0.11 ps); the model's PFD deck at 1 against 0.5 ps (delay
+35.337 against 35.328 ps), ripple deck (8.598 against 8.582 uV), VREF deck at 0.2 against 0.1 ns
+(264.10 ns both) and FLL step at 2 against 1 ps (147.38 against 147.36 MHz); the noise decks' ring
+impulse sensitivity at 1.5 against 0.75 ps (Gamma_rms 1.135 against 1.154, phase noise at 1 MHz
+-73.25 against -73.20 dBc/Hz); the settling deck's first 20 cycles at 2.5 against 1.25 ps (phase
+errors within 6.4 ps, VCTRL 0.36133 against 0.36146 V; 32,254 against 64,254 points); the logic's
+stand-in at 16 against 32 sub-steps a reference cycle (the same lock times). No half-step run of
+the whole pump and osc benches (osc keeps bench loop's 2 ps record).
+
+Bench loop, deck by deck:
 | deck | devices | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| ring_b0 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 1 s |
-| ring_b1 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s |
-| ring_b2 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s |
-| ring_b3 | 63 | 1,351 pts, 3 s | 1,351 pts, 1 s | — | 1,351 pts, 2 s | — |
-| ring_b4 | 63 | 1,351 pts, 3 s | 1,351 pts, 2 s | 1,351 pts, 2 s | — | — |
-| ring_b5 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | — | — |
-| ring_b6 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 3 s | — | — |
-| ring_b7 | 63 | 1,351 pts, 2 s | — | — | — | — |
-| div_delays | 119 | 4,691 pts, 9 s | 4,691 pts, 10 s | 4,691 pts, 9 s | 8,654 pts, 15 s | 4,691 pts, 10 s |
-| ring_table_b3 | 63 | 14,126 pts, 21 s | — | — | — | — |
-| search_b3 | 198 | 44,549 pts, 138 s | — | — | — | — |
-| search2_b3 | 198 | 38,543 pts, 125 s | — | — | — | — |
-| fll_lo | 198 | 15,025 pts, 55 s | 15,027 pts, 43 s | 15,025 pts, 43 s | 15,026 pts, 42 s | 15,026 pts, 56 s |
-| fll_hi | 198 | 15,025 pts, 52 s | 15,027 pts, 54 s | 15,025 pts, 53 s | 15,026 pts, 51 s | 15,026 pts, 56 s |
-| core_pre | 510 | 10,515 pts, 120 s | 10,514 pts, 116 s | 10,514 pts, 124 s | 21,015 pts, 211 s | 10,516 pts, 114 s |
-| core_pre2 | 510 | 10,515 pts, 158 s | 10,514 pts, 107 s | 10,514 pts, 116 s | 21,015 pts, 284 s | 14,515 pts, 188 s |
-| core_pre3 | 510 | 10,515 pts, 155 s | 14,514 pts, 182 s | 10,514 pts, 146 s | — | — |
-| core_40 | 510 | 117,594 pts, 1527 s | 127,267 pts, 1555 s | 121,659 pts, 1601 s | 213,184 pts, 2553 s | 121,250 pts, 1576 s |
-| core_40_free | 510 | 98,189 pts, 1301 s | 107,344 pts, 1394 s | 102,289 pts, 1406 s | — | — |
-| core_power | 510 | 12,015 pts, 196 s | — | — | — | — |
-| ring_table_b5 | 63 | — | 14,126 pts, 19 s | 14,126 pts, 22 s | — | — |
-| search_b5 | 198 | — | 44,551 pts, 141 s | 44,549 pts, 139 s | — | — |
-| core_pre2_2 | 510 | — | 14,514 pts, 214 s | — | — | — |
-| core_pre3_2 | 510 | — | 18,514 pts, 265 s | 14,514 pts, 205 s | — | — |
-| ring_b3_seeded | 63 | — | — | 1,351 pts, 2 s | — | — |
-| ring_table_b2 | 63 | — | — | — | 14,126 pts, 18 s | — |
-| search_b2 | 198 | — | — | — | 44,550 pts, 143 s | — |
-| ring_table_b1 | 63 | — | — | — | — | 14,126 pts, 18 s |
-| search_b1 | 198 | — | — | — | — | 44,550 pts, 146 s |
-| search2_b1 | 198 | — | — | — | — | 38,544 pts, 122 s |
-| core_pre_2 | 510 | — | — | — | — | 14,516 pts, 222 s |
+| ring_b0 | 61 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 3 s | 1,351 pts, 3 s |
+| ring_b1 | 61 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 3 s | 1,351 pts, 3 s | 1,351 pts, 3 s |
+| ring_b2 | 61 | 1,351 pts, 2 s | 1,351 pts, 3 s | 1,351 pts, 2 s | 1,351 pts, 3 s | 1,351 pts, 3 s |
+| ring_b3 | 61 | 1,351 pts, 2 s | 1,351 pts, 2 s | — | 1,351 pts, 2 s | — |
+| ring_b4 | 61 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | — | — |
+| ring_b5 | 61 | 1,351 pts, 3 s | 1,351 pts, 2 s | 1,351 pts, 2 s | — | — |
+| ring_b6 | 61 | 1,351 pts, 2 s | 1,351 pts, 3 s | 1,351 pts, 2 s | — | — |
+| ring_b7 | 61 | 1,351 pts, 3 s | — | — | — | — |
+| div_delays | 119 | 8,648 pts, 25 s | 4,688 pts, 14 s | 4,688 pts, 12 s | 8,648 pts, 22 s | 4,688 pts, 14 s |
+| ring_table_b3 | 61 | 14,126 pts, 23 s | — | — | — | — |
+| search_b3 | 198 | 22,291 pts, 73 s | — | — | — | — |
+| search2_b3 | 198 | 38,535 pts, 142 s | — | — | — | — |
+| fll_lo | 198 | 7,517 pts, 24 s | 7,517 pts, 24 s | 7,517 pts, 23 s | 15,017 pts, 40 s | 7,517 pts, 28 s |
+| fll_hi | 198 | 7,517 pts, 25 s | 7,517 pts, 22 s | 7,517 pts, 23 s | 15,017 pts, 50 s | 7,517 pts, 29 s |
+| blk_icp | 98 | 6 pts, 1 s | 6 pts, 1 s | 6 pts, 1 s | 6 pts, 2 s | 6 pts, 1 s |
+| blk_lf | 1 | 121 pts, 0 s | 121 pts, 0 s | 121 pts, 0 s | 121 pts, 0 s | 121 pts, 0 s |
+| blk_pfd | 56 | 9,039 pts, 6 s | 9,039 pts, 4 s | 9,039 pts, 5 s | 9,039 pts, 6 s | 9,039 pts, 7 s |
+| cmp_fll_step | 198 | 15,023 pts, 78 s | 7,523 pts, 27 s | 7,523 pts, 26 s | 15,023 pts, 55 s | 7,523 pts, 27 s |
+| core_pre | 510 | 10,508 pts, 189 s | 10,508 pts, 127 s | 10,508 pts, 135 s | 21,008 pts, 250 s | 10,508 pts, 137 s |
+| core_pre2 | 510 | 10,508 pts, 128 s | 14,508 pts, 200 s | 10,508 pts, 147 s | 21,008 pts, 273 s | 14,508 pts, 208 s |
+| core_pre3 | 510 | 10,508 pts, 154 s | 14,508 pts, 192 s | 10,508 pts, 133 s | — | 14,508 pts, 191 s |
+| core_40 | 510 | 108,547 pts, 1333 s | 108,721 pts, 1301 s | 108,481 pts, 1348 s | — | 108,721 pts, 1291 s |
+| core_40_free | 510 | 81,648 pts, 1041 s | 81,638 pts, 939 s | 81,652 pts, 974 s | — | 81,654 pts, 979 s |
+| core_power | 510 | 12,008 pts, 162 s | — | — | — | — |
+| ring_table_b5 | 61 | — | 14,126 pts, 24 s | 14,126 pts, 29 s | — | — |
+| search_b5 | 198 | — | 22,291 pts, 94 s | 22,291 pts, 91 s | — | — |
+| core_pre_2 | 510 | — | 14,508 pts, 189 s | — | — | 14,508 pts, 199 s |
+| ring_b3_seeded | 61 | — | — | 1,351 pts, 3 s | — | — |
+| ring_table_b2 | 61 | — | — | — | 14,126 pts, 26 s | — |
+| search_b2 | 198 | — | — | — | 22,291 pts, 84 s | — |
+| ring_table_b1 | 61 | — | — | — | — | 14,126 pts, 22 s |
+| search_b1 | 198 | — | — | — | — | 22,291 pts, 88 s |
+| search2_b1 | 198 | — | — | — | — | 19,285 pts, 60 s |
 
-Bench settle:
-
+Bench settle, deck by deck:
 | deck | devices | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| ring_b0 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 1 s |
-| ring_b1 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s |
-| ring_b2 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s |
-| ring_b3 | 63 | 1,351 pts, 2 s | 1,351 pts, 1 s | — | 1,351 pts, 2 s | — |
-| ring_b4 | 63 | 1,351 pts, 2 s | 1,351 pts, 1 s | 1,351 pts, 2 s | — | — |
-| ring_b5 | 63 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | — | — |
-| div_delays | 119 | 4,691 pts, 9 s | 4,691 pts, 10 s | 4,691 pts, 10 s | 8,654 pts, 16 s | 4,691 pts, 10 s |
-| ring_table_b3 | 63 | 14,126 pts, 19 s | — | — | — | — |
-| search_b3 | 198 | 44,549 pts, 144 s | — | — | — | — |
-| search2_b3 | 198 | 38,543 pts, 128 s | — | — | — | — |
-| ring_b6 | 63 | — | 1,351 pts, 2 s | 1,351 pts, 2 s | — | — |
-| ring_table_b5 | 63 | — | 14,126 pts, 18 s | 14,126 pts, 18 s | — | — |
-| search_b5 | 198 | — | 44,551 pts, 146 s | 44,549 pts, 148 s | — | — |
-| settle | 311 | — | 402,992 pts, 2697 s | 402,969 pts, 2714 s | — | 402,967 pts, 2748 s |
-| ring_b3_seeded | 63 | — | — | 1,351 pts, 2 s | — | — |
-| ring_table_b2 | 63 | — | — | — | 14,126 pts, 22 s | — |
-| search_b2 | 198 | — | — | — | 44,550 pts, 138 s | — |
-| ring_table_b1 | 63 | — | — | — | — | 14,126 pts, 17 s |
-| search_b1 | 198 | — | — | — | — | 44,550 pts, 141 s |
-| search2_b1 | 198 | — | — | — | — | 38,544 pts, 125 s |
-
-pll_core on transistors (510 transistors) runs at about 6 s of CPU a ns at 2 ps steps at tt (the
-40-cycle deck: 117,690 points, 1,195 s for about 180 ns in a bench run of this issue before the
-last leaf changes), within the 10 s budget. 3.3 and 5 ps steps end in "Timestep too small" on these
-leaves; the pre-run at 2 ps against 1 ps gave FB periods of 3886.64 and 3886.07 ps (10,515 against
-21,015 points); the FLL runs at 4 ps against 2 ps gave f within 0.04 % and Kosc 2.9987 against
-3.0026 GHz/V; the ring deck at 2.5 against 1.25 ps, frequencies within 0.09 %. No half-step run of
-the settling deck was made (pending `cost_budget`).
-
-Whole `signoff run` (R8): 95 minutes of wall time on 8 cores (the spec check, 5700 s), against the
-60-minute budget: the ten runs went side by side, and the two at ff_cold reached their 95-minute
-limit (its transistor decks needed 1 ps and 1.25 ps steps there, the 40-cycle twin and the settling
-deck); the other eight ended by about 00:50. The whole CI run took 95 minutes (`.ci/run`, 23:29 to
-01:04). Pending: `cost_budget`.
+| ring_b0 | 61 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s |
+| ring_b1 | 61 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s |
+| ring_b2 | 61 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s |
+| ring_b3 | 61 | 1,351 pts, 2 s | 1,351 pts, 2 s | — | 1,351 pts, 2 s | — |
+| ring_b4 | 61 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | — | — |
+| ring_b5 | 61 | 1,351 pts, 2 s | 1,351 pts, 2 s | 1,351 pts, 2 s | — | — |
+| div_delays | 119 | 8,648 pts, 14 s | 4,688 pts, 12 s | 4,688 pts, 9 s | 8,648 pts, 15 s | 4,688 pts, 9 s |
+| ring_table_b3 | 61 | 14,126 pts, 17 s | — | — | — | — |
+| search_b3 | 198 | 22,291 pts, 97 s | — | — | — | — |
+| search2_b3 | 198 | 38,535 pts, 127 s | — | — | — | — |
+| settle | 311 | 403,007 pts, 2716 s | 402,989 pts, 2722 s | 403,011 pts, 2647 s | — | 403,012 pts, 2583 s |
+| ring_b6 | 61 | — | 1,351 pts, 2 s | 1,351 pts, 3 s | — | — |
+| ring_table_b5 | 61 | — | 14,126 pts, 24 s | 14,126 pts, 19 s | — | — |
+| search_b5 | 198 | — | 22,291 pts, 87 s | 22,291 pts, 73 s | — | — |
+| ring_b3_seeded | 61 | — | — | 1,351 pts, 2 s | — | — |
+| ring_table_b2 | 61 | — | — | — | 14,126 pts, 17 s | — |
+| search_b2 | 198 | — | — | — | 22,291 pts, 79 s | — |
+| ring_table_b1 | 61 | — | — | — | — | 14,126 pts, 22 s |
+| search_b1 | 198 | — | — | — | — | 22,291 pts, 117 s |
+| search2_b1 | 198 | — | — | — | — | 19,285 pts, 103 s |
