@@ -7,22 +7,22 @@ covers it here, or "owed" with its row in `signoff/pending`.
 
 | # | case | covered by | status |
 |---|---|---|---|
-| R1 | peaking at ff_cold with fz = fc/5 | bench model rows `peaking_n20/n30` (the sampled model with the corner's measured Icp, R, C1, C2, Kosc, PFD delay and FLL pole); pytest of the peaking formula (tests/test_pllmodel.py: R·C 0.72 and 1.32, Kosc ±8 %: 1.223 dB worst, f−3dB 2.19–2.73 MHz, against the review's 1.24 dB and 2.25–2.83) | met in the helper runs of bench model (`signoff sim`, this round): 1.050 dB (tt), 0.935 (ss_hot), 1.082 (ss_cold), 1.212 (ff_cold), 1.065 (ff_hot) at N = 20; figures of record in the README's results |
-| R2 | FLL bandwidth window over corners | bench osc rows `fll_bw`, `fll_overshoot` (frequency-step responses at N = 20, 24, 30); bench model's FLL step | bandwidth met where osc ran (116.9 MHz least, ff_hot); overshoot open: 17.3 % (tt), 21.0 % (ff_hot) at N = 20 in band 0 against 10 (`pll:spec:fll_overshoot`) |
-| R3 | jitter budget by source | bench model row `jitter` (benches/noise.py: `.noise` at the cycle's bias points, the ring's impulse sensitivity from 25 kicks in one transient), each source's share printed | open: 28–49 ps estimate against 5; VREF 19–41 ps and the offset source 19–28 ps against budgets of 0.5 and 2.0 (`pll:spec:jitter`). The shares are computed at N = 24, the searched code, not at N = 20 as the review asks (noise decks run by hand at N = 20 gave the same ranking: VREF 15–31 ps, offset 12–19 ps, first-order check) |
-| R4 | trim residual, VCTRL at the window edge | bench osc project rows `osc_trim_residual`, `osc_vctrl_margin` at N = 20, 24, 30; bench pump over VCTRL's window | met at tt, ss_cold, ff_hot (1.82–2.27 %, margin 59–68 mV); ff_cold sits at code 15, the end of the trim range (6.1 % at N = 20, margin −2.75 mV in a run by hand): pending rows |
-| R5 | band steps and overlapping inner windows | bench osc project rows `osc_inner_overlap`, `osc_drift_room`; cocotb case band_toggle_r5 (bench logic) | inner overlap 27.1–45.7 %; drift room −0.30 % at ss_cold (open, `pll:spec:osc_drift_room`); cocotb: one band change after reaching band b+1, then none (met) |
+| R1 | peaking at ff_cold with fz = fc/5 | bench model rows `peaking_n20/n30` (the sampled model with the corner's measured Icp, R, C1, C2, Kosc, PFD delay and FLL pole); pytest of the peaking formula (tests/test_pllmodel.py: R·C 0.72 and 1.32, Kosc ±8 %: 1.223 dB worst, f−3dB 2.19–2.73 MHz, against the review's 1.24 dB and 2.25–2.83) | met (CI run of commit 5b00706): 1.054 dB (tt), 0.931 (ss_hot), 1.116 (ss_cold), 1.208 (ff_cold), 1.093 (ff_hot) at N = 20 |
+| R2 | FLL bandwidth window over corners | bench osc rows `fll_bw`, `fll_overshoot` (frequency-step responses at N = 20, 24, 30); bench model's FLL step | bandwidth met (CI run of commit 5b00706): 94.9 MHz least (ss_hot); overshoot open: 21.47 % (ff_cold), 21.0 (ff_hot), 17.3 (tt) at N = 20 in band 0 against 10 (`pll:spec:fll_overshoot`) |
+| R3 | jitter budget by source | bench model row `jitter` (benches/noise.py: `.noise` at the cycle's bias points, the ring's impulse sensitivity from 25 kicks in one transient), each source's share printed | open (CI run of commit 5b00706): 27.9–48.6 ps estimate against 5; VREF 19–41 ps and the offset source 19–28 ps against budgets of 0.5 and 2.0 (`pll:spec:jitter`). The shares are computed at N = 24, the searched code, not at N = 20 as the review asks (noise decks run by hand at N = 20 gave the same ranking: VREF 15–31 ps, offset 12–19 ps, first-order check) |
+| R4 | trim residual, VCTRL at the window edge | bench osc project rows `osc_trim_residual`, `osc_vctrl_margin` at N = 20, 24, 30; bench pump over VCTRL's window | CI run of commit 5b00706: met at tt, ss_cold, ff_hot (1.82–2.27 %, margin 45–68 mV); 3.38 % at ss_hot; ff_cold sits at code 15, the end of the trim range (6.52 %, margin −4.78 mV): pending rows |
+| R5 | band steps and overlapping inner windows | bench osc project rows `osc_inner_overlap`, `osc_drift_room`; cocotb case band_toggle_r5 (bench logic) | CI run of commit 5b00706: inner overlap met at every corner; drift room −0.30 % at ss_cold (open, `pll:spec:osc_drift_room`); cocotb: one band change after reaching band b+1, then none (met) |
 | R6 | sign across SUM | bench loop: FLL released from reset settles inside VL..VH; +10 mV of VCTRL raises f by Kosc·10 mV (project rows `fll_kosc`, `fll_reset_window`); pytest rejects a swapped sign | measured at every corner in the loop bench (run of record below): VTUNE settles inside VL..VH at four corners and 4.3 mV above VH at ss_hot; the +10 mV step reads −35.5 to +0.4 GHz/V because VREF, sagging 24 to 61 mV under the converter, still recovers in the window: `pll:spec:fll_kosc`, `pll:spec:fll_reset_window` |
-| R7 | gain ratio at the supply limits | goal `osc_gain_ratio` on rows `osc_gain_max`/`osc_gain_min` | 1.049 (tt), 1.127 (ss_cold), 1.124 (ff_hot) at one corner each; across those three 3.311/2.827 = 1.171 against 1.3; the figure of record spans all five corners (README's results) |
+| R7 | gain ratio at the supply limits | goal `osc_gain_ratio` on rows `osc_gain_max`/`osc_gain_min` | met (CI run of commit 5b00706): 3.3781 GHz/V (ff_cold) over 2.6840 (ss_hot) = 1.259 against 1.3 |
 | R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | over budget: see Cost of the benches (`cost_budget` in the pending list) |
 | P1 | converter sawtooth on VTUNE | bench loop row `deterministic_jitter` | measured on transistors (L1 below); open: `pll:spec:deterministic_jitter` |
-| P2 | divider slower than the ring: latch-up | div2 block deck against the ring's highest frequency; cocotb watchdog (bench logic case watchdog_dead_ck8); bench osc project row `osc_p2_recovery` (band 7, VTUNE at VDD, then the watchdog's band 0, FRST and release on transistors) | div2 toggles at 28 GHz and above at every corner against 12.55 GHz, the ring's highest; cocotb watchdog met (fires 133 cycles after CK8 stops, relock 1182 cycles later); the transistor run cannot provoke a stop (D2 follows the ring at band 7 and VTUNE = VDD) and recovers at tt and ss_cold; at ff_hot f still moves 1.4 % in the 12 ns read (open, `pll:spec:osc_p2_recovery`) |
+| P2 | divider slower than the ring: latch-up | div2 block deck against the ring's highest frequency; cocotb watchdog (bench logic case watchdog_dead_ck8); bench osc project row `osc_p2_recovery` (band 7, VTUNE at VDD, then the watchdog's band 0, FRST and release on transistors) | div2 toggles at 28 GHz and above at every corner against 12.55 GHz, the ring's highest; cocotb watchdog met (fires 133 cycles after CK8 stops, relock 1182 cycles later); the transistor run cannot provoke a stop (D2 follows the ring at band 7 and VTUNE = VDD) and recovers at tt, ss_cold and ff_cold; at ss_hot and ff_hot f still moves more than 1 % in the 12 ns read (open, `pll:spec:osc_p2_recovery`, CI run of commit 5b00706) |
 
 ## Second review cases: what covers each
 
 | case | what | covered by | status |
 |---|---|---|---|
-| 1 | lock from reset with VREF's settling | bench model row `lock_time`: cocotb drives the Verilated RTL against the model's analog, a reference cycle a step, from reset (FAST held for VREF's measured settling from the bias deck), N = 20..30 | met in the helper runs of bench model: 5.48–5.62 us against 12 (worst N = 26 or 28) |
+| 1 | lock from reset with VREF's settling | bench model row `lock_time`: cocotb drives the Verilated RTL against the model's analog, a reference cycle a step, from reset (FAST held for VREF's measured settling from the bias deck), N = 20..30 | met (CI run of commit 5b00706): 5.06–5.68 us against 12 over N = 20..30 at the five corners |
 | 2 | start-up from FRST with no initial conditions | bench osc project rows `osc_case2_start`, `osc_case2_settled` | VTUNE inside VL..VH (39–72 mV); settled only at ff_hot: f 23 % (tt) and 32 % (ss_cold) low at the 16 ns read, a slow SUM node (open) |
 | 3 | re-trim after a change of N | bench logic cases n_change_locked, n_change_before_lock (N 24 -> 30 -> 20 while locked: re-trim gives codes 8 and 6, each the nearest for its M; relock 4.67 and 4.72 us) | met |
 | 4 | band chosen at one temperature extreme and kept at the other | bench osc project rows `osc_case4_fll_bw`, `osc_case4_overshoot` | met where osc ran: 107.9–298.9 MHz, overshoot 3.8–4.8 % |
