@@ -23,9 +23,9 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | case | what | covered by | status |
 |---|---|---|---|
 | 1 | lock from reset with VREF's settling | bench model row `lock_time`: cocotb drives the Verilated RTL against the model's analog, a reference cycle a step, from reset (FAST held for VREF's measured settling from the bias deck), N = 20..30 | met (CI run of commit 5b00706): 5.06–5.68 us against 12 over N = 20..30 at the five corners |
-| 2 | start-up from FRST with no initial conditions | bench osc project rows `osc_case2_start`, `osc_case2_settled` | VTUNE inside VL..VH (39–72 mV); settled only at ff_hot: f 23 % (tt) and 32 % (ss_cold) low at the 16 ns read, a slow SUM node (open) |
+| 2 | start-up from FRST with no initial conditions | bench osc project rows `osc_case2_start`, `osc_case2_settled` | CI run of commit 5b00706: VTUNE inside VL..VH at every corner (6.7–100.2 mV); settled only at ff_hot: f 10–32 % from f(VMID) at the 16 ns read at the other four, a slow SUM node (open, `pll:spec:osc_case2_settled`) |
 | 3 | re-trim after a change of N | bench logic cases n_change_locked, n_change_before_lock (N 24 -> 30 -> 20 while locked: re-trim gives codes 8 and 6, each the nearest for its M; relock 4.67 and 4.72 us) | met |
-| 4 | band chosen at one temperature extreme and kept at the other | bench osc project rows `osc_case4_fll_bw`, `osc_case4_overshoot` | met where osc ran: 107.9–298.9 MHz, overshoot 3.8–4.8 % |
+| 4 | band chosen at one temperature extreme and kept at the other | bench osc project rows `osc_case4_fll_bw`, `osc_case4_overshoot` | met (CI run of commit 5b00706): 107.9–298.9 MHz, overshoot 3.8–6.3 % |
 
 ## Review of the first landing: what covers each row
 
