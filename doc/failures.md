@@ -234,7 +234,8 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   is solved with every node held at its `.ic`.
 - **Settling deck's operating point with REF low and FB high:** the PFD held DN high and pulled VMID
   to 0.109 V through the preset switch (ss_hot; the cycle slips), and the tt operating point failed.
-  Fix: REF high at the operating point (the PFD in its reset state).
+  Fix: REF high at the operating point (the PFD in its reset state); the tt failure is gone, but in
+  the CI run of commit 5b00706 FB still paired with only 249 of 250 REF edges at ss_hot and ff_hot (open).
 - **Behavioural ring read its own edge's effect within one time point** (edges on `fq`, which a CK
   edge moves through VTUNE): "Timestep too small" at the first CK4 edge. Fix: a 20 ps lagged frequency.
 - **The 40-cycle deck stopped 0.5 ns after REF's last edge,** losing FB's last edge at ff_hot (the
