@@ -416,8 +416,9 @@ _CONTROL = re.compile(r"^\s*\.control\b", re.IGNORECASE)
 _ENDC = re.compile(r"^\s*\.endc\b", re.IGNORECASE)
 
 
-def _logical_lines(text):
-    """SPICE lines with '+' continuations joined; comments and blank lines left out."""
+def logical_lines(text):
+    """SPICE lines with '+' continuations joined; comments and blank lines left out (also used by
+    the pump bench's netlist copies, scripts/pumpmeas.py)."""
     out = []
     for raw in text.splitlines():
         s = raw.strip()
@@ -426,7 +427,7 @@ def _logical_lines(text):
         if s.startswith("+"):
             if not out:
                 raise ValueError("continuation line with nothing to continue")
-            out[-1] += " " + s[1:]
+            out[-1] += " " + s[1:].strip()
         else:
             out.append(s)
     return out
@@ -451,7 +452,7 @@ def count_devices(deck, libraries):
     for text in [deck] + list(libraries):
         cur = None
         control = False
-        for s in _logical_lines(text):
+        for s in logical_lines(text):
             if control:
                 control = not _ENDC.match(s)
                 continue

@@ -13,6 +13,8 @@ import re
 
 import numpy as np
 
+import pllmeas  # the SPICE line joiner (scripts/ is on the path wherever this module is)
+
 
 def _finite(name, *values):
     for v in values:
@@ -139,25 +141,9 @@ _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)(.*)$", re.I)
 _ENDS = re.compile(r"^\s*\.ends\b", re.I)
 
 
-def logical_lines(text):
-    """SPICE text as logical lines: '+' continuations joined, comments and blank lines dropped."""
-    out = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise ValueError("a continuation line with nothing before it")
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
-
-
 def subckt_body(text, cell):
     """The logical lines of ``.subckt cell`` (its header first, ``.ends`` last) in ``text``."""
-    lines = logical_lines(text)
+    lines = pllmeas.logical_lines(text)
     for k, s in enumerate(lines):
         m = _SUBCKT.match(s)
         if m and m.group(1).lower() == cell.lower():
