@@ -22,8 +22,9 @@ Bench `loop` then runs
   5. pll_core on transistors at N = 24, started in lock: the parts' operating point with VCTRL and
      VTUNE held at the FLL runs' lock point, REF, FB and OSC held low (OSC held is the ring's kick);
      a pre-run with REF a copy of FB (no phase error) gives FB's settled period and edges; where
-     that period is more than 5 % off 4 ns (the FLL runs clock the converter from behavioural
-     dividers) the trim code and VCTRL are moved once and a second pre-run checks it; the 40-cycle
+     that period is more than 0.2 % off 4 ns or VCTRL lies outside VMID +-0.1 V (the FLL runs clock
+     the converter from behavioural dividers) the trim code and VCTRL are moved and a second (and
+     third) pre-run checks it; the 40-cycle
      run goes on from the pre-run's end (its node voltages), REF takes over on FB's edges at FB's
      period (an input, printed), steps 20 ps after three edges and runs 40 reference cycles after
      the step: count, correction ratio and the output period's spread (200 steps a cycle over one
