@@ -3,7 +3,7 @@ LEAVES := pfd cp lf bias gm f2v integ ring wcomp div2 cnt buf
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists signoff test clean
+.PHONY: all netlists signoff test wireload clean
 all: netlists signoff
 
 netlists: $(NETLISTS)
@@ -19,6 +19,17 @@ build/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/devices/*.sym)
 # measured CPU minutes gave about 86 minutes of wall time at -j 10 against 98 at -j 8.
 signoff: netlists
 	signoff run signoff/pll.toml -j 10
+
+# The wire-load report, doc/wire_load.md (specification: how every margin moves when all wire loads
+# double): every bench of signoff/pll.toml at every corner with cwire = 0.30 fF, each in its own
+# folder under build/wireload, against the record at 0.15 fF (a sign-off run's build/signoff/pll
+# folder; by default this clone's last `make signoff`). About as long as the sign-off run. The report
+# is written first; the target fails where any run failed.
+RECORD ?= build/signoff/pll
+RECORD_NAME ?= the sign-off run in $(RECORD)
+RUN_NAME ?= the wire-load runs in build/wireload
+wireload: netlists
+	python3 scripts/wireload.py all --jobs 10 --record $(RECORD) --record-name "$(RECORD_NAME)" --run-name "$(RUN_NAME)"
 
 test: netlists
 	python3 -m pytest -q tests

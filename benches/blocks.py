@@ -442,24 +442,16 @@ def phase_step_compare(lp, blk, diff, k_step, kosc, fll_bw, n_cmp=10):
 
 def band_edges(lp):
     """Each band's frequency at VL and VH (Hz), the ring loaded as in the block, one deck a band
-    (seeded once more where its operating point fails); bands from 0 up while they run. Returns a
+    (the starts of lp.RING_TRIES in turn where its operating point fails); bands from 0 up while
+    they run. Returns a
     list of {f_vl_hz, f_vh_hz} for bands 0..B, B the last whose deck ran."""
     out = []
     vl_mv, vh_mv = 300, 500
     for b in range(8):
-        text = None
-        for seeded in (False, True):
-            try:
-                text = lp.run_deck(f"blk_band_b{b}{'_seeded' if seeded else ''}",
-                                   lp.ring_deck(f"ring: band {b} at VL and VH", (b,), (vl_mv, vh_mv),
-                                                2.0e-9, seeded=seeded))
-                break
-            except lp.BenchError:
-                # ngspice's own words stay in the deck's log: signoff reads an error line on the
-                # bench's output as a failed run
-                print(f"# blk_band_b{b}{'_seeded' if seeded else ''}: the deck did not run to its end "
-                      f"(see its log){'' if seeded else '; run again with the inner nodes seeded at VDD/2'}")
-        if text is None:
+        try:
+            text = lp.run_ring(f"blk_band_b{b}", f"ring: band {b} at VL and VH", (b,), (vl_mv, vh_mv), 2.0e-9)
+        except lp.BenchError:
+            print(f"# blk_band_b{b}: no start of the ring deck ran to its end: bands from {b} up left out")
             break
         figs = lp.pllmeas.parse_figures(text)
         k1, k2 = f"f_b{b}_v{vl_mv}", f"f_b{b}_v{vh_mv}"

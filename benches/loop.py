@@ -247,16 +247,17 @@ def mid_nodesets(cell, prefix):
                    for n in sorted(nodes) if n.upper() not in ports)
 
 
-def ring_deck(title, bands, points_mv, tstop, seeded=False):
+def ring_deck(title, bands, points_mv, tstop, seeded=False, rshunt=1e9):
     """The transistor ring loaded as in the oscillator block (D2's clock and the buffer with its
     20 fF), one short transient a point, started from the operating point with OSC held low (the
     kick); prints f_bB_vMMM = GHz (ringfit's form). VTUNE is ratiometric to VDD."""
     loops = " ".join(str(b) for b in bands)
     pts = " ".join(f"{p:03d}" for p in points_mv)
     return deck_head(title) + SUPPLY + (
-        "* a 1 GOhm shunt on every node (at most 0.7 nA against the ring's tens of uA): without it the\n"
-        "* operating point of some bands does not converge (ff_cold, the ring's bias node)\n"
-        ".option rshunt=1e9\n"
+        f"* a {rshunt / 1e9:g} GOhm shunt on every node (at most {0.7 / rshunt * 1e9:.2g} nA against the ring's\n"
+        "* tens of uA): without it the operating point of some bands does not converge (ff_cold, the\n"
+        "* ring's bias node)\n"
+        f".option rshunt={rshunt:g}\n"
         "Vtune vtune 0 0.35\nVb2 b2 0 0\nVb1 b1 0 0\nVb0 b0 0 0\n"
         "X1 vtune b2 b1 b0 osc vdd 0 ring\nXd2 osc q2 q2b vdd 0 div2\nXb osc out vdd 0 buf\n"
         "Co out 0 20f\n" + (mid_nodesets("ring", "x1.") if seeded else "") +
@@ -275,20 +276,37 @@ def ring_deck(title, bands, points_mv, tstop, seeded=False):
         ".endc\n.end\n")
 
 
+# The ring's operating point (its metastable one, loop gain in the hundreds) is a narrow Newton
+# target: at some bands and corners it fails from the default guess, from every inner node at
+# VDD/2, or only with one shunt value (a 0.15 fF load on OSC tipped band 5 at -40 C at tt). The
+# deck is tried in this order; the shunts draw at most 0.7 and 0.35 nA against tens of uA.
+RING_TRIES = (("", False, 1e9), ("_seeded", True, 1e9), ("_r2g", False, 2e9), ("_r2g_seeded", True, 2e9))
+
+
+def run_ring(name, title, bands, points_mv, tstop, tries=RING_TRIES):
+    """Run a ring deck, trying the next start where the operating point fails (RING_TRIES); return
+    the log. ngspice's own words stay in each deck's log: signoff reads an error line on a
+    command bench's output as a failed run."""
+    for i, (sfx, seeded, rshunt) in enumerate(tries):
+        try:
+            return run_deck(name + sfx, ring_deck(title, bands, points_mv, tstop, seeded=seeded,
+                                                  rshunt=rshunt))
+        except BenchError:
+            if i == len(tries) - 1:
+                raise
+            nxt = tries[i + 1]
+            print(f"# {name + sfx}: the deck did not run to its end (see its log); again "
+                  f"{'with the inner nodes seeded at VDD/2' if nxt[1] else 'unseeded'}, "
+                  f"shunt {nxt[2] / 1e9:g} GOhm")
+
+
 def ring_measure(top=F24):
     """Bands at the window centre, one deck each from band 0 up, until one runs 5 % above `top`
     (GHz) or band 7 is done: {band: f at the centre, GHz}. Bands far above the targets are left out
     (at ff_cold the operating point of band 7 does not converge: a NaN at the ring's reference)."""
     centre = {}
     for b in range(8):
-        try:
-            log = run_deck(f"ring_b{b}", ring_deck(f"ring: band {b} at the window centre", (b,), (400,), 2.0e-9))
-        except BenchError as exc:
-            # the ring's operating point fails at some bands and corners: once more, seeded
-            print(f"# ring_b{b}: the deck did not run to its end (see ring_b{b}.log); run again with "
-                  "the inner nodes seeded at VDD/2")
-            log = run_deck(f"ring_b{b}_seeded", ring_deck(f"ring: band {b} at the window centre, seeded",
-                                                          (b,), (400,), 2.0e-9, seeded=True))
+        log = run_ring(f"ring_b{b}", f"ring: band {b} at the window centre", (b,), (400,), 2.0e-9)
         figs = pllmeas.parse_figures(log)
         if f"f_b{b}_v400" not in figs:
             raise BenchError(f"ring_b{b}: no frequency")
@@ -300,14 +318,7 @@ def ring_measure(top=F24):
 
 
 def ring_table(band):
-    try:
-        log = run_deck(f"ring_table_b{band}",
-                       ring_deck(f"ring: band {band} over VTUNE", (band,), RING_MV, 3.0e-9))
-    except BenchError as exc:
-        print(f"# ring_table_b{band}: the deck did not run to its end (see ring_table_b{band}.log); "
-              "run again with the inner nodes seeded at VDD/2")
-        log = run_deck(f"ring_table_b{band}_seeded",
-                       ring_deck(f"ring: band {band} over VTUNE, seeded", (band,), RING_MV, 3.0e-9, seeded=True))
+    log = run_ring(f"ring_table_b{band}", f"ring: band {band} over VTUNE", (band,), RING_MV, 3.0e-9)
     try:
         table = ringfit.parse_ring_figures(log, VDD)
     except ValueError as exc:

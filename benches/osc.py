@@ -125,10 +125,10 @@ def corner_temp():
 def ring_points(name, points, temp=None):
     """{band: (v V, f GHz)} over `points` (mV at 0.70 V), all bands in one deck with the inner
     nodes seeded at VDD/2, or unseeded if its operating point fails (125 C at tt), or each band in
-    a deck of its own; optionally at another temperature."""
-    def deck(bands, seeded):
+    a deck of its own (the starts of lp.RING_TRIES in turn); optionally at another temperature."""
+    def deck(bands, seeded, rshunt=1e9):
         title = f"ring in its block load, bands {bands[0]}..{bands[-1]}" + (f", at {temp:g} C" if temp is not None else "")
-        text = lp.ring_deck(title, bands, points, RING_TSTOP, seeded=seeded)
+        text = lp.ring_deck(title, bands, points, RING_TSTOP, seeded=seeded, rshunt=rshunt)
         if temp is not None:
             text = text.replace(f".include {lp.HEADER}\n", f".include {lp.HEADER}\n.temp {temp:g}\n", 1)
         return text
@@ -146,10 +146,15 @@ def ring_points(name, points, temp=None):
     if not logs:
         print(f"# {name}: each band in a deck of its own")
         for b in range(8):
-            try:
-                logs.append(lp.run_deck(f"{name}_b{b}", deck((b,), False)))
-            except BenchError:
-                logs.append(lp.run_deck(f"{name}_b{b}_seeded", deck((b,), True)))
+            # the starts of lp.RING_TRIES in turn (unseeded first here, as before)
+            for i, (sfx, seeded, rshunt) in enumerate(lp.RING_TRIES):
+                try:
+                    logs.append(lp.run_deck(f"{name}_b{b}{sfx}", deck((b,), seeded, rshunt)))
+                    break
+                except BenchError:
+                    if i == len(lp.RING_TRIES) - 1:
+                        raise
+                    print(f"# {name}_b{b}{sfx}: the deck stopped (its log says why); next start")
     figs = {}
     for log in logs:
         figs.update(pllmeas.parse_figures(log))

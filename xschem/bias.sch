@@ -438,3 +438,18 @@ C {lab_pin.sym} 3200 870 0 0 {name=l288 lab=VSS}
 C {capa.sym} 3200 980 0 0 {name=CW35 value=\{cwire\}}
 C {lab_pin.sym} 3200 950 0 0 {name=l289 lab=SP}
 C {lab_pin.sym} 3200 1010 0 0 {name=l290 lab=VSS}
+C {capa.sym} 3400 280 0 0 {name=CW36 value=\{cwire\}}
+C {lab_pin.sym} 3400 250 0 0 {name=l291 lab=VREF}
+C {lab_pin.sym} 3400 310 0 0 {name=l292 lab=VSS}
+C {capa.sym} 3400 420 0 0 {name=CW37 value=\{cwire\}}
+C {lab_pin.sym} 3400 390 0 0 {name=l293 lab=VMID}
+C {lab_pin.sym} 3400 450 0 0 {name=l294 lab=VSS}
+C {capa.sym} 3400 560 0 0 {name=CW38 value=\{cwire\}}
+C {lab_pin.sym} 3400 530 0 0 {name=l295 lab=VMF}
+C {lab_pin.sym} 3400 590 0 0 {name=l296 lab=VSS}
+C {capa.sym} 3400 700 0 0 {name=CW39 value=\{cwire\}}
+C {lab_pin.sym} 3400 670 0 0 {name=l297 lab=G1}
+C {lab_pin.sym} 3400 730 0 0 {name=l298 lab=VSS}
+C {capa.sym} 3400 840 0 0 {name=CW40 value=\{cwire\}}
+C {lab_pin.sym} 3400 810 0 0 {name=l299 lab=GQ}
+C {lab_pin.sym} 3400 870 0 0 {name=l300 lab=VSS}

@@ -348,3 +348,6 @@ C {lab_pin.sym} 2200 930 0 0 {name=l246 lab=VSS}
 C {capa.sym} 2300 900 0 0 {name=CW24 value=\{cwire\}}
 C {lab_pin.sym} 2300 870 0 0 {name=l247 lab=L3}
 C {lab_pin.sym} 2300 930 0 0 {name=l248 lab=VSS}
+C {capa.sym} 2400 900 0 0 {name=CW25 value=\{cwire\}}
+C {lab_pin.sym} 2400 870 0 0 {name=l249 lab=OSC}
+C {lab_pin.sym} 2400 930 0 0 {name=l250 lab=VSS}

@@ -253,3 +253,12 @@ C {lab_pin.sym} 1400 1630 0 0 {name=l230 lab=VSS}
 C {capa.sym} 1500 1600 0 0 {name=CW16 value=\{cwire\}}
 C {lab_pin.sym} 1500 1570 0 0 {name=l231 lab=YW}
 C {lab_pin.sym} 1500 1630 0 0 {name=l232 lab=VSS}
+C {capa.sym} 1600 1600 0 0 {name=CW17 value=\{cwire\}}
+C {lab_pin.sym} 1600 1570 0 0 {name=l233 lab=WHI}
+C {lab_pin.sym} 1600 1630 0 0 {name=l234 lab=VSS}
+C {capa.sym} 1700 1600 0 0 {name=CW18 value=\{cwire\}}
+C {lab_pin.sym} 1700 1570 0 0 {name=l235 lab=WLO}
+C {lab_pin.sym} 1700 1630 0 0 {name=l236 lab=VSS}
+C {capa.sym} 1800 1600 0 0 {name=CW19 value=\{cwire\}}
+C {lab_pin.sym} 1800 1570 0 0 {name=l237 lab=WOUT}
+C {lab_pin.sym} 1800 1630 0 0 {name=l238 lab=VSS}

@@ -1,0 +1,506 @@
+#!/usr/bin/env python3
+"""The wire-load report (specification, The text: "The report states how every margin moves when all
+wire loads double"). Generator of doc/wire_load.md; `make wireload` calls it.
+
+    python3 scripts/wireload.py run    [--jobs 10] [--out build/wireload]
+    python3 scripts/wireload.py report --record DIR --record-name TEXT --run-name TEXT [--out ...]
+    python3 scripts/wireload.py all    (run, then report)
+
+run     Every bench of signoff/pll.toml at every corner (a bench with no_corners once) with the wire
+        load doubled: `signoff sim signoff/pll.toml BENCH --corner C --at cwire=0.30e-15 --out
+        OUT/BENCH/C -j 1`, each in its own folder, `--jobs` at once (one ngspice thread a run; the
+        benches' own `minutes` bound each run). The longest benches start first. Each run's output
+        goes to OUT/BENCH/C.log and its exit code to OUT/runs.json.
+report  For every row and project row ([[spec]] of signoff/pll.limits.toml and signoff/pll.toml)
+        and the goal: the worst figure and its margin at 0.15 fF (from the record: a sign-off run's
+        build/signoff/pll folder, values.csv and report.json) and at 0.30 fF (from the runs above),
+        the corner of each, the change; rows that fail at 0.30 fF; the largest moves, with the causes
+        written in doc/wire_load_notes.toml; and the printed figures of the row benches that moved
+        most (their command.log, `name = number`). Writes doc/wire_load.md.
+
+Exit status: 1 if any run failed (signoff refused it, or the bench or a row's figure failed to
+come out: the run's exit code is not 0), or if the record or a run's output is missing; the
+report is written first, and names each failed run with its last line.
+"""
+import argparse
+import concurrent.futures
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+CONFIG = "signoff/pll.toml"
+LIMITS = "signoff/pll.limits.toml"
+NOTES = "doc/wire_load_notes.toml"
+REPORT = "doc/wire_load.md"
+CWIRE_BASE = 0.15e-15
+CWIRE_DOUBLE = 0.30e-15
+FIG = re.compile(r"^([A-Za-z0-9_]+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+class ReportError(Exception):
+    pass
+
+
+# ---- configuration -----------------------------------------------------------------------------
+
+def load_config(root=ROOT):
+    """(corners, benches, rows, goals) from the sign-off configuration and its limits."""
+    with open(os.path.join(root, LIMITS), "rb") as f:
+        lim = tomllib.load(f)
+    with open(os.path.join(root, CONFIG), "rb") as f:
+        cfg = tomllib.load(f)
+    corners = [c["name"] for c in lim.get("corner", [])]
+    if not corners:
+        raise ReportError(f"{LIMITS} names no corner")
+    benches = []
+    for b in cfg.get("bench", []):
+        benches.append({"name": b["name"], "minutes": b.get("minutes", 5),
+                        "no_corners": "no_corners" in b, "command": "command" in b})
+    rows = []
+    for src, doc in ((LIMITS, lim), (CONFIG, cfg)):
+        for s in doc.get("spec", []):
+            rows.append({"name": s["name"], "figure": s["figure"], "min": s.get("min"),
+                         "max": s.get("max"), "unit": s.get("unit", ""),
+                         "stretch": bool(s.get("stretch", False)),
+                         "project": src == CONFIG, "about": s.get("about", "")})
+    goals = [dict(g) for g in lim.get("goal", []) + cfg.get("goal", [])]
+    return corners, benches, rows, goals
+
+
+def jobs_for(corners, benches):
+    """(bench, corner or None) for every run, longest benches first."""
+    jobs = []
+    for b in sorted(benches, key=lambda b: -b["minutes"]):
+        for c in ([None] if b["no_corners"] else corners):
+            jobs.append((b["name"], c))
+    return jobs
+
+
+# ---- the run ---------------------------------------------------------------------------------
+
+def run_one(bench, corner, out):
+    folder = os.path.join(out, bench, corner or "once")
+    os.makedirs(os.path.dirname(folder), exist_ok=True)
+    cmd = ["signoff", "sim", CONFIG, bench, "--at", f"cwire={CWIRE_DOUBLE:.2e}", "--out", folder,
+           "-j", "1"]
+    if corner:
+        cmd[4:4] = ["--corner", corner]
+    t0 = time.time()
+    with open(folder + ".log", "w") as log:
+        rc = subprocess.call(cmd, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    lines = [l.rstrip() for l in open(folder + ".log") if l.strip()]
+    return {"bench": bench, "corner": corner or "once", "rc": rc, "wall_s": round(time.time() - t0, 1),
+            "command": " ".join(cmd), "folder": os.path.relpath(folder, ROOT),
+            "last_line": lines[-1] if lines else "(no output)"}
+
+
+def run_all(out, jobs_n):
+    corners, benches, _, _ = load_config()
+    jobs = jobs_for(corners, benches)
+    os.makedirs(out, exist_ok=True)
+    results = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_n) as pool:
+        futs = [pool.submit(run_one, b, c, out) for b, c in jobs]
+        for f in concurrent.futures.as_completed(futs):
+            r = f.result()
+            results.append(r)
+            print(f"wireload: {r['bench']} {r['corner']} exit {r['rc']} after {r['wall_s']} s", flush=True)
+    order = {(b, c or "once"): i for i, (b, c) in enumerate(jobs)}
+    results.sort(key=lambda r: order[(r["bench"], r["corner"])])
+    with open(os.path.join(out, "runs.json"), "w") as f:
+        json.dump({"cwire": CWIRE_DOUBLE, "jobs": jobs_n, "runs": results}, f, indent=1)
+    return results
+
+
+# ---- reading runs ----------------------------------------------------------------------------
+
+def read_values(path, corners):
+    """{row: {corner: value}} from a values.csv (its `where` starts with the corner's name)."""
+    if not os.path.exists(path):
+        raise ReportError(f"{path} is missing")
+    out = {}
+    with open(path, newline="") as f:
+        rd = csv.DictReader(f)
+        if rd.fieldnames is None or not {"row", "where", "value"} <= set(rd.fieldnames):
+            raise ReportError(f"{path}: no row, where and value columns")
+        for rec in rd:
+            where = rec["where"].split()
+            if not where or where[0] not in corners:
+                raise ReportError(f"{path}: unknown corner in {rec['where']!r}")
+            try:
+                v = float(rec["value"])
+            except ValueError as e:
+                raise ReportError(f"{path}: unparsed value {rec['value']!r} of {rec['row']}") from e
+            if not math.isfinite(v):
+                raise ReportError(f"{path}: value {rec['value']!r} of {rec['row']} is not a number")
+            out.setdefault(rec["row"], {})[where[0]] = v
+    return out
+
+
+def read_figures(path):
+    """Printed figures `name = number` of a command bench's command.log."""
+    if not os.path.exists(path):
+        return {}
+    out = {}
+    for line in open(path, errors="replace"):
+        m = FIG.match(line.strip())
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+FAILED_LINE = re.compile(r"bench failed:|^Traceback ")
+
+
+def bench_failed(log_path):
+    """True if a command bench's log shows it stopped (its `... bench failed: ...` line or a
+    Python traceback): signoff takes no figure of such a run."""
+    if not os.path.exists(log_path):
+        return True
+    return any(FAILED_LINE.search(l) for l in open(log_path, errors="replace"))
+
+
+def record_values(record, corners, rows):
+    """{row: {corner: value}} of the record. values.csv holds a row only if no corner errored; for
+    a row that errored at some corner (report.json status 'error'), the figure is read from the
+    bench's command.log at each corner whose run did not stop (as signoff takes a command bench's
+    figure: as printed). Returns (values, {row: 'from logs'}, [bench/corner that stopped])."""
+    vals = read_values(os.path.join(record, "spec", "values.csv"), corners)
+    rep_path = os.path.join(record, "report.json")
+    if not os.path.exists(rep_path):
+        raise ReportError(f"{rep_path} is missing")
+    items = json.load(open(rep_path))["checks"]["spec"]["items"]
+    status = {it["name"]: it["status"] for it in items}
+    from_logs, stopped = {}, set()
+    for r in rows:
+        if status.get(r["name"]) != "error" or r["name"] in vals:
+            continue
+        bench, fig = r["figure"].split(".", 1)
+        for c in corners:
+            log = os.path.join(record, "spec", bench, c, "command.log")
+            if not os.path.exists(log):
+                continue
+            if bench_failed(log):
+                stopped.add(f"{bench} {c}")
+                continue
+            figs = read_figures(log)
+            if fig in figs:
+                vals.setdefault(r["name"], {})[c] = figs[fig]
+                from_logs[r["name"]] = True
+    return vals, from_logs, sorted(stopped)
+
+
+def doubled_values(out, runs, corners):
+    vals = {}
+    for r in runs:
+        path = os.path.join(ROOT, r["folder"], "spec", "values.csv")
+        if not os.path.exists(path):
+            continue  # a refused or failed run leaves none; it is listed as failed
+        for row, per in read_values(path, corners).items():
+            for c, v in per.items():
+                if c in vals.get(row, {}):
+                    raise ReportError(f"{row} at {c} comes from two runs")
+                vals.setdefault(row, {})[c] = v
+    return vals
+
+
+# ---- margins ---------------------------------------------------------------------------------
+
+def margin(value, lo, hi):
+    """Distance to the nearer bound, in the row's unit: positive inside, negative outside."""
+    if lo is None and hi is None:
+        raise ReportError("a row with no bound has no margin")
+    if lo is not None and hi is not None and lo > hi:
+        raise ReportError(f"bounds {lo} > {hi}: swapped")
+    if not math.isfinite(value):
+        raise ReportError(f"figure {value!r} is not a number")
+    ms = []
+    if lo is not None:
+        ms.append(value - lo)
+    if hi is not None:
+        ms.append(hi - value)
+    return min(ms)
+
+
+def worst(per_corner, lo, hi, corners):
+    """(corner, value, margin) of the least margin over the corners measured, or None."""
+    best = None
+    for c in corners:
+        if c in per_corner:
+            m = margin(per_corner[c], lo, hi)
+            if best is None or m < best[2]:
+                best = (c, per_corner[c], m)
+    return best
+
+
+def limit_text(lo, hi):
+    if lo is not None and hi is not None:
+        return f"{fmt(lo)} to {fmt(hi)}"
+    return f">= {fmt(lo)}" if lo is not None else f"<= {fmt(hi)}"
+
+
+def fmt(v, nd=4):
+    if v is None:
+        return "-"
+    if v == 0:
+        return "0"
+    a = abs(v)
+    if a >= 1000 or a < 1e-3:
+        return f"{v:.3e}"
+    return f"{v:.{max(0, nd - 1 - int(math.floor(math.log10(a))))}f}"
+
+
+def goal_value(goal, worst_of):
+    """The goal's figure from the rows' worst figures: only the form `spec.A / spec.B` is read."""
+    m = re.fullmatch(r"\s*spec\.(\w+)\s*/\s*spec\.(\w+)\s*", goal["value"])
+    if not m:
+        raise ReportError(f"goal {goal['figure']}: unread form {goal['value']!r}")
+    a, b = worst_of(m.group(1)), worst_of(m.group(2))
+    if a is None or b is None or b == 0:
+        return None
+    return a / b
+
+
+# ---- the report ------------------------------------------------------------------------------
+
+def build_report(record, record_name, run_name, out, runs, notes, root=ROOT):
+    corners, benches, rows, goals = load_config(root)
+    base, from_logs, rec_stopped = record_values(record, corners, rows)
+    dbl = doubled_values(out, runs, corners)
+    failed = [r for r in runs if r["rc"] != 0]
+    once = {b["name"] for b in benches if b["no_corners"]}
+    names = {b["name"] for b in benches}
+    lines = []
+    w = lines.append
+    w("# Wire-load report: every margin with all wire loads doubled")
+    w("")
+    w("Generated by `scripts/wireload.py` (`make wireload`); do not edit by hand: causes are written in "
+      "`doc/wire_load_notes.toml`, which the script reads.")
+    w("")
+    w(f"- **0.15 fF** (every local net, the specification's load): {record_name}.")
+    w(f"- **0.30 fF** (all wire loads doubled, `signoff sim signoff/pll.toml BENCH --corner C "
+      f"--at cwire=0.30e-15`, each bench and corner in its own `--out` folder, one ngspice thread a "
+      f"run): {run_name}.")
+    w("")
+    w("Which nets carry the load: every net a leaf drives carries one `{cwire}` capacitor to VSS in "
+      "that leaf (outputs included; inputs take theirs from the driving leaf). Series-stack nodes "
+      "inside a gate (shared diffusion, no wire) and the nets the logic or the bench drives (REF, "
+      "the codes, EN, FAST, FRST, PRESET) carry none. Loads in the decks that stand for a next "
+      "stage's gates (0.5 fF) or the output's 20 fF load are not wire and stay.")
+    w("")
+    w("Margin: the distance of a figure to its nearer bound, in the row's unit, positive inside the "
+      "limit; the worst is the corner with the least margin among the corners measured. "
+      "'Change' is the margin at 0.30 fF less the margin at 0.15 fF (negative: the margin shrinks).")
+    w("")
+
+    # runs
+    n_ok = sum(1 for r in runs if r["rc"] == 0)
+    w("## The runs at 0.30 fF")
+    w("")
+    w(f"{len(runs)} runs, {n_ok} exited 0, {len(failed)} failed.")
+    w("")
+    if failed:
+        w("| bench | corner | exit | last line of its output |")
+        w("|---|---|---|---|")
+        for r in failed:
+            w(f"| {r['bench']} | {r['corner']} | {r['rc']} | {r['last_line'][:220].replace('|', '/')} |")
+        w("")
+
+    w("## The record at 0.15 fF")
+    w("")
+    w("Bench runs of the record that stopped (their figures are lost, as signoff takes none from "
+      "them): " + (", ".join(rec_stopped) if rec_stopped else "none") + ". Rows marked * errored at "
+      "some corner of the record, so its values.csv omits them; their figures at the other corners "
+      "are read from each bench's command.log, as printed.")
+    w("")
+
+    # rows
+    def row_table(sel, title):
+        w(f"## {title}")
+        w("")
+        w("| row | limit | unit | 0.15 fF worst | corner | margin | 0.30 fF worst | corner | margin | "
+          "change | corners measured (0.15 / 0.30) | at 0.30 fF |")
+        w("|---|---|---|---|---|---|---|---|---|---|---|---|")
+        for r in sel:
+            a = worst(base.get(r["name"], {}), r["min"], r["max"], corners)
+            b = worst(dbl.get(r["name"], {}), r["min"], r["max"], corners)
+            bench = r["figure"].split(".")[0]
+            want = corners if bench not in once else sorted(dbl.get(r["name"], {})) or corners[:1]
+            miss_b = [c for c in want if c not in dbl.get(r["name"], {})]
+            if bench not in names:
+                state = f"**not measured**: bench {bench} is not built yet"
+            elif b is None:
+                state = "**not measured**"
+            elif b[2] < 0:
+                state = "**FAILS**"
+            else:
+                state = "met"
+            if b is not None and miss_b:
+                state += " (not measured at " + ", ".join(miss_b) + ")"
+            ch = fmt(b[2] - a[2]) if (a and b) else "-"
+            name = r["name"] + (" (stretch)" if r["stretch"] else "") + (" *" if r["name"] in from_logs else "")
+            w(f"| {name} | {limit_text(r['min'], r['max'])} | {r['unit']} | "
+              f"{fmt(a[1]) if a else '-'} | {a[0] if a else '-'} | {fmt(a[2]) if a else '-'} | "
+              f"{fmt(b[1]) if b else '-'} | {b[0] if b else '-'} | {fmt(b[2]) if b else '-'} | {ch} | "
+              f"{len(base.get(r['name'], {}))} / {len(dbl.get(r['name'], {}))} | {state} |")
+        w("")
+
+    row_table([r for r in rows if not r["project"]], "Rows of the specification")
+    row_table([r for r in rows if r["project"]], "Project rows")
+
+    w("## Goal")
+    w("")
+    w("| goal | limit | 0.15 fF | 0.30 fF | at 0.30 fF |")
+    w("|---|---|---|---|---|")
+    for g in goals:
+        def worst_from(vals):
+            def f(name):
+                r = next((r for r in rows if r["name"] == name), None)
+                if r is None:
+                    raise ReportError(f"goal {g['figure']} names no row {name}")
+                x = worst(vals.get(name, {}), r["min"], r["max"], corners)
+                return x[1] if x else None
+            return f
+        ga, gb = goal_value(g, worst_from(base)), goal_value(g, worst_from(dbl))
+        st = "not measured" if gb is None else ("met" if margin(gb, g.get("min"), g.get("max")) >= 0
+                                                else "**FAILS**")
+        w(f"| {g['figure']} ({g['value']}) | {limit_text(g.get('min'), g.get('max'))} | {fmt(ga)} | "
+          f"{fmt(gb)} | {st} |")
+    w("")
+
+    # rows that fail at 0.30 but not at 0.15, and the largest moves at one corner
+    w("## Rows that fail at 0.30 fF")
+    w("")
+    fails = []
+    for r in rows:
+        b = worst(dbl.get(r["name"], {}), r["min"], r["max"], corners)
+        a = worst(base.get(r["name"], {}), r["min"], r["max"], corners)
+        if b and b[2] < 0:
+            was = "also fails at 0.15 fF" if (a and a[2] < 0) else (
+                "met at 0.15 fF" if a else "not measured at 0.15 fF")
+            fails.append(f"- {r['name']}: {fmt(b[1])}{' ' + r['unit'] if r['unit'] else ''} at {b[0]} against "
+                         f"{limit_text(r['min'], r['max'])} ({was}).")
+    lines.extend(fails or ["None."])
+    w("")
+    moves = largest_moves(rows, base, dbl, corners)
+    w("## Largest moves (same row, same corner)")
+    w("")
+    w("Ranked by the change of the figure as a share of the row's margin at 0.15 fF at that corner "
+      "(a move that eats the whole margin is 100 %).")
+    w("")
+    w("| row | corner | 0.15 fF | 0.30 fF | change | share of margin | cause |")
+    w("|---|---|---|---|---|---|---|")
+    for mv in moves[:10]:
+        cause = notes.get(mv["row"], "no cause written")
+        w(f"| {mv['row']} | {mv['corner']} | {fmt(mv['a'])} | {fmt(mv['b'])} | {fmt(mv['b'] - mv['a'])} | "
+          f"{mv['share']:.0f} % | {cause} |")
+    w("")
+    w("## Printed figures that moved most (same bench, same corner)")
+    w("")
+    w("Every `name = number` a row bench printed in its command.log at both loads (costs, device "
+      "counts and time-point counts left out), ranked by the change over the larger magnitude; "
+      "these are the block figures behind the rows' moves.")
+    w("")
+    w("| bench | corner | figure | 0.15 fF | 0.30 fF | change |")
+    w("|---|---|---|---|---|---|")
+    for fm in figure_moves(record, out, runs, corners)[:20]:
+        w(f"| {fm['bench']} | {fm['corner']} | {fm['name']} | {fmt(fm['a'])} | {fmt(fm['b'])} | "
+          f"{fm['rel']:+.1f} % |")
+    w("")
+    return "\n".join(lines) + "\n", failed
+
+
+SKIP_FIG = re.compile(r"^(cost_|devices_|points_)|_points$|_seed|_input$|_input_")
+
+
+def figure_moves(record, out, runs, corners):
+    moves = []
+    for r in runs:
+        if r["rc"] != 0 or r["corner"] not in corners:
+            continue
+        a_log = os.path.join(record, "spec", r["bench"], r["corner"], "command.log")
+        b_logs = [os.path.join(ROOT, r["folder"], "spec", r["bench"], d, "command.log")
+                  for d in sorted(os.listdir(os.path.join(ROOT, r["folder"], "spec", r["bench"])))] \
+            if os.path.isdir(os.path.join(ROOT, r["folder"], "spec", r["bench"])) else []
+        if not os.path.exists(a_log) or bench_failed(a_log) or len(b_logs) != 1:
+            continue
+        fa, fb = read_figures(a_log), read_figures(b_logs[0])
+        for k in fa.keys() & fb.keys():
+            if SKIP_FIG.search(k):
+                continue
+            a, b = fa[k], fb[k]
+            den = max(abs(a), abs(b))
+            if den == 0:
+                continue
+            moves.append({"bench": r["bench"], "corner": r["corner"], "name": k, "a": a, "b": b,
+                          "rel": 100.0 * (b - a) / den})
+    moves.sort(key=lambda m: -abs(m["rel"]))
+    return moves
+
+
+def largest_moves(rows, base, dbl, corners):
+    out = []
+    for r in rows:
+        for c in corners:
+            if c in base.get(r["name"], {}) and c in dbl.get(r["name"], {}):
+                a, b = base[r["name"]][c], dbl[r["name"]][c]
+                if b == a:
+                    continue
+                ma = margin(a, r["min"], r["max"])
+                share = 100.0 * abs(b - a) / abs(ma) if ma != 0 else math.inf
+                out.append({"row": r["name"], "corner": c, "a": a, "b": b, "share": share})
+    out.sort(key=lambda m: -m["share"])
+    return out
+
+
+def read_notes(path):
+    if not os.path.exists(path):
+        return {}
+    with open(path, "rb") as f:
+        doc = tomllib.load(f)
+    return {k: str(v) for k, v in doc.get("cause", {}).items()}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("step", choices=["run", "report", "all"])
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "wireload"))
+    ap.add_argument("--jobs", type=int, default=10)
+    ap.add_argument("--record", default=os.path.join(ROOT, "build", "signoff", "pll"))
+    ap.add_argument("--record-name", default=None)
+    ap.add_argument("--run-name", default=None)
+    a = ap.parse_args(argv)
+    if a.step in ("run", "all"):
+        runs = run_all(a.out, a.jobs)
+    else:
+        path = os.path.join(a.out, "runs.json")
+        if not os.path.exists(path):
+            sys.exit(f"wireload: {path} is missing: run `wireload.py run` first")
+        runs = json.load(open(path))["runs"]
+    if a.step == "run":
+        bad = [r for r in runs if r["rc"] != 0]
+        return 1 if bad else 0
+    if not a.record_name or not a.run_name:
+        sys.exit("wireload: --record-name and --run-name are needed: the report names both runs")
+    try:
+        text, failed = build_report(a.record, a.record_name, a.run_name, a.out, runs,
+                                    read_notes(os.path.join(ROOT, NOTES)))
+    except ReportError as e:
+        sys.exit(f"wireload: {e}")
+    with open(os.path.join(ROOT, REPORT), "w") as f:
+        f.write(text)
+    print(f"wireload: wrote {REPORT}; {len(failed)} of {len(runs)} runs failed")
+    for r in failed:
+        print(f"wireload: FAILED {r['bench']} {r['corner']} (exit {r['rc']}): {r['last_line']}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

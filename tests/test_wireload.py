@@ -1,0 +1,86 @@
+"""Known answers of the wire-load report's arithmetic and reading (scripts/wireload.py)."""
+import json
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import wireload as wl  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+
+
+def test_margin_max_bound():
+    assert wl.margin(5.0149, None, 5.0) == pytest.approx(-0.0149)
+    assert wl.margin(4.7854, None, 5.0) == pytest.approx(0.2146)
+
+
+def test_margin_min_bound():
+    assert wl.margin(7.7356, 7.5, None) == pytest.approx(0.2356)
+
+
+def test_margin_window_takes_the_nearer_edge():
+    assert wl.margin(1.6875, 2.0, 3.0) == pytest.approx(-0.3125)
+    assert wl.margin(2.9, 2.0, 3.0) == pytest.approx(0.1)
+
+
+def test_margin_rejects_swapped_bounds_and_garbage():
+    with pytest.raises(wl.ReportError):
+        wl.margin(2.5, 3.0, 2.0)
+    with pytest.raises(wl.ReportError):
+        wl.margin(float("nan"), None, 1.0)
+    with pytest.raises(wl.ReportError):
+        wl.margin(1.0, None, None)
+
+
+def test_worst_is_least_margin_not_largest_value():
+    per = {"tt": 2.9, "ss_hot": 1.9, "ff_cold": 2.2}
+    assert wl.worst(per, 2.0, 3.0, CORNERS) == ("ss_hot", 1.9, pytest.approx(-0.1))
+    assert wl.worst({}, 2.0, 3.0, CORNERS) is None
+
+
+def test_read_values_known_and_garbled(tmp_path):
+    p = tmp_path / "values.csv"
+    p.write_text("row,where,value,unit,netlist\nrange_low,tt cwire=3e-16,4.79,GHz,configured\n"
+                 "range_low,ff_cold,5.0149,GHz,schematic\n")
+    assert wl.read_values(str(p), CORNERS) == {"range_low": {"tt": 4.79, "ff_cold": 5.0149}}
+    p.write_text("row,where,value,unit,netlist\nrange_low,tt,4.7.9,GHz,schematic\n")
+    with pytest.raises(wl.ReportError):
+        wl.read_values(str(p), CORNERS)
+    p.write_text("row,where,value,unit,netlist\nrange_low,nokit_corner,4.79,GHz,schematic\n")
+    with pytest.raises(wl.ReportError):
+        wl.read_values(str(p), CORNERS)
+    with pytest.raises(wl.ReportError):
+        wl.read_values(str(tmp_path / "missing.csv"), CORNERS)
+
+
+def test_goal_value_reads_only_a_ratio_of_rows():
+    vals = {"osc_gain_max": 3.3781, "osc_gain_min": 2.684}
+    g = {"figure": "osc_gain_ratio", "value": "spec.osc_gain_max / spec.osc_gain_min"}
+    assert wl.goal_value(g, vals.get) == pytest.approx(1.2586, abs=1e-4)
+    with pytest.raises(wl.ReportError):
+        wl.goal_value({"figure": "x", "value": "spec.a * spec.b"}, vals.get)
+
+
+def test_record_reads_logs_only_of_runs_that_did_not_stop(tmp_path):
+    rec = tmp_path / "pll"
+    (rec / "spec").mkdir(parents=True)
+    (rec / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    items = [{"name": "fll_kosc", "status": "error", "text": "1 of 5 runs gave no value"}]
+    (rec / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}}}))
+    for c, body in (("tt", "fll_kosc_ghz_per_v = 2.9087\n"),
+                    ("ff_cold", "fll_kosc_ghz_per_v = 3.1981\nloop bench failed: core_40: stopped\n")):
+        (rec / "spec" / "loop" / c).mkdir(parents=True)
+        (rec / "spec" / "loop" / c / "command.log").write_text(body)
+    rows = [{"name": "fll_kosc", "figure": "loop.fll_kosc_ghz_per_v", "min": 3.0, "max": 4.5}]
+    vals, from_logs, stopped = wl.record_values(str(rec), CORNERS, rows)
+    assert vals == {"fll_kosc": {"tt": 2.9087}}
+    assert from_logs == {"fll_kosc": True}
+    assert stopped == ["loop ff_cold"]
+
+
+def test_read_figures_skips_comments_and_words(tmp_path):
+    p = tmp_path / "command.log"
+    p.write_text("# ring_tm40: the deck stopped\nf_low_ghz = 4.7854\nnote = abc\nx = -1.5e-3\n")
+    assert wl.read_figures(str(p)) == {"f_low_ghz": 4.7854, "x": -1.5e-3}
