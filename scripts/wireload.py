@@ -268,6 +268,102 @@ def goal_value(goal, worst_of):
     return a / b
 
 
+# ---- which nets carry the wire load ----------------------------------------------------------
+
+SUPPLIES = {"VDD", "VSS", "0"}
+
+
+def parse_subckts(text):
+    """{name: (ports, [element tokens])} of every .subckt in a SPICE text."""
+    import pllmeas
+    out, cur = {}, None
+    for line in pllmeas.logical_lines(text):
+        t = line.split()
+        if t[0].lower() == ".subckt":
+            cur = (t[1], [x for x in t[2:] if "=" not in x], [])
+            continue
+        if t[0].lower() == ".ends":
+            if cur:
+                out[cur[0]] = (cur[1], cur[2])
+            cur = None
+            continue
+        if cur and not t[0].startswith("."):
+            cur[2].append(t)
+    return out
+
+
+def leaf_nets(ports, elems):
+    """(loaded, stack, unloaded_ports, unloaded_inner) of a leaf: nets with a {cwire} capacitor;
+    nets tied only to transistors' sources and drains (series-stack nodes, shared diffusion); ports
+    and inner nets without one."""
+    terms, loaded = {}, set()
+    for t in elems:
+        k = t[0][0].upper()
+        if k in "NM":
+            for role, n in zip("dgsb", t[1:5]):
+                terms.setdefault(n, set()).add(role)
+        elif k == "X":
+            for n in [x for x in t[1:-1] if "=" not in x]:
+                terms.setdefault(n, set()).add("x")
+        else:
+            for n in t[1:3]:
+                terms.setdefault(n, set()).add(k)
+            if k == "C" and "{cwire}" in " ".join(t[3:]).replace(" ", ""):
+                loaded.update(t[1:3])
+    loaded -= SUPPLIES
+    nets = set(terms) - SUPPLIES
+    stack = {n for n in nets - loaded - set(ports) if terms[n] <= {"d", "s"}}
+    un_ports = sorted(n for n in ports if n in nets and n not in loaded)
+    un_inner = sorted(nets - loaded - stack - set(ports))
+    return loaded, stack, un_ports, un_inner
+
+
+def net_audit(root=ROOT):
+    """Every leaf's nets against its {cwire} capacitors, and every net between leaves in the
+    block and core levels (spice/osc_block.spice, spice/pll_core.spice) against the leaves that
+    load it. Returns (per-leaf rows, top-level nets with no load)."""
+    with open(os.path.join(root, CONFIG), "rb") as f:
+        cells = tomllib.load(f)["library"]["cells"]
+    leaves = {}
+    for c in cells:
+        path = os.path.join(root, "build", f"{c}.spice")
+        if not os.path.exists(path):
+            raise ReportError(f"{path} is missing: run `make netlists`")
+        sub = parse_subckts(open(path).read())
+        if c not in sub:
+            raise ReportError(f"{path} holds no subckt {c}")
+        leaves[c] = (sub[c][0], leaf_nets(*sub[c]))
+    rows = []
+    for c, (ports, (loaded, stack, un_ports, un_inner)) in leaves.items():
+        rows.append({"leaf": c, "loaded": len(loaded), "stack": len(stack), "ports": un_ports,
+                     "inner": un_inner})
+    # the levels above the leaves, osc_block first: a block's port counts as loaded one level up
+    # where a leaf inside the block loads it
+    cellload = {c: (lp, ld) for c, (lp, (ld, *_r)) in leaves.items()}
+    unloaded = []
+    for name in ("osc_block", "pll_core"):
+        path = os.path.join(root, "spice", f"{name}.spice")
+        sub = parse_subckts(open(path).read())
+        if name not in sub:
+            raise ReportError(f"{path} holds no subckt {name}")
+        ports, elems = sub[name]
+        top = {}
+        for t in elems:
+            if t[0][0].upper() != "X":
+                continue
+            pins = [x for x in t[1:] if "=" not in x]
+            if pins[-1] not in cellload:
+                raise ReportError(f"{name}: cell {pins[-1]} is not a leaf or a level read before it")
+            lports, loaded = cellload[pins[-1]]
+            for n, pn in zip(pins[:-1], lports):
+                if n not in SUPPLIES:
+                    top[n] = top.get(n, False) or pn in loaded
+        cellload[name] = (ports, {n for n, ok in top.items() if ok})
+        unloaded += [f"{n} ({name}{', a port' if n in ports else ''})" for n, ok in sorted(top.items())
+                     if not ok and (name == "pll_core" or n not in ports)]
+    return rows, unloaded
+
+
 # ---- the report ------------------------------------------------------------------------------
 
 def build_report(record, record_name, run_name, out, runs, notes, root=ROOT):
@@ -289,15 +385,28 @@ def build_report(record, record_name, run_name, out, runs, notes, root=ROOT):
       f"--at cwire=0.30e-15`, each bench and corner in its own `--out` folder, one ngspice thread a "
       f"run): {run_name}.")
     w("")
-    w("Which nets carry the load: every net a leaf drives carries one `{cwire}` capacitor to VSS in "
-      "that leaf (outputs included; inputs take theirs from the driving leaf). Series-stack nodes "
-      "inside a gate (shared diffusion, no wire) and the nets the logic or the bench drives (REF, "
-      "the codes, EN, FAST, FRST, PRESET) carry none. Loads in the decks that stand for a next "
-      "stage's gates (0.5 fF) or the output's 20 fF load are not wire and stay.")
-    w("")
     w("Margin: the distance of a figure to its nearer bound, in the row's unit, positive inside the "
       "limit; the worst is the corner with the least margin among the corners measured. "
       "'Change' is the margin at 0.30 fF less the margin at 0.15 fF (negative: the margin shrinks).")
+    w("")
+    audit, unloaded = net_audit(root)
+    w("## Which nets carry the load")
+    w("")
+    w("Read from the leaves' netlists (build/LEAF.spice) and the block and core levels: every net a "
+      "leaf drives carries one `{cwire}` capacitor to VSS in that leaf, outputs included; a leaf's "
+      "input takes its load from the leaf that drives it. Series-stack nodes inside a gate (only "
+      "sources and drains: shared diffusion, no wire) carry none. Loads in the decks that stand for "
+      "a next stage's gates (0.5 fF) and the output's 20 fF are not wire and stay.")
+    w("")
+    w("| leaf | nets with {cwire} | stack nodes | ports without one (loaded by their driver, or driven "
+      "by the logic or a bench) | inner nets without one |")
+    w("|---|---|---|---|---|")
+    for a in audit:
+        w(f"| {a['leaf']} | {a['loaded']} | {a['stack']} | {' '.join(a['ports']) or '-'} | "
+          f"{('**' + ' '.join(a['inner']) + '**') if a['inner'] else 'none'} |")
+    w("")
+    w("Nets between leaves that no leaf loads (block and core levels): "
+      + (", ".join(unloaded) if unloaded else "none") + ".")
     w("")
 
     # runs

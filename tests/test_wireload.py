@@ -84,3 +84,17 @@ def test_read_figures_skips_comments_and_words(tmp_path):
     p = tmp_path / "command.log"
     p.write_text("# ring_tm40: the deck stopped\nf_low_ghz = 4.7854\nnote = abc\nx = -1.5e-3\n")
     assert wl.read_figures(str(p)) == {"f_low_ghz": 4.7854, "x": -1.5e-3}
+
+
+def test_leaf_nets_sorts_loaded_stack_and_missing():
+    sub = wl.parse_subckts(
+        ".subckt inv2 A Y VDD VSS\n"
+        "N1 Y A VDD VDD pmos_lvt nfin=2\nN2 Y A S1 VSS nmos_lvt nfin=2\nN3 S1 A VSS VSS nmos_lvt nfin=2\n"
+        "N4 Z Y VDD VDD pmos_lvt nfin=2\nN5 Z Y VSS VSS nmos_lvt nfin=2\n"
+        "C1 Y VSS {cwire} m=1\nC2 Z VSS {100f*cscale} m=1\n.ends\n")
+    ports, elems = sub["inv2"]
+    loaded, stack, un_ports, un_inner = wl.leaf_nets(ports, elems)
+    assert loaded == {"Y"}
+    assert stack == {"S1"}
+    assert un_ports == ["A"]
+    assert un_inner == ["Z"]  # a designed capacitor is not its wire load

@@ -82,7 +82,10 @@ named mismatch seeds) and `model` (short transistor decks at the corner, `.noise
 impulse sensitivity, then the sampled model: bandwidth, peaking, spur, jitter by source, and lock
 time from the logic's own sequence in Verilator); bench `loop` compares the model with the
 transistors. What is not met stands in `signoff/pending`, with its figure and reason; the logic's
-OpenROAD flow, the wire-load report and the datasheet are not built yet.
+OpenROAD flow and the datasheet are not built yet.
+
+**Wire-load report:** [doc/wire_load.md](doc/wire_load.md) states how every row's margin moves when
+all wire loads double (0.15 to 0.30 fF on every local net), written by `make wireload`.
 
 ## Commands
 
@@ -94,6 +97,11 @@ OpenROAD flow, the wire-load report and the datasheet are not built yet.
 - `python3 benches/logic.py`: bench `logic` by hand (cocotb on Verilator, ten cases);
   `python3 benches/logic.py lock PARAMS.json --trace FILE`: the logic's lock sequence against the
   model's analog for N = 20..30 (bench `model` runs it with the corner's measured figures).
+- `make wireload RECORD=DIR RECORD_NAME="..." RUN_NAME="..."`: every bench of the sign-off at every
+  corner with `cwire` doubled (`signoff sim ... --at cwire=0.30e-15`, each in its own folder under
+  `build/wireload`, ten at once, one ngspice thread each; about as long as the sign-off run), then
+  the wire-load report against the record DIR (a sign-off run's `build/signoff/pll`); it fails
+  where any run failed, after writing the report.
 - `python3 scripts/plots.py build/signoff/pll/spec "RUN"`: the datasheet's plots (tuning curves, lock
   transient, phase noise by source) into `doc/plots/`, drawn from one sign-off run's bench logs.
 
@@ -110,7 +118,7 @@ under `$PDK_ROOT`. `.ci/run` installs the Python packages and runs both commands
 | `spice/` | SPICE above the leaves: `osc_block`, `pll_core`, and the behavioural ring and dividers |
 | `rtl/` | the control logic in SystemVerilog, one module a file (top `pll_ctrl`) |
 | `benches/` | one plain ngspice deck a leaf, the `fll` deck; command scripts: `loop.py` (benches `loop`, `settle`, `model`), `blocks.py` and `noise.py` (the model's block and noise decks), `pllmodel.py` (the sampled model), `osc.py`, `pump.py`, `logic.py` with `logic_tb/` (cocotb) |
-| `scripts/` | the measurement libraries (`pllmeas`, `oscmeas`, `pumpmeas`), the ring-table fit, the plots' generator |
+| `scripts/` | the measurement libraries (`pllmeas`, `oscmeas`, `pumpmeas`), the ring-table fit, the plots' generator, the wire-load report's generator (`wireload.py`) |
 | `signoff/` | the sign-off configuration, the copy of the locked table, the pending list |
-| `doc/` | review table and cost, design failures, design-review cases |
+| `doc/` | review table and cost, design failures, design-review cases, the wire-load report and its causes (`wire_load_notes.toml`) |
 | `tests/` | pytest of the measurement library, and the planted faults |

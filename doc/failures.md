@@ -254,6 +254,26 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   swings VTUNE 0.41 -> 0.24 -> 0.66 V within 1 ns (FB's first edge 633 ps early), and the trim
   residual (-1.7 %) needs VCTRL to move 57 mV, which decays with about 0.7 us (1/(2 pi fz)).
 
+## Fourth round: the wire-load report
+
+### leaves: nets without their wire load
+- **Driven nets with no `{cwire}`:** a listing of every leaf's nets against its `{cwire}`
+  capacitors found the ring's output OSC (the fastest net: D2's clock and the buffer's input), the
+  window comparator's outputs WHI, WLO and WOUT, and the bias's VREF, VMID and inner VMF, G1 and GQ
+  without one; the specification puts 0.15 fF on every local net. Cause: each leaf loaded its inner
+  nets and left its outputs to the leaf they feed, and those inputs are the loaded leaf's ports.
+  Fix: one `{cwire}` on every net in the leaf that drives it (outputs included). Left without one:
+  series-stack nodes inside a gate (shared diffusion) and the nets the logic or a bench drives.
+
+### ring decks
+- **A 0.15 fF load on OSC tipped the ring deck's operating point:** at tt, band 5 at -40 C (bench
+  osc) failed from the default guess and from every inner node at VDD/2, while the same deck without
+  that capacitor, or with the node shunt at 0.5 or 2 GOhm instead of 1, converged (f at 250 mV:
+  4.691 without the capacitor; 4.694 and 4.696 GHz with it at 2 and 0.5 GOhm). Cause: the ring's
+  metastable operating point (loop gain in the hundreds) is a narrow Newton target. Fix: every ring
+  deck tries, in turn, unseeded, seeded, and both again with the shunt at 2 GOhm (at most 0.35 nA a
+  node against the ring's tens of uA).
+
 ## First cut (superseded by the leaves above; kept for its causes)
 
 ### ring
