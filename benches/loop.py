@@ -139,9 +139,32 @@ _BAD = re.compile(r"\berror\b|aborted|timestep too small|singular matrix|no conv
                   r"iteration limit|gmin stepping failed|source stepping failed", re.I)
 
 
+SHUNT_1G = ".option rshunt=1e9\n"
+SHUNT_2G = ("* this deck's second start: no operating point with the 1 GOhm shunt, so 2 GOhm (at most\n"
+            "* 0.35 nA a node)\n.option rshunt=2e9\n")
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|initial timepoint")
+
+
 def run_deck(name, text):
     """Write and run one deck; return its log. Any ngspice error fails the bench. Prints the deck's
-    transistor count, ngspice's CPU seconds and the time points it kept."""
+    transistor count, ngspice's CPU seconds and the time points it kept.
+
+    A deck with the 1 GOhm node shunt whose operating point fails runs once more as NAME_r2g with
+    the shunt at 2 GOhm (printed). Operating points of the ring (its metastable one, loop gain in
+    the hundreds) and of the oscillator block are narrow Newton targets: a 0.15 fF load on OSC and
+    the bias's outputs tipped the ring's deck at tt (band 5, -40 C) and osc_block's at ff_cold, and
+    either converged with the shunt at 0.5 or 2 GOhm (design failures, ring decks)."""
+    try:
+        return _run_deck_once(name, text)
+    except BenchError as exc:
+        if SHUNT_1G not in text or not OP_FAILED.search(str(exc)):
+            raise
+        print(f"# {name}: no operating point with the 1 GOhm node shunt (see its log); once more at "
+              "2 GOhm", flush=True)
+        return _run_deck_once(f"{name}_r2g", text.replace(SHUNT_1G, SHUNT_2G))
+
+
+def _run_deck_once(name, text):
     path = os.path.join(RUN, f"{name}.sp")
     with open(path, "w") as f:
         f.write(text)
@@ -247,17 +270,16 @@ def mid_nodesets(cell, prefix):
                    for n in sorted(nodes) if n.upper() not in ports)
 
 
-def ring_deck(title, bands, points_mv, tstop, seeded=False, rshunt=1e9):
+def ring_deck(title, bands, points_mv, tstop, seeded=False):
     """The transistor ring loaded as in the oscillator block (D2's clock and the buffer with its
     20 fF), one short transient a point, started from the operating point with OSC held low (the
     kick); prints f_bB_vMMM = GHz (ringfit's form). VTUNE is ratiometric to VDD."""
     loops = " ".join(str(b) for b in bands)
     pts = " ".join(f"{p:03d}" for p in points_mv)
     return deck_head(title) + SUPPLY + (
-        f"* a {rshunt / 1e9:g} GOhm shunt on every node (at most {0.7 / rshunt * 1e9:.2g} nA against the ring's\n"
-        "* tens of uA): without it the operating point of some bands does not converge (ff_cold, the\n"
-        "* ring's bias node)\n"
-        f".option rshunt={rshunt:g}\n"
+        "* a 1 GOhm shunt on every node (at most 0.7 nA against the ring's tens of uA): without it the\n"
+        "* operating point of some bands does not converge (ff_cold, the ring's bias node)\n"
+        ".option rshunt=1e9\n"
         "Vtune vtune 0 0.35\nVb2 b2 0 0\nVb1 b1 0 0\nVb0 b0 0 0\n"
         "X1 vtune b2 b1 b0 osc vdd 0 ring\nXd2 osc q2 q2b vdd 0 div2\nXb osc out vdd 0 buf\n"
         "Co out 0 20f\n" + (mid_nodesets("ring", "x1.") if seeded else "") +
@@ -277,27 +299,23 @@ def ring_deck(title, bands, points_mv, tstop, seeded=False, rshunt=1e9):
 
 
 # The ring's operating point (its metastable one, loop gain in the hundreds) is a narrow Newton
-# target: at some bands and corners it fails from the default guess, from every inner node at
-# VDD/2, or only with one shunt value (a 0.15 fF load on OSC tipped band 5 at -40 C at tt). The
-# deck is tried in this order; the shunts draw at most 0.7 and 0.35 nA against tens of uA.
-RING_TRIES = (("", False, 1e9), ("_seeded", True, 1e9), ("_r2g", False, 2e9), ("_r2g_seeded", True, 2e9))
+# target: at some bands and corners it fails from the default guess (each start also tries the
+# shunt at 2 GOhm, run_deck), so a deck starts unseeded, then with every inner node at VDD/2.
+RING_TRIES = (("", False), ("_seeded", True))
 
 
 def run_ring(name, title, bands, points_mv, tstop, tries=RING_TRIES):
-    """Run a ring deck, trying the next start where the operating point fails (RING_TRIES); return
-    the log. ngspice's own words stay in each deck's log: signoff reads an error line on a
-    command bench's output as a failed run."""
-    for i, (sfx, seeded, rshunt) in enumerate(tries):
+    """Run a ring deck, trying the next start where it fails (RING_TRIES); return the log.
+    ngspice's own words stay in each deck's log: signoff reads an error line on a command bench's
+    output as a failed run."""
+    for i, (sfx, seeded) in enumerate(tries):
         try:
-            return run_deck(name + sfx, ring_deck(title, bands, points_mv, tstop, seeded=seeded,
-                                                  rshunt=rshunt))
+            return run_deck(name + sfx, ring_deck(title, bands, points_mv, tstop, seeded=seeded))
         except BenchError:
             if i == len(tries) - 1:
                 raise
-            nxt = tries[i + 1]
-            print(f"# {name + sfx}: the deck did not run to its end (see its log); again "
-                  f"{'with the inner nodes seeded at VDD/2' if nxt[1] else 'unseeded'}, "
-                  f"shunt {nxt[2] / 1e9:g} GOhm")
+            print(f"# {name + sfx}: the deck did not run to its end (see its log); again with the "
+                  "inner nodes seeded at VDD/2")
 
 
 def ring_measure(top=F24):

@@ -126,9 +126,9 @@ def ring_points(name, points, temp=None):
     """{band: (v V, f GHz)} over `points` (mV at 0.70 V), all bands in one deck with the inner
     nodes seeded at VDD/2, or unseeded if its operating point fails (125 C at tt), or each band in
     a deck of its own (the starts of lp.RING_TRIES in turn); optionally at another temperature."""
-    def deck(bands, seeded, rshunt=1e9):
+    def deck(bands, seeded):
         title = f"ring in its block load, bands {bands[0]}..{bands[-1]}" + (f", at {temp:g} C" if temp is not None else "")
-        text = lp.ring_deck(title, bands, points, RING_TSTOP, seeded=seeded, rshunt=rshunt)
+        text = lp.ring_deck(title, bands, points, RING_TSTOP, seeded=seeded)
         if temp is not None:
             text = text.replace(f".include {lp.HEADER}\n", f".include {lp.HEADER}\n.temp {temp:g}\n", 1)
         return text
@@ -147,9 +147,9 @@ def ring_points(name, points, temp=None):
         print(f"# {name}: each band in a deck of its own")
         for b in range(8):
             # the starts of lp.RING_TRIES in turn (unseeded first here, as before)
-            for i, (sfx, seeded, rshunt) in enumerate(lp.RING_TRIES):
+            for i, (sfx, seeded) in enumerate(lp.RING_TRIES):
                 try:
-                    logs.append(lp.run_deck(f"{name}_b{b}{sfx}", deck((b,), seeded, rshunt)))
+                    logs.append(lp.run_deck(f"{name}_b{b}{sfx}", deck((b,), seeded)))
                     break
                 except BenchError:
                     if i == len(lp.RING_TRIES) - 1:

@@ -94,9 +94,13 @@ def run_one(bench, corner, out):
         cmd[4:4] = ["--corner", corner]
     t0 = time.time()
     with open(folder + ".log", "w") as log:
-        rc = subprocess.call(cmd, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(cmd, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        # wait4: the CPU time of the run's whole tree (signoff, the bench, its ngspice runs)
+        _, status, ru = os.wait4(proc.pid, 0)
+        proc.returncode = rc = os.waitstatus_to_exitcode(status)
     lines = [l.rstrip() for l in open(folder + ".log") if l.strip()]
     return {"bench": bench, "corner": corner or "once", "rc": rc, "wall_s": round(time.time() - t0, 1),
+            "cpu_s": round(ru.ru_utime + ru.ru_stime, 1),
             "command": " ".join(cmd), "folder": os.path.relpath(folder, ROOT),
             "last_line": lines[-1] if lines else "(no output)"}
 
@@ -106,6 +110,7 @@ def run_all(out, jobs_n):
     jobs = jobs_for(corners, benches)
     os.makedirs(out, exist_ok=True)
     results = []
+    t0 = time.time()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_n) as pool:
         futs = [pool.submit(run_one, b, c, out) for b, c in jobs]
         for f in concurrent.futures.as_completed(futs):
@@ -115,7 +120,8 @@ def run_all(out, jobs_n):
     order = {(b, c or "once"): i for i, (b, c) in enumerate(jobs)}
     results.sort(key=lambda r: order[(r["bench"], r["corner"])])
     with open(os.path.join(out, "runs.json"), "w") as f:
-        json.dump({"cwire": CWIRE_DOUBLE, "jobs": jobs_n, "runs": results}, f, indent=1)
+        json.dump({"cwire": CWIRE_DOUBLE, "jobs": jobs_n, "wall_s": round(time.time() - t0, 1),
+                   "runs": results}, f, indent=1)
     return results
 
 
@@ -366,7 +372,7 @@ def net_audit(root=ROOT):
 
 # ---- the report ------------------------------------------------------------------------------
 
-def build_report(record, record_name, run_name, out, runs, notes, root=ROOT):
+def build_report(record, record_name, run_name, out, runs, notes, root=ROOT, total_wall=0, jobs=0):
     corners, benches, rows, goals = load_config(root)
     base, from_logs, rec_stopped = record_values(record, corners, rows)
     dbl = doubled_values(out, runs, corners)
@@ -413,13 +419,29 @@ def build_report(record, record_name, run_name, out, runs, notes, root=ROOT):
     n_ok = sum(1 for r in runs if r["rc"] == 0)
     w("## The runs at 0.30 fF")
     w("")
-    w(f"{len(runs)} runs, {n_ok} exited 0, {len(failed)} failed.")
+    w(f"{len(runs)} runs, {n_ok} exited 0, {len(failed)} failed"
+      + (f"; {total_wall / 60:.0f} minutes of wall time at {jobs} runs at once" if total_wall else "")
+      + ". CPU minutes a bench (the run's whole process tree), least to most over its corners:")
+    w("")
+    w("| bench | runs | exited 0 | CPU min, least | CPU min, most |")
+    w("|---|---|---|---|---|")
+    for bname in dict.fromkeys(r["bench"] for r in runs):
+        rs = [r for r in runs if r["bench"] == bname]
+        cpu = [r.get("cpu_s", 0) / 60 for r in rs]
+        w(f"| {bname} | {len(rs)} | {sum(1 for r in rs if r['rc'] == 0)} | {min(cpu):.1f} | {max(cpu):.1f} |")
     w("")
     if failed:
-        w("| bench | corner | exit | last line of its output |")
+        w("Runs that failed (a bench that stops loses every figure of that corner, as in the sign-off):")
+        w("")
+        w("| bench | corners | exit | last line of its output |")
         w("|---|---|---|---|")
+        groups = {}
         for r in failed:
-            w(f"| {r['bench']} | {r['corner']} | {r['rc']} | {r['last_line'][:220].replace('|', '/')} |")
+            key = (r["bench"], r["rc"], re.sub(r"\b(tt|ss_hot|ss_cold|ff_cold|ff_hot)\b", "C", r["last_line"]))
+            groups.setdefault(key, []).append(r)
+        for (bname, rc, _), rs in groups.items():
+            w(f"| {bname} | {', '.join(r['corner'] for r in rs)} | {rc} | "
+              f"{rs[0]['last_line'][:240].replace('|', '/')} |")
         w("")
 
     w("## The record at 0.15 fF")
@@ -587,12 +609,12 @@ def main(argv=None):
     ap.add_argument("--run-name", default=None)
     a = ap.parse_args(argv)
     if a.step in ("run", "all"):
-        runs = run_all(a.out, a.jobs)
-    else:
-        path = os.path.join(a.out, "runs.json")
-        if not os.path.exists(path):
-            sys.exit(f"wireload: {path} is missing: run `wireload.py run` first")
-        runs = json.load(open(path))["runs"]
+        run_all(a.out, a.jobs)
+    path = os.path.join(a.out, "runs.json")
+    if not os.path.exists(path):
+        sys.exit(f"wireload: {path} is missing: run `wireload.py run` first")
+    meta = json.load(open(path))
+    runs = meta["runs"]
     if a.step == "run":
         bad = [r for r in runs if r["rc"] != 0]
         return 1 if bad else 0
@@ -600,7 +622,8 @@ def main(argv=None):
         sys.exit("wireload: --record-name and --run-name are needed: the report names both runs")
     try:
         text, failed = build_report(a.record, a.record_name, a.run_name, a.out, runs,
-                                    read_notes(os.path.join(ROOT, NOTES)))
+                                    read_notes(os.path.join(ROOT, NOTES)),
+                                    total_wall=meta.get("wall_s", 0), jobs=meta.get("jobs", 0))
     except ReportError as e:
         sys.exit(f"wireload: {e}")
     with open(os.path.join(ROOT, REPORT), "w") as f:

@@ -269,10 +269,13 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
 - **A 0.15 fF load on OSC tipped the ring deck's operating point:** at tt, band 5 at -40 C (bench
   osc) failed from the default guess and from every inner node at VDD/2, while the same deck without
   that capacitor, or with the node shunt at 0.5 or 2 GOhm instead of 1, converged (f at 250 mV:
-  4.691 without the capacitor; 4.694 and 4.696 GHz with it at 2 and 0.5 GOhm). Cause: the ring's
-  metastable operating point (loop gain in the hundreds) is a narrow Newton target. Fix: every ring
-  deck tries, in turn, unseeded, seeded, and both again with the shunt at 2 GOhm (at most 0.35 nA a
-  node against the ring's tens of uA).
+  4.691 without the capacitor; 4.694 and 4.696 GHz with it at 2 and 0.5 GOhm). The same held for
+  the oscillator block's operating-point decks at ff_cold (osc_n24_op and _op2, "trouble with node
+  vctrl"), in a CI run stopped there, which converged at 2 or 0.5 GOhm. Cause: the ring's metastable
+  operating point (loop gain in the hundreds) is a narrow Newton target, and a capacitor's entries
+  change the solver's pivots even where it carries no current. Fix: every deck with the 1 GOhm shunt
+  whose operating point fails runs once more with the shunt at 2 GOhm (at most 0.35 nA a node, against
+  tens of uA); ring decks also try every inner node seeded at VDD/2.
 
 ## First cut (superseded by the leaves above; kept for its causes)
 
