@@ -145,19 +145,21 @@ SHUNT_2G = ("* this deck's second start: no operating point with the 1 GOhm shun
 OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|initial timepoint")
 
 
-def run_deck(name, text):
+def run_deck(name, text, shunt_retry=True):
     """Write and run one deck; return its log. Any ngspice error fails the bench. Prints the deck's
     transistor count, ngspice's CPU seconds and the time points it kept.
 
     A deck with the 1 GOhm node shunt whose operating point fails runs once more as NAME_r2g with
-    the shunt at 2 GOhm (printed). Operating points of the ring (its metastable one, loop gain in
+    the shunt at 2 GOhm (printed), unless `shunt_retry` is off (a caller with its own next start,
+    cheaper than a second failure: a failing operating point of the oscillator block costs about
+    1.3 minutes). Operating points of the ring (its metastable one, loop gain in
     the hundreds) and of the oscillator block are narrow Newton targets: a 0.15 fF load on OSC and
     the bias's outputs tipped the ring's deck at tt (band 5, -40 C) and osc_block's at ff_cold, and
     either converged with the shunt at 0.5 or 2 GOhm (design failures, ring decks)."""
     try:
         return _run_deck_once(name, text)
     except BenchError as exc:
-        if SHUNT_1G not in text or not OP_FAILED.search(str(exc)):
+        if not shunt_retry or SHUNT_1G not in text or not OP_FAILED.search(str(exc)):
             raise
         print(f"# {name}: no operating point with the 1 GOhm node shunt (see its log); once more at "
               "2 GOhm", flush=True)

@@ -136,7 +136,10 @@ def ring_points(name, points, temp=None):
     logs = []
     for seeded in (True, False):
         try:
-            logs = [lp.run_deck(f"{name}{'' if seeded else '_unseeded'}", deck(tuple(range(8)), seeded))]
+            # all bands in one deck: no second shunt (a failure costs over a minute; the bands'
+            # own decks below take it)
+            logs = [lp.run_deck(f"{name}{'' if seeded else '_unseeded'}", deck(tuple(range(8)), seeded),
+                                shunt_retry=False)]
             break
         except BenchError as exc:
             # the deck's own messages stay in its log: signoff reads an ngspice error line in a
@@ -234,8 +237,11 @@ def start_from_op(name, head, circuit, op_only, tran_only, t_stop, save):
     `tran_only`) are left to their sources. A transient that ends in "Timestep too small" is run
     once more at half the step (printed)."""
     try:
+        # no second shunt here: where this fails (ss_hot, ff_hot), it failed at 2 GOhm too, and the
+        # start without the converter's current is the next try (each failure costs ~1.3 minutes)
         log = lp.run_deck(f"{name}_op", head + circuit + op_only + lp.OP_SHUNT +
-                          ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
+                          ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n",
+                          shunt_retry=not re.search(r"(?m)^Iop ", circuit))
     except BenchError:
         if not re.search(r"(?m)^Iop ", circuit):
             raise

@@ -85,16 +85,44 @@ def jobs_for(corners, benches):
 
 # ---- the run ---------------------------------------------------------------------------------
 
-def run_one(bench, corner, out):
+_GATE = __import__("threading").Lock()
+
+
+def benches_running():
+    """Command benches running on this machine (python3 benches/...), this run's and any other's
+    (a sign-off run's)."""
+    n = 0
+    for pid in os.listdir("/proc"):
+        if not pid.isdigit():
+            continue
+        try:
+            with open(f"/proc/{pid}/cmdline", "rb") as f:
+                argv = f.read().split(b"\0")
+        except OSError:
+            continue
+        if len(argv) > 1 and argv[0].endswith(b"python3") and argv[1].startswith(b"benches/"):
+            n += 1
+    return n
+
+
+def run_one(bench, corner, out, gate=0, command=True):
+    # a run starts only while fewer than `gate` benches run on the machine, so that the wire-load
+    # runs can share it with a sign-off run without slowing that one's benches past their time
+    # limits (0: no gate)
     folder = os.path.join(out, bench, corner or "once")
     os.makedirs(os.path.dirname(folder), exist_ok=True)
     cmd = ["signoff", "sim", CONFIG, bench, "--at", f"cwire={CWIRE_DOUBLE:.2e}", "--out", folder,
            "-j", "1"]
     if corner:
         cmd[4:4] = ["--corner", corner]
-    t0 = time.time()
     with open(folder + ".log", "w") as log:
-        proc = subprocess.Popen(cmd, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        with _GATE:
+            while gate and benches_running() >= gate:
+                time.sleep(15)
+            t0 = time.time()
+            proc = subprocess.Popen(cmd, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+            if gate and command:
+                time.sleep(10)  # until its bench shows in /proc, before the next run's count
         # wait4: the CPU time of the run's whole tree (signoff, the bench, its ngspice runs)
         _, status, ru = os.wait4(proc.pid, 0)
         proc.returncode = rc = os.waitstatus_to_exitcode(status)
@@ -112,7 +140,8 @@ def run_all(out, jobs_n):
     results = []
     t0 = time.time()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_n) as pool:
-        futs = [pool.submit(run_one, b, c, out) for b, c in jobs]
+        cmd = {b["name"]: b["command"] for b in benches}
+        futs = [pool.submit(run_one, b, c, out, jobs_n, cmd[b]) for b, c in jobs]
         for f in concurrent.futures.as_completed(futs):
             r = f.result()
             results.append(r)
