@@ -25,6 +25,7 @@ report is written first, and names each failed run with its last line.
 import argparse
 import concurrent.futures
 import csv
+import glob
 import json
 import math
 import os
@@ -68,7 +69,7 @@ def load_config(root=ROOT):
         for s in doc.get("spec", []):
             rows.append({"name": s["name"], "figure": s["figure"], "min": s.get("min"),
                          "max": s.get("max"), "unit": s.get("unit", ""),
-                         "stretch": bool(s.get("stretch", False)),
+                         "stretch": bool(s.get("stretch", False)), "corners": s.get("corners"),
                          "project": src == CONFIG, "about": s.get("about", "")})
     goals = [dict(g) for g in lim.get("goal", []) + cfg.get("goal", [])]
     return corners, benches, rows, goals
@@ -155,6 +156,38 @@ def run_all(out, jobs_n):
 
 
 # ---- reading runs ----------------------------------------------------------------------------
+
+NOT_MEASURED = re.compile(r"^row (\w+), not measured: .*? at (\w+)\b")
+
+
+def run_failure(run, rows):
+    """Why a run of `signoff sim` failed, or None. `signoff sim --corner C` judges every row of the
+    bench at C, so a row the specification reads at tt only (its `corners`) is 'not measured' at
+    the other corners and the command exits 1; that alone is no failure. A failure: signoff refused
+    the run or stopped the bench (SIGNOFF ERROR, a time-out), the bench stopped (its log's failure
+    line or a traceback), or a row of this corner gave no value."""
+    if run["rc"] == 0:
+        return None
+    log = os.path.join(ROOT, run["folder"] + ".log")
+    text = open(log, errors="replace").read() if os.path.exists(log) else ""
+    if not text:
+        return f"exit {run['rc']}, no output"
+    for line in text.splitlines():
+        if line.startswith("SIGNOFF ERROR") or "had not finished" in line:
+            return line.strip()
+    logs = glob.glob(os.path.join(ROOT, run["folder"], "spec", run["bench"], "*", "command.log"))
+    if not logs and run["bench"] in {r["figure"].split(".")[0] for r in rows}:
+        return f"exit {run['rc']}: the bench left no command.log"
+    for cl in logs:
+        if bench_failed(cl):
+            stop = [l.strip() for l in open(cl, errors="replace") if FAILED_LINE.search(l)]
+            return stop[-1] if stop else "the bench stopped"
+    corners = {r["name"]: r["corners"] for r in rows}
+    for line in text.splitlines():
+        m = NOT_MEASURED.match(line)
+        if m and (corners.get(m.group(1)) is None or m.group(2) in corners[m.group(1)]):
+            return line.strip()
+    return None
 
 def read_values(path, corners):
     """{row: {corner: value}} from a values.csv (its `where` starts with the corner's name)."""
@@ -405,7 +438,14 @@ def build_report(record, record_name, run_name, out, runs, notes, root=ROOT, tot
     corners, benches, rows, goals = load_config(root)
     base, from_logs, rec_stopped = record_values(record, corners, rows)
     dbl = doubled_values(out, runs, corners)
-    failed = [r for r in runs if r["rc"] != 0]
+    for r in rows:  # a row the specification reads at some corners only is compared there
+        if r["corners"]:
+            for vals in (base, dbl):
+                if r["name"] in vals:
+                    vals[r["name"]] = {c: v for c, v in vals[r["name"]].items() if c in r["corners"]}
+    for r in runs:
+        r["failure"] = run_failure(r, rows)
+    failed = [r for r in runs if r["failure"]]
     once = {b["name"] for b in benches if b["no_corners"]}
     names = {b["name"] for b in benches}
     lines = []
@@ -448,29 +488,31 @@ def build_report(record, record_name, run_name, out, runs, notes, root=ROOT, tot
     n_ok = sum(1 for r in runs if r["rc"] == 0)
     w("## The runs at 0.30 fF")
     w("")
-    w(f"{len(runs)} runs, {n_ok} exited 0, {len(failed)} failed"
+    w(f"{len(runs)} runs, {n_ok} exited 0, {len(failed)} failed (a run that exits 1 only because "
+      "`--corner` has signoff judge a row the specification reads at tt only, at another corner, "
+      "is not counted as failed; such rows are read at their own corners below)"
       + (f"; {total_wall / 60:.0f} minutes of wall time at {jobs} runs at once" if total_wall else "")
       + ". CPU minutes a bench (the run's whole process tree), least to most over its corners:")
     w("")
-    w("| bench | runs | exited 0 | CPU min, least | CPU min, most |")
+    w("| bench | runs | failed | CPU min, least | CPU min, most |")
     w("|---|---|---|---|---|")
     for bname in dict.fromkeys(r["bench"] for r in runs):
         rs = [r for r in runs if r["bench"] == bname]
         cpu = [r.get("cpu_s", 0) / 60 for r in rs]
-        w(f"| {bname} | {len(rs)} | {sum(1 for r in rs if r['rc'] == 0)} | {min(cpu):.1f} | {max(cpu):.1f} |")
+        w(f"| {bname} | {len(rs)} | {sum(1 for r in rs if r['failure'])} | {min(cpu):.1f} | {max(cpu):.1f} |")
     w("")
     if failed:
         w("Runs that failed (a bench that stops loses every figure of that corner, as in the sign-off):")
         w("")
-        w("| bench | corners | exit | last line of its output |")
+        w("| bench | corners | exit | why |")
         w("|---|---|---|---|")
         groups = {}
         for r in failed:
-            key = (r["bench"], r["rc"], re.sub(r"\b(tt|ss_hot|ss_cold|ff_cold|ff_hot)\b", "C", r["last_line"]))
+            key = (r["bench"], r["rc"], re.sub(r"\b(tt|ss_hot|ss_cold|ff_cold|ff_hot)\b|\d+", "#", r["failure"]))
             groups.setdefault(key, []).append(r)
         for (bname, rc, _), rs in groups.items():
             w(f"| {bname} | {', '.join(r['corner'] for r in rs)} | {rc} | "
-              f"{rs[0]['last_line'][:240].replace('|', '/')} |")
+              f"{rs[0]['failure'][:260].replace('|', '/')} |")
         w("")
 
     w("## The record at 0.15 fF")
@@ -492,7 +534,7 @@ def build_report(record, record_name, run_name, out, runs, notes, root=ROOT, tot
             a = worst(base.get(r["name"], {}), r["min"], r["max"], corners)
             b = worst(dbl.get(r["name"], {}), r["min"], r["max"], corners)
             bench = r["figure"].split(".")[0]
-            want = corners if bench not in once else sorted(dbl.get(r["name"], {})) or corners[:1]
+            want = r["corners"] or (corners if bench not in once else sorted(dbl.get(r["name"], {})) or corners[:1])
             miss_b = [c for c in want if c not in dbl.get(r["name"], {})]
             if bench not in names:
                 state = f"**not measured**: bench {bench} is not built yet"
@@ -583,7 +625,7 @@ SKIP_FIG = re.compile(r"^(cost_|devices_|points_)|_points$|_seed|_input$|_input_
 def figure_moves(record, out, runs, corners):
     moves = []
     for r in runs:
-        if r["rc"] != 0 or r["corner"] not in corners:
+        if r.get("failure") or r["corner"] not in corners:
             continue
         a_log = os.path.join(record, "spec", r["bench"], r["corner"], "command.log")
         b_logs = [os.path.join(ROOT, r["folder"], "spec", r["bench"], d, "command.log")
@@ -645,7 +687,8 @@ def main(argv=None):
     meta = json.load(open(path))
     runs = meta["runs"]
     if a.step == "run":
-        bad = [r for r in runs if r["rc"] != 0]
+        rows = load_config()[2]
+        bad = [r for r in runs if run_failure(r, rows)]
         return 1 if bad else 0
     if not a.record_name or not a.run_name:
         sys.exit("wireload: --record-name and --run-name are needed: the report names both runs")
@@ -659,7 +702,7 @@ def main(argv=None):
         f.write(text)
     print(f"wireload: wrote {REPORT}; {len(failed)} of {len(runs)} runs failed")
     for r in failed:
-        print(f"wireload: FAILED {r['bench']} {r['corner']} (exit {r['rc']}): {r['last_line']}")
+        print(f"wireload: FAILED {r['bench']} {r['corner']} (exit {r['rc']}): {r['failure']}")
     return 1 if failed else 0
 
 

@@ -98,3 +98,33 @@ def test_leaf_nets_sorts_loaded_stack_and_missing():
     assert stack == {"S1"}
     assert un_ports == ["A"]
     assert un_inner == ["Z"]  # a designed capacitor is not its wire load
+
+
+def _run(tmp_path, log_text, command_log, bench="loop", corner="ss_hot", rc=1):
+    folder = tmp_path / bench / corner
+    (folder / "spec" / bench / f"{corner}_cwire_3e-16").mkdir(parents=True)
+    (folder / "spec" / bench / f"{corner}_cwire_3e-16" / "command.log").write_text(command_log)
+    (tmp_path / bench / f"{corner}.log").write_text(log_text)
+    return {"bench": bench, "corner": corner, "rc": rc, "folder": str(folder)}
+
+
+ROWS = [{"name": "power", "figure": "loop.power_mw", "corners": ["tt"]},
+        {"name": "fll_kosc", "figure": "loop.fll_kosc_ghz_per_v", "corners": None}]
+
+
+def test_a_tt_only_row_judged_elsewhere_is_no_failure(tmp_path):
+    r = _run(tmp_path, "row power, not measured: 1 of 1 runs gave no value: at ss_hot cwire=3e-16, no line "
+             "'power_mw = number' was printed\nrow fll_kosc, missed on the schematic: 2.6 GHz/V\n",
+             "fll_kosc_ghz_per_v = 2.6\n")
+    assert wl.run_failure(r, ROWS) is None
+
+
+def test_a_stopped_bench_or_a_lost_row_is_a_failure(tmp_path):
+    r = _run(tmp_path, "row fll_kosc, not measured: ...\n",
+             "fll_kosc_ghz_per_v = 3.2\nloop bench failed: core_40: stopped\n", corner="ff_cold")
+    assert "bench failed" in wl.run_failure(r, ROWS)
+    r = _run(tmp_path, "row fll_kosc, not measured: 1 of 1 runs gave no value: at tt cwire=3e-16, no line\n",
+             "x = 1\n", corner="tt")
+    assert wl.run_failure(r, ROWS).startswith("row fll_kosc")
+    r = _run(tmp_path, "SIGNOFF ERROR: the deck of bench pfd never uses {cwire}\n", "", bench="pfd", rc=2)
+    assert wl.run_failure(r, ROWS).startswith("SIGNOFF ERROR")

@@ -276,6 +276,12 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   change the solver's pivots even where it carries no current. Fix: every deck with the 1 GOhm shunt
   whose operating point fails runs once more with the shunt at 2 GOhm (at most 0.35 nA a node, against
   tens of uA); ring decks also try every inner node seeded at VDD/2.
+- **The second shunt on every deck timed bench osc out at ff_hot** (CI run of commit 713912f, 40
+  minutes): the oscillator block's operating point with the converter's current on VREF fails at
+  ss_hot and ff_hot at 1 GOhm and at 2 GOhm alike, about 1.3 minutes each, at each of the bench's
+  seven starts, before the start without that current (which converges). Fix: that operating point
+  and the ring's all-band decks go straight to their own next start; the 2 GOhm retry stays on the
+  other decks (it let bench pump run to its end at tt, where the DC deck of seed group 9 had failed).
 
 ## First cut (superseded by the leaves above; kept for its causes)
 

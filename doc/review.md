@@ -89,6 +89,30 @@ ngspice's `rusage` or the run's user time):
 
 ## Cost of the benches (R8, L3)
 
+### CI run of commit 35775b0 (the record of the wire-load report)
+
+Clean clone, `bash .ci/run`, empty HOME, 2026-12-21 10:24 to 12:10: 105 minutes of wall time (the
+spec check 6181 s), 589 minutes of user CPU. From about 11:00 the wire-load runs shared the
+machine (they start only while fewer than ten benches run, so ten at once in all, as the sign-off
+run's own `-j 10`); the last loop runs of the sign-off ran beside them. CPU a corner, by bench, summed
+as below from each bench's `cost_DECK_cpu_s` lines (failed decks print none; the oscillator block's
+failing operating points, about 1.3 minutes each at ss_hot and ff_hot, are not in the sums):
+
+| bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| osc | 15.9 min, 25 decks, 237k pts | 15.0 min, 17 decks, 200k pts | 17.5 min, 21 decks, 221k pts | 13.9 min, 15 decks, 187k pts | 17.6 min, 19 decks, 212k pts |
+| pump | 7.0 min, 47 decks, 22k pts | 7.1 min, 47 decks, 22k pts | 7.7 min, 47 decks, 23k pts | 2.6 min, 14 decks, 7k pts | 6.8 min, 47 decks, 22k pts |
+| model | 6.3 min, 40 decks, 168k pts | 5.3 min, 39 decks, 147k pts | 5.6 min, 39 decks, 146k pts | 5.6 min, 36 decks, 145k pts | 7.6 min, 37 decks, 161k pts |
+| loop | 55.4 min, 35 decks, 341k pts | 52.3 min, 32 decks, 327k pts | 50.0 min, 30 decks, 304k pts | 8.8 min, 21 decks, 103k pts | 56.8 min, 30 decks, 341k pts |
+| settle | 48.0 min, 16 decks, 475k pts | 44.3 min, 15 decks, 454k pts | 42.2 min, 15 decks, 454k pts | 2.8 min, 11 decks, 50k pts | 44.4 min, 13 decks, 467k pts |
+
+Bench logic: 25.4 s of CPU (10 cases run, 0 failed). Bench pump now runs to its end at tt and
+ss_cold (the 2 GOhm retry of its DC and operating-point decks); it stops at ff_cold (seed group 3:
+UP held high with REF and FB high). Loop and settle stop at ff_cold and settle at ss_hot and ff_hot,
+as before.
+
+### CI run of commit 5b00706
+
 Counted devices, time points and ngspice CPU seconds of every deck, one thread a run, from the CI
 run of commit 5b00706 on a clean clone (`bash .ci/run`, 2026-12-21 05:11 to 06:42, see the README's
 results), summed from the `cost_DECK_cpu_s` and `cost_DECK_points` lines of each bench's log
