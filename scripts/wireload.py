@@ -607,8 +607,8 @@ def build_report(record, record_name, run_name, out, runs, notes, root=ROOT, tot
     w("## Printed figures that moved most (same bench, same corner)")
     w("")
     w("Every `name = number` a row bench printed in its command.log at both loads (costs, device "
-      "counts and time-point counts left out), ranked by the change over the larger magnitude; "
-      "these are the block figures behind the rows' moves.")
+      "counts, time-point counts and moves under 0.01 in the printed unit left out), ranked by the "
+      "change over the larger magnitude; these are the block figures behind the rows' moves.")
     w("")
     w("| bench | corner | figure | 0.15 fF | 0.30 fF | change |")
     w("|---|---|---|---|---|---|")
@@ -639,7 +639,7 @@ def figure_moves(record, out, runs, corners):
                 continue
             a, b = fa[k], fb[k]
             den = max(abs(a), abs(b))
-            if den == 0:
+            if den == 0 or abs(b - a) < 0.01:  # moves under 0.01 in the printed unit: rounding
                 continue
             moves.append({"bench": r["bench"], "corner": r["corner"], "name": k, "a": a, "b": b,
                           "rel": 100.0 * (b - a) / den})
