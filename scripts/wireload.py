@@ -128,17 +128,44 @@ def run_one(bench, corner, out, gate=0, command=True):
         _, status, ru = os.wait4(proc.pid, 0)
         proc.returncode = rc = os.waitstatus_to_exitcode(status)
     lines = [l.rstrip() for l in open(folder + ".log") if l.strip()]
-    return {"bench": bench, "corner": corner or "once", "rc": rc, "wall_s": round(time.time() - t0, 1),
-            "cpu_s": round(ru.ru_utime + ru.ru_stime, 1),
-            "command": " ".join(cmd), "folder": os.path.relpath(folder, ROOT),
-            "last_line": lines[-1] if lines else "(no output)"}
+    rec = {"bench": bench, "corner": corner or "once", "rc": rc, "wall_s": round(time.time() - t0, 1),
+           "cpu_s": round(ru.ru_utime + ru.ru_stime, 1),
+           "command": " ".join(cmd), "folder": os.path.relpath(folder, ROOT),
+           "last_line": lines[-1] if lines else "(no output)"}
+    with open(folder + ".json", "w") as f:  # each run's record, for --resume
+        json.dump(rec, f, indent=1)
+    return rec
 
 
-def run_all(out, jobs_n):
+def finished_record(bench, corner, out):
+    """The record of a run that already finished in `out` (its .json, or, from a run before
+    records were kept, its completed log: exit code read from the verdict lines, CPU unknown),
+    or None."""
+    folder = os.path.join(out, bench, corner or "once")
+    if os.path.exists(folder + ".json"):
+        return json.load(open(folder + ".json"))
+    if not os.path.exists(folder + ".log"):
+        return None
+    lines = [l.rstrip() for l in open(folder + ".log", errors="replace") if l.strip()]
+    if not lines or not (lines[-1].startswith("Not a sign-off") or lines[-1].startswith("SIGNOFF ERROR")):
+        return None
+    rc = 2 if lines[-1].startswith("SIGNOFF ERROR") else (
+        1 if any(re.match(r"^row \w+, (not measured|missed)", l) for l in lines) else 0)
+    return {"bench": bench, "corner": corner or "once", "rc": rc, "wall_s": None, "cpu_s": None,
+            "command": "(an earlier process of this run; exit code read from its log)",
+            "folder": os.path.relpath(folder, ROOT), "last_line": lines[-1]}
+
+
+def run_all(out, jobs_n, resume=False):
     corners, benches, _, _ = load_config()
     jobs = jobs_for(corners, benches)
     os.makedirs(out, exist_ok=True)
     results = []
+    if resume:  # keep the runs that finished; run the others
+        done = [finished_record(b, c, out) for b, c in jobs]
+        results = [r for r in done if r]
+        jobs = [j for j, r in zip(jobs, done) if not r]
+        print(f"wireload: {len(results)} runs kept, {len(jobs)} to run", flush=True)
     t0 = time.time()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_n) as pool:
         cmd = {b["name"]: b["command"] for b in benches}
@@ -147,11 +174,11 @@ def run_all(out, jobs_n):
             r = f.result()
             results.append(r)
             print(f"wireload: {r['bench']} {r['corner']} exit {r['rc']} after {r['wall_s']} s", flush=True)
-    order = {(b, c or "once"): i for i, (b, c) in enumerate(jobs)}
+    order = {(b, c or "once"): i for i, (b, c) in enumerate(jobs_for(corners, benches))}
     results.sort(key=lambda r: order[(r["bench"], r["corner"])])
     with open(os.path.join(out, "runs.json"), "w") as f:
         json.dump({"cwire": CWIRE_DOUBLE, "jobs": jobs_n, "wall_s": round(time.time() - t0, 1),
-                   "runs": results}, f, indent=1)
+                   "resumed": resume, "runs": results}, f, indent=1)
     return results
 
 
@@ -498,8 +525,11 @@ def build_report(record, record_name, run_name, out, runs, notes, root=ROOT, tot
     w("|---|---|---|---|---|")
     for bname in dict.fromkeys(r["bench"] for r in runs):
         rs = [r for r in runs if r["bench"] == bname]
-        cpu = [r.get("cpu_s", 0) / 60 for r in rs]
-        w(f"| {bname} | {len(rs)} | {sum(1 for r in rs if r['failure'])} | {min(cpu):.1f} | {max(cpu):.1f} |")
+        cpu = [r["cpu_s"] / 60 for r in rs if r.get("cpu_s") is not None]
+        span = f"{min(cpu):.1f} | {max(cpu):.1f}" if cpu else "- | -"
+        if cpu and len(cpu) < len(rs):
+            span += f" ({len(rs) - len(cpu)} runs of an earlier process: CPU not recorded)"
+        w(f"| {bname} | {len(rs)} | {sum(1 for r in rs if r['failure'])} | {span} |")
     w("")
     if failed:
         w("Runs that failed (a bench that stops loses every figure of that corner, as in the sign-off):")
@@ -678,9 +708,11 @@ def main(argv=None):
     ap.add_argument("--record", default=os.path.join(ROOT, "build", "signoff", "pll"))
     ap.add_argument("--record-name", default=None)
     ap.add_argument("--run-name", default=None)
+    ap.add_argument("--resume", action="store_true",
+                    help="keep the runs that finished in --out and run the others")
     a = ap.parse_args(argv)
     if a.step in ("run", "all"):
-        run_all(a.out, a.jobs)
+        run_all(a.out, a.jobs, a.resume)
     path = os.path.join(a.out, "runs.json")
     if not os.path.exists(path):
         sys.exit(f"wireload: {path} is missing: run `wireload.py run` first")

@@ -128,3 +128,16 @@ def test_a_stopped_bench_or_a_lost_row_is_a_failure(tmp_path):
     assert wl.run_failure(r, ROWS).startswith("row fll_kosc")
     r = _run(tmp_path, "SIGNOFF ERROR: the deck of bench pfd never uses {cwire}\n", "", bench="pfd", rc=2)
     assert wl.run_failure(r, ROWS).startswith("SIGNOFF ERROR")
+
+
+def test_finished_record_reads_a_completed_log_only(tmp_path):
+    (tmp_path / "loop").mkdir()
+    (tmp_path / "loop" / "tt.log").write_text("row fll_kosc, missed on the schematic: 2.9\n"
+                                              "Not a sign-off. Schematic of pfd; runs in x\n")
+    (tmp_path / "loop" / "ss_hot.log").write_text("")  # still running: no verdict line yet
+    (tmp_path / "pfd").mkdir()
+    (tmp_path / "pfd" / "tt.log").write_text("SIGNOFF ERROR: the deck of bench pfd never uses {cwire}\n")
+    assert wl.finished_record("loop", "tt", str(tmp_path))["rc"] == 1
+    assert wl.finished_record("loop", "ss_hot", str(tmp_path)) is None
+    assert wl.finished_record("pfd", "tt", str(tmp_path))["rc"] == 2
+    assert wl.finished_record("osc", "tt", str(tmp_path)) is None

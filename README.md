@@ -103,7 +103,8 @@ all wire loads double (0.15 to 0.30 fF on every local net), written by `make wir
   corner with `cwire` doubled (`signoff sim ... --at cwire=0.30e-15`, each in its own folder under
   `build/wireload`, ten at once, one ngspice thread each; about as long as the sign-off run), then
   the wire-load report against the record DIR (a sign-off run's `build/signoff/pll`); it fails
-  where any run failed, after writing the report.
+  where any run failed, after writing the report. `python3 scripts/wireload.py run --resume` keeps
+  the runs that finished in `build/wireload` and runs the others.
 - `python3 scripts/plots.py build/signoff/pll/spec "RUN"`: the datasheet's plots (tuning curves, lock
   transient, phase noise by source) into `doc/plots/`, drawn from one sign-off run's bench logs.
 
