@@ -86,8 +86,9 @@ time from the logic's own sequence in Verilator); bench `loop` compares the mode
 transistors. What is not met stands in `signoff/pending`, with its figure and reason; the logic's
 OpenROAD flow and the datasheet are not built yet.
 
-**Wire-load report:** [doc/wire_load.md](doc/wire_load.md) states how every row's margin moves when
-all wire loads double (0.15 to 0.30 fF on every local net), written by `make wireload`.
+**Wire-load report:** `doc/wire_load.md` will state how every row's margin moves when all wire loads
+double (0.15 to 0.30 fF on every local net), written by `make wireload`; its runs are not all done
+yet (`wire_load_report` in the pending list).
 
 ## Commands
 
