@@ -124,5 +124,5 @@ under `$PDK_ROOT`. `.ci/run` installs the Python packages and runs both commands
 | `benches/` | one plain ngspice deck a leaf, the `fll` deck; command scripts: `loop.py` (benches `loop`, `settle`, `model`), `blocks.py` and `noise.py` (the model's block and noise decks), `pllmodel.py` (the sampled model), `osc.py`, `pump.py`, `logic.py` with `logic_tb/` (cocotb) |
 | `scripts/` | the measurement libraries (`pllmeas`, `oscmeas`, `pumpmeas`), the ring-table fit, the plots' generator, the wire-load report's generator (`wireload.py`) |
 | `signoff/` | the sign-off configuration, the copy of the locked table, the pending list |
-| `doc/` | review table and cost, design failures, design-review cases, the wire-load report and its causes (`wire_load_notes.toml`) |
+| `doc/` | review table and cost, design failures, design-review cases, the wire-load report's causes (`wire_load_notes.toml`; the report itself, `wire_load.md`, once its runs are done) |
 | `tests/` | pytest of the measurement library, and the planted faults |
