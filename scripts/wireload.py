@@ -32,6 +32,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 
@@ -67,7 +68,8 @@ def load_config(root=ROOT):
     rows = []
     for src, doc in ((LIMITS, lim), (CONFIG, cfg)):
         for s in doc.get("spec", []):
-            rows.append({"name": s["name"], "figure": s["figure"], "min": s.get("min"),
+            rows.append({"name": s["name"], "figure": s["figure"], "bench": s["figure"].split(".", 1)[0],
+                         "min": s.get("min"),
                          "max": s.get("max"), "unit": s.get("unit", ""),
                          "stretch": bool(s.get("stretch", False)), "corners": s.get("corners"),
                          "project": src == CONFIG, "about": s.get("about", "")})
@@ -86,7 +88,7 @@ def jobs_for(corners, benches):
 
 # ---- the run ---------------------------------------------------------------------------------
 
-_GATE = __import__("threading").Lock()
+_GATE = threading.Lock()
 
 
 def benches_running():
@@ -203,12 +205,12 @@ def run_failure(run, rows):
         if line.startswith("SIGNOFF ERROR") or "had not finished" in line:
             return line.strip()
     logs = glob.glob(os.path.join(ROOT, run["folder"], "spec", run["bench"], "*", "command.log"))
-    if not logs and run["bench"] in {r["figure"].split(".")[0] for r in rows}:
+    if not logs and any(r["bench"] == run["bench"] for r in rows):
         return f"exit {run['rc']}: the bench left no command.log"
     for cl in logs:
-        if bench_failed(cl):
-            stop = [l.strip() for l in open(cl, errors="replace") if FAILED_LINE.search(l)]
-            return stop[-1] if stop else "the bench stopped"
+        stop = stop_line(cl)
+        if stop:
+            return stop
     corners = {r["name"]: r["corners"] for r in rows}
     for line in text.splitlines():
         m = NOT_MEASURED.match(line)
@@ -254,12 +256,18 @@ def read_figures(path):
 FAILED_LINE = re.compile(r"bench failed:|^Traceback ")
 
 
-def bench_failed(log_path):
-    """True if a command bench's log shows it stopped (its `... bench failed: ...` line or a
-    Python traceback): signoff takes no figure of such a run."""
+def stop_line(log_path):
+    """The line of a command bench's log that shows it stopped (its `... bench failed: ...` line
+    or a Python traceback, the last such), or None: signoff takes no figure of such a run."""
     if not os.path.exists(log_path):
-        return True
-    return any(FAILED_LINE.search(l) for l in open(log_path, errors="replace"))
+        return f"{log_path} is missing"
+    stops = [l.strip() for l in open(log_path, errors="replace") if FAILED_LINE.search(l)]
+    return stops[-1] if stops else None
+
+
+def bench_failed(log_path):
+    """True if a command bench's log shows it stopped (stop_line)."""
+    return stop_line(log_path) is not None
 
 
 def record_values(record, corners, rows):
@@ -563,7 +571,7 @@ def build_report(record, record_name, run_name, out, runs, notes, root=ROOT, tot
         for r in sel:
             a = worst(base.get(r["name"], {}), r["min"], r["max"], corners)
             b = worst(dbl.get(r["name"], {}), r["min"], r["max"], corners)
-            bench = r["figure"].split(".")[0]
+            bench = r["bench"]
             want = r["corners"] or (corners if bench not in once else sorted(dbl.get(r["name"], {})) or corners[:1])
             miss_b = [c for c in want if c not in dbl.get(r["name"], {})]
             if bench not in names:

@@ -108,8 +108,8 @@ def _run(tmp_path, log_text, command_log, bench="loop", corner="ss_hot", rc=1):
     return {"bench": bench, "corner": corner, "rc": rc, "folder": str(folder)}
 
 
-ROWS = [{"name": "power", "figure": "loop.power_mw", "corners": ["tt"]},
-        {"name": "fll_kosc", "figure": "loop.fll_kosc_ghz_per_v", "corners": None}]
+ROWS = [{"name": "power", "figure": "loop.power_mw", "bench": "loop", "corners": ["tt"]},
+        {"name": "fll_kosc", "figure": "loop.fll_kosc_ghz_per_v", "bench": "loop", "corners": None}]
 
 
 def test_a_tt_only_row_judged_elsewhere_is_no_failure(tmp_path):
