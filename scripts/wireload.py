@@ -1,27 +1,5 @@
 #!/usr/bin/env python3
-"""The wire-load report (specification, The text: "The report states how every margin moves when all
-wire loads double"). Generator of doc/wire_load.md; `make wireload` calls it.
-
-    python3 scripts/wireload.py run    [--jobs 10] [--out build/wireload]
-    python3 scripts/wireload.py report --record DIR --record-name TEXT --run-name TEXT [--out ...]
-    python3 scripts/wireload.py all    (run, then report)
-
-run     Every bench of signoff/pll.toml at every corner (a bench with no_corners once) with the wire
-        load doubled: `signoff sim signoff/pll.toml BENCH --corner C --at cwire=0.30e-15 --out
-        OUT/BENCH/C -j 1`, each in its own folder, `--jobs` at once (one ngspice thread a run; the
-        benches' own `minutes` bound each run). The longest benches start first. Each run's output
-        goes to OUT/BENCH/C.log and its exit code to OUT/runs.json.
-report  For every row and project row ([[spec]] of signoff/pll.limits.toml and signoff/pll.toml)
-        and the goal: the worst figure and its margin at 0.15 fF (from the record: a sign-off run's
-        build/signoff/pll folder, values.csv and report.json) and at 0.30 fF (from the runs above),
-        the corner of each, the change; rows that fail at 0.30 fF; the largest moves, with the causes
-        written in doc/wire_load_notes.toml; and the printed figures of the row benches that moved
-        most (their command.log, `name = number`). Writes doc/wire_load.md.
-
-Exit status: 1 if any run failed (signoff refused it, or the bench or a row's figure failed to
-come out: the run's exit code is not 0), or if the record or a run's output is missing; the
-report is written first, and names each failed run with its last line.
-"""
+"""Wire-load report: every row's margin at the specification's wire load and with it doubled."""
 import argparse
 import concurrent.futures
 import csv
@@ -50,7 +28,7 @@ class ReportError(Exception):
     pass
 
 
-# ---- configuration -----------------------------------------------------------------------------
+# configuration
 
 def load_config(root=ROOT):
     """(corners, benches, rows, goals) from the sign-off configuration and its limits."""
@@ -86,7 +64,7 @@ def jobs_for(corners, benches):
     return jobs
 
 
-# ---- the run ---------------------------------------------------------------------------------
+# the run
 
 _GATE = threading.Lock()
 
@@ -184,7 +162,7 @@ def run_all(out, jobs_n, resume=False):
     return results
 
 
-# ---- reading runs ----------------------------------------------------------------------------
+# reading runs
 
 NOT_MEASURED = re.compile(r"^row (\w+), not measured: .*? at (\w+)\b")
 
@@ -314,7 +292,7 @@ def doubled_values(out, runs, corners):
     return vals
 
 
-# ---- margins ---------------------------------------------------------------------------------
+# margins
 
 def margin(value, lo, hi):
     """Distance to the nearer bound, in the row's unit: positive inside, negative outside."""
@@ -371,7 +349,7 @@ def goal_value(goal, worst_of):
     return a / b
 
 
-# ---- which nets carry the wire load ----------------------------------------------------------
+# which nets carry the wire load
 
 SUPPLIES = {"VDD", "VSS", "0"}
 
@@ -467,7 +445,7 @@ def net_audit(root=ROOT):
     return rows, unloaded
 
 
-# ---- the report ------------------------------------------------------------------------------
+# the report
 
 def build_report(record, record_name, run_name, out, runs, notes, root=ROOT, total_wall=0, jobs=0):
     corners, benches, rows, goals = load_config(root)
@@ -710,7 +688,9 @@ def read_notes(path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("step", choices=["run", "report", "all"])
+    ap.add_argument("step", choices=["run", "report", "all"],
+                    help="run: every bench at every corner with cwire doubled, each in its own "
+                         "folder under --out; report: doc/wire_load.md against --record; all: both")
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "wireload"))
     ap.add_argument("--jobs", type=int, default=10)
     ap.add_argument("--record", default=os.path.join(ROOT, "build", "signoff", "pll"))
