@@ -141,7 +141,10 @@ def run_all(out, jobs_n, resume=False):
     jobs = jobs_for(corners, benches)
     os.makedirs(out, exist_ok=True)
     results = []
+    earlier_wall = 0.0
     if resume:  # keep the runs that finished; run the others
+        if os.path.exists(os.path.join(out, "runs.json")):
+            earlier_wall = json.load(open(os.path.join(out, "runs.json"))).get("wall_s", 0.0)
         done = [finished_record(b, c, out) for b, c in jobs]
         results = [r for r in done if r]
         jobs = [j for j, r in zip(jobs, done) if not r]
@@ -157,7 +160,7 @@ def run_all(out, jobs_n, resume=False):
     order = {(b, c or "once"): i for i, (b, c) in enumerate(jobs_for(corners, benches))}
     results.sort(key=lambda r: order[(r["bench"], r["corner"])])
     with open(os.path.join(out, "runs.json"), "w") as f:
-        json.dump({"cwire": CWIRE_DOUBLE, "jobs": jobs_n, "wall_s": round(time.time() - t0, 1),
+        json.dump({"cwire": CWIRE_DOUBLE, "jobs": jobs_n, "wall_s": round(earlier_wall + time.time() - t0, 1),
                    "resumed": resume, "runs": results}, f, indent=1)
     return results
 

@@ -113,6 +113,21 @@ def test_frst_pulls_vtune_to_slow_end():
     assert a.vtune < 1e-6 and r["wlo"] == 1 and r["wout"] == 1
 
 
+def test_ck8_slower_than_the_port_holds_goes_as_stopped():
+    # FRST holds VTUNE at 0 V, where the ring is scaled to run at 0.5 MHz and at 2 MHz
+    a = si.Analog(P)
+    for _ in range(10):
+        a.step(1, 0, 1, 1, 3, 7, 12)
+    base = a.ring(3, 0.0)
+    for f, want in ((0.5e6, 0), (2e6, 4 / 2e6 * 1e15)):
+        a.ring_scale = f / base
+        for _ in range(2):
+            r = a.step(1, 0, 1, 1, 3, 7, 12)
+        assert a.f == pytest.approx(f, rel=1e-6)
+        assert r["ck8_half_fs"] == pytest.approx(want, rel=1e-6)
+        assert 0 <= r["ck8_half_fs"] < 1 << 32
+
+
 # ---- pump, filter and PFD ---------------------------------------------------------------------
 
 def test_pump_charge_conserved_and_up_raises_vctrl():

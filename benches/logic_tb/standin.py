@@ -212,6 +212,11 @@ class Analog:
         if preset:
             self.theta = (self.theta + tref / 2) % tref - tref / 2
         ck8_half_s = 0.0 if (self.dead or f_avg <= 0) else 4.0 / f_avg
+        ck8_half_fs = int(round(ck8_half_s * 1e15))
+        # a half period past the 32-bit port (4.3 us, CK8 below 116 kHz) gives no edge within a lock
+        # run, so it goes to the testbench as a stopped CK8
+        if ck8_half_fs >= 1 << 32:
+            ck8_half_fs = 0
         v = self.vtune
         d = p["pfd_delay_s"]
         return {
@@ -220,5 +225,5 @@ class Analog:
             "wout": int(v > p["vhh_v"] or v < p["vll_v"]),
             "up": int(not preset and self.theta + d > tref / 2),
             "dn": int(not preset and -self.theta > tref / 2),
-            "ck8_half_fs": int(round(ck8_half_s * 1e15)),
+            "ck8_half_fs": ck8_half_fs,
         }
