@@ -610,6 +610,18 @@ def build_report(record, record_name, run_name, out, runs, notes, root=ROOT, tot
                          f"{limit_text(r['min'], r['max'])} ({was}).")
     lines.extend(fails or ["None."])
     w("")
+    w("## Corners where a row's verdict changes")
+    w("")
+    flips = verdict_changes(rows, base, dbl, corners)
+    for fl in flips:
+        r = fl["row"]
+        unit = " " + r["unit"] if r["unit"] else ""
+        w(f"- {r['name']} at {fl['corner']}: {'met' if fl['met_a'] else 'fails'} at 0.15 fF "
+          f"({fmt(fl['a'])}{unit}), {'met' if fl['met_b'] else 'fails'} at 0.30 fF ({fmt(fl['b'])}{unit}), "
+          f"against {limit_text(r['min'], r['max'])}.")
+    if not flips:
+        w("None.")
+    w("")
     moves = largest_moves(rows, base, dbl, corners)
     w("## Largest moves (same row, same corner)")
     w("")
@@ -619,7 +631,7 @@ def build_report(record, record_name, run_name, out, runs, notes, root=ROOT, tot
     w("| row | corner | 0.15 fF | 0.30 fF | change | share of margin | cause |")
     w("|---|---|---|---|---|---|---|")
     for mv in moves[:10]:
-        cause = notes.get(mv["row"], "no cause written")
+        cause = notes.get((mv["row"], mv["corner"])) or notes.get(mv["row"], "no cause written")
         w(f"| {mv['row']} | {mv['corner']} | {fmt(mv['a'])} | {fmt(mv['b'])} | {fmt(mv['b'] - mv['a'])} | "
           f"{mv['share']:.0f} % | {cause} |")
     w("")
@@ -666,6 +678,20 @@ def figure_moves(record, out, runs, corners):
     return moves
 
 
+def verdict_changes(rows, base, dbl, corners):
+    """Every row and corner measured at both loads whose figure is inside its limit at one load
+    and outside at the other."""
+    out = []
+    for r in rows:
+        for c in corners:
+            if c in base.get(r["name"], {}) and c in dbl.get(r["name"], {}):
+                a, b = base[r["name"]][c], dbl[r["name"]][c]
+                met_a, met_b = margin(a, r["min"], r["max"]) >= 0, margin(b, r["min"], r["max"]) >= 0
+                if met_a != met_b:
+                    out.append({"row": r, "corner": c, "a": a, "b": b, "met_a": met_a, "met_b": met_b})
+    return out
+
+
 def largest_moves(rows, base, dbl, corners):
     out = []
     for r in rows:
@@ -682,11 +708,24 @@ def largest_moves(rows, base, dbl, corners):
 
 
 def read_notes(path):
+    """{row: cause} and {(row, corner): cause} from the notes' [cause] table: a row's key holds one
+    sentence for every corner, or a table of them by corner."""
     if not os.path.exists(path):
         return {}
     with open(path, "rb") as f:
         doc = tomllib.load(f)
-    return {k: str(v) for k, v in doc.get("cause", {}).items()}
+    out = {}
+    for row, v in doc.get("cause", {}).items():
+        if isinstance(v, dict):
+            for corner, text in v.items():
+                if not isinstance(text, str):
+                    raise ReportError(f"{path}: cause of {row} at {corner} is not a sentence")
+                out[(row, corner)] = text
+        elif isinstance(v, str):
+            out[row] = v
+        else:
+            raise ReportError(f"{path}: cause of {row} is not a sentence or a table of them")
+    return out
 
 
 def main(argv=None):

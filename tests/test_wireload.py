@@ -141,3 +141,31 @@ def test_finished_record_reads_a_completed_log_only(tmp_path):
     assert wl.finished_record("loop", "ss_hot", str(tmp_path)) is None
     assert wl.finished_record("pfd", "tt", str(tmp_path))["rc"] == 2
     assert wl.finished_record("osc", "tt", str(tmp_path)) is None
+
+
+def test_notes_by_row_and_by_corner(tmp_path):
+    p = tmp_path / "notes.toml"
+    p.write_text('[cause]\nrange_high = "slower ring"\n[cause.osc_trim_residual]\n'
+                 'ss_hot = "code 2 for 3"\ntt = "band 1 for 0"\n')
+    n = wl.read_notes(str(p))
+    assert n["range_high"] == "slower ring"
+    assert n[("osc_trim_residual", "ss_hot")] == "code 2 for 3"
+    assert n[("osc_trim_residual", "tt")] == "band 1 for 0"
+    assert "osc_trim_residual" not in n
+    p.write_text('[cause]\nrange_high = 3\n')
+    with pytest.raises(wl.ReportError):
+        wl.read_notes(str(p))
+    p.write_text('[cause.fll_kosc]\ntt = 2.9\n')
+    with pytest.raises(wl.ReportError):
+        wl.read_notes(str(p))
+
+
+def test_verdict_changes_both_ways_and_only_measured_corners():
+    rows = [{"name": "osc_p2_recovery", "min": 1.0, "max": None, "unit": ""},
+            {"name": "osc_drift_room", "min": 0.0, "max": None, "unit": "%"}]
+    base = {"osc_p2_recovery": {"tt": 1.0, "ss_hot": 0.0}, "osc_drift_room": {"ss_cold": -0.25, "tt": 2.3}}
+    dbl = {"osc_p2_recovery": {"tt": 0.0, "ss_hot": 0.0}, "osc_drift_room": {"ss_cold": 0.44}}
+    got = {(f["row"]["name"], f["corner"], f["met_a"], f["met_b"])
+           for f in wl.verdict_changes(rows, base, dbl, CORNERS)}
+    assert got == {("osc_p2_recovery", "tt", True, False), ("osc_drift_room", "ss_cold", False, True)}
+    assert wl.verdict_changes(rows, dbl, dbl, CORNERS) == []
