@@ -86,9 +86,13 @@ time from the logic's own sequence in Verilator); bench `loop` compares the mode
 transistors. What is not met stands in `signoff/pending`, with its figure and reason; the logic's
 OpenROAD flow and the datasheet are not built yet.
 
-**Wire-load report:** `doc/wire_load.md` will state how every row's margin moves when all wire loads
-double (0.15 to 0.30 fF on every local net), written by `make wireload`; its runs are not all done
-yet (`wire_load_report` in the pending list).
+**Wire-load report:** [`doc/wire_load.md`](doc/wire_load.md) gives every row's worst figure and
+margin with the specification's 0.15 fF on every local net (the CI run of commit 7372b07) and with
+all wire loads doubled to 0.30 fF (the wire-load runs of the same code), written by `make wireload`.
+No row that is met at 0.15 fF fails at 0.30 fF, and the rows that fail at 0.30 fF are those that
+fail at 0.15 fF. At two corners a verdict turns from met to failed (osc_p2_recovery at tt,
+osc_case2_settled at ff_hot), and at four it turns the other way. The report names each failed run
+and the causes of the largest moves.
 
 ## Commands
 
@@ -124,5 +128,5 @@ under `$PDK_ROOT`. `.ci/run` installs the Python packages and runs both commands
 | `benches/` | one plain ngspice deck a leaf, the `fll` deck; command scripts: `loop.py` (benches `loop`, `settle`, `model`), `blocks.py` and `noise.py` (the model's block and noise decks), `pllmodel.py` (the sampled model), `osc.py`, `pump.py`, `logic.py` with `logic_tb/` (cocotb) |
 | `scripts/` | the measurement libraries (`pllmeas`, `oscmeas`, `pumpmeas`), the ring-table fit, the plots' generator, the wire-load report's generator (`wireload.py`) |
 | `signoff/` | the sign-off configuration, the copy of the locked table, the pending list |
-| `doc/` | review table and cost, design failures, design-review cases, the wire-load report's causes (`wire_load_notes.toml`; the report itself, `wire_load.md`, once its runs are done) |
+| `doc/` | review table and cost, design failures, design-review cases, the wire-load report (`wire_load.md`) and the causes it prints (`wire_load_notes.toml`) |
 | `tests/` | pytest of the measurement library, and the planted faults |

@@ -283,6 +283,16 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   and the ring's all-band decks go straight to their own next start; the 2 GOhm retry stays on the
   other decks (it let bench pump run to its end at tt, where the DC deck of seed group 9 had failed).
 
+### logic stand-in: a CK8 slower than its port
+- **Bench model's lock run stopped at ff_cold with the wire loads doubled** (wire-load runs of
+  commit 7372b07): the stand-in of the analog handed the testbench a CK8 half period of 9.93 us
+  (9,932,371,183 fs), which its 32-bit port cannot hold, and cocotb refused the write. Cause: the
+  stand-in's ring is a line through each band's f(VL) and f(VH), clamped at 0 Hz, and while FRST
+  pulls VTUNE to 0 V a band's line can pass just above 0 Hz (here about 0.4 MHz), which gives a half
+  period past 4.3 us. At 0.15 fF no value crossed that size. Fix: a half period past the port's
+  range goes to the testbench as a stopped CK8 (0), as it gives no edge within a lock run; values
+  inside the range are unchanged, so the runs at 0.15 fF are not affected.
+
 ## First cut (superseded by the leaves above; kept for its causes)
 
 ### ring

@@ -89,7 +89,29 @@ ngspice's `rusage` or the run's user time):
 
 ## Cost of the benches (R8, L3)
 
-### CI run of commit 35775b0 (the record of the wire-load report)
+### CI run of commit 7372b07 (the record of the wire-load report)
+
+Clean clone, `bash .ci/run`, empty HOME, 2026-12-21 16:43 to 18:29: 106 minutes of wall time (the
+spec check 6252 s), exit 0, SIGNOFF OPEN with 17 of 40 spec items passed, 231 pytest passed. The
+wire-load runs shared the machine throughout (they start only while fewer than ten benches run, so
+ten or eleven at once in all). CPU a corner, by bench, summed from each bench's `cost_DECK_cpu_s`
+lines (failed decks print none):
+
+| bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| osc | 32.5 min, 25 decks, 237k pts | 33.0 min, 17 decks, 200k pts | 35.4 min, 21 decks, 221k pts | 31.4 min, 15 decks, 187k pts | 42.5 min, 19 decks, 212k pts |
+| pump | 14.7 min, 47 decks, 22k pts | 14.2 min, 47 decks, 22k pts | 16.4 min, 47 decks, 23k pts | 1.8 min, 14 decks, 7k pts | 13.4 min, 47 decks, 22k pts |
+| model | 7.5 min, 40 decks, 168k pts | 5.5 min, 39 decks, 147k pts | 5.5 min, 39 decks, 146k pts | 5.4 min, 36 decks, 145k pts | 6.5 min, 37 decks, 161k pts |
+| loop | 55.5 min, 35 decks, 341k pts | 53.7 min, 32 decks, 327k pts | 51.0 min, 30 decks, 304k pts | 10.6 min, 21 decks, 103k pts | 55.4 min, 30 decks, 341k pts |
+| settle | 47.0 min, 16 decks, 475k pts | 46.1 min, 15 decks, 454k pts | 44.8 min, 15 decks, 454k pts | 2.4 min, 11 decks, 50k pts | 45.0 min, 13 decks, 467k pts |
+
+The decks and their points are those of the run of commit 35775b0 below, but osc and pump read about
+twice its CPU. They ran first, eleven benches on the eight cores; what raised the count is not
+separated. The wire-load runs of the same code, each alone in its process tree
+(`runs.json` of `make wireload`), took 14.0 to 22.7 minutes a corner for osc and 2.3 to 8.4 for pump.
+Bench logic: 32.5 s of CPU.
+
+### CI run of commit 35775b0
 
 Clean clone, `bash .ci/run`, empty HOME, 2026-12-21 10:24 to 12:10: 105 minutes of wall time (the
 spec check 6181 s), 589 minutes of user CPU. From about 11:00 the wire-load runs shared the
