@@ -89,6 +89,12 @@ ngspice's `rusage` or the run's user time):
 
 ## Cost of the benches (R8, L3)
 
+### CI run of commit 7807793
+
+Clean clone, `bash .ci/run`, empty HOME, 2026-12-21 19:30 to 20:52: 82 minutes of wall time (the
+spec check 4866 s), alone on the machine, exit 0, SIGNOFF OPEN with 17 of 40 spec items passed, 234
+pytest passed. Its values.csv equals that of the run of commit 7372b07 below, row for row.
+
 ### CI run of commit 7372b07 (the record of the wire-load report)
 
 Clean clone, `bash .ci/run`, empty HOME, 2026-12-21 16:43 to 18:29: 106 minutes of wall time (the
