@@ -141,10 +141,11 @@ def run_all(out, jobs_n, resume=False):
     jobs = jobs_for(corners, benches)
     os.makedirs(out, exist_ok=True)
     results = []
+    runs_path = os.path.join(out, "runs.json")
     earlier_wall = 0.0
     if resume:  # keep the runs that finished; run the others
-        if os.path.exists(os.path.join(out, "runs.json")):
-            earlier_wall = json.load(open(os.path.join(out, "runs.json"))).get("wall_s", 0.0)
+        if os.path.exists(runs_path):
+            earlier_wall = json.load(open(runs_path)).get("wall_s", 0.0)
         done = [finished_record(b, c, out) for b, c in jobs]
         results = [r for r in done if r]
         jobs = [j for j, r in zip(jobs, done) if not r]
@@ -159,7 +160,7 @@ def run_all(out, jobs_n, resume=False):
             print(f"wireload: {r['bench']} {r['corner']} exit {r['rc']} after {r['wall_s']} s", flush=True)
     order = {(b, c or "once"): i for i, (b, c) in enumerate(jobs_for(corners, benches))}
     results.sort(key=lambda r: order[(r["bench"], r["corner"])])
-    with open(os.path.join(out, "runs.json"), "w") as f:
+    with open(runs_path, "w") as f:
         json.dump({"cwire": CWIRE_DOUBLE, "jobs": jobs_n, "wall_s": round(earlier_wall + time.time() - t0, 1),
                    "resumed": resume, "runs": results}, f, indent=1)
     return results
@@ -678,31 +679,34 @@ def figure_moves(record, out, runs, corners):
     return moves
 
 
+def paired(rows, base, dbl, corners):
+    """(row, corner, figure at 0.15 fF, figure at 0.30 fF) of every row and corner measured at both
+    loads."""
+    for r in rows:
+        for c in corners:
+            if c in base.get(r["name"], {}) and c in dbl.get(r["name"], {}):
+                yield r, c, base[r["name"]][c], dbl[r["name"]][c]
+
+
 def verdict_changes(rows, base, dbl, corners):
     """Every row and corner measured at both loads whose figure is inside its limit at one load
     and outside at the other."""
     out = []
-    for r in rows:
-        for c in corners:
-            if c in base.get(r["name"], {}) and c in dbl.get(r["name"], {}):
-                a, b = base[r["name"]][c], dbl[r["name"]][c]
-                met_a, met_b = margin(a, r["min"], r["max"]) >= 0, margin(b, r["min"], r["max"]) >= 0
-                if met_a != met_b:
-                    out.append({"row": r, "corner": c, "a": a, "b": b, "met_a": met_a, "met_b": met_b})
+    for r, c, a, b in paired(rows, base, dbl, corners):
+        met_a, met_b = margin(a, r["min"], r["max"]) >= 0, margin(b, r["min"], r["max"]) >= 0
+        if met_a != met_b:
+            out.append({"row": r, "corner": c, "a": a, "b": b, "met_a": met_a, "met_b": met_b})
     return out
 
 
 def largest_moves(rows, base, dbl, corners):
     out = []
-    for r in rows:
-        for c in corners:
-            if c in base.get(r["name"], {}) and c in dbl.get(r["name"], {}):
-                a, b = base[r["name"]][c], dbl[r["name"]][c]
-                if b == a:
-                    continue
-                ma = margin(a, r["min"], r["max"])
-                share = 100.0 * abs(b - a) / abs(ma) if ma != 0 else math.inf
-                out.append({"row": r["name"], "corner": c, "a": a, "b": b, "share": share})
+    for r, c, a, b in paired(rows, base, dbl, corners):
+        if b == a:
+            continue
+        ma = margin(a, r["min"], r["max"])
+        share = 100.0 * abs(b - a) / abs(ma) if ma != 0 else math.inf
+        out.append({"row": r["name"], "corner": c, "a": a, "b": b, "share": share})
     out.sort(key=lambda m: -m["share"])
     return out
 
