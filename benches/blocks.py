@@ -1,5 +1,5 @@
 """The model's short block decks, and bench `model` (architecture, Sign-off and benches; design
-review R1, R3, R8; issue 7, parts 5 and 6).
+review R1, R3, R8).
 
 Each function writes one short plain ngspice deck through the loop bench's helpers (`lp`, the
 module benches/loop.py, passed in: deck_head, run_deck, start_from_op, the sources) at the corner

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Bench `logic`: the control logic (rtl/*.sv) under cocotb on Verilator, against a Python stand-in
-for the analog at one reference cycle a step, with fixed seeds (architecture, Sign-off and benches;
-issue 7, parts 2 and 5).
+for the analog at one reference cycle a step, with fixed seeds (architecture, Sign-off and benches).
 
   python3 benches/logic.py                 the cocotb cases (benches/logic_tb/test_pll_ctrl.py);
                                            prints `logic_test_NAME = 0|1` for each case (0 passed,

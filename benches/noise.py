@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The noise decks of bench `model`: .noise of the oscillator block's sources at the cycle's bias
 points, the pump's and R's noise, and the ring's impulse sensitivity from charge kicks in one
-transient (issue 7, part 5; architecture, Loop budgets, the jitter line; design review, R3).
+transient (architecture, Loop budgets, the jitter line; design review, R3).
 
 Called by the model as `noise.measure(lp, ctx)`, with `lp` the loop bench's module (deck_head,
 run_deck, trim_sources, m_sources, band_sources, fig, BenchError, the corner's VDD) and ctx the

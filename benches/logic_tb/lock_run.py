@@ -1,4 +1,4 @@
-"""cocotb runner of the lock time (bench model, issue 7 part 5, second review case 1): the Verilated
+"""cocotb runner of the lock time (bench model; second review case 1): the Verilated
 logic against the stand-in driven by PARAMS, from reset to the logic's lock flag, for N = 20, 22,
 ..., 30, one reference cycle a step.
 

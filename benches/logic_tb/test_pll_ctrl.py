@@ -1,4 +1,4 @@
-"""cocotb cases of the control logic (issue 7, part 2), against the analog stand-in, fixed seeds.
+"""cocotb cases of the control logic against the analog stand-in, fixed seeds.
 
 Each case builds its own stand-in from the typical PARAMS (params_typical.json), changed where the
 case says, and resets the logic. Times are counted in reference cycles from reset's release.

@@ -36,11 +36,11 @@ README's results.
 
 | # | case | covered by | status |
 |---|---|---|---|
-| L1 | converter transfer: packet and gm charge reached SUM by different paths | converter in top-plate form: the gm charge is collected on the slice's own Cf and one switch per slice delivers the net charge to SUM; `fll` deck on the transistor ring and dividers; bench loop row `deterministic_jitter` | open: the four windows are the states of (CK8, CK4), and both bits change at CK4's rising edge with CK8 a D8 delay later, so for 10–20 ps the previous-but-one window shows and a precharged slice's delivery switch closes (design failures, f2v). `fll` deck: 1.82 ps pp of period spread at tt, 1.90 at ss_hot, 2.21 at ff_cold against the 1.5 ps budget; bench loop (CI run of this issue): 2.706 ps pp at tt, 2.976 at ss_hot, 2.635 at ss_cold against the 3 ps row, not measured at ff_hot and ff_cold. Owed: window clocks in Gray order (a two-flop Johnson counter on D2), `pll:spec:deterministic_jitter` |
+| L1 | converter transfer: packet and gm charge reached SUM by different paths | converter in top-plate form: the gm charge is collected on the slice's own Cf and one switch per slice delivers the net charge to SUM; `fll` deck on the transistor ring and dividers; bench loop row `deterministic_jitter` | open: the four windows are the states of (CK8, CK4), and both bits change at CK4's rising edge with CK8 a D8 delay later, so for 10–20 ps the previous-but-one window shows and a precharged slice's delivery switch closes (design failures, f2v). `fll` deck: 1.82 ps pp of period spread at tt, 1.90 at ss_hot, 2.21 at ff_cold against the 1.5 ps budget; bench loop (CI run of commit 12a37db): 2.706 ps pp at tt, 2.976 at ss_hot, 2.635 at ss_cold against the 3 ps row, not measured at ff_hot and ff_cold. Owed: window clocks in Gray order (a two-flop Johnson counter on D2), `pll:spec:deterministic_jitter` |
 | L2 | VREF slewed under the converter's load | bias redrawn: VREF a flipped-voltage follower with 200 pF, Io taken from Vpk = VREF − VMID; `bias` deck 0 → 1 mA step | met at every corner: error 5 ns after the step −0.009 % (tt), −0.29 % (ss_hot), +0.006 % (ss_cold), −0.001 % (ff_cold), +0.12 % (ff_hot) against 0.5 % |
 | L3 | cost: 1327 transistors | lean leaves, device counts below; steps by half-step comparisons; decks from operating points | pll_core holds 510 transistors (below); rates and the whole run's wall time in Cost of the benches |
 | L4 | pump: no operating point, dummy 30–40 mV off, Icp 3.6 % low | cp redrawn: binary sink groups by nfin under cascodes, only the steering switch next to the output switched, a replica-set source, a two-stage dummy buffer; `cp` deck | met at every corner: operating point without rshunt at M = 10, 12, 15; Icp within 0.32 % (tt) to 0.95 % (ff_hot) of M·Iu over VCTRL 0.25–0.45 V; UP/DN within 0.08 % (tt) to 0.70 % (ss_hot); dummy within 2.14 mV |
-| L5 | the loop bench's Kosc read VREF's drift | bench loop: Kosc from two FLL runs that differ only in VCTRL (±25 mV), read after VREF settled, with the converter's mean current on VREF at the operating point; codes the bench chose printed as `*_input` | measured (CI run of this issue): Kosc 2.92 GHz/V at tt, 2.65 at ss_hot, 3.07 at ss_cold, 2.63 at ff_hot against 3.0–4.5 (`pll:spec:fll_kosc`); VTUNE inside VL..VH by 25 to 87 mV where the FLL runs completed |
+| L5 | the loop bench's Kosc read VREF's drift | bench loop: Kosc from two FLL runs that differ only in VCTRL (±25 mV), read after VREF settled, with the converter's mean current on VREF at the operating point; codes the bench chose printed as `*_input` | measured (CI run of commit 12a37db): Kosc 2.92 GHz/V at tt, 2.65 at ss_hot, 3.07 at ss_cold, 2.63 at ff_hot against 3.0–4.5 (`pll:spec:fll_kosc`); VTUNE inside VL..VH by 25 to 87 mV where the FLL runs completed |
 | L6 | schematic writers | the writers and the `schematics` target are retired; every leaf's `.sch` is its source, edited directly | done |
 
 ## Devices in pll_core (L3)
