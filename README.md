@@ -3,7 +3,9 @@
 Integer-N charge-pump PLL for the network-on-chip clock of a switch ASIC: 250 MHz in, 5.0 to 7.5 GHz
 out, N even from 20 to 30, ASAP7 at 0.7 V ±5 %, −40 to 125 °C, pre-layout, at transistor level.
 A banded three-stage ring is closed inside a frequency-locked loop, so the PLL sees one linear
-oscillator block whose gain is set by a switched-capacitor converter, not by the ring.
+oscillator block whose gain is set by a switched-capacitor converter, not by the ring. A control
+logic in SystemVerilog (`rtl/`, top `pll_ctrl`) sequences start-up, trim, band search and lock, and
+holds the registers.
 
 ```
  REF ─►┌─────┐UP,DN┌────┐ Icp=M·Iu  VCTRL ┌────────────── osc_block (FLL) ──────────────────┐
@@ -14,15 +16,22 @@ oscillator block whose gain is set by a switched-capacitor converter, not by the
   └────────────────────────────────── cnt ÷M (N = 2M) ◄──┘
 ```
 
+The datasheet ([`doc/datasheet.md`](doc/datasheet.md)) gives the ports, registers, modes, every
+figure with its source and what changed from the LC form of the technique. The review table
+([`doc/review.md`](doc/review.md)) names the test or run that covers each design-review case and
+the cost of every bench. The wire-load report ([`doc/wire_load.md`](doc/wire_load.md)) gives every
+row's margin with all wire loads doubled: no row that is met at the specification's 0.15 fF fails
+at 0.30 fF, though at two corners of rows that already fail elsewhere a verdict turns from met to
+failed.
+
 ## Results
 
-From the CI run of commit 35775b0 on a clean clone (`bash .ci/run`, empty HOME, 2026-12-21 10:24 to
-12:10, 105 minutes on 8 cores, of which about the last 70 shared the machine with the wire-load runs
-(ten benches at once in all), exit 0, SIGNOFF OPEN: lock, goals and faults passed, spec 17 of 40
-items; 228 pytest passed; table copied from that run's `build/signoff/pll/spec/table.md`). A row
-missing a figure at one corner shows no figure: the figures of every corner are in the pending list,
-the review table and the wire-load report. The plots in `doc/plots/` are drawn from this run by
-`scripts/plots.py`.
+From the CI run of commit 7807793 on a clean clone (`bash .ci/run`, empty HOME, 2026-12-21 19:30 to
+20:52, 82 minutes alone on 8 cores, exit 0, SIGNOFF OPEN: lock, goals and faults passed, spec 17 of
+40 items; 234 pytest passed; table copied from that run's `build/signoff/pll/spec/table.md`). Its
+figures equal those of the CI run of commit 7372b07 row for row. A row missing a figure at one
+corner shows no figure here; the datasheet gives the figures of every corner that ran. The plots in
+`doc/plots/` are drawn from this run by `scripts/plots.py`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,40 +79,21 @@ the review table and the wire-load report. The plots in `doc/plots/` are drawn f
 | Project row (architecture, Risks the designers own): static UP/DN current mismatch \|Iup - Idn\|/mean at M = 12, worst over 32 named seeds (delvtrand 15 mV sigma on every transistor) and VCTRL's window VMID -+ 0.1 V; 20 % is the half of the 12 ps static-phase budget left to mismatch over a 30 ps reset pulse | at most 20 |  | % |  |  |  | not measured |
 
 Only `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has everything it did not meet
-listed in `signoff/pending`, which CI prints.
-
-The leaves are drawn lean and by hand (510 transistors in pll_core; the review table counts them leaf
-by leaf), the converter delivers each packet's net charge to SUM in one event, and Io is taken from
-the packet reference behind a fast VREF follower. This round added the control logic (`rtl/`,
-SystemVerilog: sequencer, band tracking, trim by successive approximation and the two neighbours,
-lock detect, the dead-divider watchdog, a Gray-coded CK8 count into the reference domain, APB
-registers) with its cocotb bench `logic`, and the benches `osc` (the oscillator block on
-transistors with its FLL closed: range, bands, gain, FLL steps, trim residual, window overlap,
-drift room, the start from FRST, the ring above D2's limit), `pump` (PFD, pump and filter over 32
-named mismatch seeds) and `model` (short transistor decks at the corner, `.noise` and the ring's
-impulse sensitivity, then the sampled model: bandwidth, peaking, spur, jitter by source, and lock
-time from the logic's own sequence in Verilator); bench `loop` compares the model with the
-transistors. What is not met stands in `signoff/pending`, with its figure and reason; the logic's
-OpenROAD flow and the datasheet are not built yet.
-
-**Wire-load report:** [`doc/wire_load.md`](doc/wire_load.md) gives every row's worst figure and
-margin with the specification's 0.15 fF on every local net (the CI run of commit 7372b07) and with
-all wire loads doubled to 0.30 fF (the wire-load runs of the same code), written by `make wireload`.
-No row that is met at 0.15 fF fails at 0.30 fF, and the rows that fail at 0.30 fF are those that
-fail at 0.15 fF. At two corners a verdict turns from met to failed (osc_p2_recovery at tt,
-osc_case2_settled at ff_hot), and at four it turns the other way. The report names each failed run
-and the causes of the largest moves.
+listed in `signoff/pending`, which CI prints, with its figure and reason.
 
 ## Commands
 
 - `make`: netlists every xschem leaf into `build/` and runs the sign-off, `signoff run signoff/pll.toml -j 10`:
-  benches `osc`, `pump`, `model`, `loop` and `settle` at five corners and `logic` once, one ngspice
-  thread a run (signoff starts them in the order of the locked table's rows).
+  benches `osc`, `pump`, `model`, `loop` and `settle` at five corners and `logic` and `flow` once,
+  one ngspice thread a run (signoff starts them in the order of the locked table's rows).
 - `make test`: pytest of the measurement library, the model, the noise conversions, the pump's
   measurements, the logic's analog stand-in and its lock runner.
 - `python3 benches/logic.py`: bench `logic` by hand (cocotb on Verilator, ten cases);
   `python3 benches/logic.py lock PARAMS.json --trace FILE`: the logic's lock sequence against the
   model's analog for N = 20..30 (bench `model` runs it with the corner's measured figures).
+- `make flow`: bench `flow` by hand, the logic through the stock ASAP7 OpenROAD flow (`flow/`,
+  run by `benches/flow.py`: routed, slack at the slow and fast corners with a 5 % derate, design-rule
+  violations); `scripts/layout_png.py` draws the routed layout into `doc/plots/logic_layout.png`.
 - `make wireload RECORD=DIR RECORD_NAME="..." RUN_NAME="..."`: every bench of the sign-off at every
   corner with `cwire` doubled (`signoff sim ... --at cwire=0.30e-15`, each in its own folder under
   `build/wireload`, ten at once, one ngspice thread each; about as long as the sign-off run), then
@@ -125,8 +115,9 @@ under `$PDK_ROOT`. `.ci/run` installs the Python packages and runs both commands
 | `xschem/` | one leaf a schematic with its symbol; `xschem/devices/` the project's ASAP7 device symbols |
 | `spice/` | SPICE above the leaves: `osc_block`, `pll_core`, and the behavioural ring and dividers |
 | `rtl/` | the control logic in SystemVerilog, one module a file (top `pll_ctrl`) |
-| `benches/` | one plain ngspice deck a leaf, the `fll` deck; command scripts: `loop.py` (benches `loop`, `settle`, `model`), `blocks.py` and `noise.py` (the model's block and noise decks), `pllmodel.py` (the sampled model), `osc.py`, `pump.py`, `logic.py` with `logic_tb/` (cocotb) |
-| `scripts/` | the measurement libraries (`pllmeas`, `oscmeas`, `pumpmeas`), the ring-table fit, the plots' generator, the wire-load report's generator (`wireload.py`) |
+| `flow/` | the logic's ASAP7 OpenROAD flow: its configuration, constraints and post-CTS script (`make flow`, bench `flow`) |
+| `benches/` | one plain ngspice deck a leaf, the `fll` deck; command scripts: `loop.py` (benches `loop`, `settle`, `model`), `blocks.py` and `noise.py` (the model's block and noise decks), `pllmodel.py` (the sampled model), `osc.py`, `pump.py`, `logic.py` with `logic_tb/` (cocotb), `flow.py` (the OpenROAD flow) |
+| `scripts/` | the measurement libraries (`pllmeas`, `oscmeas`, `pumpmeas`), the ring-table fit, the plots' generator (`plots.py`), the layout picture's (`layout_png.py`), the wire-load report's generator (`wireload.py`) |
 | `signoff/` | the sign-off configuration, the copy of the locked table, the pending list |
-| `doc/` | review table and cost, design failures, design-review cases, the wire-load report (`wire_load.md`) and the causes it prints (`wire_load_notes.toml`) |
+| `doc/` | the datasheet (`datasheet.md`) and its plots (`plots/`), review table and cost, design failures, design-review cases, the wire-load report (`wire_load.md`) and the causes it prints (`wire_load_notes.toml`) |
 | `tests/` | pytest of the measurement library, and the planted faults |

@@ -1,0 +1,386 @@
+# Fabric clock PLL: datasheet
+
+The fabric clock PLL is an integer-N charge-pump PLL for the network-on-chip clock of a switch
+ASIC. It multiplies a 250 MHz reference by N, an even integer from 20 to 30, to 5.0 to 7.5 GHz, in
+ASAP7 at 0.7 V ±5 % over −40 to 125 °C. It is a pre-layout design on the kit's predictive models,
+with ideal resistors and capacitors spread ±15 % over corners and 0.15 fF of wire load on every
+local net.
+
+The oscillator is a banded three-stage ring closed inside a frequency-locked loop (FLL). A
+switched-capacitor frequency-to-voltage converter, clocked at the oscillator's frequency over 8,
+sets the gain of this oscillator block, so the PLL sees one linear oscillator whose gain does not
+follow the ring's own gain, which spreads several times over corners. The analog core (`pll_core`)
+is transistor-level SPICE above xschem leaf cells. The control logic (`pll_ctrl`) is synthesisable
+SystemVerilog on the reference clock and holds every decoder, the start-up sequencer, the converter
+trim, band search, lock detection and an APB register block.
+
+```
+ REF ─►┌─────┐UP,DN┌────┐ Icp=M·Iu  VCTRL ┌────────────── osc_block (FLL) ──────────────────┐
+ 250M  │ pfd ├────►│ cp ├─────┬────────►│ gm ─► GMO ─► f2v (4 slices, TRIM) ─► SUM ─ integ ─┼─ VTUNE ─► ring ─► buf ─► OUT
+ FB ──►└─────┘     └────┘    [lf]       │        ▲ CK8, CK4            wcomp ◄─ VTUNE      │   BAND   │        20 fF
+  ▲                 ▲ bias   R,C1,C2    └────────┼─────────────────────────────────────────┘          │
+  │                          preset              └── D8 ◄── D4 ◄── D2 ◄─────────────────────────────── ring
+  └────────────────────────────────── cnt ÷M (N = 2M) ◄──┘
+```
+
+Locked, the converter's charge balances the transconductor's current, so the block runs at
+`f = 8·(M·Io + gm·(VCTRL − VMID)) / (k·Cf·Vpk)` with k = 4 slices and Vpk = VREF − VMID. Io is
+taken from Vpk, so VREF cancels in f(VMID). The trim sets Cf so that f(VMID) = N·fref, and the
+block's gain is then `Kosc = 2·fref·gm/Io`, free of the ring. The polarity is the same in every
+leaf: REF leading FB gives UP, UP raises VCTRL, and a higher VCTRL or VTUNE gives a higher
+frequency. Band 0 is the slowest ring, and a higher trim code is a larger Cf and a lower frequency.
+
+Every figure in this datasheet names its bench and run. Unless a cell says otherwise, the run is
+the CI run of commit 7807793 (a clean clone, `bash .ci/run`, empty HOME, 2026-12-21 19:30 to
+20:52, 82 minutes alone on 8 cores, exit 0, SIGNOFF OPEN with 17 of 40 spec items passed, 234
+pytest passed). Its figures equal those of the CI run of commit 7372b07 row for row. A figure comes
+from the schematic (the netlists of the xschem leaves, simulated in ngspice with the
+estimated wire loads), from the model (the sampled loop model, whose parameters are measured on
+the schematic at the same corner), or from the RTL. No figure comes from an extracted layout: no
+analog cell is drawn, and the wire-load report doubles every local net's wire load in its place.
+
+## Operation
+
+### Reset and start-up
+
+The logic runs on the reference clock. Reset (`rst_n`, asynchronous, released in step with REF)
+puts the sequencer in RESET: the bias is disabled, FRST holds VTUNE at the slow end with band 0,
+PRESET connects VCTRL to VMID, M is taken from the register block (N = 24 after reset) and the trim
+code is 8. In BIAS the bias is enabled and FAST bypasses its reference filters for the register's
+count of reference cycles (50 by default, 0.2 µs), after which FRST is released.
+
+### Band search and trim
+
+In BAND the FLL runs and the band follows the window comparator: WHI (VTUNE above VH) steps the
+band up and WLO (VTUNE below VL) steps it down, at most one step every 8 reference cycles so that
+the FLL has settled VTUNE before the next look. Where the target lies between the inner windows of
+two bands, the band reverses direction at most once and is then kept. When the band has been quiet
+for 8 cycles, TRIM runs a 4-bit successive approximation from code 8 and then counts the two
+neighbouring codes, keeping the code whose count is nearest the target. Each count settles for 16
+reference cycles and then counts CK8 edges over 128 reference cycles against 32·M. Band tracking
+continues during the trim, and a band step restarts the count in progress.
+
+### Lock and loss of lock
+
+After the trim, PRESET is released and the pump drives VCTRL (ACQ). Counts run back to back. Lock
+is declared after two successive counts within ±1 of 32·M, with UP and DN low at every sample taken
+half a reference cycle after REF's rising edge. While locked the band is frozen, because a band
+step costs about one oscillator period of phase (the FLL restores frequency, not phase). A count
+off by more than 1, or UP or DN sampled high, drops lock, returns to ACQ and sets the sticky
+loss-of-lock flag.
+
+### Change of N, drift and the watchdog
+
+A new N takes effect at the counter's terminal count, with the pump and offset codes in the same
+cycle. While locked, M is moved while FB is within the static phase error of REF, PRESET follows a
+cycle later, and band search and trim run again before relock, because the trim absorbed the offset
+units' mismatch at the old N only. Before lock, a new N restarts the search at the new M. While
+locked, VTUNE outside the outer window VLL..VHH (WOUT) for 8 cycles sets the sticky drift flag and,
+if relock is enabled, starts the same band search, trim and relock. A count window with no CK8
+edge while the ring runs is a stopped divider: the watchdog sets its sticky flag, resets the
+integrator with band 0 for 16 cycles and starts the band search again.
+
+| State | Code | Outputs and action |
+|---|---|---|
+| RESET | 0 | EN low, FRST and PRESET high |
+| BIAS | 1 | EN and FAST high for VREFCYC reference cycles, FRST and PRESET high |
+| FRST | 2 | after the watchdog: FRST high for 16 cycles, band 0 |
+| BAND | 3 | band tracking until quiet |
+| TRIM | 4 | trim search with band tracking |
+| HOLD | 5 | trimmed with the PLL disabled: PRESET high, the FLL alone holds f(VMID) |
+| ACQ | 6 | PRESET low, lock detection |
+| LOCK | 7 | locked, band frozen, drift watched |
+| NEWN | 8 | PRESET high for 2 cycles after a new N or a drift relock, then BAND |
+
+The lock budget is 8 µs (bias 0.2, band search 0.5, trim 3.5, acquire 2.5 and detect 0.5 µs)
+inside the 12 µs limit. The trim takes six counts of 144 reference cycles.
+
+## Ports
+
+### Analog core (`pll_core`)
+
+| Port | Direction | Domain | Meaning |
+|---|---|---|---|
+| REF | in | REF, 250 MHz | reference clock to the PFD |
+| M3..M0 | in | static code from the logic | M = N/2 (10 to 15): pump current M·Iu, the transconductor's offset M·Io and the counter's modulus |
+| T15..T1 | in | static code from the logic | trim, thermometer-coded (code c sets T1..Tc), to Cf in the converter and Cint in the integrator |
+| B2..B0 | in | static code from the logic | ring band, 0 slowest |
+| FRST | in | logic level | integrator reset, VTUNE to the slow end |
+| EN | in | logic level | bias enable |
+| FAST | in | logic level | bypasses the bias's reference filters during start-up |
+| PRESET | in | logic level | connects VCTRL to VMID through the filter's NMOS switch |
+| OUT | out | oscillator | buffered output, 5.0 to 7.5 GHz into 20 fF |
+| OSC | out | oscillator | ring output ahead of the output buffer, also D2's clock |
+| FB | out | 250 MHz in lock | counter output, the oscillator over N |
+| VCTRL | analog | | PLL control voltage on the filter, window VMID ± 0.1 V |
+| VTUNE | analog | | ring's fine control, the integrator's output |
+| WHI, WLO, WOUT | out | asynchronous levels | VTUNE above VH, below VL, outside VLL..VHH |
+| VREF | analog | | converter's packet reference (the bias's follower), a port for decks that load it; nothing above the block uses it |
+| VDD, VSS | supply | | 0.7 V ± 5 % |
+
+### Control logic (`pll_ctrl`)
+
+| Port | Direction | Domain | Meaning |
+|---|---|---|---|
+| clk_ref | in | REF | reference clock, 250 MHz |
+| rst_n | in | asynchronous | reset, active low, released in step with REF |
+| ck8 | in | CK8 | the oscillator over 8, up to 937.5 MHz, counted for trim and lock |
+| whi, wlo, wout | in | asynchronous | window comparator, each through a two-flop synchroniser |
+| up, dn | in | asynchronous | PFD outputs, sampled on REF's falling edge and then synchronised |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | REF | APB |
+| prdata[31:0], pready, pslverr | out | REF | APB, no wait states (pready high) |
+| en, fast, frst, preset | out | REF | to EN, FAST, FRST and PRESET, registered |
+| band[2:0] | out | REF | to B2..B0 |
+| trim_t[15:1] | out | REF | to T15..T1, registered so that every line changes on one edge |
+| m[3:0] | out | REF, falling edge | to M3..M0, changed 2 ns after REF's rise |
+| lock | out | REF | locked |
+| irq | out | REF | any of the sticky loss-of-lock, drift and watchdog flags |
+
+The logic reads CK8 and the PFD's UP and DN, which are nets inside `pll_core` (the osc_block's
+buffered D8 and the PFD's outputs); `pll_core` does not bring them out as ports at this level.
+
+## Modes
+
+The PLL mode is the default: FLL and PLL enabled, relock on drift disabled. With `pll_en` cleared
+the sequence stops after the trim in HOLD, where PRESET holds VCTRL at VMID and the FLL alone holds
+the output at f(VMID), within the trim residual of N·fref and with no phase lock. Clearing `fll_en`
+holds the sequence in RESET. A write of 1 to `restart` starts the sequence again from RESET.
+
+Three overrides replace the logic's own choices. The band override loads the band and holds it, so
+band tracking takes no steps and resumes from that band when the override is released. The trim
+override sets the code and skips the search. The pump-code override sets M directly (10 to 15);
+since M is one bus to the pump, the offset source and the counter, it also moves the counter's
+modulus and is applied as a new N is. With `relock_en` set, a drift past the outer window while
+locked starts band search, trim and relock; otherwise it only sets the drift flag.
+
+## Registers
+
+APB on the reference clock, word addresses, no wait states. A write of an odd N or one outside
+20..30, or of an M override below 10, is refused: PSLVERR is asserted, the register is unchanged and
+the refused-write flag is set. Any other address answers with PSLVERR and reads 0.
+
+| Address | Register | Field | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|---|
+| 0x00 | CTRL | fll_en | 0 | rw | 1 | FLL and sequence enabled; 0 holds RESET |
+| | | pll_en | 1 | rw | 1 | PLL enabled; 0 stops in HOLD after the trim |
+| | | relock_en | 2 | rw | 0 | drift past the outer window relocks |
+| | | restart | 3 | w, reads 0 | 0 | write 1 to start again from RESET |
+| 0x04 | NDIV | N | 4:0 | rw | 24 | division ratio, even, 20 to 30; reads back 2·M |
+| 0x08 | VREFCYC | cycles | 9:0 | rw | 50 | reference cycles of FAST (50 is 0.2 µs) |
+| 0x0C | OVR | band_ovr_en | 0 | rw | 0 | band override on |
+| | | band | 6:4 | rw | 0 | override band |
+| | | trim_ovr_en | 8 | rw | 0 | trim override on, search skipped |
+| | | trim | 15:12 | rw | 0 | override trim code |
+| | | m_ovr_en | 16 | rw | 0 | pump-code override on |
+| | | m | 23:20 | rw | 12 | override M, 10 to 15 |
+| 0x10 | STATUS | state | 3:0 | r | 0 | sequencer state (table in Operation) |
+| | | lock | 4 | r | 0 | locked |
+| | | lol | 5 | r, w1c | 0 | loss of lock, sticky |
+| | | drift | 6 | r, w1c | 0 | VTUNE past the outer window while locked, sticky |
+| | | refused | 7 | r, w1c | 0 | a write was refused, sticky |
+| | | watchdog | 8 | r, w1c | 0 | the watchdog restarted the FLL, sticky |
+| | | wout | 9 | r | | VTUNE outside VLL..VHH now |
+| | | band | 14:12 | r | 0 | band applied |
+| | | trim | 19:16 | r | 8 | trim code applied |
+| | | m | 23:20 | r | 12 | M applied |
+| 0x14 | COUNT | count | 11:0 | r | 0 | last count of CK8 edges over 128 reference cycles |
+| | | target | 27:16 | r | 384 | target 32·M |
+
+A sticky flag is set by its event and cleared by writing 1; an event in the same cycle wins.
+
+## Electrical figures
+
+### Rows of the specification
+
+Each figure is the one at that corner, and the worst corner's figure is in bold. The corners are
+tt (0.70 V, 25 °C, R and C nominal), ss_hot (0.665 V, 125 °C, R and C +15 %), ss_cold (0.665 V,
+−40 °C, R +15 %, C −15 %), ff_cold (0.735 V, −40 °C, R and C −15 %) and ff_hot (0.735 V, 125 °C,
+R −15 %, C +15 %). "stopped" marks a corner where the bench stopped before the figure; the reasons
+follow the table. Every row below is from the CI run of commit 7807793.
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status | Source | From |
+|---|---|---|---|---|---|---|---|---|---|---|
+| range_low: lowest frequency over all bands | at most 5.0 | GHz | 4.7858 | 4.7966 | 4.7585 | **5.0154** | 4.7778 | missed | bench osc, CI run of commit 7807793 | schematic |
+| range_high: highest frequency over all bands | at least 7.5 | GHz | **7.7357** | 7.9107 | 7.9036 | 7.8244 | 7.9266 | met | bench osc, CI run of commit 7807793 | schematic |
+| band_overlap: least overlap of adjacent bands | at least 10 | % | 57.35 | 56.01 | 62.01 | 57.87 | **51.59** | met | bench osc, CI run of commit 7807793 | schematic |
+| osc_gain_max: largest block gain after trim | at most 100 | GHz/V | 3.2396 | 3.3067 | 3.3149 | **3.3765** | 3.1789 | met | bench osc, CI run of commit 7807793 | schematic |
+| osc_gain_min: smallest block gain after trim | at least 0.5 | GHz/V | 3.0928 | **2.6891** | 2.9449 | 3.1943 | 2.8319 | met | bench osc, CI run of commit 7807793 | schematic |
+| osc_gain_ratio (goal): worst gain_max over worst gain_min | at most 1.3 | | | | | | | met, 1.2556 | bench osc, CI run of commit 7807793 | schematic |
+| fll_bw: FLL bandwidth, least over bands and range | at least 50 | MHz | 200.44 | **94.87** | 155.71 | 220.82 | 116.93 | met | bench osc, CI run of commit 7807793 | schematic |
+| fll_overshoot: FLL step overshoot, largest | at most 10 | % | 17.40 | 8.10 | 8.35 | **21.57** | 21.09 | missed | bench osc, CI run of commit 7807793 | schematic |
+| static_phase_error: worst of 32 mismatch seeds, before trim | at most 20 | ps | 42.26 | 40.13 | **67.97** | stopped | 25.58 | missed; not measured at ff_cold | bench pump, CI run of commit 7807793 | schematic |
+| ref_spur: pump-and-filter ripple times the block gain | at most −35 | dBc | −86.051 | −90.602 | **−82.085** | −82.382 | −91.729 | met | bench model, CI run of commit 7807793 | model, ripple and gain from the schematic |
+| ref_spur_stretch | at most −40 | dBc | −86.051 | −90.602 | **−82.085** | −82.382 | −91.729 | met (stretch) | bench model, CI run of commit 7807793 | model, ripple and gain from the schematic |
+| bw_n20: closed-loop −3 dB bandwidth, N = 20 | 2 to 3 | MHz | 1.8966 | **1.6875** | 1.8037 | 2.2024 | 1.8492 | missed | bench model, CI run of commit 7807793 | model |
+| bw_n30: closed-loop −3 dB bandwidth, N = 30 | 2 to 3 | MHz | 1.8966 | **1.6895** | 1.8035 | 2.2023 | 1.8527 | missed | bench model, CI run of commit 7807793 | model |
+| peaking_n20 | at most 1.5 | dB | 1.0512 | 0.9305 | 1.1136 | **1.2107** | 1.0928 | met | bench model, CI run of commit 7807793 | model |
+| peaking_n30 | at most 1.5 | dB | 1.0512 | 0.9296 | 1.1137 | **1.2108** | 1.0912 | met | bench model, CI run of commit 7807793 | model |
+| fll_to_pll_bw: FLL over PLL bandwidth, least over N | at least 20 | x | 124 | **83.9** | 117.8 | 110 | 109 | met | bench model, CI run of commit 7807793 | model |
+| lock_time: from reset with trim and band search, N = 20 to 30 | at most 12 | µs | 5.504 | 5.568 | 5.06 | **5.672** | 5.48 | met | bench model, CI run of commit 7807793 | RTL in Verilator against the model's analog |
+| jitter: integrated 10 kHz to 125 MHz, an estimate | at most 5 | ps | 36.88 | **48.59** | 40.37 | 27.96 | 35.28 | missed (estimate) | bench model, CI run of commit 7807793 | model, noise from the schematic |
+| jitter_stretch, an estimate | at most 4 | ps | 36.88 | **48.59** | 40.37 | 27.96 | 35.28 | missed (stretch, estimate) | bench model, CI run of commit 7807793 | model, noise from the schematic |
+| lock_typical: phase error 40 cycles after a 20 ps step over the step, N = 24 | at most 0.9 | | **0.0920** | | | | | met | bench loop, CI run of commit 7807793 | schematic |
+| settle_n24: largest phase error over the last 20 of 250 cycles from preset codes | at most 20 | ps | 872.3 | stopped | **918.5** | stopped | stopped | missed; not measured at three corners | bench settle, CI run of commit 7807793 | schematic, ring and dividers behavioural |
+| count_n24: cycles whose FB period is not 24 periods, 40 cycles | at most 0 | cycles | 0 | 0 | 0 | stopped | 0 | met at four corners; not measured at ff_cold | bench loop, CI run of commit 7807793 | schematic |
+| correction_n24: remaining over initial phase error, 40 cycles after a 20 ps step | at most 0.9 | | 0.0920 | **0.1431** | 0.0955 | stopped | 0.1298 | met at four corners; not measured at ff_cold | bench loop, CI run of commit 7807793 | schematic |
+| deterministic_jitter: output period spread pp in lock, no noise sources | at most 3 | ps | 2.390 | **2.572** | 2.241 | stopped | 2.545 | met at four corners; not measured at ff_cold | bench loop, CI run of commit 7807793 | schematic |
+| model_fll_step: model against transistors, FLL step | at most 20 | % | 21.166 | **28.626** | 22.587 | stopped (20.113) | 25.423 | missed | bench loop, CI run of commit 7807793 | model against schematic |
+| model_phase_step: model against transistors, first ten cycles after a 20 ps step | at most 20 | % | 1.696 | **2.655** | 1.878 | stopped | 2.147 | met at four corners; not measured at ff_cold | bench loop, CI run of commit 7807793 | model against schematic |
+| power: supply power, N = 30 | at most 12 | mW | **1.6689** | | | | | met at 7.184 GHz; not measured at 7.5 GHz | bench loop, CI run of commit 7807793 | schematic |
+| logic_bench: cocotb tests that fail | at most 0 | tests | **0** of 10 | | | | | met | bench logic, CI run of commit 7807793 | RTL in Verilator |
+| flow_setup, flow_hold, flow_drc | | | | | | | | see Logic implementation | | |
+
+Where a bench stopped:
+- Bench pump at ff_cold stopped in the operating point of seed group 3, where seed s08's PFD held
+  UP high with REF and FB high.
+- Bench loop at ff_cold stopped at the 40-cycle all-transistor deck, which ended short at its 2 ps
+  step and at half the step would take 178,428 points, over the retry's limit of 60,000. Figures it
+  printed before that deck are given in parentheses; the sign-off takes no figure from a bench that
+  fails.
+- Bench settle at ss_hot and ff_hot gave 249 of the 250 phase errors it needs (FB slipped a cycle),
+  and at ff_cold its deck ended short at the 2.5 ps step and at half of it would take 799,877
+  points, over the same limit.
+
+The power deck runs `pll_core` on transistors at N = 30 with the band and VCTRL as inputs, so the
+loop is not closed there and it ran at 7.184 GHz, not at the 7.5 GHz that the row names.
+
+### Rows of the design reviews
+
+The project adds these rows for the failing cases of its design reviews.
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status | Source | From |
+|---|---|---|---|---|---|---|---|---|---|---|
+| fll_kosc: Kosc from two FLL runs at VMID ∓ 25 mV | 3.0 to 4.5 | GHz/V | 2.9178 | 2.6703 | 2.9532 | stopped (3.1897) | **2.5417** | missed | bench loop, CI run of commit 7807793 | schematic |
+| fll_reset_window: VTUNE inside VL..VH after release from reset | at least 0 | mV | 87.30 | **27.24** | 66.64 | stopped (87.37) | 64.27 | met at four corners; not measured at ff_cold | bench loop, CI run of commit 7807793 | schematic |
+| osc_trim_residual: \|f(VMID) − N·fref\| after trim | at most 2.35 | % | 1.820 | 3.384 | 2.011 | **6.534** | 2.271 | missed | bench osc, CI run of commit 7807793 | schematic |
+| osc_vctrl_margin: lock VCTRL to the window's edge | at least 0 | mV | 67.72 | 45.50 | 59.58 | **−4.94** | 64.27 | missed | bench osc, CI run of commit 7807793 | schematic |
+| osc_inner_overlap: adjacent bands' inner windows | at least 10 | % | 36.93 | 34.81 | 45.70 | 36.81 | **27.10** | met | bench osc, CI run of commit 7807793 | schematic |
+| osc_drift_room: band kept across temperature | at least 0 | % | 2.36 | 5.02 | **−0.25** | 0.69 | 2.13 | missed | bench osc, CI run of commit 7807793 | schematic |
+| osc_case4_fll_bw: FLL bandwidth, band kept across temperature | at least 50 | MHz | 255.68 | 230.62 | **107.81** | 116.65 | 296.51 | met | bench osc, CI run of commit 7807793 | schematic |
+| osc_case4_overshoot | at most 10 | % | 4.69 | **6.40** | 3.92 | 4.19 | 4.38 | met | bench osc, CI run of commit 7807793 | schematic |
+| osc_case2_start: VTUNE inside VL..VH after FRST from 0 V | at least 0 | mV | 73.80 | **2.47** | 40.35 | 99.70 | 71.05 | met | bench osc, CI run of commit 7807793 | schematic |
+| osc_p2_recovery: recovery from band 7 with VTUNE at VDD | at least 1 | | 1 | **0** | 1 | 1 | 0 | missed | bench osc, CI run of commit 7807793 | schematic |
+| osc_case2_settled: start from FRST settled, \|f − f(VMID)\| | at most 1 | % | 21.977 | 27.803 | **31.182** | 9.775 | 0.430 | missed | bench osc, CI run of commit 7807793 | schematic |
+| pump_updn_mismatch: UP/DN mismatch at M = 12, worst of 32 seeds | at most 20 | % | 73.47 | 59.54 | **89.71** | stopped | 57.56 | missed; not measured at ff_cold | bench pump, CI run of commit 7807793 | schematic |
+
+### Jitter and phase noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter and
+phase noise given here are estimates, never the jitter of a simulated run. Bench model takes the
+noise of each source from `.noise` at the bias points of the converter's cycle, the ring's from its
+impulse sensitivity (25 charge kicks in one transient), and passes each through the sampled
+model's closed-loop transfer at the corner. Each source's share is integrated from 10 kHz to
+125 MHz, at N = 24 with the searched trim code. The budget is the architecture's at 5 GHz.
+
+| Source | Budget | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| VREF (Vpk's reference) | 0.5 | 28.31 | 41.22 | 28.58 | 19.46 | 29.23 |
+| offset source (M·Io) | 2.0 | 23.10 | 24.52 | 28.04 | 19.79 | 19.02 |
+| integrator OTA | 1.0 | 4.34 | 6.91 | 4.43 | 2.87 | 4.72 |
+| converter | 1.5 | 2.18 | 3.08 | 2.31 | 1.56 | 2.13 |
+| filter resistor | 1.2 | 0.84 | 1.04 | 0.83 | 0.65 | 0.80 |
+| transconductor | 1.0 | 0.80 | 1.14 | 0.87 | 0.58 | 0.75 |
+| ring | 1.0 | 0.43 | 0.75 | 0.49 | 0.35 | 0.47 |
+| pump | 0.5 | 0.15 | 0.17 | 0.16 | 0.13 | 0.14 |
+| total (rms sum) | 3.4 | 36.88 | 48.59 | 40.37 | 27.96 | 35.28 |
+
+All figures are in ps rms and estimates (bench model, CI run of commit 7807793). The reference
+clock is taken as noiseless.
+
+### Wire loads
+
+The wire-load report ([`wire_load.md`](wire_load.md)) gives every row's margin at the
+specification's 0.15 fF on every local net (the CI run of commit 7372b07, whose figures equal those
+above) and with all wire loads doubled to 0.30 fF, with the causes of the largest moves.
+
+## Plots
+
+Each plot is drawn by `scripts/plots.py` from the bench logs of the CI run of commit 7807793 at the
+typical corner, and names that run in its title.
+
+![Tuning curves per band](plots/tuning.png)
+
+The ring's tuning curves per band (bench osc, tt, schematic): the ring alone in its block load (D2's
+clock, the output buffer and 20 fF), at VTUNE = VLL, VL, VH and VHH. The grey band is 5.0 to 7.5 GHz.
+
+![Lock from reset](plots/lock.png)
+
+Lock from reset at every N from 20 to 30 (bench model, tt): the RTL in Verilator runs its own
+sequence against the model's analog, with the block parameters measured at the corner. The
+frequency is the model's, not a transistor run's.
+
+![Phase noise by source](plots/phase_noise.png)
+
+The output phase noise by source (bench model, tt, N = 24), an estimate as described under Jitter
+and phase noise.
+
+![Layout of the control logic](plots/logic_layout.png)
+
+The routed layout of the control logic from the OpenROAD flow, drawn by `scripts/layout_png.py`.
+
+## Logic implementation
+
+The control logic (`rtl/`, top `pll_ctrl`) goes through the stock ASAP7 OpenROAD flow by one
+script (`make flow`, bench `flow`, `benches/flow.py`, configuration in `flow/`). The clocks are REF
+at 250 MHz and CK8 at up to 937.5 MHz (the oscillator's 7.5 GHz over 8). Timing is checked at the
+flow's slow and fast library corners with a 5 % derate, and the routed design is checked by the
+flow's own design-rule deck.
+
+The figures below are from the flow bench of the run named here: to be filled from the flow bench.
+
+| Row | Limit | Figure | Unit | From |
+|---|---|---|---|---|
+| flow_setup: worst setup slack after the flow | at least 0 | to be filled from the flow bench | ps | routed layout of the logic |
+| flow_hold: worst hold slack after the flow | at least 0 | to be filled from the flow bench | ps | routed layout of the logic |
+| flow_drc: design-rule violations in the routed logic | at most 0 | to be filled from the flow bench | errors | routed layout of the logic |
+
+## Changes from the LC form of the technique
+
+The technique follows the reference on an on-chip frequency-locked loop over a VCO, linearising it
+and suppressing its phase noise, inside a PLL. There an FLL closes around a 10 GHz LC VCO with a
+dual-slope LC frequency-to-voltage converter, in 0.25 µm BiCMOS. Once the FLL settles, the
+oscillator follows the inverse of the converter's response and no longer depends on the VCO's own
+gain (Section II-A), and the PLL's control enters the FLL by current addition through a
+transconductance amplifier (Section IV). This design keeps that principle and changes its parts.
+
+| Part | LC form | Here | Why |
+|---|---|---|---|
+| Oscillator | 10 GHz LC VCO, tuned over about 9 to 11 GHz (Section II-B) | three-stage single-ended current-starved ring with 3-bit parallel-PMOS bands | The output must cover 5.0 to 7.5 GHz (N from 20 to 30) at every corner, a 1.5:1 range before process, supply and temperature spread. Here the block reaches 4.76 to 7.93 GHz over the corners, though not below 5.0154 GHz at ff_cold (row range_low, bench osc). The FLL makes the ring's gain spread harmless, since the block's gain is set by the converter. The reference itself names inverter-ring oscillators as the case where the technique helps most (Sections I and V). |
+| Frequency detector | dual-slope detector of two LC tanks resonant near 9 and 12 GHz, linear only near its centre (Section III-A, equations 8 to 11) | switched-capacitor converter, 4 slices clocked at VCO/8 on the phases of CK8 and CK4; each packet carries k·Cf·Vpk less the transconductor's charge since the previous packet | Its gain is set by a capacitor Cf and a reference voltage Vpk, not by inductors and tank currents, and is linear over the whole range. With Io taken from Vpk, VREF cancels in f(VMID), and after trim the gain is 2·fref·gm/Io, free of the ring. The divider chain that feeds the counter also clocks it, and four slices give one correction every two oscillator periods, fast enough for an FLL of 60 to 140 MHz. |
+| Converter trim | none; the converter's centre sets the block's centre (Section II-A) | 4-bit trim of Cf, and of Cint alike, 16 geometric codes over 2.0:1, found by counting CK8 against 32·M | With ideal R and C spread ±15 %, f(VMID) goes as 1/(R·C) and spreads 1.83:1 untrimmed. The trim puts f(VMID) at N·fref, so VCTRL's window of ±0.1 V (±4.8 % of the carrier) has to cover only the residual, the count and drift. Cint follows Cf, so the FLL bandwidth spreads only with the ring's fine gain and VREF. |
+| Bands and their search | one continuous range | 8 bands, chosen by the logic from a window comparator on VTUNE, frozen while locked | The ring's fine range alone cannot cover the output range at every corner. Bands of parallel PMOS with a comparator-driven band selection are the form of the reference on a continuous fine-tuning PLL with an additional negative feedback loop (Sections 2.1 and IV). Inner windows of adjacent bands overlap so that the search cannot toggle, and the band is frozen in lock because a step costs about an oscillator period of phase. |
+| Joining the two loops | voltage adder, or current addition through a transconductance amplifier into the FLL's filter (Section IV) | the pump charges the PLL filter; a transconductor turns VCTRL into current, plus an offset of M unit currents Io, drawn from SUM, the virtual ground of the FLL's OTA-C integrator | An adder's noise adds to the detector's and has a strong effect on the loop's noise (Section III-B), and current addition needs no adder. The offset scaled with M keeps Kosc flat over N and takes the transconductor's offset into the trim. |
+| Loop separation | bandwidths two decades apart, 50 kHz and 8 MHz (Section IV, Fig. 10) | FLL bandwidth at least 20 times the PLL's, budgeted at 60 MHz or more against the PLL's 3.0 MHz ceiling (2.5 MHz ±20 %) | The FLL is a sampled loop with about one packet of delay, so its gain per sample must stay at or below 0.35, which caps it near 140 MHz at 5 GHz. Two decades above 2.5 MHz would be 250 MHz. |
+| Process and verification | 0.25 µm BiCMOS, Verilog-A models with transistor-level noise (Section V) | ASAP7 at 0.7 V on predictive models, every analog block on transistors in ngspice, the loop model fed from them | The specification sets the process and requires the blocks on transistors. Because the converter samples, the specification adds two rows: FLL overshoot (a sampled loop must not ring) and the output period's deterministic spread (the packets and dividers must not modulate the period). |
+
+## What is not met
+
+Every row below stands in `signoff/pending`, with its cause. Figures are from the CI run of commit
+7807793 unless noted.
+
+- `range_low`: 5.0154 GHz at ff_cold, where the trim sits at code 15, the end of its range
+  (bench osc).
+- `fll_overshoot`: 21.57 % at ff_cold, 21.09 at ff_hot and 17.40 at tt (bench osc).
+- `static_phase_error`: 67.97 ps at ss_cold, 25.58 to 42.26 at tt, ss_hot and ff_hot, not measured
+  at ff_cold, with `pump_updn_mismatch` 57.56 to 89.71 % as its cause (bench pump).
+- `bw_n20`, `bw_n30`: 1.6875 and 1.6895 MHz at ss_hot, under 2 MHz at four corners, since Kosc
+  (`fll_kosc`, 2.54 to 2.95 GHz/V at four corners) sits below its 3.75 GHz/V budget (bench model,
+  bench loop).
+- `jitter`: 48.59 ps at ss_hot and 27.96 to 40.37 ps elsewhere, an estimate, dominated by VREF
+  and the offset source (bench model).
+- `settle_n24`: 872.3 ps at tt and 918.5 at ss_cold, not measured at ss_hot, ff_hot and ff_cold
+  (bench settle).
+- `count_n24`, `correction_n24`, `deterministic_jitter`, `model_phase_step`, `fll_reset_window`:
+  met where measured, not measured at ff_cold (bench loop).
+- `model_fll_step`: 28.63 % at ss_hot and over 20 % at every corner (bench loop).
+- `osc_trim_residual` 6.534 % and `osc_vctrl_margin` −4.94 mV at ff_cold, `osc_drift_room`
+  −0.25 % at ss_cold, `osc_p2_recovery` 0 at ss_hot and ff_hot, `osc_case2_settled` 31.182 % at
+  ss_cold (bench osc).
+- `flow_setup`, `flow_hold`, `flow_drc`: see Logic implementation.
+- `power_at_7g5`: the power row reads a deck at 7.184 GHz, not 7.5 GHz.
+
+The pending list also names `window_glitch` (the converter's window clocks are not Gray-ordered),
+`clock_drivers`, the budgets `budget_gm`, `budget_bias`, `budget_integ`, `budget_pfd`,
+`budget_wcomp_delay` and `budget_trim_time`, the release-only planted faults (`release_faults`),
+the block decks refused at doubled wire load (`wire_load_block_decks`) and the run's cost
+(`cost_budget`: the whole sign-off run took 81 minutes in this run, against 60).
