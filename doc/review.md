@@ -12,7 +12,7 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | R3 | jitter budget by source | bench model row `jitter` (benches/noise.py: `.noise` at the cycle's bias points, the ring's impulse sensitivity from 25 kicks in one transient), each source's share printed | open (CI run of commit 5b00706): 27.9–48.6 ps estimate against 5; VREF 19–41 ps and the offset source 19–28 ps against budgets of 0.5 and 2.0 (`pll:spec:jitter`). The shares are computed at N = 24, the searched code, not at N = 20 as the review asks (noise decks run by hand at N = 20 gave the same ranking: VREF 15–31 ps, offset 12–19 ps, first-order check) |
 | R4 | trim residual, VCTRL at the window edge | bench osc project rows `osc_trim_residual`, `osc_vctrl_margin` at N = 20, 24, 30; bench pump over VCTRL's window | CI run of commit 5b00706: met at tt, ss_cold, ff_hot (1.82–2.27 %, margin 45–68 mV); 3.38 % at ss_hot; ff_cold sits at code 15, the end of the trim range (6.52 %, margin −4.78 mV): pending rows |
 | R5 | band steps and overlapping inner windows | bench osc project rows `osc_inner_overlap`, `osc_drift_room`; cocotb case band_toggle_r5 (bench logic) | CI run of commit 5b00706: inner overlap met at every corner; drift room −0.30 % at ss_cold (open, `pll:spec:osc_drift_room`); cocotb: one band change after reaching band b+1, then none (met) |
-| R6 | sign across SUM | bench loop: FLL released from reset settles inside VL..VH; +10 mV of VCTRL raises f by Kosc·10 mV (project rows `fll_kosc`, `fll_reset_window`); pytest rejects a swapped sign | measured at every corner in the loop bench (run of record below): VTUNE settles inside VL..VH at four corners and 4.3 mV above VH at ss_hot; the +10 mV step reads −35.5 to +0.4 GHz/V because VREF, sagging 24 to 61 mV under the converter, still recovers in the window: `pll:spec:fll_kosc`, `pll:spec:fll_reset_window` |
+| R6 | sign across SUM | bench loop: FLL released from reset settles inside VL..VH; Kosc from two FLL runs at VMID ∓ 25 mV, read after VREF settles (project rows `fll_kosc`, `fll_reset_window`); pytest rejects a swapped sign | CI run of commit 7807793: VTUNE settles inside VL..VH by 27.24 (ss_hot) to 87.30 mV (tt) at four corners; Kosc reads 2.54 to 2.95 GHz/V there, positive, below the 3.0 of `pll:spec:fll_kosc`; bench loop stops later at ff_cold, so that corner's figures (3.19 GHz/V, 87.37 mV, printed) are not taken |
 | R7 | gain ratio at the supply limits | goal `osc_gain_ratio` on rows `osc_gain_max`/`osc_gain_min` | met (CI run of commit 5b00706): 3.3781 GHz/V (ff_cold) over 2.6840 (ss_hot) = 1.259 against 1.3 |
 | R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | over budget: see Cost of the benches (`cost_budget` in the pending list) |
 | P1 | converter sawtooth on VTUNE | bench loop row `deterministic_jitter` | measured on transistors (L1 below); open: `pll:spec:deterministic_jitter` |
