@@ -3,7 +3,7 @@ LEAVES := pfd cp lf bias gm f2v integ ring wcomp div2 cnt buf
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists signoff test wireload clean
+.PHONY: all netlists signoff test wireload flow clean
 all: netlists signoff
 
 netlists: $(NETLISTS)
@@ -30,6 +30,12 @@ RECORD_NAME ?= the sign-off run in $(RECORD)
 RUN_NAME ?= the wire-load runs in build/wireload
 wireload: netlists
 	python3 scripts/wireload.py all --jobs 10 --record $(RECORD) --record-name "$(RECORD_NAME)" --run-name "$(RUN_NAME)"
+
+# The control logic through the stock ASAP7 OpenROAD flow and its KLayout DRC, in build/flow
+# (benches/flow.py; bench flow of signoff/pll.toml). The layout picture is drawn from that run with
+# $(PYTHON_EXE) scripts/layout_png.py build/flow "RUN".
+flow:
+	python3 benches/flow.py
 
 test: netlists
 	python3 -m pytest -q tests
