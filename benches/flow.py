@@ -10,6 +10,7 @@ Each figure is read from the flow's own reports, worst over its two library corn
   drc_route_errors                reports/.../5_route_drc.rpt, the detailed router's violations; the
                                   count must equal the last `Number of violations` of 5_2_route.log
   drc_klayout_errors              reports/.../6_drc.lyrdb, the items of the KLayout deck's report
+  drc_klayout_errors_in_cells     those of them inside the kit's standard or via cells
   drc_errors                      the sum of the two
   cells, core_area_um2            6_report.json, finish__design__instance__count and
                                   finish__design__core__area
@@ -114,8 +115,9 @@ def route_violations(rpt, log):
     return entries
 
 
-def klayout_violations(text):
-    """Items of a KLayout report database (6_drc.lyrdb)."""
+def klayout_violations(text, top="pll_ctrl"):
+    """Items of a KLayout report database (6_drc.lyrdb): all, and those inside a placed cell (a
+    standard cell or a via cell, counted once a master) rather than in the top cell's own shapes."""
     try:
         root = ET.fromstring(text)
     except ET.ParseError as e:
@@ -125,7 +127,13 @@ def klayout_violations(text):
     items = root.find("items")
     if items is None:
         raise ReportError("6_drc.lyrdb has no items section")
-    return len(items.findall("item"))
+    cells = []
+    for item in items.findall("item"):
+        cell = item.findtext("cell")
+        if not cell:
+            raise ReportError("6_drc.lyrdb: an item names no cell")
+        cells.append(cell.split(":")[0])
+    return len(cells), sum(cell != top for cell in cells)
 
 
 def check_worst(final, corners):
@@ -188,7 +196,7 @@ def run():
     corners = corner_slacks(read_text(os.path.join(work, "corners.log")), ("slow", "fast"))
     route = route_violations(read_text(os.path.join(reports, "5_route_drc.rpt")),
                              read_text(os.path.join(logs, "5_2_route.log")))
-    klayout = klayout_violations(read_text(os.path.join(reports, "6_drc.lyrdb")))
+    klayout, in_cells = klayout_violations(read_text(os.path.join(reports, "6_drc.lyrdb")))
     check_worst(final, corners)
 
     for name, (setup, hold) in corners.items():
@@ -198,6 +206,7 @@ def run():
     print(f"hold_slack_ps = {final['hold_slack_ps']:.2f}")
     print(f"drc_route_errors = {route}")
     print(f"drc_klayout_errors = {klayout}")
+    print(f"drc_klayout_errors_in_cells = {in_cells}")
     print(f"drc_errors = {route + klayout}")
     print(f"cells = {final['cells']:.0f}")
     print(f"core_area_um2 = {final['core_area_um2']:.2f}")

@@ -1,5 +1,6 @@
 # Control logic through the stock ASAP7 flow: make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk
-# WORK_HOME=build/flow (benches/flow.py). The flow's own `make lvs` fails as installed and is not run.
+# WORK_HOME=build/flow (benches/flow.py). The flow's own `make lvs` fails as installed and is not
+# run: the platform names no CDL_FILE and no KLAYOUT_LVS_FILE, so its netlist step stops in cdl.tcl.
 PLL_FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 
 export PLATFORM    = asap7

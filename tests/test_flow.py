@@ -114,19 +114,23 @@ LYRDB = """<?xml version="1.0" encoding="utf-8"?>
  <items>{}</items>
 </report-database>
 """
-ITEM = "<item><category>'M1.S.1'</category><values><value>edge: (0,0;1,0)</value></values></item>"
+ITEM = ("<item><category>'M4.S.5'</category><cell>{}</cell>"
+        "<values><value>edge: (0,0;1,0)</value></values></item>")
 
 
 def test_klayout_violations_known_answer():
-    assert flow.klayout_violations(LYRDB.format(ITEM * 3)) == 3
-    assert flow.klayout_violations(LYRDB.format("")) == 0
+    text = LYRDB.format(ITEM.format("pll_ctrl") * 3 + ITEM.format("TIEHIx1_ASAP7_75t_R:r0"))
+    assert flow.klayout_violations(text) == (4, 1)
+    assert flow.klayout_violations(LYRDB.format("")) == (0, 0)
 
 
 def test_klayout_violations_garbled_fails():
     with pytest.raises(flow.ReportError):
-        flow.klayout_violations(LYRDB.format(ITEM)[:120])
+        flow.klayout_violations(LYRDB.format(ITEM.format("pll_ctrl"))[:120])
     with pytest.raises(flow.ReportError, match="items"):
         flow.klayout_violations("<report-database><categories/></report-database>")
+    with pytest.raises(flow.ReportError, match="cell"):
+        flow.klayout_violations(LYRDB.format(ITEM.format("")))
 
 
 def test_missing_report_fails(tmp_path):
