@@ -71,7 +71,7 @@ def main():
     frame = db.DBox(box.left, box.bottom, box.right, box.top + margin)
     height = int(WIDTH * frame.height() / frame.width())
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
-    view.save_image_with_options(a.out, WIDTH, height, 0, 1, 0.6, frame, False)
+    view.save_image_with_options(a.out, WIDTH, height, 0, 1, 0, frame, False)
     print(f"layout_png: wrote {a.out} ({os.path.getsize(a.out)} bytes)")
 
 

@@ -398,3 +398,19 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   The pump also has no DC solution and its replica loop settles over about 1 µs from zero. Fix
   owed: fewer, larger devices where the leaves' static logic and stacks allow, and a start of the
   all-transistor decks from the operating point of each block.
+
+## The logic's flow
+
+- **Open: the flow's KLayout deck finds 79 items in the routed logic, where the detailed router
+  finds none** (flow bench run of commit f53e804). 34 lie inside the kit's own cells, each counted
+  once a master: TIEHIx1 and TIELOx1 (LIG to LISD corner spacing, V0 spacing), DFFASRHQNx1 (LIG to
+  SDT spacing, V0 and V1 spacing), AO211x2 (GATE to ACTIVE spacing) and three via cells of the power
+  grid (via width against M3, M5 and M6). The other 45 lie in the routing: corner spacing of M1 and
+  V1 beside pin access (M1.S.2, M1.S.6, V1.S.4) and short parallel runs on adjacent M4 tracks
+  (M4.S.5), rules that the technology LEF read by the router does not carry. A sparser floorplan
+  (utilisation 30 % against 40, placement density 0.50 against 0.60) with AO211x2 kept out gave 103
+  items, 70 of them in the routing, so the floorplan was kept. DFFASRHQNx1 is the kit's only
+  flip-flop with an asynchronous reset, and the tie cells carry the netlist's constants, so the deck
+  can't reach zero on this kit until the cells or the router's rules are mended.
+- **The KLayout deck asks for eight threads** (`threads(8)`). Fix: the bench runs a run-time copy
+  of the deck with one thread, its rules unchanged.
