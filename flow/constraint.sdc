@@ -28,7 +28,7 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # The window comparator, the PFD's UP and DN and rst_n change at any time and each reaches only a
 # two-flop synchroniser (rst_n its reset pins), so their hold is cut and the wire to the first
-# stage is kept short.
+# stage is kept short. The zero input delay only starts them on a clock; the bound replaces its check.
 set_input_delay 0.0 -clock clk_ref [get_ports {whi wlo wout up dn rst_n}]
 set_max_delay 500 -ignore_clock_latency -from [get_ports {whi wlo wout up dn rst_n}]
 set_false_path -hold -from [get_ports {whi wlo wout up dn rst_n}]
