@@ -105,8 +105,9 @@ listed in `signoff/pending`, which CI prints, with its figure and reason.
 
 The project needs these tools on the machine: **signoff** (the sign-off: its last line is the
 verdict, and only `SIGNOFF PASS` is signed off), ngspice 45 with OSDI, xschem, Verilator (with
-cocotb from `requirements.txt`), Python 3 with the packages of `requirements.txt`, and the ASAP7 kit
-under `$PDK_ROOT`. `.ci/run` installs the Python packages and runs both commands.
+cocotb from `requirements.txt`), Python 3 with the packages of `requirements.txt`, the ASAP7 kit
+under `$PDK_ROOT`, and for the logic's layout the OpenROAD flow scripts under `$FLOW_HOME` (with
+OpenROAD, Yosys and KLayout; the picture needs KLayout's Python module, `$PYTHON_EXE`). `.ci/run` installs the Python packages and runs both commands.
 
 ## Layout of the project
 
