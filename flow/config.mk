@@ -21,6 +21,12 @@ export PLACE_DENSITY    = 0.60
 
 export HOLD_SLACK_MARGIN = 20
 
+export PDN_TCL = $(PLL_FLOW_DIR)pdn.tcl
+
+# a free site beside each cell
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # port delays count from the built tree: the SDC is read again after clock tree synthesis, and
 # the flow's own repair there is replaced by flow/post_cts.tcl (SDC_FILE is unset by then)
 export PLL_SDC                = $(SDC_FILE)
