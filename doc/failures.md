@@ -414,3 +414,19 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   can't reach zero on this kit until the cells or the router's rules are mended.
 - **The KLayout deck asks for eight threads** (`threads(8)`). Fix: the bench runs a run-time copy
   of the deck with one thread, its rules unchanged.
+- **Open: the deck still finds 76 items** (flow bench run of commit 594da1c, setup slack 160.61 ps,
+  hold slack 18.45 ps). The power grid's default via arrays put V2 and V4 cuts in the middle of
+  their M3 and M5 pads, which the deck takes for a fault (V2.M3.AUX.2, V4.M5.AUX.2). Fix: the
+  project's grid gives the M2 to M5 connection a cut pitch of 186 nm and draws M5 stripes 216 nm
+  wide, the width of the kit's wide M4 to M5 power via, so each stack holds two V2 cuts at the ends
+  of their M3, one V3 cut and one V4 cut as wide as the stripe. V5.M6.AUX.2 remains on every V5,
+  the kit's own VIA56 on a plain M6 wire included, because the deck compares each V5 with the
+  vertical edges of M6, which runs horizontally. The 44 items in the routing lie at the router's V1
+  vias on the outputs of AND3x1 and OR3x1 (M1.S.2, which the deck files under a blank category
+  name), beside OAI21x1 and AOI21x1 (M1.S.6), between close V1 pairs (V1.S.4) and at short M4 ends
+  on adjacent tracks (M4.S.5). Keeping those four cells and AO211x2 out, with signals below M6,
+  cleared every M1 item but brought 22 GATE.S.1 at filler abutments and 28 M4.S.5 (89 in all). A
+  run-time technology LEF with the deck's 20 nm M1 corner spacing left the router unable to clear
+  27 violations, and that run was stopped. Standing alone, the deck fails TIEHIx1, TIELOx1,
+  DFFASRHQNx1, AO211x2 and every positive-edge flip-flop of the kit (DFFHQNx1 to x3, DFFHQx4);
+  only the negative-edge DFFLQN cells pass.
