@@ -36,8 +36,10 @@ the CI run of commit 7807793 (a clean clone, `bash .ci/run`, empty HOME, 2026-12
 pytest passed). Its figures equal those of the CI run of commit 7372b07 row for row. A figure comes
 from the schematic (the netlists of the xschem leaves, simulated in ngspice with the
 estimated wire loads), from the model (the sampled loop model, whose parameters are measured on
-the schematic at the same corner), or from the RTL. No figure comes from an extracted layout: no
+the schematic at the same corner), or from the RTL. No analog figure comes from an extracted layout: no
 analog cell is drawn, and the wire-load report doubles every local net's wire load in its place.
+The logic's slack is the one figure taken on a layout, the routed logic with its extracted
+parasitics.
 
 ## Operation
 
@@ -314,25 +316,50 @@ frequency is the model's, not a transistor run's.
 The output phase noise by source (bench model, tt, N = 24), an estimate as described under Jitter
 and phase noise.
 
-![Layout of the control logic](plots/logic_layout.png)
-
-The routed layout of the control logic from the OpenROAD flow, drawn by `scripts/layout_png.py`.
+The layout of the control logic is under Logic implementation.
 
 ## Logic implementation
 
 The control logic (`rtl/`, top `pll_ctrl`) goes through the stock ASAP7 OpenROAD flow by one
-script (`make flow`, bench `flow`, `benches/flow.py`, configuration in `flow/`). The clocks are REF
-at 250 MHz and CK8 at up to 937.5 MHz (the oscillator's 7.5 GHz over 8). Timing is checked at the
-flow's slow and fast library corners with a 5 % derate, and the routed design is checked by the
-flow's own design-rule deck.
+script (`make flow`, bench `flow`, `benches/flow.py`, configuration in `flow/`). Synthesis reads the
+SystemVerilog through slang at the slow library corner. The flow then places, builds the clock
+trees, repairs and routes against both library corners (slow and fast) with a 5 % derate (0.95
+early, 1.05 late), and the routed layout goes through the flow's own KLayout deck. The logic holds
+2064 cells on a core of 520.51 µm² (a die of 25.0 × 25.0 µm), and the run takes about 625 s of one
+core. The flow's `make lvs` fails as installed, because the asap7 platform names no CDL netlist and
+no LVS deck, so no LVS is run on the logic.
 
-The figures below are from the flow bench of the run named here: to be filled from the flow bench.
+There are two clocks. REF (`clk_ref`, 250 MHz, 4000 ps) runs all the logic but the CK8 counter.
+CK8 (`ck8`, up to 937.5 MHz, 1066.7 ps) clocks only that counter, its Gray copy and its own reset
+synchroniser. The Gray code reaches the reference domain only at the first of two synchroniser
+stages. That path is held to one CK8 period, skew included, so that a sample never holds more than
+one bit in flight, and its hold check is cut. WHI, WLO, WOUT, UP, DN and `rst_n` change at any time
+and reach only two-flop synchronisers (`rst_n` their reset pins), so each is held to 500 ps up to
+the first stage, with hold cut. The APB inputs and every output are timed against REF with 40 % of
+the period outside the block, counted from the built tree's mean arrival. Flip-flops on REF's
+falling edge are timed as half-cycle paths.
 
-| Row | Limit | Figure | Unit | From |
-|---|---|---|---|---|
-| flow_setup: worst setup slack after the flow | at least 0 | to be filled from the flow bench | ps | routed layout of the logic |
-| flow_hold: worst hold slack after the flow | at least 0 | to be filled from the flow bench | ps | routed layout of the logic |
-| flow_drc: design-rule violations in the routed logic | at most 0 | to be filled from the flow bench | errors | routed layout of the logic |
+The figures are from the flow bench run of commit 594da1c (`signoff sim signoff/pll.toml flow`).
+
+| Row | Limit | Slow corner | Fast corner | Worst | Unit | Status | From |
+|---|---|---|---|---|---|---|---|
+| flow_setup: worst setup slack after the flow | at least 0 | 160.61 | 294.71 | 160.61 | ps | met | routed logic, extracted parasitics |
+| flow_hold: worst hold slack after the flow | at least 0 | 42.54 | 18.45 | 18.45 | ps | met | routed logic, extracted parasitics |
+| flow_drc: design-rule violations in the routed logic | at most 0 | | | 76 | errors | missed | detailed router 0, KLayout deck 76 |
+
+Of the deck's 76 items, 29 lie inside the kit's own cells, which fail the deck standing alone:
+the tie cells TIEHIx1 and TIELOx1, the flip-flop DFFASRHQNx1 and AO211x2. DFFASRHQNx1 is the kit's
+only flip-flop with an asynchronous reset, and every positive-edge flip-flop of the kit fails the
+deck too. Three are V5.M6.AUX.2, which the deck raises on every V5 cut, the kit's own via included.
+The other 44 lie in the routing, at M1 and V1 spacing beside pin vias and at short M4 ends on
+adjacent tracks, rules that the technology LEF read by the router does not carry. The detailed
+router itself reports no violation. The design failures (the logic's flow) record the three
+attempts and their counts, and the row stands in `signoff/pending`.
+
+![Layout of the control logic](plots/logic_layout.png)
+
+The routed layout of the control logic from the same run, drawn by `scripts/layout_png.py` from the
+flow's final GDS (metal and via layers).
 
 ## Changes from the LC form of the technique
 
@@ -376,11 +403,13 @@ Every row below stands in `signoff/pending`, with its cause. Figures are from th
 - `osc_trim_residual` 6.534 % and `osc_vctrl_margin` −4.94 mV at ff_cold, `osc_drift_room`
   −0.25 % at ss_cold, `osc_p2_recovery` 0 at ss_hot and ff_hot, `osc_case2_settled` 31.182 % at
   ss_cold (bench osc).
-- `flow_setup`, `flow_hold`, `flow_drc`: see Logic implementation.
+- `flow_drc`: 76 items of the flow's KLayout deck, none from the detailed router (bench flow, flow
+  bench run of commit 594da1c; Logic implementation).
 - `power_at_7g5`: the power row reads a deck at 7.184 GHz, not 7.5 GHz.
 
 The pending list also names `window_glitch` (the converter's window clocks are not Gray-ordered),
 `clock_drivers`, the budgets `budget_gm`, `budget_bias`, `budget_integ`, `budget_pfd`,
 `budget_wcomp_delay` and `budget_trim_time`, the release-only planted faults (`release_faults`),
 the block decks refused at doubled wire load (`wire_load_block_decks`) and the run's cost
-(`cost_budget`: the whole sign-off run took 81 minutes in this run, against 60).
+(`cost_budget`: the whole sign-off run took 81 minutes in this run, against 60, and bench flow
+adds about 10 minutes of one core).

@@ -410,8 +410,8 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   (M4.S.5), rules that the technology LEF read by the router does not carry. A sparser floorplan
   (utilisation 30 % against 40, placement density 0.50 against 0.60) with AO211x2 kept out gave 103
   items, 70 of them in the routing, so the floorplan was kept. DFFASRHQNx1 is the kit's only
-  flip-flop with an asynchronous reset, and the tie cells carry the netlist's constants, so the deck
-  can't reach zero on this kit until the cells or the router's rules are mended.
+  flip-flop with an asynchronous reset, and the tie cells carry the netlist's constants, so those
+  items stay while the logic uses either.
 - **The KLayout deck asks for eight threads** (`threads(8)`). Fix: the bench runs a run-time copy
   of the deck with one thread, its rules unchanged.
 - **Open: the deck still finds 76 items** (flow bench run of commit 594da1c, setup slack 160.61 ps,
