@@ -26,12 +26,14 @@ failed.
 
 ## Results
 
-From the CI run of commit 7807793 on a clean clone (`bash .ci/run`, empty HOME, 2026-12-21 19:30 to
-20:52, 82 minutes alone on 8 cores, exit 0, SIGNOFF OPEN: lock, goals and faults passed, spec 17 of
-40 items; 234 pytest passed; table copied from that run's `build/signoff/pll/spec/table.md`). Its
-figures equal those of the CI run of commit 7372b07 row for row. A row missing a figure at one
-corner shows no figure here; the datasheet gives the figures of every corner that ran. The plots in
-`doc/plots/` are drawn from this run by `scripts/plots.py`.
+From the CI run of commit 5ced290 on a clean clone (`bash .ci/run`, empty HOME, 2026-12-21 23:38 to
+2026-12-22 00:38, 61 minutes alone on 8 cores, exit 0, SIGNOFF OPEN: lock, goals and faults passed,
+spec 19 of 40 items; 248 pytest passed; table copied from that run's
+`build/signoff/pll/spec/table.md`). Its figures equal those of the CI run of commit 7807793 row for
+row, with the logic's flow rows added. A row missing a figure at one corner shows no figure here;
+the datasheet gives the figures of every corner that ran. The plots in `doc/plots/` are drawn from
+the CI run of commit 7807793 by `scripts/plots.py`, the layout from the flow bench run of commit
+594da1c by `scripts/layout_png.py`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -62,9 +64,9 @@ corner shows no figure here; the datasheet gives the figures of every corner tha
 | Model against transistors: phase error over the first ten reference cycles after a 20 ps step, largest difference as a share of the step | at most 20 |  | % |  |  |  | not measured |
 | Supply power, all transistors, locked at 7.5 GHz (N = 30) | at most 12 | 1.6689 | mW | tt | 1.6689 | 1.6689 | met on the schematic |
 | cocotb tests of the control logic that fail | at most 0 | 0 | tests | tt | 0 | 0 | met |
-| Worst setup slack after the ASAP7 OpenROAD flow | at least 0 |  | ps |  |  |  | not measured |
-| Worst hold slack after the ASAP7 OpenROAD flow | at least 0 |  | ps |  |  |  | not measured |
-| Design-rule violations in the routed logic | at most 0 |  | errors |  |  |  | not measured |
+| Worst setup slack after the ASAP7 OpenROAD flow | at least 0 | 160.61 | ps | tt | 160.61 | 160.61 | met |
+| Worst hold slack after the ASAP7 OpenROAD flow | at least 0 | 18.45 | ps | tt | 18.45 | 18.45 | met |
+| Design-rule violations in the routed logic | at most 0 | 76 | errors | tt | 76 | 76 | missed |
 | Project row (design review R6, L5): FLL released from reset at the searched trim code, two runs at VCTRL = VMID -+ 25 mV read after VREF settles: Kosc = the frequency step over 50 mV; budget 3.75 GHz/V (a swapped sign reads negative) | at least 3, at most 4.5 |  | GHz/V |  |  |  | not measured |
 | Project row (design review R6): released from reset at the searched trim code, VTUNE settles inside VL..VH in both Kosc runs; distance to the nearer edge, the lesser of the two | at least 0 |  | mV |  |  |  | not measured |
 | Project row (design review R4): \|f(VMID) - N*fref\| after the simulated trim search, largest of N = 20, 24, 30 (one code, searched at N = 24); budget 2.35 % (architecture, The oscillator block) | at most 2.35 | 6.534 | % | ff_cold | 1.82 | 6.534 | missed on the schematic |

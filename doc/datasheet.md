@@ -339,7 +339,8 @@ the first stage, with hold cut. The APB inputs and every output are timed agains
 the period outside the block, counted from the built tree's mean arrival. Flip-flops on REF's
 falling edge are timed as half-cycle paths.
 
-The figures are from the flow bench run of commit 594da1c (`signoff sim signoff/pll.toml flow`).
+The figures are from the flow bench run of commit 594da1c (`signoff sim signoff/pll.toml flow`),
+and the CI run of commit 5ced290 gave the same.
 
 | Row | Limit | Slow corner | Fast corner | Worst | Unit | Status | From |
 |---|---|---|---|---|---|---|---|

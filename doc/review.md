@@ -89,6 +89,15 @@ ngspice's `rusage` or the run's user time):
 
 ## Cost of the benches (R8, L3)
 
+### CI run of commit 5ced290
+
+Clean clone, `bash .ci/run`, empty HOME, 2026-12-21 23:38 to 2026-12-22 00:38: 61 minutes of wall
+time (the spec check 3592 s), alone on the machine, exit 0, SIGNOFF OPEN with 19 of 40 spec items
+passed, 248 pytest passed. Its values.csv equals that of the run of commit 7807793 row for row, with
+the three rows of bench flow added. Bench flow ran once: the logic's 2064 cells through the
+OpenROAD flow and its KLayout deck on one core, 575 s of CPU and 671 s of wall time (the flow
+bench run of commit 594da1c, alone: 625 s of CPU, about 235 s of it the deck).
+
 ### CI run of commit 7807793
 
 Clean clone, `bash .ci/run`, empty HOME, 2026-12-21 19:30 to 20:52: 82 minutes of wall time (the
