@@ -12,7 +12,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-set analog_in [get_ports {whi wlo wout up dn}]
+set async_in [get_ports {whi wlo wout up dn rst_n}]
 set apb_in [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 
 set_driving_cell -lib_cell BUFx4_ASAP7_75t_R -pin Y [all_inputs]
@@ -29,9 +29,9 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 # The window comparator, the PFD's UP and DN and rst_n change at any time and each reaches only a
 # two-flop synchroniser (rst_n its reset pins), so their hold is cut and the wire to the first
 # stage is kept short. The zero input delay only starts them on a clock; the bound replaces its check.
-set_input_delay 0.0 -clock clk_ref [get_ports {whi wlo wout up dn rst_n}]
-set_max_delay 500 -ignore_clock_latency -from [get_ports {whi wlo wout up dn rst_n}]
-set_false_path -hold -from [get_ports {whi wlo wout up dn rst_n}]
+set_input_delay 0.0 -clock clk_ref $async_in
+set_max_delay 500 -ignore_clock_latency -from $async_in
+set_false_path -hold -from $async_in
 
 # The CK8 domain's Gray register reaches the reference domain only at the first synchroniser stage.
 # Its delay, skew included, is held to one CK8 period so that a sample never holds more than one
