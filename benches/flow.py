@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Bench `flow`: the control logic (rtl/*.sv, top pll_ctrl) through the stock ASAP7 OpenROAD flow
-(flow/config.mk), synthesis to the final report, then the flow's own KLayout DRC (`make drc`).
-
-Each figure is read from the flow's own reports, worst over its two library corners (slow, fast):
-  setup_slack_ps, hold_slack_ps   logs/.../6_report.json, finish__timing__setup__ws and
-                                  finish__timing__hold__ws (the final report, on the extracted layout)
-  setup_slack_ps_CORNER, ...      flow/corners.tcl on 6_final.odb, 6_final.sdc and 6_final.spef
-                                  (lines `corner NAME setup_slack X hold_slack Y`)
-  drc_route_errors                reports/.../5_route_drc.rpt, the detailed router's violations; the
-                                  count must equal the last `Number of violations` of 5_2_route.log
-  drc_klayout_errors              reports/.../6_drc.lyrdb, the items of the KLayout deck's report
-  drc_klayout_errors_in_cells     those of them inside the kit's standard or via cells
-  drc_errors                      the sum of the two
-  cells, core_area_um2            6_report.json, finish__design__instance__count and
-                                  finish__design__core__area
-A failed make step, a missing report or section, or an unparsed line stops the bench (exit 1).
-It works in $SIGNOFF_DIR/flow_build under signoff, else build/flow, on one thread.
-"""
+"""Bench `flow`: the control logic through the stock ASAP7 OpenROAD flow and its KLayout DRC."""
 import json
 import os
 import re
@@ -192,6 +175,7 @@ def run():
 
     logs = os.path.join(work, "logs", NICK)
     reports = os.path.join(work, "reports", NICK)
+    # worst over both library corners, on the extracted layout
     final = final_metrics(read_text(os.path.join(logs, "6_report.json")))
     corners = corner_slacks(read_text(os.path.join(work, "corners.log")), ("slow", "fast"))
     route = route_violations(read_text(os.path.join(reports, "5_route_drc.rpt")),
