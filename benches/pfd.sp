@@ -1,55 +1,73 @@
-pfd: reset pulse, dead zone and polarity over a train of phase offsets; complements' timing
-* One detector. REF: 250 MHz, rising edges at 1 ns + k.4 ns. FB: the same, its k-th rising edge offset by
-* d(k) (positive: FB lags, so UP must be the wider): cycles 1..10 carry d = 0, 0, +5, -5, +10, -10, +20,
-* -20, +50, -50 ps. Edges 15 ps. Each output is loaded by 0.5 fF, about the pump's slvt steering-switch
-* gates and their wire. The run starts from the operating point with REF and FB low.
-* Figures: the reset pulse (UP and DN both high) and the complements' skew in cycle 2; for each offset
-* the widths of UP and DN and their difference over the offset (1 where there is no dead zone; the sign
-* gives the polarity). Step: trap, at most tmax = 1 ps. Half-step check at tt: 0.5 ps gave the reset pulse
-* 31.64 against 31.69 ps, the skews within 0.01 ps and every gain within 0.001 (CPU 55 against 23 s); an
-* earlier cut of the cell at 2 ps moved the reset 0.16 ps and a gain 0.7 %, so 1 ps stays.
+pfd: reset pulse, dead zone through the pump's charge, complements' skew, edges and cost
+* REF at 250 MHz rises at 2 ns + k.4 ns; FB's k-th rising edge comes d(k) later (positive d: FB lags,
+* so UP is the wider and the charge goes into VCTRL). Cycles 0 and 1 carry d = 0, then cycles 2..14
+* carry d = -50, -20, -10, -6, -3, -1, 0, +1, +3, +6, +10, +20, +50 ps. Input edges 15 ps.
+* The detector drives the cp leaf at M = 12 (its IBIAS an ideal current as the bias makes it) with VCTRL
+* held at 0.35 V (scaled with the supply) through Vq; each cycle's net charge is i(Vq) over that cycle,
+* in ps of the pump current.
+* The run starts from the operating point with REF and FB high, where the detector's symmetric solution
+* is the idle state (UP and DN low); no node is seeded or shunted. With both inputs low the operating
+* point lands on the reset loop's metastable point (every node near half supply): never start there.
+* Step: trap, at most tmax = 5 ps. Half-step check, 2.5 ps against 5 ps, every corner: reset pulse
+* within 0.02 ps, skews and REF to UP within 0.02 ps, each charge within 0.54 ps (ff_cold; 0.26 ps
+* elsewhere) and each width difference within 0.04 ps, slopes within 0.01 (tt: reset 29.86 both, slopes 1.152/1.066 against
+* 1.147/1.062, charge at zero offset -3.85 against -3.84 ps; 13987 against 26000 points, CPU 14.4
+* against 22.8 s).
+* Cost: 40 transistors (18 a side, 4 in the reset); about 15 s of CPU a corner.
 .param tr=15p
+.param ib={10.25u*(vdd/0.7)/rscale}
 Vdd vdd 0 {vdd}
-Vref ref 0 pulse(0 {vdd} 1n {tr} {tr} {2n-tr} 4n)
-Vfb fb 0 pwl(0 0
-+ 1n 0 {1n+tr} {vdd} 3n {vdd} {3n+tr} 0
-+ 5n 0 {5n+tr} {vdd} 7n {vdd} {7n+tr} 0
-+ 9.005n 0 {9.005n+tr} {vdd} 11.005n {vdd} {11.005n+tr} 0
-+ 12.995n 0 {12.995n+tr} {vdd} 14.995n {vdd} {14.995n+tr} 0
-+ 17.01n 0 {17.01n+tr} {vdd} 19.01n {vdd} {19.01n+tr} 0
-+ 20.99n 0 {20.99n+tr} {vdd} 22.99n {vdd} {22.99n+tr} 0
-+ 25.02n 0 {25.02n+tr} {vdd} 27.02n {vdd} {27.02n+tr} 0
-+ 28.98n 0 {28.98n+tr} {vdd} 30.98n {vdd} {30.98n+tr} 0
-+ 33.05n 0 {33.05n+tr} {vdd} 35.05n {vdd} {35.05n+tr} 0
-+ 36.95n 0 {36.95n+tr} {vdd} 38.95n {vdd} {38.95n+tr} 0)
+Vref ref 0 pulse({vdd} 0 0 {tr} {tr} {2n-tr} 4n)
+Vfb fb 0 pwl(0 {vdd} {tr} 0
++ 2n 0 {2n+tr} {vdd} 4n {vdd} {4n+tr} 0
++ 6n 0 {6n+tr} {vdd} 8n {vdd} {8n+tr} 0
++ 9.95n 0 {9.95n+tr} {vdd} 11.95n {vdd} {11.95n+tr} 0
++ 13.98n 0 {13.98n+tr} {vdd} 15.98n {vdd} {15.98n+tr} 0
++ 17.99n 0 {17.99n+tr} {vdd} 19.99n {vdd} {19.99n+tr} 0
++ 21.994n 0 {21.994n+tr} {vdd} 23.994n {vdd} {23.994n+tr} 0
++ 25.997n 0 {25.997n+tr} {vdd} 27.997n {vdd} {27.997n+tr} 0
++ 29.999n 0 {29.999n+tr} {vdd} 31.999n {vdd} {31.999n+tr} 0
++ 34n 0 {34n+tr} {vdd} 36n {vdd} {36n+tr} 0
++ 38.001n 0 {38.001n+tr} {vdd} 40.001n {vdd} {40.001n+tr} 0
++ 42.003n 0 {42.003n+tr} {vdd} 44.003n {vdd} {44.003n+tr} 0
++ 46.006n 0 {46.006n+tr} {vdd} 48.006n {vdd} {48.006n+tr} 0
++ 50.01n 0 {50.01n+tr} {vdd} 52.01n {vdd} {52.01n+tr} 0
++ 54.02n 0 {54.02n+tr} {vdd} 56.02n {vdd} {56.02n+tr} 0
++ 58.05n 0 {58.05n+tr} {vdd} 60.05n {vdd} {60.05n+tr} 0)
 X1 ref fb up upb dn dnb vdd 0 pfd
-* Operating point: the detector is bistable with REF and FB low, and at -40 C gmin stepping drives the
-* model to NaN (ss_cold, ff_cold); Newton from the idle state (UP and DN low, latches cleared) with
-* more iterations converges at every corner. Neither line changes the circuit.
-.nodeset v(x1.u_in)={vdd} v(x1.u_a)=0 v(x1.u_l1)={vdd} v(x1.u_l2)=0 v(x1.u_n)={vdd} v(up)=0 v(upb)={vdd}
-.nodeset v(x1.d_in)={vdd} v(x1.d_a)=0 v(x1.d_l1)={vdd} v(x1.d_l2)=0 v(x1.d_n)={vdd} v(dn)=0 v(dnb)={vdd}
-.nodeset v(x1.rst)={vdd} v(x1.rd1)=0 v(x1.rstd)={vdd}
-.option itl1=1000
-Cu up 0 0.5f
-Cub upb 0 0.5f
-Cd dn 0 0.5f
-Cdb dnb 0 0.5f
+
+* pump at M = 12
+Vm3 m3 0 {vdd}
+Vm2 m2 0 {vdd}
+Vm1 m1 0 0
+Vm0 m0 0 0
+Ib vdd ibias {ib}
+Vhold vh 0 {0.35*vdd/0.7}
+Vq vctrl vh 0
+Xcp up upb dn dnb m3 m2 m1 m0 ibias vctrl vdd 0 cp
 .option method=trap
+* ngspice's default chgtol (10 fC) is above every charge in the detector, so the truncation error
+* never limits the step there: 1e-18 lets it shorten the step at the edges, under tmax.
+.option chgtol=1e-18
 .control
-set tmax = 1p
+set tmax = 5p
 op
-tran 1p 40n 0 $tmax
-meas tran vddv find v(vdd) at=0.5n
+tran 1p 62n 0 $tmax
+meas tran vddv find v(vdd) at=1n
 let h = vddv/2
-let both = (v(up) + v(dn) - abs(v(up) - v(dn)))/2
-* cycle 2 (d = 0): reset pulse, REF to UP, complements
-meas tran rst trig both val=$&h td=4.5n rise=1 targ both val=$&h td=4.5n fall=1
-meas tran tdup trig v(ref) val=$&h td=4.5n rise=1 targ v(up) val=$&h td=4.5n rise=1
-meas tran upr trig v(up) val=$&h td=4.5n rise=1 targ v(upb) val=$&h td=4.5n fall=1
-meas tran upf trig v(up) val=$&h td=4.5n fall=1 targ v(upb) val=$&h td=4.5n rise=1
-meas tran dnr trig v(dn) val=$&h td=4.5n rise=1 targ v(dnb) val=$&h td=4.5n fall=1
-meas tran dnf trig v(dn) val=$&h td=4.5n fall=1 targ v(dnb) val=$&h td=4.5n rise=1
+let lo = 0.1*vddv
+let hi = 0.9*vddv
 let s = 1e12
+let icp = 1.2*@ib[dc]
+
+* cycle 1 (d = 0): reset pulse, REF to UP, complements
+let both = (v(up) + v(dn) - abs(v(up) - v(dn)))/2
+meas tran rst trig both val=$&h td=5.5n rise=1 targ both val=$&h td=5.5n fall=1
+meas tran tdup trig v(ref) val=$&h td=5.5n rise=1 targ v(up) val=$&h td=5.5n rise=1
+meas tran upr trig v(up) val=$&h td=5.5n rise=1 targ v(upb) val=$&h td=5.5n fall=1
+meas tran upf trig v(up) val=$&h td=5.5n fall=1 targ v(upb) val=$&h td=5.5n rise=1
+meas tran dnr trig v(dn) val=$&h td=5.5n rise=1 targ v(dnb) val=$&h td=5.5n fall=1
+meas tran dnf trig v(dn) val=$&h td=5.5n fall=1 targ v(dnb) val=$&h td=5.5n rise=1
 let r1 = rst*s
 let r2 = tdup*s
 let r3 = upr*s
@@ -62,45 +80,97 @@ echo "pfd_upb_skew_rise_ps = $&r3"
 echo "pfd_upb_skew_fall_ps = $&r4"
 echo "pfd_dnb_skew_rise_ps = $&r5"
 echo "pfd_dnb_skew_fall_ps = $&r6"
-* cycles 2..10: widths and gain at each offset (td half a cycle before each REF edge)
-let dk = vector(11)
-let dk[2] = 0
-let dk[3] = 5
-let dk[4] = -5
-let dk[5] = 10
-let dk[6] = -10
-let dk[7] = 20
-let dk[8] = -20
-let dk[9] = 50
-let dk[10] = -50
-* a failed measure leaves no wu or wd, and the next line that uses it stops the run
-foreach k 2 3 4 5 6 7 8 9 10
-  let tdk = (4*$k - 3.5)*1e-9
-  meas tran wu trig v(up) val=$&h td=$&tdk rise=1 targ v(up) val=$&h td=$&tdk fall=1
-  meas tran wd trig v(dn) val=$&h td=$&tdk rise=1 targ v(dn) val=$&h td=$&tdk fall=1
-  let wup = wu*s
-  let wdn = wd*s
+
+* fastest 10-90 % edge: each side's nodes where its output is 50 ps wide (cycles 14 and 2)
+let emin = 1
+foreach n x1.u_m x1.u_mb x1.u_n up upb x1.rst
+  meas tran er trig v($n) val=$&lo td=57.5n rise=1 targ v($n) val=$&hi td=57.5n rise=1
+  meas tran ef trig v($n) val=$&hi td=57.5n fall=1 targ v($n) val=$&lo td=57.5n fall=1
+  if er < emin
+    let emin = er
+  end
+  if ef < emin
+    let emin = ef
+  end
+  unlet er ef
+end
+foreach n x1.d_m x1.d_mb x1.d_n dn dnb
+  meas tran er trig v($n) val=$&lo td=9.5n rise=1 targ v($n) val=$&hi td=9.5n rise=1
+  meas tran ef trig v($n) val=$&hi td=9.5n fall=1 targ v($n) val=$&lo td=9.5n fall=1
+  if er < emin
+    let emin = er
+  end
+  if ef < emin
+    let emin = ef
+  end
+  unlet er ef
+end
+let e1 = emin*s
+echo "pfd_edge_min_ps = $&e1"
+
+* cycles 2..14: widths and the net charge at each offset
+let dk = vector(15)
+let dk[2] = -50
+let dk[3] = -20
+let dk[4] = -10
+let dk[5] = -6
+let dk[6] = -3
+let dk[7] = -1
+let dk[8] = 0
+let dk[9] = 1
+let dk[10] = 3
+let dk[11] = 6
+let dk[12] = 10
+let dk[13] = 20
+let dk[14] = 50
+let qk = vector(15)
+* a failed measure leaves no wu, wd or qc, and the next line that uses it stops the run
+foreach k 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let t0 = (4*$k + 1.5)*1e-9
+  let t1 = t0 + 4e-9
+  meas tran wu trig v(up) val=$&h td=$&t0 rise=1 targ v(up) val=$&h td=$&t0 fall=1
+  meas tran wd trig v(dn) val=$&h td=$&t0 rise=1 targ v(dn) val=$&h td=$&t0 fall=1
+  meas tran qc integ i(vq) from=$&t0 to=$&t1
+  let wdiff = (wu - wd)*s
+  let qps = qc/icp*s
+  let qk[$k] = qps
   let dd = dk[$k]
   let ddi = abs(dd)
-  set dname = "$&ddi"
+  set dname = "off0"
   if dd > 0
     set dname = "lag$&ddi"
   end
   if dd < 0
     set dname = "lead$&ddi"
   end
-  if dd = 0
-    set dname = "off0"
-  end
-  echo "pfd_up_ps_$dname = $&wup"
-  echo "pfd_dn_ps_$dname = $&wdn"
-  if dd <> 0
-    let g = (wup - wdn)/dd
-    echo "pfd_gain_$dname = $&g"
-  end
-  unlet wu wd
+  echo "pfd_width_diff_ps_$dname = $&wdiff"
+  echo "pfd_charge_ps_$dname = $&qps"
+  unlet wu wd qc
 end
+
+* slopes: least squares over |d| <= 10 ps, secant over 20 and 50 ps
+let ds = dk[4,12]
+let qs = qk[4,12]
+let dm = mean(ds)
+let qm = mean(qs)
+let slope_small = mean((ds - dm)*(qs - qm))/mean((ds - dm)*(ds - dm))
+let slope_large = ((qk[14] - qk[2])/100 + (qk[13] - qk[3])/40)/2
+let zero_ps = dm - qm/slope_small
+let prod = qk[2,13]*qk[3,14]
+let nsign = 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+  if prod[$k] <= 0
+    let nsign = nsign + 1
+  end
+end
+echo "pfd_slope_small = $&slope_small"
+echo "pfd_slope_large = $&slope_large"
+echo "pfd_charge_zero_ps = $&zero_ps"
+echo "pfd_sign_changes = $&nsign"
+
+* cost
 let np = length(time)
 echo "pfd_tran_points = $&np"
+rusage time
 .endc
 .end
