@@ -7,12 +7,13 @@ pfd: reset pulse, dead zone through the pump's charge, complements' skew, edges 
 * in ps of the pump current.
 * The run starts from the operating point with REF and FB high, where the detector's symmetric solution
 * is the idle state (UP and DN low); no node is seeded or shunted. With both inputs low the operating
-* point lands on the reset loop's metastable point (every node near half supply): never start there.
+* point lands on a metastable point of the reset loop (UP and DN near 0.6 V, M half way): never start
+* there.
 * Step: trap, at most tmax = 5 ps. Half-step check, 2.5 ps against 5 ps, every corner: reset pulse
 * within 0.02 ps, skews and REF to UP within 0.02 ps, each charge within 0.54 ps (ff_cold; 0.26 ps
-* elsewhere) and each width difference within 0.04 ps, slopes within 0.01 (tt: reset 29.86 both, slopes 1.152/1.066 against
-* 1.147/1.062, charge at zero offset -3.85 against -3.84 ps; 13987 against 26000 points, CPU 14.4
-* against 22.8 s).
+* elsewhere), each width difference within 0.04 ps, slopes within 0.01 (tt: reset 29.86 ps both,
+* slopes 1.152/1.066 against 1.147/1.062, charge at zero offset -3.85 against -3.84 ps; 13987 against
+* 26000 points, CPU 14.4 against 22.8 s).
 * Cost: 40 transistors (18 a side, 4 in the reset); about 15 s of CPU a corner.
 .param tr=15p
 .param ib={10.25u*(vdd/0.7)/rscale}

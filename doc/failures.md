@@ -430,3 +430,26 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   27 violations, and that run was stopped. Standing alone, the deck fails TIEHIx1, TIELOx1,
   DFFASRHQNx1, AO211x2 and every positive-edge flip-flop of the kit (DFFHQNx1 to x3, DFFHQx4);
   only the negative-edge DFFLQN cells pass.
+
+## The PFD redrawn (design review T5)
+
+### pfd
+- **Steps of 1–2.5 ps and a latched UP.** The nine-NAND detector kept its state in cross-coupled
+  one-fin latches on nodes of about 0.3 fF, and its delayed reset released latch L2 and the output
+  gate at the same moment, so a regenerative race was resolved every cycle in lock. Decks through
+  it needed 1–2.5 ps steps (the loop decks stopped at ff_cold with "Timestep too small") and one
+  mismatch seed latched UP high at ff_cold. Fix: each side is an armed latch M (armed while its
+  input is low, cleared by the reset) and an output gate N = NOT(M AND (input OR output)). The
+  reset, a NOR of UPB and DNB, clears M alone and N follows M, so the reset only releases nodes
+  that have settled. 40 transistors, no edge faster than 5.4 ps (ff_cold), and bench pfd runs at
+  5 ps steps at the five corners and at points between them.
+- **The truncation error never shortened the step.** ngspice's default chgtol (10 fC) is above
+  every charge in the detector, so the step stayed at tmax through the edges, and the pump's charge
+  at 5 ps missed the 1.25 ps figure by up to 3 ps of pump current. Fix: `.option chgtol=1e-18` in
+  the deck (half step then within 0.54 ps of charge).
+- **Operating point with both inputs low:** it lands on a metastable point of the reset loop (UP
+  and DN near 0.6 V). Fix: decks start with REF and FB high, where the symmetric solution is the
+  idle state, with no seeds or shunts.
+- **Open: reset pulse 23.2 ps at ff_cold** against 25 (40.0 ps at ss_hot, 29.9 at tt; bench pfd
+  at the five corners). The gate delays spread by 1.72 from ff_cold to ss_hot, more than the
+  window's 1.6, in every device flavour of the kit.
