@@ -1,24 +1,12 @@
-cp: static UP and DN currents against VCTRL at M = 10, 12, 15; dummy distance; transient at lock on the filter
-* Four pumps share the code sources VM3..VM0 (altered between sweeps) and each has its own
-* IBIAS = 10.25 uA.(vdd/0.7)/rscale, as the bias makes it (Iu = IBIAS/10):
-*   Xu: UP on, DN off (I_up out of the pump into VCTRL); its DUM gives the DN current.
-*   Xd: DN on, UP off (I_dn out of VCTRL into the pump); its DUM takes the UP current.
-*   Xt: UP/DN pulses of the PFD's reset width, into the loop filter (R = 6k, C1 = 103p, C2 = 2.2p,
-*       times rscale/cscale); at time 0 both are off, so in the operating points and sweeps Xt is
-*       the idle pump. Its VCTRL is held at the sweep source through 1 MEG (time constant 100 us,
-*       under 0.1 mV of drift over the 40 ns transient).
-* Operating points at M = 12, 10, 15, no rshunt; then VCTRL 0.25..0.45 V in 10 mV steps (DC) at each
-* M. Figures: the largest |I/(M.Iu) - 1| over the window for UP and DN, the largest UP/DN mismatch
-* |Iup - Idn|/mean, the largest |DUM - VCTRL| of the three pumps (all in the window).
-* Transient at M = 12, VCTRL 0.35 V, from the operating point: ten reference cycles (4 ns) with UP and
-* DN both high for tpw = 30 ps (about the PFD's reset pulse at tt) at each: the net charge into VCTRL
-* over cycle 9 (32.5..36.5 ns), the VCTRL ripple (max - min) and drift over cycles 8 and 9 (28.5..36.5 ns),
-* DUM's largest distance from VCTRL (8..36.5 ns). Cycle 10 (37 ns) has UP alone for 130 ps: the pump's
-* turn-on (UP at half supply to 90 % of Icp = 12.Iu), turn-off (UP falling to 10 %) and that cycle's
-* charge over Icp (an UP width in ps; the drive is 140 ps between half-supply crossings).
-* Step: trap, at most tmax = 10 ps (400 a cycle); breakpoints at the pulse edges. Half-step check at tt:
-* 5 ps gave turn-on 5.19 against 5.24 ps, turn-off 5.39 against 5.62 ps, ripple 4.7 against 4.4 uV, dummy
-* excursion 0.229 against 0.231 mV, net charge -1.13 against -1.34 % of one pulse's charge (0.07 ps of phase).
+cp: UP and DN currents against VCTRL at M = 10, 12, 15, dummy tracking, transient on the filter
+* Xi idles (UP and DN off): its dummy loop sets VBP so that DUM, carrying I_up - I_dn, sits at VCTRL.
+* Xu (UP on) and Xd (DN on) are the same pump with VBP and DUM held at Xi's values, as they are over a
+* pulse: a held-on pump would open the loop. Each pump has its own IBIAS = 10.25 uA.(vdd/0.7)/rscale.
+* Xt drives the filter (R, C1, C2 times rscale, cscale) with UP and DN pulses of 30 ps every 4 ns;
+* at time 0 both are off. Its VCTRL is held at the sweep source through 1 MEG (100 us).
+* Cycle 10 (37 ns) has UP alone for 130 ps: turn-on (UP at half supply to 90 % of 12 Iu), turn-off
+* (to 10 %) and the charge over Icp as a width.
+* Steps: trap, at most 10 ps; breakpoints at the pulse edges.
 .param ib={10.25u*(vdd/0.7)/rscale}
 .param tpw=30p tr=10p per=4n
 Vdd vdd 0 {vdd}
@@ -26,17 +14,28 @@ Vm3 m3 0 {vdd}
 Vm2 m2 0 {vdd}
 Vm1 m1 0 0
 Vm0 m0 0 0
-Vc vc 0 0.35
+Vc vc 0 {0.35*vdd/0.7}
 Vhi hi 0 {vdd}
-* Xu: UP on
+
+* idle
+Ii vdd ibi {ib}
+Xi 0 hi 0 hi m3 m2 m1 m0 ibi vc vdd 0 cp
+
+* UP on, VBP and DUM held
 Iu vdd ibu {ib}
 Vmu vcu vc 0
 Xu hi 0 0 hi m3 m2 m1 m0 ibu vcu vdd 0 cp
-* Xd: DN on
+Eub xu.vbp 0 xi.vbp 0 1
+Eud xu.dum 0 xi.dum 0 1
+
+* DN on, VBP and DUM held
 Id vdd ibd {ib}
 Vmd vcd vc 0
 Xd 0 hi hi 0 m3 m2 m1 m0 ibd vcd vdd 0 cp
-* Xt: pulses into the filter
+Edb xd.vbp 0 xi.vbp 0 1
+Edd xd.dum 0 xi.dum 0 1
+
+* pulses into the filter
 It vdd ibt {ib}
 Vupa upa 0 pulse(0 {vdd} 1n {tr} {tr} {tpw} {per})
 Vupx upx 0 pulse(0 {vdd} 37n {tr} {tr} 130p 1)
@@ -54,14 +53,16 @@ C1f vz 0 {103p*cscale}
 C2f vt 0 {2.2p*cscale}
 .option method=trap
 .control
-* largest transient step (10 ps, 400 a reference cycle; the half-step check ran 5 ps)
 set tmax = 10p
-* supply and unit current of this corner, kept as variables across the sweeps
 op
 let vv = v(vdd)
 set vdv = "$&vv"
-let iuv = @iu[dc]/10
+let iuv = @ii[dc]/10
 set iu = "$&iuv"
+let lo = 0.35*vv/0.7 - 0.1
+let hi = 0.35*vv/0.7 + 0.1001
+set vlo = "$&lo"
+set vhi = "$&hi"
 destroy all
 foreach mcode 12 10 15
   alter vm3 dc = $vdv
@@ -81,43 +82,43 @@ foreach mcode 12 10 15
   end
 * operating point without rshunt: an error here voids the run
   op
-  let opd = (v(xt.dum) - v(vtp))*1000
+  let opd = (v(xi.dum) - v(vc))*1000
   let opi = i(vmu)*1e6
   echo "cp_op_idle_dummy_mv_m$mcode = $&opd"
   echo "cp_op_iup_ua_m$mcode = $&opi"
-  dc vc 0.25 0.45 0.01
+  dc vc $vlo $vhi 0.01
   let iup = i(vmu)
   let idn = -i(vmd)
   let eup = vecmax(abs(iup/($mcode*$iu) - 1))*100
   let edn = vecmax(abs(idn/($mcode*$iu) - 1))*100
   let mis = vecmax(abs(2*(iup - idn)/(iup + idn)))*100
-  let du = vecmax(abs(v(xu.dum) - v(vc)))*1000
-  let dd = vecmax(abs(v(xd.dum) - v(vc)))*1000
+  let di = vecmax(abs(v(xi.dum) - v(vc)))*1000
   let dt = vecmax(abs(v(xt.dum) - v(vtp)))*1000
-  let e35u = (iup[10]/($mcode*$iu) - 1)*100
-  let e35d = (idn[10]/($mcode*$iu) - 1)*100
+  let emu = (iup[10]/($mcode*$iu) - 1)*100
+  let emd = (idn[10]/($mcode*$iu) - 1)*100
   echo "cp_up_err_pct_m$mcode = $&eup"
   echo "cp_dn_err_pct_m$mcode = $&edn"
-  echo "cp_up_err_pct_v350_m$mcode = $&e35u"
-  echo "cp_dn_err_pct_v350_m$mcode = $&e35d"
+  echo "cp_up_err_pct_vmid_m$mcode = $&emu"
+  echo "cp_dn_err_pct_vmid_m$mcode = $&emd"
   echo "cp_updn_mismatch_pct_m$mcode = $&mis"
-  echo "cp_dummy_up_on_mv_m$mcode = $&du"
-  echo "cp_dummy_dn_on_mv_m$mcode = $&dd"
-  echo "cp_dummy_idle_mv_m$mcode = $&dt"
+  echo "cp_dummy_idle_mv_m$mcode = $&di"
+  echo "cp_dummy_filter_pump_mv_m$mcode = $&dt"
   destroy all
 end
+
 * transient at M = 12 from the operating point
 alter vm3 dc = $vdv
 alter vm2 dc = $vdv
 alter vm1 dc = 0
 alter vm0 dc = 0
+alter vc dc = 0.35*$vdv/0.7
 tran 1p 40n 0 $tmax
 let h = $vdv/2
 let icp = 12*$iu
 let i90 = 0.9*icp
 let i10 = 0.1*icp
 meas tran ton trig v(up) val=$&h td=36.5n rise=1 targ i(vmt) val=$&i90 td=36.5n rise=1
-meas tran toff trig v(up) val=$&h td=36.5n fall=1 targ i(vmt) val=$&i10 td=37n fall=1
+meas tran toff trig v(up) val=$&h td=36.5n fall=1 targ i(vmt) val=$&i10 td=37.12n fall=1
 meas tran q2 integ i(vmt) from=36.5n to=40n
 meas tran q8 integ i(vmt) from=32.5n to=36.5n
 meas tran vtmax max v(vt) from=28.5n to=36.5n

@@ -1,59 +1,49 @@
 #!/usr/bin/env python3
 """Bench `pump`: the PFD, the pump and the filter's preset switch on transistors over 32 named
-mismatch seeds, at one corner (architecture, Loop budgets and Sign-off and benches; design review R4).
+mismatch seeds at one corner, with the bias's output mirror feeding each pump's IBIAS.
 
-A command bench of signoff (`python3 benches/pump.py`). It writes plain ngspice decks from
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST into $SIGNOFF_DIR, runs them one after another on one thread and
-prints its figures as `name = number`. Every figure is simulated in this run.
+A command bench of signoff (`python3 benches/pump.py`): plain ngspice decks from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST in $SIGNOFF_DIR, one after another on one thread, figures printed as `name = number`.
 
-Mismatch: 32 named seeds pump_s00 .. pump_s31; seed k draws, with numpy's default_rng(k), one
-threshold offset N(0, 15 mV) for every transistor instance of pfd, cp and lf, in netlist order, and
-the deck carries a copy of each leaf per seed with `delvtrand=` set on each instance line (the
-BSIM-CMG instance parameter; deck `pump_dvt` checks that it moves the threshold by what it says). A
-copy without offsets is the nominal. IBIAS is an ideal source, 10.25 uA x (vdd/0.7)/rscale per pump,
-as the bias makes it: the bias's reference feeds UP and DN alike, so its own error scales Icp and
-moves no balance; an ideal source keeps the deck to the devices that set the balance.
+Mismatch: seeds pump_s00 .. pump_s31. Seed k draws, with numpy's default_rng(k), one threshold offset
+N(0, 15 mV) for every transistor instance of pfd, cp and lf and of the bias's output mirror (its
+diode, output and their cascodes, found from the bias leaf's IBIAS pin), in that order, as
+`delvtrand=` on each instance line (deck pump_dvt checks that it moves the threshold by what it says).
+A copy without offsets is the nominal. The mirror's diode is fed by an ideal current, 10.25 uA x
+(vdd/0.7)/rscale times its nfin over the output's, and its cascodes' gate by the ladder's VLL
+(5/14 VDD): the rest of the bias is not simulated here.
 
-Decks (the seeds in groups of three, the nominal counted, one set of decks a group: ngspice's time a
-device and a step grows with the deck's size, and 33 pumps in one DC deck took 64 times the CPU of 3):
-  1. pump_dvt: one nmos_lvt and one pmos_lvt with and without delvtrand = 15 mV; the gate voltage
-     at 100 nA a fin (50 mV drain) must move by 15 mV.
-  2. pump_op_gNN: the group's operating point with REF and FB high (the PFD's reset holds UP and DN
-     low, a unique state; from REF and FB low a seed's detector started with UP latched), with a
-     1 GOhm shunt on every node in this deck only (at -40 C the operating point without it is
-     singular: the pump's off switches leave nodes with no conductance); the transients start from
-     it node by node (.ic, uic, no shunt) and settle 1.1 ns before their first charge window.
-  3. pump_dc_gNN: each pump of the group twice, UP held on and DN held on, M = 12, VCTRL swept over
-     its window VMID - 0.1 .. VMID + 0.1 V in 10 mV steps: the static UP and DN currents (with the
-     1 GOhm shunt, singular at -40 C without it; under 0.004 % of Icp through a meter).
-  4. pump_tran0_gNN: each PFD, pump and preset switch (PRESET low) of the group at M = 12, VCTRL held
-     by a source at VMID - 0.1, VMID and VMID + 0.1 V, REF and FB high from the start, falling 2 ns
-     before their rising edges, which coincide: the charge through each holding source
-     over one whole 4 ns cycle (both edges, the leakage of the off switches included) is the net
-     charge q0 the PFD and pump deliver at zero offset.
-  5. pump_tran1_gNN: the same with each copy's own FB, offset by d1 = -q0 over the static current of
-     the side that q0 calls for (on the 2 ps grid, at least one step): charge q1. The charge is
-     linear in the offset on each side of zero, so the zero (the offset where the loop settles)
-     is the secant's through (0, q0) and (d1, q1), an interpolation close to it.
-  6. pump_slope: the nominal copies over three cycles at offsets 0, +20 and -20 ps: the zero from
-     the line on the side q0 points to, and the charge slopes against the static currents (a check
-     of the method; the pulse current runs 5 to 12 % above the static one at tt, so q0 over the
-     static current alone would overstate the offset by as much).
+Measured, in groups of three seeds (the nominal counted; ngspice's time a device and step grows with
+the deck's size):
+  pump_op_gNN: the operating point with REF and FB high (the PFD's reset holds UP and DN low), with a
+    1 GOhm node shunt in this deck only (singular at -40 C without it). A copy whose detector holds
+    UP or DN high there gets one reset cycle (REF and FB rising together) before its measured cycle
+    in every transient of the group (printed as pump_reset_cycle_gNN).
+  pump_dc_gNN: the static currents at M = 12 over VCTRL's window VMID -+ 0.1 V (10 mV steps): each
+    pump idles once (UP and DN off, its dummy loop setting the UP source's gate VBP with DUM at
+    VCTRL) and is copied twice with VBP and DUM held at the idle copy's values, once with UP on and
+    once with DN on, as they stand over a pulse. Icp at M = 12 is the DN current at VMID.
+  pump_tran0_gNN, pump_tran1_gNN: each PFD, pump and preset switch (PRESET low) at VCTRL held at
+    VMID - 0.1, VMID and VMID + 0.1 V; the charge into VCTRL over one reference cycle at zero
+    offset (q0), then at d1 = -q0 over the static current of the side q0 calls for (q1). The charge
+    is linear in the offset on each side of zero, so the static phase error is the secant's zero.
+  pump_slope: the nominal copies at offsets 0, +20 and -20 ps, the same zero from the wider line,
+    and the charge slopes against the static currents (a check of the method).
 
-Figures: spe_max_ps (worst |offset| over seeds and window; row static_phase_error), spe_nominal_ps
-(no mismatch; the largest of the three points, each also printed), spe_rms_ps and spe_mean_ps over
-seeds and points, each point's rms and worst, each seed's worst; pump_updn_mismatch_pct (static, worst
-over seeds and the 21 points of the window; project row pump_updn_mismatch) with its rms; the nominal
-reset pulse, Icp errors and q0; every deck's devices, points and CPU seconds, and the bench's total.
+Figures: spe_max_ps (worst |offset| over seeds and points; row static_phase_error), spe_nominal_ps,
+spread and per point and seed figures; pump_updn_mismatch_pct (worst over seeds and the 21 points;
+project row pump_updn_mismatch); Icp at M = 12 over the seeds (nominal, min, max, sigma) and the
+closed-loop bandwidth the sampled model gives with it (pllmodel) at N = 24 with this corner's filter
+(6 kOhm x rscale, 103 and 2.2 pF x cscale) and Kosc an input (pump_kosc_ghz_per_v_input, the
+architecture's budget), with no FLL pole and no PFD delay; every deck's devices, points and CPU.
 
-Steps: trap; PWL breakpoints every 2 ps over the first 40 ps (the start from the operating point),
-from 6 ps before the earlier rising edge of REF and FB to 140 ps after the later one, and from 4 ps
-before each falling edge to 40 ps after, each window followed by spacings doubling up to 50 ps, the
-largest step elsewhere (a 3-copy check at tt: 2 ps gave the nominal charges within 0.01 ps of Icp
-of 1 ps and of 0.25 ps steps everywhere; 4 ps moved them 0.11 ps; with no breakpoints the edges were
-stepped over; a window ending 80 ps after the edge ended in "Timestep too small" at ss_hot). A
-transient that ends in "Timestep too small" runs again once at half the steps (printed as
-retry_DECK_step_scale). PUMP_STEP_SCALE=0.5 halves all steps (the half-step comparison).
+Steps: trap; breakpoints every 2 ps over the first 40 ps, from 6 ps before the earlier rising edge
+of REF and FB to 140 ps after the later one and from 4 ps before each falling edge to 40 ps after,
+each window followed by spacings doubling up to 50 ps (a 3-copy check at tt: 2 ps gave the nominal
+charges within 0.01 ps of 1 ps and 0.25 ps steps; 4 ps moved them 0.11 ps; with no breakpoints
+the edges were stepped over). A transient that ends in "Timestep too small" runs again once at
+half the steps (retry_DECK_step_scale). PUMP_STEP_SCALE=0.5 halves all steps (the half-step
+comparison).
 """
 import os
 import resource
@@ -63,14 +53,17 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import loop as lp  # noqa: E402
+import pllmodel as model  # noqa: E402
 import pumpmeas as pm  # noqa: E402
 
 fig = lp.fig
 BenchError = lp.BenchError
 
 CELLS = ("pfd", "cp", "lf")
+MIRROR = "mirror"              # the bias's output mirror, a subckt of its four devices
 GROUP = 3                      # seeds (the nominal counted) a set of decks
 SEEDS = 32
 SIGMA = 0.015                  # V, delvtrand on every transistor instance (known traps, signoff)
@@ -88,6 +81,9 @@ FINE = (-6e-12, 140e-12)       # fine-step window about the rising edges of REF 
                                # and the switches' turn-off end within it at ss; 80 ps ended too soon)
 FINE_FALL = (-4e-12, 40e-12)   # and about each falling edge
 START = 40e-12                 # and from the start from the operating point (uic)
+KOSC = 3.75e9                  # Hz/V, the oscillator block's gain budget (an input)
+N_DIV = 24
+R_LF, C1_LF, C2_LF = 6e3, 103e-12, 2.2e-12   # the lf leaf's values, times rscale and cscale
 WIN_LEAD = 0.3e-9              # a cycle's charge window starts this long before REF's falling edge
 
 HEAD_OPTS = ".option method=trap\n"
@@ -100,25 +96,48 @@ def head(title):
     return f"* {title}\n.include {lp.HEADER}\n.include {lp.NETLIST}\n" + HEAD_OPTS
 
 
+def bias_mirror(net):
+    """The bias leaf's output mirror as a body of its own: (body, diode nfin over output nfin)."""
+    try:
+        body = pm.subckt_body(net, "bias")
+        diode, dcas, out, ocas = pm.mirror_devices(body, "IBIAS")
+    except ValueError as exc:
+        raise BenchError(f"the bias's output mirror: {exc} (bench pump needs the bias leaf in its cells)") from None
+    ports = f"{diode['g']} {ocas['d']} {ocas['g']} {diode['s']}"
+    lines = [f".subckt {MIRROR} {ports}"] + [d["line"] for d in (diode, dcas, out, ocas)] + [".ends"]
+    return lines, diode["nfin"] / out["nfin"]
+
+
+def check_filter(net):
+    """The filter values the model uses are the lf leaf's."""
+    body = " ".join(pm.subckt_body(net, "lf")).lower()
+    for v in ("{6k*rscale}", "{103p*cscale}", "{2.2p*cscale}"):
+        if v not in body:
+            raise BenchError(f"lf leaf: {v} not found; the model's filter values no longer match it")
+
+
 def mismatch_cells():
-    """Per-seed copies of pfd, cp and lf with delvtrand on every transistor instance. Returns
-    ({tag: text}, {cell: instance count}); copies are named CELL_sNN (tag sNN), the nominal
-    copies CELL_nom (tag nom)."""
+    """Per-seed copies of pfd, cp, lf and the bias's output mirror with delvtrand on every
+    transistor instance. Returns ({tag: text}, {cell: instance count}, mirror ratio); copies are
+    named CELL_sNN (tag sNN), the nominal copies CELL_nom (tag nom)."""
     net = open(lp.NETLIST).read()
+    check_filter(net)
     bodies = {c: pm.subckt_body(net, c) for c in CELLS}
+    bodies[MIRROR], ratio = bias_mirror(net)
+    names = CELLS + (MIRROR,)
     counts = {c: len(pm.transistor_lines(b)) for c, b in bodies.items()}
     total = sum(counts.values())
     out = {"nom": "* nominal: no offsets\n" + "".join(
-        pm.with_delvtrand(bodies[c], f"{c}_nom", np.zeros(counts[c])) for c in CELLS)}
+        pm.with_delvtrand(bodies[c], f"{c}_nom", np.zeros(counts[c])) for c in names)}
     for k in range(SEEDS):
         dv = pm.draw_delvt(k, total, SIGMA)
         j = 0
         parts = [f"* seed {pm.seed_name(k)}: default_rng({k}), N(0, {SIGMA * 1e3:g} mV), {total} instances\n"]
-        for c in CELLS:
+        for c in names:
             parts.append(pm.with_delvtrand(bodies[c], f"{c}_s{k:02d}", dv[j:j + counts[c]]))
             j += counts[c]
         out[f"s{k:02d}"] = "".join(parts)
-    return out, counts
+    return out, counts, ratio
 
 
 def tags():
@@ -136,7 +155,13 @@ def m_levels():
     return lp.m_sources(M)
 
 
-IB = "{10.25u*(vdd/0.7)/rscale}"
+RATIO = [None]                 # the mirror's diode nfin over its output's, set in main
+
+
+def feed(c, t):
+    """IBIAS of copy c: the seed's bias mirror, its diode fed by an ideal current."""
+    return (f"Ir_{c} pd_{c} 0 {{10.25u*(vdd/0.7)/rscale*{RATIO[0]:.9g}}}\n"
+            f"Xm_{c} pd_{c} ib_{c} vll vdd {MIRROR}_{t}\n")
 
 
 # --------------------------------------------------------------------------------------------
@@ -188,20 +213,23 @@ echo "dvt_p_mv = $&sp"
 
 
 def dc_deck(name, cells, tags_):
+    """Static UP and DN currents at M = 12 over VCTRL's window: an idle copy of each pump sets VBP
+    and DUM; a copy with UP on and one with DN on hold both at the idle copy's values."""
     lines = [head(f"{name}: static UP and DN currents of the pumps of {', '.join(tags_)} over VCTRL's window"),
              cells,
-             "Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\nVtop vtop 0 " + f"{VMID + WINDOW:.6g}\nVs vtop vc 0\n",
+             "Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\nVll vll 0 {vdd*5/14}\nVtop vtop 0 " + f"{VMID + WINDOW:.6g}\nVs vtop vc 0\n",
              m_levels()]
     for t in tags_:
-        lines.append(f"Ibu_{t} vdd ibu_{t} {IB}\nVmu_{t} vcu_{t} vc 0\n"
-                     f"Xu_{t} hi 0 0 hi m3 m2 m1 m0 ibu_{t} vcu_{t} vdd 0 cp_{t}\n"
-                     f"Ibd_{t} vdd ibd_{t} {IB}\nVmd_{t} vcd_{t} vc 0\n"
-                     f"Xd_{t} 0 hi hi 0 m3 m2 m1 m0 ibd_{t} vcd_{t} vdd 0 cp_{t}\n")
-    save = " ".join(f"i(vmu_{t}) i(vmd_{t})" for t in tags_)
-    # at -40 C the operating point of the held pumps is singular without it (ss_cold): the shunt's
-    # current through a meter is at most VCTRL/1 GOhm = 0.45 nA, under 0.004 % of Icp. The sweep runs
-    # from the window's top down (VCTRL = VMID + 0.1 - vs): at ss_cold a seed's first operating
-    # point at the bottom failed, and from the top each point starts from its neighbour
+        lines.append(feed(f"i{t}", t) + f"Xi_{t} 0 hi 0 hi m3 m2 m1 m0 ib_i{t} vc vdd 0 cp_{t}\n")
+        for side, pins in (("u", "hi 0 0 hi"), ("d", "0 hi hi 0")):
+            c = f"{side}{t}"
+            lines.append(feed(c, t) + f"Vm{side}_{t} vc{side}_{t} vc 0\n"
+                         f"X{side}_{t} {pins} m3 m2 m1 m0 ib_{c} vc{side}_{t} vdd 0 cp_{t}\n"
+                         f"E{side}b_{t} x{side}_{t}.vbp 0 xi_{t}.vbp 0 1\n"
+                         f"E{side}d_{t} x{side}_{t}.dum 0 xi_{t}.dum 0 1\n")
+    save = " ".join(f"i(vmu_{t}) i(vmd_{t}) v(xi_{t}.dum)" for t in tags_)
+    # the sweep runs from the window's top down (VCTRL = VMID + 0.1 - vs): at ss_cold a seed's
+    # first operating point at the bottom failed, and from the top each point starts from its neighbour
     lines.append(SHUNT + ".option klu\n.control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\n"
                  f"dc vs 0 {2 * WINDOW + 1e-6:.6g} 0.01\n"
                  f"wrdata {name}.txt {save}\n.endc\n.end\n")
@@ -216,8 +244,9 @@ def dc_deck(name, cells, tags_):
         # pump into the pin, i.e. into the meter's + terminal
         up = cols[f"i(vmu_{t})"]
         dn = -cols[f"i(vmd_{t})"]
+        dummy = cols[f"v(xi_{t}.dum)"] - v
         try:
-            out[t] = (up, dn, pm.updn_mismatch_pct(up, dn))
+            out[t] = (up, dn, pm.updn_mismatch_pct(up, dn), dummy)
         except ValueError as exc:
             raise BenchError(f"{name} {t}: {exc}") from None
     return v, out
@@ -277,7 +306,7 @@ def copies(tags_, own_fb=False):
         for p, vc in points():
             c = f"{t}_{p}"
             fb = f"fb_{c}" if own_fb else "fb"
-            out.append(f"Ib_{c} vdd ib_{c} {IB}\n"
+            out.append(feed(c, t) +
                        f"Xp_{c} ref {fb} up_{c} upb_{c} dn_{c} dnb_{c} vdd 0 pfd_{t}\n"
                        f"Xc_{c} up_{c} upb_{c} dn_{c} dnb_{c} m3 m2 m1 m0 ib_{c} vc_{c} vdd 0 cp_{t}\n"
                        f"Xl_{c} vc_{c} vmid pre 0 lf_{t}\n"
@@ -285,14 +314,15 @@ def copies(tags_, own_fb=False):
     return "".join(out)
 
 
-FIXED = "Vdd vdd 0 {vdd}\nVmid vmid 0 " + f"{VMID:.6g}\nVpre pre 0 0\n"
+FIXED = "Vdd vdd 0 {vdd}\nVll vll 0 {vdd*5/14}\nVmid vmid 0 " + f"{VMID:.6g}\nVpre pre 0 0\n"
 
 
 def group_op(name, cells, tags_):
     """Operating point of a group's copies with REF and FB high (the PFD's reset holds UP and DN
     low, a unique state), with a 1 GOhm shunt on every node in this deck only: at -40 C the
     operating point of a group without it failed (singular matrix at the pump's off switches,
-    gmin stepping failing). Returns {node: V} of the nodes that no source sets, for `.ic`."""
+    gmin stepping failing). Returns ({node: V} of the nodes that no source sets, for `.ic`, and the
+    copies whose detector holds UP or DN high there)."""
     circuit = cells + FIXED + m_levels() + "Vref ref 0 {vdd}\nVfb fb 0 {vdd}\n" + copies(tags_)
     log = lp.run_deck(name, head(f"{name}: operating point of the PFD and pump of {', '.join(tags_)}, "
                                  "REF and FB high") + circuit + SHUNT +
@@ -302,17 +332,18 @@ def group_op(name, cells, tags_):
         tok = line.split()
         if len(tok) >= 3 and tok[0][0] in "vV":
             nodes.pop(tok[1].lower(), None)
+    latched = []
     for t in tags_:
         for p, _ in points():
             for n in (f"up_{t}_{p}", f"dn_{t}_{p}"):
                 if n not in nodes:
                     raise BenchError(f"{name}: v({n}) missing from the log")
                 if nodes[n] > 0.1 * lp.VDD:
-                    raise BenchError(f"{name}: {n} = {nodes[n]:.4g} V with REF and FB high (the reset must hold it low)")
-    return nodes
+                    latched.append(n)
+    return nodes, latched
 
 
-def tran_deck(name, cells, tags_, offsets, op_nodes, scale=1.0):
+def tran_deck(name, cells, tags_, offsets, op_nodes, scale=1.0, reset=False):
     """One reference cycle a offset, every copy of `tags_` at the three VCTRL points. `offsets`:
     one list of FB offsets (t_FB - t_REF, one a cycle) shared by all copies through one FB, or
     {copy: [offsets]} with an FB source a copy. Returns ({copy: [charge of each cycle]}, t, cols)."""
@@ -322,7 +353,9 @@ def tran_deck(name, cells, tags_, offsets, op_nodes, scale=1.0):
     if len(ncyc) != 1:
         raise BenchError(f"{name}: copies with different numbers of cycles")
     ncyc = ncyc.pop()
-    ref_t = [T0 + k * TREF for k in range(ncyc)]
+    # a reset cycle first, REF and FB rising together, where a detector started latched
+    pre = [T0] if reset else []
+    ref_t = [T0 + (k + len(pre)) * TREF for k in range(ncyc)]
     t_stop = ref_t[-1] + TREF / 2 - WIN_LEAD   # the last cycle's window ends here
     all_d = [d for v in per.values() for d in v]
     if max(abs(d) for d in all_d) > WIN_LEAD - 20e-12:
@@ -330,17 +363,17 @@ def tran_deck(name, cells, tags_, offsets, op_nodes, scale=1.0):
                          "leave its cycle's charge window)")
     tfine, tmax = TFINE * scale, TMAX * scale
     if shared:
-        fb_src = f"Vfb fb 0 pwl({clock_pwl([t + d for t, d in zip(ref_t, offsets)])})\n"
+        fb_src = f"Vfb fb 0 pwl({clock_pwl(pre + [t + d for t, d in zip(ref_t, offsets)])})\n"
         what = f"offsets {', '.join(f'{d * 1e12:+g}' for d in offsets)} ps"
     else:
-        fb_src = "".join(f"Vfb_{c} fb_{c} 0 pwl({clock_pwl([t + d for t, d in zip(ref_t, v)])})\n"
+        fb_src = "".join(f"Vfb_{c} fb_{c} 0 pwl({clock_pwl(pre + [t + d for t, d in zip(ref_t, v)])})\n"
                          for c, v in per.items())
         what = "each copy's own FB offset"
     lines = [head(f"{name}: net charge a reference cycle at {what}; copies {', '.join(tags_)}; "
                   "VCTRL at VMID - 0.1, VMID, VMID + 0.1 V"), cells, FIXED, m_levels(),
-             f"Vref ref 0 pwl({clock_pwl(ref_t)})\n", fb_src,
+             f"Vref ref 0 pwl({clock_pwl(pre + ref_t)})\n", fb_src,
              f"* breakpoints every {tfine * 1e12:.3f} ps about each edge of REF and FB\n",
-             f"Vfine fine 0 pwl({fine_pwl(ref_t, min(all_d), max(all_d), tfine, tmax)})\nRfine fine 0 1meg\n",
+             f"Vfine fine 0 pwl({fine_pwl(pre + ref_t, min(all_d), max(all_d), tfine, tmax)})\nRfine fine 0 1meg\n",
              copies(tags_, own_fb=not shared)]
     save = ["v(ref)"] + (["v(fb)"] if shared else [])
     for t in tags_:
@@ -361,7 +394,7 @@ def tran_deck(name, cells, tags_, offsets, op_nodes, scale=1.0):
             raise
         print(f"# {name}: {exc}; run again at half the steps")
         fig(f"retry_{name}_step_scale", scale / 2, ".3g")
-        return tran_deck(name + "_half", cells, tags_, offsets, op_nodes, scale / 2)
+        return tran_deck(name + "_half", cells, tags_, offsets, op_nodes, scale / 2, reset)
     t, cols = lp.wr(f"{name}.txt")
     if t[-1] < t_stop * (1 - 1e-9):
         raise BenchError(f"{name}: the run ended at {t[-1]:.4g} s, before {t_stop:.4g} s")
@@ -380,97 +413,157 @@ def tran_deck(name, cells, tags_, offsets, op_nodes, scale=1.0):
                     pm.overlap_width(t, cols[f"v(up_{c})"], cols[f"v(dn_{c})"], h, *w)
                 except ValueError as exc:
                     raise BenchError(f"{name} {c}: UP and DN not one reset pulse a cycle: {exc}") from None
-    return res, t, cols
+    return res, t, cols, ref_t[0]
 
 
 # --------------------------------------------------------------------------------------------
+
+
+def run_group(g, tg, cells):
+    """The decks of one group of seeds; returns (op nodes, dc, q0, q1, d1, reset pulse or None)."""
+    text = "".join(cells[t] for t in tg)
+    op, latched = group_op(f"pump_op_g{g:02d}", text, tg)
+    reset = bool(latched)
+    fig(f"pump_reset_cycle_g{g:02d}", int(reset), "d")
+    if reset:
+        print(f"# pump_op_g{g:02d}: {', '.join(latched)} high with REF and FB high; a reset cycle first", flush=True)
+    # static currents over the window
+    v, dc = dc_deck(f"pump_dc_g{g:02d}", text, tg)
+    at = {p: int(np.argmin(np.abs(v - vc))) for p, vc in points()}
+    # two runs: the charge at zero offset, then at an offset near where it cancels (the charge
+    # over the static current, on the breakpoint grid); the zero by the secant of the two
+    r0, t, cols, t_edge = tran_deck(f"pump_tran0_g{g:02d}", text, tg, (0.0,), op, reset=reset)
+    pulse = None
+    if "nom" in tg:
+        try:
+            pulse = pm.overlap_width(t, cols["v(up_nom_mid)"], cols["v(dn_nom_mid)"], lp.VDD / 2,
+                                     t_edge - 0.2e-9, t_edge + 1e-9)
+        except ValueError as exc:
+            raise BenchError(f"pump_tran0 reset pulse: {exc}") from None
+    dg = {}
+    for c, q in r0.items():
+        tt, p = c.rsplit("_", 1)
+        try:
+            est = pm.offset_from_currents(q[0], dc[tt][0][at[p]], dc[tt][1][at[p]])
+        except ValueError as exc:
+            raise BenchError(f"pump_tran0 {c}: {exc}") from None
+        d = on_grid(est)
+        if d == 0:
+            d = TFINE if q[0] <= 0 else -TFINE
+        dg[c] = [d]
+    r1, _, _, _ = tran_deck(f"pump_tran1_g{g:02d}", text, tg, dg, op, reset=reset)
+    return op, reset, dc, at, r0, r1, dg, pulse
+
+
+def bandwidth(icp):
+    loop = model.Loop(icp, R_LF * lp.RSCALE, C1_LF * lp.CSCALE, C2_LF * lp.CSCALE, KOSC, N_DIV)
+    return model.bandwidth_peaking(loop)
 
 
 def main():
     print(f"pump bench at {lp.CORNER}, vdd = {lp.VDD}, M = {M}, {SEEDS} seeds, sigma {SIGMA * 1e3:g} mV")
     fig("pump_step_scale_input", STEP_SCALE, ".3g")
     dvt_check()
-    cells, counts = mismatch_cells()
-    for c in CELLS:
+    cells, counts, RATIO[0] = mismatch_cells()
+    for c in counts:
         fig(f"pump_instances_{c}", counts[c], "d")
-    seeds = tags()[1:]
+    fig("pump_mirror_ratio_input", RATIO[0], ".6g")
     iu = 10.25e-6 * (lp.VDD / 0.7) / lp.RSCALE / 10
 
-    dc, res0, res1, d1 = {}, {}, {}, {}
+    # a group whose decks fail is counted and left out; the rows' figures are then not printed
+    dc, res0, res1, d1, failed = {}, {}, {}, {}, []
     for g, tg in enumerate(groups()):
-        text = "".join(cells[t] for t in tg)
-        op = group_op(f"pump_op_g{g:02d}", text, tg)
-        if g == 0:
-            op_nom = {n: v for n, v in op.items() if "_nom_" in n}
-        # static currents over the window
-        v, out = dc_deck(f"pump_dc_g{g:02d}", text, tg)
-        dc.update(out)
-        at = {p: int(np.argmin(np.abs(v - vc))) for p, vc in points()}
-        # two runs: the charge at zero offset, then at an offset near where it cancels (the charge
-        # over the static current, on the breakpoint grid); the zero by the secant of the two
-        r0, t, cols = tran_deck(f"pump_tran0_g{g:02d}", text, tg, (0.0,), op)
+        try:
+            op, reset, dcg, at, r0, r1, dg, pulse = run_group(g, tg, cells)
+        except BenchError:
+            print(f"# group {g:02d} ({', '.join(tg)}) failed: see its decks' logs in the run folder", flush=True)
+            failed += tg
+            continue
+        if pulse is not None:
+            op_nom = ({n: v for n, v in op.items() if "_nom_" in n}, reset)
+            fig("pump_reset_pulse_nominal_ps", pulse * 1e12, ".4g")
+        dc.update(dcg)
         res0.update(r0)
-        if g == 0:
-            try:
-                reset = pm.overlap_width(t, cols["v(up_nom_mid)"], cols["v(dn_nom_mid)"], lp.VDD / 2,
-                                         T0 - 0.2e-9, T0 + 1e-9)
-            except ValueError as exc:
-                raise BenchError(f"pump_tran0 reset pulse: {exc}") from None
-        dg = {}
-        for c, q in r0.items():
-            tt, p = c.rsplit("_", 1)
-            try:
-                est = pm.offset_from_currents(q[0], dc[tt][0][at[p]], dc[tt][1][at[p]])
-            except ValueError as exc:
-                raise BenchError(f"pump_tran0 {c}: {exc}") from None
-            d = on_grid(est)
-            if d == 0:
-                d = TFINE if q[0] <= 0 else -TFINE
-            dg[c] = [d]
-        d1.update(dg)
-        r1, _, _ = tran_deck(f"pump_tran1_g{g:02d}", text, tg, dg, op)
         res1.update(r1)
+        d1.update(dg)
+    if failed:
+        print(f"# failed: {', '.join(failed)}; rows static_phase_error and pump_updn_mismatch not printed")
+    seeds = [t for t in tags()[1:] if t not in failed]
+    if "nom" in failed or len(seeds) < 2:
+        raise BenchError("the nominal copy or every seed failed")
 
     mis = np.array([dc[s][2] for s in seeds])           # seeds x sweep points
-    fig("pump_updn_mismatch_pct", float(mis.max()), ".4g")
+    if not failed:
+        fig("pump_updn_mismatch_pct", float(mis.max()), ".4g")
+    fig("pump_updn_mismatch_seeds_max_pct", float(mis.max()), ".4g")
     fig("pump_updn_mismatch_rms_pct", pm.rms(mis), ".4g")
     fig("pump_updn_mismatch_nominal_pct", float(dc["nom"][2].max()), ".4g")
+    fig("pump_dummy_nominal_max_mv", float(np.abs(dc["nom"][3]).max()) * 1e3, ".4g")
+    fig("pump_dummy_seeds_max_mv", float(max(np.abs(dc[s][3]).max() for s in seeds)) * 1e3, ".4g")
     for p, _ in points():
         fig(f"pump_icp_up_err_nominal_{p}_pct", (dc["nom"][0][at[p]] / (M * iu) - 1) * 100, ".4g")
         fig(f"pump_icp_dn_err_nominal_{p}_pct", (dc["nom"][1][at[p]] / (M * iu) - 1) * 100, ".4g")
 
+    # Icp at M = 12 over the seeds (the DN current at VMID) and the bandwidth it gives
+    icp = np.array([dc[s][1][at["mid"]] for s in seeds])
+    icp_nom = dc["nom"][1][at["mid"]]
+    try:
+        lo, hi, sigma = pm.spread(icp, M * iu)
+        bw_nom, pk_nom = bandwidth(icp_nom)
+        bw_lo, pk_lo = bandwidth(icp.min())
+        bw_hi, pk_hi = bandwidth(icp.max())
+    except ValueError as exc:
+        raise BenchError(f"Icp's spread or the model: {exc}") from None
+    fig("pump_icp_nominal_ua", icp_nom * 1e6, ".5g")
+    fig("pump_icp_min_ua", icp.min() * 1e6, ".5g")
+    fig("pump_icp_max_ua", icp.max() * 1e6, ".5g")
+    fig("pump_icp_min_pct", lo, ".4g")
+    fig("pump_icp_max_pct", hi, ".4g")
+    fig("pump_icp_sigma_pct", sigma, ".4g")
+    fig("pump_kosc_ghz_per_v_input", KOSC / 1e9, ".4g")
+    fig("pump_n_input", N_DIV, "d")
+    fig("pump_bw_icp_nominal_mhz", bw_nom / 1e6, ".4g")
+    fig("pump_bw_icp_min_mhz", bw_lo / 1e6, ".4g")
+    fig("pump_bw_icp_max_mhz", bw_hi / 1e6, ".4g")
+    fig("pump_peak_icp_max_db", pk_hi, ".4g")
+
     spe = {}
-    for tg in tags():
-        for p, _ in points():
-            c = f"{tg}_{p}"
-            q0, q1 = res0[c][0], res1[c][0]
-            try:
-                spe[(tg, p)] = pm.secant_zero(q0, d1[c][0], q1) * 1e12
-            except ValueError as exc:
-                raise BenchError(f"pump_tran1 {c}: {exc}") from None
-            if tg == "nom":
-                fig(f"pump_q0_nominal_{p}_fc", q0 * 1e15, ".4g")
-                fig(f"spe_nominal_{p}_ps", spe[(tg, p)], ".4g")
+    for tg in ["nom"] + seeds:
+        try:
+            for p, _ in points():
+                c = f"{tg}_{p}"
+                spe[(tg, p)] = pm.secant_zero(res0[c][0], d1[c][0], res1[c][0]) * 1e12
+        except ValueError:
+            print(f"# {tg}: no zero of the charge (see pump_tran1's log)", flush=True)
+            failed.append(tg)
+    if "nom" in failed:
+        raise BenchError("the nominal copy's charge has no zero")
+    seeds = [t for t in seeds if t not in failed]
+    for p, _ in points():
+        fig(f"pump_q0_nominal_{p}_fc", res0[f"nom_{p}"][0] * 1e15, ".4g")
+        fig(f"spe_nominal_{p}_ps", spe[("nom", p)], ".4g")
     fig("pump_offset_step_max_ps_input", max(abs(v[0]) for v in d1.values()) * 1e12, ".4g")
-    fig("pump_reset_pulse_nominal_ps", reset * 1e12, ".4g")
     fig("spe_nominal_ps", max((spe[("nom", p)] for p, _ in points()), key=abs), ".4g")
     arr = np.array([[spe[(s, p)] for p, _ in points()] for s in seeds])
     k, j = np.unravel_index(int(np.argmax(np.abs(arr))), arr.shape)
-    fig("spe_max_ps", float(np.abs(arr).max()), ".4g")
+    if not failed:
+        fig("spe_max_ps", float(np.abs(arr).max()), ".4g")
+    fig("spe_seeds_max_ps", float(np.abs(arr).max()), ".4g")
     fig("spe_worst_signed_ps", float(arr[k, j]), ".4g")
-    fig("spe_worst_seed_input", int(k), "d")
+    fig("spe_worst_seed_input", int(seeds[k][1:]), "d")
     fig("spe_worst_vctrl_v_input", points()[j][1], ".4g")
     fig("spe_rms_ps", pm.rms(arr), ".4g")
     fig("spe_mean_ps", float(arr.mean()), ".4g")
     for jj, (p, _) in enumerate(points()):
         fig(f"spe_rms_{p}_ps", pm.rms(arr[:, jj]), ".4g")
         fig(f"spe_max_{p}_ps", float(np.abs(arr[:, jj]).max()), ".4g")
-    for kk in range(len(seeds)):
-        fig(f"spe_{pm.seed_name(kk)}_max_ps", float(np.abs(arr[kk]).max()), ".4g")
+    for kk, tg in enumerate(seeds):
+        fig(f"spe_{pm.seed_name(int(tg[1:]))}_max_ps", float(np.abs(arr[kk]).max()), ".4g")
 
     # the method's check on the nominal: three offsets 0, +20, -20 ps, the zero of the line on the
     # side the charge points to (a wider step than the secant's)
-    res3, _, _ = tran_deck("pump_slope", cells["nom"], ["nom"], (0.0, DOFF, -DOFF), op_nom)
+    res3, _, _, _ = tran_deck("pump_slope", cells["nom"], ["nom"], (0.0, DOFF, -DOFF), op_nom[0],
+                              reset=op_nom[1])
     for p, _ in points():
         q0, qp, qm = res3[f"nom_{p}"]
         try:
@@ -482,6 +575,7 @@ def main():
         fig(f"pump_slope_dn_over_static_{p}", s_dn / dc["nom"][1][at[p]], ".4g")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     fig("cost_pump_total_cpu_s", cpu, ".1f")
+    fig("pump_seeds_failed_total", len([t for t in failed if t != "nom"]), "d")
 
 
 if __name__ == "__main__":
