@@ -213,6 +213,25 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
 - **Singular operating point at -40 C:** fix: a shunted operating-point deck, the transient from it.
 - **Open: operating points of one seed at ss_cold** (its bias node, even with the shunt) and of one
   at ff_cold (UP latched): the bench stops at those corners.
+- **UP/DN mismatch 57 to 90 % over the seeds:** the sinks and the UP source sat in weak inversion
+  (0.5 uA a fin, 33 to 39 mV of degeneration), so one 15 mV offset moved a current 7.5 to 19 %, and
+  the replica bias put four separately mismatched sets in series. Fix: the amplifier that holds the
+  dummy at VCTRL drives the UP source's gate and is closed on the dummy branch, which carries
+  I_up - I_dn from the same devices while the pump idles, so UP follows DN whatever the offsets; the
+  replica chain is gone (cp 56 to 34 transistors). At tt the worst of 32 seeds is 4.5 % and the
+  static phase error 17.3 ps worst, 6.3 ps nominal (bench pump at tt, run of commit d00aeeb
+  with the bias leaf among the bench's cells).
+- **Static phase error 21.3 ps at ss_cold and 25.5 ps at ff_cold, open** (worst seed s05 at both,
+  the window's low end; nominal 8.9 and 5.7 ps; same commit and cells): the UP/DN mismatch is under
+  5.2 % at both, so the spread over the seeds comes from the detector's UP and DN timing and the
+  steering switches, not from the currents. No seed started latched at ff_cold with this pump.
+- **A held-on pump opens the dummy loop,** so the static UP and DN currents are measured on copies
+  with VBP and DUM held at the idle copy's values, as they stand over a pulse.
+- **Icp spread, open:** the dummy loop matches UP to DN but not Icp to M.Iu. The bias's output
+  mirror (two single lvt instances near 1 uA a fin) gives Icp a sigma of 45 % over the seeds at tt
+  (3.5 to 28 uA at M = 12, closed-loop bandwidth 0.77 to 5.9 MHz in the sampled model against 2.38
+  nominal, same run). The pump's own sinks, three rvt devices in series, give about 15 % alone
+  (32 seeds at tt with an ideal IBIAS, a DC deck outside the bench).
 
 ### bench model and the model
 - **Pump current read on the bias's VMID:** VMID moved 50 to 300 mV under a pump's current, so Icp/M
