@@ -1,10 +1,10 @@
 cnt bench: counts at M = 10, 12, 15 with two changes of M mid-count, at 2.5, 3.75 and 4.5 GHz; clock-to-FB delay; power; highest clock
-* Devices: the counter (80 transistors) on its own supply Vdut; its clock through an inverter of 4/3 fins
+* Devices: the counter (90 transistors) on its own supply Vdut; its clock through an inverter of 4/3 fins
 * (the drive of div2's Q) from an ideal pulse of 15 ps edges; FB into 2 fins of PFD gate and a wire.
-* Start: the counter has no DC solution with its clock held (its TSPC nodes float), so each run starts
-* (uic) from a stated power-up state off the count cycle: every flip-flop output high (A0 A1 A2 FB MO1
-* MO2 = 1, their inverters consistent), the clock low, supplies and M at their levels (the high nodes start at 0.7 V
-* at every corner: ngspice's .ic takes no expression). The cell
+* Start: every run starts from its operating point with RST high and the clock low, which holds every
+* flip-flop output high (A0 A1 A2 FB MO1 MO2 = 1), a state off the count cycle; RST falls at 10..25 ps,
+* ahead of the first rising clock edge. Before the runs, one operating point with the clock held high
+* and RST high. No node shunt. The cell
 * equations give, from that state and M = 10, FB on CK edges 2, 8, 18, 28, 38 (edge 0 at td): the count
 * cycle from edge 8 on. M goes 10 -> 12 between edges 33 and 34 (six edges after FB's edge 28, mid-count)
 * and 12 -> 15 between edges 67 and 68 (six after FB's edge 62); the counts then end on edges 38 (10,
@@ -23,10 +23,11 @@ cnt bench: counts at M = 10, 12, 15 with two changes of M mid-count, at 2.5, 3.7
 .param fghz=4.5 tr=15p td=50p
 .param fck={fghz*1e9} tp={1/(fghz*1e9)}
 .param tc1={td+33.5/(fghz*1e9)} tc2={td+67.5/(fghz*1e9)} tm=50p
-.param mfix=0
+.param mfix=0 ckhi=0
 Vdd vdd 0 {vdd}
 Vdut vdut 0 {vdd}
-Vin cki 0 PULSE({vdd} 0 {td-tr/2} {tr} {tr} {0.5/fck-tr} {1/fck})
+Vin cki 0 PULSE({vdd*(1-ckhi)} {vdd*ckhi} {td-tr/2} {tr} {tr} {0.5/fck-tr} {1/fck})
+Vrst rst 0 PWL(0 {vdd} 10p {vdd} 25p 0)
 Ninp ck cki vdd vdd pmos_lvt nfin=4
 Ninn ck cki 0 0 nmos_lvt nfin=3
 Cck ck 0 {cwire}
@@ -35,18 +36,22 @@ Vm3 m3 0 {vdd}
 Vm2 m2 0 PWL(0 {vdd*mfix} {tc1} {vdd*mfix} {tc1+tm} {vdd})
 Vm1 m1 0 PWL(0 {vdd} {tc1} {vdd} {tc1+tm} {vdd*mfix} {tc2} {vdd*mfix} {tc2+tm} {vdd})
 Vm0 m0 0 PWL(0 {vdd*mfix} {tc2} {vdd*mfix} {tc2+tm} {vdd})
-X1 ck m3 m2 m1 m0 fb vdut 0 cnt
+X1 ck m3 m2 m1 m0 rst fb vdut 0 cnt
 Nl1 lfb fb vdd vdd pmos_lvt nfin=1
 Nl2 lfb fb 0 0 nmos_lvt nfin=1
 Clfb lfb 0 {cwire}
-.ic v(cki)=0.7 v(ck)=0 v(x1.a0)=0.7 v(fb)=0.7 v(x1.a1)=0.7 v(x1.mo1)=0.7 v(x1.a2)=0.7 v(x1.mo2)=0.7
-+ v(x1.ab0)=0 v(x1.ab1)=0 v(x1.mob1)=0 v(x1.ab2)=0 v(x1.mob2)=0 v(lfb)=0
 .option method=trap
 .tran 5p 24n
 .control
 set num_threads=1
 let ncnt = 0
 let nsrch = 0
+* operating point with the clock held high
+alterparam ckhi = 1
+reset
+op
+setplot const
+alterparam ckhi = 0
 foreach fv 2.5 3.75 4.5
   alterparam fghz = $fv
   alterparam mfix = 0
@@ -54,7 +59,7 @@ foreach fv 2.5 3.75 4.5
   let tp = 1e-9/$fv
   let tstop = 50e-12 + 106*tp
   let tmax = 1e-12
-  tran $&tmax $&tstop 0 $&tmax uic
+  tran $&tmax $&tstop 0 $&tmax
   let ncnt = ncnt + length(time)
   let vh = vecmax(v(vdd))/2
   let tskip = 50e-12 + 1.5*tp
@@ -134,7 +139,7 @@ foreach fv 6 8 10 12 14 16 18 20 24 28
   let tp = 1e-9/$fv
   let tstop = 50e-12 + 43*tp
   let tmax = 1e-12
-  tran $&tmax $&tstop 0 $&tmax uic
+  tran $&tmax $&tstop 0 $&tmax
   let nsrch = nsrch + length(time)
   let vh = vecmax(v(vdd))/2
   let tskip = 50e-12 + 1.5*tp

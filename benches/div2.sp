@@ -1,13 +1,13 @@
 div2 bench: the chain D2 -> D4 -> D8 loaded as in the oscillator block: delays, edge rates and power at 7.5 GHz, the highest toggle frequency, a slow start
-* Devices: three div2 (13 transistors each) on their own supplies Vd2, Vd4, Vd8. Input: an ideal pulse
+* Devices: three div2 (17 transistors each) on their own supplies Vd2, Vd4, Vd8. Input: an ideal pulse
 * of 15 ps edges through an inverter of 4 fins (a ring stage's drive) onto D2's CK. Loads as in the
 * oscillator block (architecture, The oscillator block): D2's Q (Q2) drives D4's CK and the counter's
 * clock (18 fins of gate, modelled as an inverter of 9 + 9 fins); Q2B is unloaded; D4's Q (CK4) drives
 * D8's CK and 40 fins of converter switch gate, D4's QB (CK4B) 40 fins; D8's Q and QB (CK8, CK8B) 40
 * fins each (each 40-fin load an inverter of 20 + 20 fins, whose output carries a wire).
-* Start: a TSPC divider has no DC solution with its clock held (its dynamic nodes float), so each run
-* starts (uic) from a stated state: every Q low, every QB high, the clock low (high nodes at 0.7 V at every
-* corner: ngspice's .ic takes no expression), supplies at their levels.
+* Start: every run starts from its operating point with RST high (the clock low: every Q low, every
+* QB high) and RST falls at 10..25 ps, ahead of the first rising clock edge. Before the runs, one
+* operating point with the clock held high and RST high. No node shunt.
 * Figures: div2_d2_tck_ps, div2_d4_tck_ps, div2_d8_tck_ps: each stage's input rising to its Q rising
 * (VDD/2); div2_d8_skew_ps: CK8B falling less CK8 rising; div2_ck8_tr_ps, _tf_ps, div2_ck8b_tr_ps, _tf_ps:
 * 20-80 % rise and fall of CK8 and CK8B (40 fins each); div2_p_d2_uw, _d4_uw, _d8_uw: each stage's
@@ -19,19 +19,20 @@ div2 bench: the chain D2 -> D4 -> D8 loaded as in the oscillator block: delays, 
 * hand on signoff's tt deck at 0.5 ps and 1/100): delays 13.646/19.399/20.087 against 13.659/19.428/
 * 20.094 ps, CK8 edges within 0.05 ps, power within 0.1 %, fmax 30 and slow start passing in both, in
 * 115458 against 60370 points and 104 against 52 s of CPU.
-.param fghz=7.5 tr=15p td=50p
+.param fghz=7.5 tr=15p td=50p ckhi=0
 .param fin={fghz*1e9}
 Vdd vdd 0 {vdd}
 Vd2 vd2 0 {vdd}
 Vd4 vd4 0 {vdd}
 Vd8 vd8 0 {vdd}
-Vin cki 0 PULSE({vdd} 0 {td-tr/2} {tr} {tr} {0.5/fin-tr} {1/fin})
+Vin cki 0 PULSE({vdd*(1-ckhi)} {vdd*ckhi} {td-tr/2} {tr} {tr} {0.5/fin-tr} {1/fin})
+Vrst rst 0 PWL(0 {vdd} 10p {vdd} 25p 0)
 Ninp ck cki vdd vdd pmos_lvt nfin=4
 Ninn ck cki 0 0 nmos_lvt nfin=4
 Cck ck 0 {cwire}
-Xd2 ck q2 q2b vd2 0 div2
-Xd4 q2 ck4 ck4b vd4 0 div2
-Xd8 ck4 ck8 ck8b vd8 0 div2
+Xd2 ck rst q2 q2b vd2 0 div2
+Xd4 q2 rst ck4 ck4b vd4 0 div2
+Xd8 ck4 rst ck8 ck8b vd8 0 div2
 * the counter's clock load on Q2, and 40 fins of switch gate on each of CK4, CK4B, CK8, CK8B
 Nlc1 lc q2 vdd vdd pmos_lvt nfin=9
 Nlc2 lc q2 0 0 nmos_lvt nfin=9
@@ -48,20 +49,23 @@ Cla la 0 {cwire}
 Clb lb 0 {cwire}
 Clcc lcc 0 {cwire}
 Cld ld 0 {cwire}
-.ic v(cki)=0.7 v(ck)=0 v(q2)=0 v(q2b)=0.7 v(ck4)=0 v(ck4b)=0.7 v(ck8)=0 v(ck8b)=0.7
-+ v(lc)=0.7 v(la)=0.7 v(lb)=0 v(lcc)=0.7 v(ld)=0
-+ v(xd2.d)=0.7 v(xd2.x)=0 v(xd2.y)=0.7 v(xd4.d)=0.7 v(xd4.x)=0 v(xd4.y)=0.7 v(xd8.d)=0.7 v(xd8.x)=0 v(xd8.y)=0.7
 .option method=trap
 .tran 1p 4n
 .control
 set num_threads=1
 let nsrch = 0
+* operating point with the clock held high
+alterparam ckhi = 1
+reset
+op
+setplot const
+alterparam ckhi = 0
 * 7.5 GHz in: 36 input periods; figures from period 12 on
 alterparam fghz = 7.5
 reset
 let tp = 1/7.5e9
 let tstop = 50e-12 + 36*tp
-tran 1e-12 $&tstop 0 1e-12 uic
+tran 1e-12 $&tstop 0 1e-12
 let npts = length(time)
 let vh = vecmax(v(vdd))/2
 let t0 = 50e-12 + 12*tp
@@ -146,7 +150,7 @@ foreach fv 10 12 14 16 17 18 20 22 24 26 28 30
   if tmax > 1e-12
     let tmax = 1e-12
   end
-  tran $&tmax $&tstop 0 $&tmax uic
+  tran $&tmax $&tstop 0 $&tmax
   let nsrch = nsrch + length(time)
   let vh = vecmax(v(vdd))/2
   let t0 = 50e-12 + 12*tp
@@ -187,7 +191,7 @@ alterparam fghz = 1
 reset
 let tp = 1e-9
 let tstop = 50e-12 + 26*tp
-tran 1e-12 $&tstop 0 1e-12 uic
+tran 1e-12 $&tstop 0 1e-12
 let nslow = length(time)
 let vh = vecmax(v(vdd))/2
 let t0 = 50e-12 + 8*tp

@@ -24,13 +24,10 @@ fll bench: the FLL closed on transistors (gm, f2v, integ, ring, three TSPC div2)
 * (83 a cycle at 6 GHz: at 3.33 ps, 50 a cycle, ngspice stopped with "timestep too small" at the transconductor's
 * IBGM node, at 5.8 ns and again at 11.3 ns with 50 fF on it; at 2 ps it runs through at tt and ss; at ff_cold it
 * stopped at 0.6 ns, so the ff corners take 1 ps).
-* Start: uic, from .ic levels, not from an operating point: the ring has no DC point but its metastable one,
-* which ngspice does not find (op fails at the ring's nodes), and a TSPC stage with its clock held leaves its
-* output node floating (known traps). The transconductor, converter and integrator alone do have an operating
-* point (it converges with the clocks held), but ngspice cannot carry it into a uic run; so the ring's three nodes
-* are set as a kicked start (R1, R3 low, R2 high), SUM and the plates to their reset levels (VMID, VREF), GMO to VREF,
-* and every other node starts at 0 V with the supplies at their values; FRST holds the loop reset for the first
-* nanosecond while the parts settle. Nothing is read before 14 ns.
+* Start: the operating point, with FRST high (the integrator in reset, the three dividers in reset with
+* every Q low, so the converter's clocks stand still) and the ring held for the operating point alone
+* (R1 low, R2 high, by two sources that carry current only at time zero: the ring's kick). FRST falls
+* at 1 ns. Nothing is read before 14 ns. No node shunt.
 .param tc0 = 7
 .param tc = {max(0, min(15, floor(tc0 + 0.5 - 15*ln(rscale*cscale)/ln(2))))}
 * time step: 2 ps; 1 ps at the ff corners (VDD 0.735 V), where 2 ps stopped at 0.6 ns with "timestep too small" at IBGM
@@ -76,9 +73,9 @@ Vb1 b1 0 {bnd >= 2 ? vdd : 0}
 Xring vtune 0 b1 b0 osc vdd 0 ring
 Xbuf osc out vdd 0 buf
 Cout out 0 20f
-Xd2 osc q2 q2b vdd 0 div2
-Xd4 q2 c4 c4b vdd 0 div2
-Xd8 c4 c8 c8b vdd 0 div2
+Xd2 osc frst q2 q2b vdd 0 div2
+Xd4 q2 frst c4 c4b vdd 0 div2
+Xd8 c4 frst c8 c8b vdd 0 div2
 * clock drivers (see above), on their own supply vddc
 N1 c8i c8 vddc vddc pmos_lvt nfin=10
 N2 c8i c8 0 0 nmos_lvt nfin=8
@@ -118,11 +115,11 @@ Cw5 ck8 0 {cwire}
 Cw6 ck8b 0 {cwire}
 Cw7 ck4 0 {cwire}
 Cw8 ck4b 0 {cwire}
-.ic v(xring.r1)=0 v(xring.r2)={vdd} v(xring.r3)=0
-.ic v(sum)={0.35/0.7*vdd} v(gmo)={0.55/0.7*vdd} v(vtune)=0
-.ic v(xf2v.p1)={0.55/0.7*vdd} v(xf2v.p2)={0.55/0.7*vdd} v(xf2v.p3)={0.55/0.7*vdd} v(xf2v.p4)={0.55/0.7*vdd}
+* the ring's hold, at time zero only
+Bhold1 xring.r1 0 I = time > 0 ? 0 : 10*v(xring.r1)
+Bhold2 xring.r2 0 I = time > 0 ? 0 : 10*(v(xring.r2) - v(vdd))
 .option method=trap
-.tran {tmax} 40.6n 0 {tmax} uic
+.tran {tmax} 40.6n 0 {tmax}
 .control
 run
 rusage time

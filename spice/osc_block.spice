@@ -25,9 +25,9 @@ Xf2v  CK8 CK8B CK4 CK4B T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 VREF 
 Xint  SUM VTUNE FRST T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 VMID VDD VSS integ
 Xring VTUNE B2 B1 B0 OSC VDD VSS ring
 Xwc   VTUNE VH VL VHH VLL WHI WLO WOUT VDD VSS wcomp
-Xd2   OSC Q2 Q2B VDD VSS div2
-Xd4   Q2 C4 C4B VDD VSS div2
-Xd8   C4 C8 C8B VDD VSS div2
+Xd2   OSC FRST Q2 Q2B VDD VSS div2
+Xd4   Q2 FRST C4 C4B VDD VSS div2
+Xd8   C4 FRST C8 C8B VDD VSS div2
 Xb4   C4 CK4 VDD VSS buf
 Xb4b  C4B CK4B VDD VSS buf
 Xb8   C8 CK8 VDD VSS buf

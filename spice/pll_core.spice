@@ -12,7 +12,7 @@ Xcp  UP UPB DN DNB M3 M2 M1 M0 IBIAS VCTRL VDD VSS cp
 Xlf  VCTRL VMID PRESET VSS lf
 Xosc VCTRL M3 M2 M1 M0 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 B2 B1 B0 FRST EN FAST
 +    OSC Q2 CK8 WHI WLO WOUT IBIAS VREF VMID VTUNE VDD VSS osc_block
-Xcnt Q2 M3 M2 M1 M0 FB VDD VSS cnt
+Xcnt Q2 M3 M2 M1 M0 FRST FB VDD VSS cnt
 Xbuf OSC OUT VDD VSS buf
 .ends pll_core
 

@@ -36,9 +36,10 @@ C {ipin.sym} -300 130 0 0 {name=p2 lab=M3}
 C {ipin.sym} -300 160 0 0 {name=p3 lab=M2}
 C {ipin.sym} -300 190 0 0 {name=p4 lab=M1}
 C {ipin.sym} -300 220 0 0 {name=p5 lab=M0}
-C {opin.sym} -300 250 0 0 {name=p6 lab=FB}
-C {iopin.sym} -300 280 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -300 310 0 0 {name=p8 lab=VSS}
+C {ipin.sym} -300 250 0 0 {name=p6 lab=RST}
+C {opin.sym} -300 280 0 0 {name=p7 lab=FB}
+C {iopin.sym} -300 310 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -300 340 0 0 {name=p9 lab=VSS}
 C {lab_pin.sym} -200 130 0 0 {name=lm3 lab=M3}
 T {M3: not read (M = 10..15 always has M3 = 1); the pin keeps the contract's port list} -180 120 0 0 0.15 0.15 {}
 T {cell 0, A flip-flop, clock CK: A0' = NOR(A0, FB AND M0)} 0 110 0 0 0.2 0.2 {}
@@ -600,3 +601,64 @@ C {lab_pin.sym} 4200 2030 0 0 {name=lk22b lab=VSS}
 C {capa.sym} 4400 2000 0 0 {name=C23 value=\{cwire\}}
 C {lab_pin.sym} 4400 1970 0 0 {name=lk23a lab=MOB2}
 C {lab_pin.sym} 4400 2030 0 0 {name=lk23b lab=VSS}
+T {reset: every flip-flop output high, so A0 and A1 hold cells 1 and 2 at their clock's high level} 0 2110 0 0 0.2 0.2 {}
+C {pfet.sym} 0 2200 0 0 {name=Nr01 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 2170 0 0 {name=lr01s lab=VDD}
+C {lab_pin.sym} 20 2230 0 0 {name=lr01d lab=RSTB}
+C {lab_pin.sym} -20 2200 0 0 {name=lr01g lab=RST}
+C {lab_pin.sym} 20 2200 0 0 {name=lr01b lab=VDD}
+T {reset inverter PMOS, 1 fin} 40 2240 0 0 0.15 0.15 {}
+C {nfet.sym} 420 2200 0 0 {name=Nr02 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 440 2170 0 0 {name=lr02s lab=RSTB}
+C {lab_pin.sym} 440 2230 0 0 {name=lr02d lab=VSS}
+C {lab_pin.sym} 400 2200 0 0 {name=lr02g lab=RST}
+C {lab_pin.sym} 440 2200 0 0 {name=lr02b lab=VSS}
+T {reset inverter NMOS, 1 fin} 460 2240 0 0 0.15 0.15 {}
+C {nfet.sym} 840 2200 0 0 {name=Nr03 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 860 2170 0 0 {name=lr03s lab=YA0}
+C {lab_pin.sym} 860 2230 0 0 {name=lr03d lab=ea0}
+C {lab_pin.sym} 820 2200 0 0 {name=lr03g lab=RST}
+C {lab_pin.sym} 860 2200 0 0 {name=lr03b lab=VSS}
+T {YA0 reset, 1 fin: through the clock foot, so never against the precharge} 880 2240 0 0 0.15 0.15 {}
+C {pfet.sym} 1260 2200 0 0 {name=Nr04 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1280 2170 0 0 {name=lr04s lab=VDD}
+C {lab_pin.sym} 1280 2230 0 0 {name=lr04d lab=A0}
+C {lab_pin.sym} 1240 2200 0 0 {name=lr04g lab=RSTB}
+C {lab_pin.sym} 1280 2200 0 0 {name=lr04b lab=VDD}
+T {A0 set, 1 fin: holds A0 while CK is low} 1300 2240 0 0 0.15 0.15 {}
+C {pfet.sym} 1680 2200 0 0 {name=Nr05 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1700 2170 0 0 {name=lr05s lab=VDD}
+C {lab_pin.sym} 1700 2230 0 0 {name=lr05d lab=XM0}
+C {lab_pin.sym} 1660 2200 0 0 {name=lr05g lab=RSTB}
+C {lab_pin.sym} 1700 2200 0 0 {name=lr05b lab=VDD}
+T {XM0 set, 1 fin: the gate's inputs are low, so XM0 floats while CK is high} 1720 2240 0 0 0.15 0.15 {}
+C {pfet.sym} 2100 2200 0 0 {name=Nr06 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2120 2170 0 0 {name=lr06s lab=VDD}
+C {lab_pin.sym} 2120 2230 0 0 {name=lr06d lab=FB}
+C {lab_pin.sym} 2080 2200 0 0 {name=lr06g lab=RSTB}
+C {lab_pin.sym} 2120 2200 0 0 {name=lr06b lab=VDD}
+T {FB set, 1 fin: holds FB while CK is low} 2140 2240 0 0 0.15 0.15 {}
+C {nfet.sym} 2520 2200 0 0 {name=Nr07 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 2540 2170 0 0 {name=lr07s lab=YA1}
+C {lab_pin.sym} 2540 2230 0 0 {name=lr07d lab=ea1}
+C {lab_pin.sym} 2500 2200 0 0 {name=lr07g lab=RST}
+C {lab_pin.sym} 2540 2200 0 0 {name=lr07b lab=VSS}
+T {YA1 reset, 1 fin} 2560 2240 0 0 0.15 0.15 {}
+C {pfet.sym} 2940 2200 0 0 {name=Nr08 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2960 2170 0 0 {name=lr08s lab=VDD}
+C {lab_pin.sym} 2960 2230 0 0 {name=lr08d lab=XM1}
+C {lab_pin.sym} 2920 2200 0 0 {name=lr08g lab=RSTB}
+C {lab_pin.sym} 2960 2200 0 0 {name=lr08b lab=VDD}
+T {XM1 set, 1 fin} 2980 2240 0 0 0.15 0.15 {}
+C {nfet.sym} 3360 2200 0 0 {name=Nr09 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 3380 2170 0 0 {name=lr09s lab=YA2}
+C {lab_pin.sym} 3380 2230 0 0 {name=lr09d lab=ea2}
+C {lab_pin.sym} 3340 2200 0 0 {name=lr09g lab=RST}
+C {lab_pin.sym} 3380 2200 0 0 {name=lr09b lab=VSS}
+T {YA2 reset, 1 fin} 3400 2240 0 0 0.15 0.15 {}
+C {pfet.sym} 3780 2200 0 0 {name=Nr10 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 3800 2170 0 0 {name=lr10s lab=VDD}
+C {lab_pin.sym} 3800 2230 0 0 {name=lr10d lab=XM2}
+C {lab_pin.sym} 3760 2200 0 0 {name=lr10g lab=RSTB}
+C {lab_pin.sym} 3800 2200 0 0 {name=lr10b lab=VDD}
+T {XM2 set, 1 fin} 3820 2240 0 0 0.15 0.15 {}

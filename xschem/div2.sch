@@ -23,10 +23,11 @@ Dynamic nodes: Y while CK is high and X = 1, D while CK is low; they hold for ha
 Every logic net (X, Y, D, Q, QB) carries the wire load cwire; the stack nodes A1, B2, B3 are shared
 diffusion inside a stage.} -300 -420 0 0 0.25 0.25 {}
 C {ipin.sym} -300 100 0 0 {name=p1 lab=CK}
-C {opin.sym} -300 130 0 0 {name=p2 lab=Q}
-C {opin.sym} -300 160 0 0 {name=p3 lab=QB}
-C {iopin.sym} -300 190 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -300 220 0 0 {name=p5 lab=VSS}
+C {ipin.sym} -300 130 0 0 {name=p2 lab=RST}
+C {opin.sym} -300 160 0 0 {name=p3 lab=Q}
+C {opin.sym} -300 190 0 0 {name=p4 lab=QB}
+C {iopin.sym} -300 220 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -300 250 0 0 {name=p6 lab=VSS}
 C {pfet.sym} 0 200 0 0 {name=N1 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 230 0 0 {name=l2 lab=A1}
@@ -125,3 +126,28 @@ C {capa.sym} 2100 600 0 0 {name=C5 value=\{cwire\}}
 C {lab_pin.sym} 2100 570 0 0 {name=l61 lab=QB}
 C {lab_pin.sym} 2100 630 0 0 {name=l62 lab=VSS}
 T {wire load} 2120 640 0 0 0.15 0.15 {}
+T {reset} 0 720 0 0 0.2 0.2 {}
+C {nfet.sym} 0 800 0 0 {name=N14 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 20 770 0 0 {name=l63 lab=Y}
+C {lab_pin.sym} 20 830 0 0 {name=l64 lab=B2}
+C {lab_pin.sym} -20 800 0 0 {name=l65 lab=RST}
+C {lab_pin.sym} 20 800 0 0 {name=l66 lab=VSS}
+T {Y reset, 1 fin: pulls Y low through the clock foot while CK is high, so it never fights the precharge} 40 840 0 0 0.15 0.15 {}
+C {pfet.sym} 420 800 0 0 {name=N15 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 440 770 0 0 {name=l67 lab=VDD}
+C {lab_pin.sym} 440 830 0 0 {name=l68 lab=D}
+C {lab_pin.sym} 400 800 0 0 {name=l69 lab=RSTB}
+C {lab_pin.sym} 440 800 0 0 {name=l70 lab=VDD}
+T {D set, 1 fin: holds D high while CK is low} 460 840 0 0 0.15 0.15 {}
+C {pfet.sym} 840 800 0 0 {name=N16 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 860 770 0 0 {name=l71 lab=VDD}
+C {lab_pin.sym} 860 830 0 0 {name=l72 lab=RSTB}
+C {lab_pin.sym} 820 800 0 0 {name=l73 lab=RST}
+C {lab_pin.sym} 860 800 0 0 {name=l74 lab=VDD}
+T {reset inverter PMOS, 1 fin} 880 840 0 0 0.15 0.15 {}
+C {nfet.sym} 1260 800 0 0 {name=N17 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1280 770 0 0 {name=l75 lab=RSTB}
+C {lab_pin.sym} 1280 830 0 0 {name=l76 lab=VSS}
+C {lab_pin.sym} 1240 800 0 0 {name=l77 lab=RST}
+C {lab_pin.sym} 1280 800 0 0 {name=l78 lab=VSS}
+T {reset inverter NMOS, 1 fin} 1300 840 0 0 0.15 0.15 {}
