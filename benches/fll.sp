@@ -1,11 +1,11 @@
 fll bench: the FLL closed on transistors (gm, f2v, integ, ring, three TSPC div2), M = 12, ideal VREF and VMID
-* What it is (architecture, The oscillator block; design review L1): the transconductor (first cut) draws
+* What it is (architecture, The oscillator block; design review L1): the transconductor draws
 * M*Io + gm*(VCTRL - VMID) out of GMO; the converter's four slices precharge to VREF, collect on GMO and deliver
 * the net charge to SUM in one event; the integrator's VTUNE tunes the transistor ring, whose divided clocks
 * (D2, D4 = CK4, D8 = CK8) clock the converter. Nothing is behavioural but VREF, VMID, IBGM and VCTRL.
 * Levels (contract): VREF = 0.55/0.7*VDD, VMID = 0.35/0.7*VDD, both ideal sources here (the bias is redrawn
-* elsewhere); IBGM = 11.25 uA*(VDD/0.7)/rscale, the bias's Vpk/R current, sized so that the first-cut
-* transconductor's unit (4 x its diode) is Io = 45 uA at tt.
+* elsewhere); IBGM = 22.5 uA*(VDD/0.7)/rscale, the bias's current, so that each offset unit is Io = 2*IBGM = 45 uA
+* at tt.
 * Clock drivers: the converter's switch gates are 1680 fins (about 115 fF) a clock line, more than a div2 output
 * drives, so each of CK8, CK8B, CK4, CK4B passes two inverters here (8/10 then 64/80 fins, lvt). CK4 and CK4B pass
 * two more small ones (4/5 fins) first, standing for D8's clock-to-output delay: the windows are the states of
@@ -38,7 +38,7 @@ Vmid vmid 0 {0.35/0.7*vdd}
 Vref vref 0 {0.55/0.7*vdd}
 Vone one 0 {vdd}
 Vtc tcv 0 {tc}
-Ibgm 0 ibgm {11.25u*vdd/0.7/rscale}
+Ibgm 0 ibgm {22.5u*vdd/0.7/rscale}
 Vctrl vctrl 0 pwl(0 {0.35/0.7*vdd - 0.025} 18n {0.35/0.7*vdd - 0.025} 18.02n {0.35/0.7*vdd + 0.025} 30n {0.35/0.7*vdd + 0.025} 30.02n {0.35/0.7*vdd})
 Vrst frst 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
 * breakpoints every 0.833 ps from 37.33 ns (200 steps a ring cycle for the period spread)
