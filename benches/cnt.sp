@@ -1,5 +1,5 @@
 cnt bench: counts at M = 10, 12, 15 with two changes of M mid-count, at 2.5, 3.75 and 4.5 GHz; clock-to-FB delay; power; highest clock
-* Devices: the counter (90 transistors) on its own supply Vdut; its clock through an inverter of 4/3 fins
+* Devices: the counter (96 transistors) on its own supply Vdut; its clock through an inverter of 4/3 fins
 * (the drive of div2's Q) from an ideal pulse of 15 ps edges; FB into 2 fins of PFD gate and a wire.
 * Start: every run starts from its operating point with RST high and the clock low, which holds every
 * flip-flop output high (A0 A1 A2 FB MO1 MO2 = 1), a state off the count cycle; RST falls at 10..25 ps,

@@ -1,5 +1,5 @@
 div2 bench: the chain D2 -> D4 -> D8 loaded as in the oscillator block: delays, edge rates and power at 7.5 GHz, the highest toggle frequency, a slow start
-* Devices: three div2 (17 transistors each) on their own supplies Vd2, Vd4, Vd8. Input: an ideal pulse
+* Devices: three div2 (18 transistors each) on their own supplies Vd2, Vd4, Vd8. Input: an ideal pulse
 * of 15 ps edges through an inverter of 4 fins (a ring stage's drive) onto D2's CK. Loads as in the
 * oscillator block (architecture, The oscillator block): D2's Q (Q2) drives D4's CK and the counter's
 * clock (18 fins of gate, modelled as an inverter of 9 + 9 fins); Q2B is unloaded; D4's Q (CK4) drives

@@ -662,3 +662,39 @@ C {lab_pin.sym} 3800 2230 0 0 {name=lr10d lab=XM2}
 C {lab_pin.sym} 3760 2200 0 0 {name=lr10g lab=RSTB}
 C {lab_pin.sym} 3800 2200 0 0 {name=lr10b lab=VDD}
 T {XM2 set, 1 fin} 3820 2240 0 0 0.15 0.15 {}
+C {nfet.sym} 0 2400 0 0 {name=Nr11 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 20 2370 0 0 {name=lr11s lab=ua01}
+C {lab_pin.sym} 20 2430 0 0 {name=lr11d lab=VSS}
+C {lab_pin.sym} -20 2400 0 0 {name=lr11g lab=RST}
+C {lab_pin.sym} 20 2400 0 0 {name=lr11b lab=VSS}
+T {ua01 reset, 1 fin: the gates' pull-up stacks sit between off devices in reset, so each stack node is pulled low} 40 2440 0 0 0.15 0.15 {}
+C {nfet.sym} 420 2400 0 0 {name=Nr12 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 440 2370 0 0 {name=lr12s lab=ua02}
+C {lab_pin.sym} 440 2430 0 0 {name=lr12d lab=VSS}
+C {lab_pin.sym} 400 2400 0 0 {name=lr12g lab=RST}
+C {lab_pin.sym} 440 2400 0 0 {name=lr12b lab=VSS}
+T {ua02 reset, 1 fin} 460 2440 0 0 0.15 0.15 {}
+C {nfet.sym} 840 2400 0 0 {name=Nr13 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 860 2370 0 0 {name=lr13s lab=ua11}
+C {lab_pin.sym} 860 2430 0 0 {name=lr13d lab=VSS}
+C {lab_pin.sym} 820 2400 0 0 {name=lr13g lab=RST}
+C {lab_pin.sym} 860 2400 0 0 {name=lr13b lab=VSS}
+T {ua11 reset, 1 fin} 880 2440 0 0 0.15 0.15 {}
+C {nfet.sym} 1260 2400 0 0 {name=Nr14 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1280 2370 0 0 {name=lr14s lab=ua12}
+C {lab_pin.sym} 1280 2430 0 0 {name=lr14d lab=VSS}
+C {lab_pin.sym} 1240 2400 0 0 {name=lr14g lab=RST}
+C {lab_pin.sym} 1280 2400 0 0 {name=lr14b lab=VSS}
+T {ua12 reset, 1 fin} 1300 2440 0 0 0.15 0.15 {}
+C {nfet.sym} 1680 2400 0 0 {name=Nr15 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1700 2370 0 0 {name=lr15s lab=ua21}
+C {lab_pin.sym} 1700 2430 0 0 {name=lr15d lab=VSS}
+C {lab_pin.sym} 1660 2400 0 0 {name=lr15g lab=RST}
+C {lab_pin.sym} 1700 2400 0 0 {name=lr15b lab=VSS}
+T {ua21 reset, 1 fin} 1720 2440 0 0 0.15 0.15 {}
+C {nfet.sym} 2100 2400 0 0 {name=Nr16 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 2120 2370 0 0 {name=lr16s lab=ua22}
+C {lab_pin.sym} 2120 2430 0 0 {name=lr16d lab=VSS}
+C {lab_pin.sym} 2080 2400 0 0 {name=lr16g lab=RST}
+C {lab_pin.sym} 2120 2400 0 0 {name=lr16b lab=VSS}
+T {ua22 reset, 1 fin} 2140 2440 0 0 0.15 0.15 {}

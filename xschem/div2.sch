@@ -151,3 +151,9 @@ C {lab_pin.sym} 1280 830 0 0 {name=l76 lab=VSS}
 C {lab_pin.sym} 1240 800 0 0 {name=l77 lab=RST}
 C {lab_pin.sym} 1280 800 0 0 {name=l78 lab=VSS}
 T {reset inverter NMOS, 1 fin} 1300 840 0 0 0.15 0.15 {}
+C {nfet.sym} 1680 800 0 0 {name=N18 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1700 770 0 0 {name=l79 lab=A1}
+C {lab_pin.sym} 1700 830 0 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 1660 800 0 0 {name=l81 lab=RST}
+C {lab_pin.sym} 1700 800 0 0 {name=l82 lab=VSS}
+T {A1 reset, 1 fin: the stack node sits between two off devices while CK is high} 1720 840 0 0 0.15 0.15 {}
