@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {cnt: divide-by-M counter, M = 8 + 4 M2 + 2 M1 + M0 (10..15 with M3 = 1; M3 is not read), clocked by D2's Q.
-Ports: CK M3 M2 M1 M0 FB VDD VSS.
 How it works: a chain of three divide-by-2/3 cells (the modular chain of Vaucher et al., "A family of
 low-power truly modular programmable dividers in standard 0.35-um CMOS technology", 2000), each of two
 true single-phase clock (TSPC) flip-flops whose first stage is the cell's gate. Cell i (clock C0 = CK,
@@ -24,11 +23,15 @@ the fourth, so the count that starts at FB runs on the M read there; a change of
 takes effect at the next terminal count (FB). M must be steady from FB's rising edge to the fourth CK
 edge after it; the logic changes M on the reference clock's falling edge, half a reference period from
 FB in lock.
-From any power-up state the chain reaches its count cycle within 15 CK edges (all 64 states of the six
+Reset: RST high (FRST) sets every flip-flop output high (A0 A1 A2 FB MO1 MO2) with CK held at either
+level or running; A0 and A1 then hold cells 1 and 2 at their clock's high level. Every dynamic and stack
+node is driven (Nr01-Nr16), so the operating point needs no node shunt. From that state, after RST falls,
+the cell equations give FB on CK edges 2 and 8 and the count cycle from edge 8 on (M = 10).
+From any other state the chain reaches its count cycle within 15 CK edges (all 64 states of the six
 flip-flops enumerated on the cell equations above, not on transistors); no state locks up.
 Polarity (architecture, Polarity): FB's rising edge is the edge the PFD compares with REF's.
 Budget (architecture, Blocks and ports: cnt; Risks): counts right at 1.2 x 3.75 GHz = 4.5 GHz on CK at
-every corner; does not stall at 2.5 GHz at ff_hot; at most about 80 transistors: 80 here.
+every corner; does not stall at 2.5 GHz at ff_hot; at most about 80 transistors: 96 here (80 and the reset's 16).
 Load assumed on FB: 2 fins of PFD gate and a wire. Every logic net carries the wire load cwire;
 stack nodes are shared diffusion inside a gate. All devices lvt (4.5 GHz at ss, 0.665 V).} -300 -700 0 0 0.25 0.25 {}
 C {ipin.sym} -300 100 0 0 {name=p1 lab=CK}
