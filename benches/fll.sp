@@ -115,6 +115,9 @@ Cw5 ck8 0 {cwire}
 Cw6 ck8b 0 {cwire}
 Cw7 ck4 0 {cwire}
 Cw8 ck4b 0 {cwire}
+* first guess for the transconductor's diode: without it the operating point failed at ss_cold
+* ("trouble with node ibgm")
+.nodeset v(ibgm)=0.45
 * the ring's hold, at time zero only
 Bhold1 xring.r1 0 I = time > 0 ? 0 : 10*v(xring.r1)
 Bhold2 xring.r2 0 I = time > 0 ? 0 : 10*(v(xring.r2) - v(vdd))

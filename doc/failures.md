@@ -92,9 +92,20 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   a mirror node, trap and gear); the deck prints the lag behind a 0.2 mV/ns ramp instead.
 
 ### cnt and div2
-- **No DC solution for TSPC with the clock held** (dynamic nodes float). Fix in the decks: each
-  run starts (`uic`) from a stated logic state with `.ic`.
-- **`.ic` takes no `{vdd}` expression.** Fix: high nodes start at 0.7 V at every corner.
+- **No DC solution for TSPC with the clock held** (dynamic nodes float). First fix in the decks:
+  each run started (`uic`) from a stated logic state with `.ic`, and the loop bench's operating
+  points leaned on a 1 GΩ node shunt. A run of bench `model` between the corners then stopped at a
+  TSPC node. Fix: a reset input RST on both leaves, driven by FRST. In div2 it pulls Y low through
+  the clock foot (never against the precharge), sets D high and pulls the stage-1 stack node low
+  (5 devices with the RST inverter). In cnt it sets every flip-flop output high, so A0 and A1 hold
+  cells 1 and 2 at their clock's high level (10 devices). The decks div2, cnt and fll start from
+  the operating point with RST high and carry no shunt.
+- **The counter's operating point with RST high and the clock high failed at ss_cold** (NaN from
+  the first iteration, also with every logic node set by `.nodeset`). Cause: the gates' PMOS stack
+  nodes sit between three off devices in reset, and at −40 °C their leakage leaves them undefined.
+  Fix: one NMOS on RST a stack node (6 devices), which pulls it low with no contention.
+- **FB glitches at RST's release** (to about 0.15 V for 5 ps at the first clock edge), since FB is
+  held high across that edge. It comes while the pump is still off.
 - **Timestep too small at 2 and 3 ps** at the clock node. Fix: 1 ps.
 - **A first FB "edge" at the start** (FB starts high). Fix: count edges from 1.5 CK periods on.
 - **ngspice accumulators lost after `reset`.** Fix: define them before the first analysis.
