@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {cnt: divide-by-M counter, M = 8 + 4 M2 + 2 M1 + M0 (10..15 with M3 = 1; M3 is not read), clocked by D2's Q.
-Ports: CK M3 M2 M1 M0 FB VDD VSS.
 How it works: a chain of three divide-by-2/3 cells (the modular chain of Vaucher et al., "A family of
 low-power truly modular programmable dividers in standard 0.35-um CMOS technology", 2000), each of two
 true single-phase clock (TSPC) flip-flops whose first stage is the cell's gate. Cell i (clock C0 = CK,
@@ -24,11 +23,15 @@ the fourth, so the count that starts at FB runs on the M read there; a change of
 takes effect at the next terminal count (FB). M must be steady from FB's rising edge to the fourth CK
 edge after it; the logic changes M on the reference clock's falling edge, half a reference period from
 FB in lock.
-From any power-up state the chain reaches its count cycle within 15 CK edges (all 64 states of the six
+Reset: RST high (FRST) sets every flip-flop output high (A0 A1 A2 FB MO1 MO2) with CK held at either
+level or running; A0 and A1 then hold cells 1 and 2 at their clock's high level. Every dynamic and stack
+node is driven (Nr01-Nr16), so the operating point needs no node shunt. From that state, after RST falls,
+the cell equations give FB on CK edges 2 and 8 and the count cycle from edge 8 on (M = 10).
+From any other state the chain reaches its count cycle within 15 CK edges (all 64 states of the six
 flip-flops enumerated on the cell equations above, not on transistors); no state locks up.
 Polarity (architecture, Polarity): FB's rising edge is the edge the PFD compares with REF's.
 Budget (architecture, Blocks and ports: cnt; Risks): counts right at 1.2 x 3.75 GHz = 4.5 GHz on CK at
-every corner; does not stall at 2.5 GHz at ff_hot; at most about 80 transistors: 80 here.
+every corner; does not stall at 2.5 GHz at ff_hot; at most about 80 transistors: 96 here (80 and the reset's 16).
 Load assumed on FB: 2 fins of PFD gate and a wire. Every logic net carries the wire load cwire;
 stack nodes are shared diffusion inside a gate. All devices lvt (4.5 GHz at ss, 0.665 V).} -300 -700 0 0 0.25 0.25 {}
 C {ipin.sym} -300 100 0 0 {name=p1 lab=CK}
@@ -36,9 +39,10 @@ C {ipin.sym} -300 130 0 0 {name=p2 lab=M3}
 C {ipin.sym} -300 160 0 0 {name=p3 lab=M2}
 C {ipin.sym} -300 190 0 0 {name=p4 lab=M1}
 C {ipin.sym} -300 220 0 0 {name=p5 lab=M0}
-C {opin.sym} -300 250 0 0 {name=p6 lab=FB}
-C {iopin.sym} -300 280 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -300 310 0 0 {name=p8 lab=VSS}
+C {ipin.sym} -300 250 0 0 {name=p6 lab=RST}
+C {opin.sym} -300 280 0 0 {name=p7 lab=FB}
+C {iopin.sym} -300 310 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -300 340 0 0 {name=p9 lab=VSS}
 C {lab_pin.sym} -200 130 0 0 {name=lm3 lab=M3}
 T {M3: not read (M = 10..15 always has M3 = 1); the pin keeps the contract's port list} -180 120 0 0 0.15 0.15 {}
 T {cell 0, A flip-flop, clock CK: A0' = NOR(A0, FB AND M0)} 0 110 0 0 0.2 0.2 {}
@@ -600,3 +604,100 @@ C {lab_pin.sym} 4200 2030 0 0 {name=lk22b lab=VSS}
 C {capa.sym} 4400 2000 0 0 {name=C23 value=\{cwire\}}
 C {lab_pin.sym} 4400 1970 0 0 {name=lk23a lab=MOB2}
 C {lab_pin.sym} 4400 2030 0 0 {name=lk23b lab=VSS}
+T {reset: every flip-flop output high, so A0 and A1 hold cells 1 and 2 at their clock's high level} 0 2110 0 0 0.2 0.2 {}
+C {pfet.sym} 0 2200 0 0 {name=Nr01 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 2170 0 0 {name=lr01s lab=VDD}
+C {lab_pin.sym} 20 2230 0 0 {name=lr01d lab=RSTB}
+C {lab_pin.sym} -20 2200 0 0 {name=lr01g lab=RST}
+C {lab_pin.sym} 20 2200 0 0 {name=lr01b lab=VDD}
+T {reset inverter PMOS, 1 fin} 40 2240 0 0 0.15 0.15 {}
+C {nfet.sym} 420 2200 0 0 {name=Nr02 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 440 2170 0 0 {name=lr02s lab=RSTB}
+C {lab_pin.sym} 440 2230 0 0 {name=lr02d lab=VSS}
+C {lab_pin.sym} 400 2200 0 0 {name=lr02g lab=RST}
+C {lab_pin.sym} 440 2200 0 0 {name=lr02b lab=VSS}
+T {reset inverter NMOS, 1 fin} 460 2240 0 0 0.15 0.15 {}
+C {nfet.sym} 840 2200 0 0 {name=Nr03 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 860 2170 0 0 {name=lr03s lab=YA0}
+C {lab_pin.sym} 860 2230 0 0 {name=lr03d lab=ea0}
+C {lab_pin.sym} 820 2200 0 0 {name=lr03g lab=RST}
+C {lab_pin.sym} 860 2200 0 0 {name=lr03b lab=VSS}
+T {YA0 reset, 1 fin: through the clock foot, so never against the precharge} 880 2240 0 0 0.15 0.15 {}
+C {pfet.sym} 1260 2200 0 0 {name=Nr04 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1280 2170 0 0 {name=lr04s lab=VDD}
+C {lab_pin.sym} 1280 2230 0 0 {name=lr04d lab=A0}
+C {lab_pin.sym} 1240 2200 0 0 {name=lr04g lab=RSTB}
+C {lab_pin.sym} 1280 2200 0 0 {name=lr04b lab=VDD}
+T {A0 set, 1 fin: holds A0 while CK is low} 1300 2240 0 0 0.15 0.15 {}
+C {pfet.sym} 1680 2200 0 0 {name=Nr05 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1700 2170 0 0 {name=lr05s lab=VDD}
+C {lab_pin.sym} 1700 2230 0 0 {name=lr05d lab=XM0}
+C {lab_pin.sym} 1660 2200 0 0 {name=lr05g lab=RSTB}
+C {lab_pin.sym} 1700 2200 0 0 {name=lr05b lab=VDD}
+T {XM0 set, 1 fin: the gate's inputs are low, so XM0 floats while CK is high} 1720 2240 0 0 0.15 0.15 {}
+C {pfet.sym} 2100 2200 0 0 {name=Nr06 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2120 2170 0 0 {name=lr06s lab=VDD}
+C {lab_pin.sym} 2120 2230 0 0 {name=lr06d lab=FB}
+C {lab_pin.sym} 2080 2200 0 0 {name=lr06g lab=RSTB}
+C {lab_pin.sym} 2120 2200 0 0 {name=lr06b lab=VDD}
+T {FB set, 1 fin: holds FB while CK is low} 2140 2240 0 0 0.15 0.15 {}
+C {nfet.sym} 2520 2200 0 0 {name=Nr07 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 2540 2170 0 0 {name=lr07s lab=YA1}
+C {lab_pin.sym} 2540 2230 0 0 {name=lr07d lab=ea1}
+C {lab_pin.sym} 2500 2200 0 0 {name=lr07g lab=RST}
+C {lab_pin.sym} 2540 2200 0 0 {name=lr07b lab=VSS}
+T {YA1 reset, 1 fin} 2560 2240 0 0 0.15 0.15 {}
+C {pfet.sym} 2940 2200 0 0 {name=Nr08 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2960 2170 0 0 {name=lr08s lab=VDD}
+C {lab_pin.sym} 2960 2230 0 0 {name=lr08d lab=XM1}
+C {lab_pin.sym} 2920 2200 0 0 {name=lr08g lab=RSTB}
+C {lab_pin.sym} 2960 2200 0 0 {name=lr08b lab=VDD}
+T {XM1 set, 1 fin} 2980 2240 0 0 0.15 0.15 {}
+C {nfet.sym} 3360 2200 0 0 {name=Nr09 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 3380 2170 0 0 {name=lr09s lab=YA2}
+C {lab_pin.sym} 3380 2230 0 0 {name=lr09d lab=ea2}
+C {lab_pin.sym} 3340 2200 0 0 {name=lr09g lab=RST}
+C {lab_pin.sym} 3380 2200 0 0 {name=lr09b lab=VSS}
+T {YA2 reset, 1 fin} 3400 2240 0 0 0.15 0.15 {}
+C {pfet.sym} 3780 2200 0 0 {name=Nr10 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 3800 2170 0 0 {name=lr10s lab=VDD}
+C {lab_pin.sym} 3800 2230 0 0 {name=lr10d lab=XM2}
+C {lab_pin.sym} 3760 2200 0 0 {name=lr10g lab=RSTB}
+C {lab_pin.sym} 3800 2200 0 0 {name=lr10b lab=VDD}
+T {XM2 set, 1 fin} 3820 2240 0 0 0.15 0.15 {}
+C {nfet.sym} 0 2400 0 0 {name=Nr11 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 20 2370 0 0 {name=lr11s lab=ua01}
+C {lab_pin.sym} 20 2430 0 0 {name=lr11d lab=VSS}
+C {lab_pin.sym} -20 2400 0 0 {name=lr11g lab=RST}
+C {lab_pin.sym} 20 2400 0 0 {name=lr11b lab=VSS}
+T {ua01 reset, 1 fin: the gates' pull-up stacks sit between off devices in reset, so each stack node is pulled low} 40 2440 0 0 0.15 0.15 {}
+C {nfet.sym} 420 2400 0 0 {name=Nr12 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 440 2370 0 0 {name=lr12s lab=ua02}
+C {lab_pin.sym} 440 2430 0 0 {name=lr12d lab=VSS}
+C {lab_pin.sym} 400 2400 0 0 {name=lr12g lab=RST}
+C {lab_pin.sym} 440 2400 0 0 {name=lr12b lab=VSS}
+T {ua02 reset, 1 fin} 460 2440 0 0 0.15 0.15 {}
+C {nfet.sym} 840 2400 0 0 {name=Nr13 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 860 2370 0 0 {name=lr13s lab=ua11}
+C {lab_pin.sym} 860 2430 0 0 {name=lr13d lab=VSS}
+C {lab_pin.sym} 820 2400 0 0 {name=lr13g lab=RST}
+C {lab_pin.sym} 860 2400 0 0 {name=lr13b lab=VSS}
+T {ua11 reset, 1 fin} 880 2440 0 0 0.15 0.15 {}
+C {nfet.sym} 1260 2400 0 0 {name=Nr14 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1280 2370 0 0 {name=lr14s lab=ua12}
+C {lab_pin.sym} 1280 2430 0 0 {name=lr14d lab=VSS}
+C {lab_pin.sym} 1240 2400 0 0 {name=lr14g lab=RST}
+C {lab_pin.sym} 1280 2400 0 0 {name=lr14b lab=VSS}
+T {ua12 reset, 1 fin} 1300 2440 0 0 0.15 0.15 {}
+C {nfet.sym} 1680 2400 0 0 {name=Nr15 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1700 2370 0 0 {name=lr15s lab=ua21}
+C {lab_pin.sym} 1700 2430 0 0 {name=lr15d lab=VSS}
+C {lab_pin.sym} 1660 2400 0 0 {name=lr15g lab=RST}
+C {lab_pin.sym} 1700 2400 0 0 {name=lr15b lab=VSS}
+T {ua21 reset, 1 fin} 1720 2440 0 0 0.15 0.15 {}
+C {nfet.sym} 2100 2400 0 0 {name=Nr16 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 2120 2370 0 0 {name=lr16s lab=ua22}
+C {lab_pin.sym} 2120 2430 0 0 {name=lr16d lab=VSS}
+C {lab_pin.sym} 2080 2400 0 0 {name=lr16g lab=RST}
+C {lab_pin.sym} 2120 2400 0 0 {name=lr16b lab=VSS}
+T {ua22 reset, 1 fin} 2140 2440 0 0 0.15 0.15 {}
