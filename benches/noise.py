@@ -1,29 +1,13 @@
 #!/usr/bin/env python3
-"""The noise decks of bench `model`: .noise of the oscillator block's sources at the cycle's bias
-points, the pump's and R's noise, and the ring's impulse sensitivity from charge kicks in one
-transient (architecture, Loop budgets, the jitter line; design review, R3).
+"""The noise decks of bench `model` at the corner (architecture, Loop budgets, the jitter line;
+design review, R3): the oscillator block's sources at the cycle's bias points, the pump's and R's
+noise, and the ring's impulse sensitivity from charge kicks in one transient.
 
-Called by the model as `noise.measure(lp, ctx)`, with `lp` the loop bench's module (deck_head,
-run_deck, trim_sources, m_sources, band_sources, fig, BenchError, the corner's VDD) and ctx the
-figures the model measured before: {code, band, m, vctrl_v, vtune_v, f_osc_hz, kosc_hz_per_v,
-kring_hz_per_v, fll_bw_hz, cf_f, vpk_v, io_a}. It runs its own decks at the corner through
-lp.run_deck (one ngspice at a time, fixed inputs, no random source) and returns
-
-  {"f_hz": offsets 10 kHz .. 1 GHz, 10 a decade,
-   "osc": {"converter", "offset", "vref", "ota", "gm", "ring"}: S_f, single-sided PSD of the
-          oscillator block's output frequency (Hz^2/Hz), the FLL's shaping included,
-   "pump_i": S_i into VCTRL averaged over the reference cycle (A^2/Hz),
-   "r_v": S_v in series with the filter's R (V^2/Hz)}
-
-The decks (each prints devices_, cost_..._points and cost_..._cpu_s through lp.run_deck):
-  noise_blk   bias + transconductor, .noise of the block's relative frequency deviation
-              delta_f/f = delta_I/I - delta_Vpk/Vpk (a linear output node), per device;
-  noise_ota   the integrator closed on Cint at the trim code, .noise of SUM (the virtual ground);
-  noise_pump  bias + pump with UP and DN both on, .noise of the current into VCTRL;
-  ring_vm     the ring with one stage's output held by a source, swept: its switching point;
-  ring_noise  .noise of the held stage's current at the switching point, per device;
-  ring_isf    two copies of the loaded ring in one transient, one of them kicked 25 times.
-Conversions are plain functions below, each with pytest cases (tests/test_noise.py).
+measure(sr, ctx) takes the deck runner (benches/spicerun.py) and the figures the model measured
+before ({code, band, m, vctrl_v, vtune_v, f_osc_hz, kosc_hz_per_v, kring_hz_per_v, fll_bw_hz,
+cf_f, vpk_v, io_a}) and returns f_hz (10 kHz to 1 GHz, 10 a decade), osc (each source's S_f of the
+block's output frequency, Hz^2/Hz single-sided, the FLL's shaping included), pump_i (S_i into VCTRL
+over the reference cycle, A^2/Hz) and r_v (S_v in series with the filter's R, V^2/Hz).
 
 What is assumed (each said again where it is used):
 - f = 8*I/(k*Cf*Vpk) with I the transconductor's whole current (offset M*Io and the input
@@ -303,17 +287,17 @@ def _noise_lines(out, src, raw, f_hi=F_HI):
             f"setplot noise1\nwrite {raw}\ndestroy all\n")
 
 
-def _read_raw(lp, name, f_hi=F_HI):
-    path = os.path.join(lp.RUN, name)
+def _read_raw(sr, name, f_hi=F_HI):
+    path = os.path.join(sr.RUN, name)
     try:
         with open(path) as f:
             vec = parse_noise_raw(f.read())
     except (OSError, NoiseError) as exc:
-        raise lp.BenchError(f"{name}: {exc}") from None
+        raise sr.BenchError(f"{name}: {exc}") from None
     f = vec.get("frequency")
     g = freq_grid(f_hi)
     if f is None or len(f) != len(g) or not np.allclose(f, g, rtol=1e-6):
-        raise lp.BenchError(f"{name}: the frequency grid is not 10 kHz .. {f_hi:.0e} Hz, 10 a decade")
+        raise sr.BenchError(f"{name}: the frequency grid is not 10 kHz .. {f_hi:.0e} Hz, 10 a decade")
     return vec
 
 
@@ -323,7 +307,7 @@ IO_PATH = ("r11", "n26", "n27", "n28", "n29", "n30", "c5", "n31", "n32", "n33", 
            "n36", "n37", "n38", "n39", "n40", "r12", "r13", "n45", "n46")
 
 
-def block_deck(lp, ctx, s):
+def block_deck(sr, ctx, s):
     """Bias + transconductor at the cycle's bias point: VCTRL at the lock, GMO held at the
     collecting plate's mean (VREF + VMID)/2 (it swings from VREF to VMID a packet), the
     converter's mean current Cf*Vpk*f/2 on VREF (noiseless source). Output node: the relative
@@ -332,9 +316,9 @@ def block_deck(lp, ctx, s):
     frequency."""
     m = ctx["m"]
     i0 = ctx["f_osc_hz"] * ctx["cf_f"] * ctx["vpk_v"] / 2       # packets at f/2 carry Cf*Vpk
-    text = lp.deck_head("noise: bias and transconductor at the lock, relative frequency noise") + (
+    text = sr.deck_head("noise: bias and transconductor at the lock, relative frequency noise") + (
         "* .noise: the default (sparse) solver; KLU breaks .noise (known traps)\n.options sparse\n"
-        + lp.SUPPLY + lp.m_sources(m) +
+        + sr.SUPPLY + sr.m_sources(m) +
         "Ven en 0 {vdd}\nVfast fast 0 0\n"
         f"Vib ibias 0 {0.3 * s:.5f}\n"
         f"Vin vctrl 0 dc {ctx['vctrl_v']:.6f} ac 1\n"
@@ -347,9 +331,9 @@ def block_deck(lp, ctx, s):
         f"Erel nrel ns vref vmid {-1 / ctx['vpk_v']:.6e}\n"
         ".control\n" + NOISE_CTRL + "op\nlet igmo = i(vgmo)\nprint igmo v(vref) v(vmid)\n"
         + _noise_lines("v(nrel)", "vin", "noise_blk.raw") + ".endc\n.end\n")
-    log = lp.run_deck("noise_blk", text)
+    log = sr.run_deck("noise_blk", text)
     figs = pllmeas.parse_figures(log)
-    vec = _read_raw(lp, "noise_blk.raw")
+    vec = _read_raw(sr, "noise_blk.raw")
     return vec, figs, i0
 
 
@@ -357,7 +341,7 @@ F_OTA = 1e11      # the OTA's grid runs to 100 GHz: its noise above f/4 folds in
 R_SW_CF = 140e-12  # the delivery pair's Ron*Cf (f2v, "deliver": 2 x 77 Ohm at code 15's Cf)
 
 
-def ota_deck(lp, ctx, s):
+def ota_deck(sr, ctx, s):
     """The integrator at the trim code, closed on Cint, with one slice's Cf on SUM through its
     delivery switches (R_SW_CF/Cf, noiseless: their kT/C is the converter's), held at its lock
     point by a 1 GOhm noiseless DC path VTUNE -> SUM and a noiseless current that puts VTUNE at
@@ -366,28 +350,28 @@ def ota_deck(lp, ctx, s):
     input-referred noise (second .noise)."""
     vmid = 0.35 * s
     idc = (ctx["vtune_v"] - vmid) / 1e9
-    text = lp.deck_head("noise: integrator OTA at the lock, SUM's noise") + (
+    text = sr.deck_head("noise: integrator OTA at the lock, SUM's noise") + (
         "* .noise: the default (sparse) solver; KLU breaks .noise (known traps)\n.options sparse\n"
-        + lp.SUPPLY + lp.trim_sources([(0, ctx["code"])]) +
+        + sr.SUPPLY + sr.trim_sources([(0, ctx["code"])]) +
         f"Vmid vmid 0 dc {vmid:.5f} ac 1\nVfrst frst 0 0\n"
-        f"Xint sum vtune frst {lp.TPINS} vmid vdd 0 integ\n"
+        f"Xint sum vtune frst {sr.TPINS} vmid vdd 0 integ\n"
         f"Rsw sum plate {R_SW_CF / ctx['cf_f']:.3f} noisy=0\nCcf plate 0 {ctx['cf_f']:.5e}\n"
         "Rdc vtune sum 1e9 noisy=0\n"
         f"Idc sum 0 {idc:.6e}\n"
         ".control\n" + NOISE_CTRL + "op\nlet vsum_op = v(sum)\nlet vtune_op = v(vtune)\nprint vsum_op vtune_op\n"
         + _noise_lines("v(plate)", "vmid", "noise_ota.raw", F_OTA)
         + _noise_lines("v(sum)", "vmid", "noise_ota_sum.raw") + ".endc\n.end\n")
-    log = lp.run_deck("noise_ota", text)
-    return (_read_raw(lp, "noise_ota.raw", F_OTA), _read_raw(lp, "noise_ota_sum.raw"),
+    log = sr.run_deck("noise_ota", text)
+    return (_read_raw(sr, "noise_ota.raw", F_OTA), _read_raw(sr, "noise_ota_sum.raw"),
             pllmeas.parse_figures(log))
 
 
-def pump_deck(lp, ctx, s):
+def pump_deck(sr, ctx, s):
     """Bias + pump at M with UP and DN both on (the reset pulse), VCTRL held at the lock by a
     source; .noise of the current into VCTRL (an H source). Then DN off: Icp, the UP current."""
-    text = lp.deck_head("noise: pump with UP and DN on, VCTRL at the lock") + (
+    text = sr.deck_head("noise: pump with UP and DN on, VCTRL at the lock") + (
         "* .noise: the default (sparse) solver; KLU breaks .noise (known traps)\n.options sparse\n"
-        + lp.SUPPLY + lp.m_sources(ctx["m"]) +
+        + sr.SUPPLY + sr.m_sources(ctx["m"]) +
         "Ven en 0 {vdd}\nVfast fast 0 0\nVup up 0 {vdd}\nVupb upb 0 0\nVdn dn 0 {vdd}\nVdnb dnb 0 0\n"
         f"Vvc vctrl 0 dc {ctx['vctrl_v']:.6f} ac 1\n"
         "Xbias en fast ibias ibgm vref vmid vh vl vhh vll vdd 0 bias\n"
@@ -399,32 +383,32 @@ def pump_deck(lp, ctx, s):
         + _noise_lines("v(nc)", "vvc", "noise_pump.raw") +
         "alter vdn dc = 0\nalter vdnb dc = $&const.vdd_val\nop\nlet icp_up = i(vvc)\nprint icp_up\n"
         ".endc\n.end\n")
-    text = text.replace("$&const.vdd_val", f"{lp.VDD:.4f}")
-    log = lp.run_deck("noise_pump", text)
+    text = text.replace("$&const.vdd_val", f"{sr.VDD:.4f}")
+    log = sr.run_deck("noise_pump", text)
     figs = pllmeas.parse_figures(log)
     if "icp_up" not in figs:
-        raise lp.BenchError("noise_pump: Icp (DN off) missing from the log")
+        raise sr.BenchError("noise_pump: Icp (DN off) missing from the log")
     if not figs["icp_up"] > 0:
-        raise lp.BenchError(f"noise_pump: UP alone puts {figs['icp_up']:.4g} A into VCTRL: wrong sign")
-    return _read_raw(lp, "noise_pump.raw"), figs["icp_up"]
+        raise sr.BenchError(f"noise_pump: UP alone puts {figs['icp_up']:.4g} A into VCTRL: wrong sign")
+    return _read_raw(sr, "noise_pump.raw"), figs["icp_up"]
 
 
-def ring_circuit(lp, ctx, copies):
+def ring_circuit(sr, ctx, copies):
     """The ring at VTUNE and band, each copy loaded as in the oscillator block (D2's clock, the
     buffer and its 20 fF)."""
-    out = lp.SUPPLY + lp.band_sources(ctx["band"]) + f"Vtune vtune 0 {ctx['vtune_v']:.6f}\n"
+    out = sr.SUPPLY + sr.band_sources(ctx["band"]) + f"Vtune vtune 0 {ctx['vtune_v']:.6f}\n"
     for c in copies:
         out += (f"X{c} vtune b2 b1 b0 osc{c} vdd 0 ring\nXd{c} osc{c} q{c} qb{c} vdd 0 div2\n"
                 f"Xb{c} osc{c} out{c} vdd 0 buf\nCo{c} out{c} 0 20f\n")
     return out
 
 
-def ring_stage_noise(lp, ctx, s):
+def ring_stage_noise(sr, ctx, s):
     """One stage's current noise at its switching point: node x1.r1 held by a source; a DC sweep
     finds the value where the held source carries no current (the ring's metastable point, every
     stage at its trip point), then .noise of that current, per device."""
-    circ = ring_circuit(lp, ctx, ["1"])
-    log = lp.run_deck("ring_vm", lp.deck_head("ring: the stage's switching point") + circ + (
+    circ = ring_circuit(sr, ctx, ["1"])
+    log = sr.run_deck("ring_vm", sr.deck_head("ring: the stage's switching point") + circ + (
         "* a 1 GOhm shunt on every node, in this sweep only (the loop bench's ring deck has it too):\n"
         "* without it the sweep stopped at 0.32 V at ss_hot (the ring's reference node VNB)\n"
         ".option rshunt=1e9\n"
@@ -432,19 +416,19 @@ def ring_stage_noise(lp, ctx, s):
         f"dc vh {0.25 * s:.4f} {0.45 * s:.4f} 0.0005\n"
         "set wr_singlescale\nset wr_vecnames\nwrdata ring_vm.txt i(vh)\n.endc\n.end\n"))
     try:
-        v, i = pllmeas.read_wrdata_named(os.path.join(lp.RUN, "ring_vm.txt"))
+        v, i = pllmeas.read_wrdata_named(os.path.join(sr.RUN, "ring_vm.txt"))
     except (OSError, ValueError) as exc:
-        raise lp.BenchError(f"ring_vm: {exc}") from None
+        raise sr.BenchError(f"ring_vm: {exc}") from None
     if "i(vh)" not in i:
-        raise lp.BenchError("ring_vm: i(vh) missing")
+        raise sr.BenchError("ring_vm: i(vh) missing")
     i = np.asarray(i["i(vh)"])
     k = np.nonzero(np.sign(i[:-1]) != np.sign(i[1:]))[0]
     if len(k) != 1:
-        raise lp.BenchError(f"ring_vm: {len(k)} zero crossings of the held stage's current, 1 expected")
+        raise sr.BenchError(f"ring_vm: {len(k)} zero crossings of the held stage's current, 1 expected")
     k = k[0]
     vm = v[k] + (v[k + 1] - v[k]) * i[k] / (i[k] - i[k + 1])
-    lp.fig("ring_switching_point_v", vm, ".5f")
-    text = lp.deck_head("noise: one ring stage's current at its switching point") + (
+    sr.fig("ring_switching_point_v", vm, ".5f")
+    text = sr.deck_head("noise: one ring stage's current at its switching point") + (
         "* .noise: the default (sparse) solver; KLU breaks .noise (known traps)\n.options sparse\n"
         + circ + "* a 1 GOhm shunt on every node (its noise, 4 fA/rtHz, is a millionth of the stage's in\n"
         "* power): without it the operating point failed at ss_cold (the ring's reference node VNB)\n"
@@ -454,15 +438,15 @@ def ring_stage_noise(lp, ctx, s):
         f"Vh3 x1.r3 0 dc {vm:.7f}\n"
         ".control\n" + NOISE_CTRL + "op\nlet ih_op = i(vh)\nprint ih_op\n"
         + _noise_lines("v(nn)", "vh", "ring_noise.raw") + ".endc\n.end\n")
-    lp.run_deck("ring_noise", text)
-    return _read_raw(lp, "ring_noise.raw")
+    sr.run_deck("ring_noise", text)
+    return _read_raw(sr, "ring_noise.raw")
 
 
 TMAX_ISF = 1.5e-12          # the loop bench's ring step (2.5 ps ended in "Timestep too small" there;
                             # 4 ps did here, at 0.6 ns, tt)
 
 
-def ring_isf(lp, ctx, s):
+def ring_isf(sr, ctx, s):
     """Impulse sensitivity: the loaded ring started from its operating point (0.3 mA out of OSC
     for 15 ps, as the loop bench's ring deck), kicked N_KICKS times with KICK_Q into its node R1,
     KICK_GAP periods apart, in one transient. (A second, unkicked copy in the same deck did not
@@ -475,8 +459,8 @@ def ring_isf(lp, ctx, s):
     pts = ["0 0"]
     for tk in kicks:
         pts += [f"{tk - KICK_W / 2:.6e} 0", f"{tk:.6e} {amp:.4e}", f"{tk + KICK_W / 2:.6e} 0"]
-    circ = ring_circuit(lp, ctx, ["1"])
-    text = lp.deck_head("ring: impulse sensitivity from charge kicks") + circ + (
+    circ = ring_circuit(sr, ctx, ["1"])
+    text = sr.deck_head("ring: impulse sensitivity from charge kicks") + circ + (
         "* a 1 GOhm shunt on every node (at most 0.7 nA against the ring's tens of uA), as the loop\n"
         "* bench's ring deck: without it the ring's operating point fails at some corners\n"
         ".option rshunt=1e9\n"
@@ -484,19 +468,19 @@ def ring_isf(lp, ctx, s):
         "Is1 osc1 0 pulse(0 0.3m 0 5p 5p 10p 1)\n"
         f"* {N_KICKS} kicks of {KICK_Q * 1e15:.2f} fC into R1, {KICK_W * 1e12:.0f} ps triangles\n"
         f"Ik 0 x1.r1 pwl({' '.join(pts)})\n"
-        f".tran {TMAX_ISF * lp.STEP_SCALE:.3e} {t_stop:.6e} 0 {TMAX_ISF * lp.STEP_SCALE:.3e}\n"
+        f".tran {TMAX_ISF * sr.STEP_SCALE:.3e} {t_stop:.6e} 0 {TMAX_ISF * sr.STEP_SCALE:.3e}\n"
         ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
         "wrdata ring_isf.txt v(osc1) v(x1.r1)\n.endc\n.end\n")
-    lp.run_deck("ring_isf", text)
+    sr.run_deck("ring_isf", text)
     try:
-        t, w = pllmeas.read_wrdata_named(os.path.join(lp.RUN, "ring_isf.txt"))
+        t, w = pllmeas.read_wrdata_named(os.path.join(sr.RUN, "ring_isf.txt"))
     except (OSError, ValueError) as exc:
-        raise lp.BenchError(f"ring_isf: {exc}") from None
+        raise sr.BenchError(f"ring_isf: {exc}") from None
     for k in ("v(osc1)", "v(x1.r1)"):
         if k not in w:
-            raise lp.BenchError(f"ring_isf: {k} missing")
-    e = pllmeas.rising_edges(t, w["v(osc1)"], lp.VDD / 2)
-    r = pllmeas.rising_edges(t, w["v(x1.r1)"], lp.VDD / 2)
+            raise sr.BenchError(f"ring_isf: {k} missing")
+    e = pllmeas.rising_edges(t, w["v(osc1)"], sr.VDD / 2)
+    r = pllmeas.rising_edges(t, w["v(x1.r1)"], sr.VDD / 2)
     dt, period, resid = kick_shifts(e, kicks)
     x = kick_phases(r, kicks, period)
     c = node_cap(t, w["v(x1.r1)"], kicks, period, KICK_Q, KICK_W)
@@ -572,29 +556,29 @@ def node_cap(t, v, kicks, period, q, width):
 # the measurement
 
 
-def measure(lp, ctx):
+def measure(sr, ctx):
     """The noise decks at the run's corner (module docstring): returns f_hz, osc, pump_i, r_v.
-    A measurement that fails raises lp.BenchError."""
+    A measurement that fails raises sr.BenchError."""
     try:
-        return _measure(lp, ctx)
+        return _measure(sr, ctx)
     except ValueError as exc:          # NoiseError and pllmeas's errors
-        raise lp.BenchError(f"noise: {exc}") from None
+        raise sr.BenchError(f"noise: {exc}") from None
 
 
-def _measure(lp, ctx):
+def _measure(sr, ctx):
     need = ("code", "band", "m", "vctrl_v", "vtune_v", "f_osc_hz", "kosc_hz_per_v", "kring_hz_per_v",
             "fll_bw_hz", "cf_f", "vpk_v", "io_a")
     miss = [k for k in need if k not in ctx]
     if miss:
-        raise lp.BenchError(f"noise: ctx lacks {miss}")
+        raise sr.BenchError(f"noise: ctx lacks {miss}")
     for k in need[5:]:
         if not (math.isfinite(ctx[k]) and ctx[k] > 0):
-            raise lp.BenchError(f"noise: ctx {k} = {ctx[k]} is not a positive figure")
+            raise sr.BenchError(f"noise: ctx {k} = {ctx[k]} is not a positive figure")
     try:
         temp_k = _env_temp()
     except NoiseError as exc:
-        raise lp.BenchError(str(exc)) from None
-    s = lp.VDD / 0.7
+        raise sr.BenchError(str(exc)) from None
+    s = sr.VDD / 0.7
     f = freq_grid()
     fo, vpk, fll = ctx["f_osc_hz"], ctx["vpk_v"], ctx["fll_bw_hz"]
     lowp = fll_lowpass(f, fll)
@@ -602,104 +586,104 @@ def _measure(lp, ctx):
     k1m, k100k = i_at(1e6), i_at(1e5)
 
     # --- bias and transconductor: gm, offset (Io and its mirrors), VREF (the rest of the bias)
-    vec, figs, i0 = block_deck(lp, ctx, s)
+    vec, figs, i0 = block_deck(sr, ctx, s)
     gain = None
     if "igmo" not in figs:
-        raise lp.BenchError("noise_blk: the transconductor's current missing from the log")
-    lp.fig("noise_blk_i_gm_ua", -figs["igmo"] * 1e6, ".3f")
-    lp.fig("noise_blk_i_packets_ua", i0 * 1e6, ".3f")
+        raise sr.BenchError("noise_blk: the transconductor's current missing from the log")
+    sr.fig("noise_blk_i_gm_ua", -figs["igmo"] * 1e6, ".3f")
+    sr.fig("noise_blk_i_packets_ua", i0 * 1e6, ".3f")
     s_gm, used = device_psd(vec, ("n.xgm.n10", "r.xgm.r6"))
     if len(used) != 2:
-        raise lp.BenchError(f"noise_blk: the input branch's devices {used}, two expected")
+        raise sr.BenchError(f"noise_blk: the input branch's devices {used}, two expected")
     s_off, used = device_psd(vec, tuple(f"n.xgm.n{k}" for k in range(1, 10)) +
                           tuple(f"r.xgm.r{k}" for k in range(1, 6)) +
                           tuple(f"{d[0]}.xbias.{d}" for d in IO_PATH))
     if len(used) < 20:
-        raise lp.BenchError(f"noise_blk: {len(used)} devices of the offset group found")
-    lp.fig("noise_blk_offset_devices", len(used), "d")
+        raise sr.BenchError(f"noise_blk: {len(used)} devices of the offset group found")
+    sr.fig("noise_blk_offset_devices", len(used), "d")
     s_all = vec["onoise_spectrum"] ** 2
     s_vref = np.maximum(s_all - s_gm - s_off, 0.0)
     # onoise/inoise is the gain from VCTRL to delta_f/f: Kosc/f at the lock
     gain = vec["onoise_spectrum"] / vec["inoise_spectrum"]
-    lp.fig("noise_blk_kosc_ghz_per_v", float(gain[k100k]) * fo / 1e9, ".4f")
-    lp.fig("noise_gm_in_nv_rthz", math.sqrt(s_gm[k1m]) / gain[k1m] * 1e9, ".3f")
-    lp.fig("noise_gm_in_100k_nv_rthz", math.sqrt(s_gm[k100k]) / gain[k100k] * 1e9, ".3f")
-    lp.fig("noise_offset_rel_per_rthz", math.sqrt(s_off[k1m]), ".4e")
-    lp.fig("noise_offset_rel_100k_per_rthz", math.sqrt(s_off[k100k]), ".4e")
-    lp.fig("noise_vref_rel_per_rthz", math.sqrt(s_vref[k1m]), ".4e")
-    lp.fig("noise_vref_nv_rthz", math.sqrt(s_vref[k1m]) * vpk * 1e9, ".3f")
+    sr.fig("noise_blk_kosc_ghz_per_v", float(gain[k100k]) * fo / 1e9, ".4f")
+    sr.fig("noise_gm_in_nv_rthz", math.sqrt(s_gm[k1m]) / gain[k1m] * 1e9, ".3f")
+    sr.fig("noise_gm_in_100k_nv_rthz", math.sqrt(s_gm[k100k]) / gain[k100k] * 1e9, ".3f")
+    sr.fig("noise_offset_rel_per_rthz", math.sqrt(s_off[k1m]), ".4e")
+    sr.fig("noise_offset_rel_100k_per_rthz", math.sqrt(s_off[k100k]), ".4e")
+    sr.fig("noise_vref_rel_per_rthz", math.sqrt(s_vref[k1m]), ".4e")
+    sr.fig("noise_vref_nv_rthz", math.sqrt(s_vref[k1m]) * vpk * 1e9, ".3f")
     osc = {"gm": sf_from_rel(s_gm, fo) * lowp,
            "offset": sf_from_rel(s_off, fo) * lowp,
            "vref": sf_from_rel(s_vref, fo) * lowp}
 
     # --- integrator OTA: SUM's noise, sampled by the packets at f/2, relative to Vpk
-    vec_o, vec_sum, figs_o = ota_deck(lp, ctx, s)
+    vec_o, vec_sum, figs_o = ota_deck(sr, ctx, s)
     s_sum_w = vec_o["onoise_spectrum"] ** 2
-    lp.fig("noise_ota_in_nv_rthz", float(vec_sum["inoise_spectrum"][k1m]) * 1e9, ".3f")
-    lp.fig("noise_ota_plate_nv_rthz", math.sqrt(s_sum_w[k1m]) * 1e9, ".3f")
-    lp.fig("noise_ota_plate_rms_uv", math.sqrt(np.trapezoid(s_sum_w, freq_grid(F_OTA))) * 1e6, ".3f")
+    sr.fig("noise_ota_in_nv_rthz", float(vec_sum["inoise_spectrum"][k1m]) * 1e9, ".3f")
+    sr.fig("noise_ota_plate_nv_rthz", math.sqrt(s_sum_w[k1m]) * 1e9, ".3f")
+    sr.fig("noise_ota_plate_rms_uv", math.sqrt(np.trapezoid(s_sum_w, freq_grid(F_OTA))) * 1e6, ".3f")
     s_sum = s_sum_w[:len(f)]
     s_sum_f = folded_psd(freq_grid(F_OTA), s_sum_w, fo / 2)[:len(f)]
-    lp.fig("noise_ota_fold_ratio_1m", float(s_sum_f[k1m] / s_sum[k1m]), ".4g")
+    sr.fig("noise_ota_fold_ratio_1m", float(s_sum_f[k1m] / s_sum[k1m]), ".4g")
     osc["ota"] = sf_from_rel(s_sum_f / vpk ** 2, fo) * lowp
 
     # --- converter kT/C
-    lp.fig("converter_ktc_rel", ktc_rel(ctx["cf_f"], vpk, temp_k), ".4e")
+    sr.fig("converter_ktc_rel", ktc_rel(ctx["cf_f"], vpk, temp_k), ".4e")
     osc["converter"] = np.full_like(f, ktc_sf(fo, ctx["cf_f"], vpk, temp_k)) * lowp
 
     # --- pump
-    vec_p, icp = pump_deck(lp, ctx, s)
+    vec_p, icp = pump_deck(sr, ctx, s)
     s_ip = vec_p["onoise_spectrum"] ** 2
     duty = ctx.get("t_reset_s", T_RESET) * FREF
-    lp.fig("noise_pump_icp_ua", icp * 1e6, ".4f")
-    lp.fig("noise_pump_on_pa_rthz", math.sqrt(s_ip[k1m]) * 1e12, ".3f")
-    lp.fig("noise_pump_duty_input", duty, ".5f")
+    sr.fig("noise_pump_icp_ua", icp * 1e6, ".4f")
+    sr.fig("noise_pump_on_pa_rthz", math.sqrt(s_ip[k1m]) * 1e12, ".3f")
+    sr.fig("noise_pump_duty_input", duty, ".5f")
     pump_i = s_ip * duty
 
     # --- R
-    r = R_LF * lp.RSCALE
+    r = R_LF * sr.RSCALE
     r_v = np.full_like(f, 4 * KB * temp_k * r)
-    lp.fig("noise_r_nv_rthz", math.sqrt(r_v[0]) * 1e9, ".3f")
+    sr.fig("noise_r_nv_rthz", math.sqrt(r_v[0]) * 1e9, ".3f")
 
     # --- ring: stage noise at the switching point and the ISF
-    vec_r = ring_stage_noise(lp, ctx, s)
+    vec_r = ring_stage_noise(sr, ctx, s)
     s_stage, used = device_psd(vec_r, tuple(f"n.x1.{d}" for d in ("nph1", "npi1", "nni1", "nf1")))
     if len(used) != 4:
-        raise lp.BenchError(f"ring_noise: the stage's devices {used}, four expected")
+        raise sr.BenchError(f"ring_noise: the stage's devices {used}, four expected")
     s_ring_all = vec_r["onoise_spectrum"] ** 2
     s_common = np.maximum(s_ring_all - s_stage, 0.0)
     s_white = float(s_stage[-1])
     s_flick = np.maximum(s_stage - s_white, 0.0)
-    lp.fig("ring_stage_in_white_pa_rthz", math.sqrt(s_white) * 1e12, ".3f")
-    lp.fig("ring_stage_in_1m_pa_rthz", math.sqrt(s_stage[k1m]) * 1e12, ".3f")
-    lp.fig("ring_common_in_1m_pa_rthz", math.sqrt(s_common[k1m]) * 1e12, ".3f")
+    sr.fig("ring_stage_in_white_pa_rthz", math.sqrt(s_white) * 1e12, ".3f")
+    sr.fig("ring_stage_in_1m_pa_rthz", math.sqrt(s_stage[k1m]) * 1e12, ".3f")
+    sr.fig("ring_common_in_1m_pa_rthz", math.sqrt(s_common[k1m]) * 1e12, ".3f")
     try:
-        x, dphi, c_node, period, resid = ring_isf(lp, ctx, s)
+        x, dphi, c_node, period, resid = ring_isf(sr, ctx, s)
         g_rms, g_dc = isf_from_kicks(x, dphi, KICK_Q)
     except ValueError as exc:
-        raise lp.BenchError(f"ring_isf: {exc}") from None
-    q_max = c_node * lp.VDD
-    lp.fig("ring_isf_f_ghz", 1 / period / 1e9, ".4f")
-    lp.fig("ring_isf_kicks", len(x), "d")
-    lp.fig("ring_isf_trend_resid_fs", resid * 1e15, ".3f")
-    lp.fig("ring_isf_phase_max_mrad", float(np.max(np.abs(dphi))) * 1e3, ".3f")
-    lp.fig("ring_node_c_ff", c_node * 1e15, ".3f")
-    lp.fig("ring_isf_gamma_rms", g_rms * q_max, ".4f")
-    lp.fig("ring_isf_gamma_dc", g_dc * q_max, ".4f")
+        raise sr.BenchError(f"ring_isf: {exc}") from None
+    q_max = c_node * sr.VDD
+    sr.fig("ring_isf_f_ghz", 1 / period / 1e9, ".4f")
+    sr.fig("ring_isf_kicks", len(x), "d")
+    sr.fig("ring_isf_trend_resid_fs", resid * 1e15, ".3f")
+    sr.fig("ring_isf_phase_max_mrad", float(np.max(np.abs(dphi))) * 1e3, ".3f")
+    sr.fig("ring_node_c_ff", c_node * 1e15, ".3f")
+    sr.fig("ring_isf_gamma_rms", g_rms * q_max, ".4f")
+    sr.fig("ring_isf_gamma_dc", g_dc * q_max, ".4f")
     sf_ring_free = hajimiri_sf(s_white, s_flick, s_common, g_rms * q_max, g_dc * q_max, q_max)
-    lp.fig("ring_pn_dbc_1e6", float(pn_dbc(f, sf_ring_free)[k1m]), ".2f")
+    sr.fig("ring_pn_dbc_1e6", float(pn_dbc(f, sf_ring_free)[k1m]), ".2f")
     osc["ring"] = sf_ring_free * fll_highpass(f, fll)
 
     # --- rough check: each source's jitter alone, under a first-order high-pass at 2.5 MHz (and,
     # beside it, a second-order one: a type-II loop suppresses in-band noise so)
     for k, v in osc.items():
-        lp.fig(f"noise_jitter_alone_{k}_ps", jitter_alone_ps(f, v, fo), ".4f")
-        lp.fig(f"noise_jitter_alone2_{k}_ps", jitter_alone_ps(f, v, fo, order=2), ".4f")
+        sr.fig(f"noise_jitter_alone_{k}_ps", jitter_alone_ps(f, v, fo), ".4f")
+        sr.fig(f"noise_jitter_alone2_{k}_ps", jitter_alone_ps(f, v, fo, order=2), ".4f")
     n_div = fo / FREF
     s_phi_pump = pump_i * (2 * math.pi * n_div / icp) ** 2
-    lp.fig("noise_jitter_alone_pump_ps", jitter_inband_ps(f, s_phi_pump, fo), ".4f")
-    lp.fig("noise_jitter_alone_r_ps", jitter_alone_ps(f, r_v * ctx["kosc_hz_per_v"] ** 2, fo), ".4f")
-    lp.fig("noise_jitter_alone2_r_ps", jitter_alone_ps(f, r_v * ctx["kosc_hz_per_v"] ** 2, fo, order=2), ".4f")
+    sr.fig("noise_jitter_alone_pump_ps", jitter_inband_ps(f, s_phi_pump, fo), ".4f")
+    sr.fig("noise_jitter_alone_r_ps", jitter_alone_ps(f, r_v * ctx["kosc_hz_per_v"] ** 2, fo), ".4f")
+    sr.fig("noise_jitter_alone2_r_ps", jitter_alone_ps(f, r_v * ctx["kosc_hz_per_v"] ** 2, fo, order=2), ".4f")
     return {"f_hz": f, "osc": osc, "pump_i": pump_i, "r_v": r_v}
 
 
@@ -711,18 +695,18 @@ def _measure(lp, ctx):
 def _driver():
     bdir = os.path.join(ROOT, "benches")
     sys.path.insert(0, bdir)
-    import loop as lp  # noqa: E402
-    s = lp.VDD / 0.7
+    import spicerun as sr  # noqa: E402
+    s = sr.VDD / 0.7
     ctx = {"m": 10, "f_osc_hz": 5e9, "vpk_v": 0.2 * s, "vctrl_v": 0.35 * s, "kosc_hz_per_v": 3e9}
     for arg in sys.argv[1:]:
         k, v = arg.split("=")
         ctx[k] = int(v) if k in ("code", "band", "m") else float(v)
-    ctx.setdefault("cf_f", 0.6364e-12 * lp.CSCALE * 2 ** (ctx["code"] / 15))
-    ctx.setdefault("io_a", ctx["vpk_v"] / (17.78e3 * lp.RSCALE))
+    ctx.setdefault("cf_f", 0.6364e-12 * sr.CSCALE * 2 ** (ctx["code"] / 15))
+    ctx.setdefault("io_a", ctx["vpk_v"] / (17.78e3 * sr.RSCALE))
     ctx.setdefault("fll_bw_hz", ctx["kring_hz_per_v"] * ctx["vpk_v"] / (1.6 * 2 * math.pi))
     for k, v in sorted(ctx.items()):
-        lp.fig(f"noise_ctx_{k}_input", v, ".6g")
-    out = measure(lp, ctx)
+        sr.fig(f"noise_ctx_{k}_input", v, ".6g")
+    out = measure(sr, ctx)
     for k, v in out["osc"].items():
         print(f"# S_f {k}: " + " ".join(f"{x:.3g}" for x in v[::10]))
 

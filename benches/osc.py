@@ -4,8 +4,8 @@ The oscillator block; Sign-off and benches; design review R2, R4, R5, R6, R7, P2
 cases 2 and 4).
 
 A command bench of signoff (`python3 benches/osc.py`). It writes plain ngspice decks from
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST into $SIGNOFF_DIR (the deck writers and runners of bench loop,
-imported), runs them one after another on one thread and prints its figures as `name = number`.
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST into $SIGNOFF_DIR (the deck writers and runners of
+benches/spicerun.py), runs them one after another on one thread and prints its figures as `name = number`.
 Every figure is simulated in this run at this corner; the codes, bands and start values the bench
 chooses print under names ending `_input`. Every deck prints devices_DECK, cost_DECK_points and
 cost_DECK_cpu_s, and the bench its total as cost_osc_cpu_s. Loops are bounded by counts.
@@ -88,13 +88,14 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-import loop as lp  # noqa: E402
+import ringdiv as rd  # noqa: E402
+import spicerun as sr  # noqa: E402
 import oscmeas as om  # noqa: E402
 import pllmeas  # noqa: E402
 
-BenchError = lp.BenchError
-fig = lp.fig
-S, VDD, VMID = lp.S, lp.VDD, lp.VMID
+BenchError = sr.BenchError
+fig = sr.fig
+S, VDD, VMID = sr.S, sr.VDD, sr.VMID
 FREF = 250e6
 NS = (24, 20, 30)                 # N = 24 first: its gain is checked before the rest runs
 DV = 0.1                          # VCTRL's window: VMID +- 0.1 V (architecture, The oscillator block)
@@ -102,7 +103,7 @@ VLL, VL, VWC, VH, VHH = (x * S for x in (0.25, 0.30, 0.40, 0.50, 0.55))
 RING_MV = (250, 300, 500, 550)        # VLL, VL, VH, VHH at 0.70 V
 RING_TSTOP = 3.5e-9                   # six periods after the kick down to 2 GHz (band 0 at VLL, ss, -40 C: 2.22 GHz)
 EDGE_MV = (250, 550)
-TMAX = 2e-12 * lp.STEP_SCALE
+TMAX = 2e-12 * sr.STEP_SCALE
 READ = 3e-9
 # the first segment after release: VTUNE runs about 0.13 V past its start in the first nanosecond and
 # settles with the loop (at ss_hot f read 7 ns after release was still 3 % high); 11 ns
@@ -112,7 +113,7 @@ RESIDUAL_MAX_PCT = 2.35
 
 
 def corner_temp():
-    temps = re.findall(r"^\s*\.temp\s+(\S+)", open(lp.HEADER).read(), re.M | re.I)
+    temps = re.findall(r"^\s*\.temp\s+(\S+)", open(sr.HEADER).read(), re.M | re.I)
     if not temps:
         raise BenchError("no .temp in the corner's header")
     return float(temps[-1])
@@ -125,12 +126,12 @@ def corner_temp():
 def ring_points(name, points, temp=None):
     """{band: (v V, f GHz)} over `points` (mV at 0.70 V), all bands in one deck with the inner
     nodes seeded at VDD/2, or unseeded if its operating point fails (125 C at tt), or each band in
-    a deck of its own (the starts of lp.RING_TRIES in turn); optionally at another temperature."""
+    a deck of its own (the starts of rd.RING_TRIES in turn); optionally at another temperature."""
     def deck(bands, seeded):
         title = f"ring in its block load, bands {bands[0]}..{bands[-1]}" + (f", at {temp:g} C" if temp is not None else "")
-        text = lp.ring_deck(title, bands, points, RING_TSTOP, seeded=seeded)
+        text = rd.ring_deck(title, bands, points, RING_TSTOP, seeded=seeded)
         if temp is not None:
-            text = text.replace(f".include {lp.HEADER}\n", f".include {lp.HEADER}\n.temp {temp:g}\n", 1)
+            text = text.replace(f".include {sr.HEADER}\n", f".include {sr.HEADER}\n.temp {temp:g}\n", 1)
         return text
 
     logs = []
@@ -138,7 +139,7 @@ def ring_points(name, points, temp=None):
         try:
             # all bands in one deck: no second shunt (a failure costs over a minute; the bands'
             # own decks below take it)
-            logs = [lp.run_deck(f"{name}{'' if seeded else '_unseeded'}", deck(tuple(range(8)), seeded),
+            logs = [sr.run_deck(f"{name}{'' if seeded else '_unseeded'}", deck(tuple(range(8)), seeded),
                                 shunt_retry=False)]
             break
         except BenchError as exc:
@@ -149,13 +150,13 @@ def ring_points(name, points, temp=None):
     if not logs:
         print(f"# {name}: each band in a deck of its own")
         for b in range(8):
-            # the starts of lp.RING_TRIES in turn (unseeded first here, as before)
-            for i, (sfx, seeded) in enumerate(lp.RING_TRIES):
+            # the starts of rd.RING_TRIES in turn (unseeded first here, as before)
+            for i, (sfx, seeded) in enumerate(rd.RING_TRIES):
                 try:
-                    logs.append(lp.run_deck(f"{name}_b{b}{sfx}", deck((b,), seeded)))
+                    logs.append(sr.run_deck(f"{name}_b{b}{sfx}", deck((b,), seeded)))
                     break
                 except BenchError:
-                    if i == len(lp.RING_TRIES) - 1:
+                    if i == len(rd.RING_TRIES) - 1:
                         raise
                     print(f"# {name}_b{b}{sfx}: the deck stopped (its log says why); next start")
     figs = {}
@@ -210,13 +211,13 @@ def block_circuit(m, code, band, vctrl_pwl, f_guess, extra=""):
     VCTRL = VMID + vctrl_pwl (a source's value text), EN on, FAST off, IBIAS into a source at the
     pump's level, OSC loaded as in pll_core. The converter's mean current at f_guess sits on VREF
     at the operating point and is handed over to the converter in 2 ns (as bench loop's FLL deck)."""
-    i_op = 4 * lp.cf_estimate(code) * 0.2 * S * f_guess / 8
-    bands = lp.band_sources(band) if isinstance(band, int) else band
-    return (lp.SUPPLY + lp.m_sources(m) + lp.trim_sources([(0, code)]) + bands +
+    i_op = 4 * sr.cf_estimate(code) * 0.2 * S * f_guess / 8
+    bands = sr.band_sources(band) if isinstance(band, int) else band
+    return (sr.SUPPLY + sr.m_sources(m) + sr.trim_sources([(0, code)]) + bands +
             "Ven en 0 {vdd}\nVib ibias 0 {0.3*vdd/0.7}\n"
             f"Vdv vctrl vmid {vctrl_pwl}\n"
             f"Iop vref 0 pwl(0 {i_op:.4e} 0.1n {i_op:.4e} 2.1n 0)\n"
-            f"Xosc vctrl m3 m2 m1 m0 {lp.TPINS} b2 b1 b0 frst en fast osc q2 ck8 whi wlo wout ibias vref"
+            f"Xosc vctrl m3 m2 m1 m0 {sr.TPINS} b2 b1 b0 frst en fast osc q2 ck8 whi wlo wout ibias vref"
             " vmid vtune vdd 0 osc_block\nXbo osc out vdd 0 buf\nCo out 0 20f\n" + extra)
 
 
@@ -239,7 +240,7 @@ def start_from_op(name, head, circuit, op_only, tran_only, t_stop, save):
     try:
         # no second shunt here: where this fails (ss_hot, ff_hot), it failed at 2 GOhm too, and the
         # start without the converter's current is the next try (each failure costs ~1.3 minutes)
-        log = lp.run_deck(f"{name}_op", head + circuit + op_only + lp.OP_SHUNT +
+        log = sr.run_deck(f"{name}_op", head + circuit + op_only + sr.OP_SHUNT +
                           ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n",
                           shunt_retry=not re.search(r"(?m)^Iop ", circuit))
     except BenchError:
@@ -249,7 +250,7 @@ def start_from_op(name, head, circuit, op_only, tran_only, t_stop, save):
         # held on VREF (as pll_core's in bench loop); without it the converter loads VREF at release
         print(f"# {name}_op: no operating point with the converter's current on VREF; once more without it")
         circuit = re.sub(r"(?m)^Iop .*\n", "", circuit)
-        log = lp.run_deck(f"{name}_op2", head + circuit + op_only + lp.OP_SHUNT +
+        log = sr.run_deck(f"{name}_op2", head + circuit + op_only + sr.OP_SHUNT +
                           ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
         fig(f"{name}_op_without_vref_load", 1, "d")
     nodes = {n: v for n, v in pllmeas.parse_figures(log).items() if not n.endswith("#branch")}
@@ -263,7 +264,7 @@ def start_from_op(name, head, circuit, op_only, tran_only, t_stop, save):
     tmax = TMAX
     for attempt in range(2):
         try:
-            lp.run_deck(name, head + circuit + tran_only + ics +
+            sr.run_deck(name, head + circuit + tran_only + ics +
                         f".tran {tmax:.3e} {t_stop:.6e} 0 {tmax:.3e} uic\n"
                         ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
                         f"wrdata {name}.txt {' '.join(save)}\n.endc\n.end\n")
@@ -274,7 +275,7 @@ def start_from_op(name, head, circuit, op_only, tran_only, t_stop, save):
             print(f"# {name}: the transient stopped on its time step (its log says where); run again at half the step")
             tmax /= 2
             fig(f"retry_{name}_tmax_ps", tmax * 1e12, ".3f")
-    return lp.wr(f"{name}.txt")
+    return sr.wr(f"{name}.txt")
 
 
 def block_run(name, m, code, band, segs, vtune0, f_guess, temp=None):
@@ -288,9 +289,9 @@ def block_run(name, m, code, band, segs, vtune0, f_guess, temp=None):
         ends.append(t)
         pts.append(f"{t:.5e} {dv:.4f}")
     circuit = block_circuit(m, code, band, f"pwl({' '.join(pts)})", f_guess)
-    head = lp.deck_head(f"oscillator block on transistors: {name}")
+    head = sr.deck_head(f"oscillator block on transistors: {name}")
     if temp is not None:
-        head = head.replace(f".include {lp.HEADER}\n", f".include {lp.HEADER}\n.temp {temp:g}\n", 1)
+        head = head.replace(f".include {sr.HEADER}\n", f".include {sr.HEADER}\n.temp {temp:g}\n", 1)
     op_only = f"Vfrst frst 0 {{vdd}}\nVfast fast 0 0\nVhold_vtune vtune 0 {vtune0:.5f}\n" + RING_HOLD
     tran_only = "Vfrst frst 0 0\nVfast fast 0 0\n"
     t, s = start_from_op(name, head, circuit, op_only, tran_only, ends[-1], SAVE)
@@ -339,8 +340,8 @@ def search(name, band, codes, vtune0, first=FIRST, nxt=6e-9):
         t += first if i == 0 else nxt
         ends.append(t)
     circuit = block_circuit(12, codes[0], band, "0", 24 * FREF).replace(
-        lp.trim_sources([(0, codes[0])]), lp.trim_sources(sched))
-    head = lp.deck_head(f"oscillator block on transistors: trim search {name}")
+        sr.trim_sources([(0, codes[0])]), sr.trim_sources(sched))
+    head = sr.deck_head(f"oscillator block on transistors: trim search {name}")
     op_only = f"Vfrst frst 0 {{vdd}}\nVfast fast 0 0\nVhold_vtune vtune 0 {vtune0:.5f}\n" + RING_HOLD
     tt, s = start_from_op(name, head, circuit, op_only, "Vfrst frst 0 0\nVfast fast 0 0\n", ends[-1], SAVE)
     osc_e = edges(tt, s, "osc")
@@ -353,7 +354,7 @@ def search(name, band, codes, vtune0, first=FIRST, nxt=6e-9):
 
 
 def trim(band, vtune0):
-    rc = lp.RSCALE * lp.CSCALE
+    rc = sr.RSCALE * sr.CSCALE
     c0 = int(min(14, max(1, TRIM_AT_RC1 - round(15 * math.log2(rc)))))
     fig("trim_code_start_input", c0, "d")
     res = search("search1", band, [c0 - 1, c0, c0 + 1], vtune0)
@@ -436,9 +437,9 @@ def bias_ics():
     and IBGM into sources at their receivers' levels, no load on VREF): the sequence holds FRST
     until VREF has settled (architecture, Sequence), and the bias's own start from EN, 192 to
     330 ns, is the bias deck's figure, beyond this bench's budget on the transistor block."""
-    log = lp.run_deck("bias_op", lp.deck_head("bias at its operating point, for case 2's start") + lp.SUPPLY +
+    log = sr.run_deck("bias_op", sr.deck_head("bias at its operating point, for case 2's start") + sr.SUPPLY +
                       "Ven en 0 {vdd}\nVfast fast 0 0\nVib ibias 0 {0.3*vdd/0.7}\nVig ibgm 0 {0.47*vdd/0.7}\n"
-                      "X1 en fast ibias ibgm vref vmid vh vl vhh vll vdd 0 bias\n" + lp.OP_SHUNT +
+                      "X1 en fast ibias ibgm vref vmid vh vl vhh vll vdd 0 bias\n" + sr.OP_SHUNT +
                       ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
     figs = pllmeas.parse_figures(log)
     lines = []
@@ -475,21 +476,21 @@ def case2_p2(code, band, f_trim):
              "Sforce vtune vdd fctl 0 swforce\n.model swforce sw vt=0.5 vh=0 ron=50 roff=1e12\n")
     circuit = block_circuit(12, code, bands, "0", 24 * FREF, extra)
     circuit = re.sub(r"^Iop .*\n", "", circuit, flags=re.M)
-    text = (lp.deck_head("oscillator block on transistors: case 2 (start from FRST, no initial "
+    text = (sr.deck_head("oscillator block on transistors: case 2 (start from FRST, no initial "
                          "conditions but the bias's) and P2 (a start with the ring above D2's limit)") + circuit +
             "* the bias at its operating point; every other node of the block starts at 0 V\n" + bias_ics() +
             f".tran {TMAX:.3e} {t_end:.6e} 0 {TMAX:.3e} uic\n"
             ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
             f"wrdata osc_case2_p2.txt {' '.join(SAVE)}\n.endc\n.end\n")
     try:
-        lp.run_deck("osc_case2_p2", text)
+        sr.run_deck("osc_case2_p2", text)
     except BenchError as exc:
         if "timestep too small" not in str(exc).lower():
             raise
         print("# osc_case2_p2: the transient stopped on its time step (its log says where); run again at half the step")
         fig("retry_osc_case2_p2_tmax_ps", TMAX / 2 * 1e12, ".3f")
-        lp.run_deck("osc_case2_p2", text.replace(f"{TMAX:.3e}", f"{TMAX / 2:.3e}"))
-    t, s = lp.wr("osc_case2_p2.txt")
+        sr.run_deck("osc_case2_p2", text.replace(f"{TMAX:.3e}", f"{TMAX / 2:.3e}"))
+    t, s = sr.wr("osc_case2_p2.txt")
     osc_e, ck8 = edges(t, s, "osc"), edges(t, s, "ck8")
     f2, vt2, _, _ = read_window("case 2", t, s, T2 - 1e-9)
     try:
@@ -538,7 +539,7 @@ def case2_p2(code, band, f_trim):
 def main():
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     temp = corner_temp()
-    print(f"osc bench at {lp.CORNER}, vdd = {VDD}, temp = {temp:g}")
+    print(f"osc bench at {sr.CORNER}, vdd = {VDD}, temp = {temp:g}")
     others = [-40.0, 125.0] if -40 < temp < 125 else ([-40.0] if temp >= 125 else [125.0])
     here = ring_points("ring_curves", RING_MV)
     other = {T: ring_points(f"ring_t{'m' if T < 0 else 'p'}{abs(T):.0f}", EDGE_MV, T) for T in others}

@@ -215,6 +215,22 @@ def phase_errors(ref_edges, fb_edges):
     return fb[j0:j0 + n] - ref[:n]
 
 
+def paired_phase_errors(ref_edges, fb_edges):
+    """Phase errors ``fb - ref`` (s), one for every REF edge: the FB edge within half a reference
+    period of it, which must be exactly one (none or two is a slipped cycle, named)."""
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    tref = float(np.median(periods(ref)))
+    out = []
+    for k, r in enumerate(ref):
+        near = fb[(fb >= r - tref / 2) & (fb < r + tref / 2)]
+        if len(near) != 1:
+            raise ValueError(f"slipped cycle: {len(near)} FB edges within half a reference period "
+                             f"of REF edge {k} ({r * 1e9:.3f} ns)")
+        out.append(near[0] - r)
+    return np.array(out)
+
+
 def settle_err_ps(errors, last=20):
     """Largest |phase error| over the last ``last`` reference cycles (ps)."""
     e = np.asarray(errors, dtype=float)

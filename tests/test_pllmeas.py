@@ -138,6 +138,30 @@ def test_phase_errors_sign_and_pairing():
         pm.phase_errors(ref, ref + 0.6 * TREF)
 
 
+def test_paired_phase_errors_known_and_sign():
+    ref = 3e-9 + TREF * np.arange(10)
+    e = pm.paired_phase_errors(ref, np.concatenate(([0.5e-9], ref + 40e-12)))
+    assert len(e) == 10 and np.allclose(e / PS, 40.0, rtol=0, atol=1e-6)
+    assert np.allclose(pm.paired_phase_errors(ref, ref - 30e-12) / PS, -30.0, rtol=0, atol=1e-6)
+
+
+@pytest.mark.parametrize("drop", [0, 4, 9])
+def test_paired_phase_errors_names_a_slipped_cycle(drop):
+    ref = 1e-9 + TREF * np.arange(10)
+    fb = np.delete(ref + 50e-12, drop)
+    with pytest.raises(ValueError, match=f"slipped cycle: 0 FB edges .* REF edge {drop} "):
+        pm.paired_phase_errors(ref, fb)
+
+
+def test_paired_phase_errors_extra_edge_and_garbled():
+    ref = 1e-9 + TREF * np.arange(10)
+    fb = np.sort(np.concatenate((ref + 50e-12, [ref[6] + 1e-9])))
+    with pytest.raises(ValueError, match="2 FB edges .* REF edge 6 "):
+        pm.paired_phase_errors(ref, fb)
+    with pytest.raises(ValueError):
+        pm.paired_phase_errors(ref[:1], ref)
+
+
 def test_settle_err_ps():
     e = np.concatenate((np.full(30, 100e-12), np.full(20, -4e-12)))
     e[-7] = 6.5e-12

@@ -1,4 +1,4 @@
-"""Known answers of the model's formulas (benches/pllmodel.py); a swapped sign and a garbled
+"""Known answers of the model's formulas (model/pllmodel.py); a swapped sign and a garbled
 input are rejected."""
 import math
 import os
@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import pllmodel as pm  # noqa: E402
 
 FREF = 250e6

@@ -1,0 +1,148 @@
+"""The oscillator block with the behavioural ring (fitted at the corner) and the rest on
+transistors: the trim and band search and the FLL's runs from reset."""
+import math
+
+import numpy as np
+
+from ringdiv import ring_table, write_ring_table
+from spicerun import (BenchError, CSCALE, F24, RSCALE, S, STEP_SCALE, SUPPLY, TPINS, VDD,
+                      cf_estimate, deck_head, fig, m_sources, pllmeas, start_from_op, trim_sources)
+
+TRIM_STEP_OCT = 15   # 16 geometric codes over 2.0:1: 15 steps an octave (architecture, f2v)
+TRIM_MID = 6         # the search's first guess at R*C = 1 (an input: tt gave code 6, 5.92 GHz)
+
+# 4 ps: one of two search decks ended at 1.15 ns at tt and ran again at 2 ps (the retry)
+TMAX_FLL = 4e-12
+
+
+def fll_deck(name, table, schedule, dv, t_rel, t_stop, delays, save):
+    """The oscillator block with the behavioural ring at M = 12, VCTRL = VMID + dv, the trim code
+    following `schedule`, started from its operating point with FRST held (VTUNE at the slow end,
+    SUM at VMID) and the converter's mean current at lock on VREF, released at t_rel."""
+    i_op = 4 * cf_estimate(schedule[-1][1]) * 0.2 * S * F24 * 1e9 / 8
+    circuit = SUPPLY + m_sources(12) + trim_sources(schedule) + (
+        "Ven en 0 {vdd}\nVfast fast 0 0\nVib ibias 0 {0.3*vdd/0.7}\n"
+        f"Vfrst frst 0 pwl(0 {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 20e-12:.4e} 0)\n"
+        f"Vdv vctrl vmid {dv:.5f}\n"
+        f"* the converter's mean current at lock, on VREF at the operating point, handed over to the\n"
+        f"* converter as the FLL is released\n"
+        f"Iop vref 0 pwl(0 {i_op:.4e} {t_rel:.4e} {i_op:.4e} {t_rel + 2e-9:.4e} 0)\n"
+        f"Xosc vctrl m3 m2 m1 m0 {TPINS} frst en fast osc fb ck8 whi wlo wout ibias vref vmid"
+        f" vtune vdd 0 osc_block_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e}"
+        " phi0=-17 osc=0\n")
+    head = deck_head(f"oscillator block, behavioural ring: {name}", table)
+    return start_from_op(name, head, circuit, "", "", {}, t_stop, TMAX_FLL * STEP_SCALE, save)
+
+
+FLL_SAVE = ["v(xosc.xbeh.phi)", "v(vtune)", "v(vref)", "v(vmid)", "v(whi)", "v(wlo)"]
+# The first window holds the FLL's start from reset: at 20 ns it read 5 % low at tt (the first two
+# codes of a run read alike, so the search saw f rise with the code); 40 ns.
+SEARCH_FIRST, SEARCH_NEXT, SEARCH_READ = 40e-9, 12e-9, 5e-9
+T_REL = 1e-9
+
+
+def search_run(name, table, codes, delays):
+    """Codes stepped in one transient, the first from reset: {code: (f Hz, VTUNE, WHI, WLO)} read
+    over the last SEARCH_READ of each window."""
+    ends, schedule, t = [], [], 0.0
+    for i, c in enumerate(codes):
+        schedule.append((t, c))
+        t = (T_REL + SEARCH_FIRST) if i == 0 else t + SEARCH_NEXT
+        ends.append(t)
+    time, s = fll_deck(name, table, schedule, 0.0, T_REL, ends[-1], delays, FLL_SAVE)
+    out = {}
+    for c, te in zip(codes, ends):
+        try:
+            f = pllmeas.phase_frequency(time, s["v(xosc.xbeh.phi)"], te - SEARCH_READ, te)
+            vt, _ = pllmeas.window_mean_drift(time, s["v(vtune)"], te - SEARCH_READ, te)
+        except ValueError as exc:
+            raise BenchError(f"{name}, code {c}: {exc}") from None
+        whi = float(np.interp(te, time, s["v(whi)"])) > VDD / 2
+        wlo = float(np.interp(te, time, s["v(wlo)"])) > VDD / 2
+        out[c] = (f, vt, whi, wlo)
+        fig(f"search_{name}_f_c{c}_ghz", f / 1e9, ".5f")
+        fig(f"search_{name}_vtune_c{c}_v", vt, ".4f")
+    return out
+
+
+def trim_and_band(centre, delays):
+    """The preset codes, searched by simulation: the band nearest 6 GHz at the window centre (ring
+    deck), its table; the trim code nearest 6 GHz at VCTRL = VMID among five codes stepped in one
+    FLL transient (a second transient if the nearest is at an end); the band stepped while VTUNE
+    settles outside VL..VH there (WHI or WLO of the window comparator), at most twice. Returns
+    (band, (v, f), table path, trim code, {code: (f, vtune, whi, wlo)})."""
+    rc = RSCALE * CSCALE
+    start = int(min(13, max(2, TRIM_MID - round(TRIM_STEP_OCT * math.log2(rc)))))
+    fig("trim_code_start_input", start, "d")
+    band = min(centre, key=lambda b: abs(centre[b] - F24))
+    tried = set()
+    for attempt in range(3):
+        tried.add(band)
+        v, f = ring_table(band)
+        table = write_ring_table(v, f, band)
+        res = search_run(f"search_b{band}", table, [start - 2, start - 1, start, start + 1, start + 2], delays)
+        try:
+            code = pllmeas.nearest_code({c: r[0] for c, r in res.items()}, F24 * 1e9)
+            lo, hi = min(res), max(res)
+            more = []
+            if res[lo][0] < F24 * 1e9 and lo > 0:        # even the lowest code is too slow
+                more = list(range(lo - 1, max(-1, lo - 5), -1))
+            elif res[hi][0] > F24 * 1e9 and hi < 15:     # even the highest code is too fast
+                more = list(range(hi + 1, min(16, hi + 5)))
+            if more:
+                # four more codes beyond the end, in a second transient
+                res.update(search_run(f"search2_b{band}", table, more, delays))
+                code = pllmeas.nearest_code({c: r[0] for c, r in res.items()}, F24 * 1e9)
+        except ValueError as exc:
+            raise BenchError(f"trim search: {exc}") from None
+        f_c, vt_c, whi, wlo = res[code]
+        if not (whi or wlo):
+            return band, (v, f), table, code, res
+        nxt = band + 1 if whi else band - 1
+        if not 0 <= nxt <= 7 or nxt in tried:
+            break
+        band = nxt
+    raise BenchError(f"band search: VTUNE settles at {vt_c:.4f} V (WHI {whi}, WLO {wlo}) in band {band} "
+                     f"at trim code {code}, and no untried band remains")
+
+
+# the Kosc pair
+FLL_T_STOP, FLL_READ = 30e-9, 10e-9
+DV_KOSC = 0.025
+
+
+def kosc_runs(table, code, delays):
+    """Two FLL runs released from reset that differ only in VCTRL (VMID -+ 25 mV), read over the
+    last 10 ns (VREF settled: its drift over the window printed)."""
+    out = {}
+    for tag, dv in (("lo", -DV_KOSC), ("hi", DV_KOSC)):
+        time, s = fll_deck(f"fll_{tag}", table, [(0, code)], dv, T_REL, FLL_T_STOP, delays, FLL_SAVE)
+        t0, t1 = FLL_T_STOP - FLL_READ, FLL_T_STOP
+        try:
+            f = pllmeas.phase_frequency(time, s["v(xosc.xbeh.phi)"], t0, t1)
+            vt, vt_drift = pllmeas.window_mean_drift(time, s["v(vtune)"], t0, t1)
+            vref, vref_drift = pllmeas.window_mean_drift(time, s["v(vref)"], t0, t1)
+            vmid, _ = pllmeas.window_mean_drift(time, s["v(vmid)"], t0, t1)
+        except ValueError as exc:
+            raise BenchError(f"fll_{tag}: {exc}") from None
+        sel = (time >= t0) & (time <= t1)
+        ripple = float(np.max(s["v(vtune)"][sel]) - np.min(s["v(vtune)"][sel]))
+        fig(f"fll_{tag}_f_ghz", f / 1e9, ".5f")
+        fig(f"fll_{tag}_vtune_v", vt, ".4f")
+        fig(f"fll_{tag}_vtune_drift_mv", vt_drift * 1e3, ".3f")
+        fig(f"fll_{tag}_vtune_ripple_mv", ripple * 1e3, ".2f")
+        fig(f"fll_{tag}_vref_mv", vref * 1e3, ".2f")
+        fig(f"fll_{tag}_vref_drift_mv", vref_drift * 1e3, ".3f")
+        fig(f"fll_{tag}_vmid_mv", vmid * 1e3, ".2f")
+        out[tag] = (f, vt, vmid)
+    return out
+
+
+def lock_values(pair):
+    """VCTRL where the Kosc pair's line gives N*fref (N = 24), and VTUNE there."""
+    (f_lo, vt_lo, vm_lo), (f_hi, vt_hi, vm_hi) = pair["lo"], pair["hi"]
+    try:
+        vc, w = pllmeas.lock_point(vm_lo - DV_KOSC, f_lo, vm_hi + DV_KOSC, f_hi, F24 * 1e9)
+    except ValueError as exc:
+        raise BenchError(f"lock point: {exc}") from None
+    return vc, vt_lo + w * (vt_hi - vt_lo)

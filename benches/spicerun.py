@@ -1,0 +1,306 @@
+"""Running plain ngspice decks at the run's corner, for the command benches."""
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import pllmeas  # noqa: E402
+import ringfit  # noqa: E402
+
+
+class BenchError(RuntimeError):
+    """A simulation or a measurement that did not give its figure."""
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: this bench runs under signoff")
+    return value
+
+
+# corner
+HEADER = env("SIGNOFF_HEADER")
+NETLIST = env("SIGNOFF_NETLIST")
+RUN = env("SIGNOFF_DIR")
+CORNER = env("SIGNOFF_CORNER")
+VDD = float(env("SIGNOFF_VDD"))
+RSCALE = float(env("SIGNOFF_RSCALE"))
+CSCALE = float(env("SIGNOFF_CSCALE"))
+S = VDD / 0.7                    # ladder levels are ratiometric to VDD
+VMID = 0.35 * S                  # VCTRL's and SUM's reference (contract)
+VREF_NOM = 0.55 * S
+VL, VWC, VH = ringfit.window(VDD)
+
+FREF = 250e6
+TREF = 1 / FREF
+F24 = 6.0            # GHz, N = 24
+F30 = 7.5            # GHz, N = 30
+STEP_SCALE = float(os.environ.get("LOOP_STEP_SCALE", "1"))   # 0.5 for the half-step comparison
+
+LEVELS = ["osc_block.spice", "pll_core.spice", "ring_beh.spice"]
+
+
+def fig(name, value, fmt=".6g"):
+    print(f"{name} = {value:{fmt}}", flush=True)
+
+
+# deck text
+
+
+def library_texts():
+    texts = [open(NETLIST).read()]
+    texts += [open(os.path.join(ROOT, "spice", f)).read() for f in LEVELS]
+    return texts
+
+
+def deck_head(title, table=None):
+    lines = [f"* {title}", f".include {HEADER}", f".include {NETLIST}"]
+    lines += [f".include {os.path.join(ROOT, 'spice', f)}" for f in LEVELS]
+    if table:
+        lines.append(f".include {table}")
+    lines.append(".option method=trap")
+    return "\n".join(lines) + "\n"
+
+
+SUPPLY = "Vdd vdd 0 {vdd}\n"
+
+
+def trim_pins(code):
+    """The thermometer trim: code c = 0..15 sets T1..Tc high, the rest low (contract)."""
+    if not 0 <= code <= 15:
+        raise BenchError(f"trim code {code} outside 0..15")
+    return {k: int(k <= code) for k in range(15, 0, -1)}
+
+
+TPINS = " ".join(f"t{k}" for k in range(15, 0, -1))
+
+
+def trim_sources(schedule):
+    """T15..T1 following schedule = [(t_start, code), ...], the first at t = 0; 20 ps a change."""
+    out = []
+    for k in range(15, 0, -1):
+        pts = []
+        for i, (ts, code) in enumerate(schedule):
+            lvl = "{vdd}" if trim_pins(code)[k] else "0"
+            if i:
+                pts.append(f"{ts:.4e} {prev}")
+                pts.append(f"{ts + 20e-12:.4e} {lvl}")
+            else:
+                pts.append(f"0 {lvl}")
+            prev = lvl
+        out.append(f"Vt{k} t{k} 0 pwl({' '.join(pts)})" if len(schedule) > 1
+                   else f"Vt{k} t{k} 0 {pts[0].split()[1]}")
+    return "\n".join(out) + "\n"
+
+
+def m_sources(m):
+    return "".join(f"Vm{k} m{k} 0 {'{vdd}' if (m >> k) & 1 else '0'}\n" for k in (3, 2, 1, 0))
+
+
+def band_sources(band):
+    return "".join(f"Vb{k} b{k} 0 {'{vdd}' if (band >> k) & 1 else '0'}\n" for k in (2, 1, 0))
+
+
+def cf_estimate(code):
+    """Cf at a code, for the converter's mean current on VREF at an operating point only
+    (contract: Cf(c) = Cmin*2^(c/15), about 0.9 pF at mid code)."""
+    return 0.9e-12 * CSCALE * 2 ** ((code - 7.5) / 15)
+
+
+# running a deck
+
+_BAD = re.compile(r"\berror\b|aborted|timestep too small|singular matrix|no convergence|"
+                  r"iteration limit|gmin stepping failed|source stepping failed", re.I)
+
+SHUNT_1G = ".option rshunt=1e9\n"
+SHUNT_2G = ("* this deck's second start: no operating point with the 1 GOhm shunt, so 2 GOhm (at most\n"
+            "* 0.35 nA a node)\n.option rshunt=2e9\n")
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|initial timepoint")
+
+CPU = {"decks": 0.0}
+
+
+def run_deck(name, text, shunt_retry=True):
+    """Write and run one deck; return its log. Any ngspice error fails the bench.
+
+    A deck with the 1 GOhm node shunt whose operating point fails runs once more as NAME_r2g with
+    the shunt at 2 GOhm, unless `shunt_retry` is off (a caller with a cheaper next start). The
+    operating points of the ring (its metastable one) and of the oscillator block are narrow
+    Newton targets: a 0.15 fF load tipped the ring's at tt and osc_block's at ff_cold, and either
+    converged with the shunt at 0.5 or 2 GOhm (design failures, ring decks)."""
+    try:
+        return _run_deck_once(name, text)
+    except BenchError as exc:
+        if not shunt_retry or SHUNT_1G not in text or not OP_FAILED.search(str(exc)):
+            raise
+        print(f"# {name}: no operating point with the 1 GOhm node shunt (see its log); once more at "
+              "2 GOhm", flush=True)
+        return _run_deck_once(f"{name}_r2g", text.replace(SHUNT_1G, SHUNT_2G))
+
+
+def _run_deck_once(name, text):
+    path = os.path.join(RUN, f"{name}.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    try:
+        devices = pllmeas.count_devices(text, library_texts())
+    except ValueError as exc:
+        raise BenchError(f"deck {name}: {exc}") from None
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    proc = subprocess.run(["ngspice", "-b", path], cwd=RUN, capture_output=True, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    CPU["decks"] += cpu
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(RUN, f"{name}.log"), "w") as f:
+        f.write(log)
+    bad = [l for l in log.splitlines() if _BAD.search(l) and "warning" not in l.lower()]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"deck {name} failed (exit {proc.returncode}): {bad[:3]}")
+    points = sum(int(m) for m in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log))
+    print(f"devices_{name} = {devices}")
+    print(f"cost_{name}_cpu_s = {cpu:.1f}")
+    print(f"cost_{name}_points = {points}", flush=True)
+    return log
+
+
+def cost_total(bench):
+    """The bench's CPU: the sum of its decks' cost lines."""
+    fig(f"cost_{bench}_cpu_s", CPU["decks"], ".1f")
+
+
+def wr(name):
+    try:
+        return pllmeas.read_wrdata_named(os.path.join(RUN, name))
+    except (OSError, ValueError) as exc:
+        raise BenchError(f"{name}: {exc}") from None
+
+
+# start from an operating point
+
+OP_SHUNT = ("* operating-point deck only: a 1 GOhm shunt on every node (at most 0.7 nA) lets the TSPC\n"
+            "* dividers' floating nodes (clock held) converge; the transient that starts from this\n"
+            "* operating point has no shunt\n.option rshunt=1e9\n")
+
+# A transient that ends in "Timestep too small" runs once more at half its step, where that keeps
+# the deck within this many time points (a limit by count: the long decks at half their step would
+# take hours of CPU at ff_cold).
+RETRY_POINTS = 60000
+
+
+def mid_nodesets(cell, prefix):
+    """.nodeset of every inner node of `cell` (from the netlist) at VDD/2: a neutral first guess
+    for its operating point (without it, the ring's fails at some bands at ff_cold)."""
+    text = open(NETLIST).read()
+    m = re.search(rf"^\.subckt {cell} (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise BenchError(f"cell {cell} not in the netlist")
+    ports = set(m.group(1).upper().split()) | {"VDD", "VSS", "0"}
+    nodes = set()
+    for line in m.group(2).splitlines():
+        t = line.split()
+        if not t or t[0][0] in "*.+":
+            continue
+        if t[0][0] in "NnMm":
+            nodes.update(t[1:5])
+        elif t[0][0] in "RrCc":
+            nodes.update(t[1:3])
+    return "".join(f".nodeset v({prefix}{n.lower()})={{vdd/2}}\n"
+                   for n in sorted(nodes) if n.upper() not in ports)
+
+
+_PFD_OP = {}
+
+
+def pfd_nodesets(prefix):
+    """.nodeset lines for the PFD inside a larger deck, from the PFD's own operating point with REF
+    and FB high, where its reset leaves UP and DN low (with REF low its operating point fails at
+    ss_cold and ff_cold; inside pll_core, unseeded, it fails at ss_cold)."""
+    if not _PFD_OP:
+        log = run_deck("pfd_op", deck_head("PFD operating point, REF and FB high") + SUPPLY +
+                       "Vref ref 0 {vdd}\nVfb fb 0 {vdd}\nX1 ref fb up upb dn dnb vdd 0 pfd\n" + OP_SHUNT +
+                       ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
+        figs = pllmeas.parse_figures(log)
+        _PFD_OP.update({n[3:]: v for n, v in figs.items() if n.startswith("x1.")})
+        for n in ("up", "upb", "dn", "dnb"):
+            if n not in figs:
+                raise BenchError(f"pfd_op: v({n}) missing from the log")
+            _PFD_OP["/" + n] = figs[n]
+    lines = []
+    for n, v in sorted(_PFD_OP.items()):
+        node = f"{prefix}{n[1:]}" if n.startswith("/") else f"{prefix}xpfd.{n}"
+        lines.append(f".nodeset v({node})={v:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tmax, save,
+                  state=None, state_at=None):
+    """Run `circuit` from its operating point: deck NAME_op with `op_only` (holds, resets), then
+    deck NAME from it node by node (`.ic`) with `tran_only` in their place and `overrides`
+    ({node: V}) over it. Returns the saved vectors.
+
+    `state` ({node: V}, an earlier run's `state_at`) replaces the operating point, and no NAME_op
+    runs. With `state_at` (s) every node's voltage at that instant is returned as a third item.
+
+    No `uic`: with it ngspice took the node voltages but not the transistors' charges, and the
+    first time point jumped away from them (VTUNE 0.356 to 0.181 V at ss_hot in 0.02 ps)."""
+    if state is None:
+        log = run_deck(f"{name}_op", head + circuit + op_only + OP_SHUNT +
+                       ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
+        nodes = {n: v for n, v in pllmeas.parse_figures(log).items() if not n.endswith("#branch")}
+        if len(nodes) < 10 or "vdd" not in nodes:
+            raise BenchError(f"{name}_op: node voltages missing from the log")
+    else:
+        nodes = dict(state)
+    # nodes that a source of the transient sets (V, or B with V =)
+    for line in (circuit + tran_only).splitlines():
+        tok = line.split()
+        if len(tok) >= 3 and (tok[0][0] in "vV" or re.match(r"(?i)b\S*\s+\S+\s+\S+\s+v\s*=", line)):
+            nodes.pop(tok[1].lower(), None)
+    nodes.update(overrides)
+    ics = "".join(f".ic v({n})={v:.12g}\n" for n, v in sorted(nodes.items()))
+    names = sorted(nodes)
+    probe = ("".join(f"meas tran st{i} find v({n}) at={state_at:.9e}\n" for i, n in enumerate(names))
+             if state_at is not None else "")
+    for attempt in range(2):
+        try:
+            log = run_deck(name, head + circuit + tran_only + ics +
+                           f".tran {tmax:.3e} {t_stop:.6e} 0 {tmax:.3e}\n"
+                           ".control\nset numdgt=15\nset wr_singlescale\nset wr_vecnames\nrun\n"
+                           f"wrdata {name}.txt {' '.join(save)}\n" + probe + ".endc\n.end\n")
+            break
+        except BenchError as exc:
+            if attempt or "timestep too small" not in str(exc).lower():
+                raise
+            if t_stop / (tmax / 2) > RETRY_POINTS:
+                raise BenchError(f"{name}: the transient stopped short at the {tmax * 1e12:.3f} ps step, "
+                                 f"and at half of it the deck would take {t_stop / (tmax / 2):.0f} "
+                                 f"points, over the retry's limit of {RETRY_POINTS}") from None
+            # ngspice's words stay in the log: signoff reads an error line on the output as a failed run
+            print(f"# {name}: the transient stopped short, its step cut below ngspice's least "
+                  f"(see {name}.log); run again at half the step")
+            tmax /= 2
+            fig(f"retry_{name}_tmax_ps", tmax * 1e12, ".3f")
+    if state_at is None:
+        return wr(f"{name}.txt")
+    got = {int(m.group(1)): float(m.group(2))
+           for m in re.finditer(r"^st(\d+)\s*=\s*(\S+)\s*$", log, re.M)}
+    if sorted(got) != list(range(len(names))) or not all(math.isfinite(v) for v in got.values()):
+        raise BenchError(f"{name}: {len(got)} of {len(names)} node voltages read at "
+                         f"{state_at * 1e9:.4f} ns")
+    t, sv = wr(f"{name}.txt")
+    return t, sv, {n: got[i] for i, n in enumerate(names)}
+
+
+def main(bench, run):
+    """A bench's entry: its first line, then `run()`; a BenchError exits non-zero."""
+    try:
+        print(f"{bench} bench at {CORNER}, vdd = {VDD}")
+        run()
+    except BenchError as exc:
+        print(f"{bench} bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
