@@ -15,7 +15,7 @@ TRIM_MID = 6         # the search's first guess at R*C = 1 (an input: tt gave co
 TMAX_FLL = 4e-12
 
 
-def fll_deck(name, table, schedule, dv, t_rel, t_stop, delays, save):
+def fll_deck(name, table, schedule, dv, t_rel, t_stop, delays, save, state_at=None):
     """The oscillator block with the behavioural ring at M = 12, VCTRL = VMID + dv, the trim code
     following `schedule`, started from its operating point with FRST held (VTUNE at the slow end,
     SUM at VMID) and the converter's mean current at lock on VREF, released at t_rel."""
@@ -31,7 +31,8 @@ def fll_deck(name, table, schedule, dv, t_rel, t_stop, delays, save):
         f" vtune vdd 0 osc_block_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e}"
         " phi0=-17 osc=0\n")
     head = deck_head(f"oscillator block, behavioural ring: {name}", table)
-    return start_from_op(name, head, circuit, "", "", {}, t_stop, TMAX_FLL * STEP_SCALE, save)
+    return start_from_op(name, head, circuit, "", "", {}, t_stop, TMAX_FLL * STEP_SCALE, save,
+                         state_at=state_at)
 
 
 FLL_SAVE = ["v(xosc.xbeh.phi)", "v(vtune)", "v(vref)", "v(vmid)", "v(whi)", "v(wlo)"]

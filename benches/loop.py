@@ -3,8 +3,6 @@
 correction, period spread), the FLL's Kosc pair and reset window, the model against the transistor
 runs, and at tt the power deck at N = 30."""
 import math
-import os
-import sys
 
 import numpy as np
 
@@ -62,6 +60,8 @@ PRE_SETTLED = 3e-3   # FB's last two periods in the pre-run agree within this sh
 # pre-run served, but the reference was then 3884.6 ps at tt (+3 %, 257 MHz), not the row's; at
 # 0.2 % it takes two or three pre-runs (about 300 s of CPU more at tt).
 PRE_RETUNE = 2e-3
+# a start whose estimated drift over the 40 cycles after the step exceeds this gets a twin run
+TWIN_DRIFT = 3e-12
 
 
 def pre_run(name, code, band, vctrl, vtune, stops):
@@ -70,7 +70,8 @@ def pre_run(name, code, band, vctrl, vtune, stops):
     take over (FB and the reference clock both low). The ring's start and the FLL's settling from
     the operating point take 10 to 15 ns; a longer run of `stops` follows while FB's last two
     periods still differ. Returns (t_last, period, t_sw, vtune settled, the run's end state, the
-    end's time, the stops left); t_last and t_sw moved on to after the end (_pre_run)."""
+    end's time, FB's last periods with the cycles from the last to REF's first edge, the stops
+    left); t_last and t_sw moved on to after the end (_pre_run)."""
     for i, stop in enumerate(stops):
         try:
             return _pre_run(name if i == 0 else f"{name}_{i + 1}", code, band, vctrl, vtune, stop) + (stops[i:],)
@@ -96,7 +97,8 @@ def _pre_run(name, code, band, vctrl, vtune, PRE_STOP):
         rise = rise[rise < PRE_STOP - 0.6e-9]
         if len(rise) < 3:
             raise ValueError(f"{len(rise)} FB edges before {(PRE_STOP - 0.6e-9) * 1e9:.1f} ns, 3 needed")
-        p1, p2 = np.diff(rise[-3:])
+        tail = np.diff(rise[-4:])
+        p1, p2 = tail[-2:]
         if abs(p2 - p1) > PRE_SETTLED * p2:
             raise _Unsettled(f"FB's period not settled in {PRE_STOP * 1e9:.0f} ns: {p1 * 1e12:.1f} "
                              f"then {p2 * 1e12:.1f} ps")
@@ -116,7 +118,20 @@ def _pre_run(name, code, band, vctrl, vtune, PRE_STOP):
     # on by whole settled periods (FB's last two within PRE_SETTLED) until the switch-over lies
     # after the end
     k = max(0, math.ceil((PRE_STOP + 0.05e-9 - t_sw) / p2))
-    return t_last + k * p2, p2, t_sw + k * p2, vt, state, t_state
+    return t_last + k * p2, p2, t_sw + k * p2, vt, state, t_state, (tail, k + 1)
+
+
+def drift_40(trend):
+    """The free run's phase drift over the 40 cycles after the step, from FB's last periods in the
+    pre-run (the reference is the last of them); infinite where they do not settle."""
+    tail, m = trend
+    if len(tail) < 3:
+        return math.inf
+    try:
+        d = pllmeas.drift_estimate(tail, m + K_STEP + N_AFTER) - pllmeas.drift_estimate(tail, m + K_STEP)
+    except ValueError as exc:
+        raise BenchError(f"pre-run: {exc}") from None
+    return d if math.isfinite(d) else math.inf
 
 
 def loop_decks(code, band, vctrl, vtune, kosc):
@@ -128,7 +143,7 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     after K_STEP edges; its twin without the step gives the free run's drift, which the step's
     response leaves out (err_ratio_40 from the difference of the two runs' phase errors)."""
     vt_start = vtune
-    t_last, period, t_sw, vt, state, t0, stops = pre_run("core_pre", code, band, vctrl, vt_start, PRE_STOPS)
+    t_last, period, t_sw, vt, state, t0, trend, stops = pre_run("core_pre", code, band, vctrl, vt_start, PRE_STOPS)
     f1, v1, c1 = 24 / period, vctrl, code
     # also where the FLL runs' lock point leaves VCTRL outside its window, VMID +-0.1 V
     # (architecture, R4): at ff_hot it was 0.506 V, 139 mV above VMID, with FB 3.6 % fast
@@ -142,7 +157,7 @@ def loop_decks(code, band, vctrl, vtune, kosc):
         f1c = f1 * 2 ** (-(code - c1) / fl.TRIM_STEP_OCT)      # f1 moved to the new code
         vctrl = min(0.5 * S, max(0.2 * S, v1 + (F24 * 1e9 - f1c) / kosc))
         vt_start = vt
-        t_last, period, t_sw, vt, state, t0, stops = pre_run("core_pre2", code, band, vctrl, vt_start, stops)
+        t_last, period, t_sw, vt, state, t0, trend, stops = pre_run("core_pre2", code, band, vctrl, vt_start, stops)
         f2 = 24 / period
         if abs(period / TREF - 1) > PRE_RETUNE or abs(vctrl - VMID) > 0.1 * S:
             # once more, through the gain that the two pre-runs show on transistors
@@ -152,7 +167,7 @@ def loop_decks(code, band, vctrl, vtune, kosc):
                 raise BenchError(f"pll_core: f falls with VCTRL between the pre-runs ({kt / 1e9:.3f} GHz/V)")
             vctrl = min(0.5 * S, max(0.2 * S, vctrl + (F24 * 1e9 - f2) / kt))
             vt_start = vt
-            t_last, period, t_sw, vt, state, t0, stops = pre_run("core_pre3", code, band, vctrl, vt_start, stops)
+            t_last, period, t_sw, vt, state, t0, trend, stops = pre_run("core_pre3", code, band, vctrl, vt_start, stops)
     fig("trim_code_core_input", code, "d")
     fig("vctrl_start_input_v", vctrl, ".5f")
     fig("vtune_core_start_input_v", vt_start, ".5f")
@@ -162,23 +177,27 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     t_sw = max(t_sw, t_last + period / 2 + 0.2e-9)
     edges = pllmeas.ref_edges(t_last + period, period, n_ref, K_STEP, STEP)
     fine = (edges[K_STEP - 1] - 0.2e-9, edges[K_STEP - 1] - 0.2e-9 + period)
-    # The start is close to lock but not in it: the pre-run's FB period and VTUNE leave a residual
-    # frequency error and a slow FLL drift, which move the phase by tens of ps over 40 cycles with
-    # no step at all. So the same deck runs twice, with the 20 ps step and without it (identical up
-    # to the step); the step's response is the difference of the two runs' phase errors, and the
-    # free run's own error is printed beside it.
-    # The 40-cycle run goes on from the pre-run's end (its node voltages at t0); the twin goes on
-    # from the 40-cycle run's node voltages at t_pre, 0.3 ns before REF's step begins to move it
-    # (the move's tanh is then 1e-4 of the way: under 1 fs), so the two runs are the same circuit
-    # in the same state up to the step, and the twin's first K_STEP phase errors are the run's.
+    # The start is near lock, not in it: where FB's period was still settling at the pre-run's end,
+    # the phase drifts with no step at all. Then the same deck runs again without the step (a twin,
+    # going on from the run's node voltages 0.3 ns before REF's step begins to move, where the move
+    # is under 1 fs), and the step's response is the difference of the two runs' phase errors.
+    drift = drift_40(trend)
+    twin = not abs(drift) <= TWIN_DRIFT
+    if math.isfinite(drift):
+        fig("loop_drift_estimate_40_ps", drift * 1e12, ".3f")
+    else:
+        print("# FB's period does not settle in the pre-run: no drift estimate")
+    fig("loop_twin_run", int(twin), "d")
     t_pre = edges[0] + (K_STEP - 0.25) * period - 0.3e-9
-    t, s, err, ref_e, fb_e, osc_e, state_pre = core_40_run(
-        "core_40", code, band, vctrl, vt_start, t_last, period, t_sw, STEP, fine,
-        state=state, t0=t0, state_at=t_pre)
-    _, _, err_twin, _, _, _ = core_40_run("core_40_free", code, band, vctrl, vt_start, t_last,
-                                          period, t_sw, 0.0, None, state=state_pre, t0=t_pre, k0=K_STEP)
-    err_free = np.concatenate([err[:K_STEP], err_twin])
-    fig("loop_free_start_ns", t_pre * 1e9, ".4f")
+    out = core_40_run("core_40", code, band, vctrl, vt_start, t_last, period, t_sw, STEP, fine,
+                      state=state, t0=t0, state_at=t_pre if twin else None)
+    t, s, err, ref_e, fb_e, osc_e = out[:6]
+    err_free = np.zeros_like(err)
+    if twin:
+        _, _, err_twin, _, _, _ = core_40_run("core_40_free", code, band, vctrl, vt_start, t_last,
+                                              period, t_sw, 0.0, None, state=out[6], t0=t_pre, k0=K_STEP)
+        err_free = np.concatenate([err[:K_STEP], err_twin])
+        fig("loop_free_start_ns", t_pre * 1e9, ".4f")
     try:
         n = min(len(err), len(err_free))
         diff = err[:n] - err_free[:n]
@@ -195,10 +214,12 @@ def loop_decks(code, band, vctrl, vtune, kosc):
         bk.phase_step_compare(_CMP, diff, K_STEP, STEP, _CMP["kosc"], _CMP["fll_bw"])
     for k in range(0, n, 4):
         print(f"loop_err_{k:02d}_ps = {err[k] * 1e12:.3f}")
-        print(f"loop_err_free_{k:02d}_ps = {err_free[k] * 1e12:.3f}")
+        if twin:
+            print(f"loop_err_free_{k:02d}_ps = {err_free[k] * 1e12:.3f}")
     fig("loop_err_at_step_ps", diff[K_STEP] * 1e12, ".3f")
     fig("loop_err_after_40_ps", diff[K_STEP + N_AFTER] * 1e12, ".3f")
-    fig("loop_free_drift_40_ps", (err_free[K_STEP + N_AFTER] - err_free[K_STEP]) * 1e12, ".3f")
+    if twin:
+        fig("loop_free_drift_40_ps", (err_free[K_STEP + N_AFTER] - err_free[K_STEP]) * 1e12, ".3f")
     fig("err_ratio_40_uncorrected", raw, ".4f")
     fig("err_ratio_40", ratio, ".4f")
     fig("count_errors", count, "d")
@@ -305,6 +326,7 @@ def bench_loop():
         fig("vctrl_n30_input_v", vc30, ".5f")
         fig("vtune_n30_input_v", VWC, ".5f")
         power_deck(code_core, centre, vc30, VWC, b30)
+    sr.cost_total("loop")
 
 
 if __name__ == "__main__":

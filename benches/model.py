@@ -84,8 +84,8 @@ def _noise(loop, ctx):
 
 
 def bench_model():
-    """Bench model at the run's corner: loop's ring, dividers, search and Kosc pair, the block
-    decks, then the model's figures; lock and jitter last (they need H1's and H5's code)."""
+    """The ring, dividers, search and Kosc pair, the block decks, then the model's figures; lock
+    and jitter last."""
     centre = rd.ring_measure()
     delays = rd.divider_delays()
     band, (v, f), table, code, res = fl.trim_and_band(centre, delays)
@@ -151,6 +151,7 @@ def bench_model():
         _noise(pm.Loop(icp[12], r, c1, c2, kosc, 24, fll_bw, tpd), ctx)
     except sr.BenchError as exc:
         failures.append(str(exc))
+    sr.cost_total("model")
     if failures:
         raise sr.BenchError("; ".join(failures))
 

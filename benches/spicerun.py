@@ -158,13 +158,13 @@ def _run_deck_once(name, text):
     log = proc.stdout + proc.stderr
     with open(os.path.join(RUN, f"{name}.log"), "w") as f:
         f.write(log)
-    bad = [l for l in log.splitlines() if _BAD.search(l) and "warning" not in l.lower()]
-    if proc.returncode != 0 or bad:
-        raise BenchError(f"deck {name} failed (exit {proc.returncode}): {bad[:3]}")
     points = sum(int(m) for m in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log))
     print(f"devices_{name} = {devices}")
     print(f"cost_{name}_cpu_s = {cpu:.1f}")
     print(f"cost_{name}_points = {points}", flush=True)
+    bad = [l for l in log.splitlines() if _BAD.search(l) and "warning" not in l.lower()]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"deck {name} failed (exit {proc.returncode}): {bad[:3]}")
     return log
 
 

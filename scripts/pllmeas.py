@@ -231,6 +231,22 @@ def paired_phase_errors(ref_edges, fb_edges):
     return np.array(out)
 
 
+def drift_estimate(periods, n):
+    """Phase drift (s) after ``n`` cycles of a run whose reference period is the last of
+    ``periods`` (FB's, at least three): the period's last change carried on with the ratio of the
+    last two changes (a geometric settling). Infinite where the changes do not shrink."""
+    p = np.asarray(periods, dtype=float)
+    if p.ndim != 1 or len(p) < 3 or not np.all(np.isfinite(p)) or np.any(p <= 0) or n < 1:
+        raise ValueError("drift estimate: needs three or more finite periods and n >= 1")
+    d1, d2 = p[-2] - p[-3], p[-1] - p[-2]
+    if d2 == 0:
+        return 0.0
+    if d1 == 0 or abs(d2 / d1) >= 1:
+        return math.inf
+    q = d2 / d1
+    return float(d2 * q / (1 - q) * (n - q * (1 - q ** n) / (1 - q)))
+
+
 def settle_err_ps(errors, last=20):
     """Largest |phase error| over the last ``last`` reference cycles (ps)."""
     e = np.asarray(errors, dtype=float)

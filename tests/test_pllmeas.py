@@ -162,6 +162,31 @@ def test_paired_phase_errors_extra_edge_and_garbled():
         pm.paired_phase_errors(ref[:1], ref)
 
 
+@pytest.mark.parametrize("ratio", [0.5, -0.4])
+def test_drift_estimate_known_geometric(ratio):
+    base, a = 4e-9, 20e-12
+    p = base + a * ratio ** np.arange(6)
+    ref = p[:3][-1]
+    future = base + a * ratio ** np.arange(3, 3 + 40)
+    want = float(np.sum(future - ref))
+    assert pm.drift_estimate(p[:3], 40) / PS == pytest.approx(want / PS, rel=1e-9)
+    assert np.sign(pm.drift_estimate(p[:3], 40)) == np.sign(want)
+
+
+def test_drift_estimate_sign_settled_and_growing():
+    slowing = 4e-9 + np.array([20e-12, 10e-12, 5e-12])      # FB's period falls to REF's: FB leads
+    assert pm.drift_estimate(slowing, 40) < 0
+    assert pm.drift_estimate(8e-9 - slowing, 40) > 0
+    assert pm.drift_estimate([4e-9, 4.01e-9, 4.01e-9], 40) == 0.0
+    assert pm.drift_estimate([4e-9, 4.01e-9, 4.03e-9], 40) == math.inf
+
+
+@pytest.mark.parametrize("periods", [[4e-9, 4e-9], [4e-9, float("nan"), 4e-9], [4e-9, -4e-9, 4e-9]])
+def test_drift_estimate_rejects_garbled(periods):
+    with pytest.raises(ValueError):
+        pm.drift_estimate(periods, 40)
+
+
 def test_settle_err_ps():
     e = np.concatenate((np.full(30, 100e-12), np.full(20, -4e-12)))
     e[-7] = 6.5e-12
