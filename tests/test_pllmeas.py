@@ -138,6 +138,55 @@ def test_phase_errors_sign_and_pairing():
         pm.phase_errors(ref, ref + 0.6 * TREF)
 
 
+def test_paired_phase_errors_known_and_sign():
+    ref = 3e-9 + TREF * np.arange(10)
+    e = pm.paired_phase_errors(ref, np.concatenate(([0.5e-9], ref + 40e-12)))
+    assert len(e) == 10 and np.allclose(e / PS, 40.0, rtol=0, atol=1e-6)
+    assert np.allclose(pm.paired_phase_errors(ref, ref - 30e-12) / PS, -30.0, rtol=0, atol=1e-6)
+
+
+@pytest.mark.parametrize("drop", [0, 4, 9])
+def test_paired_phase_errors_names_a_slipped_cycle(drop):
+    ref = 1e-9 + TREF * np.arange(10)
+    fb = np.delete(ref + 50e-12, drop)
+    with pytest.raises(ValueError, match=f"slipped cycle: 0 FB edges .* REF edge {drop} "):
+        pm.paired_phase_errors(ref, fb)
+
+
+def test_paired_phase_errors_extra_edge_and_garbled():
+    ref = 1e-9 + TREF * np.arange(10)
+    fb = np.sort(np.concatenate((ref + 50e-12, [ref[6] + 1e-9])))
+    with pytest.raises(ValueError, match="2 FB edges .* REF edge 6 "):
+        pm.paired_phase_errors(ref, fb)
+    with pytest.raises(ValueError):
+        pm.paired_phase_errors(ref[:1], ref)
+
+
+@pytest.mark.parametrize("ratio", [0.5, -0.4])
+def test_drift_estimate_known_geometric(ratio):
+    base, a = 4e-9, 20e-12
+    p = base + a * ratio ** np.arange(6)
+    ref = p[:3][-1]
+    future = base + a * ratio ** np.arange(3, 3 + 40)
+    want = float(np.sum(future - ref))
+    assert pm.drift_estimate(p[:3], 40) / PS == pytest.approx(want / PS, rel=1e-9)
+    assert np.sign(pm.drift_estimate(p[:3], 40)) == np.sign(want)
+
+
+def test_drift_estimate_sign_settled_and_growing():
+    slowing = 4e-9 + np.array([20e-12, 10e-12, 5e-12])      # FB's period falls to REF's: FB leads
+    assert pm.drift_estimate(slowing, 40) < 0
+    assert pm.drift_estimate(8e-9 - slowing, 40) > 0
+    assert pm.drift_estimate([4e-9, 4.01e-9, 4.01e-9], 40) == 0.0
+    assert pm.drift_estimate([4e-9, 4.01e-9, 4.03e-9], 40) == math.inf
+
+
+@pytest.mark.parametrize("periods", [[4e-9, 4e-9], [4e-9, float("nan"), 4e-9], [4e-9, -4e-9, 4e-9]])
+def test_drift_estimate_rejects_garbled(periods):
+    with pytest.raises(ValueError):
+        pm.drift_estimate(periods, 40)
+
+
 def test_settle_err_ps():
     e = np.concatenate((np.full(30, 100e-12), np.full(20, -4e-12)))
     e[-7] = 6.5e-12
