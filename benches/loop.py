@@ -23,8 +23,9 @@ TFINE_CORE = 0.83e-12
 
 def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, state=None, state_at=None):
     """pll_core on transistors at M, started from its operating point with VCTRL and VTUNE held at
-    the settled FLL state (FRST held there, so SUM sits at VMID), REF, FB and OSC held low (OSC
-    held is the ring's kick), then released; `ref` is the REF source's text. The operating point
+    the settled FLL state (FRST held there, so SUM sits at VMID and the dividers in reset, FB high),
+    REF held high (the PFD idle with both inputs high) and OSC held low (the ring's kick), then
+    released; `ref` is the REF source's text. The operating point
     carries no converter current on VREF: with it, it does not converge (the pre-run lets VREF
     settle under the converter before REF takes over). `fine`: (t0, t1) over which a PWL source's breakpoints force
     steps of TFINE_CORE (the period spread). `state`, `state_at`: as start_from_op's (a run that goes
@@ -34,7 +35,7 @@ def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, s
         f"Xcore ref m3 m2 m1 m0 {TPINS} b2 b1 b0 frst en fast preset out osc fb vctrl vtune whi wlo"
         " wout vref vdd 0 pll_core\nCo out 0 20f\n")
     op_only = (f"Vfrst frst 0 {{vdd}}\nVhold_vctrl vctrl 0 {vctrl:.6f}\n"
-               f"Vhold_vtune vtune 0 {vtune:.6f}\nVhold_ref ref 0 0\nVhold_fb fb 0 0\n"
+               f"Vhold_vtune vtune 0 {vtune:.6f}\nVhold_ref ref 0 {{vdd}}\n"
                "Vhold_osc osc 0 0\n" + pfd_nodesets("xcore."))
     tran_only = "Vfrst frst 0 0\n" + ref
     if fine:

@@ -397,8 +397,10 @@ def ring_circuit(sr, ctx, copies):
     """The ring at VTUNE and band, each copy loaded as in the oscillator block (D2's clock, the
     buffer and its 20 fF)."""
     out = sr.SUPPLY + sr.band_sources(ctx["band"]) + f"Vtune vtune 0 {ctx['vtune_v']:.6f}\n"
+    # D2 in reset through the sweep and .noise, released in a transient's first 20 ps
+    out += "Vrst rst 0 pwl(0 {vdd} 10p {vdd} 20p 0)\n"
     for c in copies:
-        out += (f"X{c} vtune b2 b1 b0 osc{c} vdd 0 ring\nXd{c} osc{c} q{c} qb{c} vdd 0 div2\n"
+        out += (f"X{c} vtune b2 b1 b0 osc{c} vdd 0 ring\nXd{c} osc{c} rst q{c} qb{c} vdd 0 div2\n"
                 f"Xb{c} osc{c} out{c} vdd 0 buf\nCo{c} out{c} 0 20f\n")
     return out
 

@@ -55,7 +55,7 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-import loop as lp  # noqa: E402
+import spicerun as lp  # noqa: E402
 import pllmodel as model  # noqa: E402
 import pumpmeas as pm  # noqa: E402
 

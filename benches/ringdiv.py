@@ -29,7 +29,9 @@ def ring_deck(title, bands, points_mv, tstop, seeded=False):
         "* operating point of some bands does not converge (ff_cold, the ring's bias node)\n"
         ".option rshunt=1e9\n"
         "Vtune vtune 0 0.35\nVb2 b2 0 0\nVb1 b1 0 0\nVb0 b0 0 0\n"
-        "X1 vtune b2 b1 b0 osc vdd 0 ring\nXd2 osc q2 q2b vdd 0 div2\nXb osc out vdd 0 buf\n"
+        "X1 vtune b2 b1 b0 osc vdd 0 ring\nXd2 osc rst q2 q2b vdd 0 div2\nXb osc out vdd 0 buf\n"
+        "* D2 held in reset through the operating point, released before the kick\n"
+        "Vrst rst 0 pwl(0 {vdd} 10p {vdd} 20p 0)\n"
         "Co out 0 20f\n" + (mid_nodesets("ring", "x1.") if seeded else "") +
         "* the kick: 0.3 mA out of OSC for 15 ps from the operating point (the ring's metastable one)\n"
         "Ikick osc 0 pulse(0 0.3m 0 5p 5p 10p 1)\n.control\nlet vd = @vdd[dc]\nlet vr = vd/0.7\n"
@@ -102,12 +104,13 @@ def ring_table(band):
 
 def divider_delays():
     """Delays of D2, D4, D8 and the counter (M = 12) on a 6 GHz clock, transistors, from their
-    operating point with the clock held low."""
+    operating point in reset with the clock held low."""
     circuit = SUPPLY + m_sources(12) + (
         "Vck osc 0 pulse(0 {vdd} 50p 8p 8p 75.33p 166.67p)\n"
-        "Xd2 osc q2 q2b vdd 0 div2\nXd4 q2 ck4 ck4b vdd 0 div2\nXd8 ck4 ck8 ck8b vdd 0 div2\n"
-        "Xcnt q2 m3 m2 m1 m0 fb vdd 0 cnt\n")
-    t, s = start_from_op("div_delays", deck_head("divider delays"), circuit, "", "", {}, 10e-9,
+        "Xd2 osc rst q2 q2b vdd 0 div2\nXd4 q2 rst ck4 ck4b vdd 0 div2\nXd8 ck4 rst ck8 ck8b vdd 0 div2\n"
+        "Xcnt q2 m3 m2 m1 m0 rst fb vdd 0 cnt\n")
+    t, s = start_from_op("div_delays", deck_head("divider delays"), circuit, "Vrst rst 0 {vdd}\n",
+                         "Vrst rst 0 0\n", {}, 10e-9,
                          TMAX_DIV * STEP_SCALE, ["v(osc)", "v(q2)", "v(ck4)", "v(ck8)", "v(fb)"])
     try:
         e = {n: pllmeas.rising_edges(t, s[f"v({n})"], VDD / 2) for n in ("osc", "q2", "ck4", "ck8", "fb")}

@@ -182,9 +182,10 @@ def wr(name):
 
 # start from an operating point
 
-OP_SHUNT = ("* operating-point deck only: a 1 GOhm shunt on every node (at most 0.7 nA) lets the TSPC\n"
-            "* dividers' floating nodes (clock held) converge; the transient that starts from this\n"
-            "* operating point has no shunt\n.option rshunt=1e9\n")
+# the dividers' reset defines their nodes; the shunt stays for the ring's and the bias's narrow
+# Newton targets (run_deck)
+OP_SHUNT = ("* operating-point deck only: a 1 GOhm shunt on every node (at most 0.7 nA); the transient\n"
+            "* that starts from this operating point has no shunt\n.option rshunt=1e9\n")
 
 # A transient that ends in "Timestep too small" runs once more at half its step, where that keeps
 # the deck within this many time points (a limit by count: the long decks at half their step would
