@@ -250,9 +250,41 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   with 2 ps breakpoints around REF's edges, ended in "Timestep too small" in the PFD: the cost floor
   of both benches. At ff_cold the 40-cycle decks and the settling deck would need half steps beyond
   the retry's point limit, so those benches stop there.
-- **Open: settling from preset codes:** 872 ps at tt: releasing FRST and the VTUNE hold together
+- **Settling from preset codes** (the start since replaced, below): 872 ps at tt: releasing FRST and the VTUNE hold together
   swings VTUNE 0.41 -> 0.24 -> 0.66 V within 1 ns (FB's first edge 633 ps early), and the trim
   residual (-1.7 %) needs VCTRL to move 57 mV, which decays with about 0.7 us (1/(2 pi fz)).
+
+### benches loop and settle (start from the lock values)
+- **Settling started away from lock** (872 to 918 ps; design review T4): VCTRL preset to VMID, and
+  FRST released with the VTUNE hold. Fix: the codes are set and VCTRL, VTUNE and SUM start at
+  their lock values, with FRST low throughout. Bench settle at tt on the code of commit e70deed
+  gave a first error of -131 ps against the 100 ps placed, with VTUNE moving smoothly.
+- **A converter started from its operating point:** in the first run of the new start, the
+  oscillator block's nodes came from an operating point where the converter's clocks stand still.
+  When they started, VMID was pulled about 45 mV down and VTUNE swung 0.41 -> 0.32 -> 0.69 V within
+  1 ns. The first error was -598 ps and the peak -1506 ps. Fix: the block starts from the end state
+  of a 60 ns FLL run at the lock VCTRL (node voltages read at its end). Only the ring's phase is
+  moved, by a whole number of CK8 periods.
+- **SUM held at VMID at the operating point** leaves the integrator's OTA at a rail, because of
+  its offset (2.42 mV at tt). Fix: at the operating point only, SUM is servoed until the VTUNE
+  hold carries no current (100 kOhm: 24 nA left). At 1 MOhm the operating point failed ("trouble
+  with node xcore.xpfd.u_in").
+- **Lock values from short FLL runs run slow:** the Kosc pair, read 20 to 30 ns after the
+  release, put the lock at VCTRL = 0.431 V at tt. The 60 ns run at that VCTRL read 6.209 GHz, so
+  the start was moved to 0.360 V. Over the 1 us settling run VCTRL still climbed to 0.405 V, so the
+  block's frequency at a fixed VCTRL falls by about 2 % between 60 ns and 1 us. The error grew from
+  -131 ps to +1470 ps at cycle 100, and settle_err_ps read 781.3 ps against 20. The slow node was
+  not isolated: the bias's set-point filter and the transconductor's gate line are the candidates.
+  Open: the lock values need the block's slow nodes at their loaded steady state.
+- **The twin run stays at tt:** FB's last three pre-run periods (4026.6, 4006.4, 3999.5 ps) predict
+  a free drift of -141.4 ps over the 40 cycles after the step, and the measured free drift was
+  +89.1 ps. Letting the pre-run go on four more cycles did not settle FB. Its period moved from
+  3999.5 to 3989.2 ps, a slower drift than the last periods show, so that extension was dropped.
+  Bench loop at tt took 2428.6 s of CPU (40-cycle deck 989.3 s, twin 734.6 s) against a 30-minute
+  share, with figures equal to the CI run of commit 0705165. Open.
+- **Open: the settling deck keeps 2.5 ps steps** at the PFD's events (403k points, 2074.7 s of
+  CPU at tt, 2334.8 s for the bench, against 15 minutes). No step was made larger, so no half-step
+  comparison was run.
 
 ## Fourth round: the wire-load report
 
