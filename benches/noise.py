@@ -378,6 +378,11 @@ def pump_deck(sr, ctx, s):
         "* IBGM's load: a diode-connected transconductor's mirror stands in (held at 0.3 V)\n"
         f"Vgl ibgm 0 {0.3 * s:.5f}\n"
         "Xcp up upb dn dnb m3 m2 m1 m0 ibias vctrl vdd 0 cp\n"
+        "* an idle pump sets the UP source's gate: with UP held on, the dummy loop is open\n"
+        "Xbi en fast ibias_i ibgm_i vref_i vmid_i vh_i vl_i vhh_i vll_i vdd 0 bias\n"
+        f"Vgl_i ibgm_i 0 {0.3 * s:.5f}\nVvc_i vctrl_i 0 {ctx['vctrl_v']:.6f}\n"
+        "Xcpi 0 vdd 0 vdd m3 m2 m1 m0 ibias_i vctrl_i vdd 0 cp\n"
+        "Evbp xcp.vbp 0 xcpi.vbp 0 1\nEdum xcp.dum 0 xcpi.dum 0 1\n"
         "Hc nc 0 Vvc 1\n"
         ".control\n" + NOISE_CTRL + "op\nlet ivc_both = i(vvc)\nprint ivc_both\n"
         + _noise_lines("v(nc)", "vvc", "noise_pump.raw") +

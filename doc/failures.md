@@ -515,3 +515,13 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
 - **Open: reset pulse 23.2 ps at ff_cold** against 25 (40.0 ps at ss_hot, 29.9 at tt; bench pfd
   at the five corners). The gate delays spread by 1.72 from ff_cold to ss_hot, more than the
   window's 1.6, in every device flavour of the kit.
+
+## The pump matched by its dummy loop: the model's decks
+
+### bench model
+- **Icp read 143.9 µA at M = 12 (tt)**, and the closed loop 14.3 MHz wide. The block deck held UP on
+  and DN off in DC, which opens the dummy loop: the dummy no longer carries I_up − I_dn, and the
+  amplifier drives the UP source's gate to a rail. The pump-noise deck held both switches on and
+  read the same. Fix: an idle pump beside the measured one sets VBP and DUM, and the held pump
+  copies both (12.49 µA, 1.88 MHz at tt). In lock the pulses are far shorter than the dummy loop's
+  response, so the gate holds the same way.
