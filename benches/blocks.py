@@ -122,7 +122,7 @@ def filter_fit():
 # the phase detector
 
 
-PFD_TMAX = 1e-12        # the pfd block deck's step (its half-step check: 0.5 ps moved the reset 0.05 ps)
+PFD_TMAX = 5e-12
 
 
 def pfd_delay():
@@ -134,7 +134,7 @@ def pfd_delay():
         "* pfd_nodesets gives (with REF low its operating point fails at ss_cold); rising at 2.5 and 6.5 ns\n"
         "Vref ref 0 pulse({vdd} 0 0.5n 15p 15p 1.985n 4n)\n"
         "Xpfd ref ref up upb dn dnb vdd 0 pfd\nCu up 0 0.5f\nCub upb 0 0.5f\nCd dn 0 0.5f\nCdb dnb 0 0.5f\n"
-        + sr.pfd_nodesets("") + ".option itl1=1000\n"
+        + sr.pfd_nodesets("") + ".option itl1=1000\n" + sr.PFD_OPTIONS +
         f".control\nop\ntran {PFD_TMAX * sr.STEP_SCALE:.3e} 9n 0 {PFD_TMAX * sr.STEP_SCALE:.3e}\nlet h = @vdd[dc]/2\n"
         "meas tran tdup trig v(ref) val=$&h td=4.5n rise=1 targ v(up) val=$&h td=4.5n rise=1\n"
         "meas tran tddn trig v(ref) val=$&h td=4.5n rise=1 targ v(dn) val=$&h td=4.5n rise=1\n"
@@ -158,7 +158,7 @@ def pfd_delay():
 
 
 RIPPLE_CYCLES = 6
-RIPPLE_TMAX = 1e-12      # the pump's pulses last 30 ps: 1 ps, as the pfd deck
+RIPPLE_TMAX = 5e-12
 
 
 def vctrl_ripple(m=12):
@@ -173,7 +173,7 @@ def vctrl_ripple(m=12):
         "* REF (= FB) high at the operating point (the detector's state of pfd_nodesets)\n"
         f"Vref ref 0 pulse({{vdd}} 0 0.5n 15p 15p {tref / 2 - 15e-12:.4e} {tref:.4e})\n"
         "Xpfd ref ref up upb dn dnb vdd 0 pfd\n"
-        "Xcp up upb dn dnb m3 m2 m1 m0 ibias vctrl vdd 0 cp\nXlf vctrl vmid preset 0 lf\n")
+        "Xcp up upb dn dnb m3 m2 m1 m0 ibias vctrl vdd 0 cp\nXlf vctrl vmid preset 0 lf\n" + sr.PFD_OPTIONS)
     op_only = "Vhold vctrl 0 {0.35/0.7*vdd}\n" + sr.pfd_nodesets("")
     t, s = sr.start_from_op("blk_ripple", sr.deck_head("VCTRL's ripple in lock: REF = FB"),
                             circuit, op_only, "", {}, t_stop, RIPPLE_TMAX * sr.STEP_SCALE,

@@ -6,13 +6,10 @@ import numpy as np
 import fllruns as fl
 import ringdiv as rd
 import spicerun as sr
-from spicerun import (BenchError, F24, STEP_SCALE, SUPPLY, TPINS, TREF, VDD, deck_head, fig, m_sources,
+from spicerun import (BenchError, F24, PFD_OPTIONS, STEP_SCALE, SUPPLY, TPINS, TREF, VDD, deck_head, fig, m_sources,
                       pfd_nodesets, pllmeas, start_from_op, trim_sources)
 
-# The PFD's latches end this deck in "Timestep too small" at larger steps (from a consistent start,
-# ss_hot and tt: 8 and 10 ps at the first reset; 4 ps at REF's first fall; 8 ps with 2 ps
-# breakpoints over +-60 ps or +-150 ps of REF's edges; trtol = 1 or itl4 = 100 did not help)
-TMAX_SETTLE = 2.5e-12
+TMAX_SETTLE = 5e-12
 
 SETTLE_CYCLES = 250
 SETTLE_ERR0 = 100e-12
@@ -97,7 +94,8 @@ def bench_settle():
     circuit = SUPPLY + m_sources(12) + trim_sources([(0, code)]) + (
         "Ven en 0 {vdd}\nVfast fast 0 0\nVfrst frst 0 0\nVpre preset 0 0\n" + settle_ref(t_ref1) +
         f"Xcore ref m3 m2 m1 m0 {TPINS} frst en fast preset osc fb vctrl vtune whi wlo wout vref vdd 0"
-        f" pll_core_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e} phi0={phi0:.6f} osc=0\n")
+        f" pll_core_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e} phi0={phi0:.6f} osc=0\n"
+        + PFD_OPTIONS)
     # The operating point gives the PFD, pump and filter (VCTRL held), then the oscillator block
     # starts from the lock run's end: a converter started from its operating point pulled VMID
     # about 45 mV down and swung VTUNE 0.41 -> 0.32 -> 0.69 V within 1 ns. SUM is servoed until

@@ -69,6 +69,10 @@ def deck_head(title, table=None):
 
 SUPPLY = "Vdd vdd 0 {vdd}\n"
 
+# decks through the PFD: ngspice's default chgtol (10 fC) is above every charge in the detector, so
+# the truncation error never shortened the step at its edges (bench pfd's deck)
+PFD_OPTIONS = ".option chgtol=1e-18\n"
+
 
 def trim_pins(code):
     """The thermometer trim: code c = 0..15 sets T1..Tc high, the rest low (contract)."""
