@@ -122,13 +122,14 @@ def filter_fit():
 # the phase detector
 
 
+# half step (these decks alone, tt and ff_cold): reset pulse and REF to UP within 0.02 ps
 PFD_TMAX = 5e-12
 
 
 def pfd_delay():
     """REF edge to UP (s) with REF and FB rising together (the pump's charge starts then) and the
-    reset pulse (s), second of two cycles; 1 ps steps (the pfd block deck's, half-step checked
-    there). Loads 0.5 fF an output (the pfd deck's)."""
+    reset pulse (s), second of two cycles; 5 ps steps with chgtol, as the pfd block deck. Loads
+    0.5 fF an output (the pfd deck's)."""
     deck = sr.deck_head("PFD: REF to UP and the reset pulse, REF = FB") + sr.SUPPLY + (
         "* REF (= FB) high at the operating point, where the detector's state is the one that\n"
         "* pfd_nodesets gives (with REF low its operating point fails at ss_cold); rising at 2.5 and 6.5 ns\n"
@@ -158,6 +159,8 @@ def pfd_delay():
 
 
 RIPPLE_CYCLES = 6
+# half step (this deck alone, tt and ff_cold): the fref component within 0.5 % (9.215 against
+# 9.259 uV at ff_cold), peak to peak within 0.9 %
 RIPPLE_TMAX = 5e-12
 
 

@@ -14,9 +14,11 @@ from spicerun import (BenchError, F24, F30, FREF, PFD_OPTIONS, S, STEP_SCALE, SU
                       VL, VMID, VWC, band_sources, deck_head, fig, m_sources, pfd_nodesets, pllmeas, start_from_op,
                       trim_sources)
 
-# pll_core on transistors: 3 ps, 56 steps of the 6 GHz cycle; the period spread at 200 steps a
-# cycle over one reference cycle, forced by a PWL source's breakpoints
-TMAX_CORE = 3e-12
+# pll_core on transistors: 1.5 ps. 3 ps ended in "Timestep too small" at the PFD's M node (ff_cold,
+# pre-run, 4.0 ns in), and with chgtol the truncation error holds the step near 1 ps anyway (949
+# points a ns at 3 ps, 960 at 1.5 ps). The period spread at 200 steps a cycle over one reference
+# cycle, forced by a PWL source's breakpoints.
+TMAX_CORE = 1.5e-12
 TFINE_CORE = 0.83e-12
 
 
@@ -46,11 +48,6 @@ def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, s
     return start_from_op(name, deck_head(f"pll_core on transistors: {name}"), circuit, op_only,
                          tran_only, {}, t_stop, TMAX_CORE * STEP_SCALE, save, state, state_at)
 
-
-# REF as a copy of FB, 2 ps late through an RC: with REF the exact copy the detector's two sides
-# switched as one and Newton failed at its M node (ff_cold pre-run at 3 ps, 61 ps in; 4.0 ns in
-# with chgtol)
-FB_COPY = "Bfb_copy fb_copy0 0 V = v(fb)\nRfb_copy fb_copy0 fb_copy 1k\nCfb_copy fb_copy 0 2f\n"
 
 K_STEP = 3           # REF edges before the 20 ps step
 N_AFTER = 40
@@ -94,7 +91,7 @@ def _pre_run(name, code, band, vctrl, vtune, PRE_STOP):
     by whole FB periods to after the run's end, where the 40-cycle deck goes on from its node
     voltages), the settled VTUNE and the run's end state (node voltages 2 ps before PRE_STOP)."""
     t_state = PRE_STOP - 2e-12        # a time point of the run (ngspice's meas refuses its end)
-    t, s, state = core_deck(name, 12, code, band, vctrl, vtune, FB_COPY + "Bref ref 0 V = v(fb_copy)\n", PRE_STOP,
+    t, s, state = core_deck(name, 12, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", PRE_STOP,
                             ["v(fb)", "v(osc)", "v(vtune)"], state_at=t_state)
     try:
         rise = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
@@ -257,8 +254,7 @@ def core_40_run(name, code, band, vctrl, vt_start, t_last, period, t_sw, step, f
            f" from edge {K_STEP} on (times of the pre-run; this deck's time 0 is its {t0 * 1e9:.4f} ns)\n"
            f"Brclk rclk 0 V = {{vdd}}/2*(1 + tanh({a:.4f}*sin(2*pi*({tm} - {edges[0]:.6e} - {step:.3e}*0.5*"
            f"(1 + tanh(({tm} - {t_mv:.6e})/50e-12)))/{period:.6e})))\n"
-           + FB_COPY +
-           f"Bref ref 0 V = v(fb_copy) + (v(rclk) - v(fb_copy))*0.5*(1 + tanh(({tm} - {t_sw:.6e})/5e-12))\n")
+           f"Bref ref 0 V = v(fb) + (v(rclk) - v(fb))*0.5*(1 + tanh(({tm} - {t_sw:.6e})/5e-12))\n")
     # half a period past REF's last edge: at ff_hot (CI run of commit 12a37db) FB lagged REF by
     # 0.67 ns at the end (the free run's drift), and a stop 0.5 ns past REF's last edge left out
     # FB's last edge ("43 phase errors, 44 needed")
@@ -289,7 +285,7 @@ def power_deck(code, centre, vctrl, vtune, band):
     """pll_core on transistors at N = 30, REF a copy of FB (the phase detector in lock), power over
     the last three reference cycles of six."""
     t_stop = 6 * TREF
-    t, s = core_deck("core_power", 15, code, band, vctrl, vtune, FB_COPY + "Bref ref 0 V = v(fb_copy)\n", t_stop,
+    t, s = core_deck("core_power", 15, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", t_stop,
                      ["v(osc)", "i(vdd)"])
     try:
         p = pllmeas.power_mw(t, s["i(vdd)"], VDD, FREF, t0=3 * TREF)

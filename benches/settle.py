@@ -9,6 +9,8 @@ import spicerun as sr
 from spicerun import (BenchError, F24, PFD_OPTIONS, STEP_SCALE, SUPPLY, TPINS, TREF, VDD, deck_head, fig, m_sources,
                       pfd_nodesets, pllmeas, start_from_op, trim_sources)
 
+# half step over the first 25 reference cycles (tt): phase errors within 1.4 ps as they run from
+# -131 to +522 ps (27082 against 45439 points)
 TMAX_SETTLE = 5e-12
 
 SETTLE_CYCLES = 250
