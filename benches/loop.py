@@ -16,8 +16,10 @@ from spicerun import (BenchError, F24, F30, FREF, PFD_OPTIONS, S, STEP_SCALE, SU
 
 # pll_core on transistors: 1.5 ps. 3 ps ended in "Timestep too small" at the PFD's M node (ff_cold,
 # pre-run, 4.0 ns in), and with chgtol the truncation error holds the step near 1 ps anyway (949
-# points a ns at 3 ps, 960 at 1.5 ps). The period spread at 200 steps a cycle over one reference
-# cycle, forced by a PWL source's breakpoints.
+# points a ns at 3 ps, 960 at 1.5 ps). Half step (ff_cold pre-run, 21 ns): FB's edges within 0.4 ps,
+# its last period 3993.62 against 3993.59 ps, VTUNE within 0.11 mV, OSC within 8 ppm (20158
+# against 31222 points). The period spread at 200 steps a cycle over one reference cycle, forced
+# by a PWL source's breakpoints.
 TMAX_CORE = 1.5e-12
 TFINE_CORE = 0.83e-12
 
