@@ -483,3 +483,19 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
 - **Open: reset pulse 23.2 ps at ff_cold** against 25 (40.0 ps at ss_hot, 29.9 at tt; bench pfd
   at the five corners). The gate delays spread by 1.72 from ff_cold to ss_hot, more than the
   window's 1.6, in every device flavour of the kit.
+
+### benches loop and settle
+- **pll_core at 3 ps stopped in the PFD.** At ff_cold the pre-run (REF a copy of FB) ended in
+  "Timestep too small" at the detector's M node 4.0 ns in. The cause was not isolated: with REF
+  2 ps late through an RC it stopped 5.35 ns in, and with ngspice's default chgtol 61 ps in. FB
+  sat 0.17 V below ground between its pulses there. Fix: 1.5 ps, which costs about the same,
+  because with chgtol at 1e-18 the truncation error of the ring's and dividers' nodes holds the
+  step near 1 ps (949 points a ns at 3 ps, 960 at 1.5 ps).
+- **Open: chgtol sets the cost of the pll_core decks.** About 10 s of CPU a ns at ff_cold (the
+  21 ns pre-run 210.7 s, 20158 points), against about 6 at tt with the old detector at 2 ps.
+- **Open: the settling deck at 5 ps** runs to its end at tt with every REF edge paired (270488
+  points, 1374 s of CPU), but the bench takes 1635 s against its 15-minute share.
+- **Open: the settling start lies off lock.** At tt the phase error runs from −131 ps to
+  +1126 ps by cycle 80 and decays to 608 ps by cycle 240 (settle_n24 643.5 ps against 20).
+  VCTRL starts at 0.360 V (the FLL lock run's frequency, 6.210 GHz at 0.432 V, moved by Kosc,
+  2.9 GHz/V) and ends at 0.405 V, so the start is about 45 mV below the deck's own lock.
