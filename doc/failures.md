@@ -493,9 +493,11 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   step near 1 ps (949 points a ns at 3 ps, 960 at 1.5 ps).
 - **Open: chgtol sets the cost of the pll_core decks.** About 10 s of CPU a ns at ff_cold (the
   21 ns pre-run 210.7 s, 20158 points), against about 6 at tt with the old detector at 2 ps.
-- **Open: the settling deck at 5 ps** runs to its end at tt with every REF edge paired (270488
-  points, 1374 s of CPU), but the bench takes 1635 s against its 15-minute share.
+- **Open: the settling deck at 5 ps** runs to its end at tt and ss_hot with every REF edge paired
+  (no slipped cycle at ss_hot; 270488 and 258292 points, 1374 and 1371 s of CPU), but the bench
+  takes 1635 and 1543 s against its 15-minute share.
 - **Open: the settling start lies off lock.** At tt the phase error runs from −131 ps to
   +1126 ps by cycle 80 and decays to 608 ps by cycle 240 (settle_n24 643.5 ps against 20).
   VCTRL starts at 0.360 V (the FLL lock run's frequency, 6.210 GHz at 0.432 V, moved by Kosc,
-  2.9 GHz/V) and ends at 0.405 V, so the start is about 45 mV below the deck's own lock.
+  2.9 GHz/V) and ends at 0.405 V, so the start is about 45 mV below the deck's own lock. At ss_hot
+  (668.5 ps) VCTRL starts at 0.343 V and ends at 0.370 V.
