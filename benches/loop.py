@@ -10,14 +10,17 @@ import blocks as bk
 import fllruns as fl
 import ringdiv as rd
 import spicerun as sr
-from spicerun import (BenchError, F24, F30, FREF, S, STEP_SCALE, SUPPLY, TPINS, TREF, VDD, VH, VL, VMID, VWC,
-                      band_sources, deck_head, fig, m_sources, pfd_nodesets, pllmeas, start_from_op,
+from spicerun import (BenchError, F24, F30, FREF, PFD_OPTIONS, S, STEP_SCALE, SUPPLY, TPINS, TREF, VDD, VH,
+                      VL, VMID, VWC, band_sources, deck_head, fig, m_sources, pfd_nodesets, pllmeas, start_from_op,
                       trim_sources)
 
-# pll_core on transistors: 2 ps, 83 steps of the 6 GHz cycle (4 ps ended in "Timestep too small"
-# at 69 ps, in D2, tt); the period spread at 200 steps a cycle over one reference cycle, forced by
-# a PWL source's breakpoints
-TMAX_CORE = 2e-12
+# pll_core on transistors: 1.5 ps. 3 ps ended in "Timestep too small" at the PFD's M node (ff_cold,
+# pre-run, 4.0 ns in), and with chgtol the truncation error holds the step near 1 ps anyway (949
+# points a ns at 3 ps, 960 at 1.5 ps). Half step (ff_cold pre-run, 21 ns): FB's edges within 0.4 ps,
+# its last period 3993.62 against 3993.59 ps, VTUNE within 0.11 mV, OSC within 8 ppm (20158
+# against 31222 points). The period spread at 200 steps a cycle over one reference cycle, forced
+# by a PWL source's breakpoints.
+TMAX_CORE = 1.5e-12
 TFINE_CORE = 0.83e-12
 
 
@@ -33,7 +36,7 @@ def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, s
     circuit = SUPPLY + m_sources(m) + trim_sources([(0, code)]) + band_sources(band) + (
         "Ven en 0 {vdd}\nVfast fast 0 0\nVpre preset 0 0\n"
         f"Xcore ref m3 m2 m1 m0 {TPINS} b2 b1 b0 frst en fast preset out osc fb vctrl vtune whi wlo"
-        " wout vref vdd 0 pll_core\nCo out 0 20f\n")
+        " wout vref vdd 0 pll_core\nCo out 0 20f\n" + PFD_OPTIONS)
     op_only = (f"Vfrst frst 0 {{vdd}}\nVhold_vctrl vctrl 0 {vctrl:.6f}\n"
                f"Vhold_vtune vtune 0 {vtune:.6f}\nVhold_ref ref 0 {{vdd}}\n"
                "Vhold_osc osc 0 0\n" + pfd_nodesets("xcore."))
