@@ -14,15 +14,16 @@ A copy without offsets is the nominal. The mirror's diode is fed by an ideal cur
 (5/14 VDD): the rest of the bias is not simulated here.
 
 Measured, in groups of three seeds (the nominal counted; ngspice's time a device and step grows with
-the deck's size):
-  pump_op_gNN: the operating point with REF and FB high (the PFD's reset holds UP and DN low), with a
+the deck's size), the operating points and static currents a seed at a time:
+  pump_op_gNN_TAG: the operating point with REF and FB high (the PFD's reset holds UP and DN low), with a
     1 GOhm node shunt in this deck only (singular at -40 C without it). A copy whose detector holds
     UP or DN high there gets one reset cycle (REF and FB rising together) before its measured cycle
     in every transient of the group (printed as pump_reset_cycle_gNN).
-  pump_dc_gNN: the static currents at M = 12 over VCTRL's window VMID -+ 0.1 V (10 mV steps): each
+  pump_dc_gNN_TAG: the static currents at M = 12 over VCTRL's window VMID -+ 0.1 V (10 mV steps): each
     pump idles once (UP and DN off, its dummy loop setting the UP source's gate VBP with DUM at
     VCTRL) and is copied twice with VBP and DUM held at the idle copy's values, once with UP on and
-    once with DN on, as they stand over a pulse. Icp at M = 12 is the DN current at VMID.
+    once with DN on, as they stand over a pulse. Icp at M = 12 is the DN current at VMID. A sweep
+    that fails from the window's top runs again from its foot up (pump_dc_gNN_TAG_up).
   pump_tran0_gNN, pump_tran1_gNN: each PFD, pump and preset switch (PRESET low) at VCTRL held at
     VMID - 0.1, VMID and VMID + 0.1 V; the charge into VCTRL over one reference cycle at zero
     offset (q0), then at d1 = -q0 over the static current of the side q0 calls for (q1). The charge
@@ -212,12 +213,15 @@ echo "dvt_p_mv = $&sp"
 # 2. static UP and DN currents
 
 
-def dc_deck(name, cells, tags_):
+def dc_deck(name, cells, tags_, upward=False):
     """Static UP and DN currents at M = 12 over VCTRL's window: an idle copy of each pump sets VBP
-    and DUM; a copy with UP on and one with DN on hold both at the idle copy's values."""
+    and DUM; a copy with UP on and one with DN on hold both at the idle copy's values. The sweep
+    runs from the window's top down, or from its foot up (`upward`)."""
     lines = [head(f"{name}: static UP and DN currents of the pumps of {', '.join(tags_)} over VCTRL's window"),
              cells,
-             "Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\nVll vll 0 {vdd*5/14}\nVtop vtop 0 " + f"{VMID + WINDOW:.6g}\nVs vtop vc 0\n",
+             "Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\nVll vll 0 {vdd*5/14}\n" +
+             (f"Vbot vbot 0 {VMID - WINDOW:.6g}\nVs vc vbot 0\n" if upward else
+              f"Vtop vtop 0 {VMID + WINDOW:.6g}\nVs vtop vc 0\n"),
              m_levels()]
     for t in tags_:
         lines.append(feed(f"i{t}", t) + f"Xi_{t} 0 hi 0 hi m3 m2 m1 m0 ib_i{t} vc vdd 0 cp_{t}\n")
@@ -235,6 +239,10 @@ def dc_deck(name, cells, tags_):
                  f"wrdata {name}.txt {save}\n.endc\n.end\n")
     lp.run_deck(name, "".join(lines))
     x, cols = lp.wr(f"{name}.txt")
+    if upward:
+        # VCTRL = VMID - 0.1 + vs here: the points reversed into the top-down order
+        x = 2 * WINDOW - x[::-1]
+        cols = {k: c[::-1] for k, c in cols.items()}
     if x.size != 21 or abs(x[0]) > 1e-9 or abs(x[-1] - 2 * WINDOW) > 1e-6:
         raise BenchError(f"{name}: the sweep has {x.size} points from {x[0]:.4g} to {x[-1]:.4g} V")
     v = VMID + WINDOW - x
@@ -422,13 +430,28 @@ def tran_deck(name, cells, tags_, offsets, op_nodes, scale=1.0, reset=False):
 def run_group(g, tg, cells):
     """The decks of one group of seeds; returns (op nodes, dc, q0, q1, d1, reset pulse or None)."""
     text = "".join(cells[t] for t in tg)
-    op, latched = group_op(f"pump_op_g{g:02d}", text, tg)
+    # operating points and static currents a seed at a time: Newton on a group's deck took up to
+    # 17 times the iterations of three separate decks, and at ss_cold one group's found none
+    op, latched = {}, []
+    for t in tg:
+        nodes, high = group_op(f"pump_op_g{g:02d}_{t}", cells[t], [t])
+        op.update(nodes)
+        latched += high
     reset = bool(latched)
     fig(f"pump_reset_cycle_g{g:02d}", int(reset), "d")
     if reset:
         print(f"# pump_op_g{g:02d}: {', '.join(latched)} high with REF and FB high; a reset cycle first", flush=True)
     # static currents over the window
-    v, dc = dc_deck(f"pump_dc_g{g:02d}", text, tg)
+    dc = {}
+    for t in tg:
+        try:
+            v, one = dc_deck(f"pump_dc_g{g:02d}_{t}", cells[t], [t])
+        except BenchError as exc:
+            # Newton's luck at the first point: a seed at ff_cold found no operating point at the
+            # window's top with either shunt, and found every point from the foot up
+            print(f"# pump_dc_g{g:02d}_{t}: {exc}; swept again from the window's foot up", flush=True)
+            v, one = dc_deck(f"pump_dc_g{g:02d}_{t}_up", cells[t], [t], upward=True)
+        dc.update(one)
     at = {p: int(np.argmin(np.abs(v - vc))) for p, vc in points()}
     # two runs: the charge at zero offset, then at an offset near where it cancels (the charge
     # over the static current, on the breakpoint grid); the zero by the secant of the two

@@ -199,124 +199,237 @@ C {lab_pin.sym} -20 960 0 0 {name=lNTg lab=IBIAS}
 C {lab_pin.sym} 20 990 0 0 {name=lNTs lab=VSS}
 C {lab_pin.sym} 20 960 0 0 {name=lNTb lab=VSS}
 T {tail} 30 1000 0 0 0.2 0.2 {}
-C {nfet.sym} 300 960 0 0 {name=NIA model=nmos_slvt nfin=4}
-C {lab_pin.sym} 320 930 0 0 {name=lNIAd lab=D}
-C {lab_pin.sym} 280 960 0 0 {name=lNIAg lab=DUM}
-C {lab_pin.sym} 320 990 0 0 {name=lNIAs lab=T}
-C {lab_pin.sym} 320 960 0 0 {name=lNIAb lab=VSS}
-T {slvt pair: inputs down to 0.23 V} 330 1000 0 0 0.2 0.2 {}
-C {nfet.sym} 600 960 0 0 {name=NIB model=nmos_slvt nfin=4}
-C {lab_pin.sym} 620 930 0 0 {name=lNIBd lab=VBP}
-C {lab_pin.sym} 580 960 0 0 {name=lNIBg lab=VCTRL}
-C {lab_pin.sym} 620 990 0 0 {name=lNIBs lab=T}
-C {lab_pin.sym} 620 960 0 0 {name=lNIBb lab=VSS}
-C {pfet.sym} 900 960 0 0 {name=NLA model=pmos_lvt nfin=2}
-C {lab_pin.sym} 920 930 0 0 {name=lNLAs lab=VDD}
-C {lab_pin.sym} 880 960 0 0 {name=lNLAg lab=D}
-C {lab_pin.sym} 920 990 0 0 {name=lNLAd lab=D}
-C {lab_pin.sym} 920 960 0 0 {name=lNLAb lab=VDD}
-C {pfet.sym} 1200 960 0 0 {name=NLB model=pmos_lvt nfin=2}
-C {lab_pin.sym} 1220 930 0 0 {name=lNLBs lab=VDD}
-C {lab_pin.sym} 1180 960 0 0 {name=lNLBg lab=D}
-C {lab_pin.sym} 1220 990 0 0 {name=lNLBd lab=VBP}
-C {lab_pin.sym} 1220 960 0 0 {name=lNLBb lab=VDD}
-T {load at NP's density: D near VBP} 1230 1000 0 0 0.2 0.2 {}
-C {capa.sym} 1500 960 0 0 {name=CC value=\{150f*cscale\}}
-C {lab_pin.sym} 1500 930 0 0 {name=lCCp lab=VBP}
-C {lab_pin.sym} 1500 990 0 0 {name=lCCm lab=DUM}
-T {Miller, with NP as the second stage} 1530 1000 0 0 0.2 0.2 {}
-C {capa.sym} 1700 960 0 0 {name=CD value=\{500f*cscale\}}
-C {lab_pin.sym} 1700 930 0 0 {name=lCDp lab=DUM}
-C {lab_pin.sym} 1700 990 0 0 {name=lCDm lab=VSS}
-T {holds DUM through the steering edges} 1730 1000 0 0 0.2 0.2 {}
-T {wire load} 0 1040 0 0 0.25 0.25 {}
-C {capa.sym} 0 1120 0 0 {name=CW1 value=\{cwire\}}
-C {lab_pin.sym} 0 1090 0 0 {name=lCW1p lab=XR}
-C {lab_pin.sym} 0 1150 0 0 {name=lCW1m lab=VSS}
-C {capa.sym} 100 1120 0 0 {name=CW2 value=\{cwire\}}
-C {lab_pin.sym} 100 1090 0 0 {name=lCW2p lab=XR1}
-C {lab_pin.sym} 100 1150 0 0 {name=lCW2m lab=VSS}
-C {capa.sym} 200 1120 0 0 {name=CW3 value=\{cwire\}}
-C {lab_pin.sym} 200 1090 0 0 {name=lCW3p lab=XR2}
-C {lab_pin.sym} 200 1150 0 0 {name=lCW3m lab=VSS}
-C {capa.sym} 300 1120 0 0 {name=CW4 value=\{cwire\}}
-C {lab_pin.sym} 300 1090 0 0 {name=lCW4p lab=SR}
-C {lab_pin.sym} 300 1150 0 0 {name=lCW4m lab=VSS}
-C {capa.sym} 400 1120 0 0 {name=CW5 value=\{cwire\}}
-C {lab_pin.sym} 400 1090 0 0 {name=lCW5p lab=XA3}
-C {lab_pin.sym} 400 1150 0 0 {name=lCW5m lab=VSS}
-C {capa.sym} 500 1120 0 0 {name=CW6 value=\{cwire\}}
-C {lab_pin.sym} 500 1090 0 0 {name=lCW6p lab=XA31}
-C {lab_pin.sym} 500 1150 0 0 {name=lCW6m lab=VSS}
-C {capa.sym} 600 1120 0 0 {name=CW7 value=\{cwire\}}
-C {lab_pin.sym} 600 1090 0 0 {name=lCW7p lab=XA32}
-C {lab_pin.sym} 600 1150 0 0 {name=lCW7m lab=VSS}
-C {capa.sym} 700 1120 0 0 {name=CW8 value=\{cwire\}}
-C {lab_pin.sym} 700 1090 0 0 {name=lCW8p lab=SA3}
-C {lab_pin.sym} 700 1150 0 0 {name=lCW8m lab=VSS}
-C {capa.sym} 800 1120 0 0 {name=CW9 value=\{cwire\}}
-C {lab_pin.sym} 800 1090 0 0 {name=lCW9p lab=YA3}
-C {lab_pin.sym} 800 1150 0 0 {name=lCW9m lab=VSS}
-C {capa.sym} 900 1120 0 0 {name=CW10 value=\{cwire\}}
-C {lab_pin.sym} 900 1090 0 0 {name=lCW10p lab=XA2}
-C {lab_pin.sym} 900 1150 0 0 {name=lCW10m lab=VSS}
-C {capa.sym} 0 1240 0 0 {name=CW11 value=\{cwire\}}
-C {lab_pin.sym} 0 1210 0 0 {name=lCW11p lab=XA21}
-C {lab_pin.sym} 0 1270 0 0 {name=lCW11m lab=VSS}
-C {capa.sym} 100 1240 0 0 {name=CW12 value=\{cwire\}}
-C {lab_pin.sym} 100 1210 0 0 {name=lCW12p lab=XA22}
-C {lab_pin.sym} 100 1270 0 0 {name=lCW12m lab=VSS}
-C {capa.sym} 200 1240 0 0 {name=CW13 value=\{cwire\}}
-C {lab_pin.sym} 200 1210 0 0 {name=lCW13p lab=SA2}
-C {lab_pin.sym} 200 1270 0 0 {name=lCW13m lab=VSS}
-C {capa.sym} 300 1240 0 0 {name=CW14 value=\{cwire\}}
-C {lab_pin.sym} 300 1210 0 0 {name=lCW14p lab=YA2}
-C {lab_pin.sym} 300 1270 0 0 {name=lCW14m lab=VSS}
-C {capa.sym} 400 1240 0 0 {name=CW15 value=\{cwire\}}
-C {lab_pin.sym} 400 1210 0 0 {name=lCW15p lab=XA1}
-C {lab_pin.sym} 400 1270 0 0 {name=lCW15m lab=VSS}
-C {capa.sym} 500 1240 0 0 {name=CW16 value=\{cwire\}}
-C {lab_pin.sym} 500 1210 0 0 {name=lCW16p lab=XA11}
-C {lab_pin.sym} 500 1270 0 0 {name=lCW16m lab=VSS}
-C {capa.sym} 600 1240 0 0 {name=CW17 value=\{cwire\}}
-C {lab_pin.sym} 600 1210 0 0 {name=lCW17p lab=XA12}
-C {lab_pin.sym} 600 1270 0 0 {name=lCW17m lab=VSS}
-C {capa.sym} 700 1240 0 0 {name=CW18 value=\{cwire\}}
-C {lab_pin.sym} 700 1210 0 0 {name=lCW18p lab=SA1}
-C {lab_pin.sym} 700 1270 0 0 {name=lCW18m lab=VSS}
-C {capa.sym} 800 1240 0 0 {name=CW19 value=\{cwire\}}
-C {lab_pin.sym} 800 1210 0 0 {name=lCW19p lab=YA1}
-C {lab_pin.sym} 800 1270 0 0 {name=lCW19m lab=VSS}
-C {capa.sym} 900 1240 0 0 {name=CW20 value=\{cwire\}}
-C {lab_pin.sym} 900 1210 0 0 {name=lCW20p lab=XA0}
-C {lab_pin.sym} 900 1270 0 0 {name=lCW20m lab=VSS}
-C {capa.sym} 0 1360 0 0 {name=CW21 value=\{cwire\}}
-C {lab_pin.sym} 0 1330 0 0 {name=lCW21p lab=XA01}
-C {lab_pin.sym} 0 1390 0 0 {name=lCW21m lab=VSS}
-C {capa.sym} 100 1360 0 0 {name=CW22 value=\{cwire\}}
-C {lab_pin.sym} 100 1330 0 0 {name=lCW22p lab=XA02}
-C {lab_pin.sym} 100 1390 0 0 {name=lCW22m lab=VSS}
-C {capa.sym} 200 1360 0 0 {name=CW23 value=\{cwire\}}
-C {lab_pin.sym} 200 1330 0 0 {name=lCW23p lab=SA0}
-C {lab_pin.sym} 200 1390 0 0 {name=lCW23m lab=VSS}
-C {capa.sym} 300 1360 0 0 {name=CW24 value=\{cwire\}}
-C {lab_pin.sym} 300 1330 0 0 {name=lCW24p lab=YA0}
-C {lab_pin.sym} 300 1390 0 0 {name=lCW24m lab=VSS}
-C {capa.sym} 400 1360 0 0 {name=CW25 value=\{cwire\}}
-C {lab_pin.sym} 400 1330 0 0 {name=lCW25p lab=NS}
-C {lab_pin.sym} 400 1390 0 0 {name=lCW25m lab=VSS}
-C {capa.sym} 500 1360 0 0 {name=CW26 value=\{cwire\}}
-C {lab_pin.sym} 500 1330 0 0 {name=lCW26p lab=PS}
-C {lab_pin.sym} 500 1390 0 0 {name=lCW26m lab=VSS}
-C {capa.sym} 600 1360 0 0 {name=CW27 value=\{cwire\}}
-C {lab_pin.sym} 600 1330 0 0 {name=lCW27p lab=DUM}
-C {lab_pin.sym} 600 1390 0 0 {name=lCW27m lab=VSS}
-C {capa.sym} 700 1360 0 0 {name=CW28 value=\{cwire\}}
-C {lab_pin.sym} 700 1330 0 0 {name=lCW28p lab=VBP}
-C {lab_pin.sym} 700 1390 0 0 {name=lCW28m lab=VSS}
-C {capa.sym} 800 1360 0 0 {name=CW29 value=\{cwire\}}
-C {lab_pin.sym} 800 1330 0 0 {name=lCW29p lab=T}
-C {lab_pin.sym} 800 1390 0 0 {name=lCW29m lab=VSS}
-C {capa.sym} 900 1360 0 0 {name=CW30 value=\{cwire\}}
-C {lab_pin.sym} 900 1330 0 0 {name=lCW30p lab=D}
-C {lab_pin.sym} 900 1390 0 0 {name=lCW30m lab=VSS}
+C {nfet.sym} 300 960 0 0 {name=NIA0 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 320 930 0 0 {name=lNIA0d lab=D}
+C {lab_pin.sym} 280 960 0 0 {name=lNIA0g lab=DUM}
+C {lab_pin.sym} 320 990 0 0 {name=lNIA0s lab=T}
+C {lab_pin.sym} 320 960 0 0 {name=lNIA0b lab=VSS}
+T {slvt pair (inputs down to 0.23 V) in eight one-fin instances a side: each draws its own offset, so the offset averages down} 330 1000 0 0 0.2 0.2 {}
+C {nfet.sym} 600 960 0 0 {name=NIA1 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 620 930 0 0 {name=lNIA1d lab=D}
+C {lab_pin.sym} 580 960 0 0 {name=lNIA1g lab=DUM}
+C {lab_pin.sym} 620 990 0 0 {name=lNIA1s lab=T}
+C {lab_pin.sym} 620 960 0 0 {name=lNIA1b lab=VSS}
+C {nfet.sym} 900 960 0 0 {name=NIA2 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 920 930 0 0 {name=lNIA2d lab=D}
+C {lab_pin.sym} 880 960 0 0 {name=lNIA2g lab=DUM}
+C {lab_pin.sym} 920 990 0 0 {name=lNIA2s lab=T}
+C {lab_pin.sym} 920 960 0 0 {name=lNIA2b lab=VSS}
+C {nfet.sym} 1200 960 0 0 {name=NIA3 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 1220 930 0 0 {name=lNIA3d lab=D}
+C {lab_pin.sym} 1180 960 0 0 {name=lNIA3g lab=DUM}
+C {lab_pin.sym} 1220 990 0 0 {name=lNIA3s lab=T}
+C {lab_pin.sym} 1220 960 0 0 {name=lNIA3b lab=VSS}
+C {nfet.sym} 1500 960 0 0 {name=NIA4 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 1520 930 0 0 {name=lNIA4d lab=D}
+C {lab_pin.sym} 1480 960 0 0 {name=lNIA4g lab=DUM}
+C {lab_pin.sym} 1520 990 0 0 {name=lNIA4s lab=T}
+C {lab_pin.sym} 1520 960 0 0 {name=lNIA4b lab=VSS}
+C {nfet.sym} 1800 960 0 0 {name=NIA5 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 1820 930 0 0 {name=lNIA5d lab=D}
+C {lab_pin.sym} 1780 960 0 0 {name=lNIA5g lab=DUM}
+C {lab_pin.sym} 1820 990 0 0 {name=lNIA5s lab=T}
+C {lab_pin.sym} 1820 960 0 0 {name=lNIA5b lab=VSS}
+C {nfet.sym} 2100 960 0 0 {name=NIA6 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 2120 930 0 0 {name=lNIA6d lab=D}
+C {lab_pin.sym} 2080 960 0 0 {name=lNIA6g lab=DUM}
+C {lab_pin.sym} 2120 990 0 0 {name=lNIA6s lab=T}
+C {lab_pin.sym} 2120 960 0 0 {name=lNIA6b lab=VSS}
+C {nfet.sym} 2400 960 0 0 {name=NIA7 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 2420 930 0 0 {name=lNIA7d lab=D}
+C {lab_pin.sym} 2380 960 0 0 {name=lNIA7g lab=DUM}
+C {lab_pin.sym} 2420 990 0 0 {name=lNIA7s lab=T}
+C {lab_pin.sym} 2420 960 0 0 {name=lNIA7b lab=VSS}
+C {nfet.sym} 300 1080 0 0 {name=NIB0 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 320 1050 0 0 {name=lNIB0d lab=VBP}
+C {lab_pin.sym} 280 1080 0 0 {name=lNIB0g lab=VCTRL}
+C {lab_pin.sym} 320 1110 0 0 {name=lNIB0s lab=T}
+C {lab_pin.sym} 320 1080 0 0 {name=lNIB0b lab=VSS}
+C {nfet.sym} 600 1080 0 0 {name=NIB1 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 620 1050 0 0 {name=lNIB1d lab=VBP}
+C {lab_pin.sym} 580 1080 0 0 {name=lNIB1g lab=VCTRL}
+C {lab_pin.sym} 620 1110 0 0 {name=lNIB1s lab=T}
+C {lab_pin.sym} 620 1080 0 0 {name=lNIB1b lab=VSS}
+C {nfet.sym} 900 1080 0 0 {name=NIB2 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 920 1050 0 0 {name=lNIB2d lab=VBP}
+C {lab_pin.sym} 880 1080 0 0 {name=lNIB2g lab=VCTRL}
+C {lab_pin.sym} 920 1110 0 0 {name=lNIB2s lab=T}
+C {lab_pin.sym} 920 1080 0 0 {name=lNIB2b lab=VSS}
+C {nfet.sym} 1200 1080 0 0 {name=NIB3 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 1220 1050 0 0 {name=lNIB3d lab=VBP}
+C {lab_pin.sym} 1180 1080 0 0 {name=lNIB3g lab=VCTRL}
+C {lab_pin.sym} 1220 1110 0 0 {name=lNIB3s lab=T}
+C {lab_pin.sym} 1220 1080 0 0 {name=lNIB3b lab=VSS}
+C {nfet.sym} 1500 1080 0 0 {name=NIB4 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 1520 1050 0 0 {name=lNIB4d lab=VBP}
+C {lab_pin.sym} 1480 1080 0 0 {name=lNIB4g lab=VCTRL}
+C {lab_pin.sym} 1520 1110 0 0 {name=lNIB4s lab=T}
+C {lab_pin.sym} 1520 1080 0 0 {name=lNIB4b lab=VSS}
+C {nfet.sym} 1800 1080 0 0 {name=NIB5 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 1820 1050 0 0 {name=lNIB5d lab=VBP}
+C {lab_pin.sym} 1780 1080 0 0 {name=lNIB5g lab=VCTRL}
+C {lab_pin.sym} 1820 1110 0 0 {name=lNIB5s lab=T}
+C {lab_pin.sym} 1820 1080 0 0 {name=lNIB5b lab=VSS}
+C {nfet.sym} 2100 1080 0 0 {name=NIB6 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 2120 1050 0 0 {name=lNIB6d lab=VBP}
+C {lab_pin.sym} 2080 1080 0 0 {name=lNIB6g lab=VCTRL}
+C {lab_pin.sym} 2120 1110 0 0 {name=lNIB6s lab=T}
+C {lab_pin.sym} 2120 1080 0 0 {name=lNIB6b lab=VSS}
+C {nfet.sym} 2400 1080 0 0 {name=NIB7 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 2420 1050 0 0 {name=lNIB7d lab=VBP}
+C {lab_pin.sym} 2380 1080 0 0 {name=lNIB7g lab=VCTRL}
+C {lab_pin.sym} 2420 1110 0 0 {name=lNIB7s lab=T}
+C {lab_pin.sym} 2420 1080 0 0 {name=lNIB7b lab=VSS}
+C {pfet.sym} 300 1200 0 0 {name=NLA0 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 320 1170 0 0 {name=lNLA0s lab=LA}
+C {lab_pin.sym} 280 1200 0 0 {name=lNLA0g lab=D}
+C {lab_pin.sym} 320 1230 0 0 {name=lNLA0d lab=D}
+C {lab_pin.sym} 320 1200 0 0 {name=lNLA0b lab=VDD}
+C {pfet.sym} 1500 1200 0 0 {name=NLB0 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1520 1170 0 0 {name=lNLB0s lab=LB}
+C {lab_pin.sym} 1480 1200 0 0 {name=lNLB0g lab=D}
+C {lab_pin.sym} 1520 1230 0 0 {name=lNLB0d lab=VBP}
+C {lab_pin.sym} 1520 1200 0 0 {name=lNLB0b lab=VDD}
+C {pfet.sym} 600 1200 0 0 {name=NLA1 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 620 1170 0 0 {name=lNLA1s lab=LA}
+C {lab_pin.sym} 580 1200 0 0 {name=lNLA1g lab=D}
+C {lab_pin.sym} 620 1230 0 0 {name=lNLA1d lab=D}
+C {lab_pin.sym} 620 1200 0 0 {name=lNLA1b lab=VDD}
+C {pfet.sym} 1800 1200 0 0 {name=NLB1 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1820 1170 0 0 {name=lNLB1s lab=LB}
+C {lab_pin.sym} 1780 1200 0 0 {name=lNLB1g lab=D}
+C {lab_pin.sym} 1820 1230 0 0 {name=lNLB1d lab=VBP}
+C {lab_pin.sym} 1820 1200 0 0 {name=lNLB1b lab=VDD}
+C {pfet.sym} 900 1200 0 0 {name=NLA2 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 920 1170 0 0 {name=lNLA2s lab=LA}
+C {lab_pin.sym} 880 1200 0 0 {name=lNLA2g lab=D}
+C {lab_pin.sym} 920 1230 0 0 {name=lNLA2d lab=D}
+C {lab_pin.sym} 920 1200 0 0 {name=lNLA2b lab=VDD}
+C {pfet.sym} 2100 1200 0 0 {name=NLB2 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2120 1170 0 0 {name=lNLB2s lab=LB}
+C {lab_pin.sym} 2080 1200 0 0 {name=lNLB2g lab=D}
+C {lab_pin.sym} 2120 1230 0 0 {name=lNLB2d lab=VBP}
+C {lab_pin.sym} 2120 1200 0 0 {name=lNLB2b lab=VDD}
+C {pfet.sym} 1200 1200 0 0 {name=NLA3 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1220 1170 0 0 {name=lNLA3s lab=LA}
+C {lab_pin.sym} 1180 1200 0 0 {name=lNLA3g lab=D}
+C {lab_pin.sym} 1220 1230 0 0 {name=lNLA3d lab=D}
+C {lab_pin.sym} 1220 1200 0 0 {name=lNLA3b lab=VDD}
+C {pfet.sym} 2400 1200 0 0 {name=NLB3 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2420 1170 0 0 {name=lNLB3s lab=LB}
+C {lab_pin.sym} 2380 1200 0 0 {name=lNLB3g lab=D}
+C {lab_pin.sym} 2420 1230 0 0 {name=lNLB3d lab=VBP}
+C {lab_pin.sym} 2420 1200 0 0 {name=lNLB3b lab=VDD}
+T {load in four instances a side} 330 1240 0 0 0.2 0.2 {}
+C {res.sym} 2700 1200 0 0 {name=RLA value=\{8k*rscale\}}
+C {lab_pin.sym} 2700 1170 0 0 {name=lRLAp lab=VDD}
+C {lab_pin.sym} 2700 1230 0 0 {name=lRLAm lab=LA}
+T {degeneration: the load's offset reaches DUM divided by 1 + gm.R; no more than 8k, because the tail follows IBIAS's gate to 2.4 times its current in a seed and 20k crushed the pair there} 2730 1240 0 0 0.2 0.2 {}
+C {res.sym} 3000 1200 0 0 {name=RLB value=\{8k*rscale\}}
+C {lab_pin.sym} 3000 1170 0 0 {name=lRLBp lab=VDD}
+C {lab_pin.sym} 3000 1230 0 0 {name=lRLBm lab=LB}
+C {capa.sym} 1500 1320 0 0 {name=CC value=\{150f*cscale\}}
+C {lab_pin.sym} 1500 1290 0 0 {name=lCCp lab=VBP}
+C {lab_pin.sym} 1500 1350 0 0 {name=lCCm lab=DUM}
+T {Miller, with NP as the second stage} 1530 1360 0 0 0.2 0.2 {}
+C {capa.sym} 1700 1320 0 0 {name=CD value=\{500f*cscale\}}
+C {lab_pin.sym} 1700 1290 0 0 {name=lCDp lab=DUM}
+C {lab_pin.sym} 1700 1350 0 0 {name=lCDm lab=VSS}
+T {holds DUM through the steering edges} 1730 1360 0 0 0.2 0.2 {}
+T {wire load} 0 1600 0 0 0.25 0.25 {}
+C {capa.sym} 0 1680 0 0 {name=CW1 value=\{cwire\}}
+C {lab_pin.sym} 0 1650 0 0 {name=lCW1p lab=XR}
+C {lab_pin.sym} 0 1710 0 0 {name=lCW1m lab=VSS}
+C {capa.sym} 100 1680 0 0 {name=CW2 value=\{cwire\}}
+C {lab_pin.sym} 100 1650 0 0 {name=lCW2p lab=XR1}
+C {lab_pin.sym} 100 1710 0 0 {name=lCW2m lab=VSS}
+C {capa.sym} 200 1680 0 0 {name=CW3 value=\{cwire\}}
+C {lab_pin.sym} 200 1650 0 0 {name=lCW3p lab=XR2}
+C {lab_pin.sym} 200 1710 0 0 {name=lCW3m lab=VSS}
+C {capa.sym} 300 1680 0 0 {name=CW4 value=\{cwire\}}
+C {lab_pin.sym} 300 1650 0 0 {name=lCW4p lab=SR}
+C {lab_pin.sym} 300 1710 0 0 {name=lCW4m lab=VSS}
+C {capa.sym} 400 1680 0 0 {name=CW5 value=\{cwire\}}
+C {lab_pin.sym} 400 1650 0 0 {name=lCW5p lab=XA3}
+C {lab_pin.sym} 400 1710 0 0 {name=lCW5m lab=VSS}
+C {capa.sym} 500 1680 0 0 {name=CW6 value=\{cwire\}}
+C {lab_pin.sym} 500 1650 0 0 {name=lCW6p lab=XA31}
+C {lab_pin.sym} 500 1710 0 0 {name=lCW6m lab=VSS}
+C {capa.sym} 600 1680 0 0 {name=CW7 value=\{cwire\}}
+C {lab_pin.sym} 600 1650 0 0 {name=lCW7p lab=XA32}
+C {lab_pin.sym} 600 1710 0 0 {name=lCW7m lab=VSS}
+C {capa.sym} 700 1680 0 0 {name=CW8 value=\{cwire\}}
+C {lab_pin.sym} 700 1650 0 0 {name=lCW8p lab=SA3}
+C {lab_pin.sym} 700 1710 0 0 {name=lCW8m lab=VSS}
+C {capa.sym} 800 1680 0 0 {name=CW9 value=\{cwire\}}
+C {lab_pin.sym} 800 1650 0 0 {name=lCW9p lab=YA3}
+C {lab_pin.sym} 800 1710 0 0 {name=lCW9m lab=VSS}
+C {capa.sym} 900 1680 0 0 {name=CW10 value=\{cwire\}}
+C {lab_pin.sym} 900 1650 0 0 {name=lCW10p lab=XA2}
+C {lab_pin.sym} 900 1710 0 0 {name=lCW10m lab=VSS}
+C {capa.sym} 0 1800 0 0 {name=CW11 value=\{cwire\}}
+C {lab_pin.sym} 0 1770 0 0 {name=lCW11p lab=XA21}
+C {lab_pin.sym} 0 1830 0 0 {name=lCW11m lab=VSS}
+C {capa.sym} 100 1800 0 0 {name=CW12 value=\{cwire\}}
+C {lab_pin.sym} 100 1770 0 0 {name=lCW12p lab=XA22}
+C {lab_pin.sym} 100 1830 0 0 {name=lCW12m lab=VSS}
+C {capa.sym} 200 1800 0 0 {name=CW13 value=\{cwire\}}
+C {lab_pin.sym} 200 1770 0 0 {name=lCW13p lab=SA2}
+C {lab_pin.sym} 200 1830 0 0 {name=lCW13m lab=VSS}
+C {capa.sym} 300 1800 0 0 {name=CW14 value=\{cwire\}}
+C {lab_pin.sym} 300 1770 0 0 {name=lCW14p lab=YA2}
+C {lab_pin.sym} 300 1830 0 0 {name=lCW14m lab=VSS}
+C {capa.sym} 400 1800 0 0 {name=CW15 value=\{cwire\}}
+C {lab_pin.sym} 400 1770 0 0 {name=lCW15p lab=XA1}
+C {lab_pin.sym} 400 1830 0 0 {name=lCW15m lab=VSS}
+C {capa.sym} 500 1800 0 0 {name=CW16 value=\{cwire\}}
+C {lab_pin.sym} 500 1770 0 0 {name=lCW16p lab=XA11}
+C {lab_pin.sym} 500 1830 0 0 {name=lCW16m lab=VSS}
+C {capa.sym} 600 1800 0 0 {name=CW17 value=\{cwire\}}
+C {lab_pin.sym} 600 1770 0 0 {name=lCW17p lab=XA12}
+C {lab_pin.sym} 600 1830 0 0 {name=lCW17m lab=VSS}
+C {capa.sym} 700 1800 0 0 {name=CW18 value=\{cwire\}}
+C {lab_pin.sym} 700 1770 0 0 {name=lCW18p lab=SA1}
+C {lab_pin.sym} 700 1830 0 0 {name=lCW18m lab=VSS}
+C {capa.sym} 800 1800 0 0 {name=CW19 value=\{cwire\}}
+C {lab_pin.sym} 800 1770 0 0 {name=lCW19p lab=YA1}
+C {lab_pin.sym} 800 1830 0 0 {name=lCW19m lab=VSS}
+C {capa.sym} 900 1800 0 0 {name=CW20 value=\{cwire\}}
+C {lab_pin.sym} 900 1770 0 0 {name=lCW20p lab=XA0}
+C {lab_pin.sym} 900 1830 0 0 {name=lCW20m lab=VSS}
+C {capa.sym} 0 1920 0 0 {name=CW21 value=\{cwire\}}
+C {lab_pin.sym} 0 1890 0 0 {name=lCW21p lab=XA01}
+C {lab_pin.sym} 0 1950 0 0 {name=lCW21m lab=VSS}
+C {capa.sym} 100 1920 0 0 {name=CW22 value=\{cwire\}}
+C {lab_pin.sym} 100 1890 0 0 {name=lCW22p lab=XA02}
+C {lab_pin.sym} 100 1950 0 0 {name=lCW22m lab=VSS}
+C {capa.sym} 200 1920 0 0 {name=CW23 value=\{cwire\}}
+C {lab_pin.sym} 200 1890 0 0 {name=lCW23p lab=SA0}
+C {lab_pin.sym} 200 1950 0 0 {name=lCW23m lab=VSS}
+C {capa.sym} 300 1920 0 0 {name=CW24 value=\{cwire\}}
+C {lab_pin.sym} 300 1890 0 0 {name=lCW24p lab=YA0}
+C {lab_pin.sym} 300 1950 0 0 {name=lCW24m lab=VSS}
+C {capa.sym} 400 1920 0 0 {name=CW25 value=\{cwire\}}
+C {lab_pin.sym} 400 1890 0 0 {name=lCW25p lab=NS}
+C {lab_pin.sym} 400 1950 0 0 {name=lCW25m lab=VSS}
+C {capa.sym} 500 1920 0 0 {name=CW26 value=\{cwire\}}
+C {lab_pin.sym} 500 1890 0 0 {name=lCW26p lab=PS}
+C {lab_pin.sym} 500 1950 0 0 {name=lCW26m lab=VSS}
+C {capa.sym} 600 1920 0 0 {name=CW27 value=\{cwire\}}
+C {lab_pin.sym} 600 1890 0 0 {name=lCW27p lab=DUM}
+C {lab_pin.sym} 600 1950 0 0 {name=lCW27m lab=VSS}
+C {capa.sym} 700 1920 0 0 {name=CW28 value=\{cwire\}}
+C {lab_pin.sym} 700 1890 0 0 {name=lCW28p lab=VBP}
+C {lab_pin.sym} 700 1950 0 0 {name=lCW28m lab=VSS}
+C {capa.sym} 800 1920 0 0 {name=CW29 value=\{cwire\}}
+C {lab_pin.sym} 800 1890 0 0 {name=lCW29p lab=T}
+C {lab_pin.sym} 800 1950 0 0 {name=lCW29m lab=VSS}
+C {capa.sym} 900 1920 0 0 {name=CW30 value=\{cwire\}}
+C {lab_pin.sym} 900 1890 0 0 {name=lCW30p lab=D}
+C {lab_pin.sym} 900 1950 0 0 {name=lCW30m lab=VSS}
+C {capa.sym} 100 2040 0 0 {name=CW31 value=\{cwire\}}
+C {lab_pin.sym} 100 2010 0 0 {name=lCW31p lab=LA}
+C {lab_pin.sym} 100 2070 0 0 {name=lCW31m lab=VSS}
+C {capa.sym} 200 2040 0 0 {name=CW32 value=\{cwire\}}
+C {lab_pin.sym} 200 2010 0 0 {name=lCW32p lab=LB}
+C {lab_pin.sym} 200 2070 0 0 {name=lCW32m lab=VSS}

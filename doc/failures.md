@@ -472,3 +472,28 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
 - **Open: reset pulse 23.2 ps at ff_cold** against 25 (40.0 ps at ss_hot, 29.9 at tt; bench pfd
   at the five corners). The gate delays spread by 1.72 from ff_cold to ss_hot, more than the
   window's 1.6, in every device flavour of the kit.
+
+### cp and bench pump with the redrawn PFD
+- **Static phase error 38.3 ps at ff_cold, from the dummy amplifier's offset.** With the
+  mismatch on one part at a time (the bench's method on the worst seeds s04, s19 and s01, ff_cold,
+  commit 4b72a97), the amplifier alone gave 18.7, 9.9 and 11.7 ps with DUM 65.6, 29.7 and 38.1 mV
+  below VCTRL, the PFD alone 5.1, 3.6 and 3.2 ps, the rest of the pump 4.4, 3.9 and 4.2 ps, against
+  3.7 ps with no mismatch. At every switch event the source nodes NS and PS move from DUM to VCTRL,
+  so each cycle carries their charge C.(DUM - VCTRL) into VCTRL, the same sign on both sides: 1 fF
+  added to either node moved s04 by 4.2 ps, as 65.6 mV x 1 fF predicts, and the two nodes hold
+  about 3.5 fF together. The error in ps is that charge over Icp, and the bias's output mirror set
+  Icp of these seeds to 7.1, 5.5 and 6.8 uA against 15.2, which doubles it. The amplifier's offset
+  was 25.6 mV sigma (a four-fin pair and a two-fin load, one instance each).
+- **Attempt 1: the pair in eight one-fin instances a side, the load in four with 20k of
+  degeneration** (offset 8.4 mV sigma in a DC run over the 32 seeds at ff_cold, ss_cold and
+  ss_hot with mismatch on the amplifier alone). Bench pump at ff_cold: 35.4 ps (seed s03), UP/DN
+  mismatch 106 %, 410 s of CPU. The tail follows IBIAS's gate, and in a seed whose mirror gave Icp
+  1.9 times nominal it carried 2.4 times its current: 150 mV across the degeneration crushed the
+  pair at the window's top, and DUM stood 223 mV off. The new instances also broke Newton in the
+  group decks (10343 iterations against 527 for one group's DC sweep).
+- **Attempt 2: degeneration 8k** (offset 9.6 mV sigma), operating points and DC sweeps a seed at a
+  time. Bench pump at ff_cold: worst 24.1 ps (s16: DUM 33 mV off with Icp at 4.2 uA), all other
+  seeds at most 9.5 ps, rms 5.3 ps, nominal 3.8 ps, UP/DN mismatch 3.6 % worst, 355 s of CPU; the
+  rows were not printed, because seed s25's DC sweep found no first point at the window's top
+  with either shunt (it finds every point from the foot up). Fix in the bench: such a sweep runs
+  again from the foot up.
