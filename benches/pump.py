@@ -17,8 +17,9 @@ Measured, in groups of three seeds (the nominal counted; ngspice's time a device
 the deck's size), the operating points and static currents a seed at a time:
   pump_op_gNN_TAG: the operating point with REF and FB high (the PFD's reset holds UP and DN low), with a
     1 GOhm node shunt in this deck only (singular at -40 C without it). A copy whose detector holds
-    UP or DN high there gets one reset cycle (REF and FB rising together) before its measured cycle
-    in every transient of the group (printed as pump_reset_cycle_gNN).
+    UP or DN high there gets one reset cycle (REF and FB rising together) and three more at zero
+    offset, while its dummy loop settles, before its measured cycle in every transient of the group
+    (printed as pump_reset_cycle_gNN).
   pump_dc_gNN_TAG: the static currents at M = 12 over VCTRL's window VMID -+ 0.1 V (10 mV steps): each
     pump idles once (UP and DN off, its dummy loop setting the UP source's gate VBP with DUM at
     VCTRL) and is copied twice with VBP and DUM held at the idle copy's values, once with UP on and
@@ -85,6 +86,7 @@ START = 40e-12                 # and from the start from the operating point (ui
 KOSC = 3.75e9                  # Hz/V, the oscillator block's gain budget (an input)
 N_DIV = 24
 R_LF, C1_LF, C2_LF = 6e3, 103e-12, 2.2e-12   # the lf leaf's values, times rscale and cscale
+SETTLE = 3                     # zero-offset cycles after a reset cycle
 WIN_LEAD = 0.3e-9              # a cycle's charge window starts this long before REF's falling edge
 
 HEAD_OPTS = ".option method=trap\n"
@@ -157,6 +159,7 @@ def m_levels():
 
 
 RATIO = [None]                 # the mirror's diode nfin over its output's, set in main
+SWEPT_UP = []                  # seeds whose DC sweep ran again from the window's foot up
 
 
 def feed(c, t):
@@ -361,8 +364,11 @@ def tran_deck(name, cells, tags_, offsets, op_nodes, scale=1.0, reset=False):
     if len(ncyc) != 1:
         raise BenchError(f"{name}: copies with different numbers of cycles")
     ncyc = ncyc.pop()
-    # a reset cycle first, REF and FB rising together, where a detector started latched
-    pre = [T0] if reset else []
+    # where a detector started latched: a reset cycle, REF and FB rising together, and SETTLE more
+    # like it, because the pulse from the start (3.4 ns) drives DUM far off and the dummy loop
+    # needs them (seed s01 at ss_cold read 46.9, -15.1 and -23.5 ps one cycle after the reset and
+    # 5.4, 5.7 and 4.9 ps three cycles later)
+    pre = [T0 + k * TREF for k in range(1 + SETTLE)] if reset else []
     ref_t = [T0 + (k + len(pre)) * TREF for k in range(ncyc)]
     t_stop = ref_t[-1] + TREF / 2 - WIN_LEAD   # the last cycle's window ends here
     all_d = [d for v in per.values() for d in v]
@@ -447,10 +453,12 @@ def run_group(g, tg, cells):
         try:
             v, one = dc_deck(f"pump_dc_g{g:02d}_{t}", cells[t], [t])
         except BenchError as exc:
-            # Newton's luck at the first point: a seed at ff_cold found no operating point at the
-            # window's top with either shunt, and found every point from the foot up
+            # Newton's luck at the first point: at the window's top a seed at ff_cold found no
+            # operating point with either shunt, and one at tt landed on -300 A in the DN copy;
+            # from the foot up both found every point
             print(f"# pump_dc_g{g:02d}_{t}: {exc}; swept again from the window's foot up", flush=True)
             v, one = dc_deck(f"pump_dc_g{g:02d}_{t}_up", cells[t], [t], upward=True)
+            SWEPT_UP.append(t)
         dc.update(one)
     at = {p: int(np.argmin(np.abs(v - vc))) for p, vc in points()}
     # two runs: the charge at zero offset, then at an offset near where it cancels (the charge
@@ -599,6 +607,7 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     fig("cost_pump_total_cpu_s", cpu, ".1f")
     fig("pump_seeds_failed_total", len([t for t in failed if t != "nom"]), "d")
+    fig("pump_dc_swept_up_total", len(SWEPT_UP), "d")
 
 
 if __name__ == "__main__":
