@@ -14,15 +14,17 @@ A copy without offsets is the nominal. The mirror's diode is fed by an ideal cur
 (5/14 VDD): the rest of the bias is not simulated here.
 
 Measured, in groups of three seeds (the nominal counted; ngspice's time a device and step grows with
-the deck's size):
-  pump_op_gNN: the operating point with REF and FB high (the PFD's reset holds UP and DN low), with a
+the deck's size), the operating points and static currents a seed at a time:
+  pump_op_gNN_TAG: the operating point with REF and FB high (the PFD's reset holds UP and DN low), with a
     1 GOhm node shunt in this deck only (singular at -40 C without it). A copy whose detector holds
-    UP or DN high there gets one reset cycle (REF and FB rising together) before its measured cycle
-    in every transient of the group (printed as pump_reset_cycle_gNN).
-  pump_dc_gNN: the static currents at M = 12 over VCTRL's window VMID -+ 0.1 V (10 mV steps): each
+    UP or DN high there gets one reset cycle (REF and FB rising together) and three more at zero
+    offset, while its dummy loop settles, before its measured cycle in every transient of the group
+    (printed as pump_reset_cycle_gNN).
+  pump_dc_gNN_TAG: the static currents at M = 12 over VCTRL's window VMID -+ 0.1 V (10 mV steps): each
     pump idles once (UP and DN off, its dummy loop setting the UP source's gate VBP with DUM at
     VCTRL) and is copied twice with VBP and DUM held at the idle copy's values, once with UP on and
-    once with DN on, as they stand over a pulse. Icp at M = 12 is the DN current at VMID.
+    once with DN on, as they stand over a pulse. Icp at M = 12 is the DN current at VMID. A sweep
+    that fails from the window's top runs again from its foot up (pump_dc_gNN_TAG_up).
   pump_tran0_gNN, pump_tran1_gNN: each PFD, pump and preset switch (PRESET low) at VCTRL held at
     VMID - 0.1, VMID and VMID + 0.1 V; the charge into VCTRL over one reference cycle at zero
     offset (q0), then at d1 = -q0 over the static current of the side q0 calls for (q1). The charge
@@ -84,6 +86,7 @@ START = 40e-12                 # and from the start from the operating point (ui
 KOSC = 3.75e9                  # Hz/V, the oscillator block's gain budget (an input)
 N_DIV = 24
 R_LF, C1_LF, C2_LF = 6e3, 103e-12, 2.2e-12   # the lf leaf's values, times rscale and cscale
+SETTLE = 3                     # zero-offset cycles after a reset cycle
 WIN_LEAD = 0.3e-9              # a cycle's charge window starts this long before REF's falling edge
 
 HEAD_OPTS = ".option method=trap\n"
@@ -156,6 +159,7 @@ def m_levels():
 
 
 RATIO = [None]                 # the mirror's diode nfin over its output's, set in main
+SWEPT_UP = []                  # seeds whose DC sweep ran again from the window's foot up
 
 
 def feed(c, t):
@@ -212,12 +216,15 @@ echo "dvt_p_mv = $&sp"
 # 2. static UP and DN currents
 
 
-def dc_deck(name, cells, tags_):
+def dc_deck(name, cells, tags_, upward=False):
     """Static UP and DN currents at M = 12 over VCTRL's window: an idle copy of each pump sets VBP
-    and DUM; a copy with UP on and one with DN on hold both at the idle copy's values."""
+    and DUM; a copy with UP on and one with DN on hold both at the idle copy's values. The sweep
+    runs from the window's top down, or from its foot up (`upward`)."""
     lines = [head(f"{name}: static UP and DN currents of the pumps of {', '.join(tags_)} over VCTRL's window"),
              cells,
-             "Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\nVll vll 0 {vdd*5/14}\nVtop vtop 0 " + f"{VMID + WINDOW:.6g}\nVs vtop vc 0\n",
+             "Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\nVll vll 0 {vdd*5/14}\n" +
+             (f"Vbot vbot 0 {VMID - WINDOW:.6g}\nVs vc vbot 0\n" if upward else
+              f"Vtop vtop 0 {VMID + WINDOW:.6g}\nVs vtop vc 0\n"),
              m_levels()]
     for t in tags_:
         lines.append(feed(f"i{t}", t) + f"Xi_{t} 0 hi 0 hi m3 m2 m1 m0 ib_i{t} vc vdd 0 cp_{t}\n")
@@ -235,6 +242,10 @@ def dc_deck(name, cells, tags_):
                  f"wrdata {name}.txt {save}\n.endc\n.end\n")
     lp.run_deck(name, "".join(lines))
     x, cols = lp.wr(f"{name}.txt")
+    if upward:
+        # VCTRL = VMID - 0.1 + vs here: the points reversed into the top-down order
+        x = 2 * WINDOW - x[::-1]
+        cols = {k: c[::-1] for k, c in cols.items()}
     if x.size != 21 or abs(x[0]) > 1e-9 or abs(x[-1] - 2 * WINDOW) > 1e-6:
         raise BenchError(f"{name}: the sweep has {x.size} points from {x[0]:.4g} to {x[-1]:.4g} V")
     v = VMID + WINDOW - x
@@ -353,8 +364,11 @@ def tran_deck(name, cells, tags_, offsets, op_nodes, scale=1.0, reset=False):
     if len(ncyc) != 1:
         raise BenchError(f"{name}: copies with different numbers of cycles")
     ncyc = ncyc.pop()
-    # a reset cycle first, REF and FB rising together, where a detector started latched
-    pre = [T0] if reset else []
+    # where a detector started latched: a reset cycle, REF and FB rising together, and SETTLE more
+    # like it, because the pulse from the start (3.4 ns) drives DUM far off and the dummy loop
+    # needs them (seed s01 at ss_cold read 46.9, -15.1 and -23.5 ps one cycle after the reset and
+    # 5.4, 5.7 and 4.9 ps three cycles later)
+    pre = [T0 + k * TREF for k in range(1 + SETTLE)] if reset else []
     ref_t = [T0 + (k + len(pre)) * TREF for k in range(ncyc)]
     t_stop = ref_t[-1] + TREF / 2 - WIN_LEAD   # the last cycle's window ends here
     all_d = [d for v in per.values() for d in v]
@@ -422,13 +436,30 @@ def tran_deck(name, cells, tags_, offsets, op_nodes, scale=1.0, reset=False):
 def run_group(g, tg, cells):
     """The decks of one group of seeds; returns (op nodes, dc, q0, q1, d1, reset pulse or None)."""
     text = "".join(cells[t] for t in tg)
-    op, latched = group_op(f"pump_op_g{g:02d}", text, tg)
+    # operating points and static currents a seed at a time: Newton on a group's deck took up to
+    # 17 times the iterations of three separate decks, and at ss_cold one group's found none
+    op, latched = {}, []
+    for t in tg:
+        nodes, high = group_op(f"pump_op_g{g:02d}_{t}", cells[t], [t])
+        op.update(nodes)
+        latched += high
     reset = bool(latched)
     fig(f"pump_reset_cycle_g{g:02d}", int(reset), "d")
     if reset:
         print(f"# pump_op_g{g:02d}: {', '.join(latched)} high with REF and FB high; a reset cycle first", flush=True)
     # static currents over the window
-    v, dc = dc_deck(f"pump_dc_g{g:02d}", text, tg)
+    dc = {}
+    for t in tg:
+        try:
+            v, one = dc_deck(f"pump_dc_g{g:02d}_{t}", cells[t], [t])
+        except BenchError as exc:
+            # Newton's luck at the first point: at the window's top a seed at ff_cold found no
+            # operating point with either shunt, and one at tt landed on -300 A in the DN copy;
+            # from the foot up both found every point
+            print(f"# pump_dc_g{g:02d}_{t}: {exc}; swept again from the window's foot up", flush=True)
+            v, one = dc_deck(f"pump_dc_g{g:02d}_{t}_up", cells[t], [t], upward=True)
+            SWEPT_UP.append(t)
+        dc.update(one)
     at = {p: int(np.argmin(np.abs(v - vc))) for p, vc in points()}
     # two runs: the charge at zero offset, then at an offset near where it cancels (the charge
     # over the static current, on the breakpoint grid); the zero by the secant of the two
@@ -576,6 +607,7 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     fig("cost_pump_total_cpu_s", cpu, ".1f")
     fig("pump_seeds_failed_total", len([t for t in failed if t != "nom"]), "d")
+    fig("pump_dc_swept_up_total", len(SWEPT_UP), "d")
 
 
 if __name__ == "__main__":
