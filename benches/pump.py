@@ -406,7 +406,7 @@ def tran_deck(name, cells, tags_, offsets, op_nodes, scale=1.0, reset=False):
         # a transient that ends in "Timestep too small" is run again once at half the steps (printed)
         if scale < 1 or "timestep too small" not in str(exc).lower():
             raise
-        print(f"# {name}: {exc}; run again at half the steps")
+        print(f"# {name}: the transient stopped short (see its log); run again at half the steps")
         fig(f"retry_{name}_step_scale", scale / 2, ".3g")
         return tran_deck(name + "_half", cells, tags_, offsets, op_nodes, scale / 2, reset)
     t, cols = lp.wr(f"{name}.txt")
