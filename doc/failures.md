@@ -498,16 +498,16 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   with either shunt (it finds every point from the foot up). Fix in the bench: such a sweep runs
   again from the foot up (at tt seed s09's sweep from the top landed on -300 A in its DN copy,
   and from the foot up found every point).
-- **Open: static phase error 24.1 ps at ff_cold, 22.0 at tt and 20.4 at ss_hot** (13.7 at ff_hot)
-  against 20, every time seed s16 at the window's foot: DUM 33 mV below VCTRL (3.4 sigma of the
-  amplifier's 9.6 mV) with Icp at 3.6 to 4.6 uA, 24 to 30 % of nominal, from the bias's output
-  mirror (Icp sigma 35 to 64 % over the seeds). Every other seed is at most 10.5 ps; rms 3.2 to
-  5.1 ps, nominal 1.7 to 3.9 ps, UP/DN mismatch 3.3 to 4.6 % worst, reset pulse 23.7 ps (ff_cold)
-  to 40.0 ps (ss_hot). The same charge at nominal Icp would give about 12 ps. The error in ps falls
+- **Open: static phase error 31.8 ps at ss_cold, 24.1 at ff_cold, 22.0 at tt and 20.4 at ss_hot**
+  (13.7 at ff_hot) against 20, every time seed s16 at the window's foot: DUM 33 mV below VCTRL
+  (3.4 sigma of the amplifier's 9.6 mV) with Icp at 2.5 to 4.6 uA, 24 to 30 % of nominal, from
+  the bias's output mirror (Icp sigma 35 to 64 % over the seeds). Every other seed is at most
+  14.6 ps; rms 3.2 to 6.9 ps, nominal 1.7 to 5.8 ps, UP/DN mismatch 3.3 to 4.6 % worst, reset
+  pulse 23.7 ps (ff_cold) to 40.0 ps (ss_hot). The same charge at nominal Icp would give about 12 ps. The error in ps falls
   with the amplifier's offset, the source nodes' capacitance or the spread of Icp; the pump
-  carries 54 transistors (34 before). Bench pump, run of commit 2d4cc66.
-- **Bench pump over its CPU share:** 482 s at ff_cold, 440 s at ff_hot, 364 s at tt and 317 s
-  at ss_hot against 360 (224 s before, at ff_cold). The transients grew with the amplifier's 20
+  carries 54 transistors (34 before). Bench pump, runs of commit 2d4cc66 (ss_cold: 7643880).
+- **Bench pump over its CPU share:** 518 s at ss_cold, 482 s at ff_cold, 440 s at ff_hot, 364 s
+  at tt and 317 s at ss_hot against 360 (224 s before, at ff_cold). The transients grew with the amplifier's 20
   instances, and each operating point that fails at 1 GOhm before passing at 2 GOhm costs tens of
   seconds (four at ff_cold).
 - **A latched start read one cycle after its reset.** Seed s01 at ss_cold started with DN high, so
