@@ -119,7 +119,8 @@ OpenROAD, Yosys and KLayout; the picture needs KLayout's Python module, `$PYTHON
 | `spice/` | SPICE above the leaves: `osc_block`, `pll_core`, and the behavioural ring and dividers |
 | `rtl/` | the control logic in SystemVerilog, one module a file (top `pll_ctrl`) |
 | `flow/` | the logic's ASAP7 OpenROAD flow: its configuration, constraints and post-CTS script (`make flow`, bench `flow`) |
-| `benches/` | one plain ngspice deck a leaf, the `fll` deck; command scripts: `loop.py` (benches `loop`, `settle`, `model`), `blocks.py` and `noise.py` (the model's block and noise decks), `pllmodel.py` (the sampled model), `osc.py`, `pump.py`, `logic.py` with `logic_tb/` (cocotb), `flow.py` (the OpenROAD flow) |
+| `benches/` | one plain ngspice deck a leaf, the `fll` deck; a command script a bench: `loop.py`, `settle.py`, `model.py`, `osc.py`, `pump.py`, `logic.py` with `logic_tb/` (cocotb), `flow.py` (the OpenROAD flow); the modules they share: `spicerun.py` (running a deck, the corner, the start from an operating point, steps and retries), `ringdiv.py` (ring and dividers), `fllruns.py` (trim search and the FLL runs), `blocks.py` and `noise.py` (the model's block and noise decks) |
+| `model/` | the sampled z-domain model (`pllmodel.py`) |
 | `scripts/` | the measurement libraries (`pllmeas`, `oscmeas`, `pumpmeas`), the ring-table fit, the plots' generator (`plots.py`), the layout picture's (`layout_png.py`), the wire-load report's generator (`wireload.py`) |
 | `signoff/` | the sign-off configuration, the copy of the locked table, the pending list |
 | `doc/` | the datasheet (`datasheet.md`) and its plots (`plots/`), review table and cost, design failures, design-review cases, the wire-load report (`wire_load.md`) and the causes it prints (`wire_load_notes.toml`) |

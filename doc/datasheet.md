@@ -30,6 +30,14 @@ block's gain is then `Kosc = 2·fref·gm/Io`, free of the ring. The polarity is 
 leaf: REF leading FB gives UP, UP raises VCTRL, and a higher VCTRL or VTUNE gives a higher
 frequency. Band 0 is the slowest ring, and a higher trim code is a larger Cf and a lower frequency.
 
+The PFD is a tri-state detector whose reset clears each side's armed latch, and the latch clears
+the output gate in turn, so the reset never releases a latch and an output at the same moment. The
+pump steers binary-weighted sink groups and one source between VCTRL and a dummy branch. The
+amplifier that holds the dummy at VCTRL sets the source's gate, and the idle dummy carries
+I_up − I_dn from the same devices, so the loop forces UP to match DN. FRST also resets the three
+divide-by-2 stages and the counter, so every dynamic node of the dividers starts from a defined
+state.
+
 Every figure in this datasheet names its bench and run. Unless a cell says otherwise, the run is
 the CI run of commit 7807793 (a clean clone, `bash .ci/run`, empty HOME, 2026-12-21 19:30 to
 20:52, 82 minutes alone on 8 cores, exit 0, SIGNOFF OPEN with 17 of 40 spec items passed, 234
@@ -40,6 +48,10 @@ the schematic at the same corner), or from the RTL. No analog figure comes from 
 analog cell is drawn, and the wire-load report doubles every local net's wire load in its place.
 The logic's slack is the one figure taken on a layout, the routed logic with its extracted
 parasitics.
+
+The tables of figures below predate the redrawn PFD, pump and dividers. The README's results
+table holds the figures of the sign-off run that follows them, and the pending list names the rows
+that moved.
 
 ## Operation
 
@@ -107,7 +119,7 @@ inside the 12 µs limit. The trim takes six counts of 144 reference cycles.
 | M3..M0 | in | static code from the logic | M = N/2 (10 to 15): pump current M·Iu, the transconductor's offset M·Io and the counter's modulus |
 | T15..T1 | in | static code from the logic | trim, thermometer-coded (code c sets T1..Tc), to Cf in the converter and Cint in the integrator |
 | B2..B0 | in | static code from the logic | ring band, 0 slowest |
-| FRST | in | logic level | integrator reset, VTUNE to the slow end |
+| FRST | in | logic level | integrator reset, VTUNE to the slow end; the dividers' reset |
 | EN | in | logic level | bias enable |
 | FAST | in | logic level | bypasses the bias's reference filters during start-up |
 | PRESET | in | logic level | connects VCTRL to VMID through the filter's NMOS switch |

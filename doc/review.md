@@ -27,6 +27,56 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | 3 | re-trim after a change of N | bench logic cases n_change_locked, n_change_before_lock (N 24 -> 30 -> 20 while locked: re-trim gives codes 8 and 6, each the nearest for its M; relock 4.67 and 4.72 us) | met |
 | 4 | band chosen at one temperature extreme and kept at the other | bench osc project rows `osc_case4_fll_bw`, `osc_case4_overshoot` | met (CI run of commit 5b00706): 107.9–298.9 MHz, overshoot 3.8–6.3 % |
 
+## Review of the logic, model and corners landing: what covers each row
+
+| # | case | covered by | status |
+|---|---|---|---|
+| T1 | jitter 28–49 ps from the references' noise | bench model row `jitter`, each source's share printed | open (`pll:spec:jitter`): 37.04 ps at tt in the run of bench model on commit f87bfd3 |
+| T2 | pump UP/DN mismatch 57–90 %, static phase error 25–68 ps | cp redrawn: UP matched to DN by the dummy loop (its amplifier closed on the dummy branch), the replica chain removed, the amplifier's pair in eight instances a side (54 transistors); bench `pump` rows `static_phase_error`, `pump_updn_mismatch` at five corners over 32 seeds, the bias's output mirror among the seeded devices, Icp's spread and the bandwidth it gives printed | UP/DN mismatch met at every corner, 3.3–4.6 % worst (runs on commits 2d4cc66 and 7643880); static phase error open (`pll:spec:static_phase_error`): 31.8 ps at ss_cold, 13.7 at ff_hot, from the dummy amplifier's offset carried by the pump's source nodes, doubled where the bias mirror sets Icp low (`budget_icp_spread`) |
+| T3 | FLL overshoot and delay | bench osc rows `fll_bw`, `fll_overshoot`; bench loop `fll_kosc`, `model_fll_step`; bench model `bw_n20/n30` | open (pending rows of the same names) |
+| T4 | settling from VCTRL preset to VMID | bench `settle` starts from the codes and the FLL runs' lock voltages, FRST not pulsed, REF 100 ps off; a slipped cycle names itself | open (`pll:spec:settle_n24`): 643.5 ps at tt and 668.5 at ss_hot (runs on commits 6c4ad62 and fe98a7c); the start still lies about 45 mV of VCTRL off the deck's lock |
+| T5 | PFD race, 1–2.5 ps steps | pfd redrawn (40 transistors): an armed latch and an output gate a side, the reset acting on the latch only; bench `pfd` at five corners at 5 ps with its half-step record, dead-zone sweep and complements' skew; decks through it with chgtol at 1e-18; bench loop and settle at ff_cold | the pfd deck runs at 5 ps at every corner and at four points between them; bench loop ran to its end at ff_cold (commit 317005a: correction 0.0385, count 0, period spread 2.320 ps); pll_core decks still need 1.5 ps at ff_cold (`budget_pfd`); the settling deck's operating point fails at ff_cold |
+| T6 | dividers' operating point through floating TSPC nodes | reset pin RST on div2 and cnt from FRST; decks div2, cnt and fll without a node shunt at five corners and two points between them; the blocks' shortest benches at the crossings (below); row benches at points between the corners (below) | dividers met; crossings: see below and `crossings_breaks` |
+| T7 | parts of the check not built | planted fault `c2_decimal` (the filter's C2 ten times too large) on bench model's row `peaking_n20`, run in CI; the other items are pending rows (`calibration_fail_case`, `icarus_reset_test`, `fault_layout`, `tests_cases`, `design_review_table`) | partly built |
+| T8 | style | owed before the release | open |
+
+### The blocks' shortest benches at the crossings
+
+Each block deck once at four crossings of the specification's ranges, outside CI, on commit
+21accee (div2 and cnt on commit c68c9e2). `signoff sim ... --at` refuses a parameter that a deck
+does not name itself (`wire_load_block_decks`, `at_refuses_braced_params`), so for those decks the
+deck that signoff wrote at the nearest corner ran under ngspice with only its parameter lines
+edited. 48 runs, 2128 s of CPU on one thread.
+
+| crossing | corner | VDD | temperature | R, C |
+|---|---|---|---|---|
+| X1 slow and cold, passives fast | ss | 0.665 V | −40 °C | ×0.85, ×0.85 |
+| X2 fast and hot at low supply | ff | 0.665 V | 125 °C | ×1.15, ×1.15 |
+| X3 slow and hot, passives fast | ss | 0.665 V | 125 °C | ×0.85, ×0.85 |
+| X4 fast and cold, passives slow | ff | 0.735 V | −40 °C | ×1.15, ×1.15 |
+
+| block | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|
+| pfd | met (reset 33.6 ps) | met (29.7 ps) | reset 40.1 ps against 40 (the corner too) | reset 23.1 ps against 25 (the corner too) |
+| lf, ring, wcomp, buf, div2, cnt | met | met | met | met |
+| bias | start-up 232 ns, power 244 µW (the corners too) | IBIAS +7.4 %, start-up 306 ns | start-up 213 ns, power 260 µW | start-up 312 ns (new at the crossing) |
+| gm | the deck's offset sweep ends a step short (3.13 /V in a longer sweep) | noise 8.85 nV/√Hz, gm/Io +5.1 % (new) | noise 8.18 nV/√Hz (the corner too) | gm/Io +2.8 % (new) |
+| f2v | trim range 1.28 against 2.0 | 1.51 | 1.37 | 1.63 (1.46 at tt) |
+| integ | β·GBW 2.08 GHz | 1.08 GHz | 0.72 GHz | 3.32 GHz against 3.75 (new) |
+| fll | overshoot 23.2 % (new) | the deck's band rule cannot reach the band; 24.7 % with the right band | overshoot 18.8 % | the deck stops on its band rule; 5.1 % with the right band |
+| cp | not run | not run | not run | not run |
+
+### Row benches between the corners
+
+| bench | point | run | result |
+|---|---|---|---|
+| osc | ss, 0.72 V, 0 °C, R ×0.9, C ×1.1 | commit f87bfd3, 863 s of CPU | reached its end; `fll_overshoot` 31.43 %, `osc_p2_recovery` 0, `osc_case2_settled` 26.98 %, the other rows met |
+| model | tt, 0.68 V, 85 °C, R ×1.1, C ×0.9 | commit f87bfd3, 277 s | reached its end; `bw_n20` 1.865 MHz, `jitter` 42.0 ps, the other rows met |
+| pump | ss_cold at 0 °C | commit d00aeeb | reached its end; static phase error 20.98 ps, UP/DN mismatch 5.18 % |
+| pfd | tt at 60 °C, ss_hot at 0.68 V, tt with R ×1.1, ff_cold at 25 °C | commit 106868d | met (reset 30.9, 39.2, 29.8, 25.1 ps) |
+| div2, cnt, fll | tt at 60 °C, ff_hot at 0.68 V | commit df2f3ec | reached their ends; fll overshoot 21.9 % at ff_hot, 0.68 V |
+| loop, settle | none between the corners | | not run: their runs at the corners took the time |
+
 ## Review of the first landing: what covers each row
 
 Each row of the review of the first landing (L1–L6, design review), with the test or run that
@@ -49,8 +99,8 @@ Transistor instances in each leaf's netlist (`build/LEAF.spice`), lean leaves ag
 
 | leaf | lean | first cut |
 |---|---|---|
-| pfd | 56 | 76 |
-| cp | 56 | 278 |
+| pfd | 40 | 76 |
+| cp | 54 | 278 |
 | lf | 1 | 1 |
 | bias | 42 | 64 |
 | gm | 10 | 31 |
@@ -58,11 +108,11 @@ Transistor instances in each leaf's netlist (`build/LEAF.spice`), lean leaves ag
 | integ | 29 | 161 |
 | ring | 40 | 115 |
 | wcomp | 33 | 60 |
-| div2 (×3) | 39 | 39 |
-| cnt | 80 | 198 |
+| div2 (×3) | 54 | 39 |
+| cnt | 96 | 198 |
 | buf (output) | 8 | 8 |
 | buf (×4, the converter's clock drivers) | 32 | — |
-| **pll_core** | **510** | 1327 |
+| **pll_core** | **523** | 1327 |
 
 The converter's four clock lines each carry about 1680 fins of switch gate (about 115 fF), which a
 div2 output cannot swing at 1.5 GHz; osc_block drives each through a `buf` leaf. The architecture's
