@@ -42,27 +42,29 @@ def _bias_line(name="xb"):
 def icp_per_m():
     """Icp per unit of M (A), mean over M = 10, 12, 15 and UP/DN; prints each current and the split
     (UP - DN)/mean. The pump's IBIAS comes from the bias leaf (Icp*R free of R spread)."""
-    # An idle pump (UP and DN off) sets the UP source's gate VBP through its dummy loop; the pumps
-    # held with UP or DN on copy VBP and DUM from it, since holding a switch on opens that loop and
-    # VBP would run to a rail. In lock the pulses are far shorter than the loop, so VBP holds too.
+    # Holding UP or DN on opens the dummy loop, and the UP source's gate VBP would run to a rail.
+    # So the idle pump's VBP and DUM are read first and held through 1 mOhm while a switch is on
+    # (1 TOhm when idle); in lock the pulses are far shorter than the loop, so VBP holds the same.
     deck = sr.deck_head("pump current per M: cp fed by the bias, VCTRL at VMID") + sr.SUPPLY + (
-        "Ven en 0 {vdd}\nVfast fast 0 {vdd}\n" + sr.m_sources(12))
-    for t, (u, d) in (("i", (0, 0)), ("u", (1, 0)), ("d", (0, 1))):
-        deck += (f"Xb{t} en fast ibias_{t} ibgm_{t} vref_{t} vmid_{t} vh_{t} vl_{t} vhh_{t} vll_{t} vdd 0 bias\n"
-                 f"Vig_{t} ibgm_{t} 0 {{0.47/0.7*vdd}}\n"
-                 f"Vup_{t} up_{t} 0 {'{vdd}' if u else 0}\nVupb_{t} upb_{t} 0 {0 if u else '{vdd}'}\n"
-                 f"Vdn_{t} dn_{t} 0 {'{vdd}' if d else 0}\nVdnb_{t} dnb_{t} 0 {0 if d else '{vdd}'}\n"
-                 f"Vmeas_{t} vctrl_{t} 0 {{0.35/0.7*vdd}}\n"
-                 f"Xcp{t} up_{t} upb_{t} dn_{t} dnb_{t} m3 m2 m1 m0 ibias_{t} vctrl_{t} vdd 0 cp\n")
-    deck += ("* VCTRL held at VMID's level by a source; I(Vmeas) > 0: current out of the pump into VCTRL\n"
-             "Evbp_u xcpu.vbp 0 xcpi.vbp 0 1\nEdum_u xcpu.dum 0 xcpi.dum 0 1\n"
-             "Evbp_d xcpd.vbp 0 xcpi.vbp 0 1\nEdum_d xcpd.dum 0 xcpi.dum 0 1\n"
-             ".control\nset numdgt=12\nlet vd = @vdd[dc]\nset vdv = \"$&vd\"\n")
+        "Ven en 0 {vdd}\nVfast fast 0 {vdd}\n" + _bias_line() +
+        "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n" + sr.m_sources(12) +
+        "* VCTRL held at VMID's level by a source (the bias's VMID follower does not carry a pump's\n"
+        "* current: it moved 50-300 mV); I(Vmeas) > 0: current out of the pump into VCTRL (UP)\n"
+        "Vmeas vctrl 0 {0.35/0.7*vdd}\nXcp up upb dn dnb m3 m2 m1 m0 ibias vctrl vdd 0 cp\n"
+        "Vhb hb 0 0\nRhb hb xcp.vbp 1e12\nVhd hd 0 0\nRhd hd xcp.dum 1e12\n"
+        ".control\nset numdgt=12\nlet vd = @vdd[dc]\nset vdv = \"$&vd\"\n")
     for m in M_LIST:
         for k in (3, 2, 1, 0):
             deck += f"alter vm{k} dc = {'$vdv' if (m >> k) & 1 else '0'}\n"
-        deck += ("op\nlet iu = i(vmeas_u)\nlet idn = -i(vmeas_d)\n"
-                 f"echo \"icp_up_m{m}_a = $&iu\"\necho \"icp_dn_m{m}_a = $&idn\"\ndestroy all\n")
+        deck += ("alter rhb = 1e12\nalter rhd = 1e12\nalter vup dc = 0\nalter vupb dc = $vdv\n"
+                 "alter vdn dc = 0\nalter vdnb dc = $vdv\nop\n"
+                 "let vbi = v(xcp.vbp)\nlet vdi = v(xcp.dum)\nset vbs = \"$&vbi\"\nset vds = \"$&vdi\"\n"
+                 "destroy all\nalter vhb dc = $vbs\nalter vhd dc = $vds\nalter rhb = 1m\nalter rhd = 1m\n"
+                 "alter vup dc = $vdv\nalter vupb dc = 0\nop\nlet iu = i(vmeas)\n"
+                 f"echo \"icp_up_m{m}_a = $&iu\"\ndestroy all\n"
+                 "alter vup dc = 0\nalter vupb dc = $vdv\nalter vdn dc = $vdv\nalter vdnb dc = 0\n"
+                 "op\nlet idn = -i(vmeas)\n"
+                 f"echo \"icp_dn_m{m}_a = $&idn\"\ndestroy all\n")
     deck += ".endc\n.end\n"
     names = [f"icp_{t}_m{m}_a" for m in M_LIST for t in ("up", "dn")]
     figs = _figs(sr.run_deck("blk_icp", deck), names, "blk_icp")

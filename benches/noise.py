@@ -372,19 +372,21 @@ def pump_deck(sr, ctx, s):
     text = sr.deck_head("noise: pump with UP and DN on, VCTRL at the lock") + (
         "* .noise: the default (sparse) solver; KLU breaks .noise (known traps)\n.options sparse\n"
         + sr.SUPPLY + sr.m_sources(ctx["m"]) +
-        "Ven en 0 {vdd}\nVfast fast 0 0\nVup up 0 {vdd}\nVupb upb 0 0\nVdn dn 0 {vdd}\nVdnb dnb 0 0\n"
+        "Ven en 0 {vdd}\nVfast fast 0 0\nVup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
         f"Vvc vctrl 0 dc {ctx['vctrl_v']:.6f} ac 1\n"
         "Xbias en fast ibias ibgm vref vmid vh vl vhh vll vdd 0 bias\n"
         "* IBGM's load: a diode-connected transconductor's mirror stands in (held at 0.3 V)\n"
         f"Vgl ibgm 0 {0.3 * s:.5f}\n"
         "Xcp up upb dn dnb m3 m2 m1 m0 ibias vctrl vdd 0 cp\n"
-        "* an idle pump sets the UP source's gate: with UP held on, the dummy loop is open\n"
-        "Xbi en fast ibias_i ibgm_i vref_i vmid_i vh_i vl_i vhh_i vll_i vdd 0 bias\n"
-        f"Vgl_i ibgm_i 0 {0.3 * s:.5f}\nVvc_i vctrl_i 0 {ctx['vctrl_v']:.6f}\n"
-        "Xcpi 0 vdd 0 vdd m3 m2 m1 m0 ibias_i vctrl_i vdd 0 cp\n"
-        "Evbp xcp.vbp 0 xcpi.vbp 0 1\nEdum xcp.dum 0 xcpi.dum 0 1\n"
+        "* with a switch held on the dummy loop is open: VBP and DUM are held at the idle pump's values\n"
+        "* (the amplifier's own noise on VBP is left out)\n"
+        "Vhb hb 0 0\nRhb hb xcp.vbp 1e12\nVhd hd 0 0\nRhd hd xcp.dum 1e12\n"
         "Hc nc 0 Vvc 1\n"
-        ".control\n" + NOISE_CTRL + "op\nlet ivc_both = i(vvc)\nprint ivc_both\n"
+        ".control\n" + NOISE_CTRL +
+        "op\nlet vbi = v(xcp.vbp)\nlet vdi = v(xcp.dum)\nset vbs = \"$&vbi\"\nset vds = \"$&vdi\"\n"
+        "destroy all\nalter vhb dc = $vbs\nalter vhd dc = $vds\nalter rhb = 1m\nalter rhd = 1m\n"
+        "alter vup dc = $&const.vdd_val\nalter vupb dc = 0\nalter vdn dc = $&const.vdd_val\nalter vdnb dc = 0\n"
+        "op\nlet ivc_both = i(vvc)\nprint ivc_both\n"
         + _noise_lines("v(nc)", "vvc", "noise_pump.raw") +
         "alter vdn dc = 0\nalter vdnb dc = $&const.vdd_val\nop\nlet icp_up = i(vvc)\nprint icp_up\n"
         ".endc\n.end\n")

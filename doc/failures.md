@@ -584,3 +584,10 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   dummy loop had not settled: 46.9, -15.1 and -23.5 ps over the window, against 5.4, 5.7 and 4.9 ps
   three cycles later (a private deck with the bench's method). Fix in the bench: three cycles at
   zero offset follow the reset cycle.
+
+### planted faults in circuits
+- **Faults aimed at bench pump's rows stopped the bench instead of moving a row.** The dummy-side
+  NMOS switch on DN in place of DNB, the dummy amplifier's inputs swapped, and its tail's gate on
+  VSS each left seed groups with no operating point or DC sweep, and the bench then prints no row
+  (runs at tt on commit 80d6a64), which is no catch. Both circuit faults now sit on bench model's
+  peaking rows, through the loop filter's values (c2_decimal: 3.35 dB at tt; r1_decimal: 11.44 dB).
