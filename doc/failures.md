@@ -533,6 +533,16 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   VCTRL starts at 0.360 V (the FLL lock run's frequency, 6.210 GHz at 0.432 V, moved by Kosc,
   2.9 GHz/V) and ends at 0.405 V, so the start is about 45 mV below the deck's own lock. At ss_hot
   (668.5 ps) VCTRL starts at 0.343 V and ends at 0.370 V.
+- **chgtol at 1e-17 and 1e-16 on the detector** (bench pfd at tt and ff_cold, commit e667692):
+  at 1e-17 the reset pulse read 30.09 and 23.36 ps against 29.91 and 23.23 at 1e-18, and the charge
+  at each lead within 0.43 ps of it; at 1e-16 the deck stopped at tt ("Timestep too small" at the
+  M node, 38 ns in). The pll_core decks at 1e-17 were not run, so their cost at it is not known.
+- **Open: the settling deck's operating point at ff_cold** fails with both shunts ("Timestep too
+  small" at the PFD's M node; bench settle at ff_cold on commit e667692, as in its CI run).
+- **Open: the block's gain ratio** read 1.3042 against 1.3 (bench osc at the five corners on commit
+  e667692, as in its CI run): 3.3874 GHz/V at ff_cold over 2.5973 at ss_hot at N = 30 re-trimmed by
+  one code, against 1.2556 in the CI run of commit 7807793 (ss_hot 2.6891). The dividers' reset from
+  FRST came between the two; its share in the fall was not isolated.
 ## The pump matched by its dummy loop: the model's decks
 
 ### bench model
