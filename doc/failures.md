@@ -539,10 +539,13 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   M node, 38 ns in). The pll_core decks at 1e-17 were not run, so their cost at it is not known.
 - **Open: the settling deck's operating point at ff_cold** fails with both shunts ("Timestep too
   small" at the PFD's M node; bench settle at ff_cold on commit e667692, as in its CI run).
+
+### bench osc
 - **Open: the block's gain ratio** read 1.3042 against 1.3 (bench osc at the five corners on commit
   e667692, as in its CI run): 3.3874 GHz/V at ff_cold over 2.5973 at ss_hot at N = 30 re-trimmed by
   one code, against 1.2556 in the CI run of commit 7807793 (ss_hot 2.6891). The dividers' reset from
   FRST came between the two; its share in the fall was not isolated.
+
 ## The pump matched by its dummy loop: the model's decks
 
 ### bench model
