@@ -4,25 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {bias: the PLL's references (architecture, Blocks and ports: bias; design review L2).
-Ports: EN FAST IBIAS IBGM VREF VMID VH VL VHH VLL VDD VSS.
-Polarity (architecture, Polarity): none of its own; IBIAS and IBGM are sourced (flow out of the pins into the receivers' diodes).
-Ladder: 14 units of 2k*rscale from VDD to a foot switch on EN: VHH 11/14, VH 10/14, mid 7/14, VL 6/14, VLL 5/14 of VDD
-  (0.55, 0.50, 0.35, 0.30, 0.25 V at 0.70 V); VH VL VHH VLL go to comparator gates only.
-Filter: the mid tap through 320k*rscale into 5p*cscale (100 kHz) gives VMF, the one reference of both followers;
-  FAST high shorts the 320k (an 8-fin slvt NMOS at 0.35 V, fully on) for start-up.
-VMID: OTA follower of VMF (about 16 uA), 2p*cscale decoupling; it sources or sinks at most its tail current; carries only the preset and leakage.
-VREF: a flipped-voltage follower: common-gate PMOS N19 (120 uA) senses VREF and drives the gate Y of the pass device
-  N22 (rvt, 600 fins) through a node of low resistance, so the loop is one fast stage against 200p*cscale of
-  decoupling; a 110 uA preload keeps N22 near its load. A slower OTA (about 16 uA, 100f on its output) sets N19's gate so that
-  VREF*(70k/110k) = VMF, i.e. VREF = 0.55/0.7*VDD. Budget: within 0.5 % of its final value 5 ns after a 0 -> 1 mA step.
-IBGM and IBIAS: an OTA holds node Q at VMID under R11 = 17.78k*rscale (4*Rio, with the contract's Rio = Vpk/Io = 4.44k) hung from VREF, so N31 sinks
-  Vpk/R11 = 11.25 uA*(VDD/0.7)/rscale (Vpk = VREF - VMID); N32 (degenerated like N31 by 0.1 V) copies it into a low-voltage cascode PMOS mirror (cascodes at VLL) whose outputs source
-  IBGM = 2*Vpk/R11 = 22.5 uA (the transconductor's Io = 2*IBGM = Vpk/Rio, so Vpk cancels in f(VMID)) and
-  IBIAS = 11/12*Vpk/R11 = 10.31 uA*(VDD/0.7)/rscale, a current VDD/Rb with Rb = 67.9k*rscale (Icp*R free of the R spread).
-EN low: no inverter; NB's resistor hangs from EN, so every NMOS tail, the FVF's sink and preload stop; the ladder's foot opens,
-  its taps float to VDD, and VLL at VDD turns N33 on (GQ to VSS); PMOS on EN pull Y and PD to VDD. Every current is off.
-Budget: about 50 transistors (42 here; the OTA loads are two stacked devices each); quiescent about 0.38 mA at tt (VREF's preload and sink are 0.22 mA of it). (bias bench, tt).} 0 -800 0 0 0.3 0.3 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=EN}
 C {ipin.sym} 0 30 0 0 {name=p2 lab=FAST}
 C {opin.sym} 0 60 0 0 {name=p3 lab=IBIAS}
@@ -265,23 +246,12 @@ C {lab_pin.sym} 1820 1010 0 0 {name=l165 lab=PDM}
 C {lab_pin.sym} 1780 980 0 0 {name=l166 lab=PD}
 C {lab_pin.sym} 1820 950 0 0 {name=l167 lab=VDD}
 C {lab_pin.sym} 1820 980 0 0 {name=l168 lab=VDD}
-T {PMOS mirror input N34 (12 fins lvt, 11.25 uA) under the cascode N35 (gate at VLL), diode taken at PD: a low-voltage cascode mirror} 1850 955 0 0 0.15 0.15 {}
+T {IBGM mirror input, 12 fins lvt at 11.25 uA, under the cascode N35 at VLL (a low-voltage cascode mirror)} 1850 955 0 0 0.15 0.15 {}
 C {pfet.sym} 1800 1120 0 0 {name=N35 model=pmos_lvt nfin=12}
 C {lab_pin.sym} 1820 1150 0 0 {name=l169 lab=PD}
 C {lab_pin.sym} 1780 1120 0 0 {name=l170 lab=VLL}
 C {lab_pin.sym} 1820 1090 0 0 {name=l171 lab=PDM}
 C {lab_pin.sym} 1820 1120 0 0 {name=l172 lab=VDD}
-C {pfet.sym} 1800 1260 0 0 {name=N36 model=pmos_lvt nfin=11}
-C {lab_pin.sym} 1820 1290 0 0 {name=l173 lab=IBM}
-C {lab_pin.sym} 1780 1260 0 0 {name=l174 lab=PD}
-C {lab_pin.sym} 1820 1230 0 0 {name=l175 lab=VDD}
-C {lab_pin.sym} 1820 1260 0 0 {name=l176 lab=VDD}
-T {IBIAS: 11/12 of the input, with its cascode N37 at VLL: flat over a 0.2..0.45 V pin} 1850 1235 0 0 0.15 0.15 {}
-C {pfet.sym} 1800 1400 0 0 {name=N37 model=pmos_lvt nfin=11}
-C {lab_pin.sym} 1820 1430 0 0 {name=l177 lab=IBIAS}
-C {lab_pin.sym} 1780 1400 0 0 {name=l178 lab=VLL}
-C {lab_pin.sym} 1820 1370 0 0 {name=l179 lab=IBM}
-C {lab_pin.sym} 1820 1400 0 0 {name=l180 lab=VDD}
 C {pfet.sym} 1800 1540 0 0 {name=N38 model=pmos_lvt nfin=24}
 C {lab_pin.sym} 1820 1570 0 0 {name=l181 lab=IGM}
 C {lab_pin.sym} 1780 1540 0 0 {name=l182 lab=PD}
@@ -298,7 +268,7 @@ C {lab_pin.sym} 1820 1850 0 0 {name=l189 lab=PD}
 C {lab_pin.sym} 1780 1820 0 0 {name=l190 lab=EN}
 C {lab_pin.sym} 1820 1790 0 0 {name=l191 lab=VDD}
 C {lab_pin.sym} 1820 1820 0 0 {name=l192 lab=VDD}
-T {EN low: the PMOS mirror's gate to VDD} 1850 1795 0 0 0.15 0.15 {}
+T {EN low: the IBGM mirror's gate to VDD} 1850 1795 0 0 0.15 0.15 {}
 T {wire load (cwire) on every driven local net} 2300 -60 0 0 0.15 0.15 {}
 C {capa.sym} 2300 280 0 0 {name=CW3 value=\{cwire\}}
 C {lab_pin.sym} 2300 250 0 0 {name=l197 lab=NB}
@@ -363,9 +333,6 @@ C {lab_pin.sym} 2600 1010 0 0 {name=l236 lab=VSS}
 C {capa.sym} 2600 1120 0 0 {name=CW23 value=\{cwire\}}
 C {lab_pin.sym} 2600 1090 0 0 {name=l237 lab=PDM}
 C {lab_pin.sym} 2600 1150 0 0 {name=l238 lab=VSS}
-C {capa.sym} 2600 1260 0 0 {name=CW24 value=\{cwire\}}
-C {lab_pin.sym} 2600 1230 0 0 {name=l239 lab=IBM}
-C {lab_pin.sym} 2600 1290 0 0 {name=l240 lab=VSS}
 C {capa.sym} 2600 1400 0 0 {name=CW25 value=\{cwire\}}
 C {lab_pin.sym} 2600 1370 0 0 {name=l241 lab=IGM}
 C {lab_pin.sym} 2600 1430 0 0 {name=l242 lab=VSS}
@@ -453,3 +420,257 @@ C {lab_pin.sym} 3400 730 0 0 {name=l298 lab=VSS}
 C {capa.sym} 3400 840 0 0 {name=CW40 value=\{cwire\}}
 C {lab_pin.sym} 3400 810 0 0 {name=l299 lab=GQ}
 C {lab_pin.sym} 3400 870 0 0 {name=l300 lab=VSS}
+C {res.sym} 3800 0 0 0 {name=R14 value=\{19.25k*rscale\}}
+C {lab_pin.sym} 3800 -30 0 0 {name=l301 lab=VDD}
+C {lab_pin.sym} 3800 30 0 0 {name=l302 lab=SB}
+T {Rb: IBIAS = (VDD - VH)/Rb, 2/7 of VDD over 19.25k*rscale, so Icp*R carries neither the R spread nor Vpk's offsets} 3850 -25 0 0 0.15 0.15 {}
+C {pfet.sym} 3800 140 0 0 {name=N85 model=pmos_slvt nfin=48}
+C {lab_pin.sym} 3820 170 0 0 {name=l303 lab=IBIAS}
+C {lab_pin.sym} 3780 140 0 0 {name=l304 lab=PB}
+C {lab_pin.sym} 3820 110 0 0 {name=l305 lab=SB}
+C {lab_pin.sym} 3820 140 0 0 {name=l306 lab=VDD}
+T {pass device in series with Rb: the loop holds Rb's drop, so its threshold drops out; 48 slvt fins still carry the current at 25 mV of Vsd (a 0.45 V pin)} 3850 115 0 0 0.15 0.15 {}
+C {capa.sym} 3800 280 0 0 {name=C6 value=\{200f*cscale\}}
+C {lab_pin.sym} 3800 250 0 0 {name=l307 lab=PB}
+C {lab_pin.sym} 3800 310 0 0 {name=l308 lab=VDD}
+T {loop's dominant pole, to VDD so that PB follows the supply} 3850 255 0 0 0.15 0.15 {}
+C {pfet.sym} 3800 420 0 0 {name=N86 model=pmos_rvt nfin=1}
+C {lab_pin.sym} 3820 450 0 0 {name=l309 lab=PB}
+C {lab_pin.sym} 3780 420 0 0 {name=l310 lab=EN}
+C {lab_pin.sym} 3820 390 0 0 {name=l311 lab=VDD}
+C {lab_pin.sym} 3820 420 0 0 {name=l312 lab=VDD}
+T {EN low: pass device off} 3850 395 0 0 0.15 0.15 {}
+C {nfet.sym} 3800 560 0 0 {name=N47 model=nmos_lvt nfin=4}
+C {lab_pin.sym} 3820 530 0 0 {name=l313 lab=TB}
+C {lab_pin.sym} 3780 560 0 0 {name=l314 lab=NB}
+C {lab_pin.sym} 3820 590 0 0 {name=l315 lab=TBM}
+C {lab_pin.sym} 3820 560 0 0 {name=l316 lab=VSS}
+T {IBIAS amplifier's tail, two stacked 4-fin lvt like the NB diode: about 10 uA} 3850 535 0 0 0.15 0.15 {}
+C {nfet.sym} 3800 700 0 0 {name=N48 model=nmos_lvt nfin=4}
+C {lab_pin.sym} 3820 670 0 0 {name=l317 lab=TBM}
+C {lab_pin.sym} 3780 700 0 0 {name=l318 lab=NB}
+C {lab_pin.sym} 3820 730 0 0 {name=l319 lab=VSS}
+C {lab_pin.sym} 3820 700 0 0 {name=l320 lab=VSS}
+T {VH side of the pair, 16 one-fin rvt instances: the offset is 21 mV/4 = 5.3 mV, 2.7 % of Rb's 0.2 V (one draw an instance); rvt leaves the tail node low enough at a 0.5 V common mode} 3850 815 0 0 0.15 0.15 {}
+C {nfet.sym} 3800 840 0 0 {name=N49 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 810 0 0 {name=l321 lab=AB}
+C {lab_pin.sym} 3780 840 0 0 {name=l322 lab=VH}
+C {lab_pin.sym} 3820 870 0 0 {name=l323 lab=TB}
+C {lab_pin.sym} 3820 840 0 0 {name=l324 lab=VSS}
+C {nfet.sym} 3800 980 0 0 {name=N50 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 950 0 0 {name=l325 lab=AB}
+C {lab_pin.sym} 3780 980 0 0 {name=l326 lab=VH}
+C {lab_pin.sym} 3820 1010 0 0 {name=l327 lab=TB}
+C {lab_pin.sym} 3820 980 0 0 {name=l328 lab=VSS}
+C {nfet.sym} 3800 1120 0 0 {name=N51 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 1090 0 0 {name=l329 lab=AB}
+C {lab_pin.sym} 3780 1120 0 0 {name=l330 lab=VH}
+C {lab_pin.sym} 3820 1150 0 0 {name=l331 lab=TB}
+C {lab_pin.sym} 3820 1120 0 0 {name=l332 lab=VSS}
+C {nfet.sym} 3800 1260 0 0 {name=N52 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 1230 0 0 {name=l333 lab=AB}
+C {lab_pin.sym} 3780 1260 0 0 {name=l334 lab=VH}
+C {lab_pin.sym} 3820 1290 0 0 {name=l335 lab=TB}
+C {lab_pin.sym} 3820 1260 0 0 {name=l336 lab=VSS}
+C {nfet.sym} 3800 1400 0 0 {name=N53 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 1370 0 0 {name=l337 lab=AB}
+C {lab_pin.sym} 3780 1400 0 0 {name=l338 lab=VH}
+C {lab_pin.sym} 3820 1430 0 0 {name=l339 lab=TB}
+C {lab_pin.sym} 3820 1400 0 0 {name=l340 lab=VSS}
+C {nfet.sym} 3800 1540 0 0 {name=N54 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 1510 0 0 {name=l341 lab=AB}
+C {lab_pin.sym} 3780 1540 0 0 {name=l342 lab=VH}
+C {lab_pin.sym} 3820 1570 0 0 {name=l343 lab=TB}
+C {lab_pin.sym} 3820 1540 0 0 {name=l344 lab=VSS}
+C {nfet.sym} 3800 1680 0 0 {name=N55 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 1650 0 0 {name=l345 lab=AB}
+C {lab_pin.sym} 3780 1680 0 0 {name=l346 lab=VH}
+C {lab_pin.sym} 3820 1710 0 0 {name=l347 lab=TB}
+C {lab_pin.sym} 3820 1680 0 0 {name=l348 lab=VSS}
+C {nfet.sym} 3800 1820 0 0 {name=N56 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 1790 0 0 {name=l349 lab=AB}
+C {lab_pin.sym} 3780 1820 0 0 {name=l350 lab=VH}
+C {lab_pin.sym} 3820 1850 0 0 {name=l351 lab=TB}
+C {lab_pin.sym} 3820 1820 0 0 {name=l352 lab=VSS}
+C {nfet.sym} 3800 1960 0 0 {name=N57 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 1930 0 0 {name=l353 lab=AB}
+C {lab_pin.sym} 3780 1960 0 0 {name=l354 lab=VH}
+C {lab_pin.sym} 3820 1990 0 0 {name=l355 lab=TB}
+C {lab_pin.sym} 3820 1960 0 0 {name=l356 lab=VSS}
+C {nfet.sym} 3800 2100 0 0 {name=N58 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 2070 0 0 {name=l357 lab=AB}
+C {lab_pin.sym} 3780 2100 0 0 {name=l358 lab=VH}
+C {lab_pin.sym} 3820 2130 0 0 {name=l359 lab=TB}
+C {lab_pin.sym} 3820 2100 0 0 {name=l360 lab=VSS}
+C {nfet.sym} 3800 2240 0 0 {name=N59 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 2210 0 0 {name=l361 lab=AB}
+C {lab_pin.sym} 3780 2240 0 0 {name=l362 lab=VH}
+C {lab_pin.sym} 3820 2270 0 0 {name=l363 lab=TB}
+C {lab_pin.sym} 3820 2240 0 0 {name=l364 lab=VSS}
+C {nfet.sym} 3800 2380 0 0 {name=N60 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 2350 0 0 {name=l365 lab=AB}
+C {lab_pin.sym} 3780 2380 0 0 {name=l366 lab=VH}
+C {lab_pin.sym} 3820 2410 0 0 {name=l367 lab=TB}
+C {lab_pin.sym} 3820 2380 0 0 {name=l368 lab=VSS}
+C {nfet.sym} 3800 2520 0 0 {name=N61 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 2490 0 0 {name=l369 lab=AB}
+C {lab_pin.sym} 3780 2520 0 0 {name=l370 lab=VH}
+C {lab_pin.sym} 3820 2550 0 0 {name=l371 lab=TB}
+C {lab_pin.sym} 3820 2520 0 0 {name=l372 lab=VSS}
+C {nfet.sym} 3800 2660 0 0 {name=N62 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 2630 0 0 {name=l373 lab=AB}
+C {lab_pin.sym} 3780 2660 0 0 {name=l374 lab=VH}
+C {lab_pin.sym} 3820 2690 0 0 {name=l375 lab=TB}
+C {lab_pin.sym} 3820 2660 0 0 {name=l376 lab=VSS}
+C {nfet.sym} 3800 2800 0 0 {name=N63 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 2770 0 0 {name=l377 lab=AB}
+C {lab_pin.sym} 3780 2800 0 0 {name=l378 lab=VH}
+C {lab_pin.sym} 3820 2830 0 0 {name=l379 lab=TB}
+C {lab_pin.sym} 3820 2800 0 0 {name=l380 lab=VSS}
+C {nfet.sym} 3800 2940 0 0 {name=N64 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 2910 0 0 {name=l381 lab=AB}
+C {lab_pin.sym} 3780 2940 0 0 {name=l382 lab=VH}
+C {lab_pin.sym} 3820 2970 0 0 {name=l383 lab=TB}
+C {lab_pin.sym} 3820 2940 0 0 {name=l384 lab=VSS}
+T {SB side, 16 instances: SB up, PB down, more current through Rb} 3850 3055 0 0 0.15 0.15 {}
+C {nfet.sym} 3800 3080 0 0 {name=N65 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 3050 0 0 {name=l385 lab=PB}
+C {lab_pin.sym} 3780 3080 0 0 {name=l386 lab=SB}
+C {lab_pin.sym} 3820 3110 0 0 {name=l387 lab=TB}
+C {lab_pin.sym} 3820 3080 0 0 {name=l388 lab=VSS}
+C {nfet.sym} 3800 3220 0 0 {name=N66 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 3190 0 0 {name=l389 lab=PB}
+C {lab_pin.sym} 3780 3220 0 0 {name=l390 lab=SB}
+C {lab_pin.sym} 3820 3250 0 0 {name=l391 lab=TB}
+C {lab_pin.sym} 3820 3220 0 0 {name=l392 lab=VSS}
+C {nfet.sym} 3800 3360 0 0 {name=N67 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 3330 0 0 {name=l393 lab=PB}
+C {lab_pin.sym} 3780 3360 0 0 {name=l394 lab=SB}
+C {lab_pin.sym} 3820 3390 0 0 {name=l395 lab=TB}
+C {lab_pin.sym} 3820 3360 0 0 {name=l396 lab=VSS}
+C {nfet.sym} 3800 3500 0 0 {name=N68 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 3470 0 0 {name=l397 lab=PB}
+C {lab_pin.sym} 3780 3500 0 0 {name=l398 lab=SB}
+C {lab_pin.sym} 3820 3530 0 0 {name=l399 lab=TB}
+C {lab_pin.sym} 3820 3500 0 0 {name=l400 lab=VSS}
+C {nfet.sym} 3800 3640 0 0 {name=N69 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 3610 0 0 {name=l401 lab=PB}
+C {lab_pin.sym} 3780 3640 0 0 {name=l402 lab=SB}
+C {lab_pin.sym} 3820 3670 0 0 {name=l403 lab=TB}
+C {lab_pin.sym} 3820 3640 0 0 {name=l404 lab=VSS}
+C {nfet.sym} 3800 3780 0 0 {name=N70 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 3750 0 0 {name=l405 lab=PB}
+C {lab_pin.sym} 3780 3780 0 0 {name=l406 lab=SB}
+C {lab_pin.sym} 3820 3810 0 0 {name=l407 lab=TB}
+C {lab_pin.sym} 3820 3780 0 0 {name=l408 lab=VSS}
+C {nfet.sym} 3800 3920 0 0 {name=N71 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 3890 0 0 {name=l409 lab=PB}
+C {lab_pin.sym} 3780 3920 0 0 {name=l410 lab=SB}
+C {lab_pin.sym} 3820 3950 0 0 {name=l411 lab=TB}
+C {lab_pin.sym} 3820 3920 0 0 {name=l412 lab=VSS}
+C {nfet.sym} 3800 4060 0 0 {name=N72 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 4030 0 0 {name=l413 lab=PB}
+C {lab_pin.sym} 3780 4060 0 0 {name=l414 lab=SB}
+C {lab_pin.sym} 3820 4090 0 0 {name=l415 lab=TB}
+C {lab_pin.sym} 3820 4060 0 0 {name=l416 lab=VSS}
+C {nfet.sym} 3800 4200 0 0 {name=N73 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 4170 0 0 {name=l417 lab=PB}
+C {lab_pin.sym} 3780 4200 0 0 {name=l418 lab=SB}
+C {lab_pin.sym} 3820 4230 0 0 {name=l419 lab=TB}
+C {lab_pin.sym} 3820 4200 0 0 {name=l420 lab=VSS}
+C {nfet.sym} 3800 4340 0 0 {name=N74 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 4310 0 0 {name=l421 lab=PB}
+C {lab_pin.sym} 3780 4340 0 0 {name=l422 lab=SB}
+C {lab_pin.sym} 3820 4370 0 0 {name=l423 lab=TB}
+C {lab_pin.sym} 3820 4340 0 0 {name=l424 lab=VSS}
+C {nfet.sym} 3800 4480 0 0 {name=N75 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 4450 0 0 {name=l425 lab=PB}
+C {lab_pin.sym} 3780 4480 0 0 {name=l426 lab=SB}
+C {lab_pin.sym} 3820 4510 0 0 {name=l427 lab=TB}
+C {lab_pin.sym} 3820 4480 0 0 {name=l428 lab=VSS}
+C {nfet.sym} 3800 4620 0 0 {name=N76 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 4590 0 0 {name=l429 lab=PB}
+C {lab_pin.sym} 3780 4620 0 0 {name=l430 lab=SB}
+C {lab_pin.sym} 3820 4650 0 0 {name=l431 lab=TB}
+C {lab_pin.sym} 3820 4620 0 0 {name=l432 lab=VSS}
+C {nfet.sym} 3800 4760 0 0 {name=N77 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 4730 0 0 {name=l433 lab=PB}
+C {lab_pin.sym} 3780 4760 0 0 {name=l434 lab=SB}
+C {lab_pin.sym} 3820 4790 0 0 {name=l435 lab=TB}
+C {lab_pin.sym} 3820 4760 0 0 {name=l436 lab=VSS}
+C {nfet.sym} 3800 4900 0 0 {name=N78 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 4870 0 0 {name=l437 lab=PB}
+C {lab_pin.sym} 3780 4900 0 0 {name=l438 lab=SB}
+C {lab_pin.sym} 3820 4930 0 0 {name=l439 lab=TB}
+C {lab_pin.sym} 3820 4900 0 0 {name=l440 lab=VSS}
+C {nfet.sym} 3800 5040 0 0 {name=N79 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 5010 0 0 {name=l441 lab=PB}
+C {lab_pin.sym} 3780 5040 0 0 {name=l442 lab=SB}
+C {lab_pin.sym} 3820 5070 0 0 {name=l443 lab=TB}
+C {lab_pin.sym} 3820 5040 0 0 {name=l444 lab=VSS}
+C {nfet.sym} 3800 5180 0 0 {name=N80 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3820 5150 0 0 {name=l445 lab=PB}
+C {lab_pin.sym} 3780 5180 0 0 {name=l446 lab=SB}
+C {lab_pin.sym} 3820 5210 0 0 {name=l447 lab=TB}
+C {lab_pin.sym} 3820 5180 0 0 {name=l448 lab=VSS}
+T {load degeneration, about 0.16 V at 2.4 uA (gm*R near 3): the loads' share falls to about 1.2 %} 4450 -25 0 0 0.15 0.15 {}
+C {res.sym} 4400 0 0 0 {name=R15 value=\{60k*rscale\}}
+C {lab_pin.sym} 4400 -30 0 0 {name=l449 lab=VDD}
+C {lab_pin.sym} 4400 30 0 0 {name=l450 lab=LA1}
+C {res.sym} 4400 140 0 0 {name=R16 value=\{60k*rscale\}}
+C {lab_pin.sym} 4400 110 0 0 {name=l451 lab=VDD}
+C {lab_pin.sym} 4400 170 0 0 {name=l452 lab=LA2}
+C {res.sym} 4400 280 0 0 {name=R17 value=\{60k*rscale\}}
+C {lab_pin.sym} 4400 250 0 0 {name=l453 lab=VDD}
+C {lab_pin.sym} 4400 310 0 0 {name=l454 lab=LB1}
+C {res.sym} 4400 420 0 0 {name=R18 value=\{60k*rscale\}}
+C {lab_pin.sym} 4400 390 0 0 {name=l455 lab=VDD}
+C {lab_pin.sym} 4400 450 0 0 {name=l456 lab=LB2}
+T {loads, two 4-fin slvt a side (slvt keeps AB above the tail node)} 4450 535 0 0 0.15 0.15 {}
+C {pfet.sym} 4400 560 0 0 {name=N81 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 4420 590 0 0 {name=l457 lab=AB}
+C {lab_pin.sym} 4380 560 0 0 {name=l458 lab=AB}
+C {lab_pin.sym} 4420 530 0 0 {name=l459 lab=LA1}
+C {lab_pin.sym} 4420 560 0 0 {name=l460 lab=VDD}
+C {pfet.sym} 4400 700 0 0 {name=N82 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 4420 730 0 0 {name=l461 lab=AB}
+C {lab_pin.sym} 4380 700 0 0 {name=l462 lab=AB}
+C {lab_pin.sym} 4420 670 0 0 {name=l463 lab=LA2}
+C {lab_pin.sym} 4420 700 0 0 {name=l464 lab=VDD}
+C {pfet.sym} 4400 840 0 0 {name=N83 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 4420 870 0 0 {name=l465 lab=PB}
+C {lab_pin.sym} 4380 840 0 0 {name=l466 lab=AB}
+C {lab_pin.sym} 4420 810 0 0 {name=l467 lab=LB1}
+C {lab_pin.sym} 4420 840 0 0 {name=l468 lab=VDD}
+C {pfet.sym} 4400 980 0 0 {name=N84 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 4420 1010 0 0 {name=l469 lab=PB}
+C {lab_pin.sym} 4380 980 0 0 {name=l470 lab=AB}
+C {lab_pin.sym} 4420 950 0 0 {name=l471 lab=LB2}
+C {lab_pin.sym} 4420 980 0 0 {name=l472 lab=VDD}
+C {capa.sym} 4800 0 0 0 {name=CW41 value=\{cwire\}}
+C {lab_pin.sym} 4800 -30 0 0 {name=l473 lab=SB}
+C {lab_pin.sym} 4800 30 0 0 {name=l474 lab=VSS}
+C {capa.sym} 4800 140 0 0 {name=CW42 value=\{cwire\}}
+C {lab_pin.sym} 4800 110 0 0 {name=l475 lab=PB}
+C {lab_pin.sym} 4800 170 0 0 {name=l476 lab=VSS}
+C {capa.sym} 4800 280 0 0 {name=CW43 value=\{cwire\}}
+C {lab_pin.sym} 4800 250 0 0 {name=l477 lab=TB}
+C {lab_pin.sym} 4800 310 0 0 {name=l478 lab=VSS}
+C {capa.sym} 4800 420 0 0 {name=CW44 value=\{cwire\}}
+C {lab_pin.sym} 4800 390 0 0 {name=l479 lab=TBM}
+C {lab_pin.sym} 4800 450 0 0 {name=l480 lab=VSS}
+C {capa.sym} 4800 560 0 0 {name=CW45 value=\{cwire\}}
+C {lab_pin.sym} 4800 530 0 0 {name=l481 lab=AB}
+C {lab_pin.sym} 4800 590 0 0 {name=l482 lab=VSS}
+C {capa.sym} 4800 700 0 0 {name=CW46 value=\{cwire\}}
+C {lab_pin.sym} 4800 670 0 0 {name=l483 lab=LA1}
+C {lab_pin.sym} 4800 730 0 0 {name=l484 lab=VSS}
+C {capa.sym} 4800 840 0 0 {name=CW47 value=\{cwire\}}
+C {lab_pin.sym} 4800 810 0 0 {name=l485 lab=LA2}
+C {lab_pin.sym} 4800 870 0 0 {name=l486 lab=VSS}
+C {capa.sym} 4800 980 0 0 {name=CW48 value=\{cwire\}}
+C {lab_pin.sym} 4800 950 0 0 {name=l487 lab=LB1}
+C {lab_pin.sym} 4800 1010 0 0 {name=l488 lab=VSS}
+C {capa.sym} 4800 1120 0 0 {name=CW49 value=\{cwire\}}
+C {lab_pin.sym} 4800 1090 0 0 {name=l489 lab=LB2}
+C {lab_pin.sym} 4800 1150 0 0 {name=l490 lab=VSS}
