@@ -74,29 +74,29 @@ C {lab_pin.sym} 780 280 0 0 {name=l48 lab=FAST}
 C {lab_pin.sym} 820 310 0 0 {name=l49 lab=VMF}
 C {lab_pin.sym} 820 280 0 0 {name=l50 lab=VSS}
 T {FAST bypass, slvt 8 fins: a few kohm against 320k, small enough that its release barely kicks VMF} 850 255 0 0 0.15 0.15 {}
-C {nfet.sym} 800 420 0 0 {name=N9 model=nmos_lvt nfin=4}
+C {nfet.sym} 800 420 0 0 {name=N9 model=nmos_lvt nfin=20}
 C {lab_pin.sym} 820 390 0 0 {name=l51 lab=TM}
 C {lab_pin.sym} 780 420 0 0 {name=l52 lab=NB}
 C {lab_pin.sym} 820 450 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 820 420 0 0 {name=l54 lab=VSS}
-T {VMID follower's tail, about 10 uA} 850 395 0 0 0.15 0.15 {}
-C {nfet.sym} 800 560 0 0 {name=N10 model=nmos_slvt nfin=4}
+T {VMID follower's tail, 58-117 uA over the corners: a packet of the converter moves VMID by its charge over 2p, not by a slewing tail} 850 395 0 0 0.15 0.15 {}
+C {nfet.sym} 800 560 0 0 {name=N10 model=nmos_slvt nfin=16}
 C {lab_pin.sym} 820 530 0 0 {name=l55 lab=AM}
 C {lab_pin.sym} 780 560 0 0 {name=l56 lab=VMF}
 C {lab_pin.sym} 820 590 0 0 {name=l57 lab=TM}
 C {lab_pin.sym} 820 560 0 0 {name=l58 lab=VSS}
 T {slvt pair: works at a 0.33 V common mode} 850 535 0 0 0.15 0.15 {}
-C {nfet.sym} 800 700 0 0 {name=N11 model=nmos_slvt nfin=4}
+C {nfet.sym} 800 700 0 0 {name=N11 model=nmos_slvt nfin=16}
 C {lab_pin.sym} 820 670 0 0 {name=l59 lab=VMID}
 C {lab_pin.sym} 780 700 0 0 {name=l60 lab=VMID}
 C {lab_pin.sym} 820 730 0 0 {name=l61 lab=TM}
 C {lab_pin.sym} 820 700 0 0 {name=l62 lab=VSS}
-C {pfet.sym} 800 840 0 0 {name=N12 model=pmos_lvt nfin=4}
+C {pfet.sym} 800 840 0 0 {name=N12 model=pmos_lvt nfin=12}
 C {lab_pin.sym} 820 870 0 0 {name=l63 lab=AMA}
 C {lab_pin.sym} 780 840 0 0 {name=l64 lab=AM}
 C {lab_pin.sym} 820 810 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 820 840 0 0 {name=l66 lab=VDD}
-C {pfet.sym} 800 980 0 0 {name=N13 model=pmos_lvt nfin=4}
+C {pfet.sym} 800 980 0 0 {name=N13 model=pmos_lvt nfin=12}
 C {lab_pin.sym} 820 1010 0 0 {name=l67 lab=VMA}
 C {lab_pin.sym} 780 980 0 0 {name=l68 lab=AM}
 C {lab_pin.sym} 820 950 0 0 {name=l69 lab=VDD}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 820 980 0 0 {name=l70 lab=VDD}
 C {capa.sym} 800 1120 0 0 {name=C2 value=\{2p*cscale\}}
 C {lab_pin.sym} 800 1090 0 0 {name=l71 lab=VMID}
 C {lab_pin.sym} 800 1150 0 0 {name=l72 lab=VSS}
-T {VMID decoupling, 2p: the follower's dominant pole, about 20 ns with the OTA's 0.1 mS} 850 1095 0 0 0.15 0.15 {}
+T {VMID decoupling, 2p: the follower's dominant pole} 850 1095 0 0 0.15 0.15 {}
 C {nfet.sym} 800 1260 0 0 {name=N14 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 820 1230 0 0 {name=l73 lab=TR}
 C {lab_pin.sym} 780 1260 0 0 {name=l74 lab=NB}
@@ -342,14 +342,14 @@ C {lab_pin.sym} 2600 1570 0 0 {name=l244 lab=VSS}
 C {capa.sym} 2600 1680 0 0 {name=CW27 value=\{cwire\}}
 C {lab_pin.sym} 2600 1650 0 0 {name=l245 lab=IBGM}
 C {lab_pin.sym} 2600 1710 0 0 {name=l246 lab=VSS}
-T {upper halves of the OTA loads: each load is two stacked 4-fin lvt (a long device) for about twice the gain, so the
+T {upper halves of the OTA loads: each load is two stacked lvt (a long device) for about twice the gain, so the
 systematic offsets (output level against the diode level over the gain) fall to about 1 mV} 2900 -100 0 0 0.15 0.15 {}
-C {pfet.sym} 2900 0 0 0 {name=N41 model=pmos_lvt nfin=4}
+C {pfet.sym} 2900 0 0 0 {name=N41 model=pmos_lvt nfin=12}
 C {lab_pin.sym} 2920 -30 0 0 {name=l247 lab=AMA}
 C {lab_pin.sym} 2880 0 0 0 {name=l248 lab=AM}
 C {lab_pin.sym} 2920 30 0 0 {name=l249 lab=AM}
 C {lab_pin.sym} 2920 0 0 0 {name=l250 lab=VDD}
-C {pfet.sym} 2900 140 0 0 {name=N42 model=pmos_lvt nfin=4}
+C {pfet.sym} 2900 140 0 0 {name=N42 model=pmos_lvt nfin=12}
 C {lab_pin.sym} 2920 110 0 0 {name=l251 lab=VMA}
 C {lab_pin.sym} 2880 140 0 0 {name=l252 lab=AM}
 C {lab_pin.sym} 2920 170 0 0 {name=l253 lab=VMID}
