@@ -1,35 +1,20 @@
 bias bench: levels, reference currents, VREF under a load step and under packets, start-up, power
-* The leaf bias (architecture, Blocks and ports: bias; design review L2).
-* One copy, X1: EN ramps from 10 to 60 ns (from the operating point with EN low, every current off; a 1 ns edge stops
-*     the run with "timestep too small" at node ENB, cause not found), FAST high until 400 ns;
-*     IBIAS and IBGM into sources at their receivers' levels (0.37 and 0.47 V, scaled with VDD) until 1.6 us, then both
-*     at 0.2 V (1.62..1.70 us) and at 0.45 V (1.72..1.80 us) for the compliance. VREF: no load until 1.0 us, then a
-*     0 -> 1 mA step (50 ps edge); from 1.5 us the 1 mA DC is replaced by packets of the same mean at 3 GHz
-*     (trapezoids 20/80/20 ps, 333 fC each) until 1.6 us, then 1 mA DC again.
-* (A second copy held on from the start, for the compliance by .dc, made the operating point fail at ss_cold:
-*  each copy alone converges, the two together did not; the compliance is taken in the transient instead.)
-* Figures (targets scale with the corner): IBIAS against 10.31 uA*(VDD/0.7)/rscale, IBGM against 22.5 uA*(VDD/0.7)/rscale,
-* levels against their ratio of VDD, printed in mV and as the same level at 0.70 V (x 0.7/VDD).
-*   bias_vref_step_err5_pct   (VREF(t_step + 5 ns) - final)/final, final = mean over 1.40..1.50 us: budget |.| <= 0.5 %
-*   bias_vref_step_min_pct    deepest droop after the step, against the final value
-*   bias_vref_load_mv         final value at 1 mA less the value at no load (load regulation)
-*   bias_vref_pkt_ripple_mv   peak to peak under the packets, 1.57..1.60 us; bias_vref_pkt_shift_mv their mean less the 1 mA DC value
-*   bias_startup_vref_ns      from EN (10 ns) to VREF's last exit, before 395 ns, from 0.5 % of its no-load value
-*                             (FAST is high until 400 ns; its release kicks IBGM by 0.9 % for about 13 ps at tt, which a
-*                             search to 0.99 us would report); bias_vref_err_at_395ns_pct shows that it is inside then
-*   bias_startup_ibgm_ns      the same for IBGM (0.5 %), with bias_ibgm_err_at_395ns_pct
-*   bias_power_uw             the supply at no load (0.90..0.99 us), IBIAS and IBGM included (delivered into
-*                             sources held by the bench); bias_off_nw with EN low
-*   bias_ibias_compl_pct, bias_ibgm_compl_pct  change of the current from a 0.2 V to a 0.45 V pin, in % of its value
+.param rsc = {rscale}
+.param csc = {cscale}
+.param cw = {cwire}
+* one copy: EN ramps over 50 ns, FAST held to 400 ns
 Vdd1 vdd1 0 {vdd}
 Ven en 0 pwl(0 0 10n 0 60n {vdd})
 Vfast fast 0 pwl(0 {vdd} 400n {vdd} 400.05n 0)
-Vprs prs 0 {rscale}
+* corner inputs, read back below
+Vprs prs 0 {rsc}
+Vpcs pcs 0 {csc}
+Vpcw pcw 0 {cw}
 X1 en fast ib1 ig1 vref1 vmid1 vh1 vl1 vhh1 vll1 vdd1 0 bias
-* receivers: sources at the receivers' levels, then the compliance ends
+* receivers' levels to 1.6 us, then both pins at 0.2 V and at 0.45 V
 Vmb1 ib1 0 pwl(0 {0.37/0.7*vdd} 1.6u {0.37/0.7*vdd} 1.62u 0.2 1.7u 0.2 1.72u 0.45)
 Vmg1 ig1 0 pwl(0 {0.47/0.7*vdd} 1.6u {0.47/0.7*vdd} 1.62u 0.2 1.7u 0.2 1.72u 0.45)
-* VREF loads: the step (until 1.5 us), the packets (1.5..1.6 us), then 1 mA DC
+* VREF: 0 -> 1 mA step at 1.0 us, packets of the same mean at 3 GHz from 1.5 us, 1 mA DC from 1.6 us
 Il1 vref1 0 pwl(0 0 1u 0 1.00005u 1m 1.5u 1m 1.50005u 0 1.6u 0 1.60005u 1m)
 Ipk vref1 0 pulse(0 3.333m 1.5u 20p 20p 80p 333.333p 300)
 .option method=trap
@@ -37,8 +22,12 @@ Ipk vref1 0 pulse(0 3.333m 1.5u 20p 20p 80p 333.333p 300)
 .control
 set num_threads=1
 tran 0.1n 1.8u 0 0.1n
+let npts = length(time)
+echo "bias_tran_points = $&npts"
 let vdd = mean(v(vdd1))
-let rsc = mean(v(prs))
+let rs = mean(v(prs))
+let cs = mean(v(pcs))
+let cwf = mean(v(pcw))*1e15
 * operating levels at no load, 0.90..0.99 us
 meas tran m_vref avg v(vref1) from=0.9u to=0.99u
 meas tran m_vmid avg v(vmid1) from=0.9u to=0.99u
@@ -66,10 +55,13 @@ let e_vref = abs(v(vref1) - m_vref)/m_vref
 let e_ig = abs(i(vmg1) - m_ig)/m_ig
 meas tran m_tsr when e_vref=0.005 to=0.395u cross=last
 meas tran m_tsg when e_ig=0.005 to=0.395u cross=last
+let e_ib = abs(i(vmb1) - m_ib)/m_ib
+meas tran m_tsb when e_ib=0.005 to=0.395u cross=last
+meas tran m_eb395 find e_ib at=0.395u
 meas tran m_er395 find e_vref at=0.395u
 meas tran m_eg395 find e_ig at=0.395u
-let ibnom = 10.3125e-6*vdd/0.7/rsc
-let ignom = 22.5e-6*vdd/0.7/rsc
+let ibnom = 10.3125e-6*vdd/0.7/rs
+let ignom = 22.5e-6*vdd/0.7/rs
 let ibias_ua = m_ib*1e6
 let ibias_err = 100*(m_ib/ibnom - 1)
 let ibgm_ua = m_ig*1e6
@@ -93,6 +85,8 @@ let rpp = m_rpp*1000
 let rshift = (m_rav2 - m_vf)*1000
 let ts_vref = (m_tsr - 10e-9)*1e9
 let ts_ig = (m_tsg - 10e-9)*1e9
+let ts_ib = (m_tsb - 10e-9)*1e9
+let eb395 = 100*m_eb395
 let er395 = 100*m_er395
 let eg395 = 100*m_eg395
 let pw = -m_idd*vdd*1e6
@@ -120,11 +114,13 @@ echo "bias_vref_pkt_ripple_mv = $&rpp"
 echo "bias_vref_pkt_shift_mv = $&rshift"
 echo "bias_startup_vref_ns = $&ts_vref"
 echo "bias_startup_ibgm_ns = $&ts_ig"
+echo "bias_startup_ibias_ns = $&ts_ib"
+echo "bias_ibias_err_at_395ns_pct = $&eb395"
 echo "bias_vref_err_at_395ns_pct = $&er395"
 echo "bias_ibgm_err_at_395ns_pct = $&eg395"
 echo "bias_power_uw = $&pw"
 echo "bias_off_nw = $&poff"
-* compliance of the reference currents: pins at 0.2 V and at 0.45 V, against the value at the receiver's level
+* compliance: pins at 0.2 V and at 0.45 V against the receiver's level
 meas tran m_ib20 avg i(vmb1) from=1.68u to=1.7u
 meas tran m_ib45 avg i(vmb1) from=1.78u to=1.8u
 meas tran m_ig20 avg i(vmg1) from=1.68u to=1.7u
@@ -133,6 +129,13 @@ let ib_compl = 100*(m_ib45 - m_ib20)/m_ib
 let ig_compl = 100*(m_ig45 - m_ig20)/m_ig
 echo "bias_ibias_compl_pct = $&ib_compl"
 echo "bias_ibgm_compl_pct = $&ig_compl"
+let ib20 = 100*(m_ib20/m_ib - 1)
+let ib45 = 100*(m_ib45/m_ib - 1)
+echo "bias_ibias_at_0v20_pct = $&ib20"
+echo "bias_ibias_at_0v45_pct = $&ib45"
+echo "bias_rscale_input = $&rs"
+echo "bias_cscale_input = $&cs"
+echo "bias_cwire_input_ff = $&cwf"
 rusage time
 .endc
 .end

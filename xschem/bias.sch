@@ -440,6 +440,12 @@ C {lab_pin.sym} 3780 420 0 0 {name=l310 lab=EN}
 C {lab_pin.sym} 3820 390 0 0 {name=l311 lab=VDD}
 C {lab_pin.sym} 3820 420 0 0 {name=l312 lab=VDD}
 T {EN low: pass device off} 3850 395 0 0 0.15 0.15 {}
+C {pfet.sym} 4400 1120 0 0 {name=N87 model=pmos_rvt nfin=1}
+C {lab_pin.sym} 4420 1150 0 0 {name=l491 lab=TB}
+C {lab_pin.sym} 4380 1120 0 0 {name=l492 lab=EN}
+C {lab_pin.sym} 4420 1090 0 0 {name=l493 lab=VDD}
+C {lab_pin.sym} 4420 1120 0 0 {name=l494 lab=VDD}
+T {EN low: the tail node to VDD; with the rvt pair off it floats, and the operating point at ss, -40 C fails} 4450 1095 0 0 0.15 0.15 {}
 C {nfet.sym} 3800 560 0 0 {name=N47 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 3820 530 0 0 {name=l313 lab=TB}
 C {lab_pin.sym} 3780 560 0 0 {name=l314 lab=NB}
