@@ -12,6 +12,7 @@ Vpcs pcs 0 {csc}
 Vpcw pcw 0 {cw}
 X1 en fast ib1 ig1 vref1 vmid1 vh1 vl1 vhh1 vll1 vdd1 0 bias
 * receivers' levels to 1.6 us, then both pins at 0.2 V and at 0.45 V
+* compliance taken here in the transient: a second copy held on for a .dc failed the operating point at ss_cold
 Vmb1 ib1 0 pwl(0 {0.37/0.7*vdd} 1.6u {0.37/0.7*vdd} 1.62u 0.2 1.7u 0.2 1.72u 0.45)
 Vmg1 ig1 0 pwl(0 {0.47/0.7*vdd} 1.6u {0.47/0.7*vdd} 1.62u 0.2 1.7u 0.2 1.72u 0.45)
 * VREF: 0 -> 1 mA step at 1.0 us, packets of the same mean at 3 GHz from 1.5 us, 1 mA DC from 1.6 us
@@ -53,6 +54,7 @@ meas tran m_rav2 avg v(vref1) from=1.57u to=1.6u
 * start-up from EN (10 ns)
 let e_vref = abs(v(vref1) - m_vref)/m_vref
 let e_ig = abs(i(vmg1) - m_ig)/m_ig
+* searched to 395 ns, ahead of FAST's release (it kicks IBGM by about 1 % for a few ps)
 meas tran m_tsr when e_vref=0.005 to=0.395u cross=last
 meas tran m_tsg when e_ig=0.005 to=0.395u cross=last
 let e_ib = abs(i(vmb1) - m_ib)/m_ib
