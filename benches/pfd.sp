@@ -1,22 +1,17 @@
-pfd: reset pulse, dead zone through the pump's charge, complements' skew, edges and cost
-* REF at 250 MHz rises at 2 ns + k.4 ns; FB's k-th rising edge comes d(k) later (positive d: FB lags,
-* so UP is the wider and the charge goes into VCTRL). Cycles 0 and 1 carry d = 0, then cycles 2..14
-* carry d = -50, -20, -10, -6, -3, -1, 0, +1, +3, +6, +10, +20, +50 ps. Input edges 15 ps.
-* The detector drives the cp leaf at M = 12 (its IBIAS an ideal current as the bias makes it) with VCTRL
-* held at 0.35 V (scaled with the supply) through Vq; each cycle's net charge is i(Vq) over that cycle,
-* in ps of the pump current.
-* The run starts from the operating point with REF and FB high, where the detector's symmetric solution
-* is the idle state (UP and DN low); no node is seeded or shunted. With both inputs low the operating
-* point lands on a metastable point of the reset loop (UP and DN near 0.6 V, M half way): never start
-* there.
-* Step: trap, at most tmax = 5 ps. Half-step check, 2.5 ps against 5 ps, every corner: reset pulse
-* within 0.02 ps, skews and REF to UP within 0.02 ps, each charge within 0.54 ps (ff_cold; 0.26 ps
-* elsewhere), each width difference within 0.04 ps, slopes within 0.01 (tt: reset 29.86 ps both,
-* slopes 1.152/1.066 against 1.147/1.062, charge at zero offset -3.85 against -3.84 ps; 13987 against
-* 26000 points, CPU 14.4 against 22.8 s).
-* Cost: 40 transistors (18 a side, 4 in the reset); about 15 s of CPU a corner.
+pfd: reset pulse, dead zone through the pump's charge, large leads, a missing edge, cost
+* cycles of REF (2 ns + k.4 ns) and FB's lag d behind it (negative: FB leads)
+*   0, 1: d = 0
+*   2..14: d = -50, -20, -10, -6, -3, -1, 0, +1, +3, +6, +10, +20, +50 ps
+*   15..23: d = 0, +0.6, +1.5, +3, 0, -0.6, -1.5, -3, 0 ns (FB 0.5 ns wide from here)
+*   24: no FB edge, so UP stays high through REF's next edge; 25, 26: d = 0
+* pump at M = 12, VCTRL held at 0.35 V (scaled with the supply), net charge from i(Vq)
+* Start from the operating point with REF and FB high, the detector's idle state. With both inputs
+* low the operating point lands on a metastable point of the reset loop: never start there.
+* Half-step check, 2.5 against 5 ps, in the notes of each change.
+* 40 transistors (18 a side, 4 in the reset)
 .param tr=15p
-.param ib={10.25u*(vdd/0.7)/rscale}
+.param rsc={rscale}
+.param ib={10.25u*(vdd/0.7)/rsc}
 Vdd vdd 0 {vdd}
 Vref ref 0 pulse({vdd} 0 0 {tr} {tr} {2n-tr} 4n)
 Vfb fb 0 pwl(0 {vdd} {tr} 0
@@ -34,7 +29,18 @@ Vfb fb 0 pwl(0 {vdd} {tr} 0
 + 46.006n 0 {46.006n+tr} {vdd} 48.006n {vdd} {48.006n+tr} 0
 + 50.01n 0 {50.01n+tr} {vdd} 52.01n {vdd} {52.01n+tr} 0
 + 54.02n 0 {54.02n+tr} {vdd} 56.02n {vdd} {56.02n+tr} 0
-+ 58.05n 0 {58.05n+tr} {vdd} 60.05n {vdd} {60.05n+tr} 0)
++ 58.05n 0 {58.05n+tr} {vdd} 60.05n {vdd} {60.05n+tr} 0
++ 62n 0 {62n+tr} {vdd} 62.5n {vdd} {62.5n+tr} 0
++ 66.6n 0 {66.6n+tr} {vdd} 67.1n {vdd} {67.1n+tr} 0
++ 71.5n 0 {71.5n+tr} {vdd} 72n {vdd} {72n+tr} 0
++ 77n 0 {77n+tr} {vdd} 77.5n {vdd} {77.5n+tr} 0
++ 78n 0 {78n+tr} {vdd} 78.5n {vdd} {78.5n+tr} 0
++ 81.4n 0 {81.4n+tr} {vdd} 81.9n {vdd} {81.9n+tr} 0
++ 84.5n 0 {84.5n+tr} {vdd} 85n {vdd} {85n+tr} 0
++ 87n 0 {87n+tr} {vdd} 87.5n {vdd} {87.5n+tr} 0
++ 94n 0 {94n+tr} {vdd} 94.5n {vdd} {94.5n+tr} 0
++ 102n 0 {102n+tr} {vdd} 102.5n {vdd} {102.5n+tr} 0
++ 106n 0 {106n+tr} {vdd} 106.5n {vdd} {106.5n+tr} 0)
 X1 ref fb up upb dn dnb vdd 0 pfd
 
 * pump at M = 12
@@ -53,7 +59,7 @@ Xcp up upb dn dnb m3 m2 m1 m0 ibias vctrl vdd 0 cp
 .control
 set tmax = 5p
 op
-tran 1p 62n 0 $tmax
+tran 1p 108n 0 $tmax
 meas tran vddv find v(vdd) at=1n
 let h = vddv/2
 let lo = 0.1*vddv
@@ -168,6 +174,71 @@ echo "pfd_slope_small = $&slope_small"
 echo "pfd_slope_large = $&slope_large"
 echo "pfd_charge_zero_ps = $&zero_ps"
 echo "pfd_sign_changes = $&nsign"
+
+* large leads and the missing edge: the width difference less the lead, each output's pulses in
+* the case's window, and the higher output at the window's end
+let nt = length(time)
+let tpt = time[1,nt-1]
+let upx = v(up) gt h
+let dnx = v(dn) gt h
+let upe = (upx[1,nt-1] - upx[0,nt-2]) gt 0.5
+let dne = (dnx[1,nt-1] - dnx[0,nt-2]) gt 0.5
+let cs = vector(7)
+let cs[0] = 65.7e-9
+let cs[1] = 69.7e-9
+let cs[2] = 73.7e-9
+let cs[3] = 81.1e-9
+let cs[4] = 84.2e-9
+let cs[5] = 86.7e-9
+let cs[6] = 97.7e-9
+let ce = vector(7)
+let ce[0] = 67.1e-9
+let ce[1] = 72.0e-9
+let ce[2] = 77.5e-9
+let ce[3] = 82.5e-9
+let ce[4] = 86.5e-9
+let ce[5] = 90.5e-9
+let ce[6] = 102.5e-9
+let cd = vector(7)
+let cd[0] = 600
+let cd[1] = 1500
+let cd[2] = 3000
+let cd[3] = -600
+let cd[4] = -1500
+let cd[5] = -3000
+let cd[6] = 4000
+foreach k 0 1 2 3 4 5 6
+  let t0 = cs[$k]
+  let t1 = ce[$k]
+  let dd = cd[$k]
+  let ddi = abs(dd)
+  set cname = "lag$&ddi"
+  if dd < 0
+    set cname = "lead$&ddi"
+  end
+  if $k = 6
+    set cname = "missing_fb"
+  end
+  meas tran wu trig v(up) val=$&h td=$&t0 rise=1 targ v(up) val=$&h td=$&t0 fall=1
+  meas tran wd trig v(dn) val=$&h td=$&t0 rise=1 targ v(dn) val=$&h td=$&t0 fall=1
+  meas tran ue find v(up) at=$&t1
+  meas tran de find v(dn) at=$&t1
+  let werr = (wu - wd)*s - dd
+  let win = (tpt gt t0)*(tpt lt t1)
+  let nu = mean(upe*win)*length(win)
+  let nd = mean(dne*win)*length(win)
+  let hi_mv = 1e3*(ue + de + abs(ue - de))/2
+  echo "pfd_lead_err_ps_$cname = $&werr"
+  echo "pfd_up_pulses_$cname = $&nu"
+  echo "pfd_dn_pulses_$cname = $&nd"
+  echo "pfd_end_high_mv_$cname = $&hi_mv"
+  unlet wu wd ue de
+end
+let span = (tpt gt 61.5e-9)
+let nu = mean(upe*span)*length(span)
+let nd = mean(dne*span)*length(span)
+echo "pfd_up_pulses_62_108ns = $&nu"
+echo "pfd_dn_pulses_62_108ns = $&nd"
 
 * cost
 let np = length(time)
