@@ -1,18 +1,9 @@
 integ bench: the OTA-C integrator at trim code 8, SUM loaded by the delivering slice's Cf
-* Loads (architecture, The oscillator block): on SUM the converter's delivering slice, Cf(8) = 0.92 pF x cscale
-* (through its 150 ohm switch pair, about 140 ps: here an ideal capacitor, the harder case for the loop); on VTUNE
-* 20 fF (the ring's and the window comparator's inputs). Cint(8) = 0.736 pF x cscale (inside the leaf).
-* X1, operating point and AC: 1 Mohm from VTUNE to SUM closes the loop at DC (with Cint its pole is 0.2 MHz; 100 Mohm
-*   let the input's gate leakage set VTUNE up to 0.6 V at the cold corners);
-*   a current into SUM gives the closed loop H = VTUNE/I; against the ideal H0 = -1/(j w Cint + G) the loop
-*   gain is T = H/(H0 - H) (beta included, SUM loaded by Cf): its crossover is beta*GBW, and its phase margin;
-*   G = 1/1 Mohm + 8/10 Mohm (the leaf's bleeds across the eight switched-on increments).
-* X2, transient: charge steps into SUM in 20 ps: a small one at 1 ns (5 % of Cf*Vpk, about 9 fC: the order of the
-*   packets at lock) and a whole packet Cf*Vpk (184 fC, acquisition) at 3 ns; VTUNE's error 333 ps later (the
-*   packet period at 6 GHz) in % of its step.
-* X3: FRST high: VTUNE's reset level and SUM's distance from VMID.
-* Power: the OTA's supply current at the operating point (X1, its own supply), times VDD.
-.param cf8 = {0.9p/sqrt(2)*pow(2, 8/15)*cscale}
+* Cf(8) on SUM as an ideal capacitor (its 150 ohm switch pair left out, the harder case for the
+* loop), 20 fF on VTUNE (the ring's and the window comparator's inputs)
+.param rsc = {rscale}
+.param csc = {cscale}
+.param cf8 = {0.9p/sqrt(2)*pow(2, 8/15)*csc}
 .param ci8 = {0.8*cf8}
 .param qpk = {cf8*0.2/0.7*vdd}
 Vdd1 vdd1 0 {vdd}
@@ -22,17 +13,26 @@ Vone one 0 {vdd}
 * Cint(8) in pF as a level, to be read in the control section
 Vci ci 0 {ci8*1e12}
 * the DC conductance across Cint in uS: 1 Mohm plus the leaf's eight 10 Mohm bleeds across the switched-on increments
-Vgf gf 0 {1 + 8/(10*rscale)}
+Vgf gf 0 {1 + 8/(10*rsc)}
+
+* X1, operating point and loop gain: 1 Mohm from VTUNE to SUM closes the loop at DC (100 Mohm let
+* the input's gate leakage set VTUNE up to 0.6 V at the cold corners); T = H/(H0 - H) against the
+* ideal H0 = -1/(j w Cint + G)
 X1 sum1 vt1 0 0 0 0 0 0 0 0 one one one one one one one one vmid vdd1 0 integ
 R1 vt1 sum1 1meg
 Cs1 sum1 0 {cf8}
 Cl1 vt1 0 20f
 Ii1 0 sum1 dc 0 ac 1
+
+* X2, charge steps into SUM in 20 ps: 5 % of Cf*Vpk at 1 ns, a whole packet at 3 ns; VTUNE's
+* error 333 ps later (the packet period at 6 GHz)
 X2 sum2 vt2 0 0 0 0 0 0 0 0 one one one one one one one one vmid vdd 0 integ
 R2 vt2 sum2 1meg
 Cs2 sum2 0 {cf8}
 Cl2 vt2 0 20f
 Ii2 0 sum2 pwl(0 0 1n 0 1.001n {0.05*qpk/20p} 1.02n {0.05*qpk/20p} 1.021n 0 3n 0 3.001n {qpk/20p} 3.02n {qpk/20p} 3.021n 0)
+
+* X3, FRST high
 X3 sum3 vt3 one 0 0 0 0 0 0 0 one one one one one one one one vmid vdd 0 integ
 Cs3 sum3 0 {cf8}
 Cl3 vt3 0 20f

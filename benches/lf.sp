@@ -1,7 +1,9 @@
 lf: loop filter impedance at VCTRL and preset of VCTRL to VMID
-* AC: 1 A into VCTRL, the switch open (PRESET low); |Z| and the zero.
-* Transient: PRESET high at 10 ns, from 0 V on all capacitors, VMID ideal at vdd/2;
-* settling time: VCTRL within 1 % of VMID for good, from PRESET's edge.
+* AC with 1 A into VCTRL and PRESET low; preset from 0 V on every capacitor, PRESET high at 10 ns
+.param rsc = {rscale}
+.param csc = {cscale}
+* the zero that R and C1 at this spread should give
+.csparam fz_rc = {1/(6.283185307*6k*rsc*103p*csc)}
 Vdd vdd 0 {vdd}
 Emid vmid 0 vdd 0 0.5
 Vpre pre 0 dc 0 pulse(0 {vdd} 10n 10p 10p 1 2)
@@ -18,7 +20,11 @@ meas ac fz find frequency when zph=-46.198 cross=1
 meas ac z_1m find zmag at=1e6
 meas ac z_100k find zmag at=1e5
 let fzk = fz/1e3
+let fzrc = 1e-3*fz_rc
+let fzerr = 100*(fzk/fzrc - 1)
 echo "lf_fz_khz = $&fzk"
+echo "lf_fz_rc_input_khz = $&fzrc"
+echo "lf_fz_err_pct = $&fzerr"
 echo "lf_z100k_ohm = $&z_100k"
 tran 1n 5u uic
 let err = abs(v(vctrl) - v(vmid))/v(vmid)
