@@ -1,32 +1,19 @@
-div2 bench: the chain D2 -> D4 -> D8 loaded as in the oscillator block: delays, edge rates and power at 7.5 GHz, the highest toggle frequency, a slow start
-* Devices: three div2 (18 transistors each) on their own supplies Vd2, Vd4, Vd8. Input: an ideal pulse
-* of 15 ps edges through an inverter of 4 fins (a ring stage's drive) onto D2's CK. Loads as in the
-* oscillator block (architecture, The oscillator block): D2's Q (Q2) drives D4's CK and the counter's
-* clock (18 fins of gate, modelled as an inverter of 9 + 9 fins); Q2B is unloaded; D4's Q (CK4) drives
-* D8's CK and 40 fins of converter switch gate, D4's QB (CK4B) 40 fins; D8's Q and QB (CK8, CK8B) 40
-* fins each (each 40-fin load an inverter of 20 + 20 fins, whose output carries a wire).
-* Start: every run starts from its operating point with RST high (the clock low: every Q low, every
-* QB high) and RST falls at 10..25 ps, ahead of the first rising clock edge. Before the runs, one
-* operating point with the clock held high and RST high. No node shunt.
-* Figures: div2_d2_tck_ps, div2_d4_tck_ps, div2_d8_tck_ps: each stage's input rising to its Q rising
-* (VDD/2); div2_d8_skew_ps: CK8B falling less CK8 rising; div2_ck8_tr_ps, _tf_ps, div2_ck8b_tr_ps, _tf_ps:
-* 20-80 % rise and fall of CK8 and CK8B (40 fins each); div2_p_d2_uw, _d4_uw, _d8_uw: each stage's
-* supply power at 7.5 GHz in, over 16 input periods; div2_fmax_ghz: the highest input of the list at
-* which D2, D4 and D8 all divide right (the list goes up from 10 GHz and stops at the first failure);
-* div2_slow_ok: 1 if the chain divides right with 1 GHz in (D8's clock at 0.25 GHz, the ring's slow
-* start), else 0.
-* Steps: trap, at most 1 ps and at most 1/50 of the input period. Half-step check at tt (the whole deck by
-* hand on signoff's tt deck at 0.5 ps and 1/100): delays 13.646/19.399/20.087 against 13.659/19.428/
-* 20.094 ps, CK8 edges within 0.05 ps, power within 0.1 %, fmax 30 and slow start passing in both, in
-* 115458 against 60370 points and 104 against 52 s of CPU.
-.param fghz=7.5 tr=15p td=50p ckhi=0
+div2 bench: the chain D2 -> D4 -> D8 loaded as in the oscillator block: delays, edge rates and power at 7.5 GHz, the highest toggle frequency, a slow start, reset
+* three div2 on their own supplies, D2 clocked through a 4-fin inverter (a ring stage's drive)
+* loads: Q2 the counter's clock (18 fins), CK4, CK4B, CK8, CK8B 40 fins of switch gate each
+* every run starts from its operating point with RST high and the clock low, RST falling at 10..25 ps
+* the reset run holds RST high with the clock running, as the ring runs through FRST
+* trap, at most 1 ps and 1/50 of the input period. Half-step check at tt (0.5 ps and 1/100): delays
+* 13.646/19.399/20.087 against 13.659/19.428/20.094 ps, CK8 edges within 0.05 ps, power within
+* 0.1 %, fmax and slow start alike, 115458 against 60370 points, 104 against 52 s of CPU
+.param fghz=7.5 tr=15p td=50p ckhi=0 rsthold=0
 .param fin={fghz*1e9}
 Vdd vdd 0 {vdd}
 Vd2 vd2 0 {vdd}
 Vd4 vd4 0 {vdd}
 Vd8 vd8 0 {vdd}
 Vin cki 0 PULSE({vdd*(1-ckhi)} {vdd*ckhi} {td-tr/2} {tr} {tr} {0.5/fin-tr} {1/fin})
-Vrst rst 0 PWL(0 {vdd} 10p {vdd} 25p 0)
+Vrst rst 0 PWL(0 {vdd} 10p {vdd} 25p {vdd*rsthold})
 Ninp ck cki vdd vdd pmos_lvt nfin=4
 Ninn ck cki 0 0 nmos_lvt nfin=4
 Cck ck 0 {cwire}
@@ -214,5 +201,26 @@ if ts8 > 0
 end
 echo "div2_slow_ok = $&okslow"
 echo "div2_slow_points = $&nslow"
+* reset held with 7.5 GHz in: D2's D must stay high and Q2 low; the lowest D and highest Q2 after
+* the first input period
+alterparam fghz = 7.5
+alterparam rsthold = 1
+reset
+let tp = 1/7.5e9
+let tstop = 50e-12 + 8*tp
+tran 1e-12 $&tstop 0 1e-12
+let nrst = length(time)
+let t0 = 50e-12 + tp
+let dmin = -1
+let qrmax = -1
+meas tran dmin min v(xd2.d) from=$&t0 to=$&tstop
+meas tran qrmax max v(q2) from=$&t0 to=$&tstop
+if dmin < 0
+  echo "div2: the reset run's measures failed"
+  quit 1
+end
+echo "div2_rst_d_min_v = $&dmin"
+echo "div2_rst_q2_max_v = $&qrmax"
+echo "div2_rst_points = $&nrst"
 rusage
 .endc

@@ -4,26 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {div2: true single-phase clock (TSPC) divide-by-2, used three times in the oscillator block:
-D2 on the ring's OSC, D4 on D2's Q (its Q, QB are CK4, CK4B), D8 on D4's Q (CK8, CK8B).
-How it works: a positive-edge TSPC flip-flop (three stages of three devices) whose output D is fed
-back to its own input, so D toggles on every rising edge of CK. Stage 1 (N1-N3) follows NOT D while
-CK is low; stage 2 (N4-N6) is precharged high while CK is low and evaluates NOT X when CK rises;
-stage 3 (N7-N9) drives D = NOT Y while CK is high and holds it while CK is low. Q = NOT D (N10, N11)
-and QB = NOT Q (N12, N13), so QB lags Q by one inverter.
-Polarity (architecture, Polarity): the rising CK edge is the active edge; Q rises one flip-flop plus one
-inverter after a rising CK edge, every second edge.
-Reset: RST high (FRST) sets D high (Q low, QB high) with CK held at either level or running, and drives
-every dynamic and stack node (N14-N18), so the operating point needs no node shunt. The first rising
-CK edge after RST falls makes Q rise.
-Budget (architecture, Blocks and ports; design review P2): toggles at 1.2 x the ring's highest
-frequency at every corner (the ring reaches about 14.2 GHz at ff_cold: 17 GHz); keeps toggling at the
-ring's slow start (D8 sees about 0.25 GHz) at ff_hot. Load assumed at each of Q and QB: 40 fins of
-converter switch gate plus the next div2's clock (four clocked gates, 8 fins) and a wire.
-18 transistors. All devices lvt: the speed path is stage 2 and stage 3 at 17 GHz.
-Dynamic nodes: Y while CK is high and X = 0, D while CK is low; they hold for half a CK period only.
-Every logic net (X, Y, D, Q, QB) carries the wire load cwire; the stack nodes A1, B2, B3 are shared
-diffusion inside a stage.} -300 -420 0 0 0.25 0.25 {}
+T {div2: TSPC divide-by-2 with D fed back to its own input, so D toggles on every rising CK edge
+Q = NOT D and QB = NOT Q, so QB lags Q by one inverter
+RST high sets D high (Q low) with CK held or running, and drives every dynamic and stack node
+toggles at 1.2 x the ring's highest frequency (17 GHz) and at the ring's slow start
+all devices lvt: stages 2 and 3 are the speed path} -300 -420 0 0 0.25 0.25 {}
 C {ipin.sym} -300 100 0 0 {name=p1 lab=CK}
 C {ipin.sym} -300 130 0 0 {name=p2 lab=RST}
 C {opin.sym} -300 160 0 0 {name=p3 lab=Q}
@@ -135,12 +120,12 @@ C {lab_pin.sym} 20 830 0 0 {name=l64 lab=B2}
 C {lab_pin.sym} -20 800 0 0 {name=l65 lab=RST}
 C {lab_pin.sym} 20 800 0 0 {name=l66 lab=VSS}
 T {Y reset, 1 fin: pulls Y low through the clock foot while CK is high, so it never fights the precharge} 40 840 0 0 0.15 0.15 {}
-C {pfet.sym} 420 800 0 0 {name=N15 model=pmos_lvt nfin=1}
+C {pfet.sym} 420 800 0 0 {name=N15 model=pmos_lvt nfin=3}
 C {lab_pin.sym} 440 770 0 0 {name=l67 lab=VDD}
 C {lab_pin.sym} 440 830 0 0 {name=l68 lab=D}
 C {lab_pin.sym} 400 800 0 0 {name=l69 lab=RSTB}
 C {lab_pin.sym} 440 800 0 0 {name=l70 lab=VDD}
-T {D set, 1 fin: holds D high while CK is low} 460 840 0 0 0.15 0.15 {}
+T {D set, 3 fins: at each CK edge in reset it holds D against the 3-fin N8/N9 stack until Y falls (1 fin let D dip to 0.39 V)} 460 840 0 0 0.15 0.15 {}
 C {pfet.sym} 840 800 0 0 {name=N16 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 860 770 0 0 {name=l71 lab=VDD}
 C {lab_pin.sym} 860 830 0 0 {name=l72 lab=RSTB}
