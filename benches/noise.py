@@ -1,41 +1,5 @@
 #!/usr/bin/env python3
-"""The noise decks of bench `model` at the corner (architecture, Loop budgets, the jitter line;
-design review, R3): the oscillator block's sources at the cycle's bias points, the pump's and R's
-noise, and the ring's impulse sensitivity from charge kicks in one transient.
-
-measure(sr, ctx) takes the deck runner (benches/spicerun.py) and the figures the model measured
-before ({code, band, m, vctrl_v, vtune_v, f_osc_hz, kosc_hz_per_v, kring_hz_per_v, fll_bw_hz,
-cf_f, vpk_v, io_a}) and returns f_hz (10 kHz to 1 GHz, 10 a decade), osc (each source's S_f of the
-block's output frequency, Hz^2/Hz single-sided, the FLL's shaping included), pump_i (S_i into VCTRL
-over the reference cycle, A^2/Hz) and r_v (S_v in series with the filter's R, V^2/Hz).
-
-What is assumed (each said again where it is used):
-- f = 8*I/(k*Cf*Vpk) with I the transconductor's whole current (offset M*Io and the input
-  branch): a relative noise of I passes to f as it is, a relative noise of Vpk with the opposite
-  sign. The block deck's output is delta_I/I - delta_Vpk/Vpk of one linear circuit, so the part
-  of VREF's noise that Io (= Vpk/Rio) carries cancels as far as the circuit makes it cancel (the
-  IBGM mirror's pole and the input branch's standing current, which does not scale with Vpk,
-  limit it); nothing is assumed to cancel by hand. VREF's noise reaches the packets below fs/2
-  (200 pF on VREF), so it is not folded.
-- Groups of the block deck: "gm" the input branch (gm N10, R6); "offset" the offset branches
-  and IBGM's diode (gm N1..N9, R1..R5) and the bias's Io path (IO_PATH); "vref" the rest of the
-  bias (ladder, VMID and VREF followers, start-up).
-- The OTA: the noise that one slice's plate carries at the end of delivery (the integrator
-  closed on Cint at the code, the delivery pair's Ron*Cf as a noiseless resistor), relative to
-  Vpk; the part above fs/2 = f/4 folds flat into 0..fs/2 (grid to 100 GHz).
-- kT/C: two samplings a packet (precharge, delivery), 4*n*kT*f/(Cf*Vpk^2), white.
-- Sources inside the FLL pass to f as 1/(1 + (fm/fFLL)^2); the ring's own noise as
-  (fm/fFLL)^2/(1 + (fm/fFLL)^2) (first order, fFLL = ctx fll_bw_hz).
-- The pump: its output current noise with UP and DN both on, times the on-time share of a
-  reference cycle (ctx t_reset_s if given, else the 32 ps reset pulse, over 4 ns); off, it adds
-  nothing. R: 4kT*R with the lf's 6 kOhm times rscale, at the corner's temperature.
-- The ring: one stage's current noise at its switching point (all its devices on: an upper
-  bound of the cyclostationary noise), its white part (the 1 GHz value) through Gamma_rms, the
-  rest (flicker) through Gamma_dc, the shared bias's part coherent over the three stages;
-  Gamma/qmax is measured directly (phase shift over kick charge), qmax = C_node*VDD only names
-  Gamma_rms. The ISF transient's 1.5 ps step gave Gamma_rms 1.135 against 1.154 at 0.75 ps
-  (ring_pn_dbc_1e6 -73.25 against -73.20; 16642 points, 23 s against 33043, 33 s, tt).
-"""
+"""The noise decks of bench `model`: the oscillator block's sources, the pump's and R's noise, the ring's impulse sensitivity."""
 import math
 import os
 import sys
@@ -456,10 +420,9 @@ TMAX_ISF = 1.5e-12          # the loop bench's ring step (2.5 ps ended in "Times
 
 
 def ring_isf(sr, ctx, s):
-    """Impulse sensitivity: the loaded ring started from its operating point (0.3 mA out of OSC
-    for 15 ps, as the loop bench's ring deck), kicked N_KICKS times with KICK_Q into its node R1,
-    KICK_GAP periods apart, in one transient. (A second, unkicked copy in the same deck did not
-    find its operating point at tt, so each kick's phase shift is read from the edges' trend.)"""
+    """Impulse sensitivity: the loaded ring from a known phase, kicked N_KICKS times with KICK_Q into
+    its node R1, KICK_GAP periods apart, in one transient; each kick's phase shift from the edges'
+    trend."""
     t_guess = 1 / ctx["f_osc_hz"]
     t0 = 1.5e-9
     kicks = [t0 + k * KICK_GAP * t_guess for k in range(N_KICKS)]
@@ -470,11 +433,9 @@ def ring_isf(sr, ctx, s):
         pts += [f"{tk - KICK_W / 2:.6e} 0", f"{tk:.6e} {amp:.4e}", f"{tk + KICK_W / 2:.6e} 0"]
     circ = ring_circuit(sr, ctx, ["1"])
     text = sr.deck_head("ring: impulse sensitivity from charge kicks") + circ + (
-        "* a 1 GOhm shunt on every node (at most 0.7 nA against the ring's tens of uA), as the loop\n"
-        "* bench's ring deck: without it the ring's operating point fails at some corners\n"
-        ".option rshunt=1e9\n"
-        "* the start: 0.3 mA out of OSC for 15 ps from the operating point\n"
-        "Is1 osc1 0 pulse(0 0.3m 0 5p 5p 10p 1)\n"
+        "* start from the operating point with the stages held at a known phase, never from the\n"
+        "* ring's metastable point, and with no node shunt\n"
+        ".ic v(x1.r1)=0 v(x1.r2)={vdd} v(x1.r3)=0\n"
         f"* {N_KICKS} kicks of {KICK_Q * 1e15:.2f} fC into R1, {KICK_W * 1e12:.0f} ps triangles\n"
         f"Ik 0 x1.r1 pwl({' '.join(pts)})\n"
         f".tran {TMAX_ISF * sr.STEP_SCALE:.3e} {t_stop:.6e} 0 {TMAX_ISF * sr.STEP_SCALE:.3e}\n"
