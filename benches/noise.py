@@ -458,7 +458,7 @@ def ring_isf(sr, ctx, s):
 
 
 def _windows(edges, kicks, period):
-    """The edges between kicks: before kick 0 (from 2 periods after the start kick's settling),
+    """The edges between kicks: before kick 0 (its last 3 periods),
     then after each kick (from 1.5 periods after it to 0.2 periods before the next)."""
     ends = list(kicks) + [edges[-1] + period]
     wins = [edges[(edges > kicks[0] - 3.2 * period) & (edges < kicks[0] - 0.2 * period)]]
