@@ -7,7 +7,7 @@ pfd: reset pulse, dead zone through the pump's charge, large leads, a missing ed
 * pump at M = 12, VCTRL held at 0.35 V (scaled with the supply), net charge from i(Vq)
 * Start from the operating point with REF and FB high, the detector's idle state. With both inputs
 * low the operating point lands on a metastable point of the reset loop: never start there.
-* Half-step check, 2.5 against 5 ps, in the notes of each change.
+* trap, at most 5 ps: at 2.5 ps every width and lead error moves by 0.02 ps or less, charge by 0.13 ps (tt)
 * 40 transistors (18 a side, 4 in the reset)
 .param tr=15p
 .param rsc={rscale}
