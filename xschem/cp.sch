@@ -60,17 +60,23 @@ C {lab_pin.sym} 580 160 0 0 {name=lNA3Cg lab=IBIAS}
 C {lab_pin.sym} 620 190 0 0 {name=lNA3Cs lab=SA3}
 C {lab_pin.sym} 620 160 0 0 {name=lNA3Cb lab=VSS}
 C {nfet.sym} 900 160 0 0 {name=NC3 model=nmos_slvt nfin=8}
-C {lab_pin.sym} 920 130 0 0 {name=lNC3d lab=YA3}
-C {lab_pin.sym} 880 160 0 0 {name=lNC3g lab=IBIAS}
+C {lab_pin.sym} 920 130 0 0 {name=lNC3d lab=NS}
+C {lab_pin.sym} 880 160 0 0 {name=lNC3g lab=NG3}
 C {lab_pin.sym} 920 190 0 0 {name=lNC3s lab=XA3}
 C {lab_pin.sym} 920 160 0 0 {name=lNC3b lab=VSS}
 T {cascode} 930 200 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 160 0 0 {name=NW3 model=nmos_lvt nfin=16}
-C {lab_pin.sym} 1220 130 0 0 {name=lNW3d lab=NS}
-C {lab_pin.sym} 1180 160 0 0 {name=lNW3g lab=M3}
-C {lab_pin.sym} 1220 190 0 0 {name=lNW3s lab=YA3}
-C {lab_pin.sym} 1220 160 0 0 {name=lNW3b lab=VSS}
-T {group switch (static)} 1230 200 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 160 0 0 {name=NSEL3 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1220 130 0 0 {name=lNSEL3d lab=IBIAS}
+C {lab_pin.sym} 1180 160 0 0 {name=lNSEL3g lab=M3}
+C {lab_pin.sym} 1220 190 0 0 {name=lNSEL3s lab=NG3}
+C {lab_pin.sym} 1220 160 0 0 {name=lNSEL3b lab=VSS}
+C {nfet.sym} 1800 160 0 0 {name=NOFF3 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1820 130 0 0 {name=lNOFF3d lab=NG3}
+C {lab_pin.sym} 1780 160 0 0 {name=lNOFF3g lab=IBIAS}
+C {lab_pin.sym} 1820 190 0 0 {name=lNOFF3s lab=M3}
+C {lab_pin.sym} 1820 160 0 0 {name=lNOFF3b lab=VSS}
+T {select: cascode gate to IBIAS while M3 is high} 1230 200 0 0 0.2 0.2 {}
+T {off: pulls the gate down to M3 when it is low, Vgs = 0 when it is high, so no complement of M is needed} 1830 200 0 0 0.2 0.2 {}
 C {res.sym} 1500 160 0 0 {name=RA3 value=\{4k*rscale\}}
 C {lab_pin.sym} 1500 130 0 0 {name=lRA3p lab=SA3}
 C {lab_pin.sym} 1500 190 0 0 {name=lRA3m lab=VSS}
@@ -91,16 +97,21 @@ C {lab_pin.sym} 580 320 0 0 {name=lNA2Cg lab=IBIAS}
 C {lab_pin.sym} 620 350 0 0 {name=lNA2Cs lab=SA2}
 C {lab_pin.sym} 620 320 0 0 {name=lNA2Cb lab=VSS}
 C {nfet.sym} 900 320 0 0 {name=NC2 model=nmos_slvt nfin=4}
-C {lab_pin.sym} 920 290 0 0 {name=lNC2d lab=YA2}
-C {lab_pin.sym} 880 320 0 0 {name=lNC2g lab=IBIAS}
+C {lab_pin.sym} 920 290 0 0 {name=lNC2d lab=NS}
+C {lab_pin.sym} 880 320 0 0 {name=lNC2g lab=NG2}
 C {lab_pin.sym} 920 350 0 0 {name=lNC2s lab=XA2}
 C {lab_pin.sym} 920 320 0 0 {name=lNC2b lab=VSS}
 T {cascode} 930 360 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 320 0 0 {name=NW2 model=nmos_lvt nfin=8}
-C {lab_pin.sym} 1220 290 0 0 {name=lNW2d lab=NS}
-C {lab_pin.sym} 1180 320 0 0 {name=lNW2g lab=M2}
-C {lab_pin.sym} 1220 350 0 0 {name=lNW2s lab=YA2}
-C {lab_pin.sym} 1220 320 0 0 {name=lNW2b lab=VSS}
+C {nfet.sym} 1200 320 0 0 {name=NSEL2 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1220 290 0 0 {name=lNSEL2d lab=IBIAS}
+C {lab_pin.sym} 1180 320 0 0 {name=lNSEL2g lab=M2}
+C {lab_pin.sym} 1220 350 0 0 {name=lNSEL2s lab=NG2}
+C {lab_pin.sym} 1220 320 0 0 {name=lNSEL2b lab=VSS}
+C {nfet.sym} 1800 320 0 0 {name=NOFF2 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1820 290 0 0 {name=lNOFF2d lab=NG2}
+C {lab_pin.sym} 1780 320 0 0 {name=lNOFF2g lab=IBIAS}
+C {lab_pin.sym} 1820 350 0 0 {name=lNOFF2s lab=M2}
+C {lab_pin.sym} 1820 320 0 0 {name=lNOFF2b lab=VSS}
 C {res.sym} 1500 320 0 0 {name=RA2 value=\{8k*rscale\}}
 C {lab_pin.sym} 1500 290 0 0 {name=lRA2p lab=SA2}
 C {lab_pin.sym} 1500 350 0 0 {name=lRA2m lab=VSS}
@@ -121,16 +132,21 @@ C {lab_pin.sym} 580 480 0 0 {name=lNA1Cg lab=IBIAS}
 C {lab_pin.sym} 620 510 0 0 {name=lNA1Cs lab=SA1}
 C {lab_pin.sym} 620 480 0 0 {name=lNA1Cb lab=VSS}
 C {nfet.sym} 900 480 0 0 {name=NC1 model=nmos_slvt nfin=2}
-C {lab_pin.sym} 920 450 0 0 {name=lNC1d lab=YA1}
-C {lab_pin.sym} 880 480 0 0 {name=lNC1g lab=IBIAS}
+C {lab_pin.sym} 920 450 0 0 {name=lNC1d lab=NS}
+C {lab_pin.sym} 880 480 0 0 {name=lNC1g lab=NG1}
 C {lab_pin.sym} 920 510 0 0 {name=lNC1s lab=XA1}
 C {lab_pin.sym} 920 480 0 0 {name=lNC1b lab=VSS}
 T {cascode} 930 520 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 480 0 0 {name=NW1 model=nmos_lvt nfin=4}
-C {lab_pin.sym} 1220 450 0 0 {name=lNW1d lab=NS}
-C {lab_pin.sym} 1180 480 0 0 {name=lNW1g lab=M1}
-C {lab_pin.sym} 1220 510 0 0 {name=lNW1s lab=YA1}
-C {lab_pin.sym} 1220 480 0 0 {name=lNW1b lab=VSS}
+C {nfet.sym} 1200 480 0 0 {name=NSEL1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1220 450 0 0 {name=lNSEL1d lab=IBIAS}
+C {lab_pin.sym} 1180 480 0 0 {name=lNSEL1g lab=M1}
+C {lab_pin.sym} 1220 510 0 0 {name=lNSEL1s lab=NG1}
+C {lab_pin.sym} 1220 480 0 0 {name=lNSEL1b lab=VSS}
+C {nfet.sym} 1800 480 0 0 {name=NOFF1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1820 450 0 0 {name=lNOFF1d lab=NG1}
+C {lab_pin.sym} 1780 480 0 0 {name=lNOFF1g lab=IBIAS}
+C {lab_pin.sym} 1820 510 0 0 {name=lNOFF1s lab=M1}
+C {lab_pin.sym} 1820 480 0 0 {name=lNOFF1b lab=VSS}
 C {res.sym} 1500 480 0 0 {name=RA1 value=\{16k*rscale\}}
 C {lab_pin.sym} 1500 450 0 0 {name=lRA1p lab=SA1}
 C {lab_pin.sym} 1500 510 0 0 {name=lRA1m lab=VSS}
@@ -151,27 +167,31 @@ C {lab_pin.sym} 580 640 0 0 {name=lNA0Cg lab=IBIAS}
 C {lab_pin.sym} 620 670 0 0 {name=lNA0Cs lab=SA0}
 C {lab_pin.sym} 620 640 0 0 {name=lNA0Cb lab=VSS}
 C {nfet.sym} 900 640 0 0 {name=NC0 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 920 610 0 0 {name=lNC0d lab=YA0}
-C {lab_pin.sym} 880 640 0 0 {name=lNC0g lab=IBIAS}
+C {lab_pin.sym} 920 610 0 0 {name=lNC0d lab=NS}
+C {lab_pin.sym} 880 640 0 0 {name=lNC0g lab=NG0}
 C {lab_pin.sym} 920 670 0 0 {name=lNC0s lab=XA0}
 C {lab_pin.sym} 920 640 0 0 {name=lNC0b lab=VSS}
 T {cascode} 930 680 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 640 0 0 {name=NW0 model=nmos_lvt nfin=2}
-C {lab_pin.sym} 1220 610 0 0 {name=lNW0d lab=NS}
-C {lab_pin.sym} 1180 640 0 0 {name=lNW0g lab=M0}
-C {lab_pin.sym} 1220 670 0 0 {name=lNW0s lab=YA0}
-C {lab_pin.sym} 1220 640 0 0 {name=lNW0b lab=VSS}
+C {nfet.sym} 1200 640 0 0 {name=NSEL0 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1220 610 0 0 {name=lNSEL0d lab=IBIAS}
+C {lab_pin.sym} 1180 640 0 0 {name=lNSEL0g lab=M0}
+C {lab_pin.sym} 1220 670 0 0 {name=lNSEL0s lab=NG0}
+C {lab_pin.sym} 1220 640 0 0 {name=lNSEL0b lab=VSS}
+C {nfet.sym} 1800 640 0 0 {name=NOFF0 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1820 610 0 0 {name=lNOFF0d lab=NG0}
+C {lab_pin.sym} 1780 640 0 0 {name=lNOFF0g lab=IBIAS}
+C {lab_pin.sym} 1820 670 0 0 {name=lNOFF0s lab=M0}
+C {lab_pin.sym} 1820 640 0 0 {name=lNOFF0b lab=VSS}
 C {res.sym} 1500 640 0 0 {name=RA0 value=\{32k*rscale\}}
 C {lab_pin.sym} 1500 610 0 0 {name=lRA0p lab=SA0}
 C {lab_pin.sym} 1500 670 0 0 {name=lRA0m lab=VSS}
-T {lvt: off groups leak under 0.1 % at 125 C (slvt: 1 %)} 1230 580 0 0 0.2 0.2 {}
 T {steering: DN to VCTRL, DNB to the dummy; UPB to VCTRL, UP to the dummy} 0 720 0 0 0.25 0.25 {}
-C {nfet.sym} 0 800 0 0 {name=NSW1 model=nmos_slvt nfin=6}
+C {nfet.sym} 0 800 0 0 {name=NSW1 model=nmos_slvt nfin=5}
 C {lab_pin.sym} 20 770 0 0 {name=lNSW1d lab=VCTRL}
 C {lab_pin.sym} -20 800 0 0 {name=lNSW1g lab=DN}
 C {lab_pin.sym} 20 830 0 0 {name=lNSW1s lab=NS}
 C {lab_pin.sym} 20 800 0 0 {name=lNSW1b lab=VSS}
-C {nfet.sym} 300 800 0 0 {name=NSW2 model=nmos_slvt nfin=6}
+C {nfet.sym} 300 800 0 0 {name=NSW2 model=nmos_slvt nfin=5}
 C {lab_pin.sym} 320 770 0 0 {name=lNSW2d lab=DUM}
 C {lab_pin.sym} 280 800 0 0 {name=lNSW2g lab=DNB}
 C {lab_pin.sym} 320 830 0 0 {name=lNSW2s lab=NS}
@@ -186,19 +206,27 @@ C {lab_pin.sym} 920 770 0 0 {name=lNPSW2s lab=PS}
 C {lab_pin.sym} 880 800 0 0 {name=lNPSW2g lab=UP}
 C {lab_pin.sym} 920 830 0 0 {name=lNPSW2d lab=DUM}
 C {lab_pin.sym} 920 800 0 0 {name=lNPSW2b lab=VDD}
-C {pfet.sym} 1200 800 0 0 {name=NP model=pmos_lvt nfin=12}
+C {pfet.sym} 1200 800 0 0 {name=NP model=pmos_slvt nfin=12}
 C {lab_pin.sym} 1220 770 0 0 {name=lNPs lab=VDD}
 C {lab_pin.sym} 1180 800 0 0 {name=lNPg lab=VBP}
 C {lab_pin.sym} 1220 830 0 0 {name=lNPd lab=PS}
 C {lab_pin.sym} 1220 800 0 0 {name=lNPb lab=VDD}
-T {UP source: set by the dummy loop to the sink's current} 1230 840 0 0 0.2 0.2 {}
+T {UP source: set by the dummy loop to the sink's current; slvt puts VBP near D, so the loads' drains match} 1230 840 0 0 0.2 0.2 {}
 T {dummy loop: VBP rises with DUM - VCTRL, DUM carries I_up - I_dn while idle} 0 880 0 0 0.25 0.25 {}
-C {nfet.sym} 0 960 0 0 {name=NT model=nmos_rvt nfin=1}
-C {lab_pin.sym} 20 930 0 0 {name=lNTd lab=T}
-C {lab_pin.sym} -20 960 0 0 {name=lNTg lab=IBIAS}
-C {lab_pin.sym} 20 990 0 0 {name=lNTs lab=VSS}
-C {lab_pin.sym} 20 960 0 0 {name=lNTb lab=VSS}
-T {tail} 30 1000 0 0 0.2 0.2 {}
+C {nfet.sym} -600 960 0 0 {name=NTB model=nmos_rvt nfin=1}
+C {lab_pin.sym} -580 930 0 0 {name=lNTBd lab=T}
+C {lab_pin.sym} -620 960 0 0 {name=lNTBg lab=IBIAS}
+C {lab_pin.sym} -580 990 0 0 {name=lNTBs lab=XT}
+C {lab_pin.sym} -580 960 0 0 {name=lNTBb lab=VSS}
+C {nfet.sym} -300 960 0 0 {name=NTC model=nmos_rvt nfin=1}
+C {lab_pin.sym} -280 930 0 0 {name=lNTCd lab=XT}
+C {lab_pin.sym} -320 960 0 0 {name=lNTCg lab=IBIAS}
+C {lab_pin.sym} -280 990 0 0 {name=lNTCs lab=ST}
+C {lab_pin.sym} -280 960 0 0 {name=lNTCb lab=VSS}
+C {res.sym} 0 960 0 0 {name=RT value=\{32k*rscale\}}
+C {lab_pin.sym} 0 930 0 0 {name=lRTp lab=ST}
+C {lab_pin.sym} 0 990 0 0 {name=lRTm lab=VSS}
+T {tail: the reference's lower two devices and its R at one fin; a third device and the cascode leave T no room at VCTRL 0.25 V} -600 1000 0 0 0.2 0.2 {}
 C {nfet.sym} 300 960 0 0 {name=NIA0 model=nmos_slvt nfin=1}
 C {lab_pin.sym} 320 930 0 0 {name=lNIA0d lab=D}
 C {lab_pin.sym} 280 960 0 0 {name=lNIA0g lab=DUM}
@@ -280,52 +308,52 @@ C {lab_pin.sym} 2420 1050 0 0 {name=lNIB7d lab=VBP}
 C {lab_pin.sym} 2380 1080 0 0 {name=lNIB7g lab=VCTRL}
 C {lab_pin.sym} 2420 1110 0 0 {name=lNIB7s lab=T}
 C {lab_pin.sym} 2420 1080 0 0 {name=lNIB7b lab=VSS}
-C {pfet.sym} 300 1200 0 0 {name=NLA0 model=pmos_lvt nfin=1}
+C {pfet.sym} 300 1200 0 0 {name=NLA0 model=pmos_slvt nfin=2}
 C {lab_pin.sym} 320 1170 0 0 {name=lNLA0s lab=LA}
 C {lab_pin.sym} 280 1200 0 0 {name=lNLA0g lab=D}
 C {lab_pin.sym} 320 1230 0 0 {name=lNLA0d lab=D}
 C {lab_pin.sym} 320 1200 0 0 {name=lNLA0b lab=VDD}
-C {pfet.sym} 1500 1200 0 0 {name=NLB0 model=pmos_lvt nfin=1}
+C {pfet.sym} 1500 1200 0 0 {name=NLB0 model=pmos_slvt nfin=2}
 C {lab_pin.sym} 1520 1170 0 0 {name=lNLB0s lab=LB}
 C {lab_pin.sym} 1480 1200 0 0 {name=lNLB0g lab=D}
 C {lab_pin.sym} 1520 1230 0 0 {name=lNLB0d lab=VBP}
 C {lab_pin.sym} 1520 1200 0 0 {name=lNLB0b lab=VDD}
-C {pfet.sym} 600 1200 0 0 {name=NLA1 model=pmos_lvt nfin=1}
+C {pfet.sym} 600 1200 0 0 {name=NLA1 model=pmos_slvt nfin=2}
 C {lab_pin.sym} 620 1170 0 0 {name=lNLA1s lab=LA}
 C {lab_pin.sym} 580 1200 0 0 {name=lNLA1g lab=D}
 C {lab_pin.sym} 620 1230 0 0 {name=lNLA1d lab=D}
 C {lab_pin.sym} 620 1200 0 0 {name=lNLA1b lab=VDD}
-C {pfet.sym} 1800 1200 0 0 {name=NLB1 model=pmos_lvt nfin=1}
+C {pfet.sym} 1800 1200 0 0 {name=NLB1 model=pmos_slvt nfin=2}
 C {lab_pin.sym} 1820 1170 0 0 {name=lNLB1s lab=LB}
 C {lab_pin.sym} 1780 1200 0 0 {name=lNLB1g lab=D}
 C {lab_pin.sym} 1820 1230 0 0 {name=lNLB1d lab=VBP}
 C {lab_pin.sym} 1820 1200 0 0 {name=lNLB1b lab=VDD}
-C {pfet.sym} 900 1200 0 0 {name=NLA2 model=pmos_lvt nfin=1}
+C {pfet.sym} 900 1200 0 0 {name=NLA2 model=pmos_slvt nfin=2}
 C {lab_pin.sym} 920 1170 0 0 {name=lNLA2s lab=LA}
 C {lab_pin.sym} 880 1200 0 0 {name=lNLA2g lab=D}
 C {lab_pin.sym} 920 1230 0 0 {name=lNLA2d lab=D}
 C {lab_pin.sym} 920 1200 0 0 {name=lNLA2b lab=VDD}
-C {pfet.sym} 2100 1200 0 0 {name=NLB2 model=pmos_lvt nfin=1}
+C {pfet.sym} 2100 1200 0 0 {name=NLB2 model=pmos_slvt nfin=2}
 C {lab_pin.sym} 2120 1170 0 0 {name=lNLB2s lab=LB}
 C {lab_pin.sym} 2080 1200 0 0 {name=lNLB2g lab=D}
 C {lab_pin.sym} 2120 1230 0 0 {name=lNLB2d lab=VBP}
 C {lab_pin.sym} 2120 1200 0 0 {name=lNLB2b lab=VDD}
-C {pfet.sym} 1200 1200 0 0 {name=NLA3 model=pmos_lvt nfin=1}
+C {pfet.sym} 1200 1200 0 0 {name=NLA3 model=pmos_slvt nfin=2}
 C {lab_pin.sym} 1220 1170 0 0 {name=lNLA3s lab=LA}
 C {lab_pin.sym} 1180 1200 0 0 {name=lNLA3g lab=D}
 C {lab_pin.sym} 1220 1230 0 0 {name=lNLA3d lab=D}
 C {lab_pin.sym} 1220 1200 0 0 {name=lNLA3b lab=VDD}
-C {pfet.sym} 2400 1200 0 0 {name=NLB3 model=pmos_lvt nfin=1}
+C {pfet.sym} 2400 1200 0 0 {name=NLB3 model=pmos_slvt nfin=2}
 C {lab_pin.sym} 2420 1170 0 0 {name=lNLB3s lab=LB}
 C {lab_pin.sym} 2380 1200 0 0 {name=lNLB3g lab=D}
 C {lab_pin.sym} 2420 1230 0 0 {name=lNLB3d lab=VBP}
 C {lab_pin.sym} 2420 1200 0 0 {name=lNLB3b lab=VDD}
-T {load in four instances a side} 330 1240 0 0 0.2 0.2 {}
-C {res.sym} 2700 1200 0 0 {name=RLA value=\{8k*rscale\}}
+T {load in four instances a side; slvt and two fins keep D 0.15 V above T at the window's top} 330 1240 0 0 0.2 0.2 {}
+C {res.sym} 2700 1200 0 0 {name=RLA value=\{150k*rscale\}}
 C {lab_pin.sym} 2700 1170 0 0 {name=lRLAp lab=VDD}
 C {lab_pin.sym} 2700 1230 0 0 {name=lRLAm lab=LA}
-T {degeneration: the load's offset reaches DUM divided by 1 + gm.R; no more than 8k, because the tail follows IBIAS's gate to 2.4 times its current in a seed and 20k crushed the pair there} 2730 1240 0 0 0.2 0.2 {}
-C {res.sym} 3000 1200 0 0 {name=RLB value=\{8k*rscale\}}
+T {degeneration, about 0.1 V: gm.R near 2, so the load's offset reaches DUM divided by about 3} 2730 1240 0 0 0.2 0.2 {}
+C {res.sym} 3000 1200 0 0 {name=RLB value=\{150k*rscale\}}
 C {lab_pin.sym} 3000 1170 0 0 {name=lRLBp lab=VDD}
 C {lab_pin.sym} 3000 1230 0 0 {name=lRLBm lab=LB}
 C {capa.sym} 1500 1320 0 0 {name=CC value=\{150f*cscale\}}
@@ -362,7 +390,7 @@ C {capa.sym} 700 1680 0 0 {name=CW8 value=\{cwire\}}
 C {lab_pin.sym} 700 1650 0 0 {name=lCW8p lab=SA3}
 C {lab_pin.sym} 700 1710 0 0 {name=lCW8m lab=VSS}
 C {capa.sym} 800 1680 0 0 {name=CW9 value=\{cwire\}}
-C {lab_pin.sym} 800 1650 0 0 {name=lCW9p lab=YA3}
+C {lab_pin.sym} 800 1650 0 0 {name=lCW9p lab=NG3}
 C {lab_pin.sym} 800 1710 0 0 {name=lCW9m lab=VSS}
 C {capa.sym} 900 1680 0 0 {name=CW10 value=\{cwire\}}
 C {lab_pin.sym} 900 1650 0 0 {name=lCW10p lab=XA2}
@@ -377,7 +405,7 @@ C {capa.sym} 200 1800 0 0 {name=CW13 value=\{cwire\}}
 C {lab_pin.sym} 200 1770 0 0 {name=lCW13p lab=SA2}
 C {lab_pin.sym} 200 1830 0 0 {name=lCW13m lab=VSS}
 C {capa.sym} 300 1800 0 0 {name=CW14 value=\{cwire\}}
-C {lab_pin.sym} 300 1770 0 0 {name=lCW14p lab=YA2}
+C {lab_pin.sym} 300 1770 0 0 {name=lCW14p lab=NG2}
 C {lab_pin.sym} 300 1830 0 0 {name=lCW14m lab=VSS}
 C {capa.sym} 400 1800 0 0 {name=CW15 value=\{cwire\}}
 C {lab_pin.sym} 400 1770 0 0 {name=lCW15p lab=XA1}
@@ -392,7 +420,7 @@ C {capa.sym} 700 1800 0 0 {name=CW18 value=\{cwire\}}
 C {lab_pin.sym} 700 1770 0 0 {name=lCW18p lab=SA1}
 C {lab_pin.sym} 700 1830 0 0 {name=lCW18m lab=VSS}
 C {capa.sym} 800 1800 0 0 {name=CW19 value=\{cwire\}}
-C {lab_pin.sym} 800 1770 0 0 {name=lCW19p lab=YA1}
+C {lab_pin.sym} 800 1770 0 0 {name=lCW19p lab=NG1}
 C {lab_pin.sym} 800 1830 0 0 {name=lCW19m lab=VSS}
 C {capa.sym} 900 1800 0 0 {name=CW20 value=\{cwire\}}
 C {lab_pin.sym} 900 1770 0 0 {name=lCW20p lab=XA0}
@@ -407,7 +435,7 @@ C {capa.sym} 200 1920 0 0 {name=CW23 value=\{cwire\}}
 C {lab_pin.sym} 200 1890 0 0 {name=lCW23p lab=SA0}
 C {lab_pin.sym} 200 1950 0 0 {name=lCW23m lab=VSS}
 C {capa.sym} 300 1920 0 0 {name=CW24 value=\{cwire\}}
-C {lab_pin.sym} 300 1890 0 0 {name=lCW24p lab=YA0}
+C {lab_pin.sym} 300 1890 0 0 {name=lCW24p lab=NG0}
 C {lab_pin.sym} 300 1950 0 0 {name=lCW24m lab=VSS}
 C {capa.sym} 400 1920 0 0 {name=CW25 value=\{cwire\}}
 C {lab_pin.sym} 400 1890 0 0 {name=lCW25p lab=NS}
@@ -433,3 +461,9 @@ C {lab_pin.sym} 100 2070 0 0 {name=lCW31m lab=VSS}
 C {capa.sym} 200 2040 0 0 {name=CW32 value=\{cwire\}}
 C {lab_pin.sym} 200 2010 0 0 {name=lCW32p lab=LB}
 C {lab_pin.sym} 200 2070 0 0 {name=lCW32m lab=VSS}
+C {capa.sym} 300 2040 0 0 {name=CW33 value=\{cwire\}}
+C {lab_pin.sym} 300 2010 0 0 {name=lCW33p lab=XT}
+C {lab_pin.sym} 300 2070 0 0 {name=lCW33m lab=VSS}
+C {capa.sym} 400 2040 0 0 {name=CW34 value=\{cwire\}}
+C {lab_pin.sym} 400 2010 0 0 {name=lCW34p lab=ST}
+C {lab_pin.sym} 400 2070 0 0 {name=lCW34m lab=VSS}
