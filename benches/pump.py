@@ -1,52 +1,6 @@
 #!/usr/bin/env python3
-"""Bench `pump`: the PFD, the pump and the filter's preset switch on transistors over 32 named
-mismatch seeds at one corner, with the bias's output mirror feeding each pump's IBIAS.
-
-A command bench of signoff (`python3 benches/pump.py`): plain ngspice decks from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST in $SIGNOFF_DIR, one after another on one thread, figures printed as `name = number`.
-
-Mismatch: seeds pump_s00 .. pump_s31. Seed k draws, with numpy's default_rng(k), one threshold offset
-N(0, 15 mV) for every transistor instance of pfd, cp and lf and of the bias's output mirror (its
-diode, output and their cascodes, found from the bias leaf's IBIAS pin), in that order, as
-`delvtrand=` on each instance line (deck pump_dvt checks that it moves the threshold by what it says).
-A copy without offsets is the nominal. The mirror's diode is fed by an ideal current, 10.25 uA x
-(vdd/0.7)/rscale times its nfin over the output's, and its cascodes' gate by the ladder's VLL
-(5/14 VDD): the rest of the bias is not simulated here.
-
-Measured, in groups of three seeds (the nominal counted; ngspice's time a device and step grows with
-the deck's size), the operating points and static currents a seed at a time:
-  pump_op_gNN_TAG: the operating point with REF and FB high (the PFD's reset holds UP and DN low), with a
-    1 GOhm node shunt in this deck only (singular at -40 C without it). A copy whose detector holds
-    UP or DN high there gets one reset cycle (REF and FB rising together) and three more at zero
-    offset, while its dummy loop settles, before its measured cycle in every transient of the group
-    (printed as pump_reset_cycle_gNN).
-  pump_dc_gNN_TAG: the static currents at M = 12 over VCTRL's window VMID -+ 0.1 V (10 mV steps): each
-    pump idles once (UP and DN off, its dummy loop setting the UP source's gate VBP with DUM at
-    VCTRL) and is copied twice with VBP and DUM held at the idle copy's values, once with UP on and
-    once with DN on, as they stand over a pulse. Icp at M = 12 is the DN current at VMID. A sweep
-    that fails from the window's top runs again from its foot up (pump_dc_gNN_TAG_up).
-  pump_tran0_gNN, pump_tran1_gNN: each PFD, pump and preset switch (PRESET low) at VCTRL held at
-    VMID - 0.1, VMID and VMID + 0.1 V; the charge into VCTRL over one reference cycle at zero
-    offset (q0), then at d1 = -q0 over the static current of the side q0 calls for (q1). The charge
-    is linear in the offset on each side of zero, so the static phase error is the secant's zero.
-  pump_slope: the nominal copies at offsets 0, +20 and -20 ps, the same zero from the wider line,
-    and the charge slopes against the static currents (a check of the method).
-
-Figures: spe_max_ps (worst |offset| over seeds and points; row static_phase_error), spe_nominal_ps,
-spread and per point and seed figures; pump_updn_mismatch_pct (worst over seeds and the 21 points;
-project row pump_updn_mismatch); Icp at M = 12 over the seeds (nominal, min, max, sigma) and the
-closed-loop bandwidth the sampled model gives with it (pllmodel) at N = 24 with this corner's filter
-(6 kOhm x rscale, 103 and 2.2 pF x cscale) and Kosc an input (pump_kosc_ghz_per_v_input, the
-architecture's budget), with no FLL pole and no PFD delay; every deck's devices, points and CPU.
-
-Steps: trap; breakpoints every 2 ps over the first 40 ps, from 6 ps before the earlier rising edge
-of REF and FB to 140 ps after the later one and from 4 ps before each falling edge to 40 ps after,
-each window followed by spacings doubling up to 50 ps (a 3-copy check at tt: 2 ps gave the nominal
-charges within 0.01 ps of 1 ps and 0.25 ps steps; 4 ps moved them 0.11 ps; with no breakpoints
-the edges were stepped over). A transient that ends in "Timestep too small" runs again once at
-half the steps (retry_DECK_step_scale). PUMP_STEP_SCALE=0.5 halves all steps (the half-step
-comparison).
-"""
+"""Bench `pump`: PFD, pump and filter switch over 32 mismatch seeds, each pump fed by its own seeded
+bias leaf; static phase error, UP/DN mismatch and the spread of Icp."""
 import os
 import resource
 import sys
@@ -64,8 +18,7 @@ import pumpmeas as pm  # noqa: E402
 fig = lp.fig
 BenchError = lp.BenchError
 
-CELLS = ("pfd", "cp", "lf")
-MIRROR = "mirror"              # the bias's output mirror, a subckt of its four devices
+CELLS = ("pfd", "cp", "lf", "bias")
 GROUP = 3                      # seeds (the nominal counted) a set of decks
 SEEDS = 32
 SIGMA = 0.015                  # V, delvtrand on every transistor instance (known traps, signoff)
@@ -99,18 +52,6 @@ def head(title):
     return f"* {title}\n.include {lp.HEADER}\n.include {lp.NETLIST}\n" + HEAD_OPTS
 
 
-def bias_mirror(net):
-    """The bias leaf's output mirror as a body of its own: (body, diode nfin over output nfin)."""
-    try:
-        body = pm.subckt_body(net, "bias")
-        diode, dcas, out, ocas = pm.mirror_devices(body, "IBIAS")
-    except ValueError as exc:
-        raise BenchError(f"the bias's output mirror: {exc} (bench pump needs the bias leaf in its cells)") from None
-    ports = f"{diode['g']} {ocas['d']} {ocas['g']} {diode['s']}"
-    lines = [f".subckt {MIRROR} {ports}"] + [d["line"] for d in (diode, dcas, out, ocas)] + [".ends"]
-    return lines, diode["nfin"] / out["nfin"]
-
-
 def check_filter(net):
     """The filter values the model uses are the lf leaf's."""
     body = " ".join(pm.subckt_body(net, "lf")).lower()
@@ -120,27 +61,24 @@ def check_filter(net):
 
 
 def mismatch_cells():
-    """Per-seed copies of pfd, cp, lf and the bias's output mirror with delvtrand on every
-    transistor instance. Returns ({tag: text}, {cell: instance count}, mirror ratio); copies are
-    named CELL_sNN (tag sNN), the nominal copies CELL_nom (tag nom)."""
+    """Per-seed copies CELL_sNN of pfd, cp, lf and bias, delvtrand on every transistor instance, and
+    the nominal copies CELL_nom. Returns ({tag: text}, {cell: instance count})."""
     net = open(lp.NETLIST).read()
     check_filter(net)
     bodies = {c: pm.subckt_body(net, c) for c in CELLS}
-    bodies[MIRROR], ratio = bias_mirror(net)
-    names = CELLS + (MIRROR,)
     counts = {c: len(pm.transistor_lines(b)) for c, b in bodies.items()}
     total = sum(counts.values())
     out = {"nom": "* nominal: no offsets\n" + "".join(
-        pm.with_delvtrand(bodies[c], f"{c}_nom", np.zeros(counts[c])) for c in names)}
+        pm.with_delvtrand(bodies[c], f"{c}_nom", np.zeros(counts[c])) for c in CELLS)}
     for k in range(SEEDS):
         dv = pm.draw_delvt(k, total, SIGMA)
         j = 0
         parts = [f"* seed {pm.seed_name(k)}: default_rng({k}), N(0, {SIGMA * 1e3:g} mV), {total} instances\n"]
-        for c in names:
+        for c in CELLS:
             parts.append(pm.with_delvtrand(bodies[c], f"{c}_s{k:02d}", dv[j:j + counts[c]]))
             j += counts[c]
         out[f"s{k:02d}"] = "".join(parts)
-    return out, counts, ratio
+    return out, counts
 
 
 def tags():
@@ -158,14 +96,37 @@ def m_levels():
     return lp.m_sources(M)
 
 
-RATIO = [None]                 # the mirror's diode nfin over its output's, set in main
+IBIAS = {}                     # tag: the current its own bias leaf drives into its pump (A)
 SWEPT_UP = []                  # seeds whose DC sweep ran again from the window's foot up
+BIAS_PINS = "Ven en 0 {vdd}\nVfast fast 0 0\n"
+
+
+def bias_line(c, t):
+    """Copy c's own bias leaf of tag t driving ib_c; IBGM into a source at its receiver's level."""
+    return (f"Xb_{c} en fast ib_{c} ig_{c} vref_{c} vmid_{c} vh_{c} vl_{c} vhh_{c} vll_{c} vdd 0 bias_{t}\n"
+            f"Vig_{c} ig_{c} 0 {{0.47/0.7*vdd}}\n")
 
 
 def feed(c, t):
-    """IBIAS of copy c: the seed's bias mirror, its diode fed by an ideal current."""
-    return (f"Ir_{c} pd_{c} 0 {{10.25u*(vdd/0.7)/rscale*{RATIO[0]:.9g}}}\n"
-            f"Xm_{c} pd_{c} ib_{c} vll vdd {MIRROR}_{t}\n")
+    """IBIAS of copy c: the current tag t's bias leaf gave its pump at the operating point. The
+    pump's IBIAS node is its reference diode, which no switch or VCTRL moves (deck pump_feed_check)."""
+    return f"Ib_{c} vdd ib_{c} {IBIAS[t]:.12g}\n"
+
+
+def bias_op(name, cells, t):
+    """Operating point of tag t's bias leaf driving tag t's idle pump at VCTRL = VMID; the current
+    into the pump's IBIAS (A)."""
+    text = (head(f"{name}: operating point of the bias and idle pump of {t}") + cells +
+            "Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\n" + BIAS_PINS + m_levels() + f"Vc vc 0 {VMID:.6g}\n" +
+            bias_line("b", t) + "Vib ib_b ib_p 0\n" +
+            f"Xi_{t} 0 hi 0 hi m3 m2 m1 m0 ib_p vc vdd 0 cp_{t}\n" + SHUNT +
+            ".option klu\n.control\nset numdgt=15\nop\nlet ib = i(vib)\necho \"pump_ibias = $&ib\"\n.endc\n.end\n")
+    figs = lp.pllmeas.parse_figures(lp.run_deck(name, text))
+    if "pump_ibias" not in figs:
+        raise BenchError(f"{name}: the bias's current missing from the log")
+    if not figs["pump_ibias"] > 0:
+        raise BenchError(f"{name}: the bias drives {figs['pump_ibias']:.4g} A into the pump")
+    return figs["pump_ibias"]
 
 
 # --------------------------------------------------------------------------------------------
@@ -216,21 +177,23 @@ echo "dvt_p_mv = $&sp"
 # 2. static UP and DN currents
 
 
-def dc_deck(name, cells, tags_, upward=False):
+def dc_deck(name, cells, tags_, upward=False, own_bias=False):
     """Static UP and DN currents at M = 12 over VCTRL's window: an idle copy of each pump sets VBP
     and DUM; a copy with UP on and one with DN on hold both at the idle copy's values. The sweep
-    runs from the window's top down, or from its foot up (`upward`)."""
+    runs from the window's top down, or from its foot up (`upward`). `own_bias`: each copy fed by
+    its own bias leaf instead of the current the seed's bias gave at the operating point."""
+    supply = bias_line if own_bias else feed
     lines = [head(f"{name}: static UP and DN currents of the pumps of {', '.join(tags_)} over VCTRL's window"),
              cells,
-             "Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\nVll vll 0 {vdd*5/14}\n" +
+             "Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\n" + (BIAS_PINS if own_bias else "") +
              (f"Vbot vbot 0 {VMID - WINDOW:.6g}\nVs vc vbot 0\n" if upward else
               f"Vtop vtop 0 {VMID + WINDOW:.6g}\nVs vtop vc 0\n"),
              m_levels()]
     for t in tags_:
-        lines.append(feed(f"i{t}", t) + f"Xi_{t} 0 hi 0 hi m3 m2 m1 m0 ib_i{t} vc vdd 0 cp_{t}\n")
+        lines.append(supply(f"i{t}", t) + f"Xi_{t} 0 hi 0 hi m3 m2 m1 m0 ib_i{t} vc vdd 0 cp_{t}\n")
         for side, pins in (("u", "hi 0 0 hi"), ("d", "0 hi hi 0")):
             c = f"{side}{t}"
-            lines.append(feed(c, t) + f"Vm{side}_{t} vc{side}_{t} vc 0\n"
+            lines.append(supply(c, t) + f"Vm{side}_{t} vc{side}_{t} vc 0\n"
                          f"X{side}_{t} {pins} m3 m2 m1 m0 ib_{c} vc{side}_{t} vdd 0 cp_{t}\n"
                          f"E{side}b_{t} x{side}_{t}.vbp 0 xi_{t}.vbp 0 1\n"
                          f"E{side}d_{t} x{side}_{t}.dum 0 xi_{t}.dum 0 1\n")
@@ -325,7 +288,7 @@ def copies(tags_, own_fb=False):
     return "".join(out)
 
 
-FIXED = "Vdd vdd 0 {vdd}\nVll vll 0 {vdd*5/14}\nVmid vmid 0 " + f"{VMID:.6g}\nVpre pre 0 0\n"
+FIXED = "Vdd vdd 0 {vdd}\nVmid vmid 0 " + f"{VMID:.6g}\nVpre pre 0 0\n"
 
 
 def group_op(name, cells, tags_):
@@ -438,6 +401,8 @@ def run_group(g, tg, cells):
     text = "".join(cells[t] for t in tg)
     # operating points and static currents a seed at a time: Newton on a group's deck took up to
     # 17 times the iterations of three separate decks, and at ss_cold one group's found none
+    for t in tg:
+        IBIAS[t] = bias_op(f"pump_bias_g{g:02d}_{t}", cells[t], t)
     op, latched = {}, []
     for t in tg:
         nodes, high = group_op(f"pump_op_g{g:02d}_{t}", cells[t], [t])
@@ -498,11 +463,9 @@ def main():
     print(f"pump bench at {lp.CORNER}, vdd = {lp.VDD}, M = {M}, {SEEDS} seeds, sigma {SIGMA * 1e3:g} mV")
     fig("pump_step_scale_input", STEP_SCALE, ".3g")
     dvt_check()
-    cells, counts, RATIO[0] = mismatch_cells()
+    cells, counts = mismatch_cells()
     for c in counts:
         fig(f"pump_instances_{c}", counts[c], "d")
-    fig("pump_mirror_ratio_input", RATIO[0], ".6g")
-    iu = 10.25e-6 * (lp.VDD / 0.7) / lp.RSCALE / 10
 
     # a group whose decks fail is counted and left out; the rows' figures are then not printed
     dc, res0, res1, d1, failed = {}, {}, {}, {}, []
@@ -534,6 +497,7 @@ def main():
     fig("pump_updn_mismatch_nominal_pct", float(dc["nom"][2].max()), ".4g")
     fig("pump_dummy_nominal_max_mv", float(np.abs(dc["nom"][3]).max()) * 1e3, ".4g")
     fig("pump_dummy_seeds_max_mv", float(max(np.abs(dc[s][3]).max() for s in seeds)) * 1e3, ".4g")
+    iu = IBIAS["nom"] / 10
     for p, _ in points():
         fig(f"pump_icp_up_err_nominal_{p}_pct", (dc["nom"][0][at[p]] / (M * iu) - 1) * 100, ".4g")
         fig(f"pump_icp_dn_err_nominal_{p}_pct", (dc["nom"][1][at[p]] / (M * iu) - 1) * 100, ".4g")
@@ -542,18 +506,23 @@ def main():
     icp = np.array([dc[s][1][at["mid"]] for s in seeds])
     icp_nom = dc["nom"][1][at["mid"]]
     try:
-        lo, hi, sigma = pm.spread(icp, M * iu)
+        lo, hi, sigma = pm.spread(icp)
+        _, _, sigma_bias = pm.spread([IBIAS[s] for s in seeds])
         bw_nom, pk_nom = bandwidth(icp_nom)
         bw_lo, pk_lo = bandwidth(icp.min())
         bw_hi, pk_hi = bandwidth(icp.max())
     except ValueError as exc:
         raise BenchError(f"Icp's spread or the model: {exc}") from None
+    fig("pump_ibias_nominal_ua", IBIAS["nom"] * 1e6, ".5g")
+    fig("pump_ibias_sigma_pct", sigma_bias, ".4g")
     fig("pump_icp_nominal_ua", icp_nom * 1e6, ".5g")
     fig("pump_icp_min_ua", icp.min() * 1e6, ".5g")
     fig("pump_icp_max_ua", icp.max() * 1e6, ".5g")
     fig("pump_icp_min_pct", lo, ".4g")
     fig("pump_icp_max_pct", hi, ".4g")
-    fig("pump_icp_sigma_pct", sigma, ".4g")
+    if not failed:
+        fig("pump_icp_sigma_pct", sigma, ".4g")
+    fig("pump_icp_seeds_sigma_pct", sigma, ".4g")
     fig("pump_kosc_ghz_per_v_input", KOSC / 1e9, ".4g")
     fig("pump_n_input", N_DIV, "d")
     fig("pump_bw_icp_nominal_mhz", bw_nom / 1e6, ".4g")
@@ -607,6 +576,12 @@ def main():
         fig(f"spe_nominal_3offsets_{p}_ps", d3 * 1e12, ".4g")
         fig(f"pump_slope_up_over_static_{p}", s_up / dc["nom"][0][at[p]], ".4g")
         fig(f"pump_slope_dn_over_static_{p}", s_dn / dc["nom"][1][at[p]], ".4g")
+
+    # the current feed against the nominal's own bias leaf in each copy of the sweep
+    v, own = dc_deck("pump_feed_check", cells["nom"], ["nom"], own_bias=True)
+    j = int(np.argmin(np.abs(v - VMID)))
+    fig("pump_feed_check_icp_pct", (own["nom"][1][j] / icp_nom - 1) * 100, ".3g")
+    fig("pump_feed_check_mismatch_max_pct", float(own["nom"][2].max()), ".4g")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     fig("cost_pump_total_cpu_s", cpu, ".1f")
     fig("pump_seeds_failed_total", len([t for t in failed if t != "nom"]), "d")

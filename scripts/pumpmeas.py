@@ -214,54 +214,17 @@ def secant_zero(q0, d1, q1):
 
 
 # --------------------------------------------------------------------------------------------
-# the bias's output mirror and Icp's spread
+# Icp's spread
 
 
-def _device(line):
-    tok = line.split()
-    if len(tok) < 6 or tok[0][0] not in "NnMm":
-        raise ValueError(f"not a transistor line: {line!r}")
-    nfin = re.search(r"\bnfin\s*=\s*(\d+)", line, re.I)
-    return {"name": tok[0], "d": tok[1], "g": tok[2], "s": tok[3], "b": tok[4], "model": tok[5].lower(),
-            "nfin": int(nfin.group(1)) if nfin else None, "line": line}
-
-
-def mirror_devices(body, port):
-    """The cascoded PMOS mirror of a subckt body that sources ``port``: the output cascode (drain
-    on ``port``), the output device under it, the diode's cascode (drain on the output's gate, gate
-    shared with the output cascode) and the diode (drain on the cascode's source, gate on the
-    output's gate). Returns (diode, diode_cascode, output, output_cascode) as dicts of the device's
-    name, nodes d g s b, model, nfin and line. Anything else raises: a mirror that is not this
-    shape would leave devices out of the mismatch."""
-    devices = [_device(s) for s in body[1:] if s[0] in "NnMm"]
-
-    def one(what, pick):
-        found = [d for d in devices if pick(d)]
-        if len(found) != 1:
-            raise ValueError(f"mirror_devices: {len(found)} devices for the {what}")
-        if not found[0]["model"].startswith("pmos"):
-            raise ValueError(f"mirror_devices: the {what} {found[0]['name']} is not a PMOS")
-        return found[0]
-
-    ocas = one("output cascode", lambda d: d["d"].lower() == port.lower())
-    out = one("output device", lambda d: d["d"] == ocas["s"])
-    dcas = one("diode cascode", lambda d: d["d"] == out["g"] and d["g"] == ocas["g"] and d is not out)
-    diode = one("diode", lambda d: d["d"] == dcas["s"] and d["g"] == out["g"])
-    if diode["s"] != out["s"]:
-        raise ValueError("mirror_devices: the diode and the output sit on different supplies")
-    if not diode["nfin"] or not out["nfin"]:
-        raise ValueError("mirror_devices: a device without nfin")
-    return diode, dcas, out, ocas
-
-
-def spread(values, nominal):
-    """Spread of ``values`` (one a seed) about ``nominal``, in % of it: (min, max, sigma), sigma the
+def spread(values):
+    """Spread of ``values`` (one a seed) about their mean, in % of it: (min, max, sigma), sigma the
     sample standard deviation over the seeds."""
     v = np.asarray(values, dtype=float).ravel()
     if v.size < 2:
         raise ValueError("spread: fewer than two values")
-    _finite("spread", v, nominal)
-    if not nominal > 0 or np.any(v <= 0):
+    _finite("spread", v)
+    if np.any(v <= 0):
         raise ValueError("spread: a current is not positive (a swapped sign or an off pump)")
-    rel = (v / nominal - 1) * 100
+    rel = (v / v.mean() - 1) * 100
     return float(rel.min()), float(rel.max()), float(np.std(rel, ddof=1))

@@ -214,68 +214,32 @@ def test_with_delvtrand_rejects_wrong_counts_and_hidden_devices():
         pm.subckt_body(CELL.replace(".ends", ""), "inv")
 
 
-# ---- the bias's output mirror
-
-
-BIAS = """.subckt bias EN IBIAS VDD VSS
-N31 Q GQ SQ VSS nmos_lvt nfin=8
-N34 PDM PD VDD VDD pmos_lvt nfin=12
-N35 PD VLL PDM VDD pmos_lvt nfin=12
-N36 IBM PD VDD VDD pmos_lvt nfin=11
-N37 IBIAS VLL IBM VDD pmos_lvt nfin=11
-N38 IGM PD VDD VDD pmos_lvt nfin=24
-N39 IBGM VLL IGM VDD pmos_lvt nfin=24
-N40 PD EN VDD VDD pmos_rvt nfin=1
-.ends
-"""
-
-
-def test_mirror_devices_walks_from_the_port():
-    body = pm.subckt_body(BIAS, "bias")
-    diode, dcas, out, ocas = pm.mirror_devices(body, "IBIAS")
-    assert [d["name"] for d in (diode, dcas, out, ocas)] == ["N34", "N35", "N36", "N37"]
-    assert (diode["nfin"], out["nfin"]) == (12, 11)
-    # the other output of the same mirror
-    assert [d["name"] for d in pm.mirror_devices(body, "IBGM")] == ["N34", "N35", "N38", "N39"]
-
-
-def test_mirror_devices_rejects_other_shapes():
-    body = pm.subckt_body(BIAS, "bias")
-    with pytest.raises(ValueError):
-        pm.mirror_devices(body, "NOPORT")
-    # an NMOS output cascode: not this mirror
-    flipped = pm.subckt_body(BIAS.replace("N37 IBIAS VLL IBM VDD pmos_lvt", "N37 IBIAS VLL IBM VSS nmos_lvt"), "bias")
-    with pytest.raises(ValueError, match="not a PMOS"):
-        pm.mirror_devices(flipped, "IBIAS")
-    # two diodes
-    twice = pm.subckt_body(BIAS.replace("N38 IGM", "N41 PDM PD VDD VDD pmos_lvt nfin=12\nN38 IGM"), "bias")
-    with pytest.raises(ValueError):
-        pm.mirror_devices(twice, "IBIAS")
-    # an uncascoded output
-    bare = pm.subckt_body(BIAS.replace("N37 IBIAS VLL IBM VDD pmos_lvt nfin=11\n", "")
-                          .replace("N36 IBM", "N36 IBIAS"), "bias")
-    with pytest.raises(ValueError):
-        pm.mirror_devices(bare, "IBIAS")
-
-
 # ---- Icp's spread
 
 
 def test_spread_known_answer_in_both_orders():
-    icp = [11.07e-6, 12.3e-6, 13.53e-6]            # -10 %, 0, +10 % of 12.3 uA
+    icp = [11.07e-6, 12.3e-6, 13.53e-6]            # -10 %, 0, +10 % of their mean 12.3 uA
     for v in (icp, icp[::-1]):
-        lo, hi, sigma = pm.spread(v, 12.3e-6)
+        lo, hi, sigma = pm.spread(v)
         assert lo == pytest.approx(-10.0) and hi == pytest.approx(10.0)
         assert sigma == pytest.approx(10.0)           # sample sigma of -10, 0, +10
 
 
-def test_spread_is_relative_to_the_nominal():
-    lo, hi, _ = pm.spread([6.15e-6, 6.15e-6 * 1.02], 12.3e-6)
-    assert lo == pytest.approx(-50.0) and hi == pytest.approx(-49.0)
+def test_spread_is_relative_to_the_mean():
+    # 6 and 8 uA: mean 7, -1/7 and +1/7, sample sigma sqrt(2)/7
+    for v in ([6e-6, 8e-6], [8e-6, 6e-6]):
+        lo, hi, sigma = pm.spread(v)
+        assert lo == pytest.approx(-100 / 7) and hi == pytest.approx(100 / 7)
+        assert sigma == pytest.approx(100 * math.sqrt(2) / 7)
 
 
-@pytest.mark.parametrize("v, nom", [([1e-6], 1e-6), ([1e-6, math.nan], 1e-6), ([1e-6, -1e-6], 1e-6),
-                                    ([1e-6, 1e-6], 0.0)])
-def test_spread_rejects_garbled_or_swapped(v, nom):
+def test_spread_is_independent_of_scale():
+    a = pm.spread([1.0, 2.0, 4.0])
+    b = pm.spread([1e-6, 2e-6, 4e-6])
+    assert a == pytest.approx(b)
+
+
+@pytest.mark.parametrize("v", [[1e-6], [1e-6, math.nan], [1e-6, -1e-6], [0.0, 1e-6], [], "garbled"])
+def test_spread_rejects_garbled_or_swapped(v):
     with pytest.raises(ValueError):
-        pm.spread(v, nom)
+        pm.spread(v)
