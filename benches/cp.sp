@@ -1,13 +1,7 @@
 cp: UP and DN currents against VCTRL at M = 10, 12, 15, dummy tracking, transient on the filter
-* Xi idles (UP and DN off): its dummy loop sets VBP so that DUM, carrying I_up - I_dn, sits at VCTRL.
-* Xu (UP on) and Xd (DN on) are the same pump with VBP and DUM held at Xi's values, as they are over a
-* pulse: a held-on pump would open the loop. Each pump has its own IBIAS = 10.25 uA.(vdd/0.7)/rscale.
-* Xt drives the filter (R, C1, C2 times rscale, cscale) with UP and DN pulses of 30 ps every 4 ns;
-* at time 0 both are off. Its VCTRL is held at the sweep source through 1 MEG (100 us).
-* Cycle 10 (37 ns) has UP alone for 130 ps: turn-on (UP at half supply to 90 % of 12 Iu), turn-off
-* (to 10 %) and the charge over Icp as a width.
-* Steps: trap, at most 10 ps; breakpoints at the pulse edges.
-.param ib={10.25u*(vdd/0.7)/rscale}
+.param rsc = {rscale}
+.param csc = {cscale}
+.param ib={10.25u*(vdd/0.7)/rsc}
 .param tpw=30p tr=10p per=4n
 Vdd vdd 0 {vdd}
 Vm3 m3 0 {vdd}
@@ -17,11 +11,11 @@ Vm0 m0 0 0
 Vc vc 0 {0.35*vdd/0.7}
 Vhi hi 0 {vdd}
 
-* idle
+* idle: its dummy loop sets VBP and DUM
 Ii vdd ibi {ib}
 Xi 0 hi 0 hi m3 m2 m1 m0 ibi vc vdd 0 cp
 
-* UP on, VBP and DUM held
+* UP on, VBP and DUM held at the idle copy's, as over a pulse
 Iu vdd ibu {ib}
 Vmu vcu vc 0
 Xu hi 0 0 hi m3 m2 m1 m0 ibu vcu vdd 0 cp
@@ -35,7 +29,7 @@ Xd 0 hi hi 0 m3 m2 m1 m0 ibd vcd vdd 0 cp
 Edb xd.vbp 0 xi.vbp 0 1
 Edd xd.dum 0 xi.dum 0 1
 
-* pulses into the filter
+* 30 ps pulses into the filter every 4 ns; UP alone for 130 ps at 37 ns
 It vdd ibt {ib}
 Vupa upa 0 pulse(0 {vdd} 1n {tr} {tr} {tpw} {per})
 Vupx upx 0 pulse(0 {vdd} 37n {tr} {tr} 130p 1)
@@ -48,9 +42,9 @@ Bdnb dnb 0 v = {vdd} - v(dn)
 Vmt vtp vt 0
 Xt up upb dn dnb m3 m2 m1 m0 ibt vtp vdd 0 cp
 Rhold vt vc 1meg
-Rf vt vz {6k*rscale}
-C1f vz 0 {103p*cscale}
-C2f vt 0 {2.2p*cscale}
+Rf vt vz {6k*rsc}
+C1f vz 0 {103p*csc}
+C2f vt 0 {2.2p*csc}
 .option method=trap
 .control
 set tmax = 10p
@@ -103,6 +97,15 @@ foreach mcode 12 10 15
   echo "cp_updn_mismatch_pct_m$mcode = $&mis"
   echo "cp_dummy_idle_mv_m$mcode = $&di"
   echo "cp_dummy_filter_pump_mv_m$mcode = $&dt"
+  destroy all
+* the sink's headroom at VCTRL = 0.25 V
+  alter vc dc = 0.25
+  op
+  let hu = (i(vmu)/($mcode*$iu) - 1)*100
+  let hd = (-i(vmd)/($mcode*$iu) - 1)*100
+  echo "cp_headroom_up_err_pct_m$mcode = $&hu"
+  echo "cp_headroom_dn_err_pct_m$mcode = $&hd"
+  alter vc dc = 0.35*$vdv/0.7
   destroy all
 end
 
