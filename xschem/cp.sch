@@ -17,18 +17,18 @@ C {iopin.sym} -300 -30 0 0 {name=p10 lab=VCTRL}
 C {iopin.sym} -300 0 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -300 30 0 0 {name=p12 lab=VSS}
 T {reference: IBIAS = 10 Iu} 0 -80 0 0 0.25 0.25 {}
-C {nfet.sym} 0 0 0 0 {name=NR1A model=nmos_rvt nfin=10}
+C {nfet.sym} 0 0 0 0 {name=NR1A model=nmos_rvt nfin=1}
 C {lab_pin.sym} 20 -30 0 0 {name=lNR1Ad lab=XR}
 C {lab_pin.sym} -20 0 0 0 {name=lNR1Ag lab=IBIAS}
 C {lab_pin.sym} 20 30 0 0 {name=lNR1As lab=XR1}
 C {lab_pin.sym} 20 0 0 0 {name=lNR1Ab lab=VSS}
-T {three in series: a long device, so an offset moves the current less than in one 20 nm device} 30 40 0 0 0.2 0.2 {}
-C {nfet.sym} 300 0 0 0 {name=NR1B model=nmos_rvt nfin=10}
+T {three in series: a long device, so an offset moves the current less than in one 20 nm device; each level in one-fin instances, one an Iu, since mismatch is one draw an instance} 30 40 0 0 0.2 0.2 {}
+C {nfet.sym} 300 0 0 0 {name=NR1B model=nmos_rvt nfin=1}
 C {lab_pin.sym} 320 -30 0 0 {name=lNR1Bd lab=XR1}
 C {lab_pin.sym} 280 0 0 0 {name=lNR1Bg lab=IBIAS}
 C {lab_pin.sym} 320 30 0 0 {name=lNR1Bs lab=XR2}
 C {lab_pin.sym} 320 0 0 0 {name=lNR1Bb lab=VSS}
-C {nfet.sym} 600 0 0 0 {name=NR1C model=nmos_rvt nfin=10}
+C {nfet.sym} 600 0 0 0 {name=NR1C model=nmos_rvt nfin=1}
 C {lab_pin.sym} 620 -30 0 0 {name=lNR1Cd lab=XR2}
 C {lab_pin.sym} 580 0 0 0 {name=lNR1Cg lab=IBIAS}
 C {lab_pin.sym} 620 30 0 0 {name=lNR1Cs lab=SR}
@@ -44,17 +44,17 @@ C {lab_pin.sym} 1200 -30 0 0 {name=lRRp lab=SR}
 C {lab_pin.sym} 1200 30 0 0 {name=lRRm lab=VSS}
 T {33 mV} 1230 40 0 0 0.2 0.2 {}
 T {sink group M3: 8 Iu} 0 80 0 0 0.25 0.25 {}
-C {nfet.sym} 0 160 0 0 {name=NA3A model=nmos_rvt nfin=8}
+C {nfet.sym} 0 160 0 0 {name=NA3A model=nmos_rvt nfin=1}
 C {lab_pin.sym} 20 130 0 0 {name=lNA3Ad lab=XA3}
 C {lab_pin.sym} -20 160 0 0 {name=lNA3Ag lab=IBIAS}
 C {lab_pin.sym} 20 190 0 0 {name=lNA3As lab=XA31}
 C {lab_pin.sym} 20 160 0 0 {name=lNA3Ab lab=VSS}
-C {nfet.sym} 300 160 0 0 {name=NA3B model=nmos_rvt nfin=8}
+C {nfet.sym} 300 160 0 0 {name=NA3B model=nmos_rvt nfin=1}
 C {lab_pin.sym} 320 130 0 0 {name=lNA3Bd lab=XA31}
 C {lab_pin.sym} 280 160 0 0 {name=lNA3Bg lab=IBIAS}
 C {lab_pin.sym} 320 190 0 0 {name=lNA3Bs lab=XA32}
 C {lab_pin.sym} 320 160 0 0 {name=lNA3Bb lab=VSS}
-C {nfet.sym} 600 160 0 0 {name=NA3C model=nmos_rvt nfin=8}
+C {nfet.sym} 600 160 0 0 {name=NA3C model=nmos_rvt nfin=1}
 C {lab_pin.sym} 620 130 0 0 {name=lNA3Cd lab=XA32}
 C {lab_pin.sym} 580 160 0 0 {name=lNA3Cg lab=IBIAS}
 C {lab_pin.sym} 620 190 0 0 {name=lNA3Cs lab=SA3}
@@ -81,17 +81,17 @@ C {res.sym} 1500 160 0 0 {name=RA3 value=\{4k*rscale\}}
 C {lab_pin.sym} 1500 130 0 0 {name=lRA3p lab=SA3}
 C {lab_pin.sym} 1500 190 0 0 {name=lRA3m lab=VSS}
 T {sink group M2: 4 Iu} 0 240 0 0 0.25 0.25 {}
-C {nfet.sym} 0 320 0 0 {name=NA2A model=nmos_rvt nfin=4}
+C {nfet.sym} 0 320 0 0 {name=NA2A model=nmos_rvt nfin=1}
 C {lab_pin.sym} 20 290 0 0 {name=lNA2Ad lab=XA2}
 C {lab_pin.sym} -20 320 0 0 {name=lNA2Ag lab=IBIAS}
 C {lab_pin.sym} 20 350 0 0 {name=lNA2As lab=XA21}
 C {lab_pin.sym} 20 320 0 0 {name=lNA2Ab lab=VSS}
-C {nfet.sym} 300 320 0 0 {name=NA2B model=nmos_rvt nfin=4}
+C {nfet.sym} 300 320 0 0 {name=NA2B model=nmos_rvt nfin=1}
 C {lab_pin.sym} 320 290 0 0 {name=lNA2Bd lab=XA21}
 C {lab_pin.sym} 280 320 0 0 {name=lNA2Bg lab=IBIAS}
 C {lab_pin.sym} 320 350 0 0 {name=lNA2Bs lab=XA22}
 C {lab_pin.sym} 320 320 0 0 {name=lNA2Bb lab=VSS}
-C {nfet.sym} 600 320 0 0 {name=NA2C model=nmos_rvt nfin=4}
+C {nfet.sym} 600 320 0 0 {name=NA2C model=nmos_rvt nfin=1}
 C {lab_pin.sym} 620 290 0 0 {name=lNA2Cd lab=XA22}
 C {lab_pin.sym} 580 320 0 0 {name=lNA2Cg lab=IBIAS}
 C {lab_pin.sym} 620 350 0 0 {name=lNA2Cs lab=SA2}
@@ -116,17 +116,17 @@ C {res.sym} 1500 320 0 0 {name=RA2 value=\{8k*rscale\}}
 C {lab_pin.sym} 1500 290 0 0 {name=lRA2p lab=SA2}
 C {lab_pin.sym} 1500 350 0 0 {name=lRA2m lab=VSS}
 T {sink group M1: 2 Iu} 0 400 0 0 0.25 0.25 {}
-C {nfet.sym} 0 480 0 0 {name=NA1A model=nmos_rvt nfin=2}
+C {nfet.sym} 0 480 0 0 {name=NA1A model=nmos_rvt nfin=1}
 C {lab_pin.sym} 20 450 0 0 {name=lNA1Ad lab=XA1}
 C {lab_pin.sym} -20 480 0 0 {name=lNA1Ag lab=IBIAS}
 C {lab_pin.sym} 20 510 0 0 {name=lNA1As lab=XA11}
 C {lab_pin.sym} 20 480 0 0 {name=lNA1Ab lab=VSS}
-C {nfet.sym} 300 480 0 0 {name=NA1B model=nmos_rvt nfin=2}
+C {nfet.sym} 300 480 0 0 {name=NA1B model=nmos_rvt nfin=1}
 C {lab_pin.sym} 320 450 0 0 {name=lNA1Bd lab=XA11}
 C {lab_pin.sym} 280 480 0 0 {name=lNA1Bg lab=IBIAS}
 C {lab_pin.sym} 320 510 0 0 {name=lNA1Bs lab=XA12}
 C {lab_pin.sym} 320 480 0 0 {name=lNA1Bb lab=VSS}
-C {nfet.sym} 600 480 0 0 {name=NA1C model=nmos_rvt nfin=2}
+C {nfet.sym} 600 480 0 0 {name=NA1C model=nmos_rvt nfin=1}
 C {lab_pin.sym} 620 450 0 0 {name=lNA1Cd lab=XA12}
 C {lab_pin.sym} 580 480 0 0 {name=lNA1Cg lab=IBIAS}
 C {lab_pin.sym} 620 510 0 0 {name=lNA1Cs lab=SA1}
@@ -467,3 +467,304 @@ C {lab_pin.sym} 300 2070 0 0 {name=lCW33m lab=VSS}
 C {capa.sym} 400 2040 0 0 {name=CW34 value=\{cwire\}}
 C {lab_pin.sym} 400 2010 0 0 {name=lCW34p lab=ST}
 C {lab_pin.sym} 400 2070 0 0 {name=lCW34m lab=VSS}
+T {the sinks' further one-fin instances, one an Iu at each level} 0 2300 0 0 0.25 0.25 {}
+C {nfet.sym} 0 2400 0 0 {name=NR1A1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 2370 0 0 {name=lNR1A1d lab=XR}
+C {lab_pin.sym} -20 2400 0 0 {name=lNR1A1g lab=IBIAS}
+C {lab_pin.sym} 20 2430 0 0 {name=lNR1A1s lab=XR1}
+C {lab_pin.sym} 20 2400 0 0 {name=lNR1A1b lab=VSS}
+C {nfet.sym} 300 2400 0 0 {name=NR1A2 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 320 2370 0 0 {name=lNR1A2d lab=XR}
+C {lab_pin.sym} 280 2400 0 0 {name=lNR1A2g lab=IBIAS}
+C {lab_pin.sym} 320 2430 0 0 {name=lNR1A2s lab=XR1}
+C {lab_pin.sym} 320 2400 0 0 {name=lNR1A2b lab=VSS}
+C {nfet.sym} 600 2400 0 0 {name=NR1A3 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 620 2370 0 0 {name=lNR1A3d lab=XR}
+C {lab_pin.sym} 580 2400 0 0 {name=lNR1A3g lab=IBIAS}
+C {lab_pin.sym} 620 2430 0 0 {name=lNR1A3s lab=XR1}
+C {lab_pin.sym} 620 2400 0 0 {name=lNR1A3b lab=VSS}
+C {nfet.sym} 900 2400 0 0 {name=NR1A4 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 920 2370 0 0 {name=lNR1A4d lab=XR}
+C {lab_pin.sym} 880 2400 0 0 {name=lNR1A4g lab=IBIAS}
+C {lab_pin.sym} 920 2430 0 0 {name=lNR1A4s lab=XR1}
+C {lab_pin.sym} 920 2400 0 0 {name=lNR1A4b lab=VSS}
+C {nfet.sym} 1200 2400 0 0 {name=NR1A5 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1220 2370 0 0 {name=lNR1A5d lab=XR}
+C {lab_pin.sym} 1180 2400 0 0 {name=lNR1A5g lab=IBIAS}
+C {lab_pin.sym} 1220 2430 0 0 {name=lNR1A5s lab=XR1}
+C {lab_pin.sym} 1220 2400 0 0 {name=lNR1A5b lab=VSS}
+C {nfet.sym} 1500 2400 0 0 {name=NR1A6 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1520 2370 0 0 {name=lNR1A6d lab=XR}
+C {lab_pin.sym} 1480 2400 0 0 {name=lNR1A6g lab=IBIAS}
+C {lab_pin.sym} 1520 2430 0 0 {name=lNR1A6s lab=XR1}
+C {lab_pin.sym} 1520 2400 0 0 {name=lNR1A6b lab=VSS}
+C {nfet.sym} 1800 2400 0 0 {name=NR1A7 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1820 2370 0 0 {name=lNR1A7d lab=XR}
+C {lab_pin.sym} 1780 2400 0 0 {name=lNR1A7g lab=IBIAS}
+C {lab_pin.sym} 1820 2430 0 0 {name=lNR1A7s lab=XR1}
+C {lab_pin.sym} 1820 2400 0 0 {name=lNR1A7b lab=VSS}
+C {nfet.sym} 2100 2400 0 0 {name=NR1A8 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 2120 2370 0 0 {name=lNR1A8d lab=XR}
+C {lab_pin.sym} 2080 2400 0 0 {name=lNR1A8g lab=IBIAS}
+C {lab_pin.sym} 2120 2430 0 0 {name=lNR1A8s lab=XR1}
+C {lab_pin.sym} 2120 2400 0 0 {name=lNR1A8b lab=VSS}
+C {nfet.sym} 2400 2400 0 0 {name=NR1A9 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 2420 2370 0 0 {name=lNR1A9d lab=XR}
+C {lab_pin.sym} 2380 2400 0 0 {name=lNR1A9g lab=IBIAS}
+C {lab_pin.sym} 2420 2430 0 0 {name=lNR1A9s lab=XR1}
+C {lab_pin.sym} 2420 2400 0 0 {name=lNR1A9b lab=VSS}
+C {nfet.sym} 0 2520 0 0 {name=NR1B1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 2490 0 0 {name=lNR1B1d lab=XR1}
+C {lab_pin.sym} -20 2520 0 0 {name=lNR1B1g lab=IBIAS}
+C {lab_pin.sym} 20 2550 0 0 {name=lNR1B1s lab=XR2}
+C {lab_pin.sym} 20 2520 0 0 {name=lNR1B1b lab=VSS}
+C {nfet.sym} 300 2520 0 0 {name=NR1B2 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 320 2490 0 0 {name=lNR1B2d lab=XR1}
+C {lab_pin.sym} 280 2520 0 0 {name=lNR1B2g lab=IBIAS}
+C {lab_pin.sym} 320 2550 0 0 {name=lNR1B2s lab=XR2}
+C {lab_pin.sym} 320 2520 0 0 {name=lNR1B2b lab=VSS}
+C {nfet.sym} 600 2520 0 0 {name=NR1B3 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 620 2490 0 0 {name=lNR1B3d lab=XR1}
+C {lab_pin.sym} 580 2520 0 0 {name=lNR1B3g lab=IBIAS}
+C {lab_pin.sym} 620 2550 0 0 {name=lNR1B3s lab=XR2}
+C {lab_pin.sym} 620 2520 0 0 {name=lNR1B3b lab=VSS}
+C {nfet.sym} 900 2520 0 0 {name=NR1B4 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 920 2490 0 0 {name=lNR1B4d lab=XR1}
+C {lab_pin.sym} 880 2520 0 0 {name=lNR1B4g lab=IBIAS}
+C {lab_pin.sym} 920 2550 0 0 {name=lNR1B4s lab=XR2}
+C {lab_pin.sym} 920 2520 0 0 {name=lNR1B4b lab=VSS}
+C {nfet.sym} 1200 2520 0 0 {name=NR1B5 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1220 2490 0 0 {name=lNR1B5d lab=XR1}
+C {lab_pin.sym} 1180 2520 0 0 {name=lNR1B5g lab=IBIAS}
+C {lab_pin.sym} 1220 2550 0 0 {name=lNR1B5s lab=XR2}
+C {lab_pin.sym} 1220 2520 0 0 {name=lNR1B5b lab=VSS}
+C {nfet.sym} 1500 2520 0 0 {name=NR1B6 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1520 2490 0 0 {name=lNR1B6d lab=XR1}
+C {lab_pin.sym} 1480 2520 0 0 {name=lNR1B6g lab=IBIAS}
+C {lab_pin.sym} 1520 2550 0 0 {name=lNR1B6s lab=XR2}
+C {lab_pin.sym} 1520 2520 0 0 {name=lNR1B6b lab=VSS}
+C {nfet.sym} 1800 2520 0 0 {name=NR1B7 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1820 2490 0 0 {name=lNR1B7d lab=XR1}
+C {lab_pin.sym} 1780 2520 0 0 {name=lNR1B7g lab=IBIAS}
+C {lab_pin.sym} 1820 2550 0 0 {name=lNR1B7s lab=XR2}
+C {lab_pin.sym} 1820 2520 0 0 {name=lNR1B7b lab=VSS}
+C {nfet.sym} 2100 2520 0 0 {name=NR1B8 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 2120 2490 0 0 {name=lNR1B8d lab=XR1}
+C {lab_pin.sym} 2080 2520 0 0 {name=lNR1B8g lab=IBIAS}
+C {lab_pin.sym} 2120 2550 0 0 {name=lNR1B8s lab=XR2}
+C {lab_pin.sym} 2120 2520 0 0 {name=lNR1B8b lab=VSS}
+C {nfet.sym} 2400 2520 0 0 {name=NR1B9 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 2420 2490 0 0 {name=lNR1B9d lab=XR1}
+C {lab_pin.sym} 2380 2520 0 0 {name=lNR1B9g lab=IBIAS}
+C {lab_pin.sym} 2420 2550 0 0 {name=lNR1B9s lab=XR2}
+C {lab_pin.sym} 2420 2520 0 0 {name=lNR1B9b lab=VSS}
+C {nfet.sym} 0 2640 0 0 {name=NR1C1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 2610 0 0 {name=lNR1C1d lab=XR2}
+C {lab_pin.sym} -20 2640 0 0 {name=lNR1C1g lab=IBIAS}
+C {lab_pin.sym} 20 2670 0 0 {name=lNR1C1s lab=SR}
+C {lab_pin.sym} 20 2640 0 0 {name=lNR1C1b lab=VSS}
+C {nfet.sym} 300 2640 0 0 {name=NR1C2 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 320 2610 0 0 {name=lNR1C2d lab=XR2}
+C {lab_pin.sym} 280 2640 0 0 {name=lNR1C2g lab=IBIAS}
+C {lab_pin.sym} 320 2670 0 0 {name=lNR1C2s lab=SR}
+C {lab_pin.sym} 320 2640 0 0 {name=lNR1C2b lab=VSS}
+C {nfet.sym} 600 2640 0 0 {name=NR1C3 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 620 2610 0 0 {name=lNR1C3d lab=XR2}
+C {lab_pin.sym} 580 2640 0 0 {name=lNR1C3g lab=IBIAS}
+C {lab_pin.sym} 620 2670 0 0 {name=lNR1C3s lab=SR}
+C {lab_pin.sym} 620 2640 0 0 {name=lNR1C3b lab=VSS}
+C {nfet.sym} 900 2640 0 0 {name=NR1C4 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 920 2610 0 0 {name=lNR1C4d lab=XR2}
+C {lab_pin.sym} 880 2640 0 0 {name=lNR1C4g lab=IBIAS}
+C {lab_pin.sym} 920 2670 0 0 {name=lNR1C4s lab=SR}
+C {lab_pin.sym} 920 2640 0 0 {name=lNR1C4b lab=VSS}
+C {nfet.sym} 1200 2640 0 0 {name=NR1C5 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1220 2610 0 0 {name=lNR1C5d lab=XR2}
+C {lab_pin.sym} 1180 2640 0 0 {name=lNR1C5g lab=IBIAS}
+C {lab_pin.sym} 1220 2670 0 0 {name=lNR1C5s lab=SR}
+C {lab_pin.sym} 1220 2640 0 0 {name=lNR1C5b lab=VSS}
+C {nfet.sym} 1500 2640 0 0 {name=NR1C6 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1520 2610 0 0 {name=lNR1C6d lab=XR2}
+C {lab_pin.sym} 1480 2640 0 0 {name=lNR1C6g lab=IBIAS}
+C {lab_pin.sym} 1520 2670 0 0 {name=lNR1C6s lab=SR}
+C {lab_pin.sym} 1520 2640 0 0 {name=lNR1C6b lab=VSS}
+C {nfet.sym} 1800 2640 0 0 {name=NR1C7 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1820 2610 0 0 {name=lNR1C7d lab=XR2}
+C {lab_pin.sym} 1780 2640 0 0 {name=lNR1C7g lab=IBIAS}
+C {lab_pin.sym} 1820 2670 0 0 {name=lNR1C7s lab=SR}
+C {lab_pin.sym} 1820 2640 0 0 {name=lNR1C7b lab=VSS}
+C {nfet.sym} 2100 2640 0 0 {name=NR1C8 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 2120 2610 0 0 {name=lNR1C8d lab=XR2}
+C {lab_pin.sym} 2080 2640 0 0 {name=lNR1C8g lab=IBIAS}
+C {lab_pin.sym} 2120 2670 0 0 {name=lNR1C8s lab=SR}
+C {lab_pin.sym} 2120 2640 0 0 {name=lNR1C8b lab=VSS}
+C {nfet.sym} 2400 2640 0 0 {name=NR1C9 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 2420 2610 0 0 {name=lNR1C9d lab=XR2}
+C {lab_pin.sym} 2380 2640 0 0 {name=lNR1C9g lab=IBIAS}
+C {lab_pin.sym} 2420 2670 0 0 {name=lNR1C9s lab=SR}
+C {lab_pin.sym} 2420 2640 0 0 {name=lNR1C9b lab=VSS}
+C {nfet.sym} 0 2760 0 0 {name=NA3A1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 2730 0 0 {name=lNA3A1d lab=XA3}
+C {lab_pin.sym} -20 2760 0 0 {name=lNA3A1g lab=IBIAS}
+C {lab_pin.sym} 20 2790 0 0 {name=lNA3A1s lab=XA31}
+C {lab_pin.sym} 20 2760 0 0 {name=lNA3A1b lab=VSS}
+C {nfet.sym} 300 2760 0 0 {name=NA3A2 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 320 2730 0 0 {name=lNA3A2d lab=XA3}
+C {lab_pin.sym} 280 2760 0 0 {name=lNA3A2g lab=IBIAS}
+C {lab_pin.sym} 320 2790 0 0 {name=lNA3A2s lab=XA31}
+C {lab_pin.sym} 320 2760 0 0 {name=lNA3A2b lab=VSS}
+C {nfet.sym} 600 2760 0 0 {name=NA3A3 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 620 2730 0 0 {name=lNA3A3d lab=XA3}
+C {lab_pin.sym} 580 2760 0 0 {name=lNA3A3g lab=IBIAS}
+C {lab_pin.sym} 620 2790 0 0 {name=lNA3A3s lab=XA31}
+C {lab_pin.sym} 620 2760 0 0 {name=lNA3A3b lab=VSS}
+C {nfet.sym} 900 2760 0 0 {name=NA3A4 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 920 2730 0 0 {name=lNA3A4d lab=XA3}
+C {lab_pin.sym} 880 2760 0 0 {name=lNA3A4g lab=IBIAS}
+C {lab_pin.sym} 920 2790 0 0 {name=lNA3A4s lab=XA31}
+C {lab_pin.sym} 920 2760 0 0 {name=lNA3A4b lab=VSS}
+C {nfet.sym} 1200 2760 0 0 {name=NA3A5 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1220 2730 0 0 {name=lNA3A5d lab=XA3}
+C {lab_pin.sym} 1180 2760 0 0 {name=lNA3A5g lab=IBIAS}
+C {lab_pin.sym} 1220 2790 0 0 {name=lNA3A5s lab=XA31}
+C {lab_pin.sym} 1220 2760 0 0 {name=lNA3A5b lab=VSS}
+C {nfet.sym} 1500 2760 0 0 {name=NA3A6 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1520 2730 0 0 {name=lNA3A6d lab=XA3}
+C {lab_pin.sym} 1480 2760 0 0 {name=lNA3A6g lab=IBIAS}
+C {lab_pin.sym} 1520 2790 0 0 {name=lNA3A6s lab=XA31}
+C {lab_pin.sym} 1520 2760 0 0 {name=lNA3A6b lab=VSS}
+C {nfet.sym} 1800 2760 0 0 {name=NA3A7 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1820 2730 0 0 {name=lNA3A7d lab=XA3}
+C {lab_pin.sym} 1780 2760 0 0 {name=lNA3A7g lab=IBIAS}
+C {lab_pin.sym} 1820 2790 0 0 {name=lNA3A7s lab=XA31}
+C {lab_pin.sym} 1820 2760 0 0 {name=lNA3A7b lab=VSS}
+C {nfet.sym} 0 2880 0 0 {name=NA3B1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 2850 0 0 {name=lNA3B1d lab=XA31}
+C {lab_pin.sym} -20 2880 0 0 {name=lNA3B1g lab=IBIAS}
+C {lab_pin.sym} 20 2910 0 0 {name=lNA3B1s lab=XA32}
+C {lab_pin.sym} 20 2880 0 0 {name=lNA3B1b lab=VSS}
+C {nfet.sym} 300 2880 0 0 {name=NA3B2 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 320 2850 0 0 {name=lNA3B2d lab=XA31}
+C {lab_pin.sym} 280 2880 0 0 {name=lNA3B2g lab=IBIAS}
+C {lab_pin.sym} 320 2910 0 0 {name=lNA3B2s lab=XA32}
+C {lab_pin.sym} 320 2880 0 0 {name=lNA3B2b lab=VSS}
+C {nfet.sym} 600 2880 0 0 {name=NA3B3 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 620 2850 0 0 {name=lNA3B3d lab=XA31}
+C {lab_pin.sym} 580 2880 0 0 {name=lNA3B3g lab=IBIAS}
+C {lab_pin.sym} 620 2910 0 0 {name=lNA3B3s lab=XA32}
+C {lab_pin.sym} 620 2880 0 0 {name=lNA3B3b lab=VSS}
+C {nfet.sym} 900 2880 0 0 {name=NA3B4 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 920 2850 0 0 {name=lNA3B4d lab=XA31}
+C {lab_pin.sym} 880 2880 0 0 {name=lNA3B4g lab=IBIAS}
+C {lab_pin.sym} 920 2910 0 0 {name=lNA3B4s lab=XA32}
+C {lab_pin.sym} 920 2880 0 0 {name=lNA3B4b lab=VSS}
+C {nfet.sym} 1200 2880 0 0 {name=NA3B5 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1220 2850 0 0 {name=lNA3B5d lab=XA31}
+C {lab_pin.sym} 1180 2880 0 0 {name=lNA3B5g lab=IBIAS}
+C {lab_pin.sym} 1220 2910 0 0 {name=lNA3B5s lab=XA32}
+C {lab_pin.sym} 1220 2880 0 0 {name=lNA3B5b lab=VSS}
+C {nfet.sym} 1500 2880 0 0 {name=NA3B6 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1520 2850 0 0 {name=lNA3B6d lab=XA31}
+C {lab_pin.sym} 1480 2880 0 0 {name=lNA3B6g lab=IBIAS}
+C {lab_pin.sym} 1520 2910 0 0 {name=lNA3B6s lab=XA32}
+C {lab_pin.sym} 1520 2880 0 0 {name=lNA3B6b lab=VSS}
+C {nfet.sym} 1800 2880 0 0 {name=NA3B7 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1820 2850 0 0 {name=lNA3B7d lab=XA31}
+C {lab_pin.sym} 1780 2880 0 0 {name=lNA3B7g lab=IBIAS}
+C {lab_pin.sym} 1820 2910 0 0 {name=lNA3B7s lab=XA32}
+C {lab_pin.sym} 1820 2880 0 0 {name=lNA3B7b lab=VSS}
+C {nfet.sym} 0 3000 0 0 {name=NA3C1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 2970 0 0 {name=lNA3C1d lab=XA32}
+C {lab_pin.sym} -20 3000 0 0 {name=lNA3C1g lab=IBIAS}
+C {lab_pin.sym} 20 3030 0 0 {name=lNA3C1s lab=SA3}
+C {lab_pin.sym} 20 3000 0 0 {name=lNA3C1b lab=VSS}
+C {nfet.sym} 300 3000 0 0 {name=NA3C2 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 320 2970 0 0 {name=lNA3C2d lab=XA32}
+C {lab_pin.sym} 280 3000 0 0 {name=lNA3C2g lab=IBIAS}
+C {lab_pin.sym} 320 3030 0 0 {name=lNA3C2s lab=SA3}
+C {lab_pin.sym} 320 3000 0 0 {name=lNA3C2b lab=VSS}
+C {nfet.sym} 600 3000 0 0 {name=NA3C3 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 620 2970 0 0 {name=lNA3C3d lab=XA32}
+C {lab_pin.sym} 580 3000 0 0 {name=lNA3C3g lab=IBIAS}
+C {lab_pin.sym} 620 3030 0 0 {name=lNA3C3s lab=SA3}
+C {lab_pin.sym} 620 3000 0 0 {name=lNA3C3b lab=VSS}
+C {nfet.sym} 900 3000 0 0 {name=NA3C4 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 920 2970 0 0 {name=lNA3C4d lab=XA32}
+C {lab_pin.sym} 880 3000 0 0 {name=lNA3C4g lab=IBIAS}
+C {lab_pin.sym} 920 3030 0 0 {name=lNA3C4s lab=SA3}
+C {lab_pin.sym} 920 3000 0 0 {name=lNA3C4b lab=VSS}
+C {nfet.sym} 1200 3000 0 0 {name=NA3C5 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1220 2970 0 0 {name=lNA3C5d lab=XA32}
+C {lab_pin.sym} 1180 3000 0 0 {name=lNA3C5g lab=IBIAS}
+C {lab_pin.sym} 1220 3030 0 0 {name=lNA3C5s lab=SA3}
+C {lab_pin.sym} 1220 3000 0 0 {name=lNA3C5b lab=VSS}
+C {nfet.sym} 1500 3000 0 0 {name=NA3C6 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1520 2970 0 0 {name=lNA3C6d lab=XA32}
+C {lab_pin.sym} 1480 3000 0 0 {name=lNA3C6g lab=IBIAS}
+C {lab_pin.sym} 1520 3030 0 0 {name=lNA3C6s lab=SA3}
+C {lab_pin.sym} 1520 3000 0 0 {name=lNA3C6b lab=VSS}
+C {nfet.sym} 1800 3000 0 0 {name=NA3C7 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1820 2970 0 0 {name=lNA3C7d lab=XA32}
+C {lab_pin.sym} 1780 3000 0 0 {name=lNA3C7g lab=IBIAS}
+C {lab_pin.sym} 1820 3030 0 0 {name=lNA3C7s lab=SA3}
+C {lab_pin.sym} 1820 3000 0 0 {name=lNA3C7b lab=VSS}
+C {nfet.sym} 0 3120 0 0 {name=NA2A1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 3090 0 0 {name=lNA2A1d lab=XA2}
+C {lab_pin.sym} -20 3120 0 0 {name=lNA2A1g lab=IBIAS}
+C {lab_pin.sym} 20 3150 0 0 {name=lNA2A1s lab=XA21}
+C {lab_pin.sym} 20 3120 0 0 {name=lNA2A1b lab=VSS}
+C {nfet.sym} 300 3120 0 0 {name=NA2A2 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 320 3090 0 0 {name=lNA2A2d lab=XA2}
+C {lab_pin.sym} 280 3120 0 0 {name=lNA2A2g lab=IBIAS}
+C {lab_pin.sym} 320 3150 0 0 {name=lNA2A2s lab=XA21}
+C {lab_pin.sym} 320 3120 0 0 {name=lNA2A2b lab=VSS}
+C {nfet.sym} 600 3120 0 0 {name=NA2A3 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 620 3090 0 0 {name=lNA2A3d lab=XA2}
+C {lab_pin.sym} 580 3120 0 0 {name=lNA2A3g lab=IBIAS}
+C {lab_pin.sym} 620 3150 0 0 {name=lNA2A3s lab=XA21}
+C {lab_pin.sym} 620 3120 0 0 {name=lNA2A3b lab=VSS}
+C {nfet.sym} 0 3240 0 0 {name=NA2B1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 3210 0 0 {name=lNA2B1d lab=XA21}
+C {lab_pin.sym} -20 3240 0 0 {name=lNA2B1g lab=IBIAS}
+C {lab_pin.sym} 20 3270 0 0 {name=lNA2B1s lab=XA22}
+C {lab_pin.sym} 20 3240 0 0 {name=lNA2B1b lab=VSS}
+C {nfet.sym} 300 3240 0 0 {name=NA2B2 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 320 3210 0 0 {name=lNA2B2d lab=XA21}
+C {lab_pin.sym} 280 3240 0 0 {name=lNA2B2g lab=IBIAS}
+C {lab_pin.sym} 320 3270 0 0 {name=lNA2B2s lab=XA22}
+C {lab_pin.sym} 320 3240 0 0 {name=lNA2B2b lab=VSS}
+C {nfet.sym} 600 3240 0 0 {name=NA2B3 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 620 3210 0 0 {name=lNA2B3d lab=XA21}
+C {lab_pin.sym} 580 3240 0 0 {name=lNA2B3g lab=IBIAS}
+C {lab_pin.sym} 620 3270 0 0 {name=lNA2B3s lab=XA22}
+C {lab_pin.sym} 620 3240 0 0 {name=lNA2B3b lab=VSS}
+C {nfet.sym} 0 3360 0 0 {name=NA2C1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 3330 0 0 {name=lNA2C1d lab=XA22}
+C {lab_pin.sym} -20 3360 0 0 {name=lNA2C1g lab=IBIAS}
+C {lab_pin.sym} 20 3390 0 0 {name=lNA2C1s lab=SA2}
+C {lab_pin.sym} 20 3360 0 0 {name=lNA2C1b lab=VSS}
+C {nfet.sym} 300 3360 0 0 {name=NA2C2 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 320 3330 0 0 {name=lNA2C2d lab=XA22}
+C {lab_pin.sym} 280 3360 0 0 {name=lNA2C2g lab=IBIAS}
+C {lab_pin.sym} 320 3390 0 0 {name=lNA2C2s lab=SA2}
+C {lab_pin.sym} 320 3360 0 0 {name=lNA2C2b lab=VSS}
+C {nfet.sym} 600 3360 0 0 {name=NA2C3 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 620 3330 0 0 {name=lNA2C3d lab=XA22}
+C {lab_pin.sym} 580 3360 0 0 {name=lNA2C3g lab=IBIAS}
+C {lab_pin.sym} 620 3390 0 0 {name=lNA2C3s lab=SA2}
+C {lab_pin.sym} 620 3360 0 0 {name=lNA2C3b lab=VSS}
+C {nfet.sym} 0 3480 0 0 {name=NA1A1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 3450 0 0 {name=lNA1A1d lab=XA1}
+C {lab_pin.sym} -20 3480 0 0 {name=lNA1A1g lab=IBIAS}
+C {lab_pin.sym} 20 3510 0 0 {name=lNA1A1s lab=XA11}
+C {lab_pin.sym} 20 3480 0 0 {name=lNA1A1b lab=VSS}
+C {nfet.sym} 0 3600 0 0 {name=NA1B1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 3570 0 0 {name=lNA1B1d lab=XA11}
+C {lab_pin.sym} -20 3600 0 0 {name=lNA1B1g lab=IBIAS}
+C {lab_pin.sym} 20 3630 0 0 {name=lNA1B1s lab=XA12}
+C {lab_pin.sym} 20 3600 0 0 {name=lNA1B1b lab=VSS}
+C {nfet.sym} 0 3720 0 0 {name=NA1C1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 3690 0 0 {name=lNA1C1d lab=XA12}
+C {lab_pin.sym} -20 3720 0 0 {name=lNA1C1g lab=IBIAS}
+C {lab_pin.sym} 20 3750 0 0 {name=lNA1C1s lab=SA1}
+C {lab_pin.sym} 20 3720 0 0 {name=lNA1C1b lab=VSS}
