@@ -99,6 +99,7 @@ def m_levels():
 IBIAS = {}                     # tag: the current its own bias leaf drives into its pump (A)
 SWEPT_UP = []                  # seeds whose DC sweep ran again from the window's foot up
 BIAS_PINS = "Ven en 0 {vdd}\nVfast fast 0 0\n"
+BIAS_GUESS = {}                # the nominal bias's and pump's nodes at their operating point
 
 
 def bias_line(c, t):
@@ -116,16 +117,27 @@ def feed(c, t):
 def bias_op(name, cells, t):
     """Operating point of tag t's bias leaf driving tag t's idle pump at VCTRL = VMID; the current
     into the pump's IBIAS (A)."""
-    text = (head(f"{name}: operating point of the bias and idle pump of {t}") + cells +
-            "Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\n" + BIAS_PINS + m_levels() + f"Vc vc 0 {VMID:.6g}\n" +
-            bias_line("b", t) + "Vib ib_b ib_p 0\n" +
-            f"Xi_{t} 0 hi 0 hi m3 m2 m1 m0 ib_p vc vdd 0 cp_{t}\n" + SHUNT +
-            ".option klu\n.control\nset numdgt=15\nop\nlet ib = i(vib)\necho \"pump_ibias = $&ib\"\n.endc\n.end\n")
-    figs = lp.pllmeas.parse_figures(lp.run_deck(name, text))
+    circuit = (cells + "Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\n" + BIAS_PINS + m_levels() + f"Vc vc 0 {VMID:.6g}\n" +
+               bias_line("b", t) + "Vib ib_b ib_p 0\n" + f"Xi_{t} 0 hi 0 hi m3 m2 m1 m0 ib_p vc vdd 0 cp_{t}\n")
+    tail = SHUNT + ".option klu\n.control\nset numdgt=15\nop\nlet ib = i(vib)\necho \"pump_ibias = $&ib\"\nprint all\n.endc\n.end\n"
+    title = head(f"{name}: operating point of the bias and idle pump of {t}")
+    try:
+        log = lp.run_deck(name, title + circuit + tail)
+    except BenchError:
+        if not BIAS_GUESS:
+            raise
+        # a seed's bias at ff_cold found no operating point with either shunt (singular at its
+        # amplifier's tail); its ngspice errors stay in the deck's log
+        print(f"# {name}: no operating point (see its log); once more from the nominal's as .nodeset", flush=True)
+        guess = "".join(f".nodeset v({n.replace('_nom', f'_{t}')})={v:.6g}\n" for n, v in sorted(BIAS_GUESS.items()))
+        log = lp.run_deck(name + "_ns", title + circuit + guess + tail)
+    figs = lp.pllmeas.parse_figures(log)
     if "pump_ibias" not in figs:
         raise BenchError(f"{name}: the bias's current missing from the log")
     if not figs["pump_ibias"] > 0:
         raise BenchError(f"{name}: the bias drives {figs['pump_ibias']:.4g} A into the pump")
+    if t == "nom":
+        BIAS_GUESS.update({n: v for n, v in figs.items() if (n.startswith("xb_b.") or n.startswith("xi_nom.")) and "#" not in n})
     return figs["pump_ibias"]
 
 
