@@ -76,6 +76,7 @@ C {lab_pin.sym} 1780 160 0 0 {name=lNOFF3g lab=IBIAS}
 C {lab_pin.sym} 1820 190 0 0 {name=lNOFF3s lab=M3}
 C {lab_pin.sym} 1820 160 0 0 {name=lNOFF3b lab=VSS}
 T {select: cascode gate to IBIAS while M3 is high} 1230 200 0 0 0.2 0.2 {}
+T {an off group leaks through its slvt cascode at Vgs = 0, about 20 nA a fin at 125 C} 1230 580 0 0 0.2 0.2 {}
 T {off: pulls the gate down to M3 when it is low, Vgs = 0 when it is high, so no complement of M is needed} 1830 200 0 0 0.2 0.2 {}
 C {res.sym} 1500 160 0 0 {name=RA3 value=\{4k*rscale\}}
 C {lab_pin.sym} 1500 130 0 0 {name=lRA3p lab=SA3}
@@ -352,7 +353,7 @@ T {load in four instances a side; slvt and two fins keep D 0.15 V above T at the
 C {res.sym} 2700 1200 0 0 {name=RLA value=\{150k*rscale\}}
 C {lab_pin.sym} 2700 1170 0 0 {name=lRLAp lab=VDD}
 C {lab_pin.sym} 2700 1230 0 0 {name=lRLAm lab=LA}
-T {degeneration, about 0.1 V: gm.R near 2, so the load's offset reaches DUM divided by about 3} 2730 1240 0 0 0.2 0.2 {}
+T {degeneration, about 0.1 V: gm.R 2 to 3, so the load's offset reaches DUM divided by 3 to 4} 2730 1240 0 0 0.2 0.2 {}
 C {res.sym} 3000 1200 0 0 {name=RLB value=\{150k*rscale\}}
 C {lab_pin.sym} 3000 1170 0 0 {name=lRLBp lab=VDD}
 C {lab_pin.sym} 3000 1230 0 0 {name=lRLBm lab=LB}
