@@ -5,8 +5,9 @@ import math
 import numpy as np
 
 from ringdiv import ring_table, write_ring_table
-from spicerun import (BenchError, CSCALE, F24, RSCALE, S, STEP_SCALE, SUPPLY, TPINS, VDD,
-                      cf_estimate, deck_head, fig, m_sources, pllmeas, start_from_op, trim_sources)
+from spicerun import (BenchError, CSCALE, F24, PFD_OPTIONS, RSCALE, S, STEP_SCALE, SUPPLY, TPINS, VDD,
+                      cf_estimate, deck_head, fig, m_sources, pfd_nodesets, pllmeas, run_deck, start_from_op,
+                      trim_sources, OP_SHUNT)
 
 TRIM_STEP_OCT = 15   # 16 geometric codes over 2.0:1: 15 steps an octave (architecture, f2v)
 TRIM_MID = 6         # the search's first guess at R*C = 1 (an input: tt gave code 6, 5.92 GHz)
@@ -112,12 +113,17 @@ FLL_T_STOP, FLL_READ = 30e-9, 10e-9
 DV_KOSC = 0.025
 
 
-def kosc_runs(table, code, delays):
+def kosc_runs(table, code, delays, states=None):
     """Two FLL runs released from reset that differ only in VCTRL (VMID -+ 25 mV), read over the
-    last 10 ns (VREF settled: its drift over the window printed)."""
+    last 10 ns (VREF settled: its drift over the window printed). With `states` (a dict), each
+    run's node voltages 2 ps before its end go into it under "lo" and "hi"."""
     out = {}
     for tag, dv in (("lo", -DV_KOSC), ("hi", DV_KOSC)):
-        time, s = fll_deck(f"fll_{tag}", table, [(0, code)], dv, T_REL, FLL_T_STOP, delays, FLL_SAVE)
+        got = fll_deck(f"fll_{tag}", table, [(0, code)], dv, T_REL, FLL_T_STOP, delays, FLL_SAVE,
+                       state_at=None if states is None else FLL_T_STOP - 2e-12)
+        time, s = got[:2]
+        if states is not None:
+            states[tag] = got[2]
         t0, t1 = FLL_T_STOP - FLL_READ, FLL_T_STOP
         try:
             f = pllmeas.phase_frequency(time, s["v(xosc.xbeh.phi)"], t0, t1)
@@ -147,3 +153,94 @@ def lock_values(pair):
     except ValueError as exc:
         raise BenchError(f"lock point: {exc}") from None
     return vc, vt_lo + w * (vt_hi - vt_lo)
+
+
+# pll_core_beh at N = 24 with FRST low: the settling deck, the preset runs and the slow nodes' start
+
+# SUM's servo at the operating point only: 1 mV for each 10 nA that the VTUNE hold carries. The hold
+# keeps the OTA's offset over this (24 nA at tt, 2.4 uA at 1 kOhm); at 300 kOhm and more the
+# operating point fails at tt ("trouble with node xcore.xpfd.u_in")
+R_SUM_SERVO = 1e5
+
+# the bias (every node and output) and the transconductor's gate line: the nodes with time
+# constants of 0.2 to 1.6 us, started from the operating point with FRST low
+BIAS_PORTS = {"vref", "xcore.vmid", "xcore.ibias", "xcore.xosc.ibgm", "xcore.xosc.vh", "xcore.xosc.vl",
+              "xcore.xosc.vhh", "xcore.xosc.vll"}
+# the behavioural ring's outputs (its sources set them)
+BEH_DRIVEN = {"osc", "fb", "xcore.ck8", "xcore.xosc.q2", "xcore.xosc.ck4", "xcore.xosc.ck4b",
+              "xcore.xosc.ck8b"}
+
+
+def is_slow(node):
+    return node in BIAS_PORTS or node.startswith("xcore.xosc.xbias.")
+
+
+def block_fast(state):
+    """The oscillator block's nodes of a pll_core_beh run (node voltages under their names there)
+    but the slow ones and those the behavioural ring drives; the ring's phase and edge frequency
+    stay, with VTUNE and the window comparator's outputs."""
+    out = {}
+    for n, v in state.items():
+        if is_slow(n) or n in BEH_DRIVEN:
+            continue
+        if ".xbeh." in n and not n.endswith((".phi", ".fqs")):
+            continue
+        if n.startswith("xcore.xosc.") or n in ("vtune", "whi", "wlo", "wout"):
+            out[n] = v
+    return out
+
+
+def core_names(fll_state):
+    """An FLL run's node voltages (fll_deck's names) under their names inside pll_core_beh."""
+    out = {}
+    for n, v in fll_state.items():
+        if n.startswith("xosc."):
+            out["xcore." + n] = v
+        elif n == "vmid":
+            out["xcore.vmid"] = v
+        elif n in ("vtune", "vref", "whi", "wlo", "wout"):
+            out[n] = v
+    return out
+
+
+def core_beh_circuit(code, delays, phi0, ref, vctrl=None):
+    """pll_core_beh at M = 12 with FRST low, REF from `ref` (a source's text), VCTRL held through
+    the run where given."""
+    return SUPPLY + m_sources(12) + trim_sources([(0, code)]) + (
+        "Ven en 0 {vdd}\nVfast fast 0 0\nVfrst frst 0 0\nVpre preset 0 0\n" + ref +
+        ("" if vctrl is None else f"Vset_vctrl vctrl 0 {vctrl:.6f}\n") +
+        f"Xcore ref m3 m2 m1 m0 {TPINS} frst en fast preset osc fb vctrl vtune whi wlo wout vref vdd 0"
+        f" pll_core_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e} phi0={phi0:.6f} osc=0\n"
+        + PFD_OPTIONS)
+
+
+def core_beh_op(vctrl, vtune, held_vctrl=False):
+    """The operating point's holds: VCTRL (unless the run holds it) and VTUNE, SUM servoed until
+    the VTUNE hold carries no current, and the transconductor's output GMO on VREF. The converter's
+    clocks stand still there, so without that tie its M*Io (about 0.5 mA) would flow nowhere and
+    VREF, and through Vpk the bias's current loop and the gate line, would sit unloaded; on VREF it
+    is the converter's mean load in lock."""
+    return (("" if held_vctrl else f"Vhold_vctrl vctrl 0 {vctrl:.6f}\n") +
+            f"Vhold_vtune vtune 0 {vtune:.6f}\n"
+            f"Bsum xcore.xosc.sum 0 V = v(xcore.vmid) + {R_SUM_SERVO:g}*i(vhold_vtune)\n"
+            "Vop_gmo xcore.xosc.gmo vref 0\n" + pfd_nodesets("xcore."))
+
+
+def fb_high_phase(delays, f):
+    """A start phase of the behavioural ring with FB high (its counter's phase 6 of 24)."""
+    return 6 + (delays["d2"] + delays["cnt"]) * f
+
+
+def slow_nodes_op(table, code, delays, vctrl, vtune):
+    """The slow nodes (is_slow) from the operating point of pll_core_beh with FRST low, REF and
+    FB high and the holds of core_beh_op: the block's own DC state in lock, names as inside
+    pll_core."""
+    circuit = core_beh_circuit(code, delays, fb_high_phase(delays, F24 * 1e9), "Vref ref 0 {vdd}\n")
+    log = run_deck("slow_op", deck_head("pll_core_beh operating point, FRST low", table) + circuit +
+                   core_beh_op(vctrl, vtune) + OP_SHUNT +
+                   ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
+    nodes = {n: v for n, v in pllmeas.parse_figures(log).items() if is_slow(n)}
+    missing = sorted(n for n in BIAS_PORTS if n not in nodes)
+    if missing or len(nodes) < 20:
+        raise BenchError(f"slow_op: node voltages missing from the log ({', '.join(missing) or len(nodes)})")
+    return nodes

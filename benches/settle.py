@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
-"""Bench `settle`: N = 24 from the preset codes with a 100 ps phase error over 250 reference
-cycles, the ring and dividers behavioural (fitted at the corner), the rest on transistors."""
 import numpy as np
 
 import fllruns as fl
 import ringdiv as rd
 import spicerun as sr
-from spicerun import (BenchError, F24, PFD_OPTIONS, STEP_SCALE, SUPPLY, TPINS, TREF, VDD, deck_head, fig, m_sources,
-                      pfd_nodesets, pllmeas, start_from_op, trim_sources)
+from spicerun import BenchError, F24, STEP_SCALE, TREF, VDD, deck_head, fig, pllmeas, start_from_op
 
 # half step over the first 25 reference cycles (tt): phase errors within 1.4 ps as they run from
 # -131 to +522 ps (27082 against 45439 points)
@@ -15,17 +12,15 @@ TMAX_SETTLE = 5e-12
 
 SETTLE_CYCLES = 250
 SETTLE_ERR0 = 100e-12
-# SUM's servo at the operating point only: 1 mV for each 10 nA that the VTUNE hold carries. The hold
-# keeps the OTA's offset over this (24 nA at tt, 2.4 uA at 1 kOhm); at 300 kOhm and more the
-# operating point fails at tt ("trouble with node xcore.xpfd.u_in")
-R_SUM_SERVO = 1e5
 
-
-# the FLL's run at the lock VCTRL whose end state starts the settling deck's oscillator block
-LOCK_RUN = 60e-9
-LOCK_READ = 10e-9
-# nodes of that run that the ring's behavioural sources drive (FLL deck names), left to them
-DRIVEN = {"osc", "fb", "ck8", "xosc.q2", "xosc.ck4", "xosc.ck4b", "xosc.ck8b"}
+# VCTRL's preset: runs of the block in pll_core_beh with VCTRL held, read over their last 10 ns, a
+# secant until the block's frequency lies within PRESET_TOL of 6 GHz. A preset error eps leaves a
+# tail of about eps/wc*exp(-wz*t), under 10 ps at 0.92 us for 0.05 %.
+PRESET_RUN, PRESET_READ = 30e-9, 10e-9
+PRESET_TOL = 5e-4
+PRESET_RUNS = 4
+SLOW_SAVE = {"ibgm": "v(xcore.xosc.ibgm)", "vmid": "v(xcore.vmid)", "vref": "v(vref)",
+             "vmf": "v(xcore.xosc.xbias.vmf)", "gq": "v(xcore.xosc.xbias.gq)"}
 
 
 def settle_ref(t_ref1):
@@ -39,27 +34,74 @@ def settle_ref(t_ref1):
     return f"Vref ref 0 pwl({' '.join(pts)})\n"
 
 
-def block_state(state):
-    """The FLL run's node voltages under their names inside pll_core_beh: the oscillator block's
-    own nodes, VMID, VTUNE, VREF and the window comparator's outputs."""
-    out = {}
-    for n, v in state.items():
-        if n in DRIVEN or (".xbeh." in n and not n.endswith((".phi", ".fqs"))):
-            continue
-        if n.startswith("xosc.") or n == "vmid":
-            out["xcore." + n] = v
-        elif n in ("vtune", "vref", "whi", "wlo", "wout"):
-            out[n] = v
-    return out
-
-
 def start_phase(phi_end, delay_cycles):
-    """The behavioural ring's start phase: the lock run's end phase less a multiple of 8 OSC
+    """The behavioural ring's start phase: an earlier run's end phase less a multiple of 8 OSC
     cycles (CK4 and CK8 keep their phase), chosen so that FB is high (the counter's phase 0..12
     of 24) and nearest the middle of its high half. Returns (phase, FB's phase at the start)."""
     cands = [phi_end - 8 * k for k in range(3)]
     phi = min(cands, key=lambda p: abs((p - delay_cycles) % 24 - 6))
     return phi, (phi - delay_cycles) % 24
+
+
+def slow_drift(t, s, t_end, tag):
+    """The slow nodes' drift over the last 10 ns before t_end (mean of its second half less its first)."""
+    for n, vec in SLOW_SAVE.items():
+        try:
+            _, d = pllmeas.window_mean_drift(t, s[vec], t_end - 10e-9, t_end)
+        except ValueError as exc:
+            raise BenchError(f"{tag}: {n}: {exc}") from None
+        fig(f"{tag}_{n}_drift_10ns_uv", d * 1e6, ".2f")
+
+
+def preset_run(name, table, code, delays, vctrl, vtune, fast, f_est):
+    """The block in pll_core_beh with VCTRL held at `vctrl` and REF a copy of FB (the detector in
+    its reset state, the pump idle), FRST low: the slow nodes from the deck's operating point, the
+    rest of the block from `fast` (an earlier run's end). Returns (f, VTUNE's mean over the read,
+    the node voltages 2 ps before the end)."""
+    delay_cycles = (delays["d2"] + delays["cnt"]) * f_est
+    phi0, _ = start_phase(fast["xcore.xosc.xbeh.phi"], delay_cycles)
+    start = dict(fast, **{"xcore.xosc.xbeh.phi": phi0})
+    circuit = fl.core_beh_circuit(code, delays, phi0, "Bref ref 0 V = v(fb)\n", vctrl)
+    t, s, state = start_from_op(name, deck_head(f"pll_core_beh, VCTRL held: {name}", table), circuit,
+                                fl.core_beh_op(vctrl, vtune, held_vctrl=True), "", start, PRESET_RUN,
+                                TMAX_SETTLE * STEP_SCALE, ["v(xcore.xosc.xbeh.phi)", "v(vtune)"] +
+                                list(SLOW_SAVE.values()), state_at=PRESET_RUN - 2e-12)
+    t0 = PRESET_RUN - PRESET_READ
+    try:
+        f = pllmeas.phase_frequency(t, s["v(xcore.xosc.xbeh.phi)"], t0, PRESET_RUN)
+        f_early = pllmeas.phase_frequency(t, s["v(xcore.xosc.xbeh.phi)"], t0 - PRESET_READ, t0)
+        vt, vt_drift = pllmeas.window_mean_drift(t, s["v(vtune)"], t0, PRESET_RUN)
+    except ValueError as exc:
+        raise BenchError(f"{name}: {exc}") from None
+    fig(f"{name}_vctrl_input_v", vctrl, ".5f")
+    fig(f"{name}_f_ghz", f / 1e9, ".6f")
+    fig(f"{name}_f_move_ppm", (f / f_early - 1) * 1e6, ".1f")
+    fig(f"{name}_vtune_v", vt, ".5f")
+    fig(f"{name}_vtune_drift_mv", vt_drift * 1e3, ".3f")
+    slow_drift(t, s, PRESET_RUN, name)
+    return f, vt, state
+
+
+def preset(table, code, delays, vctrl, vtune, kosc, fast):
+    """VCTRL's preset by runs of the block (preset_run), the second moved by Kosc, the rest by the
+    secant through the last two, until f lies within PRESET_TOL of 6 GHz or PRESET_RUNS are spent.
+    Returns (VCTRL, f, VTUNE, the last run's end state)."""
+    f24 = F24 * 1e9
+    runs = []
+    for k in range(PRESET_RUNS):
+        f, vt, state = preset_run(f"preset{k + 1}", table, code, delays, vctrl, vtune, fast, f24)
+        runs.append((vctrl, f))
+        if abs(f / f24 - 1) <= PRESET_TOL or k == PRESET_RUNS - 1:
+            return vctrl, f, vt, state
+        fast, vtune = fl.block_fast(state), vt
+        if len(runs) == 1:
+            vctrl += (f24 - f) / kosc
+            continue
+        (va, fa), (vb, fb) = sorted(runs[-2:])
+        try:
+            vctrl, _ = pllmeas.lock_point(va, fa, vb, fb, f24)
+        except ValueError as exc:
+            raise BenchError(f"preset secant: {exc}") from None
 
 
 def bench_settle():
@@ -69,48 +111,35 @@ def bench_settle():
     fig("band_n24_input", band, "d")
     fig("trim_code_input", code, "d")
     fig("fll_trim_err_pct", (res[code][0] / (F24 * 1e9) - 1) * 100, ".3f")
-    pair = fl.kosc_runs(table, code, delays)
-    vctrl, _ = fl.lock_values(pair)
-    vmid = pair["lo"][2]
+    states = {}
+    pair = fl.kosc_runs(table, code, delays, states)
+    vctrl, vtune = fl.lock_values(pair)
     kosc = (pair["hi"][0] - pair["lo"][0]) / (2 * fl.DV_KOSC)
     fig("vctrl_lock_fll_v", vctrl, ".5f")
 
-    # the block at that VCTRL, read late (VMID recovers from the converter's start over tens of
-    # ns, so the pair's 20-30 ns reading runs slow); VCTRL moved by Kosc for the rest
-    t, s, state = fl.fll_deck("fll_lock", table, [(0, code)], vctrl - vmid, fl.T_REL, LOCK_RUN, delays,
-                              fl.FLL_SAVE, state_at=LOCK_RUN - 2e-12)
-    try:
-        f_end = pllmeas.phase_frequency(t, s["v(xosc.xbeh.phi)"], LOCK_RUN - LOCK_READ, LOCK_RUN)
-    except ValueError as exc:
-        raise BenchError(f"fll_lock: {exc}") from None
-    fig("fll_lock_f_ghz", f_end / 1e9, ".5f")
-    vctrl += (F24 * 1e9 - f_end) / kosc
+    # the preset: the first run's block starts from the nearer Kosc run's end
+    side = "hi" if vctrl > (pair["lo"][2] + pair["hi"][2]) / 2 else "lo"
+    fast = fl.block_fast(fl.core_names(states[side]))
+    vctrl, f_pre, vtune, state = preset(table, code, delays, vctrl, vtune, kosc, fast)
     fig("vctrl_start_input_v", vctrl, ".5f")
-    fig("vtune_start_input_v", state["vtune"], ".5f")
+    fig("vtune_start_input_v", vtune, ".5f")
+    fig("settle_start_ferr_pct", (f_pre / (F24 * 1e9) - 1) * 100, ".4f")
 
     # FB's first rising edge from the start phase; REF's first edge follows it by SETTLE_ERR0
     f24 = F24 * 1e9
-    phi0, r = start_phase(state["xosc.xbeh.phi"], (delays["d2"] + delays["cnt"]) * f_end)
+    phi0, r = start_phase(state["xcore.xosc.xbeh.phi"], (delays["d2"] + delays["cnt"]) * f_pre)
     t_ref1 = (24 - r) / f24 + SETTLE_ERR0
     t_stop = t_ref1 + (SETTLE_CYCLES - 1) * TREF + 1e-9
-    circuit = SUPPLY + m_sources(12) + trim_sources([(0, code)]) + (
-        "Ven en 0 {vdd}\nVfast fast 0 0\nVfrst frst 0 0\nVpre preset 0 0\n" + settle_ref(t_ref1) +
-        f"Xcore ref m3 m2 m1 m0 {TPINS} frst en fast preset osc fb vctrl vtune whi wlo wout vref vdd 0"
-        f" pll_core_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e} phi0={phi0:.6f} osc=0\n"
-        + PFD_OPTIONS)
-    # The operating point gives the PFD, pump and filter (VCTRL held), then the oscillator block
-    # starts from the lock run's end: a converter started from its operating point pulled VMID
-    # about 45 mV down and swung VTUNE 0.41 -> 0.32 -> 0.69 V within 1 ns. SUM is servoed until
-    # the VTUNE hold carries no current, which keeps the operating point off the OTA's rails.
-    op_only = (f"Vhold_vctrl vctrl 0 {vctrl:.6f}\nVhold_vtune vtune 0 {state['vtune']:.6f}\n"
-               f"Bsum xcore.xosc.sum 0 V = v(xcore.vmid) + {R_SUM_SERVO:g}*i(vhold_vtune)\n"
-               + pfd_nodesets("xcore."))
-    start = block_state(state)
+    circuit = fl.core_beh_circuit(code, delays, phi0, settle_ref(t_ref1))
+    # The operating point gives the PFD, pump and filter (VCTRL held) and the slow nodes; the rest of
+    # the oscillator block starts from the last preset run's end: a converter started from its
+    # operating point pulled VMID about 45 mV down and swung VTUNE 0.41 -> 0.32 -> 0.69 V within 1 ns.
+    start = fl.block_fast(state)
     start["xcore.xosc.xbeh.phi"] = phi0
     t, s = start_from_op("settle", deck_head("settling from preset codes and voltages, behavioural ring",
                                              table),
-                         circuit, op_only, "", start, t_stop, TMAX_SETTLE * STEP_SCALE,
-                         ["v(ref)", "v(fb)", "v(vctrl)", "v(vtune)"])
+                         circuit, fl.core_beh_op(vctrl, vtune), "", start, t_stop, TMAX_SETTLE * STEP_SCALE,
+                         ["v(ref)", "v(fb)", "v(vctrl)", "v(vtune)"] + list(SLOW_SAVE.values()))
     try:
         ref_e = pllmeas.rising_edges(t, s["v(ref)"], VDD / 2)
         fb_e = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
@@ -126,6 +155,7 @@ def bench_settle():
         print(f"settle_err_{k:03d}_ps = {err[k] * 1e12:.3f}")
     fig("settle_err_ps", e_last, ".3f")
     fig("settle_vctrl_end_v", float(s["v(vctrl)"][-1]), ".5f")
+    slow_drift(t, s, float(t[-1]), "settle")
     sr.cost_total("settle")
 
 
