@@ -214,16 +214,22 @@ def core_beh_circuit(code, delays, phi0, ref, vctrl=None):
         + PFD_OPTIONS)
 
 
-def core_beh_op(vctrl, vtune, held_vctrl=False):
+def core_beh_op(vctrl, vtune, seed, held_vctrl=False):
     """The operating point's holds: VCTRL (unless the run holds it) and VTUNE, SUM servoed until
     the VTUNE hold carries no current, and the transconductor's output GMO on VREF. The converter's
     clocks stand still there, so without that tie its M*Io (about 0.5 mA) would flow nowhere and
     VREF, and through Vpk the bias's current loop and the gate line, would sit unloaded; on VREF it
-    is the converter's mean load in lock."""
+    is the converter's mean load in lock.
+    The bias has more than one DC solution: unseeded, one of these operating points put VMID at
+    -43 mV (tt, VCTRL 34 mV lower than the run before). So the slow nodes start Newton from `seed`
+    (a running block's node voltages, names as inside pll_core)."""
+    nodesets = "".join(f".nodeset v({n})={v:.6g}\n" for n, v in sorted(seed.items()) if is_slow(n))
+    if "v(xcore.vmid)" not in nodesets:
+        raise BenchError("operating point with FRST low: no running state of VMID to seed it from")
     return (("" if held_vctrl else f"Vhold_vctrl vctrl 0 {vctrl:.6f}\n") +
             f"Vhold_vtune vtune 0 {vtune:.6f}\n"
             f"Bsum xcore.xosc.sum 0 V = v(xcore.vmid) + {R_SUM_SERVO:g}*i(vhold_vtune)\n"
-            "Vop_gmo xcore.xosc.gmo vref 0\n" + pfd_nodesets("xcore."))
+            "Vop_gmo xcore.xosc.gmo vref 0\n" + pfd_nodesets("xcore.") + nodesets)
 
 
 def fb_high_phase(delays, f):
@@ -231,13 +237,13 @@ def fb_high_phase(delays, f):
     return 6 + (delays["d2"] + delays["cnt"]) * f
 
 
-def slow_nodes_op(table, code, delays, vctrl, vtune):
+def slow_nodes_op(table, code, delays, vctrl, vtune, seed):
     """The slow nodes (is_slow) from the operating point of pll_core_beh with FRST low, REF and
-    FB high and the holds of core_beh_op: the block's own DC state in lock, names as inside
-    pll_core."""
+    FB high and the holds of core_beh_op (seeded from `seed`): the block's own DC state in lock,
+    names as inside pll_core."""
     circuit = core_beh_circuit(code, delays, fb_high_phase(delays, F24 * 1e9), "Vref ref 0 {vdd}\n")
     log = run_deck("slow_op", deck_head("pll_core_beh operating point, FRST low", table) + circuit +
-                   core_beh_op(vctrl, vtune) + OP_SHUNT +
+                   core_beh_op(vctrl, vtune, seed) + OP_SHUNT +
                    ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
     nodes = {n: v for n, v in pllmeas.parse_figures(log).items() if is_slow(n)}
     missing = sorted(n for n in BIAS_PORTS if n not in nodes)

@@ -312,7 +312,8 @@ def bench_loop():
     fig("band_n24_input", band, "d")
     fig("trim_code_input", code, "d")
     fig("fll_trim_err_pct", (res[code][0] / (F24 * 1e9) - 1) * 100, ".3f")
-    k = fl.kosc_runs(table, code, delays)
+    states = {}
+    k = fl.kosc_runs(table, code, delays, states)
     (f_lo, vt_lo, _), (f_hi, vt_hi, _) = k["lo"], k["hi"]
     fig("fll_kosc_ghz_per_v", (f_hi - f_lo) / 1e9 / (2 * fl.DV_KOSC), ".4f")
     fig("fll_vtune_margin_mv", min(min(x - VL, VH - x) for x in (vt_lo, vt_hi)) * 1e3, ".2f")
@@ -323,7 +324,7 @@ def bench_loop():
     # model against transistors
     _CMP.update(bk.loop_blocks(), kosc=kosc)
     _, _CMP["fll_bw"] = bk.fll_step_compare(table, code, delays, v, f, kosc)
-    slow = fl.slow_nodes_op(table, code, delays, vc, vt)
+    slow = fl.slow_nodes_op(table, code, delays, vc, vt, fl.core_names(states["hi"]))
     code_core, vc_core, f_core = loop_decks(code, band, vc, vt, kosc, slow)
     if sr.CORNER == "tt":
         # N = 30: M = 15 scales the offset current by 15/12 at the same Cf, so the 40-cycle deck's

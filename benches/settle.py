@@ -4,7 +4,7 @@ import numpy as np
 import fllruns as fl
 import ringdiv as rd
 import spicerun as sr
-from spicerun import BenchError, F24, STEP_SCALE, TREF, VDD, deck_head, fig, pllmeas, start_from_op
+from spicerun import BenchError, F24, S, STEP_SCALE, TREF, VDD, VH, VL, VMID, deck_head, fig, pllmeas, start_from_op
 
 # half step over the first 25 reference cycles (tt): phase errors within 1.4 ps as they run from
 # -131 to +522 ps (27082 against 45439 points)
@@ -53,17 +53,17 @@ def slow_drift(t, s, t_end, tag):
         fig(f"{tag}_{n}_drift_10ns_uv", d * 1e6, ".2f")
 
 
-def preset_run(name, table, code, delays, vctrl, vtune, fast, f_est):
+def preset_run(name, table, code, delays, vctrl, vtune, before, f_est):
     """The block in pll_core_beh with VCTRL held at `vctrl` and REF a copy of FB (the detector in
     its reset state, the pump idle), FRST low: the slow nodes from the deck's operating point, the
-    rest of the block from `fast` (an earlier run's end). Returns (f, VTUNE's mean over the read,
-    the node voltages 2 ps before the end)."""
+    rest of the block from `before` (an earlier run's end, which also seeds the operating point).
+    Returns (f, VTUNE's mean over the read, the node voltages 2 ps before the end)."""
     delay_cycles = (delays["d2"] + delays["cnt"]) * f_est
-    phi0, _ = start_phase(fast["xcore.xosc.xbeh.phi"], delay_cycles)
-    start = dict(fast, **{"xcore.xosc.xbeh.phi": phi0})
+    phi0, _ = start_phase(before["xcore.xosc.xbeh.phi"], delay_cycles)
+    start = dict(fl.block_fast(before), **{"xcore.xosc.xbeh.phi": phi0})
     circuit = fl.core_beh_circuit(code, delays, phi0, "Bref ref 0 V = v(fb)\n", vctrl)
     t, s, state = start_from_op(name, deck_head(f"pll_core_beh, VCTRL held: {name}", table), circuit,
-                                fl.core_beh_op(vctrl, vtune, held_vctrl=True), "", start, PRESET_RUN,
+                                fl.core_beh_op(vctrl, vtune, before, held_vctrl=True), "", start, PRESET_RUN,
                                 TMAX_SETTLE * STEP_SCALE, ["v(xcore.xosc.xbeh.phi)", "v(vtune)"] +
                                 list(SLOW_SAVE.values()), state_at=PRESET_RUN - 2e-12)
     t0 = PRESET_RUN - PRESET_READ
@@ -79,29 +79,32 @@ def preset_run(name, table, code, delays, vctrl, vtune, fast, f_est):
     fig(f"{name}_vtune_v", vt, ".5f")
     fig(f"{name}_vtune_drift_mv", vt_drift * 1e3, ".3f")
     slow_drift(t, s, PRESET_RUN, name)
+    vmid = float(np.mean(s["v(xcore.vmid)"][t >= t0]))
+    if abs(vmid - VMID) > 0.05 * S or not VL < vt < VH:
+        raise BenchError(f"{name}: the block runs off lock (VMID {vmid:.4f} V, VTUNE {vt:.4f} V)")
     return f, vt, state
 
 
-def preset(table, code, delays, vctrl, vtune, kosc, fast):
-    """VCTRL's preset by runs of the block (preset_run), the second moved by Kosc, the rest by the
-    secant through the last two, until f lies within PRESET_TOL of 6 GHz or PRESET_RUNS are spent.
-    Returns (VCTRL, f, VTUNE, the last run's end state)."""
+def preset(table, code, delays, vctrl, vtune, kosc, before):
+    """VCTRL's preset by runs of the block (preset_run): the second moved by Kosc, the later ones
+    by the secant of the first two (over some 30 mV, where the reading's noise of about 1 MHz
+    does not turn it), until f lies within PRESET_TOL of 6 GHz or PRESET_RUNS are spent. Returns
+    (VCTRL, f, VTUNE, the last run's end state)."""
     f24 = F24 * 1e9
     runs = []
+    gain = kosc
     for k in range(PRESET_RUNS):
-        f, vt, state = preset_run(f"preset{k + 1}", table, code, delays, vctrl, vtune, fast, f24)
+        f, vt, state = preset_run(f"preset{k + 1}", table, code, delays, vctrl, vtune, before, f24)
         runs.append((vctrl, f))
         if abs(f / f24 - 1) <= PRESET_TOL or k == PRESET_RUNS - 1:
             return vctrl, f, vt, state
-        fast, vtune = fl.block_fast(state), vt
-        if len(runs) == 1:
-            vctrl += (f24 - f) / kosc
-            continue
-        (va, fa), (vb, fb) = sorted(runs[-2:])
-        try:
-            vctrl, _ = pllmeas.lock_point(va, fa, vb, fb, f24)
-        except ValueError as exc:
-            raise BenchError(f"preset secant: {exc}") from None
+        if k == 1 and abs(runs[1][0] - runs[0][0]) > 5e-3:
+            gain = (runs[1][1] - runs[0][1]) / (runs[1][0] - runs[0][0])
+            fig("preset_gain_ghz_per_v", gain / 1e9, ".4f")
+            if not gain > 0:
+                raise BenchError(f"preset: f falls with VCTRL ({gain / 1e9:.3f} GHz/V)")
+        before, vtune = state, vt
+        vctrl += (f24 - f) / gain
 
 
 def bench_settle():
@@ -119,8 +122,7 @@ def bench_settle():
 
     # the preset: the first run's block starts from the nearer Kosc run's end
     side = "hi" if vctrl > (pair["lo"][2] + pair["hi"][2]) / 2 else "lo"
-    fast = fl.block_fast(fl.core_names(states[side]))
-    vctrl, f_pre, vtune, state = preset(table, code, delays, vctrl, vtune, kosc, fast)
+    vctrl, f_pre, vtune, state = preset(table, code, delays, vctrl, vtune, kosc, fl.core_names(states[side]))
     fig("vctrl_start_input_v", vctrl, ".5f")
     fig("vtune_start_input_v", vtune, ".5f")
     fig("settle_start_ferr_pct", (f_pre / (F24 * 1e9) - 1) * 100, ".4f")
@@ -138,7 +140,7 @@ def bench_settle():
     start["xcore.xosc.xbeh.phi"] = phi0
     t, s = start_from_op("settle", deck_head("settling from preset codes and voltages, behavioural ring",
                                              table),
-                         circuit, fl.core_beh_op(vctrl, vtune), "", start, t_stop, TMAX_SETTLE * STEP_SCALE,
+                         circuit, fl.core_beh_op(vctrl, vtune, state), "", start, t_stop, TMAX_SETTLE * STEP_SCALE,
                          ["v(ref)", "v(fb)", "v(vctrl)", "v(vtune)"] + list(SLOW_SAVE.values()))
     try:
         ref_e = pllmeas.rising_edges(t, s["v(ref)"], VDD / 2)
