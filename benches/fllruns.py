@@ -157,11 +157,6 @@ def lock_values(pair):
 
 # pll_core_beh at N = 24 with FRST low: the settling deck, the preset runs and the slow nodes' start
 
-# SUM's servo at the operating point only: 1 mV for each 10 nA that the VTUNE hold carries. The hold
-# keeps the OTA's offset over this (24 nA at tt, 2.4 uA at 1 kOhm); at 300 kOhm and more the
-# operating point fails at tt ("trouble with node xcore.xpfd.u_in")
-R_SUM_SERVO = 1e5
-
 # the bias (every node and output) and the transconductor's gate line: the nodes with time
 # constants of 0.2 to 1.6 us, started from the operating point with FRST low
 BIAS_PORTS = {"vref", "xcore.vmid", "xcore.ibias", "xcore.xosc.ibgm", "xcore.xosc.vh", "xcore.xosc.vl",
@@ -215,20 +210,21 @@ def core_beh_circuit(code, delays, phi0, ref, vctrl=None):
 
 
 def core_beh_op(vctrl, vtune, seed, held_vctrl=False):
-    """The operating point's holds: VCTRL (unless the run holds it) and VTUNE, SUM servoed until
-    the VTUNE hold carries no current, and the transconductor's output GMO on VREF. The converter's
-    clocks stand still there, so without that tie its M*Io (about 0.5 mA) would flow nowhere and
-    VREF, and through Vpk the bias's current loop and the gate line, would sit unloaded; on VREF it
-    is the converter's mean load in lock.
-    The bias has more than one DC solution: unseeded, one of these operating points put VMID at
-    -43 mV (tt, VCTRL 34 mV lower than the run before). So the slow nodes start Newton from `seed`
-    (a running block's node voltages, names as inside pll_core)."""
+    """The operating point's holds: VCTRL (unless the run holds it), VTUNE, SUM at VMID, and the
+    transconductor's output GMO on VREF. The converter's clocks stand still there, so without that
+    tie its M*Io (about 0.5 mA) would flow nowhere and VREF, and through Vpk the bias's current loop
+    and the gate line, would sit unloaded; on VREF it is the converter's mean load in lock. The
+    integrator's OTA sits at a rail there (its offset), which only its own nodes see, and those
+    start from a running block. A servo of SUM on the VTUNE hold's current (100 kOhm) found a
+    false solution at ff_cold (SUM at -4.5 V, VMID at -0.21 V), and at tt, unseeded, one with
+    VMID at -43 mV. So the slow nodes also start Newton from `seed` (a running block's node
+    voltages, names as inside pll_core)."""
     nodesets = "".join(f".nodeset v({n})={v:.6g}\n" for n, v in sorted(seed.items()) if is_slow(n))
     if "v(xcore.vmid)" not in nodesets:
         raise BenchError("operating point with FRST low: no running state of VMID to seed it from")
     return (("" if held_vctrl else f"Vhold_vctrl vctrl 0 {vctrl:.6f}\n") +
             f"Vhold_vtune vtune 0 {vtune:.6f}\n"
-            f"Bsum xcore.xosc.sum 0 V = v(xcore.vmid) + {R_SUM_SERVO:g}*i(vhold_vtune)\n"
+            "Bsum xcore.xosc.sum 0 V = v(xcore.vmid)\n"
             "Vop_gmo xcore.xosc.gmo vref 0\n" + pfd_nodesets("xcore.") + nodesets)
 
 
