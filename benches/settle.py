@@ -70,13 +70,15 @@ def preset_run(name, table, code, delays, vctrl, vtune, before, f_est):
     t0 = PRESET_RUN - PRESET_READ
     try:
         f = pllmeas.phase_frequency(t, s["v(xcore.xosc.xbeh.phi)"], t0, PRESET_RUN)
-        f_early = pllmeas.phase_frequency(t, s["v(xcore.xosc.xbeh.phi)"], t0 - PRESET_READ, t0)
+        tm = t0 + PRESET_READ / 2
+        f_move = (pllmeas.phase_frequency(t, s["v(xcore.xosc.xbeh.phi)"], tm, PRESET_RUN) /
+                  pllmeas.phase_frequency(t, s["v(xcore.xosc.xbeh.phi)"], t0, tm) - 1)
         vt, vt_drift = pllmeas.window_mean_drift(t, s["v(vtune)"], t0, PRESET_RUN)
     except ValueError as exc:
         raise BenchError(f"{name}: {exc}") from None
     fig(f"{name}_vctrl_input_v", vctrl, ".5f")
     fig(f"{name}_f_ghz", f / 1e9, ".6f")
-    fig(f"{name}_f_move_ppm", (f / f_early - 1) * 1e6, ".1f")
+    fig(f"{name}_f_move_ppm", f_move * 1e6, ".1f")
     fig(f"{name}_vtune_v", vt, ".5f")
     fig(f"{name}_vtune_drift_mv", vt_drift * 1e3, ".3f")
     slow_drift(t, s, PRESET_RUN, name)
