@@ -6,8 +6,8 @@ import numpy as np
 
 from ringdiv import ring_table, write_ring_table
 from spicerun import (BenchError, CSCALE, F24, PFD_OPTIONS, RSCALE, S, STEP_SCALE, SUPPLY, TPINS, VDD,
-                      cf_estimate, deck_head, fig, m_sources, pfd_nodesets, pllmeas, run_deck, start_from_op,
-                      trim_sources, OP_SHUNT)
+                      cf_estimate, deck_head, fig, m_sources, pfd_nodesets, pllmeas, start_from_op,
+                      trim_sources)
 
 TRIM_STEP_OCT = 15   # 16 geometric codes over 2.0:1: 15 steps an octave (architecture, f2v)
 TRIM_MID = 6         # the search's first guess at R*C = 1 (an input: tt gave code 6, 5.92 GHz)
@@ -226,23 +226,3 @@ def core_beh_op(vctrl, vtune, seed, held_vctrl=False):
             f"Vhold_vtune vtune 0 {vtune:.6f}\n"
             "Bsum xcore.xosc.sum 0 V = v(xcore.vmid)\n"
             "Vop_gmo xcore.xosc.gmo vref 0\n" + pfd_nodesets("xcore.") + nodesets)
-
-
-def fb_high_phase(delays, f):
-    """A start phase of the behavioural ring with FB high (its counter's phase 6 of 24)."""
-    return 6 + (delays["d2"] + delays["cnt"]) * f
-
-
-def slow_nodes_op(table, code, delays, vctrl, vtune, seed):
-    """The slow nodes (is_slow) from the operating point of pll_core_beh with FRST low, REF and
-    FB high and the holds of core_beh_op (seeded from `seed`): the block's own DC state in lock,
-    names as inside pll_core."""
-    circuit = core_beh_circuit(code, delays, fb_high_phase(delays, F24 * 1e9), "Vref ref 0 {vdd}\n")
-    log = run_deck("slow_op", deck_head("pll_core_beh operating point, FRST low", table) + circuit +
-                   core_beh_op(vctrl, vtune, seed) + OP_SHUNT +
-                   ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
-    nodes = {n: v for n, v in pllmeas.parse_figures(log).items() if is_slow(n)}
-    missing = sorted(n for n in BIAS_PORTS if n not in nodes)
-    if missing or len(nodes) < 20:
-        raise BenchError(f"slow_op: node voltages missing from the log ({', '.join(missing) or len(nodes)})")
-    return nodes

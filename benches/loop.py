@@ -24,15 +24,13 @@ TMAX_CORE = 1.5e-12
 TFINE_CORE = 0.83e-12
 
 
-def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, state=None, state_at=None,
-              overrides=None):
+def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, state=None, state_at=None):
     """pll_core on transistors at M, started from its operating point with VCTRL and VTUNE held at
     the settled FLL state (FRST held there, so SUM sits at VMID and the dividers in reset, FB high),
     REF held high (the PFD idle with both inputs high) and OSC held low (the ring's kick), then
     released; `ref` is the REF source's text. The operating point
     carries no converter current on VREF: with it, it does not converge (the pre-run lets VREF
-    settle under the converter before REF takes over). `overrides`: node voltages over the operating
-    point's (the slow nodes from the operating point with FRST low). `fine`: (t0, t1) over which a PWL source's breakpoints force
+    settle under the converter before REF takes over). `fine`: (t0, t1) over which a PWL source's breakpoints force
     steps of TFINE_CORE (the period spread). `state`, `state_at`: as start_from_op's (a run that goes
     on from an earlier run's node voltages, and the node voltages at an instant of this one)."""
     circuit = SUPPLY + m_sources(m) + trim_sources([(0, code)]) + band_sources(band) + (
@@ -50,7 +48,7 @@ def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, s
         tran_only += (f"* breakpoints every {TFINE_CORE * STEP_SCALE * 1e12:.3f} ps over the period-spread window\n"
                       f"Vfine fine 0 pwl(0 0 {pts})\nRfine fine 0 1meg\n")
     return start_from_op(name, deck_head(f"pll_core on transistors: {name}"), circuit, op_only,
-                         tran_only, overrides or {}, t_stop, TMAX_CORE * STEP_SCALE, save, state, state_at)
+                         tran_only, {}, t_stop, TMAX_CORE * STEP_SCALE, save, state, state_at)
 
 
 K_STEP = 3           # REF edges before the 20 ps step
@@ -70,7 +68,7 @@ PRE_RETUNE = 2e-3
 TWIN_DRIFT = 3e-12
 
 
-def pre_run(name, code, band, vctrl, vtune, stops, slow):
+def pre_run(name, code, band, vctrl, vtune, stops):
     """pll_core with REF a copy of FB (the phase detector sees no error, the pump only its reset
     pulses): FB's last rising edge, its period (checked settled) and the instant at which REF may
     take over (FB and the reference clock both low). The ring's start and the FLL's settling from
@@ -80,7 +78,7 @@ def pre_run(name, code, band, vctrl, vtune, stops, slow):
     left); t_last and t_sw moved on to after the end (_pre_run)."""
     for i, stop in enumerate(stops):
         try:
-            return _pre_run(name if i == 0 else f"{name}_{i + 1}", code, band, vctrl, vtune, stop, slow) + (stops[i:],)
+            return _pre_run(name if i == 0 else f"{name}_{i + 1}", code, band, vctrl, vtune, stop) + (stops[i:],)
         except _Unsettled as exc:
             last = exc
     raise BenchError(f"{name}: {last}")
@@ -90,13 +88,13 @@ class _Unsettled(Exception):
     pass
 
 
-def _pre_run(name, code, band, vctrl, vtune, PRE_STOP, slow):
+def _pre_run(name, code, band, vctrl, vtune, PRE_STOP):
     """One pre-run; FB's last edge t_last, its period, the switch-over instant t_sw (all moved on
     by whole FB periods to after the run's end, where the 40-cycle deck goes on from its node
     voltages), the settled VTUNE and the run's end state (node voltages 2 ps before PRE_STOP)."""
     t_state = PRE_STOP - 2e-12        # a time point of the run (ngspice's meas refuses its end)
     t, s, state = core_deck(name, 12, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", PRE_STOP,
-                            ["v(fb)", "v(osc)", "v(vtune)"], state_at=t_state, overrides=slow)
+                            ["v(fb)", "v(osc)", "v(vtune)"], state_at=t_state)
     try:
         rise = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
         fall = pllmeas.rising_edges(t, -s["v(fb)"], -VDD / 2)
@@ -140,17 +138,16 @@ def drift_40(trend):
     return d if math.isfinite(d) else math.inf
 
 
-def loop_decks(code, band, vctrl, vtune, kosc, slow):
+def loop_decks(code, band, vctrl, vtune, kosc):
     """Pre-run (REF a copy of FB) at the searched code and the FLL runs' lock VCTRL. The FLL runs
     clock the converter from the behavioural dividers; on transistors f(VCTRL) differs, so if FB's
     period is off 4 ns, the trim code is moved to the nearest (15 codes an octave) and VCTRL by the
     rest through Kosc, as the logic's trim on the transistor loop would, and a second pre-run
-    checks it. The pre-runs take the bias's nodes and the gate line from `slow` (the operating
-    point with FRST low) in place of their own operating point's, where FRST is high. Then the 40-cycle run: REF takes over on FB's edges at FB's period and steps 20 ps
+    checks it. Then the 40-cycle run: REF takes over on FB's edges at FB's period and steps 20 ps
     after K_STEP edges; its twin without the step gives the free run's drift, which the step's
     response leaves out (err_ratio_40 from the difference of the two runs' phase errors)."""
     vt_start = vtune
-    t_last, period, t_sw, vt, state, t0, trend, stops = pre_run("core_pre", code, band, vctrl, vt_start, PRE_STOPS, slow)
+    t_last, period, t_sw, vt, state, t0, trend, stops = pre_run("core_pre", code, band, vctrl, vt_start, PRE_STOPS)
     f1, v1, c1 = 24 / period, vctrl, code
     # also where the FLL runs' lock point leaves VCTRL outside its window, VMID +-0.1 V
     # (architecture, R4): at ff_hot it was 0.506 V, 139 mV above VMID, with FB 3.6 % fast
@@ -164,7 +161,7 @@ def loop_decks(code, band, vctrl, vtune, kosc, slow):
         f1c = f1 * 2 ** (-(code - c1) / fl.TRIM_STEP_OCT)      # f1 moved to the new code
         vctrl = min(0.5 * S, max(0.2 * S, v1 + (F24 * 1e9 - f1c) / kosc))
         vt_start = vt
-        t_last, period, t_sw, vt, state, t0, trend, stops = pre_run("core_pre2", code, band, vctrl, vt_start, stops, slow)
+        t_last, period, t_sw, vt, state, t0, trend, stops = pre_run("core_pre2", code, band, vctrl, vt_start, stops)
         f2 = 24 / period
         if abs(period / TREF - 1) > PRE_RETUNE or abs(vctrl - VMID) > 0.1 * S:
             # once more, through the gain that the two pre-runs show on transistors
@@ -174,7 +171,7 @@ def loop_decks(code, band, vctrl, vtune, kosc, slow):
                 raise BenchError(f"pll_core: f falls with VCTRL between the pre-runs ({kt / 1e9:.3f} GHz/V)")
             vctrl = min(0.5 * S, max(0.2 * S, vctrl + (F24 * 1e9 - f2) / kt))
             vt_start = vt
-            t_last, period, t_sw, vt, state, t0, trend, stops = pre_run("core_pre3", code, band, vctrl, vt_start, stops, slow)
+            t_last, period, t_sw, vt, state, t0, trend, stops = pre_run("core_pre3", code, band, vctrl, vt_start, stops)
     fig("trim_code_core_input", code, "d")
     fig("vctrl_start_input_v", vctrl, ".5f")
     fig("vtune_core_start_input_v", vt_start, ".5f")
@@ -312,8 +309,7 @@ def bench_loop():
     fig("band_n24_input", band, "d")
     fig("trim_code_input", code, "d")
     fig("fll_trim_err_pct", (res[code][0] / (F24 * 1e9) - 1) * 100, ".3f")
-    states = {}
-    k = fl.kosc_runs(table, code, delays, states)
+    k = fl.kosc_runs(table, code, delays)
     (f_lo, vt_lo, _), (f_hi, vt_hi, _) = k["lo"], k["hi"]
     fig("fll_kosc_ghz_per_v", (f_hi - f_lo) / 1e9 / (2 * fl.DV_KOSC), ".4f")
     fig("fll_vtune_margin_mv", min(min(x - VL, VH - x) for x in (vt_lo, vt_hi)) * 1e3, ".2f")
@@ -324,8 +320,7 @@ def bench_loop():
     # model against transistors
     _CMP.update(bk.loop_blocks(), kosc=kosc)
     _, _CMP["fll_bw"] = bk.fll_step_compare(table, code, delays, v, f, kosc)
-    slow = fl.slow_nodes_op(table, code, delays, vc, vt, fl.core_names(states["hi"]))
-    code_core, vc_core, f_core = loop_decks(code, band, vc, vt, kosc, slow)
+    code_core, vc_core, f_core = loop_decks(code, band, vc, vt, kosc)
     if sr.CORNER == "tt":
         # N = 30: M = 15 scales the offset current by 15/12 at the same Cf, so the 40-cycle deck's
         # trim code serves; VCTRL from its start, by Kosc for the rest
