@@ -31,31 +31,31 @@ Vck8bs ck8bs 0 pulse({vdd} 0 {tw+15p} 20p 20p {2*tw-20p} {4*tw})
 Vr0 vr0 0 {0.55/0.7*vdd}
 Vs0 s0 0 {0.35/0.7*vdd}
 R0 g0 vmid 1g
-X0 ck8 ck8b ck4 ck4b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vr0 vmid g0 s0 vdd 0 f2v
+X0 ck8 ck8b ck4 ck4b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vr0 vmid g0 s0 vdd 0 f2v
 Vr8 vr8 0 {0.55/0.7*vdd}
 Vs8 s8 0 {0.35/0.7*vdd}
 R8 g8 vmid 1g
-X8 ck8 ck8b ck4 ck4b 0 0 0 0 0 0 0 one one one one one one one one vr8 vmid g8 s8 vdd 0 f2v
+X8 ck8 ck8b ck4 ck4b 0 0 0 0 0 0 0 one one one one one one one one 0 vr8 vmid g8 s8 vdd 0 f2v
 Vr15 vr15 0 {0.55/0.7*vdd}
 Vs15 s15 0 {0.35/0.7*vdd}
 R15 g15 vmid 1g
-X15 ck8 ck8b ck4 ck4b one one one one one one one one one one one one one one one vr15 vmid g15 s15 vdd 0 f2v
+X15 ck8 ck8b ck4 ck4b one one one one one one one one one one one one one one one 0 vr15 vmid g15 s15 vdd 0 f2v
 Vr8m vr8m 0 {0.55/0.7*vdd}
 Vs8m s8m 0 {0.35/0.7*vdd}
 R8m g8m vmid 1g
 B8m g8m 0 i = {imatch}*(1 - exp(-max(v(g8m),0)/0.03))
-X8m ck8 ck8b ck4 ck4b 0 0 0 0 0 0 0 one one one one one one one one vr8m vmid g8m s8m vdd 0 f2v
+X8m ck8 ck8b ck4 ck4b 0 0 0 0 0 0 0 one one one one one one one one 0 vr8m vmid g8m s8m vdd 0 f2v
 Vr8h vr8h 0 {0.55/0.7*vdd}
 Vs8h s8h 0 {0.35/0.7*vdd}
 R8h g8h vmid 1g
 B8h g8h 0 i = {0.9*imatch}*(1 - exp(-max(v(g8h),0)/0.03))
-X8h ck8 ck8b ck4 ck4b 0 0 0 0 0 0 0 one one one one one one one one vr8h vmid g8h s8h vdd 0 f2v
+X8h ck8 ck8b ck4 ck4b 0 0 0 0 0 0 0 one one one one one one one one 0 vr8h vmid g8h s8h vdd 0 f2v
 Vim im 0 {imatch*1e3}
 Vr8s vr8s 0 {0.55/0.7*vdd}
 Vs8s s8s 0 {0.35/0.7*vdd}
 R8s g8s vmid 1g
 B8s g8s 0 i = {imatch}*(1 - exp(-max(v(g8s),0)/0.03))
-X8s ck8s ck8bs ck4 ck4b 0 0 0 0 0 0 0 one one one one one one one one vr8s vmid g8s s8s vdd 0 f2v
+X8s ck8s ck8bs ck4 ck4b 0 0 0 0 0 0 0 one one one one one one one one 0 vr8s vmid g8s s8s vdd 0 f2v
 .option method=trap
 .tran 1p 5.3333n 0 1p
 .control

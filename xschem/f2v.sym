@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 500 {}
-L 4 60 500 -60 500 {}
-L 4 -60 500 -60 -20 {}
+L 4 60 -20 60 520 {}
+L 4 60 520 -60 520 {}
+L 4 -60 520 -60 -20 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=CK8 dir=in}
 T {CK8} -55 -5 0 0 0.15 0.15 {}
@@ -69,22 +69,25 @@ L 4 -80 360 -60 360 {}
 B 5 -82.5 357.5 -77.5 362.5 {name=T1 dir=in}
 T {T1} -55 355 0 0 0.15 0.15 {}
 L 4 -80 380 -60 380 {}
-B 5 -82.5 377.5 -77.5 382.5 {name=VREF dir=in}
-T {VREF} -55 375 0 0 0.15 0.15 {}
+B 5 -82.5 377.5 -77.5 382.5 {name=FRST dir=in}
+T {FRST} -55 375 0 0 0.15 0.15 {}
 L 4 -80 400 -60 400 {}
-B 5 -82.5 397.5 -77.5 402.5 {name=VMID dir=in}
-T {VMID} -55 395 0 0 0.15 0.15 {}
+B 5 -82.5 397.5 -77.5 402.5 {name=VREF dir=in}
+T {VREF} -55 395 0 0 0.15 0.15 {}
 L 4 -80 420 -60 420 {}
-B 5 -82.5 417.5 -77.5 422.5 {name=GMO dir=inout}
-T {GMO} -55 415 0 0 0.15 0.15 {}
+B 5 -82.5 417.5 -77.5 422.5 {name=VMID dir=in}
+T {VMID} -55 415 0 0 0.15 0.15 {}
 L 4 -80 440 -60 440 {}
-B 5 -82.5 437.5 -77.5 442.5 {name=SUM dir=inout}
-T {SUM} -55 435 0 0 0.15 0.15 {}
+B 5 -82.5 437.5 -77.5 442.5 {name=GMO dir=inout}
+T {GMO} -55 435 0 0 0.15 0.15 {}
 L 4 -80 460 -60 460 {}
-B 5 -82.5 457.5 -77.5 462.5 {name=VDD dir=inout}
-T {VDD} -55 455 0 0 0.15 0.15 {}
+B 5 -82.5 457.5 -77.5 462.5 {name=SUM dir=inout}
+T {SUM} -55 455 0 0 0.15 0.15 {}
 L 4 -80 480 -60 480 {}
-B 5 -82.5 477.5 -77.5 482.5 {name=VSS dir=inout}
-T {VSS} -55 475 0 0 0.15 0.15 {}
+B 5 -82.5 477.5 -77.5 482.5 {name=VDD dir=inout}
+T {VDD} -55 475 0 0 0.15 0.15 {}
+L 4 -80 500 -60 500 {}
+B 5 -82.5 497.5 -77.5 502.5 {name=VSS dir=inout}
+T {VSS} -55 495 0 0 0.15 0.15 {}
 T {@symname} 0 -35 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 505 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 525 0 0 0.2 0.2 {hcenter=true}
