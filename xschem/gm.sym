@@ -1,5 +1,4 @@
 v {xschem version=3.4.6 file_version=1.2}
-# Symbol of the gm leaf (architecture, Blocks and ports: gm); ports in the contract's order.
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -15,9 +14,6 @@ L 4 -60 200 -60 -20 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VCTRL dir=in}
 T {VCTRL} -55 -5 0 0 0.15 0.15 {}
-L 4 -80 20 -60 20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=VMID dir=in}
-T {VMID} -55 15 0 0 0.15 0.15 {}
 L 4 -80 40 -60 40 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=M3 dir=in}
 T {M3} -55 35 0 0 0.15 0.15 {}
