@@ -14,10 +14,13 @@ f2v bench: the converter alone, ideal clocks at 6 GHz/8, an ideal virtual ground
 *        the state before for 15 ps; this copy measures what that costs.
 * The GMO loads are a current that holds its value down to about 0.15 V (a transistor source's compliance): I*(1-exp(-v/30 mV)).
 * Start: op (the clocks in state A), then the transient; 1.33 ns of settling, then 3 CK8 periods (12 packets) measured.
+* corner parameters named alone, so that a run between corners can set them
+.param csc = {cscale}
+.param rsc = {rscale}
 .param tw = 333.333p
 .param cmin = {0.9p/sqrt(2)}
 .param vpk = {0.2/0.7*vdd}
-.param imatch = {cmin*pow(2, 8/15)*cscale*vpk/tw}
+.param imatch = {cmin*pow(2, 8/15)*csc*vpk/tw}
 Vdd vdd 0 {vdd}
 Vmid vmid 0 {0.35/0.7*vdd}
 Vone one 0 {vdd}
@@ -56,12 +59,23 @@ Vs8s s8s 0 {0.35/0.7*vdd}
 R8s g8s vmid 1g
 B8s g8s 0 i = {imatch}*(1 - exp(-max(v(g8s),0)/0.03))
 X8s ck8s ck8bs ck4 ck4b 0 0 0 0 0 0 0 one one one one one one one one 0 vr8s vmid g8s s8s vdd 0 f2v
+* X8r: FRST high with the clocks held in A (slice 1 on GMO), GMO loaded by the largest M*Io (M = 15, VCTRL at
+* the window's top, ff_cold: 0.93 mA)
+Vr8r vr8r 0 {0.55/0.7*vdd}
+Vs8r s8r 0 {0.35/0.7*vdd}
+R8r g8r vmid 1g
+B8r g8r 0 i = 0.93m*(1 - exp(-max(v(g8r),0)/0.03))
+X8r 0 one 0 one 0 0 0 0 0 0 0 one one one one one one one one one vr8r vmid g8r s8r vdd 0 f2v
 .option method=trap
 .tran 1p 5.3333n 0 1p
 .control
 op
 let pl = v(x8.p1)
 echo "f2v_op_plate1_code8_v = $&pl"
+let hg = 1000*(v(vr8r) - v(g8r))
+let hp = 1000*(v(vr8r) - v(x8r.p1))
+echo "f2v_hold_gmo_below_vref_mv = $&hg"
+echo "f2v_hold_plate1_below_vref_mv = $&hp"
 run
 rusage time
 let nerr = 0

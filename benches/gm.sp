@@ -13,14 +13,17 @@ gm bench: the transconductor's output current, its gain, linearity, compliance a
 *   gm_in_noise_1mhz_nv   input-referred noise at 1 MHz, transconductor alone (M = 0); budget 8 nV/rtHz
 *   gm_in_noise_m12_1mhz_nv  the same with the 12 offset units on (their noise referred through gm); the IBGM
 *                      source is noiseless here (the bias's own noise is the bias bench's)
+* corner parameters named alone, so that a run between corners can set them
+.param rsc = {rscale}
+.param csc = {cscale}
 Vdd vdd 0 {vdd}
 Vmid vmid 0 {0.35/0.7*vdd}
 Vctrl vctrl 0 dc {0.35/0.7*vdd} ac 1
 Vone one 0 {vdd}
-Ib10 0 ib10 {22.5u*vdd/0.7/rscale}
-Ib12 0 ib12 {22.5u*vdd/0.7/rscale}
-Ib15 0 ib15 {22.5u*vdd/0.7/rscale}
-Ib0 0 ib0 {22.5u*vdd/0.7/rscale}
+Ib10 0 ib10 {22.5u*vdd/0.7/rsc}
+Ib12 0 ib12 {22.5u*vdd/0.7/rsc}
+Ib15 0 ib15 {22.5u*vdd/0.7/rsc}
+Ib0 0 ib0 {22.5u*vdd/0.7/rsc}
 Vs10 s10 0 {0.35/0.7*vdd}
 Vs12 s12 0 {0.35/0.7*vdd}
 Vs15 s15 0 {0.35/0.7*vdd}
@@ -152,5 +155,5 @@ let compl = 100*(k56 - k33)/km
 echo "gm_compl_pct = $&compl"
 rusage time
 .endc
-Vprs prs 0 {rscale}
+Vprs prs 0 {rsc}
 .end

@@ -1,82 +1,5 @@
 #!/usr/bin/env python3
-"""Bench `osc`: the oscillator block on transistors, its FLL closed, at one corner (architecture,
-The oscillator block; Sign-off and benches; design review R2, R4, R5, R6, R7, P2; second review
-cases 2 and 4).
-
-A command bench of signoff (`python3 benches/osc.py`). It writes plain ngspice decks from
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST into $SIGNOFF_DIR (the deck writers and runners of
-benches/spicerun.py), runs them one after another on one thread and prints its figures as `name = number`.
-Every figure is simulated in this run at this corner; the codes, bands and start values the bench
-chooses print under names ending `_input`. Every deck prints devices_DECK, cost_DECK_points and
-cost_DECK_cpu_s, and the bench its total as cost_osc_cpu_s. Loops are bounded by counts.
-
-The block is spice/osc_block.spice on transistors: bias, transconductor, converter, integrator,
-window comparator, ring, the three TSPC dividers and the converter's clock buffers; OSC carries the
-output buffer and its 20 fF as in pll_core; IBIAS drives a source at the pump's level; VCTRL is set
-against the block's own VMID. Steps: trap, 2 ps (about 83 a cycle at 6 GHz; 3.3 ps ended in
-"Timestep too small" on these leaves); a transient that still ends so is run once at half the step
-(printed as retry_DECK_tmax_ps).
-
-Steps of the bench
-  1. Ring curves (the ring alone in its block load: D2's clock, the buffer and 20 fF; 63 devices):
-     every band at VTUNE = VLL, VL, VH, VHH (0.25, 0.30, 0.50, 0.55 V at 0.70 V, ratiometric;
-     3.5 ns a point at 1.5 ps, six periods read after the kick), printed as osc_curve_bB_VVV_ghz (VVV in mV at 0.70 V). From them:
-     overlap_min_pct, the least overlap of adjacent bands' whole spans f(VLL)..f(VHH) as a share of
-     the narrower span (row band_overlap); osc_inner_overlap_min_pct, the same over the inner
-     windows f(VL)..f(VH) (design review R5, >= 10 %). Then the ring at the corner's process and
-     supply at the other temperature extreme (-40 C at a hot corner, 125 C at a cold one, both at
-     tt) at VLL and VHH: osc_drift_room_min_pct, least over bands of the room between the inner
-     window's frequencies here and what the band reaches inside VLL..VHH there (oscmeas
-     drift_room_pct; R5, >= 0).
-  2. Band for N = 20, 24, 30 by the logic's rule (step from band 0 while WHI or WLO would be set:
-     the target above f(VH) or below f(VL)), on the ring curves; printed band_nNN_input, and
-     checked on transistors: each block run reads WHI and WLO at VCTRL = VMID, and a run where
-     either is set is run once more in the band the rule then takes.
-  3. Trim search on transistors: N = 24, VCTRL = VMID, three codes stepped in one transient from
-     the operating point (the first held 11 ns, the next 6 ns each, f read over the last 3 ns of
-     each); the converter's law (15 codes an octave) predicts the nearest code from them, and if
-     it lies outside the three a second transient measures it and its neighbours. The code kept
-     is the measured one nearest 6 GHz: trim_code_input. The same code serves N = 20 and 30
-     (ideally the trim is the same code at every N) unless f(VMID) there lies more than half a
-     step from N*fref: the logic trims again after a change of N (second review case 3), so the
-     code the converter's law predicts is run too and the nearer kept (trim_code_nNN_input).
-  4. One transient a N from the operating point at that code: VCTRL = VMID (11 ns; at N = 24 the
-     search's reading at the code serves), VMID - 0.1 V (6 ns; 11 at N = 24, the first segment),
-     VMID + 0.1 V (8 ns), f read over
-     the last 3 ns of each. From them, at N = 20, 24, 30: Kosc = the frequency step over 0.2 V
-     (gain_max_ghz_per_v, gain_min_ghz_per_v over the three N: rows osc_gain_max, osc_gain_min,
-     goal osc_gain_ratio); the trim residual |f(VMID) - N*fref| (R4, <= 2.35 %); the VCTRL that
-     gives N*fref (linear through the three points) and its distance to the window's edge (R4,
-     >= 0); the step response of the packet-averaged frequency (2/T between D2's edges, one
-     packet a point) to the 0.2 V step: the 10-90 % rise and the first-order bandwidth 0.35/rise
-     (fll_bw_mhz, least over N) and the overshoot past the settled value in % of the step
-     (fll_overshoot_pct, largest over N). N = 24 runs first: a gain that is not positive there
-     (a swapped sign, design review R6) is printed as the gain figures and the bench stops (exit
-     0), naming the figures it did not measure.
-     f_low_ghz is f at N = 20 with VCTRL at VMID - 0.1 V, f_high_ghz at N = 30 with VMID + 0.1 V:
-     the lowest and highest frequencies the block reaches inside VCTRL's window at the ends of the
-     range, in the bands the rule chose, with VTUNE there printed (osc_f_low_vtune_v,
-     osc_f_high_vtune_v) and its distance to VL..VH (osc_f_low_vtune_margin_mv, ...). The PLL
-     needs f_low <= 5.0 GHz at N = 20 and f_high >= 7.5 GHz at N = 30 inside VCTRL's window.
-  5. Case 4: the band chosen at this corner's temperature kept at the other extreme: the N whose
-     VTUNE lands nearest VLL or VHH there (from the ring's points at that temperature), run at
-     that temperature (.temp) with the band and code of this one, VCTRL VMID - 0.1 then + 0.1 V:
-     osc_case4_fll_bw_mhz (>= 50), osc_case4_overshoot_pct (<= 10), VTUNE at both ends printed.
-  6. Case 2 and P2, one transient with no operating point: every node of the loop (transconductor,
-     converter, integrator, ring, dividers, clock buffers, window comparator) at 0 V, the bias at
-     its own operating point (.ic from a deck of the bias alone: the sequence holds FRST until
-     VREF has settled, and the bias's start from EN takes 192 to 330 ns, its own deck's figure,
-     beyond this bench's budget), supplies on, EN high, FRST high to 2 ns, N = 24 at the band and
-     code above: osc_case2_vtune_margin_mv, the distance of VTUNE's mean over [T2 - 4, T2 - 1] ns
-     inside VL..VH (>= 0), with its drift, least and largest samples there, and osc_case2_f_err_abs_pct, |f| there
-     against f(VMID) at the same code from the operating-point start (settled: <= 1 %).
-     Then band 7 and VTUNE pulled to VDD for 3 ns (a switch, stimulus only), released: CK8's
-     edges over the next 4 ns are counted (osc_p2_ck8_edges_stalled; 0 means the ring ran above
-     D2's limit and the loop latched); the bench then acts as the logic's watchdog would: band 0,
-     FRST high for 1 ns, release, 12 ns: osc_p2_recovered = 1 when CK8 toggles again and the
-     frequency over the last 4 ns holds within 1 % of that over the 4 ns before, with the settled
-     frequency, VTUNE and WHI printed (WHI high hands over to the logic's band tracking).
-"""
+"""Bench osc: the oscillator block on transistors with its FLL closed, at one corner."""
 import math
 import os
 import re
@@ -534,6 +457,80 @@ def case2_p2(code, band, f_trim):
 
 
 # --------------------------------------------------------------------------------------------
+# 7. f's drift after FRST's release at fixed VCTRL (design review U3)
+
+
+DRIFT_T_REL = 1e-9
+DRIFT_AT = (100e-9, 600e-9)       # after release
+DRIFT_HALF = 5e-9                 # f averaged over +-5 ns (15 packets a side at 6 GHz)
+# 2.5 ps: the TSPC dividers' own step (their delays deck); half-step comparison in the notes
+DRIFT_TMAX = 2.5e-12
+DRIFT_SAVE = ["v(xbeh.phi)", "v(vtune)", "v(vref)", "v(vmid)", "v(ibgm)", "v(gmo)"]
+
+
+def drift_circuit(code, m, dv, t_rel):
+    return (sr.SUPPLY + sr.m_sources(m) + sr.trim_sources([(0, code)]) +
+            "Ven en 0 {vdd}\nVfast fast 0 0\nVib ibias 0 {0.3*vdd/0.7}\n"
+            f"Vdv vctrl vmid {dv:.4f}\n"
+            f"Vfrst frst 0 pwl(0 {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 20e-12:.4e} 0)\n"
+            "Xbias en fast ibias ibgm vref vmid vh vl vhh vll vdd 0 bias\n"
+            "Xgm vctrl m3 m2 m1 m0 ibgm gmo vdd 0 gm\n"
+            f"Xf2v ck8 ck8b ck4 ck4b {sr.TPINS} frst vref vmid gmo sum vdd 0 f2v\n"
+            f"Xint sum vtune frst {sr.TPINS} vmid vdd 0 integ\n"
+            "* OSC held low until the transient starts (phi0 a quarter cycle back)\n"
+            "Xbeh vtune osc bq2 bc4 bc4b bc8 bc8b bfb vdd 0 ring_beh tedge=10p phi0=-0.25\n"
+            "Xd2 osc frst q2 q2b vdd 0 div2\nXd4 q2 frst c4 c4b vdd 0 div2\nXd8 c4 frst c8 c8b vdd 0 div2\n"
+            "Xb4 c4 ck4 vdd 0 buf\nXb4b c4b ck4b vdd 0 buf\nXb8 c8 ck8 vdd 0 buf\nXb8b c8b ck8b vdd 0 buf\n")
+
+
+def frst_drift(code, band, curves, m=12):
+    """The block from its operating point with FRST high, released, VCTRL = VMID: f from the
+    behavioural ring's phase over +-5 ns at 100 and 600 ns after release. The ring is the one
+    fitted at the corner (its four points here); bias, transconductor, converter, integrator, the
+    three dividers and the clock buffers are transistors, since the dividers' reset is what holds
+    the converter. The window comparator is left out (gate load on VTUNE and the ladder only)."""
+    v, f = curves[band]
+    table = os.path.join(sr.RUN, f"drift_ring_b{band}.spice")
+    try:
+        sr.ringfit.write_table(v, f, band, table, source=f"bench osc's ring curves at {sr.CORNER}")
+    except ValueError as exc:
+        raise BenchError(f"drift deck's ring table: {exc}") from None
+    t_rel = DRIFT_T_REL
+    t_stop = t_rel + DRIFT_AT[1] + DRIFT_HALF
+    circuit = drift_circuit(code, m, 0.0, t_rel)
+    head = sr.deck_head("oscillator block, behavioural ring, transistor dividers: f after FRST's release", table)
+    t, s = sr.start_from_op("osc_frst_drift", head, circuit, "", "", {}, t_stop, DRIFT_TMAX * sr.STEP_SCALE,
+                            DRIFT_SAVE)
+    fig("osc_frst_drift_code_input", code, "d")
+    fig("osc_frst_drift_band_input", band, "d")
+    fig("osc_frst_gmo_below_vref_mv", (s["v(vref)"][0] - s["v(gmo)"][0]) * 1e3, ".2f")
+    fig("osc_frst_vref_reset_v", s["v(vref)"][0], ".4f")
+    fig("osc_frst_vmid_reset_v", s["v(vmid)"][0], ".4f")
+    fig("osc_frst_ibgm_reset_v", s["v(ibgm)"][0], ".5f")
+    freqs = []
+    for ta in DRIFT_AT:
+        tc = t_rel + ta
+        try:
+            fa = pllmeas.phase_frequency(t, s["v(xbeh.phi)"], tc - DRIFT_HALF, tc + DRIFT_HALF)
+            ib, _ = pllmeas.window_mean_drift(t, s["v(ibgm)"], tc - DRIFT_HALF, tc + DRIFT_HALF)
+            vm, _ = pllmeas.window_mean_drift(t, s["v(vmid)"], tc - DRIFT_HALF, tc + DRIFT_HALF)
+            vt, _ = pllmeas.window_mean_drift(t, s["v(vtune)"], tc - DRIFT_HALF, tc + DRIFT_HALF)
+        except ValueError as exc:
+            raise BenchError(f"osc_frst_drift at {ta * 1e9:.0f} ns: {exc}") from None
+        freqs.append(fa)
+        fig(f"osc_frst_f_{ta * 1e9:.0f}ns_ghz", fa / 1e9, ".6f")
+        fig(f"osc_frst_ibgm_{ta * 1e9:.0f}ns_v", ib, ".5f")
+        fig(f"osc_frst_vmid_{ta * 1e9:.0f}ns_v", vm, ".5f")
+        fig(f"osc_frst_vtune_{ta * 1e9:.0f}ns_v", vt, ".4f")
+    try:
+        d = om.drift_pct(freqs[0], freqs[1])
+    except ValueError as exc:
+        raise BenchError(f"osc_frst_drift: {exc}") from None
+    fig("osc_frst_drift_pct", d, ".4f")
+    fig("osc_frst_drift_abs_pct", abs(d), ".4f")
+
+
+# --------------------------------------------------------------------------------------------
 
 
 def main():
@@ -671,6 +668,9 @@ def main():
 
     # 6. case 2 and P2
     case2_p2(code, bands[24], f_trim24)
+
+    # 7. f's drift after FRST's release
+    frst_drift(code, bands[24], here)
     fig("cost_osc_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0, ".1f")
 
 

@@ -1,16 +1,4 @@
-"""Measurements of bench `osc` (the oscillator block with its FLL closed on transistors).
-
-Plain functions on edge times, frequencies and tuning curves; each raises ``ValueError`` on an
-input it cannot measure (too few edges, a NaN, a step of the wrong sign, a table that is not a
-tuning curve), so that the bench fails or reports instead of printing a wrong number.
-
-Conventions (architecture, Polarity; The oscillator block):
-- higher VTUNE is a faster ring; higher VCTRL is a higher frequency (Kosc > 0);
-- a higher trim code is a larger Cf and a lower frequency, 15 codes an octave:
-  f(c) = f(c0) * 2**(-(c - c0)/15);
-- the FLL is a sampled loop with one packet every two ring periods: the packet-averaged frequency
-  is 2/T(Q2), Q2 being D2's output (one rising edge a packet).
-"""
+"""Measurements of bench osc."""
 
 import math
 
@@ -145,6 +133,14 @@ def residual_pct(f, f_target):
     if f_target <= 0 or f <= 0:
         raise ValueError("residual_pct: frequencies must be positive")
     return abs(f / f_target - 1) * 100
+
+
+def drift_pct(f_early, f_late):
+    """Signed move of f_late from f_early, in % of f_early."""
+    _finite("drift_pct", f_early, f_late)
+    if f_early <= 0 or f_late <= 0:
+        raise ValueError("drift_pct: frequencies must be positive")
+    return (f_late / f_early - 1) * 100
 
 
 def predicted_code(freqs, f_target, steps_oct=TRIM_STEPS_OCT):

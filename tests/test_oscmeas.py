@@ -138,3 +138,15 @@ def test_vtune_for():
     assert om.vtune_for(v, f, 5.5) == pytest.approx(0.45)
     with pytest.raises(ValueError):
         om.vtune_for(v, f[::-1], 5.5)
+
+
+def test_drift_pct_known():
+    assert om.drift_pct(6.0e9, 6.006e9) == pytest.approx(0.1, rel=1e-9)
+    assert om.drift_pct(6.006e9, 6.0e9) == pytest.approx(-0.0999001, rel=1e-6)   # sign and base
+    assert om.drift_pct(3.0e9, 6.0e9) == pytest.approx(100.0)                    # a factor of 2
+
+
+def test_drift_pct_rejects():
+    for a, b in ((float("nan"), 6e9), (6e9, None), (0.0, 6e9), (6e9, -1.0)):
+        with pytest.raises(ValueError):
+            om.drift_pct(a, b)
