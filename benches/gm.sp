@@ -47,6 +47,8 @@ let vm = v(vmid)
 let vgl0 = v(ib15)
 let glo = vgl0 - 0.005
 let ghi = vgl0 + 0.005
+let gsw0 = vgl0 - 0.0075
+let gsw1 = vgl0 + 0.0075
 let vlo = vm - 0.01
 let vhi = vm + 0.01
 let v25 = 0.25/0.7*vdd
@@ -83,6 +85,8 @@ set c56 = "$&c56"
 set vgl0 = "$&vgl0"
 set glo = "$&glo"
 set ghi = "$&ghi"
+set gsw0 = "$&gsw0"
+set gsw1 = "$&gsw1"
 set io = "$&io"
 set a10 = "$&a10"
 set a12 = "$&a12"
@@ -138,7 +142,8 @@ echo "gm_kosc_m15_ghz_per_v = $&k15"
 echo "gm_lin_lo_pct = $&lin_lo"
 echo "gm_lin_hi_pct = $&lin_hi"
 * gain of the offset units: their gate line moved by +-5 mV (VCTRL at 0, so the transconductor is off)
-dc Vgl $glo $ghi 0.0025
+* one step beyond each end: a sweep that ends exactly on ghi can stop short of it by rounding
+dc Vgl $gsw0 $gsw1 0.0025
 let ig = -i(Vsg)
 meas dc g1 find ig at=$glo
 meas dc g2 find ig at=$ghi
