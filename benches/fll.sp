@@ -28,8 +28,11 @@ fll bench: the FLL closed on transistors (gm, f2v, integ, ring, three TSPC div2)
 * every Q low, so the converter's clocks stand still) and the ring held for the operating point alone
 * (R1 low, R2 high, by two sources that carry current only at time zero: the ring's kick). FRST falls
 * at 1 ns. Nothing is read before 14 ns. No node shunt.
+* corner parameters named alone, so that a run between corners can set them
+.param rsc = {rscale}
+.param csc = {cscale}
 .param tc0 = 7
-.param tc = {max(0, min(15, floor(tc0 + 0.5 - 15*ln(rscale*cscale)/ln(2))))}
+.param tc = {max(0, min(15, floor(tc0 + 0.5 - 15*ln(rsc*csc)/ln(2))))}
 * time step: 2 ps; 1 ps at the ff corners (VDD 0.735 V), where 2 ps stopped at 0.6 ns with "timestep too small" at IBGM
 .param tmax = {vdd > 0.72 ? 1p : 2p}
 Vdd vdd 0 {vdd}
@@ -38,7 +41,7 @@ Vmid vmid 0 {0.35/0.7*vdd}
 Vref vref 0 {0.55/0.7*vdd}
 Vone one 0 {vdd}
 Vtc tcv 0 {tc}
-Ibgm 0 ibgm {22.5u*vdd/0.7/rscale}
+Ibgm 0 ibgm {22.5u*vdd/0.7/rsc}
 Vctrl vctrl 0 pwl(0 {0.35/0.7*vdd - 0.025} 18n {0.35/0.7*vdd - 0.025} 18.02n {0.35/0.7*vdd + 0.025} 30n {0.35/0.7*vdd + 0.025} 30.02n {0.35/0.7*vdd})
 Vrst frst 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
 * breakpoints every 0.833 ps from 37.33 ns (200 steps a ring cycle for the period spread)
