@@ -64,7 +64,7 @@ Vt13 t13 0 {tc >= 13 ? vdd : 0}
 Vt14 t14 0 {tc >= 14 ? vdd : 0}
 Vt15 t15 0 {tc >= 15 ? vdd : 0}
 * M = 12: M3 M2 M1 M0 = 1 1 0 0
-Xgm vctrl one one 0 0 ibgm gmo vdd 0 gm
+Xgm vctrl 0 one one 0 0 ibgm gmo vdd 0 gm
 Xf2v ck8 ck8b ck4 ck4b t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 frst vref vmid gmo sum vdd 0 f2v
 Xint sum vtune frst t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vmid vdd 0 integ
 * band (an input, printed as band_input): 2 at tt; 3 at the ss corners (0.665 V), where band 2 reaches 6 GHz only at

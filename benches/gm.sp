@@ -28,15 +28,15 @@ Vs10 s10 0 {0.35/0.7*vdd}
 Vs12 s12 0 {0.35/0.7*vdd}
 Vs15 s15 0 {0.35/0.7*vdd}
 Vs0 s0 0 {0.35/0.7*vdd}
-X10 vctrl one 0 one 0 ib10 s10 vdd 0 gm
-X12 vctrl one one 0 0 ib12 s12 vdd 0 gm
-X15 vctrl one one one one ib15 s15 vdd 0 gm
-X0 vctrl 0 0 0 0 ib0 s0 vdd 0 gm
+X10 vctrl 0 one 0 one 0 ib10 s10 vdd 0 gm
+X12 vctrl 0 one one 0 0 ib12 s12 vdd 0 gm
+X15 vctrl 0 one one one one ib15 s15 vdd 0 gm
+X0 vctrl 0 0 0 0 0 ib0 s0 vdd 0 gm
 * gate line of a fifth copy driven by a source (set from the M = 15 operating point), VCTRL at 0: the units alone
 Vgl gl 0 0.45
 Vsg sg 0 {0.35/0.7*vdd}
 Vz z 0 0
-Xg z one one one one gl sg vdd 0 gm
+Xg z 0 one one one one gl sg vdd 0 gm
 * output currents as voltages for .noise
 H12 nout 0 Vs12 1
 H0 nout0 0 Vs0 1

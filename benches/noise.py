@@ -325,7 +325,7 @@ def block_deck(sr, ctx, s):
         f"Vgmo gmo 0 {0.45 * s:.5f}\n"
         f"Iop vref 0 {i0:.6e}\n"
         "Xbias en fast ibias ibgm vref vmid vh vl vhh vll vdd 0 bias\n"
-        f"Xgm vctrl m3 m2 m1 m0 ibgm gmo vdd 0 gm\n"
+        f"Xgm vctrl fast m3 m2 m1 m0 ibgm gmo vdd 0 gm\n"
         "* i(Vgmo) = -I (the transconductor draws I out of GMO); v(ns) = delta_I/I0\n"
         f"Hs ns 0 Vgmo {-1 / i0:.6e}\n"
         f"Erel nrel ns vref vmid {-1 / ctx['vpk_v']:.6e}\n"

@@ -461,6 +461,7 @@ def case2_p2(code, band, f_trim):
 
 
 DRIFT_T_REL = 1e-9
+FAST_AFTER = 20 * 4e-9
 DRIFT_AT = (100e-9, 600e-9)       # after release
 DRIFT_HALF = 5e-9                 # f averaged over +-5 ns (15 packets a side at 6 GHz)
 # 2.5 ps: the TSPC dividers' own step (their delays deck); half-step comparison in the notes
@@ -470,11 +471,14 @@ DRIFT_SAVE = ["v(xbeh.phi)", "v(vtune)", "v(vref)", "v(vmid)", "v(ibgm)", "v(gmo
 
 def drift_circuit(code, m, dv, t_rel):
     return (sr.SUPPLY + sr.m_sources(m) + sr.trim_sources([(0, code)]) +
-            "Ven en 0 {vdd}\nVfast fast 0 0\nVib ibias 0 {0.3*vdd/0.7}\n"
+            "Ven en 0 {vdd}\nVib ibias 0 {0.3*vdd/0.7}\n"
             f"Vdv vctrl vmid {dv:.4f}\n"
             f"Vfrst frst 0 pwl(0 {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 20e-12:.4e} 0)\n"
+            "* FAST for 20 reference cycles from FRST's release, as the logic drives it\n"
+            f"Vfast fast 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {{vdd}} {t_rel + FAST_AFTER:.4e} {{vdd}} "
+            f"{t_rel + FAST_AFTER + 20e-12:.4e} 0)\n"
             "Xbias en fast ibias ibgm vref vmid vh vl vhh vll vdd 0 bias\n"
-            "Xgm vctrl m3 m2 m1 m0 ibgm gmo vdd 0 gm\n"
+            "Xgm vctrl fast m3 m2 m1 m0 ibgm gmo vdd 0 gm\n"
             f"Xf2v ck8 ck8b ck4 ck4b {sr.TPINS} frst vref vmid gmo sum vdd 0 f2v\n"
             f"Xint sum vtune frst {sr.TPINS} vmid vdd 0 integ\n"
             "* OSC held low until the transient starts (phi0 a quarter cycle back)\n"

@@ -3,7 +3,8 @@
 //
 //   RESET  EN off, FRST on (VTUNE at the slow end, band 0), PRESET on (pump off, VCTRL at VMID)
 //   BIAS   EN on, FAST on: the bias's filter bypassed for the register-set count of reference cycles
-//          (default 50 = 0.2 us, the bias's settling budget), FRST and PRESET held
+//          (default 50 = 0.2 us, the bias's settling budget), FRST and PRESET held; FAST stays on for
+//          20 more cycles after every release of FRST (the transconductor's gate line)
 //   FRST   after the watchdog: band 0 and the integrator reset for 16 cycles, then band search again
 //   BAND   FRST off: band tracking from WHI/WLO until quiet (pll_band)
 //   TRIM   the trim search (pll_trim), band tracking on; a band step restarts the count in progress
@@ -87,11 +88,14 @@ module pll_seq (
   logic       m_moved;       // while locked: M moved last cycle, PRESET follows now
   logic       m_diff;
   logic       running;       // states in which the ring runs free of FRST
+  logic       frst_next;
+  logic [4:0] fast_hold;     // FAST after FRST's release
 
   assign m_diff  = (m_want != m_cur);
   assign running = (st == S_BAND) || (st == S_TRIM) || (st == S_HOLD) ||
                    (st == S_ACQ)  || (st == S_LOCK);
   assign state_o = st;
+  assign frst_next = (st == S_RESET) || (st == S_BIAS) || (st == S_FRST);
 
   // band tracking: until lock, never while locked or held in reset
   assign band_track     = (st == S_BAND) || (st == S_TRIM) || (st == S_HOLD) || (st == S_ACQ);
@@ -122,6 +126,7 @@ module pll_seq (
       wdog_set    <= 1'b0;
       en          <= 1'b0;
       fast        <= 1'b0;
+      fast_hold   <= '0;
       frst        <= 1'b1;
       preset      <= 1'b1;
       lock        <= 1'b0;
@@ -236,10 +241,15 @@ module pll_seq (
         endcase
       end
 
+      // FAST stays on for 20 cycles (80 ns) from each release of FRST, so the transconductor's gate
+      // line settles before the FLL's counts read it
+      if (frst && !frst_next)  fast_hold <= 5'd20;
+      else if (fast_hold != 0) fast_hold <= fast_hold - 1'b1;
+
       // outputs to the analog, registered from the state (one cycle behind it)
       en     <= (st != S_RESET);
-      fast   <= (st == S_BIAS);
-      frst   <= (st == S_RESET) || (st == S_BIAS) || (st == S_FRST);
+      fast   <= (st == S_BIAS) || (frst && !frst_next) || (fast_hold > 5'd1);
+      frst   <= frst_next;
       preset <= !((st == S_ACQ) || (st == S_LOCK));
       lock   <= (st == S_LOCK);
     end

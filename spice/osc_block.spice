@@ -5,7 +5,7 @@
 .subckt osc_block VCTRL M3 M2 M1 M0 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1
 + B2 B1 B0 FRST EN FAST OSC Q2 CK8 WHI WLO WOUT IBIAS VREF VMID VTUNE VDD VSS
 Xbias EN FAST IBIAS IBGM VREF VMID VH VL VHH VLL VDD VSS bias
-Xgm   VCTRL M3 M2 M1 M0 IBGM GMO VDD VSS gm
+Xgm   VCTRL FAST M3 M2 M1 M0 IBGM GMO VDD VSS gm
 Xf2v  CK8 CK8B CK4 CK4B T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 FRST VREF VMID GMO SUM VDD VSS f2v
 Xint  SUM VTUNE FRST T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 VMID VDD VSS integ
 Xring VTUNE B2 B1 B0 OSC VDD VSS ring
@@ -25,7 +25,7 @@ Xb8b  C8B CK8B VDD VSS buf
 + FRST EN FAST OSC FB CK8 WHI WLO WOUT IBIAS VREF VMID VTUNE VDD VSS
 + nhalf=12 tdiv2=0 tcnt=0 phi0=0 osc=1
 Xbias EN FAST IBIAS IBGM VREF VMID VH VL VHH VLL VDD VSS bias
-Xgm   VCTRL M3 M2 M1 M0 IBGM GMO VDD VSS gm
+Xgm   VCTRL FAST M3 M2 M1 M0 IBGM GMO VDD VSS gm
 Xf2v  CK8 CK8B CK4 CK4B T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 FRST VREF VMID GMO SUM VDD VSS f2v
 Xint  SUM VTUNE FRST T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 VMID VDD VSS integ
 Xwc   VTUNE VH VL VHH VLL WHI WLO WOUT VDD VSS wcomp

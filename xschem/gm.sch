@@ -10,6 +10,7 @@ C {ipin.sym} 0 90 0 0 {name=p4 lab=M2}
 C {ipin.sym} 0 120 0 0 {name=p5 lab=M1}
 C {ipin.sym} 0 150 0 0 {name=p6 lab=M0}
 C {ipin.sym} 0 180 0 0 {name=p7 lab=IBGM}
+C {ipin.sym} 0 30 0 0 {name=p11 lab=FAST}
 C {opin.sym} 0 210 0 0 {name=p8 lab=GMO}
 C {iopin.sym} 0 240 0 0 {name=p9 lab=VDD}
 C {iopin.sym} 0 270 0 0 {name=p10 lab=VSS}
@@ -23,13 +24,13 @@ C {res.sym} 300 140 0 0 {name=R1 value=\{7.333k*rscale\}}
 C {lab_pin.sym} 300 110 0 0 {name=l5 lab=SD}
 C {lab_pin.sym} 300 170 0 0 {name=l6 lab=VSS}
 T {0.165 V at 22.5 uA: the units' drop, gm/Id of diode and units about 5 /V} 350 115 0 0 0.15 0.15 {}
-C {capa.sym} 300 280 0 0 {name=C1 value=\{20p*cscale\}}
-C {lab_pin.sym} 300 250 0 0 {name=l7 lab=IBGM}
+C {capa.sym} 300 280 0 0 {name=C1 value=\{2p*cscale\}}
+C {lab_pin.sym} 300 250 0 0 {name=l7 lab=GL}
 C {lab_pin.sym} 300 310 0 0 {name=l8 lab=VSS}
-T {gate-line filter: 20 pF against the diode's 1/gm (about 9 kohm), corner about 0.9 MHz, 1 % settling in about 0.9 us} 350 255 0 0 0.15 0.15 {}
+T {gate-line filter: 2 pF behind R7 and the diode (about 90 kohm), corner about 0.9 MHz, 1 % settling in about 0.8 us} 350 255 0 0 0.15 0.15 {}
 C {nfet.sym} 300 420 0 0 {name=N2 model=nmos_lvt nfin=128}
 C {lab_pin.sym} 320 390 0 0 {name=l9 lab=D3}
-C {lab_pin.sym} 280 420 0 0 {name=l10 lab=IBGM}
+C {lab_pin.sym} 280 420 0 0 {name=l10 lab=GL}
 C {lab_pin.sym} 320 450 0 0 {name=l11 lab=S3}
 C {lab_pin.sym} 320 420 0 0 {name=l12 lab=VSS}
 T {unit group M3: 8 Io = 360 uA, 8 x 16 fins} 350 395 0 0 0.15 0.15 {}
@@ -45,7 +46,7 @@ C {lab_pin.sym} 320 700 0 0 {name=l18 lab=VSS}
 T {switch next to GMO, on with M3 high: 32 fins, about 30 mV at 360 uA} 350 675 0 0 0.15 0.15 {}
 C {nfet.sym} 800 0 0 0 {name=N4 model=nmos_lvt nfin=64}
 C {lab_pin.sym} 820 -30 0 0 {name=l19 lab=D2}
-C {lab_pin.sym} 780 0 0 0 {name=l20 lab=IBGM}
+C {lab_pin.sym} 780 0 0 0 {name=l20 lab=GL}
 C {lab_pin.sym} 820 30 0 0 {name=l21 lab=S2}
 C {lab_pin.sym} 820 0 0 0 {name=l22 lab=VSS}
 T {unit group M2: 4 Io, 4 x 16 fins} 850 -25 0 0 0.15 0.15 {}
@@ -61,7 +62,7 @@ C {lab_pin.sym} 820 280 0 0 {name=l28 lab=VSS}
 T {switch, half of M3's: the same drop} 850 255 0 0 0.15 0.15 {}
 C {nfet.sym} 800 420 0 0 {name=N6 model=nmos_lvt nfin=32}
 C {lab_pin.sym} 820 390 0 0 {name=l29 lab=D1}
-C {lab_pin.sym} 780 420 0 0 {name=l30 lab=IBGM}
+C {lab_pin.sym} 780 420 0 0 {name=l30 lab=GL}
 C {lab_pin.sym} 820 450 0 0 {name=l31 lab=S1}
 C {lab_pin.sym} 820 420 0 0 {name=l32 lab=VSS}
 T {unit group M1: 2 Io, 2 x 16 fins} 850 395 0 0 0.15 0.15 {}
@@ -77,7 +78,7 @@ C {lab_pin.sym} 820 700 0 0 {name=l38 lab=VSS}
 T {switch, quarter of M3's} 850 675 0 0 0.15 0.15 {}
 C {nfet.sym} 1300 0 0 0 {name=N8 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 1320 -30 0 0 {name=l39 lab=D0}
-C {lab_pin.sym} 1280 0 0 0 {name=l40 lab=IBGM}
+C {lab_pin.sym} 1280 0 0 0 {name=l40 lab=GL}
 C {lab_pin.sym} 1320 30 0 0 {name=l41 lab=S0}
 C {lab_pin.sym} 1320 0 0 0 {name=l42 lab=VSS}
 T {unit M0: 1 Io = 45 uA, 16 fins} 1350 -25 0 0 0.15 0.15 {}
@@ -138,3 +139,16 @@ C {capa.sym} 2100 700 0 0 {name=CW12 value=\{cwire\}}
 C {lab_pin.sym} 2100 670 0 0 {name=l77 lab=IBGM}
 C {lab_pin.sym} 2100 730 0 0 {name=l78 lab=VSS}
 T {wire load (cwire) on every driven local net} 1850 -60 0 0 0.15 0.15 {}
+C {res.sym} 550 -200 0 0 {name=R7 value=\{81k*rscale\}}
+C {lab_pin.sym} 550 -230 0 0 {name=l901 lab=IBGM}
+C {lab_pin.sym} 550 -170 0 0 {name=l902 lab=GL}
+T {series R of the gate line: carries no DC} 600 -215 0 0 0.15 0.15 {}
+C {nfet.sym} 800 -200 0 0 {name=N11 model=nmos_slvt nfin=32}
+C {lab_pin.sym} 820 -230 0 0 {name=l903 lab=IBGM}
+C {lab_pin.sym} 780 -200 0 0 {name=l904 lab=FAST}
+C {lab_pin.sym} 820 -170 0 0 {name=l905 lab=GL}
+C {lab_pin.sym} 820 -200 0 0 {name=l906 lab=VSS}
+T {bypass of R7 while FAST is high: the line then settles with the diode's 1/gm on 2 pF, tau about 20 ns} 850 -215 0 0 0.15 0.15 {}
+C {capa.sym} 2200 700 0 0 {name=CW13 value=\{cwire\}}
+C {lab_pin.sym} 2200 670 0 0 {name=l907 lab=GL}
+C {lab_pin.sym} 2200 730 0 0 {name=l908 lab=VSS}

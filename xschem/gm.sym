@@ -14,6 +14,9 @@ L 4 -60 200 -60 -20 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VCTRL dir=in}
 T {VCTRL} -55 -5 0 0 0.15 0.15 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=FAST dir=in}
+T {FAST} -55 15 0 0 0.15 0.15 {}
 L 4 -80 40 -60 40 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=M3 dir=in}
 T {M3} -55 35 0 0 0.15 0.15 {}

@@ -19,6 +19,7 @@ with open(os.path.join(HERE, "params_typical.json")) as fh:
 
 LOCK_ROW_US = 12.0        # specification: lock from reset within 12 us
 VREF_CYCLES = 50          # the register's reset value: 0.2 us
+FAST_AFTER_FRST = 20      # FAST after each release of FRST: 80 ns (the transconductor's gate line)
 CTRL_FLL_ONLY = 0b001     # fll_en, pll_en off: trim ends in HOLD
 CTRL_RUN = 0b011
 CTRL_RELOCK = 0b111
@@ -62,9 +63,11 @@ async def reset_sequence(dut):
     order = states_in_order(log)
     assert order == [S["RESET"], S["BIAS"], S["BAND"], S["TRIM"], S["ACQ"], S["LOCK"]], f"states {order}"
     fast = [r["cycle"] for r in log if r["fast"]]
-    assert len(fast) == VREF_CYCLES, f"FAST held {len(fast)} cycles"
+    assert fast == list(range(fast[0], fast[0] + len(fast))), "FAST not one run of cycles"
     frst_end = next(r["cycle"] for r in log if r["en"] and not r["frst"])
-    assert 0 < frst_end - fast[-1] <= 2, "FRST not released with FAST"
+    assert frst_end - fast[0] == VREF_CYCLES, f"FAST {frst_end - fast[0]} cycles ahead of FRST's release"
+    assert fast[-1] - frst_end + 1 == FAST_AFTER_FRST, \
+        f"FAST held {fast[-1] - frst_end + 1} cycles after FRST's release"
     pre = [r for r in log if r["en"] and r["preset"]]
     assert all(r["state"] in (S["BIAS"], S["BAND"], S["TRIM"], S["ACQ"]) for r in pre)
     trim = [r for r in log if r["state"] == S["TRIM"]]
@@ -221,6 +224,10 @@ async def watchdog_dead_ck8(dut):
                             f"dead {h.an.dead}")
     fires = sum(1 for a, c in zip(h.log[start:], h.log[start + 1:])
                 if c["state"] == S["FRST"] and a["state"] != S["FRST"])
+    rel = next(c for a, c in zip(h.log[start:], h.log[start + 1:]) if a["frst"] and not c["frst"])
+    fast = [r["cycle"] for r in h.log[start:] if r["fast"]]
+    assert fast == list(range(rel["cycle"], rel["cycle"] + FAST_AFTER_FRST)), \
+        f"FAST after the watchdog's release: cycles {fast[:3]}..{fast[-3:]} (release at {rel['cycle']})"
     dut._log.info("watchdog after %d cycles, relock %d cycles later, %d restarts", k, k2, fires)
     assert fires == 1, f"{fires} restarts"
 
