@@ -373,6 +373,10 @@ def bias_ics():
             lines.append(f".ic v(xosc.xbias.{n[3:]})={v:.12g}")
         elif n in BIAS_PORTS and n not in ("en", "fast", "ibias"):
             lines.append(f".ic v({BIAS_PORTS[n]})={v:.12g}")
+            if n == "ibgm":
+                # the transconductor's gate line behind its series resistor: charged with FAST high
+                # through the bias's start, so it starts where IBGM is
+                lines.append(f".ic v(xosc.xgm.gl)={v:.12g}")
     if len(lines) < 10 or not any("v(vref)" in l for l in lines):
         raise BenchError("bias_op: node voltages missing from the log")
     return "\n".join(lines) + "\n"
@@ -393,7 +397,8 @@ def case2_p2(code, band, f_trim):
     bands = "".join(bpwl(k, band) for k in (2, 1, 0))
     extra = (f"Vfrst frst 0 pwl(0 {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 20e-12:.4e} 0 {ts1:.4e} 0 "
              f"{ts1 + 20e-12:.4e} {{vdd}} {tr:.4e} {{vdd}} {tr + 20e-12:.4e} 0)\n"
-             "Vfast fast 0 0\n"
+             "* FAST from the first release on, as the logic holds it (20 cycles after each release)\n"
+             f"Vfast fast 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {{vdd}})\n"
              "* stimulus only: a switch pulls VTUNE to VDD while P2's start is forced\n"
              f"Vfc fctl 0 pwl(0 0 {tf0:.4e} 0 {tf0 + 20e-12:.4e} 1 {tf1:.4e} 1 {tf1 + 20e-12:.4e} 0)\n"
              "Sforce vtune vdd fctl 0 swforce\n.model swforce sw vt=0.5 vh=0 ron=50 roff=1e12\n")
