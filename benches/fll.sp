@@ -28,8 +28,11 @@ fll bench: the FLL closed on transistors (gm, f2v, integ, ring, three TSPC div2)
 * every Q low, so the converter's clocks stand still) and the ring held for the operating point alone
 * (R1 low, R2 high, by two sources that carry current only at time zero: the ring's kick). FRST falls
 * at 1 ns. Nothing is read before 14 ns. No node shunt.
+* corner parameters named alone, so that a run between corners can set them
+.param rsc = {rscale}
+.param csc = {cscale}
 .param tc0 = 7
-.param tc = {max(0, min(15, floor(tc0 + 0.5 - 15*ln(rscale*cscale)/ln(2))))}
+.param tc = {max(0, min(15, floor(tc0 + 0.5 - 15*ln(rsc*csc)/ln(2))))}
 * time step: 2 ps; 1 ps at the ff corners (VDD 0.735 V), where 2 ps stopped at 0.6 ns with "timestep too small" at IBGM
 .param tmax = {vdd > 0.72 ? 1p : 2p}
 Vdd vdd 0 {vdd}
@@ -38,7 +41,7 @@ Vmid vmid 0 {0.35/0.7*vdd}
 Vref vref 0 {0.55/0.7*vdd}
 Vone one 0 {vdd}
 Vtc tcv 0 {tc}
-Ibgm 0 ibgm {22.5u*vdd/0.7/rscale}
+Ibgm 0 ibgm {22.5u*vdd/0.7/rsc}
 Vctrl vctrl 0 pwl(0 {0.35/0.7*vdd - 0.025} 18n {0.35/0.7*vdd - 0.025} 18.02n {0.35/0.7*vdd + 0.025} 30n {0.35/0.7*vdd + 0.025} 30.02n {0.35/0.7*vdd})
 Vrst frst 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
 * breakpoints every 0.833 ps from 37.33 ns (200 steps a ring cycle for the period spread)
@@ -61,8 +64,8 @@ Vt13 t13 0 {tc >= 13 ? vdd : 0}
 Vt14 t14 0 {tc >= 14 ? vdd : 0}
 Vt15 t15 0 {tc >= 15 ? vdd : 0}
 * M = 12: M3 M2 M1 M0 = 1 1 0 0
-Xgm vctrl vmid one one 0 0 ibgm gmo vdd 0 gm
-Xf2v ck8 ck8b ck4 ck4b t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vref vmid gmo sum vdd 0 f2v
+Xgm vctrl 0 one one 0 0 ibgm gmo vdd 0 gm
+Xf2v ck8 ck8b ck4 ck4b t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 frst vref vmid gmo sum vdd 0 f2v
 Xint sum vtune frst t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vmid vdd 0 integ
 * band (an input, printed as band_input): 2 at tt; 3 at the ss corners (0.665 V), where band 2 reaches 6 GHz only at
 * the top of VTUNE (0.56 V at ss_hot); 0 at the ff corners (0.735 V), where band 2 runs at 7.0 GHz with VTUNE at 0
