@@ -157,17 +157,18 @@ def lock_values(pair):
 
 # pll_core_beh at N = 24 with FRST low: the settling deck, the preset runs and the slow nodes' start
 
-# the bias (every node and output) and the transconductor's gate line: the nodes with time
-# constants of 0.2 to 1.6 us, started from the operating point with FRST low
-BIAS_PORTS = {"vref", "xcore.vmid", "xcore.ibias", "xcore.xosc.ibgm", "xcore.xosc.vh", "xcore.xosc.vl",
-              "xcore.xosc.vhh", "xcore.xosc.vll"}
+# the bias (every node and output) and the transconductor's gate line (GL behind its series
+# resistor, 162 ns with FAST low): the nodes with time constants of 0.16 to 1.6 us, started from the
+# operating point with FRST low
+SLOW_NODES = {"vref", "xcore.vmid", "xcore.ibias", "xcore.xosc.ibgm", "xcore.xosc.xgm.gl", "xcore.xosc.vh",
+              "xcore.xosc.vl", "xcore.xosc.vhh", "xcore.xosc.vll"}
 # the behavioural ring's outputs (its sources set them)
 BEH_DRIVEN = {"osc", "fb", "xcore.ck8", "xcore.xosc.q2", "xcore.xosc.ck4", "xcore.xosc.ck4b",
               "xcore.xosc.ck8b"}
 
 
 def is_slow(node):
-    return node in BIAS_PORTS or node.startswith("xcore.xosc.xbias.")
+    return node in SLOW_NODES or node.startswith("xcore.xosc.xbias.")
 
 
 def block_fast(state):

@@ -20,7 +20,7 @@ SETTLE_ERR0 = 100e-12
 PRESET_RUN, PRESET_READ = 20e-9, 10e-9
 PRESET_TOL = 5e-4
 PRESET_RUNS = 4
-SLOW_SAVE = {"ibgm": "v(xcore.xosc.ibgm)", "vmid": "v(xcore.vmid)", "vref": "v(vref)",
+SLOW_SAVE = {"ibgm": "v(xcore.xosc.ibgm)", "gl": "v(xcore.xosc.xgm.gl)", "vmid": "v(xcore.vmid)", "vref": "v(vref)",
              "vmf": "v(xcore.xosc.xbias.vmf)", "gq": "v(xcore.xosc.xbias.gq)"}
 
 
