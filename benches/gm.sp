@@ -13,27 +13,30 @@ gm bench: the transconductor's output current, its gain, linearity, compliance a
 *   gm_in_noise_1mhz_nv   input-referred noise at 1 MHz, transconductor alone (M = 0); budget 8 nV/rtHz
 *   gm_in_noise_m12_1mhz_nv  the same with the 12 offset units on (their noise referred through gm); the IBGM
 *                      source is noiseless here (the bias's own noise is the bias bench's)
+* corner parameters named alone, so that a run between corners can set them
+.param rsc = {rscale}
+.param csc = {cscale}
 Vdd vdd 0 {vdd}
 Vmid vmid 0 {0.35/0.7*vdd}
 Vctrl vctrl 0 dc {0.35/0.7*vdd} ac 1
 Vone one 0 {vdd}
-Ib10 0 ib10 {22.5u*vdd/0.7/rscale}
-Ib12 0 ib12 {22.5u*vdd/0.7/rscale}
-Ib15 0 ib15 {22.5u*vdd/0.7/rscale}
-Ib0 0 ib0 {22.5u*vdd/0.7/rscale}
+Ib10 0 ib10 {22.5u*vdd/0.7/rsc}
+Ib12 0 ib12 {22.5u*vdd/0.7/rsc}
+Ib15 0 ib15 {22.5u*vdd/0.7/rsc}
+Ib0 0 ib0 {22.5u*vdd/0.7/rsc}
 Vs10 s10 0 {0.35/0.7*vdd}
 Vs12 s12 0 {0.35/0.7*vdd}
 Vs15 s15 0 {0.35/0.7*vdd}
 Vs0 s0 0 {0.35/0.7*vdd}
-X10 vctrl vmid one 0 one 0 ib10 s10 vdd 0 gm
-X12 vctrl vmid one one 0 0 ib12 s12 vdd 0 gm
-X15 vctrl vmid one one one one ib15 s15 vdd 0 gm
-X0 vctrl vmid 0 0 0 0 ib0 s0 vdd 0 gm
+X10 vctrl 0 one 0 one 0 ib10 s10 vdd 0 gm
+X12 vctrl 0 one one 0 0 ib12 s12 vdd 0 gm
+X15 vctrl 0 one one one one ib15 s15 vdd 0 gm
+X0 vctrl 0 0 0 0 0 ib0 s0 vdd 0 gm
 * gate line of a fifth copy driven by a source (set from the M = 15 operating point), VCTRL at 0: the units alone
 Vgl gl 0 0.45
 Vsg sg 0 {0.35/0.7*vdd}
 Vz z 0 0
-Xg z vmid one one one one gl sg vdd 0 gm
+Xg z 0 one one one one gl sg vdd 0 gm
 * output currents as voltages for .noise
 H12 nout 0 Vs12 1
 H0 nout0 0 Vs0 1
@@ -44,6 +47,8 @@ let vm = v(vmid)
 let vgl0 = v(ib15)
 let glo = vgl0 - 0.005
 let ghi = vgl0 + 0.005
+let gsw0 = vgl0 - 0.0075
+let gsw1 = vgl0 + 0.0075
 let vlo = vm - 0.01
 let vhi = vm + 0.01
 let v25 = 0.25/0.7*vdd
@@ -80,6 +85,8 @@ set c56 = "$&c56"
 set vgl0 = "$&vgl0"
 set glo = "$&glo"
 set ghi = "$&ghi"
+set gsw0 = "$&gsw0"
+set gsw1 = "$&gsw1"
 set io = "$&io"
 set a10 = "$&a10"
 set a12 = "$&a12"
@@ -135,7 +142,8 @@ echo "gm_kosc_m15_ghz_per_v = $&k15"
 echo "gm_lin_lo_pct = $&lin_lo"
 echo "gm_lin_hi_pct = $&lin_hi"
 * gain of the offset units: their gate line moved by +-5 mV (VCTRL at 0, so the transconductor is off)
-dc Vgl $glo $ghi 0.0025
+* one step beyond each end: a sweep that ends exactly on ghi can stop short of it by rounding
+dc Vgl $gsw0 $gsw1 0.0025
 let ig = -i(Vsg)
 meas dc g1 find ig at=$glo
 meas dc g2 find ig at=$ghi
@@ -152,5 +160,5 @@ let compl = 100*(k56 - k33)/km
 echo "gm_compl_pct = $&compl"
 rusage time
 .endc
-Vprs prs 0 {rscale}
+Vprs prs 0 {rsc}
 .end
