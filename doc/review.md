@@ -40,31 +40,59 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | T7 | parts of the check not built | planted fault `c2_decimal` (the filter's C2 ten times too large) on bench model's row `peaking_n20`, run in CI; the other items are pending rows (`calibration_fail_case`, `icarus_reset_test`, `fault_layout`, `tests_cases`, `design_review_table`) | partly built |
 | T8 | style | owed before the release | open |
 
+## Review of the PFD, pump and settling landing: what covers each row
+
+| # | case | covered by | status |
+|---|---|---|---|
+| U1 | Icp over 32 seeds, σ 44.6 % | bias: IBIAS is (VDD − VH) over Rb through a regulated pass device, the amplifier's pair in 16 instances a side; cp: one one-fin instance an Iu at every level of the reference and the sinks; bench pump seeds every instance of bias and cp, each pump on its own seeded bias, and prints σ(Icp)/Icp and the bandwidth at the lowest and highest seed's Icp; project row `icp_spread` (6 %) | met at the five corners: 4.07–4.70 % (runs of bench pump on commits a06c4b6 and a4dec06), bandwidth 2.00–2.72 MHz over the seeds with Kosc at its 3.75 GHz/V budget (an input) |
+| U2 | static phase error 14–32 ps from the source nodes' charge | cp: groups selected at their cascode gates, NW3..NW0 gone (NS 25 fins of drain), the dummy amplifier's tail from the reference's lower devices over 32k, its loads over 150k (gm·R about 2.5); bench pump rows `static_phase_error`, `pump_updn_mismatch` | met at the five corners: 3.30–8.55 ps, UP/DN 1.62–1.91 % (same runs); the sink's headroom at VCTRL = 0.25 V stays open (`budget_cp_headroom`) |
+| U3 | the gate line integrates Io's excursion through FRST; the settling start drifts | bias: VMID follower on a 58–117 µA tail; gm: the units' gates on 2 pF behind 81 kΩ bypassed by FAST, which the sequencer holds for 20 reference cycles after every release of FRST (cocotb cases reset_sequence and watchdog_dead_ck8); bench osc row `osc_frst_drift`; bench settle takes the slow nodes from an operating point with FRST low and prints their drift over its last 10 ns | drift 0.039 % at tt and 0.025 % at ss_hot (bench osc, commit 1239743); the other corners from the CI run below |
+| U4 | the dividers' reset drains the collecting plate | f2v: an NMOS on FRST (192 fins) holds GMO 88–169 mV below VREF in reset; the f2v deck's copy in reset prints that drop at the largest GMO current; bench osc rows `osc_p2_recovery`, `osc_case2_settled` measured again | the plate no longer drains (0 V before); `osc_p2_recovery` and `osc_case2_settled` stay open (pending list) |
+| U5 | r1_decimal's text claimed a tenfold crossover | the patch's text: the crossover C2 alone sets, 4.2–4.7 MHz, 2.3–2.6 times | mended |
+| T4 | settling from a start off lock | bench settle: VCTRL's preset from 20 ns runs of the block at held VCTRL within 0.05 % of N·fref (`settle_start_ferr_pct`), the slow nodes from the operating point with FRST low | `settle_n24` 15.68 ps at tt (commit 087a471), 20.59 ps at ff_cold (commit 530c792, before the merge of U3 and U4); the CI run below gives every corner |
+
+Lesser points: bench pfd takes leads of 0.6, 1.5 and 3 ns both ways and a missing FB edge (width
+error within +2.6/−4.3 ps, one pulse each, no extra pulse, at the five corners and the crossings);
+div2's reset device N15 is 3 fins (D in reset 0.51–0.58 V); the gm leaf's unused VMID pin is removed
+and its gate line's comment gives its settling time; the pfd, lf, integ, cp, bias, gm, f2v and fll
+decks name `rscale` and `cscale` alone once, so the crossings run through `signoff sim --at`; bench
+model's impulse-sensitivity deck starts from an operating point with the ring's stages at a known
+phase (no node shunt, no kick). The stop at 16 ns was not reproduced at 18 points between the
+corners with the old start; bench model with the new start ran to its end at tt, ff_cold at 0 °C,
+tt at 85 °C and ss_hot at 0.68 V (commit c1cccb3).
+
 ### The blocks' shortest benches at the crossings
 
-Each block deck once at four crossings of the specification's ranges, outside CI, on commit
-21accee (div2 and cnt on commit c68c9e2). `signoff sim ... --at` refuses a parameter that a deck
-does not name itself (`wire_load_block_decks`, `at_refuses_braced_params`), so for those decks the
-deck that signoff wrote at the nearest corner ran under ngspice with only its parameter lines
-edited. 48 runs, 2128 s of CPU on one thread.
+Each block deck once at four crossings of the specification's ranges, outside CI, through
+`signoff sim signoff/pll.toml DECK --corner C --at NAME=VALUE` (the command takes several `--at`;
+each crossing sets only what differs from its corner). The decks name `rscale` and `cscale` alone
+once, so the command takes them. Decks ring and pfd cannot take a parameter that only their leaves
+use (the ring leaf's R and C, the cp leaf's capacitors under pfd): ring ran at X2 only, pfd at X3
+and X4 with `rscale` alone (`crossing_leaf_params`). Runs on commits 1c7277f (pfd, lf, integ, div2,
+cnt, wcomp, buf, ring), 47588c7 (bias), a06c4b6 (cp) and b3054c4 (gm, f2v); the earlier runs of
+commits 21accee and c68c9e2 used hand-edited copies of the decks and are replaced. div2, cnt, wcomp
+and buf have no R or C, so X1, X3 and X4 are their corners.
 
-| crossing | corner | VDD | temperature | R, C |
-|---|---|---|---|---|
-| X1 slow and cold, passives fast | ss | 0.665 V | −40 °C | ×0.85, ×0.85 |
-| X2 fast and hot at low supply | ff | 0.665 V | 125 °C | ×1.15, ×1.15 |
-| X3 slow and hot, passives fast | ss | 0.665 V | 125 °C | ×0.85, ×0.85 |
-| X4 fast and cold, passives slow | ff | 0.735 V | −40 °C | ×1.15, ×1.15 |
+| crossing | corner | `--at` | VDD | temperature | R, C |
+|---|---|---|---|---|---|
+| X1 slow and cold, passives fast | ss_cold | rscale=0.85 (cscale 0.85 is the corner's) | 0.665 V | −40 °C | ×0.85, ×0.85 |
+| X2 fast and hot at low supply | ff_hot | vdd=0.665, rscale=1.15, cscale=1.15 | 0.665 V | 125 °C | ×1.15, ×1.15 |
+| X3 slow and hot, passives fast | ss_hot | rscale=0.85, cscale=0.85 | 0.665 V | 125 °C | ×0.85, ×0.85 |
+| X4 fast and cold, passives slow | ff_cold | rscale=1.15, cscale=1.15 | 0.735 V | −40 °C | ×1.15, ×1.15 |
 
 | block | X1 | X2 | X3 | X4 |
 |---|---|---|---|---|
-| pfd | met (reset 33.6 ps) | met (29.7 ps) | reset 40.1 ps against 40 (the corner too) | reset 23.1 ps against 25 (the corner too) |
-| lf, ring, wcomp, buf, div2, cnt | met | met | met | met |
-| bias | start-up 232 ns, power 244 µW (the corners too) | IBIAS +7.4 %, start-up 306 ns | start-up 213 ns, power 260 µW | start-up 312 ns (new at the crossing) |
-| gm | the deck's offset sweep ends a step short (3.13 /V in a longer sweep) | noise 8.85 nV/√Hz, gm/Io +5.1 % (new) | noise 8.18 nV/√Hz (the corner too) | gm/Io +2.8 % (new) |
-| f2v | trim range 1.28 against 2.0 | 1.51 | 1.37 | 1.63 (1.46 at tt) |
-| integ | β·GBW 2.08 GHz | 1.08 GHz | 0.72 GHz | 3.32 GHz against 3.75 (new) |
-| fll | overshoot 23.2 % (new) | the deck's band rule cannot reach the band; 24.7 % with the right band | overshoot 18.8 % | the deck stops on its band rule; 5.1 % with the right band |
-| cp | not run | not run | not run | not run |
+| pfd | met: reset 33.76 ps, large leads and the missing edge met | met: 29.77 ps | R only: reset 40.24 ps against 40 (the corner 40.10) | R only: 23.17 ps against 25 (the corner 23.23) |
+| lf | zero 356.5 kHz (R·C1 +0.03 %) | 194.8 kHz | 356.5 kHz | 194.8 kHz |
+| integ | β·GBW 2.08 GHz | 1.08 GHz | 0.72 GHz | 3.32 GHz against 3.75 |
+| div2, wcomp, buf | as ss_cold | met (D in reset 0.519 V, fmax 30 GHz) | as ss_hot | as ff_cold |
+| cnt | as ss_cold | met (counts 10, 12, 15; fmax 24 GHz) | as ss_hot | as ff_cold |
+| ring | refused | met (inner overlap 30.7 %) | refused | refused |
+| bias | IBIAS −0.76 %, start-up 228 ns | IBIAS +0.56 % (was +7.4 %), IBGM +5.10 %, start-up 310 ns | IBIAS −1.20 % over its pin, IBGM −4.85 % over its pin | start-up 318 ns against 0.2 µs |
+| cp | UP/DN 0.04 %, sink at 0.25 V −0.65 % | Icp at M = 10 +1.43 % against 1 (off groups leak) | sink at 0.25 V −2.85 % against 1 | met |
+| gm | Io −8.11 %, noise 5.90 nV/√Hz | noise 8.85 nV/√Hz against 8 | Io −14.26 %, noise 8.18 nV/√Hz, compliance 11.1 % | met (noise 6.21) |
+| f2v | trim range 1.28 against 2.0, hold 169 mV | 1.51, hold 108 mV | 1.37, hold 151 mV | 1.63, hold 118 mV |
+| fll | not run in this round | not run | not run | not run |
 
 ### Row benches between the corners
 
@@ -75,7 +103,10 @@ edited. 48 runs, 2128 s of CPU on one thread.
 | pump | ss_cold at 0 °C | commit d00aeeb | reached its end; static phase error 20.98 ps, UP/DN mismatch 5.18 % |
 | pfd | tt at 60 °C, ss_hot at 0.68 V, tt with R ×1.1, ff_cold at 25 °C | commit 106868d | met (reset 30.9, 39.2, 29.8, 25.1 ps) |
 | div2, cnt, fll | tt at 60 °C, ff_hot at 0.68 V | commit df2f3ec | reached their ends; fll overshoot 21.9 % at ff_hot, 0.68 V |
-| loop, settle | none between the corners | | not run: their runs at the corners took the time |
+| pump | ss_cold at 0 °C | commit a4dec06, 661 s | reached its end; static phase error 8.13 ps, UP/DN 1.58 %, σ(Icp) 4.50 % |
+| model | tt at 85 °C; ss_hot at 0.68 V; ff_cold at 0 °C | commit c1cccb3, 243–327 s | reached their ends; jitter 39.3, 47.5, 29.6 ps (open), `bw_n20` 1.85–1.88 MHz at tt 85 °C (open), the other rows met |
+| bias, div2 | tt at 60 °C, 0.68 V, R ×1.1 (bias); tt at 85 °C, 0.68 V (div2) | commits 47588c7, 0b51ce4 | met |
+| osc, loop, settle | none between the corners in this round | | not run: their runs at the corners took the time |
 
 ## Review of the first landing: what covers each row
 
