@@ -16,7 +16,8 @@ SETTLE_ERR0 = 100e-12
 # VCTRL's preset: runs of the block in pll_core_beh with VCTRL held, read over their last 10 ns, a
 # secant until the block's frequency lies within PRESET_TOL of 6 GHz. A preset error eps leaves a
 # tail of about eps/wc*exp(-wz*t), under 10 ps at 0.92 us for 0.05 %. From the earlier run's end
-# the frequency holds within 0.1 % from 2.5 ns on (tt), so 20 ns serve.
+# the frequency holds within 0.1 % from 2.5 ns on at tt; at ss_hot it still falls 100 to 370 ppm
+# across the read, and four runs ended 0.19 % off.
 PRESET_RUN, PRESET_READ = 20e-9, 10e-9
 PRESET_TOL = 5e-4
 PRESET_RUNS = 4
