@@ -24,7 +24,8 @@ TMAX_CORE = 1.5e-12
 TFINE_CORE = 0.83e-12
 
 
-def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, state=None, state_at=None):
+def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, state=None, state_at=None,
+              fast_fall=None):
     """pll_core on transistors at M, started from its operating point with VCTRL and VTUNE held at
     the settled FLL state (FRST held there, so SUM sits at VMID and the dividers in reset, FB high),
     REF held high (the PFD idle with both inputs high) and OSC held low (the ring's kick), then
@@ -32,15 +33,24 @@ def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, s
     carries no converter current on VREF: with it, it does not converge (the pre-run lets VREF
     settle under the converter before REF takes over). `fine`: (t0, t1) over which a PWL source's breakpoints force
     steps of TFINE_CORE (the period spread). `state`, `state_at`: as start_from_op's (a run that goes
-    on from an earlier run's node voltages, and the node voltages at an instant of this one)."""
+    on from an earlier run's node voltages, and the node voltages at an instant of this one).
+    `fast_fall`: FAST high, as the logic holds it for 20 reference cycles after FRST's release, until
+    this instant of the deck (None: FAST low throughout)."""
     circuit = SUPPLY + m_sources(m) + trim_sources([(0, code)]) + band_sources(band) + (
-        "Ven en 0 {vdd}\nVfast fast 0 0\nVpre preset 0 0\n"
+        "Ven en 0 {vdd}\nVpre preset 0 0\n"
         f"Xcore ref m3 m2 m1 m0 {TPINS} b2 b1 b0 frst en fast preset out osc fb vctrl vtune whi wlo"
         " wout vref vdd 0 pll_core\nCo out 0 20f\n" + PFD_OPTIONS)
     op_only = (f"Vfrst frst 0 {{vdd}}\nVhold_vctrl vctrl 0 {vctrl:.6f}\n"
                f"Vhold_vtune vtune 0 {vtune:.6f}\nVhold_ref ref 0 {{vdd}}\n"
                "Vhold_osc osc 0 0\n" + pfd_nodesets("xcore."))
     tran_only = "Vfrst frst 0 0\n" + ref
+    if fast_fall is None:
+        op_only += "Vfast fast 0 0\n"
+        tran_only += "Vfast fast 0 0\n"
+    else:
+        op_only += "Vfast fast 0 {vdd}\n"
+        tran_only += (f"Vfast fast 0 pwl(0 {{vdd}} {max(fast_fall, 0):.4e} {{vdd}} "
+                      f"{max(fast_fall, 0) + 20e-12:.4e} 0)\n")
     if fine:
         t0, t1 = fine
         n = int(round((t1 - t0) / (TFINE_CORE * STEP_SCALE)))
@@ -66,6 +76,9 @@ PRE_SETTLED = 3e-3   # FB's last two periods in the pre-run agree within this sh
 PRE_RETUNE = 2e-3
 # a start whose estimated drift over the 40 cycles after the step exceeds this gets a twin run
 TWIN_DRIFT = 3e-12
+# FAST after FRST's release, as the sequencer drives it; without it the transconductor's gate line
+# relaxed through the 40 cycles (err_ratio_40 2.18 at tt, the drift estimate 0.68 ps)
+FAST_AFTER = 20 * 4e-9
 
 
 def pre_run(name, code, band, vctrl, vtune, stops):
@@ -94,7 +107,7 @@ def _pre_run(name, code, band, vctrl, vtune, PRE_STOP):
     voltages), the settled VTUNE and the run's end state (node voltages 2 ps before PRE_STOP)."""
     t_state = PRE_STOP - 2e-12        # a time point of the run (ngspice's meas refuses its end)
     t, s, state = core_deck(name, 12, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", PRE_STOP,
-                            ["v(fb)", "v(osc)", "v(vtune)"], state_at=t_state)
+                            ["v(fb)", "v(osc)", "v(vtune)"], state_at=t_state, fast_fall=FAST_AFTER)
     try:
         rise = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
         fall = pllmeas.rising_edges(t, -s["v(fb)"], -VDD / 2)
@@ -264,7 +277,8 @@ def core_40_run(name, code, band, vctrl, vt_start, t_last, period, t_sw, step, f
     save = ["v(ref)", "v(fb)", "v(osc)", "v(vctrl)", "v(vtune)"]
     at = None if state_at is None else state_at - t0
     out = core_deck(name, 12, code, band, vctrl, vt_start, ref, t_stop - t0, save,
-                    fine=None if fine is None else (fine[0] - t0, fine[1] - t0), state=state, state_at=at)
+                    fine=None if fine is None else (fine[0] - t0, fine[1] - t0), state=state, state_at=at,
+                    fast_fall=FAST_AFTER - t0)
     t, s = out[0] + t0, out[1]
     try:
         ref_e = pllmeas.rising_edges(t, s["v(ref)"], VDD / 2)

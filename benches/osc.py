@@ -508,8 +508,18 @@ def frst_drift(code, band, curves, m=12):
     t_stop = t_rel + DRIFT_AT[1] + DRIFT_HALF
     circuit = drift_circuit(code, m, 0.0, t_rel)
     head = sr.deck_head("oscillator block, behavioural ring, transistor dividers: f after FRST's release", table)
-    t, s = sr.start_from_op("osc_frst_drift", head, circuit, "", "", {}, t_stop, DRIFT_TMAX * sr.STEP_SCALE,
-                            DRIFT_SAVE)
+    try:
+        t, s = sr.start_from_op("osc_frst_drift", head, circuit, "", "", {}, t_stop,
+                                DRIFT_TMAX * sr.STEP_SCALE, DRIFT_SAVE)
+    except BenchError as exc:
+        if "stopped short" not in str(exc):
+            raise
+        # the step stalled half a nanosecond after the release at ff_cold (node vctrl) and ran
+        # through with chgtol at 1e-18, which costs about 45 % more points at tt, so only here
+        print("# osc_frst_drift: stopped short at its step and at half of it; run again with chgtol at 1e-18")
+        fig("retry_osc_frst_drift_chgtol", 1, "d")
+        t, s = sr.start_from_op("osc_frst_drift_chgtol", head + sr.PFD_OPTIONS, circuit, "", "", {}, t_stop,
+                                DRIFT_TMAX * sr.STEP_SCALE, DRIFT_SAVE)
     fig("osc_frst_drift_code_input", code, "d")
     fig("osc_frst_drift_band_input", band, "d")
     fig("osc_frst_gmo_below_vref_mv", (s["v(vref)"][0] - s["v(gmo)"][0]) * 1e3, ".2f")
@@ -542,17 +552,18 @@ def frst_drift(code, band, curves, m=12):
 # --------------------------------------------------------------------------------------------
 
 
-def main():
+def main(drift_only=False):
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     temp = corner_temp()
     print(f"osc bench at {sr.CORNER}, vdd = {VDD}, temp = {temp:g}")
     others = [-40.0, 125.0] if -40 < temp < 125 else ([-40.0] if temp >= 125 else [125.0])
     here = ring_points("ring_curves", RING_MV)
-    other = {T: ring_points(f"ring_t{'m' if T < 0 else 'p'}{abs(T):.0f}", EDGE_MV, T) for T in others}
-    try:
-        ring_figures(here, other)
-    except ValueError as exc:
-        raise BenchError(f"ring curves: {exc}") from None
+    if not drift_only:
+        other = {T: ring_points(f"ring_t{'m' if T < 0 else 'p'}{abs(T):.0f}", EDGE_MV, T) for T in others}
+        try:
+            ring_figures(here, other)
+        except ValueError as exc:
+            raise BenchError(f"ring curves: {exc}") from None
 
     bands = {}
     for n in NS:
@@ -573,6 +584,13 @@ def main():
         fig("band_n24_search_input", bands[24], "d")
         bands[24] = nb
         mid24 = None
+
+    # f's drift after FRST's release: a bench of its own (oscdrift), so that its long deck runs
+    # beside this one and a failure there leaves the block's other rows standing
+    if drift_only:
+        frst_drift(code, bands[24], here)
+        fig("cost_oscdrift_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0, ".1f")
+        return
 
     res = {}
     for n in NS:
@@ -678,14 +696,12 @@ def main():
     # 6. case 2 and P2
     case2_p2(code, bands[24], f_trim24)
 
-    # 7. f's drift after FRST's release
-    frst_drift(code, bands[24], here)
     fig("cost_osc_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0, ".1f")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(drift_only=sys.argv[1:] == ["drift"])
     except BenchError as exc:
         print(f"osc bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
