@@ -508,18 +508,8 @@ def frst_drift(code, band, curves, m=12):
     t_stop = t_rel + DRIFT_AT[1] + DRIFT_HALF
     circuit = drift_circuit(code, m, 0.0, t_rel)
     head = sr.deck_head("oscillator block, behavioural ring, transistor dividers: f after FRST's release", table)
-    try:
-        t, s = sr.start_from_op("osc_frst_drift", head, circuit, "", "", {}, t_stop,
-                                DRIFT_TMAX * sr.STEP_SCALE, DRIFT_SAVE)
-    except BenchError as exc:
-        if "stopped short" not in str(exc):
-            raise
-        # the step stalled half a nanosecond after the release at ff_cold (node vctrl) and ran
-        # through with chgtol at 1e-18, which costs about 45 % more points at tt, so only here
-        print("# osc_frst_drift: stopped short at its step and at half of it; run again with chgtol at 1e-18")
-        fig("retry_osc_frst_drift_chgtol", 1, "d")
-        t, s = sr.start_from_op("osc_frst_drift_chgtol", head + sr.PFD_OPTIONS, circuit, "", "", {}, t_stop,
-                                DRIFT_TMAX * sr.STEP_SCALE, DRIFT_SAVE)
+    t, s = sr.start_from_op("osc_frst_drift", head, circuit, "", "", {}, t_stop, DRIFT_TMAX * sr.STEP_SCALE,
+                            DRIFT_SAVE)
     fig("osc_frst_drift_code_input", code, "d")
     fig("osc_frst_drift_band_input", band, "d")
     fig("osc_frst_gmo_below_vref_mv", (s["v(vref)"][0] - s["v(gmo)"][0]) * 1e3, ".2f")
