@@ -126,24 +126,25 @@ README's results.
 
 ## Devices in pll_core (L3)
 
-Transistor instances in each leaf's netlist (`build/LEAF.spice`), lean leaves against the first cut:
+Transistor instances in each leaf's netlist (`build/LEAF.spice`) after the repairs of design review
+U1–U4, against the lean leaves before them and the first cut:
 
-| leaf | lean | first cut |
-|---|---|---|
-| pfd | 40 | 76 |
-| cp | 54 | 278 |
-| lf | 1 | 1 |
-| bias | 42 | 64 |
-| gm | 10 | 31 |
-| f2v | 84 | 296 |
-| integ | 29 | 161 |
-| ring | 40 | 115 |
-| wcomp | 33 | 60 |
-| div2 (×3) | 54 | 39 |
-| cnt | 96 | 198 |
-| buf (output) | 8 | 8 |
-| buf (×4, the converter's clock drivers) | 32 | — |
-| **pll_core** | **523** | 1327 |
+| leaf | now | lean leaves | first cut |
+|---|---|---|---|
+| pfd | 40 | 40 | 76 |
+| cp | 119 (one one-fin instance an Iu) | 54 | 278 |
+| lf | 1 | 1 | 1 |
+| bias | 81 (IBIAS's regulated path) | 42 | 64 |
+| gm | 11 | 10 | 31 |
+| f2v | 85 (the GMO hold) | 84 | 296 |
+| integ | 29 | 29 | 161 |
+| ring | 40 | 40 | 115 |
+| wcomp | 33 | 33 | 60 |
+| div2 (×3) | 54 | 54 | 39 |
+| cnt | 96 | 96 | 198 |
+| buf (output) | 8 | 8 | 8 |
+| buf (×4, the converter's clock drivers) | 32 | 32 | — |
+| **pll_core** | **629** (budget 600, `budget_devices`) | 523 | 1327 |
 
 The converter's four clock lines each carry about 1680 fins of switch gate (about 115 fF), which a
 div2 output cannot swing at 1.5 GHz; osc_block drives each through a `buf` leaf. The architecture's
