@@ -3,7 +3,7 @@ LEAVES := pfd cp lf bias gm f2v integ ring wcomp div2 cnt buf
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists signoff test wireload flow clean
+.PHONY: all netlists signoff test wireload flow oscdrift clean
 all: netlists signoff
 
 netlists: $(NETLISTS)
@@ -36,6 +36,11 @@ wireload: netlists
 # $(PYTHON_EXE) scripts/layout_png.py build/flow "RUN".
 flow:
 	python3 benches/flow.py
+
+# f's drift after FRST's release at the five corners (bench oscdrift, about 20 minutes of CPU a
+# corner), outside the sign-off run
+oscdrift: netlists
+	signoff sim signoff/pll.toml oscdrift --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/oscdrift -j 5
 
 test: netlists
 	python3 -m pytest -q tests
