@@ -74,8 +74,6 @@ PRE_SETTLED = 3e-3   # FB's last two periods in the pre-run agree within this sh
 # pre-run served, but the reference was then 3884.6 ps at tt (+3 %, 257 MHz), not the row's; at
 # 0.2 % it takes two or three pre-runs (about 300 s of CPU more at tt).
 PRE_RETUNE = 2e-3
-# a start whose estimated drift over the 40 cycles after the step exceeds this gets a twin run
-TWIN_DRIFT = 3e-12
 # FAST after FRST's release, as the sequencer drives it; without it the transconductor's gate line
 # relaxed through the 40 cycles (err_ratio_40 2.18 at tt, the drift estimate 0.68 ps)
 FAST_AFTER = 20 * 4e-9
@@ -199,7 +197,9 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     # going on from the run's node voltages 0.3 ns before REF's step begins to move, where the move
     # is under 1 fs), and the step's response is the difference of the two runs' phase errors.
     drift = drift_40(trend)
-    twin = not abs(drift) <= TWIN_DRIFT
+    # the twin runs at every corner: the estimate from the pre-run's last periods cannot see the
+    # slow drift (1.15 ps estimated at ss_cold, err_ratio_40 3.27 without the twin)
+    twin = True
     if math.isfinite(drift):
         fig("loop_drift_estimate_40_ps", drift * 1e12, ".3f")
     else:
