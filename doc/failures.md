@@ -680,3 +680,12 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   the three-period estimate read −0.38 ps at tt and the twin did not run, but the 40-cycle run
   drifted about +18 ps (err_ratio_40 0.912 against 0.9). That change was taken back: bench loop
   keeps its start and its twin.
+- **Bench loop's 40 cycles drifted with the new gate line.** With the 81 kΩ ahead of the units'
+  gates and FAST low, the gate line relaxed through the run: err_ratio_40 2.18 at tt, with a drift
+  estimate of 0.68 ps, so the twin did not run (a run of bench loop at tt on the merged leaves).
+  Bench loop now drives FAST for 20 reference cycles after FRST's release as the sequencer does.
+  In the CI run of commit be74ae5 ss_cold still read 3.27 without its twin (estimate 1.15 ps), so
+  the twin now runs at every corner.
+- **The drift deck stops at ff_cold** 1.5 ns after FRST's release ("Timestep too small" at node
+  vctrl, tied to VMID by a 0 V source); with chgtol at 1e-18 it stops at 7.8 ns. Not isolated. The
+  deck left the sign-off run for its cost (bench oscdrift, `make oscdrift`).

@@ -46,10 +46,10 @@ covers it here, or "owed" with its row in `signoff/pending`.
 |---|---|---|---|
 | U1 | Icp over 32 seeds, σ 44.6 % | bias: IBIAS is (VDD − VH) over Rb through a regulated pass device, the amplifier's pair in 16 instances a side; cp: one one-fin instance an Iu at every level of the reference and the sinks; bench pump seeds every instance of bias and cp, each pump on its own seeded bias, and prints σ(Icp)/Icp and the bandwidth at the lowest and highest seed's Icp; project row `icp_spread` (6 %) | met at the five corners: 4.07–4.70 % (runs of bench pump on commits a06c4b6 and a4dec06), bandwidth 2.00–2.72 MHz over the seeds with Kosc at its 3.75 GHz/V budget (an input) |
 | U2 | static phase error 14–32 ps from the source nodes' charge | cp: groups selected at their cascode gates, NW3..NW0 gone (NS 25 fins of drain), the dummy amplifier's tail from the reference's lower devices over 32k, its loads over 150k (gm·R about 2.5); bench pump rows `static_phase_error`, `pump_updn_mismatch` | met at the five corners: 3.30–8.55 ps, UP/DN 1.62–1.91 % (same runs); the sink's headroom at VCTRL = 0.25 V stays open (`budget_cp_headroom`) |
-| U3 | the gate line integrates Io's excursion through FRST; the settling start drifts | bias: VMID follower on a 58–117 µA tail; gm: the units' gates on 2 pF behind 81 kΩ bypassed by FAST, which the sequencer holds for 20 reference cycles after every release of FRST (cocotb cases reset_sequence and watchdog_dead_ck8); bench osc row `osc_frst_drift`; bench settle takes the slow nodes from an operating point with FRST low and prints their drift over its last 10 ns | drift 0.039 % at tt and 0.025 % at ss_hot (bench osc, commit 1239743); the other corners from the CI run below |
+| U3 | the gate line integrates Io's excursion through FRST; the settling start drifts | bias: VMID follower on a 58–117 µA tail; gm: the units' gates on 2 pF behind 81 kΩ bypassed by FAST, which the sequencer holds for 20 reference cycles after every release of FRST (cocotb cases reset_sequence and watchdog_dead_ck8); bench osc row `osc_frst_drift`; bench settle takes the slow nodes from an operating point with FRST low and prints their drift over its last 10 ns | drift 0.039 % at tt and 0.025 % at ss_hot (bench osc, commit 1239743); at ff_cold the deck stops (open, `osc_frst_drift`); bench oscdrift runs by hand (`make oscdrift`), outside the sign-off run for its cost |
 | U4 | the dividers' reset drains the collecting plate | f2v: an NMOS on FRST (192 fins) holds GMO 88–169 mV below VREF in reset; the f2v deck's copy in reset prints that drop at the largest GMO current; bench osc rows `osc_p2_recovery`, `osc_case2_settled` measured again | the plate no longer drains (0 V before); `osc_p2_recovery` and `osc_case2_settled` stay open (pending list) |
 | U5 | r1_decimal's text claimed a tenfold crossover | the patch's text: the crossover C2 alone sets, 4.2–4.7 MHz, 2.3–2.6 times | mended |
-| T4 | settling from a start off lock | bench settle: VCTRL's preset from 20 ns runs of the block at held VCTRL within 0.05 % of N·fref (`settle_start_ferr_pct`), the slow nodes from the operating point with FRST low | `settle_n24` 15.68 ps at tt (commit 087a471), 20.59 ps at ff_cold (commit 530c792, before the merge of U3 and U4); the CI run below gives every corner |
+| T4 | settling from a start off lock | bench settle: VCTRL's preset from 20 ns runs of the block at held VCTRL within 0.05 % of N·fref (`settle_start_ferr_pct`), the slow nodes from the operating point with FRST low | `settle_n24` met at four corners in the CI run of commit be74ae5: 4.94 ps (tt), 6.61 (ss_cold), 1.28 (ff_cold), 2.02 (ff_hot); 70.40 ps at ss_hot, where the preset ended 0.200 % off (open) |
 
 Lesser points: bench pfd takes leads of 0.6, 1.5 and 3 ns both ways and a missing FB edge (width
 error within +2.6/−4.3 ps, one pulse each, no extra pulse, at the five corners and the crossings);
