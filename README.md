@@ -26,6 +26,15 @@ failed.
 
 ## Results
 
+The CI run of commit be74ae5 on a clean clone (`bash .ci/run`, empty HOME, from 2026-12-23 00:31,
+alone on 8 cores) had not ended when this was written, so its table is not copied here. Its
+finished benches gave, at the five corners: static phase error 3.31–8.67 ps against 20, UP/DN
+mismatch 1.62–1.92 % against 20, σ(Icp) 4.23–4.83 % against 6 (bench pump); settle_n24 4.94 ps
+(tt), 6.61 (ss_cold), 1.28 (ff_cold), 2.02 (ff_hot) and 70.40 (ss_hot) against 20 (bench settle);
+range_low 4.66–4.98 GHz against 5.0, now met (bench osc); closed-loop bandwidth 1.87–2.20 MHz
+against 2–3 and jitter 30.7–50.3 ps against 5 (bench model, both open). Bench loop's rows and the
+verdict are not recorded here. The table below is the last complete one.
+
 From the CI run of commit 5ced290 on a clean clone (`bash .ci/run`, empty HOME, 2026-12-21 23:38 to
 2026-12-22 00:38, 61 minutes alone on 8 cores, exit 0, SIGNOFF OPEN: lock, goals and faults passed,
 spec 19 of 40 items; 248 pytest passed; table copied from that run's
