@@ -19,7 +19,7 @@ from spicerun import (BenchError, F24, F30, FREF, PFD_OPTIONS, S, STEP_SCALE, SU
 # by a PWL source's breakpoints.
 TMAX_CORE = 1.5e-12
 TFINE_CORE = 0.83e-12
-# the twin at twice the step, at TMAX_CORE where it stops short
+# the pre-runs, the twin and the power deck at twice the step, at TMAX_CORE where one stops short
 TMAX_SLOW = 3e-12
 # the retry's limit in steps of its own TMAX: the 40-cycle deck is about 0.18 us (119 000 steps of
 # 1.5 ps), over spicerun's 60 000
@@ -120,7 +120,8 @@ def _pre_run(name, code, band, vctrl, vtune, PRE_STOP):
     voltages), the settled VTUNE and the run's end state (node voltages 2 ps before PRE_STOP)."""
     t_state = PRE_STOP - 2e-12        # a time point of the run (ngspice's meas refuses its end)
     t, s, state = core_deck(name, 12, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", PRE_STOP,
-                            ["v(fb)", "v(osc)", "v(vtune)"], state_at=t_state, fast_fall=FAST_AFTER)
+                            ["v(fb)", "v(osc)", "v(vtune)"], state_at=t_state, fast_fall=FAST_AFTER,
+                            tmax=TMAX_SLOW)
     try:
         rise = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
         fall = pllmeas.rising_edges(t, -s["v(fb)"], -VDD / 2)
@@ -318,7 +319,7 @@ def power_deck(code, centre, vctrl, vtune, band):
     the last three reference cycles of six."""
     t_stop = 6 * TREF
     t, s = core_deck("core_power", 15, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", t_stop,
-                     ["v(osc)", "i(vdd)"])
+                     ["v(osc)", "i(vdd)"], tmax=TMAX_SLOW)
     try:
         p = pllmeas.power_mw(t, s["i(vdd)"], VDD, FREF, t0=3 * TREF)
         osc = pllmeas.rising_edges(t, s["v(osc)"], VDD / 2)
