@@ -19,11 +19,10 @@ from spicerun import (BenchError, F24, F30, FREF, PFD_OPTIONS, S, STEP_SCALE, SU
 # by a PWL source's breakpoints.
 TMAX_CORE = 1.5e-12
 TFINE_CORE = 0.83e-12
-# the pre-runs, the twin and the power deck at twice the step, at TMAX_CORE where one stops short
+# The pre-runs and the power deck at 3 ps, where spicerun's retry at half the step covers a stop
+# (at most 25 000 steps). The twin stays at 1.5 ps: at 3 ps it stopped at the PFD's M node 15.9 ns
+# in (tt), so its retry would cost a whole deck more.
 TMAX_SLOW = 3e-12
-# the retry's limit in steps of its own TMAX: the 40-cycle deck is about 0.18 us (119 000 steps of
-# 1.5 ps), over spicerun's 60 000
-RETRY_POINTS_CORE = 125000
 
 
 def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, state=None, state_at=None,
@@ -59,21 +58,8 @@ def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, s
         pts = " ".join(f"{t0 + k * (t1 - t0) / n:.6e} 0" for k in range(n + 1))
         tran_only += (f"* breakpoints every {TFINE_CORE * STEP_SCALE * 1e12:.3f} ps over the period-spread window\n"
                       f"Vfine fine 0 pwl(0 0 {pts})\nRfine fine 0 1meg\n")
-    head = deck_head(f"pll_core on transistors: {name}")
-    tmax *= STEP_SCALE
-    while True:
-        try:
-            return start_from_op(name, head, circuit, op_only, tran_only, {}, t_stop, tmax, save, state,
-                                 state_at)
-        except BenchError as exc:
-            # spicerun's retry refuses a deck over its limit: these run once more here at half the step
-            if "over the retry's limit" not in str(exc) or t_stop / (tmax / 2) > RETRY_POINTS_CORE:
-                raise
-        print(f"# {name}: the transient stopped short at the {tmax * 1e12:.3f} ps step (see {name}.log); "
-              f"run again at half the step as {name}_half")
-        tmax /= 2
-        name = f"{name}_half"
-        fig(f"retry_{name}_tmax_ps", tmax * 1e12, ".3f")
+    return start_from_op(name, deck_head(f"pll_core on transistors: {name}"), circuit, op_only,
+                         tran_only, {}, t_stop, tmax * STEP_SCALE, save, state, state_at)
 
 
 K_STEP = 3           # REF edges before the 20 ps step
@@ -228,8 +214,7 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     err_free = np.zeros_like(err)
     if twin:
         _, _, err_twin, _, _, _ = core_40_run("core_40_free", code, band, vctrl, vt_start, t_last,
-                                              period, t_sw, 0.0, None, state=out[6], t0=t_pre, k0=K_STEP,
-                                              tmax=TMAX_SLOW)
+                                              period, t_sw, 0.0, None, state=out[6], t0=t_pre, k0=K_STEP)
         err_free = np.concatenate([err[:K_STEP], err_twin])
         fig("loop_free_start_ns", t_pre * 1e9, ".4f")
     try:
@@ -266,7 +251,7 @@ def loop_decks(code, band, vctrl, vtune, kosc):
 
 
 def core_40_run(name, code, band, vctrl, vt_start, t_last, period, t_sw, step, fine,
-                state=None, t0=0.0, state_at=None, k0=0, tmax=TMAX_CORE):
+                state=None, t0=0.0, state_at=None, k0=0):
     """One 40-cycle run of pll_core: REF a copy of FB until t_sw, then the reference clock at FB's
     pre-run period, moved by `step` from edge K_STEP on. Returns the waveforms, the phase errors
     and the REF, FB and OSC edges (and, with `state_at`, the node voltages then).
@@ -295,7 +280,7 @@ def core_40_run(name, code, band, vctrl, vt_start, t_last, period, t_sw, step, f
     at = None if state_at is None else state_at - t0
     out = core_deck(name, 12, code, band, vctrl, vt_start, ref, t_stop - t0, save,
                     fine=None if fine is None else (fine[0] - t0, fine[1] - t0), state=state, state_at=at,
-                    fast_fall=FAST_AFTER - t0, tmax=tmax)
+                    fast_fall=FAST_AFTER - t0)
     t, s = out[0] + t0, out[1]
     try:
         ref_e = pllmeas.rising_edges(t, s["v(ref)"], VDD / 2)
