@@ -11,17 +11,18 @@ from spicerun import (BenchError, F24, F30, FREF, PFD_OPTIONS, S, STEP_SCALE, SU
                       VL, VMID, VWC, band_sources, deck_head, fig, m_sources, pfd_nodesets, pllmeas, start_from_op,
                       trim_sources)
 
-# pll_core on transistors: 1.5 ps. 3 ps ended in "Timestep too small" at the PFD's M node (ff_cold,
-# pre-run, 4.0 ns in), and with chgtol the truncation error holds the step near 1 ps anyway (949
-# points a ns at 3 ps, 960 at 1.5 ps). Half step (ff_cold pre-run, 21 ns): FB's edges within 0.4 ps,
-# its last period 3993.62 against 3993.59 ps, VTUNE within 0.11 mV, OSC within 8 ppm (20158
-# against 31222 points). The period spread at 200 steps a cycle over one reference cycle, forced
-# by a PWL source's breakpoints.
+# The 40-cycle deck and its twin at 1.5 ps. At 3 ps the twin stopped in "Timestep too small" at the
+# PFD's M node 15.9 ns in (tt), as a pre-run did 4.0 ns in at ff_cold, and the retry at half the
+# step would then run the whole deck again. With chgtol the truncation error holds the step near
+# 1 ps anyway (the twin at 1.5 ps: mean 1.27 ps, 60 % of its steps at the limit). Half step
+# (ff_cold pre-run, 21 ns): FB's edges within 0.4 ps, its last period 3993.62 against 3993.59 ps,
+# VTUNE within 0.11 mV, OSC within 8 ppm (20158 against 31222 points). The period spread at 200
+# steps a cycle over one reference cycle, forced by a PWL source's breakpoints.
 TMAX_CORE = 1.5e-12
 TFINE_CORE = 0.83e-12
 # The pre-runs and the power deck at 3 ps, where spicerun's retry at half the step covers a stop
-# (at most 25 000 steps). The twin stays at 1.5 ps: at 3 ps it stopped at the PFD's M node 15.9 ns
-# in (tt), so its retry would cost a whole deck more.
+# (at most 25 000 steps). Against 1.5 ps (tt, ss_cold): FB's period within 0.15 ps, VTUNE within
+# 0.7 mV, about 20 % fewer points.
 TMAX_SLOW = 3e-12
 
 
@@ -199,8 +200,10 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     # going on from the run's node voltages 0.3 ns before REF's step begins to move, where the move
     # is under 1 fs), and the step's response is the difference of the two runs' phase errors.
     drift = drift_40(trend)
-    # the twin runs at every corner: the estimate from the pre-run's last periods cannot see the
-    # slow drift (1.15 ps estimated at ss_cold, err_ratio_40 3.27 without the twin)
+    # The twin runs at every corner, because the estimate from the pre-run's last periods misses
+    # the free run's drift in sign and size. Estimated against measured over the 40 cycles (ps):
+    # tt 7.7 / 84.5, ss_hot -84.1 / 305.7, ff_cold 141.0 / 71.4, ff_hot -6.0 / 191.6 (CI run of
+    # commit be74ae5); at ss_cold 1.15 estimated, and err_ratio_40 3.27 without the twin.
     twin = True
     if math.isfinite(drift):
         fig("loop_drift_estimate_40_ps", drift * 1e12, ".3f")
