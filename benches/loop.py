@@ -27,7 +27,7 @@ TMAX_SLOW = 3e-12
 
 
 def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, state=None, state_at=None,
-              fast_fall=None, tmax=TMAX_CORE):
+              fast_fall=None, tmax=TMAX_CORE, slow=None):
     """pll_core on transistors at M, started from its operating point with VCTRL and VTUNE held at
     the settled FLL state (FRST held there, so SUM sits at VMID and the dividers in reset, FB high),
     REF held high (the PFD idle with both inputs high) and OSC held low (the ring's kick), then
@@ -37,7 +37,8 @@ def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, s
     steps of TFINE_CORE (the period spread). `state`, `state_at`: as start_from_op's (a run that goes
     on from an earlier run's node voltages, and the node voltages at an instant of this one).
     `fast_fall`: FAST high, as the logic holds it for 20 reference cycles after FRST's release, until
-    this instant of the deck (None: FAST low throughout)."""
+    this instant of the deck (None: FAST low throughout). `slow`: node voltages that replace the
+    operating point's at the transient's start (the slow nodes as in lock)."""
     circuit = SUPPLY + m_sources(m) + trim_sources([(0, code)]) + band_sources(band) + (
         "Ven en 0 {vdd}\nVpre preset 0 0\n"
         f"Xcore ref m3 m2 m1 m0 {TPINS} b2 b1 b0 frst en fast preset out osc fb vctrl vtune whi wlo"
@@ -60,7 +61,7 @@ def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, s
         tran_only += (f"* breakpoints every {TFINE_CORE * STEP_SCALE * 1e12:.3f} ps over the period-spread window\n"
                       f"Vfine fine 0 pwl(0 0 {pts})\nRfine fine 0 1meg\n")
     return start_from_op(name, deck_head(f"pll_core on transistors: {name}"), circuit, op_only,
-                         tran_only, {}, t_stop, tmax * STEP_SCALE, save, state, state_at)
+                         tran_only, dict(slow or {}), t_stop, tmax * STEP_SCALE, save, state, state_at)
 
 
 K_STEP = 3           # REF edges before the 20 ps step
@@ -79,6 +80,33 @@ PRE_RETUNE = 2e-3
 # FAST after FRST's release, as the sequencer drives it; without it the transconductor's gate line
 # relaxed through the 40 cycles (err_ratio_40 2.18 at tt, the drift estimate 0.68 ps)
 FAST_AFTER = 20 * 4e-9
+
+
+def slow_start(table, code, delays, vctrl, vtune, seed):
+    """The slow nodes (the bias, VREF, VMID, IBGM and the transconductor's gate line) at the
+    operating point of pll_core_beh with FRST low, held as in lock (fllruns.core_beh_op), seeded
+    from a running block's node voltages. With FRST high at pll_core's own operating point the
+    collecting plate sits on GMO's hold and the gate line away from its running value, and the
+    pre-run's block then drifted through the 40 cycles (71-306 ps with no step, CI run of commit
+    be74ae5)."""
+    circuit = fl.core_beh_circuit(code, delays, float(seed.get("xcore.xosc.xbeh.phi", 0.0)),
+                                  "Bref ref 0 V = v(fb)\n")
+    text = (deck_head("pll_core_beh with FRST low: the slow nodes in lock", table) + circuit +
+            fl.core_beh_op(vctrl, vtune, seed) + sr.OP_SHUNT +
+            ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
+    nodes = pllmeas.parse_figures(sr.run_deck("core_slow_op", text))
+    slow = {n: v for n, v in nodes.items() if fl.is_slow(n) and not n.endswith("#branch")}
+    for n in ("vref", "xcore.vmid", "xcore.xosc.ibgm", "xcore.xosc.xgm.gl"):
+        if n not in slow or not math.isfinite(slow[n]):
+            raise BenchError(f"core_slow_op: {n} missing from the operating point")
+    fig("slow_vref_v", slow["vref"], ".5f")
+    fig("slow_vmid_v", slow["xcore.vmid"], ".5f")
+    fig("slow_ibgm_v", slow["xcore.xosc.ibgm"], ".5f")
+    fig("slow_gl_v", slow["xcore.xosc.xgm.gl"], ".5f")
+    return slow
+
+
+SLOW = {}   # the slow nodes' start of the transistor decks at M = 12 (slow_start)
 
 
 def pre_run(name, code, band, vctrl, vtune, stops):
@@ -107,7 +135,7 @@ def _pre_run(name, code, band, vctrl, vtune, PRE_STOP):
     voltages), the settled VTUNE and the run's end state (node voltages 2 ps before PRE_STOP)."""
     t_state = PRE_STOP - 2e-12        # a time point of the run (ngspice's meas refuses its end)
     t, s, state = core_deck(name, 12, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", PRE_STOP,
-                            ["v(fb)", "v(osc)", "v(vtune)"], state_at=t_state, fast_fall=FAST_AFTER,
+                            ["v(fb)", "v(osc)", "v(vtune)"], state_at=t_state, fast_fall=FAST_AFTER, slow=SLOW,
                             tmax=TMAX_SLOW)
     try:
         rise = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
@@ -234,6 +262,8 @@ def loop_decks(code, band, vctrl, vtune, kosc):
         raise BenchError(f"core_40: {exc}") from None
     if _CMP:
         bk.phase_step_compare(_CMP, diff, K_STEP, STEP, _CMP["kosc"], _CMP["fll_bw"])
+    for k in range(K_STEP + 11):
+        print(f"loop_err_raw_{k:02d}_ps = {err[k] * 1e12:.3f}")
     for k in range(0, n, 4):
         print(f"loop_err_{k:02d}_ps = {err[k] * 1e12:.3f}")
         if twin:
@@ -328,7 +358,8 @@ def bench_loop():
     fig("band_n24_input", band, "d")
     fig("trim_code_input", code, "d")
     fig("fll_trim_err_pct", (res[code][0] / (F24 * 1e9) - 1) * 100, ".3f")
-    k = fl.kosc_runs(table, code, delays)
+    states = {}
+    k = fl.kosc_runs(table, code, delays, states)
     (f_lo, vt_lo, _), (f_hi, vt_hi, _) = k["lo"], k["hi"]
     fig("fll_kosc_ghz_per_v", (f_hi - f_lo) / 1e9 / (2 * fl.DV_KOSC), ".4f")
     fig("fll_vtune_margin_mv", min(min(x - VL, VH - x) for x in (vt_lo, vt_hi)) * 1e3, ".2f")
@@ -339,6 +370,9 @@ def bench_loop():
     # model against transistors
     _CMP.update(bk.loop_blocks(), kosc=kosc)
     _, _CMP["fll_bw"] = bk.fll_step_compare(table, code, delays, v, f, kosc)
+    # the slow nodes in lock: the operating point seeded from the nearer Kosc run's end
+    side = "hi" if vc > (k["lo"][2] + k["hi"][2]) / 2 else "lo"
+    SLOW.update(slow_start(table, code, delays, vc, vt, fl.core_names(states[side])))
     code_core, vc_core, f_core = loop_decks(code, band, vc, vt, kosc)
     if sr.CORNER == "tt":
         # N = 30: M = 15 scales the offset current by 15/12 at the same Cf, so the 40-cycle deck's
