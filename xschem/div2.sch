@@ -144,3 +144,16 @@ C {lab_pin.sym} 1700 830 0 0 {name=l80 lab=VSS}
 C {lab_pin.sym} 1660 800 0 0 {name=l81 lab=RST}
 C {lab_pin.sym} 1700 800 0 0 {name=l82 lab=VSS}
 T {A1 reset, 1 fin: the stack node sits between two off devices while CK is high} 1720 840 0 0 0.15 0.15 {}
+C {capa.sym} 0 1000 0 0 {name=C6 value=\{cwire\}}
+C {lab_pin.sym} 0 970 0 0 {name=l901 lab=A1}
+C {lab_pin.sym} 0 1030 0 0 {name=l902 lab=VSS}
+C {capa.sym} 420 1000 0 0 {name=C7 value=\{cwire\}}
+C {lab_pin.sym} 420 970 0 0 {name=l903 lab=B2}
+C {lab_pin.sym} 420 1030 0 0 {name=l904 lab=VSS}
+C {capa.sym} 840 1000 0 0 {name=C8 value=\{cwire\}}
+C {lab_pin.sym} 840 970 0 0 {name=l905 lab=B3}
+C {lab_pin.sym} 840 1030 0 0 {name=l906 lab=VSS}
+C {capa.sym} 1260 1000 0 0 {name=C9 value=\{cwire\}}
+C {lab_pin.sym} 1260 970 0 0 {name=l907 lab=RSTB}
+C {lab_pin.sym} 1260 1030 0 0 {name=l908 lab=VSS}
+T {wire load on the stack nodes and RSTB: at -40 C a bare stack node floats between edges and the step fails at the next one} 0 1060 0 0 0.15 0.15 {}
