@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Bench `loop`: pll_core on transistors at N = 24 started in lock with a 20 ps step of REF (count,
-correction, period spread), the FLL's Kosc pair and reset window, the model against the transistor
-runs, and at tt the power deck at N = 30."""
 import math
 
 import numpy as np
@@ -14,18 +11,23 @@ from spicerun import (BenchError, F24, F30, FREF, PFD_OPTIONS, S, STEP_SCALE, SU
                       VL, VMID, VWC, band_sources, deck_head, fig, m_sources, pfd_nodesets, pllmeas, start_from_op,
                       trim_sources)
 
-# pll_core on transistors: 1.5 ps. 3 ps ended in "Timestep too small" at the PFD's M node (ff_cold,
-# pre-run, 4.0 ns in), and with chgtol the truncation error holds the step near 1 ps anyway (949
-# points a ns at 3 ps, 960 at 1.5 ps). Half step (ff_cold pre-run, 21 ns): FB's edges within 0.4 ps,
-# its last period 3993.62 against 3993.59 ps, VTUNE within 0.11 mV, OSC within 8 ppm (20158
-# against 31222 points). The period spread at 200 steps a cycle over one reference cycle, forced
-# by a PWL source's breakpoints.
+# The 40-cycle deck and its twin at 1.5 ps. At 3 ps the twin stopped in "Timestep too small" at the
+# PFD's M node 15.9 ns in (tt), as a pre-run did 4.0 ns in at ff_cold, and the retry at half the
+# step would then run the whole deck again. With chgtol the truncation error holds the step near
+# 1 ps anyway (the twin at 1.5 ps: mean 1.27 ps, 60 % of its steps at the limit). Half step
+# (ff_cold pre-run, 21 ns): FB's edges within 0.4 ps, its last period 3993.62 against 3993.59 ps,
+# VTUNE within 0.11 mV, OSC within 8 ppm (20158 against 31222 points). The period spread at 200
+# steps a cycle over one reference cycle, forced by a PWL source's breakpoints.
 TMAX_CORE = 1.5e-12
 TFINE_CORE = 0.83e-12
+# The pre-runs and the power deck at 3 ps, where spicerun's retry at half the step covers a stop
+# (at most 25 000 steps). Against 1.5 ps (tt, ss_cold): FB's period within 0.15 ps, VTUNE within
+# 0.7 mV, about 20 % fewer points.
+TMAX_SLOW = 3e-12
 
 
 def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, state=None, state_at=None,
-              fast_fall=None):
+              fast_fall=None, tmax=TMAX_CORE, slow=None):
     """pll_core on transistors at M, started from its operating point with VCTRL and VTUNE held at
     the settled FLL state (FRST held there, so SUM sits at VMID and the dividers in reset, FB high),
     REF held high (the PFD idle with both inputs high) and OSC held low (the ring's kick), then
@@ -35,7 +37,8 @@ def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, s
     steps of TFINE_CORE (the period spread). `state`, `state_at`: as start_from_op's (a run that goes
     on from an earlier run's node voltages, and the node voltages at an instant of this one).
     `fast_fall`: FAST high, as the logic holds it for 20 reference cycles after FRST's release, until
-    this instant of the deck (None: FAST low throughout)."""
+    this instant of the deck (None: FAST low throughout). `slow`: node voltages that replace the
+    operating point's at the transient's start (the slow nodes as in lock)."""
     circuit = SUPPLY + m_sources(m) + trim_sources([(0, code)]) + band_sources(band) + (
         "Ven en 0 {vdd}\nVpre preset 0 0\n"
         f"Xcore ref m3 m2 m1 m0 {TPINS} b2 b1 b0 frst en fast preset out osc fb vctrl vtune whi wlo"
@@ -58,7 +61,7 @@ def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, s
         tran_only += (f"* breakpoints every {TFINE_CORE * STEP_SCALE * 1e12:.3f} ps over the period-spread window\n"
                       f"Vfine fine 0 pwl(0 0 {pts})\nRfine fine 0 1meg\n")
     return start_from_op(name, deck_head(f"pll_core on transistors: {name}"), circuit, op_only,
-                         tran_only, {}, t_stop, TMAX_CORE * STEP_SCALE, save, state, state_at)
+                         tran_only, dict(slow or {}), t_stop, tmax * STEP_SCALE, save, state, state_at)
 
 
 K_STEP = 3           # REF edges before the 20 ps step
@@ -77,6 +80,33 @@ PRE_RETUNE = 2e-3
 # FAST after FRST's release, as the sequencer drives it; without it the transconductor's gate line
 # relaxed through the 40 cycles (err_ratio_40 2.18 at tt, the drift estimate 0.68 ps)
 FAST_AFTER = 20 * 4e-9
+
+
+def slow_start(table, code, delays, vctrl, vtune, seed):
+    """The slow nodes (the bias, VREF, VMID, IBGM and the transconductor's gate line) at the
+    operating point of pll_core_beh with FRST low, held as in lock (fllruns.core_beh_op), seeded
+    from a running block's node voltages. With FRST high at pll_core's own operating point the
+    collecting plate sits on GMO's hold and the gate line away from its running value, and the
+    pre-run's block then drifted through the 40 cycles (71-306 ps with no step, CI run of commit
+    be74ae5)."""
+    circuit = fl.core_beh_circuit(code, delays, float(seed.get("xcore.xosc.xbeh.phi", 0.0)),
+                                  "Bref ref 0 V = v(fb)\n")
+    text = (deck_head("pll_core_beh with FRST low: the slow nodes in lock", table) + circuit +
+            fl.core_beh_op(vctrl, vtune, seed) + sr.OP_SHUNT +
+            ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
+    nodes = pllmeas.parse_figures(sr.run_deck("core_slow_op", text))
+    slow = {n: v for n, v in nodes.items() if fl.is_slow(n) and not n.endswith("#branch")}
+    for n in ("vref", "xcore.vmid", "xcore.xosc.ibgm", "xcore.xosc.xgm.gl"):
+        if n not in slow or not math.isfinite(slow[n]):
+            raise BenchError(f"core_slow_op: {n} missing from the operating point")
+    fig("slow_vref_v", slow["vref"], ".5f")
+    fig("slow_vmid_v", slow["xcore.vmid"], ".5f")
+    fig("slow_ibgm_v", slow["xcore.xosc.ibgm"], ".5f")
+    fig("slow_gl_v", slow["xcore.xosc.xgm.gl"], ".5f")
+    return slow
+
+
+SLOW = {}   # the slow nodes' start of the transistor decks at M = 12 (slow_start)
 
 
 def pre_run(name, code, band, vctrl, vtune, stops):
@@ -105,7 +135,8 @@ def _pre_run(name, code, band, vctrl, vtune, PRE_STOP):
     voltages), the settled VTUNE and the run's end state (node voltages 2 ps before PRE_STOP)."""
     t_state = PRE_STOP - 2e-12        # a time point of the run (ngspice's meas refuses its end)
     t, s, state = core_deck(name, 12, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", PRE_STOP,
-                            ["v(fb)", "v(osc)", "v(vtune)"], state_at=t_state, fast_fall=FAST_AFTER)
+                            ["v(fb)", "v(osc)", "v(vtune)"], state_at=t_state, fast_fall=FAST_AFTER, slow=SLOW,
+                            tmax=TMAX_SLOW)
     try:
         rise = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
         fall = pllmeas.rising_edges(t, -s["v(fb)"], -VDD / 2)
@@ -197,8 +228,10 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     # going on from the run's node voltages 0.3 ns before REF's step begins to move, where the move
     # is under 1 fs), and the step's response is the difference of the two runs' phase errors.
     drift = drift_40(trend)
-    # the twin runs at every corner: the estimate from the pre-run's last periods cannot see the
-    # slow drift (1.15 ps estimated at ss_cold, err_ratio_40 3.27 without the twin)
+    # The twin runs at every corner, because the estimate from the pre-run's last periods misses
+    # the free run's drift in sign and size. Estimated against measured over the 40 cycles (ps):
+    # tt 7.7 / 84.5, ss_hot -84.1 / 305.7, ff_cold 141.0 / 71.4, ff_hot -6.0 / 191.6 (CI run of
+    # commit be74ae5); at ss_cold 1.15 estimated, and err_ratio_40 3.27 without the twin.
     twin = True
     if math.isfinite(drift):
         fig("loop_drift_estimate_40_ps", drift * 1e12, ".3f")
@@ -229,6 +262,8 @@ def loop_decks(code, band, vctrl, vtune, kosc):
         raise BenchError(f"core_40: {exc}") from None
     if _CMP:
         bk.phase_step_compare(_CMP, diff, K_STEP, STEP, _CMP["kosc"], _CMP["fll_bw"])
+    for k in range(K_STEP + 11):
+        print(f"loop_err_raw_{k:02d}_ps = {err[k] * 1e12:.3f}")
     for k in range(0, n, 4):
         print(f"loop_err_{k:02d}_ps = {err[k] * 1e12:.3f}")
         if twin:
@@ -302,7 +337,7 @@ def power_deck(code, centre, vctrl, vtune, band):
     the last three reference cycles of six."""
     t_stop = 6 * TREF
     t, s = core_deck("core_power", 15, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", t_stop,
-                     ["v(osc)", "i(vdd)"])
+                     ["v(osc)", "i(vdd)"], tmax=TMAX_SLOW)
     try:
         p = pllmeas.power_mw(t, s["i(vdd)"], VDD, FREF, t0=3 * TREF)
         osc = pllmeas.rising_edges(t, s["v(osc)"], VDD / 2)
@@ -323,7 +358,8 @@ def bench_loop():
     fig("band_n24_input", band, "d")
     fig("trim_code_input", code, "d")
     fig("fll_trim_err_pct", (res[code][0] / (F24 * 1e9) - 1) * 100, ".3f")
-    k = fl.kosc_runs(table, code, delays)
+    states = {}
+    k = fl.kosc_runs(table, code, delays, states)
     (f_lo, vt_lo, _), (f_hi, vt_hi, _) = k["lo"], k["hi"]
     fig("fll_kosc_ghz_per_v", (f_hi - f_lo) / 1e9 / (2 * fl.DV_KOSC), ".4f")
     fig("fll_vtune_margin_mv", min(min(x - VL, VH - x) for x in (vt_lo, vt_hi)) * 1e3, ".2f")
@@ -334,6 +370,9 @@ def bench_loop():
     # model against transistors
     _CMP.update(bk.loop_blocks(), kosc=kosc)
     _, _CMP["fll_bw"] = bk.fll_step_compare(table, code, delays, v, f, kosc)
+    # the slow nodes in lock: the operating point seeded from the nearer Kosc run's end
+    side = "hi" if vc > (k["lo"][2] + k["hi"][2]) / 2 else "lo"
+    SLOW.update(slow_start(table, code, delays, vc, vt, fl.core_names(states[side])))
     code_core, vc_core, f_core = loop_decks(code, band, vc, vt, kosc)
     if sr.CORNER == "tt":
         # N = 30: M = 15 scales the offset current by 15/12 at the same Cf, so the 40-cycle deck's
