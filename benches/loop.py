@@ -20,9 +20,10 @@ from spicerun import (BenchError, F24, F30, FREF, PFD_OPTIONS, S, STEP_SCALE, SU
 # steps a cycle over one reference cycle, forced by a PWL source's breakpoints.
 TMAX_CORE = 1.5e-12
 TFINE_CORE = 0.83e-12
-# The pre-runs and the power deck at 3 ps, where spicerun's retry at half the step covers a stop
-# (at most 25 000 steps). Against 1.5 ps (tt, ss_cold): FB's period within 0.15 ps, VTUNE within
-# 0.7 mV, about 20 % fewer points.
+# The pre-runs at 3 ps, where spicerun's retry at half the step covers a stop (at most 25 000
+# steps). Against 1.5 ps (tt, ss_cold): FB's period within 0.15 ps, VTUNE within 0.7 mV, 20 %
+# fewer points and 17 % less CPU (tt). The power deck stays at 1.5 ps: at 3 ps it took 22 % fewer
+# points but 13 % more CPU (tt, 282 against 251 s), for the same power within 0.02 %.
 TMAX_SLOW = 3e-12
 
 
@@ -307,7 +308,7 @@ def power_deck(code, centre, vctrl, vtune, band):
     the last three reference cycles of six."""
     t_stop = 6 * TREF
     t, s = core_deck("core_power", 15, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", t_stop,
-                     ["v(osc)", "i(vdd)"], tmax=TMAX_SLOW)
+                     ["v(osc)", "i(vdd)"])
     try:
         p = pllmeas.power_mw(t, s["i(vdd)"], VDD, FREF, t0=3 * TREF)
         osc = pllmeas.rising_edges(t, s["v(osc)"], VDD / 2)
