@@ -13,13 +13,13 @@ from spicerun import (BenchError, F24, F30, FREF, PFD_OPTIONS, S, STEP_SCALE, SU
 
 # The 40-cycle deck and its twin at 1.5 ps. At 3 ps the twin stopped in "Timestep too small" at the
 # PFD's M node 15.9 ns in (tt), as a pre-run did 4.0 ns in at ff_cold, and the retry at half the
-# step would then run the whole deck again. At ss_cold it ran through but read the free drift
-# 1.2 ps off (62.05 against 60.83 ps from the same state), err_ratio_40 0.081 against 0.020, for
-# 16 % less CPU. With chgtol the truncation error holds the step near
-# 1 ps anyway (the twin at 1.5 ps: mean 1.27 ps, 60 % of its steps at the limit). Half step
-# (ff_cold pre-run, 21 ns): FB's edges within 0.4 ps, its last period 3993.62 against 3993.59 ps,
-# VTUNE within 0.11 mV, OSC within 8 ppm (20158 against 31222 points). The period spread at 200
-# steps a cycle over one reference cycle, forced by a PWL source's breakpoints.
+# step would then run the whole deck again. At ss_cold it ran through but read the free drift 1.2 ps
+# off (62.05 against 60.83 ps from the same state), err_ratio_40 0.081 against 0.020, for 16 % less
+# CPU. With chgtol the truncation error holds the step near 1 ps anyway (the twin at 1.5 ps: mean
+# 1.27 ps, 60 % of its steps at the limit). Half step (ff_cold pre-run, 21 ns): FB's edges within
+# 0.4 ps, its last period 3993.62 against 3993.59 ps, VTUNE within 0.11 mV, OSC within 8 ppm (20158
+# against 31222 points). The period spread at 200 steps a cycle over one reference cycle, forced by
+# a PWL source's breakpoints.
 TMAX_CORE = 1.5e-12
 TFINE_CORE = 0.83e-12
 # The pre-runs at 3 ps, where spicerun's retry at half the step covers a stop (at most 25 000
