@@ -206,7 +206,8 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     # The twin runs at every corner, because the estimate from the pre-run's last periods misses
     # the free run's drift in sign and size. Estimated against measured over the 40 cycles (ps):
     # tt 7.7 / 84.5, ss_hot -84.1 / 305.7, ff_cold 141.0 / 71.4, ff_hot -6.0 / 191.6 (CI run of
-    # commit be74ae5); at ss_cold 1.15 estimated, and err_ratio_40 3.27 without the twin.
+    # commit be74ae5); ss_cold 0.05 / 60.8 (run of bench loop at ss_cold), where err_ratio_40 read
+    # 3.27 without the twin.
     twin = True
     if math.isfinite(drift):
         fig("loop_drift_estimate_40_ps", drift * 1e12, ".3f")
