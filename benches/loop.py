@@ -13,16 +13,19 @@ from spicerun import (BenchError, F24, F30, FREF, PFD_OPTIONS, S, STEP_SCALE, SU
 
 # The 40-cycle deck and its twin at 1.5 ps. At 3 ps the twin stopped in "Timestep too small" at the
 # PFD's M node 15.9 ns in (tt), as a pre-run did 4.0 ns in at ff_cold, and the retry at half the
-# step would then run the whole deck again. With chgtol the truncation error holds the step near
-# 1 ps anyway (the twin at 1.5 ps: mean 1.27 ps, 60 % of its steps at the limit). Half step
-# (ff_cold pre-run, 21 ns): FB's edges within 0.4 ps, its last period 3993.62 against 3993.59 ps,
-# VTUNE within 0.11 mV, OSC within 8 ppm (20158 against 31222 points). The period spread at 200
-# steps a cycle over one reference cycle, forced by a PWL source's breakpoints.
+# step would then run the whole deck again. At ss_cold it ran through but read the free drift 1.2 ps
+# off (62.05 against 60.83 ps from the same state), err_ratio_40 0.081 against 0.020, for 16 % less
+# CPU. With chgtol the truncation error holds the step near 1 ps anyway (the twin at 1.5 ps: mean
+# 1.27 ps, 60 % of its steps at the limit). Half step (ff_cold pre-run, 21 ns): FB's edges within
+# 0.4 ps, its last period 3993.62 against 3993.59 ps, VTUNE within 0.11 mV, OSC within 8 ppm (20158
+# against 31222 points). The period spread at 200 steps a cycle over one reference cycle, forced by
+# a PWL source's breakpoints.
 TMAX_CORE = 1.5e-12
 TFINE_CORE = 0.83e-12
-# The pre-runs and the power deck at 3 ps, where spicerun's retry at half the step covers a stop
-# (at most 25 000 steps). Against 1.5 ps (tt, ss_cold): FB's period within 0.15 ps, VTUNE within
-# 0.7 mV, about 20 % fewer points.
+# The pre-runs at 3 ps, where spicerun's retry at half the step covers a stop (at most 25 000
+# steps). Against 1.5 ps (tt, ss_cold): FB's period within 0.15 ps, VTUNE within 0.7 mV, 20 %
+# fewer points and 17 % less CPU (tt). The power deck stays at 1.5 ps: at 3 ps it took 22 % fewer
+# points but 13 % more CPU (tt, 282 against 251 s), for the same power within 0.02 %.
 TMAX_SLOW = 3e-12
 
 
@@ -231,7 +234,8 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     # The twin runs at every corner, because the estimate from the pre-run's last periods misses
     # the free run's drift in sign and size. Estimated against measured over the 40 cycles (ps):
     # tt 7.7 / 84.5, ss_hot -84.1 / 305.7, ff_cold 141.0 / 71.4, ff_hot -6.0 / 191.6 (CI run of
-    # commit be74ae5); at ss_cold 1.15 estimated, and err_ratio_40 3.27 without the twin.
+    # commit be74ae5); ss_cold 0.05 / 60.8 (run of bench loop at ss_cold), where err_ratio_40 read
+    # 3.27 without the twin.
     twin = True
     if math.isfinite(drift):
         fig("loop_drift_estimate_40_ps", drift * 1e12, ".3f")
@@ -337,7 +341,7 @@ def power_deck(code, centre, vctrl, vtune, band):
     the last three reference cycles of six."""
     t_stop = 6 * TREF
     t, s = core_deck("core_power", 15, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", t_stop,
-                     ["v(osc)", "i(vdd)"], tmax=TMAX_SLOW)
+                     ["v(osc)", "i(vdd)"])
     try:
         p = pllmeas.power_mw(t, s["i(vdd)"], VDD, FREF, t0=3 * TREF)
         osc = pllmeas.rising_edges(t, s["v(osc)"], VDD / 2)
