@@ -15,14 +15,20 @@ SETTLE_ERR0 = 100e-12
 
 # VCTRL's preset: runs of the block in pll_core_beh with VCTRL held, read over their last 10 ns, a
 # secant until the block's frequency lies within PRESET_TOL of 6 GHz. A preset error eps leaves a
-# tail of about eps/wc*exp(-wz*t), under 10 ps at 0.92 us for 0.05 %. From the earlier run's end
-# the frequency holds within 0.1 % from 2.5 ns on at tt; at ss_hot it still falls 100 to 370 ppm
-# across the read, and four runs ended 0.19 % off.
+# tail of about eps/wc*exp(-wz*t), under 10 ps at 0.92 us for 0.05 %.
 PRESET_RUN, PRESET_READ = 20e-9, 10e-9
 PRESET_TOL = 5e-4
 PRESET_RUNS = 4
+# At ss_hot the frequency still fell 100 to 450 ppm across the read (VTUNE settling in the FLL), and
+# four runs ended 0.20 % off. A run whose frequency moves more than F_MOVE_TOL across its read goes
+# on from its own end state in stretches of 10 ns (read whole), at most PRESET_STRETCHES times.
+F_MOVE_TOL = 1e-4
+PRESET_STRETCH = 10e-9
+PRESET_STRETCHES = 3
+PHI = "xcore.xosc.xbeh.phi"
 SLOW_SAVE = {"ibgm": "v(xcore.xosc.ibgm)", "gl": "v(xcore.xosc.xgm.gl)", "vmid": "v(xcore.vmid)", "vref": "v(vref)",
              "vmf": "v(xcore.xosc.xbias.vmf)", "gq": "v(xcore.xosc.xbias.gq)"}
+PRESET_SAVE = ["v(xcore.xosc.xbeh.phi)", "v(vtune)"] + list(SLOW_SAVE.values())
 
 
 def settle_ref(t_ref1):
@@ -55,56 +61,85 @@ def slow_drift(t, s, t_end, tag):
         fig(f"{tag}_{n}_drift_10ns_uv", d * 1e6, ".2f")
 
 
-def preset_run(name, table, code, delays, vctrl, vtune, before, f_est):
-    """The block in pll_core_beh with VCTRL held at `vctrl` and REF a copy of FB (the detector in
-    its reset state, the pump idle), FRST low: the slow nodes from the deck's operating point, the
-    rest of the block from `before` (an earlier run's end, which also seeds the operating point).
-    Returns (f, VTUNE's mean over the read, the node voltages 2 ps before the end)."""
-    delay_cycles = (delays["d2"] + delays["cnt"]) * f_est
-    phi0, _ = start_phase(before["xcore.xosc.xbeh.phi"], delay_cycles)
-    start = dict(fl.block_fast(before), **{"xcore.xosc.xbeh.phi": phi0})
-    circuit = fl.core_beh_circuit(code, delays, phi0, "Bref ref 0 V = v(fb)\n", vctrl)
-    t, s, state = start_from_op(name, deck_head(f"pll_core_beh, VCTRL held: {name}", table), circuit,
-                                fl.core_beh_op(vctrl, vtune, before, held_vctrl=True), "", start, PRESET_RUN,
-                                TMAX_SETTLE * STEP_SCALE, ["v(xcore.xosc.xbeh.phi)", "v(vtune)"] +
-                                list(SLOW_SAVE.values()), state_at=PRESET_RUN - 2e-12)
-    t0 = PRESET_RUN - PRESET_READ
+def preset_read(name, t, s, t_end):
+    """f, its move across the read (the second half's mean frequency over the first's, less 1) and
+    VTUNE's mean over the last PRESET_READ before t_end; the block must stay in lock."""
+    t0 = t_end - PRESET_READ
+    tm = t0 + PRESET_READ / 2
+    phi = s["v(xcore.xosc.xbeh.phi)"]
     try:
-        f = pllmeas.phase_frequency(t, s["v(xcore.xosc.xbeh.phi)"], t0, PRESET_RUN)
-        tm = t0 + PRESET_READ / 2
-        f_move = (pllmeas.phase_frequency(t, s["v(xcore.xosc.xbeh.phi)"], tm, PRESET_RUN) /
-                  pllmeas.phase_frequency(t, s["v(xcore.xosc.xbeh.phi)"], t0, tm) - 1)
-        vt, vt_drift = pllmeas.window_mean_drift(t, s["v(vtune)"], t0, PRESET_RUN)
+        f = pllmeas.phase_frequency(t, phi, t0, t_end)
+        f_move = pllmeas.phase_frequency(t, phi, tm, t_end) / pllmeas.phase_frequency(t, phi, t0, tm) - 1
+        vt, vt_drift = pllmeas.window_mean_drift(t, s["v(vtune)"], t0, t_end)
     except ValueError as exc:
         raise BenchError(f"{name}: {exc}") from None
-    fig(f"{name}_vctrl_input_v", vctrl, ".5f")
     fig(f"{name}_f_ghz", f / 1e9, ".6f")
     fig(f"{name}_f_move_ppm", f_move * 1e6, ".1f")
     fig(f"{name}_vtune_v", vt, ".5f")
     fig(f"{name}_vtune_drift_mv", vt_drift * 1e3, ".3f")
-    slow_drift(t, s, PRESET_RUN, name)
+    slow_drift(t, s, t_end, name)
     vmid = float(np.mean(s["v(xcore.vmid)"][t >= t0]))
     if abs(vmid - VMID) > 0.05 * S or not VL < vt < VH:
         raise BenchError(f"{name}: the block runs off lock (VMID {vmid:.4f} V, VTUNE {vt:.4f} V)")
-    return f, vt, state
+    return f, f_move, vt
+
+
+def preset_run(name, table, code, delays, vctrl, vtune, before, f_est):
+    """The block in pll_core_beh with VCTRL held at `vctrl` and REF a copy of FB (the detector in
+    its reset state, the pump idle), FRST low: the slow nodes from the deck's operating point, the
+    rest of the block from `before` (an earlier run's end, which also seeds the operating point).
+    Returns (f, f_move, VTUNE's mean over the read, the node voltages 2 ps before the end)."""
+    delay_cycles = (delays["d2"] + delays["cnt"]) * f_est
+    phi0, _ = start_phase(before[PHI], delay_cycles)
+    start = dict(fl.block_fast(before), **{PHI: phi0})
+    circuit = fl.core_beh_circuit(code, delays, phi0, "Bref ref 0 V = v(fb)\n", vctrl)
+    t, s, state = start_from_op(name, deck_head(f"pll_core_beh, VCTRL held: {name}", table), circuit,
+                                fl.core_beh_op(vctrl, vtune, before, held_vctrl=True), "", start, PRESET_RUN,
+                                TMAX_SETTLE * STEP_SCALE, PRESET_SAVE, state_at=PRESET_RUN - 2e-12)
+    fig(f"{name}_vctrl_input_v", vctrl, ".5f")
+    return preset_read(name, t, s, PRESET_RUN) + (state,)
+
+
+def preset_stretch(name, table, code, delays, vctrl, state):
+    """A preset run going on from its own end state (every node, no operating point) for
+    PRESET_STRETCH, read whole. The ring's phase is taken back by whole counter cycles (24 OSC
+    cycles), which leaves every divider output where it was."""
+    phi0 = state[PHI] - 24 * np.floor(state[PHI] / 24)
+    circuit = fl.core_beh_circuit(code, delays, phi0, "Bref ref 0 V = v(fb)\n", vctrl)
+    t, s, state = start_from_op(name, deck_head(f"pll_core_beh, VCTRL held: {name}", table), circuit, "", "",
+                                {}, PRESET_STRETCH, TMAX_SETTLE * STEP_SCALE, PRESET_SAVE,
+                                state=dict(state, **{PHI: phi0}), state_at=PRESET_STRETCH - 2e-12)
+    return preset_read(name, t, s, PRESET_STRETCH) + (state,)
 
 
 def preset(table, code, delays, vctrl, vtune, kosc, before):
-    """VCTRL's preset by runs of the block (preset_run): the second moved by Kosc, the later ones
-    by the secant of the first two (over some 30 mV, where the reading's noise of about 1 MHz
-    does not turn it), until f lies within PRESET_TOL of 6 GHz or PRESET_RUNS are spent. Returns
+    """VCTRL's preset by runs of the block (preset_run), each gone on (preset_stretch) while its
+    frequency moves across the read: the second moved by Kosc, the later ones by the secant of
+    the last two, until f lies within PRESET_TOL of 6 GHz or PRESET_RUNS are spent. Returns
     (VCTRL, f, VTUNE, the last run's end state)."""
     f24 = F24 * 1e9
     runs = []
     gain = kosc
     for k in range(PRESET_RUNS):
-        f, vt, state = preset_run(f"preset{k + 1}", table, code, delays, vctrl, vtune, before, f24)
+        name = f"preset{k + 1}"
+        f, f_move, vt, state = preset_run(name, table, code, delays, vctrl, vtune, before, f24)
+        length = PRESET_RUN
+        for j in range(PRESET_STRETCHES):
+            if abs(f_move) <= F_MOVE_TOL:
+                break
+            f, f_move, vt, state = preset_stretch(f"{name}s{j + 1}", table, code, delays, vctrl, state)
+            length += PRESET_STRETCH
+        fig(f"{name}_f_move_final_ppm", f_move * 1e6, ".1f")
+        fig(f"{name}_length_ns", length * 1e9, ".0f")
         runs.append((vctrl, f))
         if abs(f / f24 - 1) <= PRESET_TOL or k == PRESET_RUNS - 1:
             return vctrl, f, vt, state
-        if k == 1 and abs(runs[1][0] - runs[0][0]) > 5e-3:
-            gain = (runs[1][1] - runs[0][1]) / (runs[1][0] - runs[0][0])
-            fig("preset_gain_ghz_per_v", gain / 1e9, ".4f")
+
+        # secant of the last two runs where they lie 2 mV apart or more (6 MHz at Kosc, against
+        # a reading's noise of about 1 MHz)
+        if k >= 1 and abs(runs[-1][0] - runs[-2][0]) >= 2e-3:
+            gain = (runs[-1][1] - runs[-2][1]) / (runs[-1][0] - runs[-2][0])
+            fig(f"preset_gain{k + 1}_ghz_per_v", gain / 1e9, ".4f")
             if not gain > 0:
                 raise BenchError(f"preset: f falls with VCTRL ({gain / 1e9:.3f} GHz/V)")
         before, vtune = state, vt
@@ -133,7 +168,7 @@ def bench_settle():
 
     # FB's first rising edge from the start phase; REF's first edge follows it by SETTLE_ERR0
     f24 = F24 * 1e9
-    phi0, r = start_phase(state["xcore.xosc.xbeh.phi"], (delays["d2"] + delays["cnt"]) * f_pre)
+    phi0, r = start_phase(state[PHI], (delays["d2"] + delays["cnt"]) * f_pre)
     t_ref1 = (24 - r) / f24 + SETTLE_ERR0
     t_stop = t_ref1 + (SETTLE_CYCLES - 1) * TREF + 1e-9
     circuit = fl.core_beh_circuit(code, delays, phi0, settle_ref(t_ref1))
@@ -141,7 +176,7 @@ def bench_settle():
     # the oscillator block starts from the last preset run's end: a converter started from its
     # operating point pulled VMID about 45 mV down and swung VTUNE 0.41 -> 0.32 -> 0.69 V within 1 ns.
     start = fl.block_fast(state)
-    start["xcore.xosc.xbeh.phi"] = phi0
+    start[PHI] = phi0
     t, s = start_from_op("settle", deck_head("settling from preset codes and voltages, behavioural ring",
                                              table),
                          circuit, fl.core_beh_op(vctrl, vtune, state), "", start, t_stop, TMAX_SETTLE * STEP_SCALE,
