@@ -23,6 +23,9 @@ PRESET_RUNS = 4
 # four runs ended 0.20 % off. A run whose frequency moves more than F_MOVE_TOL across its read goes
 # on from its own end state in stretches of 10 ns (read whole), at most PRESET_STRETCHES times.
 F_MOVE_TOL = 1e-4
+# The move is read over whole converter cycles (8 OSC cycles, CK8): over the plain 5 ns halves the
+# packet ripple on the phase read -280 to -320 ppm in stretches whose frequency held within 50 ppm.
+PACKET_CYCLES = 8
 PRESET_STRETCH = 10e-9
 PRESET_STRETCHES = 3
 PHI = "xcore.xosc.xbeh.phi"
@@ -62,14 +65,16 @@ def slow_drift(t, s, t_end, tag):
 
 
 def preset_read(name, t, s, t_end):
-    """f, its move across the read (the second half's mean frequency over the first's, less 1) and
-    VTUNE's mean over the last PRESET_READ before t_end; the block must stay in lock."""
+    """f, its move across the read (the second half's mean frequency over the first's, less 1, each
+    over whole converter cycles) and VTUNE's mean over the last PRESET_READ before t_end; the
+    block must stay in lock."""
     t0 = t_end - PRESET_READ
     tm = t0 + PRESET_READ / 2
     phi = s["v(xcore.xosc.xbeh.phi)"]
     try:
         f = pllmeas.phase_frequency(t, phi, t0, t_end)
-        f_move = pllmeas.phase_frequency(t, phi, tm, t_end) / pllmeas.phase_frequency(t, phi, t0, tm) - 1
+        f_move = (pllmeas.cycle_frequency(t, phi, tm, t_end, PACKET_CYCLES) /
+                  pllmeas.cycle_frequency(t, phi, t0, tm, PACKET_CYCLES) - 1)
         vt, vt_drift = pllmeas.window_mean_drift(t, s["v(vtune)"], t0, t_end)
     except ValueError as exc:
         raise BenchError(f"{name}: {exc}") from None

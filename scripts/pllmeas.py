@@ -382,6 +382,35 @@ def phase_frequency(t, phi, t0, t1):
     return float(f)
 
 
+def cycle_frequency(t, phi, t0, t1, cycles):
+    """Mean frequency (Hz) over the whole multiples of ``cycles`` of the phase ``phi`` (cycles)
+    that lie inside [t0, t1]: from the first phase crossing of a multiple of ``cycles`` after t0 to
+    the last before t1. A ripple whose period is ``cycles`` of the phase then drops out.
+
+    A phase that does not rise throughout the window, a window outside the record or one holding
+    no whole span of ``cycles`` raises.
+    """
+    t = np.asarray(t, dtype=float)
+    phi = np.asarray(phi, dtype=float)
+    if t.shape != phi.shape or t.ndim != 1 or len(t) < 2:
+        raise ValueError("t and phi must be 1-D arrays of one length, two points or more")
+    if not cycles > 0:
+        raise ValueError(f"cycles must be positive ({cycles})")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time not increasing")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError(f"window {t0:.4g}..{t1:.4g} s outside the record {t[0]:.4g}..{t[-1]:.4g} s")
+    i0, i1 = np.searchsorted(t, t0, side="right") - 1, np.searchsorted(t, t1, side="left")
+    if np.any(np.diff(phi[i0:i1 + 1]) <= 0):
+        raise ValueError("phase does not rise throughout the window")
+    p0, p1 = np.interp([t0, t1], t, phi)
+    a, b = math.ceil(p0 / cycles) * cycles, math.floor(p1 / cycles) * cycles
+    if not b > a:
+        raise ValueError(f"no whole span of {cycles} cycles inside the window")
+    ta, tb = np.interp([a, b], phi[i0:i1 + 1], t[i0:i1 + 1])
+    return float((b - a) / (tb - ta))
+
+
 def window_mean_drift(t, v, t0, t1):
     """Mean of v over [t0, t1] and its drift: mean of the second half minus mean of the first
     (a quantity that has settled drifts by less than its ripple averages to)."""

@@ -307,6 +307,53 @@ def test_phase_frequency_rejects_swapped_sign_and_garbled():
         pm.phase_frequency(t, 6e9 * t[:-1], 2e-9, 8e-9)      # lengths differ
 
 
+def test_cycle_frequency_drops_the_converter_ripple():
+    t = np.linspace(0, 20e-9, 20001)
+    lin = -17 + 6e9 * t
+    phi = lin + 0.04 * np.sin(2 * np.pi * lin / 8)      # ripple at the converter's period, 8 cycles
+    # halves of 5 ns hold 3.75 ripple periods: the plain reading of the move is off, the whole
+    # spans of 8 cycles read none
+    plain = pm.phase_frequency(t, phi, 15e-9, 20e-9) / pm.phase_frequency(t, phi, 10e-9, 15e-9) - 1
+    assert abs(plain) > 1e-4
+    whole = pm.cycle_frequency(t, phi, 15e-9, 20e-9, 8) / pm.cycle_frequency(t, phi, 10e-9, 15e-9, 8) - 1
+    assert abs(whole) < 1e-6
+    assert pm.cycle_frequency(t, phi, 10e-9, 20e-9, 8) == pytest.approx(6e9, rel=1e-6)
+
+
+def test_cycle_frequency_known_ramp():
+    t = np.linspace(0, 20e-9, 40001)
+    phi = 6e9 * t - 0.5 * 6e15 * t ** 2                 # f falls 6 MHz/ns from 6 GHz
+    # the whole spans of 8 cycles: phase 64..112 of 59.7..118.8, halves 64..88 and 96..112
+    f = pm.cycle_frequency(t, phi, 10e-9, 20e-9, 8)
+    ta, tb = np.interp([64, 112], phi, t)
+    assert f == pytest.approx(48 / (tb - ta), rel=1e-6)
+    assert f == pytest.approx(6e9 - 6e15 * (ta + tb) / 2, rel=1e-5)
+    # the later half reads lower: the sign of the move (each half's mean at the middle of its spans)
+    move = pm.cycle_frequency(t, phi, 15e-9, 20e-9, 8) / pm.cycle_frequency(t, phi, 10e-9, 15e-9, 8) - 1
+    (a0, a1), (b0, b1) = np.interp([64, 88], phi, t), np.interp([96, 112], phi, t)
+    assert move == pytest.approx((6e9 - 3e15 * (b0 + b1)) / (6e9 - 3e15 * (a0 + a1)) - 1, rel=1e-4)
+    assert -6e-3 < move < -4e-3
+
+
+def test_cycle_frequency_rejects_swapped_sign_and_garbled():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(ValueError, match="does not rise"):
+        pm.cycle_frequency(t, -6e9 * t, 2e-9, 8e-9, 8)          # phase running backwards
+    stalled = np.minimum(6e9 * t, 30.0)
+    with pytest.raises(ValueError, match="does not rise"):
+        pm.cycle_frequency(t, stalled, 2e-9, 8e-9, 8)
+    with pytest.raises(ValueError, match="outside"):
+        pm.cycle_frequency(t, 6e9 * t, 2e-9, 12e-9, 8)
+    with pytest.raises(ValueError, match="no whole span"):
+        pm.cycle_frequency(t, 6e9 * t, 2e-9, 3e-9, 8)           # 6 cycles, no multiple of 8 twice
+    with pytest.raises(ValueError, match="positive"):
+        pm.cycle_frequency(t, 6e9 * t, 2e-9, 8e-9, 0)
+    with pytest.raises(ValueError, match="time not increasing"):
+        pm.cycle_frequency(t[::-1], 6e9 * t, 2e-9, 8e-9, 8)
+    with pytest.raises(ValueError):
+        pm.cycle_frequency(t, 6e9 * t[:-1], 2e-9, 8e-9, 8)      # lengths differ
+
+
 def test_window_mean_drift():
     t = np.linspace(0, 10e-9, 10001)
     v = 0.56 + 1e6 * t                    # 1 mV/ns ramp
