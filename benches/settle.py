@@ -19,9 +19,9 @@ SETTLE_ERR0 = 100e-12
 PRESET_RUN, PRESET_READ = 20e-9, 10e-9
 PRESET_TOL = 5e-4
 PRESET_RUNS = 4
-# At ss_hot the frequency still fell 100 to 450 ppm across the read (VTUNE settling in the FLL), and
-# four runs ended 0.20 % off. A run whose frequency moves more than F_MOVE_TOL across its read goes
-# on from its own end state in stretches of 10 ns (read whole), at most PRESET_STRETCHES times.
+# A run whose frequency moves more than F_MOVE_TOL across its read goes on from its own end state
+# in stretches of 10 ns (read whole), at most PRESET_STRETCHES times. At ss_hot the first run, from
+# the Kosc run's end, still fell 210 to 630 ppm a read over 50 ns (VTUNE settling in the FLL).
 F_MOVE_TOL = 1e-4
 # The move is read over whole converter cycles (8 OSC cycles, CK8): over the plain 5 ns halves the
 # packet ripple on the phase read -280 to -320 ppm in stretches whose frequency held within 50 ppm.
@@ -140,8 +140,8 @@ def preset(table, code, delays, vctrl, vtune, kosc, before):
         if abs(f / f24 - 1) <= PRESET_TOL or k == PRESET_RUNS - 1:
             return vctrl, f, vt, state
 
-        # secant of the last two runs where they lie 2 mV apart or more (6 MHz at Kosc, against
-        # a reading's noise of about 1 MHz)
+        # secant of the last two runs where they lie 2 mV apart or more (6 MHz at Kosc); readings
+        # scatter by 1 to 4 MHz between runs at the same VCTRL map (ss_hot at 90 C)
         if k >= 1 and abs(runs[-1][0] - runs[-2][0]) >= 2e-3:
             gain = (runs[-1][1] - runs[-2][1]) / (runs[-1][0] - runs[-2][0])
             fig(f"preset_gain{k + 1}_ghz_per_v", gain / 1e9, ".4f")
