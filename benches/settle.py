@@ -141,7 +141,7 @@ def preset(table, code, delays, vctrl, vtune, kosc, before):
             return vctrl, f, vt, state
 
         # secant of the last two runs where they lie 2 mV apart or more (6 MHz at Kosc); readings
-        # scatter by 1 to 4 MHz between runs at the same VCTRL map (ss_hot at 90 C)
+        # of separate runs scatter by 1 to 4 MHz about one line (ss_hot at 90 C)
         if k >= 1 and abs(runs[-1][0] - runs[-2][0]) >= 2e-3:
             gain = (runs[-1][1] - runs[-2][1]) / (runs[-1][0] - runs[-2][0])
             fig(f"preset_gain{k + 1}_ghz_per_v", gain / 1e9, ".4f")
