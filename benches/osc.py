@@ -469,27 +469,88 @@ DRIFT_T_REL = 1e-9
 FAST_AFTER = 20 * 4e-9
 DRIFT_AT = (100e-9, 600e-9)       # after release
 DRIFT_HALF = 5e-9                 # f averaged over +-5 ns (15 packets a side at 6 GHz)
-# 2.5 ps: the TSPC dividers' own step (their delays deck); half-step comparison in the notes
+# release on the transistor dividers at 2.5 ps, their own step (their delays deck); 1 ns on, the
+# behavioural ring's dividers take over from the chain's count and the rest runs at 5 ps. A run on
+# the transistor dividers at 4 or 5 ps stopped at a divider's edge (tt, ff_cold). Half-step
+# comparison in the notes.
 DRIFT_TMAX = 2.5e-12
+DRIFT_TMAX_ON = 5e-12
+DRIFT_FIRST = 1e-9
+DRIFT_TEDGE = 10e-12
+DRIFT_TEDGE_ON = 25e-12           # the dividers' edges, osc_block_beh's
+HANDOVER_PHASE = 0.9              # of an OSC cycle: the chain has settled from the last edge
 DRIFT_SAVE = ["v(xbeh.phi)", "v(vtune)", "v(vref)", "v(vmid)", "v(ibgm)", "v(gmo)"]
+CHAIN = ("q2", "c4", "c8")
 
 
-def drift_circuit(code, m, dv, t_rel):
-    return (sr.SUPPLY + sr.m_sources(m) + sr.trim_sources([(0, code)]) +
+def div2_wire_load(insts=("xd2", "xd4", "xd8")):
+    """The wire load on the inner nodes of div2 that its netlist leaves bare (the stack nodes A1,
+    B2, B3 and RSTB carry none, every other node of the leaves carries cwire)."""
+    text = open(sr.NETLIST).read()
+    m = re.search(r"^\.subckt div2 (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise BenchError("cell div2 not in the netlist")
+    ports = set(m.group(1).upper().split()) | {"0"}
+    nodes, loaded = set(), set()
+    for line in m.group(2).splitlines():
+        tok = line.split()
+        if not tok or tok[0][0] in "*.+":
+            continue
+        if tok[0][0] in "Nn":
+            nodes.update(x.upper() for x in tok[1:4])
+        elif tok[0][0] in "Cc":
+            loaded.update(x.upper() for x in tok[1:3])
+    bare = sorted(nodes - ports - loaded)
+    return "".join(f"Cw_{i}_{n.lower()} {i}.{n.lower()} 0 {{cwire}}\n" for i in insts for n in bare)
+
+
+def drift_circuit(code, m, dv, t_rel, t0=0.0, phi0=-0.25, tdiv2=0.0):
+    """The drift deck's circuit: FRST released at t_rel, the dividers on transistors. With t0 > 0
+    the same block from t0 on (its own time 0), FRST low, the ring's dividers behavioural from
+    phase phi0 into the same clock buffers."""
+    t_fast = t_rel + FAST_AFTER - t0
+    head = (sr.SUPPLY + sr.m_sources(m) + sr.trim_sources([(0, code)]) +
             "Ven en 0 {vdd}\nVib ibias 0 {0.3*vdd/0.7}\n"
-            f"Vdv vctrl vmid {dv:.4f}\n"
-            f"Vfrst frst 0 pwl(0 {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 20e-12:.4e} 0)\n"
-            "* FAST for 20 reference cycles from FRST's release, as the logic drives it\n"
-            f"Vfast fast 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {{vdd}} {t_rel + FAST_AFTER:.4e} {{vdd}} "
-            f"{t_rel + FAST_AFTER + 20e-12:.4e} 0)\n"
-            "Xbias en fast ibias ibgm vref vmid vh vl vhh vll vdd 0 bias\n"
-            "Xgm vctrl fast m3 m2 m1 m0 ibgm gmo vdd 0 gm\n"
-            f"Xf2v ck8 ck8b ck4 ck4b {sr.TPINS} frst vref vmid gmo sum vdd 0 f2v\n"
-            f"Xint sum vtune frst {sr.TPINS} vmid vdd 0 integ\n"
-            "* OSC held low until the transient starts (phi0 a quarter cycle back)\n"
-            "Xbeh vtune osc bq2 bc4 bc4b bc8 bc8b bfb vdd 0 ring_beh tedge=10p phi0=-0.25\n"
-            "Xd2 osc frst q2 q2b vdd 0 div2\nXd4 q2 frst c4 c4b vdd 0 div2\nXd8 c4 frst c8 c8b vdd 0 div2\n"
-            "Xb4 c4 ck4 vdd 0 buf\nXb4b c4b ck4b vdd 0 buf\nXb8 c8 ck8 vdd 0 buf\nXb8b c8b ck8b vdd 0 buf\n")
+            f"Vdv vctrl vmid {dv:.4f}\n")
+    block = ("Xbias en fast ibias ibgm vref vmid vh vl vhh vll vdd 0 bias\n"
+             "Xgm vctrl fast m3 m2 m1 m0 ibgm gmo vdd 0 gm\n"
+             f"Xf2v ck8 ck8b ck4 ck4b {sr.TPINS} frst vref vmid gmo sum vdd 0 f2v\n"
+             f"Xint sum vtune frst {sr.TPINS} vmid vdd 0 integ\n"
+             "Xb4 c4 ck4 vdd 0 buf\nXb4b c4b ck4b vdd 0 buf\nXb8 c8 ck8 vdd 0 buf\nXb8b c8b ck8b vdd 0 buf\n")
+    if t0 == 0:
+        return (head +
+                f"Vfrst frst 0 pwl(0 {{vdd}} {t_rel:.4e} {{vdd}} {t_rel + 20e-12:.4e} 0)\n"
+                "* FAST for 20 reference cycles from FRST's release, as the logic drives it\n"
+                f"Vfast fast 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {{vdd}} {t_fast:.4e} {{vdd}} "
+                f"{t_fast + 20e-12:.4e} 0)\n" + block +
+                "* OSC held low until the transient starts (phi0 a quarter cycle back)\n"
+                f"Xbeh vtune osc bq2 bc4 bc4b bc8 bc8b bfb vdd 0 ring_beh tedge={DRIFT_TEDGE * 1e12:g}p "
+                f"phi0={phi0:.12g}\n"
+                "Xd2 osc frst q2 q2b vdd 0 div2\nXd4 q2 frst c4 c4b vdd 0 div2\nXd8 c4 frst c8 c8b vdd 0 div2\n"
+                "* wire load on the dividers' bare inner nodes: without it the transient stopped at an OSC\n"
+                "* edge at ff_cold, where those nodes float between edges\n" + div2_wire_load())
+    return (head + "Vfrst frst 0 0\n" +
+            f"Vfast fast 0 pwl(0 {{vdd}} {t_fast:.4e} {{vdd}} {t_fast + 20e-12:.4e} 0)\n" + block +
+            "* the dividers from the ring's phase, OSC and Q2 unloaded\n"
+            f"Xbeh vtune osc q2 c4 c4b c8 c8b bfb vdd 0 ring_beh tedge={DRIFT_TEDGE_ON * 1e12:g}p "
+            f"phi0={phi0:.12g} tdiv2={tdiv2:.4e} osc=0\n")
+
+
+def handover(name, head, circuit, t_rel, t_stop, tmax):
+    """The release run to t_stop, then the same run once more to the handover instant: the first
+    time HANDOVER_PHASE of an OSC cycle after t_stop - 0.4 ns. Returns (t, signals of the first,
+    instant, node voltages there, the chain's ripple delay a stage)."""
+    save = DRIFT_SAVE + [f"v({n})" for n in CHAIN]
+    t, s = sr.start_from_op(f"{name}_rel", head, circuit, "", "", {}, t_stop, tmax, save)
+    try:
+        t0 = om.phase_instant(t, s["v(xbeh.phi)"], t_stop - 0.4e-9, HANDOVER_PHASE)
+        f = pllmeas.phase_frequency(t, s["v(xbeh.phi)"], t_stop - 0.4e-9, t_stop)
+        q2, c4, c8 = (pllmeas.rising_edges(t, s[f"v({n})"], VDD / 2) for n in CHAIN)
+        tdiv2 = (om.ripple_delay(q2, c4, 2 / f) + om.ripple_delay(c4, c8, 4 / f)) / 2
+    except ValueError as exc:
+        raise BenchError(f"{name}: {exc}") from None
+    _, _, state = sr.start_from_op(name, head, circuit, "", "", {}, t0 + 20e-12, tmax, save, state_at=t0)
+    return t, s, t0, state, tdiv2
 
 
 def frst_drift(code, band, curves, m=12):
@@ -506,16 +567,38 @@ def frst_drift(code, band, curves, m=12):
         raise BenchError(f"drift deck's ring table: {exc}") from None
     t_rel = DRIFT_T_REL
     t_stop = t_rel + DRIFT_AT[1] + DRIFT_HALF
-    circuit = drift_circuit(code, m, 0.0, t_rel)
     head = sr.deck_head("oscillator block, behavioural ring, transistor dividers: f after FRST's release", table)
-    t, s = sr.start_from_op("osc_frst_drift", head, circuit, "", "", {}, t_stop, DRIFT_TMAX * sr.STEP_SCALE,
-                            DRIFT_SAVE)
+    t_a, s_a, t0, state, tdiv2 = handover("osc_frst_drift", head, drift_circuit(code, m, 0.0, t_rel), t_rel,
+                                          t_rel + DRIFT_FIRST, DRIFT_TMAX * sr.STEP_SCALE)
+
+    # the chain's count at the handover
+    try:
+        levels = [state[n] for n in CHAIN + ("xbeh.phi",)]
+    except KeyError as exc:
+        raise BenchError(f"osc_frst_drift: {exc} missing from the saved state") from None
+    if any(0.2 * VDD < v < 0.8 * VDD for v in levels[:3]):
+        raise BenchError(f"osc_frst_drift: the dividers are switching at the handover ({levels[:3]})")
+    count = om.divider_count(*(bool(v > VDD / 2) for v in levels[:3]))
+    phi0 = levels[3] + om.phase_shift_for(levels[3], count)
+    fig("osc_frst_handover_ns", t0 * 1e9, ".4f")
+    fig("osc_frst_handover_count", count, "d")
+    fig("osc_frst_ripple_delay_ps", tdiv2 * 1e12, ".2f")
+
+    # the rest, from the handover's node voltages; the transistor dividers' nodes and the ring's
+    # outputs and phases are the behavioural ring's own now
+    drop = ("xd2.", "xd4.", "xd8.", "xbeh.p", "osc", "q2", "c4", "c8", "bq2", "bc4", "bc8", "bfb")
+    state = {n: v for n, v in state.items() if not n.startswith(drop)}
+    state["xbeh.phi"] = phi0
+    t_b, s = sr.start_from_op("osc_frst_drift_on", head, drift_circuit(code, m, 0.0, t_rel, t0, phi0, tdiv2),
+                              "", "", {}, t_stop - t0 + 10e-12, DRIFT_TMAX_ON * sr.STEP_SCALE, DRIFT_SAVE,
+                              state=state)
+    t = t_b + t0
     fig("osc_frst_drift_code_input", code, "d")
     fig("osc_frst_drift_band_input", band, "d")
-    fig("osc_frst_gmo_below_vref_mv", (s["v(vref)"][0] - s["v(gmo)"][0]) * 1e3, ".2f")
-    fig("osc_frst_vref_reset_v", s["v(vref)"][0], ".4f")
-    fig("osc_frst_vmid_reset_v", s["v(vmid)"][0], ".4f")
-    fig("osc_frst_ibgm_reset_v", s["v(ibgm)"][0], ".5f")
+    fig("osc_frst_gmo_below_vref_mv", (s_a["v(vref)"][0] - s_a["v(gmo)"][0]) * 1e3, ".2f")
+    fig("osc_frst_vref_reset_v", s_a["v(vref)"][0], ".4f")
+    fig("osc_frst_vmid_reset_v", s_a["v(vmid)"][0], ".4f")
+    fig("osc_frst_ibgm_reset_v", s_a["v(ibgm)"][0], ".5f")
     freqs = []
     for ta in DRIFT_AT:
         tc = t_rel + ta
@@ -556,7 +639,7 @@ def main(drift_only=False):
             raise BenchError(f"ring curves: {exc}") from None
 
     bands = {}
-    for n in NS:
+    for n in (24,) if drift_only else NS:
         try:
             bands[n], steps = om.band_by_rule(here, n * FREF / 1e9, VL, VH)
         except ValueError as exc:

@@ -228,3 +228,65 @@ def vtune_for(v, f, f_target):
     if np.any(np.diff(f) <= 0):
         raise ValueError("vtune_for: the curve does not rise with VTUNE")
     return float(np.interp(f_target, f, v))
+
+
+def phase_instant(t, phi, t_after, frac):
+    """The first instant after t_after where the phase record phi (cycles) passes a whole number
+    plus frac (0 <= frac < 1), phi linear between samples. Raises where the phase does not rise or
+    never gets there."""
+    t = np.asarray(t, dtype=float)
+    phi = np.asarray(phi, dtype=float)
+    _finite("phase_instant", t, phi, t_after, frac)
+    if t.shape != phi.shape or t.ndim != 1 or len(t) < 2:
+        raise ValueError("phase_instant: t and phi must be 1-D arrays of one length")
+    if np.any(np.diff(t) <= 0) or np.any(np.diff(phi) <= 0):
+        raise ValueError("phase_instant: time or phase not rising")
+    if not 0 <= frac < 1:
+        raise ValueError("phase_instant: frac outside 0..1")
+    if not t[0] <= t_after < t[-1]:
+        raise ValueError("phase_instant: t_after outside the record")
+    p0 = float(np.interp(t_after, t, phi))
+    target = math.floor(p0 - frac) + 1 + frac
+    if target > phi[-1]:
+        raise ValueError("phase_instant: the phase does not get there inside the record")
+    return float(np.interp(target, phi, t))
+
+
+def divider_count(q2, c4, c8):
+    """OSC's rising edges since the dividers' reset, less one, modulo 8, from the ripple chain's
+    outputs (each toggles on its clock's rising edge from low): 0 after the first edge (all high)."""
+    levels = (q2, c4, c8)
+    if not all(isinstance(x, (bool, np.bool_)) for x in levels):
+        raise ValueError("divider_count: levels must be booleans")
+    # c8 high for counts 0..3, c4 for 0, 1, 4, 5, q2 for the even ones
+    for n in range(8):
+        if (n % 2 == 0) == q2 and (n % 4 < 2) == c4 and (n < 4) == c8:
+            return n
+    raise AssertionError("unreachable")
+
+
+def phase_shift_for(phi, count):
+    """The whole number of cycles m in 0..7 that puts the behavioural dividers at phase phi + m
+    on the ripple chain's count (divider_count): floor(phi + m) = count modulo 8."""
+    _finite("phase_shift_for", phi)
+    if not isinstance(count, (int, np.integer)) or not 0 <= count < 8:
+        raise ValueError("phase_shift_for: count must be an integer 0..7")
+    return (count - math.floor(phi)) % 8
+
+
+def ripple_delay(clock_edges, out_edges, t_period):
+    """Mean delay (s) from a clock's rising edge to the next stage's rising edge that follows it
+    within t_period. Raises where no output edge has a clock edge before it."""
+    c = np.asarray(clock_edges, dtype=float)
+    o = np.asarray(out_edges, dtype=float)
+    _finite("ripple_delay", c, o, t_period)
+    if t_period <= 0:
+        raise ValueError("ripple_delay: period must be positive")
+    d = []
+    for e in o:
+        before = c[c <= e]
+        if len(before) and e - before[-1] < t_period:
+            d.append(e - before[-1])
+    if not d:
+        raise ValueError("ripple_delay: no output edge follows a clock edge")
+    return float(np.mean(d))
