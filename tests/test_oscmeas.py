@@ -150,3 +150,106 @@ def test_drift_pct_rejects():
     for a, b in ((float("nan"), 6e9), (6e9, None), (0.0, 6e9), (6e9, -1.0)):
         with pytest.raises(ValueError):
             om.drift_pct(a, b)
+
+
+def test_phase_instant_known():
+    t = np.linspace(0, 2e-9, 2001)
+    phi = 6e9 * t + 0.3                       # 6 GHz from phase 0.3
+    # after 0.5 ns the phase is 3.3: the next x.9 is 3.9, at 0.6 ns
+    assert om.phase_instant(t, phi, 0.5e-9, 0.9) == pytest.approx(0.6e-9, rel=1e-6)
+    # frac below the phase's own: 4.1 at 0.6333 ns, not 3.1 behind it
+    assert om.phase_instant(t, phi, 0.5e-9, 0.1) == pytest.approx((4.1 - 0.3) / 6e9, rel=1e-6)
+    # twice the frequency: half the time
+    assert om.phase_instant(t, 12e9 * t + 0.3, 0.25e-9, 0.9) == pytest.approx(0.3e-9, rel=1e-6)
+
+
+def test_phase_instant_rejects():
+    t = np.linspace(0, 1e-9, 101)
+    phi = 6e9 * t
+    with pytest.raises(ValueError):
+        om.phase_instant(t, -phi, 0.2e-9, 0.5)            # falling phase (a swapped sign)
+    with pytest.raises(ValueError):
+        om.phase_instant(t, phi, 0.99e-9, 0.9)            # never gets there
+    with pytest.raises(ValueError):
+        om.phase_instant(t, phi, 2e-9, 0.5)               # outside the record
+    with pytest.raises(ValueError):
+        om.phase_instant(t, phi, 0.2e-9, 1.0)
+    with pytest.raises(ValueError):
+        om.phase_instant(t, phi[:-1], 0.2e-9, 0.5)        # garbled record
+    bad = phi.copy()
+    bad[5] = float("nan")
+    with pytest.raises(ValueError):
+        om.phase_instant(t, bad, 0.2e-9, 0.5)
+
+
+def _chain(k):
+    """The ripple chain after k rising OSC edges from reset (all low): each stage toggles on its
+    clock's rising edge."""
+    q2 = c4 = c8 = False
+    for _ in range(k):
+        q2 = not q2
+        if q2:
+            c4 = not c4
+            if c4:
+                c8 = not c8
+    return q2, c4, c8
+
+
+def test_divider_count_known():
+    assert om.divider_count(True, True, True) == 0          # the first edge sets every stage
+    assert om.divider_count(False, True, True) == 1
+    assert om.divider_count(False, False, False) == 7
+    for k in range(1, 25):
+        assert om.divider_count(*_chain(k)) == (k - 1) % 8
+
+
+def test_divider_count_rejects():
+    with pytest.raises(ValueError):
+        om.divider_count(1, 0, 1)
+    with pytest.raises(ValueError):
+        om.divider_count(True, None, False)
+
+
+def _beh(phi):
+    """ring_beh's Q2, CK4, CK8 at phase phi (high where sin(pi*phi/n*2) > 0, n = 2, 4, 8)."""
+    return tuple(math.sin(2 * math.pi * phi / n) > 0 for n in (2, 4, 8))
+
+
+def test_phase_shift_for_known():
+    # the behavioural dividers at phi + m show the chain's levels, at every count and phase
+    for phi in (0.9, 3.9, 12.9, 1000.9, 6.25):
+        for k in range(1, 17):
+            m = om.phase_shift_for(phi, om.divider_count(*_chain(k)))
+            assert 0 <= m < 8
+            assert _beh(phi + m) == _chain(k)
+    assert om.phase_shift_for(3.9, 0) == 5
+    assert om.phase_shift_for(8.9, 0) == 0
+
+
+def test_phase_shift_for_rejects():
+    for phi, count in ((float("nan"), 0), (1.0, 8), (1.0, -1), (1.0, 2.0)):
+        with pytest.raises(ValueError):
+            om.phase_shift_for(phi, count)
+
+
+def test_ripple_delay_known():
+    clk = np.arange(10) * 1e-9
+    out = clk[::2] + 20e-12
+    assert om.ripple_delay(clk, out, 2e-9) == pytest.approx(20e-12, rel=1e-9)
+    assert om.ripple_delay(clk, clk[::2] + 40e-12, 2e-9) == pytest.approx(40e-12, rel=1e-9)
+    # unequal delays: their mean, in either order
+    out2 = np.array([0.01e-9, 2.03e-9])
+    assert om.ripple_delay(clk, out2, 2e-9) == pytest.approx(20e-12, rel=1e-9)
+    assert om.ripple_delay(clk, np.array([0.03e-9, 2.01e-9]), 2e-9) == pytest.approx(20e-12, rel=1e-9)
+    # an output edge ahead of every clock edge is left out
+    assert om.ripple_delay(clk + 1e-9, np.array([0.5e-9, 1.03e-9]), 2e-9) == pytest.approx(30e-12, rel=1e-9)
+
+
+def test_ripple_delay_rejects():
+    clk = np.arange(4) * 1e-9
+    with pytest.raises(ValueError):
+        om.ripple_delay(clk, clk - 0.5e-9 - 3e-9, 1e-9)      # no output edge after a clock edge
+    with pytest.raises(ValueError):
+        om.ripple_delay(clk, clk + 10e-12, 0.0)
+    with pytest.raises(ValueError):
+        om.ripple_delay(clk, np.array([float("nan")]), 1e-9)
