@@ -37,8 +37,7 @@ wireload: netlists
 flow:
 	python3 benches/flow.py
 
-# f's drift after FRST's release at the five corners (bench oscdrift, about 20 minutes of CPU a
-# corner), outside the sign-off run
+# f's drift after FRST's release at the five corners (bench oscdrift, about 750 s of CPU a corner)
 oscdrift: netlists
 	signoff sim signoff/pll.toml oscdrift --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/oscdrift -j 5
 

@@ -556,9 +556,10 @@ def handover(name, head, circuit, t_rel, t_stop, tmax):
 def frst_drift(code, band, curves, m=12):
     """The block from its operating point with FRST high, released, VCTRL = VMID: f from the
     behavioural ring's phase over +-5 ns at 100 and 600 ns after release. The ring is the one
-    fitted at the corner (its four points here); bias, transconductor, converter, integrator, the
-    three dividers and the clock buffers are transistors, since the dividers' reset is what holds
-    the converter. The window comparator is left out (gate load on VTUNE and the ladder only)."""
+    fitted at the corner (its four points here); bias, transconductor, converter, integrator and
+    the clock buffers are transistors, and so are the three dividers through the release, since
+    their reset is what holds the converter. The window comparator is left out (gate load on VTUNE
+    and the ladder only)."""
     v, f = curves[band]
     table = os.path.join(sr.RUN, f"drift_ring_b{band}.spice")
     try:
