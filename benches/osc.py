@@ -469,12 +469,13 @@ DRIFT_T_REL = 1e-9
 FAST_AFTER = 20 * 4e-9
 DRIFT_AT = (100e-9, 600e-9)       # after release
 DRIFT_HALF = 5e-9                 # f averaged over +-5 ns (15 packets a side at 6 GHz)
-# release on the transistor dividers at 2.5 ps, their own step (their delays deck); 1 ns on, the
-# behavioural ring's dividers take over from the chain's count and the rest runs at 5 ps. A run on
-# the transistor dividers at 4 or 5 ps stopped at a divider's edge (tt, ff_cold). Half-step
-# comparison in the notes.
-DRIFT_TMAX = 2.5e-12
-DRIFT_TMAX_ON = 5e-12
+# release on the transistor dividers at half their own step (their delays deck), 2 ns for a few
+# seconds of CPU; 1 ns on, the behavioural ring's dividers take over from the chain's count and
+# the rest runs at 2.5 ps. The converter's windows set f, so their edges must sit within hundredths
+# of a ps: at 5 ps (and at 5 or 10 ps under a tighter chgtol) f moved by up to 0.1 % against
+# 2.5 ps, and on the transistor dividers 4 and 5 ps stopped at a divider's edge.
+DRIFT_TMAX = 1.25e-12
+DRIFT_TMAX_ON = 2.5e-12
 DRIFT_FIRST = 1e-9
 DRIFT_TEDGE = 10e-12
 DRIFT_TEDGE_ON = 25e-12           # the dividers' edges, osc_block_beh's
