@@ -37,7 +37,8 @@ wireload: netlists
 flow:
 	python3 benches/flow.py
 
-# f's drift after FRST's release at the five corners (bench oscdrift, about 750 s of CPU a corner)
+# f's drift after FRST's release at the five corners (bench oscdrift, about 1000 s of CPU a
+# corner), outside the sign-off run
 oscdrift: netlists
 	signoff sim signoff/pll.toml oscdrift --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/oscdrift -j 5
 
