@@ -537,7 +537,7 @@ def drift_circuit(code, m, dv, t_rel, t0=0.0, phi0=-0.25, tdiv2=0.0):
             f"phi0={phi0:.12g} tdiv2={tdiv2:.4e} osc=0\n")
 
 
-def handover(name, head, circuit, t_rel, t_stop, tmax):
+def handover(name, head, circuit, t_stop, tmax):
     """The release run to t_stop, then the same run once more to the handover instant: the first
     time HANDOVER_PHASE of an OSC cycle after t_stop - 0.4 ns. Returns (t, signals of the first,
     instant, node voltages there, the chain's ripple delay a stage)."""
@@ -570,7 +570,7 @@ def frst_drift(code, band, curves, m=12):
     t_rel = DRIFT_T_REL
     t_stop = t_rel + DRIFT_AT[1] + DRIFT_HALF
     head = sr.deck_head("oscillator block, behavioural ring, transistor dividers: f after FRST's release", table)
-    t_a, s_a, t0, state, tdiv2 = handover("osc_frst_drift", head, drift_circuit(code, m, 0.0, t_rel), t_rel,
+    t_a, s_a, t0, state, tdiv2 = handover("osc_frst_drift", head, drift_circuit(code, m, 0.0, t_rel),
                                           t_rel + DRIFT_FIRST, DRIFT_TMAX * sr.STEP_SCALE)
 
     # the chain's count at the handover
@@ -582,7 +582,7 @@ def frst_drift(code, band, curves, m=12):
         raise BenchError(f"osc_frst_drift: the dividers are switching at the handover ({levels[:3]})")
     count = om.divider_count(*(bool(v > VDD / 2) for v in levels[:3]))
     phi0 = levels[3] + om.phase_shift_for(levels[3], count)
-    fig("osc_frst_handover_ns", t0 * 1e9, ".4f")
+    fig("osc_frst_handover_input_ns", t0 * 1e9, ".4f")
     fig("osc_frst_handover_count", count, "d")
     fig("osc_frst_ripple_delay_ps", tdiv2 * 1e12, ".2f")
 
