@@ -569,7 +569,7 @@ def frst_drift(code, band, curves, m=12):
         raise BenchError(f"drift deck's ring table: {exc}") from None
     t_rel = DRIFT_T_REL
     t_stop = t_rel + DRIFT_AT[1] + DRIFT_HALF
-    head = sr.deck_head("oscillator block, behavioural ring, transistor dividers: f after FRST's release", table)
+    head = sr.deck_head("oscillator block, behavioural ring: f after FRST's release", table)
     t_a, s_a, t0, state, tdiv2 = handover("osc_frst_drift", head, drift_circuit(code, m, 0.0, t_rel),
                                           t_rel + DRIFT_FIRST, DRIFT_TMAX * sr.STEP_SCALE)
 
