@@ -37,7 +37,7 @@ wireload: netlists
 flow:
 	python3 benches/flow.py
 
-# f's drift after FRST's release at the five corners (bench oscdrift, about 1000 s of CPU a
+# f's drift after FRST's release at the five corners (bench oscdrift, about 1100 s of CPU a
 # corner), outside the sign-off run
 oscdrift: netlists
 	signoff sim signoff/pll.toml oscdrift --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/oscdrift -j 5
