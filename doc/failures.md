@@ -686,6 +686,49 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   Bench loop now drives FAST for 20 reference cycles after FRST's release as the sequencer does.
   In the CI run of commit be74ae5 ss_cold still read 3.27 without its twin (estimate 1.15 ps), so
   the twin now runs at every corner.
-- **The drift deck stops at ff_cold** 1.5 ns after FRST's release ("Timestep too small" at node
-  vctrl, tied to VMID by a 0 V source); with chgtol at 1e-18 it stops at 7.8 ns. Not isolated. The
-  deck left the sign-off run for its cost (bench oscdrift, `make oscdrift`).
+- **The drift deck stopped at ff_cold** 1.5 ns after FRST's release ("Timestep too small" at node
+  vctrl; with chgtol at 1e-18 at 7.8 ns). The node ngspice names changed with every variant (vctrl,
+  xbias.nb, xgm.d3), and every stop fell on an OSC edge at D2: div2's stack nodes had no wire load
+  and floated between edges at −40 °C (see div2 below).
+
+### div2, f2v and bench oscdrift
+- **Bare stack nodes in div2.** A1, B2, B3 and RSTB carried no wire load where every other node of
+  the leaves carries `{cwire}`. At ff_cold, where off devices leak almost nothing, A1 was kicked to
+  0.84 V and B2 to −0.056 V between edges, and the Newton iteration failed at the next OSC edge
+  whatever the step (gear, slower ring edges, a source resistance on OSC, itl4 100 and a precharged
+  plate all stopped too). Fix: `{cwire}` on the four nodes of each divider. The drift deck then
+  completes at every corner.
+- **Plate P2 enters its first collecting window uncharged after FRST.** The dividers' first state
+  after release puts P2 on GMO, but in reset P2 has every switch open and sits where the bleeds put
+  it (56–180 mV), so GMO is drained to under 1 mV for about 0.5 ns (tt and ff_cold). A 16-fin NMOS
+  from VREF to P2 on FRST held P2 at 0.43 V in a copy of the netlist. Open (the f2v leaf).
+- **The drift deck at 5 ps.** After release at 5 ps f read 0.1453 % of drift at ff_cold against
+  0.0605 % at 2.5 ps, 0.0480 against 0.0582 % at tt: the converter's window length sets f, and a
+  0.5 ps error in a 325 ps window is 0.15 %. Tighter chgtol at 5 and 10 ps was still 0.05–0.06 %
+  off, and 4 and 5 ps on the transistor dividers stopped at a divider edge. The continuation stays
+  at 2.5 ps; handing the dividers to the behavioural ring's own 0.6 ns after release (at the
+  transistor chain's count) cut the deck by 10–20 %, not the half that room in the sign-off run needs.
+
+### bench loop
+- **3 ps stops at the PFD's latch.** The 40-cycle deck and its twin stopped in "Timestep too small"
+  at xcore.xpfd.u_m at 3 ps (12.3 and 15.9 ns in, tt), as a pre-run had at ff_cold; at ss_cold the
+  twin ran through at 3 ps but read the free drift 1.2 ps off the 1.5 ps twin (err_ratio_40 0.081
+  against 0.020). Both stay at 1.5 ps; only the pre-runs take 3 ps (FB's period within 0.15 ps).
+  The cost falls only with a PFD whose decks pass at larger steps.
+- **The twin's estimate misses in sign and size.** From the pre-run's last FB periods against the
+  free run's drift over the 40 cycles: tt 7.7 against 84.5 ps, ss_hot −84.1 against 305.7, ff_cold
+  141.0 against 71.4, ff_hot −6.0 against 191.6 (CI run of commit be74ae5), ss_cold 0.05 against
+  60.8 (run of bench loop at ss_cold on commit 03d7b2e). The twin runs at every corner.
+
+### bench settle
+- **The preset's frequency move read the packet ripple.** Over plain 5 ns halves the move read
+  −280 to −320 ppm on stretches that held within 50 ppm, so every preset run used all its
+  stretches. Fix: the move over whole converter cycles (eight OSC cycles).
+- **The preset at ss_hot ended 0.20 % off.** The secant took its gain from the first two runs
+  (1.34 GHz/V against 2.5–3.2 between later ones) while those still drifted. Fix: a run that still
+  moves over 100 ppm across its read goes on from its own end in 10 ns stretches (at most three),
+  and the secant takes the last two runs: −0.027 %, settle_n24 15.23 ps at ss_hot (commit c737c6f).
+- **At ss_hot with 90 °C the block drifts at fixed VCTRL.** The start lay 0.0092 % off, yet
+  settle_n24 read 71.65 ps: with REF a copy of FB and VCTRL steady the settling deck's own start
+  falls −620 ppm over 100 ns, with IBIAS, IBGM, VREF, VMID and SUM flat and the gate line moving by
+  about 0.7 MHz' worth. The drifting node is not found. Open.

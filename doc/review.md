@@ -46,8 +46,8 @@ covers it here, or "owed" with its row in `signoff/pending`.
 |---|---|---|---|
 | U1 | Icp over 32 seeds, σ 44.6 % | bias: IBIAS is (VDD − VH) over Rb through a regulated pass device, the amplifier's pair in 16 instances a side; cp: one one-fin instance an Iu at every level of the reference and the sinks; bench pump seeds every instance of bias and cp, each pump on its own seeded bias, and prints σ(Icp)/Icp and the bandwidth at the lowest and highest seed's Icp; project row `icp_spread` (6 %) | met at the five corners: 4.07–4.70 % (runs of bench pump on commits a06c4b6 and a4dec06), bandwidth 2.00–2.72 MHz over the seeds with Kosc at its 3.75 GHz/V budget (an input) |
 | U2 | static phase error 14–32 ps from the source nodes' charge | cp: groups selected at their cascode gates, NW3..NW0 gone (NS 25 fins of drain), the dummy amplifier's tail from the reference's lower devices over 32k, its loads over 150k (gm·R about 2.5); bench pump rows `static_phase_error`, `pump_updn_mismatch` | met at the five corners: 3.30–8.55 ps, UP/DN 1.62–1.91 % (same runs); the sink's headroom at VCTRL = 0.25 V stays open (`budget_cp_headroom`) |
-| U3 | the gate line integrates Io's excursion through FRST; the settling start drifts | bias: VMID follower on a 58–117 µA tail; gm: the units' gates on 2 pF behind 81 kΩ bypassed by FAST, which the sequencer holds for 20 reference cycles after every release of FRST (cocotb cases reset_sequence and watchdog_dead_ck8); bench osc row `osc_frst_drift`; bench settle takes the slow nodes from an operating point with FRST low and prints their drift over its last 10 ns | drift 0.039 % at tt and 0.025 % at ss_hot (bench osc, commit 1239743); at ff_cold the deck stops (open, `osc_frst_drift`); bench oscdrift runs by hand (`make oscdrift`), outside the sign-off run for its cost |
-| U4 | the dividers' reset drains the collecting plate | f2v: an NMOS on FRST (192 fins) holds GMO 88–169 mV below VREF in reset; the f2v deck's copy in reset prints that drop at the largest GMO current; bench osc rows `osc_p2_recovery`, `osc_case2_settled` measured again | the plate no longer drains (0 V before); `osc_p2_recovery` and `osc_case2_settled` stay open (pending list) |
+| U3 | the gate line integrates Io's excursion through FRST; the settling start drifts | bias: VMID follower on a 58–117 µA tail; gm: the units' gates on 2 pF behind 81 kΩ bypassed by FAST, which the sequencer holds for 20 reference cycles after every release of FRST (cocotb cases reset_sequence and watchdog_dead_ck8); bench oscdrift prints f's drift at fixed VCTRL from 100 to 600 ns after release (`osc_frst_drift_abs_pct`); bench settle takes the slow nodes from an operating point with FRST low and prints their drift over its last 10 ns | drift within 0.1 % at every corner: 0.0106 % (ss_hot) to 0.0587 % (ff_cold), 0.0613 % at ff_cold with 0.68 V and 0 °C (runs of bench oscdrift on commits 358bf25 and a6009e8); the deck no longer stops at ff_cold (div2's stack nodes now carry their wire load); bench oscdrift stays outside the sign-off run for its cost (`osc_frst_drift`) |
+| U4 | the dividers' reset drains the collecting plate | f2v: an NMOS on FRST (192 fins) holds GMO 88–169 mV below VREF in reset; the f2v deck's copy in reset prints that drop at the largest GMO current; bench osc rows `osc_p2_recovery`, `osc_case2_settled` measured again | the collecting plate no longer drains (0 V before); the next plate, P2, still enters its first window after release uncharged and drains GMO below 1 mV for about 0.5 ns (hand runs of the drift deck, tt and ff_cold; design failures, f2v); `osc_case2_settled` 1.72–5.96 % (was 8.8–31.2 %) and `osc_p2_recovery` met at ss_hot only, both open (CI run of commit be74ae5) |
 | U5 | r1_decimal's text claimed a tenfold crossover | the patch's text: the crossover C2 alone sets, 4.2–4.7 MHz, 2.3–2.6 times | mended |
 | T4 | settling from a start off lock | bench settle: VCTRL's preset from 20 ns runs of the block at held VCTRL within 0.05 % of N·fref (`settle_start_ferr_pct`), the slow nodes from the operating point with FRST low | `settle_n24` met at four corners in the CI run of commit be74ae5: 4.94 ps (tt), 6.61 (ss_cold), 1.28 (ff_cold), 2.02 (ff_hot); 70.40 ps at ss_hot, where the preset ended 0.200 % off (open) |
 
@@ -106,7 +106,9 @@ and buf have no R or C, so X1, X3 and X4 are their corners.
 | pump | ss_cold at 0 °C | commit a4dec06, 661 s | reached its end; static phase error 8.13 ps, UP/DN 1.58 %, σ(Icp) 4.50 % |
 | model | tt at 85 °C; ss_hot at 0.68 V; ff_cold at 0 °C | commit c1cccb3, 243–327 s | reached their ends; jitter 39.3, 47.5, 29.6 ps (open), `bw_n20` 1.85–1.88 MHz at tt 85 °C (open), the other rows met |
 | bias, div2 | tt at 60 °C, 0.68 V, R ×1.1 (bias); tt at 85 °C, 0.68 V (div2) | commits 47588c7, 0b51ce4 | met |
-| osc, loop, settle | none between the corners in this round | | not run: their runs at the corners took the time |
+| oscdrift | ff_cold at 0.68 V, 0 °C | commit 358bf25, 985 s | met: drift 0.0613 % |
+| settle | ss_hot at 90 °C | commit c737c6f, 1992 s | reached its end; `settle_n24` 71.65 ps against 20 with the start 0.0092 % off: the block drifts −620 ppm over 100 ns at fixed VCTRL there (design failures, bench settle); open (`settle_between_corners`) |
+| osc, loop | none between the corners in this round | | not run: their runs at the corners took the time |
 
 ## Review of the first landing: what covers each row
 
