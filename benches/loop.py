@@ -231,11 +231,11 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     # going on from the run's node voltages 0.3 ns before REF's step begins to move, where the move
     # is under 1 fs), and the step's response is the difference of the two runs' phase errors.
     drift = drift_40(trend)
-    # The twin runs at every corner, because the estimate from the pre-run's last periods misses
-    # the free run's drift in sign and size. Estimated against measured over the 40 cycles (ps):
-    # tt 7.7 / 84.5, ss_hot -84.1 / 305.7, ff_cold 141.0 / 71.4, ff_hot -6.0 / 191.6 (CI run of
-    # commit be74ae5); ss_cold 0.05 / 60.8 (run of bench loop at ss_cold), where err_ratio_40 read
-    # 3.27 without the twin.
+    # The twin runs at every corner. With the slow nodes started in lock the free run still drifts
+    # over the 40 cycles by 12.5 ps at tt, -2.1 at ss_cold, 19.9 at ff_cold, 216.8 at ss_hot and
+    # 136.7 at ff_hot (err_ratio_40 0.48 to 9.95 without the twin; runs of commit 6372e60): the block
+    # drifts at fixed VCTRL through a node the slow start does not carry. The estimate from the
+    # pre-run's last periods misses that drift in sign and size (ss_hot -76.3 against 216.8 ps).
     twin = True
     if math.isfinite(drift):
         fig("loop_drift_estimate_40_ps", drift * 1e12, ".3f")

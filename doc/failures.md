@@ -719,6 +719,11 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   free run's drift over the 40 cycles: tt 7.7 against 84.5 ps, ss_hot −84.1 against 305.7, ff_cold
   141.0 against 71.4, ff_hot −6.0 against 191.6 (CI run of commit be74ae5), ss_cold 0.05 against
   60.8 (run of bench loop at ss_cold on commit 03d7b2e). The twin runs at every corner.
+- **The slow nodes in lock do not stop the free drift.** Bench loop's decks now start with the bias,
+  VREF, VMID, IBGM and the gate line from pll_core_beh's operating point with FRST low. The free
+  drift over the 40 cycles fell to 12.5 ps at tt, −2.1 at ss_cold and 19.9 at ff_cold, but stays
+  216.8 at ss_hot and 136.7 at ff_hot (runs of commit 6372e60), where the block drifts at fixed
+  VCTRL through a node that start does not carry (as bench settle sees at 90 °C). The twin stays.
 
 ### bench settle
 - **The preset's frequency move read the packet ripple.** Over plain 5 ns halves the move read
