@@ -484,27 +484,6 @@ DRIFT_SAVE = ["v(xbeh.phi)", "v(vtune)", "v(vref)", "v(vmid)", "v(ibgm)", "v(gmo
 CHAIN = ("q2", "c4", "c8")
 
 
-def div2_wire_load(insts=("xd2", "xd4", "xd8")):
-    """The wire load on the inner nodes of div2 that its netlist leaves bare (the stack nodes A1,
-    B2, B3 and RSTB carry none, every other node of the leaves carries cwire)."""
-    text = open(sr.NETLIST).read()
-    m = re.search(r"^\.subckt div2 (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not m:
-        raise BenchError("cell div2 not in the netlist")
-    ports = set(m.group(1).upper().split()) | {"0"}
-    nodes, loaded = set(), set()
-    for line in m.group(2).splitlines():
-        tok = line.split()
-        if not tok or tok[0][0] in "*.+":
-            continue
-        if tok[0][0] in "Nn":
-            nodes.update(x.upper() for x in tok[1:4])
-        elif tok[0][0] in "Cc":
-            loaded.update(x.upper() for x in tok[1:3])
-    bare = sorted(nodes - ports - loaded)
-    return "".join(f"Cw_{i}_{n.lower()} {i}.{n.lower()} 0 {{cwire}}\n" for i in insts for n in bare)
-
-
 def drift_circuit(code, m, dv, t_rel, t0=0.0, phi0=-0.25, tdiv2=0.0):
     """The drift deck's circuit: FRST released at t_rel, the dividers on transistors. With t0 > 0
     the same block from t0 on (its own time 0), FRST low, the ring's dividers behavioural from
@@ -527,9 +506,7 @@ def drift_circuit(code, m, dv, t_rel, t0=0.0, phi0=-0.25, tdiv2=0.0):
                 "* OSC held low until the transient starts (phi0 a quarter cycle back)\n"
                 f"Xbeh vtune osc bq2 bc4 bc4b bc8 bc8b bfb vdd 0 ring_beh tedge={DRIFT_TEDGE * 1e12:g}p "
                 f"phi0={phi0:.12g}\n"
-                "Xd2 osc frst q2 q2b vdd 0 div2\nXd4 q2 frst c4 c4b vdd 0 div2\nXd8 c4 frst c8 c8b vdd 0 div2\n"
-                "* wire load on the dividers' bare inner nodes: without it the transient stopped at an OSC\n"
-                "* edge at ff_cold, where those nodes float between edges\n" + div2_wire_load())
+                "Xd2 osc frst q2 q2b vdd 0 div2\nXd4 q2 frst c4 c4b vdd 0 div2\nXd8 c4 frst c8 c8b vdd 0 div2\n")
     return (head + "Vfrst frst 0 0\n" +
             f"Vfast fast 0 pwl(0 {{vdd}} {t_fast:.4e} {{vdd}} {t_fast + 20e-12:.4e} 0)\n" + block +
             "* the dividers from the ring's phase, OSC and Q2 unloaded\n"
