@@ -34,7 +34,7 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | T1 | jitter 28–49 ps from the references' noise | bench model row `jitter`, each source's share printed | open (`pll:spec:jitter`): 37.04 ps at tt in the run of bench model on commit f87bfd3 |
 | T2 | pump UP/DN mismatch 57–90 %, static phase error 25–68 ps | cp redrawn: UP matched to DN by the dummy loop (its amplifier closed on the dummy branch), the replica chain removed, the amplifier's pair in eight instances a side (54 transistors); bench `pump` rows `static_phase_error`, `pump_updn_mismatch` at five corners over 32 seeds, the bias's output mirror among the seeded devices, Icp's spread and the bandwidth it gives printed | UP/DN mismatch met at every corner, 3.3–4.6 % worst (runs on commits 2d4cc66 and 7643880); static phase error open (`pll:spec:static_phase_error`): 31.8 ps at ss_cold, 13.7 at ff_hot, from the dummy amplifier's offset carried by the pump's source nodes, doubled where the bias mirror sets Icp low (`budget_icp_spread`) |
 | T3 | FLL overshoot and delay | bench osc rows `fll_bw`, `fll_overshoot`; bench loop `fll_kosc`, `model_fll_step`; bench model `bw_n20/n30` | open (pending rows of the same names) |
-| T4 | settling from a start off lock | bench settle: VCTRL's preset from runs of the block at held VCTRL that go on while their frequency still moves, within 0.05 % of N·fref (`settle_start_ferr_pct`), the slow nodes from the operating point with FRST low; bench loop's decks take the same slow nodes | `settle_n24` met at the five corners: 1.21 ps (tt), 15.50 (ss_hot) on commit b80042e, 4.90 (ss_cold), 3.70 (ff_cold), 3.16 (ff_hot) on commit 85c1652, starts −0.027 to +0.038 % off; 71.65 ps at ss_hot with 90 °C (open, `settle_between_corners`); bench loop's twin still runs at every corner (free drift 137–217 ps at the hot corners, runs of commit 6372e60) |
+| T4 | settling from VCTRL preset to VMID | bench `settle` starts from the codes and the FLL runs' lock voltages, FRST not pulsed, REF 100 ps off; a slipped cycle names itself | the preset and the start were redone for design review U3: see T4 under the review of the PFD, pump and settling landing |
 | T5 | PFD race, 1–2.5 ps steps | pfd redrawn (40 transistors): an armed latch and an output gate a side, the reset acting on the latch only; bench `pfd` at five corners at 5 ps with its half-step record, dead-zone sweep and complements' skew; decks through it with chgtol at 1e-18; bench loop and settle at ff_cold | the pfd deck runs at 5 ps at every corner and at four points between them; bench loop ran to its end at ff_cold (commit 317005a: correction 0.0385, count 0, period spread 2.320 ps); pll_core decks still need 1.5 ps at ff_cold (`budget_pfd`); the settling deck's operating point fails at ff_cold |
 | T6 | dividers' operating point through floating TSPC nodes | reset pin RST on div2 and cnt from FRST; decks div2, cnt and fll without a node shunt at five corners and two points between them; the blocks' shortest benches at the crossings (below); row benches at points between the corners (below) | dividers met; crossings: see below and `crossings_breaks` |
 | T7 | parts of the check not built | planted fault `c2_decimal` (the filter's C2 ten times too large) on bench model's row `peaking_n20`, run in CI; the other items are pending rows (`calibration_fail_case`, `icarus_reset_test`, `fault_layout`, `tests_cases`, `design_review_table`) | partly built |
@@ -49,7 +49,7 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | U3 | the gate line integrates Io's excursion through FRST; the settling start drifts | bias: VMID follower on a 58–117 µA tail; gm: the units' gates on 2 pF behind 81 kΩ bypassed by FAST, which the sequencer holds for 20 reference cycles after every release of FRST (cocotb cases reset_sequence and watchdog_dead_ck8); bench oscdrift prints f's drift at fixed VCTRL from 100 to 600 ns after release (`osc_frst_drift_abs_pct`); bench settle takes the slow nodes from an operating point with FRST low and prints their drift over its last 10 ns | drift within 0.1 % at every corner: 0.0106 % (ss_hot) to 0.0587 % (ff_cold), 0.0613 % at ff_cold with 0.68 V and 0 °C (runs of bench oscdrift on commits 358bf25 and a6009e8); the deck no longer stops at ff_cold (div2's stack nodes now carry their wire load); bench oscdrift stays outside the sign-off run for its cost (`osc_frst_drift`) |
 | U4 | the dividers' reset drains the collecting plate | f2v: an NMOS on FRST (192 fins) holds GMO 88–169 mV below VREF in reset; the f2v deck's copy in reset prints that drop at the largest GMO current; bench osc rows `osc_p2_recovery`, `osc_case2_settled` measured again | the collecting plate no longer drains (0 V before); the next plate, P2, still enters its first window after release uncharged and drains GMO below 1 mV for about 0.5 ns (hand runs of the drift deck, tt and ff_cold; design failures, f2v); `osc_case2_settled` 1.72–5.96 % (was 8.8–31.2 %) and `osc_p2_recovery` met at ss_hot only, both open (CI run of commit be74ae5) |
 | U5 | r1_decimal's text claimed a tenfold crossover | the patch's text: the crossover C2 alone sets, 4.2–4.7 MHz, 2.3–2.6 times | mended |
-| T4 | settling from a start off lock | bench settle: VCTRL's preset from 20 ns runs of the block at held VCTRL within 0.05 % of N·fref (`settle_start_ferr_pct`), the slow nodes from the operating point with FRST low | `settle_n24` met at four corners in the CI run of commit be74ae5: 4.94 ps (tt), 6.61 (ss_cold), 1.28 (ff_cold), 2.02 (ff_hot); 70.40 ps at ss_hot, where the preset ended 0.200 % off (open) |
+| T4 | settling from a start off lock | bench settle: VCTRL's preset from runs of the block at held VCTRL that go on while their frequency still moves, within 0.05 % of N·fref (`settle_start_ferr_pct`), the slow nodes from the operating point with FRST low; bench loop's decks take the same slow nodes | `settle_n24` met at the five corners: 1.21 ps (tt), 15.50 (ss_hot) on commit b80042e, 4.90 (ss_cold), 3.70 (ff_cold), 3.16 (ff_hot) on commit 85c1652, starts −0.027 to +0.038 % off; 71.65 ps at ss_hot with 90 °C (open, `settle_between_corners`); bench loop's twin still runs at every corner (free drift 137–217 ps at the hot corners, runs of commit 6372e60) |
 
 Lesser points: bench pfd takes leads of 0.6, 1.5 and 3 ns both ways and a missing FB edge (width
 error within +2.6/−4.3 ps, one pulse each, no extra pulse, at the five corners and the crossings);
