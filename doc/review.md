@@ -49,7 +49,7 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | U3 | the gate line integrates Io's excursion through FRST; the settling start drifts | bias: VMID follower on a 58–117 µA tail; gm: the units' gates on 2 pF behind 81 kΩ bypassed by FAST, which the sequencer holds for 20 reference cycles after every release of FRST (cocotb cases reset_sequence and watchdog_dead_ck8); bench oscdrift prints f's drift at fixed VCTRL from 100 to 600 ns after release (`osc_frst_drift_abs_pct`); bench settle takes the slow nodes from an operating point with FRST low and prints their drift over its last 10 ns | drift within 0.1 % at every corner: 0.0106 % (ss_hot) to 0.0587 % (ff_cold), 0.0613 % at ff_cold with 0.68 V and 0 °C (runs of bench oscdrift on commits 358bf25 and a6009e8); the deck no longer stops at ff_cold (div2's stack nodes now carry their wire load); bench oscdrift stays outside the sign-off run for its cost (`osc_frst_drift`) |
 | U4 | the dividers' reset drains the collecting plate | f2v: an NMOS on FRST (192 fins) holds GMO 88–169 mV below VREF in reset; the f2v deck's copy in reset prints that drop at the largest GMO current; bench osc rows `osc_p2_recovery`, `osc_case2_settled` measured again | the collecting plate no longer drains (0 V before); the next plate, P2, still enters its first window after release uncharged and drains GMO below 1 mV for about 0.5 ns (hand runs of the drift deck, tt and ff_cold; design failures, f2v); `osc_case2_settled` 1.72–5.96 % (was 8.8–31.2 %) and `osc_p2_recovery` met at ss_hot only, both open (CI run of commit be74ae5) |
 | U5 | r1_decimal's text claimed a tenfold crossover | the patch's text: the crossover C2 alone sets, 4.2–4.7 MHz, 2.3–2.6 times | mended |
-| T4 | settling from a start off lock | bench settle: VCTRL's preset from runs of the block at held VCTRL that go on while their frequency still moves, within 0.05 % of N·fref (`settle_start_ferr_pct`), the slow nodes from the operating point with FRST low; bench loop's decks take the same slow nodes | `settle_n24` met at the five corners: 1.21 ps (tt), 15.50 (ss_hot) on commit b80042e, 4.90 (ss_cold), 3.70 (ff_cold), 3.16 (ff_hot) on commit 85c1652, starts −0.027 to +0.038 % off; 71.65 ps at ss_hot with 90 °C (open, `settle_between_corners`); bench loop's twin still runs at every corner (free drift 137–217 ps at the hot corners, runs of commit 6372e60) |
+| T4 | settling from a start off lock | bench settle: VCTRL's preset from runs of the block at held VCTRL that go on while their frequency still moves, within 0.05 % of N·fref (`settle_start_ferr_pct`), the slow nodes from the operating point with FRST low; bench loop's decks take the same slow nodes | `settle_n24` met at the five corners in the CI run of commit 5ef465c: 12.49 ps (tt), 16.51 (ss_hot), 4.90 (ss_cold), 3.70 (ff_cold), 3.16 (ff_hot), starts −0.023 to +0.038 % off (1.21 ps at tt and 15.50 at ss_hot on commit b80042e, before div2's stack nodes took their wire load); 71.65 ps at ss_hot with 90 °C (open, `settle_between_corners`); bench loop's twin still runs at every corner (free drift over the 40 cycles 12.5, −2.1 and 19.9 ps at tt, ss_cold and ff_cold, 216.8 and 136.7 ps at ss_hot and ff_hot; correction_n24 0.035–0.106, model_phase_step 1.5–2.2 %, the same CI run) |
 
 Lesser points: bench pfd takes leads of 0.6, 1.5 and 3 ns both ways and a missing FB edge (width
 error within +2.6/−4.3 ps, one pulse each, no extra pulse, at the five corners and the crossings);
