@@ -14,7 +14,7 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | R5 | band steps and overlapping inner windows | bench osc project rows `osc_inner_overlap`, `osc_drift_room`; cocotb case band_toggle_r5 (bench logic) | CI run of commit 5b00706: inner overlap met at every corner; drift room −0.30 % at ss_cold (open, `pll:spec:osc_drift_room`); cocotb: one band change after reaching band b+1, then none (met) |
 | R6 | sign across SUM | bench loop: FLL released from reset settles inside VL..VH; Kosc from two FLL runs at VMID ∓ 25 mV, read after VREF settles (project rows `fll_kosc`, `fll_reset_window`); pytest rejects a swapped sign | CI run of commit 7807793: VTUNE settles inside VL..VH by 27.24 (ss_hot) to 87.30 mV (tt) at four corners; Kosc reads 2.54 to 2.95 GHz/V there, positive, below the 3.0 of `pll:spec:fll_kosc`; bench loop stops later at ff_cold, so that corner's figures (3.19 GHz/V, 87.37 mV, printed) are not taken |
 | R7 | gain ratio at the supply limits | goal `osc_gain_ratio` on rows `osc_gain_max`/`osc_gain_min` | met (CI run of commit 5b00706): 3.3781 GHz/V (ff_cold) over 2.6840 (ss_hot) = 1.259 against 1.3 |
-| R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | over budget: see Cost of the benches (`cost_budget` in the pending list) |
+| R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | over budget: the whole CI run took 102 minutes on a clean clone (CI run of commit 5ef465c: the spec check 5578 s, the faults 547 s; 105.6 minutes for commit 34179bf in CI), against the sign-off run's hour; bench loop with its twin at every corner is the longest path; see Cost of the benches (`cost_budget` in the pending list) |
 | P1 | converter sawtooth on VTUNE | bench loop row `deterministic_jitter` | measured on transistors (L1 below); open: `pll:spec:deterministic_jitter` |
 | P2 | divider slower than the ring: latch-up | div2 block deck against the ring's highest frequency; cocotb watchdog (bench logic case watchdog_dead_ck8); bench osc project row `osc_p2_recovery` (band 7, VTUNE at VDD, then the watchdog's band 0, FRST and release on transistors) | div2 toggles at 28 GHz and above at every corner against 12.55 GHz, the ring's highest; cocotb watchdog met (fires 133 cycles after CK8 stops, relock 1182 cycles later); the transistor run cannot provoke a stop (D2 follows the ring at band 7 and VTUNE = VDD) and recovers at tt, ss_cold and ff_cold; at ss_hot and ff_hot f still moves more than 1 % in the 12 ns read (open, `pll:spec:osc_p2_recovery`, CI run of commit 5b00706) |
 
