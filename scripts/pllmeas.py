@@ -360,13 +360,8 @@ def power_mw(t, i_vdd, vdd, fref=250e6, t0=None):
 # oscillator block: frequency from a phase record, the trim search, the lock point
 
 
-def phase_frequency(t, phi, t0, t1):
-    """Mean frequency (Hz) over [t0, t1] from a phase record ``phi`` in cycles (the behavioural
-    ring's integrated phase): (phi(t1) - phi(t0)) / (t1 - t0), phi linear between samples.
-
-    A phase that does not advance over the window (a frequency <= 0: a swapped sign or a stalled
-    record) or a window outside the record raises.
-    """
+def _phase_record(t, phi, t0, t1):
+    """t and phi as arrays, checked to hold the window [t0, t1]."""
     t = np.asarray(t, dtype=float)
     phi = np.asarray(phi, dtype=float)
     if t.shape != phi.shape or t.ndim != 1 or len(t) < 2:
@@ -375,6 +370,17 @@ def phase_frequency(t, phi, t0, t1):
         raise ValueError("time not increasing")
     if not t[0] <= t0 < t1 <= t[-1]:
         raise ValueError(f"window {t0:.4g}..{t1:.4g} s outside the record {t[0]:.4g}..{t[-1]:.4g} s")
+    return t, phi
+
+
+def phase_frequency(t, phi, t0, t1):
+    """Mean frequency (Hz) over [t0, t1] from a phase record ``phi`` in cycles (the behavioural
+    ring's integrated phase): (phi(t1) - phi(t0)) / (t1 - t0), phi linear between samples.
+
+    A phase that does not advance over the window (a frequency <= 0: a swapped sign or a stalled
+    record) or a window outside the record raises.
+    """
+    t, phi = _phase_record(t, phi, t0, t1)
     p0, p1 = np.interp([t0, t1], t, phi)
     f = (p1 - p0) / (t1 - t0)
     if not f > 0:
@@ -390,16 +396,9 @@ def cycle_frequency(t, phi, t0, t1, cycles):
     A phase that does not rise throughout the window, a window outside the record or one holding
     no whole span of ``cycles`` raises.
     """
-    t = np.asarray(t, dtype=float)
-    phi = np.asarray(phi, dtype=float)
-    if t.shape != phi.shape or t.ndim != 1 or len(t) < 2:
-        raise ValueError("t and phi must be 1-D arrays of one length, two points or more")
     if not cycles > 0:
         raise ValueError(f"cycles must be positive ({cycles})")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time not increasing")
-    if not t[0] <= t0 < t1 <= t[-1]:
-        raise ValueError(f"window {t0:.4g}..{t1:.4g} s outside the record {t[0]:.4g}..{t[-1]:.4g} s")
+    t, phi = _phase_record(t, phi, t0, t1)
     i0, i1 = np.searchsorted(t, t0, side="right") - 1, np.searchsorted(t, t1, side="left")
     if np.any(np.diff(phi[i0:i1 + 1]) <= 0):
         raise ValueError("phase does not rise throughout the window")
