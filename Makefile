@@ -13,10 +13,10 @@ build/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/devices/*.sym)
 	$(XSCHEM) -o build -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 
-# 26 bench runs (osc, pump, model, loop, settle at five corners; logic once), one ngspice thread
-# each. signoff starts them in the order of the locked table's rows (osc, pump, model, then loop and
-# settle, the longest, last); -j 10 keeps ten going on the eight cores: a schedule of the benches'
-# measured CPU minutes gave about 86 minutes of wall time at -j 10 against 98 at -j 8.
+# 32 bench runs (osc, pump, model, oscdrift, loop and settle at five corners; logic and flow once),
+# one ngspice thread each, started in signoff's own order; -j 10 keeps ten going on the eight cores:
+# a schedule of the benches' measured CPU minutes gave about 86 minutes of wall time at -j 10
+# against 98 at -j 8 (before oscdrift joined the run).
 signoff: netlists
 	signoff run signoff/pll.toml -j 10
 
@@ -37,8 +37,8 @@ wireload: netlists
 flow:
 	python3 benches/flow.py
 
-# f's drift after FRST's release at the five corners (bench oscdrift, about 1100 s of CPU a
-# corner), outside the sign-off run
+# f's drift after FRST's release at the five corners alone (bench oscdrift, about 1100 s of CPU a
+# corner; the sign-off run holds it too)
 oscdrift: netlists
 	signoff sim signoff/pll.toml oscdrift --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/oscdrift -j 5
 

@@ -26,9 +26,10 @@ failed.
 
 ## Results
 
-From the CI run of commit 5ef465c on a clean clone (`bash .ci/run`, empty HOME, 2026-12-23 06:58 to
-08:41, 102 minutes alone on 8 cores, the spec check 5578 s and the faults 547 s; SIGNOFF OPEN: faults
-passed, spec 30 of 41 items, the goal open; the lock was not compared, as that clone had no
+From the CI run of commit 18aae14 on a clean clone (`bash .ci/run`, empty HOME, 2026-12-23 12:09 to
+13:57, 108 minutes on 8 cores, with two diagnostic ngspice runs beside it for its first 50 minutes
+and one for 14 minutes near its end; the spec check 5907 s and the faults 533 s; SIGNOFF OPEN:
+faults passed, spec 31 of 42 items, the goal open; the lock was not compared, as that clone had no
 `../shared`; 281 pytest passed; table copied from that run's `build/signoff/pll/spec/table.md`).
 A row missing a figure at one corner shows no figure here; the datasheet gives the figures of every
 corner that ran. The plots in `doc/plots/` are drawn from the CI run of commit 7807793 by
@@ -77,6 +78,7 @@ corner that ran. The plots in `doc/plots/` are drawn from the CI run of commit 7
 | Project row (second review case 2; design review R6): released from FRST with every node of the loop at 0 V (the bias at its operating point), VTUNE's distance inside VL..VH over the window's last 4 ns | at least 0 | 3.14 | mV | tt | 3.14 | 57.21 | met on the schematic |
 | Project row (design review P2): band 7 with VTUNE pulled to VDD, then the watchdog's band 0, FRST pulse and release: 1 when CK8 toggles again and the frequency holds within 1 % over the last two 4 ns windows | at least 1 | 0 |  | tt | 0 | 1 | missed on the schematic |
 | Project row (second review case 2): the start from FRST with the loop's nodes at 0 V has settled: \|f - f(VMID)\| over the case's window against the same block's f(VMID) at the code from the operating-point start | at most 1 | 5.949 | % | ff_hot | 1.722 | 5.949 | missed on the schematic |
+| Project row (architecture, Blocks and ports: gm, at most 0.1 %; design review U3): f at VCTRL = VMID after FRST's release, \|f(600 ns) / f(100 ns) - 1\|, each f from the behavioural ring's phase over +-5 ns; the block on transistors but the ring, at the band and trim code bench osc finds at N = 24 | at most 0.1 | 0.0623 | % | ff_cold | 0.0103 | 0.0623 | met on the schematic |
 | Project row (architecture, Risks the designers own): static UP/DN current mismatch \|Iup - Idn\|/mean at M = 12, worst over 32 named seeds (delvtrand 15 mV sigma on every transistor) and VCTRL's window VMID -+ 0.1 V; 20 % is the half of the 12 ps static-phase budget left to mismatch over a 30 ps reset pulse | at most 20 | 1.915 | % | ff_hot | 1.618 | 1.915 | met on the schematic |
 | Project row (architecture, Blocks and ports, bias): sigma(Icp)/mean at M = 12 over 32 named seeds, bias and pump together (delvtrand 15 mV sigma on every transistor of both, each pump fed by its own seeded bias leaf); 6 % keeps the bandwidth inside 2-3 MHz at 3 sigma | at most 6 | 4.83 | % | ss_cold | 4.231 | 4.83 | met on the schematic |
 
@@ -86,10 +88,10 @@ listed in `signoff/pending`, which CI prints, with its figure and reason.
 ## Commands
 
 - `make`: netlists every xschem leaf into `build/` and runs the sign-off, `signoff run signoff/pll.toml -j 10`:
-  benches `osc`, `pump`, `model`, `loop` and `settle` at five corners and `logic` and `flow` once,
+  benches `osc`, `oscdrift`, `pump`, `model`, `loop` and `settle` at five corners and `logic` and `flow` once,
   one ngspice thread a run (signoff starts them in the order of the locked table's rows).
-- `make oscdrift`: bench `oscdrift` at the five corners, outside the sign-off run: the oscillator block's
-  frequency drift at fixed VCTRL from 100 to 600 ns after FRST's release (about 1000-1200 s of CPU a corner).
+- `make oscdrift`: bench `oscdrift` alone at the five corners: the oscillator block's frequency drift at
+  fixed VCTRL from 100 to 600 ns after FRST's release (about 1000-1200 s of CPU a corner).
 - `make test`: pytest of the measurement library, the model, the noise conversions, the pump's
   measurements, the logic's analog stand-in and its lock runner.
 - `python3 benches/logic.py`: bench `logic` by hand (cocotb on Verilator, ten cases);

@@ -724,6 +724,13 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   drift over the 40 cycles fell to 12.5 ps at tt, −2.1 at ss_cold and 19.9 at ff_cold, but stays
   216.8 at ss_hot and 136.7 at ff_hot (runs of commit 6372e60), where the block drifts at fixed
   VCTRL through a node that start does not carry (as bench settle sees at 90 °C). The twin stays.
+- **FAST's fall inside the 40 cycles is not the drift.** The decks hold FAST, the gate line's bypass,
+  for 80 ns of the pre-run's time, so it falls about 10 cycles into the 40-cycle window. With FAST
+  low throughout (the slow nodes already in lock) the free drift over the 40 cycles was −9.6 ps at tt
+  and 204.6 at ss_hot, against 12.5 and 216.8 with it (runs of bench loop on commit dc041b2, a test
+  branch). At ss_hot VCTRL climbed 3.6 mV over 160 ns, about 1450 ppm of f, while IBGM, the gate
+  line, VREF, VMID and the integrator's SUM held within 0.02 mV. The decks keep FAST as the
+  sequencer drives it, and the twin stays at every corner.
 
 ### bench settle
 - **The preset's frequency move read the packet ripple.** Over plain 5 ns halves the move read
@@ -736,4 +743,16 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
 - **At ss_hot with 90 °C the block drifts at fixed VCTRL.** The start lay 0.0092 % off, yet
   settle_n24 read 71.65 ps: with REF a copy of FB and VCTRL steady the settling deck's own start
   falls −620 ppm over 100 ns, with IBIAS, IBGM, VREF, VMID and SUM flat and the gate line moving by
-  about 0.7 MHz' worth. The drifting node is not found. Open.
+  about 0.7 MHz' worth. Open.
+- **The drifting node at ss_hot: the off increments' bottom plates.** An increment whose trim bit is
+  low leaves its bottom plate (xf2v.bK_I) floating on its off 24-fin NMOS, following the slice's
+  plate through about 0.22 V each cycle. Running at 125 °C it settles with its minimum 46 mV below
+  VSS, where the off switch conducts backwards, but the preset runs start it from the end of a Kosc
+  run only 30 ns after an operating point, and there slice 2's plates sat 80–100 mV high. They leak
+  down with a time constant of 13–28 ns at 125 °C (51–68 ns at 90 °C) and f falls as they do:
+  −2640 ppm by 60–80 ns after the start with VCTRL held, −100 ppm with those 60 plates started at
+  their settled level (diagnostic decks of the settle preset on commit 3eaf633, a test branch, 250 ns at 5 ps,
+  about 280 s of CPU each). At tt f rises 4–5 ppm/ns whatever the plates' start, a cause not yet
+  separated. Open. Owed: a defined level for an off increment's plate in the f2v leaf (stacked or
+  rvt switches cut the step to −275 ppm in one trial run) or a bench start that carries the plates
+  from a settled run.
