@@ -26,10 +26,9 @@ failed.
 
 ## Results
 
-From the CI run of commit 18aae14 on a clean clone (`bash .ci/run`, empty HOME, 2026-12-23 12:09 to
-13:57, 108 minutes on 8 cores, with two diagnostic ngspice runs beside it for its first 50 minutes
-and one for 14 minutes near its end; the spec check 5907 s and the faults 533 s; SIGNOFF OPEN:
-faults passed, spec 31 of 42 items, the goal open; the lock was not compared, as that clone had no
+From the CI run of commit 2ac9287 on a clean clone (`bash .ci/run`, empty HOME, 2026-12-23 15:09 to
+17:05, 116 minutes alone on 8 cores, the spec check 6264 s and the faults 652 s; SIGNOFF OPEN: faults
+passed, spec 31 of 42 items, the goal open; the lock was not compared, as that clone had no
 `../shared`; 281 pytest passed; table copied from that run's `build/signoff/pll/spec/table.md`).
 A row missing a figure at one corner shows no figure here; the datasheet gives the figures of every
 corner that ran. The plots in `doc/plots/` are drawn from the CI run of commit 7807793 by

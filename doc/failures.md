@@ -727,8 +727,8 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
 - **FAST's fall inside the 40 cycles is not the drift.** The decks hold FAST, the gate line's bypass,
   for 80 ns of the pre-run's time, so it falls about 10 cycles into the 40-cycle window. With FAST
   low throughout (the slow nodes already in lock) the free drift over the 40 cycles was −9.6 ps at tt
-  and 204.6 at ss_hot, against 12.5 and 216.8 with it (runs of bench loop on commit dc041b2, a test
-  branch). At ss_hot VCTRL climbed 3.6 mV over 160 ns, about 1450 ppm of f, while IBGM, the gate
+  and 204.6 at ss_hot, against 12.5 and 216.8 with it (runs of bench loop on a test branch, not
+  kept). At ss_hot VCTRL climbed 3.6 mV over 160 ns, about 1450 ppm of f, while IBGM, the gate
   line, VREF, VMID and the integrator's SUM held within 0.02 mV. The decks keep FAST as the
   sequencer drives it, and the twin stays at every corner.
 
@@ -751,7 +751,7 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   run only 30 ns after an operating point, and there slice 2's plates sat 80–100 mV high. They leak
   down with a time constant of 13–28 ns at 125 °C (51–68 ns at 90 °C) and f falls as they do:
   −2640 ppm by 60–80 ns after the start with VCTRL held, −100 ppm with those 60 plates started at
-  their settled level (diagnostic decks of the settle preset on commit 3eaf633, a test branch, 250 ns at 5 ps,
+  their settled level (diagnostic decks of the settle preset on a test branch, not kept, 250 ns at 5 ps,
   about 280 s of CPU each). At tt f rises 4–5 ppm/ns whatever the plates' start, a cause not yet
   separated. Open. Owed: a defined level for an off increment's plate in the f2v leaf (stacked or
   rvt switches cut the step to −275 ppm in one trial run) or a bench start that carries the plates

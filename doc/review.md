@@ -14,7 +14,7 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | R5 | band steps and overlapping inner windows | bench osc project rows `osc_inner_overlap`, `osc_drift_room`; cocotb case band_toggle_r5 (bench logic) | CI run of commit 5b00706: inner overlap met at every corner; drift room −0.30 % at ss_cold (open, `pll:spec:osc_drift_room`); cocotb: one band change after reaching band b+1, then none (met) |
 | R6 | sign across SUM | bench loop: FLL released from reset settles inside VL..VH; Kosc from two FLL runs at VMID ∓ 25 mV, read after VREF settles (project rows `fll_kosc`, `fll_reset_window`); pytest rejects a swapped sign | CI run of commit 7807793: VTUNE settles inside VL..VH by 27.24 (ss_hot) to 87.30 mV (tt) at four corners; Kosc reads 2.54 to 2.95 GHz/V there, positive, below the 3.0 of `pll:spec:fll_kosc`; bench loop stops later at ff_cold, so that corner's figures (3.19 GHz/V, 87.37 mV, printed) are not taken |
 | R7 | gain ratio at the supply limits | goal `osc_gain_ratio` on rows `osc_gain_max`/`osc_gain_min` | met (CI run of commit 5b00706): 3.3781 GHz/V (ff_cold) over 2.6840 (ss_hot) = 1.259 against 1.3 |
-| R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | over budget: the whole CI run took 108 minutes on a clean clone (CI run of commit 18aae14, bench oscdrift in the run: the spec check 5907 s, the faults 533 s, with diagnostic ngspice runs beside it for about an hour; 102 minutes for commit 5ef465c without oscdrift, 101 minutes for the landing of that stop in CI), against the sign-off run's hour; bench loop with its twin at every corner is the longest path; see Cost of the benches (`cost_budget` in the pending list) |
+| R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | over budget: the whole CI run took 116 minutes on a clean clone alone on 8 cores (CI run of commit 2ac9287, bench oscdrift in the run: the spec check 6264 s, the faults 652 s; a processor-sharing schedule of that run's CPU seconds at -j 10 gives its spec check within 0.2 minutes and 4 minutes less without bench oscdrift; 102 minutes for commit 5ef465c without oscdrift on an earlier machine, 101 minutes for the landing of that stop in CI), the limit of CI being 120 minutes, against the sign-off run's hour; bench loop with its twin at every corner is the longest path; see Cost of the benches (`cost_budget` in the pending list) |
 | P1 | converter sawtooth on VTUNE | bench loop row `deterministic_jitter` | measured on transistors (L1 below); open: `pll:spec:deterministic_jitter` |
 | P2 | divider slower than the ring: latch-up | div2 block deck against the ring's highest frequency; cocotb watchdog (bench logic case watchdog_dead_ck8); bench osc project row `osc_p2_recovery` (band 7, VTUNE at VDD, then the watchdog's band 0, FRST and release on transistors) | div2 toggles at 28 GHz and above at every corner against 12.55 GHz, the ring's highest; cocotb watchdog met (fires 133 cycles after CK8 stops, relock 1182 cycles later); the transistor run cannot provoke a stop (D2 follows the ring at band 7 and VTUNE = VDD) and recovers at tt, ss_cold and ff_cold; at ss_hot and ff_hot f still moves more than 1 % in the 12 ns read (open, `pll:spec:osc_p2_recovery`, CI run of commit 5b00706) |
 
@@ -46,10 +46,10 @@ covers it here, or "owed" with its row in `signoff/pending`.
 |---|---|---|---|
 | U1 | Icp over 32 seeds, σ 44.6 % | bias: IBIAS is (VDD − VH) over Rb through a regulated pass device, the amplifier's pair in 16 instances a side; cp: one one-fin instance an Iu at every level of the reference and the sinks; bench pump seeds every instance of bias and cp, each pump on its own seeded bias, and prints σ(Icp)/Icp and the bandwidth at the lowest and highest seed's Icp; project row `icp_spread` (6 %) | met at the five corners: 4.07–4.70 % (runs of bench pump on commits a06c4b6 and a4dec06), bandwidth 2.00–2.72 MHz over the seeds with Kosc at its 3.75 GHz/V budget (an input) |
 | U2 | static phase error 14–32 ps from the source nodes' charge | cp: groups selected at their cascode gates, NW3..NW0 gone (NS 25 fins of drain), the dummy amplifier's tail from the reference's lower devices over 32k, its loads over 150k (gm·R about 2.5); bench pump rows `static_phase_error`, `pump_updn_mismatch` | met at the five corners: 3.30–8.55 ps, UP/DN 1.62–1.91 % (same runs); the sink's headroom at VCTRL = 0.25 V stays open (`budget_cp_headroom`) |
-| U3 | the gate line integrates Io's excursion through FRST; the settling start drifts | bias: VMID follower on a 58–117 µA tail; gm: the units' gates on 2 pF behind 81 kΩ bypassed by FAST, which the sequencer holds for 20 reference cycles after every release of FRST (cocotb cases reset_sequence and watchdog_dead_ck8); bench oscdrift prints f's drift at fixed VCTRL from 100 to 600 ns after release (`osc_frst_drift_abs_pct`); bench settle takes the slow nodes from an operating point with FRST low and prints their drift over its last 10 ns | drift within 0.1 % at every corner: 0.0106 % (ss_hot) to 0.0587 % (ff_cold), 0.0613 % at ff_cold with 0.68 V and 0 °C (runs of bench oscdrift on commits 358bf25 and a6009e8); the deck no longer stops at ff_cold (div2's stack nodes now carry their wire load); row `osc_frst_drift` reads it in the sign-off run, met at the five corners in the CI run of commit 18aae14: 0.0590 % (tt), 0.0103 (ss_hot), 0.0436 (ss_cold), 0.0623 (ff_cold), 0.0296 (ff_hot), 906-1215 s of CPU a corner |
+| U3 | the gate line integrates Io's excursion through FRST; the settling start drifts | bias: VMID follower on a 58–117 µA tail; gm: the units' gates on 2 pF behind 81 kΩ bypassed by FAST, which the sequencer holds for 20 reference cycles after every release of FRST (cocotb cases reset_sequence and watchdog_dead_ck8); bench oscdrift prints f's drift at fixed VCTRL from 100 to 600 ns after release (`osc_frst_drift_abs_pct`); bench settle takes the slow nodes from an operating point with FRST low and prints their drift over its last 10 ns | drift within 0.1 % at every corner: 0.0106 % (ss_hot) to 0.0587 % (ff_cold), 0.0613 % at ff_cold with 0.68 V and 0 °C (runs of bench oscdrift on commits 358bf25 and a6009e8); the deck no longer stops at ff_cold (div2's stack nodes now carry their wire load); row `osc_frst_drift` reads it in the sign-off run, met at the five corners in the CI run of commit 2ac9287: 0.0590 % (tt), 0.0103 (ss_hot), 0.0436 (ss_cold), 0.0623 (ff_cold), 0.0296 (ff_hot), 938-1193 s of CPU a corner |
 | U4 | the dividers' reset drains the collecting plate | f2v: an NMOS on FRST (192 fins) holds GMO 88–169 mV below VREF in reset; the f2v deck's copy in reset prints that drop at the largest GMO current; bench osc rows `osc_p2_recovery`, `osc_case2_settled` measured again | the collecting plate no longer drains (0 V before); the next plate, P2, still enters its first window after release uncharged and drains GMO below 1 mV for about 0.5 ns (hand runs of the drift deck, tt and ff_cold; design failures, f2v); `osc_case2_settled` 1.72–5.96 % (was 8.8–31.2 %) and `osc_p2_recovery` met at ss_hot only, both open (CI run of commit be74ae5) |
 | U5 | r1_decimal's text claimed a tenfold crossover | the patch's text: the crossover C2 alone sets, 4.2–4.7 MHz, 2.3–2.6 times | mended |
-| T4 | settling from a start off lock | bench settle: VCTRL's preset from runs of the block at held VCTRL that go on while their frequency still moves, within 0.05 % of N·fref (`settle_start_ferr_pct`), the slow nodes from the operating point with FRST low; bench loop's decks take the same slow nodes | `settle_n24` met at the five corners in the CI run of commit 5ef465c: 12.49 ps (tt), 16.51 (ss_hot), 4.90 (ss_cold), 3.70 (ff_cold), 3.16 (ff_hot), starts −0.023 to +0.038 % off (1.21 ps at tt and 15.50 at ss_hot on commit b80042e, before div2's stack nodes took their wire load); 71.65 ps at ss_hot with 90 °C (open, `settle_between_corners`); bench loop's twin still runs at every corner, with FAST held low through its decks too (free drift −9.6 ps at tt and 204.6 at ss_hot, run of bench loop on commit dc041b2, a test branch; with FAST as the sequencer drives it, free drift over the 40 cycles 12.5, −2.1 and 19.9 ps at tt, ss_cold and ff_cold, 216.8 and 136.7 ps at ss_hot and ff_hot; correction_n24 0.035–0.106, model_phase_step 1.5–2.2 %, the same CI run) |
+| T4 | settling from a start off lock | bench settle: VCTRL's preset from runs of the block at held VCTRL that go on while their frequency still moves, within 0.05 % of N·fref (`settle_start_ferr_pct`), the slow nodes from the operating point with FRST low; bench loop's decks take the same slow nodes | `settle_n24` met at the five corners in the CI run of commit 5ef465c: 12.49 ps (tt), 16.51 (ss_hot), 4.90 (ss_cold), 3.70 (ff_cold), 3.16 (ff_hot), starts −0.023 to +0.038 % off (1.21 ps at tt and 15.50 at ss_hot on commit b80042e, before div2's stack nodes took their wire load); 71.65 ps at ss_hot with 90 °C (open, `settle_between_corners`); bench loop's twin still runs at every corner, with FAST held low through its decks too (free drift −9.6 ps at tt and 204.6 at ss_hot, run of bench loop on a test branch, not kept; with FAST as the sequencer drives it, free drift over the 40 cycles 12.5, −2.1 and 19.9 ps at tt, ss_cold and ff_cold, 216.8 and 136.7 ps at ss_hot and ff_hot; correction_n24 0.035–0.106, model_phase_step 1.5–2.2 %, the same CI run) |
 
 Lesser points: bench pfd takes leads of 0.6, 1.5 and 3 ns both ways and a missing FB edge (width
 error within +2.6/−4.3 ps, one pulse each, no extra pulse, at the five corners and the crossings);
@@ -172,6 +172,29 @@ ngspice's `rusage` or the run's user time):
 | fll | 330 | 20,343 (2 ps, 0.83 ps in the spread window) | 152 (tt), 161 (ss_hot), 335 (ff_cold, 1 ps) | 1 ps / 0.42 ps: 40,643 points, 236 s; f 6.1603 against 6.1605 GHz, Kosc 6.563 against 6.562 GHz/V, spread 1.80 against 1.82 ps |
 
 ## Cost of the benches (R8, L3)
+
+### CI run of commit 2ac9287
+
+Clean clone, `bash .ci/run`, empty HOME, 2026-12-23 15:09 to 17:05: 116 minutes of wall time (the
+spec check 6264 s, the faults 652 s), alone on the machine, exit 0, SIGNOFF OPEN with 31 of 42 spec
+items passed, 281 pytest passed; its table equals that of the run of commit 5ef465c but for row
+`osc_frst_drift`, which bench oscdrift now gives. CPU a corner, by bench, from each bench's total
+`cost_*_cpu_s` line:
+
+| bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| osc | 11.8 min, 19 decks, 249k pts | 13.1 min, 30 decks, 294k pts | 16.4 min, 31 decks, 377k pts | 9.0 min, 14 decks, 187k pts | 11.3 min, 18 decks, 212k pts |
+| pump | 8.7 min, 124 decks, 26k pts | 6.7 min, 125 decks, 22k pts | 7.4 min, 125 decks, 22k pts | 8.7 min, 128 decks, 21k pts | 6.8 min, 126 decks, 21k pts |
+| model | 5.0 min, 40 decks, 138k pts | 3.9 min, 39 decks, 120k pts | 4.1 min, 39 decks, 120k pts | 4.5 min, 38 decks, 121k pts | 5.3 min, 38 decks, 138k pts |
+| loop | 72.9 min, 33 decks, 438k pts | 56.0 min, 27 decks, 361k pts | 65.1 min, 29 decks, 389k pts | 74.3 min, 27 decks, 414k pts | 60.8 min, 26 decks, 391k pts |
+| settle | 31.5 min, 25 decks, 367k pts | 29.9 min, 26 decks, 343k pts | 32.5 min, 25 decks, 358k pts | 32.7 min, 24 decks, 363k pts | 30.6 min, 21 decks, 352k pts |
+| oscdrift | 16.3 min, 10 decks, 340k pts | 15.9 min, 10 decks, 340k pts | 19.9 min, 20 decks, 496k pts | 15.6 min, 8 decks, 332k pts | 17.0 min, 8 decks, 332k pts |
+
+Bench logic 21.1 s, bench flow 603.3 s. Within bench loop the 40-cycle deck took 1725-2055 s and
+its twin 1256-1671 s. The loops start 12 to 21 minutes into the run, after osc, pump, model and
+settle, and end last (ff_cold at 104 minutes). A processor-sharing schedule of these CPU seconds in
+the command's start order at -j 10 on eight cores gives 104.2 minutes for the spec check against
+104.4 measured, 100.2 without bench oscdrift, 123.7 at -j 8 and 108.8 to 112.3 at -j 12 to 16.
 
 ### CI run of commit 5ced290
 
