@@ -15,8 +15,8 @@ build/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/devices/*.sym)
 
 # 32 bench runs (osc, pump, model, oscdrift, loop and settle at five corners; logic and flow once),
 # one ngspice thread each, started in signoff's own order; -j 10 keeps ten going on the eight cores:
-# a schedule of the benches' measured CPU minutes gave about 86 minutes of wall time at -j 10
-# against 98 at -j 8 (before oscdrift joined the run).
+# a schedule of the CPU seconds of the CI run of commit 2ac9287 gives its spec check 104 minutes at
+# -j 10 (104.4 measured) against 124 at -j 8 and 109-112 at -j 12 to 16.
 signoff: netlists
 	signoff run signoff/pll.toml -j 10
 

@@ -90,7 +90,7 @@ listed in `signoff/pending`, which CI prints, with its figure and reason.
   benches `osc`, `oscdrift`, `pump`, `model`, `loop` and `settle` at five corners and `logic` and `flow` once,
   one ngspice thread a run (signoff starts them in the order of the locked table's rows).
 - `make oscdrift`: bench `oscdrift` alone at the five corners: the oscillator block's frequency drift at
-  fixed VCTRL from 100 to 600 ns after FRST's release (about 1000-1200 s of CPU a corner).
+  fixed VCTRL from 100 to 600 ns after FRST's release (938-1193 s of CPU a corner in the CI run of commit 2ac9287).
 - `make test`: pytest of the measurement library, the model, the noise conversions, the pump's
   measurements, the logic's analog stand-in and its lock runner.
 - `python3 benches/logic.py`: bench `logic` by hand (cocotb on Verilator, ten cases);
