@@ -199,6 +199,15 @@ def core_names(fll_state):
     return out
 
 
+def start_phase(phi_end, delay_cycles):
+    """The behavioural ring's start phase: an earlier run's end phase less a multiple of 8 OSC
+    cycles (CK4 and CK8 keep their phase), chosen so that FB is high (the counter's phase 0..12
+    of 24) and nearest the middle of its high half. Returns (phase, FB's phase at the start)."""
+    cands = [phi_end - 8 * k for k in range(3)]
+    phi = min(cands, key=lambda p: abs((p - delay_cycles) % 24 - 6))
+    return phi, (phi - delay_cycles) % 24
+
+
 def core_beh_circuit(code, delays, phi0, ref, vctrl=None):
     """pll_core_beh at M = 12 with FRST low, REF from `ref` (a source's text), VCTRL held through
     the run where given."""

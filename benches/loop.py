@@ -30,7 +30,7 @@ TMAX_SLOW = 3e-12
 
 
 def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, state=None, state_at=None,
-              fast_fall=None, tmax=TMAX_CORE, slow=None):
+              fast_fall=None, tmax=TMAX_CORE, slow=None, plates=None):
     """pll_core on transistors at M, started from its operating point with VCTRL and VTUNE held at
     the settled FLL state (FRST held there, so SUM sits at VMID and the dividers in reset, FB high),
     REF held high (the PFD idle with both inputs high) and OSC held low (the ring's kick), then
@@ -41,7 +41,8 @@ def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, s
     on from an earlier run's node voltages, and the node voltages at an instant of this one).
     `fast_fall`: FAST high, as the logic holds it for 20 reference cycles after FRST's release, until
     this instant of the deck (None: FAST low throughout). `slow`: node voltages that replace the
-    operating point's at the transient's start (the slow nodes as in lock)."""
+    operating point's at the transient's start (the slow nodes as in lock). `plates`: as
+    start_from_op's `relative` (the off increments' bottom plates, plate_start)."""
     circuit = SUPPLY + m_sources(m) + trim_sources([(0, code)]) + band_sources(band) + (
         "Ven en 0 {vdd}\nVpre preset 0 0\n"
         f"Xcore ref m3 m2 m1 m0 {TPINS} b2 b1 b0 frst en fast preset out osc fb vctrl vtune whi wlo"
@@ -64,7 +65,8 @@ def core_deck(name, m, code, band, vctrl, vtune, ref, t_stop, save, fine=None, s
         tran_only += (f"* breakpoints every {TFINE_CORE * STEP_SCALE * 1e12:.3f} ps over the period-spread window\n"
                       f"Vfine fine 0 pwl(0 0 {pts})\nRfine fine 0 1meg\n")
     return start_from_op(name, deck_head(f"pll_core on transistors: {name}"), circuit, op_only,
-                         tran_only, dict(slow or {}), t_stop, tmax * STEP_SCALE, save, state, state_at)
+                         tran_only, dict(slow or {}), t_stop, tmax * STEP_SCALE, save, state, state_at,
+                         relative=plates)
 
 
 K_STEP = 3           # REF edges before the 20 ps step
@@ -111,6 +113,49 @@ def slow_start(table, code, delays, vctrl, vtune, seed):
 
 SLOW = {}   # the slow nodes' start of the transistor decks at M = 12 (slow_start)
 
+# The converter's off increments: a bottom plate whose trim bit is low floats on its off switch and
+# at the operating point sits on its top plate (the bleed), 80-100 mV off its running level at
+# ss_hot, from which it leaks back with a time constant of 13-28 ns at 125 C and moves f by up to
+# -2640 ppm (design failures, bench settle). The transistor decks start each off increment at the
+# voltage across it in a block that has run PLATE_RUN with VCTRL held.
+PLATE_RUN = 150e-9
+PLATE_READ = 10e-9
+PLATES = {}   # {bottom plate: (top plate, dV)} of the transistor decks' start (plate_start)
+F2V = "xcore.xosc.xf2v."
+
+
+def plate_start(table, code, delays, vctrl, vtune, seed):
+    """The voltage across each off increment (top plate less bottom, mean over the last
+    PLATE_READ) after PLATE_RUN of pll_core_beh with VCTRL held and REF a copy of FB, the block
+    from `seed` (a running block's node voltages) and the slow nodes from the operating point."""
+    off = [(k, i) for k in (1, 2, 3, 4) for i in range(code + 1, 16)]
+    fig("plate_off_increments", len(off), "d")
+    if not off:
+        return {}
+    phi = "xcore.xosc.xbeh.phi"
+    phi0, _ = fl.start_phase(seed[phi], (delays["d2"] + delays["cnt"]) * F24 * 1e9)
+    start = dict(fl.block_fast(seed), **{phi: phi0})
+    save = [f"v({F2V}p{k})" for k in (1, 2, 3, 4)] + [f"v({F2V}b{k}_{i})" for k, i in off]
+    circuit = fl.core_beh_circuit(code, delays, phi0, "Bref ref 0 V = v(fb)\n", vctrl)
+    t, s = start_from_op("core_plates", deck_head("pll_core_beh, VCTRL held: the off increments settling", table),
+                         circuit, fl.core_beh_op(vctrl, vtune, seed, held_vctrl=True), "", start, PLATE_RUN,
+                         fl.TMAX_FLL * STEP_SCALE, save)
+    out, moves = {}, []
+    for k, i in off:
+        dv = s[f"v({F2V}p{k})"] - s[f"v({F2V}b{k}_{i})"]
+        try:
+            t1 = PLATE_RUN - 2e-12
+            end, _ = pllmeas.window_mean_drift(t, dv, t1 - PLATE_READ, t1)
+            before, _ = pllmeas.window_mean_drift(t, dv, t1 - 4 * PLATE_READ, t1 - 3 * PLATE_READ)
+        except ValueError as exc:
+            raise BenchError(f"core_plates: {exc}") from None
+        out[f"{F2V}b{k}_{i}"] = (f"{F2V}p{k}", -end)
+        moves.append(end - before)
+    fig("plate_dv_min_mv", min(-d for _, d in out.values()) * 1e3, ".2f")
+    fig("plate_dv_max_mv", max(-d for _, d in out.values()) * 1e3, ".2f")
+    fig("plate_dv_move_30ns_mv", max(moves, key=abs) * 1e3, ".3f")
+    return out
+
 
 def pre_run(name, code, band, vctrl, vtune, stops):
     """pll_core with REF a copy of FB (the phase detector sees no error, the pump only its reset
@@ -139,7 +184,7 @@ def _pre_run(name, code, band, vctrl, vtune, PRE_STOP):
     t_state = PRE_STOP - 2e-12        # a time point of the run (ngspice's meas refuses its end)
     t, s, state = core_deck(name, 12, code, band, vctrl, vtune, "Bref ref 0 V = v(fb)\n", PRE_STOP,
                             ["v(fb)", "v(osc)", "v(vtune)"], state_at=t_state, fast_fall=FAST_AFTER, slow=SLOW,
-                            tmax=TMAX_SLOW)
+                            tmax=TMAX_SLOW, plates=PLATES)
     try:
         rise = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
         fall = pllmeas.rising_edges(t, -s["v(fb)"], -VDD / 2)
@@ -236,22 +281,24 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     # 136.7 at ff_hot (err_ratio_40 0.48 to 9.95 without the twin; runs of commit 6372e60): the block
     # drifts at fixed VCTRL through a node the slow start does not carry. The estimate from the
     # pre-run's last periods misses that drift in sign and size (ss_hot -76.3 against 216.8 ps).
+    # The twin goes on from the same pre-run end as the stepped run and beside it, in a second
+    # ngspice process: the two decks are the same until REF's step begins to move (0.3 ns before
+    # it the move is under 1 fs), so the twin's first K_STEP errors are its own.
     twin = True
     if math.isfinite(drift):
         fig("loop_drift_estimate_40_ps", drift * 1e12, ".3f")
     else:
         print("# FB's period does not settle in the pre-run: no drift estimate")
     fig("loop_twin_run", int(twin), "d")
-    t_pre = edges[0] + (K_STEP - 0.25) * period - 0.3e-9
-    out = core_40_run("core_40", code, band, vctrl, vt_start, t_last, period, t_sw, STEP, fine,
-                      state=state, t0=t0, state_at=t_pre if twin else None)
-    t, s, err, ref_e, fb_e, osc_e = out[:6]
-    err_free = np.zeros_like(err)
+    args = (code, band, vctrl, vt_start, t_last, period, t_sw)
+    runs = [lambda: core_40_run("core_40", *args, STEP, fine, state=state, t0=t0)]
     if twin:
-        _, _, err_twin, _, _, _ = core_40_run("core_40_free", code, band, vctrl, vt_start, t_last,
-                                              period, t_sw, 0.0, None, state=out[6], t0=t_pre, k0=K_STEP)
-        err_free = np.concatenate([err[:K_STEP], err_twin])
-        fig("loop_free_start_ns", t_pre * 1e9, ".4f")
+        runs.append(lambda: core_40_run("core_40_free", *args, 0.0, None, state=state, t0=t0))
+    out = sr.run_parallel(*runs)
+    t, s, err, ref_e, fb_e, osc_e = out[0]
+    err_free = out[1][2] if twin else np.zeros_like(err)
+    if twin:
+        fig("loop_free_step_err_ps", (err_free[K_STEP - 1] - err[K_STEP - 1]) * 1e12, ".4f")
     try:
         n = min(len(err), len(err_free))
         diff = err[:n] - err_free[:n]
@@ -287,13 +334,11 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     return code, vctrl, 24 / period
 
 
-def core_40_run(name, code, band, vctrl, vt_start, t_last, period, t_sw, step, fine,
-                state=None, t0=0.0, state_at=None, k0=0):
+def core_40_run(name, code, band, vctrl, vt_start, t_last, period, t_sw, step, fine, state=None, t0=0.0):
     """One 40-cycle run of pll_core: REF a copy of FB until t_sw, then the reference clock at FB's
     pre-run period, moved by `step` from edge K_STEP on. Returns the waveforms, the phase errors
-    and the REF, FB and OSC edges (and, with `state_at`, the node voltages then).
-    Times are the pre-run's; with `state` (node voltages at t0) the deck starts there, its own
-    time 0 being t0, and holds REF's edges from k0 on."""
+    and the REF, FB and OSC edges. Times are the pre-run's; with `state` (node voltages at t0) the
+    deck starts there, its own time 0 being t0."""
     n_ref = K_STEP + N_AFTER + 1
     edges = pllmeas.ref_edges(t_last + period, period, n_ref, K_STEP, step)
     # REF: a smooth square in time, no breakpoints (a PWL reference ended in "Timestep too small" at
@@ -314,9 +359,8 @@ def core_40_run(name, code, band, vctrl, vt_start, t_last, period, t_sw, step, f
     # FB's last edge ("43 phase errors, 44 needed")
     t_stop = edges[-1] + 0.5 * period
     save = ["v(ref)", "v(fb)", "v(osc)", "v(vctrl)", "v(vtune)"]
-    at = None if state_at is None else state_at - t0
     out = core_deck(name, 12, code, band, vctrl, vt_start, ref, t_stop - t0, save,
-                    fine=None if fine is None else (fine[0] - t0, fine[1] - t0), state=state, state_at=at,
+                    fine=None if fine is None else (fine[0] - t0, fine[1] - t0), state=state,
                     fast_fall=FAST_AFTER - t0)
     t, s = out[0] + t0, out[1]
     try:
@@ -324,16 +368,14 @@ def core_40_run(name, code, band, vctrl, vt_start, t_last, period, t_sw, step, f
         ref_e = ref_e[ref_e > t_sw]
         fb_e = pllmeas.rising_edges(t, s["v(fb)"], VDD / 2)
         osc_e = pllmeas.rising_edges(t, s["v(osc)"], VDD / 2)
-        if len(ref_e) != n_ref - k0:
-            raise ValueError(f"{len(ref_e)} REF edges after the switch, {n_ref - k0} placed")
+        if len(ref_e) != n_ref:
+            raise ValueError(f"{len(ref_e)} REF edges after the switch, {n_ref} placed")
         err = pllmeas.phase_errors(ref_e, fb_e)
-        if len(err) < n_ref - k0:
-            raise ValueError(f"{len(err)} phase errors, {n_ref - k0} needed")
+        if len(err) < n_ref:
+            raise ValueError(f"{len(err)} phase errors, {n_ref} needed")
     except ValueError as exc:
         raise BenchError(f"{name}: {exc}") from None
-    if state_at is None:
-        return t, s, err, ref_e, fb_e, osc_e
-    return t, s, err, ref_e, fb_e, osc_e, out[2]
+    return t, s, err, ref_e, fb_e, osc_e
 
 
 def power_deck(code, centre, vctrl, vtune, band):
@@ -377,6 +419,7 @@ def bench_loop():
     # the slow nodes in lock: the operating point seeded from the nearer Kosc run's end
     side = "hi" if vc > (k["lo"][2] + k["hi"][2]) / 2 else "lo"
     SLOW.update(slow_start(table, code, delays, vc, vt, fl.core_names(states[side])))
+    PLATES.update(plate_start(table, code, delays, vc, vt, fl.core_names(states[side])))
     code_core, vc_core, f_core = loop_decks(code, band, vc, vt, kosc)
     if sr.CORNER == "tt":
         # N = 30: M = 15 scales the offset current by 15/12 at the same Cf, so the 40-cycle deck's

@@ -17,6 +17,11 @@ SETTLE_ERR0 = 100e-12
 # secant until the block's frequency lies within PRESET_TOL of 6 GHz. A preset error eps leaves a
 # tail of about eps/wc*exp(-wz*t), under 10 ps at 0.92 us for 0.05 %.
 PRESET_RUN, PRESET_READ = 20e-9, 10e-9
+# The first run is longer: it starts from a Kosc run's end, only 30 ns after an operating point,
+# where the converter's off increments' bottom plates sit 80-100 mV off their running level at
+# ss_hot and leak back with a time constant of 13-28 ns at 125 C, 51-68 ns at 90 C (design
+# failures, bench settle); the later runs start from its end.
+PRESET_FIRST = 150e-9
 PRESET_TOL = 5e-4
 PRESET_RUNS = 4
 # A run whose frequency moves more than F_MOVE_TOL across its read goes on from its own end state
@@ -43,15 +48,6 @@ def settle_ref(t_ref1):
         pts += [f"{tk - 10e-12:.6e} 0", f"{tk + 10e-12:.6e} {{vdd}}", f"{tk + TREF / 2 - 10e-12:.6e} {{vdd}}",
                 f"{tk + TREF / 2 + 10e-12:.6e} 0"]
     return f"Vref ref 0 pwl({' '.join(pts)})\n"
-
-
-def start_phase(phi_end, delay_cycles):
-    """The behavioural ring's start phase: an earlier run's end phase less a multiple of 8 OSC
-    cycles (CK4 and CK8 keep their phase), chosen so that FB is high (the counter's phase 0..12
-    of 24) and nearest the middle of its high half. Returns (phase, FB's phase at the start)."""
-    cands = [phi_end - 8 * k for k in range(3)]
-    phi = min(cands, key=lambda p: abs((p - delay_cycles) % 24 - 6))
-    return phi, (phi - delay_cycles) % 24
 
 
 def slow_drift(t, s, t_end, tag):
@@ -89,20 +85,20 @@ def preset_read(name, t, s, t_end):
     return f, f_move, vt
 
 
-def preset_run(name, table, code, delays, vctrl, vtune, before, f_est):
+def preset_run(name, table, code, delays, vctrl, vtune, before, f_est, length=PRESET_RUN):
     """The block in pll_core_beh with VCTRL held at `vctrl` and REF a copy of FB (the detector in
     its reset state, the pump idle), FRST low: the slow nodes from the deck's operating point, the
     rest of the block from `before` (an earlier run's end, which also seeds the operating point).
     Returns (f, f_move, VTUNE's mean over the read, the node voltages 2 ps before the end)."""
     delay_cycles = (delays["d2"] + delays["cnt"]) * f_est
-    phi0, _ = start_phase(before[PHI], delay_cycles)
+    phi0, _ = fl.start_phase(before[PHI], delay_cycles)
     start = dict(fl.block_fast(before), **{PHI: phi0})
     circuit = fl.core_beh_circuit(code, delays, phi0, "Bref ref 0 V = v(fb)\n", vctrl)
     t, s, state = start_from_op(name, deck_head(f"pll_core_beh, VCTRL held: {name}", table), circuit,
-                                fl.core_beh_op(vctrl, vtune, before, held_vctrl=True), "", start, PRESET_RUN,
-                                TMAX_SETTLE * STEP_SCALE, PRESET_SAVE, state_at=PRESET_RUN - 2e-12)
+                                fl.core_beh_op(vctrl, vtune, before, held_vctrl=True), "", start, length,
+                                TMAX_SETTLE * STEP_SCALE, PRESET_SAVE, state_at=length - 2e-12)
     fig(f"{name}_vctrl_input_v", vctrl, ".5f")
-    return preset_read(name, t, s, PRESET_RUN) + (state,)
+    return preset_read(name, t, s, length) + (state,)
 
 
 def preset_stretch(name, table, code, delays, vctrl, state):
@@ -127,8 +123,8 @@ def preset(table, code, delays, vctrl, vtune, kosc, before):
     gain = kosc
     for k in range(PRESET_RUNS):
         name = f"preset{k + 1}"
-        f, f_move, vt, state = preset_run(name, table, code, delays, vctrl, vtune, before, f24)
-        length = PRESET_RUN
+        length = PRESET_FIRST if k == 0 else PRESET_RUN
+        f, f_move, vt, state = preset_run(name, table, code, delays, vctrl, vtune, before, f24, length)
         for j in range(PRESET_STRETCHES):
             if abs(f_move) <= F_MOVE_TOL:
                 break
@@ -173,7 +169,7 @@ def bench_settle():
 
     # FB's first rising edge from the start phase; REF's first edge follows it by SETTLE_ERR0
     f24 = F24 * 1e9
-    phi0, r = start_phase(state[PHI], (delays["d2"] + delays["cnt"]) * f_pre)
+    phi0, r = fl.start_phase(state[PHI], (delays["d2"] + delays["cnt"]) * f_pre)
     t_ref1 = (24 - r) / f24 + SETTLE_ERR0
     t_stop = t_ref1 + (SETTLE_CYCLES - 1) * TREF + 1e-9
     circuit = fl.core_beh_circuit(code, delays, phi0, settle_ref(t_ref1))

@@ -2,9 +2,9 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
@@ -127,6 +127,7 @@ SHUNT_2G = ("* this deck's second start: no operating point with the 1 GOhm shun
 OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|initial timepoint")
 
 CPU = {"decks": 0.0}
+_LOCK = threading.Lock()
 
 
 def run_deck(name, text, shunt_retry=True):
@@ -155,11 +156,20 @@ def _run_deck_once(name, text):
         devices = pllmeas.count_devices(text, library_texts())
     except ValueError as exc:
         raise BenchError(f"deck {name}: {exc}") from None
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    proc = subprocess.run(["ngspice", "-b", path], cwd=RUN, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    CPU["decks"] += cpu
-    log = proc.stdout + proc.stderr
+    out, err = (os.path.join(RUN, f"{name}.{k}") for k in ("stdout", "stderr"))
+    with open(out, "w") as fo, open(err, "w") as fe:
+        proc = subprocess.Popen(["ngspice", "-b", path], cwd=RUN, stdout=fo, stderr=fe)
+        # this child's own CPU (decks may run side by side: run_parallel)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime
+    with _LOCK:
+        CPU["decks"] += cpu
+    log = ""
+    for fn in (out, err):
+        with open(fn, errors="replace") as f:
+            log += f.read()
+        os.remove(fn)
     with open(os.path.join(RUN, f"{name}.log"), "w") as f:
         f.write(log)
     points = sum(int(m) for m in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log))
@@ -170,6 +180,27 @@ def _run_deck_once(name, text):
     if proc.returncode != 0 or bad:
         raise BenchError(f"deck {name} failed (exit {proc.returncode}): {bad[:3]}")
     return log
+
+
+def run_parallel(*calls):
+    """Each callable in its own thread, so that their decks run side by side (one ngspice thread
+    each); their results in order. An error in any is raised once all have ended."""
+    results, errors = [None] * len(calls), []
+
+    def one(i, call):
+        try:
+            results[i] = call()
+        except Exception as exc:   # noqa: BLE001 (raised again in the caller's thread)
+            errors.append(exc)
+
+    threads = [threading.Thread(target=one, args=(i, c)) for i, c in enumerate(calls)]
+    for th in threads:
+        th.start()
+    for th in threads:
+        th.join()
+    if errors:
+        raise errors[0]
+    return results
 
 
 def cost_total(bench):
@@ -243,10 +274,11 @@ def pfd_nodesets(prefix):
 
 
 def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tmax, save,
-                  state=None, state_at=None):
+                  state=None, state_at=None, relative=None):
     """Run `circuit` from its operating point: deck NAME_op with `op_only` (holds, resets), then
     deck NAME from it node by node (`.ic`) with `tran_only` in their place and `overrides`
-    ({node: V}) over it. Returns the saved vectors.
+    ({node: V}) over it, then `relative` ({node: (other node, dV)}) at the other's voltage plus
+    dV. Returns the saved vectors.
 
     `state` ({node: V}, an earlier run's `state_at`) replaces the operating point, and no NAME_op
     runs. With `state_at` (s) every node's voltage at that instant is returned as a third item.
@@ -267,6 +299,10 @@ def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tm
         if len(tok) >= 3 and (tok[0][0] in "vV" or re.match(r"(?i)b\S*\s+\S+\s+\S+\s+v\s*=", line)):
             nodes.pop(tok[1].lower(), None)
     nodes.update(overrides)
+    for n, (other, dv) in (relative or {}).items():
+        if other not in nodes:
+            raise BenchError(f"{name}: {other} missing from the start, for {n}")
+        nodes[n] = nodes[other] + dv
     ics = "".join(f".ic v({n})={v:.12g}\n" for n, v in sorted(nodes.items()))
     names = sorted(nodes)
     probe = ("".join(f"meas tran st{i} find v({n}) at={state_at:.9e}\n" for i, n in enumerate(names))
