@@ -271,19 +271,16 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     t_sw = max(t_sw, t_last + period / 2 + 0.2e-9)
     edges = pllmeas.ref_edges(t_last + period, period, n_ref, K_STEP, STEP)
     fine = (edges[K_STEP - 1] - 0.2e-9, edges[K_STEP - 1] - 0.2e-9 + period)
-    # The start is near lock, not in it: where FB's period was still settling at the pre-run's end,
-    # the phase drifts with no step at all. Then the same deck runs again without the step (a twin,
-    # going on from the run's node voltages 0.3 ns before REF's step begins to move, where the move
-    # is under 1 fs), and the step's response is the difference of the two runs' phase errors.
+    # The start is near lock, not in it: the phase drifts with no step at all. So the same deck runs
+    # without the step (a twin) from the same pre-run end, beside the stepped one in a second ngspice
+    # process, and the step's response is the difference of the two runs' phase errors; the two are
+    # the same until REF's step begins to move (0.3 ns before it the move is under 1 fs).
     drift = drift_40(trend)
-    # The twin runs at every corner. With the slow nodes started in lock the free run still drifts
-    # over the 40 cycles by 12.5 ps at tt, -2.1 at ss_cold, 19.9 at ff_cold, 216.8 at ss_hot and
-    # 136.7 at ff_hot (err_ratio_40 0.48 to 9.95 without the twin; runs of commit 6372e60): the block
-    # drifts at fixed VCTRL through a node the slow start does not carry. The estimate from the
-    # pre-run's last periods misses that drift in sign and size (ss_hot -76.3 against 216.8 ps).
-    # The twin goes on from the same pre-run end as the stepped run and beside it, in a second
-    # ngspice process: the two decks are the same until REF's step begins to move (0.3 ns before
-    # it the move is under 1 fs), so the twin's first K_STEP errors are its own.
+    # The twin runs at every corner. With the slow nodes and the off increments started in lock the
+    # free run still drifts over the 40 cycles by 152.3 ps at ss_hot and 59.6 at ff_hot (runs of
+    # commit 528effd; 216.8 and 136.7 with the off increments started from the operating point, and
+    # 12.5 at tt, -2.1 at ss_cold, 19.9 at ff_cold, runs of commit 6372e60). The estimate from the
+    # pre-run's last periods misses that drift in sign and size (ss_hot -0.007 against 152.3 ps).
     twin = True
     if math.isfinite(drift):
         fig("loop_drift_estimate_40_ps", drift * 1e12, ".3f")

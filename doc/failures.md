@@ -604,6 +604,11 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   VSS each left seed groups with no operating point or DC sweep, and the bench then prints no row
   (runs at tt on commit 80d6a64), which is no catch. Both circuit faults now sit on bench model's
   peaking rows, through the loop filter's values (c2_decimal: 3.35 dB at tt; r1_decimal: 11.44 dB).
+- **r1_decimal ran bench model at five corners.** Each fault runs its row's bench at every
+  corner, and bench model takes 4-5 minutes of CPU a corner. Fix: r1_decimal is aimed at the new
+  row lf_zero of bench lf (the filter's zero against 1/(2 pi R C1), within 2 %), a deck of about a
+  second; it reads -90.0 % at the five corners with the patch (a faults run on commit 528effd),
+  and c2_decimal stays on bench model's peaking_n20.
 
 ## Icp's current path, the pump's shared node and the start after reset (design review U1–U5)
 
@@ -732,6 +737,22 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   line, VREF, VMID and the integrator's SUM held within 0.02 mV. The decks keep FAST as the
   sequencer drives it, and the twin stays at every corner.
 
+- **The twin ran after its stepped deck.** The twin went on from the stepped deck's node voltages
+  just before the step, so the two 40-cycle decks ran one after the other, 56-74 minutes of one
+  core a corner, and bench loop ended last in the sign-off run. Fix: the twin starts from the same
+  pre-run end as the stepped deck and runs beside it in a second ngspice process (one thread
+  each); before the step the two runs' phase errors agree within 0.035 ps (ss_hot) and 0.022 ps
+  (ff_hot), and bench loop took 37 minutes of wall time for 55 minutes of CPU at ss_hot (runs of
+  bench loop on commit 528effd).
+- **The off increments started from the bleed's level.** At the operating point each off
+  increment's bottom plate sits on its top plate (its 10 MOhm bleed), but running at ss_hot and
+  ff_hot it sits 365-412 mV lower, where its off switch's leakage has drained it. Fix: a 150 ns run
+  of pll_core_beh with VCTRL held gives the voltage across each off increment (moving 0.16 mV over
+  its last 30 ns), and the transistor decks start each bottom plate that far below its top plate.
+  The free drift over the 40 cycles fell from 216.8 to 152.3 ps at ss_hot and from 136.7 to 59.6
+  at ff_hot (runs of bench loop on commit 528effd): the plates are only part of it, and the twin
+  stays at every corner.
+
 ### bench settle
 - **The preset's frequency move read the packet ripple.** Over plain 5 ns halves the move read
   −280 to −320 ppm on stretches that held within 50 ppm, so every preset run used all its
@@ -756,3 +777,8 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   separated. Open. Owed: a defined level for an off increment's plate in the f2v leaf (stacked or
   rvt switches cut the step to −275 ppm in one trial run) or a bench start that carries the plates
   from a settled run.
+- **The preset started the plates 30 ns after an operating point.** Fix: the first preset run of
+  the block lasts 150 ns (the later ones 20 ns, from its end), so the off increments reach their
+  running level before the settling deck takes the block's state. At ss_hot with 90 °C settle_n24
+  read 19.75 ps against 20, from 71.65 (start −0.022 % off; run of bench settle on commit 528effd).
+  The drift at fixed VCTRL that remains is not separated.
