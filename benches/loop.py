@@ -119,6 +119,10 @@ SLOW = {}   # the slow nodes' start of the transistor decks at M = 12 (slow_star
 # -2640 ppm (design failures, bench settle). The transistor decks start each off increment at the
 # voltage across it in a block that has run PLATE_RUN with VCTRL held.
 PLATE_RUN = 150e-9
+# at half its step the run takes 75 000 points of the behavioural block, over spicerun's limit for
+# the transistor decks; the FLL runs' 30 ns took 15 017 points at ff_cold (CI run of commit
+# 35775b0), their retry at 2 ps
+PLATE_RETRY_POINTS = 80000
 PLATE_READ = 10e-9
 PLATES = {}   # {bottom plate: (top plate, dV)} of the transistor decks' start (plate_start)
 F2V = "xcore.xosc.xf2v."
@@ -139,7 +143,7 @@ def plate_start(table, code, delays, vctrl, vtune, seed):
     circuit = fl.core_beh_circuit(code, delays, phi0, "Bref ref 0 V = v(fb)\n", vctrl)
     t, s = start_from_op("core_plates", deck_head("pll_core_beh, VCTRL held: the off increments settling", table),
                          circuit, fl.core_beh_op(vctrl, vtune, seed, held_vctrl=True), "", start, PLATE_RUN,
-                         fl.TMAX_FLL * STEP_SCALE, save)
+                         fl.TMAX_FLL * STEP_SCALE, save, retry_points=PLATE_RETRY_POINTS)
     out, moves = {}, []
     for k, i in off:
         dv = s[f"v({F2V}p{k})"] - s[f"v({F2V}b{k}_{i})"]

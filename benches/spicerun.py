@@ -274,11 +274,12 @@ def pfd_nodesets(prefix):
 
 
 def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tmax, save,
-                  state=None, state_at=None, relative=None):
+                  state=None, state_at=None, relative=None, retry_points=RETRY_POINTS):
     """Run `circuit` from its operating point: deck NAME_op with `op_only` (holds, resets), then
     deck NAME from it node by node (`.ic`) with `tran_only` in their place and `overrides`
     ({node: V}) over it, then `relative` ({node: (other node, dV)}) at the other's voltage plus
-    dV. Returns the saved vectors.
+    dV. Returns the saved vectors. A stopped transient runs once more at half its step where that
+    takes at most `retry_points` points.
 
     `state` ({node: V}, an earlier run's `state_at`) replaces the operating point, and no NAME_op
     runs. With `state_at` (s) every node's voltage at that instant is returned as a third item.
@@ -317,10 +318,10 @@ def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tm
         except BenchError as exc:
             if attempt or "timestep too small" not in str(exc).lower():
                 raise
-            if t_stop / (tmax / 2) > RETRY_POINTS:
+            if t_stop / (tmax / 2) > retry_points:
                 raise BenchError(f"{name}: the transient stopped short at the {tmax * 1e12:.3f} ps step, "
                                  f"and at half of it the deck would take {t_stop / (tmax / 2):.0f} "
-                                 f"points, over the retry's limit of {RETRY_POINTS}") from None
+                                 f"points, over the retry's limit of {retry_points}") from None
             # ngspice's words stay in the log: signoff reads an error line on the output as a failed run
             print(f"# {name}: the transient stopped short, its step cut below ngspice's least "
                   f"(see {name}.log); run again at half the step")
