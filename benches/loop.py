@@ -276,9 +276,11 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     edges = pllmeas.ref_edges(t_last + period, period, n_ref, K_STEP, STEP)
     fine = (edges[K_STEP - 1] - 0.2e-9, edges[K_STEP - 1] - 0.2e-9 + period)
     # The start is near lock, not in it: the phase drifts with no step at all. So the same deck runs
-    # without the step (a twin) from the same pre-run end, beside the stepped one in a second ngspice
-    # process, and the step's response is the difference of the two runs' phase errors; the two are
-    # the same until REF's step begins to move (0.3 ns before it the move is under 1 fs).
+    # without the step (a twin) from the same pre-run end, and the step's response is the difference
+    # of the two runs' phase errors; the two are the same until REF's step begins to move (0.3 ns
+    # before it the move is under 1 fs). The twin runs after the stepped deck: beside it, in a second
+    # ngspice process, fifteen processes shared the eight cores in the sign-off run and bench settle
+    # passed its 90-minute limit (design failures, bench loop).
     drift = drift_40(trend)
     # The twin runs at every corner. With the slow nodes and the off increments started in lock the
     # free run still drifts over the 40 cycles by 152.3 ps at ss_hot and 59.6 at ff_hot (runs of
@@ -292,12 +294,10 @@ def loop_decks(code, band, vctrl, vtune, kosc):
         print("# FB's period does not settle in the pre-run: no drift estimate")
     fig("loop_twin_run", int(twin), "d")
     args = (code, band, vctrl, vt_start, t_last, period, t_sw)
-    runs = [lambda: core_40_run("core_40", *args, STEP, fine, state=state, t0=t0)]
+    t, s, err, ref_e, fb_e, osc_e = core_40_run("core_40", *args, STEP, fine, state=state, t0=t0)
+    err_free = np.zeros_like(err)
     if twin:
-        runs.append(lambda: core_40_run("core_40_free", *args, 0.0, None, state=state, t0=t0))
-    out = sr.run_parallel(*runs)
-    t, s, err, ref_e, fb_e, osc_e = out[0]
-    err_free = out[1][2] if twin else np.zeros_like(err)
+        err_free = core_40_run("core_40_free", *args, 0.0, None, state=state, t0=t0)[2]
     if twin:
         fig("loop_free_step_err_ps", (err_free[K_STEP - 1] - err[K_STEP - 1]) * 1e12, ".4f")
     try:

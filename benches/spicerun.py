@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import threading
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
@@ -127,7 +126,6 @@ SHUNT_2G = ("* this deck's second start: no operating point with the 1 GOhm shun
 OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|initial timepoint")
 
 CPU = {"decks": 0.0}
-_LOCK = threading.Lock()
 
 
 def run_deck(name, text, shunt_retry=True):
@@ -159,12 +157,11 @@ def _run_deck_once(name, text):
     out, err = (os.path.join(RUN, f"{name}.{k}") for k in ("stdout", "stderr"))
     with open(out, "w") as fo, open(err, "w") as fe:
         proc = subprocess.Popen(["ngspice", "-b", path], cwd=RUN, stdout=fo, stderr=fe)
-        # this child's own CPU (decks may run side by side: run_parallel)
+        # this child's own CPU
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime
-    with _LOCK:
-        CPU["decks"] += cpu
+    CPU["decks"] += cpu
     log = ""
     for fn in (out, err):
         with open(fn, errors="replace") as f:
@@ -180,27 +177,6 @@ def _run_deck_once(name, text):
     if proc.returncode != 0 or bad:
         raise BenchError(f"deck {name} failed (exit {proc.returncode}): {bad[:3]}")
     return log
-
-
-def run_parallel(*calls):
-    """Each callable in its own thread, so that their decks run side by side (one ngspice thread
-    each); their results in order. An error in any is raised once all have ended."""
-    results, errors = [None] * len(calls), []
-
-    def one(i, call):
-        try:
-            results[i] = call()
-        except Exception as exc:   # noqa: BLE001 (raised again in the caller's thread)
-            errors.append(exc)
-
-    threads = [threading.Thread(target=one, args=(i, c)) for i, c in enumerate(calls)]
-    for th in threads:
-        th.start()
-    for th in threads:
-        th.join()
-    if errors:
-        raise errors[0]
-    return results
 
 
 def cost_total(bench):

@@ -737,13 +737,19 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   line, VREF, VMID and the integrator's SUM held within 0.02 mV. The decks keep FAST as the
   sequencer drives it, and the twin stays at every corner.
 
-- **The twin ran after its stepped deck.** The twin went on from the stepped deck's node voltages
-  just before the step, so the two 40-cycle decks ran one after the other, 56-74 minutes of one
-  core a corner, and bench loop ended last in the sign-off run. Fix: the twin starts from the same
-  pre-run end as the stepped deck and runs beside it in a second ngspice process (one thread
-  each); before the step the two runs' phase errors agree within 0.035 ps (ss_hot) and 0.022 ps
-  (ff_hot), and bench loop took 37 minutes of wall time for 55 minutes of CPU at ss_hot (runs of
-  bench loop on commit 528effd).
+- **The twin beside its stepped deck overloaded the machine.** The twin went on from the stepped
+  deck's node voltages just before the step, so the two 40-cycle decks ran one after the other,
+  56-74 minutes of one core a corner, and bench loop ended last in the sign-off run. Tried: the
+  twin from the same pre-run end as the stepped deck, beside it in a second ngspice process (one
+  thread each). Alone that held: before the step the two runs' phase errors agreed within 0.035 ps
+  (ss_hot) and 0.022 ps (ff_hot), and bench loop took 37 minutes of wall time for 55 minutes of CPU
+  at ss_hot (runs of bench loop on commit 528effd). In the sign-off run, fifteen ngspice processes
+  then shared the eight cores for an hour (five settling decks and five pairs), each deck took more
+  CPU than with fewer beside it (the settling deck at ss_hot had used 2161.8 s of user CPU when it
+  was stopped, against 1794-1964 s for the whole deck in the CI run of commit 2ac9287), and bench
+  settle's deck at ss_hot was stopped at its 90-minute limit (a clean-clone run of commit 8d90a0b, stopped after 98
+  minutes, not kept). Fix: the twin starts from the same pre-run end but runs after the stepped
+  deck. Open: the cost (pending row cost_budget).
 - **The off increments started from the bleed's level.** At the operating point each off
   increment's bottom plate sits on its top plate (its 10 MOhm bleed), but running at ss_hot and
   ff_hot it sits 365-412 mV lower, where its off switch's leakage has drained it. Fix: a 150 ns run
