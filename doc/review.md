@@ -174,6 +174,16 @@ ngspice's `rusage` or the run's user time):
 
 ## Cost of the benches (R8, L3)
 
+### Clean-clone run of commit 8d90a0b (stopped)
+
+Clean clone, `bash .ci/run`, empty HOME, 2026-12-23 21:31, stopped at 23:09 after 98 minutes: bench
+loop ran its twin beside the stepped deck in a second ngspice process. From about 35 minutes in,
+five settling decks and five pairs of 40-cycle decks shared the eight cores; bench settle's deck at
+ss_hot was stopped at the bench's 90-minute limit with 2161.8 s of user CPU spent (the whole deck
+took 1794-1964 s in the CI run of commit 2ac9287), and no loop or settle bench had ended. Bench
+model took 256-360 s and bench osc 714-1210 s a corner in it. Commit af7f8f6 runs the twin after
+the stepped deck again.
+
 ### CI run of commit 2ac9287
 
 Clean clone, `bash .ci/run`, empty HOME, 2026-12-23 15:09 to 17:05: 116 minutes of wall time (the
