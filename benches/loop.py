@@ -283,10 +283,10 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     # passed its 90-minute limit (design failures, bench loop).
     drift = drift_40(trend)
     # The twin runs at every corner. With the slow nodes and the off increments started in lock the
-    # free run still drifts over the 40 cycles by 152.3 ps at ss_hot and 59.6 at ff_hot (runs of
-    # commit 528effd; 216.8 and 136.7 with the off increments started from the operating point, and
-    # 12.5 at tt, -2.1 at ss_cold, 19.9 at ff_cold, runs of commit 6372e60). The estimate from the
-    # pre-run's last periods misses that drift in sign and size (ss_hot -0.007 against 152.3 ps).
+    # free run still drifts over the 40 cycles by 11.3 ps at tt, -2.0 at ss_cold, 17.8 at ff_cold,
+    # 152.3 at ss_hot and 59.6 at ff_hot (runs of commits 528effd and 8d90a0b; 216.8 and 136.7 at
+    # the hot corners with the off increments started from the operating point). The estimate from
+    # the pre-run's last periods misses that drift in sign and size (ss_hot -0.007 against 152.3 ps).
     twin = True
     if math.isfinite(drift):
         fig("loop_drift_estimate_40_ps", drift * 1e12, ".3f")

@@ -756,8 +756,9 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   of pll_core_beh with VCTRL held gives the voltage across each off increment (moving 0.16 mV over
   its last 30 ns), and the transistor decks start each bottom plate that far below its top plate.
   The free drift over the 40 cycles fell from 216.8 to 152.3 ps at ss_hot and from 136.7 to 59.6
-  at ff_hot (runs of bench loop on commit 528effd): the plates are only part of it, and the twin
-  stays at every corner.
+  at ff_hot (runs of bench loop on commit 528effd); it reads 11.3 ps at tt (226 mV carried), −2.0
+  at ss_cold (16.8 mV) and 17.8 at ff_cold (code 15, no increment off) (runs on commit 8d90a0b).
+  The plates are only part of it, and the twin stays at every corner.
 
 ### bench settle
 - **The preset's frequency move read the packet ripple.** Over plain 5 ns halves the move read
@@ -786,5 +787,7 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
 - **The preset started the plates 30 ns after an operating point.** Fix: the first preset run of
   the block lasts 150 ns (the later ones 20 ns, from its end), so the off increments reach their
   running level before the settling deck takes the block's state. At ss_hot with 90 °C settle_n24
-  read 19.75 ps against 20, from 71.65 (start −0.022 % off; run of bench settle on commit 528effd).
+  read 19.75 ps against 20, from 71.65 (start −0.022 % off; run of bench settle on commit 528effd);
+  at tt 3.37 ps and at ff_cold 1.57 (runs on commit 8d90a0b), against 12.49 and 3.70 in the CI run
+  of commit 5ef465c.
   The drift at fixed VCTRL that remains is not separated.
