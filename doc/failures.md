@@ -720,6 +720,14 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   twin ran through at 3 ps but read the free drift 1.2 ps off the 1.5 ps twin (err_ratio_40 0.081
   against 0.020). Both stay at 1.5 ps; only the pre-runs take 3 ps (FB's period within 0.15 ps).
   The cost falls only with a PFD whose decks pass at larger steps.
+- **The step limit is not what sets the 40-cycle deck's cost; chgtol is.** A copy of bench loop's
+  40-cycle deck at tt (run on commit 8d90a0b), its first 30 ns by hand: at 3 ps with chgtol at
+  1e-18 it ran through, 40 728 points and 437 s of CPU, against 45 446 points and 434 s at 1.5 ps,
+  FB's and OSC's edges within 0.33 ps and VCTRL within 0.2 uV; without chgtol at 3 ps it stopped at
+  4.46 ns at xcore.xpfd.u_m after 1 493 points in 26 s. The truncation error under chgtol 1e-18, which
+  only the PFD's latch needs, holds every step near 1 ps: a PFD whose decks pass at the default
+  chgtol is the lever on bench loop's and settle's cost, not a larger step. Gear with chgtol ran
+  the same 30 ns at 3 and at 5 ps in 62 752 and 62 726 points, 670 and 668 s.
 - **The twin's estimate misses in sign and size.** From the pre-run's last FB periods against the
   free run's drift over the 40 cycles: tt 7.7 against 84.5 ps, ss_hot −84.1 against 305.7, ff_cold
   141.0 against 71.4, ff_hot −6.0 against 191.6 (CI run of commit be74ae5), ss_cold 0.05 against
