@@ -48,7 +48,7 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | U2 | static phase error 14–32 ps from the source nodes' charge | cp: groups selected at their cascode gates, NW3..NW0 gone (NS 25 fins of drain), the dummy amplifier's tail from the reference's lower devices over 32k, its loads over 150k (gm·R about 2.5); bench pump rows `static_phase_error`, `pump_updn_mismatch` | met at the five corners: 3.30–8.55 ps, UP/DN 1.62–1.91 % (same runs); the sink's headroom at VCTRL = 0.25 V stays open (`budget_cp_headroom`) |
 | U3 | the gate line integrates Io's excursion through FRST; the settling start drifts | bias: VMID follower on a 58–117 µA tail; gm: the units' gates on 2 pF behind 81 kΩ bypassed by FAST, which the sequencer holds for 20 reference cycles after every release of FRST (cocotb cases reset_sequence and watchdog_dead_ck8); bench oscdrift prints f's drift at fixed VCTRL from 100 to 600 ns after release (`osc_frst_drift_abs_pct`); bench settle takes the slow nodes from an operating point with FRST low and prints their drift over its last 10 ns | drift within 0.1 % at every corner: 0.0106 % (ss_hot) to 0.0587 % (ff_cold), 0.0613 % at ff_cold with 0.68 V and 0 °C (runs of bench oscdrift on commits 358bf25 and a6009e8); the deck no longer stops at ff_cold (div2's stack nodes now carry their wire load); row `osc_frst_drift` reads it in the sign-off run, met at the five corners in the CI run of commit 2ac9287: 0.0590 % (tt), 0.0103 (ss_hot), 0.0436 (ss_cold), 0.0623 (ff_cold), 0.0296 (ff_hot), 938-1193 s of CPU a corner |
 | U4 | the dividers' reset drains the collecting plate | f2v: an NMOS on FRST (192 fins) holds GMO 88–169 mV below VREF in reset; the f2v deck's copy in reset prints that drop at the largest GMO current; bench osc rows `osc_p2_recovery`, `osc_case2_settled` measured again | the collecting plate no longer drains (0 V before); the next plate, P2, still enters its first window after release uncharged and drains GMO below 1 mV for about 0.5 ns (hand runs of the drift deck, tt and ff_cold; design failures, f2v); `osc_case2_settled` 1.72–5.96 % (was 8.8–31.2 %) and `osc_p2_recovery` met at ss_hot only, both open (CI run of commit be74ae5) |
-| U5 | r1_decimal's text claimed a tenfold crossover | the patch's text: the crossover C2 alone sets, 4.2–4.7 MHz, 2.3–2.6 times | mended |
+| U5 | r1_decimal's text claimed a tenfold crossover | the patch's text: the crossover C2 alone sets, 4.2–4.7 MHz, 2.3–2.6 times; since commit 528effd the fault is aimed at bench lf's row `lf_zero`, and its text gives the zero's tenfold fall (−90.0 % at the five corners in a faults run on that commit) | mended |
 | T4 | settling from a start off lock | bench settle: VCTRL's preset from runs of the block at held VCTRL that go on while their frequency still moves, within 0.05 % of N·fref (`settle_start_ferr_pct`), the slow nodes from the operating point with FRST low; bench loop's decks take the same slow nodes | `settle_n24` met at the five corners in the CI run of commit 5ef465c: 12.49 ps (tt), 16.51 (ss_hot), 4.90 (ss_cold), 3.70 (ff_cold), 3.16 (ff_hot), starts −0.023 to +0.038 % off (1.21 ps at tt and 15.50 at ss_hot on commit b80042e, before div2's stack nodes took their wire load); 71.65 ps at ss_hot with 90 °C before the first preset run took 150 ns (commit c737c6f), 19.75 ps after (run of bench settle on commit 528effd); bench loop's twin still runs at every corner, beside its stepped deck since commit 528effd, with the off increments started at their running level (free drift 152.3 ps at ss_hot and 59.6 at ff_hot, runs of bench loop on commit 528effd), with FAST held low through its decks too (free drift −9.6 ps at tt and 204.6 at ss_hot, run of bench loop on a test branch, not kept; with FAST as the sequencer drives it, free drift over the 40 cycles 12.5, −2.1 and 19.9 ps at tt, ss_cold and ff_cold, 216.8 and 136.7 ps at ss_hot and ff_hot; correction_n24 0.035–0.106, model_phase_step 1.5–2.2 %, the same CI run) |
 
 Lesser points: bench pfd takes leads of 0.6, 1.5 and 3 ns both ways and a missing FB edge (width
