@@ -219,6 +219,21 @@ def core_beh_circuit(code, delays, phi0, ref, vctrl=None):
         + PFD_OPTIONS)
 
 
+def held_run(name, title, table, code, delays, vctrl, vtune, before, length, tmax, save, state_at=None,
+             retry_points=None):
+    """pll_core_beh with VCTRL held at `vctrl` and REF a copy of FB (the detector in its reset state,
+    the pump idle), FRST low, for `length`: the slow nodes from the deck's operating point, the rest
+    of the block from `before` (an earlier run's end, which also seeds the operating point), the
+    ring's phase moved by whole converter cycles so that FB starts high (start_phase at 6 GHz)."""
+    phi = "xcore.xosc.xbeh.phi"
+    phi0, _ = start_phase(before[phi], (delays["d2"] + delays["cnt"]) * F24 * 1e9)
+    start = dict(block_fast(before), **{phi: phi0})
+    circuit = core_beh_circuit(code, delays, phi0, "Bref ref 0 V = v(fb)\n", vctrl)
+    extra = {} if retry_points is None else {"retry_points": retry_points}
+    return start_from_op(name, deck_head(title, table), circuit, core_beh_op(vctrl, vtune, before, held_vctrl=True),
+                         "", start, length, tmax, save, state_at=state_at, **extra)
+
+
 def core_beh_op(vctrl, vtune, seed, held_vctrl=False):
     """The operating point's holds: VCTRL (unless the run holds it), VTUNE, SUM at VMID, and the
     transconductor's output GMO on VREF. The converter's clocks stand still there, so without that

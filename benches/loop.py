@@ -114,9 +114,9 @@ def slow_start(table, code, delays, vctrl, vtune, seed):
 SLOW = {}   # the slow nodes' start of the transistor decks at M = 12 (slow_start)
 
 # The converter's off increments: a bottom plate whose trim bit is low floats on its off switch and
-# at the operating point sits on its top plate (the bleed), 80-100 mV off its running level at
-# ss_hot, from which it leaks back with a time constant of 13-28 ns at 125 C and moves f by up to
-# -2640 ppm (design failures, bench settle). The transistor decks start each off increment at the
+# at the operating point sits on its top plate (the bleed), while running at ss_hot and ff_hot it
+# sits 365-412 mV lower, where the switch's leakage drains it with a time constant of 13-28 ns at
+# 125 C; f moves as it does (design failures, benches loop and settle). The transistor decks start each off increment at the
 # voltage across it in a block that has run PLATE_RUN with VCTRL held.
 PLATE_RUN = 150e-9
 # at half its step the run takes 75 000 points of the behavioural block, over spicerun's limit for
@@ -136,19 +136,15 @@ def plate_start(table, code, delays, vctrl, vtune, seed):
     fig("plate_off_increments", len(off), "d")
     if not off:
         return {}
-    phi = "xcore.xosc.xbeh.phi"
-    phi0, _ = fl.start_phase(seed[phi], (delays["d2"] + delays["cnt"]) * F24 * 1e9)
-    start = dict(fl.block_fast(seed), **{phi: phi0})
     save = [f"v({F2V}p{k})" for k in (1, 2, 3, 4)] + [f"v({F2V}b{k}_{i})" for k, i in off]
-    circuit = fl.core_beh_circuit(code, delays, phi0, "Bref ref 0 V = v(fb)\n", vctrl)
-    t, s = start_from_op("core_plates", deck_head("pll_core_beh, VCTRL held: the off increments settling", table),
-                         circuit, fl.core_beh_op(vctrl, vtune, seed, held_vctrl=True), "", start, PLATE_RUN,
-                         fl.TMAX_FLL * STEP_SCALE, save, retry_points=PLATE_RETRY_POINTS)
+    t, s = fl.held_run("core_plates", "pll_core_beh, VCTRL held: the off increments settling", table, code,
+                       delays, vctrl, vtune, seed, PLATE_RUN, fl.TMAX_FLL * STEP_SCALE, save,
+                       retry_points=PLATE_RETRY_POINTS)
+    t1 = PLATE_RUN - 2e-12
     out, moves = {}, []
     for k, i in off:
         dv = s[f"v({F2V}p{k})"] - s[f"v({F2V}b{k}_{i})"]
         try:
-            t1 = PLATE_RUN - 2e-12
             end, _ = pllmeas.window_mean_drift(t, dv, t1 - PLATE_READ, t1)
             before, _ = pllmeas.window_mean_drift(t, dv, t1 - 4 * PLATE_READ, t1 - 3 * PLATE_READ)
         except ValueError as exc:
@@ -298,7 +294,6 @@ def loop_decks(code, band, vctrl, vtune, kosc):
     err_free = np.zeros_like(err)
     if twin:
         err_free = core_40_run("core_40_free", *args, 0.0, None, state=state, t0=t0)[2]
-    if twin:
         fig("loop_free_step_err_ps", (err_free[K_STEP - 1] - err[K_STEP - 1]) * 1e12, ".4f")
     try:
         n = min(len(err), len(err_free))

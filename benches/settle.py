@@ -85,18 +85,11 @@ def preset_read(name, t, s, t_end):
     return f, f_move, vt
 
 
-def preset_run(name, table, code, delays, vctrl, vtune, before, f_est, length=PRESET_RUN):
-    """The block in pll_core_beh with VCTRL held at `vctrl` and REF a copy of FB (the detector in
-    its reset state, the pump idle), FRST low: the slow nodes from the deck's operating point, the
-    rest of the block from `before` (an earlier run's end, which also seeds the operating point).
-    Returns (f, f_move, VTUNE's mean over the read, the node voltages 2 ps before the end)."""
-    delay_cycles = (delays["d2"] + delays["cnt"]) * f_est
-    phi0, _ = fl.start_phase(before[PHI], delay_cycles)
-    start = dict(fl.block_fast(before), **{PHI: phi0})
-    circuit = fl.core_beh_circuit(code, delays, phi0, "Bref ref 0 V = v(fb)\n", vctrl)
-    t, s, state = start_from_op(name, deck_head(f"pll_core_beh, VCTRL held: {name}", table), circuit,
-                                fl.core_beh_op(vctrl, vtune, before, held_vctrl=True), "", start, length,
-                                TMAX_SETTLE * STEP_SCALE, PRESET_SAVE, state_at=length - 2e-12)
+def preset_run(name, table, code, delays, vctrl, vtune, before, length=PRESET_RUN):
+    """The block held at `vctrl` (fllruns.held_run) for `length` from `before`. Returns (f, f_move,
+    VTUNE's mean over the read, the node voltages 2 ps before the end)."""
+    t, s, state = fl.held_run(name, f"pll_core_beh, VCTRL held: {name}", table, code, delays, vctrl, vtune,
+                              before, length, TMAX_SETTLE * STEP_SCALE, PRESET_SAVE, state_at=length - 2e-12)
     fig(f"{name}_vctrl_input_v", vctrl, ".5f")
     return preset_read(name, t, s, length) + (state,)
 
@@ -124,7 +117,7 @@ def preset(table, code, delays, vctrl, vtune, kosc, before):
     for k in range(PRESET_RUNS):
         name = f"preset{k + 1}"
         length = PRESET_FIRST if k == 0 else PRESET_RUN
-        f, f_move, vt, state = preset_run(name, table, code, delays, vctrl, vtune, before, f24, length)
+        f, f_move, vt, state = preset_run(name, table, code, delays, vctrl, vtune, before, length)
         for j in range(PRESET_STRETCHES):
             if abs(f_move) <= F_MOVE_TOL:
                 break
