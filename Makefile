@@ -3,7 +3,7 @@ LEAVES := pfd cp lf bias gm f2v integ ring wcomp div2 cnt buf
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists signoff test wireload flow oscdrift clean
+.PHONY: all netlists signoff test wireload wireload-blocks flow oscdrift clean
 all: netlists signoff
 
 netlists: $(NETLISTS)
@@ -13,7 +13,7 @@ build/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/devices/*.sym)
 	$(XSCHEM) -o build -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 
-# 32 bench runs (osc, pump, model, oscdrift, loop and settle at five corners; logic and flow once),
+# 33 bench runs (osc, pump, model, oscdrift, loop and settle at five corners; preset at tt; logic and flow once),
 # one ngspice thread each, started in signoff's own order; -j 10 keeps ten going on the eight cores:
 # a schedule of the CPU seconds of the CI run of commit 2ac9287 gives its spec check 104 minutes at
 # -j 10 (104.4 measured) against 124 at -j 8 and 109-112 at -j 12 to 16.
@@ -31,14 +31,23 @@ RUN_NAME ?= the wire-load runs in build/wireload
 wireload: netlists
 	python3 scripts/wireload.py all --jobs 10 --record $(RECORD) --record-name "$(RECORD_NAME)" --run-name "$(RUN_NAME)"
 
+# The block decks at 0.15 and 0.30 fF, each run in its own folder under build/wireload_blocks, two
+# at once (88 minutes of CPU in the runs of commit e34a6bc), their record doc/wire_load_blocks.json and the report's
+# block-deck section from it; the target fails where any run failed, after the section is written.
+BLOCKS_NAME ?= the block-deck runs in build/wireload_blocks
+wireload-blocks: netlists
+	python3 scripts/wireload.py blocks-run --jobs 2
+	python3 scripts/wireload.py blocks-record --run-name "$(BLOCKS_NAME)"; rc=$$?; \
+	python3 scripts/wireload.py blocks-report && exit $$rc
+
 # The control logic through the stock ASAP7 OpenROAD flow and its KLayout DRC, in build/flow
 # (benches/flow.py; bench flow of signoff/pll.toml). The layout picture is drawn from that run with
 # $(PYTHON_EXE) scripts/layout_png.py build/flow "RUN".
 flow:
 	python3 benches/flow.py
 
-# f's drift after FRST's release at the five corners alone (bench oscdrift, about 1100 s of CPU a
-# corner; the sign-off run holds it too)
+# f's drift after FRST's release at the five corners alone (bench oscdrift, 479-786 s of CPU a
+# corner in runs on commit 3f84711; the sign-off run holds it too)
 oscdrift: netlists
 	signoff sim signoff/pll.toml oscdrift --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/oscdrift -j 5
 

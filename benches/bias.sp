@@ -121,6 +121,11 @@ echo "bias_ibias_err_at_395ns_pct = $&eb395"
 echo "bias_vref_err_at_395ns_pct = $&er395"
 echo "bias_ibgm_err_at_395ns_pct = $&eg395"
 echo "bias_power_uw = $&pw"
+* VMF's step at FAST's fall over 3 ns each side, as VMF still settles at 400 ns
+meas tran vmf_on avg v(x1.vmf) from=397n to=399.9n
+meas tran vmf_off avg v(x1.vmf) from=400.2n to=403n
+let vmf_step = (vmf_off - vmf_on)*1e6
+echo "bias_vmf_fast_fall_step_uv = $&vmf_step"
 echo "bias_off_nw = $&poff"
 * compliance: pins at 0.2 V and at 0.45 V against the receiver's level
 meas tran m_ib20 avg i(vmb1) from=1.68u to=1.7u

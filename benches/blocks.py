@@ -142,7 +142,7 @@ def pfd_delay():
         "* REF (= FB) high at the operating point, where the detector's state is the one that\n"
         "* pfd_nodesets gives (with REF low its operating point fails at ss_cold); rising at 2.5 and 6.5 ns\n"
         "Vref ref 0 pulse({vdd} 0 0.5n 15p 15p 1.985n 4n)\n"
-        "Xpfd ref ref up upb dn dnb vdd 0 pfd\nCu up 0 0.5f\nCub upb 0 0.5f\nCd dn 0 0.5f\nCdb dnb 0 0.5f\n"
+        "Xpfd ref ref 0 up upb dn dnb vdd 0 pfd\nCu up 0 0.5f\nCub upb 0 0.5f\nCd dn 0 0.5f\nCdb dnb 0 0.5f\n"
         + sr.pfd_nodesets("") + ".option itl1=1000\n" + sr.PFD_OPTIONS +
         f".control\nop\ntran {PFD_TMAX * sr.STEP_SCALE:.3e} 9n 0 {PFD_TMAX * sr.STEP_SCALE:.3e}\nlet h = @vdd[dc]/2\n"
         "meas tran tdup trig v(ref) val=$&h td=4.5n rise=1 targ v(up) val=$&h td=4.5n rise=1\n"
@@ -183,7 +183,7 @@ def vctrl_ripple(m=12):
         "Ven en 0 {vdd}\nVfast fast 0 0\nVpre preset 0 0\n" + _bias_line() +
         "* REF (= FB) high at the operating point (the detector's state of pfd_nodesets)\n"
         f"Vref ref 0 pulse({{vdd}} 0 0.5n 15p 15p {tref / 2 - 15e-12:.4e} {tref:.4e})\n"
-        "Xpfd ref ref up upb dn dnb vdd 0 pfd\n"
+        "Xpfd ref ref 0 up upb dn dnb vdd 0 pfd\n"
         "Xcp up upb dn dnb m3 m2 m1 m0 ibias vctrl vdd 0 cp\nXlf vctrl vmid preset 0 lf\n" + sr.PFD_OPTIONS)
     op_only = "Vhold vctrl 0 {0.35/0.7*vdd}\n" + sr.pfd_nodesets("")
     t, s = sr.start_from_op("blk_ripple", sr.deck_head("VCTRL's ripple in lock: REF = FB"),

@@ -1,4 +1,6 @@
 buf bench: 7.5 GHz input from an ideal source with 15 ps edges, 20 fF load
+* wire load named alone, so that a run at another load can set it
+.param cw = {cwire}
 Vdd vdd 0 {vdd}
 Vin in 0 pulse(0 {vdd} 0 15p 15p 51.67p 133.33p)
 X1 in out vdd 0 buf

@@ -1,6 +1,7 @@
 cp: UP and DN currents against VCTRL at M = 10, 12, 15, dummy tracking, transient on the filter
 .param rsc = {rscale}
 .param csc = {cscale}
+.param cw = {cwire}
 .param ib={10.25u*(vdd/0.7)/rsc}
 .param tpw=30p tr=10p per=4n
 Vdd vdd 0 {vdd}

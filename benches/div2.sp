@@ -4,8 +4,9 @@ div2 bench: the chain D2 -> D4 -> D8 loaded as in the oscillator block: delays, 
 * every run starts from its operating point with RST high and the clock low, RST falling at 10..25 ps
 * the reset run holds RST high with the clock running, as the ring runs through FRST
 * trap, at most 1 ps and 1/50 of the input period. Half-step check at tt (0.5 ps and 1/100): delays
-* 13.646/19.399/20.087 against 13.659/19.428/20.094 ps, CK8 edges within 0.05 ps, power within
-* 0.1 %, fmax and slow start alike, 115458 against 60370 points, 104 against 52 s of CPU
+* 15.057/21.179/21.815 ps against 15.029/21.165/21.830, CK8 edges within 0.04 ps, power within
+* 0.1 %, D and the supply current in reset within 0.1 %, fmax and slow start alike, 61647 points
+* against 117874, 62 s of CPU against 106
 .param fghz=7.5 tr=15p td=50p ckhi=0 rsthold=0
 .param fin={fghz*1e9}
 Vdd vdd 0 {vdd}
@@ -201,8 +202,8 @@ if ts8 > 0
 end
 echo "div2_slow_ok = $&okslow"
 echo "div2_slow_points = $&nslow"
-* reset held with 7.5 GHz in: D2's D must stay high and Q2 low; the lowest D and highest Q2 after
-* the first input period
+* reset held with 7.5 GHz in: D2's D must stay high and Q2 low; over the 7 input periods after the
+* first: D's lowest and mean level, Q2's highest, D2's mean supply current
 alterparam fghz = 7.5
 alterparam rsthold = 1
 reset
@@ -212,15 +213,30 @@ tran 1e-12 $&tstop 0 1e-12
 let nrst = length(time)
 let t0 = 50e-12 + tp
 let dmin = -1
+let davg = -1
 let qrmax = -1
+let irst = 1
 meas tran dmin min v(xd2.d) from=$&t0 to=$&tstop
+meas tran davg avg v(xd2.d) from=$&t0 to=$&tstop
 meas tran qrmax max v(q2) from=$&t0 to=$&tstop
+meas tran irst avg i(vd2) from=$&t0 to=$&tstop
 if dmin < 0
   echo "div2: the reset run's measures failed"
   quit 1
 end
+if davg < 0
+  echo "div2: the reset run's measures failed"
+  quit 1
+end
+if irst > 0
+  echo "div2: the reset run's measures failed"
+  quit 1
+end
+let irstua = -irst*1e6
 echo "div2_rst_d_min_v = $&dmin"
+echo "div2_rst_d_avg_v = $&davg"
 echo "div2_rst_q2_max_v = $&qrmax"
+echo "div2_rst_i_d2_ua = $&irstua"
 echo "div2_rst_points = $&nrst"
 rusage
 .endc

@@ -17,6 +17,7 @@ f2v bench: the converter alone, ideal clocks at 6 GHz/8, an ideal virtual ground
 * corner parameters named alone, so that a run between corners can set them
 .param csc = {cscale}
 .param rsc = {rscale}
+.param cw = {cwire}
 .param tw = 333.333p
 .param cmin = {0.9p/sqrt(2)}
 .param vpk = {0.2/0.7*vdd}

@@ -1,6 +1,7 @@
 """The oscillator block with the behavioural ring (fitted at the corner) and the rest on
 transistors: the trim and band search and the FLL's runs from reset."""
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -10,7 +11,7 @@ from spicerun import (BenchError, CSCALE, F24, PFD_OPTIONS, RSCALE, S, STEP_SCAL
                       trim_sources)
 
 TRIM_STEP_OCT = 15   # 16 geometric codes over 2.0:1: 15 steps an octave (architecture, f2v)
-TRIM_MID = 6         # the search's first guess at R*C = 1 (an input: tt gave code 6, 5.92 GHz)
+TRIM_MID = 8         # the search's first guess at R*C = 1 (an input: tt gave code 8 from a start of 6)
 
 # 4 ps: one of two search decks ended at 1.15 ns at tt and ran again at 2 ps (the retry)
 TMAX_FLL = 4e-12
@@ -114,13 +115,17 @@ DV_KOSC = 0.025
 
 
 def kosc_runs(table, code, delays, states=None):
-    """Two FLL runs released from reset that differ only in VCTRL (VMID -+ 25 mV), read over the
-    last 10 ns (VREF settled: its drift over the window printed). With `states` (a dict), each
-    run's node voltages 2 ps before its end go into it under "lo" and "hi"."""
+    """Two FLL runs side by side, released from reset, that differ only in VCTRL (VMID -+ 25 mV),
+    read over the last 10 ns (VREF settled: its drift over the window printed). With `states` (a
+    dict), each run's node voltages 2 ps before its end go into it under "lo" and "hi"."""
     out = {}
-    for tag, dv in (("lo", -DV_KOSC), ("hi", DV_KOSC)):
-        got = fll_deck(f"fll_{tag}", table, [(0, code)], dv, T_REL, FLL_T_STOP, delays, FLL_SAVE,
-                       state_at=None if states is None else FLL_T_STOP - 2e-12)
+    pair = (("lo", -DV_KOSC), ("hi", DV_KOSC))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(fll_deck, f"fll_{tag}", table, [(0, code)], dv, T_REL, FLL_T_STOP, delays,
+                            FLL_SAVE, state_at=None if states is None else FLL_T_STOP - 2e-12)
+                for tag, dv in pair]
+        runs = [r.result() for r in runs]
+    for (tag, dv), got in zip(pair, runs):
         time, s = got[:2]
         if states is not None:
             states[tag] = got[2]
@@ -208,11 +213,13 @@ def start_phase(phi_end, delay_cycles):
     return phi, (phi - delay_cycles) % 24
 
 
-def core_beh_circuit(code, delays, phi0, ref, vctrl=None):
+def core_beh_circuit(code, delays, phi0, ref, vctrl=None, fast_fall=None):
     """pll_core_beh at M = 12 with FRST low, REF from `ref` (a source's text), VCTRL held through
-    the run where given."""
+    the run where given, FAST high until `fast_fall` where given (low throughout otherwise)."""
+    fast = ("Vfast fast 0 0\n" if fast_fall is None else
+            f"Vfast fast 0 pwl(0 {{vdd}} {fast_fall:.4e} {{vdd}} {fast_fall + 20e-12:.4e} 0)\n")
     return SUPPLY + m_sources(12) + trim_sources([(0, code)]) + (
-        "Ven en 0 {vdd}\nVfast fast 0 0\nVfrst frst 0 0\nVpre preset 0 0\n" + ref +
+        "Ven en 0 {vdd}\n" + fast + "Vfrst frst 0 0\nVpre preset 0 0\n" + ref +
         ("" if vctrl is None else f"Vset_vctrl vctrl 0 {vctrl:.6f}\n") +
         f"Xcore ref m3 m2 m1 m0 {TPINS} frst en fast preset osc fb vctrl vtune whi wlo wout vref vdd 0"
         f" pll_core_beh nhalf=12 tdiv2={delays['d2']:.4e} tcnt={delays['cnt']:.4e} phi0={phi0:.6f} osc=0\n"
@@ -220,18 +227,18 @@ def core_beh_circuit(code, delays, phi0, ref, vctrl=None):
 
 
 def held_run(name, title, table, code, delays, vctrl, vtune, before, length, tmax, save, state_at=None,
-             retry_points=None):
+             fast_fall=None):
     """pll_core_beh with VCTRL held at `vctrl` and REF a copy of FB (the detector in its reset state,
     the pump idle), FRST low, for `length`: the slow nodes from the deck's operating point, the rest
     of the block from `before` (an earlier run's end, which also seeds the operating point), the
-    ring's phase moved by whole converter cycles so that FB starts high (start_phase at 6 GHz)."""
+    ring's phase moved by whole converter cycles so that FB starts high (start_phase at 6 GHz);
+    FAST as core_beh_circuit's `fast_fall` sets it."""
     phi = "xcore.xosc.xbeh.phi"
     phi0, _ = start_phase(before[phi], (delays["d2"] + delays["cnt"]) * F24 * 1e9)
     start = dict(block_fast(before), **{phi: phi0})
-    circuit = core_beh_circuit(code, delays, phi0, "Bref ref 0 V = v(fb)\n", vctrl)
-    extra = {} if retry_points is None else {"retry_points": retry_points}
+    circuit = core_beh_circuit(code, delays, phi0, "Bref ref 0 V = v(fb)\n", vctrl, fast_fall)
     return start_from_op(name, deck_head(title, table), circuit, core_beh_op(vctrl, vtune, before, held_vctrl=True),
-                         "", start, length, tmax, save, state_at=state_at, **extra)
+                         "", start, length, tmax, save, state_at=state_at)
 
 
 def core_beh_op(vctrl, vtune, seed, held_vctrl=False):

@@ -11,11 +11,13 @@ gm bench: the transconductor's output current, its gain, linearity, compliance a
 *   gm_compl_pct       change of I(GMO) at M = 12, VCTRL = VMID, GMO from 0.33 to 0.56 V (scaled), in % of I(VMID)
 *   gm_offset_gm_over_id  gm/Id of the offset units (M = 15, its gate line moved +-5 mV by a source; VCTRL at 0 holds the transconductor off)
 *   gm_in_noise_1mhz_nv   input-referred noise at 1 MHz, transconductor alone (M = 0); budget 8 nV/rtHz
+*   gm_fast_fall_step_ppm  I(GMO) at M = 12 over 22..30 ns against 15..19.5 ns, FAST falling at 20 ns
 *   gm_in_noise_m12_1mhz_nv  the same with the 12 offset units on (their noise referred through gm); the IBGM
 *                      source is noiseless here (the bias's own noise is the bias bench's)
 * corner parameters named alone, so that a run between corners can set them
 .param rsc = {rscale}
 .param csc = {cscale}
+.param cw = {cwire}
 Vdd vdd 0 {vdd}
 Vmid vmid 0 {0.35/0.7*vdd}
 Vctrl vctrl 0 dc {0.35/0.7*vdd} ac 1
@@ -37,6 +39,11 @@ Vgl gl 0 0.45
 Vsg sg 0 {0.35/0.7*vdd}
 Vz z 0 0
 Xg z 0 one one one one gl sg vdd 0 gm
+* FAST falling at 20 ns: a copy at M = 12
+Ibf 0 ibf {22.5u*vdd/0.7/rsc}
+Vsf sf 0 {0.35/0.7*vdd}
+Vff ff 0 pwl(0 {vdd} 20n {vdd} 20.02n 0)
+Xf vctrl ff one one 0 0 ibf sf vdd 0 gm
 * output currents as voltages for .noise
 H12 nout 0 Vs12 1
 H0 nout0 0 Vs0 1
@@ -158,6 +165,13 @@ meas dc k56 find k12 at=$c56
 meas dc km find k12 at=$vm
 let compl = 100*(k56 - k33)/km
 echo "gm_compl_pct = $&compl"
+* I(GMO)'s step at FAST's fall, before against after
+tran 0.05n 40n 0 0.05n
+let fi = -i(Vsf)
+meas tran fon avg fi from=15n to=19.5n
+meas tran foff avg fi from=22n to=30n
+let fstep = (foff/fon - 1)*1e6
+echo "gm_fast_fall_step_ppm = $&fstep"
 rusage time
 .endc
 Vprs prs 0 {rsc}

@@ -3,6 +3,7 @@ integ bench: the OTA-C integrator at trim code 8, SUM loaded by the delivering s
 * loop), 20 fF on VTUNE (the ring's and the window comparator's inputs)
 .param rsc = {rscale}
 .param csc = {cscale}
+.param cw = {cwire}
 .param cf8 = {0.9p/sqrt(2)*pow(2, 8/15)*csc}
 .param ci8 = {0.8*cf8}
 .param qpk = {cf8*0.2/0.7*vdd}

@@ -2,6 +2,7 @@ lf: loop filter impedance at VCTRL and preset of VCTRL to VMID
 * AC with 1 A into VCTRL and PRESET low; preset from 0 V on every capacitor, PRESET high at 10 ns
 .param rsc = {rscale}
 .param csc = {cscale}
+.param cw = {cwire}
 * the zero that R and C1 at this spread should give
 .csparam fz_rc = {1/(6.283185307*6k*rsc*103p*csc)}
 Vdd vdd 0 {vdd}

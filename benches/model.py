@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -84,26 +85,35 @@ def _noise(loop, ctx):
 
 
 def bench_model():
-    """The ring, dividers, search and Kosc pair, the block decks, then the model's figures; lock
-    and jitter last."""
+    """The block decks beside the ring, dividers, search and Kosc pair, then the FLL's step (whose
+    twin is the Kosc pair's fll_lo) and the model's figures; lock beside jitter last."""
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        blocks = {n: pool.submit(run) for n, run in (("icp", bk.icp_per_m), ("lf", bk.filter_fit),
+                                                     ("pfd", bk.pfd_delay), ("ripple", bk.vctrl_ripple),
+                                                     ("vref", bk.vref_settle), ("bands", bk.band_edges))}
+        return _model(pool, blocks)
+
+
+def _model(pool, blocks):
     centre = rd.ring_measure()
     delays = rd.divider_delays()
     band, (v, f), table, code, res = fl.trim_and_band(centre, delays)
     sr.fig("band_n24_input", band, "d")
     sr.fig("trim_code_input", code, "d")
-    k = fl.kosc_runs(table, code, delays)
+    # the end states unread here: the same pair as benches loop and settle run, so one run serves
+    k = fl.kosc_runs(table, code, delays, {})
     (f_lo, vt_lo, _), (f_hi, vt_hi, _) = k["lo"], k["hi"]
     kosc = (f_hi - f_lo) / (2 * fl.DV_KOSC)
     sr.fig("kosc_ghz_per_v", kosc / 1e9, ".4f")
     if not kosc > 0:
         raise sr.BenchError(f"Kosc {kosc / 1e9:.3f} GHz/V: f falls with VCTRL (architecture, Polarity)")
-    icp_m, icp = bk.icp_per_m()
-    r, c1, c2 = bk.filter_fit()
-    tpd, rst = bk.pfd_delay()
-    vr, _ = bk.vctrl_ripple()
-    ts_vref = bk.vref_settle()
     fll_bw, _, rec = bk.fll_step_measure(table, code, delays)
-    bands = bk.band_edges()
+    icp_m, icp = blocks["icp"].result()
+    r, c1, c2 = blocks["lf"].result()
+    tpd, rst = blocks["pfd"].result()
+    vr, _ = blocks["ripple"].result()
+    ts_vref = blocks["vref"].result()
+    bands = blocks["bands"].result()
 
     # the sampled loop at N = 20 and 30 (Icp measured at M = 10 and 15)
     bws = {}
@@ -130,11 +140,7 @@ def bench_model():
               "trim_octave_codes": fl.TRIM_STEP_OCT, "bands": bands, "vl_v": vl, "vh_v": vh,
               "vll_v": 0.25 * sr.S, "vhh_v": 0.55 * sr.S, "icp_per_m_a": icp_m, "r_ohm": r,
               "c1_f": c1, "c2_f": c2, "pfd_delay_s": tpd}
-    failures = []
-    try:
-        _lock(params)
-    except sr.BenchError as exc:
-        failures.append(str(exc))
+    lock = pool.submit(_lock, params)
 
     # jitter, at N = 24 (the searched code), Icp at M = 12
     cf, ci = bk.cf_cint(code)
@@ -147,10 +153,15 @@ def bench_model():
            "f_osc_hz": 0.5 * (f_lo + f_hi), "kosc_hz_per_v": kosc, "kring_hz_per_v": kring,
            "fll_bw_hz": fll_bw, "cf_f": cf, "vpk_v": rec["vref"] - rec["vmid"],
            "io_a": (0.5 * (f_lo + f_hi)) * 4 * cf * (rec["vref"] - rec["vmid"]) / 8 / 12}
+    failures = []
     try:
         _noise(pm.Loop(icp[12], r, c1, c2, kosc, 24, fll_bw, tpd), ctx)
     except sr.BenchError as exc:
         failures.append(str(exc))
+    try:
+        lock.result()
+    except sr.BenchError as exc:
+        failures.insert(0, str(exc))
     sr.cost_total("model")
     if failures:
         raise sr.BenchError("; ".join(failures))

@@ -46,8 +46,8 @@ def corner_temp():
 # 1. ring curves
 
 
-def ring_points(name, points, temp=None):
-    """{band: (v V, f GHz)} over `points` (mV at 0.70 V), all bands in one deck with the inner
+def ring_points(name, points, temp=None, bands=tuple(range(8))):
+    """{band: (v V, f GHz)} over `points` (mV at 0.70 V), the bands in one deck with the inner
     nodes seeded at VDD/2, or unseeded if its operating point fails (125 C at tt), or each band in
     a deck of its own (the starts of rd.RING_TRIES in turn); optionally at another temperature."""
     def deck(bands, seeded):
@@ -60,9 +60,9 @@ def ring_points(name, points, temp=None):
     logs = []
     for seeded in (True, False):
         try:
-            # all bands in one deck: no second shunt (a failure costs over a minute; the bands'
+            # the bands in one deck: no second shunt (a failure costs over a minute; the bands'
             # own decks below take it)
-            logs = [sr.run_deck(f"{name}{'' if seeded else '_unseeded'}", deck(tuple(range(8)), seeded),
+            logs = [sr.run_deck(f"{name}{'' if seeded else '_unseeded'}", deck(bands, seeded),
                                 shunt_retry=False)]
             break
         except BenchError as exc:
@@ -72,7 +72,7 @@ def ring_points(name, points, temp=None):
                   f"{'; once more unseeded' if seeded else ''}")
     if not logs:
         print(f"# {name}: each band in a deck of its own")
-        for b in range(8):
+        for b in bands:
             # the starts of rd.RING_TRIES in turn (unseeded first here, as before)
             for i, (sfx, seeded) in enumerate(rd.RING_TRIES):
                 try:
@@ -86,7 +86,7 @@ def ring_points(name, points, temp=None):
     for log in logs:
         figs.update(pllmeas.parse_figures(log))
     out = {}
-    for b in range(8):
+    for b in bands:
         try:
             f = np.array([figs[f"f_b{b}_v{mv}"] for mv in points])
         except KeyError as exc:
@@ -95,6 +95,23 @@ def ring_points(name, points, temp=None):
             raise BenchError(f"{name}: band {b} has a frequency that is not a number")
         out[b] = (np.array(points) / 1000 * S, f)
     return out
+
+
+def rule_curves(f_target):
+    """The curves of the bands that the band rule visits from band 0 towards f_target (GHz), each
+    band in a deck of its own, the next band run only where the rule steps on to it."""
+    here = {}
+    band = 0
+    while band not in here:
+        here.update(ring_points(f"ring_curves_b{band}", RING_MV, bands=(band,)))
+        try:
+            band, _ = om.band_by_rule(here, f_target, VL, VH)
+        except ValueError as exc:
+            raise BenchError(f"band rule: {exc}") from None
+        v, f = here[band]
+        if band < 7 and f_target > np.interp(VH, v, f):
+            band += 1
+    return here
 
 
 def ring_figures(here, others):
@@ -470,18 +487,47 @@ FAST_AFTER = 20 * 4e-9
 DRIFT_AT = (100e-9, 600e-9)       # after release
 DRIFT_HALF = 5e-9                 # f averaged over +-5 ns (15 packets a side at 6 GHz)
 # release on the transistor dividers at half their own step (their delays deck), 2 ns for a few
-# seconds of CPU; 1 ns on, the behavioural ring's dividers take over from the chain's count and
-# the rest runs at 2.5 ps. The converter's windows set f, so their edges must sit within hundredths
-# of a ps: at 5 ps (and at 5 or 10 ps under a tighter chgtol) f moved by up to 0.1 % against
-# 2.5 ps, and on the transistor dividers 4 and 5 ps stopped at a divider's edge.
+# seconds of CPU; 1 ns on, the behavioural ring's dividers take over from the chain's count. The
+# converter's windows set f, so each read runs at 2.5 ps from 10 ns ahead of its window: at 5 ps f
+# moved by up to 0.1 % against 2.5 ps, and on the transistor dividers 4 and 5 ps stopped at a
+# divider's edge. The FLL settles within a few ns of a change of step (f at 100 ns within 3 ppm and
+# at 600 ns within 19 ppm for 5, 10 and 15 ns ahead, tt).
 DRIFT_TMAX = 1.25e-12
 DRIFT_TMAX_ON = 2.5e-12
 DRIFT_FIRST = 1e-9
+DRIFT_LEAD = 10e-9
+# the stretches ahead of the reads carry only the slow nodes (IBGM, the gate line) and run at
+# 10 ps; 12.5 and 20 ps stopped at node vctrl at tt, and at ff_cold 10 ps stops there too, so the
+# stretches run again at 5 ps (start_from_op's retry). Half-step comparison at tt on commit
+# a92d6ed, the reads at 2.5 ps: 0.0484 % with the stretches at 10 ps, 0.0387 at 5 ps; over whole
+# converter cycles inside the windows 0.0423 and 0.0411. The read's window holds 7.5 converter
+# cycles, and moving both windows by 1 ns moved the figure between 0.050 and 0.062 % in the run at
+# 2.5 ps throughout, so the two agree within the read's own spread (0.012). That run gave 0.0618 %
+# (0.0568 over whole cycles): at 2.5 ps IBGM ran 2.5 uV away in its first 12 ns, where 1.25 and
+# 5 ps agreed within 0.1 uV and 10 ps within 0.7 uV, and IBGM 6 uV lower moved f at 600 ns by
+# about 100 ppm. The bench with every step halved read 0.0410 % at tt (0.0411 over whole cycles)
+# against 0.0451 (0.0394) at its own steps, at the same band and code (commit 3f84711).
+DRIFT_TMAX_LONG = 10e-12
+DRIFT_RETRY_POINTS = 100000       # a stopped stretch runs again at 5 ps
 DRIFT_TEDGE = 10e-12
 DRIFT_TEDGE_ON = 25e-12           # the dividers' edges, osc_block_beh's
 HANDOVER_PHASE = 0.9              # of an OSC cycle: the chain has settled from the last edge
 DRIFT_SAVE = ["v(xbeh.phi)", "v(vtune)", "v(vref)", "v(vmid)", "v(ibgm)", "v(gmo)"]
 CHAIN = ("q2", "c4", "c8")
+# the ring's two capacitors. Its other nodes (fq, hv, the delayed phases) are set by its sources and
+# take no .ic, because ngspice holds such a node against its source through 1e10 S, and with hv held
+# the second stretch at ff_hot never took its first time point.
+RING_STATE = ("xbeh.phi", "xbeh.fqs")
+
+
+def drift_segments(t_rel):
+    """(end, step) of the continuation's runs: the stretch up to DRIFT_LEAD ahead of each read
+    window at DRIFT_TMAX_LONG, from there to the window's end at DRIFT_TMAX_ON."""
+    out = []
+    for ta in DRIFT_AT:
+        tc = t_rel + ta
+        out += [(tc - DRIFT_HALF - DRIFT_LEAD, DRIFT_TMAX_LONG), (tc + DRIFT_HALF + 10e-12, DRIFT_TMAX_ON)]
+    return out
 
 
 def drift_circuit(code, m, dv, t_rel, t0=0.0, phi0=-0.25, tdiv2=0.0):
@@ -507,8 +553,8 @@ def drift_circuit(code, m, dv, t_rel, t0=0.0, phi0=-0.25, tdiv2=0.0):
                 f"Xbeh vtune osc bq2 bc4 bc4b bc8 bc8b bfb vdd 0 ring_beh tedge={DRIFT_TEDGE * 1e12:g}p "
                 f"phi0={phi0:.12g}\n"
                 "Xd2 osc frst q2 q2b vdd 0 div2\nXd4 q2 frst c4 c4b vdd 0 div2\nXd8 c4 frst c8 c8b vdd 0 div2\n")
-    return (head + "Vfrst frst 0 0\n" +
-            f"Vfast fast 0 pwl(0 {{vdd}} {t_fast:.4e} {{vdd}} {t_fast + 20e-12:.4e} 0)\n" + block +
+    fast = f"pwl(0 {{vdd}} {t_fast:.4e} {{vdd}} {t_fast + 20e-12:.4e} 0)" if t_fast > 0 else "0"
+    return (head + "Vfrst frst 0 0\n" + f"Vfast fast 0 {fast}\n" + block +
             "* the dividers from the ring's phase, OSC and Q2 unloaded\n"
             f"Xbeh vtune osc q2 c4 c4b c8 c8b bfb vdd 0 ring_beh tedge={DRIFT_TEDGE_ON * 1e12:g}p "
             f"phi0={phi0:.12g} tdiv2={tdiv2:.4e} osc=0\n")
@@ -537,7 +583,8 @@ def frst_drift(code, band, curves, m=12):
     fitted at the corner (its four points here); bias, transconductor, converter, integrator and
     the clock buffers are transistors, and so are the three dividers through the release, since
     their reset is what holds the converter. The window comparator is left out (gate load on VTUNE
-    and the ladder only)."""
+    and the ladder only). The continuation runs in four decks, each from the last one's node
+    voltages (drift_segments)."""
     v, f = curves[band]
     table = os.path.join(sr.RUN, f"drift_ring_b{band}.spice")
     try:
@@ -545,7 +592,6 @@ def frst_drift(code, band, curves, m=12):
     except ValueError as exc:
         raise BenchError(f"drift deck's ring table: {exc}") from None
     t_rel = DRIFT_T_REL
-    t_stop = t_rel + DRIFT_AT[1] + DRIFT_HALF
     head = sr.deck_head("oscillator block, behavioural ring: f after FRST's release", table)
     t_a, s_a, t0, state, tdiv2 = handover("osc_frst_drift", head, drift_circuit(code, m, 0.0, t_rel),
                                           t_rel + DRIFT_FIRST, DRIFT_TMAX * sr.STEP_SCALE)
@@ -565,13 +611,26 @@ def frst_drift(code, band, curves, m=12):
 
     # the rest, from the handover's node voltages; the transistor dividers' nodes and the ring's
     # outputs and phases are the behavioural ring's own now
-    drop = ("xd2.", "xd4.", "xd8.", "xbeh.p", "osc", "q2", "c4", "c8", "bq2", "bc4", "bc8", "bfb")
-    state = {n: v for n, v in state.items() if not n.startswith(drop)}
+    drop = ("xd2.", "xd4.", "xd8.", "osc", "q2", "c4", "c8", "bq2", "bc4", "bc8", "bfb")
+    state = {n: v for n, v in state.items()
+             if not n.startswith(drop) and (not n.startswith("xbeh.") or n in RING_STATE)}
     state["xbeh.phi"] = phi0
-    t_b, s = sr.start_from_op("osc_frst_drift_on", head, drift_circuit(code, m, 0.0, t_rel, t0, phi0, tdiv2),
-                              "", "", {}, t_stop - t0 + 10e-12, DRIFT_TMAX_ON * sr.STEP_SCALE, DRIFT_SAVE,
-                              state=state)
-    t = t_b + t0
+    segments = drift_segments(t_rel)
+    records = []
+    t_start = t0
+    for i, (t_end, tmax) in enumerate(segments):
+        last = i == len(segments) - 1
+        circuit = drift_circuit(code, m, 0.0, t_rel, t_start, state["xbeh.phi"], tdiv2)
+        # a stretch runs 20 ps past the instant its node voltages are read at
+        out = sr.start_from_op(f"osc_frst_drift_s{i + 1}", head, circuit, "", "", {},
+                               t_end - t_start + (0 if last else 20e-12), tmax * sr.STEP_SCALE,
+                               DRIFT_SAVE, state=state, state_at=None if last else t_end - t_start,
+                               retry_points=DRIFT_RETRY_POINTS)
+        if i % 2:
+            records.append((out[0] + t_start, out[1]))
+        if not last:
+            state = out[2]
+            t_start = t_end
     fig("osc_frst_drift_code_input", code, "d")
     fig("osc_frst_drift_band_input", band, "d")
     fig("osc_frst_gmo_below_vref_mv", (s_a["v(vref)"][0] - s_a["v(gmo)"][0]) * 1e3, ".2f")
@@ -579,7 +638,7 @@ def frst_drift(code, band, curves, m=12):
     fig("osc_frst_vmid_reset_v", s_a["v(vmid)"][0], ".4f")
     fig("osc_frst_ibgm_reset_v", s_a["v(ibgm)"][0], ".5f")
     freqs = []
-    for ta in DRIFT_AT:
+    for ta, (t, s) in zip(DRIFT_AT, records):
         tc = t_rel + ta
         try:
             fa = pllmeas.phase_frequency(t, s["v(xbeh.phi)"], tc - DRIFT_HALF, tc + DRIFT_HALF)
@@ -599,6 +658,13 @@ def frst_drift(code, band, curves, m=12):
         raise BenchError(f"osc_frst_drift: {exc}") from None
     fig("osc_frst_drift_pct", d, ".4f")
     fig("osc_frst_drift_abs_pct", abs(d), ".4f")
+    # the same over the whole converter cycles inside each window, where the packets' ripple drops out
+    try:
+        fc = [pllmeas.cycle_frequency(t, s["v(xbeh.phi)"], t_rel + ta - DRIFT_HALF, t_rel + ta + DRIFT_HALF, 8)
+              for ta, (t, s) in zip(DRIFT_AT, records)]
+        fig("osc_frst_drift_whole_cycles_pct", om.drift_pct(fc[0], fc[1]), ".4f")
+    except ValueError as exc:
+        raise BenchError(f"osc_frst_drift over whole cycles: {exc}") from None
 
 
 # --------------------------------------------------------------------------------------------
@@ -609,8 +675,11 @@ def main(drift_only=False):
     temp = corner_temp()
     print(f"osc bench at {sr.CORNER}, vdd = {VDD}, temp = {temp:g}")
     others = [-40.0, 125.0] if -40 < temp < 125 else ([-40.0] if temp >= 125 else [125.0])
-    here = ring_points("ring_curves", RING_MV)
-    if not drift_only:
+    if drift_only:
+        # the band rule at N = 24 reads only the bands it visits
+        here = rule_curves(24 * FREF / 1e9)
+    else:
+        here = ring_points("ring_curves", RING_MV)
         other = {T: ring_points(f"ring_t{'m' if T < 0 else 'p'}{abs(T):.0f}", EDGE_MV, T) for T in others}
         try:
             ring_figures(here, other)
@@ -640,6 +709,8 @@ def main(drift_only=False):
     # f's drift after FRST's release: a bench of its own (oscdrift), so that its long deck runs
     # beside this one and a failure there leaves the block's other rows standing
     if drift_only:
+        if bands[24] not in here:
+            here.update(ring_points(f"ring_curves_b{bands[24]}", RING_MV, bands=(bands[24],)))
         frst_drift(code, bands[24], here)
         fig("cost_oscdrift_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0, ".1f")
         return

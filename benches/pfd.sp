@@ -8,9 +8,12 @@ pfd: reset pulse, dead zone through the pump's charge, large leads, a missing ed
 * Start from the operating point with REF and FB high, the detector's idle state. With both inputs
 * low the operating point lands on a metastable point of the reset loop: never start there.
 * trap, at most 5 ps: at 2.5 ps every width and lead error moves by 0.02 ps or less, charge by 0.13 ps (tt)
-* 40 transistors (18 a side, 4 in the reset)
+* 44 transistors (20 a side, 4 in the reset)
 .param tr=15p
+* corner parameters named alone, so that a run between corners can set them
 .param rsc={rscale}
+.param csc = {cscale}
+.param cw = {cwire}
 .param ib={10.25u*(vdd/0.7)/rsc}
 Vdd vdd 0 {vdd}
 Vref ref 0 pulse({vdd} 0 0 {tr} {tr} {2n-tr} 4n)
@@ -41,7 +44,7 @@ Vfb fb 0 pwl(0 {vdd} {tr} 0
 + 94n 0 {94n+tr} {vdd} 94.5n {vdd} {94.5n+tr} 0
 + 102n 0 {102n+tr} {vdd} 102.5n {vdd} {102.5n+tr} 0
 + 106n 0 {106n+tr} {vdd} 106.5n {vdd} {106.5n+tr} 0)
-X1 ref fb up upb dn dnb vdd 0 pfd
+X1 ref fb 0 up upb dn dnb vdd 0 pfd
 
 * pump at M = 12
 Vm3 m3 0 {vdd}

@@ -36,7 +36,8 @@ FINE = (-6e-12, 140e-12)       # fine-step window about the rising edges of REF 
                                # and the switches' turn-off end within it at ss; 80 ps ended too soon)
 FINE_FALL = (-4e-12, 40e-12)   # and about each falling edge
 START = 40e-12                 # and from the start from the operating point (uic)
-KOSC = 3.75e9                  # Hz/V, the oscillator block's gain budget (an input)
+KOSC = 3.75e9                  # Hz/V, the oscillator block's gain budget; sets only the bandwidth ratio's
+                               # small Kosc dependence (see bw_ratio)
 N_DIV = 24
 R_LF, C1_LF, C2_LF = 6e3, 103e-12, 2.2e-12   # the lf leaf's values, times rscale and cscale
 SETTLE = 3                     # zero-offset cycles after a reset cycle
@@ -293,7 +294,7 @@ def copies(tags_, own_fb=False):
             c = f"{t}_{p}"
             fb = f"fb_{c}" if own_fb else "fb"
             out.append(feed(c, t) +
-                       f"Xp_{c} ref {fb} up_{c} upb_{c} dn_{c} dnb_{c} vdd 0 pfd_{t}\n"
+                       f"Xp_{c} ref {fb} 0 up_{c} upb_{c} dn_{c} dnb_{c} vdd 0 pfd_{t}\n"
                        f"Xc_{c} up_{c} upb_{c} dn_{c} dnb_{c} m3 m2 m1 m0 ib_{c} vc_{c} vdd 0 cp_{t}\n"
                        f"Xl_{c} vc_{c} vmid pre 0 lf_{t}\n"
                        f"Vh_{c} vc_{c} 0 {vc:.6g}\n")
@@ -466,9 +467,14 @@ def run_group(g, tg, cells):
     return op, reset, dc, at, r0, r1, dg, pulse
 
 
-def bandwidth(icp):
-    loop = model.Loop(icp, R_LF * lp.RSCALE, C1_LF * lp.CSCALE, C2_LF * lp.CSCALE, KOSC, N_DIV)
-    return model.bandwidth_peaking(loop)
+def bw_ratio(icp, icp_nom):
+    """The sampled loop's -3 dB bandwidth at icp over that at icp_nom, both at KOSC. It moves a
+    little with Kosc: at tt Icp 15 % low gives 0.862 at 2.4 GHz/V and 0.849 at 3.75, 15 % high
+    1.094 and 1.104; the budget's 3.75 spreads it wider than the block's measured 2.4-3.4."""
+    def bw(i):
+        loop = model.Loop(i, R_LF * lp.RSCALE, C1_LF * lp.CSCALE, C2_LF * lp.CSCALE, KOSC, N_DIV)
+        return model.bandwidth_peaking(loop)[0]
+    return bw(icp) / bw(icp_nom)
 
 
 def main():
@@ -514,15 +520,14 @@ def main():
         fig(f"pump_icp_up_err_nominal_{p}_pct", (dc["nom"][0][at[p]] / (M * iu) - 1) * 100, ".4g")
         fig(f"pump_icp_dn_err_nominal_{p}_pct", (dc["nom"][1][at[p]] / (M * iu) - 1) * 100, ".4g")
 
-    # Icp at M = 12 over the seeds (the DN current at VMID) and the bandwidth it gives
+    # Icp at M = 12 over the seeds (the DN current at VMID) and the bandwidth's ratio to nominal
     icp = np.array([dc[s][1][at["mid"]] for s in seeds])
     icp_nom = dc["nom"][1][at["mid"]]
     try:
         lo, hi, sigma = pm.spread(icp)
         _, _, sigma_bias = pm.spread([IBIAS[s] for s in seeds])
-        bw_nom, pk_nom = bandwidth(icp_nom)
-        bw_lo, pk_lo = bandwidth(icp.min())
-        bw_hi, pk_hi = bandwidth(icp.max())
+        ratio_lo = bw_ratio(icp.min(), icp_nom)
+        ratio_hi = bw_ratio(icp.max(), icp_nom)
     except ValueError as exc:
         raise BenchError(f"Icp's spread or the model: {exc}") from None
     fig("pump_ibias_nominal_ua", IBIAS["nom"] * 1e6, ".5g")
@@ -535,12 +540,9 @@ def main():
     if not failed:
         fig("pump_icp_sigma_pct", sigma, ".4g")
     fig("pump_icp_seeds_sigma_pct", sigma, ".4g")
-    fig("pump_kosc_ghz_per_v_input", KOSC / 1e9, ".4g")
     fig("pump_n_input", N_DIV, "d")
-    fig("pump_bw_icp_nominal_mhz", bw_nom / 1e6, ".4g")
-    fig("pump_bw_icp_min_mhz", bw_lo / 1e6, ".4g")
-    fig("pump_bw_icp_max_mhz", bw_hi / 1e6, ".4g")
-    fig("pump_peak_icp_max_db", pk_hi, ".4g")
+    fig("pump_bw_ratio_icp_min", ratio_lo, ".4g")
+    fig("pump_bw_ratio_icp_max", ratio_hi, ".4g")
 
     spe = {}
     for tg in ["nom"] + seeds:

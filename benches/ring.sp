@@ -10,6 +10,10 @@ ring bench: f of every band over VTUNE, Kring, coverage of 5.0-7.5 GHz, inner-wi
 * bands and the outer window, and the ring's power at 7.5 GHz (interpolated in the lowest band whose inner
 * window holds 7.5 GHz). The deck exits with an error if any measure fails. Cost: each point's
 * transient time points (rusage tranpoints) and the CPU time (rusage time) go to the log.
+* corner parameters named alone, so that a run between corners can set them
+.param rsc = {rscale}
+.param csc = {cscale}
+.param cw = {cwire}
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 Vtune vtune 0 dc 0.35

@@ -18,9 +18,10 @@ SETTLE_ERR0 = 100e-12
 # tail of about eps/wc*exp(-wz*t), under 10 ps at 0.92 us for 0.05 %.
 PRESET_RUN, PRESET_READ = 20e-9, 10e-9
 # The first run is longer: it starts from a Kosc run's end, only 30 ns after an operating point,
-# where the converter's off increments' bottom plates sit 80-100 mV off their running level at
-# ss_hot and leak back with a time constant of 13-28 ns at 125 C, 51-68 ns at 90 C (design
-# failures, bench settle); the later runs start from its end.
+# where the block still drifts at fixed VCTRL through its slow nodes. With a 20 ns first run the
+# preset at ss_cold lay -0.034 % off with f still moving 93 ppm across its read, under the stretch
+# limit, and settle_n24 read 24.7 ps against 20 (4.9 ps with 150 ns in the CI run of commit 2ac9287);
+# the later runs start from its end.
 PRESET_FIRST = 150e-9
 PRESET_TOL = 5e-4
 PRESET_RUNS = 4

@@ -1,9 +1,13 @@
 """Running plain ngspice decks at the run's corner, for the command benches."""
+import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
+import threading
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
@@ -57,8 +61,53 @@ def library_texts():
     return texts
 
 
+def merge_parallel(text):
+    """The cells with each set of transistors that share every terminal, model and size as one
+    instance with m = their count. Without mismatch that is the same circuit: the same currents,
+    charges and noise, at fewer model evaluations."""
+    out, body = [], None
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            out.append(line)
+            body = []
+        elif tok and tok[0].lower() == ".ends" and body is not None:
+            if any(l.lstrip().startswith("+") for l in body):
+                out += body
+            else:
+                count, order = {}, []
+                for l in body:
+                    t = l.split()
+                    if t and t[0][0] in "Nn" and not any(x.lower().startswith("m=") for x in t[1:]):
+                        key = tuple(t[1:])
+                        if key not in count:
+                            order.append((key, l))
+                            count[key] = 0
+                        count[key] += 1
+                    else:
+                        order.append((None, l))
+                out += [l if key is None or count[key] == 1 else f"{l} m={count[key]}" for key, l in order]
+            out.append(line)
+            body = None
+        elif body is not None:
+            body.append(line)
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+# The decks at a corner carry no mismatch, so they read the cells with parallel transistors merged
+# (a copy in the run folder); bench pump draws an offset for each instance and reads the cells as
+# drawn. Devices are counted as drawn.
+NETLIST_M = os.path.join(RUN, "cells_m.spice")
+with open(NETLIST_M, "w") as _f:
+    _f.write("* written by benches/spicerun.py from cells.spice: each cell's transistors that share "
+             "every\n* terminal, model and size as one instance with m = their count\n" +
+             merge_parallel(open(NETLIST).read()))
+
+
 def deck_head(title, table=None):
-    lines = [f"* {title}", f".include {HEADER}", f".include {NETLIST}"]
+    lines = [f"* {title}", f".include {HEADER}", f".include {NETLIST_M}"]
     lines += [f".include {os.path.join(ROOT, 'spice', f)}" for f in LEVELS]
     if table:
         lines.append(f".include {table}")
@@ -126,6 +175,7 @@ SHUNT_2G = ("* this deck's second start: no operating point with the 1 GOhm shun
 OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|initial timepoint")
 
 CPU = {"decks": 0.0}
+_CPU_LOCK = threading.Lock()    # bench loop runs its twin in a second thread
 
 
 def run_deck(name, text, shunt_retry=True):
@@ -146,7 +196,77 @@ def run_deck(name, text, shunt_retry=True):
         return _run_deck_once(f"{name}_r2g", text.replace(SHUNT_1G, SHUNT_2G))
 
 
+# Decks that several benches run alike at a corner (the ring curves, the dividers' delays, the preset
+# search, the FLL's Kosc pair, the oscillator block's trim search): the first bench to reach one
+# runs it, and the others take its log and output files. A deck's key is its text with the run
+# folder's path taken out, with the project's files that it includes (comment lines aside); the
+# store lies beside the sign-off run's bench folders, which signoff empties at every run.
+SHARED = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(RUN)))),
+                      "shared_decks")
+_OUTPUTS = re.compile(r"^\s*(?:wrdata|write)\s+(\S+)", re.M | re.I)
+_INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.M | re.I)
+
+
+def _deck_key(text):
+    here = os.path.abspath(RUN) + os.sep
+    h = hashlib.sha256(text.replace(here, "$RUN/").encode())
+    seen = set()
+
+    def add(path):
+        path = os.path.abspath(os.path.join(RUN, path))
+        if path in seen or not path.startswith((here, os.path.abspath(ROOT) + os.sep)):
+            return
+        seen.add(path)
+        with open(path) as f:
+            body = "".join(l for l in f if not l.startswith("*"))
+        h.update(f"\n{path.replace(here, '$RUN/')}\n{body.replace(here, '$RUN/')}".encode())
+        for inc in _INCLUDE.findall(body):
+            add(inc)
+
+    for inc in _INCLUDE.findall(text):
+        add(inc)
+    return h.hexdigest()[:24]
+
+
 def _run_deck_once(name, text):
+    outputs = _OUTPUTS.findall(text)
+    if any(os.sep in o for o in outputs):
+        return _run_deck_here(name, text)
+    key = _deck_key(text)
+    entry = os.path.join(SHARED, key)
+    os.makedirs(SHARED, exist_ok=True)
+    with open(os.path.join(SHARED, f"{key}.lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not os.path.isdir(entry):
+            log = _run_deck_here(name, text)
+            part = f"{entry}.part"
+            shutil.rmtree(part, ignore_errors=True)
+            os.makedirs(part)
+            for o in outputs:
+                shutil.copyfile(os.path.join(RUN, o), os.path.join(part, o))
+            with open(os.path.join(part, "deck.log"), "w") as f:
+                f.write(log)
+            with open(os.path.join(part, "source"), "w") as f:
+                f.write(f"{RUN}\n{name}\n")
+            os.rename(part, entry)
+            return log
+    with open(os.path.join(RUN, f"{name}.sp"), "w") as f:
+        f.write(text)
+    with open(os.path.join(entry, "source")) as f:
+        src_run, src_name = f.read().splitlines()
+    for o in outputs:
+        shutil.copyfile(os.path.join(entry, o), os.path.join(RUN, o))
+    with open(os.path.join(entry, "deck.log")) as f:
+        log = f.read()
+    with open(os.path.join(RUN, f"{name}.log"), "w") as f:
+        f.write(log)
+    print(f"# {name}: the same deck ran as {src_name} in {os.path.relpath(src_run, SHARED + '/..')}; "
+          "its log and output files taken from there")
+    print(f"cost_{name}_cpu_s = 0.0", flush=True)
+    return log
+
+
+def _run_deck_here(name, text):
     path = os.path.join(RUN, f"{name}.sp")
     with open(path, "w") as f:
         f.write(text)
@@ -161,7 +281,8 @@ def _run_deck_once(name, text):
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime
-    CPU["decks"] += cpu
+    with _CPU_LOCK:
+        CPU["decks"] += cpu
     log = ""
     for fn in (out, err):
         with open(fn, errors="replace") as f:
@@ -226,15 +347,21 @@ def mid_nodesets(cell, prefix):
 
 
 _PFD_OP = {}
+_PFD_OP_LOCK = threading.Lock()
 
 
 def pfd_nodesets(prefix):
     """.nodeset lines for the PFD inside a larger deck, from the PFD's own operating point with REF
     and FB high, where its reset leaves UP and DN low (with REF low its operating point fails at
     ss_cold and ff_cold; inside pll_core, unseeded, it fails at ss_cold)."""
+    with _PFD_OP_LOCK:
+        return _pfd_nodesets(prefix)
+
+
+def _pfd_nodesets(prefix):
     if not _PFD_OP:
         log = run_deck("pfd_op", deck_head("PFD operating point, REF and FB high") + SUPPLY +
-                       "Vref ref 0 {vdd}\nVfb fb 0 {vdd}\nX1 ref fb up upb dn dnb vdd 0 pfd\n" + OP_SHUNT +
+                       "Vref ref 0 {vdd}\nVfb fb 0 {vdd}\nVpreset preset 0 0\nX1 ref fb preset up upb dn dnb vdd 0 pfd\n" + OP_SHUNT +
                        ".control\nset numdgt=15\nop\nprint all\n.endc\n.end\n")
         figs = pllmeas.parse_figures(log)
         _PFD_OP.update({n[3:]: v for n, v in figs.items() if n.startswith("x1.")})
@@ -250,11 +377,10 @@ def pfd_nodesets(prefix):
 
 
 def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tmax, save,
-                  state=None, state_at=None, relative=None, retry_points=RETRY_POINTS):
+                  state=None, state_at=None, retry_points=RETRY_POINTS):
     """Run `circuit` from its operating point: deck NAME_op with `op_only` (holds, resets), then
     deck NAME from it node by node (`.ic`) with `tran_only` in their place and `overrides`
-    ({node: V}) over it, then `relative` ({node: (other node, dV)}) at the other's voltage plus
-    dV. Returns the saved vectors. A stopped transient runs once more at half its step where that
+    ({node: V}) over it. Returns the saved vectors. A stopped transient runs once more at half its step where that
     takes at most `retry_points` points.
 
     `state` ({node: V}, an earlier run's `state_at`) replaces the operating point, and no NAME_op
@@ -276,10 +402,6 @@ def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tm
         if len(tok) >= 3 and (tok[0][0] in "vV" or re.match(r"(?i)b\S*\s+\S+\s+\S+\s+v\s*=", line)):
             nodes.pop(tok[1].lower(), None)
     nodes.update(overrides)
-    for n, (other, dv) in (relative or {}).items():
-        if other not in nodes:
-            raise BenchError(f"{name}: {other} missing from the start, for {n}")
-        nodes[n] = nodes[other] + dv
     ics = "".join(f".ic v({n})={v:.12g}\n" for n, v in sorted(nodes.items()))
     names = sorted(nodes)
     probe = ("".join(f"meas tran st{i} find v({n}) at={state_at:.9e}\n" for i, n in enumerate(names))
@@ -314,8 +436,31 @@ def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tm
     return t, sv, {n: got[i] for i, n in enumerate(names)}
 
 
+class _WholeLines:
+    """stdout for a bench whose decks run in threads: each thread's lines written whole."""
+
+    def __init__(self, f):
+        self.f, self.lock, self.part = f, threading.Lock(), threading.local()
+
+    def write(self, s):
+        text = getattr(self.part, "s", "") + s
+        head, _, self.part.s = text.rpartition("\n")
+        if head:
+            with self.lock:
+                self.f.write(head + "\n")
+        return len(s)
+
+    def flush(self):
+        with self.lock:
+            self.f.flush()
+
+    def __getattr__(self, name):
+        return getattr(self.f, name)
+
+
 def main(bench, run):
     """A bench's entry: its first line, then `run()`; a BenchError exits non-zero."""
+    sys.stdout = _WholeLines(sys.stdout)
     try:
         print(f"{bench} bench at {CORNER}, vdd = {VDD}")
         run()

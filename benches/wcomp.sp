@@ -8,6 +8,8 @@ wcomp bench: trip points, offsets, hysteresis and current of the four comparator
 * transient ("timestep too small" at a mirror node), on this comparator and on the first cut's alike.
 * Current: the mean supply current over the ramps. Loads: 0.5 fF on each output (a logic input).
 * The deck exits with an error if any measure fails (each is preset to -1 and checked).
+* wire load named alone, so that a run at another load can set it
+.param cw = {cwire}
 Vdd vdd 0 {vdd}
 Vh vh 0 {0.50*vdd/0.7}
 Vl vl 0 {0.30*vdd/0.7}

@@ -267,20 +267,34 @@ def rise_time_bw(t, y, t_step):
 # -- phase step ----------------------------------------------------------------------------
 def phase_step_errors(loop, n_cycles, k_step, step, fll=True):
     """Phase errors FB - REF (s) at REF's edges 0..n_cycles-1 with REF moved later by `step` from
-    edge k_step on, the loop starting in lock. State between edges (deviations):
-        C2 dv2/dt = (v1 - v2)/R          VCTRL
-        C1 dv1/dt = (v2 - v1)/R          the zero's capacitor
-        d(df)/dt  = wF (Kosc v2 - df)    the oscillator block's frequency, through the FLL's pole
-        d(ph)/dt  = df / N               FB's phase (cycles)
-    At edge n: err = -ph/fref - ref_shift; tpd later the pump puts Icp*err into C2 (err > 0, FB
-    late, is UP: VCTRL rises)."""
-    from scipy.linalg import expm
+    edge k_step on, the loop starting in lock (loop_errors)."""
     n_cycles, k_step = int(n_cycles), int(k_step)
     if n_cycles < 1 or not 0 <= k_step < n_cycles:
         raise ValueError("n_cycles and k_step out of range")
     step = float(step)
     if not math.isfinite(step):
         raise ValueError("step: not finite")
+    shift = np.where(np.arange(n_cycles) >= k_step, step, 0.0)
+    return loop_errors(loop, shift, np.zeros(n_cycles), fll)
+
+
+def loop_errors(loop, ref_shift, fb_drift, fll=True):
+    """Phase errors FB - REF (s) at REF's edges, REF moved later by ref_shift[k] and FB by
+    fb_drift[k] of its own (the oscillator block's free drift, no loop acting), the loop starting
+    in lock. State between edges (deviations):
+        C2 dv2/dt = (v1 - v2)/R          VCTRL
+        C1 dv1/dt = (v2 - v1)/R          the zero's capacitor
+        d(df)/dt  = wF (Kosc v2 - df)    the oscillator block's frequency, through the FLL's pole
+        d(ph)/dt  = df / N               FB's phase (cycles)
+    At edge n: err = -ph/fref - ref_shift + fb_drift; tpd later the pump puts Icp*err into C2
+    (err > 0, FB late, is UP: VCTRL rises)."""
+    from scipy.linalg import expm
+    ref_shift = np.asarray(ref_shift, dtype=float)
+    fb_drift = np.asarray(fb_drift, dtype=float)
+    if ref_shift.ndim != 1 or ref_shift.shape != fb_drift.shape or len(ref_shift) < 1:
+        raise ValueError("ref_shift and fb_drift: one value an edge each, as many of both")
+    if not (np.all(np.isfinite(ref_shift)) and np.all(np.isfinite(fb_drift))):
+        raise ValueError("ref_shift and fb_drift: not finite")
     r, c1, c2, n = loop.r, loop.c1, loop.c2, loop.n
     wf = TWO_PI * loop.fll_bw if (fll and loop.fll_bw) else None
     a = np.zeros((4, 4))
@@ -295,10 +309,9 @@ def phase_step_errors(loop, n_cycles, k_step, step, fll=True):
     e1 = expm(a * loop.tpd)
     e2 = expm(a * (tref - loop.tpd))
     x = np.zeros(4)
-    errs = np.empty(n_cycles)
-    for k in range(n_cycles):
-        shift = step if k >= k_step else 0.0
-        err = -x[3] * tref - shift
+    errs = np.empty(len(ref_shift))
+    for k in range(len(ref_shift)):
+        err = -x[3] * tref - ref_shift[k] + fb_drift[k]
         errs[k] = err
         x = e1 @ x
         x[0] += loop.icp * err / c2

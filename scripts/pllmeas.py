@@ -231,20 +231,40 @@ def paired_phase_errors(ref_edges, fb_edges):
     return np.array(out)
 
 
-def drift_estimate(periods, n):
-    """Phase drift (s) after ``n`` cycles of a run whose reference period is the last of
-    ``periods`` (FB's, at least three): the period's last change carried on with the ratio of the
-    last two changes (a geometric settling). Infinite where the changes do not shrink."""
+def trend_drift(periods, a, b):
+    """Phase drift (s) from cycle ``a`` to cycle ``b`` after the last of ``periods`` (FB's, at
+    least three), against a reference at their mean: their least-squares line carried on, no loop
+    acting. Positive where FB's periods grow longer than the reference (FB falls behind)."""
     p = np.asarray(periods, dtype=float)
-    if p.ndim != 1 or len(p) < 3 or not np.all(np.isfinite(p)) or np.any(p <= 0) or n < 1:
-        raise ValueError("drift estimate: needs three or more finite periods and n >= 1")
-    d1, d2 = p[-2] - p[-3], p[-1] - p[-2]
-    if d2 == 0:
-        return 0.0
-    if d1 == 0 or abs(d2 / d1) >= 1:
-        return math.inf
-    q = d2 / d1
-    return float(d2 * q / (1 - q) * (n - q * (1 - q ** n) / (1 - q)))
+    if p.ndim != 1 or len(p) < 3 or not np.all(np.isfinite(p)) or np.any(p <= 0) or not 0 <= a < b:
+        raise ValueError("trend drift: needs three or more finite periods and 0 <= a < b")
+    return float(trend_lateness(p, b) - trend_lateness(p, a))
+
+
+def trend_lateness(periods, cycles):
+    """FB's lateness (s) ``cycles`` periods after the last of ``periods`` (FB's, at least three),
+    against a reference at their mean: their least-squares line carried on, no loop acting."""
+    p = np.asarray(periods, dtype=float)
+    j = np.asarray(cycles, dtype=float)
+    if p.ndim != 1 or len(p) < 3 or not np.all(np.isfinite(p)) or np.any(p <= 0) or np.any(j < 0):
+        raise ValueError("trend lateness: needs three or more finite periods and cycles >= 0")
+    k = np.arange(len(p)) - (len(p) - 1)          # the last period at 0
+    slope = np.polyfit(k, p, 1)[0]
+    return slope * (j * (j + 1) / 2 - j * np.mean(k))
+
+
+def fitted_periods(edges, per, n):
+    """The last ``n`` periods of ``per`` cycles each over the rising ``edges``, from a quadratic
+    fitted to the edge times against their index: the frequency's steady drift kept, the
+    cycle-to-cycle ripple averaged out (``per`` a whole number of the ripple's cycles)."""
+    e = np.asarray(edges, dtype=float)
+    m = n * per + 1
+    if e.ndim != 1 or len(e) < m or n < 3 or per < 1 or not np.all(np.isfinite(e)):
+        raise ValueError(f"fitted periods: {len(e)} edges, {m} needed")
+    e = e[-m:]
+    k = np.arange(m) - (m - 1) / 2
+    c = np.polyfit(k, e - e[0], 2)
+    return np.diff(np.polyval(c, k[::per]))
 
 
 def settle_err_ps(errors, last=20):

@@ -86,14 +86,14 @@ def benches_running():
     return n
 
 
-def run_one(bench, corner, out, gate=0, command=True):
+def run_one(bench, corner, out, gate=0, command=True, doubled=True):
     # a run starts only while fewer than `gate` benches run on the machine, so that the wire-load
     # runs can share it with a sign-off run without slowing that one's benches past their time
-    # limits (0: no gate)
+    # limits (0: no gate); doubled=False runs the corner's own load
     folder = os.path.join(out, bench, corner or "once")
     os.makedirs(os.path.dirname(folder), exist_ok=True)
-    cmd = ["signoff", "sim", CONFIG, bench, "--at", f"cwire={CWIRE_DOUBLE:.2e}", "--out", folder,
-           "-j", "1"]
+    at = ["--at", f"cwire={CWIRE_DOUBLE:.2e}"] if doubled else []
+    cmd = ["signoff", "sim", CONFIG, bench] + at + ["--out", folder, "-j", "1"]
     if corner:
         cmd[4:4] = ["--corner", corner]
     with open(folder + ".log", "w") as log:
@@ -449,6 +449,219 @@ def net_audit(root=ROOT):
     return rows, unloaded
 
 
+# the block decks
+
+BLOCKS = "doc/wire_load_blocks.json"
+LOADS = {"0.15fF": False, "0.30fF": True}
+# Decks of about two minutes of CPU a corner or more run at tt and where their figures are worst
+# (ring: the fast corners, whose inner windows start highest and overlap least; cnt: the slowest
+# gates; fll: the lowest Kosc); the others at every corner.
+BLOCK_CORNERS = {"ring": ["tt", "ff_cold", "ff_hot"], "cnt": ["tt", "ss_hot"], "fll": ["tt", "ss_hot"]}
+VERDICT = re.compile(r"^(row \w+, |SIGNOFF ERROR|Not a sign-off)")
+
+
+def block_jobs(corners, benches):
+    """(bench, corner, load) of every block-deck run: the deck benches (no command) at both loads."""
+    jobs = []
+    for b in benches:
+        if b["command"] or b["no_corners"]:
+            continue
+        for c in BLOCK_CORNERS.get(b["name"], corners):
+            jobs += [(b["name"], c, load) for load in LOADS]
+    return jobs
+
+
+def run_blocks(out, jobs_n):
+    corners, benches, _, _ = load_config()
+    jobs = block_jobs(corners, benches)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_n) as pool:
+        futs = [pool.submit(run_one, b, c, os.path.join(out, load), 0, False, LOADS[load])
+                for b, c, load in jobs]
+        for f in concurrent.futures.as_completed(futs):
+            r = f.result()
+            print(f"wireload: {r['folder']} exit {r['rc']} after {r['wall_s']} s", flush=True)
+
+
+def block_run(bench, corner, folder, load):
+    """One block-deck run's record from its folder: its .json (exit, CPU, command) and .log
+    (signoff's verdict lines), and the figures its deck printed in run.log. A run with no .json
+    or no run.log is recorded as failed, never skipped."""
+    rec = {"bench": bench, "corner": corner, "load": load, "rc": None, "cpu_s": None,
+           "command": None, "where": None, "verdict": [], "failure": None, "figures": {}}
+    if not os.path.exists(folder + ".json"):
+        rec["failure"] = f"no record of the run ({os.path.basename(folder)}.json is missing)"
+        return rec
+    meta = json.load(open(folder + ".json"))
+    rec.update({k: meta.get(k) for k in ("rc", "cpu_s", "command")})
+    text = open(folder + ".log", errors="replace").read() if os.path.exists(folder + ".log") else ""
+    rec["verdict"] = [l.strip() for l in text.splitlines() if VERDICT.match(l.strip())]
+    logs = sorted(glob.glob(os.path.join(folder, "spec", bench, "*", "run.log")))
+    if len(logs) == 1:
+        rec["where"] = os.path.basename(os.path.dirname(logs[0]))
+        rec["figures"] = read_figures(logs[0])
+    errors = [l for l in rec["verdict"] if l.startswith("SIGNOFF ERROR") or ", missed" in l
+              or ", not measured" in l]
+    if errors:
+        rec["failure"] = errors[0]
+    elif rec["rc"] != 0:
+        rec["failure"] = f"exit {rec['rc']}: " + (text.strip().splitlines() or ["no output"])[-1]
+    elif len(logs) != 1:
+        rec["failure"] = f"{len(logs)} run.log files in the run's folder, one expected"
+    elif not rec["figures"]:
+        rec["failure"] = "the deck printed no figure"
+    return rec
+
+
+def record_blocks(out, name, root=ROOT):
+    """Write the committed record of the block-deck runs in `out` (one folder a load, as
+    run_blocks lays them out) to doc/wire_load_blocks.json."""
+    corners, benches, _, _ = load_config(root)
+    listed = read_block_figures(os.path.join(root, NOTES))
+    runs = [block_run(b, c, os.path.join(out, load, b, c), load) for b, c, load in block_jobs(corners, benches)]
+    by = {(r["bench"], r["corner"], r["load"]): r for r in runs}
+    moves = []
+    for b, c in dict.fromkeys((r["bench"], r["corner"]) for r in runs):
+        a, d = by.get((b, c, "0.15fF")), by.get((b, c, "0.30fF"))
+        if a and d and not a["failure"] and not d["failure"]:
+            moves.append({"bench": b, "corner": c, "move": largest_move(a["figures"], d["figures"])})
+    for r in runs:  # the record keeps the figures the report lists; each corner's largest move is kept above
+        if r["bench"] not in listed:
+            raise ReportError(f"{NOTES} lists no figures of deck {r['bench']} ([blocks])")
+        r["figures"] = {k: v for k, v in r["figures"].items() if k in listed[r["bench"]]}
+    doc = {"generated": "by scripts/wireload.py blocks-record from the runs it names; not edited by hand",
+           "runs_of": name, "runs": runs, "moves": moves}
+    with open(os.path.join(root, BLOCKS), "w") as f:  # a run or a move a line
+        f.write("{\n" + ",\n".join(
+            f"{json.dumps(k)}: " + (json.dumps(v) if isinstance(v, str) else
+                                   "[\n" + ",\n".join(json.dumps(x) for x in v) + "\n]")
+            for k, v in doc.items()) + "\n}\n")
+    return runs
+
+
+def largest_move(fa, fb):
+    """(figure, at 0.15 fF, at 0.30 fF, change in % of the larger magnitude) of the printed figure
+    that moved most between two runs (costs, device and time-point counts and moves under 0.01 in
+    the printed unit left out), or None."""
+    best = None
+    for k in sorted(fa.keys() & fb.keys()):
+        x, y = fa[k], fb[k]
+        if SKIP_FIG.search(k) or abs(y - x) < 0.01:
+            continue
+        rel = 100.0 * (y - x) / max(abs(x), abs(y))
+        if best is None or abs(rel) > abs(best[3]):
+            best = (k, x, y, rel)
+    return best
+
+
+def block_section(doc, figures):
+    """Lines of the report's block-deck section, from the committed record and the figures
+    the notes list for each deck ({deck: [figure]})."""
+    runs = doc["runs"]
+    by = {(r["bench"], r["corner"], r["load"]): r for r in runs}
+    lines = []
+    w = lines.append
+    w("## The block decks at 0.30 fF")
+    w("")
+    w("Generated from the record `doc/wire_load_blocks.json` (`make wireload-blocks`, which runs the "
+      "decks, writes the record and then this section alone; `make wireload` writes it too).")
+    w("")
+    decks = list(dict.fromkeys(r["bench"] for r in runs))
+    at = {b: list(dict.fromkeys(r["corner"] for r in runs if r["bench"] == b)) for b in decks}
+    most = max(len(c) for c in at.values())
+    fewer = [f"{b} at {', '.join(at[b][:-1])} and {at[b][-1]}" for b in decks if 1 < len(at[b]) < most]
+    fewer += [f"{b} at {at[b][0]}" for b in decks if len(at[b]) == 1 < most]
+    w("Each block deck at its corner as the sign-off runs it (0.15 fF) and with "
+      "`--at cwire=0.30e-15`, each run in its own `--out` folder, at every corner"
+      + (" (" + ", ".join(fewer) + ": the longer decks, at tt and the corner where their figures "
+         "are worst)" if fewer else "") + ". The decks name `cwire` alone, so the command takes the "
+      "parameter, which reaches the leaves they instantiate. Runs: " + doc["runs_of"] + ". The row "
+      "benches' part of this report comes from the runs named at the top and was not run again.")
+    w("")
+    w("| deck | corner | 0.15 fF: exit, CPU s | 0.30 fF: exit, CPU s | verdict |")
+    w("|---|---|---|---|---|")
+    for b, c in dict.fromkeys((r["bench"], r["corner"]) for r in runs):
+        cells, states = [], []
+        for load in LOADS:
+            r = by.get((b, c, load))
+            cpu = "-" if r is None or r["cpu_s"] is None else f"{r['cpu_s']:.0f}"
+            cells.append(f"{'-' if r is None or r['rc'] is None else r['rc']}, {cpu}")
+            if r is None:
+                states.append(f"**not run** at {load[:4]} fF")
+            elif r["failure"]:
+                states.append(f"**failed** at {load[:4]} fF: " + r["failure"].replace("|", "/")[:200])
+            else:
+                states += [f"{row_verdict(l)} at {load[:4]} fF" for l in r["verdict"] if l.startswith("row ")]
+        if not any(s.startswith("**") for s in states):
+            states.insert(0, "ran to its end at both loads")
+        w(f"| {b} | {c} | {cells[0]} | {cells[1]} | {'; '.join(states)} |")
+    w("")
+    corners = list(dict.fromkeys(r["corner"] for r in runs))
+    w("The deck's own figures at 0.15 fF / 0.30 fF, in its units (the figures are listed in "
+      "`doc/wire_load_notes.toml`):")
+    w("")
+    w("| deck | figure | " + " | ".join(corners) + " |")
+    w("|---|---|" + "---|" * len(corners))
+    for b in dict.fromkeys(r["bench"] for r in runs):
+        if b not in figures:
+            raise ReportError(f"{NOTES} lists no figures of deck {b} ([blocks])")
+        for k in figures[b]:
+            cells = []
+            for c in corners:
+                a, d = by.get((b, c, "0.15fF")), by.get((b, c, "0.30fF"))
+                cells.append(" / ".join(figure_cell(r, k) for r in (a, d)))
+            w(f"| {b} | {k} | " + " | ".join(cells) + " |")
+    w("")
+    w("The printed figure that moved most in each deck (every `name = number` the deck printed at "
+      "both loads at one corner, costs, device and time-point counts and moves under 0.01 in the "
+      "printed unit left out; change over the larger magnitude):")
+    w("")
+    w("| deck | corner | figure | 0.15 fF | 0.30 fF | change |")
+    w("|---|---|---|---|---|---|")
+    for b in dict.fromkeys(r["bench"] for r in runs):
+        found = [(m["corner"], m["move"]) for m in doc["moves"] if m["bench"] == b and m["move"]]
+        if found:
+            c, (k, x, y, rel) = max(found, key=lambda cm: abs(cm[1][3]))
+            w(f"| {b} | {c} | {k} | {fmt(x)} | {fmt(y)} | {rel:+.3g} % |")
+        else:
+            w(f"| {b} | - | none moved by 0.01 or more | | | |")
+    w("")
+    return lines
+
+
+ROW_LINE = re.compile(r"^row (\w+), (.+?) on the \w+: (\S+ ?\S*?) \(.*\) at \S+")
+
+
+def row_verdict(line):
+    """`row lf_zero, met on the schematic: 0.029 % (at least -2, at most 2) at tt` as
+    `lf_zero met: 0.029 %`; another line as it stands."""
+    m = ROW_LINE.match(line)
+    return f"{m.group(1)} {m.group(2)}: {m.group(3)}" if m else line
+
+
+def figure_cell(run, name):
+    if run is None:
+        return "not run"
+    if run["failure"]:
+        return "failed"
+    return fmt(run["figures"][name]) if name in run["figures"] else "**not printed**"
+
+
+def replace_section(text, section):
+    """The report's text with its block-deck section replaced by `section` (lines), or inserted
+    before the record's section where it has none."""
+    lines = text.split("\n")
+    head = section[0]
+    if head in lines:
+        i = lines.index(head)
+        j = next((k for k in range(i + 1, len(lines)) if lines[k].startswith("## ")), len(lines))
+    else:
+        mark = "## The record at 0.15 fF"
+        if mark not in lines:
+            raise ReportError(f"{REPORT} has neither {head!r} nor {mark!r}")
+        i = j = lines.index(mark)
+    return "\n".join(lines[:i] + section + lines[j:])
+
+
 # the report
 
 def build_report(record, record_name, run_name, out, runs, notes, root=ROOT, total_wall=0, jobs=0):
@@ -535,6 +748,9 @@ def build_report(record, record_name, run_name, out, runs, notes, root=ROOT, tot
               f"{rs[0]['failure'][:260].replace('|', '/')} |")
         w("")
 
+    blocks = os.path.join(root, BLOCKS)
+    if os.path.exists(blocks):
+        lines.extend(block_section(json.load(open(blocks)), read_block_figures(os.path.join(root, NOTES))))
     w("## The record at 0.15 fF")
     w("")
     w("Bench runs of the record that stopped (their figures are lost, as signoff takes none from "
@@ -711,6 +927,20 @@ def largest_moves(rows, base, dbl, corners):
     return out
 
 
+def read_block_figures(path):
+    """{deck: [figure]} from the notes' [blocks] table: the figures the report lists for each deck."""
+    if not os.path.exists(path):
+        raise ReportError(f"{path} is missing")
+    with open(path, "rb") as f:
+        doc = tomllib.load(f)
+    out = {}
+    for deck, names in doc.get("blocks", {}).items():
+        if not isinstance(names, list) or not all(isinstance(n, str) for n in names):
+            raise ReportError(f"{path}: blocks.{deck} is not a list of figure names")
+        out[deck] = names
+    return out
+
+
 def read_notes(path):
     """{row: cause} and {(row, corner): cause} from the notes' [cause] table: a row's key holds one
     sentence for every corner, or a table of them by corner."""
@@ -734,10 +964,14 @@ def read_notes(path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("step", choices=["run", "report", "all"],
+    ap.add_argument("step", choices=["run", "report", "all", "blocks-run", "blocks-record", "blocks-report"],
                     help="run: every bench at every corner with cwire doubled, each in its own "
-                         "folder under --out; report: doc/wire_load.md against --record; all: both")
-    ap.add_argument("--out", default=os.path.join(ROOT, "build", "wireload"))
+                         "folder under --out; report: doc/wire_load.md against --record; all: both; "
+                         "blocks-run: the block decks at both loads under --out; blocks-record: "
+                         "doc/wire_load_blocks.json from those runs (--run-name names them); "
+                         "blocks-report: the report's block-deck section alone, from that record")
+    ap.add_argument("--out", default=None, help="the runs' folder: build/wireload, or "
+                    "build/wireload_blocks for the blocks- steps")
     ap.add_argument("--jobs", type=int, default=10)
     ap.add_argument("--record", default=os.path.join(ROOT, "build", "signoff", "pll"))
     ap.add_argument("--record-name", default=None)
@@ -745,6 +979,9 @@ def main(argv=None):
     ap.add_argument("--resume", action="store_true",
                     help="keep the runs that finished in --out and run the others")
     a = ap.parse_args(argv)
+    if a.step.startswith("blocks-"):
+        return blocks_main(a, a.out or os.path.join(ROOT, "build", "wireload_blocks"))
+    a.out = a.out or os.path.join(ROOT, "build", "wireload")
     if a.step in ("run", "all"):
         run_all(a.out, a.jobs, a.resume)
     path = os.path.join(a.out, "runs.json")
@@ -770,6 +1007,34 @@ def main(argv=None):
     for r in failed:
         print(f"wireload: FAILED {r['bench']} {r['corner']} (exit {r['rc']}): {r['failure']}")
     return 1 if failed else 0
+
+
+def blocks_main(a, out):
+    try:
+        if a.step == "blocks-run":
+            run_blocks(out, a.jobs)
+            return 0
+        if a.step == "blocks-record":
+            if not a.run_name:
+                sys.exit("wireload: --run-name is needed: the record names its runs")
+            runs = record_blocks(out, a.run_name)
+            failed = [r for r in runs if r["failure"]]
+            print(f"wireload: wrote {BLOCKS}; {len(failed)} of {len(runs)} runs failed")
+            for r in failed:
+                print(f"wireload: FAILED {r['bench']} {r['corner']} {r['load']}: {r['failure']}")
+            return 1 if failed else 0
+        path = os.path.join(ROOT, BLOCKS)
+        if not os.path.exists(path):
+            sys.exit(f"wireload: {path} is missing: run `wireload.py blocks-record` first")
+        report = os.path.join(ROOT, REPORT)
+        section = block_section(json.load(open(path)), read_block_figures(os.path.join(ROOT, NOTES)))
+        text = replace_section(open(report).read(), section)
+    except ReportError as e:
+        sys.exit(f"wireload: {e}")
+    with open(report, "w") as f:
+        f.write(text)
+    print(f"wireload: wrote the block-deck section of {REPORT}")
+    return 0
 
 
 if __name__ == "__main__":

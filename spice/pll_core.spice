@@ -4,10 +4,10 @@
 * T15..T1 (thermometer) and BAND are static codes from the logic, which is not part of this level.
 * Polarity (architecture, Polarity): REF leading FB gives UP; UP raises VCTRL; higher VCTRL, higher
 * frequency.
-* Ports: REF M3..M0 T15..T1 B2..B0 FRST EN FAST PRESET | OUT OSC FB VCTRL VTUNE WHI WLO WOUT VREF | VDD VSS.
+* Ports: REF M3..M0 T15..T1 B2..B0 FRST EN FAST PRESET | OUT OSC FB CK8 UP DN VCTRL VTUNE WHI WLO WOUT VREF | VDD VSS.
 .subckt pll_core REF M3 M2 M1 M0 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 B2 B1 B0
-+ FRST EN FAST PRESET OUT OSC FB VCTRL VTUNE WHI WLO WOUT VREF VDD VSS
-Xpfd REF FB UP UPB DN DNB VDD VSS pfd
++ FRST EN FAST PRESET OUT OSC FB CK8 UP DN VCTRL VTUNE WHI WLO WOUT VREF VDD VSS
+Xpfd REF FB PRESET UP UPB DN DNB VDD VSS pfd
 Xcp  UP UPB DN DNB M3 M2 M1 M0 IBIAS VCTRL VDD VSS cp
 Xlf  VCTRL VMID PRESET VSS lf
 Xosc VCTRL M3 M2 M1 M0 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 B2 B1 B0 FRST EN FAST
@@ -22,7 +22,7 @@ Xbuf OSC OUT VDD VSS buf
 .subckt pll_core_beh REF M3 M2 M1 M0 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1
 + FRST EN FAST PRESET OSC FB VCTRL VTUNE WHI WLO WOUT VREF VDD VSS
 + nhalf=12 tdiv2=0 tcnt=0 phi0=0 osc=1
-Xpfd REF FB UP UPB DN DNB VDD VSS pfd
+Xpfd REF FB PRESET UP UPB DN DNB VDD VSS pfd
 Xcp  UP UPB DN DNB M3 M2 M1 M0 IBIAS VCTRL VDD VSS cp
 Xlf  VCTRL VMID PRESET VSS lf
 Xosc VCTRL M3 M2 M1 M0 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 FRST EN FAST

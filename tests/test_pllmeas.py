@@ -162,29 +162,46 @@ def test_paired_phase_errors_extra_edge_and_garbled():
         pm.paired_phase_errors(ref[:1], ref)
 
 
-@pytest.mark.parametrize("ratio", [0.5, -0.4])
-def test_drift_estimate_known_geometric(ratio):
-    base, a = 4e-9, 20e-12
-    p = base + a * ratio ** np.arange(6)
-    ref = p[:3][-1]
-    future = base + a * ratio ** np.arange(3, 3 + 40)
-    want = float(np.sum(future - ref))
-    assert pm.drift_estimate(p[:3], 40) / PS == pytest.approx(want / PS, rel=1e-9)
-    assert np.sign(pm.drift_estimate(p[:3], 40)) == np.sign(want)
+@pytest.mark.parametrize("slope", [0.05e-12, -0.12e-12])
+def test_trend_drift_on_a_line(slope):
+    p = 4e-9 + slope * np.arange(8)
+    future = 4e-9 + slope * np.arange(8, 8 + 60)
+    want = float(np.sum(future[10:50] - np.mean(p)))
+    assert pm.trend_drift(p, 10, 50) / PS == pytest.approx(want / PS, rel=1e-9)
+    assert np.sign(pm.trend_drift(p, 10, 50)) == np.sign(slope)
 
 
-def test_drift_estimate_sign_settled_and_growing():
-    slowing = 4e-9 + np.array([20e-12, 10e-12, 5e-12])      # FB's period falls to REF's: FB leads
-    assert pm.drift_estimate(slowing, 40) < 0
-    assert pm.drift_estimate(8e-9 - slowing, 40) > 0
-    assert pm.drift_estimate([4e-9, 4.01e-9, 4.01e-9], 40) == 0.0
-    assert pm.drift_estimate([4e-9, 4.01e-9, 4.03e-9], 40) == math.inf
+@pytest.mark.parametrize("slope", [0.05e-12, -0.12e-12])
+def test_trend_lateness_sums_the_carried_line(slope):
+    p = 4e-9 + slope * np.arange(8)
+    future = 4e-9 + slope * np.arange(8, 8 + 60)
+    want = np.concatenate(([0.0], np.cumsum(future - np.mean(p))))
+    got = pm.trend_lateness(p, np.arange(0, 61))
+    assert np.allclose(got / PS, want / PS, rtol=0, atol=1e-9)
+    assert pm.trend_lateness(p, 50) - pm.trend_lateness(p, 10) == pytest.approx(pm.trend_drift(p, 10, 50), rel=1e-12)
+
+
+def test_trend_drift_settled_is_zero():
+    assert pm.trend_drift(np.full(8, 3.99e-9), 4, 44) / PS == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("periods", [[4e-9, 4e-9], [4e-9, float("nan"), 4e-9], [4e-9, -4e-9, 4e-9]])
-def test_drift_estimate_rejects_garbled(periods):
+def test_trend_drift_rejects_garbled(periods):
     with pytest.raises(ValueError):
-        pm.drift_estimate(periods, 40)
+        pm.trend_drift(periods, 4, 44)
+
+
+def test_fitted_periods_drift_under_ripple():
+    k = np.arange(24 * 8 + 30)
+    period = 166.7e-12 * (1 + 2e-7 * k)                       # a steady drift
+    ripple = 0.3e-12 * np.sin(2 * np.pi * k / 8)              # the converter's, 8 cycles
+    edges = np.cumsum(period) + ripple
+    got = pm.fitted_periods(edges, 24, 8)
+    want = np.diff(np.cumsum(period)[-24 * 8 - 1::24])
+    assert len(got) == 8
+    assert np.max(np.abs(got - want)) < 0.01e-12
+    with pytest.raises(ValueError):
+        pm.fitted_periods(edges[:100], 24, 8)
 
 
 def test_settle_err_ps():

@@ -243,3 +243,25 @@ def test_garbled_arrays_rejected():
 def test_pfd_delay_beyond_a_period_rejected():
     with pytest.raises(ValueError):
         pm.Loop(12.3e-6, 6e3, 103e-12, 2.2e-12, 3.75e9, 24, tpd=5e-9)
+
+
+def test_free_drift_is_the_step_response_with_the_sign_turned():
+    # FB late by its own 20 ps from edge 3 on is REF early by 20 ps
+    lp = budget_loop()
+    own = np.where(np.arange(40) >= 3, 20e-12, 0.0)
+    e = pm.loop_errors(lp, np.zeros(40), own)
+    assert np.allclose(e, -pm.phase_step_errors(lp, 40, 3, 20e-12), rtol=0, atol=1e-18)
+
+
+def test_the_loop_takes_out_part_of_a_frequency_drift():
+    # FB's period 0.05 ps longer each cycle: the loop leaves less than the open-loop lateness
+    lp = budget_loop()
+    k = np.arange(44)
+    own = 0.05e-12 * k * (k + 1) / 2
+    e = pm.loop_errors(lp, np.zeros(44), own)
+    assert 0 < e[-1] - e[3] < own[-1] - own[3]
+
+
+def test_loop_errors_refuses_unequal_inputs():
+    with pytest.raises(ValueError):
+        pm.loop_errors(budget_loop(), np.zeros(5), np.zeros(4))

@@ -169,3 +169,70 @@ def test_verdict_changes_both_ways_and_only_measured_corners():
            for f in wl.verdict_changes(rows, base, dbl, CORNERS)}
     assert got == {("osc_p2_recovery", "tt", True, False), ("osc_drift_room", "ss_cold", False, True)}
     assert wl.verdict_changes(rows, dbl, dbl, CORNERS) == []
+
+
+def _block(tmp_path, bench, corner, load, rc, log, run_log=None):
+    folder = tmp_path / load / bench / corner
+    folder.mkdir(parents=True)
+    (tmp_path / load / bench / f"{corner}.json").write_text(json.dumps({"rc": rc, "cpu_s": 12.5, "command": "x"}))
+    (tmp_path / load / bench / f"{corner}.log").write_text(log)
+    if run_log is not None:
+        (folder / "spec" / bench / f"{corner}_cwire_3e-16").mkdir(parents=True)
+        (folder / "spec" / bench / f"{corner}_cwire_3e-16" / "run.log").write_text(run_log)
+    return str(folder)
+
+
+def test_block_run_reads_figures_and_keeps_a_refusal_as_failed(tmp_path):
+    f = _block(tmp_path, "buf", "tt", "0.30fF", 0, "Not a sign-off. Schematic of buf\n",
+               "buf_rise_ps = 12.717\nNote: Simulation executed\n")
+    r = wl.block_run("buf", "tt", f, "0.30fF")
+    assert r["failure"] is None and r["figures"] == {"buf_rise_ps": 12.717} and r["cpu_s"] == 12.5
+    f = _block(tmp_path, "pfd", "tt", "0.30fF", 2,
+               "SIGNOFF ERROR: the deck of bench pfd never uses {cwire}, which this row or its corners set\n")
+    assert wl.block_run("pfd", "tt", f, "0.30fF")["failure"].startswith("SIGNOFF ERROR")
+    f = _block(tmp_path, "lf", "tt", "0.30fF", 1, "row lf_zero, missed on the schematic: 3.2 %\n", "lf_fz_khz = 290\n")
+    assert wl.block_run("lf", "tt", f, "0.30fF")["failure"].startswith("row lf_zero, missed")
+    assert wl.block_run("cp", "tt", str(tmp_path / "0.30fF" / "cp" / "tt"), "0.30fF")["failure"].startswith("no record")
+    f = _block(tmp_path, "gm", "tt", "0.30fF", 0, "Not a sign-off.\n", "gm deck: nothing\n")
+    assert wl.block_run("gm", "tt", f, "0.30fF")["failure"] == "the deck printed no figure"
+
+
+def test_block_section_marks_failed_and_unprinted_figures():
+    runs = [{"bench": "buf", "corner": "tt", "load": "0.15fF", "rc": 0, "cpu_s": 2.0, "verdict": [],
+             "failure": None, "figures": {"buf_rise_ps": 12.0}},
+            {"bench": "buf", "corner": "tt", "load": "0.30fF", "rc": 0, "cpu_s": 2.1, "verdict": [],
+             "failure": None, "figures": {"buf_rise_ps": 12.7}},
+            {"bench": "buf", "corner": "ss_hot", "load": "0.30fF", "rc": 2, "cpu_s": 0.5, "verdict": [],
+             "failure": "SIGNOFF ERROR: refused", "figures": {}}]
+    text = "\n".join(wl.block_section({"runs_of": "runs", "runs": runs, "moves": []},
+                                     {"buf": ["buf_rise_ps", "buf_fall_ps"]}))
+    assert "| buf | buf_rise_ps | 12.00 / 12.70 | not run / failed |" in text
+    assert "| buf | buf_fall_ps | **not printed** / **not printed** | not run / failed |" in text
+    assert "**not run** at 0.15 fF; **failed** at 0.30 fF: SIGNOFF ERROR: refused" in text
+    assert "| buf | tt | 0, 2 | 0, 2 | ran to its end at both loads |" in text
+    with pytest.raises(wl.ReportError):
+        wl.block_section({"runs_of": "runs", "runs": runs, "moves": []}, {"pfd": ["pfd_reset_ps"]})
+
+
+def test_replace_section_in_place_or_before_the_record():
+    sec = ["## The block decks at 0.30 fF", "", "new", ""]
+    text = "# R\n\n## The runs at 0.30 fF\n\nruns\n\n## The record at 0.15 fF\n\nrec\n"
+    once = wl.replace_section(text, sec)
+    assert once.index("new") < once.index("## The record at 0.15 fF")
+    assert wl.replace_section(once, ["## The block decks at 0.30 fF", "", "newer", ""]).count("new") == 1
+    with pytest.raises(wl.ReportError):
+        wl.replace_section("# R\n", sec)
+
+
+def test_row_verdict_short_form():
+    assert wl.row_verdict("row lf_zero, met on the schematic: 0.0294059 % (at least -2, at most 2) at tt "
+                          "cwire=3e-16") == "lf_zero met: 0.0294059 %"
+    assert wl.row_verdict("row lf_zero, not measured: no value") == "row lf_zero, not measured: no value"
+
+
+def test_largest_move_skips_costs_and_rounding():
+    fa = {"pfd_reset_ps": 39.62, "pfd_tran_points": 24555, "pfd_slope_small": 1.141, "x_ps": 0.004}
+    fb = {"pfd_reset_ps": 51.94, "pfd_tran_points": 40000, "pfd_slope_small": 1.157, "x_ps": -0.004}
+    k, a, b, rel = wl.largest_move(fa, fb)
+    assert (k, a, b) == ("pfd_reset_ps", 39.62, 51.94) and rel == pytest.approx(23.72, abs=0.01)
+    assert wl.largest_move({"a": 1.0}, {"a": 1.005}) is None

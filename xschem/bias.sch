@@ -73,7 +73,7 @@ C {lab_pin.sym} 820 250 0 0 {name=l47 lab=VM}
 C {lab_pin.sym} 780 280 0 0 {name=l48 lab=FAST}
 C {lab_pin.sym} 820 310 0 0 {name=l49 lab=VMF}
 C {lab_pin.sym} 820 280 0 0 {name=l50 lab=VSS}
-T {FAST bypass, slvt 8 fins: a few kohm against 320k, small enough that its release barely kicks VMF} 850 255 0 0 0.15 0.15 {}
+T {FAST bypass, slvt 8 fins: a few kohm against 320k} 850 255 0 0 0.15 0.15 {}
 C {nfet.sym} 800 420 0 0 {name=N9 model=nmos_lvt nfin=20}
 C {lab_pin.sym} 820 390 0 0 {name=l51 lab=TM}
 C {lab_pin.sym} 780 420 0 0 {name=l52 lab=NB}
@@ -680,3 +680,20 @@ C {lab_pin.sym} 4800 1010 0 0 {name=l488 lab=VSS}
 C {capa.sym} 4800 1120 0 0 {name=CW49 value=\{cwire\}}
 C {lab_pin.sym} 4800 1090 0 0 {name=l489 lab=LB2}
 C {lab_pin.sym} 4800 1150 0 0 {name=l490 lab=VSS}
+C {nfet.sym} 5000 300 0 0 {name=N88 model=nmos_slvt nfin=4}
+C {lab_pin.sym} 5020 270 0 0 {name=l495 lab=VMF}
+C {lab_pin.sym} 4980 300 0 0 {name=l496 lab=FASTB}
+C {lab_pin.sym} 5020 330 0 0 {name=l497 lab=VMF}
+C {lab_pin.sym} 5020 300 0 0 {name=l498 lab=VSS}
+T {dummy, half of N8: takes back the channel charge N8 leaves on VMF at FAST's fall (VMF -21 -> -4 uV at tt)} 5050 285 0 0 0.15 0.15 {}
+C {pfet.sym} 5000 0 0 0 {name=N89 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 5020 -30 0 0 {name=l499 lab=VDD}
+C {lab_pin.sym} 4980 0 0 0 {name=l500 lab=FAST}
+C {lab_pin.sym} 5020 30 0 0 {name=l501 lab=FASTB}
+C {lab_pin.sym} 5020 0 0 0 {name=l502 lab=VDD}
+C {nfet.sym} 5000 120 0 0 {name=N90 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 5020 90 0 0 {name=l503 lab=FASTB}
+C {lab_pin.sym} 4980 120 0 0 {name=l504 lab=FAST}
+C {lab_pin.sym} 5020 150 0 0 {name=l505 lab=VSS}
+C {lab_pin.sym} 5020 120 0 0 {name=l506 lab=VSS}
+T {dummy's gate drive} 5050 -15 0 0 0.15 0.15 {}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {div2: TSPC divide-by-2 with D fed back to its own input, so D toggles on every rising CK edge
 Q = NOT D and QB = NOT Q, so QB lags Q by one inverter
-RST high sets D high (Q low) with CK held or running, and drives every dynamic and stack node
+RST high sets D high (Q low) with CK held or running, and drives every dynamic node; D's pull-down is cut in reset
 toggles at 1.2 x the ring's highest frequency (17 GHz) and at the ring's slow start
 all devices lvt: stages 2 and 3 are the speed path} -300 -420 0 0 0.25 0.25 {}
 C {ipin.sym} -300 100 0 0 {name=p1 lab=CK}
@@ -65,10 +65,10 @@ C {lab_pin.sym} 440 400 0 0 {name=l32 lab=VSS}
 T {stage 3 clock NMOS, 3 fins, next to D: D holds while CK is low} 460 440 0 0 0.15 0.15 {}
 C {nfet.sym} 840 400 0 0 {name=N9 model=nmos_lvt nfin=3}
 C {lab_pin.sym} 860 370 0 0 {name=l33 lab=B3}
-C {lab_pin.sym} 860 430 0 0 {name=l34 lab=VSS}
+C {lab_pin.sym} 860 430 0 0 {name=l34 lab=B4}
 C {lab_pin.sym} 820 400 0 0 {name=l35 lab=Y}
 C {lab_pin.sym} 860 400 0 0 {name=l36 lab=VSS}
-T {stage 3 data NMOS, 3 fins, as the clock NMOS} 880 440 0 0 0.15 0.15 {}
+T {stage 3 data NMOS, 3 fins, as the clock NMOS; its source on the stack foot N19} 880 440 0 0 0.15 0.15 {}
 C {pfet.sym} 1260 400 0 0 {name=N10 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 1280 370 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 1280 430 0 0 {name=l38 lab=Q}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 440 770 0 0 {name=l67 lab=VDD}
 C {lab_pin.sym} 440 830 0 0 {name=l68 lab=D}
 C {lab_pin.sym} 400 800 0 0 {name=l69 lab=RSTB}
 C {lab_pin.sym} 440 800 0 0 {name=l70 lab=VDD}
-T {D set, 3 fins: at each CK edge in reset it holds D against the 3-fin N8/N9 stack until Y falls (1 fin let D dip to 0.39 V)} 460 840 0 0 0.15 0.15 {}
+T {D set, 3 fins: with N19 off in reset nothing pulls D down} 460 840 0 0 0.15 0.15 {}
 C {pfet.sym} 840 800 0 0 {name=N16 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 860 770 0 0 {name=l71 lab=VDD}
 C {lab_pin.sym} 860 830 0 0 {name=l72 lab=RSTB}
@@ -144,6 +144,13 @@ C {lab_pin.sym} 1700 830 0 0 {name=l80 lab=VSS}
 C {lab_pin.sym} 1660 800 0 0 {name=l81 lab=RST}
 C {lab_pin.sym} 1700 800 0 0 {name=l82 lab=VSS}
 T {A1 reset, 1 fin: the stack node sits between two off devices while CK is high} 1720 840 0 0 0.15 0.15 {}
+C {nfet.sym} 2100 800 0 0 {name=N19 model=nmos_lvt nfin=6}
+C {lab_pin.sym} 2120 770 0 0 {name=l83 lab=B4}
+C {lab_pin.sym} 2120 830 0 0 {name=l84 lab=VSS}
+C {lab_pin.sym} 2080 800 0 0 {name=l85 lab=RSTB}
+C {lab_pin.sym} 2120 800 0 0 {name=l86 lab=VSS}
+T {stage 3 foot on RSTB, 6 fins: off in reset, so N8/N9 no longer pull D against N15 at each CK edge (D dipped to 0.49-0.56 V, a crowbar through N1 and N18)
+6 fins, twice N8/N9: on whenever the divider runs, so its width loads only the static RSTB; D2's delay +1.3 ps at tt (+2.5 at 3 fins)} 2140 840 0 0 0.15 0.15 {}
 C {capa.sym} 0 1000 0 0 {name=C6 value=\{cwire\}}
 C {lab_pin.sym} 0 970 0 0 {name=l901 lab=A1}
 C {lab_pin.sym} 0 1030 0 0 {name=l902 lab=VSS}
@@ -156,4 +163,7 @@ C {lab_pin.sym} 840 1030 0 0 {name=l906 lab=VSS}
 C {capa.sym} 1260 1000 0 0 {name=C9 value=\{cwire\}}
 C {lab_pin.sym} 1260 970 0 0 {name=l907 lab=RSTB}
 C {lab_pin.sym} 1260 1030 0 0 {name=l908 lab=VSS}
-T {wire load on the stack nodes and RSTB: at -40 C a bare stack node floats between edges and the step fails at the next one} 0 1060 0 0 0.15 0.15 {}
+C {capa.sym} 1680 1000 0 0 {name=C10 value=\{cwire\}}
+C {lab_pin.sym} 1680 970 0 0 {name=l909 lab=B4}
+C {lab_pin.sym} 1680 1030 0 0 {name=l910 lab=VSS}
+T {wire load on the stack nodes and RSTB: at -40 C a bare stack node floats between edges and the step fails at the next one (B4 floats in reset)} 0 1060 0 0 0.15 0.15 {}

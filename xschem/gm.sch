@@ -143,12 +143,29 @@ C {res.sym} 550 -200 0 0 {name=R7 value=\{81k*rscale\}}
 C {lab_pin.sym} 550 -230 0 0 {name=l901 lab=IBGM}
 C {lab_pin.sym} 550 -170 0 0 {name=l902 lab=GL}
 T {series R of the gate line: carries no DC} 600 -215 0 0 0.15 0.15 {}
-C {nfet.sym} 800 -200 0 0 {name=N11 model=nmos_slvt nfin=32}
+C {nfet.sym} 800 -200 0 0 {name=N11 model=nmos_slvt nfin=8}
 C {lab_pin.sym} 820 -230 0 0 {name=l903 lab=IBGM}
 C {lab_pin.sym} 780 -200 0 0 {name=l904 lab=FAST}
 C {lab_pin.sym} 820 -170 0 0 {name=l905 lab=GL}
 C {lab_pin.sym} 820 -200 0 0 {name=l906 lab=VSS}
-T {bypass of R7 while FAST is high: the line then settles with the diode's 1/gm on 2 pF, tau about 20 ns} 850 -215 0 0 0.15 0.15 {}
+T {bypass of R7 while FAST is high: the line then settles with the diode's 1/gm on 2 pF, tau about 25 ns; 8 fins, as 32 kicked GL 156 uV at FAST's fall} 850 -215 0 0 0.15 0.15 {}
 C {capa.sym} 2200 700 0 0 {name=CW13 value=\{cwire\}}
 C {lab_pin.sym} 2200 670 0 0 {name=l907 lab=GL}
 C {lab_pin.sym} 2200 730 0 0 {name=l908 lab=VSS}
+C {nfet.sym} 1200 -400 0 0 {name=N12 model=nmos_slvt nfin=4}
+C {lab_pin.sym} 1220 -430 0 0 {name=l909 lab=GL}
+C {lab_pin.sym} 1180 -400 0 0 {name=l910 lab=FASTB}
+C {lab_pin.sym} 1220 -370 0 0 {name=l911 lab=GL}
+C {lab_pin.sym} 1220 -400 0 0 {name=l912 lab=VSS}
+T {dummy, half of N11: takes back the channel charge N11 leaves on GL at FAST's fall (GL -156 -> -4 uV at tt)} 1250 -415 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 -220 0 0 {name=N13 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1220 -250 0 0 {name=l913 lab=VDD}
+C {lab_pin.sym} 1180 -220 0 0 {name=l914 lab=FAST}
+C {lab_pin.sym} 1220 -190 0 0 {name=l915 lab=FASTB}
+C {lab_pin.sym} 1220 -220 0 0 {name=l916 lab=VDD}
+C {nfet.sym} 1200 -100 0 0 {name=N14 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1220 -130 0 0 {name=l917 lab=FASTB}
+C {lab_pin.sym} 1180 -100 0 0 {name=l918 lab=FAST}
+C {lab_pin.sym} 1220 -70 0 0 {name=l919 lab=VSS}
+C {lab_pin.sym} 1220 -100 0 0 {name=l920 lab=VSS}
+T {dummy's gate drive} 1250 -235 0 0 0.15 0.15 {}

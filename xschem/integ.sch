@@ -342,50 +342,80 @@ C {lab_pin.sym} 2400 450 0 0 {name=l204 lab=VSS}
 C {capa.sym} 2400 600 0 0 {name=C43 value=\{cwire\}}
 C {lab_pin.sym} 2400 570 0 0 {name=l205 lab=CI15}
 C {lab_pin.sym} 2400 630 0 0 {name=l206 lab=VSS}
-T {Bleeds 10 Mohm x rscale, one across each increment (CIi to VTUNE): a switched-off increment's SUM-side plate has a DC level;
-10 Mohm x 46 fF = 0.5 us, so an off increment stays out of Cint at the loop's frequencies.} 250 680 0 0 0 0.15 0.15 {}
-C {res.sym} 360 450 0 0 {name=R3 value=\{10meg*rscale\}}
-C {lab_pin.sym} 360 420 0 0 {name=l207 lab=VTUNE}
-C {lab_pin.sym} 360 480 0 0 {name=l208 lab=CI1}
-C {res.sym} 510 450 0 0 {name=R4 value=\{10meg*rscale\}}
-C {lab_pin.sym} 510 420 0 0 {name=l209 lab=VTUNE}
-C {lab_pin.sym} 510 480 0 0 {name=l210 lab=CI2}
-C {res.sym} 660 450 0 0 {name=R5 value=\{10meg*rscale\}}
-C {lab_pin.sym} 660 420 0 0 {name=l211 lab=VTUNE}
-C {lab_pin.sym} 660 480 0 0 {name=l212 lab=CI3}
-C {res.sym} 810 450 0 0 {name=R6 value=\{10meg*rscale\}}
-C {lab_pin.sym} 810 420 0 0 {name=l213 lab=VTUNE}
-C {lab_pin.sym} 810 480 0 0 {name=l214 lab=CI4}
-C {res.sym} 960 450 0 0 {name=R7 value=\{10meg*rscale\}}
-C {lab_pin.sym} 960 420 0 0 {name=l215 lab=VTUNE}
-C {lab_pin.sym} 960 480 0 0 {name=l216 lab=CI5}
-C {res.sym} 1110 450 0 0 {name=R8 value=\{10meg*rscale\}}
-C {lab_pin.sym} 1110 420 0 0 {name=l217 lab=VTUNE}
-C {lab_pin.sym} 1110 480 0 0 {name=l218 lab=CI6}
-C {res.sym} 1260 450 0 0 {name=R9 value=\{10meg*rscale\}}
-C {lab_pin.sym} 1260 420 0 0 {name=l219 lab=VTUNE}
-C {lab_pin.sym} 1260 480 0 0 {name=l220 lab=CI7}
-C {res.sym} 1410 450 0 0 {name=R10 value=\{10meg*rscale\}}
-C {lab_pin.sym} 1410 420 0 0 {name=l221 lab=VTUNE}
-C {lab_pin.sym} 1410 480 0 0 {name=l222 lab=CI8}
-C {res.sym} 1560 450 0 0 {name=R11 value=\{10meg*rscale\}}
-C {lab_pin.sym} 1560 420 0 0 {name=l223 lab=VTUNE}
-C {lab_pin.sym} 1560 480 0 0 {name=l224 lab=CI9}
-C {res.sym} 1710 450 0 0 {name=R12 value=\{10meg*rscale\}}
-C {lab_pin.sym} 1710 420 0 0 {name=l225 lab=VTUNE}
-C {lab_pin.sym} 1710 480 0 0 {name=l226 lab=CI10}
-C {res.sym} 1860 450 0 0 {name=R13 value=\{10meg*rscale\}}
-C {lab_pin.sym} 1860 420 0 0 {name=l227 lab=VTUNE}
-C {lab_pin.sym} 1860 480 0 0 {name=l228 lab=CI11}
-C {res.sym} 2010 450 0 0 {name=R14 value=\{10meg*rscale\}}
-C {lab_pin.sym} 2010 420 0 0 {name=l229 lab=VTUNE}
-C {lab_pin.sym} 2010 480 0 0 {name=l230 lab=CI12}
-C {res.sym} 2160 450 0 0 {name=R15 value=\{10meg*rscale\}}
-C {lab_pin.sym} 2160 420 0 0 {name=l231 lab=VTUNE}
-C {lab_pin.sym} 2160 480 0 0 {name=l232 lab=CI13}
-C {res.sym} 2310 450 0 0 {name=R16 value=\{10meg*rscale\}}
-C {lab_pin.sym} 2310 420 0 0 {name=l233 lab=VTUNE}
-C {lab_pin.sym} 2310 480 0 0 {name=l234 lab=CI14}
-C {res.sym} 2460 450 0 0 {name=R17 value=\{10meg*rscale\}}
-C {lab_pin.sym} 2460 420 0 0 {name=l235 lab=VTUNE}
-C {lab_pin.sym} 2460 480 0 0 {name=l236 lab=CI15}
+T {Off-increment ties N30..N44: PMOS from CIi to VTUNE, gate on Ti itself (on while the bit is low): an off increment holds no
+charge. 4 fins; its switch to SUM then has both ends at or above 0.2 V with its gate at 0 V, so it leaks little into SUM.} 250 680 0 0 0 0.15 0.15 {}
+C {pfet.sym} 340 450 0 0 {name=N30 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 360 420 0 0 {name=l1000 lab=VTUNE}
+C {lab_pin.sym} 320 450 0 0 {name=l1001 lab=T1}
+C {lab_pin.sym} 360 480 0 0 {name=l1002 lab=CI1}
+C {lab_pin.sym} 360 450 0 0 {name=l1003 lab=VDD}
+C {pfet.sym} 490 450 0 0 {name=N31 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 510 420 0 0 {name=l1004 lab=VTUNE}
+C {lab_pin.sym} 470 450 0 0 {name=l1005 lab=T2}
+C {lab_pin.sym} 510 480 0 0 {name=l1006 lab=CI2}
+C {lab_pin.sym} 510 450 0 0 {name=l1007 lab=VDD}
+C {pfet.sym} 640 450 0 0 {name=N32 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 660 420 0 0 {name=l1008 lab=VTUNE}
+C {lab_pin.sym} 620 450 0 0 {name=l1009 lab=T3}
+C {lab_pin.sym} 660 480 0 0 {name=l1010 lab=CI3}
+C {lab_pin.sym} 660 450 0 0 {name=l1011 lab=VDD}
+C {pfet.sym} 790 450 0 0 {name=N33 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 810 420 0 0 {name=l1012 lab=VTUNE}
+C {lab_pin.sym} 770 450 0 0 {name=l1013 lab=T4}
+C {lab_pin.sym} 810 480 0 0 {name=l1014 lab=CI4}
+C {lab_pin.sym} 810 450 0 0 {name=l1015 lab=VDD}
+C {pfet.sym} 940 450 0 0 {name=N34 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 960 420 0 0 {name=l1016 lab=VTUNE}
+C {lab_pin.sym} 920 450 0 0 {name=l1017 lab=T5}
+C {lab_pin.sym} 960 480 0 0 {name=l1018 lab=CI5}
+C {lab_pin.sym} 960 450 0 0 {name=l1019 lab=VDD}
+C {pfet.sym} 1090 450 0 0 {name=N35 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 1110 420 0 0 {name=l1020 lab=VTUNE}
+C {lab_pin.sym} 1070 450 0 0 {name=l1021 lab=T6}
+C {lab_pin.sym} 1110 480 0 0 {name=l1022 lab=CI6}
+C {lab_pin.sym} 1110 450 0 0 {name=l1023 lab=VDD}
+C {pfet.sym} 1240 450 0 0 {name=N36 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 1260 420 0 0 {name=l1024 lab=VTUNE}
+C {lab_pin.sym} 1220 450 0 0 {name=l1025 lab=T7}
+C {lab_pin.sym} 1260 480 0 0 {name=l1026 lab=CI7}
+C {lab_pin.sym} 1260 450 0 0 {name=l1027 lab=VDD}
+C {pfet.sym} 1390 450 0 0 {name=N37 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 1410 420 0 0 {name=l1028 lab=VTUNE}
+C {lab_pin.sym} 1370 450 0 0 {name=l1029 lab=T8}
+C {lab_pin.sym} 1410 480 0 0 {name=l1030 lab=CI8}
+C {lab_pin.sym} 1410 450 0 0 {name=l1031 lab=VDD}
+C {pfet.sym} 1540 450 0 0 {name=N38 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 1560 420 0 0 {name=l1032 lab=VTUNE}
+C {lab_pin.sym} 1520 450 0 0 {name=l1033 lab=T9}
+C {lab_pin.sym} 1560 480 0 0 {name=l1034 lab=CI9}
+C {lab_pin.sym} 1560 450 0 0 {name=l1035 lab=VDD}
+C {pfet.sym} 1690 450 0 0 {name=N39 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 1710 420 0 0 {name=l1036 lab=VTUNE}
+C {lab_pin.sym} 1670 450 0 0 {name=l1037 lab=T10}
+C {lab_pin.sym} 1710 480 0 0 {name=l1038 lab=CI10}
+C {lab_pin.sym} 1710 450 0 0 {name=l1039 lab=VDD}
+C {pfet.sym} 1840 450 0 0 {name=N40 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 1860 420 0 0 {name=l1040 lab=VTUNE}
+C {lab_pin.sym} 1820 450 0 0 {name=l1041 lab=T11}
+C {lab_pin.sym} 1860 480 0 0 {name=l1042 lab=CI11}
+C {lab_pin.sym} 1860 450 0 0 {name=l1043 lab=VDD}
+C {pfet.sym} 1990 450 0 0 {name=N41 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 2010 420 0 0 {name=l1044 lab=VTUNE}
+C {lab_pin.sym} 1970 450 0 0 {name=l1045 lab=T12}
+C {lab_pin.sym} 2010 480 0 0 {name=l1046 lab=CI12}
+C {lab_pin.sym} 2010 450 0 0 {name=l1047 lab=VDD}
+C {pfet.sym} 2140 450 0 0 {name=N42 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 2160 420 0 0 {name=l1048 lab=VTUNE}
+C {lab_pin.sym} 2120 450 0 0 {name=l1049 lab=T13}
+C {lab_pin.sym} 2160 480 0 0 {name=l1050 lab=CI13}
+C {lab_pin.sym} 2160 450 0 0 {name=l1051 lab=VDD}
+C {pfet.sym} 2290 450 0 0 {name=N43 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 2310 420 0 0 {name=l1052 lab=VTUNE}
+C {lab_pin.sym} 2270 450 0 0 {name=l1053 lab=T14}
+C {lab_pin.sym} 2310 480 0 0 {name=l1054 lab=CI14}
+C {lab_pin.sym} 2310 450 0 0 {name=l1055 lab=VDD}
+C {pfet.sym} 2440 450 0 0 {name=N44 model=pmos_slvt nfin=4}
+C {lab_pin.sym} 2460 420 0 0 {name=l1056 lab=VTUNE}
+C {lab_pin.sym} 2420 450 0 0 {name=l1057 lab=T15}
+C {lab_pin.sym} 2460 480 0 0 {name=l1058 lab=CI15}
+C {lab_pin.sym} 2460 450 0 0 {name=l1059 lab=VDD}

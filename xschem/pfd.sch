@@ -8,12 +8,13 @@ T {pfd} -300 -400 0 0 0.4 0.4 {}
 T {The reset clears the armed latch M, and M alone clears the output gate N: the reset releases only settled nodes.} -300 -340 0 0 0.25 0.25 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=REF}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=FB}
-C {opin.sym} -300 -240 0 0 {name=p3 lab=UP}
-C {opin.sym} -300 -210 0 0 {name=p4 lab=UPB}
-C {opin.sym} -300 -180 0 0 {name=p5 lab=DN}
-C {opin.sym} -300 -150 0 0 {name=p6 lab=DNB}
-C {iopin.sym} -300 -120 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -300 -90 0 0 {name=p8 lab=VSS}
+C {ipin.sym} -300 -240 0 0 {name=p9 lab=PRESET}
+C {opin.sym} -300 -210 0 0 {name=p3 lab=UP}
+C {opin.sym} -300 -180 0 0 {name=p4 lab=UPB}
+C {opin.sym} -300 -150 0 0 {name=p5 lab=DN}
+C {opin.sym} -300 -120 0 0 {name=p6 lab=DNB}
+C {iopin.sym} -300 -90 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -300 -60 0 0 {name=p8 lab=VSS}
 T {REF side} 0 -80 0 0 0.25 0.25 {}
 C {nfet.sym} 0 0 0 0 {name=NU1 model=nmos_slvt nfin=1}
 C {lab_pin.sym} 20 -30 0 0 {name=lNU1d lab=U_M}
@@ -34,7 +35,7 @@ C {lab_pin.sym} 520 30 0 0 {name=lNU3s lab=VSS}
 C {lab_pin.sym} 520 0 0 0 {name=lNU3b lab=VSS}
 T {clear} 530 40 0 0 0.2 0.2 {}
 C {pfet.sym} 750 0 0 0 {name=NU4 model=pmos_slvt nfin=1}
-C {lab_pin.sym} 770 -30 0 0 {name=lNU4s lab=VDD}
+C {lab_pin.sym} 770 -30 0 0 {name=lNU4s lab=U_MQ}
 C {lab_pin.sym} 730 0 0 0 {name=lNU4g lab=RST}
 C {lab_pin.sym} 770 30 0 0 {name=lNU4d lab=U_MP}
 C {lab_pin.sym} 770 0 0 0 {name=lNU4b lab=VDD}
@@ -51,6 +52,18 @@ C {lab_pin.sym} 1230 0 0 0 {name=lNU6g lab=U_MB}
 C {lab_pin.sym} 1270 30 0 0 {name=lNU6d lab=U_M}
 C {lab_pin.sym} 1270 0 0 0 {name=lNU6b lab=VDD}
 T {keep armed} 1280 40 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 0 0 0 {name=NU19 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 1520 -30 0 0 {name=lNU19d lab=U_M}
+C {lab_pin.sym} 1480 0 0 0 {name=lNU19g lab=PRESET}
+C {lab_pin.sym} 1520 30 0 0 {name=lNU19s lab=VSS}
+C {lab_pin.sym} 1520 0 0 0 {name=lNU19b lab=VSS}
+T {preset: clear} 1530 40 0 0 0.2 0.2 {}
+C {pfet.sym} 1750 0 0 0 {name=NU20 model=pmos_slvt nfin=2}
+C {lab_pin.sym} 1770 -30 0 0 {name=lNU20s lab=VDD}
+C {lab_pin.sym} 1730 0 0 0 {name=lNU20g lab=PRESET}
+C {lab_pin.sym} 1770 30 0 0 {name=lNU20d lab=U_MQ}
+C {lab_pin.sym} 1770 0 0 0 {name=lNU20b lab=VDD}
+T {preset: cut arming} 1780 40 0 0 0.2 0.2 {}
 C {pfet.sym} 0 220 0 0 {name=NU7 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 20 190 0 0 {name=lNU7s lab=VDD}
 C {lab_pin.sym} -20 220 0 0 {name=lNU7g lab=U_M}
@@ -138,7 +151,7 @@ C {lab_pin.sym} 520 830 0 0 {name=lND3s lab=VSS}
 C {lab_pin.sym} 520 800 0 0 {name=lND3b lab=VSS}
 T {clear} 530 840 0 0 0.2 0.2 {}
 C {pfet.sym} 750 800 0 0 {name=ND4 model=pmos_slvt nfin=1}
-C {lab_pin.sym} 770 770 0 0 {name=lND4s lab=VDD}
+C {lab_pin.sym} 770 770 0 0 {name=lND4s lab=D_MQ}
 C {lab_pin.sym} 730 800 0 0 {name=lND4g lab=RST}
 C {lab_pin.sym} 770 830 0 0 {name=lND4d lab=D_MP}
 C {lab_pin.sym} 770 800 0 0 {name=lND4b lab=VDD}
@@ -155,6 +168,18 @@ C {lab_pin.sym} 1230 800 0 0 {name=lND6g lab=D_MB}
 C {lab_pin.sym} 1270 830 0 0 {name=lND6d lab=D_M}
 C {lab_pin.sym} 1270 800 0 0 {name=lND6b lab=VDD}
 T {keep armed} 1280 840 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 800 0 0 {name=ND19 model=nmos_slvt nfin=1}
+C {lab_pin.sym} 1520 770 0 0 {name=lND19d lab=D_M}
+C {lab_pin.sym} 1480 800 0 0 {name=lND19g lab=PRESET}
+C {lab_pin.sym} 1520 830 0 0 {name=lND19s lab=VSS}
+C {lab_pin.sym} 1520 800 0 0 {name=lND19b lab=VSS}
+T {preset: clear} 1530 840 0 0 0.2 0.2 {}
+C {pfet.sym} 1750 800 0 0 {name=ND20 model=pmos_slvt nfin=2}
+C {lab_pin.sym} 1770 770 0 0 {name=lND20s lab=VDD}
+C {lab_pin.sym} 1730 800 0 0 {name=lND20g lab=PRESET}
+C {lab_pin.sym} 1770 830 0 0 {name=lND20d lab=D_MQ}
+C {lab_pin.sym} 1770 800 0 0 {name=lND20b lab=VDD}
+T {preset: cut arming} 1780 840 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1020 0 0 {name=ND7 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 20 990 0 0 {name=lND7s lab=VDD}
 C {lab_pin.sym} -20 1020 0 0 {name=lND7g lab=D_M}

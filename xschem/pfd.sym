@@ -13,6 +13,7 @@ L 4 40 90 -40 90 {}
 L 4 -40 90 -40 -90 {}
 L 4 -60 -70 -40 -70 {}
 L 4 -60 -50 -40 -50 {}
+L 4 -60 -30 -40 -30 {}
 L 4 40 -30 60 -30 {}
 L 4 40 -10 60 -10 {}
 L 4 40 10 60 10 {}
@@ -21,6 +22,7 @@ L 4 -60 50 -40 50 {}
 L 4 -60 70 -40 70 {}
 B 5 -62.5 -72.5 -57.5 -67.5 {name=REF dir=in}
 B 5 -62.5 -52.5 -57.5 -47.5 {name=FB dir=in}
+B 5 -62.5 -32.5 -57.5 -27.5 {name=PRESET dir=in}
 B 5 57.5 -32.5 62.5 -27.5 {name=UP dir=out}
 B 5 57.5 -12.5 62.5 -7.5 {name=UPB dir=out}
 B 5 57.5 7.5 62.5 12.5 {name=DN dir=out}
@@ -29,6 +31,7 @@ B 5 -62.5 47.5 -57.5 52.5 {name=VDD dir=inout}
 B 5 -62.5 67.5 -57.5 72.5 {name=VSS dir=inout}
 T {REF} -35 -75 0 0 0.15 0.15 {}
 T {FB} -35 -55 0 0 0.15 0.15 {}
+T {PRESET} -35 -35 0 0 0.15 0.15 {}
 T {UP} 35 -35 0 1 0.15 0.15 {}
 T {UPB} 35 -15 0 1 0.15 0.15 {}
 T {DN} 35 5 0 1 0.15 0.15 {}

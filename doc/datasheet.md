@@ -29,9 +29,13 @@ taken from Vpk, so VREF cancels in f(VMID). The trim sets Cf so that f(VMID) = N
 block's gain is then `Kosc = 2·fref·gm/Io`, free of the ring. The polarity is the same in every
 leaf: REF leading FB gives UP, UP raises VCTRL, and a higher VCTRL or VTUNE gives a higher
 frequency. Band 0 is the slowest ring, and a higher trim code is a larger Cf and a lower frequency.
+An increment of Cf or Cint whose trim bit is low has its bottom plate tied to its top plate by a
+PMOS on the bit itself, so it holds no charge and f does not depend on leakage.
 
 The PFD is a tri-state detector whose reset clears each side's armed latch, and the latch clears
-the output gate in turn, so the reset never releases a latch and an output at the same moment. The
+the output gate in turn, so the reset never releases a latch and an output at the same moment.
+PRESET clears both armed latches and cuts their arming in the same way, so while VCTRL is preset
+to VMID the detector rests in reset and the pump's currents stay in its dummy branch. The
 pump steers binary-weighted sink groups and one source between VCTRL and a dummy branch. The
 amplifier that holds the dummy at VCTRL sets the source's gate, and the idle dummy carries
 I_up − I_dn from the same devices, so the loop forces UP to match DN. FRST also resets the three
@@ -71,7 +75,10 @@ the FLL has settled VTUNE before the next look. Where the target lies between th
 two bands, the band reverses direction at most once and is then kept. When the band has been quiet
 for 8 cycles, TRIM runs a 4-bit successive approximation from code 8 and then counts the two
 neighbouring codes, keeping the code whose count is nearest the target. Each count settles for 16
-reference cycles and then counts CK8 edges over 128 reference cycles against 32·M. Band tracking
+reference cycles and then counts CK8 edges over 128 reference cycles against 32·M. PRESET stays
+high from RESET through the trim and holds the PFD in reset, so the pump is idle and each count
+reads the block's own f(VMID) (within 0.07 % at tt, codes 7 and 12, bench preset on the working
+tree on commit c31e759). Band tracking
 continues during the trim, and a band step restarts the count in progress.
 
 ### Lock and loss of lock
@@ -88,8 +95,8 @@ loss-of-lock flag.
 A new N takes effect at the counter's terminal count, with the pump and offset codes in the same
 cycle. While locked, M is moved while FB is within the static phase error of REF, PRESET follows a
 cycle later, and band search and trim run again before relock, because the trim absorbed the offset
-units' mismatch at the old N only. Before lock, a new N restarts the search at the new M. While
-locked, VTUNE outside the outer window VLL..VHH (WOUT) for 8 cycles sets the sticky drift flag and,
+units' mismatch at the old N only, and only where f(VMID) lay within the trim's reach. Before
+lock, a new N restarts the search at the new M. While locked, VTUNE outside the outer window VLL..VHH (WOUT) for 8 cycles sets the sticky drift flag and,
 if relock is enabled, starts the same band search, trim and relock. A count window with no CK8
 edge while the ring runs is a stopped divider: the watchdog sets its sticky flag, resets the
 integrator with band 0 for 16 cycles and starts the band search again.
@@ -122,10 +129,12 @@ inside the 12 µs limit. The trim takes six counts of 144 reference cycles.
 | FRST | in | logic level | integrator reset, VTUNE to the slow end; the dividers' reset |
 | EN | in | logic level | bias enable |
 | FAST | in | logic level | bypasses the bias's reference filters during start-up |
-| PRESET | in | logic level | connects VCTRL to VMID through the filter's NMOS switch |
+| PRESET | in | logic level | connects VCTRL to VMID through the filter's NMOS switch and holds the PFD in reset, so the pump is idle |
 | OUT | out | oscillator | buffered output, 5.0 to 7.5 GHz into 20 fF |
 | OSC | out | oscillator | ring output ahead of the output buffer, also D2's clock |
 | FB | out | 250 MHz in lock | counter output, the oscillator over N |
+| CK8 | out | oscillator over 8 | the converter's buffered D8, counted by the logic |
+| UP, DN | out | asynchronous | PFD outputs, sampled by the logic |
 | VCTRL | analog | | PLL control voltage on the filter, window VMID ± 0.1 V |
 | VTUNE | analog | | ring's fine control, the integrator's output |
 | WHI, WLO, WOUT | out | asynchronous levels | VTUNE above VH, below VL, outside VLL..VHH |
@@ -150,8 +159,7 @@ inside the 12 µs limit. The trim takes six counts of 144 reference cycles.
 | lock | out | REF | locked |
 | irq | out | REF | any of the sticky loss-of-lock, drift and watchdog flags |
 
-The logic reads CK8 and the PFD's UP and DN, which are nets inside `pll_core` (the osc_block's
-buffered D8 and the PFD's outputs); `pll_core` does not bring them out as ports at this level.
+The logic reads CK8 and the PFD's UP and DN at the ports of `pll_core` of the same names.
 
 ## Modes
 
@@ -389,7 +397,7 @@ transconductance amplifier (Section IV). This design keeps that principle and ch
 | Frequency detector | dual-slope detector of two LC tanks resonant near 9 and 12 GHz, linear only near its centre (Section III-A, equations 8 to 11) | switched-capacitor converter, 4 slices clocked at VCO/8 on the phases of CK8 and CK4; each packet carries k·Cf·Vpk less the transconductor's charge since the previous packet | Its gain is set by a capacitor Cf and a reference voltage Vpk, not by inductors and tank currents, and is linear over the whole range. With Io taken from Vpk, VREF cancels in f(VMID), and after trim the gain is 2·fref·gm/Io, free of the ring. The divider chain that feeds the counter also clocks it, and four slices give one correction every two oscillator periods, fast enough for an FLL of 60 to 140 MHz. |
 | Converter trim | none; the converter's centre sets the block's centre (Section II-A) | 4-bit trim of Cf, and of Cint alike, 16 geometric codes over 2.0:1, found by counting CK8 against 32·M | With ideal R and C spread ±15 %, f(VMID) goes as 1/(R·C) and spreads 1.83:1 untrimmed. The trim puts f(VMID) at N·fref, so VCTRL's window of ±0.1 V (±4.8 % of the carrier) has to cover only the residual, the count and drift. Cint follows Cf, so the FLL bandwidth spreads only with the ring's fine gain and VREF. |
 | Bands and their search | one continuous range | 8 bands, chosen by the logic from a window comparator on VTUNE, frozen while locked | The ring's fine range alone cannot cover the output range at every corner. Bands of parallel PMOS with a comparator-driven band selection are the form of the reference on a continuous fine-tuning PLL with an additional negative feedback loop (Sections 2.1 and IV). Inner windows of adjacent bands overlap so that the search cannot toggle, and the band is frozen in lock because a step costs about an oscillator period of phase. |
-| Joining the two loops | voltage adder, or current addition through a transconductance amplifier into the FLL's filter (Section IV) | the pump charges the PLL filter; a transconductor turns VCTRL into current, plus an offset of M unit currents Io, drawn from SUM, the virtual ground of the FLL's OTA-C integrator | An adder's noise adds to the detector's and has a strong effect on the loop's noise (Section III-B), and current addition needs no adder. The offset scaled with M keeps Kosc flat over N and takes the transconductor's offset into the trim. |
+| Joining the two loops | voltage adder, or current addition through a transconductance amplifier into the FLL's filter (Section IV) | the pump charges the PLL filter; a transconductor turns VCTRL into current, plus an offset of M unit currents Io, drawn from SUM, the virtual ground of the FLL's OTA-C integrator | An adder's noise adds to the detector's and has a strong effect on the loop's noise (Section III-B), and current addition needs no adder. The offset scaled with M keeps Kosc flat over N and takes the transconductor's offset into the trim while f(VMID) stays within the trim's reach, which the offset units' mismatch exceeds on a share of dice (What is not met). |
 | Loop separation | bandwidths two decades apart, 50 kHz and 8 MHz (Section IV, Fig. 10) | FLL bandwidth at least 20 times the PLL's, budgeted at 60 MHz or more against the PLL's 3.0 MHz ceiling (2.5 MHz ±20 %) | The FLL is a sampled loop with about one packet of delay, so its gain per sample must stay at or below 0.35, which caps it near 140 MHz at 5 GHz. Two decades above 2.5 MHz would be 250 MHz. |
 | Process and verification | 0.25 µm BiCMOS, Verilog-A models with transistor-level noise (Section V) | ASAP7 at 0.7 V on predictive models, every analog block on transistors in ngspice, the loop model fed from them | The specification sets the process and requires the blocks on transistors. Because the converter samples, the specification adds two rows: FLL overshoot (a sampled loop must not ring) and the output period's deterministic spread (the packets and dividers must not modulate the period). |
 
@@ -419,10 +427,19 @@ Every row below stands in `signoff/pending`, with its cause. Figures are from th
 - `flow_drc`: 76 items of the flow's KLayout deck, none from the detailed router (bench flow, flow
   bench run of commit 594da1c; Logic implementation).
 - `power_at_7g5`: the power row reads a deck at 7.184 GHz, not 7.5 GHz.
+- `budget_io_spread`: the offset units' current Io spreads with a sigma of 40 to 56 % over 32
+  mismatch seeds (15 mV sigma on every transistor of the bias, from a DC script over the bias
+  alone on commit 47588c7), which moves f(VMID) beyond the trim's 2.0:1 and VCTRL's window on a
+  share of dice, so on those dice the loop fails to reach N·fref.
 
 The pending list also names `window_glitch` (the converter's window clocks are not Gray-ordered),
 `clock_drivers`, the budgets `budget_gm`, `budget_bias`, `budget_integ`, `budget_pfd`,
-`budget_wcomp_delay` and `budget_trim_time`, the release-only planted faults (`release_faults`),
-the block decks refused at doubled wire load (`wire_load_block_decks`) and the run's cost
-(`cost_budget`: the whole sign-off run took 81 minutes in this run, against 60, and bench flow
-adds about 10 minutes of one core).
+`budget_wcomp_delay` and `budget_trim_time`, the release-only planted faults (`release_faults`)
+and the run's cost (`cost_budget`: the whole sign-off run took 81 minutes in this run, against 60,
+and bench flow adds about 10 minutes of one core). The block decks ran at 0.30 fF of wire load
+beside their runs at 0.15 fF (runs of commit e34a6bc, wire-load report, The block decks at
+0.30 fF). The gates' delays grow most: the PFD's reset pulse by 25–32 %, from 39.62 to 51.94 ps
+at ss_hot and from 33.43 to 43.96 ps at ss_cold, past its 25–40 ps window, the counter's feedback
+delay by 21–24 % and div2's by 8–11 %. The ring's inner windows fall by about 1 %, the fll deck's
+Kosc by 1.2–2.0 % and its step's overshoot rises from 9.95 to 10.83 % at tt. The DC figures of the
+cp, bias, gm and lf decks move by less than 0.001 in their units.

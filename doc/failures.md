@@ -799,3 +799,316 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   at tt 3.37 ps and at ff_cold 1.57 (runs on commit 8d90a0b), against 12.49 and 3.70 in the CI run
   of commit 5ef465c.
   The drift at fixed VCTRL that remains is not separated.
+
+## The trim's off increments and the loop's start (design review V1–V5)
+
+### f2v and integ
+- **The off increments' plates floated.** An increment whose bit was low left its bottom plate on
+  its off slvt switch (24 fins to VSS in f2v, 16 fins to SUM in integ), held only by a 10 MΩ bleed.
+  At 125 °C the converter's switch leaks 260–590 nA, so the plate settled with a 13–28 ns time
+  constant, the increment took part in every packet, and f at fixed VCTRL followed the leakage and
+  the plates' start (−2640 ppm over 60–80 ns at ss_hot). Fix: each off plate is tied to its top
+  plate by a 4-fin pmos_slvt whose gate is the bit itself, the converter's increment switches are
+  nmos_rvt (6–15 nA at 125 °C), and the bleeds are gone. In block deck fllhold the top off plate
+  stays within 0.90–1.05 mV of its top plate, and f from plates started at 0 V and at their top
+  plates agrees within 0.0057–0.0084 % over 20–40 ns and 0.0023–0.0035 % over 180–200 ns at
+  ss_hot, ff_hot, tt and X2 (runs on commit 9e2c8b2). The fll deck at ss_hot moved from 6.3387 to
+  6.2984 GHz at VMID and from 2.655 to 2.853 GHz/V (commit a92d6ed against its parent). Cost: 75
+  transistors, and about 30 % more CPU in the fll deck.
+- **The starts still differ through the gate line.** With FAST low, as in the fll and fllhold decks,
+  the transconductor's gate line keeps what the first nanoseconds after FRST put on it (GL 29 µV
+  apart at 36–40 ns, ss_hot), and the starts' difference falls with its 160–215 ns time constant;
+  with FAST high it fell to 0.0001 % by 80–100 ns (ss_hot).
+- **An off integrator switch still sees VTUNE − SUM.** With its plate on VTUNE and its gate at 0 V,
+  the 16-fin slvt switch leaks 0.03–0.06 nA with VTUNE above SUM and 0.5–1.1 nA with VTUNE 0.17 V
+  below it at 125 °C (a DC deck of the switch, ss and ff), at most 16 nA with all fifteen off,
+  about 0.04 % of the offset current Io. Kept.
+
+### gm and bias
+- **FAST's fall stepped the filtered nodes.** The FAST bypass across the gate line's 81 kΩ (N11, 32
+  fins) and across VMF's 320 kΩ (N8, 8 fins) left half their channel charge and their overlap
+  charge on the filtered side when FAST fell: the gate line stepped −156 µV and VMF −21 µV at tt,
+  I(GMO) −598 ppm and Vpk −73 ppm at M = 12, and both then crept back with the filters' 0.16 and
+  1.6 µs time constants (a deck of bias and gm alone, tt, commit 8e28d43). In bench loop FB's
+  periods jumped 280 ppm at FAST's fall and still shortened 120 ns after the release. Fix: N11 is
+  8 fins, and each switch has a dummy of half its fins on the filtered side, its source and drain
+  tied, driven by FAST's complement from an inverter in the leaf. Deck gm reads I(GMO)'s step at
+  M = 12 as −20.4 ppm at tt and −13.8 to −38.6 ppm over the corners (−578.8 ppm at tt before); deck
+  bias reads VMF's step as −8.6 µV at tt (−25 µV before) and −8.0 to −28.6 µV over the corners, VMF
+  still settling at 400 ns in that deck (runs of decks gm and bias on commit 78c9554).
+
+### div2
+- **Reset fought the running clock.** In reset D dipped to 0.49–0.56 V at each clock edge, with a
+  crowbar through N1 and N18. Fix: stage 3's pull-down sits on a 6-fin foot N19 driven by RSTB, off
+  in reset; D now stays within 14 mV of VDD and D2 draws 2.97–4.21 µA in reset (6.91–10.78 before),
+  for 1.0–1.6 ps more of D2's delay and no loss of toggle margin (deck div2 at the five corners and
+  ss_cold at 0.68 V, commit eccc62b).
+
+### bench loop
+- **A hold with REF held high stopped at the detector's latch.** The start was to hold the block at
+  VCTRL with REF high, so the detector sits still and the deck can run at the default chgtol. It
+  stopped in "Timestep too small" at xcore.xpfd.u_m 2.19 ns in, at FB's first edge (tt, 3 ps), and
+  its retry at 1.5 ps would have cost about as much as the twin. The holds keep REF a copy of FB,
+  chgtol at 1e-18 and 3 ps.
+- **A hold that went on after a retune still drifted.** The first hold reads FB's period about
+  0.4–1.0 % off 4 ns at every corner, and VCTRL is moved by 8–20 mV. Held on from the first hold's
+  end, FB's eight periods still shortened by 32–104 ppm, and the predicted free drift read −20 to
+  −67 ps (runs of bench loop on commit 1a00597): the slow nodes, started in lock at the first
+  VCTRL, followed the step. Fix: after a retune the slow nodes are taken again at the new VCTRL and
+  the block is held afresh from its operating point.
+- **The block is not steady within a hold that costs less than the twin.** The holds run on
+  pll_core_held, the detector's inputs tied high, at the default chgtol (3 ps, or 1.5 ps where 3 ps
+  stops at the pump's node xcp.xa1), about 7 s of CPU a ns at 1.5 ps against 9–13 with the detector
+  live under chgtol 1e-18. With FAST low throughout, FB's periods fitted over OSC's edges still
+  shortened by 32 ppm over the eight read at 120 ns (ss_hot, commit 49b42e4): the gate line, 160–215
+  ns behind its resistor, keeps what the start put on it. With FAST high to 80 ns, as the sequencer
+  drives it, the periods fell 150 ppm while FAST was high, jumped 280 ppm at its fall and still
+  shortened by 24 ppm at 120 ns (predicted free drift −15.7 ps; ss_hot, commit 2ac39b4). So the
+  holds stop once FB's eight periods agree within 0.05 % (44 ns from the operating point), FAST falls
+  inside the 40 cycles, and the twin runs where the predicted drift passes 3 ps, which at tt it did
+  (−134.6 ps, commit 4bf339a). Owed: a gate line that FAST's fall does not step (pending row
+  loop_steady_start).
+
+- **FAST's fall inside the 40 cycles made the prediction useless.** In the clean-clone run of
+  commit 4bf339a the prediction read −96.9 to −185.1 ps where the twins read −4.2 to +12.3 ps. Fix:
+  the step at FAST's fall is mended in gm and bias, and the holds keep FAST high to 80 ns and run
+  32 ns past its fall, in runs of about 30 ns. Each run ends a whole number of reference periods
+  from the operating point, as a run that ended at FB's edge handed the edge on and left the
+  hand-over two edges (ss_hot and ff_cold, runs of bench loop on commit 8e28d43).
+- **The operating point leaves the bias 0.4–0.6 mV from its running values.** The slow nodes come
+  from an operating point of pll_core_beh, and the running block moves them. A hold of the block at
+  ss_hot (the deck of bench loop's second hold, run on to 230 ns by hand, commit 8e28d43) read VREF
+  613 µV, VMID 407 µV, VMF 454 µV and the gate line 440 µV below their running values 14 ns in,
+  settling over about 150 ns with FAST high. At FAST's fall at 80 ns the gate line is left about
+  14 µV behind and creeps back with its 0.16 µs, and FB's periods shorten by 0.15 ps over the next
+  60 ns; with FAST high to 150 ns they shortened by 0.05 ps over 60 ns. The twins (closed loop, runs
+  of bench loop with LOOP_TWIN=1 on commit 8e28d43) read −1.47 ps at tt, −9.85 ps at ss_cold and
+  −2.00 ps at ff_hot, where FB's fitted trend carried on in open loop predicted −15.25, −39.86 and
+  −7.91 ps, and through the loop model −9.1, −24.2 and −4.9 ps (computed from those runs' trend and
+  block figures). On commit b8b0e45 the twins read −1.60 ps at tt and −10.37 ps at ss_hot where the
+  prediction through the model read −6.9 and −5.4 ps. The trend is the block still settling, which
+  decays, so a line carried on misses the drift both ways, and the twin still runs at every corner. Fix: the slow nodes come from a held run of pll_core_beh
+  with FAST high for 150 ns (about 370 s of CPU), which read VREF, VMID and VMF within 0.6 µV of the
+  held transistor block's running values and IBGM within 16 µV (ss_cold, VCTRL 11 mV apart).
+- **With those slow nodes and FAST low the gate line still took a kick.** IBGM swings as the block
+  starts after FRST's release, and the gate line, behind its 81 kΩ, was pulled 167 µV down in the
+  first 24 ns and crept back with its 0.16 µs (tt). FB's eight periods at 24–56 ns still shortened
+  by 31–44 ppm and the prediction read −17.6, −15.6 and −12.8 ps at tt, ss_cold and ff_hot (−29.4,
+  −25.7 and −20.7 in open loop; runs of bench loop on commit 6816aaf, stopped before their twins).
+  Fix: FAST stays high for the first 40 ns of each hold, so the gate line follows IBGM through the
+  start and is left at its running value. FB's eight periods at 40–72 ns then shortened by 17, 29
+  and 8 ppm, and the prediction read −6.8, −11.7 and −3.1 ps at tt, ss_cold and ff_hot (runs of
+  bench loop on commit 64bb1c6): closer, and still over 3 ps, so the twin runs.
+- **The holds cost 8 s of CPU a ns.** At 3 ps they stop at the pump's node xcp.xa1 at tt, ss_cold,
+  ff_cold and ff_hot (ss_hot ran through, at 4.5 s a ns), and run at 1.5 ps. With the pump replaced
+  by a 40.5 kΩ load on IBIAS, the first hold stopped at IBIAS itself, 0.52 ns in at tt and 0.06 ns
+  at ff_cold (the holds of commit 8e28d43, run by hand). Bench loop with these holds and the twin
+  took 5275 s at ff_hot and 5374 s at ss_cold, against 3572–4734 s in the clean-clone run of
+  commit 4bf339a.
+
+- **The twin over the 40 cycles at every corner cost more than CI could carry.** Run after the
+  stepped deck at every corner, the twin added 1783-1875 s of CPU (runs of bench loop on commit
+  8e28d43) and as much wall time to bench loop, and a CI run of that state did not end within its
+  120 minutes. Fix: the twin runs beside the stepped deck in a second ngspice, over the model
+  comparison's ten cycles only, and row correction_n24 reads the stepped run itself.
+- **The predicted free drift missed the twin in sign.** Forced over the 40 cycles at the five
+  corners (runs of bench loop with LOOP_TWIN=1 on commit 898713b), the twins read +0.47, -8.39,
+  -0.28, +0.26 and -1.67 ps at tt, ss_hot, ss_cold, ff_cold and ff_hot, where the prediction from
+  FB's trend in the hold read -6.77, +2.13, -11.72, -8.16 and -3.13 ps. At ss_hot the free error
+  falls like an exponential to about -10.5 ps with a time constant of about ten cycles: the loop
+  settling to its static phase offset from a start with REF on FB's edge, not the block drifting,
+  and a hold with VCTRL on a source cannot show it. Under a 3 ps rule the twin would have run at
+  four corners and not at ss_hot, where the comparison would have taken the -5.75 ps (about 29 %
+  of the step). Fix: the twin runs at every corner over the ten cycles; still owed, REF started at
+  the loop's static phase offset (pending row loop_steady_start).
+- **Every corner's first hold retuned, and the retune held the block afresh.** The first hold read
+  FB at 3967.06, 3980.59, 3972.80, 3959.74 and 3974.17 ps at tt, ss_hot, ss_cold, ff_cold and
+  ff_hot (0.5–1.0 % fast; CI run of commit 59dfdbd), so at every corner the second hold started
+  again from the operating point and its first 24 ns ran twice (175 s of CPU at tt, run of bench
+  loop on commit b84da35). Fix: after a retune the holds go on from the first hold's end at the new
+  code and VCTRL, FAST still high to 40 ns, with the filter's C1 set to the new VCTRL (below).
+- **A hold that went on from the first hold's end left C1 at the first VCTRL.** Without the C1
+  setting, in the CI run of commit 59dfdbd the holds read FB at 4000.05–4000.47 ps with its eight
+  periods within 9.9–45.2 ppm, as the fresh holds did (4000.292 ps at tt against 4000.285), but once
+  VCTRL was released the block ran 0.35 % fast (OSC at 6.0207 GHz at tt), the phase error fell by
+  about 24 ps a cycle and err_ratio_40 read 14.56 at tt and 12.93 at ss_hot against 0.9: the
+  filter's node VZ sat at 0.3407 V against VCTRL's 0.3262 V and relaxed through R1·C1 (618 ns).
+  Fix: the continuation sets VZ to the new VCTRL, as the operating point leaves it. With it
+  (runs of bench loop on commit 54b6cad at the five corners) err_ratio_40 read 0.0316, 0.4950,
+  0.1147, 0.1042 and 0.1335, model_phase_step 1.013, 2.509, 2.036, 1.271 and 2.619 %, count 0 and
+  the period spread 2.071–2.352 ps (tt, ss_hot, ss_cold, ff_cold, ff_hot), and bench loop took
+  3759–4929 s of CPU a corner, the five side by side in 66 minutes.
+- **The FLL trim search started two codes low.** At R·C = 1 it started at code 6 and tt ended at
+  8, in a second transient (109–116 s of CPU in benches loop and settle on commit b84da35). Starting
+  at 8, the searched codes are those of that run at every corner (8, 2, 7, 15 and 11 at tt, ss_hot,
+  ss_cold, ff_cold and ff_hot; CI run of commit 59dfdbd), and only ff_hot still takes the second
+  transient.
+- **The sign-off does not end within CI's 120 minutes on this machine.** The clean-clone run of
+  commit 59dfdbd had spent 106 minutes when it was stopped, with the 40-cycle decks of three
+  corners and bench oscdrift still running and the faults and tests not begun. Its CPU a corner:
+  osc 917–1324 s, pump 548–749 s, model 356–460 s, settle 2996–3379 s (the settling deck 2327–2571
+  s), loop 3660 s at ss_hot and 4794 s at tt (the 40-cycle deck 1922 and 2222 s, its twin 665 and
+  754 s), against 540–984, 402–522, 234–318, 1794–1962 and 3360–4458 s a corner in the CI run of
+  commit 2ac9287 on an earlier machine, whose pll_core had 629 transistors against 713. How much
+  of the rise is this machine and how much the added devices was not separated. Not mended:
+  pending row cost_budget.
+
+### pfd
+- **A detector without a latch still needs chgtol at 1e-18.** A dynamic tri-state detector was
+  tried in place of the latched one: a node A armed while its input is low and cleared by the
+  reset, B = NOT(A AND input) driving the output, a weak hold on a cleared A, and the reset a NOR of
+  the B nodes through two inverters, 40 transistors. Deck pfd ran at 10 ps under chgtol 1e-18 at
+  the five corners, with the charge within 0.15 ps of runs at 5 ps and a reset pulse of 21.8–38.1
+  ps. At the default chgtol the step stays at its limit through the edges, and the pump's charge
+  is resolved only at 1.25 ps. Through pll_core the gain was small and the losses large: the
+  settling deck at the default chgtol and 5 ps took 1553 s at tt (about 1990 s with the latched
+  detector), the 40-cycle deck at 3 ps stopped at its node u_ap 3.17 ns in, bench pump at tt found
+  no operating point for seeds s12 and s19, and at ss_hot it read a static phase error of 14.5 ps
+  (3.3–8.7 ps with the latched detector). The latched detector stays.
+
+### bench oscdrift
+- **The stretches at 12.5 and 20 ps stopped** ("Timestep too small" at node vctrl, 45 ps to 3.3 ns
+  into a stretch at tt, under trap and gear and with the ring's edge-frequency lag at 20, 100 and
+  200 ps); at ff_cold 10 ps stops there too. The stretches between the reads run at 10 ps, again at
+  5 ps where they stop, and the reads stay at 2.5 ps: 465–786 s of CPU a corner, not the 300 s
+  aimed at, 83–188 s of it the trim search that bench osc shares.
+- **The deck at 2.5 ps throughout carried an IBGM error.** In its first 12 ns IBGM ran 2.5 µV away
+  from runs at 1.25, 5 and 10 ps, and ended 6.7 µV off by 580 ns, about 100 ppm of f at 600 ns.
+  That run read 0.0618 % at tt against 0.0451 % with the stretches at 10 ps and 0.0410 % with every
+  step halved (runs on commit 3f84711). The ±5 ns read holds 7.5 converter cycles and moves by up to
+  0.012 % with the read instant; the bench prints the drift over whole converter cycles beside it.
+
+### bench settle
+- **A 20 ns first preset run left ss_cold drifting.** With the plates tied, the first preset run was
+  cut from 150 to 20 ns. In the clean-clone run of commit 4bf339a the preset at ss_cold lay −0.034 %
+  off with f still moving 93 ppm across its read, under the 100 ppm stretch limit, and settle_n24
+  read 24.7 ps against 20, its error climbing from −6 ps at cycle 100 to 29 ps at cycle 180
+  (13.6, 14.1, 1.0 and 5.6 ps at the other corners). The block still drifts at fixed VCTRL after the
+  Kosc run through its slow nodes, not the plates. Fix: the first run is 150 ns again (4.9 ps at
+  ss_cold in the CI run of commit 2ac9287).
+
+### bench oscdrift
+- **The second stretch at ff_hot stopped at its first time point.** In the run on commit c04a944,
+  deck osc_frst_drift_s2 ended in "Timestep too small" at node b.xbeh.bc8b#branch at 2.5 ps and
+  again at 1.25 ps. Each stretch took the last one's node voltages as `.ic`, and these included the
+  behavioural ring's nodes fq and hv, which its own sources set. ngspice holds such a node against
+  its source through 1e10 S, so the initial solution carried −7118 A in the source of fq (its `.ic`
+  was 0.7 µV off at seven digits) and −9.6e7 A in VDD's source. The instant handed over also fell
+  on a CK4 edge with the clock buffers mid-switch. Run by hand, the deck went through with the `.ic`
+  of hv or those of the CK4 buffers left out, and stopped with only that of fq left out. Fix: of the
+  ring's own nodes the stretches carry only its two capacitors (phase and edge frequency), as the
+  FLL runs' start already does. On the working tree on commit c31e759 the row reads 0.0035 % at
+  ff_hot (502 s of CPU), 0.0138 % at tt as before (603 s against 550 s, the same points in every
+  stretch), 0.0482 % at ss_cold against 0.0478 % and 0.0238 % at ff_cold against 0.0261 %.
+
+## PRESET and the pump
+
+### pfd and bench preset
+- **PRESET did not stop the pump.** PRESET only closed the filter's switch between VCTRL and VMID.
+  The PFD ran on REF in every state, so through BIAS, band search, trim and HOLD the pump moved
+  VCTRL and, through the switch, VMID, the class-A follower's output. In bench preset on the
+  unmended detector (the working tree on commit c04a944 with the bench added, tt, N = 24, band 2),
+  BIAS left UP set and VMID at 0.4756 V. The counts from there read 4.152 GHz at code 7 and 3.495
+  GHz at code 12 (−34.5 and −31.2 %), and from an idle detector 6.178 and 5.462 GHz (−2.57 and
+  +7.52 %), against the block's 6.341 and 5.079 GHz with VCTRL held. The trim counted the
+  frequency that the pump imposed. The settling deck had met the same effect earlier ("Settling
+  from a wrong preset") and seeded its operating point instead. Fix: PRESET clears both armed
+  latches of the PFD and cuts their arming, an NMOS and a series PMOS a side, so the detector
+  rests in reset and the pump's currents stay in the dummy branch. The same bench on the working
+  tree on commit c31e759 reads at most 0.0641 % (UP and DN never high, VMID 0.3496 V after BIAS).
+- **Bench pump's seeds moved.** The four new devices come first in the bench's draw order, so
+  every cp and bias instance took another offset. Over the five corners icp_spread went from
+  4.23–4.83 % to 4.44–5.29 % and pump_updn_mismatch from 1.62–1.92 % to 2.03–2.54 %
+  (runs of bench pump on commits c04a944 and c31e759). With the old draws kept on the old devices
+  (a scratch copy at tt) every static figure was unchanged, and the static phase error of seed 7
+  fell from 11.11 to 2.58 ps because its detector no longer starts latched at the operating point.
+- **The BIAS run at 20 ps stopped** at the detector's M node (9.5 ns in under chgtol 1e-18, 0.6 ns
+  in at the default chgtol), so it runs at 10 ps with the ring held. The counts run at 1.5 ps and
+  the default chgtol, because PRESET holds the detector. At 3 ps the held count stopped at the
+  pump's node XA1 82 ps in (as bench loop's holds do).
+
+## Mismatch and the trim's reach
+
+### documents
+- **The datasheet said that the trim absorbs the offset units' mismatch.** It held only while
+  f(VMID) stays within the trim's 2.0:1. Io spreads with a sigma of 40–56 % over 32 seeds (a DC
+  script over the bias alone on commit 47588c7), and with the bias, transconductor and integrator
+  seeded, 3 to 8 of 16 seeds at each corner and at N = 20 and 30 leave f(VMID) farther from N·fref
+  than the best trim code and VCTRL's window reach. Fix: the datasheet's table of changes from the
+  LC form and its section on changes of N say so, and What is not met lists `budget_io_spread`
+  as failing.
+
+## The sign-off run and CI's 120 minutes
+
+### the run's cost
+- **The landing's CI run ran past CI's 120 minutes.** The clean-clone CI run of commit 58a0f24 on
+  this machine took 129 minutes (spec check 7112 s, faults 592 s), and the landing run of commit
+  1c942d8 was stopped at 120 minutes. The benches take about 50,100 s of CPU, so the spec check
+  needs about 104 minutes on 8 cores however signoff orders them; benches oscdrift and preset, which
+  signoff starts once loop and settle free their places, ended it, and the faults then ran bench
+  model at five corners three at a time, each run one deck after another (about 5 minutes a corner).
+  Fix, in part: bench model runs its block decks beside its ring, search and Kosc pair and the lock
+  beside the jitter decks (every figure equal to that run's at the five corners, 197 to 203 compared
+  a corner: runs of bench model on commit 8d6bf17), and bench oscdrift's row comes first among the
+  project rows so that its chains of stretches start before bench preset's decks. The CPU is
+  unchanged: none of the attempts below took it down.
+- **Bench model's FLL step beside the Kosc pair read the pair's file before it was written.** The
+  step's response is its run less the Kosc run fll_lo, which it reads from fll_lo.txt; run beside
+  the pair, at ss_cold in the clean-clone CI run of commit c185f7f the step ended first (51.3
+  against 54.4 s of CPU) and bench model stopped there ("No such file or directory"), though the
+  five corners by hand had run in the other order. Fix: the step runs after the pair again; only the
+  block decks, which read no other deck's file, run beside the chain, and the lock beside the jitter
+  decks.
+- **The 40-cycle deck at 3 ps with chgtol 1e-17 stops at the detector's latch node.** The twin's
+  first 30 ns by hand ran through at tt and ff_cold, with 40 and 38 % fewer points, 16 and 27 % less
+  CPU and FB's edges within 0.62 and 0.70 ps of the decks at 1.5 ps and 1e-18. In bench loop at the
+  five corners (the working tree on commit 955573f with the change) the decks stopped at
+  xcore.xpfd.u_m 31.8 to 60.5 ns in, both at tt and ff_cold and the twin at ff_hot, and ran again at
+  1.5 ps, past the CPU they had saved (the run was stopped there). They stay at 1.5 ps under chgtol
+  1e-18. At the default chgtol the twin stopped 1.67 ns in (tt) at 3 ps, with gear 3.0 ns in; 1e-16
+  stopped 2.19 ns in.
+- **The settling deck at 7.5 and 10 ps stops at the detector's M node.** Copies of the settling
+  decks of the CI run of commit 58a0f24 by hand: at 10 ps it stopped 27.2 ns in at tt, as FB rose
+  100 ps before REF; at 7.5 ps with chgtol 1e-17 it stopped 3.1 ns in at ff_cold, and bench settle's
+  first preset run at 7.5 ps stopped at ff_cold (30.5 ns in under 1e-18, 26.5 under 1e-17). With
+  breakpoints every 5 ps within 0.3 ns of REF's edges and 10 ps between them it stopped 0.80 ns in
+  at ff_cold, 0.5 ns after REF's fall, with no edge on REF or FB. Where 7.5 ps ran (tt, 100 ns) it
+  took 23 % fewer points; chgtol 1e-17 at 5 ps took 6 % fewer. The deck stays at 5 ps.
+- **The holds at 2 ps stop, and at 3 ps under chgtol 1e-17 they cost more.** bench loop's first hold
+  at 2 ps stopped 0.52 ns in at ff_cold (at the ring's node sp1); at 3 ps with chgtol 1e-17 it ran
+  through at tt and ff_cold in 235.6 and 271.5 s of CPU against 214.4 and 202.0 s in the CI run of
+  commit 58a0f24 at 1.5 ps. The holds keep 3 ps with the retry at 1.5 ps.
+- **Three benches ran the same decks at every corner.** Benches loop, settle and model each ran the
+  ring's bands, the dividers' delays, the ring table, the preset search and the Kosc pair (about
+  550 s of CPU a corner run twice over), and benches osc and oscdrift each ran the trim search
+  (about 170 s). Fix: a deck whose text and included project files equal those of a deck already
+  run at that corner in the same sign-off run takes that run's log and output files
+  (benches/spicerun.py); bench model's Kosc pair now carries the end-state probes of loop's and
+  settle's, so the three are one deck. 195 decks were taken so in the CI run of commit d9c1cd7.
+- **The corner decks evaluated every split transistor.** The pump's sink groups and the bias's
+  mirrors are split into instances so that mismatch draws an offset for each; at the corners,
+  which carry no mismatch, 110 of the 647 transistor instances of the leaves (80 of the pump's 119,
+  30 of the bias's 84) lie in parallel with an identical one. Fix: the corner decks read a copy of
+  the cells with each such set as one instance with m = its count; bench pump, which seeds each
+  instance, reads them as drawn. A test deck's drain current and output noise agree to 9 digits
+  between three instances and one with m = 3. The 40-cycle deck's first 12 ns at tt took 136 s of
+  CPU against 190 s (FB's edges within 0.011 ps, OSC's within 0.043 ps). In the CI run of commit
+  d9c1cd7 the settling deck took 1630-1781 s against 2285-2576 s and the 40-cycle deck 1548-1815 s
+  against 2033-2391 s in that of commit 58a0f24. The figures that rest on a few picoseconds moved
+  as a physically equal circuit entered Newton by another path: settle_n24 13.73, 18.88, 16.41,
+  0.65 and 5.41 ps became 16.84, 16.89, 14.57, 1.80 and 5.39 ps (tt, ss_hot, ss_cold, ff_cold,
+  ff_hot), correction_n24 0.094, 0.515, 0.022, 0.100 and 0.118 became 0.057, 0.519, 0.087, 0.134
+  and 0.142, model_phase_step 1.47 to 2.64 % became 1.43 to 3.26 %, and the lock time at ss_hot
+  5.072 µs became 5.584 µs (one more step of the search on inputs that moved by under 0.05 %); no
+  row changed its verdict.
+- **Wire load on the detector's stack nodes does not let the 40-cycle deck run at 3 ps and the
+  default chgtol.** With `{cwire}` on the eleven stack nodes of the pfd (a copy of the 40-cycle
+  deck of the CI run of commit 58a0f24) it stopped at xcore.xpfd.u_m at the same instants as
+  without, 1.67 ns in at tt and 0.34 ns in at ff_cold; xmu 0.3, gear, reltol 1e-4, abstol 1e-15 with
+  vntol 1e-7, itl4 100 and chgtol 1e-16 stopped between 0.01 and 3.0 ns in. At tt the stop follows
+  FB falling below ground between its pulses (−0.09 V; −0.15 V in the deck at 1.5 ps), where the
+  counter's output stage holds FB on its capacitance. Not mended. The settling deck at 10 ps
+  stopped 27.2 ns in as before, on FB's rising edge from the behavioural counter (FB at 0.098 V
+  after a 10 ps step). chgtol 1e-17 at 1.5 ps ran the 40-cycle deck's first 12 ns with 15 and 19 %
+  fewer points at tt and ff_cold (edges within 0.12 ps of 1e-18); it was not carried through the
+  benches.

@@ -14,7 +14,7 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | R5 | band steps and overlapping inner windows | bench osc project rows `osc_inner_overlap`, `osc_drift_room`; cocotb case band_toggle_r5 (bench logic) | CI run of commit 5b00706: inner overlap met at every corner; drift room −0.30 % at ss_cold (open, `pll:spec:osc_drift_room`); cocotb: one band change after reaching band b+1, then none (met) |
 | R6 | sign across SUM | bench loop: FLL released from reset settles inside VL..VH; Kosc from two FLL runs at VMID ∓ 25 mV, read after VREF settles (project rows `fll_kosc`, `fll_reset_window`); pytest rejects a swapped sign | CI run of commit 7807793: VTUNE settles inside VL..VH by 27.24 (ss_hot) to 87.30 mV (tt) at four corners; Kosc reads 2.54 to 2.95 GHz/V there, positive, below the 3.0 of `pll:spec:fll_kosc`; bench loop stops later at ff_cold, so that corner's figures (3.19 GHz/V, 87.37 mV, printed) are not taken |
 | R7 | gain ratio at the supply limits | goal `osc_gain_ratio` on rows `osc_gain_max`/`osc_gain_min` | met (CI run of commit 5b00706): 3.3781 GHz/V (ff_cold) over 2.6840 (ss_hot) = 1.259 against 1.3 |
-| R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | over budget: the whole CI run took 116 minutes on a clean clone alone on 8 cores (CI run of commit 2ac9287, bench oscdrift in the run: the spec check 6264 s, the faults 652 s; a processor-sharing schedule of that run's CPU seconds at -j 10 gives its spec check within 0.2 minutes and 4 minutes less without bench oscdrift; 102 minutes for commit 5ef465c without oscdrift on an earlier machine, 101 minutes for the landing of that stop in CI), the limit of CI being 120 minutes, against the sign-off run's hour; bench loop with its twin at every corner is the longest path; see Cost of the benches (`cost_budget` in the pending list) |
+| R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | over budget: the whole CI run took 116 minutes on a clean clone alone on 8 cores (CI run of commit 2ac9287, bench oscdrift in the run: the spec check 6264 s, the faults 652 s; a processor-sharing schedule of that run's CPU seconds at -j 10 gives its spec check within 0.2 minutes and 4 minutes less without bench oscdrift; 102 minutes for commit 5ef465c without oscdrift on an earlier machine, 101 minutes for the landing of that stop in CI), the limit of CI being 120 minutes, against the sign-off run's hour; bench loop with its twin at every corner is the longest path. On this machine the clean-clone run of commit 59dfdbd was stopped after 106 minutes with three corners' 40-cycle decks, bench oscdrift, the faults and the tests still to run, its benches' CPU, with bench loop's from the runs on commit 54b6cad, about 881 minutes in all (110 minutes on 8 cores at the least, 220 on 4, 441 on 2); see Cost of the benches (`cost_budget` in the pending list) |
 | P1 | converter sawtooth on VTUNE | bench loop row `deterministic_jitter` | measured on transistors (L1 below); open: `pll:spec:deterministic_jitter` |
 | P2 | divider slower than the ring: latch-up | div2 block deck against the ring's highest frequency; cocotb watchdog (bench logic case watchdog_dead_ck8); bench osc project row `osc_p2_recovery` (band 7, VTUNE at VDD, then the watchdog's band 0, FRST and release on transistors) | div2 toggles at 28 GHz and above at every corner against 12.55 GHz, the ring's highest; cocotb watchdog met (fires 133 cycles after CK8 stops, relock 1182 cycles later); the transistor run cannot provoke a stop (D2 follows the ring at band 7 and VTUNE = VDD) and recovers at tt, ss_cold and ff_cold; at ss_hot and ff_hot f still moves more than 1 % in the 12 ns read (open, `pll:spec:osc_p2_recovery`, CI run of commit 5b00706) |
 
@@ -44,16 +44,16 @@ covers it here, or "owed" with its row in `signoff/pending`.
 
 | # | case | covered by | status |
 |---|---|---|---|
-| U1 | Icp over 32 seeds, σ 44.6 % | bias: IBIAS is (VDD − VH) over Rb through a regulated pass device, the amplifier's pair in 16 instances a side; cp: one one-fin instance an Iu at every level of the reference and the sinks; bench pump seeds every instance of bias and cp, each pump on its own seeded bias, and prints σ(Icp)/Icp and the bandwidth at the lowest and highest seed's Icp; project row `icp_spread` (6 %) | met at the five corners: 4.07–4.70 % (runs of bench pump on commits a06c4b6 and a4dec06), bandwidth 2.00–2.72 MHz over the seeds with Kosc at its 3.75 GHz/V budget (an input) |
+| U1 | Icp over 32 seeds, σ 44.6 % | bias: IBIAS is (VDD − VH) over Rb through a regulated pass device, the amplifier's pair in 16 instances a side; cp: one one-fin instance an Iu at every level of the reference and the sinks; bench pump seeds every instance of bias and cp, each pump on its own seeded bias, and prints σ(Icp)/Icp and the bandwidth's ratio to nominal at the lowest and highest seed's Icp; project row `icp_spread` (6 %) | met at the five corners: 4.07–4.70 % (runs of bench pump on commits a06c4b6 and a4dec06), bandwidth 0.877–1.075 of nominal over the seeds at tt (run of bench pump on commit 4a2ce65) |
 | U2 | static phase error 14–32 ps from the source nodes' charge | cp: groups selected at their cascode gates, NW3..NW0 gone (NS 25 fins of drain), the dummy amplifier's tail from the reference's lower devices over 32k, its loads over 150k (gm·R about 2.5); bench pump rows `static_phase_error`, `pump_updn_mismatch` | met at the five corners: 3.30–8.55 ps, UP/DN 1.62–1.91 % (same runs); the sink's headroom at VCTRL = 0.25 V stays open (`budget_cp_headroom`) |
-| U3 | the gate line integrates Io's excursion through FRST; the settling start drifts | bias: VMID follower on a 58–117 µA tail; gm: the units' gates on 2 pF behind 81 kΩ bypassed by FAST, which the sequencer holds for 20 reference cycles after every release of FRST (cocotb cases reset_sequence and watchdog_dead_ck8); bench oscdrift prints f's drift at fixed VCTRL from 100 to 600 ns after release (`osc_frst_drift_abs_pct`); bench settle takes the slow nodes from an operating point with FRST low and prints their drift over its last 10 ns | drift within 0.1 % at every corner: 0.0106 % (ss_hot) to 0.0587 % (ff_cold), 0.0613 % at ff_cold with 0.68 V and 0 °C (runs of bench oscdrift on commits 358bf25 and a6009e8); the deck no longer stops at ff_cold (div2's stack nodes now carry their wire load); row `osc_frst_drift` reads it in the sign-off run, met at the five corners in the CI run of commit 2ac9287: 0.0590 % (tt), 0.0103 (ss_hot), 0.0436 (ss_cold), 0.0623 (ff_cold), 0.0296 (ff_hot), 938-1193 s of CPU a corner |
+| U3 | the gate line integrates Io's excursion through FRST; the settling start drifts | bias: VMID follower on a 58–117 µA tail; gm: the units' gates on 2 pF behind 81 kΩ bypassed by FAST, which the sequencer holds for 20 reference cycles after every release of FRST (cocotb cases reset_sequence and watchdog_dead_ck8); bench oscdrift prints f's drift at fixed VCTRL from 100 to 600 ns after release (`osc_frst_drift_abs_pct`); bench settle takes the slow nodes from an operating point with FRST low and prints their drift over its last 10 ns | drift within 0.1 % at every corner: 0.0106 % (ss_hot) to 0.0587 % (ff_cold), 0.0613 % at ff_cold with 0.68 V and 0 °C (runs of bench oscdrift on commits 358bf25 and a6009e8); the deck no longer stops at ff_cold (div2's stack nodes now carry their wire load); row `osc_frst_drift` reads it in the sign-off run, met at the five corners in the CI run of commit 2ac9287: 0.0590 % (tt), 0.0103 (ss_hot), 0.0436 (ss_cold), 0.0623 (ff_cold), 0.0296 (ff_hot), 938-1193 s of CPU a corner; with the stretches between the reads at 10 ps, 0.0451 % (tt), 0.0166 (ss_hot), 0.0404 (ss_cold), 0.0524 (ff_cold), 0.0340 (ff_hot) and 0.0551 at ff_cold with 0.68 V and 0 °C, 465–786 s of CPU a corner (runs of bench oscdrift on commit 3f84711) |
 | U4 | the dividers' reset drains the collecting plate | f2v: an NMOS on FRST (192 fins) holds GMO 88–169 mV below VREF in reset; the f2v deck's copy in reset prints that drop at the largest GMO current; bench osc rows `osc_p2_recovery`, `osc_case2_settled` measured again | the collecting plate no longer drains (0 V before); the next plate, P2, still enters its first window after release uncharged and drains GMO below 1 mV for about 0.5 ns (hand runs of the drift deck, tt and ff_cold; design failures, f2v); `osc_case2_settled` 1.72–5.96 % (was 8.8–31.2 %) and `osc_p2_recovery` met at ss_hot only, both open (CI run of commit be74ae5) |
 | U5 | r1_decimal's text claimed a tenfold crossover | the patch's text: the crossover C2 alone sets, 4.2–4.7 MHz, 2.3–2.6 times; since commit 528effd the fault is aimed at bench lf's row `lf_zero`, and its text gives the zero's tenfold fall (−90.0 % at the five corners in a faults run on that commit) | mended |
 | T4 | settling from a start off lock | bench settle: VCTRL's preset from runs of the block at held VCTRL that go on while their frequency still moves, within 0.05 % of N·fref (`settle_start_ferr_pct`), the slow nodes from the operating point with FRST low; bench loop's decks take the same slow nodes | `settle_n24` met at the five corners in the CI run of commit 5ef465c: 12.49 ps (tt), 16.51 (ss_hot), 4.90 (ss_cold), 3.70 (ff_cold), 3.16 (ff_hot), starts −0.023 to +0.038 % off (1.21 ps at tt and 15.50 at ss_hot on commit b80042e, before div2's stack nodes took their wire load); 71.65 ps at ss_hot with 90 °C before the first preset run took 150 ns (commit c737c6f), 19.75 ps after (run of bench settle on commit 528effd); bench loop's twin still runs at every corner, beside its stepped deck since commit 528effd, with the off increments started at their running level (free drift 152.3 ps at ss_hot and 59.6 at ff_hot, runs of bench loop on commit 528effd), with FAST held low through its decks too (free drift −9.6 ps at tt and 204.6 at ss_hot, run of bench loop on a test branch, not kept; with FAST as the sequencer drives it, free drift over the 40 cycles 12.5, −2.1 and 19.9 ps at tt, ss_cold and ff_cold, 216.8 and 136.7 ps at ss_hot and ff_hot; correction_n24 0.035–0.106, model_phase_step 1.5–2.2 %, the same CI run) |
 
 Lesser points: bench pfd takes leads of 0.6, 1.5 and 3 ns both ways and a missing FB edge (width
 error within +2.6/−4.3 ps, one pulse each, no extra pulse, at the five corners and the crossings);
-div2's reset device N15 is 3 fins (D in reset 0.51–0.58 V); the gm leaf's unused VMID pin is removed
+div2's reset device N15 is 3 fins (D in reset within 14 mV of VDD since the stack foot N19, V5); the gm leaf's unused VMID pin is removed
 and its gate line's comment gives its settling time; the pfd, lf, integ, cp, bias, gm, f2v and fll
 decks name `rscale` and `cscale` alone once, so the crossings run through `signoff sim --at`; bench
 model's impulse-sensitivity deck starts from an operating point with the ring's stages at a known
@@ -66,12 +66,13 @@ tt at 85 °C and ss_hot at 0.68 V (commit c1cccb3).
 Each block deck once at four crossings of the specification's ranges, outside CI, through
 `signoff sim signoff/pll.toml DECK --corner C --at NAME=VALUE` (the command takes several `--at`;
 each crossing sets only what differs from its corner). The decks name `rscale` and `cscale` alone
-once, so the command takes them. Decks ring and pfd cannot take a parameter that only their leaves
-use (the ring leaf's R and C, the cp leaf's capacitors under pfd): ring ran at X2 only, pfd at X3
-and X4 with `rscale` alone (`crossing_leaf_params`). Runs on commits 1c7277f (pfd, lf, integ, div2,
-cnt, wcomp, buf, ring), 47588c7 (bias), a06c4b6 (cp) and b3054c4 (gm, f2v); the earlier runs of
-commits 21accee and c68c9e2 used hand-edited copies of the decks and are replaced. div2, cnt, wcomp
-and buf have no R or C, so X1, X3 and X4 are their corners.
+once, so the command takes them even where only their leaves use them (the ring leaf's R and C, the
+cp leaf's capacitors under pfd); decks ring and pfd do since commit e34a6bc and ran there at all
+four crossings, with the corners at 0.15 fF on the same commit beside them (ring 103–112 s of CPU a
+crossing, pfd 47–56 s). Runs on commits 1c7277f (lf, integ, div2, cnt, wcomp, buf), e34a6bc (pfd,
+ring), 47588c7 (bias), a06c4b6 (cp) and b3054c4 (gm, f2v); the earlier runs of commits 21accee and
+c68c9e2 used hand-edited copies of the decks and are replaced. div2, cnt, wcomp and buf have no R
+or C, so X1, X3 and X4 are their corners.
 
 | crossing | corner | `--at` | VDD | temperature | R, C |
 |---|---|---|---|---|---|
@@ -82,12 +83,12 @@ and buf have no R or C, so X1, X3 and X4 are their corners.
 
 | block | X1 | X2 | X3 | X4 |
 |---|---|---|---|---|
-| pfd | met: reset 33.76 ps, large leads and the missing edge met | met: 29.77 ps | R only: reset 40.24 ps against 40 (the corner 40.10) | R only: 23.17 ps against 25 (the corner 23.23) |
+| pfd | met: reset 33.54 ps (the corner 33.43), large leads and the missing edge one pulse a side, width error −2.89 to +2.05 ps | met: 29.48 ps (the corner 27.54) | met: 39.78 ps (the corner 39.62), width error −4.03 to +2.81 ps | 23.08 ps against 25 (the corner 23.16) |
 | lf | zero 356.5 kHz (R·C1 +0.03 %) | 194.8 kHz | 356.5 kHz | 194.8 kHz |
 | integ | β·GBW 2.08 GHz | 1.08 GHz | 0.72 GHz | 3.32 GHz against 3.75 |
 | div2, wcomp, buf | as ss_cold | met (D in reset 0.519 V, fmax 30 GHz) | as ss_hot | as ff_cold |
 | cnt | as ss_cold | met (counts 10, 12, 15; fmax 24 GHz) | as ss_hot | as ff_cold |
-| ring | refused | met (inner overlap 30.7 %) | refused | refused |
+| ring | met: inner windows 3.28–10.74 GHz, least overlap 47.4 %, fine gain spread 1.92 (the corner 45.7 %, 1.95) | met: 3.56–9.11 GHz, overlap 25.8 %, spread 1.84 (the corner 27.1 %, 1.91) | met: 3.81–10.32 GHz, overlap 37.9 %, spread 1.85 (the corner 34.8 %, 1.84) | met: 3.41–9.39 GHz, overlap 32.2 %, spread 2.13 (the corner 36.8 %, 2.03) |
 | bias | IBIAS −0.76 %, start-up 228 ns | IBIAS +0.56 % (was +7.4 %), IBGM +5.10 %, start-up 310 ns | IBIAS −1.20 % over its pin, IBGM −4.85 % over its pin | start-up 318 ns against 0.2 µs |
 | cp | UP/DN 0.04 %, sink at 0.25 V −0.65 % | Icp at M = 10 +1.43 % against 1 (off groups leak) | sink at 0.25 V −2.85 % against 1 | met |
 | gm | Io −8.11 %, noise 5.90 nV/√Hz | noise 8.85 nV/√Hz against 8 | Io −14.26 %, noise 8.18 nV/√Hz, compliance 11.1 % | met (noise 6.21) |
@@ -107,9 +108,34 @@ and buf have no R or C, so X1, X3 and X4 are their corners.
 | model | tt at 85 °C; ss_hot at 0.68 V; ff_cold at 0 °C | commit c1cccb3, 243–327 s | reached their ends; jitter 39.3, 47.5, 29.6 ps (open), `bw_n20` 1.85–1.88 MHz at tt 85 °C (open), the other rows met |
 | bias, div2 | tt at 60 °C, 0.68 V, R ×1.1 (bias); tt at 85 °C, 0.68 V (div2) | commits 47588c7, 0b51ce4 | met |
 | oscdrift | ff_cold at 0.68 V, 0 °C | commit 358bf25, 985 s | met: drift 0.0613 % |
+| oscdrift | ff_cold at 0.68 V, 0 °C | commit 3f84711, 465 s | met: drift 0.0551 % |
+| fllhold | X2 (ff, 0.665 V, 125 °C, R and C ×1.15) | commit 9e2c8b2, 1105 s | met: the off plates' two starts within 0.0084 % |
+| div2 | ss_cold at 0.68 V | commit eccc62b, 63 s | met: D in reset 0.670 V at its lowest, toggles at 30 GHz |
 | settle | ss_hot at 90 °C | commit c737c6f, 1992 s | reached its end; `settle_n24` 71.65 ps against 20 with the start 0.0092 % off: the block drifts −620 ppm over 100 ns at fixed VCTRL there (design failures, bench settle); open (`settle_between_corners`) |
 | settle | ss_hot at 90 °C | commit 528effd (first preset run 150 ns) | reached its end; `settle_n24` 19.75 ps against 20, start −0.022 % off |
 | osc, loop | none between the corners in this round | | not run: their runs at the corners took the time |
+
+## Review of the current-path landing: what covers each row
+
+| # | case | covered by | status |
+|---|---|---|---|
+| V1 | the trim's off increments floated on leaking switches, so f at fixed VCTRL followed leakage and the plates' start | f2v: each off increment's bottom plate tied to its top plate by a 4-fin pmos_slvt whose gate is its bit, the increment switches nmos_rvt, the 10 MΩ bleeds removed; integ: each off Cint increment's plate tied to VTUNE the same way; block deck `fllhold` (the fll deck's FLL at VCTRL = VMID for 200 ns, the off plates started at 0 V and at their top plates), run by hand: 1105–2186 s of CPU a corner is too long for a row; bench loop no longer carries the plates | met (runs of deck fllhold on commit 9e2c8b2): the two starts agree within 0.0057 % at ss_hot, 0.0075 % at ff_hot, 0.0071 % at tt and 0.0084 % at X2 against 0.01 %, and within 0.0023–0.0035 % over 180–200 ns; f moves +0.005 to +0.018 % from 20–40 to 180–200 ns (−2640 ppm over 60–80 ns before); the rest of the difference is the transconductor's gate line with FAST low. ss_cold and ff_cold were not run |
+| V2 | bench loop started its 40-cycle decks inside the block's start-up, and the twin ran at every corner | bench loop: the slow nodes (the bias, VREF, VMID, IBGM, the gate line) from a held run of pll_core_beh with FAST high for 150 ns, beside the model's block runs; the block held at VCTRL on pll_core_held (the detector's inputs tied high) at the default chgtol from its operating point with FAST high for the first 40 ns, on to 72 ns in runs that end a whole number of reference periods from the operating point, then until FB's last eight periods agree within 0.05 %, the 40-cycle deck's reference their mean; after a retune (every corner's first hold reads FB 0.5–1.0 % fast) the holds go on from the first hold's end at the new code and VCTRL, FAST still high, the filter's C1 set to the new VCTRL; the free drift predicted from FB's periods, carried on through the loop model with the bench's block figures, printed over the 40 cycles and over the model comparison's ten (`loop_drift_predicted_40_ps`, `loop_drift_predicted_cmp_ps`, the open-loop figures beside them); the off-increment run removed; the twin over the comparison's ten cycles only, beside the stepped deck, at every corner, since the check below shows the prediction missing the free run; `err_ratio_40` read on the stepped run itself | open (`loop_steady_start`). With the holds going on after the retune (runs of bench loop on commit 54b6cad) the twins over the comparison's ten cycles read −1.08, −5.31, −0.35, −1.35 and −1.08 ps at tt, ss_hot, ss_cold, ff_cold and ff_hot against predictions of −1.73, −0.01, −1.81, −1.03 and −0.62 ps, and every loop row met before is met. Prediction against the twin forced over the 40 cycles (runs of bench loop with LOOP_TWIN=1 on commit 898713b, outside CI), predicted / twin over 40 cycles and over the comparison's ten, in ps: tt −6.77 / +0.47 and −1.17 / −1.52; ss_hot +2.13 / −8.39 and +0.35 / −5.75; ss_cold −11.72 / −0.28 and −2.00 / −0.47; ff_cold −8.16 / +0.26 and −1.47 / −1.29; ff_hot −3.13 / −1.67 and −0.53 / −1.42. The prediction misses in sign at ss_hot, where the free error falls like an exponential to about −10.5 ps with a time constant of about ten cycles (0.24, −2.50, −4.59, −6.22, −7.44, −8.25, −8.99, −9.65, −9.98, −10.08, −10.26 ps every fourth cycle): the loop settling to its static phase offset from a start with REF on FB's edge, which a hold with VCTRL on a source cannot show (−10.37 ps on commit b8b0e45 too). In those runs: err_ratio_40 0.0795, 0.5117, 0.1479, 0.0497 and 0.1384 on the stepped run (0.0798, 0.0690, 0.1186, 0.0377 and 0.0398 less the twin), model_phase_step 1.869, 5.255, 1.436, 2.101 and 2.521 %, count 0, period spread 2.154, 2.104, 2.127, 2.094 and 2.357 ps (tt, ss_hot, ss_cold, ff_cold, ff_hot); without the twin, model_phase_step at ss_hot would take the −5.75 ps as well, about 29 % of the step. The 40-cycle decks took 2614–2948 s of CPU and the forced twins 2351–2701 s. Owed: REF started at the loop's static phase offset, so the free run starts steady and the twin can go. Before: the clean-clone run of commit 4bf339a (FAST falling inside the 40 cycles) predicted −96.9 to −185.1 ps against twins of −4.2 to +12.3 ps; with the slow nodes from the operating point (commit 8e28d43) the model predicted −9.1, −24.2 and −4.9 ps at tt, ss_cold and ff_hot against twins of −1.47, −9.85 and −2.00 |
+| V3 | bench pump's bandwidth read from the Kosc budget | bench pump prints the bandwidth's ratio to nominal at the lowest and highest seed's Icp (`pump_bw_ratio_icp_min/max`), the same Kosc for nominal and seed; the absolute bandwidths, the peaking and `pump_kosc_ghz_per_v_input` are gone | 0.877–1.075 of nominal at tt; rows met there (static phase error 8.668 ps, UP/DN 1.621 %, σ(Icp) 4.46 %; run of bench pump on commit 4a2ce65); the other corners from this landing's CI run |
+| V4 | the transconductor's standing current sits in the offset | the transconductor's currents scaled with M and the bandwidth centred by the pump's unit current: owed by the jitter and bandwidth work (rows `fll_kosc`, `bw_n20`, `bw_n30`) | open: not in this landing |
+| V5 | div2's reset fights the running clock | div2: stage 3's pull-down N8/N9 on a 6-fin foot N19 driven by RSTB, off in reset; deck div2's reset run prints D's lowest and mean level and D2's supply current | met: D in reset 0.653–0.723 V at its lowest (0.490–0.561 before), its mean at VDD; D2's current in reset 2.97–4.21 µA (6.91–10.78 before); toggle limit unchanged (30 GHz, the deck's top, at four corners, 26 at ss_hot); D2's delay +1.0–1.6 ps (runs of deck div2 on commit eccc62b at the five corners and at ss_cold with 0.68 V) |
+
+The two `tool:` rows are gone: every block deck names `rscale`, `cscale` and `cwire` alone where its
+leaves use them, so `signoff sim --at` runs it. Decks ring and pfd ran at the four crossings and
+every block deck at 0.30 fF (the wire-load report, "The block decks at 0.30 fF"; runs on commit
+e34a6bc, 6112 s of CPU in all). pll_core brings out CK8, UP and DN, and bench loop's decks load each
+with 1 fF, the logic's two flip-flop pins and their wire.
+
+## PRESET and the pump
+
+| case | covered by | status |
+|---|---|---|
+| PRESET left the PFD running, so the pump moved VCTRL and VMID through band search and trim | PRESET holds the PFD in reset; bench preset, row `preset_count` | met: 0.0641 % against 0.5 % at tt |
 
 ## Review of the first landing: what covers each row
 
@@ -130,24 +156,24 @@ README's results.
 ## Devices in pll_core (L3)
 
 Transistor instances in each leaf's netlist (`build/LEAF.spice`) after the repairs of design review
-U1–U4, against the lean leaves before them and the first cut:
+U1–U4 and V1–V5, the FAST bypass's dummies and PRESET's hold of the PFD, against the lean leaves before them and the first cut:
 
 | leaf | now | lean leaves | first cut |
 |---|---|---|---|
-| pfd | 40 | 40 | 76 |
+| pfd | 44 (PRESET's clear and arming cut, two a side) | 40 | 76 |
 | cp | 119 (one one-fin instance an Iu) | 54 | 278 |
 | lf | 1 | 1 | 1 |
-| bias | 81 (IBIAS's regulated path) | 42 | 64 |
-| gm | 11 | 10 | 31 |
-| f2v | 85 (the GMO hold) | 84 | 296 |
-| integ | 29 | 29 | 161 |
+| bias | 84 (IBIAS's regulated path; FAST's dummy and its inverter) | 42 | 64 |
+| gm | 14 (FAST's dummy and its inverter) | 10 | 31 |
+| f2v | 145 (the GMO hold; a tie on each of the 60 trim increments) | 84 | 296 |
+| integ | 44 (a tie on each of the 15 trim increments) | 29 | 161 |
 | ring | 40 | 40 | 115 |
 | wcomp | 33 | 33 | 60 |
-| div2 (×3) | 54 | 54 | 39 |
+| div2 (×3) | 57 (the reset foot N19) | 54 | 39 |
 | cnt | 96 | 96 | 198 |
 | buf (output) | 8 | 8 | 8 |
 | buf (×4, the converter's clock drivers) | 32 | 32 | — |
-| **pll_core** | **629** (budget 600, `budget_devices`) | 523 | 1327 |
+| **pll_core** | **717** (budget 600, `budget_devices`) | 523 | 1327 |
 
 The converter's four clock lines each carry about 1680 fins of switch gate (about 115 fF), which a
 div2 output cannot swing at 1.5 GHz; osc_block drives each through a `buf` leaf. The architecture's
@@ -173,6 +199,125 @@ ngspice's `rusage` or the run's user time):
 | fll | 330 | 20,343 (2 ps, 0.83 ps in the spread window) | 152 (tt), 161 (ss_hot), 335 (ff_cold, 1 ps) | 1 ps / 0.42 ps: 40,643 points, 236 s; f 6.1603 against 6.1605 GHz, Kosc 6.563 against 6.562 GHz/V, spread 1.80 against 1.82 ps |
 
 ## Cost of the benches (R8, L3)
+
+### Shared decks and merged parallel transistors: CI run of commit d9c1cd7
+
+A deck that another bench has already run at the same corner in the same sign-off run, with the
+same text and the same included project files, takes that run's log and output files (195 decks in
+this run: the ring's bands, the dividers' delays, the ring tables, the preset searches and the Kosc
+pairs among loop, settle and model, and the trim search between osc and oscdrift); the store holds
+a copy of every deck's files, 868 MB in this run. The corner decks read the cells with each set of
+identical parallel transistors as one instance with m = its count (537 instances for the leaves'
+647; bench pump reads the cells as drawn). Device counts stay those of the drawn cells.
+
+Clean clone of commit d9c1cd7, `bash .ci/run` with an empty HOME, alone on the 8 cores, 2026-12-26
+09:19:29 to 10:50:31: 5462 s (91 minutes), exit 0, spec check 4993 s, faults 442 s, SIGNOFF OPEN
+with 33 of 44 spec items passed (as in the CI run of commit 58a0f24), 292 pytest passed. The last
+benches to end were loop at ff_cold and ff_hot, 83 minutes in.
+
+| Bench | CPU a corner (s) | Sum (s) | CI run of commit 58a0f24 (s) |
+|---|---|---|---|
+| loop | 2556–3288 (40-cycle deck 1548–1815, twin 471–650) | 15,073 | 20,658 (3511–4446) |
+| settle | 1891–2135 (settling deck 1630–1781) | 9,997 | 15,265 (2759–3275) |
+| osc | 698–1133 | 4,607 | 4,598 |
+| pump | 457–581 | 2,508 | 2,302 |
+| oscdrift | 359–577 | 2,086 | 3,007 |
+| preset | 1611 (tt) | 1,611 | 2,021 |
+| model | 249–339 | 1,400 | 1,508 |
+| flow, logic | 647, 24 | 671 | 765 |
+| all | | 37,953 | about 50,100 |
+
+Row figures against the CI run of commit 58a0f24 (design failures, the sign-off run and CI's 120
+minutes): bench pump's and logic's equal; settle_n24, correction_n24 and model_phase_step moved by
+up to 3.1 ps, 0.065 and 0.8 points, the trim residual at tt and ss_hot from 1.571 and 1.239 % to
+1.591 and 1.318 %, the VCTRL margin there from 60.22 and 78.13 mV to 59.66 and 77.06, the settled
+start at ss_hot from 3.646 to 3.721 %, the drift after FRST at ff_cold from 0.0238 to 0.0277 %, the
+lock time at ss_hot from 5.072 to 5.584 µs and the reference spur by up to 0.06 dB; every other
+row's figure within 0.4 %. No row changed its verdict.
+
+### Bench model's decks side by side (commit 8d6bf17)
+
+Bench model runs its block decks (pump current, filter fit, detector delay, ripple, VREF's
+settling, band edges) three at a time beside its ring, search and Kosc pair, then the FLL's step
+(whose twin is the Kosc run fll_lo) and the model's figures, and the lock run beside the jitter
+decks. `signoff sim signoff/pll.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5` on
+commit 8d6bf17, 2026-12-26 06:17 to 06:25: every figure equal to the CI run of commit 58a0f24
+(198, 199, 199, 197 and 203 compared at tt, ss_hot, ss_cold, ff_cold and ff_hot). With the step
+beside the Kosc pair as well (commit 955573f) the wall time at tt was 200 s against 257 s in that
+run's faults, but the step read fll_lo.txt before the pair had written it at ss_cold in a CI run
+(design failures, the sign-off run and CI's 120 minutes). The decks are the same; their CPU
+depends on what else runs on this machine (model at tt: 276 s in that CI run, 435 s in the runs
+above, five corners side by side on a slower machine). The attempts at larger steps in the
+40-cycle deck, the settling deck and the holds, which stopped at the detector's latch node or cost
+more, are in the design failures.
+
+### Runs of bench preset on commit c31e759
+
+`signoff sim signoff/pll.toml preset --corner tt` on the working tree on commit c31e759 with the
+bench added, two decks at a time: 2089 s of CPU in all. Every deck holds pll_core's 717
+transistors.
+
+| deck | length | step | points | CPU s |
+|---|---|---|---|---|
+| bias (BIAS, ring held, FRST high) | 200 ns | 10 ps | 20,008 | 333 |
+| held_c7, held_c12 (VCTRL on VMID, detector tied) | 33 ns | 1.5 ps | 22,008 | 302, 280 |
+| preset_c7_idle, preset_c12_idle | 33 ns | 1.5 ps | 22,008 | 288, 270 |
+| preset_c7_bias, preset_c12_bias | 33 ns | 1.5 ps | 22,008 | 301, 288 |
+
+Half-step comparison (the same bench with every step halved, LOOP_STEP_SCALE=0.5, on the same
+tree, stopped before its two counts from BIAS): the held f at code 7 6.34121 against 6.34072 GHz
+and at code 12 5.07972 against 5.07942 GHz (0.008 and 0.006 %), the counts from an idle detector
+−0.0035 against −0.0036 % and −0.0032 against −0.0044 % from them, VMID after BIAS 0.34959 V in
+both, at 1.66 to 2.01 times the CPU.
+
+Between the corners (tt models at 70 °C and 0.68 V, `--at vdd=0.68 --at temp=70`, the same tree):
+preset_count 0.0608 % (−0.0028 and −0.0014 % from an idle detector, +0.0549 and +0.0608 % from
+BIAS), VMID after BIAS 0.3393 V, 2111 s of CPU.
+
+With the seven decks five at a time (commit dbcc07a, tt) every figure is the same and the bench
+took 1891 s of CPU and about 12 minutes beside the tail of a sign-off run.
+
+### Runs of bench loop on commit 54b6cad
+
+`signoff sim signoff/pll.toml loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`, the five
+corners side by side alone on this machine, 2026-12-25 04:57 to 06:03 (66 minutes); no clean-clone
+CI run of this commit was made. CPU a corner: 4929 s (tt, with the power deck beside the 40-cycle
+deck), 3759 (ss_hot), 4478 (ss_cold), 4794 (ff_cold) and 4377 (ff_hot); the 40-cycle deck
+2204–2519 s, its twin 673–973 s, the slow nodes' run 244–275 s. Rows: count_n24 0, correction_n24
+0.0316–0.4950, deterministic_jitter 2.071–2.352 ps, model_phase_step 1.013–2.619 %, power 1.6383 mW
+(tt), fll_reset_window 69.35–96.99 mV, met; fll_kosc 2.7472–3.2310 GHz/V and model_fll_step
+13.78–29.89 % as before (pending).
+
+With the CPU of the stopped run below for the other benches, these loop figures, bench oscdrift's
+564 s at tt (run of bench oscdrift on commit b84da35, beside loop and settle only) taken for every
+corner, and bench flow's 603 s, the benches' CPU comes to about 52,900 s (881 minutes): at least
+110 minutes on 8 cores, 220 on 4 and 441 on 2, before the faults (652 s of wall time in the CI run
+of commit 2ac9287) and the tests.
+
+### Clean-clone run of commit 59dfdbd (stopped)
+
+Clean clone, `bash .ci/run`, empty HOME, 2026-12-25 03:11, alone on this machine's eight cores,
+stopped at 04:57 after 106 minutes: benches osc, pump, model and settle had ended at every corner,
+bench loop at tt and ss_hot, and the 40-cycle decks of ss_cold, ff_cold and ff_hot, bench oscdrift,
+the faults and the tests were still to run. Its loop rows failed (err_ratio_40 14.56 at tt and
+12.93 at ss_hot: the filter's C1 left at the first hold's VCTRL, design failures, bench loop), and
+commit 54b6cad mends that. CPU a corner, by bench, from each bench's total
+`cost_*_cpu_s` line:
+
+| bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| osc | 1322 s, 23 decks, 297k pts | 1324 s, 23 decks, 294k pts | 1293 s, 22 decks, 259k pts | 917 s, 15 decks, 187k pts | 1118 s, 19 decks, 212k pts |
+| pump | 749 s, 26k pts | 548 s, 22k pts | 620 s, 22k pts | 703 s, 21k pts | 563 s, 21k pts |
+| model | 363 s, 119k pts | 356 s, 120k pts | 393 s, 121k pts | 376 s, 120k pts | 460 s, 134k pts |
+| settle | 3190 s, 379k pts (the settling deck 2464 s, 269k) | 2996 s, 362k pts (2327 s, 256k) | 3379 s, 396k pts (2565 s, 277k) | 3277 s, 387k pts (2571 s, 278k) | 3159 s, 381k pts (2393 s, 259k) |
+| loop | 4794 s (the 40-cycle deck 2222 s, its twin 754 s, the power deck beside them) | 3660 s (1922 s, 665 s) | not ended | not ended | not ended |
+
+settle_n24 read 14.72, 11.52, 14.52, 1.54 and 3.21 ps (tt, ss_hot, ss_cold, ff_cold, ff_hot), met.
+The FLL searches chose the codes of commit b84da35 at every corner (design failures, bench loop).
+The same benches of the stopped clean-clone run of commit b84da35 on this machine (2026-12-25
+02:36, stopped after 35 minutes to run the commit above) read osc 899–1356 s, pump 503–725 s and
+model 396–515 s a corner: osc within 2.6 % of the figures above, pump 3–10 % below them, model
+4–42 % above them (at tt the FLL search's second transient, which the search's new start saves).
 
 ### Clean-clone run of commit 8d90a0b (stopped)
 

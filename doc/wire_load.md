@@ -72,6 +72,161 @@ Runs that failed (a bench that stops loses every figure of that corner, as in th
 | wcomp | tt, ss_hot, ss_cold, ff_cold, ff_hot | 2 | SIGNOFF ERROR: the deck of bench wcomp never uses {cwire}, which this row or its corners set |
 | buf | tt, ss_hot, ss_cold, ff_cold, ff_hot | 2 | SIGNOFF ERROR: the deck of bench buf never uses {cwire}, which this row or its corners set |
 
+## The block decks at 0.30 fF
+
+Generated from the record `doc/wire_load_blocks.json` (`make wireload-blocks`, which runs the decks, writes the record and then this section alone; `make wireload` writes it too).
+
+Each block deck at its corner as the sign-off runs it (0.15 fF) and with `--at cwire=0.30e-15`, each run in its own `--out` folder, at every corner (ring at tt, ff_cold and ff_hot, cnt at tt and ss_hot, fll at tt and ss_hot: the longer decks, at tt and the corner where their figures are worst). The decks name `cwire` alone, so the command takes the parameter, which reaches the leaves they instantiate. Runs: `signoff sim` on commit e34a6bc, the first whose block decks name `cwire` alone where the wire-load runs above refused them, 2026-12-24 05:17 to 06:08 UTC, two at once on the shared eight cores; CPU is the user and system time of each run's whole process tree. The row benches' part of this report comes from the runs named at the top and was not run again.
+
+| deck | corner | 0.15 fF: exit, CPU s | 0.30 fF: exit, CPU s | verdict |
+|---|---|---|---|---|
+| pfd | tt | 0, 49 | 0, 57 | ran to its end at both loads |
+| pfd | ss_hot | 0, 46 | 0, 46 | ran to its end at both loads |
+| pfd | ss_cold | 0, 46 | 0, 46 | ran to its end at both loads |
+| pfd | ff_cold | 0, 45 | 0, 46 | ran to its end at both loads |
+| pfd | ff_hot | 0, 46 | 0, 48 | ran to its end at both loads |
+| cp | tt | 0, 73 | 0, 64 | ran to its end at both loads |
+| cp | ss_hot | 0, 82 | 0, 74 | ran to its end at both loads |
+| cp | ss_cold | 0, 74 | 0, 73 | ran to its end at both loads |
+| cp | ff_cold | 0, 81 | 0, 81 | ran to its end at both loads |
+| cp | ff_hot | 0, 80 | 0, 73 | ran to its end at both loads |
+| lf | tt | 0, 1 | 0, 1 | ran to its end at both loads; lf_zero met: 0.0292506 % at 0.15 fF; lf_zero met: 0.0294059 % at 0.30 fF |
+| lf | ss_hot | 0, 1 | 0, 1 | ran to its end at both loads; lf_zero met: 0.0256274 % at 0.15 fF; lf_zero met: 0.0257301 % at 0.30 fF |
+| lf | ss_cold | 0, 1 | 0, 1 | ran to its end at both loads; lf_zero met: 0.00651971 % at 0.15 fF; lf_zero met: 0.00667154 % at 0.30 fF |
+| lf | ff_cold | 0, 1 | 0, 1 | ran to its end at both loads; lf_zero met: 0.0291912 % at 0.15 fF; lf_zero met: 0.0293596 % at 0.30 fF |
+| lf | ff_hot | 0, 1 | 0, 1 | ran to its end at both loads; lf_zero met: 0.0022686 % at 0.15 fF; lf_zero met: 0.00238247 % at 0.30 fF |
+| bias | tt | 0, 19 | 0, 18 | ran to its end at both loads |
+| bias | ss_hot | 0, 19 | 0, 20 | ran to its end at both loads |
+| bias | ss_cold | 0, 18 | 0, 18 | ran to its end at both loads |
+| bias | ff_cold | 0, 20 | 0, 18 | ran to its end at both loads |
+| bias | ff_hot | 0, 20 | 0, 19 | ran to its end at both loads |
+| gm | tt | 0, 1 | 0, 2 | ran to its end at both loads |
+| gm | ss_hot | 0, 1 | 0, 2 | ran to its end at both loads |
+| gm | ss_cold | 0, 1 | 0, 1 | ran to its end at both loads |
+| gm | ff_cold | 0, 1 | 0, 1 | ran to its end at both loads |
+| gm | ff_hot | 0, 1 | 0, 2 | ran to its end at both loads |
+| f2v | tt | 0, 92 | 0, 92 | ran to its end at both loads |
+| f2v | ss_hot | 0, 82 | 0, 92 | ran to its end at both loads |
+| f2v | ss_cold | 0, 99 | 0, 86 | ran to its end at both loads |
+| f2v | ff_cold | 0, 86 | 0, 93 | ran to its end at both loads |
+| f2v | ff_hot | 0, 81 | 0, 90 | ran to its end at both loads |
+| integ | tt | 0, 21 | 0, 17 | ran to its end at both loads |
+| integ | ss_hot | 0, 17 | 0, 17 | ran to its end at both loads |
+| integ | ss_cold | 0, 22 | 0, 17 | ran to its end at both loads |
+| integ | ff_cold | 0, 23 | 0, 27 | ran to its end at both loads |
+| integ | ff_hot | 0, 20 | 0, 23 | ran to its end at both loads |
+| ring | tt | 0, 137 | 0, 126 | ran to its end at both loads |
+| ring | ff_cold | 0, 128 | 0, 136 | ran to its end at both loads |
+| ring | ff_hot | 0, 120 | 0, 103 | ran to its end at both loads |
+| wcomp | tt | 0, 8 | 0, 8 | ran to its end at both loads |
+| wcomp | ss_hot | 0, 7 | 0, 8 | ran to its end at both loads |
+| wcomp | ss_cold | 0, 7 | 0, 8 | ran to its end at both loads |
+| wcomp | ff_cold | 0, 7 | 0, 7 | ran to its end at both loads |
+| wcomp | ff_hot | 0, 7 | 0, 7 | ran to its end at both loads |
+| div2 | tt | 0, 65 | 0, 60 | ran to its end at both loads |
+| div2 | ss_hot | 0, 57 | 0, 58 | ran to its end at both loads |
+| div2 | ss_cold | 0, 58 | 0, 55 | ran to its end at both loads |
+| div2 | ff_cold | 0, 54 | 0, 51 | ran to its end at both loads |
+| div2 | ff_hot | 0, 54 | 0, 51 | ran to its end at both loads |
+| cnt | tt | 0, 204 | 0, 200 | ran to its end at both loads |
+| cnt | ss_hot | 0, 192 | 0, 176 | ran to its end at both loads |
+| buf | tt | 0, 2 | 0, 2 | ran to its end at both loads |
+| buf | ss_hot | 0, 2 | 0, 2 | ran to its end at both loads |
+| buf | ss_cold | 0, 2 | 0, 2 | ran to its end at both loads |
+| buf | ff_cold | 0, 2 | 0, 2 | ran to its end at both loads |
+| buf | ff_hot | 0, 2 | 0, 2 | ran to its end at both loads |
+| fll | tt | 0, 133 | 0, 133 | ran to its end at both loads |
+| fll | ss_hot | 0, 135 | 0, 138 | ran to its end at both loads |
+
+The deck's own figures at 0.15 fF / 0.30 fF, in its units (the figures are listed in `doc/wire_load_notes.toml`):
+
+| deck | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| pfd | pfd_reset_ps | 29.67 / 38.12 | 39.62 / 51.94 | 33.43 / 43.96 | 23.16 / 29.01 | 27.54 / 34.40 |
+| pfd | pfd_ref_to_up_ps | 12.33 / 15.22 | 15.75 / 19.73 | 13.58 / 17.02 | 10.00 / 12.13 | 11.70 / 14.17 |
+| pfd | pfd_edge_min_ps | 7.241 / 9.699 | 10.24 / 14.56 | 7.405 / 9.948 | 5.383 / 7.262 | 7.126 / 10.05 |
+| pfd | pfd_charge_zero_ps | 2.623 / 4.186 | 1.797 / 3.183 | 4.283 / 6.514 | 2.801 / 4.272 | 0.9492 / 1.872 |
+| pfd | pfd_slope_small | 1.141 / 1.130 | 1.148 / 1.157 | 1.122 / 1.126 | 1.119 / 1.127 | 1.166 / 1.162 |
+| pfd | pfd_lead_err_ps_missing_fb | 1.559 / 1.824 | 1.743 / 2.154 | 1.454 / 1.741 | 1.675 / 1.847 | 1.824 / 2.114 |
+| cp | cp_up_err_pct_m12 | 0.5748 / 0.5748 | 1.969 / 1.969 | 0.5084 / 0.5084 | 0.1624 / 0.1624 | 0.6052 / 0.6052 |
+| cp | cp_updn_mismatch_pct_m12 | 0.03812 / 0.03812 | 0.05070 / 0.05070 | 0.03813 / 0.03813 | 0.07564 / 0.07564 | 0.09566 / 0.09566 |
+| cp | cp_headroom_dn_err_pct_m15 | -0.6765 / -0.6765 | -1.663 / -1.663 | -0.3538 / -0.3538 | -0.3465 / -0.3465 | -1.639 / -1.639 |
+| cp | cp_tran_turn_on_ps | 5.329 / 5.176 | 5.522 / 5.430 | 4.055 / 3.999 | 5.212 / 4.769 | 5.723 / 5.635 |
+| cp | cp_tran_net_charge_pct_of_pulse | -1.194 / -1.180 | -0.9857 / -1.075 | -1.272 / -1.241 | -1.502 / -1.422 | -0.8884 / -0.7625 |
+| cp | cp_tran_vctrl_ripple_uv | 9.500 / 9.200 | 10.10 / 10.00 | 7.900 / 7.500 | 9.000 / 8.600 | 12.20 / 11.70 |
+| lf | lf_fz_khz | 257.6 / 257.6 | 194.8 / 194.8 | 263.5 / 263.5 | 356.6 / 356.6 | 263.5 / 263.5 |
+| lf | lf_fz_err_pct | 0.02925 / 0.02941 | 0.02563 / 0.02573 | 0.006520 / 0.006672 | 0.02919 / 0.02936 | 0.002269 / 0.002382 |
+| lf | lf_preset_settle_ns | 263.0 / 263.0 | 548.0 / 548.0 | 317.1 / 317.1 | 93.51 / 93.51 | 254.6 / 254.6 |
+| bias | bias_ibias_err_pct | -0.2487 / -0.2487 | -0.2189 / -0.2189 | -0.4387 / -0.4387 | -0.1980 / -0.1980 | 0.3767 / 0.3767 |
+| bias | bias_ibgm_err_pct | 1.079 / 1.079 | 2.092 / 2.092 | 0.2178 / 0.2178 | 1.531 / 1.531 | 5.048 / 5.048 |
+| bias | bias_vref_err_pct | 0.5442 / 0.5443 | 0.4896 / 0.4897 | 0.6478 / 0.6479 | 0.6633 / 0.6634 | 0.4775 / 0.4775 |
+| bias | bias_vref_pkt_ripple_mv | 1.111 / 1.111 | 0.9665 / 0.9664 | 1.311 / 1.311 | 1.329 / 1.328 | 0.9616 / 0.9616 |
+| bias | bias_startup_ibias_ns | 260.7 / 260.7 | 341.7 / 341.7 | 281.3 / 281.3 | 189.5 / 189.5 | 236.9 / 236.9 |
+| bias | bias_power_uw | 316.2 / 316.2 | 243.5 / 243.5 | 224.4 / 224.4 | 424.8 / 424.8 | 452.1 / 452.1 |
+| gm | gm_io_err_pct | -4.398 / -4.398 | -8.237 / -8.237 | -4.420 / -4.420 | -2.861 / -2.861 | -5.257 / -5.257 |
+| gm | gm_over_io_per_v | 7.928 / 7.928 | 8.025 / 8.025 | 8.248 / 8.248 | 7.889 / 7.889 | 7.478 / 7.478 |
+| gm | gm_kosc_m12_ghz_per_v | 3.566 / 3.566 | 3.575 / 3.575 | 3.796 / 3.796 | 3.550 / 3.550 | 3.271 / 3.271 |
+| gm | gm_in_noise_1mhz_nv | 6.937 / 6.937 | 9.072 / 9.072 | 6.541 / 6.541 | 5.511 / 5.511 | 7.752 / 7.752 |
+| gm | gm_compl_pct | 3.803 / 3.803 | 7.156 / 7.156 | 3.053 / 3.053 | 2.435 / 2.435 | 5.512 / 5.512 |
+| f2v | f2v_q_code8_fc | 151.7 / 151.8 | 123.1 / 123.2 | 109.1 / 109.1 | 161.3 / 161.5 | 192.4 / 192.6 |
+| f2v | f2v_range_15_over_0 | 1.454 / 1.450 | 1.207 / 1.205 | 1.275 / 1.271 | 1.771 / 1.764 | 1.558 / 1.554 |
+| f2v | f2v_net_matched_pct | 0.5913 / 0.7512 | -1.618 / -1.471 | 2.017 / 2.200 | 3.400 / 3.567 | 1.378 / 1.511 |
+| f2v | f2v_hold_gmo_below_vref_mv | 134.4 / 134.4 | 150.5 / 150.5 | 169.4 / 169.4 | 117.9 / 117.9 | 97.65 / 97.65 |
+| f2v | f2v_plate_end_of_collect_mv | 337.1 / 337.4 | 315.9 / 316.1 | 322.7 / 323.0 | 358.7 / 359.0 | 352.7 / 353.0 |
+| integ | integ_beta_gbw_ghz | 1.884 / 1.880 | 0.6129 / 0.6120 | 2.300 / 2.292 | 4.227 / 4.202 | 1.201 / 1.199 |
+| integ | integ_phase_margin_deg | 52.90 / 52.63 | 66.91 / 66.80 | 46.92 / 46.57 | 36.16 / 35.93 | 63.01 / 62.88 |
+| integ | integ_packet_step_err_333ps_pct | -95.61 / -95.61 | -118.0 / -117.9 | -101.1 / -101.0 | -66.54 / -66.63 | -89.75 / -89.79 |
+| integ | integ_offset_mv | 2.540 / 2.540 | 5.222 / 5.222 | 1.202 / 1.202 | 1.901 / 1.901 | 6.268 / 6.268 |
+| integ | integ_power_mw | 0.3269 / 0.3269 | 0.2502 / 0.2502 | 0.2297 / 0.2297 | 0.4408 / 0.4408 | 0.4686 / 0.4686 |
+| ring | ring_f_low_inner_ghz | 3.604 / 3.566 | not run / not run | not run / not run | 4.006 / 3.971 | 4.531 / 4.483 |
+| ring | ring_f_high_inner_ghz | 10.32 / 10.26 | not run / not run | not run / not run | 11.41 / 11.37 | 11.51 / 11.43 |
+| ring | ring_overlap_min_inner_pct | 36.92 / 36.94 | not run / not run | not run / not run | 36.79 / 36.79 | 27.07 / 27.13 |
+| ring | ring_kring_min_ghz_per_v | 7.381 / 7.363 | not run / not run | not run / not run | 7.744 / 7.734 | 6.807 / 6.780 |
+| ring | ring_kring_max_ghz_per_v | 14.28 / 14.23 | not run / not run | not run / not run | 15.76 / 15.74 | 12.97 / 12.89 |
+| ring | ring_p_7g5_mw | 0.2303 / 0.2343 | not run / not run | not run / not run | 0.3001 / 0.3045 | 0.3823 / 0.3886 |
+| wcomp | wcomp_vh_err_mv | 0.2140 / 0.2150 | 0.6430 / 0.6420 | 0.08400 / 0.08500 | 0.1650 / 0.1660 | 0.9620 / 0.9620 |
+| wcomp | wcomp_vl_err_mv | 0.1108 / 0.1116 | 0.07510 / 0.07540 | 0.06080 / 0.05880 | 0.09430 / 0.09620 | 0.08410 / 0.08460 |
+| wcomp | wcomp_vhh_err_mv | 0.2950 / 0.2960 | 0.8450 / 0.8450 | 0.1440 / 0.1490 | 0.2150 / 0.2140 | 1.294 / 1.294 |
+| wcomp | wcomp_vll_err_mv | 0.7723 / 0.7717 | 1.443 / 1.443 | 0.2797 / 0.2784 | 0.6962 / 0.6965 | 2.239 / 2.239 |
+| wcomp | wcomp_whi_ramp_lag_ns | 0.7000 / 0.8550 | 0.7550 / 0.9300 | 1.750 / 2.125 | 0.5250 / 0.6200 | 0.3500 / 0.4200 |
+| wcomp | wcomp_current_ua | 15.68 / 15.68 | 13.69 / 13.69 | 4.587 / 4.587 | 22.26 / 22.26 | 38.74 / 38.74 |
+| div2 | div2_d8_tck_ps | 20.32 / 22.25 | 26.13 / 28.95 | 23.02 / 25.42 | 16.20 / 17.57 | 18.11 / 19.69 |
+| div2 | div2_d8_skew_ps | 13.24 / 14.00 | 17.66 / 18.73 | 14.80 / 15.74 | 10.56 / 11.05 | 12.49 / 13.11 |
+| div2 | div2_fmax_ghz | 30.00 / 30.00 | 26.00 / 22.00 | 30.00 / 26.00 | 30.00 / 30.00 | 30.00 / 30.00 |
+| div2 | div2_rst_d_min_v | 0.5279 / 0.5193 | 0.4899 / 0.4832 | 0.5094 / 0.5046 | 0.5611 / 0.5521 | 0.5531 / 0.5431 |
+| cnt | cnt_f4g5_m10a | 10.00 / 10.00 | 10.000 / 10.000 | not run / not run | not run / not run | not run / not run |
+| cnt | cnt_f4g5_m12a | 12.00 / 12.00 | 12.00 / 12.00 | not run / not run | not run / not run | not run / not run |
+| cnt | cnt_f4g5_m15a | 15.00 / 15.00 | 15.00 / 15.00 | not run / not run | not run / not run | not run / not run |
+| cnt | cnt_f4g5_tfb_ps | 10.69 / 12.95 | 13.69 / 16.97 | not run / not run | not run / not run | not run / not run |
+| cnt | cnt_f4g5_p_uw | 5.695 / 7.153 | 4.916 / 6.225 | not run / not run | not run / not run | not run / not run |
+| cnt | cnt_fmax_ghz | 24.00 / 20.00 | 18.00 / 14.00 | not run / not run | not run / not run | not run / not run |
+| buf | buf_rise_ps | 12.62 / 12.72 | 19.56 / 19.71 | 15.48 / 15.60 | 8.336 / 8.403 | 10.46 / 10.55 |
+| buf | buf_fall_ps | 10.23 / 10.33 | 14.89 / 15.03 | 12.65 / 12.76 | 7.209 / 7.276 | 8.668 / 8.754 |
+| buf | buf_power_mw | 0.1057 / 0.1078 | 0.09253 / 0.09443 | 0.09206 / 0.09396 | 0.1215 / 0.1238 | 0.1227 / 0.1250 |
+| fll | fll_f_vmid_ghz | 6.426 / 6.380 | 6.298 / 6.226 | not run / not run | not run / not run | not run / not run |
+| fll | fll_kosc_ghz_per_v | 3.449 / 3.406 | 2.853 / 2.797 | not run / not run | not run / not run | not run / not run |
+| fll | fll_vtune_lock_v | 0.4881 / 0.4880 | 0.4900 / 0.4882 | not run / not run | not run / not run | not run / not run |
+| fll | fll_period_spread_pspp | 2.060 / 2.090 | 1.790 / 1.640 | not run / not run | not run / not run | not run / not run |
+| fll | fll_step_overshoot_pct | 9.951 / 10.83 | 8.444 / 9.812 | not run / not run | not run / not run | not run / not run |
+
+The printed figure that moved most in each deck (every `name = number` the deck printed at both loads at one corner, costs, device and time-point counts and moves under 0.01 in the printed unit left out; change over the larger magnitude):
+
+| deck | corner | figure | 0.15 fF | 0.30 fF | change |
+|---|---|---|---|---|---|
+| pfd | tt | pfd_charge_ps_lag3 | 0.5328 | -1.284 | -142 % |
+| cp | ss_cold | cp_tran_vctrl_drift_uv | -0.3000 | -0.2000 | +33.3 % |
+| lf | ss_cold | lf_z100k_ohm | 1.904e+04 | 1.904e+04 | -0.000525 % |
+| bias | ss_hot | bias_startup_ibgm_ns | 320.2 | 320.2 | +0.0153 % |
+| gm | - | none moved by 0.01 or more | | | |
+| f2v | ss_hot | f2v_net_skew15_fc | 0.6746 | 0.8686 | +22.3 % |
+| integ | ss_cold | integ_small_step_err_333ps_pct | -6.752 | -6.860 | -1.57 % |
+| ring | ff_hot | f_b0_v000 | 2.533 | 2.499 | -1.33 % |
+| wcomp | ss_hot | wcomp_wout_hh_ramp_lag_ns | 0.8250 | 1.045 | +21.1 % |
+| div2 | ss_cold | div2_p_d2_uw | 7.105 | 8.842 | +19.6 % |
+| cnt | ss_hot | cnt_fmax_ghz | 18.00 | 14.00 | -22.2 % |
+| buf | ff_hot | buf_fall_ps | 8.668 | 8.754 | +0.989 % |
+| fll | tt | fll_step_rise_10_90_ps | 1.864e+03 | 1.255e+03 | -32.7 % |
+
 ## The record at 0.15 fF
 
 Bench runs of the record that stopped (their figures are lost, as signoff takes none from them): loop ff_cold, pump ff_cold, settle ff_cold, settle ff_hot, settle ss_hot. Rows marked * errored at some corner of the record, so its values.csv omits them; their figures at the other corners are read from each bench's command.log, as printed.
