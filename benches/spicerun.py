@@ -106,6 +106,220 @@ with open(NETLIST_M, "w") as _f:
              merge_parallel(open(NETLIST).read()))
 
 
+# A deck reads the cells with the converter's and the integrator's trim increments in groups: the
+# increments whose T pins follow the same source (held on, held off, or switched alike in a trim
+# search) as one, with its transistors at m = their count and its capacitors summed. Within a group
+# the increments differ only in their capacitor, and every plate sits on its switch (on) or its tie
+# (off), so they move together. The increments' nodes and transistors merged away stay in the deck's
+# node lists as copies of their group's first: their .ic and .nodeset lines go, their probes read
+# that increment, and an operating point's listing prints them with its values.
+TRIM_CELLS = ("f2v", "integ")
+_VT_LINE = re.compile(r"(?im)^vt(\d+)\s+t(\d+)\s+0\s+(.+?)\s*$")
+_NODE = r"[\w.#]+"
+
+
+def _trim_groups(text, cell, drive):
+    """The cell's body with the trim increments grouped by `drive` (T pin k's source's group at k - 1)
+    and each group as one, and the maps (lower case) of the increments' nodes and transistors merged
+    away to their group's first."""
+    m = re.search(rf"(?ims)^(\.subckt {cell}\s.*?$)(.*?)^(\.ends\b.*?)$", text)
+    if not m:
+        raise BenchError(f"cell {cell} not in the merged netlist")
+    ports = {p.upper() for p in m.group(1).split()[2:]}
+    tports = {p: int(p[1:]) for p in ports if re.fullmatch(r"T\d+", p)}
+    lines = [l for l in m.group(2).splitlines() if l.strip()]
+    if any(l.lstrip().startswith("+") for l in lines):
+        raise BenchError(f"cell {cell}: continuation lines")
+    touch = {}
+    for i, l in enumerate(lines):
+        t = l.upper().split()
+        terms = t[1:5] if t[0][0] == "N" else t[1:3] if t[0][0] == "C" else []
+        for n in set(terms):
+            touch.setdefault(n, []).append(i)
+    units = {}
+    for node, idx in touch.items():
+        rows = [lines[i].upper().split() for i in idx]
+        gates = {r[2] for r in rows if r[0][0] == "N"}
+        if (node in ports or len(gates) != 1 or not gates <= set(tports)
+                or any(r[0][0] == "N" and r[2] == node for r in rows)):
+            continue
+        sig = []
+        for r in rows:
+            if r[0][0] == "N" and not any(x.startswith("M=") for x in r[5:]):
+                sig.append(("N", tuple("@" if x == node else "T" if x in tports else x for x in r[1:5]),
+                            tuple(r[5:])))
+            elif r[0][0] == "C" and len(set(r[1:3])) == 2 and all(x == "M=1" for x in r[4:]):
+                sig.append(("C", tuple("@" if x == node else x for x in r[1:3]), ()))
+            else:
+                break
+        else:
+            order = sorted(range(len(idx)), key=lambda j: sig[j])
+            units[node] = (tports[gates.pop()], tuple(sig[j] for j in order), [idx[j] for j in order])
+    groups = {}
+    for node, (k, sig, idx) in units.items():
+        groups.setdefault((sig, drive[k - 1]), []).append((k, node, idx))
+    drop, new, node_map, dev_map = set(), {}, {}, {}
+    for members in groups.values():
+        if len(members) < 2:
+            continue
+        members.sort()
+        _, first, first_idx = members[0]
+        for pos, i in enumerate(first_idx):
+            t = lines[i].split()
+            if t[0][0] in "Nn":
+                new[i] = f"{lines[i]} m={len(members)}"
+                for _, _, idx in members[1:]:
+                    dev_map[lines[idx[pos]].split()[0].lower()] = t[0].lower()
+            else:
+                vals = "+".join(f"({lines[idx[pos]].split()[3].strip('{}')})" for _, _, idx in members)
+                new[i] = " ".join(t[:3] + ["{" + vals + "}"] + t[4:])
+        for _, node, idx in members[1:]:
+            node_map[node.lower()] = first.lower()
+            drop.update(idx)
+        # an operating point's node shunt, which sits on every node and on each transistor's two
+        # internal channel nodes, for each increment merged away
+        shunts = {first: len(members) - 1}
+        for i in first_idx:
+            t = lines[i].split()
+            if t[0][0] in "Nn":
+                for x in (t[1], t[3]):
+                    shunts[x] = shunts.get(x, 0) + len(members) - 1
+        new[first_idx[-1]] = "\n".join([new.get(first_idx[-1], lines[first_idx[-1]])] + [
+            f"Gsh_{first}_{x} {x} 0 {x} 0 {{trim_gshunt*{n}}}" for x, n in shunts.items()
+            if x.upper() not in ("VSS", "0")])
+    body = [new.get(i, l) for i, l in enumerate(lines) if i not in drop]
+    return m, body, node_map, dev_map
+
+
+_TRIM_FILES = {}
+_TRIM_LOCK = threading.Lock()
+
+
+def trim_cells(drive):
+    """The merged cells with the trim increments grouped by `drive` (written once a run), and for
+    each trim cell the maps of what went."""
+    with _TRIM_LOCK:
+        if drive not in _TRIM_FILES:
+            text = open(NETLIST_M).read()
+            maps = {}
+            for cell in TRIM_CELLS:
+                m, body, node_map, dev_map = _trim_groups(text, cell, drive)
+                if not node_map and len(set(drive)) < 15:
+                    raise BenchError(f"cell {cell}: no trim increments found to group")
+                text = text[:m.start(2)] + "\n" + "\n".join(body) + "\n" + text[m.end(2):]
+                maps[cell] = (node_map, dev_map)
+            groups = "-".join(map(str, drive))
+            path = os.path.join(RUN, f"cells_m_trim_{''.join(chr(97 + g) for g in drive)}.spice")
+            with open(path, "w") as f:
+                f.write(f"* written by benches/spicerun.py from cells.spice: the merged cells with the trim "
+                        f"increments\n* grouped by their T pins' sources (T1..T15: {groups})\n" + text)
+            _TRIM_FILES[drive] = (path, maps)
+        return _TRIM_FILES[drive]
+
+
+def trim_drive(text):
+    """The group of each T pin's source, T1 first (pins on the same source text share one), for a
+    deck with a source on each of t15..t1 at its top, else None."""
+    levels = {}
+    for k, node, src in _VT_LINE.findall(text):
+        if k != node or int(k) in levels:
+            return None
+        levels[int(k)] = src
+    if sorted(levels) != list(range(1, 16)):
+        return None
+    order = list(dict.fromkeys(levels[k] for k in range(1, 16)))
+    return tuple(order.index(levels[k]) for k in range(1, 16))
+
+
+def trim_instances(text):
+    """{trim cell: the paths (lower case) of its instances in the deck}, through the deck's own
+    subcircuits and the levels above the leaves."""
+    defs, top = {}, []
+    for blob in [text] + library_texts()[1:]:
+        cur = None
+        for line in re.sub(r"\n\+", " ", blob).splitlines():
+            t = line.split()
+            if not t:
+                continue
+            if t[0].lower() == ".subckt":
+                cur = defs.setdefault(t[1].lower(), [])
+            elif t[0].lower() == ".ends":
+                cur = None
+            elif t[0][0] in "Xx":
+                cell = [x for x in t[1:] if "=" not in x and x.lower() != "params:"][-1].lower()
+                (top if cur is None and blob is text else cur if cur is not None else []).append(
+                    (t[0].lower(), cell))
+    found = {cell: set() for cell in TRIM_CELLS}
+
+    def walk(prefix, inst, depth=0):
+        for name, cell in inst:
+            if cell in found:
+                found[cell].add(prefix + name)
+            elif cell in defs and depth < 8:
+                walk(f"{prefix}{name}.", defs[cell], depth + 1)
+
+    walk("", top)
+    return found
+
+
+def trim_deck(text):
+    """(the deck on the cells with its trim increments grouped, a function that completes its log),
+    or (the deck, None) where its T pins have no sources of their own or it runs a small-signal
+    analysis."""
+    include = f".include {NETLIST_M}\n"
+    drive = trim_drive(text)
+    if drive is None or include not in text or re.search(r"(?im)^\s*\.?(noise|ac|tf|pz)\b", text):
+        return text, None
+    path, maps = trim_cells(drive)
+    paths = trim_instances(text)
+
+    def first(node):
+        """The node that stands for a merged-away `node` in this deck, else None."""
+        node = node.lower()
+        dev = re.fullmatch(r"n\.(.+)\.(\w+)(#\w+)", node)
+        for cell, (node_map, dev_map) in maps.items():
+            if dev:
+                p, d, tail = dev.groups()
+                if p in paths.get(cell, ()) and d in dev_map:
+                    return f"n.{p}.{dev_map[d]}{tail}"
+            else:
+                p, _, local = node.rpartition(".")
+                if p in paths.get(cell, ()) and local in node_map:
+                    return f"{p}.{node_map[local]}"
+        return None
+
+    shunt = re.search(r"(?im)^\.option rshunt=(\S+)\s*$", text)
+    gshunt = 1 / float(shunt.group(1)) if shunt else 0.0
+    out = []
+    for line in text.replace(include, f".include {path}\n.param trim_gshunt={gshunt:.6g}\n").splitlines():
+        m = re.match(rf"(?i)^\.(?:ic|nodeset) v\(({_NODE})\)=", line)
+        if m and first(m.group(1)):
+            continue
+        m = re.match(rf"(?i)^(meas tran st\d+ find v\()({_NODE})(\).*)$", line)
+        if m and first(m.group(2)):
+            line = m.group(1) + first(m.group(2)) + m.group(3)
+        out.append(line)
+
+    def complete(log):
+        if not re.search(r"(?im)^print all\s*$", text):
+            return log
+        vals = dict(re.findall(rf"(?m)^({_NODE}) = (\S+)\s*$", log))
+        extra = []
+        for cell, (node_map, dev_map) in maps.items():
+            for p in sorted(paths.get(cell, ())):
+                for a, b in sorted(node_map.items()):
+                    if f"{p}.{b}" in vals and f"{p}.{a}" not in vals:
+                        extra.append(f"{p}.{a} = {vals[f'{p}.{b}']}")
+                for a, b in sorted(dev_map.items()):
+                    for key in sorted(k for k in vals if k.startswith(f"n.{p}.{b}#")):
+                        extra.append(f"n.{p}.{a}{key[len(f'n.{p}.{b}'):]} = {vals[key]}")
+        if not extra:
+            return log
+        return log + "\n".join(["* trim increments merged into their group's first: their values"] + extra) + "\n"
+
+    return "\n".join(out) + "\n", complete
+
+
 def deck_head(title, table=None):
     lines = [f"* {title}", f".include {HEADER}", f".include {NETLIST_M}"]
     lines += [f".include {os.path.join(ROOT, 'spice', f)}" for f in LEVELS]
@@ -187,13 +401,19 @@ def run_deck(name, text, shunt_retry=True):
     Newton targets: a 0.15 fF load tipped the ring's at tt and osc_block's at ff_cold, and either
     converged with the shunt at 0.5 or 2 GOhm (design failures, ring decks)."""
     try:
-        return _run_deck_once(name, text)
+        return _run_grouped(name, text)
     except BenchError as exc:
         if not shunt_retry or SHUNT_1G not in text or not OP_FAILED.search(str(exc)):
             raise
         print(f"# {name}: no operating point with the 1 GOhm node shunt (see its log); once more at "
               "2 GOhm", flush=True)
-        return _run_deck_once(f"{name}_r2g", text.replace(SHUNT_1G, SHUNT_2G))
+        return _run_grouped(f"{name}_r2g", text.replace(SHUNT_1G, SHUNT_2G))
+
+
+def _run_grouped(name, text):
+    text, complete = trim_deck(text)
+    log = _run_deck_once(name, text)
+    return complete(log) if complete else log
 
 
 # Decks that several benches run alike at a corner (the ring curves, the dividers' delays, the preset
@@ -230,7 +450,8 @@ def _deck_key(text):
 
 def _run_deck_once(name, text):
     outputs = _OUTPUTS.findall(text)
-    if any(os.sep in o for o in outputs):
+    # bench pump's decks, on the cells as drawn with an offset an instance, are never alike
+    if any(os.sep in o for o in outputs) or not re.search(rf"(?m)^\.include {re.escape(RUN)}/cells_m", text):
         return _run_deck_here(name, text)
     key = _deck_key(text)
     entry = os.path.join(SHARED, key)
@@ -260,7 +481,7 @@ def _run_deck_once(name, text):
         log = f.read()
     with open(os.path.join(RUN, f"{name}.log"), "w") as f:
         f.write(log)
-    print(f"# {name}: the same deck ran as {src_name} in {os.path.relpath(src_run, SHARED + '/..')}; "
+    print(f"# {name}: the same deck ran as {src_name} in {os.path.relpath(src_run, os.path.dirname(SHARED))}; "
           "its log and output files taken from there")
     print(f"cost_{name}_cpu_s = 0.0", flush=True)
     return log

@@ -93,7 +93,8 @@ listed in `signoff/pending`, which CI prints, with its figure and reason.
   fixed VCTRL from 100 to 600 ns after FRST's release (479-786 s of CPU a corner in runs of bench oscdrift on
   commit 3f84711, 938-1193 s in the CI run of commit 2ac9287 before its stretches between the reads ran at 10 ps).
 - `make test`: pytest of the measurement library, the model, the noise conversions, the pump's
-  measurements, the logic's analog stand-in and its lock runner.
+  measurements, the logic's analog stand-in and its lock runner, and the corner decks' grouped trim
+  increments.
 - `python3 benches/logic.py`: bench `logic` by hand (cocotb on Verilator, ten cases);
   `python3 benches/logic.py lock PARAMS.json --trace FILE`: the logic's lock sequence against the
   model's analog for N = 20..30 (bench `model` runs it with the corner's measured figures).
@@ -123,7 +124,7 @@ OpenROAD, Yosys and KLayout; the picture needs KLayout's Python module, `$PYTHON
 | `spice/` | SPICE above the leaves: `osc_block`, `pll_core`, and the behavioural ring and dividers |
 | `rtl/` | the control logic in SystemVerilog, one module a file (top `pll_ctrl`) |
 | `flow/` | the logic's ASAP7 OpenROAD flow: its configuration, constraints and post-CTS script (`make flow`, bench `flow`) |
-| `benches/` | one plain ngspice deck a leaf, the `fll` deck; a command script a bench: `loop.py`, `settle.py`, `model.py`, `osc.py` (also bench `oscdrift`), `pump.py`, `logic.py` with `logic_tb/` (cocotb), `flow.py` (the OpenROAD flow), `preset.py` (pll_core with PRESET high and REF running); the modules they share: `spicerun.py` (running a deck, or taking its results where another bench ran the same deck at the corner; the cells with identical parallel transistors merged for the corner decks; the corner, the start from an operating point, steps and retries), `ringdiv.py` (ring and dividers), `fllruns.py` (trim search and the FLL runs), `blocks.py` and `noise.py` (the model's block and noise decks) |
+| `benches/` | one plain ngspice deck a leaf, the `fll` deck; a command script a bench: `loop.py`, `settle.py`, `model.py`, `osc.py` (also bench `oscdrift`), `pump.py`, `logic.py` with `logic_tb/` (cocotb), `flow.py` (the OpenROAD flow), `preset.py` (pll_core with PRESET high and REF running); the modules they share: `spicerun.py` (running a deck, or taking its results where another bench ran the same deck at the corner; the cells with identical parallel transistors merged for the corner decks, and the trim increments whose pins follow one source as one; the corner, the start from an operating point, steps and retries), `ringdiv.py` (ring and dividers), `fllruns.py` (trim search and the FLL runs), `blocks.py` and `noise.py` (the model's block and noise decks) |
 | `model/` | the sampled z-domain model (`pllmodel.py`) |
 | `scripts/` | the measurement libraries (`pllmeas`, `oscmeas`, `pumpmeas`), the ring-table fit, the plots' generator (`plots.py`), the layout picture's (`layout_png.py`), the wire-load report's generator (`wireload.py`) |
 | `signoff/` | the sign-off configuration, the copy of the locked table, the pending list |
