@@ -1112,3 +1112,35 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   after a 10 ps step). chgtol 1e-17 at 1.5 ps ran the 40-cycle deck's first 12 ns with 15 and 19 %
   fewer points at tt and ff_cold (edges within 0.12 ps of 1e-18); it was not carried through the
   benches.
+- **The CI run of commit c464a0f stopped bench osc at its 40 minutes and passed CI's 120.** On this
+  machine the same commit's clean-clone run had taken 104 minutes, and that of commit d9c1cd7,
+  with the same decks, 91: the decks' CPU moves by a tenth from run to run, and a bench's wall time
+  with it and with what runs beside it. Beside a run of the same benches at tt with the fix below
+  (two `signoff sim` runs at once, six benches each), commit a9d8ab1 passed bench osc's 40 minutes,
+  oscdrift's 25 and settle's 90. Cause: 150 of the 717 transistors of pll_core are the
+  trim increments' switches and ties (60 in the converter, 15 in the integrator, each with both),
+  and every corner deck evaluated each of them, though at a held code the increments that it
+  switches on differ from one another only in their capacitor, and so do those it leaves off. Fix:
+  a deck reads the cells with the increments whose T pins follow one source (held on, held off, or
+  switched alike in a trim search) as one, its transistors at m = their count and its capacitors
+  summed (benches/spicerun.py; 130 fewer instances at a held code). The merged nodes stay in the
+  decks' node lists as copies of their group's first, so that states carry between decks at other
+  codes. An operating point's node shunt sits on every node and on each transistor's two internal
+  channel nodes, so the merged plates carry the shunts of the increments merged away: without them
+  a branch's plates, which only leakage holds while the converter's clocks rest, started 52 mV off
+  the drawn cells' at tt, code 8; with them 12 µV. Runs at tt side by side with commit a9d8ab1
+  (CPU of the same decks; the Kosc pair, preset's decks, the twin and the holds with the held-code
+  grouping before the shunts were carried): Kosc pair 47.7 and 41.8 s against 86.4 and 80.4 s,
+  preset's pll_core decks 406-448 s against 546-555 s (22,008 points each), the twin 934 s
+  against 1324 (46,381 points against 46,421), the holds 241-290 s against 328-363, a trim search
+  113 s against 220 (11,531 points each) and bench oscdrift 700 s against 1189 s. Figures there:
+  Kosc 3.1579 against 3.1567 GHz/V, the VTUNE margin 75.35 against 75.32 mV, preset's frequencies
+  within 87 ppm, the search's within 80 ppm, and osc_frst_drift 0.0128 against 0.0139 %. The
+  time-outs of benches osc, preset, oscdrift, model and pump were raised to 90, 90, 60, 60 and 45
+  minutes. The clean-clone CI run of commit ab97cbb on this machine then found it running the same
+  decks at twice the CPU of the run of commit d9c1cd7 (bench pump, whose decks did not change,
+  919-1173 s a corner against 457-581): its spec check took 8319 s, the benches 61,475 s of CPU
+  against 37,306, and bench flow, started last, passed its 20 minutes, so the check ended in ERROR.
+  The time-outs of loop, settle, flow and logic were raised to 150, 130, 60 and 20 minutes, which
+  no whole sign-off run has tried since. The same deck beside that run took 144.7 s with the
+  increments grouped and 201.6 s as drawn (osc_n24 at tt, 12,531 points each).

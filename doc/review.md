@@ -175,6 +175,11 @@ U1–U4 and V1–V5, the FAST bypass's dummies and PRESET's hold of the PFD, aga
 | buf (×4, the converter's clock drivers) | 32 | 32 | — |
 | **pll_core** | **717** (budget 600, `budget_devices`) | 523 | 1327 |
 
+The corner decks of the command benches evaluate fewer instances of the same circuit: 607, with
+each set of identical parallel transistors as one (m = its count), and 477 at a held trim code,
+with the trim increments that one source drives as one (benches/spicerun.py; design failures, the
+sign-off run and CI's 120 minutes). Bench pump, which seeds every instance, evaluates all 717.
+
 The converter's four clock lines each carry about 1680 fins of switch gate (about 115 fF), which a
 div2 output cannot swing at 1.5 GHz; osc_block drives each through a `buf` leaf. The architecture's
 block list names no clock driver: an interim, in the pending list as `clock_drivers`.
@@ -199,6 +204,39 @@ ngspice's `rusage` or the run's user time):
 | fll | 330 | 20,343 (2 ps, 0.83 ps in the spread window) | 152 (tt), 161 (ss_hot), 335 (ff_cold, 1 ps) | 1 ps / 0.42 ps: 40,643 points, 236 s; f 6.1603 against 6.1605 GHz, Kosc 6.563 against 6.562 GHz/V, spread 1.80 against 1.82 ps |
 
 ## Cost of the benches (R8, L3)
+
+### Trim increments in groups: CI run of commit ab97cbb
+
+The corner decks read the cells with the converter's and the integrator's trim increments grouped
+by the sources on their T pins (477 instances of pll_core at a held code; devices counted as drawn).
+Clean clone of commit ab97cbb, `bash .ci/run` with an empty HOME, alone on the 8 cores, 2026-12-26
+16:39:12 on: the spec check took 8319 s and ended in ERROR with 31 of 44 items passed, as bench
+flow, started last beside the loops and preset, passed its 20-minute time-out (flow_setup,
+flow_hold and flow_drc gave no value); the time-outs of loop, settle, flow and logic are raised
+since to 150, 130, 60 and 20 minutes, not run again in a whole sign-off run. That day this machine ran
+the same decks at about twice the CPU of the run of commit d9c1cd7: bench pump, whose decks read the
+cells as drawn and did not change, took 919–1173 s a corner against 457–581 s, and the settling
+deck at ss_hot 2544 s for 257,115 points against 1630–1781 s for 255–278k. A deck run twice beside
+the CI run (osc_n24 at tt, 12,531 points each) took 144.7 s grouped and 201.6 s as drawn.
+
+| Bench | CPU a corner (s) | Sum (s) | CI run of commit d9c1cd7 (s) |
+|---|---|---|---|
+| loop | 4404–5957 (40-cycle deck 2670–3132, twin 924–1141) | 26,629 | 15,073 |
+| settle | 2942–3304 (settling deck 2544 at ss_hot) | 15,503 | 9,997 |
+| osc | 1110–1648 | 7,244 | 4,607 |
+| pump (cells as drawn) | 919–1173 | 5,085 | 2,508 |
+| oscdrift | 406–583 | 2,361 | 2,086 |
+| preset | 2610 (tt) | 2,610 | 1,611 |
+| model | 345–449 | 1,998 | 1,400 |
+| logic | 45 | 45 | 24 |
+| flow | stopped at its 20 minutes | — | 647 |
+| all but flow | | 61,475 | 37,306 |
+
+Row figures against the CI run of commit d9c1cd7: settle_n24 15.97, 14.66, 13.71, 1.47 and 1.82 ps
+(tt, ss_hot, ss_cold, ff_cold, ff_hot) against 16.84, 16.89, 14.57, 1.80 and 5.39; the trim
+residual at tt and ss_hot 1.574 and 1.318 % against 1.591 and 1.318, the VCTRL margin there 60.15
+and 77.05 mV against 59.66 and 77.06, the settled start at ss_hot 3.721 % as before; besides bench flow's three items, the eleven
+that failed are the eleven open items of that run.
 
 ### Shared decks and merged parallel transistors: CI run of commit d9c1cd7
 
