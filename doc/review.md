@@ -235,8 +235,8 @@ the CI run (osc_n24 at tt, 12,531 points each) took 144.7 s grouped and 201.6 s 
 Row figures against the CI run of commit d9c1cd7: settle_n24 15.97, 14.66, 13.71, 1.47 and 1.82 ps
 (tt, ss_hot, ss_cold, ff_cold, ff_hot) against 16.84, 16.89, 14.57, 1.80 and 5.39; the trim
 residual at tt and ss_hot 1.574 and 1.318 % against 1.591 and 1.318, the VCTRL margin there 60.15
-and 77.05 mV against 59.66 and 77.06, the settled start at ss_hot 3.721 % as before; besides bench flow's three items, the eleven
-that failed are the eleven open items of that run.
+and 77.05 mV against 59.66 and 77.06, the settled start at ss_hot 3.721 % as before; besides bench flow's three items, eleven failed,
+all on the pending list, as eleven did in that run.
 
 ### Shared decks and merged parallel transistors: CI run of commit d9c1cd7
 
