@@ -1116,8 +1116,9 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   machine the same commit's clean-clone run had taken 104 minutes, and that of commit d9c1cd7,
   with the same decks, 91: the decks' CPU moves by a tenth from run to run, and a bench's wall time
   with it and with what runs beside it. Beside a run of the same benches at tt with the fix below
-  (two `signoff sim` runs at once, six benches each), commit a9d8ab1 passed bench osc's 40 minutes,
-  oscdrift's 25 and settle's 90. Cause: 150 of the 717 transistors of pll_core are the
+  (two `signoff sim` runs at once of benches settle, osc, oscdrift and preset, with loop and model
+  run again beside them), commit a9d8ab1 passed bench osc's 40 minutes, oscdrift's 25 and settle's
+  90. Cause: 150 of the 717 transistors of pll_core are the
   trim increments' switches and ties (60 in the converter, 15 in the integrator, each with both),
   and every corner deck evaluated each of them, though at a held code the increments that it
   switches on differ from one another only in their capacitor, and so do those it leaves off. Fix:
