@@ -1,5 +1,6 @@
 """Running plain ngspice decks at the run's corner, for the command benches."""
 import fcntl
+import functools
 import hashlib
 import math
 import os
@@ -231,32 +232,31 @@ def trim_drive(text):
     return tuple(order.index(levels[k]) for k in range(1, 16))
 
 
+@functools.lru_cache(maxsize=None)
+def level_cells():
+    """The subcircuits of the levels above the leaves, parsed once a run."""
+    return pllmeas.circuit_lines("", library_texts()[1:])[0]
+
+
 def trim_instances(text):
     """{trim cell: the paths (lower case) of its instances in the deck}, through the deck's own
     subcircuits and the levels above the leaves."""
-    defs, top = {}, []
-    for blob in [text] + library_texts()[1:]:
-        cur = None
-        for line in re.sub(r"\n\+", " ", blob).splitlines():
-            t = line.split()
-            if not t:
-                continue
-            if t[0].lower() == ".subckt":
-                cur = defs.setdefault(t[1].lower(), [])
-            elif t[0].lower() == ".ends":
-                cur = None
-            elif t[0][0] in "Xx":
-                cell = [x for x in t[1:] if "=" not in x and x.lower() != "params:"][-1].lower()
-                (top if cur is None and blob is text else cur if cur is not None else []).append(
-                    (t[0].lower(), cell))
+    try:
+        own, top = pllmeas.circuit_lines(text, [])
+    except ValueError as exc:
+        raise BenchError(f"trim groups: {exc}") from None
+    cells = {**level_cells(), **own}
     found = {cell: set() for cell in TRIM_CELLS}
 
-    def walk(prefix, inst, depth=0):
-        for name, cell in inst:
+    def walk(prefix, lines, depth=0):
+        for s in lines:
+            if s[0] not in "Xx":
+                continue
+            name, cell = s.split()[0].lower(), pllmeas.instance_cell(s)
             if cell in found:
                 found[cell].add(prefix + name)
-            elif cell in defs and depth < 8:
-                walk(f"{prefix}{name}.", defs[cell], depth + 1)
+            elif cell in cells and depth < 8:
+                walk(f"{prefix}{name}.", cells[cell], depth + 1)
 
     walk("", top)
     return found

@@ -513,20 +513,19 @@ def logical_lines(text):
     return out
 
 
-def _instance_cell(line):
-    """The subcircuit an X line instantiates: its last token that is not name=value."""
-    toks = [tk for tk in line.split() if "=" not in tk]
+def instance_cell(line):
+    """The subcircuit an X line instantiates: its last token that is neither name=value nor
+    ngspice's `params:`."""
+    toks = [tk for tk in line.split() if "=" not in tk and tk.lower() != "params:"]
     if len(toks) < 2:
         raise ValueError(f"instance without a cell: {line[:60]!r}")
     return toks[-1].lower()
 
 
-def count_devices(deck, libraries):
-    """Transistor instances (M or N lines: MOSFETs and the kit's OSDI devices) in the circuit of
-    ``deck``, counting each subcircuit instance through the definitions in ``deck`` and the texts
-    of ``libraries``. An instance of an undefined cell, or a subcircuit that instantiates itself,
-    raises. Lines of a ``.control`` block are commands, not devices (a ``meas`` line starts with
-    an m); a ``.control`` without ``.endc`` raises."""
+def circuit_lines(deck, libraries):
+    """({cell: the logical lines of its body}, the top level's lines of ``deck``) from ``deck`` and
+    the texts of ``libraries``; lines of a ``.control`` block are left out. A nested or unclosed
+    ``.subckt``, an ``.ends`` without one and a ``.control`` without ``.endc`` raise."""
     cells = {}
     top = []
     for text in [deck] + list(libraries):
@@ -559,6 +558,16 @@ def count_devices(deck, libraries):
             raise ValueError(f".subckt {cur} has no .ends")
         if control:
             raise ValueError(".control has no .endc")
+    return cells, top
+
+
+def count_devices(deck, libraries):
+    """Transistor instances (M or N lines: MOSFETs and the kit's OSDI devices) in the circuit of
+    ``deck``, counting each subcircuit instance through the definitions in ``deck`` and the texts
+    of ``libraries``. An instance of an undefined cell, or a subcircuit that instantiates itself,
+    raises. Lines of a ``.control`` block are commands, not devices (a ``meas`` line starts with
+    an m); a ``.control`` without ``.endc`` raises."""
+    cells, top = circuit_lines(deck, libraries)
     memo = {}
 
     def count(lines, path):
@@ -568,7 +577,7 @@ def count_devices(deck, libraries):
             if c in "mn":
                 n += 1
             elif c == "x":
-                cell = _instance_cell(s)
+                cell = instance_cell(s)
                 if cell not in cells:
                     raise ValueError(f"instance of undefined cell {cell!r}: {s[:60]!r}")
                 if cell in path:
