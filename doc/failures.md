@@ -1145,3 +1145,46 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   The time-outs of loop, settle, flow and logic were raised to 150, 130, 60 and 20 minutes, which
   no whole sign-off run has tried since. The same deck beside that run took 144.7 s with the
   increments grouped and 201.6 s as drawn (osc_n24 at tt, 12,531 points each).
+- **The 40-cycle deck's cost is the model's evaluation, not the solver.** In one nanosecond of the
+  deck at tt (the deck of the CI run of commit ab97cbb, 477 instances) ngspice spent 23.4 of 26.1 s
+  loading the matrix, that is evaluating the kit's BSIM-CMG through OSDI at 3.2 Newton iterations a
+  point, 1.2 s factoring and 0.3 s solving. KLU in place of Sparse 1.3, and `.option bypass=1`,
+  which the OSDI devices do not take, moved neither the points nor the time. Tolerances over its
+  first 30 ns, against 50,839 points and 973 s at 1.5 ps under chgtol 1e-18: chgtol 1e-17 43,272
+  points and 860 s, FB's edges within 0.34 ps; reltol 2e-3 43,723 and 836 s, 0.55 ps; both 40,144
+  and 764 s, 1.01 ps; chgtol 1e-17 with trtol 14 40,023 and 772 s, 0.99 ps; chgtol 1e-16 39,080 and
+  751 s, 1.68 ps. At most 23 % less CPU, for edges a picosecond off: none was taken.
+- **The settling deck's step is set by its accuracy.** Its first 100 ns at tt (the same run's
+  deck) took 30,902 points and 267 s at 5 ps under chgtol 1e-18, 62 % of the steps at the limit.
+  Under 1e-17 at 5 ps it took 28,333 points with the phase error 4.4 ps off by cycle 25; gear under
+  1e-17 at 10 ps 28,604 points, 39.6 ps off; gear under 1e-18 at 20 ps 34,948 points; trap at 10 ps
+  stopped 18.5 ns in under 1e-18 and 2.5 ns in under 1e-17. With wire load on the detector's 11
+  stack nodes it ran through at 10 ps (21,555 points, 218 s) but 10.1 ps off, while the load alone
+  moved the errors at 5 ps by 0.9 ps. The deck stays at 5 ps under 1e-18.
+- **The stops at 3 ps follow the counter's unloaded nodes.** A hold of bench loop (the detector
+  held, VCTRL on a source; the same run's deck at tt) at 3 ps and the default chgtol stopped 0.517
+  ns in whatever node ngspice named: xcore.xpfd.u_m, xcore.xcp.xr with abstol 1e-10, and the same
+  instant with vntol 1e-5, gmin 1e-10, rshunt 1e12 or the detector replaced by sources; rshunt 1e9
+  moved it to 2.03 ns, and 2 fF on FB to 0.67 ns, at node xcore.xosc.ck8b. At that instant the
+  counter's stack nodes, which carry no wire load and, as the kit's cards take no junction
+  geometry, no diffusion capacitance, stood outside the rails: ua22 at -146 mV after falling 138 mV
+  in its last five steps, ua01 and ua02 at 737 mV; FB, held on its capacitance between its pulses, had stood at
+  0.81 V before its fall. With {cwire} on the 27 nodes of cnt that have none (RSTB, a logic net,
+  among them) and on the detector's 11, the hold ran its 24 ns at 3 ps and the default chgtol, and
+  the 40-cycle deck's first 30 ns ran through at 3 ps (29,879 points and 584 s at the default
+  chgtol, 32,555 and 653 s under 1e-16), but with FB's edges 8.3 and 3.6 ps from the same circuit's
+  deck at 1.5 ps under 1e-18: the detector's charge still needs the tight chgtol. The loads were
+  not put in the leaves: from a start carried over from a hold without them the deck's VCTRL moved
+  by 43 mV, so every row through cnt and pfd needs its runs again with them (pending row
+  stack_node_load).
+- **The landing run of commit 27d019d did not end within CI's 120 minutes.** The clean-clone run
+  of commit ab97cbb on this machine needed 62,807 s of the benches' CPU (bench flow's 1,332 s run
+  alone), where eight cores give 57,600 s in 120 minutes. A processor-sharing schedule of those
+  CPU seconds gives its spec check 142.2 minutes at -j 10, 141.6 at -j 15 and 139.7 at -j 20, and 142.5
+  to 148.7 with benches loop and settle given the CPU first: no start order gets it under. A deck's
+  CPU moves with the machine, not with what runs beside it: the 40-cycle deck's first 30 ns at tt
+  took 434 s for 45,446 points on the day of commit 8d90a0b (717 instances) and 973 s for 50,839
+  points in the session of commit d96ff01 (477 instances), where one nanosecond of it took 26.1 s
+  beside six other runs and 26.8 s beside one. The clean-clone run of commit d96ff01, with the
+  same decks, passed in 162 minutes, its benches at 66,617 s of CPU. Not mended: pending row
+  cost_budget.

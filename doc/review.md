@@ -14,7 +14,7 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | R5 | band steps and overlapping inner windows | bench osc project rows `osc_inner_overlap`, `osc_drift_room`; cocotb case band_toggle_r5 (bench logic) | CI run of commit 5b00706: inner overlap met at every corner; drift room −0.30 % at ss_cold (open, `pll:spec:osc_drift_room`); cocotb: one band change after reaching band b+1, then none (met) |
 | R6 | sign across SUM | bench loop: FLL released from reset settles inside VL..VH; Kosc from two FLL runs at VMID ∓ 25 mV, read after VREF settles (project rows `fll_kosc`, `fll_reset_window`); pytest rejects a swapped sign | CI run of commit 7807793: VTUNE settles inside VL..VH by 27.24 (ss_hot) to 87.30 mV (tt) at four corners; Kosc reads 2.54 to 2.95 GHz/V there, positive, below the 3.0 of `pll:spec:fll_kosc`; bench loop stops later at ff_cold, so that corner's figures (3.19 GHz/V, 87.37 mV, printed) are not taken |
 | R7 | gain ratio at the supply limits | goal `osc_gain_ratio` on rows `osc_gain_max`/`osc_gain_min` | met (CI run of commit 5b00706): 3.3781 GHz/V (ff_cold) over 2.6840 (ss_hot) = 1.259 against 1.3 |
-| R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | over budget: the whole CI run took 116 minutes on a clean clone alone on 8 cores (CI run of commit 2ac9287, bench oscdrift in the run: the spec check 6264 s, the faults 652 s; a processor-sharing schedule of that run's CPU seconds at -j 10 gives its spec check within 0.2 minutes and 4 minutes less without bench oscdrift; 102 minutes for commit 5ef465c without oscdrift on an earlier machine, 101 minutes for the landing of that stop in CI), the limit of CI being 120 minutes, against the sign-off run's hour; bench loop with its twin at every corner is the longest path. On this machine the clean-clone run of commit 59dfdbd was stopped after 106 minutes with three corners' 40-cycle decks, bench oscdrift, the faults and the tests still to run, its benches' CPU, with bench loop's from the runs on commit 54b6cad, about 881 minutes in all (110 minutes on 8 cores at the least, 220 on 4, 441 on 2); see Cost of the benches (`cost_budget` in the pending list) |
+| R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | over budget: the clean-clone CI run of commit d96ff01 took 162 minutes alone on 8 cores (the spec check 8844 s, the faults 830 s, the benches 66,617 s of CPU), against CI's 120 minutes and the sign-off run's hour; the run of commit d9c1cd7 on this kind of machine took 91 minutes, with the benches at 37,306 s before the trim increments were grouped; bench loop with its twin at every corner is the longest path; see Cost of the benches (`cost_budget` in the pending list) |
 | P1 | converter sawtooth on VTUNE | bench loop row `deterministic_jitter` | measured on transistors (L1 below); open: `pll:spec:deterministic_jitter` |
 | P2 | divider slower than the ring: latch-up | div2 block deck against the ring's highest frequency; cocotb watchdog (bench logic case watchdog_dead_ck8); bench osc project row `osc_p2_recovery` (band 7, VTUNE at VDD, then the watchdog's band 0, FRST and release on transistors) | div2 toggles at 28 GHz and above at every corner against 12.55 GHz, the ring's highest; cocotb watchdog met (fires 133 cycles after CK8 stops, relock 1182 cycles later); the transistor run cannot provoke a stop (D2 follows the ring at band 7 and VTUNE = VDD) and recovers at tt, ss_cold and ff_cold; at ss_hot and ff_hot f still moves more than 1 % in the 12 ns read (open, `pll:spec:osc_p2_recovery`, CI run of commit 5b00706) |
 
@@ -204,6 +204,34 @@ ngspice's `rusage` or the run's user time):
 | fll | 330 | 20,343 (2 ps, 0.83 ps in the spread window) | 152 (tt), 161 (ss_hot), 335 (ff_cold, 1 ps) | 1 ps / 0.42 ps: 40,643 points, 236 s; f 6.1603 against 6.1605 GHz, Kosc 6.563 against 6.562 GHz/V, spread 1.80 against 1.82 ps |
 
 ## Cost of the benches (R8, L3)
+
+### CI run of commit d96ff01
+
+Clean clone, `bash .ci/run` with an empty HOME, alone on the 8 cores, 2026-12-26 22:35 to
+2026-12-27 01:17: exit 0 in 9728 s (162 minutes), the spec check 8844 s with 33 of 44 items passed
+and the 11 others open on the pending list, the faults 3 of 3 in 830 s, the tests 296 passed. The
+decks are those of commit ab97cbb (trim_instances reads the same paths, checked on that run's 1468
+decks), and every row figure read as there: settle_n24 15.97, 14.66, 13.71, 1.47 and 1.82 ps (tt,
+ss_hot, ss_cold, ff_cold, ff_hot), err_ratio_40 0.132, 0.502, 0.091, 0.096 and 0.109,
+det_jitter_pp 2.157, 2.107, 2.117, 2.092 and 2.342 ps, model_phase_step 1.64, 2.57, 2.02, 4.10 and
+4.73 %, count_n24 0, preset_count 0.0585 % at tt, the setup and hold slack 168.07 and 18.91 ps.
+
+| Bench | CPU a corner (s) | Sum (s) |
+|---|---|---|
+| loop | 4690–5986 (40-cycle deck 2876–3416, twin 935–1072) | 27,789 |
+| settle | 2908–3333 (settling deck 2563–2801) | 15,336 |
+| osc | 1260–1767 | 7,914 |
+| pump (cells as drawn) | 1043–1324 | 5,734 |
+| preset | 3186 (tt) | 3,186 |
+| oscdrift | 490–756 | 2,890 |
+| model | 405–456 | 2,146 |
+| flow | 1579 | 1,579 |
+| logic | 45 | 45 |
+| all | | 66,617 |
+
+Eight cores give 57,600 s of CPU in CI's 120 minutes. A processor-sharing schedule of the CPU
+seconds of the run of commit ab97cbb in signoff's start order gives its spec check 142.2 minutes at
+-j 10, 141.6 at -j 15 and 139.7 at -j 20.
 
 ### Trim increments in groups: CI run of commit ab97cbb
 
