@@ -1183,8 +1183,8 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   CPU seconds gives its spec check 142.2 minutes at -j 10, 141.6 at -j 15 and 139.7 at -j 20, and 142.5
   to 148.7 with benches loop and settle given the CPU first: no start order gets it under. A deck's
   CPU moves with the machine, not with what runs beside it: the 40-cycle deck's first 30 ns at tt
-  took 434 s for 45,446 points on the day of commit 8d90a0b (717 instances) and 973 s for 50,839
-  points in the session of commit d96ff01 (477 instances), where one nanosecond of it took 26.1 s
-  beside six other runs and 26.8 s beside one. The clean-clone run of commit d96ff01, with the
+  took 434 s for 45,446 points in a run by hand on commit 8d90a0b (717 instances) and 973 s for
+  50,839 points by hand on 2026-12-26, on the deck of the CI run of commit ab97cbb (477 instances),
+  where one nanosecond of it took 26.1 s beside six other runs and 26.8 s beside one. The clean-clone run of commit d96ff01, with the
   same decks, passed in 162 minutes, its benches at 66,617 s of CPU. Not mended: pending row
   cost_budget.
