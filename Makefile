@@ -14,11 +14,12 @@ build/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/devices/*.sym)
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 
 # 33 bench runs (osc, pump, model, oscdrift, loop and settle at five corners; preset at tt; logic and flow once),
-# one ngspice thread each, started in signoff's own order; -j 10 keeps ten going on the eight cores:
-# a schedule of the CPU seconds of the CI run of commit 2ac9287 gives its spec check 104 minutes at
-# -j 10 (104.4 measured) against 124 at -j 8 and 109-112 at -j 12 to 16.
+# one ngspice thread each, started in signoff's own order, fifteen at once on the eight cores. The
+# planted faults run after them with -j // 3 cores each: at -j 15, five, so c2_decimal's bench model
+# runs its five corners at once (three at -j 10). A schedule of the CPU seconds of the CI run of
+# commit ab97cbb gives its spec check 141.6 minutes at -j 15 against 142.2 at -j 10.
 signoff: netlists
-	signoff run signoff/pll.toml -j 10
+	signoff run signoff/pll.toml -j 15
 
 # The wire-load report, doc/wire_load.md (specification: how every margin moves when all wire loads
 # double): every bench of signoff/pll.toml at every corner with cwire = 0.30 fF, each in its own
