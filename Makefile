@@ -14,14 +14,15 @@ build/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/devices/*.sym)
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 
 # 33 bench runs (osc, pump, model, oscdrift, loop and settle at five corners; preset at tt; logic and flow once),
-# one ngspice thread each, twenty at once on the eight cores, started in signoff's own order; all but
-# loop and settle at nice 10 (signoff/pll.toml). The planted faults run after them with -j // 3
-# cores each, six at -j 20, so c2_decimal's bench model runs its five corners at once. A
+# one ngspice thread each, all started at once on the eight cores; all but loop and settle, which
+# carry the longest chains of decks, at nice 10 (signoff/pll.toml). The planted faults run after
+# them with -j // 3 cores each, so c2_decimal's bench model runs its five corners at once. A
 # processor-sharing schedule of the CPU seconds of the clean-clone CI run of commit 97c4150 gives
-# its spec check 87.3 minutes so, against 91.9 at -j 10 and 97.7 at -j 15 with every bench at one
-# priority (97.9 measured there).
+# its spec check 88.4 minutes so, against 97.7 at -j 15 with every bench at one priority (97.9
+# measured there). At -j 20 bench loop at ff_hot, 25th in signoff's order, waited 50 minutes for
+# a place that benches at nice 10 held.
 signoff: netlists
-	signoff run signoff/pll.toml -j 20
+	signoff run signoff/pll.toml -j 33
 
 # The wire-load report, doc/wire_load.md (specification: how every margin moves when all wire loads
 # double): every bench of signoff/pll.toml at every corner with cwire = 0.30 fF, each in its own

@@ -88,9 +88,10 @@ listed in `signoff/pending`, which CI prints, with its figure and reason.
 
 ## Commands
 
-- `make`: netlists every xschem leaf into `build/` and runs the sign-off, `signoff run signoff/pll.toml -j 10`:
+- `make`: netlists every xschem leaf into `build/` and runs the sign-off, `signoff run signoff/pll.toml -j 20`:
   benches `osc`, `oscdrift`, `pump`, `model`, `loop` and `settle` at five corners, `preset` at tt and `logic` and `flow` once,
-  one ngspice thread a run (signoff starts them in the order of the locked table's rows).
+  one ngspice thread a run (signoff starts them in the order of the locked table's rows; all but
+  `loop` and `settle`, which carry the longest chains of decks, at nice 10).
 - `make oscdrift`: bench `oscdrift` alone at the five corners: the oscillator block's frequency drift at
   fixed VCTRL from 100 to 600 ns after FRST's release (479-786 s of CPU a corner in runs of bench oscdrift on
   commit 3f84711, 938-1193 s in the CI run of commit 2ac9287 before its stretches between the reads ran at 10 ps).
