@@ -14,15 +14,12 @@ build/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/devices/*.sym)
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 
 # 33 bench runs (osc, pump, model, oscdrift, loop and settle at five corners; preset at tt; logic and flow once),
-# one ngspice thread each, all started at once on the eight cores; all but loop and settle, which
-# carry the longest chains of decks, at nice 10 (signoff/pll.toml). The planted faults run after
-# them with -j // 3 cores each, so c2_decimal's bench model runs its five corners at once. A
-# processor-sharing schedule of the CPU seconds of the clean-clone CI run of commit 97c4150 gives
-# its spec check 88.4 minutes so, against 97.7 at -j 15 with every bench at one priority (97.9
-# measured there). At -j 20 bench loop at ff_hot, 25th in signoff's order, waited 50 minutes for
-# a place that benches at nice 10 held.
+# one ngspice thread each, started in signoff's own order, fifteen at once on the eight cores. The
+# planted faults run after them with -j // 3 cores each: at -j 15, five, so c2_decimal's bench model
+# runs its five corners at once (three at -j 10). A schedule of the CPU seconds of the CI run of
+# commit ab97cbb gives its spec check 141.6 minutes at -j 15 against 142.2 at -j 10.
 signoff: netlists
-	signoff run signoff/pll.toml -j 33
+	signoff run signoff/pll.toml -j 15
 
 # The wire-load report, doc/wire_load.md (specification: how every margin moves when all wire loads
 # double): every bench of signoff/pll.toml at every corner with cwire = 0.30 fF, each in its own

@@ -627,10 +627,6 @@ def start_from_op(name, head, circuit, op_only, tran_only, overrides, t_stop, tm
     names = sorted(nodes)
     probe = ("".join(f"meas tran st{i} find v({n}) at={state_at:.9e}\n" for i, n in enumerate(names))
              if state_at is not None else "")
-    # only the vectors read back: ngspice otherwise keeps every node and branch at every point
-    # (1.1-1.5 GB for the 40-cycle deck)
-    keep = list(dict.fromkeys(save + ([f"v({n})" for n in names] if state_at is not None else [])))
-    ics += "".join(f".save {v}\n" for v in keep)
     for attempt in range(2):
         try:
             log = run_deck(name, head + circuit + tran_only + ics +

@@ -26,8 +26,8 @@ failed.
 
 ## Results
 
-From the CI run of commit d96ff01 on a clean clone (`bash .ci/run`, empty HOME, 2026-12-26 22:35 to
-2026-12-27 01:17, 162 minutes alone on 8 cores, the spec check 8844 s and the faults 830 s; SIGNOFF OPEN:
+From the CI run of commit 97c4150 on a clean clone (`bash .ci/run`, empty HOME, 2026-12-27 03:55 to
+05:40, 104.8 minutes alone on 8 cores, the spec check 5876 s and the faults 373 s; SIGNOFF OPEN:
 faults passed, spec 33 of 44 items, the goal open; the lock was not compared, as that clone had no
 `../shared`; 296 pytest passed; table copied from that run's `build/signoff/pll/spec/table.md`).
 A row missing a figure at one corner shows no figure here; the datasheet gives the figures of every
@@ -88,10 +88,9 @@ listed in `signoff/pending`, which CI prints, with its figure and reason.
 
 ## Commands
 
-- `make`: netlists every xschem leaf into `build/` and runs the sign-off, `signoff run signoff/pll.toml -j 20`:
+- `make`: netlists every xschem leaf into `build/` and runs the sign-off, `signoff run signoff/pll.toml -j 15`:
   benches `osc`, `oscdrift`, `pump`, `model`, `loop` and `settle` at five corners, `preset` at tt and `logic` and `flow` once,
-  one ngspice thread a run (signoff starts them in the order of the locked table's rows; all but
-  `loop` and `settle`, which carry the longest chains of decks, at nice 10).
+  one ngspice thread a run (signoff starts them in the order of the locked table's rows).
 - `make oscdrift`: bench `oscdrift` alone at the five corners: the oscillator block's frequency drift at
   fixed VCTRL from 100 to 600 ns after FRST's release (479-786 s of CPU a corner in runs of bench oscdrift on
   commit 3f84711, 938-1193 s in the CI run of commit 2ac9287 before its stretches between the reads ran at 10 ps).

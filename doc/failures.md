@@ -1188,3 +1188,21 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   where one nanosecond of it took 26.1 s beside six other runs and 26.8 s beside one. The clean-clone run of commit d96ff01, with the
   same decks, passed in 162 minutes, its benches at 66,617 s of CPU. Not mended: pending row
   cost_budget.
+- **The landing run of commit 2810ba4 did not end within CI's 120 minutes, and the sign-off run
+  left cores idle.** It carried the decks of commit d96ff01. The clean-clone run of commit
+  97c4150, the same decks at -j 15, passed on this machine in 104.8 minutes on a day when it ran
+  them at about 1.5 times the speed of that of commit d96ff01 (the benches at 40,756 s of CPU
+  against 66,617; the spec check 5876 s, the faults 373 s with five cores each against 830 s with
+  three at -j 10 in that run, as c2_decimal's bench model runs its five corners at once). The benches kept 6.9 of the 8 cores busy:
+  bench loop at ss_hot, ss_cold, ff_cold and ff_hot is 22nd to 25th in signoff's start order, and
+  its 40-cycle decks ended the check with three to five cores idle. Two attempts to start them
+  sooner were stopped, with every bench but loop and settle at nice 10 and the decks saving only
+  the vectors read back (every node and branch at every point took 1.1 to 1.5 GB for a 40-cycle
+  deck; bench model at tt printed the same figures so, and three of bench loop's decks the same
+  waveforms and end states to the last digit). At -j 20 (commit 459dbf8) bench model at nice 10
+  held its places, and bench loop at ff_hot started its holds only 50 minutes in. At -j 33
+  (commit 634cf71) the five loops and five settles shared the eight cores among sixteen ngspice
+  runs, their 40-cycle decks only 3.6 to 12.0 minutes of CPU in after 47 minutes, while benches
+  osc, preset and flow, at nice 10, had barely begun, so the run would have ended no sooner. The
+  sign-off runs at -j 15 again. Not mended: the benches' CPU, which on a machine at the speed of
+  the run of commit d96ff01 needs more than CI's 120 minutes (pending row cost_budget).

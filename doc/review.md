@@ -14,7 +14,7 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | R5 | band steps and overlapping inner windows | bench osc project rows `osc_inner_overlap`, `osc_drift_room`; cocotb case band_toggle_r5 (bench logic) | CI run of commit 5b00706: inner overlap met at every corner; drift room −0.30 % at ss_cold (open, `pll:spec:osc_drift_room`); cocotb: one band change after reaching band b+1, then none (met) |
 | R6 | sign across SUM | bench loop: FLL released from reset settles inside VL..VH; Kosc from two FLL runs at VMID ∓ 25 mV, read after VREF settles (project rows `fll_kosc`, `fll_reset_window`); pytest rejects a swapped sign | CI run of commit 7807793: VTUNE settles inside VL..VH by 27.24 (ss_hot) to 87.30 mV (tt) at four corners; Kosc reads 2.54 to 2.95 GHz/V there, positive, below the 3.0 of `pll:spec:fll_kosc`; bench loop stops later at ff_cold, so that corner's figures (3.19 GHz/V, 87.37 mV, printed) are not taken |
 | R7 | gain ratio at the supply limits | goal `osc_gain_ratio` on rows `osc_gain_max`/`osc_gain_min` | met (CI run of commit 5b00706): 3.3781 GHz/V (ff_cold) over 2.6840 (ss_hot) = 1.259 against 1.3 |
-| R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | over budget: the clean-clone CI run of commit d96ff01 took 162 minutes alone on 8 cores (the spec check 8844 s, the faults 830 s, the benches 66,617 s of CPU), against CI's 120 minutes and the sign-off run's hour; the run of commit d9c1cd7 on this kind of machine took 91 minutes, with the benches at 37,306 s before the trim increments were grouped; bench loop with its twin at every corner is the longest path; see Cost of the benches (`cost_budget` in the pending list) |
+| R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | over budget: the clean-clone CI run of commit 97c4150 took 104.8 minutes alone on 8 cores (the spec check 5876 s, the faults 373 s, the benches 40,756 s of CPU), against CI's 120 minutes and the sign-off run's hour; the same decks took 162 minutes in the run of commit d96ff01, on a day when this machine ran them at two thirds of the speed; bench loop's 40-cycle deck is the longest chain and ended that run with cores idle; see Cost of the benches (`cost_budget` in the pending list) |
 | P1 | converter sawtooth on VTUNE | bench loop row `deterministic_jitter` | measured on transistors (L1 below); open: `pll:spec:deterministic_jitter` |
 | P2 | divider slower than the ring: latch-up | div2 block deck against the ring's highest frequency; cocotb watchdog (bench logic case watchdog_dead_ck8); bench osc project row `osc_p2_recovery` (band 7, VTUNE at VDD, then the watchdog's band 0, FRST and release on transistors) | div2 toggles at 28 GHz and above at every corner against 12.55 GHz, the ring's highest; cocotb watchdog met (fires 133 cycles after CK8 stops, relock 1182 cycles later); the transistor run cannot provoke a stop (D2 follows the ring at band 7 and VTUNE = VDD) and recovers at tt, ss_cold and ff_cold; at ss_hot and ff_hot f still moves more than 1 % in the 12 ns read (open, `pll:spec:osc_p2_recovery`, CI run of commit 5b00706) |
 
@@ -232,8 +232,14 @@ ff_hot is 22nd to 25th in signoff's start order (its first row there, count_n24,
 locked table's rows of benches osc, pump, model and settle), and from 78 minutes in, its 40-cycle
 decks ran with three to five cores idle. A
 processor-sharing schedule of these CPU seconds in signoff's start order gives the spec check 97.7
-minutes at -j 15 (97.9 measured), 91.9 at -j 10, 94.3 at -j 24 to 33, and 87.3 at -j 20 with
-every bench but loop and settle at nice 10.
+minutes at -j 15 (97.9 measured), 91.9 at -j 10 and 94.3 at -j 24 to 33; with every bench but
+loop and settle at nice 10 it gives 87.3 at -j 20 and 88.4 at -j 33, but two clean-clone runs so
+were stopped (commits 459dbf8 at -j 20 and 634cf71 at -j 33, the decks saving only the vectors read
+back): at -j 20 bench model at nice 10 held its places and bench loop at ff_hot started its holds
+only 50 minutes in, and at -j 33 the five loops and five settles shared the eight cores among
+sixteen ngspice runs, their 40-cycle decks 3.6-12.0 minutes of CPU in at 47 minutes, while the
+finished decks of benches osc and preset had taken 754 and 20 s and bench flow had not begun.
+Neither was carried further.
 
 ### CI run of commit d96ff01
 
