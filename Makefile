@@ -16,8 +16,10 @@ build/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/devices/*.sym)
 # 33 bench runs (osc, pump, model, oscdrift, loop and settle at five corners; preset at tt; logic and flow once),
 # one ngspice thread each, started in signoff's own order, fifteen at once on the eight cores. The
 # planted faults run after them with -j // 3 cores each: at -j 15, five, so c2_decimal's bench model
-# runs its five corners at once (three at -j 10). A schedule of the CPU seconds of the CI run of
-# commit ab97cbb gives its spec check 141.6 minutes at -j 15 against 142.2 at -j 10.
+# runs its five corners at once (three at -j 10). The clean-clone CI run of commit 97c4150 took
+# 5876 s for the spec check and 373 s for the faults at -j 15; a processor-sharing schedule of its
+# CPU seconds gives the spec check 97.7 minutes at -j 15 and 91.9 at -j 10, where the faults have
+# three cores each (830 s in the run of commit d96ff01, on a day of slower decks).
 signoff: netlists
 	signoff run signoff/pll.toml -j 15
 

@@ -210,7 +210,7 @@ ngspice's `rusage` or the run's user time):
 Clean clone, `bash .ci/run` with an empty HOME, alone on the 8 cores, 2026-12-27 03:55:00 to
 05:39:48: exit 0 in 6288 s (104.8 minutes), the spec check 5876 s with 33 of 44 items passed and
 the 11 others open on the pending list, the faults 3 of 3 in 373 s (830 s at -j 10 in the run of
-commit d96ff01), the tests 296 passed. The decks are those of commit d96ff01 and every row figure
+commit d96ff01, on a day of slower decks), the tests 296 passed. The decks are those of commit d96ff01 and every row figure
 read as there. The machine ran the decks at about 1.5 times the speed of that day (bench pump,
 whose decks did not change: 599-809 s a corner against 1043-1324).
 
@@ -230,8 +230,7 @@ whose decks did not change: 599-809 s a corner against 1043-1324).
 The benches kept 6.9 of the 8 cores busy on average: bench loop at ss_hot, ss_cold, ff_cold and
 ff_hot is 22nd to 25th in signoff's start order (its first row there, count_n24, follows the
 locked table's rows of benches osc, pump, model and settle), and from 78 minutes in, its 40-cycle
-decks ran with three to five cores idle. A
-processor-sharing schedule of these CPU seconds in signoff's start order gives the spec check 97.7
+decks ran with three to five cores idle. A processor-sharing schedule of these CPU seconds in signoff's start order gives the spec check 97.7
 minutes at -j 15 (97.9 measured), 91.9 at -j 10 and 94.3 at -j 24 to 33; with every bench but
 loop and settle at nice 10 it gives 87.3 at -j 20 and 88.4 at -j 33, but two clean-clone runs so
 were stopped (commits 459dbf8 at -j 20 and 634cf71 at -j 33, the decks saving only the vectors read
