@@ -26,13 +26,13 @@ failed.
 
 ## Results
 
-From the CI run of commit 97c4150 on a clean clone (`bash .ci/run`, empty HOME, 2026-12-27 03:55 to
-05:40, 104.8 minutes alone on 8 cores, the spec check 5876 s and the faults 373 s; SIGNOFF OPEN:
+From the CI run of commit b670d71 on a clean clone (`bash .ci/run`, empty HOME, 2026-12-27 12:54 to
+13:55, 61.6 minutes alone on 8 cores, the spec check 3430 s and the faults 227 s; SIGNOFF OPEN:
 faults passed, spec 33 of 44 items, the goal open; the lock was not compared, as that clone had no
-`../shared`; 296 pytest passed; table copied from that run's `build/signoff/pll/spec/table.md`).
-A row missing a figure at one corner shows no figure here; the datasheet gives the figures of every
-corner that ran. The plots in `doc/plots/` are drawn from the CI run of commit 7807793 by
-`scripts/plots.py`, the layout from the flow bench run of commit 594da1c by `scripts/layout_png.py`.
+`../shared`; 296 pytest passed; table copied from that run's `build/signoff/pll/spec/table.md`,
+which equals that of the CI run of commit 97c4150 row for row). The datasheet gives the figures of
+every corner from the same run. The plots in `doc/plots/` are drawn from it too, by
+`scripts/plots.py`, and the layout by `scripts/layout_png.py`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -82,6 +82,9 @@ corner that ran. The plots in `doc/plots/` are drawn from the CI run of commit 7
 | Project row (second review case 2): the start from FRST with the loop's nodes at 0 V has settled: \|f - f(VMID)\| over the case's window against the same block's f(VMID) at the code from the operating-point start | at most 1 | 7.782 | % | ss_cold | 1.36 | 7.782 | missed on the schematic |
 | Project row (architecture, Risks the designers own): static UP/DN current mismatch \|Iup - Idn\|/mean at M = 12, worst over 32 named seeds (delvtrand 15 mV sigma on every transistor) and VCTRL's window VMID -+ 0.1 V; 20 % is the half of the 12 ps static-phase budget left to mismatch over a 30 ps reset pulse | at most 20 | 2.543 | % | ff_cold | 2.032 | 2.543 | met on the schematic |
 | Project row (architecture, Blocks and ports, bias): sigma(Icp)/mean at M = 12 over 32 named seeds, bias and pump together (delvtrand 15 mV sigma on every transistor of both, each pump fed by its own seeded bias leaf); 6 % keeps the bandwidth inside 2-3 MHz at 3 sigma | at most 6 | 5.294 | % | ss_cold | 4.435 | 5.294 | met on the schematic |
+
+The goal `osc_gain_ratio`, the largest block gain over the smallest, is missed: 3.3351 GHz/V at
+ff_cold over 2.4795 at ss_hot, 1.3451 against 1.3.
 
 Only `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has everything it did not meet
 listed in `signoff/pending`, which CI prints, with its figure and reason.

@@ -43,19 +43,15 @@ divide-by-2 stages and the counter, so every dynamic node of the dividers starts
 state.
 
 Every figure in this datasheet names its bench and run. Unless a cell says otherwise, the run is
-the CI run of commit 7807793 (a clean clone, `bash .ci/run`, empty HOME, 2026-12-21 19:30 to
-20:52, 82 minutes alone on 8 cores, exit 0, SIGNOFF OPEN with 17 of 40 spec items passed, 234
-pytest passed). Its figures equal those of the CI run of commit 7372b07 row for row. A figure comes
-from the schematic (the netlists of the xschem leaves, simulated in ngspice with the
-estimated wire loads), from the model (the sampled loop model, whose parameters are measured on
-the schematic at the same corner), or from the RTL. No analog figure comes from an extracted layout: no
-analog cell is drawn, and the wire-load report doubles every local net's wire load in its place.
-The logic's slack is the one figure taken on a layout, the routed logic with its extracted
-parasitics.
-
-The tables of figures below predate the redrawn PFD, pump and dividers. The README's results
-table holds the figures of the sign-off run that follows them, and the pending list names the rows
-that moved.
+the CI run of commit b670d71 (a clean clone, `bash .ci/run`, empty HOME, 2026-12-27 12:54 to
+13:55, 61.6 minutes alone on 8 cores, exit 0, SIGNOFF OPEN with 33 of 44 spec items passed and the
+goal open, 296 pytest passed). Its table of rows equals that of the CI run of commit 97c4150 row
+for row. A figure comes from the schematic (the netlists of the xschem leaves, simulated in ngspice
+with the estimated wire loads), from the model (the sampled loop model, whose parameters are
+measured on the schematic at the same corner), or from the RTL. No analog figure comes from an
+extracted layout: no analog cell is drawn, and the wire-load report doubles every local net's wire
+load in its place. The logic's slack is the one figure taken on a layout, the routed logic with its
+extracted parasitics.
 
 ## Operation
 
@@ -77,9 +73,8 @@ for 8 cycles, TRIM runs a 4-bit successive approximation from code 8 and then co
 neighbouring codes, keeping the code whose count is nearest the target. Each count settles for 16
 reference cycles and then counts CK8 edges over 128 reference cycles against 32·M. PRESET stays
 high from RESET through the trim and holds the PFD in reset, so the pump is idle and each count
-reads the block's own f(VMID) (within 0.07 % at tt, codes 7 and 12, bench preset on the working
-tree on commit c31e759). Band tracking
-continues during the trim, and a band step restarts the count in progress.
+reads the block's own f(VMID) (within 0.0585 % at tt, codes 7 and 12, row preset_count). Band
+tracking continues during the trim, and a band step restarts the count in progress.
 
 ### Lock and loss of lock
 
@@ -217,73 +212,69 @@ A sticky flag is set by its event and cleared by writing 1; an event in the same
 Each figure is the one at that corner, and the worst corner's figure is in bold. The corners are
 tt (0.70 V, 25 °C, R and C nominal), ss_hot (0.665 V, 125 °C, R and C +15 %), ss_cold (0.665 V,
 −40 °C, R +15 %, C −15 %), ff_cold (0.735 V, −40 °C, R and C −15 %) and ff_hot (0.735 V, 125 °C,
-R −15 %, C +15 %). "stopped" marks a corner where the bench stopped before the figure; the reasons
-follow the table. Every row below is from the CI run of commit 7807793.
+R −15 %, C +15 %). Every bench ran to its end at every corner.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status | Source | From |
 |---|---|---|---|---|---|---|---|---|---|---|
-| range_low: lowest frequency over all bands | at most 5.0 | GHz | 4.7858 | 4.7966 | 4.7585 | **5.0154** | 4.7778 | missed | bench osc, CI run of commit 7807793 | schematic |
-| range_high: highest frequency over all bands | at least 7.5 | GHz | **7.7357** | 7.9107 | 7.9036 | 7.8244 | 7.9266 | met | bench osc, CI run of commit 7807793 | schematic |
-| band_overlap: least overlap of adjacent bands | at least 10 | % | 57.35 | 56.01 | 62.01 | 57.87 | **51.59** | met | bench osc, CI run of commit 7807793 | schematic |
-| osc_gain_max: largest block gain after trim | at most 100 | GHz/V | 3.2396 | 3.3067 | 3.3149 | **3.3765** | 3.1789 | met | bench osc, CI run of commit 7807793 | schematic |
-| osc_gain_min: smallest block gain after trim | at least 0.5 | GHz/V | 3.0928 | **2.6891** | 2.9449 | 3.1943 | 2.8319 | met | bench osc, CI run of commit 7807793 | schematic |
-| osc_gain_ratio (goal): worst gain_max over worst gain_min | at most 1.3 | | | | | | | met, 1.2556 | bench osc, CI run of commit 7807793 | schematic |
-| fll_bw: FLL bandwidth, least over bands and range | at least 50 | MHz | 200.44 | **94.87** | 155.71 | 220.82 | 116.93 | met | bench osc, CI run of commit 7807793 | schematic |
-| fll_overshoot: FLL step overshoot, largest | at most 10 | % | 17.40 | 8.10 | 8.35 | **21.57** | 21.09 | missed | bench osc, CI run of commit 7807793 | schematic |
-| static_phase_error: worst of 32 mismatch seeds, before trim | at most 20 | ps | 42.26 | 40.13 | **67.97** | stopped | 25.58 | missed; not measured at ff_cold | bench pump, CI run of commit 7807793 | schematic |
-| ref_spur: pump-and-filter ripple times the block gain | at most −35 | dBc | −86.051 | −90.602 | **−82.085** | −82.382 | −91.729 | met | bench model, CI run of commit 7807793 | model, ripple and gain from the schematic |
-| ref_spur_stretch | at most −40 | dBc | −86.051 | −90.602 | **−82.085** | −82.382 | −91.729 | met (stretch) | bench model, CI run of commit 7807793 | model, ripple and gain from the schematic |
-| bw_n20: closed-loop −3 dB bandwidth, N = 20 | 2 to 3 | MHz | 1.8966 | **1.6875** | 1.8037 | 2.2024 | 1.8492 | missed | bench model, CI run of commit 7807793 | model |
-| bw_n30: closed-loop −3 dB bandwidth, N = 30 | 2 to 3 | MHz | 1.8966 | **1.6895** | 1.8035 | 2.2023 | 1.8527 | missed | bench model, CI run of commit 7807793 | model |
-| peaking_n20 | at most 1.5 | dB | 1.0512 | 0.9305 | 1.1136 | **1.2107** | 1.0928 | met | bench model, CI run of commit 7807793 | model |
-| peaking_n30 | at most 1.5 | dB | 1.0512 | 0.9296 | 1.1137 | **1.2108** | 1.0912 | met | bench model, CI run of commit 7807793 | model |
-| fll_to_pll_bw: FLL over PLL bandwidth, least over N | at least 20 | x | 124 | **83.9** | 117.8 | 110 | 109 | met | bench model, CI run of commit 7807793 | model |
-| lock_time: from reset with trim and band search, N = 20 to 30 | at most 12 | µs | 5.504 | 5.568 | 5.06 | **5.672** | 5.48 | met | bench model, CI run of commit 7807793 | RTL in Verilator against the model's analog |
-| jitter: integrated 10 kHz to 125 MHz, an estimate | at most 5 | ps | 36.88 | **48.59** | 40.37 | 27.96 | 35.28 | missed (estimate) | bench model, CI run of commit 7807793 | model, noise from the schematic |
-| jitter_stretch, an estimate | at most 4 | ps | 36.88 | **48.59** | 40.37 | 27.96 | 35.28 | missed (stretch, estimate) | bench model, CI run of commit 7807793 | model, noise from the schematic |
-| lock_typical: phase error 40 cycles after a 20 ps step over the step, N = 24 | at most 0.9 | | **0.0920** | | | | | met | bench loop, CI run of commit 7807793 | schematic |
-| settle_n24: largest phase error over the last 20 of 250 cycles from preset codes | at most 20 | ps | 872.3 | stopped | **918.5** | stopped | stopped | missed; not measured at three corners | bench settle, CI run of commit 7807793 | schematic, ring and dividers behavioural |
-| count_n24: cycles whose FB period is not 24 periods, 40 cycles | at most 0 | cycles | 0 | 0 | 0 | stopped | 0 | met at four corners; not measured at ff_cold | bench loop, CI run of commit 7807793 | schematic |
-| correction_n24: remaining over initial phase error, 40 cycles after a 20 ps step | at most 0.9 | | 0.0920 | **0.1431** | 0.0955 | stopped | 0.1298 | met at four corners; not measured at ff_cold | bench loop, CI run of commit 7807793 | schematic |
-| deterministic_jitter: output period spread pp in lock, no noise sources | at most 3 | ps | 2.390 | **2.572** | 2.241 | stopped | 2.545 | met at four corners; not measured at ff_cold | bench loop, CI run of commit 7807793 | schematic |
-| model_fll_step: model against transistors, FLL step | at most 20 | % | 21.166 | **28.626** | 22.587 | stopped (20.113) | 25.423 | missed | bench loop, CI run of commit 7807793 | model against schematic |
-| model_phase_step: model against transistors, first ten cycles after a 20 ps step | at most 20 | % | 1.696 | **2.655** | 1.878 | stopped | 2.147 | met at four corners; not measured at ff_cold | bench loop, CI run of commit 7807793 | model against schematic |
-| power: supply power, N = 30 | at most 12 | mW | **1.6689** | | | | | met at 7.184 GHz; not measured at 7.5 GHz | bench loop, CI run of commit 7807793 | schematic |
-| logic_bench: cocotb tests that fail | at most 0 | tests | **0** of 10 | | | | | met | bench logic, CI run of commit 7807793 | RTL in Verilator |
+| range_low: lowest frequency over all bands | at most 5.0 | GHz | 4.7126 | 4.6861 | 4.7058 | **4.9442** | 4.6207 | met | bench osc | schematic |
+| range_high: highest frequency over all bands | at least 7.5 | GHz | 7.9286 | 7.7388 | 7.7946 | 7.7503 | **7.6813** | met | bench osc | schematic |
+| band_overlap: least overlap of adjacent bands | at least 10 | % | 57.35 | 56.02 | 62.01 | 57.86 | **51.6** | met | bench osc | schematic |
+| osc_gain_max: largest block gain after trim | at most 100 | GHz/V | 3.1828 | 3.0771 | 3.2358 | **3.3351** | 2.7266 | met | bench osc | schematic |
+| osc_gain_min: smallest block gain after trim | at least 0.5 | GHz/V | 3.0336 | **2.4795** | 2.8675 | 3.1543 | 2.6636 | met | bench osc | schematic |
+| osc_gain_ratio (goal): worst gain_max over worst gain_min | at most 1.3 | | | | | | | missed, 1.3451 | bench osc | schematic |
+| fll_bw: FLL bandwidth, least over bands and range | at least 50 | MHz | 168.96 | **109.49** | 146.64 | 230.76 | 158.91 | met | bench osc | schematic |
+| fll_overshoot: FLL step overshoot, largest | at most 10 | % | 20.8 | 5.0 | 9.5 | 24.09 | **31.5** | missed | bench osc | schematic |
+| static_phase_error: worst of 32 mismatch seeds, before trim | at most 20 | ps | 5.345 | 4.876 | **8.033** | 5.242 | 2.885 | met | bench pump | schematic |
+| ref_spur: pump-and-filter ripple times the block gain | at most −35 | dBc | −89.566 | −95.844 | **−85.482** | −85.81 | −98.486 | met | bench model | model, ripple and gain from the schematic |
+| ref_spur_stretch | at most −40 | dBc | −89.566 | −95.844 | **−85.482** | −85.81 | −98.486 | met (stretch) | bench model | model, ripple and gain from the schematic |
+| bw_n20: closed-loop −3 dB bandwidth, N = 20 | 2 to 3 | MHz | 2.0193 | **1.855** | 1.9441 | 2.1915 | 1.8721 | missed | bench model | model |
+| bw_n30: closed-loop −3 dB bandwidth, N = 30 | 2 to 3 | MHz | 2.0178 | **1.8418** | 1.9437 | 2.191 | 1.8545 | missed | bench model | model |
+| peaking_n20 | at most 1.5 | dB | 1.0037 | 0.8687 | 1.0512 | **1.2141** | 1.0818 | met | bench model | model |
+| peaking_n30 | at most 1.5 | dB | 1.0043 | 0.8732 | 1.0514 | **1.2144** | 1.0897 | met | bench model | model |
+| fll_to_pll_bw: FLL over PLL bandwidth, least over N | at least 20 | x | 98.64 | **71.64** | 106.0 | 120.3 | 112.1 | met | bench model | model |
+| lock_time: from reset with trim and band search, N = 20 to 30 | at most 12 | µs | 4.992 | 5.072 | 5.572 | **5.588** | 5.48 | met | bench model | RTL in Verilator against the model's analog |
+| jitter: integrated 10 kHz to 125 MHz, an estimate | at most 5 | ps | 39.289 | **50.749** | 42.965 | 30.952 | 38.212 | missed (estimate) | bench model | model, noise from the schematic |
+| jitter_stretch, an estimate | at most 4 | ps | 39.289 | **50.749** | 42.965 | 30.952 | 38.212 | missed (stretch, estimate) | bench model | model, noise from the schematic |
+| lock_typical: phase error 40 cycles after a 20 ps step over the step, N = 24 | at most 0.9 |  | **0.1318** |  |  |  |  | met | bench loop | schematic |
+| settle_n24: largest phase error over the last 20 of 250 cycles from preset codes | at most 20 | ps | **15.971** | 14.657 | 13.713 | 1.467 | 1.821 | met | bench settle | schematic, ring and dividers behavioural |
+| count_n24: cycles whose FB period is not 24 periods, 40 cycles | at most 0 | cycles | **0** | 0 | 0 | 0 | 0 | met | bench loop | schematic |
+| correction_n24: remaining over initial phase error, 40 cycles after a 20 ps step | at most 0.9 |  | 0.1318 | **0.5024** | 0.0906 | 0.0962 | 0.1092 | met | bench loop | schematic |
+| deterministic_jitter: output period spread pp in lock, no noise sources | at most 3 | ps | 2.157 | 2.107 | 2.117 | 2.092 | **2.342** | met | bench loop | schematic |
+| model_fll_step: model against transistors, FLL step | at most 20 | % | 18.72 | **29.885** | 21.833 | 14.299 | 26.074 | missed | bench loop | model against schematic |
+| model_phase_step: model against transistors, first ten cycles after a 20 ps step | at most 20 | % | 1.643 | 2.568 | 2.02 | 4.097 | **4.732** | met | bench loop | model against schematic |
+| power: supply power, N = 30 | at most 12 | mW | **1.6384** |  |  |  |  | met at 7.208 GHz; not measured at 7.5 GHz | bench loop | schematic |
+| logic_bench: cocotb tests that fail | at most 0 | tests | **0** of 10 |  |  |  |  | met | bench logic | RTL in Verilator |
 | flow_setup, flow_hold, flow_drc | | | | | | | | see Logic implementation | | |
 
-Where a bench stopped:
-- Bench pump at ff_cold stopped in the operating point of seed group 3, where seed s08's PFD held
-  UP high with REF and FB high.
-- Bench loop at ff_cold stopped at the 40-cycle all-transistor deck, which ended short at its 2 ps
-  step and at half the step would take 178,428 points, over the retry's limit of 60,000. Figures it
-  printed before that deck are given in parentheses; the sign-off takes no figure from a bench that
-  fails.
-- Bench settle at ss_hot and ff_hot gave 249 of the 250 phase errors it needs (FB slipped a cycle),
-  and at ff_cold its deck ended short at the 2.5 ps step and at half of it would take 799,877
-  points, over the same limit.
+The goal osc_gain_ratio is the largest osc_gain_max, 3.3351 GHz/V at ff_cold, over the smallest
+osc_gain_min, 2.4795 GHz/V at ss_hot.
 
 The power deck runs `pll_core` on transistors at N = 30 with the band and VCTRL as inputs, so the
-loop is not closed there and it ran at 7.184 GHz, not at the 7.5 GHz that the row names.
+loop is not closed there and it ran at 7.208 GHz, not at the 7.5 GHz that the row names.
 
-### Rows of the design reviews
+### Project rows
 
-The project adds these rows for the failing cases of its design reviews.
+The project adds these rows for the failing cases of its design reviews and for budgets of the
+architecture. Bench preset runs at tt alone, at the trim codes and band that the logic keeps there.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status | Source | From |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fll_kosc: Kosc from two FLL runs at VMID ∓ 25 mV | 3.0 to 4.5 | GHz/V | 2.9178 | 2.6703 | 2.9532 | stopped (3.1897) | **2.5417** | missed | bench loop, CI run of commit 7807793 | schematic |
-| fll_reset_window: VTUNE inside VL..VH after release from reset | at least 0 | mV | 87.30 | **27.24** | 66.64 | stopped (87.37) | 64.27 | met at four corners; not measured at ff_cold | bench loop, CI run of commit 7807793 | schematic |
-| osc_trim_residual: \|f(VMID) − N·fref\| after trim | at most 2.35 | % | 1.820 | 3.384 | 2.011 | **6.534** | 2.271 | missed | bench osc, CI run of commit 7807793 | schematic |
-| osc_vctrl_margin: lock VCTRL to the window's edge | at least 0 | mV | 67.72 | 45.50 | 59.58 | **−4.94** | 64.27 | missed | bench osc, CI run of commit 7807793 | schematic |
-| osc_inner_overlap: adjacent bands' inner windows | at least 10 | % | 36.93 | 34.81 | 45.70 | 36.81 | **27.10** | met | bench osc, CI run of commit 7807793 | schematic |
-| osc_drift_room: band kept across temperature | at least 0 | % | 2.36 | 5.02 | **−0.25** | 0.69 | 2.13 | missed | bench osc, CI run of commit 7807793 | schematic |
-| osc_case4_fll_bw: FLL bandwidth, band kept across temperature | at least 50 | MHz | 255.68 | 230.62 | **107.81** | 116.65 | 296.51 | met | bench osc, CI run of commit 7807793 | schematic |
-| osc_case4_overshoot | at most 10 | % | 4.69 | **6.40** | 3.92 | 4.19 | 4.38 | met | bench osc, CI run of commit 7807793 | schematic |
-| osc_case2_start: VTUNE inside VL..VH after FRST from 0 V | at least 0 | mV | 73.80 | **2.47** | 40.35 | 99.70 | 71.05 | met | bench osc, CI run of commit 7807793 | schematic |
-| osc_p2_recovery: recovery from band 7 with VTUNE at VDD | at least 1 | | 1 | **0** | 1 | 1 | 0 | missed | bench osc, CI run of commit 7807793 | schematic |
-| osc_case2_settled: start from FRST settled, \|f − f(VMID)\| | at most 1 | % | 21.977 | 27.803 | **31.182** | 9.775 | 0.430 | missed | bench osc, CI run of commit 7807793 | schematic |
-| pump_updn_mismatch: UP/DN mismatch at M = 12, worst of 32 seeds | at most 20 | % | 73.47 | 59.54 | **89.71** | stopped | 57.56 | missed; not measured at ff_cold | bench pump, CI run of commit 7807793 | schematic |
+| osc_frst_drift: f at VCTRL = VMID, 100 to 600 ns after FRST's release | at most 0.1 | % | 0.0128 | 0.0037 | **0.0471** | 0.0217 | 0.0124 | met | bench oscdrift | schematic, ring behavioural |
+| fll_kosc: Kosc from two FLL runs at VMID ∓ 25 mV | 3.0 to 4.5 | GHz/V | 3.1564 | 3.0277 | 3.2065 | 3.2313 | **2.7412** | missed | bench loop | schematic |
+| fll_reset_window: VTUNE inside VL..VH after release from reset | at least 0 | mV | 75.31 | **69.36** | 86.97 | 97.01 | 85.56 | met | bench loop | schematic |
+| preset_count: PRESET high with REF running, f against f(VMID) with VCTRL held | at most 0.5 | % | **0.0585** |  |  |  |  | met | bench preset | schematic |
+| lf_zero: the filter's zero against 1/(2π·R·C1) | −2 to 2 | % | **0.029251** | 0.025627 | 0.0065197 | 0.029191 | 0.0022686 | met | bench lf | schematic |
+| osc_trim_residual: \|f(VMID) − N·fref\| after trim | at most 2.35 | % | 1.574 | 1.318 | 0.977 | **5.258** | 1.803 | missed | bench osc | schematic |
+| osc_vctrl_margin: lock VCTRL to the window's edge | at least 0 | mV | 60.15 | 77.05 | 80.44 | **17.5** | 64.8 | met | bench osc | schematic |
+| osc_inner_overlap: adjacent bands' inner windows | at least 10 | % | 36.93 | 34.81 | 45.71 | 36.82 | **27.12** | met | bench osc | schematic |
+| osc_drift_room: band kept across temperature | at least 0 | % | 2.82 | 5.51 | **−0.16** | 1.13 | 2.66 | missed | bench osc | schematic |
+| osc_case4_fll_bw: FLL bandwidth, band kept across temperature | at least 50 | MHz | 265.38 | 206.47 | **133.94** | 166.67 | 304.65 | met | bench osc | schematic |
+| osc_case4_overshoot | at most 10 | % | 4.29 | 3.73 | 3.15 | 4.52 | **5.09** | met | bench osc | schematic |
+| osc_case2_start: VTUNE inside VL..VH after FRST from 0 V | at least 0 | mV | **9.31** | 33.62 | 51.36 | 37.33 | 62.95 | met | bench osc | schematic |
+| osc_p2_recovery: recovery from band 7 with VTUNE at VDD | at least 1 |  | **0** | 1 | 1 | 0 | 0 | missed | bench osc | schematic |
+| osc_case2_settled: start from FRST settled, \|f − f(VMID)\| | at most 1 | % | 1.36 | 3.721 | **7.782** | 2.674 | 5.735 | missed | bench osc | schematic |
+| pump_updn_mismatch: UP/DN mismatch at M = 12, worst of 32 seeds | at most 20 | % | 2.032 | 2.189 | 2.5 | **2.543** | 2.199 | met | bench pump | schematic |
+| icp_spread: σ(Icp)/mean at M = 12, bias and pump, 32 seeds | at most 6 | % | 4.836 | 4.534 | **5.294** | 5.121 | 4.435 | met | bench pump | schematic |
 
 ### Jitter and phase noise
 
@@ -296,28 +287,28 @@ model's closed-loop transfer at the corner. Each source's share is integrated fr
 
 | Source | Budget | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| VREF (Vpk's reference) | 0.5 | 28.31 | 41.22 | 28.58 | 19.46 | 29.23 |
-| offset source (M·Io) | 2.0 | 23.10 | 24.52 | 28.04 | 19.79 | 19.02 |
-| integrator OTA | 1.0 | 4.34 | 6.91 | 4.43 | 2.87 | 4.72 |
-| converter | 1.5 | 2.18 | 3.08 | 2.31 | 1.56 | 2.13 |
-| filter resistor | 1.2 | 0.84 | 1.04 | 0.83 | 0.65 | 0.80 |
-| transconductor | 1.0 | 0.80 | 1.14 | 0.87 | 0.58 | 0.75 |
-| ring | 1.0 | 0.43 | 0.75 | 0.49 | 0.35 | 0.47 |
+| VREF (Vpk's reference) | 0.5 | 31.60 | 44.45 | 32.88 | 22.96 | 32.32 |
+| offset source (M·Io) | 2.0 | 22.81 | 23.19 | 27.17 | 20.47 | 19.63 |
+| integrator OTA | 1.0 | 4.32 | 7.02 | 4.40 | 2.90 | 4.88 |
+| converter | 1.5 | 2.21 | 3.13 | 2.32 | 1.60 | 2.22 |
+| filter resistor | 1.2 | 0.84 | 1.05 | 0.83 | 0.67 | 0.83 |
+| transconductor | 1.0 | 0.81 | 1.14 | 0.87 | 0.60 | 0.78 |
+| ring | 1.0 | 0.48 | 0.76 | 0.49 | 0.33 | 0.44 |
 | pump | 0.5 | 0.15 | 0.17 | 0.16 | 0.13 | 0.14 |
-| total (rms sum) | 3.4 | 36.88 | 48.59 | 40.37 | 27.96 | 35.28 |
+| total (rms sum) | 3.4 | 39.29 | 50.75 | 42.96 | 30.95 | 38.21 |
 
-All figures are in ps rms and estimates (bench model, CI run of commit 7807793). The reference
-clock is taken as noiseless.
+All figures are in ps rms and estimates (bench model). The reference clock is taken as noiseless.
 
 ### Wire loads
 
 The wire-load report ([`wire_load.md`](wire_load.md)) gives every row's margin at the
-specification's 0.15 fF on every local net (the CI run of commit 7372b07, whose figures equal those
-above) and with all wire loads doubled to 0.30 fF, with the causes of the largest moves.
+specification's 0.15 fF on every local net and with all wire loads doubled to 0.30 fF, with the
+causes of the largest moves. Its row benches ran on commit 7372b07, before the PFD, pump and
+dividers were redrawn, so its figures at 0.15 fF are not those above.
 
 ## Plots
 
-Each plot is drawn by `scripts/plots.py` from the bench logs of the CI run of commit 7807793 at the
+Each plot is drawn by `scripts/plots.py` from the bench logs of the CI run of commit b670d71 at the
 typical corner, and names that run in its title.
 
 ![Tuning curves per band](plots/tuning.png)
@@ -345,8 +336,8 @@ script (`make flow`, bench `flow`, `benches/flow.py`, configuration in `flow/`).
 SystemVerilog through slang at the slow library corner. The flow then places, builds the clock
 trees, repairs and routes against both library corners (slow and fast) with a 5 % derate (0.95
 early, 1.05 late), and the routed layout goes through the flow's own KLayout deck. The logic holds
-2064 cells on a core of 520.51 µm² (a die of 25.0 × 25.0 µm), and the run takes about 625 s of one
-core. The flow's `make lvs` fails as installed, because the asap7 platform names no CDL netlist and
+2158 cells on a core of 544.18 µm² (a die of 25.5 × 25.5 µm), and the run took 556 s of CPU and
+1233 s of wall time. The flow's `make lvs` fails as installed, because the asap7 platform names no CDL netlist and
 no LVS deck, so no LVS is run on the logic.
 
 There are two clocks. REF (`clk_ref`, 250 MHz, 4000 ps) runs all the logic but the CK8 counter.
@@ -359,23 +350,23 @@ the first stage, with hold cut. The APB inputs and every output are timed agains
 the period outside the block, counted from the built tree's mean arrival. Flip-flops on REF's
 falling edge are timed as half-cycle paths.
 
-The figures are from the flow bench run of commit 594da1c (`signoff sim signoff/pll.toml flow`),
-and the CI run of commit 5ced290 gave the same.
+The figures are from bench flow in the CI run of commit b670d71.
 
 | Row | Limit | Slow corner | Fast corner | Worst | Unit | Status | From |
 |---|---|---|---|---|---|---|---|
-| flow_setup: worst setup slack after the flow | at least 0 | 160.61 | 294.71 | 160.61 | ps | met | routed logic, extracted parasitics |
-| flow_hold: worst hold slack after the flow | at least 0 | 42.54 | 18.45 | 18.45 | ps | met | routed logic, extracted parasitics |
-| flow_drc: design-rule violations in the routed logic | at most 0 | | | 76 | errors | missed | detailed router 0, KLayout deck 76 |
+| flow_setup: worst setup slack after the flow | at least 0 | 168.07 | 297.82 | 168.07 | ps | met | routed logic, extracted parasitics |
+| flow_hold: worst hold slack after the flow | at least 0 | 44.73 | 18.91 | 18.91 | ps | met | routed logic, extracted parasitics |
+| flow_drc: design-rule violations in the routed logic | at most 0 | | | 91 | errors | missed | detailed router 0, KLayout deck 91 |
 
-Of the deck's 76 items, 29 lie inside the kit's own cells, which fail the deck standing alone:
-the tie cells TIEHIx1 and TIELOx1, the flip-flop DFFASRHQNx1 and AO211x2. DFFASRHQNx1 is the kit's
+Of the deck's 91 items, 31 lie inside the kit's own cells, which fail the deck standing alone: 29
+in the tie cells TIEHIx1 and TIELOx1, the flip-flop DFFASRHQNx1 and AO211x2, and two
+V5.M6.AUX.2, which the deck raises on every V5 cut, in the kit's own via. DFFASRHQNx1 is the kit's
 only flip-flop with an asynchronous reset, and every positive-edge flip-flop of the kit fails the
-deck too. Three are V5.M6.AUX.2, which the deck raises on every V5 cut, the kit's own via included.
-The other 44 lie in the routing, at M1 and V1 spacing beside pin vias and at short M4 ends on
-adjacent tracks, rules that the technology LEF read by the router does not carry. The detailed
-router itself reports no violation. The design failures (the logic's flow) record the three
-attempts and their counts, and the row stands in `signoff/pending`.
+deck too. The other 60 lie in the routing, at M1 spacing (M1.S.2, 22; M1.S.6, 9) and V1 spacing
+(V1.S.4, 3) beside pin vias and at short M4 ends on adjacent tracks (M4.S.5, 22; M4.S.3, 4), rules
+that the technology LEF read by the router does not carry. The detailed router itself reports no
+violation. The design failures (the logic's flow) record the three attempts and their counts, and
+the row stands in `signoff/pending`.
 
 ![Layout of the control logic](plots/logic_layout.png)
 
@@ -393,7 +384,7 @@ transconductance amplifier (Section IV). This design keeps that principle and ch
 
 | Part | LC form | Here | Why |
 |---|---|---|---|
-| Oscillator | 10 GHz LC VCO, tuned over about 9 to 11 GHz (Section II-B) | three-stage single-ended current-starved ring with 3-bit parallel-PMOS bands | The output must cover 5.0 to 7.5 GHz (N from 20 to 30) at every corner, a 1.5:1 range before process, supply and temperature spread. Here the block reaches 4.76 to 7.93 GHz over the corners, though not below 5.0154 GHz at ff_cold (row range_low, bench osc). The FLL makes the ring's gain spread harmless, since the block's gain is set by the converter. The reference itself names inverter-ring oscillators as the case where the technique helps most (Sections I and V). |
+| Oscillator | 10 GHz LC VCO, tuned over about 9 to 11 GHz (Section II-B) | three-stage single-ended current-starved ring with 3-bit parallel-PMOS bands | The output must cover 5.0 to 7.5 GHz (N from 20 to 30) at every corner, a 1.5:1 range before process, supply and temperature spread. Here the block reaches 4.94 GHz or less and 7.68 GHz or more at every corner (rows range_low and range_high, bench osc). The FLL makes the ring's gain spread harmless, since the block's gain is set by the converter. The reference itself names inverter-ring oscillators as the case where the technique helps most (Sections I and V). |
 | Frequency detector | dual-slope detector of two LC tanks resonant near 9 and 12 GHz, linear only near its centre (Section III-A, equations 8 to 11) | switched-capacitor converter, 4 slices clocked at VCO/8 on the phases of CK8 and CK4; each packet carries k·Cf·Vpk less the transconductor's charge since the previous packet | Its gain is set by a capacitor Cf and a reference voltage Vpk, not by inductors and tank currents, and is linear over the whole range. With Io taken from Vpk, VREF cancels in f(VMID), and after trim the gain is 2·fref·gm/Io, free of the ring. The divider chain that feeds the counter also clocks it, and four slices give one correction every two oscillator periods, fast enough for an FLL of 60 to 140 MHz. |
 | Converter trim | none; the converter's centre sets the block's centre (Section II-A) | 4-bit trim of Cf, and of Cint alike, 16 geometric codes over 2.0:1, found by counting CK8 against 32·M | With ideal R and C spread ±15 %, f(VMID) goes as 1/(R·C) and spreads 1.83:1 untrimmed. The trim puts f(VMID) at N·fref, so VCTRL's window of ±0.1 V (±4.8 % of the carrier) has to cover only the residual, the count and drift. Cint follows Cf, so the FLL bandwidth spreads only with the ring's fine gain and VREF. |
 | Bands and their search | one continuous range | 8 bands, chosen by the logic from a window comparator on VTUNE, frozen while locked | The ring's fine range alone cannot cover the output range at every corner. Bands of parallel PMOS with a comparator-driven band selection are the form of the reference on a continuous fine-tuning PLL with an additional negative feedback loop (Sections 2.1 and IV). Inner windows of adjacent bands overlap so that the search cannot toggle, and the band is frozen in lock because a step costs about an oscillator period of phase. |
@@ -404,42 +395,41 @@ transconductance amplifier (Section IV). This design keeps that principle and ch
 ## What is not met
 
 Every row below stands in `signoff/pending`, with its cause. Figures are from the CI run of commit
-7807793 unless noted.
+b670d71 unless noted.
 
-- `range_low`: 5.0154 GHz at ff_cold, where the trim sits at code 15, the end of its range
-  (bench osc).
-- `fll_overshoot`: 21.57 % at ff_cold, 21.09 at ff_hot and 17.40 at tt (bench osc).
-- `static_phase_error`: 67.97 ps at ss_cold, 25.58 to 42.26 at tt, ss_hot and ff_hot, not measured
-  at ff_cold, with `pump_updn_mismatch` 57.56 to 89.71 % as its cause (bench pump).
-- `bw_n20`, `bw_n30`: 1.6875 and 1.6895 MHz at ss_hot, under 2 MHz at four corners, since Kosc
-  (`fll_kosc`, 2.54 to 2.95 GHz/V at four corners) sits below its 3.75 GHz/V budget (bench model,
-  bench loop).
-- `jitter`: 48.59 ps at ss_hot and 27.96 to 40.37 ps elsewhere, an estimate, dominated by VREF
+- `osc_gain_ratio` (the goal): the block's gain spreads 1.3451 to 1 (3.3351 GHz/V at ff_cold over
+  2.4795 GHz/V at ss_hot) against 1.3 to 1, so the loop's bandwidth spreads with it (bench osc).
+- `fll_overshoot`: 31.5 % at ff_hot, 24.09 at ff_cold and 20.8 at tt (bench osc).
+- `bw_n20`, `bw_n30`: 1.855 and 1.8418 MHz at ss_hot, under 2 MHz at three corners, since Kosc
+  (`fll_kosc`, 2.74 to 3.23 GHz/V) sits below its 3.75 GHz/V budget (bench model, bench loop).
+- `fll_kosc`: 2.7412 GHz/V at ff_hot against 3.0 to 4.5 (bench loop).
+- `jitter`: 50.749 ps at ss_hot and 30.952 to 42.965 ps elsewhere, an estimate, dominated by VREF
   and the offset source (bench model).
-- `settle_n24`: 872.3 ps at tt and 918.5 at ss_cold, not measured at ss_hot, ff_hot and ff_cold
-  (bench settle).
-- `count_n24`, `correction_n24`, `deterministic_jitter`, `model_phase_step`, `fll_reset_window`:
-  met where measured, not measured at ff_cold (bench loop).
-- `model_fll_step`: 28.63 % at ss_hot and over 20 % at every corner (bench loop).
-- `osc_trim_residual` 6.534 % and `osc_vctrl_margin` −4.94 mV at ff_cold, `osc_drift_room`
-  −0.25 % at ss_cold, `osc_p2_recovery` 0 at ss_hot and ff_hot, `osc_case2_settled` 31.182 % at
-  ss_cold (bench osc).
-- `flow_drc`: 76 items of the flow's KLayout deck, none from the detailed router (bench flow, flow
-  bench run of commit 594da1c; Logic implementation).
-- `power_at_7g5`: the power row reads a deck at 7.184 GHz, not 7.5 GHz.
+- `model_fll_step`: 29.885 % at ss_hot, over 20 % at three corners (bench loop).
+- `osc_trim_residual`: 5.258 % at ff_cold, where the trim sits at code 15, the end of its range
+  (bench osc).
+- `osc_drift_room` −0.16 % at ss_cold, `osc_p2_recovery` 0 at tt, ff_cold and ff_hot,
+  `osc_case2_settled` 7.782 % at ss_cold and over 1 % at every corner (bench osc).
+- `flow_drc`: 91 items of the flow's KLayout deck, none from the detailed router (bench flow;
+  Logic implementation).
+- `power_at_7g5`: the power row reads a deck at 7.208 GHz, not 7.5 GHz.
 - `budget_io_spread`: the offset units' current Io spreads with a sigma of 40 to 56 % over 32
   mismatch seeds (15 mV sigma on every transistor of the bias, from a DC script over the bias
   alone on commit 47588c7), which moves f(VMID) beyond the trim's 2.0:1 and VCTRL's window on a
   share of dice, so on those dice the loop fails to reach N·fref.
 
 The pending list also names `window_glitch` (the converter's window clocks are not Gray-ordered),
-`clock_drivers`, the budgets `budget_gm`, `budget_bias`, `budget_integ`, `budget_pfd`,
-`budget_wcomp_delay` and `budget_trim_time`, the release-only planted faults (`release_faults`)
-and the run's cost (`cost_budget`: the whole sign-off run took 81 minutes in this run, against 60,
-and bench flow adds about 10 minutes of one core). The block decks ran at 0.30 fF of wire load
-beside their runs at 0.15 fF (runs of commit e34a6bc, wire-load report, The block decks at
-0.30 fF). The gates' delays grow most: the PFD's reset pulse by 25–32 %, from 39.62 to 51.94 ps
-at ss_hot and from 33.43 to 43.96 ps at ss_cold, past its 25–40 ps window, the counter's feedback
-delay by 21–24 % and div2's by 8–11 %. The ring's inner windows fall by about 1 %, the fll deck's
-Kosc by 1.2–2.0 % and its step's overshoot rises from 9.95 to 10.83 % at tt. The DC figures of the
-cp, bias, gm and lf decks move by less than 0.001 in their units.
+`clock_drivers`, `stack_node_load`, `pfd_reset_state`, `loop_steady_start`, the budgets
+`budget_gm`, `budget_bias`, `budget_integ`, `budget_pfd`, `budget_wcomp_delay`,
+`budget_trim_time`, `budget_cp_headroom` and `budget_devices`, the misses at the crossings of the
+specification's ranges (`crossings_breaks`), the parts of the check not built
+(`calibration_fail_case`, `icarus_reset_test`, `fault_layout`, `tests_cases`,
+`design_review_table`) and the run's cost (`cost_budget`: the sign-off run took 61 minutes in
+this run, against 60, and 104 minutes with the same decks in the CI run of commit 97c4150, on a day
+when this machine ran them at a little over half the speed). The block decks ran at 0.30 fF of
+wire load beside their runs at 0.15 fF (runs of commit e34a6bc, wire-load report, The block decks
+at 0.30 fF). The gates' delays grow most: the PFD's reset pulse by 25–32 %, from 39.62 to
+51.94 ps at ss_hot and from 33.43 to 43.96 ps at ss_cold, past its 25–40 ps window, the
+counter's feedback delay by 21–24 % and div2's by 8–11 %. The ring's inner windows fall by about
+1 %, the fll deck's Kosc by 1.2–2.0 % and its step's overshoot rises from 9.95 to 10.83 % at tt.
+The DC figures of the cp, bias, gm and lf decks move by less than 0.001 in their units.

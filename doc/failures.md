@@ -1038,6 +1038,21 @@ fix is still owed; such items also stand in `signoff/pending` where they bear on
   LC form and its section on changes of N say so, and What is not met lists `budget_io_spread`
   as failing.
 
+## The datasheet's figures
+
+### documents
+- **The datasheet gave the goal osc_gain_ratio as met, and every row from an old run.** Its tables
+  of rows, its jitter by source and What is not met carried the CI run of commit 7807793, from
+  before the PFD, pump and dividers were redrawn, with osc_gain_ratio met at 1.2556; its plots
+  came from that run's logs and its flow figures from a flow bench run of commit 594da1c. The
+  README carried the run of commit 97c4150 and the pending list mostly that of commit 5ef465c, so
+  the three disagreed: range_low, static_phase_error and settle_n24 read missed in the datasheet
+  and met in the README, and fll_overshoot read 21.57, 28.26 and 31.5 %. Fix: a clean-clone CI
+  run of commit b670d71, whose table equals that of commit 97c4150 row for row, gives every
+  figure of the datasheet's row tables, jitter by source, flow and What is not met, the README's
+  table, the plots and the pending list's row figures; osc_gain_ratio reads missed at 1.3451 in
+  all three.
+
 ## The sign-off run and CI's 120 minutes
 
 ### the run's cost

@@ -13,8 +13,8 @@ covers it here, or "owed" with its row in `signoff/pending`.
 | R4 | trim residual, VCTRL at the window edge | bench osc project rows `osc_trim_residual`, `osc_vctrl_margin` at N = 20, 24, 30; bench pump over VCTRL's window | CI run of commit 5b00706: met at tt, ss_cold, ff_hot (1.82–2.27 %, margin 45–68 mV); 3.38 % at ss_hot; ff_cold sits at code 15, the end of the trim range (6.52 %, margin −4.78 mV): pending rows |
 | R5 | band steps and overlapping inner windows | bench osc project rows `osc_inner_overlap`, `osc_drift_room`; cocotb case band_toggle_r5 (bench logic) | CI run of commit 5b00706: inner overlap met at every corner; drift room −0.30 % at ss_cold (open, `pll:spec:osc_drift_room`); cocotb: one band change after reaching band b+1, then none (met) |
 | R6 | sign across SUM | bench loop: FLL released from reset settles inside VL..VH; Kosc from two FLL runs at VMID ∓ 25 mV, read after VREF settles (project rows `fll_kosc`, `fll_reset_window`); pytest rejects a swapped sign | CI run of commit 7807793: VTUNE settles inside VL..VH by 27.24 (ss_hot) to 87.30 mV (tt) at four corners; Kosc reads 2.54 to 2.95 GHz/V there, positive, below the 3.0 of `pll:spec:fll_kosc`; bench loop stops later at ff_cold, so that corner's figures (3.19 GHz/V, 87.37 mV, printed) are not taken |
-| R7 | gain ratio at the supply limits | goal `osc_gain_ratio` on rows `osc_gain_max`/`osc_gain_min` | met (CI run of commit 5b00706): 3.3781 GHz/V (ff_cold) over 2.6840 (ss_hot) = 1.259 against 1.3 |
-| R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | over budget: the clean-clone CI run of commit 97c4150 took 104.8 minutes alone on 8 cores (the spec check 5876 s, the faults 373 s, the benches 40,756 s of CPU), against CI's 120 minutes and the sign-off run's hour; the same decks took 162 minutes in the run of commit d96ff01, on a day when this machine ran them at two thirds of the speed; bench loop's 40-cycle deck is the longest chain and ended that run with cores idle; see Cost of the benches (`cost_budget` in the pending list) |
+| R7 | gain ratio at the supply limits | goal `osc_gain_ratio` on rows `osc_gain_max`/`osc_gain_min` | missed (CI run of commit b670d71; `osc_gain_ratio` in the pending list): 3.3351 GHz/V (ff_cold) over 2.4795 (ss_hot) = 1.3451 against 1.3 |
+| R8 | CI time | counted devices, points and CPU seconds below; the whole run's wall time | over budget: the clean-clone CI run of commit b670d71 took 61.6 minutes alone on 8 cores (the spec check 3430 s, the faults 227 s, the benches 23,394 s of CPU), against CI's 120 minutes and the sign-off run's hour; the same decks took 104.8 minutes in the run of commit 97c4150 and 162 in that of commit d96ff01, on days when this machine ran them at 57 % and 35 % of that speed; bench loop's 40-cycle deck is the longest chain and ended that run with cores idle; see Cost of the benches (`cost_budget` in the pending list) |
 | P1 | converter sawtooth on VTUNE | bench loop row `deterministic_jitter` | measured on transistors (L1 below); open: `pll:spec:deterministic_jitter` |
 | P2 | divider slower than the ring: latch-up | div2 block deck against the ring's highest frequency; cocotb watchdog (bench logic case watchdog_dead_ck8); bench osc project row `osc_p2_recovery` (band 7, VTUNE at VDD, then the watchdog's band 0, FRST and release on transistors) | div2 toggles at 28 GHz and above at every corner against 12.55 GHz, the ring's highest; cocotb watchdog met (fires 133 cycles after CK8 stops, relock 1182 cycles later); the transistor run cannot provoke a stop (D2 follows the ring at band 7 and VTUNE = VDD) and recovers at tt, ss_cold and ff_cold; at ss_hot and ff_hot f still moves more than 1 % in the 12 ns read (open, `pll:spec:osc_p2_recovery`, CI run of commit 5b00706) |
 
@@ -204,6 +204,28 @@ ngspice's `rusage` or the run's user time):
 | fll | 330 | 20,343 (2 ps, 0.83 ps in the spread window) | 152 (tt), 161 (ss_hot), 335 (ff_cold, 1 ps) | 1 ps / 0.42 ps: 40,643 points, 236 s; f 6.1603 against 6.1605 GHz, Kosc 6.563 against 6.562 GHz/V, spread 1.80 against 1.82 ps |
 
 ## Cost of the benches (R8, L3)
+
+### CI run of commit b670d71 (-j 15)
+
+Clean clone, `bash .ci/run` with an empty HOME, alone on the 8 cores, 2026-12-27 12:53:48 to
+13:55:21: exit 0 in 3693 s (61.6 minutes), the spec check 3430 s with 33 of 44 items passed and
+the 11 others open on the pending list, the faults 3 of 3 in 227 s, the tests 296 passed. The
+decks are those of commit 97c4150, and its table of rows equals that run's row for row. The
+machine ran the decks at 1.74 times that run's speed (the benches' CPU, 23,394 s against 40,756),
+and the benches kept 6.8 of the 8 cores busy over the spec check.
+
+| Bench | CPU a corner (s) | Sum (s) |
+|---|---|---|
+| loop | 1636-2164 (40-cycle deck 1017-1264, twin 322-362) | 9,925 |
+| settle | 955-1105 (settling deck 834-906) | 5,088 |
+| osc | 426-610 | 2,689 |
+| pump (cells as drawn) | 405-508 | 2,219 |
+| preset | 1124 (tt) | 1,124 |
+| oscdrift | 155-229 | 892 |
+| model | 162-201 | 885 |
+| flow | 556 | 556 |
+| logic | 16 | 16 |
+| all | | 23,394 |
 
 ### CI run of commit 97c4150 (-j 15)
 
