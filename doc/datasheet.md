@@ -246,9 +246,6 @@ R −15 %, C +15 %). Every bench ran to its end at every corner.
 | logic_bench: cocotb tests that fail | at most 0 | tests | **0** of 10 |  |  |  |  | met | bench logic | RTL in Verilator |
 | flow_setup, flow_hold, flow_drc | | | | | | | | see Logic implementation | | |
 
-The goal osc_gain_ratio is the largest osc_gain_max, 3.3351 GHz/V at ff_cold, over the smallest
-osc_gain_min, 2.4795 GHz/V at ss_hot.
-
 The power deck runs `pll_core` on transistors at N = 30 with the band and VCTRL as inputs, so the
 loop is not closed there and it ran at 7.208 GHz, not at the 7.5 GHz that the row names.
 
